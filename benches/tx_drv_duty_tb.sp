@@ -1,0 +1,234 @@
+* tx_drv duty bench: duty skew at each duty code and the slew at each (slew code 4), review R3; BBM gate gaps
+.include header.spice
+.include cells.spice
+* ---- parameters
+.param slewc=4 dutyc=8
+.options itl1=400 gminsteps=0 $ DC op: straight to source stepping
+.nodeset v(pad)={vdd} v(far)={vdd} v(xdut.gb)=0 v(pu_b4)=0 v(pu_b2)=0 $ start guess: dq_i = 1, pad high, pull-up on
+* ---- forces / sources
+vvdd vdd 0 {vdd}
+vvddq vddq 0 {vdd}
+vvddqo vddqo 0 {vdd} $ the six ODT legs' supply: pull-up current probe
+* pattern 000111 at 1.6 Gb/s (3 UI low, 3 UI high; the matched line gives one clean step at the pad): dq_i 1 until 0.2 ns,
+* 0 for 3 UI, 1 for 3 UI, then 0 (the bench inverter inverts src; 40 ps source edges)
+vsrc src 0 pwl(0 0 0.2n 0 0.24n {vdd} 2.075n {vdd} 2.115n 0 3.95n 0 3.99n {vdd})
+rsrc src srcr 50
+XBP dqin srcr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bench inverter: ~50 ps edges into dq_i + 20 fF wire
+XBN dqin srcr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+rdqw dqin dq_i 10 $ wire: serialiser to pre-driver, 100 um
+cdqw dq_i 0 20f
+voe oe 0 {vdd}
+vz z 0 0
+vh h 0 {vdd}
+vs0 s0 0 {vdd*(floor(slewc/1)-2*floor(slewc/2))}
+vs1 s1 0 {vdd*(floor(slewc/2)-2*floor(slewc/4))}
+vs2 s2 0 {vdd*(floor(slewc/4)-2*floor(slewc/8))}
+vd0 d0 0 {vdd*(floor(dutyc/1)-2*floor(dutyc/2))}
+vd1 d1 0 {vdd*(floor(dutyc/2)-2*floor(dutyc/4))}
+vd2 d2 0 {vdd*(floor(dutyc/4)-2*floor(dutyc/8))}
+vd3 d3 0 {vdd*(floor(dutyc/8)-2*floor(dutyc/16))}
+* ---- device under test: pd_code 32, odt off
+XDUT dq_i oe z z z z z z z h s0 s1 s2 d0 d1 d2 d3 drv pu_b2 pu_b4 vdd vddq 0 tx_drv
+vipd drv pad dc 0 $ pull-down current probe
+* ---- loads: pad assembly (pad_esd + six odt_leg at trim 32 on pu_b2 / pu_b4), wires, 1 ns 40 ohm line, far-end Rtt 40 ohm to vddq + 200 fF
+cw2 pu_b2 0 10f $ wire: pre-driver to two leg gates, 50 um
+cw4 pu_b4 0 20f $ wire: pre-driver to four leg gates, 100 um
+XPAD pad vddq 0 pad_esd
+XO1 pad pu_b2 z z z z z h vddqo 0 odt_leg
+XO2 pad pu_b2 z z z z z h vddqo 0 odt_leg
+XO3 pad pu_b4 z z z z z h vddqo 0 odt_leg
+XO4 pad pu_b4 z z z z z h vddqo 0 odt_leg
+XO5 pad pu_b4 z z z z z h vddqo 0 odt_leg
+XO6 pad pu_b4 z z z z z h vddqo 0 odt_leg
+T1 pad 0 far 0 z0=40 td=1n
+rtt far vddq 40
+ctt far 0 200f
+* ---- measures (control section), pad levels VL/VH = the pad's own low and high levels
+* slew_rise/fall_vns_sN: 3.5 .. 5.5 V/ns reachable, steps <= 10% (20-80% of VH-VL)
+* dcd_ps_dN = (high time - low time)/2 at 50%: range >= +-40 ps around neutral, step <= 10 ps, monotonic (R3)
+* bbm_gate_gap_ps: pull-down gate (gb) at 0.45 V vs pull-up gates (pu_b) at 1.35 V; overlap = -gap <= 0
+.control
+set num_threads=1
+set modes = ( 1 )
+let srs = vector(8)
+let sfs = vector(8)
+let dcdv = vector(16)
+let srd = vector(16)
+let sfd = vector(16)
+let gaps = vector(96)
+set sp = $curplot
+let run = 0
+foreach mode $modes
+if $mode = 0
+  set codes = ( 0 1 2 3 4 5 6 7 )
+else
+  set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
+end
+foreach c $codes
+  if $mode = 0
+    alterparam slewc = $c
+    alterparam dutyc = 8
+  else
+    alterparam slewc = 4
+    alterparam dutyc = $c
+  end
+  reset
+  tran 8p 5.8n 0 8p
+  let vh0 = 0.5*v(vdd)[0]
+  meas tran tdqf1 when v(dq_i)=$&vh0 fall=1
+  meas tran tdqr1 when v(dq_i)=$&vh0 rise=1
+  meas tran tdqf2 when v(dq_i)=$&vh0 fall=2
+  let a1 = tdqr1-0.1e-9
+  let a2 = tdqf2-0.1e-9
+  meas tran vl avg v(pad) from=$&a1 to=$&tdqr1
+  meas tran vh avg v(pad) from=$&a2 to=$&tdqf2
+  let v20 = vl + 0.2*(vh-vl)
+  let v50 = vl + 0.5*(vh-vl)
+  let v80 = vl + 0.8*(vh-vl)
+  let vq = v(vddq)[0]
+  let vpon = vq - 0.45
+  let vnon = 0.45
+  meas tran tf trig v(pad) val=$&v80 fall=1 td=$&tdqf2 targ v(pad) val=$&v20 fall=1 td=$&tdqf2
+  meas tran tr trig v(pad) val=$&v20 rise=1 td=$&tdqr1 targ v(pad) val=$&v80 rise=1 td=$&tdqr1
+  meas tran tf1 when v(pad)=$&v50 fall=1 td=$&tdqf1
+  meas tran tr1 when v(pad)=$&v50 rise=1 td=$&tdqr1
+  meas tran tf2 when v(pad)=$&v50 fall=1 td=$&tdqf2
+  meas tran tpu4off when v(pu_b4)=$&vpon rise=1 td=$&tdqf2
+  meas tran tpu2off when v(pu_b2)=$&vpon rise=1 td=$&tdqf2
+  meas tran tpdon when v(xdut.gb)=$&vnon rise=1 td=$&tdqf2
+  meas tran tpdoff when v(xdut.gb)=$&vnon fall=1 td=$&tdqr1
+  meas tran tpu4on when v(pu_b4)=$&vpon fall=1 td=$&tdqr1
+  meas tran tpu2on when v(pu_b2)=$&vpon fall=1 td=$&tdqr1
+  meas tran tyr when v(xdut.y)=$&vh0 rise=1 td=$&tdqf2
+  meas tran tallow when v(xdut.allow)=$&vh0 rise=1 td=$&tdqf2
+  let sf = 0.6*(vh-vl)/tf*1e-9
+  let sr = 0.6*(vh-vl)/tr*1e-9
+  let dcd = ((tf2-tr1)-(tr1-tf1))/2*1e12
+  let dcdin = ((tdqf2-tdqr1)-(tdqr1-tdqf1))/2*1e12
+  let g1 = (tpdon-tpu4off)*1e12
+  let g2 = (tpdon-tpu2off)*1e12
+  let g3 = (tpu4on-tpdoff)*1e12
+  let g4 = (tpu2on-tpdoff)*1e12
+  let vlr = vl/vq
+  let ym = (tyr-tallow)*1e12
+  let latf = (tf2-tdqf2)*1e12
+  let latr = (tr1-tdqr1)*1e12
+  set tp = $curplot
+  setplot $sp
+  let gaps[4*run] = {$tp}.g1
+  let gaps[4*run+1] = {$tp}.g2
+  let gaps[4*run+2] = {$tp}.g3
+  let gaps[4*run+3] = {$tp}.g4
+  let tsr = {$tp}.sr
+  let tsf = {$tp}.sf
+  let tdcd = {$tp}.dcd
+  let tvlr = {$tp}.vlr
+  let tym = {$tp}.ym
+  let tlf = {$tp}.latf
+  let tlr = {$tp}.latr
+  if $mode = 0
+    let srs[$c] = tsr
+    let sfs[$c] = tsf
+    echo "slew_rise_vns_s$c = $&tsr"
+    echo "slew_fall_vns_s$c = $&tsf"
+    echo "dcd_ps_s$c = $&tdcd"
+  else
+    let dcdv[$c] = tdcd
+    let srd[$c] = tsr
+    let sfd[$c] = tsf
+    echo "dcd_ps_d$c = $&tdcd"
+    echo "slew_rise_vns_d$c = $&tsr"
+    echo "slew_fall_vns_d$c = $&tsf"
+  end
+  echo "pad_vl_ratio_r$&run = $&tvlr"
+  echo "req_after_allow_ps_r$&run = $&tym"
+  echo "latency_fall_ps_r$&run = $&tlf"
+  echo "latency_rise_ps_r$&run = $&tlr"
+  let tdin = {$tp}.dcdin
+  echo "dq_i_dcd_ps_r$&run = $&tdin"
+  let run = run + 1
+end
+end
+setplot $sp
+if $modes[1] = 0
+* slew summary: largest step between adjacent slew codes (% of the lower), both edges
+  let k = 1
+  let sstep = 0
+  let smono = 1
+  while k < 8
+    let a1 = 100*(srs[k]/srs[k-1]-1)
+    let a2 = 100*(sfs[k]/sfs[k-1]-1)
+    if a1 > sstep
+      let sstep = a1
+    end
+    if a2 > sstep
+      let sstep = a2
+    end
+    if a1 <= 0
+      let smono = 0
+    end
+    if a2 <= 0
+      let smono = 0
+    end
+    let k = k + 1
+  end
+  let smin = srs[0]
+  if sfs[0] < smin
+    let smin = sfs[0]
+  end
+  let smax = srs[7]
+  if sfs[7] > smax
+    let smax = sfs[7]
+  end
+  echo "slew_min_vns = $&smin"
+  echo "slew_max_vns = $&smax"
+  echo "slew_max_step_pct = $&sstep"
+  echo "slew_monotonic = $&smono"
+else
+* duty summary (R3)
+  let k = 1
+  let dstep = 0
+  let dmono = 1
+  while k < 16
+    let a1 = dcdv[k]-dcdv[k-1]
+    if abs(a1) > dstep
+      let dstep = abs(a1)
+    end
+    if a1 <= 0
+      let dmono = 0
+    end
+    let k = k + 1
+  end
+  let dlo = dcdv[0] - dcdv[8]
+  let dhi = dcdv[15] - dcdv[8]
+  let dneu = dcdv[8]
+  echo "duty_dcd_at_code8_ps = $&dneu"
+  echo "duty_range_lo_ps = $&dlo"
+  echo "duty_range_hi_ps = $&dhi"
+  echo "duty_max_step_ps = $&dstep"
+  echo "duty_monotonic = $&dmono"
+  let dsmin = vecmin(srd)
+  if vecmin(sfd) < dsmin
+    let dsmin = vecmin(sfd)
+  end
+  let dsmax = vecmax(srd)
+  if vecmax(sfd) > dsmax
+    let dsmax = vecmax(sfd)
+  end
+  echo "duty_slew_min_vns = $&dsmin"
+  echo "duty_slew_max_vns = $&dsmax"
+end
+let nrun = 4*run
+let gmin = gaps[0]
+let k = 1
+while k < nrun
+  if gaps[k] < gmin
+    let gmin = gaps[k]
+  end
+  let k = k + 1
+end
+let ov = -gmin
+echo "bbm_gate_gap_min_ps = $&gmin"
+echo "bbm_gate_overlap_ps = $&ov"
+.endc
+.end

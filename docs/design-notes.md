@@ -1,0 +1,267 @@
+# Design notes: failures met, their causes and fixes
+
+Each design failure met while building CONDAX, with its cause and fix. The
+lane-level notes come first; the block notes are taken from the block's own
+notes file (`docs/notes/`), which also holds its figures and what was run.
+
+## The lane (benches/lane.py, blocks/condax_slice.sp)
+
+1. Operating point of the calibration deck took minutes and then failed. Cause: in
+   the ZQ trial the DQ and DQS pads had nothing on them but ESD diodes (drivers off,
+   ODT off, DRAM in high impedance, channel open), so their DC level hung on diode
+   leakage alone. Fix: our ODT holds the idle pads at VDDQ during the ZQ trials.
+2. Each ngspice run of the whole slice spent 5.5 minutes before its first time point.
+   Cause: the kit's binned transistor models are expanded for every instance (about
+   60 bins each, 3,583 transistors in the slice); ngspice's default keeps every bin.
+   Fix: `set ngbehavior=hs` (ngspice keeps only the bin a device uses) in each lane
+   run folder's `.spiceinit`, 2.4 minutes at tt; and the calibration reads its
+   circuit once into libngspice and changes the code sources with `alter` between
+   trials (each trial still starts from its own operating point).
+3. A transient of the whole slice costs about 0.2 s a time point at tt (45 ms a
+   matrix load for 3,583 BSIM4 devices). Cause: device count. Fix so far: the
+   PRBS runs are cut to one PRBS7 period plus start-up and a 20 ps maximum step;
+   `bypass=1` saves about 20%. The architecture's CI plan (a CPU second a bit)
+   is missed by several times; leaner flops in tx_ser and rx_deser are the next step.
+
+## tx_ser (from docs/notes/tx_ser.md)
+
+1. First run: flops dead, 9 CPU-minutes. The local clock inverter of both
+   flop cells had its ports swapped (it drove the clock net backwards).
+   Fixed the instance.
+2. The bench's bit check passed while dq_o was stuck: `!=` is not an
+   operator in ngspice's control language (it parsed `!` as a vector and
+   warned only). Now `ne`; the bench also prints the number of dq_o crossings
+   it timed, and a missing crossing makes a `meas` fail (sim.py exits 1).
+3. NAND2 legs into a NAND3 for the clock select: the ck0 and ck180 legs sat at
+   different depths of the NAND3's n stack, so mode 10 was 25 ps (0.04 UI)
+   late against 01. Replaced by identical transmission-gate legs.
+4. Legs driven straight from the pins: in 01 and 10 the ck0 and ck180 pins
+   each drove two selected lines (DQ and DQS), their edges slowed and dq_o
+   moved 18 ps between modes. Each leg now has its own inverter from the pin.
+5. Clocked-inverter mux: its stack nodes float while the input changes, so
+   an edge's time depended on older bits: 28 ps of ISI spread and 28 ps
+   rise/fall difference (dq_jitter_pk_ps = 57). Replaced by the
+   transmission-gate mux with driven inputs: spread within each edge type
+   now below 0.5 ps.
+6. Rise against fall of the output: p 2.6 / n 1.8 gave dq_o rising 18 ps
+   late, p 3.2 / n 1.4 falling 16 ps late (both into the stand-in load);
+   p 2.9 / n 1.6 gave 3.1 ps skew into the stand-in but 6.3 ps into the real
+   tx_drv (its dq_i is one n 0.42 / p 0.84 inverter, lighter than the stand-in
+   n 2 / p 4); now p 2.8 / n 1.7.
+7. The DQS crossings sat 6 to 8 ps late against dq_o mid-bit (all modes):
+   each DQS clock line drives two muxes (dqs_o, dqs_ob), each DQ line one. A
+   dummy mux on the DQ lines fixed it (0.2 ps at tt).
+8. sim.py treated ngspice's "Dynamic gmin stepping failed" note as a failure
+   once the three tx_drv loads were in (the operating point then converged by
+   true gmin stepping). The bench now sets `.options gminsteps=0 itl1=300`.
+9. Bench CPU: about 3 CPU-minutes at tt with the stand-in loads (about 700
+   transistors in the block, 66 ns, ~8000 time points at ~20 ms each), and
+   more with three tx_drv copies as loads (13 minutes wall on a machine with
+   load average ~25, so the CPU share is not known exactly): over the 90 s
+   aim. Shortened from 91 ns by loading the registers during reset (no flush).
+
+## tx_drv (from docs/notes/tx_drv.md)
+
+1. `m=` on an X instance of a user subcircuit is ignored by ngspice 45 when the
+   subcircuit holds kit X devices (checked: one unit with m=1 and m=44 gave the
+   same 18.2 kohm); `m=` on a kit device instance works. First netlist: every
+   sub-leg was weight 1. Fix: the weight is a subcircuit parameter `k` passed
+   as `m={k}` to the kit devices. **`blocks/odt_leg.sp` has the same problem**
+   (`XU0..XU5 ... odt_leg_unit m=1..32`): its trim weights are all 1.
+2. Data nfet on the pad (poly below it): the nfet's source rides on the poly and
+   it saturates: R 31 ohm at pad 0.45 V, 40 at 0.9, 72 at 1.8; small-signal
+   167 ohm at 0.9 V; two-leg level 0.196 instead of 0.25. Fix: poly at the pad,
+   nfet source at vss: R 39.9 / 40.1 / 40.5 (0.45 V / 0.9 V / slope at 0.9 V).
+3. A series static code nfet per unit doubles the nfet share and the corner
+   spread (unit sweep: W 0.42 units spread 1.39x at ss, 0.75x at ff). Fix: code
+   on the gate (transmission gates), one W 0.55 nfet per unit (1.20x / 0.84x).
+4. Pad capacitance: 32 base units cost ~270 fF. Fix: compact base poly
+   (805 -> 628 fF at tt). Still far over budget (see below).
+5. Dynamic gmin stepping does not converge on the pad assembly's DC op and
+   `sim.py` treats its "failed" warning as a failure. Fix: `.options
+   gminsteps=0` (source stepping) and, in the transient decks, a `.nodeset`.
+   At ff one DC op still prints "source stepping failed" before converging
+   another way, so `sim.py` exits 1 there although every figure printed (open).
+6. Finger pre-driver first sized 0.8/1.6 um a unit: `gb` edges 400-750 ps,
+   latency 1.2 ns. At 2.4/8 um the pad rise was RC-limited (pad ~2 pF x 40 ohm)
+   and the slew code no longer moved it; set to 1.2/4 um.
+7. Duty codes 0..8 first gave only 4 ps (the interlock, not D1, set the falling
+   edge): pull-up turn-off + sense arrived after the request. Fix: 4 more
+   common delay stages (request now 94 ps after `allow` at duty 0). Duty step
+   first 3.2 ps (delay-cell driver too strong): driver 0.42/0.84 gives ~7 ps.
+8. The intrinsic DCD at duty 8 with a code-8 replica was ~-50 ps (the pad rise
+   needs `pdg` to fall 1.8 -> ~0.6 V, its fall only 0 -> ~0.6 V). Fix: replica
+   at code 0, so code 8 sits mid-range and near zero DCD.
+9. BBM in PRBS: see the PRBS section (pull-up now also waits for an empty
+   request path, and for a 4-stage hold-off after the pull-down gate sense).
+
+## odt_leg and pad_esd (from docs/notes/odt_leg.md)
+
+- `m=` on an instance of the block's own nested subcircuit (`odt_leg_unit m=8`)
+  did not multiply it in ngspice: every binary sub-leg conducted as weight 1 and
+  the code table was non-monotonic (steps up to 9% of 240 ohm at codes 8, 16, 32).
+  Fix: the unit takes a parameter k and every device inside carries m={k}; the
+  table is then monotonic with even steps. (`m=` on a kit device's own instance,
+  e.g. the res_high_po, does work.)
+- First cut was 247 ohm at code 32 (240 at code 36): switch widths and poly
+  lengths scaled by 3% together.
+- Bench: vectors made in one ngspice plot are not seen in the next analysis's
+  plot; values passed on with `set` variables.
+- The leakage read through the 50 ohm source at the op gave a false 6 uA: the kit's
+  pd2nw diode model settles the pad ~0.3 mV off (the op converges within its
+  voltage tolerance with the diode's ~1e-12 S conductance), and tighter options did
+  not change it. The bench reads the leakage at the rails instead (what the diodes
+  pass into vddq and vss), which is the pA figure above.
+
+## slicer and vref_dac (from docs/notes/slicer.md)
+
+1. **Hysteresis from the NAND latch loading the StrongARM directly.** First
+   cut: on/op straight into the NAND latch's upper inputs. At +-10 mV the
+   slicer always answered 0 (tt): the NAND input's gate charge depends on the
+   latch's state (the upper nfet's channel is formed only when the NAND's
+   output is low), an imbalance of ~2 fF on a ~12 fF node. Moving on/op to the
+   lower (vss-side) inputs left 7.5 mV of hysteresis at tt (threshold -3.7 mV
+   after a 1, +3.8 mV after a 0: the NAND's pfet is in saturation on one
+   side and in triode on the other). Fix: two inverters between each
+   StrongARM output and the NAND latch (the first one is reset to the same
+   state on both sides every cycle). Hysteresis now <= 0.16 mV at tt (the
+   search's step) over 50 seeds. Cost: ~60 ps of clk-to-q.
+2. **Tail too strong for the latch (slow decision).** With a 6 um tail and a
+   4/0.3 um pair, x1/x2 collapsed to 0 in ~40 ps, before on/op moved; the pair
+   left saturation and the integration gain was ~0.3, so 10 mV reached the
+   latch as ~1 mV and clk-to-q was 289 ps at tt. Fix: pair 12/0.15 um (more gm
+   than 4/0.3; now 16/0.15 for offset), latch nfets 3 um, and the buffer's first inverter skewed
+   (p 2.5 / n 0.42 um) so that it fires early in on/op's fall.
+3. **Offset over budget with an 8/0.15 um pair**: 8.32 mV sigma over seeds 1
+   to 25. 12/0.15 um gave 7.90 mV over seeds 1 to 50 at tt but 8.12 mV over
+   seeds 1 to 25 at ss. Fix: 16/0.15 um (7.15 mV tt, 7.13 mV ss).
+4. **Kick-cancel on inn only made a systematic offset.** With XMKN alone, the
+   threshold moved by +8.4 mV between equal 40 ohm sources and by +17.7 mV in
+   the lane's configuration (inp 40 ohm + 200 fF, inn 3 kohm + 1.3 pF), against
+   0 and +8.5 mV with no cancel device: the cancel charge arrives on the clock
+   edge, before the pair's own kick. Fix: a cancel device on each input
+   (threshold 0 between equal sources; lane configuration see the figures).
+   Without any cancel device the kick at inn through 3 kohm and 1.3 pF was
+   9.2 mV (ss) and recovered with a 3.9 ns time constant (no settling within
+   0.5 UI; a burst's first decisions would see a different threshold).
+5. **Memory at ss from slow x-node reset.** With 1 um x-node reset pfets the
+   threshold after a 1 and after a 0 differed by 2.5 mV at ss, 1.35 V and by
+   9.8 mV at 1.7 V (and 1 mV toggling failed). Fix: 3 um (XMR3/XMR4) and 2 um
+   on on/op (XMR1/XMR2): thresholds after a 1 and after a 0 then within 0.94, 0.63, 1.25, 1.56 mV at 0.9, 1.35, 1.6, 1.7 V (ss; 12 um pair, before XMR1/XMR2 went to 2 um).
+6. **clk-to-q at ss (not fixed, budget missed).** See below.
+1. **Tree resistance near 0.9 V.** First cut with 1/2 um gates: 77 kohm at
+   code 4 (both halves of each gate weak there: the body effect lifts the
+   nfet's threshold at a 0.9 V source, and the pfet's overdrive is only 0.9 V
+   minus its raised threshold); tau with 1.3 pF ~100 ns. Fix: 8/16 um gates,
+   codes buffered by larger inverters: worst over all codes 11.4 kohm at tt,
+   12.1 kohm at ss (code ~16, 1.05 V; 3.3 kohm of it is the ladder).
+2. **Settling read against the run's own end value was optimistic.** The
+   first settling figure (28 ns) took the final value from the last samples of
+   a 65 ns run while the ladder itself was still recovering; the bench now
+   takes the DC value at code 63 as the reference and runs to 110 ns (34 ns at
+   tt). The last part of the approach is slow (1.6453 V at 60 ns, 1.6472 V at
+   108 ns against 1.6479 V DC): the ladder and the trees' inner nodes
+   recovering.
+3. **One tree's step disturbs the other output.** Charging 1.3 pF by 0.8 V
+   through the ladder sags every tap (tap 63 by 110 mV, tap 39 by 50 mV at the
+   step); vref_o at code 39 moves by ~39 mV peak to peak and is back within
+   0.5 LSB after 55 ns at tt and 70 ns at ss. The logic must wait >= 100 ns after a code
+   change on either phase before it trusts either slicer.
+4. **Settling measure vs kick.** The slicer's kick makes 8 mV spikes of ~50 ps
+   at each clock edge on vref_e; a plain "last time outside 0.5 LSB" never
+   settles. The bench reads vref_e as the slicer does: 15 ps before each
+   rising clock edge starts.
+
+## dqs_rx and dqs_dly (from docs/notes/dqs.md)
+
+1. Bench run time. The first sweep deck took 26 s a code (2 ps maximum time
+   step, 4 ns a run, ~550 MOS): 128 codes would cost ~55 min. Cause: matrix
+   load of every device at every time point. Fix: the time step is capped at
+   20 ps (adaptive below), each run stops after dqs_d's first falling edge,
+   and the added duty is computed from the first edges alone (tinb - tin,
+   tfl - tin). Against 5 ps steps the 20 ps cap moved single code steps by
+   less than 0.5 ps at tt (codes 0, 1, 7, 8, 9). Still missed: the full
+   sweep cost 7.2 (tt), 8.5 (ss) and 11.9 (ff) CPU-minutes, on a machine
+   shared with other runs, against the ~3 CPU-minute target. Ways left: time
+   the 96 codes whose fine part is 1..6 on the rising edge alone (about a
+   third shorter), or run four codes side by side in one transient (four
+   line instances on one receiver) to share the fixed cost per run.
+2. First fine unit too large. With 0.5 x 0.5 um capacitors and a minimum
+   inverter driving f, one unit was 39 ps against a 85 ps cell: code 7 to 8
+   would step backwards. Fix: the f driver is the chain's inverter, the unit
+   0.42 x 0.175 um; then 8.4-9 ps a unit against a 67 ps cell.
+3. Receiver duty. With 1:1 mirrors and a 1.2/1 first inverter, dqs was high
+   80 ps longer than low (rx_dcd_ps 40): x falls late, because the pfet
+   diode node of the side that turns off recovers slowly and its mirror
+   (XP3) fights the pull-down. A 1.4:1 nfet mirror cured full swing (0.7 ps)
+   but is a static offset: at 150 mV the duty was 47% (-33 ps). Fix: 1:1
+   mirrors and the first inverter's trip point raised (pfet 3.2 um), which
+   meets the slow edge earlier: within about +-5 ps at 0.07 to 0.9 V input
+   at tt, ss and ff (variant bench, see the table below).
+4. Common mode 1.6 V at 150 mV fails: the pair's drains sit ~0.8 V (pfet
+   diode drop), so at a 1.6 V gate the input nfets leave saturation. POD
+   reads centre at ~1.35 V, where it passes; wider load pfets (a smaller
+   drop) would widen the range. Not fixed.
+
+Receiver variants (scratch decks, not kept; 40 ohm / 200 fF legs, 8 fF
+load; dcd = half the high-low difference of dqs, ps):
+
+| nfet mirror XN3/XN5 | first inverter pfet | corner | 0.9 V | 150 mV | 70 mV |
+|---|---|---|---|---|---|
+| 1:1 | 1.2 um | tt | 40.7 | 44.8 | 73.8 |
+| 1.4:1 | 1.2 um | tt | 0.5 | -33 (full bench) | |
+| 1:1 | 3.0 um | tt / ss / ff | 4.5 / 1.5 / 3.5 | -0.1 / -3.4 / -3.1 | 6.3 / 5.6 / -6.0 |
+| 1:1 | 3.6 um | tt / ss / ff | -2.1 / -6.8 / -2.5 | -8.5 / -14.0 / -10.6 | -5.3 / -8.6 / -16.5 |
+| 1:1 (kept) | 3.2 um | tt, bench | 3.4 | -2.1 | |
+
+Load pfets 6 or 8 um instead of 4 (a smaller diode drop, for a higher common
+mode) made the duty worse at 1.35 V (8.0 and 12.7 ps at 0.9 V) and were
+not kept; with 4 um, 150 mV at a 1.6 V common mode passes at every corner.
+
+## rx_deser (from docs/notes/rx_deser.md)
+
+- First reframe run stopped at t = 0 with "timestep too small" (trouble reported on the
+  code sources' branches). Cause, found by removing parts one at a time: the three
+  `pad_esd` instances (diode models print "IKR too small"); without them the deck runs.
+  Fix in the bench: a 200 fF capacitor per pad, as `dqs_dly_tb` does. The lead should know
+  that `pad_esd` in a transient deck of this kind failed here (not investigated further).
+- The code read back from the code nets (sum of v(code_i)/VDD) wobbled by +-1 code while
+  the line switched (the code nets couple to the tap gates); the checker took that as code
+  steps. Fix: the deck writes the code from thresholded bits.
+- One code step arrives as several bit changes tens of ps apart: the checker merges
+  changes closer than 500 ps into one step.
+- The first schedule put the first ungated step before the first rclk edge (the line's
+  insertion at code 127 is 2.03 ns at tt), so the frame phase before the step could not be
+  read; the steps now follow an rclk edge.
+- Divider race on a narrow first strobe pulse (ss, first version): rclk was a flop on
+  dqs_db with d = not a, and ee had d = nor(a, b): both captured at B0 what a changed at
+  D0, half a strobe cycle (or one narrow first pulse) earlier; with a's 280 ps clk-to-q
+  at ss and a 180 to 240 ps first pulse (a short /tmp deck at ss failed at every width
+  from 120 to 240 ps), rclk rose at B0 and the frame slipped. Fix: r takes d = b (b first
+  changes at D1) and ee = r and not b, so no path from D0 ends at B0; rclk now rises at
+  B1, B5 .. (frame 0 at B5, 1 cycle after the odd half loads).
+- Runtime: the first rx_deser_tb (14 frames, 56-point sweep, 4 ps steps) took 11 CPU-min;
+  cut to 4 frames, a 14-point sweep and 10 ps steps (2.3 CPU-min). reframe_tb is about
+  5 CPU-min at tt with 20 ps steps: over the ~2 min aim (see below).
+
+## channels and the DRAM model (from docs/notes/channel.md)
+
+1. First cut: 17 loss cells per line, each between T-line segments, coupled
+   L-C at every cell. The 150 ns `ch_long` transient took 35 CPU-s and 476 MB.
+   Cause: 57 TRA lines and about 1000 nodes. Fix: matched (constant-resistance
+   bridged-T) loss cells, which can be cascaded without T lines between them:
+   4 cells and 3 T lines per line, 8.7 CPU-s.
+2. Fitting each cell's Z1 to exp(u l/K) - 1 (exact loss per cell) failed:
+   NNLS error above 100% (the target is not a positive-real R||L chain). Fix:
+   first-order Z1 = z0 u l/K, exact as R||L, with a loss scale to meet the
+   800 MHz figure; shape within 0.35 dB of the continuous line to 3 GHz.
+3. The first eye-width search scanned each integer-UI delay with a circular
+   phase and split an eye that straddled two delays (540 ps instead of 625 ps
+   on a clean synthetic stream). Caught by the known-answer test. Fix: scan
+   one continuous delay range.
+4. ngspice's wrdata repeats a time point at breakpoints; the reader rejected
+   the file as non-increasing. Fix: drop repeated points, still reject
+   decreasing time.
+5. First crosstalk setting (Cm/C 0.30, K 0.10) gave 110 ps worst-case loss;
+   0.13/0.043 gave 49 ps; 0.10/0.033 gives 39 ps (kept).
+

@@ -1,0 +1,78 @@
+# Calibration and training
+
+What the logic does to calibrate and train one slice, step by step, and what
+each step may rely on. Steps 1 and 2 run on transistors in the lane today
+(`benches/lane.py`); steps 3 to 7 are rules for the logic, which is not built
+yet (`signoff/pending`: logic, training-steps). Nothing from the model's tables
+is given to the logic: it learns through the ports the transistors have
+(comparator decisions and deserialised words).
+
+The technique follows "Dynamic multi-parameter calibration for output signals"
+(calibrating the real off-chip driver, no replica and no added pin: the
+sections on impedance, then slew rate and duty cycle measured with the
+receiver already on the pin) and "A Well-Matched Pair (Comp Impedance
+Compensation)" (ZQ calibration against 240 ohm, Comp and ODT as the two sides
+of impedance matching, sweep-and-pick training).
+
+1. **ZQ.** The ZQ pin's `odt_leg` pulls up against the board's 240 ohm; the ZQ
+   comparator (a `slicer` on vmid = VDDQ/2, clocked by wclk) decides; the logic
+   searches the 6-bit trim by successive approximation, MSB first (a trial is
+   kept when the pad stays below vmid). The result is within one step below
+   the exact code. Open ZQ: the pin sits at VDDQ, every trial reads "too
+   strong", the search ends at code 0 with every decision the same, and the
+   logic reports a time-out and keeps the ODT's reset code.
+2. **ODT code to every leg**: six on DQ, six on each DQS pad.
+3. **Pull-down.** DRAM DQ and DQS in high impedance, DQ driving low with its
+   own ODT on; the even DQ slicer compares the pad with Vref code 4
+   (0.5003 VDDQ); successive approximation over pd_code. The slicers are
+   clocked through the DQS loopback (our DQS drivers into our own `dqs_rx`,
+   unterminated). The logic waits at least 8 round trips of the open-ended
+   channel before each decision; a transistor bench starts each trial code
+   from its operating point instead (no DC current flows in the channel) and
+   simulates one decision (review R10). The DQS drivers take the DQ driver's
+   pull-down, slew and duty codes: they are copies with equal loads, and the
+   loopback cannot observe their levels (second review, case 3).
+4. **Delay scale.** Write condition (DRAM ODT on, ours off), pattern 11110000.
+   The pad swings from VDDQ down to VDDQ Ron / (Ron + Rtt); at ff with a
+   36 ohm DRAM and our 40 ohm pull-down it only reaches 0.526 VDDQ, so a
+   slicer at VDDQ/2 would never see a crossing. **The slicer threshold for
+   this step is mid-swing: Vref code 39 (0.7475 VDDQ)**; VDDQ/2 (code 4) is
+   for step 3 only (second review, case 1). Find a DQ crossing code with DQS
+   launched on ck90, then on ck0 or ck180 (dqs_ph): exactly 312.5 ps apart,
+   so the logic learns codes per half UI in situ. **The slicer and the dqs_ph
+   launch are chosen so that every crossing the step needs lies inside the
+   delay range**: one slicer samples once a strobe cycle (1250 ps) while the
+   line may span only 650 to 800 ps, so the logic tries the even slicer and
+   then the odd one (half a strobe cycle apart) and keeps, for all levels of
+   steps 4 and 6, the one whose crossings lie away from both range ends
+   (second review, case 4). Nothing from the model's tables is given to the
+   logic.
+5. **Levels.** VOH is VDDQ by construction (no DC current flows when high).
+   VOL is read with two of our ODT legs also on (120 ohm, known after step
+   2): `tx_drv` has an `odt2_en` input and splits its pull-up gate net into
+   `pu_b2` (two legs) and `pu_b4` (four legs), so that two legs, and not six,
+   can be on (second review, case 5; the two-leg pad level is measured on
+   transistors by `benches/tx_drv_tb.sp`). The logic back-computes VOL/VDDQ
+   and the 20% and 80% codes as ratios of VDDQ.
+6. **Duty, then slew, then duty again** (review R3), pattern 11110000 with the
+   DRAM terminated; the slicer chosen in step 4 is swept in time by the delay
+   code at the 20%, 50% and 80% levels, giving rise and fall times (codes per
+   half UI from step 4) and the high and low times. The 8-UI pattern makes a
+   slipped strobe divider show as a rotated word, never as an edge. The DQS
+   drivers are not measured through the loopback (it sees only where DQS_t
+   equals DQS_c: neither slew nor a common duty error is observable there);
+   they take the DQ driver's codes (step 3).
+7. **Read.** The DRAM drives PRBS7 with an edge-aligned DQS after a static
+   preamble; two-pass search (coarse grid, then fine) of each phase's Vref
+   code and the shared DQS delay to the centre of the passing region; a region
+   cut by either end of the delay range is joined to its copy one UI away
+   (codes per UI from step 4, review R7); word alignment by bit slip.
+
+**Strobe enable and re-framing (review R6, second review case 2).** Every
+delay-code change happens with `dqs_rx.en` low. The deserialiser's divider is
+re-framed by protocol, never at an uncontrolled phase: the DRAM (or our DQS
+drivers, for the loopback) holds a static preamble (DQS_t low, DQS_c high, no
+edges); inside it the logic raises `en`, then releases `rd_rst_b`; the first
+strobe edge after the preamble then starts the frame, so the word alignment
+trained once holds from burst to burst. The lane's read runs follow this
+order (en at 2 ns, rd_rst_b at 3.5 ns, first strobe edge at 5 ns).
