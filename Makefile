@@ -2,6 +2,8 @@
 #   make lane     the whole transistor lane at tt (calibration, four PRBS7 runs)
 #   make test     what CI runs: unit tests, then signoff run on each configuration
 #   make blocks   each block's bench at tt (figures its budget names)
+#   make delay    the DQS delay line over 128 codes at tt, ss and ff (about 20 to 50
+#                 CPU-minutes a corner: a long sweep, kept out of CI; docs/notes/delay.md)
 #   make tables   gm/ID and delay tables (docs/sizing-tables.md)
 #   make channel  regenerate the channel ladders from channel/rlgc.py
 #   make plots    docs/channel_loss.png
@@ -11,7 +13,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BLOCK_BENCHES := $(wildcard benches/*_tb.sp)
 
-.PHONY: lane test unit signoff blocks tables channel plots clean
+.PHONY: lane test unit signoff blocks delay tables channel plots clean
 
 lane:
 	signoff sim signoff/condax.toml lane --corner $(CORNER)
@@ -29,6 +31,10 @@ test: unit signoff
 blocks:
 	@set -e; for d in $(BLOCK_BENCHES); do echo "== $$d ($(CORNER))"; \
 	  $(PYTHON) benches/sim.py $$d --corner $(CORNER); done
+
+delay:
+	@set -e; for c in tt ss ff; do echo "== benches/delay.sp ($$c)"; \
+	  $(PYTHON) benches/sim.py benches/delay.sp --add-includes --corner $$c; done
 
 tables:
 	$(PYTHON) benches/tables.py

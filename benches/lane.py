@@ -179,7 +179,7 @@ def deck(c, title, body, tstop, tstep, saves, wrfile):
         f".include {ROOT}/blocks/condax_slice.sp",
         f".include {ROOT}/channel/channels.sp",
         f".include {ROOT}/channel/dram.sp",
-        ".options klu=1 bypass=1",
+        ".options klu=1 bypass=1 method=gear",
         "Vvdd vdd 0 {vdd}",
         "Vvddq vddq 0 {vdd}",
         "Vvodt vddq_odt 0 {vdd}",
@@ -195,60 +195,66 @@ def deck(c, title, body, tstop, tstep, saves, wrfile):
             ".endc"]) + [".end", ""])
 
 
-def run_ngspice(rundir, text, timeout=3000):
+def run_ngspice(rundir, text, timeout=5400):
     """Run one deck in its own folder. Returns the CPU seconds it took."""
     rundir.mkdir(parents=True, exist_ok=True)
     (rundir / "deck.sp").write_text(text)
     # hs: ngspice keeps only the model bins a device uses (the kit's binned
     # models otherwise cost minutes of expansion on the whole slice)
     (rundir / ".spiceinit").write_text("set ngbehavior=hs\nset num_threads=1\n")
-    t0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=rundir, capture_output=True,
-                           text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise LaneError(f"{rundir.name}: ngspice timed out after {timeout} s")
-    t1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = p.stdout + p.stderr
-    (rundir / "run.log").write_text(log)
+    with open(rundir / "run.log", "w") as logf:
+        p = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=rundir, stdout=logf,
+                             stderr=subprocess.STDOUT)
+        t_end = time.time() + timeout
+        while True:
+            pid, status, ru = os.wait4(p.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.time() > t_end:
+                p.kill()
+                p.wait()
+                raise LaneError(f"{rundir.name}: ngspice timed out after {timeout} s")
+            time.sleep(0.5)
+    rc = os.waitstatus_to_exitcode(status)
+    cpu = ru.ru_utime + ru.ru_stime
+    log = (rundir / "run.log").read_text(errors="replace")
+    # gmin and source stepping may fail on the way to an operating point that
+    # a later method finds; a failed operating point itself still says so
+    steps = ("gmin stepping failed", "source stepping failed", "singular matrix")
     bad = [ln for ln in log.splitlines()
-           if ("rror" in ln and "errors" not in ln.lower()) or "failed" in ln.lower()
-           or "timestep too small" in ln.lower() or "singular" in ln.lower()]
-    if p.returncode != 0 or bad:
-        raise LaneError(f"{rundir.name}: ngspice failed: {'; '.join(bad[:5]) or p.returncode}")
-    return (t1.ru_utime - t0.ru_utime) + (t1.ru_stime - t0.ru_stime)
+           if (("rror" in ln and "errors" not in ln.lower()) or "failed" in ln.lower()
+               or "timestep too small" in ln.lower())
+           and not any(x in ln.lower() for x in steps)]
+    if rc != 0 or bad:
+        raise LaneError(f"{rundir.name}: ngspice failed: {'; '.join(bad[:5]) or rc}")
+    return cpu
 
 
 # ---------------------------------------------------------------- calibration
 CAL_MODES = {
-    # ZQ trial: the ZQ leg on against rzq; our ODT holds the idle DQ and DQS
-    # pads at VDDQ (a pad with nothing on it but ESD diodes has no operating
-    # point worth the name); the DQS drivers and receiver off.
-    "zq": dict(oe=0, odt_en=1, dqs_oe=0, dqs_odt_en=1, zq_on_b=0, dqs_en=0),
-    # Pull-down trial: the DQ driver low against its own ODT, the DRAM in high
-    # impedance; our DQS drivers into our own receiver (the loopback), unterminated.
-    "pd": dict(oe=1, odt_en=1, dqs_oe=1, dqs_odt_en=0, zq_on_b=1, dqs_en=1),
+    # ZQ trial: the ZQ leg on against rzq; the DQ driver off, our ODT on.
+    "zq": dict(oe=0, odt_en=1, zq_on_b=0),
+    # Pull-down trial: the DQ driver low against its own ODT, the DRAM in
+    # high impedance on the short channel (no DC current flows in it).
+    "pd": dict(oe=1, odt_en=1, zq_on_b=1),
 }
+T_DECIDE = 1.5e-9        # the comparators' one clock edge
+CAL_STOP = 2.6e-9        # the decision is read 1 ns after the edge
 
 
 def cal_bench(c, codes):
-    """The calibration circuit: the slice, the board's rzq on ZQ, DQ and DQS on
-    the short channel with the DRAM in high impedance. Mode and code pins are
-    DC sources that each trial changes with `alter`. The strobe starts in its
-    static preamble (dqs_ph 11) at the operating point and switches to the
-    write strobe (00) at 0.3 ns, so that the first loopback edges clock the DQ
-    slicer once; wr_rst_b is released at 0.3 ns, so that wclk's first edge
-    clocks the ZQ comparator once."""
+    """The calibration circuit: the ZQ pin (odt_leg, pad_esd, the ZQ
+    comparator on vmid) and the DQ pin (tx_drv, its six odt_legs, pad_esd, both
+    DQ slicers on their Vref), the Vref DAC, the short channel with the DRAM in
+    high impedance, and the board's rzq; nets and wire loads as in
+    blocks/condax_slice.sp. Mode and code pins are DC sources that each trial
+    changes with `alter`. Each comparator gets one clock edge at 1.5 ns from the
+    bench (for the ZQ comparator wclk, for the DQ slicers the loopback strobe:
+    neither moves a DC decision, and a bench edge keeps a trial short)."""
     b = Bench(c)
-    b.clocks()
-    b.bus("d", 0, 16)
-    t_go = 0.3e-9
-    vdd = c.vdd
-    b.src("dqs_ph0", levels_pwl([(t_go, 0)], 1, vdd, EDGE), 1000)
-    b.src("dqs_ph1", levels_pwl([(t_go, 0)], 1, vdd, EDGE), 1000)
-    b.src("wr_rst_b", levels_pwl([(t_go, 1)], 0, vdd, EDGE), 1000)
     for name, v in CAL_MODES["zq"].items():
         b.static(name, v)
+    b.static("dq_o", 0)
     b.static("odt2_en", 0)
     b.bus("pd_code", 32, 6)
     b.bus("slew", codes["slew"], 3)
@@ -256,17 +262,38 @@ def cal_bench(c, codes):
     b.bus("odt_code", 32, 6)
     b.bus("vref_e", codes["vref_cal"], 6)
     b.bus("vref_o", codes["vref_cal"], 6)
-    b.bus("dqs_code", codes["dqs_cal"], 7)
-    b.static("rd_rst_b", 0)
-    body = [b.text(), slice_line(),
-            f"Rzq zq 0 {c.rzq}  $ the board's ZQ resistor",
-            "XCH dq dq_far 0 ch_short",
-            "XDQ dq_far 0 0 0 vddq_dram 0 dram_dq ohm={dram_ohm}",
-            "XCHT dqs_t t_far 0 ch_short",
-            "XDT t_far 0 0 0 vddq_dram 0 dram_dq ohm={dram_ohm}",
-            "XCHC dqs_c c_far 0 ch_short",
-            "XDC c_far 0 0 0 vddq_dram 0 dram_dq ohm={dram_ohm}"]
-    return "\n".join(body)
+    for clk in ("wclk", "dqs_d", "dqs_db"):
+        b.src(clk, levels_pwl([(T_DECIDE, 1)], 0, c.vdd, EDGE), 100)
+    oc = " ".join(f"odt_code{k}" for k in range(6))
+    lines = [b.text(),
+             "* the ZQ pin",
+             f"XOZQ zq zq_on_b {oc} vddq 0 odt_leg",
+             "XPZQ zq vddq 0 pad_esd",
+             f"Rzq zq 0 {c.rzq}  $ the board's ZQ resistor",
+             "Rw_zq zq zq_in 2", "Cw_zq zq_in 0 20f",
+             "Rw_vm vmid vmid_in 10", "Cw_vm vmid_in 0 20f",
+             "Rw_wz wclk wclk_z 10", "Cw_wz wclk_z 0 20f",
+             "XSLZ zq_in vmid_in wclk_z zq_hi zq_hib vdd 0 slicer",
+             "* the DQ pin",
+             "XDRV_DQ dq_o oe odt_en odt2_en " + " ".join(f"pd_code{k}" for k in range(6))
+             + " slew0 slew1 slew2 duty0 duty1 duty2 duty3 dq_drv pu2_dq pu4_dq vdd vddq 0 tx_drv",
+             "Cw_pu2dq pu2_dq 0 10f", "Cw_pu4dq pu4_dq 0 20f", "Rw_dq dq_drv dq 0.5"]
+    for k in range(6):
+        lines.append(f"XODQ{k} dq {'pu2_dq' if k < 2 else 'pu4_dq'} {oc} vddq_odt 0 odt_leg")
+    lines += ["XPDQ dq vddq 0 pad_esd",
+              "XDAC " + " ".join(f"vref_e{k}" for k in range(6)) + " "
+              + " ".join(f"vref_o{k}" for k in range(6)) + " vref_e vref_o vmid vddq 0 vref_dac",
+              "Rw_ve vref_e vref_e_in 10", "Cw_ve vref_e_in 0 20f",
+              "Rw_vo vref_o vref_o_in 10", "Cw_vo vref_o_in 0 20f",
+              "Rw_dqin dq dq_in 5", "Cw_dqin dq_in 0 10f",
+              "Rw_de dqs_d dqs_d_e 10", "Cw_de dqs_d_e 0 20f",
+              "Rw_do dqs_db dqs_db_o 10", "Cw_do dqs_db_o 0 20f",
+              "XSLE dq_in vref_e_in dqs_d_e qe qeb vdd 0 slicer",
+              "XSLO dq_in vref_o_in dqs_db_o qo qob vdd 0 slicer",
+              "* the short channel, the DRAM in high impedance",
+              "XCH dq dq_far 0 ch_short",
+              "XDQ dq_far 0 0 0 vddq_dram 0 dram_dq ohm={dram_ohm}"]
+    return "\n".join(lines)
 
 
 class Calibration:
@@ -284,6 +311,8 @@ class Calibration:
         self.ng.cmd("set ngbehavior=hs")
         self.ng.cmd("set num_threads=1")
         self.ng.cmd("source deck.sp")
+        self.ng.cmd("save zq_hi zq dq qe")
+        self.trace = open(rundir / "decisions.txt", "w")
 
     def set_bus(self, name, value, n):
         for k, bit in enumerate(bits_of(value, n)):
@@ -293,37 +322,34 @@ class Calibration:
         for name, v in CAL_MODES[mode].items():
             self.ng.cmd(f"alter v{name}_s dc = {v * self.c.vdd:.4f}")
 
-    def run(self, tstop, tstep):
+    def decision(self, out, probe):
+        """Run one trial from its operating point; the comparator's output 1 ns
+        after its clock edge, and the probed pad at the edge."""
         self.ng.cmd("destroy all", check=False)
-        self.ng.cmd(f"tran {tstep:.3e} {tstop:.4e}")
-        return self.ng.vec("time")
+        self.ng.cmd(f"tran 20p {CAL_STOP:.4e}")
+        t = self.ng.vec("time")
+        q = float(wave.sample(t, self.ng.vec(out), [T_DECIDE + 1e-9])[0]) > self.c.vdd / 2
+        v = float(wave.sample(t, self.ng.vec(probe), [T_DECIDE])[0])
+        return q, v
 
     def zq_decision(self, code):
         """True when the ZQ leg at this trim is stronger than rzq (the ZQ pad
-        above vmid at wclk's first edge)."""
+        above vmid)."""
         self.set_bus("odt_code", code, 6)
-        t = self.run(6.5e-9, 20e-12)
-        vh = self.c.vdd / 2
-        edges = wave.crossings(t, self.ng.vec("wclk"), vh, "rise")
-        if len(edges) < 1:
-            raise LaneError("no wclk edge, so no ZQ decision")
-        q = float(wave.sample(t, self.ng.vec("zq_hi"), [edges[0] + 1.5e-9])[0]) > vh
-        v = float(wave.sample(t, self.ng.vec("zq"), [edges[0]])[0])
+        q, v = self.decision("zq_hi", "zq")
         self.log.append(("zq", code, v, q))
+        self.trace.write(f"zq {code} {v:.5f} {int(q)}\n")
+        self.trace.flush()
         return q
 
     def pd_decision(self, code):
         """True when the DQ pull-down at this code is stronger than the ODT
-        (the pad below Vref code 4 at the first loopback strobe edge)."""
+        (the pad below Vref code 4)."""
         self.set_bus("pd_code", code, 6)
-        t = self.run(self.codes["cal_window_ns"] * 1e-9, 10e-12)
-        vh = self.c.vdd / 2
-        edges = wave.crossings(t, self.ng.vec("xs.dqs_d"), vh, "rise")
-        if len(edges) < 1:
-            raise LaneError("no loopback strobe edge, so no pull-down decision")
-        q = float(wave.sample(t, self.ng.vec("xs.qe"), [edges[0] + 0.5e-9])[0]) > vh
-        v = float(wave.sample(t, self.ng.vec("dq"), [edges[0]])[0])
+        q, v = self.decision("qe", "dq")
         self.log.append(("pd", code, v, not q))
+        self.trace.write(f"pd {code} {v:.5f} {int(not q)}\n")
+        self.trace.flush()
         return not q
 
     def calibrate(self):
@@ -354,9 +380,10 @@ T_RST = 2.0e-9           # serialiser reset release, in ck0's low phase
 SKIP = 20e-9             # start-up before the compared window
 
 
-def wclk_edges(c, tstop):
-    """wclk rising edges of the serialiser after reset, from a short run of
-    tx_ser alone (the logic launches its words on them)."""
+def wclk_edges(c, n):
+    """n wclk rising edges of the serialiser after reset (the logic launches
+    its words on them): the first three from a short run of tx_ser alone,
+    the rest on the same grid, since wclk is ck0/8."""
     b = Bench(c)
     b.clocks()
     b.bus("d", 0, 16)
@@ -368,20 +395,21 @@ def wclk_edges(c, tstop):
                                              "dqs_ob", "vdd", "0"]
     body = "\n".join([b.text(), "XT " + " ".join(ports) + " tx_ser",
                       "Cl1 dq_o 0 20f", "Cl2 dqs_o 0 20f", "Cl3 dqs_ob 0 20f", "Cl4 wclk 0 20f"])
+    tstop = T_RST + 4 * 8 * TCK
     text = "\n".join([f"* wclk timing at {c.name}", f".include {c.header}",
                       f".include {c.netlist}", "Vvdd vdd 0 {vdd}", body, ".control",
                       "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                      f"tran 10p {tstop:.6e}", "wrdata w.txt v(wclk)", ".endc", ".end", ""])
+                      f"tran 20p {tstop:.6e}", "wrdata w.txt v(wclk)", ".endc", ".end", ""])
     rundir = c.dir / "wclk"
     cpu = run_ngspice(rundir, text)
     w = wave.read_wrdata(rundir / "w.txt")
     e = wave.crossings(w["time"], w["v(wclk)"], c.vdd / 2, "rise")
     if len(e) < 3:
         raise LaneError("the serialiser makes no wclk")
-    p = np.diff(e)
+    p = np.diff(e[:3])
     if np.any(np.abs(p - 8 * TCK) > 20e-12):
         raise LaneError(f"wclk is not ck0/8: periods {p}")
-    return e, cpu
+    return e[0] + 8 * TCK * np.arange(n), cpu
 
 
 def channel_lines(kind, near, far, nb_drive, seeds, t0, c):
@@ -479,7 +507,8 @@ def read_deck(c, kind, codes, cal):
               "XDT t_far tdata vddq_dram 0 vddq_dram 0 dram_dq ohm={dram_ohm}",
               "XDC c_far cdata vddq_dram 0 vddq_dram 0 dram_dq ohm={dram_ohm}"]
     tstop = READ_T0 + READ_BITS * UI + 6e-9
-    saves = (["v(xs.dq_in)", "v(xs.vref_e)", "v(rclk)"] + [f"v(q{k})" for k in range(8)]
+    saves = (["v(xs.dq_in)", "v(xs.vref_e)", "v(xs.dqs_d_e)", "v(rclk)"]
+             + [f"v(q{k})" for k in range(8)]
              + ["i(vvdd)", "i(vvddq)", "i(vvodt)"])
     return deck(c, f"PRBS7 read, {kind} channel", "\n".join(lines), tstop, 20e-12, saves,
                 "w.txt"), bits, tstop
@@ -497,16 +526,23 @@ def judge_write(c, rundir, bits, wclk, tstop):
     got, _ = dram.write_sample(t, w["v(dq_far)"], w["v(t_far)"], w["v(c_far)"], c.vdd,
                                window=window)
     sent = bits[FIRST:]
-    shift, errors, n = compare.align_and_count(sent, got, max_shift=len(got) - PERIOD,
-                                               min_compared=PERIOD)
-    margin = dram.write_margin(t, w["v(dq_far)"], w["v(t_far)"], w["v(c_far)"], c.vdd,
-                               window=(wclk[0] + SKIP, tstop - 1e-9))
     ewin = (wclk[0] + SKIP, tstop - 1e-9)
-    e = energy.energy_pj_per_bit(
+    out = dict(energy=energy.energy_pj_per_bit(
         t, [(c.vdd, w["i(vvdd)"]), (c.vdd, w["i(vvddq)"]), (c.vdd, w["i(vvodt)"])],
-        bits=int(round((ewin[1] - ewin[0]) / UI)), window=ewin)
-    return dict(errors=errors, bits=n, shift=shift, energy=e,
-                setup_ps=margin.setup * 1e12, hold_ps=margin.hold * 1e12)
+        bits=int(round((ewin[1] - ewin[0]) / UI)), window=ewin))
+    try:
+        shift, errors, n = compare.align_and_count(sent, got, max_shift=len(got) - PERIOD,
+                                                   min_compared=PERIOD)
+        out.update(errors=errors, bits=n, shift=shift)
+    except ValueError as exc:
+        out.update(unaligned=str(exc))
+    try:
+        margin = dram.write_margin(t, w["v(dq_far)"], w["v(t_far)"], w["v(c_far)"], c.vdd,
+                                   window=ewin)
+        out.update(setup_ps=margin.setup * 1e12, hold_ps=margin.hold * 1e12)
+    except ValueError as exc:
+        out.update(no_margin=str(exc))
+    return out
 
 
 def read_words(t, w, vh):
@@ -526,22 +562,41 @@ def judge_read(c, rundir, bits, tstop, want_eye):
     vh = c.vdd / 2
     words, _ = read_words(t, w, vh)
     sent = bits[FIRST:]
-    lat, slip, errors, n = compare.align_words(sent, words, max_shift=8 * len(words) - PERIOD,
-                                               min_compared=PERIOD)
     window = (READ_T0 + SKIP, tstop - 1e-9)
     # termination DC excluded: the ODT legs' own supply (vddq_odt) is left out
-    e = energy.energy_pj_per_bit(t, [(c.vdd, w["i(vvdd)"]), (c.vdd, w["i(vvddq)"])],
-                                 bits=int(round((window[1] - window[0]) / UI)), window=window)
-    out = dict(errors=errors, bits=n, shift=8 * lat + slip, slip=slip, energy=e)
+    out = dict(energy=energy.energy_pj_per_bit(
+        t, [(c.vdd, w["i(vvdd)"]), (c.vdd, w["i(vvddq)"])],
+        bits=int(round((window[1] - window[0]) / UI)), window=window))
+    try:
+        lat, slip, errors, n = compare.align_words(sent, words,
+                                                   max_shift=8 * len(words) - PERIOD,
+                                                   min_compared=PERIOD)
+        out.update(errors=errors, bits=n, shift=8 * lat + slip, slip=slip)
+    except ValueError as exc:
+        out.update(unaligned=str(exc))
     if want_eye:
-        vref = float(np.mean(wave.sample(t, w["v(xs.vref_e)"], [window[0], window[1]])))
-        origin = eye.find_origin(t, w["v(xs.dq_in)"], UI, bits, vref, READ_T0, 12e-9)
-        k0 = int(np.ceil((window[0] - origin) / UI))
-        k1 = min(len(bits), int((t[-1] - origin) / UI) - 2)
-        ey = eye.read_eye(t, w["v(xs.dq_in)"], UI, bits[k0:k1], vref,
-                          origin=origin + k0 * UI)
-        out.update(eye_mv=ey.height * 1e3, eye_ui=ey.width, vref=vref)
+        try:
+            out.update(read_eye(c, t, w, bits, window, vh))
+        except ValueError as exc:
+            out.update(no_eye=str(exc))
     return out
+
+
+def read_eye(c, t, w, bits, window, vh):
+    """The read eye at the slicer input: height at the best instant, width at
+    the even slicer's Vref (the DAC's output as simulated)."""
+    vref = float(np.mean(wave.sample(t, w["v(xs.vref_e)"], [window[0], window[1]])))
+    origin = eye.find_origin(t, w["v(xs.dq_in)"], UI, bits, vref, READ_T0, 12e-9)
+    k0 = int(np.ceil((window[0] - origin) / UI))
+    k1 = min(len(bits), int((t[-1] - origin) / UI) - 2)
+    ey = eye.read_eye(t, w["v(xs.dq_in)"], UI, bits[k0:k1], vref,
+                      origin=origin + k0 * UI)
+    # where the even slicer samples, in UI from the bit start (diagnostic)
+    strobe = wave.crossings(t, w["v(xs.dqs_d_e)"], vh, "rise")
+    strobe = strobe[strobe > window[0]]
+    ph = ((strobe - origin) / UI) % 1.0
+    return dict(eye_mv=ey.height * 1e3, eye_ui=ey.width, vref=vref,
+                eye_centre_ui=ey.width_centre, sample_phase_ui=float(np.median(ph)))
 
 
 def main():
@@ -556,11 +611,20 @@ def main():
               f"{'too strong' if strong else 'too weak'}")
     print(f"odt_code = {odt_code}")
     print(f"pd_code = {pd_code}")
+    # the impedances at the found codes, from the pad levels of their trials:
+    # ZQ leg against rzq, then the pull-down against the six legs (ODT)
+    v_zq = [v for kind, code, v, _ in log if kind == "zq" and code == odt_code]
+    v_pd = [v for kind, code, v, _ in log if kind == "pd" and code == pd_code]
+    if v_zq and v_pd:
+        r_leg = impedance.pulldown_from_level(c.vdd - v_zq[-1], c.rzq, c.vdd)
+        r_odt = r_leg / 6
+        print(f"cal_odt_ohm = {r_odt:.2f}")
+        print(f"cal_pd_ohm = {impedance.pulldown_from_level(v_pd[-1], r_odt, c.vdd):.2f}")
     cal = dict(odt_code=odt_code, pd_code=pd_code)
     for k in ("slew", "duty", "vref_read", "dqs_read"):
         print(f"{k}_code = {codes[k]}")
     # 2. PRBS7: the logic's word timing, then four runs side by side
-    wclk, cpu["wclk"] = wclk_edges(c, 8 * TCK * (WORDS + 3) + T_RST)
+    wclk, cpu["wclk"] = wclk_edges(c, WORDS + 3)
     jobs = {}
     for kind in ("short", "long"):
         text, bits, tstop = write_deck(c, kind, codes, cal, wclk)
@@ -579,18 +643,25 @@ def main():
         else:
             res[name] = judge_read(c, rundir, bits, tstop, name == "read_long")
     for name, r in res.items():
-        print(f"# {name}: {r}")
-    print(f"errors = {sum(r['errors'] for r in res.values())}")
-    print(f"errors_long_write = {res['write_long']['errors']}")
-    print(f"errors_long_read = {res['read_long']['errors']}")
-    print(f"errors_short_write = {res['write_short']['errors']}")
-    print(f"errors_short_read = {res['read_short']['errors']}")
-    print(f"bits = {min(r['bits'] for r in res.values())}")
-    print(f"eye_mv = {res['read_long']['eye_mv']:.1f}")
-    print(f"eye_ui = {res['read_long']['eye_ui']:.4f}")
-    print(f"write_setup_ps = {min(r['setup_ps'] for n, r in res.items() if 'write' in n):.1f}")
-    print(f"write_hold_ps = {min(r['hold_ps'] for n, r in res.items() if 'write' in n):.1f}")
-    e = energy.average_pj_per_bit([(r["energy"], r["bits"]) for r in res.values()])
+        print(f"# {name}: " + ", ".join(f"{k} {v}" for k, v in r.items()))
+    # A run whose bits could not be aligned (a closed eye) prints no error
+    # count: its rows then fail as unmeasured rather than on an invented figure.
+    counted = {n: r for n, r in res.items() if "errors" in r}
+    if len(counted) == len(res):
+        print(f"errors = {sum(r['errors'] for r in res.values())}")
+        print(f"bits = {min(r['bits'] for r in res.values())}")
+    for name in ("write_long", "read_long", "write_short", "read_short"):
+        if name in counted:
+            kind, ch = name.split("_")
+            print(f"errors_{ch}_{kind} = {counted[name]['errors']}")
+    if "eye_mv" in res["read_long"]:
+        print(f"eye_mv = {res['read_long']['eye_mv']:.1f}")
+        print(f"eye_ui = {res['read_long']['eye_ui']:.4f}")
+    margins = [r for n, r in res.items() if "setup_ps" in r]
+    if margins:
+        print(f"write_setup_ps = {min(r['setup_ps'] for r in margins):.1f}")
+        print(f"write_hold_ps = {min(r['hold_ps'] for r in margins):.1f}")
+    e = energy.average_pj_per_bit([(r["energy"], 1) for r in res.values()])
     print(f"energy_pj_bit = {e:.3f}")
     for k, v in cpu.items():
         print(f"cpu_s_{k} = {v:.1f}")

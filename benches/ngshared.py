@@ -48,10 +48,15 @@ class Ngspice:
         self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
         self.workdir = str(workdir)
         os.chdir(self.workdir)
+        self.logfile = open(os.path.join(self.workdir, "ngspice.log"), "w")
 
     def _print(self, text, ident, user):
         s = text.decode(errors="replace")
-        self.log.append(s[7:] if s.startswith(("stdout ", "stderr ")) else s)
+        s = s[7:] if s.startswith(("stdout ", "stderr ")) else s
+        self.log.append(s)
+        if "IKR too small" not in s:
+            self.logfile.write(s + "\n")
+            self.logfile.flush()
         return 0
 
     def _exit(self, status, unload, quit_, ident, user):
@@ -59,6 +64,8 @@ class Ngspice:
         return 0
 
     def cmd(self, command, check=True):
+        self.logfile.write(f"> {command}\n")
+        self.logfile.flush()
         mark = len(self.log)
         rc = self.lib.ngSpice_Command(command.encode())
         new = self.log[mark:]

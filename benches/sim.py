@@ -61,14 +61,20 @@ def cells():
 FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
-def run(deck, corner, out, seed=None):
+def run(deck, corner, out, seed=None, add_includes=False):
     c = corners()[corner]
     deck = pathlib.Path(deck).resolve()
     rundir = pathlib.Path(out).resolve() / deck.stem / (corner if seed is None else f"{corner}_s{seed}")
     rundir.mkdir(parents=True, exist_ok=True)
     (rundir / "header.spice").write_text(header(c, seed))
     (rundir / "cells.spice").write_text(cells())
-    (rundir / "deck.sp").write_text(deck.read_text())
+    text = deck.read_text()
+    if add_includes:
+        # a signoff deck bench includes neither models nor cells: add them
+        # after its title line
+        title, _, rest = text.partition("\n")
+        text = f"{title}\n.include header.spice\n.include cells.spice\n{rest}"
+    (rundir / "deck.sp").write_text(text)
     p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=rundir, capture_output=True, text=True)
     log = p.stdout + p.stderr
     (rundir / "run.log").write_text(log)
@@ -87,8 +93,10 @@ def main():
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--out", default=str(ROOT / "build" / "sim"))
     ap.add_argument("--seed", type=int, default=None, help="mismatch sample with this fixed seed")
+    ap.add_argument("--add-includes", action="store_true",
+                    help="the deck is a signoff deck bench: include the header and cells")
     a = ap.parse_args()
-    rc, log = run(a.deck, a.corner, a.out, a.seed)
+    rc, log = run(a.deck, a.corner, a.out, a.seed, a.add_includes)
     for l in log.splitlines():
         if FIG.match(l):
             print(l.strip())

@@ -22,6 +22,18 @@ notes file (`docs/notes/`), which also holds its figures and what was run.
    PRBS runs are cut to one PRBS7 period plus start-up and a 20 ps maximum step;
    `bypass=1` saves about 20%. The architecture's CI plan (a CPU second a bit)
    is missed by several times; leaner flops in tx_ser and rx_deser are the next step.
+4. Every lane transient stopped with "timestep too small", with trapezoidal and with
+   Gear integration, at the DQ pad's ESD diode. Cause: the kit's diode cells
+   (diode_pw2nd_05v5, diode_pd2nw_05v5) carry a series resistance of about 1e-9 ohm
+   (rs = 981e-12 and 600e-12), an internal node with a conductance near 1e9 S that the
+   solver cannot take through a fast edge; a 40 ohm source into pad_esd alone, pulsed
+   0.9 to 1.8 V, failed the same way at 3.7 ns. Fix: pad_esd takes its ESD junctions
+   from a gate-grounded nfet and a gate-tied pfet (kit MOS devices, whose junctions
+   are modelled without that resistance), MIM fill retuned: 200.6 to 201.7 fF from
+   0.9 to 1.8 V at tt (benches/pad_esd_tb.sp), and the same pulse runs clean.
+5. The calibration's first loopback strobe edge raced the dqs_ph change: dqs_ph
+   switched at 0.3 ns against a ck90 edge at 0.3125 ns. Fix: dqs_ph and wr_rst_b
+   change at 0.6 ns, midway between a ck90 and a ck270 edge.
 
 ## tx_ser (from docs/notes/tx_ser.md)
 

@@ -1,9 +1,9 @@
 # Calibration and training
 
 What the logic does to calibrate and train one slice, step by step, and what
-each step may rely on. Steps 1 and 2 run on transistors in the lane today
-(`benches/lane.py`); steps 3 to 7 are rules for the logic, which is not built
-yet (`signoff/pending`: logic, training-steps). Nothing from the model's tables
+each step may rely on. Steps 1 to 3 run on transistors in the lane today
+(`benches/lane.py`, the search done by the corner script in place of the
+logic); steps 4 to 7 are rules for the logic, which is not built yet (`signoff/pending`: logic, training-steps). Nothing from the model's tables
 is given to the logic: it learns through the ports the transistors have
 (comparator decisions and deserialised words).
 
@@ -29,7 +29,13 @@ of impedance matching, sweep-and-pick training).
    unterminated). The logic waits at least 8 round trips of the open-ended
    channel before each decision; a transistor bench starts each trial code
    from its operating point instead (no DC current flows in the channel) and
-   simulates one decision (review R10). The DQS drivers take the DQ driver's
+   simulates one decision (review R10). In the lane's transistor calibration
+   each comparator (the ZQ comparator and the even DQ slicer) gets its one clock
+   edge from the bench through 100 ohm instead of from wclk and the DQS loopback:
+   the edge's origin does not move a DC decision, and it keeps the calibration
+   circuit to the two pins, the DAC and the short channel (about 1,000
+   transistors instead of the slice's 3,600), one trial in about 6 CPU-seconds at
+   tt. The loopback clock itself is exercised by the write runs. The DQS drivers take the DQ driver's
    pull-down, slew and duty codes: they are copies with equal loads, and the
    loopback cannot observe their levels (second review, case 3).
 4. **Delay scale.** Write condition (DRAM ODT on, ours off), pattern 11110000.
