@@ -195,8 +195,49 @@ def deck(c, title, body, tstop, tstep, saves, wrfile):
             ".endc"]) + [".end", ""])
 
 
+RUN_GB = 3.5             # one ngspice run of the whole slice holds about 3 GB
+SLOTS = pathlib.Path("/tmp/condax-ngspice-slots")
+
+
+def mem_total_gb():
+    with open("/proc/meminfo") as f:
+        for line in f:
+            if line.startswith("MemTotal:"):
+                return int(line.split()[1]) / 2**20
+    raise LaneError("no MemTotal in /proc/meminfo")
+
+
+class Slot:
+    """A run slot shared by every lane process on the machine (the corners run
+    at once), so that the whole-slice runs held at one time fit in memory:
+    as many slots as RUN_GB fits into the memory less 3 GB, at least one."""
+
+    def __enter__(self):
+        import fcntl
+        n = max(1, int((mem_total_gb() - 3) / RUN_GB))
+        SLOTS.mkdir(parents=True, exist_ok=True)
+        while True:
+            for k in range(n):
+                f = open(SLOTS / f"slot{k}", "w")
+                try:
+                    fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    self.f = f
+                    return self
+                except OSError:
+                    f.close()
+            time.sleep(2)
+
+    def __exit__(self, *exc):
+        self.f.close()
+
+
 def run_ngspice(rundir, text, timeout=5400):
-    """Run one deck in its own folder. Returns the CPU seconds it took."""
+    """Run one deck in its own folder, in a run slot. Returns its CPU seconds."""
+    with Slot():
+        return _run_ngspice(rundir, text, timeout)
+
+
+def _run_ngspice(rundir, text, timeout):
     rundir.mkdir(parents=True, exist_ok=True)
     (rundir / "deck.sp").write_text(text)
     # hs: ngspice keeps only the model bins a device uses (the kit's binned
@@ -365,13 +406,32 @@ class Calibration:
         return zq.code, pd.code
 
 
+def _calibrate_child(c, codes, queue):
+    try:
+        cal = Calibration(c, codes)
+        odt_code, pd_code = cal.calibrate()
+        r = resource.getrusage(resource.RUSAGE_SELF)
+        queue.put(("ok", odt_code, pd_code, cal.log, r.ru_utime + r.ru_stime))
+    except Exception as exc:  # reported to the parent, which fails the bench
+        queue.put(("error", repr(exc)))
+
+
 def calibrate(c, codes):
-    r0 = resource.getrusage(resource.RUSAGE_SELF)
-    cal = Calibration(c, codes)
-    odt_code, pd_code = cal.calibrate()
-    r1 = resource.getrusage(resource.RUSAGE_SELF)
-    cpu = (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime)
-    return odt_code, pd_code, cal.log, cpu
+    """The calibration in a child process: libngspice's memory (about 1 GB)
+    goes with it before the PRBS runs start."""
+    import multiprocessing as mp
+    ctx = mp.get_context("fork")
+    q = ctx.Queue()
+    p = ctx.Process(target=_calibrate_child, args=(c, codes, q))
+    p.start()
+    try:
+        r = q.get(timeout=3600)
+    finally:
+        p.join(timeout=60)
+    if r[0] != "ok":
+        raise LaneError(f"calibration failed: {r[1]}")
+    _, odt_code, pd_code, log, cpu = r
+    return odt_code, pd_code, log, cpu
 
 
 # ---------------------------------------------------------------- PRBS7 runs
