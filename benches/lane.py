@@ -195,7 +195,7 @@ def deck(c, title, body, tstop, tstep, saves, wrfile):
             ".endc"]) + [".end", ""])
 
 
-RUN_GB = 3.5             # one ngspice run of the whole slice holds about 3 GB
+RUN_GB = 3.2             # one ngspice run of the whole slice holds 3.03 GB at tt (measured)
 SLOTS = pathlib.Path("/tmp/condax-ngspice-slots")
 
 
