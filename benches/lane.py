@@ -620,7 +620,6 @@ def judge_read(c, rundir, bits, tstop, want_eye):
     w = wave.read_wrdata(rundir / "w.txt")
     t = w["time"]
     vh = c.vdd / 2
-    words, _ = read_words(t, w, vh)
     sent = bits[FIRST:]
     window = (READ_T0 + SKIP, tstop - 1e-9)
     # termination DC excluded: the ODT legs' own supply (vddq_odt) is left out
@@ -628,11 +627,12 @@ def judge_read(c, rundir, bits, tstop, want_eye):
         t, [(c.vdd, w["i(vvdd)"]), (c.vdd, w["i(vvddq)"])],
         bits=int(round((window[1] - window[0]) / UI)), window=window))
     try:
+        words, _ = read_words(t, w, vh)
         lat, slip, errors, n = compare.align_words(sent, words,
                                                    max_shift=8 * len(words) - PERIOD,
                                                    min_compared=PERIOD)
         out.update(errors=errors, bits=n, shift=8 * lat + slip, slip=slip)
-    except ValueError as exc:
+    except (ValueError, LaneError) as exc:
         out.update(unaligned=str(exc))
     if want_eye:
         try:

@@ -30,7 +30,47 @@ ngspice simulations of the schematic (transistors with junction areas and
 estimated wire loads). Nothing here is from a model or an extracted layout:
 the C++ model, the logic and the layout are not built yet (`signoff/pending`).
 
-RESULTS_TABLE
+### The lane (transistors, schematic)
+
+`signoff run signoff/condax.toml`, bench `lane` (`benches/lane.py`), in a fresh
+clone with an empty HOME on 2026-12-20; figures from its `command.log` at each
+corner. Each PRBS7 run compares at least one whole period (127 bits) after its
+start-up; a short run proves no low error rate: these are counts of bits
+simulated, not rates. Slew, duty, Vref and DQS codes are the tt block-bench
+values at every corner (`benches/lane_codes.toml`, pending `lane-codes`).
+
+LANE_TABLE
+
+### The blocks (transistors, schematic, each block's own bench)
+
+Benches `benches/NAME_tb.sp` run by `python3 benches/sim.py` (`make blocks`);
+each figure is in the block's notes file (`docs/notes/`), which says what was
+and was not run. Budgets are the architecture's.
+
+| block | figure (bench) | tt | ss | ff | budget |
+|---|---|---|---|---|---|
+| tx_ser | DQS at dq_o mid-bit, error (tx_ser_tb) | 0.39 ps | 0.92 ps | 0.17 ps | 15 ps |
+| tx_ser | dqs_o/dqs_ob crossing skew (tx_ser_tb) | 1.53 ps | 1.54 ps | 0.14 ps | 5 ps |
+| tx_ser | dq_o jitter, peak-to-peak (tx_ser_tb) | 2.72 ps | 3.29 ps | 2.39 ps | 10 ps |
+| tx_ser | power, PRBS (tx_ser_tb) | 1.82 mW | 1.69 mW | 1.96 mW | 4 mW |
+| tx_drv | pull-down at code 32 (tx_drv_tb) | 40.06 ohm | 48.4 ohm | 33.3 ohm | 40 ohm reachable: codes 32, 45, 21 |
+| tx_drv | largest trim step, all codes (tx_drv_tb) | 6.2 % | 7.6 % | 5.0 % | 2 % (missed) |
+| tx_drv | pad slew, slew codes 0..7 (tx_drv_edge_tb) | 3.15 to 4.83 V/ns | not run | not run | covers 3.5 to 5.5 (missed above 4.83) |
+| tx_drv | duty range about code 8, largest step (tx_drv_duty_tb) | -54 to +53 ps, 8.2 ps | not run | not run | +-40 ps, 10 ps |
+| tx_drv | two-leg level, ideal 0.25 VDDQ (tx_drv_tb) | 0.244 | 0.253 | 0.238 | second review S5 |
+| odt_leg | leg at code 32; code for 240 ohm (odt_leg_tb) | 240.0 ohm; 32 | 277.4 ohm; 51 | 206.2 ohm; 15 | in range at every corner |
+| odt_leg | largest trim step; linearity 0.9 to 1.8 V (odt_leg_tb) | 1.47 %; 3.60 % | 1.68 %; 3.36 % | 1.26 %; 3.85 % | 2 %; 5 % |
+| pad_esd | pad capacitance, 0.9 / 1.35 / 1.8 V (pad_esd_tb) | 200.9 / 200.6 / 201.7 fF | not rerun | not rerun | 200 fF +-10 % |
+| pad | the whole DQ pad: legs, driver, slicers, pad_esd | about 1.9 pF | | | 400 fF (missed) |
+| slicer | clk-to-q at 10 mV (slicer_tb) | 236 ps | 308 ps | 179 ps | 250 ps at ss (missed) |
+| slicer | offset sigma, mismatch (slicer_offset.py) | 7.15 mV (50 seeds) | 7.13 mV (25 seeds) | not run | 8 mV |
+| vref_dac | worst DNL; code 4 and 39 (vref_dac_tb) | 0.0044 LSB; 0.5000, 0.7465 VDDQ | 0.0032 LSB | ~0 | 0.5 LSB |
+| vref_dac | settling 0 to 63 into a slicer (vref_dac_tb) | 34 ns | 44 ns | 27 ns | 100 ns |
+| dqs_rx | delay; duty distortion (dqs_rx_tb) | 176 ps; 3.4 ps | 219 ps; -0.8 ps | 138 ps; 3.0 ps | 250 ps; 5 ps |
+| dqs_dly | range; largest step; non-monotonic steps (delay.sp, real loads) | 1075.8 ps; 9.60 ps; 0 | 1397.9 ps; 15.77 ps; 15 | about 860 ps (66 codes); 11.15 ps; 0 so far | 650 ps at ff; 15 ps at ss; 0 (ss missed) |
+| rx_deser | setup / hold margin (rx_deser_tb) | 354 / 575 ps | 353 / 577 ps | 340 / 597 ps | 100 ps at ss |
+| channels | loss at 800 MHz, short / long (tests/test_channel.py) | 3.000 / 9.000 dB | | | 3 / 9 dB +-0.3 |
+
 
 ## Two commands
 

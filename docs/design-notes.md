@@ -78,8 +78,8 @@ notes file (`docs/notes/`), which also holds its figures and what was run.
    subcircuit holds kit X devices (checked: one unit with m=1 and m=44 gave the
    same 18.2 kohm); `m=` on a kit device instance works. First netlist: every
    sub-leg was weight 1. Fix: the weight is a subcircuit parameter `k` passed
-   as `m={k}` to the kit devices. **`blocks/odt_leg.sp` has the same problem**
-   (`XU0..XU5 ... odt_leg_unit m=1..32`): its trim weights are all 1.
+   as `m={k}` to the kit devices. `blocks/odt_leg.sp` had the same problem in an early netlist
+   and was fixed the same way.
 2. Data nfet on the pad (poly below it): the nfet's source rides on the poly and
    it saturates: R 31 ohm at pad 0.45 V, 40 at 0.9, 72 at 1.8; small-signal
    167 ohm at 0.9 V; two-leg level 0.196 instead of 0.25. Fix: poly at the pad,
@@ -235,7 +235,7 @@ not kept; with 4 um, 150 mV at a 1.6 V common mode passes at every corner.
 - First reframe run stopped at t = 0 with "timestep too small" (trouble reported on the
   code sources' branches). Cause, found by removing parts one at a time: the three
   `pad_esd` instances (diode models print "IKR too small"); without them the deck runs.
-  Fix in the bench: a 200 fF capacitor per pad, as `dqs_dly_tb` does. The lead should know
+  Fix in the bench: a 200 fF capacitor per pad, as `dqs_dly_tb` does. Noted for the lane
   that `pad_esd` in a transient deck of this kind failed here (not investigated further).
 - The code read back from the code nets (sum of v(code_i)/VDD) wobbled by +-1 code while
   the line switched (the code nets couple to the tap gates); the checker took that as code

@@ -3,7 +3,11 @@
 The faults found in the plan (R1 to R10, one review round held on the plan
 before any circuit existed), and the cases of a second review of the plan
 (S1 to S5, found by reading, nothing simulated), each with the test or run in
-this project that answers it and its state. "Answered" means the named bench
+this project that answers it and its state. Each of the five second-review
+cases held for the plan when checked against it here: S1 by the arithmetic of
+the ff write levels (40 / (40 + 36) = 0.526 VDDQ, above a VDDQ/2 threshold),
+S2 and S4 by the timing of the plan's strobe, S3 because the loopback sees only
+the DQS_t = DQS_c crossing, S5 because the plan's `tx_drv` had one pull-up net. "Answered" means the named bench
 was run and printed the figure given; figures are schematic (ngspice,
 transistors with junction areas and estimated wire loads) unless said.
 Benches named `benches/NAME_tb.sp` run with

@@ -70,7 +70,7 @@ the levels settled after 24-bit runs:
   (peak distortion). A first-order continuous-line check in Python (the same
   per-metre model, 9 dB all on the board, 200 fF ends) gave 0.618 UI, so the
   netlist is not the cause: the budget's ISI term is about 0.12 UI
-  pessimistic against this loss model. The lead decides whether to update it.
+  pessimistic against this loss model. Whether to update the budget is open.
 
 Simulation cost: 150 ns transient of `ch_long` with three 40 ohm PWL sources
 (240 random bits each) and 40 ohm terminations, `tran 5p 150n` (about 31 000
@@ -89,7 +89,7 @@ all blocks, `channels.sp` and `dram.sp` (DRAM driving low into `ch_long`, 40 ohm
   (1e-12) eye: the model helper owns that.
 - The DRAM model was checked at DC levels (ohm 40 and 44), high impedance and
   one falling edge into a matched line (pytest); it has not been run inside
-  the lane. The write sampler is another helper's.
+  the lane. The write sampler is in meas/dram.py.
 - The eye figures are bench output, not pytest assertions (the tests check
   loss, pulse vs S21, the generator, the readers and the eye math).
 

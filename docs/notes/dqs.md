@@ -302,7 +302,7 @@ not kept; with 4 um, 150 mV at a 1.6 V common mode passes at every corner.
 
 ## What was run and what was not
 
-Run (schematic, this helper's session):
+Run (schematic, this design session):
 - `benches/dqs_rx_tb.sp` at tt, ss and ff (about 15 CPU-s a corner).
 - `benches/dqs_dly_tb.sp` (all 128 codes, static code per run, strobe from
   dqs_rx at 800 MHz) at tt, ss and ff.

@@ -136,7 +136,7 @@ are not answered here.
 - Bench: vectors made in one ngspice plot are not seen in the next analysis's
   plot; values passed on with `set` variables.
 
-### Not met / for the lead
+### Not met
 
 - **Pad capacitance.** One leg, off, presents ~164 fF to the pad at tt (193 at ss,
   134 at ff). Split (tt, measured by removing junction areas in a scratch run):
@@ -150,7 +150,7 @@ are not answered here.
   for small heads. Ways out, not tried: short, head-heavy poly for the large
   weights (trades tracking of heads against bodies, about 0.4 LSB at code 31->32),
   fewer/combined legs for 40 ohm, or a larger pad capacitance budget in the
-  channel model. The lead should decide; the figure is printed as is.
+  channel model. Open; the figure is printed as is.
 - on_b load: ~100 fF per leg (104 um of pfet gate); tx_drv drives pu_b2 with two
   legs (~200 fF) and pu_b4 with four (~400 fF), plus wire.
 - on_b and the trim inverters run from vddq; trim inputs must be vddq-level

@@ -133,7 +133,7 @@ duty through it <= 5 ps).
 - First reframe run stopped at t = 0 with "timestep too small" (trouble reported on the
   code sources' branches). Cause, found by removing parts one at a time: the three
   `pad_esd` instances (diode models print "IKR too small"); without them the deck runs.
-  Fix in the bench: a 200 fF capacitor per pad, as `dqs_dly_tb` does. The lead should know
+  Fix in the bench: a 200 fF capacitor per pad, as `dqs_dly_tb` does. Noted for the lane
   that `pad_esd` in a transient deck of this kind failed here (not investigated further).
 - The code read back from the code nets (sum of v(code_i)/VDD) wobbled by +-1 code while
   the line switched (the code nets couple to the tap gates); the checker took that as code

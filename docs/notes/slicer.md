@@ -128,7 +128,7 @@ NAND's output qb must rise first). Sizing runs at ss (tail 4 to 16 um, pair
 4 to 16 um, latch 1 to 4 um, NAND 1.5 to 4 um, buffer skew) gave a floor of
 about 250 ps for q rising and 300 ps for q falling. The NAND latch costs two
 gate delays on one edge and the buffers (needed against hysteresis, failure 1)
-two more. Options for the lead (not done here: the architecture names a NAND
+two more. Options (not done here: the architecture names a NAND
 SR latch): (a) a NOR SR latch fed by one inverter per side (one inverter less,
 ~40 ps); (b) the "modified SR latch" with a direct pull-down of q from the
 reset side (both edges one gate after the inverter, ~60 to 90 ps); (c) taking

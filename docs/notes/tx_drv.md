@@ -42,8 +42,8 @@ was printed by a bench in this work tree; what was not run is listed at the end.
    subcircuit holds kit X devices (checked: one unit with m=1 and m=44 gave the
    same 18.2 kohm); `m=` on a kit device instance works. First netlist: every
    sub-leg was weight 1. Fix: the weight is a subcircuit parameter `k` passed
-   as `m={k}` to the kit devices. **`blocks/odt_leg.sp` has the same problem**
-   (`XU0..XU5 ... odt_leg_unit m=1..32`): its trim weights are all 1.
+   as `m={k}` to the kit devices. `blocks/odt_leg.sp` had the same problem in an early netlist
+   and was fixed the same way.
 2. Data nfet on the pad (poly below it): the nfet's source rides on the poly and
    it saturates: R 31 ohm at pad 0.45 V, 40 at 0.9, 72 at 1.8; small-signal
    167 ohm at 0.9 V; two-leg level 0.196 instead of 0.25. Fix: poly at the pad,
@@ -306,5 +306,6 @@ pd_code 32 (40.06 ohm); slew code 5 for ~4.5 V/ns (rise 4.44, fall 4.47; code 4:
 - Pins: `dq_i` ~1.5 fF, each code pin ~1.2 fF (one min inverter; AC at 100 MHz).
 - vddq feeds only the `pu_b2` / `pu_b4` final inverters (off level = full vddq).
 - Latency dq_i -> pad ~1.15 ns at tt (both edges, 0.1 ns apart at most).
-- odt_leg (other helper): `m=` on its `odt_leg_unit` instances does nothing in
-  ngspice 45; its trim weights are all 1 (one leg ~250 ohm at trim 32 here).
+- odt_leg: an early netlist put `m=` on its `odt_leg_unit` instances, which
+  ngspice 45 ignores (all trim weights 1); the block now passes the weight as a
+  parameter to its kit devices (docs/notes/odt_leg.md), as tx_drv does.
