@@ -587,8 +587,11 @@ def judge_write(c, rundir, bits, wclk, tstop):
                                window=window)
     sent = bits[FIRST:]
     ewin = (wclk[0] + SKIP, tstop - 1e-9)
+    # On a write the ODT legs are the driver's pull-up: vddq and vddq_odt are
+    # one VDDQ rail here (the legs may take back a little of the line's
+    # energy on an overshoot, so they are not judged as a supply of their own)
     out = dict(energy=energy.energy_pj_per_bit(
-        t, [(c.vdd, w["i(vvdd)"]), (c.vdd, w["i(vvddq)"]), (c.vdd, w["i(vvodt)"])],
+        t, [(c.vdd, w["i(vvdd)"]), (c.vdd, w["i(vvddq)"] + w["i(vvodt)"])],
         bits=int(round((ewin[1] - ewin[0]) / UI)), window=ewin))
     try:
         shift, errors, n = compare.align_and_count(sent, got, max_shift=len(got) - PERIOD,

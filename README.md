@@ -39,7 +39,31 @@ start-up; a short run proves no low error rate: these are counts of bits
 simulated, not rates. Slew, duty, Vref and DQS codes are the tt block-bench
 values at every corner (`benches/lane_codes.toml`, pending `lane-codes`).
 
-LANE_TABLE
+| figure (lane) | tt | ss | ff | row |
+|---|---|---|---|---|
+| calibration: ODT code, ODT from the ZQ trial | 32, 40.00 ohm | 50, 40.37 ohm | 15, 39.87 ohm | odt_ohm (blocks bench: pending) |
+| calibration: pull-down code, from its trial's pad level | 31, 41.23 ohm | 44, 41.39 ohm | 12, 48.99 ohm (pd-trim-ff) | pulldown_ohm (blocks bench: pending) |
+| PRBS7 write, short: errors / bits compared | 0 / 144 | 0 / 144 | 0 / 144 | lane_errors |
+| PRBS7 write, long: errors / bits | 0 / 138 | 0 / 137 | 0 / 138 | long_write_errors |
+| PRBS7 read, short: errors / bits | 0 / 138 | 52 / 131 | 28 / 138 | lane_errors |
+| PRBS7 read, long: errors / bits | 0 / 134 | no words: dqs_d short of full swing | 29 / 131 | long_read_errors |
+| read strobe's sampling phase in the long-channel eye (eye centre) | 0.49 UI (0.51) | 0.16 UI (0.52) | 0.04 UI (0.50) | diagnostic |
+| read eye at the slicer input, long: height / width at Vref | 280.5 mV / 0.560 UI | 259.5 mV / 0.495 UI | 309.7 mV / 0.676 UI | read_eye_height, read_eye_width |
+| write margin at the DRAM's sampler, long: setup / hold | 132.9 / 198.4 ps | 111.6 / 185.0 ps | 17.8 / 158.9 ps | R2 |
+| energy per bit, write and read averaged, termination DC excluded | 4.45 pJ/bit | 4.01 pJ/bit | 4.75 pJ/bit | energy (stretch, 20 pJ/bit) |
+
+At tt the lane's own run printed these figures itself (`errors = 0`, `bits = 134`,
+`eye_mv = 280.5`, `eye_ui = 0.5596`, `energy_pj_bit = 4.453`) and signoff
+met `lane_errors_tt` on them. How the ss and ff columns were made: the lane ran in CI's configuration on this machine
+(`signoff run`, three corners at once, six whole-slice ngspice runs at a
+time); that run's own measurement stopped at ff (a supply-energy sanity
+check tripped on the ODT legs' rail) and at ss (a read with no deserialiser
+words was treated as a failed simulation). Both were fixed in
+`benches/lane.py` afterwards, and the figures above are the fixed
+measurement code applied to that run's own waveforms (`w.txt` of each run);
+the simulations were not repeated. At ss and ff the reads fail with the tt
+codes, as `signoff/pending` says.
+
 
 ### The blocks (transistors, schematic, each block's own bench)
 
@@ -71,6 +95,29 @@ and was not run. Budgets are the architecture's.
 | rx_deser | setup / hold margin (rx_deser_tb) | 354 / 575 ps | 353 / 577 ps | 340 / 597 ps | 100 ps at ss |
 | channels | loss at 800 MHz, short / long (tests/test_channel.py) | 3.000 / 9.000 dB | | | 3 / 9 dB +-0.3 |
 
+
+## CI time and CPU
+
+The whole CI (`.ci/run` in a fresh clone, empty HOME, 8 cores, 24 GB) took
+about 60 minutes, almost all of it the `lane` bench: signoff runs the three
+corners at once, and each whole-slice ngspice run holds about 3 GB, so the lane
+runs at most six at a time (`benches/lane.py`, run slots). CPU seconds at tt,
+from the lane's own `cpu_s_*` figures in that run:
+
+| step of the lane | CPU s at tt |
+|---|---|
+| calibration (12 trial decisions, one circuit read once) | 54 |
+| wclk timing (tx_ser alone) | 73 |
+| PRBS7 write, short / long | 1242 / 1854 |
+| PRBS7 read, short / long | 1273 / 1614 |
+| wall, the corner's lane | 3531 |
+
+The unit tests take about 8 s. The architecture planned about a CPU second a
+bit; a whole-slice run costs about 8 to 13 CPU seconds a bit, because the slice
+has 3,583 transistors (docs/design-notes.md). On a machine with 2 cores the
+lane would not fit CI's time; leaner flops in `tx_ser` and `rx_deser` are the
+planned fix. The 128-code delay sweep (`make delay`, 20 to 50 CPU-minutes a
+corner) is kept out of CI for now.
 
 ## Two commands
 

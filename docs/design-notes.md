@@ -31,6 +31,21 @@ notes file (`docs/notes/`), which also holds its figures and what was run.
    from a gate-grounded nfet and a gate-tied pfet (kit MOS devices, whose junctions
    are modelled without that resistance), MIM fill retuned: 200.6 to 201.7 fF from
    0.9 to 1.8 V at tt (benches/pad_esd_tb.sp), and the same pulse runs clean.
+6. The first whole CI run lost runs to the kernel's out-of-memory killer. Cause: each
+   whole-slice ngspice run holds about 3 GB, and signoff runs the three corners at
+   once (twelve runs). Fix: run slots shared by every lane process on the machine
+   (file locks in /tmp), as many as 3.2 GB fits into the memory less 3 GB (six on
+   24 GB); the calibration's libngspice runs in a child process that exits.
+7. The lane at ff stopped on the energy measurement's sign check. Cause: on a write
+   the ODT legs are the driver's pull-up, and on an overshoot they take a little
+   energy back from the line, so their own rail read -1.35% of the total. Fix: on a
+   write vddq and vddq_odt are summed as the one VDDQ rail they are.
+8. The lane at ss stopped with "the deserialiser makes no rclk". Cause: at ss the
+   delay line's outputs, loaded by the slicers' clocks (64 to 121 fF), reach only
+   1.17 to 1.23 V of 1.71 V, and the deserialiser's divider miscounts. The design
+   fault is open (signoff/pending: lane_bits, reframe-ss); the measurement fix is
+   that a read with no aligned words prints no error count for that run instead
+   of stopping the corner's other figures.
 5. The calibration's first loopback strobe edge raced the dqs_ph change: dqs_ph
    switched at 0.3 ns against a ck90 edge at 0.3125 ns. Fix: dqs_ph and wr_rst_b
    change at 0.6 ns, midway between a ck90 and a ck270 edge.
