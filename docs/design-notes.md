@@ -20,7 +20,8 @@ notes file (`docs/notes/`), which also holds its figures and what was run.
 3. A transient of the whole slice costs about 0.2 s a time point at tt (45 ms a
    matrix load for 3,583 BSIM4 devices). Cause: device count. Fix so far: the
    PRBS runs are cut to one PRBS7 period plus start-up and a 20 ps maximum step;
-   `bypass=1` saves about 20%. The architecture's CI plan (a CPU second a bit)
+   `bypass=1` saves about 20% (the delay bench saw it move one delay by 16 ps, so
+   the lane's timing figures carry that much doubt). The architecture's CI plan (a CPU second a bit)
    is missed by several times; leaner flops in tx_ser and rx_deser are the next step.
 4. Every lane transient stopped with "timestep too small", with trapezoidal and with
    Gear integration, at the DQ pad's ESD diode. Cause: the kit's diode cells
@@ -31,6 +32,9 @@ notes file (`docs/notes/`), which also holds its figures and what was run.
    from a gate-grounded nfet and a gate-tied pfet (kit MOS devices, whose junctions
    are modelled without that resistance), MIM fill retuned: 200.6 to 201.7 fF from
    0.9 to 1.8 V at tt (benches/pad_esd_tb.sp), and the same pulse runs clean.
+5. The calibration's first loopback strobe edge raced the dqs_ph change: dqs_ph
+   switched at 0.3 ns against a ck90 edge at 0.3125 ns. Fix: dqs_ph and wr_rst_b
+   change at 0.6 ns, midway between a ck90 and a ck270 edge.
 6. The first whole CI run lost runs to the kernel's out-of-memory killer. Cause: each
    whole-slice ngspice run holds about 3 GB, and signoff runs the three corners at
    once (twelve runs). Fix: run slots shared by every lane process on the machine
@@ -46,9 +50,6 @@ notes file (`docs/notes/`), which also holds its figures and what was run.
    fault is open (signoff/pending: lane_bits, reframe-ss); the measurement fix is
    that a read with no aligned words prints no error count for that run instead
    of stopping the corner's other figures.
-5. The calibration's first loopback strobe edge raced the dqs_ph change: dqs_ph
-   switched at 0.3 ns against a ck90 edge at 0.3125 ns. Fix: dqs_ph and wr_rst_b
-   change at 0.6 ns, midway between a ck90 and a ck270 edge.
 
 ## tx_ser (from docs/notes/tx_ser.md)
 

@@ -93,8 +93,9 @@ count (and the netlist expansion time), and the transient is limited by the
 20 ps step cap, so cost is about proportional to the simulated time per code
 (~0.1 ns + the delay). Tried and not kept: bypass=1 (-25% time, but moved one
 delay by 16 ps with KLU), KLU (no faster; fails with pad_esd), gear (+32 ps).
-Ways left: fewer devices in the loads only if the brief allows a reduced
-rx_deser; or running the sweep split over several processes (same CPU time).
+Ways left: fewer devices in the loads, if a reduced rx_deser load is judged
+to stand for the real one; or running the sweep split over several processes (same CPU time).
 
-The [[bench]] block sets `minutes = 60`: the default 30-minute limit would stop
+The bench is kept out of signoff/condax.toml for now (CI time); `make delay`
+runs it with benches/sim.py. When it was a [[bench]], its block set `minutes = 60`: the default 30-minute limit would stop
 the ff run (about 40 minutes on the shared machine).
