@@ -3,10 +3,10 @@
 #   make test     what CI runs: unit tests, then signoff run on each configuration
 #   make blocks   each block's bench at tt (figures its budget names)
 #   make delay    the DQS delay line over 128 codes at tt, ss and ff (about 20 to 50
-#                 CPU-minutes a corner: a long sweep, kept out of CI; docs/notes/delay.md)
-#   make tables   gm/ID and delay tables (docs/sizing-tables.md)
+#                 CPU-minutes a corner: a long sweep, kept out of CI; doc/notes/delay.md)
+#   make tables   gm/ID and delay tables (doc/sizing-tables.md)
 #   make channel  regenerate the channel ladders from channel/rlgc.py
-#   make plots    docs/channel_loss.png
+#   make plots    doc/channel_loss.png
 PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)

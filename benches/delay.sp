@@ -16,7 +16,7 @@
 * 50% of vdd, first rising), one transient a code with the code static (as the logic
 * changes it only while the strobe is gated), code 0 first. Each code's delay is
 * measured in its own run. Per-code lines "code K delay_ps D line_ps L" are printed
-* without "=" (a table for docs/notes/delay.md, not figures).
+* without "=" (a table for doc/notes/delay.md, not figures).
 * Signoff supplies models, temperature, .param vdd / dram_ohm and the cells:
 * this deck includes neither.
 *
@@ -27,7 +27,7 @@
 *     with a leg resting at VDDQ its p+ diode sits at zero bias and the transient
 *     stops at t < 0.1 ns (timestep too small); with trapezoid damping (xmu 0.4)
 *     it runs, at three times the Newton iterations, and moves code 64 by 1 ps
-*     (docs/notes/delay.md);
+*     (doc/notes/delay.md);
 *   dqs_rx (en high) -> 10 fF wires -> dqs_dly;
 *   each output: 10 ohm + 20 fF wire -> one slicer's clk and rx_deser's dqs_d / dqs_db
 *     (qe, qo static; rst_b low for the operating point, high from 60 ps, before

@@ -1,5 +1,5 @@
 * dqs_dly_tb: the DQS delay line over all 128 codes, strobe from dqs_rx at 800 MHz
-* Figures and the budgets they check (architecture.md, dqs_dly row; limits rows
+* Figures and the budgets they check (doc/budgets.md, dqs_dly row; limits rows
 * dqs_delay_range, dqs_delay_step, dqs_delay_monotonic):
 *   dly_range_ps            code 127 minus code 0          >= 650 at ff (design ~800 at ff)
 *   dly_step_max_ps         largest step between codes      <= 15 at ss
@@ -13,7 +13,7 @@
 *   dly_own_dcd_ps          worst over codes of dqs_d's own duty added, half its
 *                           high-low difference, output minus input (information;
 *                           _min/_max give its signed spread)
-*   dly_code_N              delay at code N (the table in docs/notes/dqs.md)
+*   dly_code_N              delay at code N (the table in doc/notes/dqs.md)
 *   rx_delay_loaded_*_ps, rx_dcd_loaded_ps, rx_skew_loaded_ps: dqs_rx driving
 *                           the real line (code 0), first edges (dqs_rx budget:
 *                           delay <= 250, duty <= 5)
@@ -73,7 +73,7 @@ cldb dqs_db 0 15f
 * (tinb - tin), so the duty the line adds (half the difference of the two
 * half periods) is tinb - tin; dqs_d's own added duty is tfl - tin.
 * Time step 20 ps max (adaptive below it): against 5 ps it moved single steps
-* by < 0.5 ps at tt (docs/notes/dqs.md).
+* by < 0.5 ps at tt (doc/notes/dqs.md).
 .control
 set num_threads=1
 setplot const

@@ -1,5 +1,5 @@
 * dqs_rx_tb: DQS receiver, POD strobe at 800 MHz, loaded by dqs_dly's input stage
-* Figures and the budgets they check (architecture.md, dqs_rx row):
+* Figures and the budgets they check (doc/budgets.md, dqs_rx row):
 *   rx_delay_ps        input crossing (dqs_t = dqs_c) to dqs at VDD/2, worse of
 *                      rising and falling, full POD swing            <= 250
 *   rx_dcd_ps          half the high-low difference of dqs, full swing   <= 5

@@ -39,7 +39,7 @@ reset
 op
 * leakage is read at the rails (what the diodes pass into vddq and vss): the kit's
 * pd2nw diode model settles its anode ~1 mV off at the op, which through the
-* 50 ohm source would read as a false ~6 uA (docs/notes/odt_leg.md)
+* 50 ohm source would read as a false ~6 uA (doc/notes/odt_leg.md)
 let il = (i(vq) + i(vs))*1e6
 echo "pad_leak_ua = $&il"
 .endc

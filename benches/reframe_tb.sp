@@ -41,7 +41,7 @@ vgnd vss 0 0
 vlog vl 0 {vdd} $ the logic's supply (bench drivers)
 * DRAM strobe and data: POD levels (VDDQ high, VDDQ/2 low: 40 ohm against our 40 ohm ODT),
 * 40 ohm source impedance into each pad's 200 fF (a capacitor: the pad_esd block stopped this
-* transient at t = 0 with 'timestep too small', docs/notes/rx_deser.md)
+* transient at t = 0 with 'timestep too small', doc/notes/rx_deser.md)
 vdt st 0 pwl(0p {vdd} 960p {vdd} 1040p {vdd/2} 3460p {vdd/2} 3540p {vdd} 4085p {vdd} 4165p {vdd/2} 
 + 4710p {vdd/2} 4790p {vdd} 5335p {vdd} 5415p {vdd/2} 5960p {vdd/2} 6040p {vdd} 6585p {vdd} 6665p {vdd/2} 
 + 7210p {vdd/2} 7290p {vdd} 7835p {vdd} 7915p {vdd/2} 8460p {vdd/2} 8540p {vdd} 9085p {vdd} 9165p {vdd/2} 

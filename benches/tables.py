@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write docs/sizing-tables.md: gm/ID and delay tables made in ngspice.
+"""Write doc/sizing-tables.md: gm/ID and delay tables made in ngspice.
 
 Generated file's generator. Runs benches/gmid.sp at tt, ss and ff through
 benches/sim.py and tabulates, for nfet_01v8 and pfet_01v8 at Vds = VDD/2 and
@@ -70,8 +70,8 @@ def main():
             if line.startswith("inv_"):
                 out.append(f"- {line.strip()}")
         out.append("")
-    (ROOT / "docs" / "sizing-tables.md").write_text("\n".join(out))
-    print("wrote docs/sizing-tables.md")
+    (ROOT / "doc" / "sizing-tables.md").write_text("\n".join(out))
+    print("wrote doc/sizing-tables.md")
 
 
 if __name__ == "__main__":

@@ -13,7 +13,7 @@
 * one unit is sized for 1/8 of a cell, so the fine range tracks the coarse step.
 * delay(code) = insertion + (code >> 3) cells + (code & 7) units.
 * The code must change only while dqs_rx.en is low (the strobe static).
-* Sizes cite docs/sizing-tables.md (inverter delay table) and benches/dqs_dly_tb.sp.
+* Sizes cite doc/sizing-tables.md (inverter delay table) and benches/dqs_dly_tb.sp.
 .subckt dqs_dly dqs dqsb code0 code1 code2 code3 code4 code5 code6 dqs_d dqs_db vdd vss
 
 * ---- helper: chain / mux inverter (the unit of delay)

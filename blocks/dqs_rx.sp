@@ -9,7 +9,7 @@
 * inverter pairs drive dqs and dqsb. dqs rising and dqsb rising are made by
 * mirror-image circuits, so their spacing follows the input crossings.
 * Bias: a res_high_po reference switched by en, mirrored into the tail.
-* Sizes cite docs/sizing-tables.md (tt rows) and benches/dqs_rx_tb.sp.
+* Sizes cite doc/sizing-tables.md (tt rows) and benches/dqs_rx_tb.sp.
 .subckt dqs_rx dqs_t dqs_c en dqs dqsb vdd vss
 * ---- en buffer (static control)
 XMenp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter, 2:1 p/n; en is static
@@ -29,7 +29,7 @@ XP2 o1b o1b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 XP3 x o1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror of XP1: sources up to 200 uA into x
 XP4 n4 o1b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror of XP2 into the nfet mirror
 XN4 n4 n4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode, 100-200 uA at gm/ID~5 (71.8 uA/um) ~ 2 um
-XN3 x n4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 mirror of XN4, no static offset (a 1.4:1 ratio cured full-swing duty but gave -33 ps at 150 mV: docs/notes/dqs.md)
+XN3 x n4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 mirror of XN4, no static offset (a 1.4:1 ratio cured full-swing duty but gave -33 ps at 150 mV: doc/notes/dqs.md)
 * ---- stage 2, dqsb side: mirror image, y = high when dqs_c > dqs_t
 XP5 y o1b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XP3
 XP6 n6 o1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XP4

@@ -6,14 +6,14 @@
 * +15.6% (ss) / -14.1% (ff), so 240 ohm falls at code 32 (tt), 51 (ss), 15 (ff).
 * Step ~ Gu = G(32)/124, <= 1.7% of 240 ohm at every code and corner.
 * on_b load ~100 fF (charge on a full fall / VDDQ); pad capacitance, leg off,
-* ~164 fF at tt (odt_leg_tb; see docs/notes/odt_leg.md).
+* ~164 fF at tt (odt_leg_tb; see doc/notes/odt_leg.md).
 * Each sub-leg: vddq - pfet (trim, static) - pfet (on_b, fast) - res_high_po - pad.
 * The poly sits at the pad side (ballast for ESD, hides the pfet junctions).
 * pfets ~27% of R, poly ~73%: keeps R within 5% over pad 0.9..1.8 V (3.6% at tt).
 * A trim sub-leg conducts only when on_b is low AND its trim bit is 1: its
 * top pfet is gated by the inverted trim bit (inverters on vddq/vss inside).
 * The base sub-leg has only the on_b pfet (it is always part of the leg).
-* Sizes: see benches/odt_leg_tb.sp and docs/notes/odt_leg.md.
+* Sizes: see benches/odt_leg_tb.sp and doc/notes/odt_leg.md.
 .subckt odt_leg pad on_b trim0 trim1 trim2 trim3 trim4 trim5 vddq vss
 
 * ---- trim sub-leg of weight k: k parallel copies (m=k) of the unit (weight 1): ~30 kohm at tt, pfets ~25% and poly ~75%

@@ -4,7 +4,7 @@
 * p+/n-well to vddq), and the channels clamp in snapback, which SPICE does not
 * model. The kit's diode cells (diode_pw2nd_05v5, diode_pd2nw_05v5) were the
 * first choice; their series resistance of about 1e-9 ohm stopped every lane
-* transient with "timestep too small" at the pad (docs/design-notes.md), so the
+* transient with "timestep too small" at the pad (doc/design-notes.md), so the
 * junctions are taken from the MOS devices, whose models carry them properly.
 * Capacitance budget at tt (pad 0.9 .. 1.8 V, vddq 1.8 V): the two drain
 * junctions ~ 60 fF (n+ falls and p+ rises with pad voltage: widths set so the

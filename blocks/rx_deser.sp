@@ -35,7 +35,7 @@
 *    preamble) and at least the recovery time (rx_deser_tb) before D0.
 * Sizes: minimum-width devices wherever the load is internal (a flop drives one
 * flop or gate: FO1-FO2, well under the 625 ps half cycle at ss by the delay
-* table's 69-72 ps FO4 inverter); docs/sizing-tables.md and benches/rx_deser_tb.sp.
+* table's 69-72 ps FO4 inverter); doc/sizing-tables.md and benches/rx_deser_tb.sp.
 .subckt rx_deser qe qo dqs_d dqs_db rst_b q0 q1 q2 q3 q4 q5 q6 q7 rclk vdd vss
 
 * ================= helper cells (nested) =================

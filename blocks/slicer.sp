@@ -5,8 +5,8 @@
 * delayed strobe (DQ, 800 MHz a slicer) or by wclk (ZQ comparator, 100 MHz).
 * inp is the signal side (pad), inn the reference side (Vref or vmid).
 * Sizes: benches/slicer_tb.sp and benches/slicer_offset.py, with the
-* figures and the sizing runs in docs/notes/slicer.md; gm/ID and delay
-* tables in docs/sizing-tables.md.
+* figures and the sizing runs in doc/notes/slicer.md; gm/ID and delay
+* tables in doc/sizing-tables.md.
 * Nodes: x1/x2 input-pair drains; on falls when inp > inn (set, active low),
 * op falls when inn > inp (reset, active low); sb/rb are on/op buffered.
 .subckt slicer inp inn clk q qb vdd vss
@@ -21,7 +21,7 @@ XMNB m b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6
 
 * ---- buffer helper: two inverters between a StrongARM output and the NAND
 * latch. Driven directly, a NAND's input charge depends on the latch's state:
-* a 7.5 mV hysteresis at tt (docs/notes/slicer.md). The first inverter starts
+* a 7.5 mV hysteresis at tt (doc/notes/slicer.md). The first inverter starts
 * every decision from the same state on both sides.
 .subckt slicer_buf a y vdd vss
 XP1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ strong pull-up, weak pull-down: trip ~0.9 V, so m rises early in on/op's fall (gains 10 ps at ss)
@@ -51,7 +51,7 @@ XMR4 x2 clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 p
 * 12 kohm): without it the kick through 3 kohm was 9 mV (ss), recovering with
 * a 3.9 ns time constant.
 * XMKP keeps the two inputs alike (with one on inn only, the offset moved by
-* +8 mV between equal sources; docs/notes/slicer.md).
+* +8 mV between equal sources; doc/notes/slicer.md).
 XMKN clk inn clk vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ equal to XM2 so the charges cancel (slicer_tb kickback)
 XMKP clk inp clk vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ equal to XM1: keeps inp and inn alike
 

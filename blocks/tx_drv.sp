@@ -35,7 +35,7 @@
 * in the delayed request path. In ODT / odt2 modes the interlock is
 * bypassed (pull-down against our own ODT is a calibration state).
 * vdd powers the logic and pdg; vddq powers only the pu_b final inverters.
-* Sizes: benches/tx_drv_tb.sp, tx_drv_edge_tb.sp, tx_drv_duty_tb.sp, tx_drv_prbs_tb.sp; docs/notes/tx_drv.md.
+* Sizes: benches/tx_drv_tb.sp, tx_drv_edge_tb.sp, tx_drv_duty_tb.sp, tx_drv_prbs_tb.sp; doc/notes/tx_drv.md.
 .subckt tx_drv dq_i oe odt_en odt2_en pd_code0 pd_code1 pd_code2 pd_code3 pd_code4 pd_code5
 + slew0 slew1 slew2 duty0 duty1 duty2 duty3 pd pu_b2 pu_b4 vdd vddq vss
 

@@ -25,7 +25,7 @@
 *  - Every clock phase pin sees the same five inverter inputs (one register
 *    clock buffer or its dummy, four select legs or dummies), so the bench
 *    phases keep their spacing.
-* Sizes: docs/sizing-tables.md (inverter delay rows at tt) and tx_ser_tb.
+* Sizes: doc/sizing-tables.md (inverter delay rows at tt) and tx_ser_tb.
 .subckt tx_ser d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + ck0 ck90 ck180 ck270 dqs_ph0 dqs_ph1 rst_b wclk dq_o dqs_o dqs_ob vdd vss
 

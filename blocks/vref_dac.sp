@@ -9,7 +9,7 @@
 * Codes are full-swing CMOS; buffered to true and complement by two inverters
 * from vddq/vss inside. cap_mim_m3_1 holds each output against the slicer's
 * kickback. vmid = VDDQ/2 from a separate divider of two equal resistors.
-* Sizes: benches/vref_dac_tb.sp and benches/slicer_tb.sp (docs/notes/slicer.md).
+* Sizes: benches/vref_dac_tb.sp and benches/slicer_tb.sp (doc/notes/slicer.md).
 .subckt vref_dac code_e0 code_e1 code_e2 code_e3 code_e4 code_e5
 + code_o0 code_o1 code_o2 code_o3 code_o4 code_o5 vref_e vref_o vmid vddq vss
 

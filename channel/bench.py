@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Channel benches in ngspice (bench side): loss at 800 MHz, S21 over a dense grid,
 pulse response by transient against the FFT of S21, PRBS7 eye widths with and
-without the two neighbours, simulation cost, and docs/channel_loss.png.
+without the two neighbours, simulation cost, and doc/channel_loss.png.
 
     python3 channel/bench.py [--out build/channel] [--no-plot] [--quick]
 
@@ -260,7 +260,7 @@ def main():
         print(f"{sub}_pulse_peak_ratio = {r['peak_ratio']:.4f}")
         print(f"{sub}_pulse_peak_shift_ps = {r['peak_shift']*1e12:.2f}")
     if not a.no_plot:
-        plot(res, ROOT / "docs" / "channel_loss.png")
+        plot(res, ROOT / "doc" / "channel_loss.png")
     if not a.quick:
         delay = res["ch_long"]["delay"]
         for direction in ("read", "write"):

@@ -1,6 +1,6 @@
 * CONDAX bench: DRAM end of a DQ or DQS line (behavioural; bench side, not the IP).
 * Hand-written (not generated). Checked by tests/test_channel.py (levels, impedance,
-* high impedance, edge time); see docs/notes/channel.md for what was run.
+* high impedance, edge time); see doc/notes/channel.md for what was run.
 *
 * dram_dq pad data drv_en rtt_en vddq vss   params: ohm=40
 *   data    PWL from the lane, 0 .. vddq with 80 ps edges: the bit to drive

@@ -77,7 +77,7 @@ PKG_SKIN_X = 2.0            # skin loss and Rdc per metre against the board trac
 # in the package, with Cm = KC C and mutual inductance K = KL. Inhomogeneous
 # (KC != KL, as in the package and a broadside/microstrip-like breakout), so
 # there is far-end as well as near-end crosstalk. Tuned for about 40 ps of
-# eye-width loss from two neighbours (docs/notes/channel.md).
+# eye-width loss from two neighbours (doc/notes/channel.md).
 T_CPL = 25e-12
 KC = 0.10
 KL = 0.033

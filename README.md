@@ -68,7 +68,7 @@ codes, as `signoff/pending` says.
 ### The blocks (transistors, schematic, each block's own bench)
 
 Benches `benches/NAME_tb.sp` run by `python3 benches/sim.py` (`make blocks`);
-each figure is in the block's notes file (`docs/notes/`), which says what was
+each figure is in the block's notes file (`doc/notes/`), which says what was
 and was not run. Budgets are the architecture's.
 
 | block | figure (bench) | tt | ss | ff | budget |
@@ -114,7 +114,7 @@ from the lane's own `cpu_s_*` figures in that run:
 
 The unit tests take about 8 s. The architecture planned about a CPU second a
 bit; a whole-slice run costs about 8 to 13 CPU seconds a bit, because the slice
-has 3,583 transistors (docs/design-notes.md). On a machine with 2 cores the
+has 3,583 transistors (doc/design-notes.md). On a machine with 2 cores the
 lane would not fit CI's time; leaner flops in `tx_ser` and `rx_deser` are the
 planned fix. The 128-code delay sweep (`make delay`, 20 to 50 CPU-minutes a
 corner) is kept out of CI for now.
@@ -129,8 +129,8 @@ On a fresh machine:
                   # in signoff/, then the list of what is not met yet (signoff/pending)
 
 `make blocks` runs each block's own bench at tt; `make tables` remakes the
-gm/ID and delay tables (`docs/sizing-tables.md`); `make channel` regenerates the
-channel ladders; `make plots` redraws `docs/channel_loss.png`.
+gm/ID and delay tables (`doc/sizing-tables.md`); `make channel` regenerates the
+channel ladders; `make plots` redraws `doc/channel_loss.png`.
 
 ## What the project needs
 
@@ -152,7 +152,7 @@ channel ladders; `make plots` redraws `docs/channel_loss.png`.
 | `meas/` | the lane's measurements: PRBS7, alignment and compare, the DRAM's write sampler, eye, energy, impedance and the successive approximation |
 | `tests/` | unit tests of `meas/` and of the channels (`tests/cases/`: inputs this project wrote) |
 | `signoff/` | `condax.toml` (cells and benches), the locked `condax.limits.toml`, `pending` |
-| `docs/` | `training.md` (calibration and training steps), `review.md` (review table), `design-notes.md` (failures, causes, fixes), `notes/` (each block's figures), `sizing-tables.md` (generated) |
+| `doc/` | `training.md` (calibration and training steps), `review.md` (review table), `design-notes.md` (failures, causes, fixes), `notes/` (each block's figures), `sizing-tables.md` (generated) |
 
 ## References
 

@@ -7,7 +7,7 @@ top `.subckt NAME` ... `.ends NAME`; helper subcircuits are nested inside it and
 named `NAME_xxx` (signoff lifts nested definitions out, so the prefix keeps them
 apart). Every MOS carries its junction areas (ad, as, pd, ps for a 0.29 um
 diffusion extent: ad = as = 0.29 W, pd = ps = 2 (W + 0.29)) and a short reason
-for its size after `$` on its line, citing `docs/sizing-tables.md` (gm/ID and
+for its size after `$` on its line, citing `doc/sizing-tables.md` (gm/ID and
 delay tables made by `benches/gmid.sp`) or the block's own bench.
 
 All supplies are 1.8 V nominal (1.71 to 1.89 V); `vdd` is the core supply,

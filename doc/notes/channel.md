@@ -4,7 +4,7 @@ What is here: `channel/rlgc.py` (generator), `channel/channels.sp` (generated:
 `ch_short`, `ch_long_single`, `ch_long`), `channel/dram.sp` (hand-written
 `dram_dq`), `channel/chsim.py` (ngspice runs, readers, pulse response from S21,
 comparison, PRBS7, eye widths), `channel/bench.py` (the channel benches and
-`docs/channel_loss.png`), `tests/test_channel.py`, `tests/cases/channel_*`.
+`doc/channel_loss.png`), `tests/test_channel.py`, `tests/cases/channel_*`.
 All figures below were printed by `python3 channel/bench.py` (ngspice 45,
 one thread) and `python3 channel/rlgc.py --print` in this run, unless said.
 No corner applies to the channels (no kit device); the DRAM model was checked

@@ -308,4 +308,4 @@ pd_code 32 (40.06 ohm); slew code 5 for ~4.5 V/ns (rise 4.44, fall 4.47; code 4:
 - Latency dq_i -> pad ~1.15 ns at tt (both edges, 0.1 ns apart at most).
 - odt_leg: an early netlist put `m=` on its `odt_leg_unit` instances, which
   ngspice 45 ignores (all trim weights 1); the block now passes the weight as a
-  parameter to its kit devices (docs/notes/odt_leg.md), as tx_drv does.
+  parameter to its kit devices (doc/notes/odt_leg.md), as tx_drv does.

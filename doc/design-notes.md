@@ -2,7 +2,7 @@
 
 Each design failure met while building CONDAX, with its cause and fix. The
 lane-level notes come first; the block notes are taken from the block's own
-notes file (`docs/notes/`), which also holds its figures and what was run.
+notes file (`doc/notes/`), which also holds its figures and what was run.
 
 ## The lane (benches/lane.py, blocks/condax_slice.sp)
 
@@ -51,7 +51,7 @@ notes file (`docs/notes/`), which also holds its figures and what was run.
    that a read with no aligned words prints no error count for that run instead
    of stopping the corner's other figures.
 
-## tx_ser (from docs/notes/tx_ser.md)
+## tx_ser (from doc/notes/tx_ser.md)
 
 1. First run: flops dead, 9 CPU-minutes. The local clock inverter of both
    flop cells had its ports swapped (it drove the clock net backwards).
@@ -88,7 +88,7 @@ notes file (`docs/notes/`), which also holds its figures and what was run.
    load average ~25, so the CPU share is not known exactly): over the 90 s
    aim. Shortened from 91 ns by loading the registers during reset (no flush).
 
-## tx_drv (from docs/notes/tx_drv.md)
+## tx_drv (from doc/notes/tx_drv.md)
 
 1. `m=` on an X instance of a user subcircuit is ignored by ngspice 45 when the
    subcircuit holds kit X devices (checked: one unit with m=1 and m=44 gave the
@@ -123,7 +123,7 @@ notes file (`docs/notes/`), which also holds its figures and what was run.
 9. BBM in PRBS: see the PRBS section (pull-up now also waits for an empty
    request path, and for a 4-stage hold-off after the pull-down gate sense).
 
-## odt_leg and pad_esd (from docs/notes/odt_leg.md)
+## odt_leg and pad_esd (from doc/notes/odt_leg.md)
 
 - `m=` on an instance of the block's own nested subcircuit (`odt_leg_unit m=8`)
   did not multiply it in ngspice: every binary sub-leg conducted as weight 1 and
@@ -141,7 +141,7 @@ notes file (`docs/notes/`), which also holds its figures and what was run.
   not change it. The bench reads the leakage at the rails instead (what the diodes
   pass into vddq and vss), which is the pA figure above.
 
-## slicer and vref_dac (from docs/notes/slicer.md)
+## slicer and vref_dac (from doc/notes/slicer.md)
 
 1. **Hysteresis from the NAND latch loading the StrongARM directly.** First
    cut: on/op straight into the NAND latch's upper inputs. At +-10 mV the
@@ -200,7 +200,7 @@ notes file (`docs/notes/`), which also holds its figures and what was run.
    settles. The bench reads vref_e as the slicer does: 15 ps before each
    rising clock edge starts.
 
-## dqs_rx and dqs_dly (from docs/notes/dqs.md)
+## dqs_rx and dqs_dly (from doc/notes/dqs.md)
 
 1. Bench run time. The first sweep deck took 26 s a code (2 ps maximum time
    step, 4 ns a run, ~550 MOS): 128 codes would cost ~55 min. Cause: matrix
@@ -246,7 +246,7 @@ Load pfets 6 or 8 um instead of 4 (a smaller diode drop, for a higher common
 mode) made the duty worse at 1.35 V (8.0 and 12.7 ps at 0.9 V) and were
 not kept; with 4 um, 150 mV at a 1.6 V common mode passes at every corner.
 
-## rx_deser (from docs/notes/rx_deser.md)
+## rx_deser (from doc/notes/rx_deser.md)
 
 - First reframe run stopped at t = 0 with "timestep too small" (trouble reported on the
   code sources' branches). Cause, found by removing parts one at a time: the three
@@ -272,7 +272,7 @@ not kept; with 4 um, 150 mV at a 1.6 V common mode passes at every corner.
   cut to 4 frames, a 14-point sweep and 10 ps steps (2.3 CPU-min). reframe_tb is about
   5 CPU-min at tt with 20 ps steps: over the ~2 min aim (see below).
 
-## channels and the DRAM model (from docs/notes/channel.md)
+## channels and the DRAM model (from doc/notes/channel.md)
 
 1. First cut: 17 loss cells per line, each between T-line segments, coupled
    L-C at every cell. The 150 ns `ch_long` transient took 35 CPU-s and 476 MB.
