@@ -1,0 +1,1 @@
+"""The corner scripts (lane, blocks, cal): one package, one runner."""

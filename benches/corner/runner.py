@@ -1,0 +1,212 @@
+"""The corner scripts' common parts: the corner from signoff's environment,
+bench sources with real source impedances, plain decks, and the ngspice
+runner with run slots shared by every process on the machine."""
+import os
+import pathlib
+import subprocess
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
+UI = 625e-12            # 1.6 Gb/s
+TCK = 2 * UI            # 800 MHz bench phases
+EDGE = 50e-12           # bench clock and logic edges
+
+
+class SimError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- corner
+def env(name):
+    v = os.environ.get(name)
+    if not v:
+        raise SimError(f"{name} is not set: run through signoff (make lane)")
+    return v
+
+
+class Corner:
+    def __init__(self):
+        self.name = env("SIGNOFF_CORNER")
+        self.vdd = float(env("SIGNOFF_VDD"))
+        self.rzq = float(env("SIGNOFF_RZQ"))
+        self.dram_ohm = float(env("SIGNOFF_DRAM_OHM"))
+        self.header = env("SIGNOFF_HEADER")
+        self.netlist = env("SIGNOFF_NETLIST")
+        self.dir = pathlib.Path(env("SIGNOFF_DIR"))
+
+
+# ---------------------------------------------------------------- netlist text
+def bits_of(value, n):
+    return [(value >> k) & 1 for k in range(n)]
+
+
+def pwl(times_values):
+    """PWL text from (time, value) pairs, times strictly increasing."""
+    pts = []
+    last = -1.0
+    for t, v in times_values:
+        if t <= last:
+            raise SimError(f"PWL times must increase: {t} after {last}")
+        pts.append(f"{t:.6e} {v:.4f}")
+        last = t
+    return "PWL(" + " ".join(pts) + ")"
+
+
+def levels_pwl(edges, v0, vdd, tr):
+    """A logic waveform starting at level v0 (0/1) that toggles to each
+    (time, level) in `edges` with a linear edge of tr."""
+    pts = [(0.0, v0 * vdd)]
+    cur = v0
+    for t, lev in edges:
+        if lev == cur:
+            continue
+        pts.append((t, cur * vdd))
+        pts.append((t + tr, lev * vdd))
+        cur = lev
+    return pwl(pts)
+
+
+def bit_stream_pwl(bits, t0, ui, vhi, vlo, tr, idle):
+    """NRZ bits launched at t0 + k ui (edges start there), idle before."""
+    edges = [(t0 + k * ui, b) for k, b in enumerate(bits)]
+    pts = [(0.0, vhi if idle else vlo)]
+    cur = idle
+    for t, b in edges:
+        if b == cur:
+            continue
+        pts.append((t, vhi if cur else vlo))
+        pts.append((t + tr, vhi if b else vlo))
+        cur = b
+    return pwl(pts)
+
+
+class Bench:
+    """Sources on the bench side of the slice, each through a real source
+    impedance: clocks and data 100 ohm and 50 ps edges, static controls 1 kohm."""
+
+    def __init__(self, c):
+        self.c = c
+        self.lines = []
+
+    def src(self, node, spec, r):
+        self.lines.append(f"V{node}_s {node}_s 0 {spec}")
+        self.lines.append(f"R{node}_s {node}_s {node} {r}")
+
+    def static(self, node, level):
+        self.src(node, f"DC {level * self.c.vdd:.4f}", 1000)
+
+    def bus(self, name, value, n):
+        for k, b in enumerate(bits_of(value, n)):
+            self.static(f"{name}{k}", b)
+
+    def clocks(self, t0=0.0):
+        """ck0, ck90, ck180, ck270: 800 MHz, ck90 lagging ck0 by 312.5 ps."""
+        vdd = self.c.vdd
+        for k, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
+            d = t0 + k * TCK / 4
+            self.src(name, f"PULSE(0 {vdd:.4f} {d:.6e} {EDGE:.3e} {EDGE:.3e} "
+                           f"{TCK / 2 - EDGE:.6e} {TCK:.6e})", 100)
+
+    def text(self):
+        return "\n".join(self.lines)
+
+
+def deck(c, title, body, tstop, tstep, saves, wrfile):
+    """A plain ngspice deck: include, options, forces and DUT (body), control."""
+    return "\n".join([
+        f"* {title}",
+        f".include {c.header}",
+        f".include {c.netlist}",
+        f".include {ROOT}/blocks/condax_slice.sp",
+        f".include {ROOT}/channel/channels.sp",
+        f".include {ROOT}/channel/dram.sp",
+        ".options klu=1 bypass=1 method=gear",
+        "Vvdd vdd 0 {vdd}",
+        "Vvddq vddq 0 {vdd}",
+        "Vvodt vddq_odt 0 {vdd}",
+        "Vvdram vddq_dram 0 {vdd}",
+        body] + ([] if tstop is None else [
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"save {' '.join(saves)}",
+            f"tran {tstep:.3e} {tstop:.6e}",
+            f"wrdata {wrfile} {' '.join(saves)}",
+            ".endc"]) + [".end", ""])
+
+
+RUN_GB = 3.2             # one ngspice run of the whole slice holds 3.03 GB at tt (measured)
+SLOTS = pathlib.Path("/tmp/condax-ngspice-slots")
+
+
+def mem_total_gb():
+    with open("/proc/meminfo") as f:
+        for line in f:
+            if line.startswith("MemTotal:"):
+                return int(line.split()[1]) / 2**20
+    raise SimError("no MemTotal in /proc/meminfo")
+
+
+class Slot:
+    """A run slot shared by every lane process on the machine (the corners run
+    at once), so that the whole-slice runs held at one time fit in memory:
+    as many slots as RUN_GB fits into the memory less 3 GB, at least one."""
+
+    def __enter__(self):
+        import fcntl
+        n = max(1, int((mem_total_gb() - 3) / RUN_GB))
+        SLOTS.mkdir(parents=True, exist_ok=True)
+        while True:
+            for k in range(n):
+                f = open(SLOTS / f"slot{k}", "w")
+                try:
+                    fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    self.f = f
+                    return self
+                except OSError:
+                    f.close()
+            time.sleep(2)
+
+    def __exit__(self, *exc):
+        self.f.close()
+
+
+def run_ngspice(rundir, text, timeout=5400):
+    """Run one deck in its own folder, in a run slot. Returns its CPU seconds."""
+    with Slot():
+        return _run_ngspice(rundir, text, timeout)
+
+
+def _run_ngspice(rundir, text, timeout):
+    rundir.mkdir(parents=True, exist_ok=True)
+    (rundir / "deck.sp").write_text(text)
+    # hs: ngspice keeps only the model bins a device uses (the kit's binned
+    # models otherwise cost minutes of expansion on the whole slice)
+    (rundir / ".spiceinit").write_text("set ngbehavior=hs\nset num_threads=1\n")
+    with open(rundir / "run.log", "w") as logf:
+        p = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=rundir, stdout=logf,
+                             stderr=subprocess.STDOUT)
+        t_end = time.time() + timeout
+        while True:
+            pid, status, ru = os.wait4(p.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.time() > t_end:
+                p.kill()
+                p.wait()
+                raise SimError(f"{rundir.name}: ngspice timed out after {timeout} s")
+            time.sleep(0.5)
+    rc = os.waitstatus_to_exitcode(status)
+    cpu = ru.ru_utime + ru.ru_stime
+    log = (rundir / "run.log").read_text(errors="replace")
+    # gmin and source stepping may fail on the way to an operating point that
+    # a later method finds; a failed operating point itself still says so
+    steps = ("gmin stepping failed", "source stepping failed", "singular matrix")
+    bad = [ln for ln in log.splitlines()
+           if (("rror" in ln and "errors" not in ln.lower()) or "failed" in ln.lower()
+               or "timestep too small" in ln.lower())
+           and not any(x in ln.lower() for x in steps)]
+    if rc != 0 or bad:
+        raise SimError(f"{rundir.name}: ngspice failed: {'; '.join(bad[:5]) or rc}")
+    return cpu
