@@ -58,7 +58,7 @@ SLICE_PORTS = (
     [f"d{k}" for k in range(16)]
     + ["ck0", "ck90", "ck180", "ck270", "dqs_ph0", "dqs_ph1", "wr_rst_b", "wclk",
        "oe", "odt_en", "odt2_en"] + [f"pd_code{k}" for k in range(6)]
-    + [f"slew{k}" for k in range(3)] + [f"duty{k}" for k in range(4)]
+    + [f"slew{k}" for k in range(4)] + [f"duty{k}" for k in range(4)]
     + ["dqs_oe", "dqs_odt_en"] + [f"odt_code{k}" for k in range(6)] + ["zq_on_b", "zq_hi"]
     + [f"vref_e{k}" for k in range(6)] + [f"vref_o{k}" for k in range(6)]
     + ["dqs_en"] + [f"dqs_code{k}" for k in range(7)]
@@ -97,7 +97,7 @@ def cal_bench(c, codes):
     b.static("dq_o", 0)
     b.static("odt2_en", 0)
     b.bus("pd_code", 32, 6)
-    b.bus("slew", codes["slew"], 3)
+    b.bus("slew", codes["slew"], 4)
     b.bus("duty", codes["duty"], 4)
     b.bus("odt_code", 32, 6)
     b.bus("vref_e", codes["vref_cal"], 6)
@@ -309,7 +309,7 @@ def write_deck(c, kind, codes, cal, wclk):
         b.static(name, v)
     b.bus("pd_code", cal["pd_code"], 6)
     b.bus("odt_code", cal["odt_code"], 6)
-    b.bus("slew", codes["slew"], 3)
+    b.bus("slew", codes["slew"], 4)
     b.bus("duty", codes["duty"], 4)
     b.bus("vref_e", codes["vref_read"], 6)
     b.bus("vref_o", codes["vref_read"], 6)
@@ -347,7 +347,7 @@ def read_deck(c, kind, codes, cal):
     b.src("rd_rst_b", levels_pwl([(READ_T_RST, 1)], 0, c.vdd, EDGE), 1000)
     b.bus("pd_code", cal["pd_code"], 6)
     b.bus("odt_code", cal["odt_code"], 6)
-    b.bus("slew", codes["slew"], 3)
+    b.bus("slew", codes["slew"], 4)
     b.bus("duty", codes["duty"], 4)
     b.bus("vref_e", codes["vref_read"], 6)
     b.bus("vref_o", codes["vref_read"], 6)

@@ -1,20 +1,9 @@
-* condax_slice: the slice's top. One DQ, the DQS pair and ZQ.
-* Included by the decks (not a listed cell). Wires the leaf blocks of
-* blocks/README.md, with estimated wire loads on every net between blocks
-* (no block is drawn yet). Wire estimates: 0.2 fF/um of metal-2/3 route
-* and 0.1 ohm/um; routes as planned for a 150 um x 300 um slice beside its
-* pads. These are the only ideal R and C in the slice, and they stand for wires.
-*
-* DQS drivers take the DQ driver's pull-down, slew and duty codes (they are
-* copies with equal loads): the calibration measures the DQ driver only.
-* The ODT code (from ZQ) goes to every leg: six on DQ, six on each DQS pad,
-* and the ZQ leg. ODT legs of the three pads draw from vddq_odt, a pin of
-* their own so that the termination current can be told apart.
+* condax_slice
 .subckt condax_slice
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + ck0 ck90 ck180 ck270 dqs_ph0 dqs_ph1 wr_rst_b wclk
 + oe odt_en odt2_en pd_code0 pd_code1 pd_code2 pd_code3 pd_code4 pd_code5
-+ slew0 slew1 slew2 duty0 duty1 duty2 duty3 dqs_oe dqs_odt_en
++ slew0 slew1 slew2 slew3 duty0 duty1 duty2 duty3 dqs_oe dqs_odt_en
 + odt_code0 odt_code1 odt_code2 odt_code3 odt_code4 odt_code5 zq_on_b zq_hi
 + vref_e0 vref_e1 vref_e2 vref_e3 vref_e4 vref_e5
 + vref_o0 vref_o1 vref_o2 vref_o3 vref_o4 vref_o5
@@ -29,58 +18,16 @@ Cw_dqo dq_o vss 20f $ wire: serialiser to DQ pre-driver, 100 um
 Cw_dqso dqs_o vss 20f $ wire: serialiser to DQS_t pre-driver, 100 um (equal to dqs_ob)
 Cw_dqsob dqs_ob vss 20f $ wire: serialiser to DQS_c pre-driver, 100 um
 
-XDRV_DQ dq_o oe odt_en odt2_en pd_code0 pd_code1 pd_code2 pd_code3 pd_code4 pd_code5
-+ slew0 slew1 slew2 duty0 duty1 duty2 duty3 dq_drv pu2_dq pu4_dq vdd vddq vss tx_drv
-XDRV_T dqs_o dqs_oe dqs_odt_en vss pd_code0 pd_code1 pd_code2 pd_code3 pd_code4 pd_code5
-+ slew0 slew1 slew2 duty0 duty1 duty2 duty3 dqst_drv pu2_t pu4_t vdd vddq vss tx_drv
-XDRV_C dqs_ob dqs_oe dqs_odt_en vss pd_code0 pd_code1 pd_code2 pd_code3 pd_code4 pd_code5
-+ slew0 slew1 slew2 duty0 duty1 duty2 duty3 dqsc_drv pu2_c pu4_c vdd vddq vss tx_drv
-Cw_pu2dq pu2_dq vss 10f $ wire: pre-driver to two leg gates, 50 um
-Cw_pu4dq pu4_dq vss 20f $ wire: pre-driver to four leg gates, 100 um
-Cw_pu2t pu2_t vss 10f $ wire: as on DQ
-Cw_pu4t pu4_t vss 20f $ wire: as on DQ
-Cw_pu2c pu2_c vss 10f $ wire: as on DQ
-Cw_pu4c pu4_c vss 20f $ wire: as on DQ
-* driver output to pad: wide metal, 50 um
-Rw_dq dq_drv dq 0.5
-Rw_t dqst_drv dqs_t 0.5
-Rw_c dqsc_drv dqs_c 0.5
-
-* ---- ODT legs: six a pad, two on pu2, four on pu4
-XODQ1 dq pu2_dq odt_code0 odt_code1 odt_code2 odt_code3 odt_code4 odt_code5 vddq_odt vss odt_leg
-XODQ2 dq pu2_dq odt_code0 odt_code1 odt_code2 odt_code3 odt_code4 odt_code5 vddq_odt vss odt_leg
-XODQ3 dq pu4_dq odt_code0 odt_code1 odt_code2 odt_code3 odt_code4 odt_code5 vddq_odt vss odt_leg
-XODQ4 dq pu4_dq odt_code0 odt_code1 odt_code2 odt_code3 odt_code4 odt_code5 vddq_odt vss odt_leg
-XODQ5 dq pu4_dq odt_code0 odt_code1 odt_code2 odt_code3 odt_code4 odt_code5 vddq_odt vss odt_leg
-XODQ6 dq pu4_dq odt_code0 odt_code1 odt_code2 odt_code3 odt_code4 odt_code5 vddq_odt vss odt_leg
-XOT1 dqs_t pu2_t odt_code0 odt_code1 odt_code2 odt_code3 odt_code4 odt_code5 vddq_odt vss odt_leg
-XOT2 dqs_t pu2_t odt_code0 odt_code1 odt_code2 odt_code3 odt_code4 odt_code5 vddq_odt vss odt_leg
-XOT3 dqs_t pu4_t odt_code0 odt_code1 odt_code2 odt_code3 odt_code4 odt_code5 vddq_odt vss odt_leg
-XOT4 dqs_t pu4_t odt_code0 odt_code1 odt_code2 odt_code3 odt_code4 odt_code5 vddq_odt vss odt_leg
-XOT5 dqs_t pu4_t odt_code0 odt_code1 odt_code2 odt_code3 odt_code4 odt_code5 vddq_odt vss odt_leg
-XOT6 dqs_t pu4_t odt_code0 odt_code1 odt_code2 odt_code3 odt_code4 odt_code5 vddq_odt vss odt_leg
-XOC1 dqs_c pu2_c odt_code0 odt_code1 odt_code2 odt_code3 odt_code4 odt_code5 vddq_odt vss odt_leg
-XOC2 dqs_c pu2_c odt_code0 odt_code1 odt_code2 odt_code3 odt_code4 odt_code5 vddq_odt vss odt_leg
-XOC3 dqs_c pu4_c odt_code0 odt_code1 odt_code2 odt_code3 odt_code4 odt_code5 vddq_odt vss odt_leg
-XOC4 dqs_c pu4_c odt_code0 odt_code1 odt_code2 odt_code3 odt_code4 odt_code5 vddq_odt vss odt_leg
-XOC5 dqs_c pu4_c odt_code0 odt_code1 odt_code2 odt_code3 odt_code4 odt_code5 vddq_odt vss odt_leg
-XOC6 dqs_c pu4_c odt_code0 odt_code1 odt_code2 odt_code3 odt_code4 odt_code5 vddq_odt vss odt_leg
-
-* ---- pads
-XPDQ dq vddq vss pad_esd
-XPT dqs_t vddq vss pad_esd
-XPC dqs_c vddq vss pad_esd
-XPZQ zq vddq vss pad_esd
+* ---- the three pads (driver, six ODT legs, pad_esd)
+XPAD_DQ dq_o oe odt_en odt2_en pd_code0 pd_code1 pd_code2 pd_code3 pd_code4 pd_code5
++ slew0 slew1 slew2 slew3 duty0 duty1 duty2 duty3 odt_code0 odt_code1 odt_code2 odt_code3 odt_code4 odt_code5 dq vdd vddq vddq_odt vss condax_pad
+XPAD_T dqs_o dqs_oe dqs_odt_en vss pd_code0 pd_code1 pd_code2 pd_code3 pd_code4 pd_code5
++ slew0 slew1 slew2 slew3 duty0 duty1 duty2 duty3 odt_code0 odt_code1 odt_code2 odt_code3 odt_code4 odt_code5 dqs_t vdd vddq vddq_odt vss condax_pad
+XPAD_C dqs_ob dqs_oe dqs_odt_en vss pd_code0 pd_code1 pd_code2 pd_code3 pd_code4 pd_code5
++ slew0 slew1 slew2 slew3 duty0 duty1 duty2 duty3 odt_code0 odt_code1 odt_code2 odt_code3 odt_code4 odt_code5 dqs_c vdd vddq vddq_odt vss condax_pad
 
 * ---- ZQ: one leg against the board's 240 ohm, the ZQ comparator on vmid
-XOZQ zq zq_on_b odt_code0 odt_code1 odt_code2 odt_code3 odt_code4 odt_code5 vddq vss odt_leg
-Rw_zq zq zq_in 2 $ wire: pad to comparator, 200 um of narrow metal
-Cw_zq zq_in vss 20f
-XSLZ zq_in vmid_in wclk_z zq_hi zq_hib vdd vss slicer
-Rw_wz wclk wclk_z 10 $ wire: logic clock to the ZQ comparator, 100 um
-Cw_wz wclk_z vss 20f
-Rw_vm vmid vmid_in 10 $ wire: vmid to the comparator, 100 um
-Cw_vm vmid_in vss 20f
+XZQ odt_code0 odt_code1 odt_code2 odt_code3 odt_code4 odt_code5 zq_on_b wclk vmid zq_hi zq vdd vddq vss condax_zq
 
 * ---- read path: Vref DAC, two slicers, DQS receiver, delay, deserialiser
 XDAC vref_e0 vref_e1 vref_e2 vref_e3 vref_e4 vref_e5 vref_o0 vref_o1 vref_o2 vref_o3 vref_o4 vref_o5

@@ -117,6 +117,7 @@ def deck(c, title, body, tstop, tstep, saves, wrfile):
         f"* {title}",
         f".include {c.header}",
         f".include {c.netlist}",
+        f".include {ROOT}/blocks/condax_pad.sp",
         f".include {ROOT}/blocks/condax_slice.sp",
         f".include {ROOT}/channel/channels.sp",
         f".include {ROOT}/channel/dram.sp",
