@@ -23,8 +23,15 @@ COMBINED = f"{PDK}/sky130A/libs.tech/combined"
 
 
 def corners():
-    with open(ROOT / "signoff" / "condax.limits.toml", "rb") as f:
-        return {c["name"]: c for c in tomllib.load(f)["corner"]}
+    """The locked corners, and the crossed corners run outside CI."""
+    out = {}
+    for path in (ROOT / "signoff" / "condax.limits.toml", ROOT / "benches" / "crossed_corners.toml"):
+        with open(path, "rb") as f:
+            for c in tomllib.load(f)["corner"]:
+                if c["name"] in out:
+                    raise SystemExit(f"corner {c['name']} is named twice ({path.name})")
+                out[c["name"]] = c
+    return out
 
 
 def header(c, seed=None):
@@ -62,7 +69,10 @@ FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def run(deck, corner, out, seed=None, add_includes=False):
-    c = corners()[corner]
+    known = corners()
+    if corner not in known:
+        raise SystemExit(f"no corner {corner}: {', '.join(known)}")
+    c = known[corner]
     deck = pathlib.Path(deck).resolve()
     rundir = pathlib.Path(out).resolve() / deck.stem / (corner if seed is None else f"{corner}_s{seed}")
     rundir.mkdir(parents=True, exist_ok=True)
