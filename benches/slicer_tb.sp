@@ -17,11 +17,22 @@
 * core supply, one source a DUT so that XA's power is its own
 vsa vdda 0 {vdd}
 vsb vddb 0 {vdd}
-* clock: the delayed strobe, CMOS with 50 ps edges, 800 MHz a slicer, through
-* the delay line's output impedance (~50 ohm) and its wire
+* clock: the delayed strobe at 800 MHz a slicer from the delay line's output
+* buffer, a real inverter pair (vck's 50 ps edges are the fine stage's). The
+* output inverter n 11 / p 27 um gives 20 to 80% edges of 80 ps at ss into
+* 200 fF (the copy XCK0 below prints it); each slicer clock sees that buffer
+* with the deserialiser's 15 fF and 20 fF of wire beside the slicer.
 vck ck 0 pulse(0 {vdd} 0.5n {tedge} {tedge} {tck/2-tedge} {tck})
-rcka ck clka 50
-rckb ck clkb 50
+vsk vddk 0 {vdd}
+XCKA ck clka_b vddk 0 slicer_tb_ckbuf
+XCKB ck clkb_b vddk 0 slicer_tb_ckbuf
+XCK0 ck clk0 vddk 0 slicer_tb_ckbuf
+* ammeters on the slicers' clock pins (clock load)
+vika clka_b clka 0
+vikb clkb_b clkb 0
+cdsa clka 0 35f
+cdsb clkb 0 35f
+c200 clk0 0 200f
 * data at the pad: 40 ohm (our ODT; the line adds a parallel 40 ohm) and the
 * pad's 200 fF (pad_esd)
 vdp dp 0 pulse({vcm+vlo} {vcm+vhi} {tdin} {tdr} {tdr} {pwin} {perin})
@@ -37,6 +48,14 @@ cna inna 0 200f
 vrb rb 0 {vcm}
 rnb rb innb {rref}
 XCnb innb 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ vref_dac output cap (1.3 pF)
+
+* ---- the delay line's output buffer: pre-driver and output inverter
+.subckt slicer_tb_ckbuf a y vd vs
+XP1 m a vd vd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ pre-driver, a third of the output
+XN1 m a vs vs sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XP1
+XP2 y m vd vd sky130_fd_pr__pfet_01v8 w=27 l=0.15 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ 80 ps rising 20 to 80% into 200 fF at ss
+XN2 y m vs vs sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ 70 ps falling into 200 fF at ss
+.ends slicer_tb_ckbuf
 
 * ---- devices under test
 XA inpa inna clka qa qba vdda 0 slicer
@@ -54,16 +73,20 @@ cwb qb 0 10f
 cwbb qbb 0 3f
 
 * ---- measures (in .control; budget beside each)
-* clock edges (50%): e0 0.525 ns, e1 1.775, e2 3.025, e3 4.275; data high at
-* e0 and e2, low at e1 and e3 (mode 0)
+* clock edges at the slicer's pin (50%): e0 ~0.6 ns, e1 ~1.85, e2 ~3.1,
+* e3 ~4.35; data high at e0 and e2, low at e1 and e3 (mode 0)
 *  slicer_clk_q_ps      <= 250 ps at ss (10 mV, cm 1.35 V; worst of q rise, q fall)
 *  slicer_clk_q_1mv_ps  reported (1 mV)
 *  slicer_resolve_pass  6 of 6 (cm 0.9, 1.35, 1.6 V; +-5 mV)
 *  slicer_kick_mv       reported: inn's largest excursion through 3 kohm + 1.3 pF
 *  slicer_kick_settle_ps < 312 ps (0.5 UI): last time after e2 that inn is more
-*                        than 1 mV from its value at e2 - 10 ps, within the high phase
+*                        than 1 mV from its value where e2 starts, within the high phase
 *  slicer_power_uw      reported (800 MHz, toggling data; energy budget 2 mW for
 *                        slicers, DAC and deserialiser)
+*  slicer_clk_load_ff   <= 160 fF: charge into the clock pin over a rising
+*                        edge (from clk low) over the swing
+*  slicer_clk_edge_ps   reported: 20 to 80% rise at the slicer's pin
+*  ckbuf_edge_200f_ps   <= 80 ps at ss: the buffer's rise into 200 fF
 *  slicer_aperture_ps   <= 20 ps at ss (10-90% width of the sampling function)
 
 .control
@@ -71,6 +94,10 @@ set num_threads=1
 * control variables (set) survive new plots; let-vectors live in one plot
 let vh = 0.5*@vsa[dc]
 set vhh = "$&vh"
+let v2 = 0.2*@vsa[dc]
+set sv2 = "$&v2"
+let v8 = 0.8*@vsa[dc]
+set sv8 = "$&v8"
 
 * ---- clk-to-q at 10 mV and 1 mV, cm 1.35
 set io = 0
@@ -79,7 +106,7 @@ foreach od 10m 1m
   alterparam vlo=-$od
   alterparam vhi=$od
   reset
-  tran 2p 5n
+  tran 2p 5.2n
   meas tran tc2 when v(clka)=$vhh rise=3
   meas tran tc3 when v(clka)=$vhh rise=4
   meas tran tq2 when v(qa)=$vhh cross=1 from=3.0n
@@ -94,16 +121,40 @@ foreach od 10m 1m
     echo "slicer_clk_q_ps = $&dq"
     echo "slicer_clk_q_rise_ps = $&d2"
     echo "slicer_clk_q_fall_ps = $&d3"
-    * kickback at XB's inn (1.3 pF behind 3 kohm), and power of XA
-    let dv = (v(innb) - v(innb)[0])*1000
-    meas tran vpre find v(innb) at=3.015n
+    * clock edge at the pin and into 200 fF
+    meas tran ta2 when v(clka)=$sv2 rise=3
+    meas tran ta8 when v(clka)=$sv8 rise=3
+    let ea = (ta8 - ta2)*1e12
+    echo "slicer_clk_edge_ps = $&ea"
+    meas tran tb2 when v(clk0)=$sv2 rise=3
+    meas tran tb8 when v(clk0)=$sv8 rise=3
+    meas tran tf8 when v(clk0)=$sv8 fall=3
+    meas tran tf2 when v(clk0)=$sv2 fall=3
+    let eb = (tb8 - tb2)*1e12
+    let ef = (tf2 - tf8)*1e12
+    echo "ckbuf_edge_200f_ps = $&eb"
+    echo "ckbuf_fall_200f_ps = $&ef"
+    * clock load: charge into XA's clock pin from 150 ps before e2's 50%
+    * point (clk low) to 250 ps after it, over the swing
+    let tq0 = tc2 - 150e-12
+    let tq1 = tc2 + 250e-12
+    set stq0 = "$&tq0"
+    set stq1 = "$&tq1"
+    meas tran qck integ i(vika) from=$stq0 to=$stq1
+    let cl = qck/@vsa[dc]*1e15
+    echo "slicer_clk_load_ff = $&cl"
+    * kickback at XB's inn (1.3 pF behind 3 kohm) from where e2 starts
+    meas tran tk0 when v(clkb)=$sv2 rise=3
+    meas tran vpre find v(innb) at=tk0
     let dk = abs(v(innb) - vpre)*1000
-    meas tran kmax max dk from=3.0n to=3.6n
+    let tk1 = tk0 + 600e-12
+    set stk1 = "$&tk1"
+    meas tran kmax max dk from=tk0 to=$stk1
     echo "slicer_kick_mv = $&kmax"
     let ks = 0
     if kmax > 1.0
-      meas tran tks when dk=1.0 fall=last from=3.0n to=3.6n
-      let ks = (tks - tc2)*1e12
+      meas tran tks when dk=1.0 fall=last from=tk0 to=$stk1
+      let ks = (tks - tk0)*1e12
     end
     echo "slicer_kick_settle_ps = $&ks"
     meas tran ia avg i(vsa) from=2.0n to=4.5n
@@ -123,9 +174,9 @@ foreach cm 0.9 1.35 1.6
   alterparam vlo=-5m
   alterparam vhi=5m
   reset
-  tran 2p 5n
-  meas tran qa2 find v(qa) at=3.6n
-  meas tran qa3 find v(qa) at=4.85n
+  tran 2p 5.2n
+  meas tran qa2 find v(qa) at=3.9n
+  meas tran qa3 find v(qa) at=5.05n
   let np = $npass
   if qa2 > $vhh
     let np = np + 1
@@ -143,7 +194,8 @@ echo "slicer_resolve_pass = $npass"
 
 * ---- aperture: one step -20 mV -> +20 mV (40 ps edge) near e2, inn offset
 * by +-16 mV (0.8 of the step): the step time where the decision flips is where
-* 10% (90%) of the sampling function lies before it. Binary search, 10 steps over 300 ps (0.3 ps).
+* 10% (90%) of the sampling function lies before it. Binary search, 11 steps
+* over 350 ps around e2 (0.17 ps).
 alterparam vcm=1.35
 alterparam vlo=-20m
 alterparam vhi=20m
@@ -153,17 +205,17 @@ alterparam perin=20n
 set k = 0
 foreach vo 16m -16m
   alterparam voff=$vo
-  set lo = 2.85e-9
-  set hi = 3.15e-9
-  repeat 10
+  set lo = 2.9e-9
+  set hi = 3.25e-9
+  repeat 11
     let mid = 0.5*($lo + $hi)
     set smid = "$&mid"
     let tdv = mid - 20e-12
     set stdv = "$&tdv"
     alterparam tdin=$stdv
     reset
-    tran 5p 3.5n
-    meas tran qd find v(qa) at=3.45n
+    tran 5p 4.0n
+    meas tran qd find v(qa) at=3.9n
     if qd > $vhh
       set lo = $smid
     else

@@ -1,29 +1,11 @@
-* slicer: StrongARM latch with an nfet input pair and a NAND SR latch.
-* On clk rising, q = 1 when inp > inn; q and qb hold until the next rising
-* edge (the SR latch holds through the reset phase, clk low). Untrimmed.
-* Works with both inputs from 0.8 to 1.7 V (0.45 to 0.95 VDDQ); clocked by the
-* delayed strobe (DQ, 800 MHz a slicer) or by wclk (ZQ comparator, 100 MHz).
-* inp is the signal side (pad), inn the reference side (Vref or vmid).
-* Sizes: benches/slicer_tb.sp and benches/slicer_offset.py, with the
-* figures and the sizing runs in doc/notes/slicer.md; gm/ID and delay
-* tables in doc/sizing-tables.md.
-* Nodes: x1/x2 input-pair drains; on falls when inp > inn (set, active low),
-* op falls when inn > inp (reset, active low); sb/rb are on/op buffered.
+* StrongARM slicer
 .subckt slicer inp inn clk q qb vdd vss
 
-* ---- NAND2 helper: a is the gate nearer the output, b the gate at vss
-.subckt slicer_nand a b y vdd vss
-XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ q/qb pull-up: ~20 fF (next stage + 10 fF route + a NAND); slicer_tb sizing runs, clk-to-q at ss
-XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMPA
-XMNA y a m vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two in series: 3 um each for the second gate of the q-fall path (slicer_tb sizing runs)
-XMNB m b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMNA
-.ends slicer_nand
-
-* ---- buffer helper: two inverters between a StrongARM output and the NAND
-* latch. Driven directly, a NAND's input charge depends on the latch's state:
-* a 7.5 mV hysteresis at tt (doc/notes/slicer.md). The first inverter starts
-* every decision from the same state on both sides.
-.subckt slicer_buf a y vdd vss
+* ---- buffer helper: two inverters after a StrongARM output. Loaded by the
+* latch directly, on/op carry a charge that depends on the held state (7.5 mV
+* of hysteresis at tt); the first inverter starts every decision from the
+* same state on both sides. m rises and y falls when this side fires.
+.subckt slicer_buf a m y vdd vss
 XP1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ strong pull-up, weak pull-down: trip ~0.9 V, so m rises early in on/op's fall (gains 10 ps at ss)
 XN1 m a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width: with XP1 sets the trip, below on/op's common dip (~1.0 V at ss) so that only the winning side fires; decisions at 1 and 5 mV right at all corners (slicer_tb)
 XP2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives a NAND b input (7 um of gate, ~10 fF): FO3 of the first stage
@@ -55,9 +37,20 @@ XMR4 x2 clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 p
 XMKN clk inn clk vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ equal to XM2 so the charges cancel (slicer_tb kickback)
 XMKP clk inp clk vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ equal to XM1: keeps inp and inn alike
 
-* ---- NAND SR latch: sb low sets q, rb low resets it; both high (reset phase) hold
-XBS on sb vdd vss slicer_buf
-XBR op rb vdd vss slicer_buf
-XNS qb sb q vdd vss slicer_nand
-XNR q rb qb vdd vss slicer_nand
+* ---- buffer each side
+XBS on ms sb vdd vss slicer_buf
+XBR op mr rb vdd vss slicer_buf
+
+* ---- drive the outputs: each output falls one gate after its side's m rises
+* and rises two gates after, through y; the keeper holds them through the
+* reset phase, when all four drivers are off
+XQP q sb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ q rises on set: ~20 fF of next stage and route
+XQN q mr vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ q falls on reset, one gate after mr
+XQBP qb rb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XQP
+XQBN qb ms vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XQN
+* hold q and qb
+XKP1 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper: a tenth of a driver, so the drivers win at once
+XKN1 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XKP1
+XKP2 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XKP1
+XKN2 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XKP1
 .ends slicer

@@ -1,15 +1,4 @@
-* vref_dac: 6-bit resistor Vref DAC, one res_high_po ladder, two 64:1 trees.
-* Ladder: 142 equal units between vss (r0) and vddq (r142); tap k = r(67+k),
-* so tap k = (67 + k)/142 VDDQ = (0.47183 + 0.0070423 k) VDDQ, k = 0..63:
-* code 0 = 0.4718, code 4 = 0.5000, code 39 = 0.7465, code 63 = 0.9155 VDDQ
-* (0.849 to 1.648 V at 1.8 V, 12.68 mV steps). 67 units below tap 0, 63
-* between taps 0 and 63, 12 above tap 63.
-* vref_e = tap(code_e), vref_o = tap(code_o): one transmission-gate tree for
-* each phase's slicer (review R8: training absorbs each slicer's own offset).
-* Codes are full-swing CMOS; buffered to true and complement by two inverters
-* from vddq/vss inside. cap_mim_m3_1 holds each output against the slicer's
-* kickback. vmid = VDDQ/2 from a separate divider of two equal resistors.
-* Sizes: benches/vref_dac_tb.sp and benches/slicer_tb.sp (doc/notes/slicer.md).
+* Vref DAC
 .subckt vref_dac code_e0 code_e1 code_e2 code_e3 code_e4 code_e5
 + code_o0 code_o1 code_o2 code_o3 code_o4 code_o5 vref_e vref_o vmid vddq vss
 
@@ -19,62 +8,131 @@
 XR a b vss sky130_fd_pr__res_high_po w=5.73 l=2 m=2 $ ~92 ohm a unit, 142 units ~13.1 kohm: ~137 uA at tt; tap resistance <= 3.3 kohm, a quarter of the tree's
 .ends vref_dac_unit
 
-* ---- transmission gate 2:1 (i0 when s low, i1 when s high); s, sb full swing
-.subckt vref_dac_m2 i0 i1 y s sb vddq vss
-XN0 i0 sb y vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ nfet half, for the low taps: at 1 um/2 um the tree was 77 kohm near 0.9 V (body effect on both halves); 8/16 um gives <= 12 kohm in all (vref_dac_tb)
-XP0 i0 s y vddq sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pfet half, for the high taps: 2x the nfet for its mobility
-XN1 i1 s y vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XN0
-XP1 i1 sb y vddq sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as XP0
-.ends vref_dac_m2
+* ---- switches: one MOS for a tap range one type passes well, a
+* transmission gate where neither does. Codes 0 to 7 (up to 0.94 V) pass on
+* an nfet, codes 12 to 63 (from 1.0 V) on a pfet, codes 8 to 11 on both.
+.subckt vref_dac_n a y g vss
+XN a g y vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1.4 kohm at 0.89 V (ss, code 7); four in series on the low codes
+.ends vref_dac_n
+.subckt vref_dac_p a y gb vddq
+XP a gb y vddq sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2.4 kohm at 1.05 V (ff, code 12), 0.3 kohm near 1.5 V
+.ends vref_dac_p
+.subckt vref_dac_t a y g gb vddq vss
+XN a g y vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ nfet half: at most 1.4 kohm with the pfet over 0.85 to 1.25 V at every corner
+XP a gb y vddq sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pfet half: 2x the nfet for its mobility
+.ends vref_dac_t
 
-* ---- 4:1 from three 2:1 (s0 first)
-.subckt vref_dac_m4 i0 i1 i2 i3 y s0 s0b s1 s1b vddq vss
-XA i0 i1 a s0 s0b vddq vss vref_dac_m2
-XB i2 i3 b s0 s0b vddq vss vref_dac_m2
-XC a b y s1 s1b vddq vss vref_dac_m2
-.ends vref_dac_m4
+* ---- 2:1 selects (i0 when s low, i1 when s high), by the switch on each input
+.subckt vref_dac_mnn i0 i1 y s sb vddq vss
+X0 i0 y sb vss vref_dac_n
+X1 i1 y s vss vref_dac_n
+.ends vref_dac_mnn
+.subckt vref_dac_mpp i0 i1 y s sb vddq vss
+X0 i0 y s vddq vref_dac_p
+X1 i1 y sb vddq vref_dac_p
+.ends vref_dac_mpp
+.subckt vref_dac_mtt i0 i1 y s sb vddq vss
+X0 i0 y sb s vddq vss vref_dac_t
+X1 i1 y s sb vddq vss vref_dac_t
+.ends vref_dac_mtt
+.subckt vref_dac_mtp i0 i1 y s sb vddq vss
+X0 i0 y sb s vddq vss vref_dac_t
+X1 i1 y sb vddq vref_dac_p
+.ends vref_dac_mtp
+.subckt vref_dac_mnt i0 i1 y s sb vddq vss
+X0 i0 y sb vss vref_dac_n
+X1 i1 y s sb vddq vss vref_dac_t
+.ends vref_dac_mnt
 
-* ---- 16:1 from five 4:1
-.subckt vref_dac_m16 i0 i1 i2 i3 i4 i5 i6 i7 i8 i9 i10 i11 i12 i13 i14 i15 y
-+ s0 s0b s1 s1b s2 s2b s3 s3b vddq vss
-XA i0 i1 i2 i3 a s0 s0b s1 s1b vddq vss vref_dac_m4
-XB i4 i5 i6 i7 b s0 s0b s1 s1b vddq vss vref_dac_m4
-XC i8 i9 i10 i11 c s0 s0b s1 s1b vddq vss vref_dac_m4
-XD i12 i13 i14 i15 d s0 s0b s1 s1b vddq vss vref_dac_m4
-XE a b c d y s2 s2b s3 s3b vddq vss vref_dac_m4
-.ends vref_dac_m16
-
-* ---- 64:1 tree on taps t0..t63 with its code buffers and output cap
+* ---- 64:1 tree on taps t0..t63, LSB at the leaves, with its output cap.
+* The code bits drive the true gates directly; one inverter a bit makes the
+* complement (two a bit would cost 24 MOS over the 300 of the block).
 .subckt vref_dac_tree
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
 + c0 c1 c2 c3 c4 c5 y vddq vss
-XIB0 cb0 c0 vddq vss vref_dac_inv $ complement
-XIT0 s0 cb0 vddq vss vref_dac_inv $ true, buffered
-XIB1 cb1 c1 vddq vss vref_dac_inv $ complement
-XIT1 s1 cb1 vddq vss vref_dac_inv $ true, buffered
-XIB2 cb2 c2 vddq vss vref_dac_inv $ complement
-XIT2 s2 cb2 vddq vss vref_dac_inv $ true, buffered
-XIB3 cb3 c3 vddq vss vref_dac_inv $ complement
-XIT3 s3 cb3 vddq vss vref_dac_inv $ true, buffered
-XIB4 cb4 c4 vddq vss vref_dac_inv $ complement
-XIT4 s4 cb4 vddq vss vref_dac_inv $ true, buffered
-XIB5 cb5 c5 vddq vss vref_dac_inv $ complement
-XIT5 s5 cb5 vddq vss vref_dac_inv $ true, buffered
-XG0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 g0
-+ s0 cb0 s1 cb1 s2 cb2 s3 cb3 vddq vss vref_dac_m16
-XG1 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 g1
-+ s0 cb0 s1 cb1 s2 cb2 s3 cb3 vddq vss vref_dac_m16
-XG2 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 g2
-+ s0 cb0 s1 cb1 s2 cb2 s3 cb3 vddq vss vref_dac_m16
-XG3 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 g3
-+ s0 cb0 s1 cb1 s2 cb2 s3 cb3 vddq vss vref_dac_m16
-XT g0 g1 g2 g3 y s4 cb4 s5 cb5 vddq vss vref_dac_m4
-XC y vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ ~1.3 pF: the slicer's kick (cancelled there to a few fC) stays under 8 mV for 50 ps; Rout <= 12 kohm x 1.3 pF = 16 ns, 4.8 tau < 100 ns
+* make the complements
+XIB0 cb0 c0 vddq vss vref_dac_inv
+XIB1 cb1 c1 vddq vss vref_dac_inv
+XIB2 cb2 c2 vddq vss vref_dac_inv
+XIB3 cb3 c3 vddq vss vref_dac_inv
+XIB4 cb4 c4 vddq vss vref_dac_inv
+XIB5 cb5 c5 vddq vss vref_dac_inv
+* select leaves, bit 0
+XM0_0 t0 t1 l1_0 c0 cb0 vddq vss vref_dac_mnn
+XM0_1 t2 t3 l1_1 c0 cb0 vddq vss vref_dac_mnn
+XM0_2 t4 t5 l1_2 c0 cb0 vddq vss vref_dac_mnn
+XM0_3 t6 t7 l1_3 c0 cb0 vddq vss vref_dac_mnn
+XM0_4 t8 t9 l1_4 c0 cb0 vddq vss vref_dac_mtt
+XM0_5 t10 t11 l1_5 c0 cb0 vddq vss vref_dac_mtt
+XM0_6 t12 t13 l1_6 c0 cb0 vddq vss vref_dac_mpp
+XM0_7 t14 t15 l1_7 c0 cb0 vddq vss vref_dac_mpp
+XM0_8 t16 t17 l1_8 c0 cb0 vddq vss vref_dac_mpp
+XM0_9 t18 t19 l1_9 c0 cb0 vddq vss vref_dac_mpp
+XM0_10 t20 t21 l1_10 c0 cb0 vddq vss vref_dac_mpp
+XM0_11 t22 t23 l1_11 c0 cb0 vddq vss vref_dac_mpp
+XM0_12 t24 t25 l1_12 c0 cb0 vddq vss vref_dac_mpp
+XM0_13 t26 t27 l1_13 c0 cb0 vddq vss vref_dac_mpp
+XM0_14 t28 t29 l1_14 c0 cb0 vddq vss vref_dac_mpp
+XM0_15 t30 t31 l1_15 c0 cb0 vddq vss vref_dac_mpp
+XM0_16 t32 t33 l1_16 c0 cb0 vddq vss vref_dac_mpp
+XM0_17 t34 t35 l1_17 c0 cb0 vddq vss vref_dac_mpp
+XM0_18 t36 t37 l1_18 c0 cb0 vddq vss vref_dac_mpp
+XM0_19 t38 t39 l1_19 c0 cb0 vddq vss vref_dac_mpp
+XM0_20 t40 t41 l1_20 c0 cb0 vddq vss vref_dac_mpp
+XM0_21 t42 t43 l1_21 c0 cb0 vddq vss vref_dac_mpp
+XM0_22 t44 t45 l1_22 c0 cb0 vddq vss vref_dac_mpp
+XM0_23 t46 t47 l1_23 c0 cb0 vddq vss vref_dac_mpp
+XM0_24 t48 t49 l1_24 c0 cb0 vddq vss vref_dac_mpp
+XM0_25 t50 t51 l1_25 c0 cb0 vddq vss vref_dac_mpp
+XM0_26 t52 t53 l1_26 c0 cb0 vddq vss vref_dac_mpp
+XM0_27 t54 t55 l1_27 c0 cb0 vddq vss vref_dac_mpp
+XM0_28 t56 t57 l1_28 c0 cb0 vddq vss vref_dac_mpp
+XM0_29 t58 t59 l1_29 c0 cb0 vddq vss vref_dac_mpp
+XM0_30 t60 t61 l1_30 c0 cb0 vddq vss vref_dac_mpp
+XM0_31 t62 t63 l1_31 c0 cb0 vddq vss vref_dac_mpp
+* select bit 1
+XM1_0 l1_0 l1_1 l2_0 c1 cb1 vddq vss vref_dac_mnn
+XM1_1 l1_2 l1_3 l2_1 c1 cb1 vddq vss vref_dac_mnn
+XM1_2 l1_4 l1_5 l2_2 c1 cb1 vddq vss vref_dac_mtt
+XM1_3 l1_6 l1_7 l2_3 c1 cb1 vddq vss vref_dac_mpp
+XM1_4 l1_8 l1_9 l2_4 c1 cb1 vddq vss vref_dac_mpp
+XM1_5 l1_10 l1_11 l2_5 c1 cb1 vddq vss vref_dac_mpp
+XM1_6 l1_12 l1_13 l2_6 c1 cb1 vddq vss vref_dac_mpp
+XM1_7 l1_14 l1_15 l2_7 c1 cb1 vddq vss vref_dac_mpp
+XM1_8 l1_16 l1_17 l2_8 c1 cb1 vddq vss vref_dac_mpp
+XM1_9 l1_18 l1_19 l2_9 c1 cb1 vddq vss vref_dac_mpp
+XM1_10 l1_20 l1_21 l2_10 c1 cb1 vddq vss vref_dac_mpp
+XM1_11 l1_22 l1_23 l2_11 c1 cb1 vddq vss vref_dac_mpp
+XM1_12 l1_24 l1_25 l2_12 c1 cb1 vddq vss vref_dac_mpp
+XM1_13 l1_26 l1_27 l2_13 c1 cb1 vddq vss vref_dac_mpp
+XM1_14 l1_28 l1_29 l2_14 c1 cb1 vddq vss vref_dac_mpp
+XM1_15 l1_30 l1_31 l2_15 c1 cb1 vddq vss vref_dac_mpp
+* select bit 2
+XM2_0 l2_0 l2_1 l3_0 c2 cb2 vddq vss vref_dac_mnn
+XM2_1 l2_2 l2_3 l3_1 c2 cb2 vddq vss vref_dac_mtp
+XM2_2 l2_4 l2_5 l3_2 c2 cb2 vddq vss vref_dac_mpp
+XM2_3 l2_6 l2_7 l3_3 c2 cb2 vddq vss vref_dac_mpp
+XM2_4 l2_8 l2_9 l3_4 c2 cb2 vddq vss vref_dac_mpp
+XM2_5 l2_10 l2_11 l3_5 c2 cb2 vddq vss vref_dac_mpp
+XM2_6 l2_12 l2_13 l3_6 c2 cb2 vddq vss vref_dac_mpp
+XM2_7 l2_14 l2_15 l3_7 c2 cb2 vddq vss vref_dac_mpp
+* select bit 3
+XM3_0 l3_0 l3_1 l4_0 c3 cb3 vddq vss vref_dac_mnt
+XM3_1 l3_2 l3_3 l4_1 c3 cb3 vddq vss vref_dac_mpp
+XM3_2 l3_4 l3_5 l4_2 c3 cb3 vddq vss vref_dac_mpp
+XM3_3 l3_6 l3_7 l4_3 c3 cb3 vddq vss vref_dac_mpp
+* select bit 4
+XM4_0 l4_0 l4_1 l5_0 c4 cb4 vddq vss vref_dac_mtp
+XM4_1 l4_2 l4_3 l5_1 c4 cb4 vddq vss vref_dac_mpp
+* select root, bit 5
+XM5_0 l5_0 l5_1 y c5 cb5 vddq vss vref_dac_mtp
+* hold the output
+XC y vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ ~1.3 pF: holds the slicer's kick to a few mV; Rout <= 12 kohm x 1.3 pF = 16 ns, 4.8 tau < 100 ns
 .ends vref_dac_tree
 
-* ---- code inverter (vddq/vss), drives one tree level's gates
+* ---- code inverter (vddq/vss), drives one tree level's complement gates
 .subckt vref_dac_inv y a vddq vss
-XP y a vddq vddq sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the leaf level's line holds 32 nfet and 32 pfet gates of the tree (~0.7 pF): ~1 ns, small against the 100 ns settling
+XP y a vddq vddq sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the leaf line holds ~32 gates of the tree (~0.7 pF): ~1 ns, small against the 100 ns settling
 XN y a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XP, 2:1 p:n
 .ends vref_dac_inv
 
