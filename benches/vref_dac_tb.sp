@@ -98,7 +98,7 @@ cqz qz 0 10f
 *  dac_ladder_ua     <= 200 uA (all of the block's vddq current: ladder, vmid
 *                    divider and code inverters)
 *  vmid_ratio        0.5
-*  dac_rout_kohm     reported (largest over codes 0, 4, 39, 63)
+*  dac_rout_kohm     reported (largest over codes 0, 4, 8, 10, 12, 16, 39, 63)
 *  dac_settle_ns     <= 100 ns (0 -> 63 step to within 0.5 LSB of the final
 *                    value, read at the clocked slicer's sampling instants)
 *  dac_vref_o_pp_mv  reported: the other output while code_e steps
@@ -147,9 +147,9 @@ let eom = vecmax(abs(vo - ve))/lsb
 echo "dac_eo_mismatch_lsb = $&eom"
 print vo
 
-* ---- output resistance of vref_e: 1 uA in, at codes 0, 4, 39, 63
+* ---- output resistance of vref_e: 1 uA in, at codes 0, 4, 8, 10, 12, 16, 39, 63
 set rmax = 0
-foreach cd 0.5 4.5 39.5 63.5
+foreach cd 0.5 4.5 8.5 10.5 12.5 16.5 39.5 63.5
   alter vncode_e dc = $cd
   alter iinj dc = 0
   op
