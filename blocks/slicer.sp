@@ -12,9 +12,9 @@ XN2 y m vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.
 .ends slicer_buf
 
 * ---- input pair and tail
-XMT tail clk vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 12 -> 24 um at ss: clk-to-q -6 ps, aperture -2.4 ps (slicer_tb)
-XM1 x1 inp tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ offset sigma under 8 mV at ss (slicer_offset.py)
-XM2 x2 inn tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as XM1
+XMT tail clk vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 24 um gained 2.4 ps of aperture but lifted offset sigma to 8.5 mV at ss
+XM1 x1 inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ offset sigma 6.4 mV at ss, 7.2 mV at 16 um (slicer_offset.py)
+XM2 x2 inn tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as XM1
 
 * ---- latch
 XM3 on op x1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ regeneration gm: 2 -> 3 um gained 20 ps at ss
@@ -38,10 +38,10 @@ XDN2 ckd ckm vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * vanishing as the pair's forms. Split across clk and the delayed clock: all
 * on clk it came early and a pad on 20 ohm read 7.2 mV high against the DAC
 * (slicer_cal_tb, tt); all on the delayed clock, 6.8 mV low.
-XMKN1 clk inn clk vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ early part: ~0.9 mV of cal offset an um (slicer_cal_tb)
-XMKN2 ckd inn ckd vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ late part: with XMKN1 the 16 um of XM2
-XMKP1 clk inp clk vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ as XMKN1, keeps the inputs alike
-XMKP2 ckd inp ckd vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ as XMKN2
+XMKN1 clk inn clk vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ early part, 0.45 of the copy: ~0.9 mV of cal offset an um (slicer_cal_tb)
+XMKN2 ckd inn ckd vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ late part: with XMKN1 the 20 um of XM2
+XMKP1 clk inp clk vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ as XMKN1, keeps the inputs alike
+XMKP2 ckd inp ckd vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ as XMKN2
 
 * ---- buffer each side
 XBS on ms sb vdd vss slicer_buf

@@ -19,8 +19,8 @@ All supplies are 1.8 V nominal (1.71 to 1.89 V); `vdd` is the core supply,
 | `tx_drv` | dq_i oe odt_en odt2_en pd_code0 .. pd_code5 slew0 slew1 slew2 duty0 .. duty3 pd pu_b2 pu_b4 vdd vddq vss | POD driver: six 240 ohm pull-down legs (base sub-leg plus six binary sub-legs each) on `pd` (the pad), pre-drivers with slew and duty codes; `pu_b2` (two legs) and `pu_b4` (four legs) are the gate nets of the pad's six `odt_leg`s, low = on. Pull-down on = oe and not dq_i. All six legs on = (oe and dq_i) or odt_en; the two legs on pu_b2 are also on when odt2_en (level reading with 120 ohm). Pull-up and pull-down break before make. Higher pd_code = stronger; higher slew = faster; duty 8 is neutral, a higher code lengthens the pad's high time. |
 | `odt_leg` | pad on_b trim0 .. trim5 vddq vss | one 240 ohm leg to vddq: base sub-leg plus six binary-weighted sub-legs, pfet_01v8 switches with res_high_po; on_b low = on; higher trim = stronger. |
 | `pad_esd` | pad vddq vss | bond pad and the kit's ESD diodes to both rails, cap_mim_m3_1 for the rest: 200 fF. |
-| `slicer` | inp inn clk q qb vdd vss | StrongARM latch, nfet input pair, NAND SR latch: on clk rising, q = (inp > inn); q and qb hold until the next rising edge. |
-| `vref_dac` | code_e0 .. code_e5 code_o0 .. code_o5 vref_e vref_o vmid vddq vss | one res_high_po ladder, tap k = (0.472 + 0.007063 k) VDDQ (code 4 = 0.5003 VDDQ, code 39 = 0.7475 VDDQ), a 64:1 transmission-gate tree for each phase, cap_mim_m3_1 on each output; vmid = VDDQ/2 from a matched divider. |
+| `slicer` | inp inn clk q qb vdd vss | StrongARM latch, nfet input pair, outputs driven from each side's buffer with a keeper: on clk rising, q = (inp > inn); q and qb hold until the next rising edge. clk carries about 100 fF at every corner (charge over swing on a rising edge). |
+| `vref_dac` | code_e0 .. code_e5 code_o0 .. code_o5 vref_e vref_o vmid vddq vss | one res_high_po ladder, tap k = (0.472 + 0.007063 k) VDDQ (code 4 = 0.5003 VDDQ, code 39 = 0.7475 VDDQ), a 64:1 tree for each phase (nfet, pfet or transmission-gate switches by the codes each passes), cap_mim_m3_1 on each output; vmid = VDDQ/2 from a matched divider. Each code pin drives its level's true gates directly (the leaf bits about 32 gates). |
 | `dqs_rx` | dqs_t dqs_c en dqs dqsb vdd vss | differential receiver: dqs = (dqs_t > dqs_c) while en is high; en low holds dqs low and dqsb high. |
 | `dqs_dly` | dqs dqsb code0 .. code6 dqs_d dqs_db vdd vss | 7-bit delay: code6..code3 coarse tap of 16 cells, code2..code0 fine (switched MOS loads); monotonic. |
 | `rx_deser` | qe qo dqs_d dqs_db rst_b q0 .. q7 rclk vdd vss | qe is the even slicer (clocked by dqs_d rising), qo the odd one (clocked by dqs_db rising); each shifts into a 4-bit register; rclk = dqs_d/4 (200 MHz); q0 is the oldest even bit, q1 the oldest odd bit, .. q7 the newest odd bit, valid at rclk rising. rst_b low holds the divider; the first dqs_d rising edge after rst_b rises starts a frame. |

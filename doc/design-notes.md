@@ -177,6 +177,35 @@ notes file (`doc/notes/`), which also holds its figures and what was run.
    9.8 mV at 1.7 V (and 1 mV toggling failed). Fix: 3 um (XMR3/XMR4) and 2 um
    on on/op (XMR1/XMR2): thresholds after a 1 and after a 0 then within 0.94, 0.63, 1.25, 1.56 mV at 0.9, 1.35, 1.6, 1.7 V (ss; 12 um pair, before XMR1/XMR2 went to 2 um).
 6. **clk-to-q at ss (not fixed, budget missed).** See below.
+7. **clk-to-q at ss with the NAND latch.** With the clock from a real
+   buffer (48 ps edges at the pin, ss) the first cut took 313 ps (q falling:
+   both NANDs in turn). Fix: q and qb driven straight from the buffers (down
+   one gate after m, up from y) with a weak keeper: 230 ps (slicer_tb, ss),
+   231 ps with the final 20 um pair.
+8. **Calibration offset (the lane's 6 mV at code 4).** slicer_cal_tb (pad
+   from 20 ohm and 1.0 pF, inn on the DAC at code 4) read +7.2 mV at tt.
+   Cause: the cancel copies on clk push their charge at the start of the
+   edge, before the pair's channels form; the pad's 20 ohm clears that kick
+   in about 20 ps while the DAC's 1.3 pF keeps it through the decision.
+   vref_e itself sat 2.4 mV below its DC value at the edges, so the slow
+   square wave on the DAC was not the cause. All copies on a clock delayed
+   by two inverters read -6.8 mV. Fix: 0.45 of each copy on clk, the rest on
+   the delayed clock: +0.8, +0.2 and +2.0 mV at code 4 (tt, ss, ff),
+   +5.2, +4.0 and +5.4 mV at code 39 (20 um pair, 9 and 11 um halves).
+9. **Aperture at ss (not met).** Attempt 1: tail 12 to 24 um, 37.6 to
+   35.2 ps, but offset sigma at ss went to 8.52 mV (item 10). Attempt 2: no
+   x-node reset (x1, x2 precharged through the latch nfets): clk-to-q
+   202 ps, but the threshold remembered the last decision (5 of 6 resolved
+   at 5 mV, aperture 106 ps). Attempt 3: the tail on its own
+   two-inverter clock (n 1 / p 2, then n 4 / p 8 um): aperture 12.5 ps, but
+   clk-to-q 339 ps (the small chain adds 108 ps). Cause: the pair
+   integrates from the tail's turn-on, inside the clock's 45 ps rise at ss,
+   until on and op fall by a pfet threshold, after x1 and x2 (reset to vdd)
+   fall by an nfet threshold. Best kept: 39.7 ps at ss.
+10. **Offset sigma at ss with the 24 um tail.** 8.52 mV over seeds 1 to 25
+   (slicer_offset.py, ss): the faster tail leaves less integration gain
+   before the latch, so the latch's mismatch counts for more. Tail 12 um:
+   7.17 mV; tail 12 um and a 20 um pair: 6.43 mV, kept (aperture 39.7 ps).
 1. **Tree resistance near 0.9 V.** First cut with 1/2 um gates: 77 kohm at
    code 4 (both halves of each gate weak there: the body effect lifts the
    nfet's threshold at a 0.9 V source, and the pfet's overdrive is only 0.9 V
@@ -199,6 +228,14 @@ notes file (`doc/notes/`), which also holds its figures and what was run.
    at each clock edge on vref_e; a plain "last time outside 0.5 LSB" never
    settles. The bench reads vref_e as the slicer does: 15 ps before each
    rising clock edge starts.
+5. **552 MOS in the read run's budget of 1,400.** Two trees of 63
+   transmission-gate 2:1 selects and two inverters a bit. Fix: a switch
+   passing only codes 0 to 7 is one nfet, only codes 12 to 63 one pfet, and
+   only switches that pass any of codes 8 to 11 keep both (switch on
+   resistance against voltage at each corner, 16 um: nfet 1.4 kohm at
+   0.89 V ss, pfet 2.4 kohm at 1.05 V ff); one inverter a bit for the
+   complement, the code pin driving the true gates. 296 MOS; DNL, settling
+   and ladder current as in doc/notes/slicer.md.
 
 ## dqs_rx and dqs_dly (from doc/notes/dqs.md)
 
