@@ -1,5 +1,4 @@
-* odt_leg bench: resistance against trim code, linearity over pad voltage,
-* pad and on_b capacitance, turn-on time into 240 ohm
+* odt_leg bench: resistance against trim code, linearity, pad and on_b capacitance
 .include header.spice
 .include cells.spice
 * ---- parameters
@@ -31,7 +30,8 @@ ron onbs on_b 50
 * pad force: 1 ohm from a source (DC and .ac runs); R is taken from v(pad)
 vpf padf 0 dc {vpadf} ac 1
 * ---- device under test
-XLEG pad on_b trim0 trim1 trim2 trim3 trim4 trim5 vddq vss odt_leg
+XGATE on_b trim0 trim1 trim2 trim3 trim4 trim5 gb g0 g1 g2 g3 g4 g5 vddq vss odt_gate n=1
+XLEG pad gb g0 g1 g2 g3 g4 g5 vddq vss odt_leg
 * ---- loads: the board's 240 ohm (rzq) to ground, always there; DC and .ac runs
 * force the pad through 1 ohm over it (the leg's R is taken from vddq's current),
 * the transient opens the force (rforce = 1e12)

@@ -1,70 +1,78 @@
 * tx_drv edge bench: pad slew 20-80% at each slew code (duty 8), BBM gate gaps
 .include header.spice
 .include cells.spice
+* ---- options
+.options itl1=400
 * ---- parameters
-.param slewc=4 dutyc=8
-.options itl1=400 gminsteps=0 $ DC op: straight to source stepping
-.nodeset v(pad)={vdd} v(far)={vdd} v(xdut.gb)=0 v(pu_b4)=0 v(pu_b2)=0 $ start guess: dq_i = 1, pad high, pull-up on
-* ---- forces / sources
+* pdc and odc: the corner's 40 ohm and 240 ohm codes (tx_drv_tb, odt_leg_tb), as calibration sets them
+.param slewc=8 dutyc=8
+.param pdc={vdd<1.75 ? 57 : (vdd>1.85 ? 8 : 30)}
+.param odc={vdd<1.75 ? 51 : (vdd>1.85 ? 15 : 32)}
+.nodeset v(pad)={vdd} v(far)={vdd} v(xpad.xdrv.pdg)=0 v(xpad.pu_b4)=0 v(xpad.pu_b2)=0 $ start guess: dq_i = 1, pad high, pull-up on
+* ---- forces
 vvdd vdd 0 {vdd}
 vvddq vddq 0 {vdd}
-vvddqo vddqo 0 {vdd} $ the six ODT legs' supply: pull-up current probe
+vvddqo vddqo 0 {vdd} $ the six ODT legs' rail: pull-up current probe
 * pattern 000111 at 1.6 Gb/s (3 UI low, 3 UI high; the matched line gives one clean step at the pad): dq_i 1 until 0.2 ns,
 * 0 for 3 UI, 1 for 3 UI, then 0 (the bench inverter inverts src; 40 ps source edges)
 vsrc src 0 pwl(0 0 0.2n 0 0.24n {vdd} 2.075n {vdd} 2.115n 0 3.95n 0 3.99n {vdd})
 rsrc src srcr 50
-XBP dqin srcr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bench inverter: ~50 ps edges into dq_i + 20 fF wire
+XBP dqin srcr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bench inverter: about 50 ps edges into dq_i and 20 fF of wire
 XBN dqin srcr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 rdqw dqin dq_i 10 $ wire: serialiser to pre-driver, 100 um
 cdqw dq_i 0 20f
 voe oe 0 {vdd}
 vz z 0 0
-vh h 0 {vdd}
+* codes as static levels
 vs0 s0 0 {vdd*(floor(slewc/1)-2*floor(slewc/2))}
 vs1 s1 0 {vdd*(floor(slewc/2)-2*floor(slewc/4))}
 vs2 s2 0 {vdd*(floor(slewc/4)-2*floor(slewc/8))}
+vs3 s3 0 {vdd*(floor(slewc/8)-2*floor(slewc/16))}
 vd0 d0 0 {vdd*(floor(dutyc/1)-2*floor(dutyc/2))}
 vd1 d1 0 {vdd*(floor(dutyc/2)-2*floor(dutyc/4))}
 vd2 d2 0 {vdd*(floor(dutyc/4)-2*floor(dutyc/8))}
 vd3 d3 0 {vdd*(floor(dutyc/8)-2*floor(dutyc/16))}
-* ---- device under test: pd_code 32, odt off
-XDUT dq_i oe z z z z z z z h s0 s1 s2 d0 d1 d2 d3 drv pu_b2 pu_b4 vdd vddq 0 tx_drv
-vipd drv pad dc 0 $ pull-down current probe
-* ---- loads: pad assembly (pad_esd + six odt_leg at trim 32 on pu_b2 / pu_b4), wires, 1 ns 40 ohm line, far-end Rtt 40 ohm to vddq + 200 fF
-cw2 pu_b2 0 10f $ wire: pre-driver to two leg gates, 50 um
-cw4 pu_b4 0 20f $ wire: pre-driver to four leg gates, 100 um
-XPAD pad vddq 0 pad_esd
-XO1 pad pu_b2 z z z z z h vddqo 0 odt_leg
-XO2 pad pu_b2 z z z z z h vddqo 0 odt_leg
-XO3 pad pu_b4 z z z z z h vddqo 0 odt_leg
-XO4 pad pu_b4 z z z z z h vddqo 0 odt_leg
-XO5 pad pu_b4 z z z z z h vddqo 0 odt_leg
-XO6 pad pu_b4 z z z z z h vddqo 0 odt_leg
+vp0 p0 0 {vdd*(floor(pdc/1)-2*floor(pdc/2))}
+vp1 p1 0 {vdd*(floor(pdc/2)-2*floor(pdc/4))}
+vp2 p2 0 {vdd*(floor(pdc/4)-2*floor(pdc/8))}
+vp3 p3 0 {vdd*(floor(pdc/8)-2*floor(pdc/16))}
+vp4 p4 0 {vdd*(floor(pdc/16)-2*floor(pdc/32))}
+vp5 p5 0 {vdd*(floor(pdc/32)-2*floor(pdc/64))}
+vo0 o0 0 {vdd*(floor(odc/1)-2*floor(odc/2))}
+vo1 o1 0 {vdd*(floor(odc/2)-2*floor(odc/4))}
+vo2 o2 0 {vdd*(floor(odc/4)-2*floor(odc/8))}
+vo3 o3 0 {vdd*(floor(odc/8)-2*floor(odc/16))}
+vo4 o4 0 {vdd*(floor(odc/16)-2*floor(odc/32))}
+vo5 o5 0 {vdd*(floor(odc/32)-2*floor(odc/64))}
+* ---- device under test: the pad assembly, odt off
+XPAD dq_i oe z z p0 p1 p2 p3 p4 p5 s0 s1 s2 s3 d0 d1 d2 d3 o0 o1 o2 o3 o4 o5 pad vdd vddq vddqo 0 condax_pad
+* ---- loads: 1 ns 40 ohm line, the DRAM's Rtt (dram_ohm) to vddq with 200 fF at the far end
 T1 pad 0 far 0 z0=40 td=1n
-rtt far vddq 40
+rtt far vddq {dram_ohm}
 ctt far 0 200f
 * ---- measures (control section), pad levels VL/VH = the pad's own low and high levels
-* slew_rise/fall_vns_sN: 3.5 .. 5.5 V/ns reachable, steps <= 10% (20-80% of VH-VL)
+* slew_rise/fall_vns_sN: a code inside 3.5 .. 5.5 V/ns, steps at most 10% (20-80% of VH-VL)
 * dcd_ps_dN = (high time - low time)/2 at 50%: range >= +-40 ps around neutral, step <= 10 ps, monotonic (R3)
-* bbm_gate_gap_ps: pull-down gate (gb) at 0.45 V vs pull-up gates (pu_b) at 1.35 V; overlap = -gap <= 0
+* bbm_gate_gap_ps: pull-down gate (pdg) at 0.45 V against the legs' base gates (gb2, gb4) at VDDQ - 0.45 V; overlap = -gap <= 0
 .control
 set num_threads=1
 set modes = ( 0 )
-let srs = vector(8)
-let sfs = vector(8)
+let srs = vector(16)
+let sfs = vector(16)
 let dcdv = vector(16)
 let srd = vector(16)
 let sfd = vector(16)
-let gaps = vector(96)
+let gaps = vector(64)
 set sp = $curplot
 let run = 0
 foreach mode $modes
 if $mode = 0
-  set codes = ( 0 1 2 3 4 5 6 7 )
+  set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
 else
   set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
 end
 foreach c $codes
+  echo "edge bench: mode $mode, code $c"
   if $mode = 0
     alterparam slewc = $c
     alterparam dutyc = 8
@@ -93,14 +101,14 @@ foreach c $codes
   meas tran tf1 when v(pad)=$&v50 fall=1 td=$&tdqf1
   meas tran tr1 when v(pad)=$&v50 rise=1 td=$&tdqr1
   meas tran tf2 when v(pad)=$&v50 fall=1 td=$&tdqf2
-  meas tran tpu4off when v(pu_b4)=$&vpon rise=1 td=$&tdqf2
-  meas tran tpu2off when v(pu_b2)=$&vpon rise=1 td=$&tdqf2
-  meas tran tpdon when v(xdut.gb)=$&vnon rise=1 td=$&tdqf2
-  meas tran tpdoff when v(xdut.gb)=$&vnon fall=1 td=$&tdqr1
-  meas tran tpu4on when v(pu_b4)=$&vpon fall=1 td=$&tdqr1
-  meas tran tpu2on when v(pu_b2)=$&vpon fall=1 td=$&tdqr1
-  meas tran tyr when v(xdut.y)=$&vh0 rise=1 td=$&tdqf2
-  meas tran tallow when v(xdut.allow)=$&vh0 rise=1 td=$&tdqf2
+  meas tran tpu4off when v(xpad.gb4)=$&vpon rise=1 td=$&tdqf2
+  meas tran tpu2off when v(xpad.gb2)=$&vpon rise=1 td=$&tdqf2
+  meas tran tpdon when v(xpad.xdrv.pdg)=$&vnon rise=1 td=$&tdqf2
+  meas tran tpdoff when v(xpad.xdrv.pdg)=$&vnon fall=1 td=$&tdqr1
+  meas tran tpu4on when v(xpad.gb4)=$&vpon fall=1 td=$&tdqr1
+  meas tran tpu2on when v(xpad.gb2)=$&vpon fall=1 td=$&tdqr1
+  meas tran tyr when v(xpad.xdrv.p)=$&vh0 rise=1 td=$&tdqf2
+  meas tran tallow when v(xpad.xdrv.s4)=$&vh0 rise=1 td=$&tdqf2
   let sf = 0.6*(vh-vl)/tf*1e-9
   let sr = 0.6*(vh-vl)/tr*1e-9
   let dcd = ((tf2-tr1)-(tr1-tf1))/2*1e12
@@ -155,7 +163,7 @@ if $modes[1] = 0
   let k = 1
   let sstep = 0
   let smono = 1
-  while k < 8
+  while k < 16
     let a1 = 100*(srs[k]/srs[k-1]-1)
     let a2 = 100*(sfs[k]/sfs[k-1]-1)
     if a1 > sstep
@@ -176,9 +184,9 @@ if $modes[1] = 0
   if sfs[0] < smin
     let smin = sfs[0]
   end
-  let smax = srs[7]
-  if sfs[7] > smax
-    let smax = sfs[7]
+  let smax = srs[15]
+  if sfs[15] > smax
+    let smax = sfs[15]
   end
   echo "slew_min_vns = $&smin"
   echo "slew_max_vns = $&smax"
