@@ -49,8 +49,8 @@ vil rlb vss 0
 * leg_lin_err_pct    worst |R(pad)/R(VDDQ/2) - 1| over pad 0.9 .. 1.78 V at the 240-ohm code: <= 5
 * leg_poly_pct       poly share of R at the 240-ohm code, pad = VDDQ/2: >= 60
 * leg_pad_cap_ff     pad capacitance of one leg, off (on_b high), pad 1.35 V, at 800 MHz and at 10 MHz
-* leg_onb_cap_ff     on_b switching capacitance: charge drawn on a full on_b fall / VDDQ (240 ohm load)
-* leg_ton_ps         on_b falling (50%) to pad current at 90% of final, 240 ohm load (information)
+* leg_onb_cap_ff     on_b load of the leg with its odt_gate (n=1): charge drawn on a full on_b fall / VDDQ
+* leg_ton_ps         on_b falling (50%) to pad current at 90% of final through odt_gate, 240 ohm load (information)
 * ---- control
 .control
 set num_threads=1

@@ -53,17 +53,17 @@ foreach o 0 1
     let ires = ia + (ib-ia)*(v(pad)-va)/(vb-va)
     let ic = i(vip) - ires
     meas tran q integ ic from=2n to=4.09n
-    let c = q/(vb-va)*1e12
+    let cpf = q/(vb-va)*1e12
     let vm = (va+vb)/2
     if $o = 0
-      echo "pin_cap_off_pf_at_$l = $&c"
+      echo "pin_cap_off_pf_at_$l = $&cpf"
       echo "pin_level_off_v_at_$l = $&vm"
     else
-      echo "pin_cap_read_pf_at_$l = $&c"
+      echo "pin_cap_read_pf_at_$l = $&cpf"
       echo "pin_level_read_v_at_$l = $&vm"
     end
-    if c > cw
-      let cw = c
+    if cpf > cw
+      let cw = cpf
     end
   end
   let worst[$o] = cw

@@ -107,8 +107,8 @@ foreach c $codes
   meas tran tpdoff when v(xpad.xdrv.pdg)=$&vnon fall=1 td=$&tdqr1
   meas tran tpu4on when v(xpad.gb4)=$&vpon fall=1 td=$&tdqr1
   meas tran tpu2on when v(xpad.gb2)=$&vpon fall=1 td=$&tdqr1
-  meas tran tyr when v(xpad.xdrv.p)=$&vh0 rise=1 td=$&tdqf2
-  meas tran tallow when v(xpad.xdrv.s4)=$&vh0 rise=1 td=$&tdqf2
+  meas tran tyr when v(xpad.xdrv.pa)=$&vh0 rise=1 td=$&tdqf2
+  meas tran tallow when v(xpad.pu_b4)=$&vh0 rise=1 td=$&tdqf2
   let sf = 0.6*(vh-vl)/tf*1e-9
   let sr = 0.6*(vh-vl)/tr*1e-9
   let dcd = ((tf2-tr1)-(tr1-tf1))/2*1e12

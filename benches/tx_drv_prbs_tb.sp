@@ -2,12 +2,12 @@
 .include header.spice
 .include cells.spice
 * ---- parameters
-.param slewc=4 dutyc=8
-.options itl1=400 gminsteps=0 $ DC op: straight to source stepping
+.param slewc=8 dutyc=8
+.options itl1=400
 * ---- forces / sources
 vvdd vdd 0 {vdd} $ bench logic supply
 vvddd vddd 0 {vdd} $ the driver's vdd pin alone: power probe
-vvddqd vddqd 0 {vdd} $ the driver's vddq pin alone (pu_b final inverters): power probe
+vvddqd vddqd 0 {vdd} $ the driver's vddq pin and the two group gates: power probe
 vvddq vddq 0 {vdd} $ pad_esd rail
 vvddqo vddqo 0 {vdd} $ the six ODT legs' supply: pull-up current probe (termination current, not counted)
 * PRBS7 x^7+x^6+1 from seed 1111111, bits 18..41 (11 transitions in 24, near the sequence's 64/127)
@@ -29,29 +29,32 @@ vd0 d0 0 {vdd*(floor(dutyc/1)-2*floor(dutyc/2))}
 vd1 d1 0 {vdd*(floor(dutyc/2)-2*floor(dutyc/4))}
 vd2 d2 0 {vdd*(floor(dutyc/4)-2*floor(dutyc/8))}
 vd3 d3 0 {vdd*(floor(dutyc/8)-2*floor(dutyc/16))}
-* ---- device under test: pd_code 32, odt off, slew 4, duty 8
-XDUT dq_i oe z z z z z z z h s0 s1 s2 d0 d1 d2 d3 drv pu_b2 pu_b4 vddd vddqd 0 tx_drv
+vs3 s3 0 {vdd*(floor(slewc/8)-2*floor(slewc/16))}
+* ---- device under test: the pad assembly's parts with their own supply probes; pd_code 30, odt_code 32, odt off
+XDUT dq_i oe z z z h h h h z s0 s1 s2 s3 d0 d1 d2 d3 drv pu_b2 pu_b4 vddd vddqd 0 tx_drv
 vipd drv pad dc 0 $ pull-down current probe
-* ---- loads: pad assembly, wires, 1 ns 40 ohm line, far-end Rtt 40 ohm to vddq + 200 fF
-cw2 pu_b2 0 10f $ wire: pre-driver to two leg gates, 50 um
-cw4 pu_b4 0 20f $ wire: pre-driver to four leg gates, 100 um
+* ---- loads: group gates, legs, wires, 1 ns 40 ohm line, far-end Rtt 40 ohm to vddq + 200 fF
+cw2 pu_b2 0 10f $ wire: driver to the two-leg gate, 50 um
+cw4 pu_b4 0 10f $ wire: driver to the four-leg gate, 50 um
+XG2 pu_b2 z z z z z h gb2 g20 g21 g22 g23 g24 g25 vddqd 0 odt_gate n=2
+XG4 pu_b4 z z z z z h gb4 g40 g41 g42 g43 g44 g45 vddqd 0 odt_gate n=4
 XPAD pad vddq 0 pad_esd
-XO1 padpu pu_b2 z z z z z h vddqo 0 odt_leg
-XO2 padpu pu_b2 z z z z z h vddqo 0 odt_leg
-XO3 padpu pu_b4 z z z z z h vddqo 0 odt_leg
-XO4 padpu pu_b4 z z z z z h vddqo 0 odt_leg
-XO5 padpu pu_b4 z z z z z h vddqo 0 odt_leg
-XO6 padpu pu_b4 z z z z z h vddqo 0 odt_leg
+XO1 padpu gb2 g20 g21 g22 g23 g24 g25 vddqo 0 odt_leg
+XO2 padpu gb2 g20 g21 g22 g23 g24 g25 vddqo 0 odt_leg
+XO3 padpu gb4 g40 g41 g42 g43 g44 g45 vddqo 0 odt_leg
+XO4 padpu gb4 g40 g41 g42 g43 g44 g45 vddqo 0 odt_leg
+XO5 padpu gb4 g40 g41 g42 g43 g44 g45 vddqo 0 odt_leg
+XO6 padpu gb4 g40 g41 g42 g43 g44 g45 vddqo 0 odt_leg
 vipu padpu pad dc 0 $ pull-up current probe at the legs' pad pins (gate-drive charge of the legs' pfets stays out of it)
 T1 pad 0 far 0 z0=40 td=1n
 rtt far vddq 40
 ctt far 0 200f
 * ---- measures
-* tx_drv_power_mw <= 3 (driver's vdd + vddq pins, 24 PRBS7 bits at 1.6 Gb/s; termination DC excluded by construction)
+* tx_drv_power_mw <= 3 (driver's vdd and vddq pins with the group gates, 24 PRBS7 bits at 1.6 Gb/s; termination DC excluded by construction)
 * bbm_current_overlap_ps = time with both pull-down and pull-up (at the legs' pad pins) current above 2 mA (~10% of the
-* 22.5 mA on-current): 0 (no overlap); the legs' ~1 pF of pad capacitance carries ~4 mA of displacement current on an edge,
+* 22.5 mA on-current): 0 (no overlap); the legs' pad capacitance carries some mA of displacement current on an edge,
 * so this figure is an upper bound; bbm_gate_overlap_ps is the conduction criterion
-* bbm_gate_overlap_ps = time with gb > 0.45 V and a pu_b < vddq - 0.45 V: 0
+* bbm_gate_overlap_ps = time with pdg > 0.45 V and a legs' base gate (gb2, gb4) < vddq - 0.45 V: 0
 .control
 set num_threads=1
 tran 10p 16.600n 0 10p
@@ -73,8 +76,8 @@ meas tran ovc integ bothn from=0.5n to=$&t2
 let ovc_ps = ovc*1e12
 echo "bbm_current_overlap_ps = $&ovc_ps"
 let vq = v(vddqd)[0]
-let pdon = v(xdut.gb) gt 0.45
-let puon = (v(pu_b4) lt (vq-0.45)) or (v(pu_b2) lt (vq-0.45))
+let pdon = v(xdut.pdg) gt 0.45
+let puon = (v(gb4) lt (vq-0.45)) or (v(gb2) lt (vq-0.45))
 let gov = (pdon and puon)*1
 meas tran ovg integ gov from=0.5n to=$&t2
 let ovg_ps = ovg*1e12

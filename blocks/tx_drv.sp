@@ -8,14 +8,6 @@ XMP y a vp vp sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd=
 XMN y a vn vn sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ width set per instance
 .ends tx_drv_inv
 
-.subckt tx_drv_nand3 a b c y vdd vss wn=1.26 wp=0.84
-XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ parallel pfet
-XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ parallel pfet
-XMPC y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ parallel pfet
-XMNA y a n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ 3-stack nfet
-XMNB n1 b n2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ 3-stack nfet
-XMNC n2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ 3-stack nfet
-.ends tx_drv_nand3
 
 .subckt tx_drv_nor2 a b y vdd vss wn=0.42 wp=1.68
 XMPA n1 a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ 2-stack pfet
@@ -24,24 +16,38 @@ XMNA y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
 XMNB y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ parallel nfet
 .ends tx_drv_nor2
 
-.subckt tx_drv_nor3 a b c y vdd vss wn=0.42 wp=2.52
-XMPA n1 a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ 3-stack pfet
-XMPB n2 b n1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ 3-stack pfet
-XMPC y c n2 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ 3-stack pfet
-XMNA y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ parallel nfet
-XMNB y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ parallel nfet
-XMNC y c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ parallel nfet
-.ends tx_drv_nor3
 
-* y = not (a and (b or c))
-.subckt tx_drv_oai21 a b c y vdd vss wn=0.84 wp=1.68
+* y = not (a and b and (c or d))
+.subckt tx_drv_oai211 a b c d y vdd vss wn=1.26 wp=1.68
 XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ alone in the pull-up
-XMPB n1 b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ 2-stack with c
-XMPC y c n1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ 2-stack with b
-XMNA y a n2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ 2-stack over b or c
-XMNB n2 b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ parallel with c
-XMNC n2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ parallel with b
-.ends tx_drv_oai21
+XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ alone in the pull-up
+XMPC n1 c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ 2-stack with d
+XMPD y d n1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ 2-stack with c
+XMNA y a n2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ 3-stack over c or d
+XMNB n2 b n3 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ 3-stack
+XMNC n3 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ parallel with d
+XMND n3 d vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ parallel with c
+.ends tx_drv_oai211
+
+* y = not (a and b and c or d)
+.subckt tx_drv_aoi31 a b c d y vdd vss wn=0.84 wp=4
+XMPA n1 a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ parallel, then d in series
+XMPB n1 b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ parallel
+XMPC n1 c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ parallel
+XMPD y d n1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ series with the three
+XMNA y a n2 vss sky130_fd_pr__nfet_01v8 w={1.5*wn} l=0.15 ad={0.435*wn} as={0.435*wn} pd={3*wn+0.58} ps={3*wn+0.58} $ 3-stack, 1.5x
+XMNB n2 b n3 vss sky130_fd_pr__nfet_01v8 w={1.5*wn} l=0.15 ad={0.435*wn} as={0.435*wn} pd={3*wn+0.58} ps={3*wn+0.58} $ 3-stack
+XMNC n3 c vss vss sky130_fd_pr__nfet_01v8 w={1.5*wn} l=0.15 ad={0.435*wn} as={0.435*wn} pd={3*wn+0.58} ps={3*wn+0.58} $ 3-stack
+XMND y d vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ alone
+.ends tx_drv_aoi31
+
+* slew finger of weight k: inverting, enabled on both edges by stacked devices
+.subckt tx_drv_fing in out en enb vdd vss k=1
+XMPE n1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={k} $ enable pfet, as wide as the data pfet
+XMPD out in n1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={k} $ data pfet: pdg's rise, the pad's fall; twice the nfet
+XMND out in n2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={k} $ data nfet: pdg's fall, the pad's rise; weak, so that pdg's edge sets the pad's
+XMNE n2 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={k} $ enable nfet
+.ends tx_drv_fing
 
 * pull-down branch of weight k: pad - poly - nfet - vss, k unit copies
 .subckt tx_drv_br pad g vss k=1
@@ -58,45 +64,44 @@ XMK g enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 
 * ======== input buffers ========
 XIDQ1 dq_i dqb vdd vss tx_drv_inv wn=0.42 wp=0.84 $ min inverter: dq_i input about 2 fF
-XIDQ2 dqb dqt vdd vss tx_drv_inv wn=0.84 wp=1.68 $ drives NOR2 and NAND3
-XIOE oe oeb vdd vss tx_drv_inv wn=0.42 wp=0.84 $ static control, min size
+XIDQ2 dqb dqt vdd vss tx_drv_inv wn=0.84 wp=1.68 $ drives the delay and the pull-up gate
 
 * ======== pull-down request, interlock and duty skew ========
-* make the request
-XX dqt oeb x vdd vss tx_drv_nor2 wn=0.42 wp=1.68 $ x = oe and not dq_i
-* sense the four-leg group off
-XS4B pu_b4 s4b vdd vss tx_drv_inv wn=0.42 wp=1.68 $ weak n, strong p: falls only when pu_b4 is above about 1.1 V
-XS4 s4b s4 vdd vss tx_drv_inv wn=0.42 wp=0.84 $ min size
-* gate the request
-XR x s4 odt_en r vdd vss tx_drv_oai21 wn=0.84 wp=1.68 $ r low = request allowed; odt_en bypasses the interlock (calibration state)
+* delay the request on both edges
+* Without it the request waits about 160 ps on the interlock, which would then
+* set the pad's fall instead of the duty code.
+XW1 dqb w1 vdd vss tx_drv_inv wn=0.42 wp=1.26 l=0.35 $ moderate channel length: about 100 ps a stage and still tracks the gates
+XW2 w1 nd vdd vss tx_drv_inv wn=0.42 wp=1.26 l=0.35 $ common delay, nd = not dq_i
+* gate the request behind the four-leg group's turn-off
+XR nd oe pu_b4 odt_en r vdd vss tx_drv_oai211 wn=2.5 wp=1.68 $ r low = pull-down requested and allowed; odt_en bypasses the interlock (calibration state)
 * delay the request's rise by the duty code
 XD0 duty0 d0b vdd vss tx_drv_inv wn=0.42 wp=0.84 $ static code, min size
 XD1 duty1 d1b vdd vss tx_drv_inv wn=0.42 wp=0.84 $ static code, min size
 XD2 duty2 d2b vdd vss tx_drv_inv wn=0.42 wp=0.84 $ static code, min size
 XD3 duty3 d3b vdd vss tx_drv_inv wn=0.42 wp=0.84 $ static code, min size
 XDA r dn vdd vss tx_drv_inv wn=0.42 wp=0.84 $ weak stage, about 6 ps a fF: one unit load is one duty step
-XC0 d0b dn d0b vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit MOS load, about 7 ps
-XC1 d1b dn d1b vss sky130_fd_pr__nfet_01v8 w=1 l=0.4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weight 2
-XC2 d2b dn d2b vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weight 4
-XC3 d3b dn d3b vss sky130_fd_pr__nfet_01v8 w=4.7 l=0.4 ad=1.363 as=1.363 pd=9.98 ps=9.98 $ weight 8: the small loads carry more edge capacitance per width
+XC0 d0b dn d0b vss sky130_fd_pr__nfet_01v8 w=0.83 l=0.4 ad=0.2407 as=0.2407 pd=2.24 ps=2.24 $ unit MOS load: 0.72 um gave 5.6 ps steps, 0.83 aims at 6.5 (tx_drv_duty_tb)
+XC1 d1b dn d1b vss sky130_fd_pr__nfet_01v8 w=1.67 l=0.4 ad=0.4843 as=0.4843 pd=3.92 ps=3.92 $ weight 2
+XC2 d2b dn d2b vss sky130_fd_pr__nfet_01v8 w=3.34 l=0.4 ad=0.9686 as=0.9686 pd=7.26 ps=7.26 $ weight 4
+XC3 d3b dn d3b vss sky130_fd_pr__nfet_01v8 w=7.8 l=0.4 ad=2.262 as=2.262 pd=16.18 ps=16.18 $ weight 8: the small loads carry more edge capacitance per width
 XDB dn rd vdd vss tx_drv_inv wn=0.42 wp=0.84 $ restores the edge
-XEA r en1 vdd vss tx_drv_inv wn=0.42 wp=0.84 $ replica of the delay with no load: the fall path
-XEB en1 re vdd vss tx_drv_inv wn=0.42 wp=0.84 $ replica, second stage
-XP re rd p vdd vss tx_drv_nor2 wn=0.84 wp=3.36 $ p rises when both are low (late, duty) and falls when one rises (fixed)
+XPA r rd pa vdd vss tx_drv_nor2 wn=0.84 wp=1.68 $ pa rises when both are low (late by the duty delay) and falls with r
+* delay the request's fall by a copy of the cell with a fixed load
+XEA pa en vdd vss tx_drv_inv wn=0.42 wp=0.84 $ copy of XDA, so that both delays track over corners
+XCE vss en vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=0.4 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ load always on, about 6 units: duty code 8 then sits near zero distortion (tx_drv_duty_tb)
+XEB en pad2 vdd vss tx_drv_inv wn=0.42 wp=0.84 $ copy of XDB
+XPB pa pad2 pb vdd vss tx_drv_nor2 wn=2 wp=6 $ pb falls with pa and rises when both are low; drives the fingers' data gates, about 60 fF
 
-* ======== slew: pdg driver with switched MOS loads ========
+* ======== slew: pdg from a base finger and four binary fingers ========
 XS0 slew0 s0b vdd vss tx_drv_inv wn=0.42 wp=0.84 $ static code, min size
 XS1 slew1 s1b vdd vss tx_drv_inv wn=0.42 wp=0.84 $ static code, min size
 XS2 slew2 s2b vdd vss tx_drv_inv wn=0.42 wp=0.84 $ static code, min size
-XS3 slew3 s3b vdd vss tx_drv_inv wn=0.42 wp=0.84 $ static code, min size
-XPB p pb vdd vss tx_drv_inv wn=2 wp=4 $ sets pb's edge; the slew loads slow it
-* Each load is a pfet whose channel forms while pb is below about 1.3 V and its
-* bit's inverted code is high: slew bit 0 adds the load, so a higher code is faster.
-XL0 s0b pb s0b vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ unit load, about 9 fF (edge bench)
-XL1 s1b pb s1b vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ weight 2
-XL2 s2b pb s2b vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ weight 4
-XL3 s3b pb s3b vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ weight 8
-XPD pb pdg vdd vss tx_drv_inv wn=16 wp=52 $ pull-down gates, about 0.4 pF: strong enough that pb's edge sets pdg's
+XS3 slew3 s3b vdd vss tx_drv_inv wn=0.84 wp=1.68 $ drives eight fingers' enables
+XFB pb pdg vdd vss tx_drv_inv wn=1.93 wp=6.72 $ base, the slowest edge (slew code 0): nfet worth 4.6 finger units so that ff can reach 5.5 V/ns on the rise, pfet worth 8 for smaller steps on the fall
+XF0 pb pdg slew0 s0b vdd vss tx_drv_fing k=1 $ slew0: one unit
+XF1 pb pdg slew1 s1b vdd vss tx_drv_fing k=2 $ slew1: two units
+XF2 pb pdg slew2 s2b vdd vss tx_drv_fing k=4 $ slew2: four units
+XF3 pb pdg slew3 s3b vdd vss tx_drv_fing k=8 $ slew3: eight units
 
 * ======== code gates: pdg to the six branch gates ========
 XK0 pd_code0 c0b vdd vss tx_drv_inv wn=0.42 wp=0.84 $ static code, min size
@@ -123,9 +128,8 @@ XB4 pd g4 vss tx_drv_br k=16 $ weight 16
 XB5 pd g5 vss tx_drv_br k=32 $ weight 32
 
 * ======== pull-up gate drivers ========
-XPO pdg pdoff vdd vss tx_drv_inv wn=1.68 wp=0.42 $ strong n, weak p: high only when pdg is below about 0.5 V
-XA dqt oe pdoff a vdd vss tx_drv_nand3 wn=1.26 wp=0.84 $ a low = drive high, pull-down off
-XAB a ab vdd vss tx_drv_inv wn=0.84 wp=1.68 $ drives both NORs
-XU4 ab odt_en pu_b4 vdd vss tx_drv_nor2 wn=1 wp=4 $ four-leg group's odt_gate input and the sense: fast rise (turn-off)
-XU2 ab odt_en odt2_en pu_b2 vdd vss tx_drv_nor3 wn=0.84 wp=4 $ two-leg group's odt_gate input, same rise as pu_b4
+XPO pdg pdoff vdd vss tx_drv_inv wn=2.52 wp=1.26 $ strong n: high only when pdg is below about 0.6 V; p 1.26 so that the pull-up still turns on within 3 UI at ss
+XU4 dqt oe pdoff odt_en pu_b4 vdd vss tx_drv_aoi31 wn=2 wp=4 $ four-leg group: on for a driven 1 with the pull-down off, or for ODT; fast rise (turn-off)
+XU2I pu_b4 pu4 vdd vss tx_drv_inv wn=0.84 wp=1.68 $ the two-leg group follows the four-leg group
+XU2 pu4 odt2_en pu_b2 vdd vss tx_drv_nor2 wn=0.84 wp=4 $ two-leg group: also on for the level reading (odt2_en)
 .ends tx_drv

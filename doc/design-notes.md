@@ -122,6 +122,38 @@ notes file (`doc/notes/`), which also holds its figures and what was run.
    at code 0, so code 8 sits mid-range and near zero DCD.
 9. BBM in PRBS: see the PRBS section (pull-up now also waits for an empty
    request path, and for a 4-stage hold-off after the pull-down gate sense).
+10. The pin carried 1.9 pF (review L1): every trim sub-leg was unit copies of
+   a long poly, 63 units a leg, and six legs of them. Fix: the six pull-down legs
+   are one 40 ohm bank, a base of 96 units and six binary branches, each branch k
+   copies of one short poly segment and three W 0.49 nfets; the ODT legs are one
+   pfet and one poly a branch. The pin with every leg and the driver off is in
+   `doc/notes/odt_leg.md`.
+11. The pad level at ff jumped 103 mV between pd_code 12 and 13 in the first lane
+   (review L2). Not reproduced on the old netlist here: the old tx_drv with six old
+   odt_legs at ff in the calibration state, swept over 64 codes (with and without
+   `ngbehavior=hs`), and each of codes 11 to 14 from its own operating point with
+   `ngbehavior=hs` and `bypass=1` (as the lane's trials), gave even steps of about
+   11 mV (49.6, 48.5, 47.4, 46.4 ohm). The jump therefore needs the lane's transient
+   trial; its cause is not found. The new bank cannot make a step of that size from
+   its weights: each weight is k copies of one unit of poly and nfet with its code
+   gate scaled to it, and `tx_drv_tb` checks all 64 codes in the calibration state
+   at tt, ss and ff.
+12. Slew by switched MOS loads on the node before one strong final inverter: 6.6 to
+   10 V/ns at every code, the code moving the slew by 1%. Cause: the strong final
+   stage hid its input's edge. Fix: a base finger and four binary fingers drive the
+   pull-down gate.
+13. Pad distortion +231 ps at duty code 8: the request waited about 400 ps on the
+   interlock, which then set the pad's fall. Fix: a short common delay on the
+   request (two inverters of L 0.35) and an AOI gate for the pull-up (one stage
+   instead of three), so that the four-leg group is off before the request.
+14. A long-channel replica (L 1.1 to 2 um) set the pad's rise at tt, but at ss the
+   path took 2 ns and the pad distortion at duty 8 was -74 ps against -10 ps at tt:
+   long channels slow down more than gates at ss. Fix: the pad's rise is delayed by
+   a copy of the duty cell with a fixed load, combined by two NOR gates so that the
+   duty cell sets only the rise of the request and the copy only its fall.
+15. The new pad assembly's operating point: `gminsteps=0` (source stepping first)
+   fails at ff in `tx_drv_tb` but is needed in `pin_cap_tb`, where gmin stepping
+   fails at every corner. Each deck keeps the option that converges on it.
 
 ## odt_leg and pad_esd (from doc/notes/odt_leg.md)
 
@@ -140,6 +172,11 @@ notes file (`doc/notes/`), which also holds its figures and what was run.
   voltage tolerance with the diode's ~1e-12 S conductance), and tighter options did
   not change it. The bench reads the leakage at the rails instead (what the diodes
   pass into vddq and vss), which is the pA figure above.
+- The pin's capacitance (review L1, A3): a leg of binary sub-legs of unit copies
+  presented 164 fF at tt. Fix: one pfet and one poly a branch, trim gates once a
+  group in `odt_gate`: 54 fF a leg at tt.
+- The new leg came out at 259 ohm at code 32 (240 at code 42): the unit pfet
+  went from W 0.42 to 0.45 and every poly 7.4% shorter.
 
 ## slicer and vref_dac (from doc/notes/slicer.md)
 

@@ -1,162 +1,161 @@
-# odt_leg and pad_esd: design notes
+# odt_leg, odt_gate and pad_esd: design notes
 
-Blocks `blocks/odt_leg.sp` and `blocks/pad_esd.sp`; benches `benches/odt_leg_tb.sp`
-and `benches/pad_esd_tb.sp`. All figures below are schematic simulations
-(ngspice, kit devices with junction areas, no wire loads), printed by the benches
-with `python3 benches/sim.py benches/NAME_tb.sp --corner tt|ss|ff`. Every bench was
-run at tt, ss and ff; no mismatch run was made (the `cal` bench's 3-sigma rows, which
-R9 also asks for, are not done here).
+A pad carries six `odt_leg`s of 240 ohm to `vddq_odt`: two on the two-leg gate
+group and four on the four-leg group, each group driven by one `odt_gate`
+(`blocks/condax_pad.sp`). The ZQ pin carries one leg with its own `odt_gate`
+(n=1). Benches: `benches/odt_leg_tb.sp` (one leg and its gate), `benches/pin_cap_tb.sp`
+(the whole pad assembly), `benches/pad_esd_tb.sp`. Every figure below is a
+schematic simulation (ngspice 45, kit devices with junction areas), printed by
+`python3 benches/sim.py benches/NAME_tb.sp --corner tt|ss|ff` in this work tree.
+No mismatch run was made.
 
 ## odt_leg
 
-Ports: `pad on_b trim0 trim1 trim2 trim3 trim4 trim5 vddq vss`.
+A leg is seven branches in parallel from vddq to the pad, each one pfet in
+series with one poly resistor, the poly at the pad side:
 
-Topology. Conductance trim G(code) = Gb + code Gu: a base sub-leg (about 92 Gu)
-and six binary sub-legs of 1, 2, 4, 8, 16, 32 parallel copies of one unit (the
-unit subcircuit `odt_leg_unit` with parameter k; every device in it carries
-m=k, so switch and poly scale in exactly the same ratio: review R9). Each trim
-sub-leg is vddq - pfet gated by the inverted trim bit (static) - pfet gated by
-on_b - res_high_po - pad: it conducts only when on_b is low AND its trim bit is 1.
-The six trim inverters are minimum size, on vddq/vss, inside the leg. The base
-sub-leg has the on_b pfet only. The poly sits at the pad side (ESD ballast, and
-it keeps the pfet junctions one resistor away from the pad). Unit: two pfets
-W 1.03 um (m=k), poly 0.35 x 20.85 um (~21.7 kohm, heads ~3%). Base: pfet 42.2 um,
-28 x (0.35 x 5.65 um) poly (~236 ohm, heads ~11%). Pfets are ~27% of R, poly ~73%
-(heads included; ~70% body only).
+| branch | weight (units) | pfet | poly |
+|---|---|---|---|
+| base | 92 | 92 copies of W 0.45 | one w 3, l 0.77 |
+| trim0 | 1 | one W 0.45 | w 0.35, l 19.38 |
+| trim1 | 2 | 2 copies | w 0.35, l 9.19 |
+| trim2 | 4 | 4 copies | one segment, w 0.35, l 4.12 |
+| trim3 | 8 | 8 copies | 2 segments |
+| trim4 | 16 | 16 copies | 4 segments |
+| trim5 | 32 | 32 copies | 8 segments |
 
-Figures (odt_leg_tb):
+So the conductance is G(code) = (92 + code) Gu. The trim branches from weight 4
+up are copies of one pfet and one poly segment, so their weights hold exactly
+at every corner; the two small branches use longer poly of the same width. The
+base is one short wide poly: its ratio moves only the code that gives 240 ohm,
+not the evenness of the steps. The 92 base units keep the step at code 0 below
+2% of 240 ohm at ss. The pfets carry about a third of R at VDDQ/2, which keeps
+R within 5% over 0.9 to 1.8 V.
+
+A branch has a single pfet. It is on when its gate, driven by `odt_gate`, is
+low: the group's enable and the trim bit are combined once for each group
+instead of in each leg, which leaves seven MOS a leg and nothing between the
+trim and the pad but the branch's own pfet.
+
+### Figures (odt_leg_tb, one leg with odt_gate n=1)
 
 | figure | tt | ss | ff | budget |
 |---|---|---|---|---|
-| leg_ohm_code32 | 240.0 | 277.4 | 206.2 | 240 near mid-code at tt: met |
-| leg_ohm_code0 | 324.3 | 374.0 | 278.5 | |
-| leg_ohm_code63 | 191.7 | 221.9 | 164.7 | |
-| leg_code_240 | 32 | 51 | 15 | inside 0..63 at every corner: met |
-| leg_max_step_pct (all codes, % of 240 ohm) | 1.47 | 1.68 | 1.26 | <= 2: met |
-| leg_step_240_pct (at the 240-ohm code) | 0.82 | 0.71 | 0.95 | <= 2: met |
-| leg_monotonic | 1 | 1 | 1 | 1: met |
-| leg_lin_err_pct (pad 0.9..1.78 V, 240-ohm code) | 3.60 | 3.36 | 3.85 | <= 5: met |
-| leg_poly_pct (at the 240-ohm code) | 72.5 | 72.1 | 72.7 | >= 60: met |
-| leg_pad_cap_ff (off, code 32, pad 1.35 V, 800 MHz) | 163.9 | 193.3 | 134.2 | see below: too large |
-| leg_pad_cap_10meg_ff | 165.7 | 197.2 | 134.9 | |
-| leg_onb_cap_ff (charge on a full on_b fall / VDDQ) | 100.3 | 99.4 | 102.2 | "modest": stated |
-| leg_ton_ps (on_b 50% to pad current 90%, 240 ohm) | 57.0 | 67.9 | 46.5 | information |
-| leg_ohm_into_rzq (code 32, against the board's 240 ohm) | 240.0 | 278.3 | 205.4 | information |
+| leg_ohm_code32 | 240.8 | 284.1 | 202.7 | 240 near mid-code at tt |
+| leg_ohm_code0 | 324.4 | 383.3 | 272.8 | |
+| leg_ohm_code63 | 192.6 | 227.2 | 162.3 | |
+| leg_code_240 | 32 | 55 | 13 | inside 0..63 at every corner: met |
+| leg_max_step_pct (all codes, % of 240 ohm) | 1.45 | 1.72 | 1.22 | at most 2: met |
+| leg_step_240_pct | 0.81 | 0.68 | 0.96 | |
+| leg_monotonic | 1 | 1 | 1 | met |
+| leg_lin_err_pct (0.9 V to VDDQ, 240 ohm code) | 3.91 | 4.31 | 3.38 | at most 5: met |
+| leg_poly_pct | 67.7 | 66.2 | 68.8 | |
+| leg_pad_cap_ff (off, pad 1.35 V, 800 MHz) | 54.4 | 61.4 | 47.7 | first cut 164 / 193 / 134 |
+| leg_onb_cap_ff (on_b input of odt_gate n=1) | 2.29 | 2.29 | 2.31 | |
+| leg_ton_ps (on_b to 90% current, through odt_gate) | 269 | 350 | 220 | information |
+| leg_ohm_into_rzq (code 32) | 240.8 | 285.5 | 202.0 | |
 
-Spread of the leg at code 32 against tt: ss +15.6%, ff -14.1%. The range is
-G(0) = 0.74 G(32) to G(63) = 1.25 G(32), so at ss 12 codes (~6%) and at ff 15
-codes (~7%) are left for mismatch and the ZQ comparator's offset. The largest
-step is at code 0 (the weakest setting, ss: 1.68% of 240 ohm); at the codes the
-calibration lands on, steps are 0.7 to 0.95% of 240 ohm.
+At ss the 240 ohm code is 55, leaving 8 codes (about 3.6%) above it; at ff it is
+13. The ss side is the tighter one for mismatch and the ZQ comparator's offset.
 
-R against code at pad = VDDQ/2 (ohm; the whole table printed by the bench in
-`build/sim/odt_leg_tb/CORNER/run.log`, lines `table code N ohm R`):
+Resistance against code at the pad forced to VDDQ/2 (ohm; the bench prints the
+table as `table code N ohm R` in its run log):
 
 | code | tt | ss | ff |
 |---|---|---|---|
-| 0 | 324.3 | 374.0 | 278.5 |
-| 1 | 320.8 | 370.0 | 275.5 |
-| 2 | 317.3 | 366.1 | 272.5 |
-| 3 | 314.0 | 362.2 | 269.6 |
-| 4 | 310.7 | 358.4 | 266.8 |
-| 5 | 307.4 | 354.7 | 264.0 |
-| 6 | 304.3 | 351.1 | 261.3 |
-| 7 | 301.2 | 347.5 | 258.7 |
-| 8 | 298.1 | 344.1 | 256.1 |
-| 9 | 295.1 | 340.7 | 253.5 |
-| 10 | 292.2 | 337.3 | 251.0 |
-| 11 | 289.4 | 334.0 | 248.5 |
-| 12 | 286.6 | 330.8 | 246.1 |
-| 13 | 283.8 | 327.7 | 243.8 |
-| 14 | 281.1 | 324.6 | 241.5 |
-| 15 | 278.4 | 321.5 | 239.2 |
-| 16 | 275.9 | 318.6 | 236.9 |
-| 17 | 273.3 | 315.6 | 234.8 |
-| 18 | 270.8 | 312.8 | 232.6 |
-| 19 | 268.3 | 309.9 | 230.5 |
-| 20 | 265.9 | 307.2 | 228.4 |
-| 21 | 263.5 | 304.4 | 226.4 |
-| 22 | 261.2 | 301.8 | 224.4 |
-| 23 | 258.9 | 299.1 | 222.4 |
-| 24 | 256.7 | 296.6 | 220.5 |
-| 25 | 254.5 | 294.0 | 218.6 |
-| 26 | 252.3 | 291.5 | 216.7 |
-| 27 | 250.2 | 289.1 | 214.9 |
-| 28 | 248.1 | 286.7 | 213.1 |
-| 29 | 246.0 | 284.3 | 211.3 |
-| 30 | 244.0 | 282.0 | 209.6 |
-| 31 | 242.0 | 279.7 | 207.9 |
-| 32 | 240.0 | 277.4 | 206.2 |
-| 33 | 238.1 | 275.2 | 204.5 |
-| 34 | 236.2 | 273.0 | 202.9 |
-| 35 | 234.3 | 270.8 | 201.3 |
-| 36 | 232.4 | 268.7 | 199.7 |
-| 37 | 230.6 | 266.6 | 198.1 |
-| 38 | 228.8 | 264.6 | 196.6 |
-| 39 | 227.1 | 262.6 | 195.1 |
-| 40 | 225.3 | 260.6 | 193.6 |
-| 41 | 223.6 | 258.6 | 192.1 |
-| 42 | 222.0 | 256.7 | 190.7 |
-| 43 | 220.3 | 254.8 | 189.3 |
-| 44 | 218.7 | 252.9 | 187.9 |
-| 45 | 217.1 | 251.1 | 186.5 |
-| 46 | 215.5 | 249.2 | 185.1 |
-| 47 | 213.9 | 247.4 | 183.8 |
-| 48 | 212.4 | 245.7 | 182.5 |
-| 49 | 210.9 | 243.9 | 181.2 |
-| 50 | 209.4 | 242.2 | 179.9 |
-| 51 | 207.9 | 240.5 | 178.6 |
-| 52 | 206.4 | 238.8 | 177.4 |
-| 53 | 205.0 | 237.2 | 176.1 |
-| 54 | 203.6 | 235.6 | 174.9 |
-| 55 | 202.2 | 234.0 | 173.7 |
-| 56 | 200.8 | 232.4 | 172.6 |
-| 57 | 199.5 | 230.8 | 171.4 |
-| 58 | 198.1 | 229.3 | 170.2 |
-| 59 | 196.8 | 227.8 | 169.1 |
-| 60 | 195.5 | 226.3 | 168.0 |
-| 61 | 194.2 | 224.8 | 166.9 |
-| 62 | 193.0 | 223.3 | 165.8 |
-| 63 | 191.7 | 221.9 | 164.7 |
+| 0 | 324.4 | 383.3 | 272.8 |
+| 1 | 321.0 | 379.2 | 269.8 |
+| 2 | 317.5 | 375.2 | 267.0 |
+| 3 | 314.2 | 371.2 | 264.2 |
+| 4 | 310.9 | 367.3 | 261.5 |
+| 5 | 307.7 | 363.5 | 258.8 |
+| 6 | 304.6 | 359.8 | 256.1 |
+| 7 | 301.5 | 356.2 | 253.6 |
+| 8 | 298.5 | 352.6 | 251.1 |
+| 9 | 295.6 | 349.1 | 248.6 |
+| 10 | 292.7 | 345.6 | 246.2 |
+| 11 | 289.8 | 342.3 | 243.8 |
+| 12 | 287.0 | 339.0 | 241.5 |
+| 13 | 284.3 | 335.7 | 239.2 |
+| 14 | 281.6 | 332.6 | 236.9 |
+| 15 | 279.0 | 329.4 | 234.7 |
+| 16 | 276.4 | 326.4 | 232.6 |
+| 17 | 273.9 | 323.4 | 230.5 |
+| 18 | 271.4 | 320.4 | 228.4 |
+| 19 | 268.9 | 317.5 | 226.3 |
+| 20 | 266.5 | 314.7 | 224.3 |
+| 21 | 264.2 | 311.9 | 222.4 |
+| 22 | 261.9 | 309.1 | 220.4 |
+| 23 | 259.6 | 306.5 | 218.5 |
+| 24 | 257.4 | 303.8 | 216.6 |
+| 25 | 255.2 | 301.2 | 214.8 |
+| 26 | 253.0 | 298.6 | 213.0 |
+| 27 | 250.9 | 296.1 | 211.2 |
+| 28 | 248.8 | 293.6 | 209.5 |
+| 29 | 246.7 | 291.2 | 207.7 |
+| 30 | 244.7 | 288.8 | 206.0 |
+| 31 | 242.7 | 286.5 | 204.4 |
+| 32 | 240.8 | 284.1 | 202.7 |
+| 33 | 238.8 | 281.9 | 201.1 |
+| 34 | 236.9 | 279.6 | 199.5 |
+| 35 | 235.1 | 277.4 | 198.0 |
+| 36 | 233.2 | 275.2 | 196.4 |
+| 37 | 231.4 | 273.1 | 194.9 |
+| 38 | 229.7 | 271.0 | 193.4 |
+| 39 | 227.9 | 268.9 | 191.9 |
+| 40 | 226.2 | 266.9 | 190.5 |
+| 41 | 224.5 | 264.9 | 189.1 |
+| 42 | 222.8 | 262.9 | 187.7 |
+| 43 | 221.2 | 260.9 | 186.3 |
+| 44 | 219.5 | 259.0 | 184.9 |
+| 45 | 217.9 | 257.1 | 183.6 |
+| 46 | 216.4 | 255.2 | 182.3 |
+| 47 | 214.8 | 253.4 | 180.9 |
+| 48 | 213.3 | 251.6 | 179.7 |
+| 49 | 211.8 | 249.8 | 178.4 |
+| 50 | 210.3 | 248.0 | 177.1 |
+| 51 | 208.8 | 246.3 | 175.9 |
+| 52 | 207.3 | 244.6 | 174.7 |
+| 53 | 205.9 | 242.9 | 173.5 |
+| 54 | 204.5 | 241.2 | 172.3 |
+| 55 | 203.1 | 239.6 | 171.1 |
+| 56 | 201.7 | 238.0 | 170.0 |
+| 57 | 200.4 | 236.4 | 168.9 |
+| 58 | 199.1 | 234.8 | 167.7 |
+| 59 | 197.7 | 233.2 | 166.6 |
+| 60 | 196.4 | 231.7 | 165.5 |
+| 61 | 195.2 | 230.2 | 164.5 |
+| 62 | 193.9 | 228.7 | 163.4 |
+| 63 | 192.6 | 227.2 | 162.3 |
 
-Review findings answered: R9 (impedance-against-code tables at every corner,
-monotonic, largest step <= 2% of 240 ohm at every corner). R9's 3-sigma `cal` rows
-are not answered here.
+## odt_gate
 
-### Failures met and fixed
+One gate block for each group of legs (parameter n, the number of legs it
+drives). `gb` is `on_b` through two inverters; each trim gate `gk` is a NAND2
+of the enable and trim bit k, so a branch is on only when its group is on and
+its bit is 1. The pull-up pfet of each gate is 0.1 um a um of the pfet gate it
+drives, so that every branch turns off about as fast as the base (turn-off is
+the edge that break-before-make waits on). Each group costs 28 MOS.
 
-- `m=` on an instance of the block's own nested subcircuit (`odt_leg_unit m=8`)
-  did not multiply it in ngspice: every binary sub-leg conducted as weight 1 and
-  the code table was non-monotonic (steps up to 9% of 240 ohm at codes 8, 16, 32).
-  Fix: the unit takes a parameter k and every device inside carries m={k}; the
-  table is then monotonic with even steps. (`m=` on a kit device's own instance,
-  e.g. the res_high_po, does work.)
-- First cut was 247 ohm at code 32 (240 at code 36): switch widths and poly
-  lengths scaled by 3% together.
-- Bench: vectors made in one ngspice plot are not seen in the next analysis's
-  plot; values passed on with `set` variables.
+## The pin (benches/pin_cap_tb.sp)
 
-### Not met
+The whole pad assembly (`condax_pad`: tx_drv, two odt_gate, six odt_leg,
+pad_esd and the wire loads), driven through 40 ohm with 100 ps ramps of
+plus or minus 2.5% of VDDQ around each level, 2 ns holds. The capacitance is
+the charge over the pad's swing, after the resistive current (a line through
+the two settled currents) is taken out. Levels are 0.5, 0.75 and 1.0 VDDQ
+(0.9, 1.35 and 1.8 V at tt). Off: oe and odt_en low (every leg and the driver
+off, the state of the rising write edge). Read: odt_en high (six legs on), the
+source set so that the pad sits near the same levels.
 
-- **Pad capacitance.** One leg, off, presents ~164 fF to the pad at tt (193 at ss,
-  134 at ff). Split (tt, measured by removing junction areas in a scratch run):
-  pfet drain junctions ~30 fF; the rest ~134 fF is the poly's parasitic to
-  substrate (~57 fF: 0.106 fF/um^2 over w (l + 2.08 um), 63 units + 28 base
-  copies) and the pfets' gate overlap and channel charge seen through the poly.
-  Six legs on DQ add ~1 pF; the architecture's "drivers, legs and slicers add
-  <= 200 fF" cannot hold with legs of this kind. The pfets can't shrink (linearity:
-  a pfet share over ~35% breaks the 5% row, the chord R of a pfet rises ~25% from
-  Vds 50 mV to 0.4 V) and the poly is at minimum width with bodies long enough
-  for small heads. Ways out, not tried: short, head-heavy poly for the large
-  weights (trades tracking of heads against bodies, about 0.4 LSB at code 31->32),
-  fewer/combined legs for 40 ohm, or a larger pad capacitance budget in the
-  channel model. Open; the figure is printed as is.
-- on_b load: ~100 fF per leg (104 um of pfet gate); tx_drv drives pu_b2 with two
-  legs (~200 fF) and pu_b4 with four (~400 fF), plus wire.
-- on_b and the trim inverters run from vddq; trim inputs must be vddq-level
-  logic (full swing). Trim changes are static (the inverters are minimum size).
-- ZQ use: the same cell, `on_b` low, against the board's rzq; at code 32 the
-  leg measures 240.0 ohm into rzq at tt.
+PINTABLE
+
+The first lane's pin carried 1.9 pF. The legs now add about 6 x 54 fF at tt
+(pfet drain junctions and gate overlap of 63 um of pfet a leg; the poly is under
+10 fF a leg), the driver's pull-down bank about 200 fF, and pad_esd 200 fF. The
+largest figure is at the top of the swing, where the ESD pfet's junction and
+the legs' pfet drains are least reverse biased. DQS_t and DQS_c are the same
+`condax_pad` and show the same figures.
 
 ## pad_esd
 
