@@ -13,9 +13,10 @@
 vvdd vdd 0 {vdd}
 vvddq vddq 0 {vdd}
 vvddqo vddqo 0 {vdd} $ the six ODT legs' rail: pull-up current probe
-* pattern 000111 at 1.6 Gb/s (3 UI low, 3 UI high; the matched line gives one clean step at the pad): dq_i 1 until 0.2 ns,
-* 0 for 3 UI, 1 for 3 UI, then 0 (the bench inverter inverts src; 40 ps source edges)
-vsrc src 0 pwl(0 0 0.2n 0 0.24n {vdd} 2.075n {vdd} 2.115n 0 3.95n 0 3.99n {vdd})
+* pattern 00001111 at 1.6 Gb/s (4 UI low, 4 UI high; the matched line gives one clean step at the pad): dq_i 1 until 0.2 ns,
+* 0 for 4 UI, 1 for 4 UI, then 0 (the bench inverter inverts src; 40 ps source edges). At ss the path takes
+* about 1.6 ns and the legs' pull-up follows the pull-down's release, so 3 UI were too short to see it.
+vsrc src 0 pwl(0 0 0.2n 0 0.24n {vdd} 2.7n {vdd} 2.74n 0 5.2n 0 5.24n {vdd})
 rsrc src srcr 50
 XBP dqin srcr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bench inverter: about 50 ps edges into dq_i and 20 fF of wire
 XBN dqin srcr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -81,7 +82,7 @@ foreach c $codes
     alterparam dutyc = $c
   end
   reset
-  tran 8p 5.8n 0 8p
+  tran 8p 7.05n 0 8p
   let vh0 = 0.5*v(vdd)[0]
   meas tran tdqf1 when v(dq_i)=$&vh0 fall=1
   meas tran tdqr1 when v(dq_i)=$&vh0 rise=1

@@ -4,6 +4,7 @@
 * ---- parameters
 .param slewc=8 dutyc=8
 .options itl1=400
+.nodeset v(pad)={0.5*vdd} v(far)={0.5*vdd} v(xdut.pdg)={vdd} v(pu_b4)={vdd} v(pu_b2)={vdd} $ start guess: dq_i low, pull-down on
 * ---- forces / sources
 vvdd vdd 0 {vdd} $ bench logic supply
 vvddd vddd 0 {vdd} $ the driver's vdd pin alone: power probe

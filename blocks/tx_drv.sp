@@ -17,6 +17,15 @@ XMNB y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
 .ends tx_drv_nor2
 
 
+.subckt tx_drv_nand3 a b c y vdd vss wn=0.84 wp=0.84
+XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ parallel pfet
+XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ parallel pfet
+XMPC y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ parallel pfet
+XMNA y a n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ 3-stack nfet
+XMNB n1 b n2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ 3-stack nfet
+XMNC n2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ 3-stack nfet
+.ends tx_drv_nand3
+
 * y = not (a and b and (c or d))
 .subckt tx_drv_oai211 a b c d y vdd vss wn=1.26 wp=1.68
 XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ alone in the pull-up
@@ -77,18 +86,18 @@ XR nd oe pu_b4 odt_en r vdd vss tx_drv_oai211 wn=2.5 wp=1.68 $ r low = pull-down
 * delay the request's rise by the duty code
 XD0 duty0 d0b vdd vss tx_drv_inv wn=0.42 wp=0.84 $ static code, min size
 XD1 duty1 d1b vdd vss tx_drv_inv wn=0.42 wp=0.84 $ static code, min size
-XD2 duty2 d2b vdd vss tx_drv_inv wn=0.42 wp=0.84 $ static code, min size
-XD3 duty3 d3b vdd vss tx_drv_inv wn=0.42 wp=0.84 $ static code, min size
+XD2 duty2 d2b vdd vss tx_drv_inv wn=0.84 wp=0.84 $ carries the weight-4 load's channel charge on every edge
+XD3 duty3 d3b vdd vss tx_drv_inv wn=1.68 wp=1.68 $ carries the weight-8 load's channel charge: at min size its 5 kohm hid half the load
 XDA r dn vdd vss tx_drv_inv wn=0.42 wp=0.84 $ weak stage, about 6 ps a fF: one unit load is one duty step
-XC0 d0b dn d0b vss sky130_fd_pr__nfet_01v8 w=0.83 l=0.4 ad=0.2407 as=0.2407 pd=2.24 ps=2.24 $ unit MOS load: 0.72 um gave 5.6 ps steps, 0.83 aims at 6.5 (tx_drv_duty_tb)
-XC1 d1b dn d1b vss sky130_fd_pr__nfet_01v8 w=1.67 l=0.4 ad=0.4843 as=0.4843 pd=3.92 ps=3.92 $ weight 2
-XC2 d2b dn d2b vss sky130_fd_pr__nfet_01v8 w=3.34 l=0.4 ad=0.9686 as=0.9686 pd=7.26 ps=7.26 $ weight 4
-XC3 d3b dn d3b vss sky130_fd_pr__nfet_01v8 w=7.8 l=0.4 ad=2.262 as=2.262 pd=16.18 ps=16.18 $ weight 8: the small loads carry more edge capacitance per width
+XC0 d0b dn d0b vss sky130_fd_pr__nfet_01v8 w=0.73 l=0.4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04 $ unit MOS load: 6.4 ps at tt, below 10 ps at ss (tx_drv_duty_tb) (tx_drv_duty_tb)
+XC1 d1b dn d1b vss sky130_fd_pr__nfet_01v8 w=1.47 l=0.4 ad=0.4263 as=0.4263 pd=3.52 ps=3.52 $ weight 2
+XC2 d2b dn d2b vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.4 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ weight 4 (tx_drv_duty_tb)
+XC3 d3b dn d3b vss sky130_fd_pr__nfet_01v8 w=5.72 l=0.4 ad=1.6588 as=1.6588 pd=12.02 ps=12.02 $ weight 8, set with its stronger driver (tx_drv_duty_tb)
 XDB dn rd vdd vss tx_drv_inv wn=0.42 wp=0.84 $ restores the edge
 XPA r rd pa vdd vss tx_drv_nor2 wn=0.84 wp=1.68 $ pa rises when both are low (late by the duty delay) and falls with r
 * delay the request's fall by a copy of the cell with a fixed load
 XEA pa en vdd vss tx_drv_inv wn=0.42 wp=0.84 $ copy of XDA, so that both delays track over corners
-XCE vss en vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=0.4 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ load always on, about 6 units: duty code 8 then sits near zero distortion (tx_drv_duty_tb)
+XCE vss en vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.4 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ load always on, about 6 units: duty code 8 then sits near zero distortion (tx_drv_duty_tb)
 XEB en pad2 vdd vss tx_drv_inv wn=0.42 wp=0.84 $ copy of XDB
 XPB pa pad2 pb vdd vss tx_drv_nor2 wn=2 wp=6 $ pb falls with pa and rises when both are low; drives the fingers' data gates, about 60 fF
 
@@ -129,7 +138,11 @@ XB5 pd g5 vss tx_drv_br k=32 $ weight 32
 
 * ======== pull-up gate drivers ========
 XPO pdg pdoff vdd vss tx_drv_inv wn=2.52 wp=1.26 $ strong n: high only when pdg is below about 0.6 V; p 1.26 so that the pull-up still turns on within 3 UI at ss
-XU4 dqt oe pdoff odt_en pu_b4 vdd vss tx_drv_aoi31 wn=2 wp=4 $ four-leg group: on for a driven 1 with the pull-down off, or for ODT; fast rise (turn-off)
+* A low bit of about one UI is still inside the request path when dq_i rises again:
+* the pull-up waits until the path is empty, not only until pdg is low.
+XEM pdoff pb r emb vdd vss tx_drv_nand3 wn=1.26 wp=0.84 $ emb low = pdg low, nothing at the fingers, nothing requested
+XEI emb em vdd vss tx_drv_inv wn=0.84 wp=1.68 $ drives the AOI input
+XU4 dqt oe em odt_en pu_b4 vdd vss tx_drv_aoi31 wn=2 wp=4 $ four-leg group: on for a driven 1 with the pull-down off, or for ODT; fast rise (turn-off)
 XU2I pu_b4 pu4 vdd vss tx_drv_inv wn=0.84 wp=1.68 $ the two-leg group follows the four-leg group
 XU2 pu4 odt2_en pu_b2 vdd vss tx_drv_nor2 wn=0.84 wp=4 $ two-leg group: also on for the level reading (odt2_en)
 .ends tx_drv

@@ -154,6 +154,22 @@ notes file (`doc/notes/`), which also holds its figures and what was run.
 15. The new pad assembly's operating point: `gminsteps=0` (source stepping first)
    fails at ff in `tx_drv_tb` but is needed in `pin_cap_tb`, where gmin stepping
    fails at every corner. Each deck keeps the option that converges on it.
+16. Slew steps of at most 10% with a code inside 3.5 to 5.5 V/ns at every corner
+   (review A5), three attempts, not met. (1) Binary switched MOS loads before one
+   strong final inverter: 6.6 to 10 V/ns at tt at every code (failure 12). (2) A base
+   of seven units and four binary fingers, equal on both sides: tt fall 2.9 to 7.2
+   and rise 3.8 to 7.1 V/ns, first step 13.5%, and ff's slowest rise (about 1.9 times
+   tt) above 5.5. (3) The base's nfet cut to 4.6 units, its pfet raised to 8: a code
+   in the band at every corner (tt 2 to 7, ss 11 to 15, ff 0), but the first steps
+   are 14 to 23%. Cause: binary fingers add equal drive, so the ratio step is about
+   1/(base + code), largest at code 0, while ss to ff spans about 2.9 to 1 and
+   forces a small base. What would meet both: a code that sets the edge through a
+   corner-stable element (a poly resistor in the gate path) so that the span
+   shrinks, or weights that grow with the code.
+17. Duty code 8 fell 3 ps below code 7: the weight-8 load's channel charge came
+   through a minimum inverter (about 5 kohm), which hid half of it. Fix: the
+   weight-4 and weight-8 loads' inverters carry their charge (0.84 and 1.68 um),
+   loads resized to 3.3 and 6.5 um.
 
 ## odt_leg and pad_esd (from doc/notes/odt_leg.md)
 

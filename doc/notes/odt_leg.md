@@ -159,33 +159,17 @@ the legs' pfet drains are least reverse biased. DQS_t and DQS_c are the same
 
 ## pad_esd
 
-Ports: `pad vddq vss`.
+The bond pad and its ESD clamps: a gate-grounded nfet (pad to vss, W 20 um,
+L 0.5) and a gate-tied pfet (pad to vddq, W 15 um, L 0.5), whose drain
+junctions are the ESD diodes (the kit's diode cells carry a series resistance
+of about 1e-9 ohm that stops the lane's transients, `doc/design-notes.md`). The
+n+ junction's capacitance falls as the pad rises while the p+ one's rises, so
+their sum stays nearly flat; a cap_mim_m3_1 of 4.2 by 4.2 um stands in for the
+bond pad metal (60 by 60 um on met5, about 35 fF estimated) and one of 8.1 by
+8.1 um fills to 200 fF. ESD strength is not simulated.
 
-ESD diodes: `sky130_fd_pr__diode_pw2nd_05v5` area 60 um^2, perimeter 124 um (pad to
-vss) and `sky130_fd_pr__diode_pd2nw_05v5` area 40, perimeter 84 (pad to vddq). The
-n+ diode's capacitance falls as the pad rises while the p+ diode's rises; areas in
-about 1.5:1 cancel the two slopes, so the sum stays within 1.2% over 0.9..1.8 V.
-Bond pad metal (60 x 60 um, met5 with met4 under it): ~35 fF estimated to substrate
-(an estimate, ~0.008 fF/um^2 and fringe; the kit has no device for it), stood in for
-by a cap_mim_m3_1 4.2 x 4.2 um. Fill: cap_mim_m3_1 5.94 x 5.94 um. ESD strength
-(diode perimeter) is a first estimate, not simulated against an ESD event.
+Figures (`benches/pad_esd_tb.sp`, AC at 10 MHz through 50 ohm):
 
-| figure | tt | ss | ff | budget |
-|---|---|---|---|---|
-| pad_cap_ff_0v9 | 201.8 | 233.3 | 171.2 | 200 +- 10%: met at tt; ss +17%, ff -15% |
-| pad_cap_ff_1v35 | 199.5 | 230.8 | 169.3 | |
-| pad_cap_ff_1v8 | 201.2 | 235.6 | 170.0 | |
-| pad_leak_ua (pad 1.8 V, into both rails) | 1.9e-6 | 4.6e-3 | 1.7e-6 | ~0 |
-
-Over 0.9..1.8 V the capacitance stays within +-1% of 200 fF at tt. At ss and ff the
-kit's MIM and junction corners (cap high / low) move the whole pad by +17% / -15%;
-nothing in the block can track that, the channel benches should take the corner's
-value.
-
-### Failures met
-
-- The leakage read through the 50 ohm source at the op gave a false 6 uA: the kit's
-  pd2nw diode model settles the pad ~0.3 mV off (the op converges within its
-  voltage tolerance with the diode's ~1e-12 S conductance), and tighter options did
-  not change it. The bench reads the leakage at the rails instead (what the diodes
-  pass into vddq and vss), which is the pA figure above.
+ESDTABLE
+At ss and ff the kit's MIM and junction corners move the whole pad; the block
+cannot track them.
