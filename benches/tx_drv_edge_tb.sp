@@ -7,7 +7,7 @@
 * pdc and odc: the corner's 40 ohm and 240 ohm codes (tx_drv_tb, odt_leg_tb), as calibration sets them
 .param slewc=8 dutyc=8
 .param pdc={vdd<1.75 ? 57 : (vdd>1.85 ? 8 : 30)}
-.param odc={vdd<1.75 ? 51 : (vdd>1.85 ? 15 : 32)}
+.param odc={vdd<1.75 ? 55 : (vdd>1.85 ? 13 : 32)}
 .nodeset v(pad)={vdd} v(far)={vdd} v(xpad.xdrv.pdg)=0 v(xpad.pu_b4)=0 v(xpad.pu_b2)=0 $ start guess: dq_i = 1, pad high, pull-up on
 * ---- forces
 vvdd vdd 0 {vdd}
@@ -24,27 +24,47 @@ rdqw dqin dq_i 10 $ wire: serialiser to pre-driver, 100 um
 cdqw dq_i 0 20f
 voe oe 0 {vdd}
 vz z 0 0
-* codes as static levels
-vs0 s0 0 {vdd*(floor(slewc/1)-2*floor(slewc/2))}
-vs1 s1 0 {vdd*(floor(slewc/2)-2*floor(slewc/4))}
-vs2 s2 0 {vdd*(floor(slewc/4)-2*floor(slewc/8))}
-vs3 s3 0 {vdd*(floor(slewc/8)-2*floor(slewc/16))}
-vd0 d0 0 {vdd*(floor(dutyc/1)-2*floor(dutyc/2))}
-vd1 d1 0 {vdd*(floor(dutyc/2)-2*floor(dutyc/4))}
-vd2 d2 0 {vdd*(floor(dutyc/4)-2*floor(dutyc/8))}
-vd3 d3 0 {vdd*(floor(dutyc/8)-2*floor(dutyc/16))}
-vp0 p0 0 {vdd*(floor(pdc/1)-2*floor(pdc/2))}
-vp1 p1 0 {vdd*(floor(pdc/2)-2*floor(pdc/4))}
-vp2 p2 0 {vdd*(floor(pdc/4)-2*floor(pdc/8))}
-vp3 p3 0 {vdd*(floor(pdc/8)-2*floor(pdc/16))}
-vp4 p4 0 {vdd*(floor(pdc/16)-2*floor(pdc/32))}
-vp5 p5 0 {vdd*(floor(pdc/32)-2*floor(pdc/64))}
-vo0 o0 0 {vdd*(floor(odc/1)-2*floor(odc/2))}
-vo1 o1 0 {vdd*(floor(odc/2)-2*floor(odc/4))}
-vo2 o2 0 {vdd*(floor(odc/4)-2*floor(odc/8))}
-vo3 o3 0 {vdd*(floor(odc/8)-2*floor(odc/16))}
-vo4 o4 0 {vdd*(floor(odc/16)-2*floor(odc/32))}
-vo5 o5 0 {vdd*(floor(odc/32)-2*floor(odc/64))}
+* codes as static levels, each through 1 kohm (a logic output)
+vs0 s0s 0 {vdd*(floor(slewc/1)-2*floor(slewc/2))}
+rs0 s0s s0 1k
+vs1 s1s 0 {vdd*(floor(slewc/2)-2*floor(slewc/4))}
+rs1 s1s s1 1k
+vs2 s2s 0 {vdd*(floor(slewc/4)-2*floor(slewc/8))}
+rs2 s2s s2 1k
+vs3 s3s 0 {vdd*(floor(slewc/8)-2*floor(slewc/16))}
+rs3 s3s s3 1k
+vd0 d0s 0 {vdd*(floor(dutyc/1)-2*floor(dutyc/2))}
+rd0 d0s d0 1k
+vd1 d1s 0 {vdd*(floor(dutyc/2)-2*floor(dutyc/4))}
+rd1 d1s d1 1k
+vd2 d2s 0 {vdd*(floor(dutyc/4)-2*floor(dutyc/8))}
+rd2 d2s d2 1k
+vd3 d3s 0 {vdd*(floor(dutyc/8)-2*floor(dutyc/16))}
+rd3 d3s d3 1k
+vp0 p0s 0 {vdd*(floor(pdc/1)-2*floor(pdc/2))}
+rp0 p0s p0 1k
+vp1 p1s 0 {vdd*(floor(pdc/2)-2*floor(pdc/4))}
+rp1 p1s p1 1k
+vp2 p2s 0 {vdd*(floor(pdc/4)-2*floor(pdc/8))}
+rp2 p2s p2 1k
+vp3 p3s 0 {vdd*(floor(pdc/8)-2*floor(pdc/16))}
+rp3 p3s p3 1k
+vp4 p4s 0 {vdd*(floor(pdc/16)-2*floor(pdc/32))}
+rp4 p4s p4 1k
+vp5 p5s 0 {vdd*(floor(pdc/32)-2*floor(pdc/64))}
+rp5 p5s p5 1k
+vo0 o0s 0 {vdd*(floor(odc/1)-2*floor(odc/2))}
+ro0 o0s o0 1k
+vo1 o1s 0 {vdd*(floor(odc/2)-2*floor(odc/4))}
+ro1 o1s o1 1k
+vo2 o2s 0 {vdd*(floor(odc/4)-2*floor(odc/8))}
+ro2 o2s o2 1k
+vo3 o3s 0 {vdd*(floor(odc/8)-2*floor(odc/16))}
+ro3 o3s o3 1k
+vo4 o4s 0 {vdd*(floor(odc/16)-2*floor(odc/32))}
+ro4 o4s o4 1k
+vo5 o5s 0 {vdd*(floor(odc/32)-2*floor(odc/64))}
+ro5 o5s o5 1k
 * ---- device under test: the pad assembly, odt off
 XPAD dq_i oe z z p0 p1 p2 p3 p4 p5 s0 s1 s2 s3 d0 d1 d2 d3 o0 o1 o2 o3 o4 o5 pad vdd vddq vddqo 0 condax_pad
 * ---- loads: 1 ns 40 ohm line, the DRAM's Rtt (dram_ohm) to vddq with 200 fF at the far end

@@ -170,6 +170,19 @@ notes file (`doc/notes/`), which also holds its figures and what was run.
    through a minimum inverter (about 5 kohm), which hid half of it. Fix: the
    weight-4 and weight-8 loads' inverters carry their charge (0.84 and 1.68 um),
    loads resized to 3.3 and 6.5 um.
+18. In PRBS at tt the legs' base gates and the pull-down gate overlapped for 505 ps:
+   the pull-up looked only at `pdg` low, and a low bit of one UI was still inside
+   the request path (about 1.1 ns) when dq_i rose again. Fix: the pull-up waits for
+   the whole path to be empty (`pdg` low, `pb` high, `r` high): overlap 0 ps.
+19. Duty step at most 10 ps at ss and range of plus or minus 40 ps at ff, three
+   attempts, not both met. The duty step is a gate delay into a MOS load, so it
+   spreads about 2 to 1 between ss and ff (11.8 and 5.9 ps for the same loads),
+   more than the 1.75 to 1 that the two limits leave. (1) Loads of 0.83 um a unit,
+   minimum code inverters: code 8 below code 7 at tt (failure 17). (2) Stronger
+   inverters for the two large loads, units 0.83 um: about 11 ps a code at ss
+   (codes 0, 8 and 15). (3) Units 0.73 um: largest step 7.9 ps at tt, 11.8 at ss,
+   5.9 at ff, range +45/-57 ps at tt and +35/-43 ps at ff (`doc/notes/tx_drv.md`). What would meet both: a load whose delay tracks the corner less,
+   such as a poly resistor in series with the duty cell's weak stage.
 
 ## odt_leg and pad_esd (from doc/notes/odt_leg.md)
 

@@ -148,7 +148,16 @@ the two settled currents) is taken out. Levels are 0.5, 0.75 and 1.0 VDDQ
 off, the state of the rising write edge). Read: odt_en high (six legs on), the
 source set so that the pad sits near the same levels.
 
-PINTABLE
+| figure (pF) | tt | ss | ff | budget |
+|---|---|---|---|---|
+| pin_cap_off_pf_at_50 | 0.709 | 0.797 | 0.623 | |
+| pin_cap_off_pf_at_75 | 0.728 | 0.816 | 0.641 | |
+| pin_cap_off_pf_at_100 | 0.776 | 0.882 | 0.681 | |
+| pin_cap_off_pf | 0.776 | 0.882 | 0.681 | at most 1.0 (aim 0.6) |
+| pin_cap_read_pf_at_50 | 0.579 | 0.676 | 0.491 | |
+| pin_cap_read_pf_at_75 | 0.553 | 0.636 | 0.476 | |
+| pin_cap_read_pf_at_100 | 0.537 | 0.614 | 0.467 | |
+| pin_cap_read_pf | 0.579 | 0.676 | 0.491 | printed |
 
 The first lane's pin carried 1.9 pF. The legs now add about 6 x 54 fF at tt
 (pfet drain junctions and gate overlap of 63 um of pfet a leg; the poly is under
@@ -170,6 +179,12 @@ bond pad metal (60 by 60 um on met5, about 35 fF estimated) and one of 8.1 by
 
 Figures (`benches/pad_esd_tb.sp`, AC at 10 MHz through 50 ohm):
 
-ESDTABLE
+| figure | tt | ss | ff | budget |
+|---|---|---|---|---|
+| pad_cap_ff_0v9 | 200.9 | 229.2 | 174.4 | 200 plus or minus 10%: met at tt, ss +15%, ff -13% |
+| pad_cap_ff_1v35 | 200.6 | 229 | 174.3 | |
+| pad_cap_ff_1v8 | 201.7 | 231.1 | 174.9 | |
+| pad_leak_ua | 8.773e-06 | 0.0003478 | 6.938e-06 | below 1 uA: met |
+
 At ss and ff the kit's MIM and junction corners move the whole pad; the block
 cannot track them.

@@ -14,14 +14,14 @@ No mismatch run was made.
 | part | what it does | MOS |
 |---|---|---|
 | input buffers | dq_i to dqb and dqt | 4 |
-| request | two inverters of L 0.35 (common delay), then an OAI gate: request = not dq_i and oe and (four-leg group off or odt_en) | 10 |
-| duty cell | weak inverter with four binary switched MOS loads (duty code) delays the request's rise | 16 |
-| fixed copy | the same cell with a fixed load delays the request's fall; two NOR gates join the two | 13 |
-| slew | a base inverter and four binary fingers with stacked enables drive the pull-down gate `pdg` | 28 |
+| request | two inverters of L 0.35 (common delay), then an OAI gate: request = not dq_i and oe and (four-leg group off or odt_en) | 12 |
+| duty cell | weak inverter with four binary switched MOS loads (duty code), and a NOR that joins it to the request | 20 |
+| fixed copy | the same cell with a fixed load, and a NOR that joins it | 9 |
+| slew | a base inverter and four binary fingers with stacked enables drive the pull-down gate `pdg` | 26 |
 | code gates | for each code bit, a pass gate from `pdg` to the branch gate and a keeper to vss, scaled to the branch | 30 |
 | pull-down bank | the six 240 ohm legs as one 40 ohm bank: a base and six binary branches | 7 |
-| pull-up enables | a skewed sense of `pdg` low, an AOI gate for the four-leg group, an inverter and a NOR2 for the two-leg group | 16 |
-| total | | 124 |
+| pull-up enables | `pdg` sensed low, the request path sensed empty, an AOI gate for the four-leg group, an inverter and a NOR2 for the two-leg group | 24 |
+| total | | 132 |
 
 ### Pull-down bank
 
@@ -49,7 +49,9 @@ wider span. A higher code is faster on both edges.
 ### Duty
 
 The request's rise (the pad's fall) goes through a weak inverter loaded by four
-binary MOS capacitors switched by the duty code (units of 0.83 um by 0.4 um);
+binary MOS capacitors switched by the duty code (0.73, 1.47, 2.9 and 5.72 um
+by 0.4 um; the two large loads' code inverters are wider, since every edge
+draws the loads' channel charge through them);
 the request's fall (the pad's rise) goes through a copy of the same cell with
 a fixed load of about six units. A NOR of the request and its delayed copy
 rises late and falls at once; a second NOR of that signal and the fixed copy's
@@ -60,8 +62,12 @@ the pad's high time.
 
 ### Pull-up enables and break-before-make
 
-`pu_b4` (four legs) is low for a driven 1 with the pull-down off (a skewed
-inverter sees `pdg` below about 0.6 V), or for ODT: one AOI31 gate. `pu_b2`
+`pu_b4` (four legs) is low for a driven 1 with the pull-down path empty, or
+for ODT: one AOI31 gate. Empty means `pdg` below about 0.6 V (a skewed
+inverter), nothing at the fingers (`pb` high) and nothing requested (`r`
+high): a low bit of one UI is still inside the request path when dq_i rises
+again, and a pull-up that looked at `pdg` alone turned on 505 ps before that
+bit reached the pad (PRBS bench). `pu_b2`
 (two legs) follows `pu_b4` and is also low for odt2_en (the 120 ohm level
 reading). The request waits on `pu_b4` being high (the OAI gate), and odt_en
 bypasses that wait: the calibration state pulls down against the legs. The
@@ -78,35 +84,179 @@ The pad assembly with oe high, dq_i low and odt_en high: the pull-down against
 its own six legs (odt_code 32), nothing else on the pad. R = V(pad) over the
 legs' current (the `vddq_odt` rail). `pd_code` is swept by `.dc` over 64 codes.
 
-DCTABLE
+| figure | tt | ss | ff |
+|---|---|---|---|
+| pd_ohm_mid | 39.32 | 47.9 | 32.63 |
+| pd_ohm_code0 | 52.38 | 64.16 | 43.23 |
+| pd_ohm_code63 | 31.71 | 38.48 | 26.41 |
+| pd_trim_max_step_pct | 1.347 | 1.685 | 1.089 |
+| pd_trim_monotonic | 1 | 1 | 1 |
+| pd_code_for_40 | 30 | 57 | 8 |
+| pd_trim_step_at_40_pct | 0.7947 | 0.6636 | 0.9482 |
+| pd_cal_pad_ratio_at_40 | 0.4988 | 0.4566 | 0.5428 |
+| two_leg_vol_ratio | 0.2394 | 0.2437 | 0.2379 |
+
 The two-leg level is at pd_code 32 (odt2_en high, odt_en low), against 0.25 VDDQ.
 
-PDTABLE
+| code | tt ohm | ss ohm | ff ohm |
+|---|---|---|---|
+| 0 | 52.38 | 64.16 | 43.23 |
+| 1 | 51.84 | 63.49 | 42.79 |
+| 2 | 51.31 | 62.83 | 42.37 |
+| 3 | 50.79 | 62.18 | 41.95 |
+| 4 | 50.28 | 61.55 | 41.54 |
+| 5 | 49.79 | 60.93 | 41.14 |
+| 6 | 49.30 | 60.32 | 40.74 |
+| 7 | 48.82 | 59.72 | 40.36 |
+| 8 | 48.36 | 59.14 | 39.98 |
+| 9 | 47.90 | 58.57 | 39.61 |
+| 10 | 47.45 | 58.00 | 39.24 |
+| 11 | 47.00 | 57.45 | 38.88 |
+| 12 | 46.57 | 56.91 | 38.53 |
+| 13 | 46.14 | 56.38 | 38.18 |
+| 14 | 45.73 | 55.86 | 37.84 |
+| 15 | 45.32 | 55.35 | 37.51 |
+| 16 | 44.91 | 54.85 | 37.18 |
+| 17 | 44.52 | 54.35 | 36.86 |
+| 18 | 44.13 | 53.87 | 36.55 |
+| 19 | 43.75 | 53.40 | 36.24 |
+| 20 | 43.37 | 52.93 | 35.93 |
+| 21 | 43.00 | 52.47 | 35.63 |
+| 22 | 42.64 | 52.02 | 35.34 |
+| 23 | 42.28 | 51.57 | 35.04 |
+| 24 | 41.93 | 51.14 | 34.76 |
+| 25 | 41.59 | 50.71 | 34.48 |
+| 26 | 41.25 | 50.29 | 34.20 |
+| 27 | 40.91 | 49.87 | 33.93 |
+| 28 | 40.59 | 49.47 | 33.66 |
+| 29 | 40.26 | 49.07 | 33.40 |
+| 30 | 39.94 | 48.67 | 33.14 |
+| 31 | 39.63 | 48.28 | 32.89 |
+| 32 | 39.32 | 47.90 | 32.63 |
+| 33 | 39.02 | 47.52 | 32.39 |
+| 34 | 38.72 | 47.15 | 32.14 |
+| 35 | 38.43 | 46.79 | 31.90 |
+| 36 | 38.14 | 46.43 | 31.67 |
+| 37 | 37.85 | 46.08 | 31.44 |
+| 38 | 37.57 | 45.73 | 31.21 |
+| 39 | 37.30 | 45.39 | 30.98 |
+| 40 | 37.02 | 45.05 | 30.76 |
+| 41 | 36.76 | 44.72 | 30.54 |
+| 42 | 36.49 | 44.39 | 30.32 |
+| 43 | 36.23 | 44.07 | 30.11 |
+| 44 | 35.97 | 43.75 | 29.90 |
+| 45 | 35.72 | 43.44 | 29.69 |
+| 46 | 35.47 | 43.13 | 29.49 |
+| 47 | 35.22 | 42.82 | 29.29 |
+| 48 | 34.98 | 42.52 | 29.09 |
+| 49 | 34.74 | 42.23 | 28.89 |
+| 50 | 34.50 | 41.93 | 28.70 |
+| 51 | 34.27 | 41.65 | 28.51 |
+| 52 | 34.04 | 41.36 | 28.32 |
+| 53 | 33.82 | 41.08 | 28.13 |
+| 54 | 33.59 | 40.80 | 27.95 |
+| 55 | 33.37 | 40.53 | 27.77 |
+| 56 | 33.15 | 40.26 | 27.59 |
+| 57 | 32.94 | 40.00 | 27.42 |
+| 58 | 32.73 | 39.74 | 27.24 |
+| 59 | 32.52 | 39.48 | 27.07 |
+| 60 | 32.31 | 39.22 | 26.90 |
+| 61 | 32.11 | 38.97 | 26.73 |
+| 62 | 31.90 | 38.72 | 26.57 |
+| 63 | 31.71 | 38.48 | 26.41 |
+
 ### Slew against code (benches/tx_drv_edge_tb.sp)
 
-Pattern 000111 at 1.6 Gb/s from a bench inverter into the pad assembly, a 1 ns
+Pattern 00001111 at 1.6 Gb/s from a bench inverter into the pad assembly, a 1 ns
 40 ohm line and the DRAM's Rtt (`dram_ohm`: 40, 44, 36 ohm at tt, ss, ff) with
 200 fF at the far end. Slew is 20 to 80% of the pad's own swing. Duty code 8;
-pd_code and odt_code are the corner's 40 and 240 ohm codes (30/32 at tt,
-57/55 at ss, 8/13 at ff; the bench sets 57/51 and 8/15 from the previous
-legs' table, within two codes).
+pd_code and odt_code are the corner's 40 and 240 ohm codes from `tx_drv_tb`
+and `odt_leg_tb` (30 and 32 at tt, 57 and 55 at ss, 8 and 13 at ff), as the
+calibration would set them. Static codes come through 1 kohm.
 
-SLEWTABLE
-SLEWSUM
+| slew code | tt rise | tt fall | ss rise | ss fall | ff rise | ff fall |
+|---|---|---|---|---|---|---|
+| 0 | 2.67 | 3.09 | 1.5 | 1.66 | 4.57 | 5.21 |
+| 1 | 3.17 | 3.44 | 1.74 | 1.87 | 5.65 | 5.86 |
+| 2 | 3.6 | 3.8 | 1.96 | 2.06 | 6.62 | 6.43 |
+| 3 | 3.97 | 4.16 | 2.16 | 2.23 | 7.42 | 7.01 |
+| 4 | 4.3 | 4.49 | 2.35 | 2.39 | 8.13 | 7.57 |
+| 5 | 4.6 | 4.82 | 2.52 | 2.53 | 8.68 | 8.11 |
+| 6 | 4.86 | 5.14 | 2.68 | 2.67 | 9.19 | 8.63 |
+| 7 | 5.1 | 5.44 | 2.83 | 2.81 | 9.6 | 9.16 |
+| 8 | 5.31 | 5.74 | 2.97 | 2.94 | 9.94 | 9.65 |
+| 9 | 5.5 | 6.01 | 3.1 | 3.06 | 10.2 | 10.1 |
+| 10 | 5.68 | 6.28 | 3.22 | 3.18 | 10.5 | 10.6 |
+| 11 | 5.84 | 6.54 | 3.33 | 3.3 | 10.7 | 11 |
+| 12 | 5.99 | 6.77 | 3.43 | 3.42 | 10.9 | 11.4 |
+| 13 | 6.13 | 7 | 3.53 | 3.53 | 11.1 | 11.8 |
+| 14 | 6.25 | 7.24 | 3.62 | 3.63 | 11.2 | 12.2 |
+| 15 | 6.38 | 7.45 | 3.7 | 3.73 | 11.3 | 12.6 |
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| slew_min_vns | 2.674 | 1.502 | 4.569 |
+| slew_max_vns | 7.452 | 3.735 | 12.59 |
+| slew_max_step_pct | 18.64 | 15.57 | 23.72 |
+| slew_monotonic | 1 | 1 | 1 |
+| bbm_gate_gap_min_ps | 251 | 309.9 | 185.4 |
+
+Codes with both edges inside 3.5 to 5.5 V/ns: 2 to 7 at tt, 13 to 15 at ss,
+0 at ff. The largest steps are at codes 0 to 2.
+
 ### Duty against code (benches/tx_drv_duty_tb.sp)
 
 The same bench at slew code 8, duty codes 0 to 15. DCD is half the pad's high
 time minus its low time at 50%; the bench's dq_i brings about -10 ps of its own
 (-7 at ss, -11 at ff).
 
-DUTYTABLE
-DUTYSUM
+| duty code | tt DCD ps | ss DCD ps | ff DCD ps |
+|---|---|---|---|
+| 0 | -68.3 | -128 | -32.9 |
+| 1 | -60.6 | -118 | -27.1 |
+| 2 | -54.3 | -109 | -22.4 |
+| 3 | -46.7 | -98.7 | -16.7 |
+| 4 | -39.8 | -88.8 | -11.4 |
+| 5 | -32.7 | -78.7 | -5.89 |
+| 6 | -26.5 | -70.2 | -1.24 |
+| 7 | -19.4 | -60.3 | 4.15 |
+| 8 | -11.5 | -48.5 | 9.79 |
+| 9 | -4.49 | -38.9 | 15 |
+| 10 | 1.61 | -30.7 | 19.6 |
+| 11 | 8.31 | -21.2 | 24.8 |
+| 12 | 14.6 | -12.1 | 29.6 |
+| 13 | 21.3 | -2.81 | 34.7 |
+| 14 | 27.2 | 5.41 | 39.2 |
+| 15 | 33.8 | 14.6 | 44.3 |
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| duty_dcd_at_code8_ps | -11.46 | -48.49 | 9.79 |
+| duty_range_lo_ps | -56.85 | -79.6 | -42.72 |
+| duty_range_hi_ps | 45.23 | 63.07 | 34.53 |
+| duty_max_step_ps | 7.895 | 11.79 | 5.857 |
+| duty_monotonic | 1 | 1 | 1 |
+| duty_slew_min_vns | 5.31 | 2.937 | 9.626 |
+| duty_slew_max_vns | 5.737 | 2.974 | 9.941 |
+| bbm_gate_gap_min_ps | 204.7 | 296.4 | 149.8 |
+
+The code nearest zero pad distortion: 10 at tt (+1.5 ps), 13 at ss (-2.8 ps),
+6 at ff (-1.2 ps).
+
 ### Power and break-before-make in PRBS (benches/tx_drv_prbs_tb.sp, tt)
 
 24 PRBS7 bits at 1.6 Gb/s, slew 8, duty 8, pd_code 30; power of the driver's
 vdd and vddq pins with the two group gates, termination current excluded.
 
-PRBS
+| figure | tt |
+|---|---|
+| tx_drv_power_mw | 0.8597 |
+| tx_drv_power_mw_at_density_0p5 | 0.9825 |
+| tx_drv_energy_pj_per_bit | 0.5373 |
+| bbm_gate_overlap_ps | 0 |
+| bbm_current_overlap_ps | 185.5 |
+| pullup_current_peak_ma | 2.31 |
+
 ## What is not met
 
 - Slew steps at most 10%: the largest step is at the slow end of the code
@@ -116,10 +266,17 @@ PRBS
   above 5.5 V/ns; with it small enough for the span, the first steps exceed
   10%. The three attempts are in `doc/design-notes.md`. A code inside 3.5 to
   5.5 V/ns on both edges exists at every corner.
-- Latency: dq_i to the pad's edges takes about 1.2 ns at tt and 1.5 ns at ss,
-  so the legs' pull-up (which waits for the pull-down to be off) engages only
-  on runs of ones; the rising edge is made by the far end's termination.
-- The aims of 110 MOS for tx_drv and 170 for a pad: 124 and 224. Two ODT gate
+- Duty step at most 10 ps at ss and range of plus or minus 40 ps at ff: the
+  step is a gate delay into a MOS load and spreads about 2 to 1 from ss to ff,
+  so with one set of loads ss's largest step is above 10 ps while ff's range
+  above code 8 is under 40 ps (table above; three attempts in
+  `doc/design-notes.md`). At every corner a code gives a pad distortion within
+  plus or minus 5 ps of zero.
+- Latency: dq_i to the pad's edges takes about 1.0 ns at tt and 1.4 ns at ss (slew 8),
+  so the legs' pull-up (which waits for the request path to be empty)
+  engages only on runs of two ones or more; the rising edge is made by the far
+  end's termination, and a single one is driven by it alone.
+- The aims of 110 MOS for tx_drv and 170 for a pad: 132 and 232. Two ODT gate
   groups cost 56 MOS and the six legs 42.
 
 ## Integration
