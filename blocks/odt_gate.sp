@@ -2,7 +2,7 @@
 .subckt odt_gate on_b trim0 trim1 trim2 trim3 trim4 trim5 gb g0 g1 g2 g3 g4 g5 vddq vss n=1
 * n is the number of legs on the outputs; widths follow the pfet gate they drive.
 
-* branch gate of weight k: low when the group is on and its trim bit is 1
+* define a branch gate: low when the group is on and its trim bit is 1
 .subckt odt_gate_nand on t g vddq vss d=1
 XMPA g on vddq vddq sky130_fd_pr__pfet_01v8 w={max(0.42,0.1*d)} l=0.15 ad={0.29*max(0.42,0.1*d)} as={0.29*max(0.42,0.1*d)} pd={2*max(0.42,0.1*d)+0.58} ps={2*max(0.42,0.1*d)+0.58} $ 0.1 um a um of driven gate: turn-off edge as fast as the group's base
 XMPB g t vddq vddq sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static trim input, minimum size

@@ -2,7 +2,7 @@
 .subckt tx_drv dq_i oe odt_en odt2_en pd_code0 pd_code1 pd_code2 pd_code3 pd_code4 pd_code5
 + slew0 slew1 slew2 slew3 duty0 duty1 duty2 duty3 pd pu_b2 pu_b4 vdd vddq vss
 
-* ======== helper cells ========
+* define the helper cells
 .subckt tx_drv_inv a y vp vn wn=0.42 wp=0.84 l=0.15
 XMP y a vp vp sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ width set per instance
 XMN y a vn vn sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ width set per instance
@@ -71,11 +71,10 @@ XMP pdg enb g vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 XMK g enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={k} $ keeper against the pad's coupling through the gate-drain overlap
 .ends tx_drv_cg
 
-* ======== input buffers ========
+* buffer the inputs
 XIDQ1 dq_i dqb vdd vss tx_drv_inv wn=0.42 wp=0.84 $ min inverter: dq_i input about 2 fF
 XIDQ2 dqb dqt vdd vss tx_drv_inv wn=0.84 wp=1.68 $ drives the delay and the pull-up gate
 
-* ======== pull-down request, interlock and duty skew ========
 * delay the request on both edges
 * Without it the request waits about 160 ps on the interlock, which would then
 * set the pad's fall instead of the duty code.
@@ -89,7 +88,7 @@ XD1 duty1 d1b vdd vss tx_drv_inv wn=0.42 wp=0.84 $ static code, min size
 XD2 duty2 d2b vdd vss tx_drv_inv wn=0.84 wp=0.84 $ carries the weight-4 load's channel charge on every edge
 XD3 duty3 d3b vdd vss tx_drv_inv wn=1.68 wp=1.68 $ carries the weight-8 load's channel charge: at min size its 5 kohm hid half the load
 XDA r dn vdd vss tx_drv_inv wn=0.42 wp=0.84 $ weak stage, about 6 ps a fF: one unit load is one duty step
-XC0 d0b dn d0b vss sky130_fd_pr__nfet_01v8 w=0.73 l=0.4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04 $ unit MOS load: 6.4 ps at tt, below 10 ps at ss (tx_drv_duty_tb) (tx_drv_duty_tb)
+XC0 d0b dn d0b vss sky130_fd_pr__nfet_01v8 w=0.73 l=0.4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04 $ unit MOS load: 6.4 ps at tt (tx_drv_duty_tb)
 XC1 d1b dn d1b vss sky130_fd_pr__nfet_01v8 w=1.47 l=0.4 ad=0.4263 as=0.4263 pd=3.52 ps=3.52 $ weight 2
 XC2 d2b dn d2b vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.4 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ weight 4 (tx_drv_duty_tb)
 XC3 d3b dn d3b vss sky130_fd_pr__nfet_01v8 w=5.72 l=0.4 ad=1.6588 as=1.6588 pd=12.02 ps=12.02 $ weight 8, set with its stronger driver (tx_drv_duty_tb)
@@ -101,7 +100,7 @@ XCE vss en vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.4 ad=1.276 as=1.276 pd=9.38
 XEB en pad2 vdd vss tx_drv_inv wn=0.42 wp=0.84 $ copy of XDB
 XPB pa pad2 pb vdd vss tx_drv_nor2 wn=2 wp=6 $ pb falls with pa and rises when both are low; drives the fingers' data gates, about 60 fF
 
-* ======== slew: pdg from a base finger and four binary fingers ========
+* drive pdg from a base and four binary fingers
 XS0 slew0 s0b vdd vss tx_drv_inv wn=0.42 wp=0.84 $ static code, min size
 XS1 slew1 s1b vdd vss tx_drv_inv wn=0.42 wp=0.84 $ static code, min size
 XS2 slew2 s2b vdd vss tx_drv_inv wn=0.42 wp=0.84 $ static code, min size
@@ -112,7 +111,7 @@ XF1 pb pdg slew1 s1b vdd vss tx_drv_fing k=2 $ slew1: two units
 XF2 pb pdg slew2 s2b vdd vss tx_drv_fing k=4 $ slew2: four units
 XF3 pb pdg slew3 s3b vdd vss tx_drv_fing k=8 $ slew3: eight units
 
-* ======== code gates: pdg to the six branch gates ========
+* pass pdg to the six branch gates
 XK0 pd_code0 c0b vdd vss tx_drv_inv wn=0.42 wp=0.84 $ static code, min size
 XK1 pd_code1 c1b vdd vss tx_drv_inv wn=0.42 wp=0.84 $ static code, min size
 XK2 pd_code2 c2b vdd vss tx_drv_inv wn=0.42 wp=0.84 $ static code, min size
@@ -126,7 +125,7 @@ XG3 pdg g3 pd_code3 c3b vdd vss tx_drv_cg k=4 $ weight 8
 XG4 pdg g4 pd_code4 c4b vdd vss tx_drv_cg k=8 $ weight 16
 XG5 pdg g5 pd_code5 c5b vdd vss tx_drv_cg k=16 $ weight 32
 
-* ======== pull-down: the six 240 ohm legs as one 40 ohm bank ========
+* pull down: the six 240 ohm legs as one 40 ohm bank
 XRB pd nb vss sky130_fd_pr__res_high_po w=5 l=1.45 m=4 $ base poly, 44 ohm; its ratio moves only the 40 ohm code (tx_drv_tb)
 XMB nb pdg vss vss sky130_fd_pr__nfet_01v8 w=0.49 l=0.15 ad=0.1421 as=0.1421 pd=1.56 ps=1.56 m=288 $ base, 96 units: step at code 0 below 2% at ss
 XB0 pd g0 vss tx_drv_br k=1 $ weight 1
@@ -136,13 +135,13 @@ XB3 pd g3 vss tx_drv_br k=8 $ weight 8
 XB4 pd g4 vss tx_drv_br k=16 $ weight 16
 XB5 pd g5 vss tx_drv_br k=32 $ weight 32
 
-* ======== pull-up gate drivers ========
-XPO pdg pdoff vdd vss tx_drv_inv wn=2.52 wp=1.26 $ strong n: high only when pdg is below about 0.6 V; p 1.26 so that the pull-up still turns on within 3 UI at ss
+* enable the two leg groups
+XPO pdg pdoff vdd vss tx_drv_inv wn=2.52 wp=1.26 $ strong n: high only when pdg is below about 0.6 V; p 1.26 for a prompt turn-on at ss
 * A low bit of about one UI is still inside the request path when dq_i rises again:
 * the pull-up waits until the path is empty, not only until pdg is low.
 XEM pdoff pb r emb vdd vss tx_drv_nand3 wn=1.26 wp=0.84 $ emb low = pdg low, nothing at the fingers, nothing requested
 XEI emb em vdd vss tx_drv_inv wn=0.84 wp=1.68 $ drives the AOI input
-XU4 dqt oe em odt_en pu_b4 vdd vss tx_drv_aoi31 wn=2 wp=4 $ four-leg group: on for a driven 1 with the pull-down off, or for ODT; fast rise (turn-off)
+XU4 dqt oe em odt_en pu_b4 vdd vss tx_drv_aoi31 wn=2 wp=4 $ four-leg group: on for a driven 1 with the path empty, or for ODT; fast rise (turn-off)
 XU2I pu_b4 pu4 vdd vss tx_drv_inv wn=0.84 wp=1.68 $ the two-leg group follows the four-leg group
 XU2 pu4 odt2_en pu_b2 vdd vss tx_drv_nor2 wn=0.84 wp=4 $ two-leg group: also on for the level reading (odt2_en)
 .ends tx_drv
