@@ -163,9 +163,12 @@ notes file (`doc/notes/`), which also holds its figures and what was run.
    in the band at every corner (tt 2 to 7, ss 11 to 15, ff 0), but the first steps
    are 14 to 23%. Cause: binary fingers add equal drive, so the ratio step is about
    1/(base + code), largest at code 0, while ss to ff spans about 2.9 to 1 and
-   forces a small base. What would meet both: a code that sets the edge through a
-   corner-stable element (a poly resistor in the gate path) so that the span
-   shrinks, or weights that grow with the code.
+   forces a small base. (4, not kept) A poly resistor of 8 kohm a unit in series
+   with every finger and ten units of base, the fingers' MOS made 2.4 times wider
+   so that the poly sets the edge: ff code 0 4.98/4.48 V/ns, ss code 15 3.16/2.94,
+   ff/ss still 3.2 to 1 at code 15, so the spread is not in the drive's resistance
+   (the pre-driver's and the pull-down's own speed set it) and the ss band was
+   lost. What remains: weights that grow with the code, or a wider code.
 17. Duty code 8 fell 3 ps below code 7: the weight-8 load's channel charge came
    through a minimum inverter (about 5 kohm), which hid half of it. Fix: the
    weight-4 and weight-8 loads' inverters carry their charge (0.84 and 1.68 um),
