@@ -257,6 +257,17 @@ vdd and vddq pins with the two group gates, termination current excluded.
 | bbm_current_overlap_ps | 185.5 |
 | pullup_current_peak_ma | 2.31 |
 
+## Review findings answered
+
+| finding | answered by | state |
+|---|---|---|
+| L1, A3 (pin capacitance) | `pin_cap_tb`: every leg and the driver off 0.78, 0.88, 0.68 pF (tt, ss, ff); read state 0.58, 0.68, 0.49 pF | met (at most 1.0); aim 0.6 missed at tt and ss |
+| L2 (pull-down trim) | `tx_drv_tb`: 64 codes in the calibration state, monotonic, largest step 1.35, 1.69, 1.09% of 40 ohm; 40 ohm at code 30, 57, 8 | met; the first lane's ff jump not reproduced (`doc/design-notes.md`) |
+| A4 (leg trim) | `odt_leg_tb`: largest step 1.45, 1.72, 1.22% of 240 ohm; 240 ohm at code 32, 55, 13 | met |
+| A5 (slew span) | `tx_drv_edge_tb`: slew against 16 codes at tt, ss and ff | a code in the band at every corner; steps not met |
+| R3 (duty) | `tx_drv_duty_tb` at tt, ss and ff | met at tt; ss step and ff range not met |
+| second review, case 5 | `tx_drv_tb`: two-leg level 0.239, 0.244, 0.238 VDDQ at pd_code 32 | near 0.25 |
+
 ## What is not met
 
 - Slew steps at most 10%: the largest step is at the slow end of the code
