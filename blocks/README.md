@@ -39,5 +39,5 @@ the decks, not listed as cells.
 
 The slice's top, `condax_slice.sp`, wires one DQ, the DQS pair and ZQ with
 estimated wire loads on the nets between blocks; it is included by the decks,
-not listed as a cell. Each block has a bench `benches/NAME_tb.sp` that prints
+not listed as a cell. Each block has a bench `benches/NAME_tb.sp` (`odt_gate` is measured with its leg in `odt_leg_tb`, the pad assembly in `pin_cap_tb`) that prints
 the figures its budget names (`python3 benches/sim.py benches/NAME_tb.sp --corner tt`).
