@@ -1,5 +1,4 @@
-* odt_leg bench: resistance against trim code, linearity over pad voltage,
-* pad and on_b capacitance, turn-on time into 240 ohm
+* odt_leg bench: resistance against trim code, linearity, pad and on_b capacitance
 .include header.spice
 .include cells.spice
 * ---- parameters
@@ -31,7 +30,8 @@ ron onbs on_b 50
 * pad force: 1 ohm from a source (DC and .ac runs); R is taken from v(pad)
 vpf padf 0 dc {vpadf} ac 1
 * ---- device under test
-XLEG pad on_b trim0 trim1 trim2 trim3 trim4 trim5 vddq vss odt_leg
+XGATE on_b trim0 trim1 trim2 trim3 trim4 trim5 gb g0 g1 g2 g3 g4 g5 vddq vss odt_gate n=1
+XLEG pad gb g0 g1 g2 g3 g4 g5 vddq vss odt_leg
 * ---- loads: the board's 240 ohm (rzq) to ground, always there; DC and .ac runs
 * force the pad through 1 ohm over it (the leg's R is taken from vddq's current),
 * the transient opens the force (rforce = 1e12)
@@ -49,8 +49,8 @@ vil rlb vss 0
 * leg_lin_err_pct    worst |R(pad)/R(VDDQ/2) - 1| over pad 0.9 .. 1.78 V at the 240-ohm code: <= 5
 * leg_poly_pct       poly share of R at the 240-ohm code, pad = VDDQ/2: >= 60
 * leg_pad_cap_ff     pad capacitance of one leg, off (on_b high), pad 1.35 V, at 800 MHz and at 10 MHz
-* leg_onb_cap_ff     on_b switching capacitance: charge drawn on a full on_b fall / VDDQ (240 ohm load)
-* leg_ton_ps         on_b falling (50%) to pad current at 90% of final, 240 ohm load (information)
+* leg_onb_cap_ff     on_b load of the leg with its odt_gate (n=1): charge drawn on a full on_b fall / VDDQ
+* leg_ton_ps         on_b falling (50%) to pad current at 90% of final through odt_gate, 240 ohm load (information)
 * ---- control
 .control
 set num_threads=1

@@ -1,311 +1,299 @@
-# tx_drv: design notes (first cut, schematic)
+# tx_drv: design notes
 
-POD driver of one DQ pin: six 240 ohm pull-down legs, pre-drivers with slew and
-duty codes, and the gate drivers of the pad's six `odt_leg` pull-ups
-(`pu_b2`: two legs, `pu_b4`: four legs). Ports (README order):
-`dq_i oe odt_en odt2_en pd_code0..5 slew0..2 duty0..3 pd pu_b2 pu_b4 vdd vddq vss`.
+The POD output driver of one DQ or DQS pin: a 40 ohm pull-down bank with a
+6-bit trim, its pre-driver with a 4-bit slew code and a 4-bit duty code, and
+the enables of the pad's two ODT gate groups. It sits in `condax_pad` with two
+`odt_gate`, six `odt_leg` and `pad_esd` (`doc/notes/odt_leg.md`). Every
+figure below is a schematic simulation (ngspice 45, kit devices with junction
+areas, the wire loads of `condax_pad`), printed by
+`python3 benches/sim.py benches/NAME.sp --corner tt|ss|ff` in this work tree.
+No mismatch run was made.
 
-All figures below are from the schematic (ngspice 45, `benches/sim.py`), with
-the real `pad_esd` and six real `odt_leg` (trim 32) on the pad. Every figure
-was printed by a bench in this work tree; what was not run is listed at the end.
+## The design
 
-## Structure
+| part | what it does | MOS |
+|---|---|---|
+| input buffers | dq_i to dqb and dqt | 4 |
+| request | two inverters of L 0.35 (common delay), then an OAI gate: request = not dq_i and oe and (four-leg group off or odt_en) | 12 |
+| duty cell | weak inverter with four binary switched MOS loads (duty code), and a NOR that joins it to the request | 20 |
+| fixed copy | the same cell with a fixed load, and a NOR that joins it | 9 |
+| slew | a base inverter and four binary fingers with stacked enables drive the pull-down gate `pdg` | 26 |
+| code gates | for each code bit, a pass gate from `pdg` to the branch gate and a keeper to vss, scaled to the branch | 30 |
+| pull-down bank | the six 240 ohm legs as one 40 ohm bank: a base and six binary branches | 7 |
+| pull-up enables | `pdg` sensed low, the request path sensed empty, an AOI gate for the four-leg group, an inverter and a NOR2 for the two-leg group | 24 |
+| total | | 132 |
 
-- Pull-down unit: `res_high_po` w 0.35 l 12.5 from the pad, in series with one
-  nfet W 0.55 (source at vss). Binary sub-legs (1, 2, 4, 8, 16, 32) are unit
-  copies (`m=` on both kit devices), so nfet and poly keep the same ratio and
-  every code step adds the same conductance. The base (worth 32 units) is one
-  short wide poly (w 2.8 l 2.4) with 32 unit nfets: it is always on, so its
-  ratio only moves the code that gives 40 ohm, not the step evenness.
-- The code is applied on the gate, not in series: each sub-leg's gate net takes
-  the pull-down gate `pdg` through a unit-scaled transmission gate when its code
-  bit is 1 and is held at vss otherwise (the base through an always-on copy).
-- Pre-driver of `pdg`: a base finger (6 units) plus binary fingers (1, 2, 4) with
-  stacked enable devices; the slew code adds fingers on both edges.
-- Duty: the pull-down request's rising edge goes through a delay cell with
-  binary switched MOS-capacitor loads (duty code), its falling edge through a
-  replica with no load active (AND / OR of the request with the delayed copies).
-  Higher code = later pad fall = longer high time. Only the pull-down gate is
-  skewed (review R3).
-- Break-before-make: `pdg` is allowed up only when both `pu_b` nets are above a
-  high threshold (skewed NAND), the pull-up is allowed on only when the base
-  gate net `gb` is below a low threshold (skewed inverter, then a 4-stage
-  hold-off). In ODT / odt2 modes the interlock is bypassed (pull-down against
-  our own ODT is the calibration state). A common 8-inverter delay keeps the
-  pull-down request later than the pull-up turn-off so that the duty code, not
-  the interlock, sets the falling edge.
-- vdd powers logic and `pdg`; vddq powers only the `pu_b` final inverters.
+### Pull-down bank
 
-## Design failures met (what, cause, fix)
+Each branch runs pad, poly, nfet, vss: the poly at the pad keeps R flat over
+the pad voltage, the nfet with its source at vss gets the full gate drive.
 
-1. `m=` on an X instance of a user subcircuit is ignored by ngspice 45 when the
-   subcircuit holds kit X devices (checked: one unit with m=1 and m=44 gave the
-   same 18.2 kohm); `m=` on a kit device instance works. First netlist: every
-   sub-leg was weight 1. Fix: the weight is a subcircuit parameter `k` passed
-   as `m={k}` to the kit devices. `blocks/odt_leg.sp` had the same problem in an early netlist
-   and was fixed the same way.
-2. Data nfet on the pad (poly below it): the nfet's source rides on the poly and
-   it saturates: R 31 ohm at pad 0.45 V, 40 at 0.9, 72 at 1.8; small-signal
-   167 ohm at 0.9 V; two-leg level 0.196 instead of 0.25. Fix: poly at the pad,
-   nfet source at vss: R 39.9 / 40.1 / 40.5 (0.45 V / 0.9 V / slope at 0.9 V).
-3. A series static code nfet per unit doubles the nfet share and the corner
-   spread (unit sweep: W 0.42 units spread 1.39x at ss, 0.75x at ff). Fix: code
-   on the gate (transmission gates), one W 0.55 nfet per unit (1.20x / 0.84x).
-4. Pad capacitance: 32 base units cost ~270 fF. Fix: compact base poly
-   (805 -> 628 fF at tt). Still far over budget (see below).
-5. Dynamic gmin stepping does not converge on the pad assembly's DC op and
-   `sim.py` treats its "failed" warning as a failure. Fix: `.options
-   gminsteps=0` (source stepping) and, in the transient decks, a `.nodeset`.
-   At ff one DC op still prints "source stepping failed" before converging
-   another way, so `sim.py` exits 1 there although every figure printed (open).
-6. Finger pre-driver first sized 0.8/1.6 um a unit: `gb` edges 400-750 ps,
-   latency 1.2 ns. At 2.4/8 um the pad rise was RC-limited (pad ~2 pF x 40 ohm)
-   and the slew code no longer moved it; set to 1.2/4 um.
-7. Duty codes 0..8 first gave only 4 ps (the interlock, not D1, set the falling
-   edge): pull-up turn-off + sense arrived after the request. Fix: 4 more
-   common delay stages (request now 94 ps after `allow` at duty 0). Duty step
-   first 3.2 ps (delay-cell driver too strong): driver 0.42/0.84 gives ~7 ps.
-8. The intrinsic DCD at duty 8 with a code-8 replica was ~-50 ps (the pad rise
-   needs `pdg` to fall 1.8 -> ~0.6 V, its fall only 0 -> ~0.6 V). Fix: replica
-   at code 0, so code 8 sits mid-range and near zero DCD.
-9. BBM in PRBS: see the PRBS section (pull-up now also waits for an empty
-   request path, and for a 4-stage hold-off after the pull-down gate sense).
+| branch | weight | nfets (W 0.49) | poly (w 0.35) |
+|---|---|---|---|
+| base | 96 units | 288 copies | w 5, l 1.45, 4 in parallel |
+| code bit k | 2^k units | 3 x 2^k copies | 2^k copies of one segment, l 3.31 |
+
+G(code) = (96 + code) Gu, and every weight is exact copies of one unit, at
+every corner. The 96 base units keep the step at code 0 below 2% of 40 ohm at
+ss; 40 ohm falls at code 30 at tt. The code is on the gate, never in series: a
+series switch would double the nfet's share of R and with it the corner spread.
+
+### Slew
+
+The pull-down gate `pdg` is driven by a base inverter and four fingers of 1, 2,
+4 and 8 units (each unit a stacked pair: data and enable pfets of 1.68 um,
+nfets of 0.84 um). The base's nfet is worth 4.6 units and its pfet 8: the rise
+(the nfet side releasing the pad) spreads more over the corners and needs the
+wider span. A higher code is faster on both edges.
+
+### Duty
+
+The request's rise (the pad's fall) goes through a weak inverter loaded by four
+binary MOS capacitors switched by the duty code (0.73, 1.47, 2.9 and 5.72 um
+by 0.4 um; the two large loads' code inverters are wider, since every edge
+draws the loads' channel charge through them);
+the request's fall (the pad's rise) goes through a copy of the same cell with
+a fixed load of about six units. A NOR of the request and its delayed copy
+rises late and falls at once; a second NOR of that signal and the fixed copy's
+output falls at once and rises late. So the duty code moves only the pad's
+fall, the fixed copy only the pad's rise, and the two cells track over the
+corners. Only the pull-down gate is skewed (review R3). A higher code lengthens
+the pad's high time.
+
+### Pull-up enables and break-before-make
+
+`pu_b4` (four legs) is low for a driven 1 with the pull-down path empty, or
+for ODT: one AOI31 gate. Empty means `pdg` below about 0.6 V (a skewed
+inverter), nothing at the fingers (`pb` high) and nothing requested (`r`
+high): a low bit of one UI is still inside the request path when dq_i rises
+again, and a pull-up that looked at `pdg` alone turned on 505 ps before that
+bit reached the pad (PRBS bench). `pu_b2`
+(two legs) follows `pu_b4` and is also low for odt2_en (the 120 ohm level
+reading). The request waits on `pu_b4` being high (the OAI gate), and odt_en
+bypasses that wait: the calibration state pulls down against the legs. The
+two-inverter delay on the request keeps the interlock from setting the pad's
+fall. The figure `bbm_gate_gap_min_ps` is the smallest time between `pdg`
+crossing 0.45 V and the legs' base gates (`gb2`, `gb4`, inside `odt_gate`)
+crossing VDDQ - 0.45 V, over both edges.
 
 ## Figures
 
-### DC: benches/tx_drv_tb.sp (review R9, two-leg level, capacitances)
+### Pull-down in the calibration state (benches/tx_drv_tb.sp)
 
-Run at tt, ss and ff (`python3 benches/sim.py benches/tx_drv_tb.sp --corner X`).
-tt and ss exit 0; **ff exits 1** because one DC op prints "source stepping
-failed" before it converges (every figure was printed; open item).
-Impedance = V/I at the pad forced to VDDQ/2, pull-up off, code swept by `.dc`.
+The pad assembly with oe high, dq_i low and odt_en high: the pull-down against
+its own six legs (odt_code 32), nothing else on the pad. R = V(pad) over the
+legs' current (the `vddq_odt` rail). `pd_code` is swept by `.dc` over 64 codes.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| pd_ohm_mid | 40.06 | 48.4 | 33.33 |
-| pd_ohm_code0 | 80.57 | 97.95 | 66.51 |
-| pd_ohm_code63 | 26.94 | 32.48 | 22.47 |
-| pd_trim_max_step_pct | 6.168 | 7.591 | 5.023 |
+| pd_ohm_mid | 39.32 | 47.9 | 32.63 |
+| pd_ohm_code0 | 52.38 | 64.16 | 43.23 |
+| pd_ohm_code63 | 31.71 | 38.48 | 26.41 |
+| pd_trim_max_step_pct | 1.347 | 1.685 | 1.089 |
 | pd_trim_monotonic | 1 | 1 | 1 |
-| pd_trim_max_step_in_28_52_pct | 2.534 | 2.144 | 3.083 |
-| pd_code_for_40 | 32 | 45 | 21 |
-| pd_trim_step_at_40_pct | 1.603 | 1.334 | 1.929 |
-| pd_ohm_mid_slope | 40.5 | 49.33 | 33.51 |
-| pd_ohm_mid_at_045 | 39.86 | 47.99 | 33.23 |
-| cin_dq_i_ff | 1.512 | 1.496 | 1.531 |
-| cin_pd_code5_ff | 1.219 | 1.204 | 1.251 |
-| drv_pad_cap_ff_at_0v9 | 627.7 | 741.1 | 517.6 |
-| drv_pad_cap_ff_at_1v8 | 600.7 | 708.8 | 495.8 |
-| two_leg_vol_ratio | 0.2442 | 0.2525 | 0.2382 |
-| two_leg_vol_ratio_err | -0.005769 | 0.00254 | -0.01184 |
+| pd_code_for_40 | 30 | 57 | 8 |
+| pd_trim_step_at_40_pct | 0.7947 | 0.6636 | 0.9482 |
+| pd_cal_pad_ratio_at_40 | 0.4988 | 0.4566 | 0.5428 |
+| two_leg_vol_ratio | 0.2394 | 0.2437 | 0.2379 |
 
-- Budget "step <= 2% of 40 ohm": at the code that gives 40 ohm the step is
-  1.60% (tt), 1.33% (ss), 1.93% (ff): met, with little margin at ff.
-- The literal "largest step over all 63 codes" is 6.2% (tt) and is not met: with
-  even conductance steps the ohm step grows as R^2, and the codes below ~18 at tt
-  are 50..80 ohm. The range was made wide (code 0 = 0.5 G(32), code 63 = 1.48
-  G(32)) so that ss (code 45) and ff (code 21) both reach 40 ohm. Meeting 2% at
-  every code needs a base worth ~75 units (range only about -30%..+29%) and about
-  twice the pad capacitance; not done.
-- Inside 28..52 ohm (40 ohm +-30%) the largest step is 2.5% (tt), 3.1% (ff):
-  those are the low-code ends of that band, not the codes the calibration uses.
-- Linearity: 39.86 ohm at 0.45 V, 40.06 at 0.9 V, 40.50 ohm small-signal slope.
-- two_leg_vol_ratio 0.244 (tt) against 0.25 ideal: the difference is the odt
-  legs' own resistance at trim 32 (see the odt_leg note below), not the
-  pull-down's non-linearity. This answers the second review's case: the level
-  reading with two legs exists on transistors.
-
-Impedance against code (review R9):
+The two-leg level is at pd_code 32 (odt2_en high, odt_en low), against 0.25 VDDQ.
 
 | code | tt ohm | ss ohm | ff ohm |
 |---|---|---|---|
-| 0 | 80.57 | 97.95 | 66.51 |
-| 1 | 78.10 | 94.91 | 64.50 |
-| 2 | 75.78 | 92.06 | 62.62 |
-| 3 | 73.59 | 89.37 | 60.84 |
-| 4 | 71.53 | 86.84 | 59.15 |
-| 5 | 69.58 | 84.44 | 57.56 |
-| 6 | 67.73 | 82.17 | 56.05 |
-| 7 | 65.98 | 80.03 | 54.62 |
-| 8 | 64.31 | 77.99 | 53.26 |
-| 9 | 62.73 | 76.05 | 51.96 |
-| 10 | 61.22 | 74.21 | 50.73 |
-| 11 | 59.79 | 72.45 | 49.56 |
-| 12 | 58.42 | 70.78 | 48.43 |
-| 13 | 57.11 | 69.18 | 47.36 |
-| 14 | 55.86 | 67.65 | 46.33 |
-| 15 | 54.66 | 66.19 | 45.35 |
-| 16 | 53.51 | 64.79 | 44.41 |
-| 17 | 52.42 | 63.44 | 43.50 |
-| 18 | 51.36 | 62.16 | 42.64 |
-| 19 | 50.35 | 60.92 | 41.80 |
-| 20 | 49.37 | 59.73 | 41.00 |
-| 21 | 48.43 | 58.59 | 40.23 |
-| 22 | 47.53 | 57.49 | 39.49 |
-| 23 | 46.66 | 56.43 | 38.77 |
-| 24 | 45.82 | 55.41 | 38.08 |
-| 25 | 45.01 | 54.42 | 37.41 |
-| 26 | 44.23 | 53.47 | 36.77 |
-| 27 | 43.48 | 52.55 | 36.15 |
-| 28 | 42.75 | 51.67 | 35.55 |
-| 29 | 42.05 | 50.81 | 34.97 |
-| 30 | 41.36 | 49.98 | 34.40 |
-| 31 | 40.70 | 49.18 | 33.86 |
-| 32 | 40.06 | 48.40 | 33.33 |
-| 33 | 39.45 | 47.65 | 32.82 |
-| 34 | 38.84 | 46.92 | 32.32 |
-| 35 | 38.26 | 46.21 | 31.84 |
-| 36 | 37.70 | 45.52 | 31.37 |
-| 37 | 37.15 | 44.85 | 30.92 |
-| 38 | 36.61 | 44.21 | 30.48 |
-| 39 | 36.10 | 43.58 | 30.05 |
-| 40 | 35.59 | 42.97 | 29.64 |
-| 41 | 35.10 | 42.37 | 29.23 |
-| 42 | 34.63 | 41.79 | 28.84 |
-| 43 | 34.16 | 41.23 | 28.45 |
-| 44 | 33.71 | 40.68 | 28.08 |
-| 45 | 33.27 | 40.15 | 27.71 |
-| 46 | 32.84 | 39.63 | 27.36 |
-| 47 | 32.42 | 39.12 | 27.01 |
-| 48 | 32.02 | 38.63 | 26.68 |
-| 49 | 31.62 | 38.15 | 26.35 |
-| 50 | 31.23 | 37.68 | 26.03 |
-| 51 | 30.86 | 37.22 | 25.71 |
-| 52 | 30.49 | 36.77 | 25.41 |
-| 53 | 30.13 | 36.34 | 25.11 |
-| 54 | 29.77 | 35.91 | 24.82 |
-| 55 | 29.43 | 35.49 | 24.53 |
-| 56 | 29.09 | 35.09 | 24.26 |
-| 57 | 28.77 | 34.69 | 23.98 |
-| 58 | 28.45 | 34.30 | 23.72 |
-| 59 | 28.13 | 33.92 | 23.46 |
-| 60 | 27.83 | 33.55 | 23.20 |
-| 61 | 27.52 | 33.19 | 22.95 |
-| 62 | 27.23 | 32.83 | 22.71 |
-| 63 | 26.94 | 32.48 | 22.47 |
+| 0 | 52.38 | 64.16 | 43.23 |
+| 1 | 51.84 | 63.49 | 42.79 |
+| 2 | 51.31 | 62.83 | 42.37 |
+| 3 | 50.79 | 62.18 | 41.95 |
+| 4 | 50.28 | 61.55 | 41.54 |
+| 5 | 49.79 | 60.93 | 41.14 |
+| 6 | 49.30 | 60.32 | 40.74 |
+| 7 | 48.82 | 59.72 | 40.36 |
+| 8 | 48.36 | 59.14 | 39.98 |
+| 9 | 47.90 | 58.57 | 39.61 |
+| 10 | 47.45 | 58.00 | 39.24 |
+| 11 | 47.00 | 57.45 | 38.88 |
+| 12 | 46.57 | 56.91 | 38.53 |
+| 13 | 46.14 | 56.38 | 38.18 |
+| 14 | 45.73 | 55.86 | 37.84 |
+| 15 | 45.32 | 55.35 | 37.51 |
+| 16 | 44.91 | 54.85 | 37.18 |
+| 17 | 44.52 | 54.35 | 36.86 |
+| 18 | 44.13 | 53.87 | 36.55 |
+| 19 | 43.75 | 53.40 | 36.24 |
+| 20 | 43.37 | 52.93 | 35.93 |
+| 21 | 43.00 | 52.47 | 35.63 |
+| 22 | 42.64 | 52.02 | 35.34 |
+| 23 | 42.28 | 51.57 | 35.04 |
+| 24 | 41.93 | 51.14 | 34.76 |
+| 25 | 41.59 | 50.71 | 34.48 |
+| 26 | 41.25 | 50.29 | 34.20 |
+| 27 | 40.91 | 49.87 | 33.93 |
+| 28 | 40.59 | 49.47 | 33.66 |
+| 29 | 40.26 | 49.07 | 33.40 |
+| 30 | 39.94 | 48.67 | 33.14 |
+| 31 | 39.63 | 48.28 | 32.89 |
+| 32 | 39.32 | 47.90 | 32.63 |
+| 33 | 39.02 | 47.52 | 32.39 |
+| 34 | 38.72 | 47.15 | 32.14 |
+| 35 | 38.43 | 46.79 | 31.90 |
+| 36 | 38.14 | 46.43 | 31.67 |
+| 37 | 37.85 | 46.08 | 31.44 |
+| 38 | 37.57 | 45.73 | 31.21 |
+| 39 | 37.30 | 45.39 | 30.98 |
+| 40 | 37.02 | 45.05 | 30.76 |
+| 41 | 36.76 | 44.72 | 30.54 |
+| 42 | 36.49 | 44.39 | 30.32 |
+| 43 | 36.23 | 44.07 | 30.11 |
+| 44 | 35.97 | 43.75 | 29.90 |
+| 45 | 35.72 | 43.44 | 29.69 |
+| 46 | 35.47 | 43.13 | 29.49 |
+| 47 | 35.22 | 42.82 | 29.29 |
+| 48 | 34.98 | 42.52 | 29.09 |
+| 49 | 34.74 | 42.23 | 28.89 |
+| 50 | 34.50 | 41.93 | 28.70 |
+| 51 | 34.27 | 41.65 | 28.51 |
+| 52 | 34.04 | 41.36 | 28.32 |
+| 53 | 33.82 | 41.08 | 28.13 |
+| 54 | 33.59 | 40.80 | 27.95 |
+| 55 | 33.37 | 40.53 | 27.77 |
+| 56 | 33.15 | 40.26 | 27.59 |
+| 57 | 32.94 | 40.00 | 27.42 |
+| 58 | 32.73 | 39.74 | 27.24 |
+| 59 | 32.52 | 39.48 | 27.07 |
+| 60 | 32.31 | 39.22 | 26.90 |
+| 61 | 32.11 | 38.97 | 26.73 |
+| 62 | 31.90 | 38.72 | 26.57 |
+| 63 | 31.71 | 38.48 | 26.41 |
 
-### Edges: benches/tx_drv_edge_tb.sp (slew codes 0..7, duty 8), tt
+### Slew against code (benches/tx_drv_edge_tb.sp)
 
-Pattern 000111 at 1.6 Gb/s into pad_esd + six odt_leg + 40 ohm 1 ns line +
-far-end 40 ohm to VDDQ with 200 fF. Levels are the pad's own (VL ~ 0.90 V,
-VH ~ 1.80 V). DCD here is the pad's; dq_i itself (bench inverter) carries
--10.6 ps of DCD. This run used the netlist before the last three changes
-(pull-up hold-off, in-flight gate, duty-cap resize), which do not touch the
-pull-down gate path; a re-run of slew code 4 after the first two gave rise 4.44,
-fall 4.26 V/ns (4.39 / 4.25 in the table).
+Pattern 00001111 at 1.6 Gb/s from a bench inverter into the pad assembly, a 1 ns
+40 ohm line and the DRAM's Rtt (`dram_ohm`: 40, 44, 36 ohm at tt, ss, ff) with
+200 fF at the far end. Slew is 20 to 80% of the pad's own swing. Duty code 8;
+pd_code and odt_code are the corner's 40 and 240 ohm codes from `tx_drv_tb`
+and `odt_leg_tb` (30 and 32 at tt, 57 and 55 at ss, 8 and 13 at ff), as the
+calibration would set them. Static codes come through 1 kohm.
 
-| slew code | rise V/ns | fall V/ns | pad DCD ps |
+| slew code | tt rise | tt fall | ss rise | ss fall | ff rise | ff fall |
+|---|---|---|---|---|---|---|
+| 0 | 2.67 | 3.09 | 1.5 | 1.66 | 4.57 | 5.21 |
+| 1 | 3.17 | 3.44 | 1.74 | 1.87 | 5.65 | 5.86 |
+| 2 | 3.6 | 3.8 | 1.96 | 2.06 | 6.62 | 6.43 |
+| 3 | 3.97 | 4.16 | 2.16 | 2.23 | 7.42 | 7.01 |
+| 4 | 4.3 | 4.49 | 2.35 | 2.39 | 8.13 | 7.57 |
+| 5 | 4.6 | 4.82 | 2.52 | 2.53 | 8.68 | 8.11 |
+| 6 | 4.86 | 5.14 | 2.68 | 2.67 | 9.19 | 8.63 |
+| 7 | 5.1 | 5.44 | 2.83 | 2.81 | 9.6 | 9.16 |
+| 8 | 5.31 | 5.74 | 2.97 | 2.94 | 9.94 | 9.65 |
+| 9 | 5.5 | 6.01 | 3.1 | 3.06 | 10.2 | 10.1 |
+| 10 | 5.68 | 6.28 | 3.22 | 3.18 | 10.5 | 10.6 |
+| 11 | 5.84 | 6.54 | 3.33 | 3.3 | 10.7 | 11 |
+| 12 | 5.99 | 6.77 | 3.43 | 3.42 | 10.9 | 11.4 |
+| 13 | 6.13 | 7 | 3.53 | 3.53 | 11.1 | 11.8 |
+| 14 | 6.25 | 7.24 | 3.62 | 3.63 | 11.2 | 12.2 |
+| 15 | 6.38 | 7.45 | 3.7 | 3.73 | 11.3 | 12.6 |
+
+| figure | tt | ss | ff |
 |---|---|---|---|
-| 0 | 3.86 | 3.15 | 5.5 |
-| 1 | 4.07 | 3.47 | 3.0 |
-| 2 | 4.21 | 3.76 | -0.1 |
-| 3 | 4.31 | 4.02 | -2.0 |
-| 4 | 4.39 | 4.25 | -4.4 |
-| 5 | 4.44 | 4.47 | -6.3 |
-| 6 | 4.48 | 4.66 | -7.5 |
-| 7 | 4.51 | 4.83 | -9.0 |
+| slew_min_vns | 2.674 | 1.502 | 4.569 |
+| slew_max_vns | 7.452 | 3.735 | 12.59 |
+| slew_max_step_pct | 18.64 | 15.57 | 23.72 |
+| slew_monotonic | 1 | 1 | 1 |
+| bbm_gate_gap_min_ps | 251 | 309.9 | 185.4 |
 
-slew_min_vns = 3.145, slew_max_vns = 4.833, slew_max_step_pct = 10.42, slew_monotonic = 1, bbm_gate_gap_min_ps = 365 (bbm_gate_overlap_ps = -365)
+Codes with both edges inside 3.5 to 5.5 V/ns: 2 to 7 at tt, 13 to 15 at ss,
+0 at ff. The largest steps are at codes 0 to 2.
 
-- **Budget missed**: the slew range is 3.15..4.83 V/ns at tt, so 5.5 V/ns is
-  not reachable, and the largest step is 10.4% (fall, code 0 -> 1). The rising
-  edge is made by the far-end termination once the pull-down lets go; the pad's
-  total capacitance (pad_esd 200 fF + six odt_legs ~1.04 pF + this driver
-  628 fF ~ 1.9 pF) against ~40 ohm limits it to ~4.5..4.7 V/ns. With stronger
-  fingers (2.4/8 um) the rise stayed at 4.5..4.7 V/ns at every code. The range
-  cannot cover 3.5..5.5 until the pad capacitance comes down.
+### Duty against code (benches/tx_drv_duty_tb.sp)
 
-### Duty: benches/tx_drv_duty_tb.sp (duty codes 0..15 at slew code 4), tt (review R3)
+The same bench at slew code 8, duty codes 0 to 15. DCD is half the pad's high
+time minus its low time at 50%; the bench's dq_i brings about -10 ps of its own
+(-7 at ss, -11 at ff).
 
-Final netlist. The deck runs the 16 codes in sequence (~35 CPU-min on this
-loaded machine, over the ~2 CPU-min aim); for this report each code was run as
-a copy of the deck with its code list cut to one code (build/, not committed),
-in parallel, so the summary lines of the deck were not printed by one run; they
-are computed here from the per-code figures.
-
-| duty code | pad DCD ps | rise V/ns | fall V/ns |
+| duty code | tt DCD ps | ss DCD ps | ff DCD ps |
 |---|---|---|---|
-| 0 | -58.7 | 4.55 | 4.18 |
-| 1 | -51.2 | 4.55 | 4.19 |
-| 2 | -45.1 | 4.55 | 4.19 |
-| 3 | -37.7 | 4.53 | 4.19 |
-| 4 | -32.8 | 4.53 | 4.19 |
-| 5 | -25.3 | 4.51 | 4.20 |
-| 6 | -18.5 | 4.50 | 4.21 |
-| 7 | -11.2 | 4.48 | 4.23 |
-| 8 | -4.6 | 4.45 | 4.24 |
-| 9 | 3.3 | 4.43 | 4.27 |
-| 10 | 10.7 | 4.41 | 4.29 |
-| 11 | 18.8 | 4.38 | 4.31 |
-| 12 | 25.1 | 4.35 | 4.33 |
-| 13 | 33.4 | 4.33 | 4.35 |
-| 14 | 40.6 | 4.30 | 4.37 |
-| 15 | 48.1 | 4.27 | 4.38 |
+| 0 | -68.3 | -128 | -32.9 |
+| 1 | -60.6 | -118 | -27.1 |
+| 2 | -54.3 | -109 | -22.4 |
+| 3 | -46.7 | -98.7 | -16.7 |
+| 4 | -39.8 | -88.8 | -11.4 |
+| 5 | -32.7 | -78.7 | -5.89 |
+| 6 | -26.5 | -70.2 | -1.24 |
+| 7 | -19.4 | -60.3 | 4.15 |
+| 8 | -11.5 | -48.5 | 9.79 |
+| 9 | -4.49 | -38.9 | 15 |
+| 10 | 1.61 | -30.7 | 19.6 |
+| 11 | 8.31 | -21.2 | 24.8 |
+| 12 | 14.6 | -12.1 | 29.6 |
+| 13 | 21.3 | -2.81 | 34.7 |
+| 14 | 27.2 | 5.41 | 39.2 |
+| 15 | 33.8 | 14.6 | 44.3 |
 
-- Range around code 8: -54.1 ps (code 0) .. +52.7 ps (code 15): >= +-40 met.
-- Largest step 8.2 ps (<= 10 met), smallest 4.9 ps; monotonic: yes.
-- Slew at every duty code (slew code 4): rise 4.27..4.55, fall 4.18..4.38 V/ns
-  (R3: the duty code moves the slew by at most 7%).
-- Pad DCD crosses zero between codes 8 (-4.6 ps) and 9 (+3.3 ps); dq_i brings
-  -10.6 ps of its own, so the driver alone is neutral near code 7.
-- The pull-down request arrives 49 ps (code 0) .. 162 ps (code 15) after the
-  interlock allows it, so the duty code, not the interlock, sets the edge.
-- BBM gate gap, smallest over the 16 runs: +398 ps (bbm_gate_overlap_ps = -398).
-- First run (duty caps l 0.5, MSB w 4): steps 9..10.5 ps and code 8 1.8 ps below
-  code 7 (non-monotonic at the MSB); fixed by l 0.4 and MSB w 4.7.
+| figure | tt | ss | ff |
+|---|---|---|---|
+| duty_dcd_at_code8_ps | -11.46 | -48.49 | 9.79 |
+| duty_range_lo_ps | -56.85 | -79.6 | -42.72 |
+| duty_range_hi_ps | 45.23 | 63.07 | 34.53 |
+| duty_max_step_ps | 7.895 | 11.79 | 5.857 |
+| duty_monotonic | 1 | 1 | 1 |
+| duty_slew_min_vns | 5.31 | 2.937 | 9.626 |
+| duty_slew_max_vns | 5.737 | 2.974 | 9.941 |
+| bbm_gate_gap_min_ps | 204.7 | 296.4 | 149.8 |
 
-### PRBS: benches/tx_drv_prbs_tb.sp, tt
+The code nearest zero pad distortion: 10 at tt (+1.5 ps), 13 at ss (-2.8 ps),
+6 at ff (-1.2 ps).
 
-24 PRBS7 bits (bits 18..41 of the sequence, 11 transitions) at 1.6 Gb/s, slew 4,
-duty 8, pd_code 32; power over 16 UI holding 7 transitions. Run on the netlist
-before the duty-cap resize (it changes only the delay cells' loads).
+### Power and break-before-make in PRBS (benches/tx_drv_prbs_tb.sp, tt)
 
-- tx_drv_power_mw = 1.08 (1.23 scaled to a transition density of 0.5; 0.68 pJ/bit):
-  budget 3 mW met. The driver's vdd and vddq pins only; no termination current
-  passes them.
-- bbm_gate_overlap_ps = 0 (time with gb > 0.45 V while a pu_b < VDDQ - 0.45 V).
-  Before the in-flight gate it was 546 ps: a one-UI low bit was still inside
-  the ~0.6 ns request path when the pull-up, gated only by the current dq_i and
-  the pull-down gate, turned on (failure 9).
-- bbm_current_overlap_ps = 1189 (both currents above 2 mA, pull-up measured at
-  the legs' pad pins): not a clean zero. With the gates never overlapping, this
-  is most likely displacement current in the legs' ~1 pF of pad capacitance
-  (4.5 V/ns x 1 pF = 4.5 mA); not separated in this run. Read it as an upper
-  bound; the gate figure is the conduction criterion.
+24 PRBS7 bits at 1.6 Gb/s, slew 8, duty 8, pd_code 30; power of the driver's
+vdd and vddq pins with the two group gates, termination current excluded.
 
-### Not run
-
-- Edge, duty and PRBS benches at ss and ff (time); the slew and duty ranges at
-  the corners are therefore unknown. The DC bench ran at all three.
-- Mismatch samples; the `cal` bench; the DQS copies; power with odt_en toggling.
-- The pad capacitance is far over budget: this driver adds 628 fF at tt
-  (741 ss, 518 ff) against <= 200 fF for drivers, legs and slicers together.
-  About 0.4 fF per unit is the nfet drain and ~1 fF the poly; 6 legs x 63
-  binary units are set by the 6-bit, <= 2% trim of six legs. Topology with the
-  data nfet on the pad: 0.38 fF/unit (~250 fF) but it saturates (failure 2).
-
-
+| figure | tt |
+|---|---|
+| tx_drv_power_mw | 0.8597 |
+| tx_drv_power_mw_at_density_0p5 | 0.9825 |
+| tx_drv_energy_pj_per_bit | 0.5373 |
+| bbm_gate_overlap_ps | 0 |
+| bbm_current_overlap_ps | 185.5 |
+| pullup_current_peak_ma | 2.31 |
 
 ## Review findings answered
 
-- R9: `tx_drv_tb` prints the impedance against all 64 codes (table above, tt/ss/ff),
-  monotonic at every corner, step at the 40 ohm code 1.60 / 1.33 / 1.93%.
-- R3: `tx_drv_duty_tb` sweeps the duty code (monotonic, range -54/+53 ps, step
-  <= 8.2 ps) and prints the slew at each duty code; the skew is on the
-  pull-down gate only, and the pull-up is break-before-make (gate overlap 0 in
-  PRBS, gate gap >= 365 ps in the edge runs).
-- R5 / second review: two_leg_vol_ratio 0.244 / 0.253 / 0.238 (tt/ss/ff) against 0.25.
+| finding | answered by | state |
+|---|---|---|
+| L1, A3 (pin capacitance) | `pin_cap_tb`: every leg and the driver off 0.78, 0.88, 0.68 pF (tt, ss, ff); read state 0.58, 0.68, 0.49 pF | met (at most 1.0); aim 0.6 missed at tt and ss |
+| L2 (pull-down trim) | `tx_drv_tb`: 64 codes in the calibration state, monotonic, largest step 1.35, 1.69, 1.09% of 40 ohm; 40 ohm at code 30, 57, 8 | met; the first lane's ff jump not reproduced (`doc/design-notes.md`) |
+| A4 (leg trim) | `odt_leg_tb`: largest step 1.45, 1.72, 1.22% of 240 ohm; 240 ohm at code 32, 55, 13 | met |
+| A5 (slew span) | `tx_drv_edge_tb`: slew against 16 codes at tt, ss and ff | a code in the band at every corner; steps not met |
+| R3 (duty) | `tx_drv_duty_tb` at tt, ss and ff | met at tt; ss step and ff range not met |
+| second review, case 5 | `tx_drv_tb`: two-leg level 0.239, 0.244, 0.238 VDDQ at pd_code 32 | near 0.25 |
 
-## Codes at tt
+## What is not met
 
-pd_code 32 (40.06 ohm); slew code 5 for ~4.5 V/ns (rise 4.44, fall 4.47; code 4:
-4.39 / 4.25); duty code 9 for the smallest pad DCD (+3.3 ps; code 8: -4.6 ps).
+- Slew steps at most 10%: the largest step is at the slow end of the code
+  (rise, code 0 to 1). A binary finger code adds equal drive, so its ratio
+  steps are largest at code 0, while the span must cover about 2.9 to 1 between
+  ss and ff. With the base large enough for 10% steps, ff's slowest code stays
+  above 5.5 V/ns; with it small enough for the span, the first steps exceed
+  10%. The three attempts are in `doc/design-notes.md`. A code inside 3.5 to
+  5.5 V/ns on both edges exists at every corner.
+- Duty step at most 10 ps at ss and range of plus or minus 40 ps at ff: the
+  step is a gate delay into a MOS load and spreads about 2 to 1 from ss to ff,
+  so with one set of loads ss's largest step is above 10 ps while ff's range
+  above code 8 is under 40 ps (table above; three attempts in
+  `doc/design-notes.md`). At every corner a code gives a pad distortion within
+  plus or minus 5 ps of zero.
+- Latency: dq_i to the pad's edges takes about 1.0 ns at tt and 1.4 ns at ss (slew 8),
+  so the legs' pull-up (which waits for the request path to be empty)
+  engages only on runs of two ones or more; the rising edge is made by the far
+  end's termination, and a single one is driven by it alone.
+- The aims of 110 MOS for tx_drv and 170 for a pad: 132 and 232. Two ODT gate
+  groups cost 56 MOS and the six legs 42.
 
 ## Integration
 
-- Pins: `dq_i` ~1.5 fF, each code pin ~1.2 fF (one min inverter; AC at 100 MHz).
-- vddq feeds only the `pu_b2` / `pu_b4` final inverters (off level = full vddq).
-- Latency dq_i -> pad ~1.15 ns at tt (both edges, 0.1 ns apart at most).
-- odt_leg: an early netlist put `m=` on its `odt_leg_unit` instances, which
-  ngspice 45 ignores (all trim weights 1); the block now passes the weight as a
-  parameter to its kit devices (doc/notes/odt_leg.md), as tx_drv does.
+- The ports gained `slew3` (the slew code's top bit). `pu_b2` and `pu_b4` now
+  drive the inputs of the two `odt_gate` groups (about 10 fF each with wire),
+  not the legs' gates.
+- The pad's codes at each corner are in the tables above; the lane's corner
+  script (`benches/lane.py`) sets `slew3` and uses these ranges.
