@@ -7,13 +7,18 @@
 #   make tables   gm/ID and delay tables (doc/sizing-tables.md)
 #   make channel  regenerate the channel ladders from channel/rlgc.py
 #   make plots    doc/channel_loss.png
+#   make rtl-lint   the logic through Verilator lint (-Wall) and an Icarus compile
+#   make rtl-reset  the logic's Icarus reset test (prints unknown_outputs)
+#   make rtl-check  the logic's own cases around a behavioural stand-in for the slice
 PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BLOCK_BENCHES := $(wildcard benches/*_tb.sp)
 
-.PHONY: lane test unit signoff blocks delay tables channel plots clean
+.PHONY: lane test unit signoff blocks delay tables channel plots clean rtl-lint rtl-reset rtl-check
+RTL := rtl/condax_ctrl.sv rtl/condax_meas.sv rtl/condax_rfifo.sv
+RTL_INC := rtl/condax_prbs.svh rtl/condax_levels.svh
 
 lane:
 	signoff sim signoff/condax.toml lane --corner $(CORNER)
@@ -44,6 +49,24 @@ channel:
 
 plots:
 	$(PYTHON) channel/bench.py
+
+rtl-lint: $(RTL) $(RTL_INC)
+	verilator --lint-only -Wall -Irtl --top-module condax_ctrl $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -Irtl -o build/rtl/ctrl.vvp $(RTL)
+
+rtl-reset: $(RTL) $(RTL_INC) rtl/tests/reset_tb.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Irtl -o build/rtl/reset.vvp rtl/tests/reset_tb.sv $(RTL)
+	vvp -n build/rtl/reset.vvp
+
+rtl-check: $(RTL) $(RTL_INC) rtl/tests/check_tb.sv rtl/tests/phy_stub.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Irtl -o build/rtl/check.vvp rtl/tests/check_tb.sv rtl/tests/phy_stub.sv $(RTL)
+	vvp -n build/rtl/check.vvp
+
+rtl/condax_levels.svh: rtl/gen_levels.py
+	$(PYTHON) rtl/gen_levels.py > $@
 
 clean:
 	rm -rf build

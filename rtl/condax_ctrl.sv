@@ -1,0 +1,1347 @@
+// CONDAX controller
+
+module condax_ctrl (
+  input  logic         clk,
+  input  logic         rst_n,
+  input  logic         reg_we,
+  input  logic [7:0]   reg_addr,
+  input  logic [15:0]  reg_wdata,
+  output logic [15:0]  reg_rdata,
+  output logic [127:0] tx_d,
+  output logic         oe,
+  output logic         odt_en,
+  output logic         odt2_en,
+  output logic [47:0]  pd_code,
+  output logic [31:0]  slew,
+  output logic [31:0]  duty,
+  output logic [5:0]   odt_code,
+  output logic         zq_on_b,
+  input  logic         zq_hi,
+  output logic [1:0]   dqs_ph,
+  output logic         dqs_oe,
+  output logic         dqs_odt_en,
+  output logic [47:0]  vref_e,
+  output logic [47:0]  vref_o,
+  output logic         dqs_en,
+  output logic [6:0]   dqs_code,
+  output logic         rd_rst_b,
+  input  logic         rclk,
+  input  logic [63:0]  rq,
+  output logic [1:0]   dram_cmd
+);
+
+  `include "condax_prbs.svh"
+  `include "condax_levels.svh"
+
+  // Reset codes
+  localparam logic [5:0] RST_ODT  = 6'd32;
+  localparam logic [6:0] RST_DQS  = 7'd0;
+  localparam logic [5:0] RST_PD   = 6'd32;
+  localparam logic [3:0] RST_SLEW = 4'd8;
+  localparam logic [3:0] RST_DUTY = 4'd8;
+  localparam logic [5:0] RST_VREF = 6'd39;
+
+  // Vref codes the steps use
+  localparam logic [5:0] VREF_PD  = 6'd4;    // 0.5003 VDDQ, the pull-down's VDDQ/2
+  localparam logic [5:0] VREF_MID = 6'd39;   // 0.7475 VDDQ, mid-swing
+  localparam logic [17:0] LV_DEF  = {6'd18, 6'd39, 6'd61};
+
+  // Waits, in clk cycles
+  localparam logic [7:0] ZQ_SETTLE   = 8'd8;
+  localparam logic [3:0] ZQ_VOTES    = 4'd8;
+  localparam logic [7:0] PD_SETTLE   = 8'd24;  // 16 round trips of the 7.3 ns long channel
+  localparam logic [7:0] CODE_SETTLE = 8'd2;
+  localparam logic [7:0] VREF_SETTLE = 8'd4;
+  localparam logic [2:0] SKIP_W      = 3'd3;   // words still in the deserialiser and FIFO
+
+  // Step budgets (time-outs), in clk cycles
+  localparam logic [12:0] B_ZQ = 13'd500;
+  localparam logic [12:0] B_PD = 13'd500;
+  localparam logic [12:0] B_DS = 13'd500;
+  localparam logic [12:0] B_LV = 13'd500;
+  localparam logic [12:0] B_DU = 13'd2500;
+  localparam logic [12:0] B_RD = 13'd4000;
+
+  // Slew target: dv SCALE <= K a (4.5 V/ns at VDDQ 1.8 V, both edges)
+  localparam int unsigned SLEW_K = 113268;
+
+  // First two words of the read burst (PRBS7 from state 0x7F)
+  localparam logic [15:0] BURST_W0 = 16'h3040;
+  localparam logic [15:0] BURST_W1 = 16'h4F14;
+
+  // Link modes
+  typedef enum logic [2:0] {
+    M_IDLE, M_ZQ, M_LOOP, M_WRITE, M_LEVEL, M_READ, M_TW, M_TR
+  } mode_t;
+
+  typedef enum logic [6:0] {
+    S_IDLE, S_START, S_NEXT, S_FAIL, S_DONE, PT_CALL, PT_WAIT,
+    VS_INIT, VS_TRIAL, VS_DEC,
+    ZQ_TRIAL, ZQ_WAIT, ZQ_VOTE, ZQ_DEC, ZQ_END,
+    PD_INIT, PD_TRIAL, PD_DEC, PD_END,
+    DS_INIT, DS_E0, DS_E1, DS_BS, DS_BSR, DS_L2, DS_L2E, DS_BS2, DS_BS2R, DS_END,
+    LV_INIT, LV_VS, LV_END,
+    DU_INIT, DU_PM, DU_PP, DU_ITER, DU_D1, DU_D2, DU_D3,
+    DU_S1, DU_S2, DU_S3, DU_S4, DU_S5, DU_S6, DU_NEXT, DU_END,
+    RD_INIT, RD_CPT, RD_CR, RD_REG, RD_V0, RD_VSI, RD_VUP, RD_VUPR, RD_VDN, RD_VDNR,
+    RD_VEND, RD_FL, RD_FLR, RD_FR, RD_FRR, RD_SLIP0, RD_SLIPS, RD_END,
+    TR_RUN
+  } state_t;
+
+  // ---------------------------------------------------------------- registers
+  logic [5:0]  odt_r;
+  logic [6:0]  dqs_r;
+  logic [15:0] scale_r;
+  logic [31:0] cycles_r;
+  logic [5:0]  pd_r   [8];
+  logic [3:0]  slew_r [8];
+  logic [3:0]  duty_r [8];
+  logic [5:0]  vre_r  [8];
+  logic [5:0]  vro_r  [8];
+  logic [3:0]  slip_r [8];
+  logic [15:0] errors_r  [8];
+  logic [15:0] checked_r [8];
+  logic        busy, done_r, reg_err;
+  logic [5:0]  tmo;          // time-outs of steps 1, 3, 4, 5, 6, 7
+  logic [3:0]  step;
+  logic [1:0]  traf, traf_run;
+  logic        start_req;
+
+  // ---------------------------------------------------------------- link state
+  mode_t       mode;
+  state_t      st, pret, vs_ret;
+  logic [1:0]  launch;
+  logic [12:0] step_t;
+  logic [7:0]  t;
+
+  // ---------------------------------------------------------------- engine
+  logic         m_restart, m_dram, m_prbs, m_stop;
+  logic [6:0]   m_code;
+  logic [7:0]   m_settle;
+  logic [2:0]   m_skip, m_nwords;
+  logic         e_go, e_done, e_fail, e_code_we, e_coll, e_idle;
+  logic         strobe_on;
+  logic [255:0] e_cnt;
+  logic [7:0]   e_err_e, e_err_o;
+  logic         f_valid;
+  logic [127:0] f_word;
+
+  assign e_go = (st == PT_CALL) && e_idle;
+
+  condax_rfifo u_fifo (
+    .clk, .rst_n, .rd_rst_b, .rclk, .rq, .valid(f_valid), .word(f_word)
+  );
+
+  condax_meas u_meas (
+    .clk, .rst_n, .go(e_go), .restart(m_restart), .stop(m_stop), .dram(m_dram),
+    .prbs(m_prbs), .settle(m_settle), .skip(m_skip), .nwords(m_nwords),
+    .wvalid(f_valid), .word(f_word), .done(e_done), .fail(e_fail),
+    .code_we(e_code_we), .coll(e_coll), .idle(e_idle), .strobe_on(strobe_on),
+    .dqs_en(dqs_en), .rd_rst_b(rd_rst_b), .cnt(e_cnt), .err_e(e_err_e), .err_o(e_err_o)
+  );
+
+  // ---------------------------------------------------------------- votes
+  // Count of bit i at position p mod 8, over 2 nwords samples
+  function automatic logic [3:0] cnt_of(input logic [255:0] c, input int i, input int p);
+    return c[32*i + 4*p +: 4];
+  endfunction
+
+  logic [7:0] pat [8];       // majority at each position mod 8
+  logic [7:0] dmask [8];     // positions the decision of bit i reads
+  logic [7:0] dec;           // decision of bit i over its positions
+  always @(*) begin
+    for (int i = 0; i < 8; i++) begin
+      logic [6:0] sum, half;
+      sum  = 7'd0;
+      half = 7'd0;
+      for (int p = 0; p < 8; p++) begin
+        pat[i][p] = cnt_of(e_cnt, i, p) > {1'b0, m_nwords};
+        if (dmask[i][p]) begin
+          sum  = sum + {3'd0, cnt_of(e_cnt, i, p)};
+          half = half + {4'd0, m_nwords};
+        end
+      end
+      dec[i] = sum > half;
+    end
+  end
+
+  // ---------------------------------------------------------------- working state
+  logic [5:0]  zq_code;
+  logic [2:0]  sbit;                 // bit under trial (SAR)
+  logic        z_any0, z_any1;
+  logic [3:0]  zc;
+  logic [5:0]  pcode [8];
+  logic [7:0]  any0, any1;
+  logic [5:0]  vs_code [8];
+  logic [2:0]  vs_bit;
+  logic [7:0]  vs_any0, vs_any1;
+  // delay scale
+  logic [7:0]  ref0, ref1, plo, phi;
+  logic [6:0]  lo, hi, mid, c00;
+  logic        cpar;
+  logic        ds_ok;
+  logic [7:0]  s_int;
+  logic        sl_odd;
+  logic [1:0]  sl_launch;
+  logic [6:0]  xcode;
+  // levels
+  logic [5:0]  k20 [8];
+  logic [5:0]  k50 [8];
+  logic [5:0]  k80 [8];
+  // duty and slew
+  logic [3:0]  pm [8];
+  logic [2:0]  rpos [8];
+  logic [2:0]  fpos [8];
+  logic [7:0]  lane_ok;
+  logic [1:0]  phase;
+  logic [3:0]  dcode [8];
+  logic [3:0]  scode [8];
+  logic [5:0]  vr1 [8];
+  logic [5:0]  vf1 [8];
+  logic [5:0]  vr2 [8];
+  // read
+  logic [4:0]  ci;
+  logic [16:0] cpass;
+  logic signed [9:0] rlo, rhi, fl_lo, fl_hi, fr_lo, fr_hi, fmid;
+  logic        rpass;
+  logic [6:0]  rcode;
+  logic signed [7:0] ue_lo [8];
+  logic signed [7:0] ue_hi [8];
+  logic signed [7:0] uo_lo [8];
+  logic signed [7:0] uo_hi [8];
+  logic signed [7:0] de_lo [8];
+  logic signed [7:0] de_hi [8];
+  logic signed [7:0] do_lo [8];
+  logic signed [7:0] do_hi [8];
+  logic [2:0]  viter;
+  logic [47:0] cap [8];
+  logic [3:0]  si;
+  logic [7:0]  found;
+  // traffic
+  logic [6:0]  gen_st;
+  logic [15:0] gen_w;
+  logic [6:0]  chk_st [8];
+  logic [1:0]  chk_n;
+  logic [15:0] prev_w [8];
+
+  // ---------------------------------------------------------------- arithmetic
+  logic [7:0] a_codes;          // half-width of the slew window, in delay codes
+  assign a_codes = (s_int[7:3] < 5'd2) ? 8'd2 : {3'd0, s_int[7:3]};
+
+  // Clamp a delay code
+  function automatic logic [6:0] clamp7(input logic signed [10:0] v);
+    if (v < 0) return 7'd0;
+    if (v > 11'sd127) return 7'd127;
+    return v[6:0];
+  endfunction
+
+  // Clamp a Vref code
+  function automatic logic [5:0] code6(input logic signed [7:0] v);
+    if (v < 0) return 6'd0;
+    if (v > 8'sd63) return 6'd63;
+    return v[5:0];
+  endfunction
+
+  // Coarse grid code of the read step
+  function automatic logic signed [9:0] coarse(input logic [4:0] k);
+    return (k == 5'd16) ? 10'sd127 : $signed({2'b00, k, 3'b000});
+  endfunction
+
+  // Map a code one UI away back into the delay range
+  logic signed [9:0] two_s;
+  assign two_s = $signed({1'b0, s_int, 1'b0});
+  function automatic logic signed [9:0] real_code(input logic signed [9:0] v,
+                                                  input logic signed [9:0] ui);
+    if (v > 10'sd127) return v - ui;
+    if (v < 10'sd0)   return v + ui;
+    return v;
+  endfunction
+  function automatic logic in_range(input logic signed [9:0] v);
+    return (v >= 10'sd0) && (v <= 10'sd127);
+  endfunction
+
+  // Choose the slicer and launch whose crossing lies nearest mid-range
+  logic        ch_odd;
+  logic [1:0]  ch_launch;
+  logic [6:0]  ch_code;
+  logic        ch_ok;
+  always @(*) begin
+    logic signed [11:0] ce, c, s, d, best;
+    s    = $signed({4'd0, s_int});
+    ce   = cpar ? $signed({5'd0, c00}) - 2 * s : $signed({5'd0, c00});
+    best = 12'sd2047;
+    ch_odd    = 1'b0;
+    ch_launch = 2'b00;
+    ch_code   = 7'd64;
+    ch_ok     = 1'b0;
+    for (int sg = 0; sg < 2; sg++)
+      for (int m = -1; m <= 1; m++)
+        for (int k = -2; k <= 1; k++) begin
+          c = ce + 12'(2 * sg) * s + 12'(m) * s + 12'(4 * k) * s;
+          d = (c > 12'sd64) ? c - 12'sd64 : 12'sd64 - c;
+          if (c >= 0 && c <= 12'sd127 && d < best) begin
+            best      = d;
+            ch_odd    = (sg == 1);
+            ch_launch = (m == 1) ? 2'b01 : (m == -1) ? 2'b10 : 2'b00;
+            ch_code   = c[6:0];
+            ch_ok     = 1'b1;
+          end
+        end
+  end
+
+  // Find the longest passing run of the coarse read grid
+  logic signed [9:0] rg_lo, rg_hi;
+  logic              rg_ok;
+  always @(*) begin
+    logic signed [9:0] len, blen, a, b0, a1;
+    logic              inrun;
+    len   = 10'sd0;
+    b0    = 10'sd0;
+    a1    = 10'sd127;
+    rg_lo = 10'sd0;
+    rg_hi = 10'sd127;
+    rg_ok = 1'b0;
+    blen  = -10'sd1;
+    inrun = 1'b0;
+    a     = 10'sd0;
+    for (int k = 0; k < 17; k++) begin
+      if (cpass[k] && !inrun) begin
+        inrun = 1'b1;
+        a     = coarse(5'(k));
+      end
+      if (inrun && (k == 16 || !cpass[k + (k < 16 ? 1 : 0)])) begin
+        inrun = 1'b0;
+        len   = coarse(5'(k)) - a;
+        if (len > blen) begin
+          blen  = len;
+          rg_lo = a;
+          rg_hi = coarse(5'(k));
+          rg_ok = 1'b1;
+        end
+      end
+    end
+    // Join a run cut by both ends to its copy one UI away
+    if (cpass[0] && cpass[16] && !(&cpass) && ds_ok) begin
+      b0 = 10'sd0;
+      for (int k = 1; k < 17; k++)
+        if (cpass[k] && b0 == coarse(5'(k - 1))) b0 = coarse(5'(k));
+      a1 = 10'sd127;
+      for (int k = 15; k >= 0; k--)
+        if (cpass[k] && a1 == coarse(5'(k + 1))) a1 = coarse(5'(k));
+      len = b0 + two_s - a1;
+      if (two_s <= 10'sd135 && len > blen) begin
+        rg_lo = a1;
+        rg_hi = b0 + two_s;
+      end
+    end
+  end
+
+  // Burst start found in a captured window
+  function automatic logic burst_at(input logic [47:0] w, input logic [3:0] s);
+    logic [15:0] x, y;
+    x = w[{2'b00, s} +: 16];
+    y = w[{2'b00, s} + 6'd16 +: 16];
+    return (x == BURST_W0) || (x == BURST_W1) || (y == BURST_W0) || (y == BURST_W1);
+  endfunction
+
+  // Step budget
+  logic [12:0] budget;
+  always @(*) begin
+    case (step)
+      4'd1:    budget = B_ZQ;
+      4'd3:    budget = B_PD;
+      4'd4:    budget = B_DS;
+      4'd5:    budget = B_LV;
+      4'd6:    budget = B_DU;
+      4'd7:    budget = B_RD;
+      default: budget = 13'h1FFF;
+    endcase
+  end
+
+  // Time-out flag of a step
+  function automatic logic [5:0] tmo_bit(input logic [3:0] s);
+    case (s)
+      4'd1:    return 6'b000001;
+      4'd3:    return 6'b000010;
+      4'd4:    return 6'b000100;
+      4'd5:    return 6'b001000;
+      4'd6:    return 6'b010000;
+      4'd7:    return 6'b100000;
+      default: return 6'b000000;
+    endcase
+  endfunction
+
+  // ---------------------------------------------------------------- register writes
+  logic       wr_ok;
+  logic [7:0] ra;
+  assign ra = reg_addr;
+  always @(*) begin
+    wr_ok = 1'b0;
+    if (!busy) begin
+      case (ra[7:3])
+        5'h02: wr_ok = reg_wdata <= 16'd63;                   // PD_CODE
+        5'h03: wr_ok = reg_wdata <= 16'd15;                   // SLEW
+        5'h04: wr_ok = reg_wdata <= 16'd15;                   // DUTY
+        5'h05, 5'h06: wr_ok = reg_wdata <= 16'd63;            // VREF_E, VREF_O
+        5'h07: wr_ok = reg_wdata <= 16'd15;                   // SLIP
+        5'h08: wr_ok = 1'b1;                                  // ERRORS
+        5'h00: begin
+          case (ra[2:0])
+            3'd0: wr_ok = (reg_wdata[15:4] == 12'd0) && (reg_wdata[3:2] != 2'd3) && !reg_wdata[1];
+            3'd1: wr_ok = 1'b1;
+            3'd2: wr_ok = reg_wdata <= 16'd63;
+            3'd3: wr_ok = (reg_wdata <= 16'd127) && (traf_run == 2'd0);
+            default: wr_ok = 1'b0;
+          endcase
+        end
+        default: wr_ok = 1'b0;
+      endcase
+    end
+  end
+
+  // ---------------------------------------------------------------- sequencer
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      odt_r    <= RST_ODT;
+      dqs_r    <= RST_DQS;
+      scale_r  <= 16'd0;
+      cycles_r <= 32'd0;
+      busy     <= 1'b0;
+      done_r   <= 1'b0;
+      reg_err  <= 1'b0;
+      tmo      <= 6'd0;
+      step     <= 4'd0;
+      traf     <= 2'd0;
+      traf_run <= 2'd0;
+      start_req <= 1'b0;
+      mode     <= M_IDLE;
+      st       <= S_IDLE;
+      pret     <= S_IDLE;
+      vs_ret   <= S_IDLE;
+      launch   <= 2'b00;
+      step_t   <= 13'd0;
+      t        <= 8'd0;
+      m_restart <= 1'b0;
+      m_dram   <= 1'b0;
+      m_prbs   <= 1'b0;
+      m_stop   <= 1'b0;
+      m_code   <= 7'd0;
+      m_settle <= 8'd0;
+      m_skip   <= 3'd0;
+      m_nwords <= 3'd1;
+      zq_code  <= 6'd0;
+      sbit     <= 3'd0;
+      z_any0   <= 1'b0;
+      z_any1   <= 1'b0;
+      zc       <= 4'd0;
+      any0     <= 8'd0;
+      any1     <= 8'd0;
+      vs_bit   <= 3'd0;
+      vs_any0  <= 8'd0;
+      vs_any1  <= 8'd0;
+      ref0     <= 8'd0;
+      ref1     <= 8'd0;
+      plo      <= 8'd0;
+      phi      <= 8'd0;
+      lo       <= 7'd0;
+      hi       <= 7'd0;
+      mid      <= 7'd0;
+      c00      <= 7'd0;
+      cpar     <= 1'b0;
+      ds_ok    <= 1'b0;
+      s_int    <= 8'd0;
+      sl_odd   <= 1'b0;
+      sl_launch <= 2'b00;
+      xcode    <= 7'd64;
+      lane_ok  <= 8'd0;
+      phase    <= 2'd0;
+      ci       <= 5'd0;
+      cpass    <= 17'd0;
+      rlo      <= 10'sd0;
+      rhi      <= 10'sd0;
+      fl_lo    <= 10'sd0;
+      fl_hi    <= 10'sd0;
+      fr_lo    <= 10'sd0;
+      fr_hi    <= 10'sd0;
+      fmid     <= 10'sd0;
+      rpass    <= 1'b0;
+      rcode    <= 7'd0;
+      viter    <= 3'd0;
+      si       <= 4'd0;
+      found    <= 8'd0;
+      gen_st   <= 7'h7F;
+      gen_w    <= 16'd0;
+      chk_n    <= 2'd0;
+      for (int i = 0; i < 8; i++) begin
+        pd_r[i]   <= RST_PD;
+        slew_r[i] <= RST_SLEW;
+        duty_r[i] <= RST_DUTY;
+        vre_r[i]  <= RST_VREF;
+        vro_r[i]  <= RST_VREF;
+        slip_r[i] <= 4'd0;
+        errors_r[i]  <= 16'd0;
+        checked_r[i] <= 16'd0;
+        pcode[i]  <= 6'd0;
+        vs_code[i] <= 6'd0;
+        dmask[i]  <= 8'h55;
+        k20[i]    <= LV_DEF[17:12];
+        k50[i]    <= LV_DEF[11:6];
+        k80[i]    <= LV_DEF[5:0];
+        pm[i]     <= 4'd0;
+        rpos[i]   <= 3'd0;
+        fpos[i]   <= 3'd0;
+        dcode[i]  <= 4'd0;
+        scode[i]  <= 4'd0;
+        vr1[i]    <= 6'd0;
+        vf1[i]    <= 6'd0;
+        vr2[i]    <= 6'd0;
+        ue_lo[i]  <= 8'sd0;
+        ue_hi[i]  <= 8'sd0;
+        uo_lo[i]  <= 8'sd0;
+        uo_hi[i]  <= 8'sd0;
+        de_lo[i]  <= 8'sd0;
+        de_hi[i]  <= 8'sd0;
+        do_lo[i]  <= 8'sd0;
+        do_hi[i]  <= 8'sd0;
+        cap[i]    <= 48'd0;
+        chk_st[i] <= 7'd0;
+        prev_w[i] <= 16'd0;
+      end
+    end else begin
+      m_stop <= 1'b0;
+      t      <= t + 8'd1;
+      if (busy) begin
+        cycles_r <= cycles_r + 32'd1;
+        step_t   <= step_t + 13'd1;
+      end
+
+      // Write a register
+      if (reg_we) begin
+        if (!wr_ok) begin
+          reg_err <= 1'b1;
+        end else begin
+          case (ra[7:3])
+            5'h02: pd_r[ra[2:0]]   <= reg_wdata[5:0];
+            5'h03: slew_r[ra[2:0]] <= reg_wdata[3:0];
+            5'h04: duty_r[ra[2:0]] <= reg_wdata[3:0];
+            5'h05: vre_r[ra[2:0]]  <= reg_wdata[5:0];
+            5'h06: vro_r[ra[2:0]]  <= reg_wdata[5:0];
+            5'h07: slip_r[ra[2:0]] <= reg_wdata[3:0];
+            5'h08: begin
+              errors_r[ra[2:0]]  <= 16'd0;
+              checked_r[ra[2:0]] <= 16'd0;
+            end
+            default: begin
+              case (ra[2:0])
+                3'd0: begin
+                  traf <= reg_wdata[3:2];
+                  if (reg_wdata[0]) start_req <= 1'b1;
+                end
+                3'd1: begin
+                  if (reg_wdata[1]) done_r <= 1'b0;
+                  tmo <= tmo & ~reg_wdata[7:2];
+                  if (reg_wdata[8]) reg_err <= 1'b0;
+                end
+                3'd2: odt_r <= reg_wdata[5:0];
+                3'd3: dqs_r <= reg_wdata[6:0];
+                default: ;
+              endcase
+            end
+          endcase
+        end
+      end
+
+      // Capture the words of the slip point
+      if (e_coll && pret == RD_SLIPS)
+        for (int i = 0; i < 8; i++) cap[i] <= {f_word[16*i +: 16], cap[i][47:16]};
+
+      // Load the delay code while the gate is shut
+      if (e_code_we) dqs_r <= m_code;
+
+      // Make the write PRBS7
+      if (mode == M_TW) begin
+        logic [22:0] g;
+        g      = prbs7_step(gen_st);
+        gen_st <= g[22:16];
+        gen_w  <= g[15:0];
+      end else begin
+        gen_st <= 7'h7F;
+        gen_w  <= 16'd0;
+      end
+
+      // Check the read PRBS7 on the aligned words
+      if (st == TR_RUN && traf_run == 2'd2 && e_idle && f_valid) begin
+        if (chk_n != 2'd3) chk_n <= chk_n + 2'd1;
+        for (int i = 0; i < 8; i++) begin
+          logic [31:0] two;
+          logic [15:0] al;
+          logic [22:0] nx;
+          two = {f_word[16*i +: 16], prev_w[i]};
+          al  = two[{1'b0, slip_r[i]} +: 16];
+          nx  = prbs7_step(chk_st[i]);
+          prev_w[i] <= f_word[16*i +: 16];
+          if (chk_n == 2'd2) chk_st[i] <= prbs7_lock(al[15:9]);
+          if (chk_n == 2'd3) begin
+            chk_st[i] <= nx[22:16];
+            if (errors_r[i] > 16'hFFFF - 16'd16) errors_r[i] <= 16'hFFFF;
+            else errors_r[i] <= errors_r[i] + {11'd0, ones16(al ^ nx[15:0])};
+            if (checked_r[i] != 16'hFFFF) checked_r[i] <= checked_r[i] + 16'd1;
+          end
+        end
+      end else if (st != TR_RUN) begin
+        chk_n <= 2'd0;
+      end
+
+      case (st)
+        // ------------------------------------------------------------ idle
+        S_IDLE: begin
+          if (start_req) begin
+            start_req <= 1'b0;
+            st        <= S_START;
+          end else if (traf != traf_run) begin
+            traf_run <= traf;
+            if (traf == 2'd0) begin
+              m_stop <= 1'b1;
+              mode   <= M_IDLE;
+            end else begin
+              mode   <= mode_t'((traf == 2'd1) ? M_TW : M_TR);
+              launch <= 2'b00;
+              m_restart <= 1'b1; m_code <= dqs_r; m_settle <= CODE_SETTLE;
+              m_skip <= 3'd0; m_nwords <= 3'd1; m_prbs <= 1'b0; m_dram <= (traf == 2'd2);
+              pret <= TR_RUN; st <= PT_CALL;
+            end
+          end
+        end
+        TR_RUN: begin
+          if (start_req || traf != traf_run) st <= S_IDLE;
+        end
+        S_START: begin
+          m_stop   <= 1'b1;
+          traf_run <= 2'd0;
+          busy     <= 1'b1;
+          done_r   <= 1'b0;
+          tmo      <= 6'd0;
+          cycles_r <= 32'd0;
+          step     <= 4'd1;
+          step_t   <= 13'd0;
+          mode     <= M_ZQ;
+          zq_code  <= 6'd0;
+          sbit     <= 3'd5;
+          z_any0   <= 1'b0;
+          z_any1   <= 1'b0;
+          st       <= ZQ_TRIAL;
+        end
+
+        // ------------------------------------------------------------ point and Vref search
+        PT_CALL: if (e_idle) st <= PT_WAIT;
+        PT_WAIT: if (e_done) st <= state_t'((e_fail && busy) ? S_FAIL : pret);
+
+        // Search each bit's Vref, highest code still below the sample
+        VS_INIT: begin
+          for (int i = 0; i < 8; i++) vs_code[i] <= 6'd0;
+          vs_any0 <= 8'd0;
+          vs_any1 <= 8'd0;
+          vs_bit  <= 3'd5;
+          st      <= VS_TRIAL;
+        end
+        VS_TRIAL: begin
+          for (int i = 0; i < 8; i++) begin
+            if (sl_odd) vro_r[i] <= vs_code[i] | (6'd1 << vs_bit);
+            else        vre_r[i] <= vs_code[i] | (6'd1 << vs_bit);
+          end
+          m_restart <= 1'b0; m_settle <= VREF_SETTLE; m_skip <= SKIP_W;
+          m_nwords <= 3'd2; m_prbs <= 1'b0;
+          pret <= VS_DEC; st <= PT_CALL;
+        end
+        VS_DEC: begin
+          for (int i = 0; i < 8; i++) begin
+            if (dec[i]) begin
+              vs_code[i] <= vs_code[i] | (6'd1 << vs_bit);
+              vs_any1[i] <= 1'b1;
+            end else begin
+              vs_any0[i] <= 1'b1;
+            end
+          end
+          if (vs_bit == 3'd0) st <= vs_ret;
+          else begin
+            vs_bit <= vs_bit - 3'd1;
+            st     <= VS_TRIAL;
+          end
+        end
+
+        // ------------------------------------------------------------ 1 ZQ
+        // Try the next bit of the ODT code
+        ZQ_TRIAL: begin
+          odt_r <= zq_code | (6'd1 << sbit);
+          t     <= 8'd0;
+          st    <= ZQ_WAIT;
+        end
+        ZQ_WAIT: if (t == ZQ_SETTLE) begin
+          zc <= 4'd0;
+          t  <= 8'd0;
+          st <= ZQ_VOTE;
+        end
+        // Vote over several comparator decisions
+        ZQ_VOTE: begin
+          zc <= zc + {3'd0, zq_hi};
+          if (t == {4'd0, ZQ_VOTES} - 8'd1) st <= ZQ_DEC;
+        end
+        // Keep the bit while the pad stays below vmid
+        ZQ_DEC: begin
+          if (zc <= (ZQ_VOTES >> 1)) begin
+            zq_code <= zq_code | (6'd1 << sbit);
+            z_any0  <= 1'b1;
+          end else begin
+            z_any1  <= 1'b1;
+          end
+          if (sbit == 3'd0) st <= ZQ_END;
+          else begin
+            sbit <= sbit - 3'd1;
+            st   <= ZQ_TRIAL;
+          end
+        end
+        // Refuse a search whose decisions were all the same (open ZQ)
+        ZQ_END: begin
+          if (z_any0 && z_any1) odt_r <= zq_code;
+          else begin
+            odt_r <= RST_ODT;
+            tmo   <= tmo | tmo_bit(4'd1);
+          end
+          mode <= M_IDLE;
+          st   <= S_NEXT;
+        end
+
+        // ------------------------------------------------------------ 3 pull-down
+        // Start the loopback strobe, even slicers at VDDQ/2
+        PD_INIT: begin
+          mode   <= M_LOOP;
+          launch <= 2'b01;
+          for (int i = 0; i < 8; i++) begin
+            vre_r[i] <= VREF_PD;
+            pcode[i] <= 6'd0;
+            dmask[i] <= 8'h55;
+          end
+          any0 <= 8'd0;
+          any1 <= 8'd0;
+          sbit <= 3'd5;
+          m_restart <= 1'b1; m_code <= dqs_r; m_settle <= PD_SETTLE; m_skip <= SKIP_W;
+          m_nwords <= 3'd4; m_prbs <= 1'b0; m_dram <= 1'b0;
+          pret <= PD_TRIAL; st <= PT_CALL;
+        end
+        // Try the next bit of every pull-down code
+        PD_TRIAL: begin
+          for (int i = 0; i < 8; i++) pd_r[i] <= pcode[i] | (6'd1 << sbit);
+          m_restart <= 1'b0; m_settle <= PD_SETTLE; m_skip <= SKIP_W; m_nwords <= 3'd4;
+          pret <= PD_DEC; st <= PT_CALL;
+        end
+        // Keep the bit while the pad stays above Vref
+        PD_DEC: begin
+          for (int i = 0; i < 8; i++) begin
+            if (dec[i]) begin
+              pcode[i] <= pcode[i] | (6'd1 << sbit);
+              any1[i]  <= 1'b1;
+            end else begin
+              any0[i]  <= 1'b1;
+            end
+          end
+          if (sbit == 3'd0) st <= PD_END;
+          else begin
+            sbit <= sbit - 3'd1;
+            st   <= PD_TRIAL;
+          end
+        end
+        PD_END: begin
+          for (int i = 0; i < 8; i++) begin
+            pd_r[i]  <= (any0[i] && any1[i]) ? pcode[i] : RST_PD;
+            vre_r[i] <= RST_VREF;
+          end
+          if (!(&(any0 & any1))) tmo <= tmo | tmo_bit(4'd3);
+          m_stop <= 1'b1;
+          mode   <= M_IDLE;
+          st     <= S_NEXT;
+        end
+
+        // ------------------------------------------------------------ 4 delay scale
+        // Write condition, 11110000, slicers mid-swing, launch on ck90
+        DS_INIT: begin
+          mode   <= M_WRITE;
+          launch <= 2'b00;
+          for (int i = 0; i < 8; i++) begin
+            vre_r[i] <= VREF_MID;
+            vro_r[i] <= VREF_MID;
+          end
+          m_restart <= 1'b1; m_code <= 7'd0; m_settle <= CODE_SETTLE; m_skip <= SKIP_W;
+          m_nwords <= 3'd4; m_prbs <= 1'b0; m_dram <= 1'b0;
+          pret <= DS_E0; st <= PT_CALL;
+        end
+        DS_E0: begin
+          ref0 <= pat[0];
+          m_code <= 7'd127;
+          pret <= DS_E1; st <= PT_CALL;
+        end
+        // Need a rotated pattern across the range
+        DS_E1: begin
+          if (pat[0] == ref0) st <= S_FAIL;
+          else begin
+            lo  <= 7'd0;
+            hi  <= 7'd127;
+            plo <= ref0;
+            phi <= pat[0];
+            st  <= DS_BS;
+          end
+        end
+        // Find the first crossing on ck90
+        DS_BS: begin
+          if (hi - lo > 7'd1) begin
+            mid    <= 7'((8'(lo) + 8'(hi)) >> 1);
+            m_code <= 7'((8'(lo) + 8'(hi)) >> 1);
+            pret <= DS_BSR; st <= PT_CALL;
+          end else begin
+            c00    <= hi;
+            cpar   <= (|((plo ^ phi) & 8'hAA)) && !(|((plo ^ phi) & 8'h55));
+            launch <= 2'b01;
+            m_code <= hi;
+            pret <= DS_L2; st <= PT_CALL;
+          end
+        end
+        DS_BSR: begin
+          if (pat[0] == ref0) begin
+            lo  <= mid;
+            plo <= pat[0];
+          end else begin
+            hi  <= mid;
+            phi <= pat[0];
+          end
+          st <= DS_BS;
+        end
+        // Find the same crossing launched on ck0 (above) or ck180 (below)
+        DS_L2: begin
+          ref1   <= pat[0];
+          m_code <= (launch == 2'b01) ? 7'd127 : 7'd0;
+          pret <= DS_L2E; st <= PT_CALL;
+        end
+        DS_L2E: begin
+          if (pat[0] != ref1) begin
+            lo <= (launch == 2'b01) ? c00 : 7'd0;
+            hi <= (launch == 2'b01) ? 7'd127 : c00;
+            st <= DS_BS2;
+          end else if (launch == 2'b01) begin
+            launch <= 2'b10;
+            m_code <= c00;
+            pret <= DS_L2; st <= PT_CALL;
+          end else begin
+            st <= S_FAIL;
+          end
+        end
+        DS_BS2: begin
+          if (hi - lo > 7'd1) begin
+            mid    <= 7'((8'(lo) + 8'(hi)) >> 1);
+            m_code <= 7'((8'(lo) + 8'(hi)) >> 1);
+            pret <= DS_BS2R; st <= PT_CALL;
+          end else begin
+            s_int <= (launch == 2'b01) ? {1'b0, hi - c00} : {1'b0, c00 - hi};
+            st    <= DS_END;
+          end
+        end
+        DS_BS2R: begin
+          if ((pat[0] == ref1) == (launch == 2'b01)) lo <= mid;
+          else hi <= mid;
+          st <= DS_BS2;
+        end
+        // Codes per half UI; keep the slicer and launch nearest mid-range
+        DS_END: begin
+          if (s_int < 8'd4 || !ch_ok) st <= S_FAIL;
+          else begin
+            scale_r   <= {s_int, 8'd0};
+            ds_ok     <= 1'b1;
+            sl_odd    <= ch_odd;
+            sl_launch <= ch_launch;
+            xcode     <= ch_code;
+            m_stop    <= 1'b1;
+            st        <= S_NEXT;
+          end
+        end
+
+        // ------------------------------------------------------------ 5 levels
+        // Two ODT legs on, DQ low, the chosen slicer
+        LV_INIT: begin
+          mode   <= M_LEVEL;
+          launch <= sl_launch;
+          for (int i = 0; i < 8; i++) dmask[i] <= sl_odd ? 8'hAA : 8'h55;
+          m_restart <= 1'b1; m_code <= xcode; m_settle <= CODE_SETTLE; m_skip <= SKIP_W;
+          m_nwords <= 3'd2; m_prbs <= 1'b0; m_dram <= 1'b0;
+          pret <= LV_VS; st <= PT_CALL;
+        end
+        LV_VS: begin
+          vs_ret <= LV_END;
+          st     <= VS_INIT;
+        end
+        // Back-compute VOL and the 20, 50 and 80% codes
+        LV_END: begin
+          for (int i = 0; i < 8; i++) begin
+            logic [17:0] lv;
+            lv = (vs_any0[i] && vs_any1[i]) ? levels_of(vs_code[i]) : LV_DEF;
+            k20[i]   <= lv[17:12];
+            k50[i]   <= lv[11:6];
+            k80[i]   <= lv[5:0];
+            vre_r[i] <= RST_VREF;
+            vro_r[i] <= RST_VREF;
+          end
+          if (!(&(vs_any0 & vs_any1))) tmo <= tmo | tmo_bit(4'd5);
+          m_stop <= 1'b1;
+          mode   <= M_IDLE;
+          st     <= S_NEXT;
+        end
+
+        // ------------------------------------------------------------ 6 duty, slew, duty
+        // Find each bit's rising and falling sample about the crossing
+        DU_INIT: begin
+          if (!ds_ok) st <= S_FAIL;
+          else begin
+            mode   <= M_WRITE;
+            launch <= sl_launch;
+            for (int i = 0; i < 8; i++) begin
+              if (sl_odd) vro_r[i] <= k50[i];
+              else        vre_r[i] <= k50[i];
+            end
+            m_restart <= 1'b1; m_code <= clamp7(11'(xcode) - 11'(a_codes));
+            m_settle <= CODE_SETTLE; m_skip <= SKIP_W; m_nwords <= 3'd4;
+            m_prbs <= 1'b0; m_dram <= 1'b0;
+            pret <= DU_PM; st <= PT_CALL;
+          end
+        end
+        DU_PM: begin
+          for (int i = 0; i < 8; i++)
+            pm[i] <= sl_odd ? {pat[i][7], pat[i][5], pat[i][3], pat[i][1]}
+                            : {pat[i][6], pat[i][4], pat[i][2], pat[i][0]};
+          m_code <= clamp7(11'(xcode) + 11'(a_codes));
+          pret <= DU_PP; st <= PT_CALL;
+        end
+        DU_PP: begin
+          logic [7:0] ok;
+          for (int i = 0; i < 8; i++) begin
+            logic [3:0] p4, r, f;
+            p4 = sl_odd ? {pat[i][7], pat[i][5], pat[i][3], pat[i][1]}
+                        : {pat[i][6], pat[i][4], pat[i][2], pat[i][0]};
+            r  = ~pm[i] & p4;
+            f  = pm[i] & ~p4;
+            ok[i] = $onehot(r) && $onehot(f);
+            for (int q = 0; q < 4; q++) begin
+              if (r[q]) rpos[i] <= 3'(2 * q + (sl_odd ? 1 : 0));
+              if (f[q]) fpos[i] <= 3'(2 * q + (sl_odd ? 1 : 0));
+            end
+            dcode[i] <= 4'd0;
+            scode[i] <= 4'd0;
+          end
+          lane_ok <= ok;
+          phase   <= 2'd0;
+          sbit    <= 3'd3;
+          st      <= state_t'((ok == 8'd0) ? S_FAIL : DU_ITER);
+        end
+        // Try the next bit of duty (phases 0 and 2) or slew (phase 1)
+        DU_ITER: begin
+          for (int i = 0; i < 8; i++) begin
+            if (lane_ok[i]) begin
+              if (phase == 2'd1) slew_r[i] <= scode[i] | (4'd1 << sbit);
+              else               duty_r[i] <= dcode[i] | (4'd1 << sbit);
+            end
+          end
+          m_restart <= 1'b1;
+          m_code    <= (phase == 2'd1) ? clamp7(11'(xcode) - 11'(a_codes)) : xcode;
+          m_settle  <= CODE_SETTLE; m_skip <= SKIP_W; m_nwords <= 3'd2;
+          pret <= state_t'((phase == 2'd1) ? DU_S1 : DU_D1); st <= PT_CALL;
+        end
+        // Duty: the rising and the falling sample's level at the crossing
+        DU_D1: begin
+          for (int i = 0; i < 8; i++) dmask[i] <= 8'd1 << rpos[i];
+          vs_ret <= DU_D2; st <= VS_INIT;
+        end
+        DU_D2: begin
+          for (int i = 0; i < 8; i++) begin
+            vr1[i]   <= vs_code[i];
+            dmask[i] <= 8'd1 << fpos[i];
+          end
+          vs_ret <= DU_D3; st <= VS_INIT;
+        end
+        // Keep the bit while the high time is not the longer
+        DU_D3: begin
+          for (int i = 0; i < 8; i++)
+            if (lane_ok[i] && ({1'b0, vr1[i]} + {1'b0, vs_code[i]} <= {k50[i], 1'b0}))
+              dcode[i] <= dcode[i] | (4'd1 << sbit);
+          st <= DU_NEXT;
+        end
+        // Slew: both samples' levels before and after the crossing
+        DU_S1: begin
+          for (int i = 0; i < 8; i++) dmask[i] <= 8'd1 << rpos[i];
+          vs_ret <= DU_S2; st <= VS_INIT;
+        end
+        DU_S2: begin
+          for (int i = 0; i < 8; i++) begin
+            vr1[i]   <= vs_code[i];
+            dmask[i] <= 8'd1 << fpos[i];
+          end
+          vs_ret <= DU_S3; st <= VS_INIT;
+        end
+        DU_S3: begin
+          for (int i = 0; i < 8; i++) vf1[i] <= vs_code[i];
+          m_restart <= 1'b1; m_code <= clamp7(11'(xcode) + 11'(a_codes));
+          pret <= DU_S4; st <= PT_CALL;
+        end
+        DU_S4: begin
+          for (int i = 0; i < 8; i++) dmask[i] <= 8'd1 << rpos[i];
+          vs_ret <= DU_S5; st <= VS_INIT;
+        end
+        DU_S5: begin
+          for (int i = 0; i < 8; i++) begin
+            vr2[i]   <= vs_code[i];
+            dmask[i] <= 8'd1 << fpos[i];
+          end
+          vs_ret <= DU_S6; st <= VS_INIT;
+        end
+        // Keep the bit while the edges are not faster than the target
+        DU_S6: begin
+          for (int i = 0; i < 8; i++) begin
+            logic signed [8:0]  dv;
+            logic signed [26:0] lhs, rhs;
+            logic               sat;
+            dv  = $signed({3'd0, vr2[i]}) - $signed({3'd0, vr1[i]})
+                + $signed({3'd0, vf1[i]}) - $signed({3'd0, vs_code[i]});
+            lhs = 27'(dv) * $signed({11'd0, scale_r});
+            rhs = $signed(27'(SLEW_K)) * $signed({19'd0, a_codes});
+            // A sample beyond 20 to 80% means an edge faster than measured
+            sat = (vr1[i] < k20[i]) || (vf1[i] > k80[i]) || (vr2[i] > k80[i]) || (vs_code[i] < k20[i]);
+            if (lane_ok[i] && !sat && lhs <= rhs) scode[i] <= scode[i] | (4'd1 << sbit);
+          end
+          st <= DU_NEXT;
+        end
+        DU_NEXT: begin
+          if (sbit != 3'd0) begin
+            sbit <= sbit - 3'd1;
+            st   <= DU_ITER;
+          end else begin
+            for (int i = 0; i < 8; i++) begin
+              if (lane_ok[i]) begin
+                if (phase == 2'd1) slew_r[i] <= scode[i];
+                else               duty_r[i] <= dcode[i];
+              end
+              dcode[i] <= 4'd0;
+            end
+            sbit  <= 3'd3;
+            phase <= phase + 2'd1;
+            st    <= state_t'((phase == 2'd2) ? DU_END : DU_ITER);
+          end
+        end
+        DU_END: begin
+          for (int i = 0; i < 8; i++) begin
+            if (!lane_ok[i]) begin
+              slew_r[i] <= RST_SLEW;
+              duty_r[i] <= RST_DUTY;
+            end
+            vre_r[i] <= RST_VREF;
+            vro_r[i] <= RST_VREF;
+          end
+          if (lane_ok != 8'hFF) tmo <= tmo | tmo_bit(4'd6);
+          m_stop <= 1'b1;
+          mode   <= M_IDLE;
+          st     <= S_NEXT;
+        end
+
+        // ------------------------------------------------------------ 7 read
+        // Coarse grid of the delay code, PRBS7 from the DRAM
+        RD_INIT: begin
+          mode <= M_READ;
+          for (int i = 0; i < 8; i++) begin
+            vre_r[i] <= RST_VREF;
+            vro_r[i] <= RST_VREF;
+          end
+          ci    <= 5'd0;
+          cpass <= 17'd0;
+          rpass <= 1'b0;
+          st    <= RD_CPT;
+        end
+        RD_CPT: begin
+          m_restart <= 1'b1; m_code <= (ci == 5'd16) ? 7'd127 : {ci[3:0], 3'b000}; m_settle <= CODE_SETTLE;
+          m_skip <= SKIP_W; m_nwords <= 3'd4; m_prbs <= 1'b1; m_dram <= 1'b1;
+          pret <= RD_CR; st <= PT_CALL;
+        end
+        RD_CR: begin
+          cpass[ci] <= ~|(e_err_e | e_err_o);
+          if (ci == 5'd16) st <= RD_REG;
+          else begin
+            ci <= ci + 5'd1;
+            st <= RD_CPT;
+          end
+        end
+        // Take the longest passing run
+        RD_REG: begin
+          if (!rg_ok) st <= S_FAIL;
+          else begin
+            rlo <= rg_lo;
+            rhi <= rg_hi;
+            st  <= RD_V0;
+          end
+        end
+        // Centre the delay code, then each phase's Vref
+        RD_V0: begin
+          logic signed [9:0] c;
+          c = real_code((rlo + rhi) >>> 1, two_s);
+          rcode <= clamp7(11'(c));
+          m_restart <= 1'b1; m_code <= clamp7(11'(c)); m_settle <= CODE_SETTLE;
+          m_skip <= SKIP_W; m_nwords <= 3'd4; m_prbs <= 1'b1; m_dram <= 1'b1;
+          pret <= RD_VSI; st <= PT_CALL;
+        end
+        RD_VSI: begin
+          for (int i = 0; i < 8; i++) begin
+            ue_lo[i] <= 8'sd39; ue_hi[i] <= 8'sd64;
+            uo_lo[i] <= 8'sd39; uo_hi[i] <= 8'sd64;
+            de_lo[i] <= -8'sd1; de_hi[i] <= 8'sd39;
+            do_lo[i] <= -8'sd1; do_hi[i] <= 8'sd39;
+          end
+          viter <= 3'd0;
+          st    <= RD_VUP;
+        end
+        RD_VUP: begin
+          for (int i = 0; i < 8; i++) begin
+            logic signed [7:0] me, mo;
+            me = (ue_lo[i] + ue_hi[i]) >>> 1;
+            mo = (uo_lo[i] + uo_hi[i]) >>> 1;
+            vre_r[i] <= code6(me);
+            vro_r[i] <= code6(mo);
+          end
+          m_restart <= 1'b0; m_settle <= VREF_SETTLE;
+          pret <= RD_VUPR; st <= PT_CALL;
+        end
+        RD_VUPR: begin
+          for (int i = 0; i < 8; i++) begin
+            if (!e_err_e[i]) ue_lo[i] <= $signed({2'b00, vre_r[i]}); else ue_hi[i] <= $signed({2'b00, vre_r[i]});
+            if (!e_err_o[i]) uo_lo[i] <= $signed({2'b00, vro_r[i]}); else uo_hi[i] <= $signed({2'b00, vro_r[i]});
+          end
+          st <= RD_VDN;
+        end
+        RD_VDN: begin
+          for (int i = 0; i < 8; i++) begin
+            logic signed [7:0] me, mo;
+            me = (de_lo[i] + de_hi[i] + 8'sd1) >>> 1;
+            mo = (do_lo[i] + do_hi[i] + 8'sd1) >>> 1;
+            vre_r[i] <= code6(me);
+            vro_r[i] <= code6(mo);
+          end
+          pret <= RD_VDNR; st <= PT_CALL;
+        end
+        RD_VDNR: begin
+          for (int i = 0; i < 8; i++) begin
+            if (!e_err_e[i]) de_hi[i] <= $signed({2'b00, vre_r[i]}); else de_lo[i] <= $signed({2'b00, vre_r[i]});
+            if (!e_err_o[i]) do_hi[i] <= $signed({2'b00, vro_r[i]}); else do_lo[i] <= $signed({2'b00, vro_r[i]});
+          end
+          viter <= viter + 3'd1;
+          st    <= state_t'((viter == 3'd5) ? RD_VEND : RD_VUP);
+        end
+        RD_VEND: begin
+          for (int i = 0; i < 8; i++) begin
+            logic signed [7:0] ce, co;
+            ce = (de_hi[i] + ue_lo[i]) >>> 1;
+            co = (do_hi[i] + uo_lo[i]) >>> 1;
+            vre_r[i] <= code6(ce);
+            vro_r[i] <= code6(co);
+          end
+          if (rpass) st <= RD_SLIP0;
+          else begin
+            fl_lo <= rlo - 10'sd8;
+            fl_hi <= rlo;
+            fr_lo <= rhi;
+            fr_hi <= rhi + 10'sd8;
+            st    <= RD_FL;
+          end
+        end
+        // Fine edges of the passing region (codes one UI away allowed)
+        RD_FL: begin
+          if (fl_hi - fl_lo > 10'sd1) begin
+            logic signed [9:0] m, r;
+            m = (fl_lo + fl_hi) >>> 1;
+            r = ds_ok ? real_code(m, two_s) : m;
+            fmid <= m;
+            if (!in_range(r)) fl_lo <= m;
+            else begin
+              m_restart <= 1'b1; m_code <= r[6:0]; m_settle <= CODE_SETTLE;
+              pret <= RD_FLR; st <= PT_CALL;
+            end
+          end else st <= RD_FR;
+        end
+        RD_FLR: begin
+          if (~|(e_err_e | e_err_o)) fl_hi <= fmid; else fl_lo <= fmid;
+          st <= RD_FL;
+        end
+        RD_FR: begin
+          if (fr_hi - fr_lo > 10'sd1) begin
+            logic signed [9:0] m, r;
+            m = (fr_lo + fr_hi) >>> 1;
+            r = ds_ok ? real_code(m, two_s) : m;
+            fmid <= m;
+            if (!in_range(r)) fr_hi <= m;
+            else begin
+              m_restart <= 1'b1; m_code <= r[6:0]; m_settle <= CODE_SETTLE;
+              pret <= RD_FRR; st <= PT_CALL;
+            end
+          end else begin
+            rlo   <= fl_hi;
+            rhi   <= fr_lo;
+            rpass <= 1'b1;
+            st    <= RD_V0;
+          end
+        end
+        RD_FRR: begin
+          if (~|(e_err_e | e_err_o)) fr_lo <= fmid; else fr_hi <= fmid;
+          st <= RD_FR;
+        end
+        // Capture the burst's first words for the bit slip
+        RD_SLIP0: begin
+          for (int i = 0; i < 8; i++) cap[i] <= 48'd0;
+          si    <= 4'd0;
+          found <= 8'd0;
+          m_restart <= 1'b1; m_code <= rcode; m_settle <= 8'd0; m_skip <= 3'd0;
+          m_nwords <= 3'd3; m_prbs <= 1'b0; m_dram <= 1'b1;
+          pret <= RD_SLIPS; st <= PT_CALL;
+        end
+        // Find the slip that starts a word on the burst's word boundary
+        RD_SLIPS: begin
+          for (int i = 0; i < 8; i++) begin
+            if (!found[i] && burst_at(cap[i], si)) begin
+              slip_r[i] <= si;
+              found[i]  <= 1'b1;
+            end
+          end
+          si <= si + 4'd1;
+          if (si == 4'd15) st <= RD_END;
+        end
+        RD_END: begin
+          for (int i = 0; i < 8; i++) if (!found[i]) slip_r[i] <= 4'd0;
+          if (found != 8'hFF) tmo <= tmo | tmo_bit(4'd7);
+          m_stop <= 1'b1;
+          mode   <= M_IDLE;
+          st     <= S_NEXT;
+        end
+
+        // ------------------------------------------------------------ step order
+        S_NEXT: begin
+          step_t <= 13'd0;
+          case (step)
+            4'd1: begin step <= 4'd3; st <= PD_INIT; end
+            4'd3: begin step <= 4'd4; st <= DS_INIT; end
+            4'd4: begin step <= 4'd5; st <= state_t'(ds_ok ? LV_INIT : S_FAIL); end
+            4'd5: begin step <= 4'd6; st <= DU_INIT; end
+            4'd6: begin step <= 4'd7; st <= RD_INIT; end
+            default: st <= S_DONE;
+          endcase
+        end
+        // Report the time-out; the step's codes go back to reset
+        S_FAIL: if (e_idle) begin
+          tmo <= tmo | tmo_bit(step);
+          case (step)
+            4'd1: odt_r <= RST_ODT;
+            4'd3: for (int i = 0; i < 8; i++) pd_r[i] <= RST_PD;
+            4'd4: begin
+              scale_r <= 16'd0;
+              ds_ok   <= 1'b0;
+            end
+            4'd5: for (int i = 0; i < 8; i++) begin
+              k20[i] <= LV_DEF[17:12];
+              k50[i] <= LV_DEF[11:6];
+              k80[i] <= LV_DEF[5:0];
+            end
+            4'd6: for (int i = 0; i < 8; i++) begin
+              slew_r[i] <= RST_SLEW;
+              duty_r[i] <= RST_DUTY;
+            end
+            4'd7: begin
+              dqs_r <= RST_DQS;
+              for (int i = 0; i < 8; i++) slip_r[i] <= 4'd0;
+            end
+            default: ;
+          endcase
+          if (step != 4'd1 && step != 4'd4) for (int i = 0; i < 8; i++) begin
+            vre_r[i] <= RST_VREF;
+            vro_r[i] <= RST_VREF;
+          end
+          m_stop <= 1'b1;
+          mode   <= M_IDLE;
+          st     <= S_NEXT;
+        end
+        S_DONE: begin
+          busy   <= 1'b0;
+          done_r <= 1'b1;
+          step   <= 4'd0;
+          m_stop <= 1'b1;
+          mode   <= M_IDLE;
+          st     <= S_IDLE;
+        end
+        default: st <= S_IDLE;
+      endcase
+
+      // Time out a step at its budget
+      if (busy && step_t >= budget && st != S_FAIL && st != S_NEXT && st != S_DONE)
+        st <= S_FAIL;
+    end
+  end
+
+  // ---------------------------------------------------------------- outputs
+  logic ours;
+  assign ours = (mode == M_LOOP) || (mode == M_WRITE) || (mode == M_LEVEL) || (mode == M_TW);
+
+  always @(*) begin
+    oe         = ours;
+    odt_en     = (mode == M_LOOP) || (mode == M_READ) || (mode == M_TR);
+    odt2_en    = (mode == M_LEVEL);
+    dqs_oe     = ours;
+    dqs_odt_en = (mode == M_READ) || (mode == M_TR);
+    zq_on_b    = (mode != M_ZQ);
+    dqs_ph     = (ours && strobe_on) ? launch : 2'b11;
+    dqs_code   = dqs_r;
+    odt_code   = odt_r;
+    case (mode)
+      M_WRITE, M_LEVEL, M_TW: dram_cmd = 2'd1;
+      M_READ, M_TR:           dram_cmd = strobe_on ? 2'd2 : 2'd1;
+      default:                dram_cmd = 2'd0;
+    endcase
+    for (int i = 0; i < 8; i++) begin
+      case (mode)
+        M_WRITE: tx_d[16*i +: 16] = 16'h0F0F;
+        M_TW:    tx_d[16*i +: 16] = gen_w;
+        default: tx_d[16*i +: 16] = 16'h0000;
+      endcase
+      pd_code[6*i +: 6] = pd_r[i];
+      slew[4*i +: 4]    = slew_r[i];
+      duty[4*i +: 4]    = duty_r[i];
+      vref_e[6*i +: 6]  = vre_r[i];
+      vref_o[6*i +: 6]  = vro_r[i];
+    end
+  end
+
+  // Read a register
+  always @(*) begin
+    reg_rdata = 16'd0;
+    case (ra[7:3])
+      5'h00: begin
+        case (ra[2:0])
+          3'd0: reg_rdata = {12'd0, traf, 2'b00};
+          3'd1: reg_rdata = {step, 3'd0, reg_err, tmo, done_r, busy};
+          3'd2: reg_rdata = {10'd0, odt_r};
+          3'd3: reg_rdata = {9'd0, dqs_r};
+          3'd4: reg_rdata = scale_r;
+          3'd5: reg_rdata = cycles_r[15:0];
+          3'd6: reg_rdata = cycles_r[31:16];
+          default: reg_rdata = 16'd0;
+        endcase
+      end
+      5'h02: reg_rdata = {10'd0, pd_r[ra[2:0]]};
+      5'h03: reg_rdata = {12'd0, slew_r[ra[2:0]]};
+      5'h04: reg_rdata = {12'd0, duty_r[ra[2:0]]};
+      5'h05: reg_rdata = {10'd0, vre_r[ra[2:0]]};
+      5'h06: reg_rdata = {10'd0, vro_r[ra[2:0]]};
+      5'h07: reg_rdata = {12'd0, slip_r[ra[2:0]]};
+      5'h08: reg_rdata = errors_r[ra[2:0]];
+      5'h09: reg_rdata = checked_r[ra[2:0]];
+      default: reg_rdata = 16'd0;
+    endcase
+  end
+
+endmodule
