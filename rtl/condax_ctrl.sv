@@ -65,7 +65,7 @@ module condax_ctrl (
   // Slew target: dv SCALE <= K a (4.5 V/ns at VDDQ 1.8 V, both edges)
   localparam int unsigned SLEW_K = 113268;
 
-  // First two words of the read burst (PRBS7 from state 0x7F)
+  // First two words of PRBS7 from the state 0x7F (read burst and write traffic)
   localparam logic [15:0] BURST_W0 = 16'h3040;
   localparam logic [15:0] BURST_W1 = 16'h4F14;
 
@@ -82,7 +82,7 @@ module condax_ctrl (
     DS_INIT, DS_E0, DS_E1, DS_BS, DS_BSR, DS_L2, DS_L2E, DS_BS2, DS_BS2R, DS_END,
     LV_INIT, LV_VS, LV_END,
     DU_INIT, DU_PM, DU_PP, DU_ITER, DU_D1, DU_D2, DU_D3,
-    DU_S1, DU_S2, DU_S3, DU_S4, DU_S5, DU_S6, DU_NEXT, DU_END,
+    DU_S1, DU_S2, DU_S3, DU_S4, DU_S5, DU_S6, DU_NEXT, DU_SCAN, DU_FIT, DU_END,
     RD_INIT, RD_CPT, RD_CR, RD_REG, RD_V0, RD_VSI, RD_VUP, RD_VUPR, RD_VDN, RD_VDNR,
     RD_VEND, RD_FL, RD_FLR, RD_FR, RD_FRR, RD_SLIP0, RD_SLIPS, RD_END,
     TR_RUN
@@ -194,8 +194,15 @@ module condax_ctrl (
   logic [2:0]  fpos [8];
   logic [7:0]  lane_ok;
   logic [1:0]  phase;
-  logic [3:0]  dcode [8];
-  logic [3:0]  scode [8];
+  logic        sub;
+  logic [3:0]  fd;
+  logic [3:0]  fit [8];
+  logic [3:0]  x0 [8];
+  logic signed [32:0] ya [8];
+  logic signed [32:0] yb [8];
+  logic signed [32:0] slope [8];
+  logic signed [39:0] best [8];
+  logic [7:0]  sat_l;
   logic [5:0]  vr1 [8];
   logic [5:0]  vf1 [8];
   logic [5:0]  vr2 [8];
@@ -266,10 +273,10 @@ module condax_ctrl (
   logic [6:0]  ch_code;
   logic        ch_ok;
   always @(*) begin
-    logic signed [11:0] ce, c, s, d, best;
+    logic signed [11:0] ce, c, s, d, dbest;
     s    = $signed({4'd0, s_int});
     ce   = cpar ? $signed({5'd0, c00}) - 2 * s : $signed({5'd0, c00});
-    best = 12'sd2047;
+    dbest = 12'sd2047;
     ch_odd    = 1'b0;
     ch_launch = 2'b00;
     ch_code   = 7'd64;
@@ -279,8 +286,8 @@ module condax_ctrl (
         for (int k = -2; k <= 1; k++) begin
           c = ce + 12'(2 * sg) * s + 12'(m) * s + 12'(4 * k) * s;
           d = (c > 12'sd64) ? c - 12'sd64 : 12'sd64 - c;
-          if (c >= 0 && c <= 12'sd127 && d < best) begin
-            best      = d;
+          if (c >= 0 && c <= 12'sd127 && d < dbest) begin
+            dbest     = d;
             ch_odd    = (sg == 1);
             ch_launch = (m == 1) ? 2'b01 : (m == -1) ? 2'b10 : 2'b00;
             ch_code   = c[6:0];
@@ -342,6 +349,15 @@ module condax_ctrl (
     x = w[{2'b00, s} +: 16];
     y = w[{2'b00, s} + 6'd16 +: 16];
     return (x == BURST_W0) || (x == BURST_W1) || (y == BURST_W0) || (y == BURST_W1);
+  endfunction
+
+  // A sample that read 1 reads 0 now: a falling edge crossed (later sampling)
+  function automatic logic fell(input logic [7:0] now, input logic [7:0] was);
+    return |(was & ~now);
+  endfunction
+  // A sample that read 0 reads 1 now: a falling edge crossed (earlier sampling)
+  function automatic logic rose(input logic [7:0] now, input logic [7:0] was);
+    return |(~was & now);
   endfunction
 
   // Step budget
@@ -455,6 +471,9 @@ module condax_ctrl (
       xcode    <= 7'd64;
       lane_ok  <= 8'd0;
       phase    <= 2'd0;
+      sub      <= 1'b0;
+      fd       <= 4'd0;
+      sat_l    <= 8'd0;
       ci       <= 5'd0;
       cpass    <= 17'd0;
       rlo      <= 10'sd0;
@@ -469,8 +488,8 @@ module condax_ctrl (
       viter    <= 3'd0;
       si       <= 4'd0;
       found    <= 8'd0;
-      gen_st   <= 7'h7F;
-      gen_w    <= 16'd0;
+      gen_st   <= 7'h0C;
+      gen_w    <= BURST_W0;
       chk_n    <= 2'd0;
       for (int i = 0; i < 8; i++) begin
         pd_r[i]   <= RST_PD;
@@ -490,8 +509,12 @@ module condax_ctrl (
         pm[i]     <= 4'd0;
         rpos[i]   <= 3'd0;
         fpos[i]   <= 3'd0;
-        dcode[i]  <= 4'd0;
-        scode[i]  <= 4'd0;
+        fit[i]    <= 4'd0;
+        x0[i]     <= 4'd0;
+        ya[i]     <= 33'sd0;
+        yb[i]     <= 33'sd0;
+        slope[i]  <= 33'sd0;
+        best[i]   <= 40'sd0;
         vr1[i]    <= 6'd0;
         vf1[i]    <= 6'd0;
         vr2[i]    <= 6'd0;
@@ -535,7 +558,10 @@ module condax_ctrl (
               case (ra[2:0])
                 3'd0: begin
                   traf <= reg_wdata[3:2];
-                  if (reg_wdata[0]) start_req <= 1'b1;
+                  if (reg_wdata[0]) begin
+                    start_req <= 1'b1;
+                    busy      <= 1'b1;
+                  end
                 end
                 3'd1: begin
                   if (reg_wdata[1]) done_r <= 1'b0;
@@ -565,8 +591,8 @@ module condax_ctrl (
         gen_st <= g[22:16];
         gen_w  <= g[15:0];
       end else begin
-        gen_st <= 7'h7F;
-        gen_w  <= 16'd0;
+        gen_st <= 7'h0C;        // the state after the first word
+        gen_w  <= BURST_W0;
       end
 
       // Check the read PRBS7 on the aligned words
@@ -779,9 +805,9 @@ module condax_ctrl (
           m_code <= 7'd127;
           pret <= DS_E1; st <= PT_CALL;
         end
-        // Need a rotated pattern across the range
+        // Need a falling crossing inside the range
         DS_E1: begin
-          if (pat[0] == ref0) st <= S_FAIL;
+          if (!fell(pat[0], ref0)) st <= S_FAIL;
           else begin
             lo  <= 7'd0;
             hi  <= 7'd127;
@@ -790,7 +816,9 @@ module condax_ctrl (
             st  <= DS_BS;
           end
         end
-        // Find the first crossing on ck90
+        // Find the first falling-edge crossing on ck90
+        // Rising and falling crossings split by the duty error, so every
+        // launch times the falling edge alone.
         DS_BS: begin
           if (hi - lo > 7'd1) begin
             mid    <= 7'((8'(lo) + 8'(hi)) >> 1);
@@ -798,14 +826,14 @@ module condax_ctrl (
             pret <= DS_BSR; st <= PT_CALL;
           end else begin
             c00    <= hi;
-            cpar   <= (|((plo ^ phi) & 8'hAA)) && !(|((plo ^ phi) & 8'h55));
+            cpar   <= (|(plo & ~phi & 8'hAA)) && !(|(plo & ~phi & 8'h55));
             launch <= 2'b01;
             m_code <= hi;
             pret <= DS_L2; st <= PT_CALL;
           end
         end
         DS_BSR: begin
-          if (pat[0] == ref0) begin
+          if (!fell(pat[0], ref0)) begin
             lo  <= mid;
             plo <= pat[0];
           end else begin
@@ -821,7 +849,7 @@ module condax_ctrl (
           pret <= DS_L2E; st <= PT_CALL;
         end
         DS_L2E: begin
-          if (pat[0] != ref1) begin
+          if ((launch == 2'b01) ? fell(pat[0], ref1) : rose(pat[0], ref1)) begin
             lo <= (launch == 2'b01) ? c00 : 7'd0;
             hi <= (launch == 2'b01) ? 7'd127 : c00;
             st <= DS_BS2;
@@ -844,7 +872,7 @@ module condax_ctrl (
           end
         end
         DS_BS2R: begin
-          if ((pat[0] == ref1) == (launch == 2'b01)) lo <= mid;
+          if ((launch == 2'b01) ? !fell(pat[0], ref1) : rose(pat[0], ref1)) lo <= mid;
           else hi <= mid;
           st <= DS_BS2;
         end
@@ -930,20 +958,20 @@ module condax_ctrl (
               if (r[q]) rpos[i] <= 3'(2 * q + (sl_odd ? 1 : 0));
               if (f[q]) fpos[i] <= 3'(2 * q + (sl_odd ? 1 : 0));
             end
-            dcode[i] <= 4'd0;
-            scode[i] <= 4'd0;
           end
           lane_ok <= ok;
+          sat_l   <= 8'd0;
           phase   <= 2'd0;
-          sbit    <= 3'd3;
+          sub     <= 1'b0;
           st      <= state_t'((ok == 8'd0) ? S_FAIL : DU_ITER);
         end
-        // Try the next bit of duty (phases 0 and 2) or slew (phase 1)
+        // Measure at the trial codes: duty at 4 and 12 (phase 0), slew at 4
+        // and 12 (phase 1), duty at its fitted code (phase 2)
         DU_ITER: begin
           for (int i = 0; i < 8; i++) begin
             if (lane_ok[i]) begin
-              if (phase == 2'd1) slew_r[i] <= scode[i] | (4'd1 << sbit);
-              else               duty_r[i] <= dcode[i] | (4'd1 << sbit);
+              if (phase == 2'd1) slew_r[i] <= sub ? 4'd12 : 4'd4;
+              else if (phase == 2'd0) duty_r[i] <= sub ? 4'd12 : 4'd4;
             end
           end
           m_restart <= 1'b1;
@@ -963,11 +991,15 @@ module condax_ctrl (
           end
           vs_ret <= DU_D3; st <= VS_INIT;
         end
-        // Keep the bit while the high time is not the longer
+        // Their sum less twice the 50% code grows with the high time
         DU_D3: begin
-          for (int i = 0; i < 8; i++)
-            if (lane_ok[i] && ({1'b0, vr1[i]} + {1'b0, vs_code[i]} <= {k50[i], 1'b0}))
-              dcode[i] <= dcode[i] | (4'd1 << sbit);
+          for (int i = 0; i < 8; i++) begin
+            logic signed [8:0] y;
+            y = $signed({3'd0, vr1[i]}) + $signed({3'd0, vs_code[i]}) - $signed({2'd0, k50[i], 1'b0});
+            if (phase == 2'd0 && !sub) ya[i] <= 33'(y);
+            else if (phase == 2'd0)    yb[i] <= 33'(y);
+            else                       ya[i] <= 33'(y);
+          end
           st <= DU_NEXT;
         end
         // Slew: both samples' levels before and after the crossing
@@ -998,38 +1030,63 @@ module condax_ctrl (
           end
           vs_ret <= DU_S6; st <= VS_INIT;
         end
-        // Keep the bit while the edges are not faster than the target
+        // Swing over the window, both edges, against the target: dv SCALE - K a
         DU_S6: begin
           for (int i = 0; i < 8; i++) begin
             logic signed [8:0]  dv;
-            logic signed [26:0] lhs, rhs;
             logic               sat;
             dv  = $signed({3'd0, vr2[i]}) - $signed({3'd0, vr1[i]})
                 + $signed({3'd0, vf1[i]}) - $signed({3'd0, vs_code[i]});
-            lhs = 27'(dv) * $signed({11'd0, scale_r});
-            rhs = $signed(27'(SLEW_K)) * $signed({19'd0, a_codes});
-            // A sample beyond 20 to 80% means an edge faster than measured
+            // A sample beyond 20 to 80% makes the swing read short
             sat = (vr1[i] < k20[i]) || (vf1[i] > k80[i]) || (vr2[i] > k80[i]) || (vs_code[i] < k20[i]);
-            if (lane_ok[i] && !sat && lhs <= rhs) scode[i] <= scode[i] | (4'd1 << sbit);
+            if (sat) sat_l[i] <= 1'b1;
+            if (!sub) ya[i] <= 33'(dv) * $signed({17'd0, scale_r}) - $signed(33'(SLEW_K)) * $signed({25'd0, a_codes});
+            else      yb[i] <= 33'(dv) * $signed({17'd0, scale_r}) - $signed(33'(SLEW_K)) * $signed({25'd0, a_codes});
           end
           st <= DU_NEXT;
         end
+        // Second code of the pair, or the fit
         DU_NEXT: begin
-          if (sbit != 3'd0) begin
-            sbit <= sbit - 3'd1;
-            st   <= DU_ITER;
+          if (phase != 2'd2 && !sub) begin
+            sub <= 1'b1;
+            st  <= DU_ITER;
           end else begin
             for (int i = 0; i < 8; i++) begin
-              if (lane_ok[i]) begin
-                if (phase == 2'd1) slew_r[i] <= scode[i];
-                else               duty_r[i] <= dcode[i];
-              end
-              dcode[i] <= 4'd0;
+              if (phase != 2'd2) slope[i] <= yb[i] - ya[i];
+              x0[i]   <= (phase == 2'd2) ? duty_r[i] : 4'd4;
+              best[i] <= {1'b0, {39{1'b1}}};
             end
-            sbit  <= 3'd3;
-            phase <= phase + 2'd1;
-            st    <= state_t'((phase == 2'd2) ? DU_END : DU_ITER);
+            fd <= 4'd0;
+            st <= DU_SCAN;
           end
+        end
+        // Scan the codes for the zero of the line through the pair
+        DU_SCAN: begin
+          for (int i = 0; i < 8; i++) begin
+            logic signed [39:0] e;
+            e = 40'(ya[i]) * 40'sd8 + 40'(slope[i]) * ($signed({36'd0, fd}) - $signed({36'd0, x0[i]}));
+            if (e < 0) e = -e;
+            if (e < best[i]) begin
+              best[i] <= e;
+              fit[i]  <= fd;
+            end
+          end
+          fd <= fd + 4'd1;
+          if (fd == 4'd15) st <= DU_FIT;
+        end
+        // Take the fit where the line rises with the code
+        DU_FIT: begin
+          for (int i = 0; i < 8; i++) begin
+            if (lane_ok[i] && slope[i] > 0) begin
+              if (phase == 2'd1) slew_r[i] <= fit[i];
+              else               duty_r[i] <= fit[i];
+            end else if (lane_ok[i]) begin
+              lane_ok[i] <= 1'b0;
+            end
+          end
+          sub   <= 1'b0;
+          phase <= phase + 2'd1;
+          st    <= state_t'((phase == 2'd2) ? DU_END : DU_ITER);
         end
         DU_END: begin
           for (int i = 0; i < 8; i++) begin
@@ -1040,7 +1097,7 @@ module condax_ctrl (
             vre_r[i] <= RST_VREF;
             vro_r[i] <= RST_VREF;
           end
-          if (lane_ok != 8'hFF) tmo <= tmo | tmo_bit(4'd6);
+          if ((lane_ok & ~sat_l) != 8'hFF) tmo <= tmo | tmo_bit(4'd6);
           m_stop <= 1'b1;
           mode   <= M_IDLE;
           st     <= S_NEXT;
