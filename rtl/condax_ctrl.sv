@@ -44,7 +44,7 @@ module condax_ctrl (
   // Vref codes the steps use
   localparam logic [5:0] VREF_PD  = 6'd4;    // 0.5003 VDDQ, the pull-down's VDDQ/2
   localparam logic [5:0] VREF_MID = 6'd39;   // 0.7475 VDDQ, mid-swing
-  localparam logic [17:0] LV_DEF  = {6'd18, 6'd39, 6'd61};
+  localparam logic [18:0] LV_DEF  = {6'd18, 7'd79, 6'd61};   // VOL 0.5 VDDQ
 
   // Waits, in clk cycles
   localparam logic [7:0] ZQ_SETTLE   = 8'd8;
@@ -82,7 +82,7 @@ module condax_ctrl (
     DS_INIT, DS_E0, DS_E1, DS_BS, DS_BSR, DS_L2, DS_L2E, DS_BS2, DS_BS2R, DS_END,
     LV_INIT, LV_VS, LV_END,
     DU_INIT, DU_PM, DU_PP, DU_ITER, DU_D1, DU_D2, DU_D3,
-    DU_S1, DU_S2, DU_S3, DU_S4, DU_S5, DU_S6, DU_NEXT, DU_SCAN, DU_FIT, DU_END,
+    DU_S1, DU_S2, DU_S3, DU_SM1, DU_SM2, DU_SM3, DU_S4, DU_S5, DU_S6, DU_NEXT, DU_SCAN, DU_FIT, DU_END,
     RD_INIT, RD_CPT, RD_CR, RD_REG, RD_V0, RD_VSI, RD_VUP, RD_VUPR, RD_VDN, RD_VDNR,
     RD_VEND, RD_FL, RD_FLR, RD_FR, RD_FRR, RD_SLIP0, RD_SLIPS, RD_END,
     TR_RUN
@@ -186,6 +186,7 @@ module condax_ctrl (
   logic [6:0]  xcode;
   // levels
   logic [5:0]  k20 [8];
+  logic [6:0]  k50x2 [8];            // twice the 50% code
   logic [5:0]  k50 [8];
   logic [5:0]  k80 [8];
   // duty and slew
@@ -201,11 +202,14 @@ module condax_ctrl (
   logic signed [32:0] ya [8];
   logic signed [32:0] yb [8];
   logic signed [32:0] slope [8];
+  logic signed [32:0] dslope [8];
   logic signed [39:0] best [8];
   logic [7:0]  sat_l;
   logic [5:0]  vr1 [8];
   logic [5:0]  vf1 [8];
   logic [5:0]  vr2 [8];
+  logic [5:0]  vrm [8];
+  logic [5:0]  vfm [8];
   // read
   logic [4:0]  ci;
   logic [16:0] cpass;
@@ -233,7 +237,12 @@ module condax_ctrl (
 
   // ---------------------------------------------------------------- arithmetic
   logic [7:0] a_codes;          // half-width of the slew window, in delay codes
-  assign a_codes = (s_int[7:3] < 5'd2) ? 8'd2 : {3'd0, s_int[7:3]};
+  logic [7:0] a3;
+  assign a3      = {4'd0, s_int[7:4]} + {5'd0, s_int[7:5]};
+  assign a_codes = (a3 < 8'd2) ? 8'd2 : a3;   // about 3 S / 32, 30 ps
+  // Half-width that brackets every bit's edges about the crossing: S / 4, a quarter UI
+  logic [7:0] a_pos;
+  assign a_pos = {2'd0, s_int[7:2]};
 
   // Clamp a delay code
   function automatic logic [6:0] clamp7(input logic signed [10:0] v);
@@ -342,6 +351,24 @@ module condax_ctrl (
       end
     end
   end
+
+  // Rising swing of one edge over 2a from samples at -a, 0 and +a: {ok, swing}
+  function automatic logic [10:0] edge_swing(input logic [5:0] v1, input logic [5:0] vm,
+                                             input logic [5:0] v2, input logic [5:0] l20,
+                                             input logic [5:0] l80);
+    logic signed [9:0] s1, sm, s2;
+    logic in1, inm, in2;
+    s1  = $signed({4'd0, v1});
+    sm  = $signed({4'd0, vm});
+    s2  = $signed({4'd0, v2});
+    in1 = (v1 >= l20) && (v1 <= l80);
+    inm = (vm >= l20) && (vm <= l80);
+    in2 = (v2 >= l20) && (v2 <= l80);
+    if (in1 && in2) return {1'b1, s2 - s1};
+    if (inm && in2) return {1'b1, (s2 - sm) <<< 1};
+    if (in1 && inm) return {1'b1, (sm - s1) <<< 1};
+    return {1'b0, s2 - s1};
+  endfunction
 
   // Burst start found in a captured window
   function automatic logic burst_at(input logic [47:0] w, input logic [3:0] s);
@@ -503,8 +530,9 @@ module condax_ctrl (
         pcode[i]  <= 6'd0;
         vs_code[i] <= 6'd0;
         dmask[i]  <= 8'h55;
-        k20[i]    <= LV_DEF[17:12];
-        k50[i]    <= LV_DEF[11:6];
+        k20[i]    <= LV_DEF[18:13];
+        k50x2[i]  <= LV_DEF[12:6];
+        k50[i]    <= 6'd40;
         k80[i]    <= LV_DEF[5:0];
         pm[i]     <= 4'd0;
         rpos[i]   <= 3'd0;
@@ -514,10 +542,13 @@ module condax_ctrl (
         ya[i]     <= 33'sd0;
         yb[i]     <= 33'sd0;
         slope[i]  <= 33'sd0;
+        dslope[i] <= 33'sd0;
         best[i]   <= 40'sd0;
         vr1[i]    <= 6'd0;
         vf1[i]    <= 6'd0;
         vr2[i]    <= 6'd0;
+        vrm[i]    <= 6'd0;
+        vfm[i]    <= 6'd0;
         ue_lo[i]  <= 8'sd0;
         ue_hi[i]  <= 8'sd0;
         uo_lo[i]  <= 8'sd0;
@@ -907,10 +938,11 @@ module condax_ctrl (
         // Back-compute VOL and the 20, 50 and 80% codes
         LV_END: begin
           for (int i = 0; i < 8; i++) begin
-            logic [17:0] lv;
+            logic [18:0] lv;
             lv = (vs_any0[i] && vs_any1[i]) ? levels_of(vs_code[i]) : LV_DEF;
-            k20[i]   <= lv[17:12];
-            k50[i]   <= lv[11:6];
+            k20[i]   <= lv[18:13];
+            k50x2[i] <= lv[12:6];
+            k50[i]   <= lv[12:7] + {5'd0, lv[6]};
             k80[i]   <= lv[5:0];
             vre_r[i] <= RST_VREF;
             vro_r[i] <= RST_VREF;
@@ -932,7 +964,7 @@ module condax_ctrl (
               if (sl_odd) vro_r[i] <= k50[i];
               else        vre_r[i] <= k50[i];
             end
-            m_restart <= 1'b1; m_code <= clamp7(11'(xcode) - 11'(a_codes));
+            m_restart <= 1'b1; m_code <= clamp7(11'(xcode) - 11'(a_pos));
             m_settle <= CODE_SETTLE; m_skip <= SKIP_W; m_nwords <= 3'd4;
             m_prbs <= 1'b0; m_dram <= 1'b0;
             pret <= DU_PM; st <= PT_CALL;
@@ -942,7 +974,7 @@ module condax_ctrl (
           for (int i = 0; i < 8; i++)
             pm[i] <= sl_odd ? {pat[i][7], pat[i][5], pat[i][3], pat[i][1]}
                             : {pat[i][6], pat[i][4], pat[i][2], pat[i][0]};
-          m_code <= clamp7(11'(xcode) + 11'(a_codes));
+          m_code <= clamp7(11'(xcode) + 11'(a_pos));
           pret <= DU_PP; st <= PT_CALL;
         end
         DU_PP: begin
@@ -992,10 +1024,12 @@ module condax_ctrl (
           vs_ret <= DU_D3; st <= VS_INIT;
         end
         // Their sum less twice the 50% code grows with the high time
+        // Each search reads half a code low on average: the sum takes 1 back.
         DU_D3: begin
           for (int i = 0; i < 8; i++) begin
             logic signed [8:0] y;
-            y = $signed({3'd0, vr1[i]}) + $signed({3'd0, vs_code[i]}) - $signed({2'd0, k50[i], 1'b0});
+            y = $signed({3'd0, vr1[i]}) + $signed({3'd0, vs_code[i]}) + 9'sd1
+              - $signed({2'd0, k50x2[i]});
             if (phase == 2'd0 && !sub) ya[i] <= 33'(y);
             else if (phase == 2'd0)    yb[i] <= 33'(y);
             else                       ya[i] <= 33'(y);
@@ -1016,6 +1050,22 @@ module condax_ctrl (
         end
         DU_S3: begin
           for (int i = 0; i < 8; i++) vf1[i] <= vs_code[i];
+          m_restart <= 1'b1; m_code <= xcode;
+          pret <= DU_SM1; st <= PT_CALL;
+        end
+        DU_SM1: begin
+          for (int i = 0; i < 8; i++) dmask[i] <= 8'd1 << rpos[i];
+          vs_ret <= DU_SM2; st <= VS_INIT;
+        end
+        DU_SM2: begin
+          for (int i = 0; i < 8; i++) begin
+            vrm[i]   <= vs_code[i];
+            dmask[i] <= 8'd1 << fpos[i];
+          end
+          vs_ret <= DU_SM3; st <= VS_INIT;
+        end
+        DU_SM3: begin
+          for (int i = 0; i < 8; i++) vfm[i] <= vs_code[i];
           m_restart <= 1'b1; m_code <= clamp7(11'(xcode) + 11'(a_codes));
           pret <= DU_S4; st <= PT_CALL;
         end
@@ -1031,15 +1081,18 @@ module condax_ctrl (
           vs_ret <= DU_S6; st <= VS_INIT;
         end
         // Swing over the window, both edges, against the target: dv SCALE - K a
+        // Each edge takes the widest pair of its three samples that lie inside
+        // 20 to 80% (a sample beyond reads the swing short), scaled to 2a; one
+        // edge with no such pair lets the other count twice, and a bit with
+        // neither fails.
         DU_S6: begin
           for (int i = 0; i < 8; i++) begin
-            logic signed [8:0]  dv;
-            logic               sat;
-            dv  = $signed({3'd0, vr2[i]}) - $signed({3'd0, vr1[i]})
-                + $signed({3'd0, vf1[i]}) - $signed({3'd0, vs_code[i]});
-            // A sample beyond 20 to 80% makes the swing read short
-            sat = (vr1[i] < k20[i]) || (vf1[i] > k80[i]) || (vr2[i] > k80[i]) || (vs_code[i] < k20[i]);
-            if (sat) sat_l[i] <= 1'b1;
+            logic signed [9:0] dr, df, dv;
+            logic              rok, fok;
+            {rok, dr} = edge_swing(vr1[i], vrm[i], vr2[i], k20[i], k80[i]);
+            {fok, df} = edge_swing(vs_code[i], vfm[i], vf1[i], k20[i], k80[i]);
+            dv = (rok && fok) ? dr + df : rok ? dr + dr : df + df;
+            if (!rok && !fok) sat_l[i] <= 1'b1;
             if (!sub) ya[i] <= 33'(dv) * $signed({17'd0, scale_r}) - $signed(33'(SLEW_K)) * $signed({25'd0, a_codes});
             else      yb[i] <= 33'(dv) * $signed({17'd0, scale_r}) - $signed(33'(SLEW_K)) * $signed({25'd0, a_codes});
           end
@@ -1052,7 +1105,8 @@ module condax_ctrl (
             st  <= DU_ITER;
           end else begin
             for (int i = 0; i < 8; i++) begin
-              if (phase != 2'd2) slope[i] <= yb[i] - ya[i];
+              if (phase == 2'd0) dslope[i] <= yb[i] - ya[i];
+              slope[i] <= (phase == 2'd2) ? dslope[i] : yb[i] - ya[i];
               x0[i]   <= (phase == 2'd2) ? duty_r[i] : 4'd4;
               best[i] <= {1'b0, {39{1'b1}}};
             end
@@ -1077,7 +1131,7 @@ module condax_ctrl (
         // Take the fit where the line rises with the code
         DU_FIT: begin
           for (int i = 0; i < 8; i++) begin
-            if (lane_ok[i] && slope[i] > 0) begin
+            if (lane_ok[i] && slope[i] > 0 && !(phase == 2'd1 && sat_l[i])) begin
               if (phase == 2'd1) slew_r[i] <= fit[i];
               else               duty_r[i] <= fit[i];
             end else if (lane_ok[i]) begin
@@ -1097,7 +1151,7 @@ module condax_ctrl (
             vre_r[i] <= RST_VREF;
             vro_r[i] <= RST_VREF;
           end
-          if ((lane_ok & ~sat_l) != 8'hFF) tmo <= tmo | tmo_bit(4'd6);
+          if (lane_ok != 8'hFF) tmo <= tmo | tmo_bit(4'd6);
           m_stop <= 1'b1;
           mode   <= M_IDLE;
           st     <= S_NEXT;
@@ -1301,9 +1355,10 @@ module condax_ctrl (
               ds_ok   <= 1'b0;
             end
             4'd5: for (int i = 0; i < 8; i++) begin
-              k20[i] <= LV_DEF[17:12];
-              k50[i] <= LV_DEF[11:6];
-              k80[i] <= LV_DEF[5:0];
+              k20[i]   <= LV_DEF[18:13];
+              k50x2[i] <= LV_DEF[12:6];
+              k50[i]   <= 6'd40;
+              k80[i]   <= LV_DEF[5:0];
             end
             4'd6: for (int i = 0; i < 8; i++) begin
               slew_r[i] <= RST_SLEW;
