@@ -143,7 +143,7 @@ module condax_ctrl (
   // ---------------------------------------------------------------- votes
   // Count of bit i at position p mod 8, over 2 nwords samples
   function automatic logic [3:0] cnt_of(input logic [255:0] c, input int i, input int p);
-    return c[32*i + 4*p +: 4];
+    cnt_of = c[32*i + 4*p +: 4];
   endfunction
 
   logic [7:0] pat [8];       // majority at each position mod 8
@@ -246,21 +246,21 @@ module condax_ctrl (
 
   // Clamp a delay code
   function automatic logic [6:0] clamp7(input logic signed [10:0] v);
-    if (v < 0) return 7'd0;
-    if (v > 11'sd127) return 7'd127;
-    return v[6:0];
+    if (v < 0)             clamp7 = 7'd0;
+    else if (v > 11'sd127) clamp7 = 7'd127;
+    else                   clamp7 = v[6:0];
   endfunction
 
   // Clamp a Vref code
   function automatic logic [5:0] code6(input logic signed [7:0] v);
-    if (v < 0) return 6'd0;
-    if (v > 8'sd63) return 6'd63;
-    return v[5:0];
+    if (v < 0)            code6 = 6'd0;
+    else if (v > 8'sd63)  code6 = 6'd63;
+    else                  code6 = v[5:0];
   endfunction
 
   // Coarse grid code of the read step
   function automatic logic signed [9:0] coarse(input logic [4:0] k);
-    return (k == 5'd16) ? 10'sd127 : $signed({2'b00, k, 3'b000});
+    coarse = (k == 5'd16) ? 10'sd127 : $signed({2'b00, k, 3'b000});
   endfunction
 
   // Map a code one UI away back into the delay range
@@ -268,12 +268,12 @@ module condax_ctrl (
   assign two_s = $signed({1'b0, s_int, 1'b0});
   function automatic logic signed [9:0] real_code(input logic signed [9:0] v,
                                                   input logic signed [9:0] ui);
-    if (v > 10'sd127) return v - ui;
-    if (v < 10'sd0)   return v + ui;
-    return v;
+    if (v > 10'sd127)    real_code = v - ui;
+    else if (v < 10'sd0) real_code = v + ui;
+    else                 real_code = v;
   endfunction
   function automatic logic in_range(input logic signed [9:0] v);
-    return (v >= 10'sd0) && (v <= 10'sd127);
+    in_range = (v >= 10'sd0) && (v <= 10'sd127);
   endfunction
 
   // Choose the slicer and launch whose crossing lies nearest mid-range
@@ -364,10 +364,10 @@ module condax_ctrl (
     in1 = (v1 >= l20) && (v1 <= l80);
     inm = (vm >= l20) && (vm <= l80);
     in2 = (v2 >= l20) && (v2 <= l80);
-    if (in1 && in2) return {1'b1, s2 - s1};
-    if (inm && in2) return {1'b1, (s2 - sm) <<< 1};
-    if (in1 && inm) return {1'b1, (sm - s1) <<< 1};
-    return {1'b0, s2 - s1};
+    if (in1 && in2)      edge_swing = {1'b1, s2 - s1};
+    else if (inm && in2) edge_swing = {1'b1, (s2 - sm) <<< 1};
+    else if (in1 && inm) edge_swing = {1'b1, (sm - s1) <<< 1};
+    else                 edge_swing = {1'b0, s2 - s1};
   endfunction
 
   // Burst start found in a captured window
@@ -375,16 +375,16 @@ module condax_ctrl (
     logic [15:0] x, y;
     x = w[{2'b00, s} +: 16];
     y = w[{2'b00, s} + 6'd16 +: 16];
-    return (x == BURST_W0) || (x == BURST_W1) || (y == BURST_W0) || (y == BURST_W1);
+    burst_at = (x == BURST_W0) || (x == BURST_W1) || (y == BURST_W0) || (y == BURST_W1);
   endfunction
 
   // A sample that read 1 reads 0 now: a falling edge crossed (later sampling)
   function automatic logic fell(input logic [7:0] now, input logic [7:0] was);
-    return |(was & ~now);
+    fell = |(was & ~now);
   endfunction
   // A sample that read 0 reads 1 now: a falling edge crossed (earlier sampling)
   function automatic logic rose(input logic [7:0] now, input logic [7:0] was);
-    return |(~was & now);
+    rose = |(~was & now);
   endfunction
 
   // Step budget
@@ -404,13 +404,13 @@ module condax_ctrl (
   // Time-out flag of a step
   function automatic logic [5:0] tmo_bit(input logic [3:0] s);
     case (s)
-      4'd1:    return 6'b000001;
-      4'd3:    return 6'b000010;
-      4'd4:    return 6'b000100;
-      4'd5:    return 6'b001000;
-      4'd6:    return 6'b010000;
-      4'd7:    return 6'b100000;
-      default: return 6'b000000;
+      4'd1:    tmo_bit = 6'b000001;
+      4'd3:    tmo_bit = 6'b000010;
+      4'd4:    tmo_bit = 6'b000100;
+      4'd5:    tmo_bit = 6'b001000;
+      4'd6:    tmo_bit = 6'b010000;
+      4'd7:    tmo_bit = 6'b100000;
+      default: tmo_bit = 6'b000000;
     endcase
   endfunction
 
@@ -985,7 +985,7 @@ module condax_ctrl (
                         : {pat[i][6], pat[i][4], pat[i][2], pat[i][0]};
             r  = ~pm[i] & p4;
             f  = pm[i] & ~p4;
-            ok[i] = $onehot(r) && $onehot(f);
+            ok[i] = (r != 4'd0) && ((r & (r - 4'd1)) == 4'd0) && (f != 4'd0) && ((f & (f - 4'd1)) == 4'd0);
             for (int q = 0; q < 4; q++) begin
               if (r[q]) rpos[i] <= 3'(2 * q + (sl_odd ? 1 : 0));
               if (f[q]) fpos[i] <= 3'(2 * q + (sl_odd ? 1 : 0));

@@ -14,12 +14,12 @@ function automatic logic [22:0] prbs7_step(input logic [6:0] s);
     w[j] = b;
     st   = {st[5:0], b};
   end
-  return {st, w};
+  prbs7_step = {st, w};
 endfunction
 
 // Take the state from a word's last seven bits (word bits 15:9)
 function automatic logic [6:0] prbs7_lock(input logic [6:0] w);
-  return {w[0], w[1], w[2], w[3], w[4], w[5], w[6]};
+  prbs7_lock = {w[0], w[1], w[2], w[3], w[4], w[5], w[6]};
 endfunction
 
 // Count ones in a word
@@ -27,5 +27,5 @@ function automatic logic [4:0] ones16(input logic [15:0] w);
   logic [4:0] n;
   n = 5'd0;
   for (int j = 0; j < 16; j++) n = n + {4'd0, w[j]};
-  return n;
+  ones16 = n;
 endfunction

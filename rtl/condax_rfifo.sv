@@ -23,14 +23,14 @@ module condax_rfifo (
   logic [2:0]   rbin, rgray, wgray_r1, wgray_r2;
 
   function automatic logic [2:0] gray(input logic [2:0] b);
-    return b ^ (b >> 1);
+    gray = b ^ (b >> 1);
   endfunction
 
   // Pair two rclk words into one 16-bit word a bit
   function automatic logic [127:0] pair(input logic [63:0] older, input logic [63:0] newer);
     logic [127:0] p;
     for (int i = 0; i < 8; i++) p[16*i +: 16] = {newer[8*i +: 8], older[8*i +: 8]};
-    return p;
+    pair = p;
   endfunction
 
   // Write at rclk, dropping a word when full

@@ -1,12 +1,4 @@
-"""Levels table for the logic: rtl/condax_levels.svh from the DAC equation.
-
-The levels step reads the pad's low level with two of our ODT legs on (VOL2)
-as the highest Vref code k2 that the slicer still sees below the pad. This
-script turns k2 into the low level without the two legs and into the 20%,
-50% and 80% Vref codes of the swing from VOL to VDDQ, for every k2.
-
-    python3 rtl/gen_levels.py > rtl/condax_levels.svh
-"""
+"""Levels table for the logic."""
 
 DAC0, DAC1 = 0.472, 0.007063   # Vref / VDDQ = DAC0 + DAC1 k
 LEGS2 = 1.0 / 3.0              # pull-down / two legs: 40 ohm against 120 ohm after calibration

@@ -60,6 +60,18 @@ module check_tb;
     status = s;
   endtask
 
+  // Report each step's cycles as it ends
+  integer step_start = 0, ncyc = 0;
+  logic [3:0] step_q = 4'd0;
+  always @(posedge clk) begin
+    ncyc = ncyc + 1;
+    if (dut.step !== step_q) begin
+      if (step_q != 4'd0) $display("check:   step %0d took %0d cycles", step_q, ncyc - step_start);
+      step_start = ncyc;
+      step_q = dut.step;
+    end
+  end
+
   logic [15:0] v, status, cyl, cyh;
   logic [15:0] words [24];
   integer f0;
@@ -187,6 +199,31 @@ module check_tb;
     rd(8'h10, v); expect_eq("PD_CODE[0] keeps its reset value", v, 32);
     rd(8'h04, v); expect_eq("SCALE", v, 0);
     $display("check: case 5 %s", failures == f0 ? "passes" : "misses");
+
+    // ---------------------------------------------------------------- ff-like line
+    cases = cases + 1;
+    f0 = failures;
+    $display("check: case 6, training on a faster, shorter delay line (6.8 ps a code, 150 ps insertion)");
+    phy.ps_code = 6.8;
+    phy.ins = 150.0;
+    train(status);
+    rd(8'h05, cyl); rd(8'h06, cyh);
+    $display("check:   STATUS 0x%04h, %0d cycles", status, {cyh, cyl});
+    expect_eq("time-outs", status[7:2], 0);
+    expect_in("training cycles", {cyh, cyl}, 1, 10000);
+    rd(8'h04, v); $display("check:   SCALE %0d/256 (%.1f expected)", v, 312.5 / 6.8); expect_in("SCALE codes", v >> 8, 45, 47);
+    rd(8'h03, v); $display("check:   DQS_CODE %0d", v);
+    wr(8'h00, 16'h0008);
+    repeat (300) @(negedge clk);
+    for (int i = 0; i < 8; i++) begin
+      logic [15:0] e, n;
+      rd(8'h40 + i, e); rd(8'h48 + i, n);
+      if (i == 0) $display("check:   read PRBS7 bit 0: %0d errors in %0d words", e, n);
+      expect_eq("read errors", e, 0);
+      expect_in("read words checked", n, 200, 65535);
+    end
+    wr(8'h00, 16'h0000);
+    $display("check: case 6 %s", failures == f0 ? "passes" : "misses");
 
     $display("open_zq_timeouts = %0d", open_zq_timeouts);
     $display("cases = %0d", cases);

@@ -1,11 +1,7 @@
 // Behavioural slice stand-in
-// For the logic's own cases only: ideal edges and levels in place of the
-// transistors and the channel, in ps on one time base for strobe and data.
 `timescale 1ns / 1ps
 
 module phy_stub #(
-  parameter real PS_CODE = 8.47,   // delay line ps a code (tt)
-  parameter real INS     = 300.0,  // delay line insertion, ps
   parameter int  ODT_TRUE = 30,    // ODT code of 240 ohm a leg
   parameter real RTT     = 40.0    // DRAM termination, ohm
 ) (
@@ -32,6 +28,10 @@ module phy_stub #(
 
   localparam real UI = 625.0;
   localparam real Q  = 312.5;
+
+  // Delay line, set by the cases: ps a code and insertion (tt-like by default)
+  real ps_code = 8.47;
+  real ins     = 300.0;
 
   // Lane errors the training must find
   int  pd_true [8] = '{28, 29, 30, 31, 32, 33, 34, 35};
@@ -220,7 +220,7 @@ module phy_stub #(
       end
       if ((rise || fall) && dqs_en) begin
         fork
-          delayed(rise, INS + PS_CODE * dqs_code);
+          delayed(rise, ins + ps_code * dqs_code);
         join_none
       end
       // Wait to the next tick by its absolute time (a 312.5 ps step would round and drift)

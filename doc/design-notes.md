@@ -293,3 +293,29 @@ not kept; with 4 um, 150 mV at a 1.6 V common mode passes at every corner.
 5. First crosstalk setting (Cm/C 0.30, K 0.10) gave 110 ps worst-case loss;
    0.13/0.043 gave 49 ps; 0.10/0.033 gives 39 ps (kept).
 
+
+## The logic (rtl/)
+
+Failures met while building `condax_ctrl` on its behavioural stand-in
+(`rtl/tests/phy_stub.sv`, `make rtl-check`); no model or transistor run yet.
+
+1. The delay scale came out 34 codes for a line of 36.9 codes a half UI.
+   Cause: the duty error splits each crossing into a rising and a falling one
+   (20 ps apart on bit 0 of the stand-in), and the first search found the
+   falling one on ck90 but the rising one on ck0. Fix: every launch times the
+   falling-edge crossing alone (a sample that read 1 reads 0); 37 codes since.
+2. Duty and slew by a 4-bit search each (duty, slew, duty) ran out of their
+   2,500-cycle budget at 2,509 cycles. Cause: 12 Vref searches of 6 points for
+   each bit of each code. Fix: two codes a quantity (4 and 12) and a straight
+   line through them, then one more duty point with the first slope: about
+   1,950 cycles.
+3. Two bits (lane skew -10 and -20 ps) failed the slew fit at the fast code.
+   Cause: both samples of each edge, 25 ps either side of bit 0's crossing,
+   lay beyond 20 to 80% of the swing. Fix: a third sample at the crossing and
+   the widest pair of the three inside 20 to 80%.
+4. Yosys rejected `return` with a constant or a concatenation. Fix: every
+   function assigns its own name.
+5. The duty fit sat 0.6 code high. Cause: each Vref search reads the highest
+   code below the sample, half a code low on average, and the 50% code was
+   rounded. Fix: the sum takes 1 back and the levels table gives twice the
+   50% code.
