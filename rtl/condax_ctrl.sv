@@ -79,11 +79,11 @@ module condax_ctrl (
     VS_INIT, VS_TRIAL, VS_DEC,
     ZQ_TRIAL, ZQ_WAIT, ZQ_VOTE, ZQ_DEC, ZQ_END,
     PD_INIT, PD_TRIAL, PD_DEC, PD_END,
-    DS_INIT, DS_E0, DS_E1, DS_BS, DS_BSR, DS_L2, DS_L2E, DS_BS2, DS_BS2R, DS_END,
+    DS_INIT, DS_E0, DS_E1, DS_BS, DS_BSR, DS_L2, DS_L2E, DS_BS2, DS_BS2R, DS_CH, DS_END,
     LV_INIT, LV_VS, LV_END,
     DU_INIT, DU_PM, DU_PP, DU_ITER, DU_D1, DU_D2, DU_D3,
     DU_S1, DU_S2, DU_S3, DU_SM1, DU_SM2, DU_SM3, DU_S4, DU_S5, DU_S6, DU_NEXT, DU_SCAN, DU_FIT, DU_END,
-    RD_INIT, RD_CPT, RD_CR, RD_REG, RD_V0, RD_VSI, RD_VUP, RD_VUPR, RD_VDN, RD_VDNR,
+    RD_INIT, RD_CPT, RD_CR, RD_REG, RD_JOIN, RD_V0, RD_VSI, RD_VUP, RD_VUPR, RD_VDN, RD_VDNR,
     RD_VEND, RD_FL, RD_FLR, RD_FR, RD_FRR, RD_SLIP0, RD_SLIPS, RD_END,
     TR_RUN
   } state_t;
@@ -210,8 +210,17 @@ module condax_ctrl (
   logic [5:0]  vr2 [8];
   logic [5:0]  vrm [8];
   logic [5:0]  vfm [8];
+  // launch choice, one candidate a cycle
+  logic        ch_sg;
+  logic [1:0]  ch_m, ch_k;
+  logic signed [11:0] ch_best;
+  logic        ch_odd, ch_ok;
+  logic [1:0]  ch_launch;
+  logic [6:0]  ch_code;
   // read
   logic [4:0]  ci;
+  logic        rin, rbot, rg_ok;
+  logic signed [9:0] run_a, rblen, rg_lo, rg_hi, rb0, ra1;
   logic [16:0] cpass;
   logic signed [9:0] rlo, rhi, fl_lo, fl_hi, fr_lo, fr_hi, fmid;
   logic        rpass;
@@ -276,80 +285,18 @@ module condax_ctrl (
     in_range = (v >= 10'sd0) && (v <= 10'sd127);
   endfunction
 
-  // Choose the slicer and launch whose crossing lies nearest mid-range
-  logic        ch_odd;
-  logic [1:0]  ch_launch;
-  logic [6:0]  ch_code;
-  logic        ch_ok;
+  // Candidate crossing of the kept slicer: ce + (2 sg + m + 4 k) S
+  // sg 0 even, 1 odd; m -1, 0, 1 for launches 10, 00, 01; k -2 to 1 strobe cycles
+  logic signed [11:0] ch_c, ch_d;
   always @(*) begin
-    logic signed [11:0] ce, c, s, d, dbest;
+    logic signed [11:0] ce, s;
+    logic signed [4:0]  n;
     s    = $signed({4'd0, s_int});
-    ce   = cpar ? $signed({5'd0, c00}) - 2 * s : $signed({5'd0, c00});
-    dbest = 12'sd2047;
-    ch_odd    = 1'b0;
-    ch_launch = 2'b00;
-    ch_code   = 7'd64;
-    ch_ok     = 1'b0;
-    for (int sg = 0; sg < 2; sg++)
-      for (int m = -1; m <= 1; m++)
-        for (int k = -2; k <= 1; k++) begin
-          c = ce + 12'(2 * sg) * s + 12'(m) * s + 12'(4 * k) * s;
-          d = (c > 12'sd64) ? c - 12'sd64 : 12'sd64 - c;
-          if (c >= 0 && c <= 12'sd127 && d < dbest) begin
-            dbest     = d;
-            ch_odd    = (sg == 1);
-            ch_launch = (m == 1) ? 2'b01 : (m == -1) ? 2'b10 : 2'b00;
-            ch_code   = c[6:0];
-            ch_ok     = 1'b1;
-          end
-        end
-  end
-
-  // Find the longest passing run of the coarse read grid
-  logic signed [9:0] rg_lo, rg_hi;
-  logic              rg_ok;
-  always @(*) begin
-    logic signed [9:0] len, blen, a, b0, a1;
-    logic              inrun;
-    len   = 10'sd0;
-    b0    = 10'sd0;
-    a1    = 10'sd127;
-    rg_lo = 10'sd0;
-    rg_hi = 10'sd127;
-    rg_ok = 1'b0;
-    blen  = -10'sd1;
-    inrun = 1'b0;
-    a     = 10'sd0;
-    for (int k = 0; k < 17; k++) begin
-      if (cpass[k] && !inrun) begin
-        inrun = 1'b1;
-        a     = coarse(5'(k));
-      end
-      if (inrun && (k == 16 || !cpass[k + (k < 16 ? 1 : 0)])) begin
-        inrun = 1'b0;
-        len   = coarse(5'(k)) - a;
-        if (len > blen) begin
-          blen  = len;
-          rg_lo = a;
-          rg_hi = coarse(5'(k));
-          rg_ok = 1'b1;
-        end
-      end
-    end
-    // Join a run cut by both ends to its copy one UI away
-    if (cpass[0] && cpass[16] && !(&cpass) && ds_ok) begin
-      b0 = 10'sd0;
-      for (int k = 1; k < 17; k++)
-        if (cpass[k] && b0 == coarse(5'(k - 1))) b0 = coarse(5'(k));
-      a1 = 10'sd127;
-      for (int k = 15; k >= 0; k--)
-        if (cpass[k] && a1 == coarse(5'(k + 1))) a1 = coarse(5'(k));
-      len = b0 + two_s - a1;
-      if (two_s <= 10'sd135 && len > blen) begin
-        rg_lo = a1;
-        rg_hi = b0 + two_s;
-      end
-    end
+    ce   = cpar ? $signed({5'd0, c00}) - (s <<< 1) : $signed({5'd0, c00});
+    n    = $signed({4'd0, ch_sg}) <<< 1;
+    n    = n + $signed({3'd0, ch_m}) - 5'sd1 + ($signed({3'd0, ch_k}) <<< 2) - 5'sd8;
+    ch_c = ce + 12'(n) * s;
+    ch_d = (ch_c > 12'sd64) ? ch_c - 12'sd64 : 12'sd64 - ch_c;
   end
 
   // Rising swing of one edge over 2a from samples at -a, 0 and +a: {ok, swing}
@@ -501,6 +448,23 @@ module condax_ctrl (
       sub      <= 1'b0;
       fd       <= 4'd0;
       sat_l    <= 8'd0;
+      ch_sg    <= 1'b0;
+      ch_m     <= 2'd0;
+      ch_k     <= 2'd0;
+      ch_best  <= 12'sd2047;
+      ch_odd   <= 1'b0;
+      ch_ok    <= 1'b0;
+      ch_launch <= 2'b00;
+      ch_code  <= 7'd64;
+      rin      <= 1'b0;
+      rbot     <= 1'b0;
+      rg_ok    <= 1'b0;
+      run_a    <= 10'sd0;
+      rblen    <= 10'sd0;
+      rg_lo    <= 10'sd0;
+      rg_hi    <= 10'sd0;
+      rb0      <= 10'sd0;
+      ra1      <= 10'sd0;
       ci       <= 5'd0;
       cpass    <= 17'd0;
       rlo      <= 10'sd0;
@@ -898,8 +862,13 @@ module condax_ctrl (
             m_code <= 7'((8'(lo) + 8'(hi)) >> 1);
             pret <= DS_BS2R; st <= PT_CALL;
           end else begin
-            s_int <= (launch == 2'b01) ? {1'b0, hi - c00} : {1'b0, c00 - hi};
-            st    <= DS_END;
+            s_int   <= (launch == 2'b01) ? {1'b0, hi - c00} : {1'b0, c00 - hi};
+            ch_sg   <= 1'b0;
+            ch_m    <= 2'd0;
+            ch_k    <= 2'd0;
+            ch_best <= 12'sd2047;
+            ch_ok   <= 1'b0;
+            st      <= DS_CH;
           end
         end
         DS_BS2R: begin
@@ -907,7 +876,25 @@ module condax_ctrl (
           else hi <= mid;
           st <= DS_BS2;
         end
-        // Codes per half UI; keep the slicer and launch nearest mid-range
+        // Keep the slicer and launch whose crossing lies nearest mid-range
+        DS_CH: begin
+          if (ch_c >= 0 && ch_c <= 12'sd127 && ch_d < ch_best) begin
+            ch_best   <= ch_d;
+            ch_odd    <= ch_sg;
+            ch_launch <= (ch_m == 2'd2) ? 2'b01 : (ch_m == 2'd0) ? 2'b10 : 2'b00;
+            ch_code   <= ch_c[6:0];
+            ch_ok     <= 1'b1;
+          end
+          ch_k <= ch_k + 2'd1;
+          if (ch_k == 2'd3) begin
+            ch_m <= (ch_m == 2'd2) ? 2'd0 : ch_m + 2'd1;
+            if (ch_m == 2'd2) begin
+              ch_sg <= 1'b1;
+              if (ch_sg) st <= DS_END;
+            end
+          end
+        end
+        // Codes per half UI
         DS_END: begin
           if (s_int < 8'd4 || !ch_ok) st <= S_FAIL;
           else begin
@@ -1177,19 +1164,60 @@ module condax_ctrl (
         end
         RD_CR: begin
           cpass[ci] <= ~|(e_err_e | e_err_o);
-          if (ci == 5'd16) st <= RD_REG;
-          else begin
+          if (ci == 5'd16) begin
+            ci    <= 5'd0;
+            rin   <= 1'b0;
+            rbot  <= 1'b1;
+            rg_ok <= 1'b0;
+            rblen <= -10'sd1;
+            rb0   <= 10'sd0;
+            ra1   <= 10'sd127;
+            st    <= RD_REG;
+          end else begin
             ci <= ci + 5'd1;
             st <= RD_CPT;
           end
         end
-        // Take the longest passing run
+        // Scan the grid for the longest passing run, one point a cycle
         RD_REG: begin
+          logic signed [9:0] a, c;
+          logic              pass, last;
+          c    = coarse(ci);
+          pass = cpass[ci];
+          last = (ci == 5'd16) || !cpass[(ci == 5'd16) ? 5'd16 : ci + 5'd1];
+          a    = (pass && !rin) ? c : run_a;
+          if (pass && !rin) begin
+            rin   <= 1'b1;
+            run_a <= c;
+          end
+          if (pass && last) begin
+            rin <= 1'b0;
+            if (c - a > rblen) begin
+              rblen <= c - a;
+              rg_lo <= a;
+              rg_hi <= c;
+              rg_ok <= 1'b1;
+            end
+            if (ci == 5'd16) ra1 <= a;
+          end
+          // The run from code 0 ends here
+          if (rbot && pass) rb0 <= c;
+          if (!pass) rbot <= 1'b0;
+          ci <= ci + 5'd1;
+          if (ci == 5'd16) st <= RD_JOIN;
+        end
+        // Join a run cut by both ends to its copy one UI away
+        RD_JOIN: begin
           if (!rg_ok) st <= S_FAIL;
           else begin
             rlo <= rg_lo;
             rhi <= rg_hi;
-            st  <= RD_V0;
+            if (cpass[0] && cpass[16] && !(&cpass) && ds_ok && two_s <= 10'sd135
+                && rb0 + two_s - ra1 > rblen) begin
+              rlo <= ra1;
+              rhi <= rb0 + two_s;
+            end
+            st <= RD_V0;
           end
         end
         // Centre the delay code, then each phase's Vref
