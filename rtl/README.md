@@ -10,30 +10,30 @@ holds all eight.
 ## How it trains
 
 You start training with a write of 1 to CTRL. The sequencer runs the steps of
-`doc/training.md` in order, each bounded by its own budget of clk cycles; a
+`doc/training.md` in order, each bounded by its own budget of clk cycles. A
 step that runs out, or whose decisions cannot be trusted (every decision the
 same, no crossing in the delay range, no passing read region), sets its
 time-out bit in STATUS, puts its codes back to their reset values and hands
 over to the next step. All eight bits train in parallel wherever a step moves
-per-bit codes (pull-down, Vref, duty, slew); the DQS delay code is shared.
+per-bit codes (pull-down, Vref, duty, slew). The DQS delay code is shared.
 
 Every decision comes from `zq_hi` or from the deserialised words. A
 measurement point (`condax_meas.sv`) is the unit the steps use: when the
 delay code changes it stops the strobe (`dqs_ph` 11, or `dram_cmd` back to 1),
 shuts `dqs_en`, loads the code, opens `dqs_en` and releases `rd_rst_b` inside
 the static preamble, and only then starts our strobe (or lets the DRAM's
-burst start); it then waits, drops the words still in flight and counts ones
+burst start). It then waits, drops the words still in flight and counts ones
 at each position mod 8 (or PRBS7 errors on each phase) over a few words.
 
 | step | what you see on the ports | what decides | budget, cycles |
 |---|---|---|---|
-| 1 ZQ | `zq_on_b` 0, `odt_code` trials | SAR over 6 bits, MSB first, 8 cycles to settle, 8 `zq_hi` votes; a trial is kept when the pad stays below vmid. All six decisions alike (open ZQ) is a time-out | 500 |
+| 1 ZQ | `zq_on_b` 0, `odt_code` trials | SAR over 6 bits, MSB first, 8 cycles to settle, 8 `zq_hi` votes. A trial is kept when the pad stays below vmid. All six decisions alike (open ZQ) is a time-out | 500 |
 | 2 ODT | `odt_code` to every leg | nothing to decide: the port carries the code | 0 |
 | 3 pull-down | `dram_cmd` 0, `oe` 1, `tx_d` 0, `odt_en` 1, our DQS on `dqs_ph` 01 into our receiver, `vref_e` 4 | SAR over each bit's 6-bit `pd_code`, 24 cycles to settle (16 round trips of the long channel), majority of the even bits of 4 words | 500 |
-| 4 delay scale | `dram_cmd` 1, `odt_en` 0, `tx_d` 11110000, both slicers at code 39 | bit 0's pattern: the first falling-edge crossing on `dqs_ph` 00 (binary search over the code), then the same crossing on 01 above it or on 10 below it; SCALE is the difference. The slicer and launch whose crossing lies nearest mid-range are kept for steps 5 and 6 | 500 |
-| 5 levels | as step 4, `tx_d` 0, `odt2_en` 1, the kept slicer and launch | SAR over each bit's Vref: the highest code still below the pad (VOL2). With g = Rpd / Rtt and the two legs at three times the calibrated pull-down, VOL2 / (1 - VOL2) = g + 1/3 and VOL = g / (g + 1); `condax_levels.svh` gives the 20% code, the 50% code at half-code resolution and the 80% code | 500 |
-| 6 duty, slew, duty | as step 4 with the kept slicer and launch | each bit's rising and falling sample are found about the crossing X; duty from their levels at X (their sum less twice the 50% level grows with the high time), measured at duty codes 4 and 12 and fitted by a straight line; slew from the swing of both edges over a window about X (three samples an edge, the widest pair inside 20 to 80%), measured at slew codes 4 and 12 against 4.5 V/ns; duty again at its fitted code with the first slope | 2,500 |
-| 7 read | `dram_cmd` 2 bursts, `oe` 0, `odt_en` 1, `dqs_odt_en` 1 | PRBS7 errors on each phase: a coarse grid of 17 codes at Vref 39, the longest passing run (a run cut by both ends joined to its copy one UI, 2 SCALE, away); each phase's Vref edges by binary search at its centre; fine edges of the run (8 codes each side); Vref again; the bit slip from the burst's first three words | 4,000 |
+| 4 delay scale | `dram_cmd` 1, `odt_en` 0, `tx_d` 11110000, both slicers at code 39 | bit 0's pattern: the first falling-edge crossing on `dqs_ph` 00 (binary search over the code), then the same crossing on 01 above it or on 10 below it. SCALE is the difference. The slicer and launch whose crossing lies nearest mid-range are kept for steps 5 and 6 | 500 |
+| 5 levels | as step 4, `tx_d` 0, `odt2_en` 1, the kept slicer and launch | SAR over each bit's Vref: the highest code still below the pad (VOL2). With g = Rpd / Rtt and the two legs at three times the calibrated pull-down, VOL2 / (1 - VOL2) = g + 1/3 and VOL = g / (g + 1). `condax_levels.svh` gives the 20% code, the 50% code at half-code resolution and the 80% code | 500 |
+| 6 duty, slew, duty | as step 4 with the kept slicer and launch | each bit's rising and falling sample are found about the crossing X. Duty from their levels at X (their sum less twice the 50% level grows with the high time), measured at duty codes 4 and 12 and fitted by a straight line. Slew from the swing of both edges over a window about X (three samples an edge, the widest pair inside 20 to 80%), measured at slew codes 4 and 12 against 4.5 V/ns. Duty again at its fitted code with the first slope | 2,500 |
+| 7 read | `dram_cmd` 2 bursts, `oe` 0, `odt_en` 1, `dqs_odt_en` 1 | PRBS7 errors on each phase: a coarse grid of 17 codes at Vref 39, the longest passing run (a run cut by both ends joined to its copy one UI, 2 SCALE, away). Each phase's Vref edges by binary search at its centre. Fine edges of the run (8 codes each side). Vref again. The bit slip from the burst's first three words | 4,000 |
 
 After training, CTRL bits 3:2 choose the traffic: 1 sends PRBS7 from the
 state 0x7F on every bit with the write strobe (`dqs_ph` 00), 2 re-frames a
@@ -45,14 +45,14 @@ ERRORS and the words checked in CHECKED.
 | step | state |
 |---|---|
 | sequencer, time-outs, STATUS, CYCLES | complete |
-| PRBS7 generator and checker | complete; the checker locks on the word it receives first, so it counts bit errors but does not prove the alignment (the bit slip does) |
+| PRBS7 generator and checker | complete. The checker locks on the word it receives first, so it counts bit errors but does not prove the alignment (the bit slip does) |
 | registers | complete |
 | 1 ZQ, 2 ODT | complete |
 | 3 pull-down | complete |
-| 4 delay scale | complete; SCALE has whole-code resolution (8.8 format, fraction 0) |
+| 4 delay scale | complete. SCALE has whole-code resolution (8.8 format, fraction 0) |
 | 5 levels | complete |
-| 6 duty, slew, duty | complete with limits: X is bit 0's crossing, shared by all bits, so a bit whose edges lie more than about 50 ps from bit 0's is measured off-centre (its slew window falls back to the pair of samples inside 20 to 80%, and a bit with no such pair on either edge fails the step); the slew target assumes VDDQ = 1.8 V (the DAC is a ratio of VDDQ), so a 5% low VDDQ aims 5% slow; the swing over a 60 ps window near mid-edge stands for the 20 to 80% slew |
-| 7 read | complete; the passing region is judged on PRBS7 errors over 4 words a point, so a rare error rate is not seen by training |
+| 6 duty, slew, duty | complete with limits: X is bit 0's crossing, shared by all bits, so a bit whose edges lie more than about 50 ps from bit 0's is measured off-centre (its slew window falls back to the pair of samples inside 20 to 80%, and a bit with no such pair on either edge fails the step). The slew target assumes VDDQ = 1.8 V (the DAC is a ratio of VDDQ), so a 5% low VDDQ aims 5% slow. The swing over a 60 ps window near mid-edge stands for the 20 to 80% slew |
+| 7 read | complete. The passing region is judged on PRBS7 errors over 4 words a point, so a rare error rate is not seen by training |
 | strobe enable and re-framing | complete in `condax_meas.sv` |
 | read FIFO | complete: gray-coded pointers, 4 entries, the rclk side reset while `rd_rst_b` is low |
 
@@ -97,7 +97,7 @@ The DQS drivers take bit 0's pull-down, slew and duty codes.
 
 Every code is readable and overridable. A write of a value outside a
 register's range, or a write while the sequencer is busy, is refused and sets
-the sticky `reg_err` bit of STATUS; so is a write to a read-only or unused
+the sticky `reg_err` bit of STATUS. So is a write to a read-only or unused
 address, and a write of DQS_CODE while traffic runs (set CTRL traffic to 0
 first, so that the code never changes under a running strobe). A CTRL write
 that starts training sets busy at once. Reset values are the codes a step
@@ -105,11 +105,11 @@ keeps when it times out.
 
 | address | name | range | access | meaning |
 |---|---|---|---|---|
-| 0x00 | CTRL | bits 0, 3:2; traffic 0 to 2 | RW | bit 0 start training; bits 3:2 traffic after training: 0 idle, 1 write PRBS7, 2 read PRBS7; reads back the traffic |
+| 0x00 | CTRL | bits 0, 3:2. Traffic 0 to 2 | RW | bit 0 start training. Bits 3:2 traffic after training: 0 idle, 1 write PRBS7, 2 read PRBS7. Reads back the traffic |
 | 0x01 | STATUS | | R, W1C | bit 0 busy, 1 done, 2 ZQ time-out, 3 pull-down time-out, 4 delay-scale time-out, 5 levels time-out, 6 duty and slew time-out, 7 read time-out, 8 reg_err; bits 15:12 the step running |
 | 0x02 | ODT_CODE | 0 to 63 | RW | reset 32 |
 | 0x03 | DQS_CODE | 0 to 127 | RW | reset 0 |
-| 0x04 | SCALE | | R | delay codes per half UI, 8.8 fixed point; 0 until the delay-scale step passes |
+| 0x04 | SCALE | | R | delay codes per half UI, 8.8 fixed point. 0 until the delay-scale step passes |
 | 0x05 | CYCLES_LO | | R | clk cycles from start to done, low half |
 | 0x06 | CYCLES_HI | | R | high half |
 | 0x10 + i | PD_CODE[i] | 0 to 63 | RW | reset 32 |
@@ -117,19 +117,19 @@ keeps when it times out.
 | 0x20 + i | DUTY[i] | 0 to 15 | RW | reset 8 (neutral) |
 | 0x28 + i | VREF_E[i] | 0 to 63 | RW | reset 39 |
 | 0x30 + i | VREF_O[i] | 0 to 63 | RW | reset 39 |
-| 0x38 + i | SLIP[i] | 0 to 15 | RW | bit slip of the read word: the aligned word is bits SLIP to SLIP + 15 of the previous and the current word; reset 0 |
-| 0x40 + i | ERRORS[i] | | R, W clears | PRBS7 bit errors of the aligned read words, saturating; a write clears ERRORS[i] and CHECKED[i] |
+| 0x38 + i | SLIP[i] | 0 to 15 | RW | bit slip of the read word: the aligned word is bits SLIP to SLIP + 15 of the previous and the current word. Reset 0 |
+| 0x40 + i | ERRORS[i] | | R, W clears | PRBS7 bit errors of the aligned read words, saturating. A write clears ERRORS[i] and CHECKED[i] |
 | 0x48 + i | CHECKED[i] | | R | PRBS7 words checked, saturating |
 
 ## What the logic expects of the slice and the DRAM
 
 | item | the logic's assumption |
 |---|---|
-| `zq_hi` | settles within 8 cycles of an `odt_code` change; 8 decisions are voted |
+| `zq_hi` | settles within 8 cycles of an `odt_code` change. 8 decisions are voted |
 | pull-down | the pad settles within 24 cycles of a `pd_code` change (16 round trips of the 7.3 ns long channel) |
-| `rq` words | a Vref change is seen within 4 cycles plus 3 words; the words of the first rclk edges after `rd_rst_b` rises are the first burst bits |
-| read burst | after `dram_cmd` becomes 2 the DRAM holds DQS static (DQS_t low, DQS_c high) for at least 4 cycles as seen at our pads, then starts PRBS7 from the state 0x7F on each DQ (first bits 0, 0, 0, 0, 0, 0, 1, as `meas/prbs.py`) with its first strobe edge; the logic raises `dqs_en` 2 cycles and `rd_rst_b` 3 cycles after `dram_cmd` becomes 2 |
-| `dram_cmd` 2 to 1 | the DRAM stops its burst; the logic shuts `dqs_en` 2 cycles later |
+| `rq` words | a Vref change is seen within 4 cycles plus 3 words. The words of the first rclk edges after `rd_rst_b` rises are the first burst bits |
+| read burst | after `dram_cmd` becomes 2 the DRAM holds DQS static (DQS_t low, DQS_c high) for at least 4 cycles as seen at our pads, then starts PRBS7 from the state 0x7F on each DQ (first bits 0, 0, 0, 0, 0, 0, 1, as `meas/prbs.py`) with its first strobe edge. The logic raises `dqs_en` 2 cycles and `rd_rst_b` 3 cycles after `dram_cmd` becomes 2 |
+| `dram_cmd` 2 to 1 | the DRAM stops its burst. The logic shuts `dqs_en` 2 cycles later |
 | our strobe | `dqs_ph` 11 for 2 cycles before `dqs_en` falls, and `dqs_en`, then `rd_rst_b`, rise before `dqs_ph` leaves 11 |
 
 
@@ -163,29 +163,29 @@ around a behavioural stand-in for the slice). Combinational blocks are written
 | `make rtl-lint`: Icarus 13 `-g2012` compile | clean |
 | `make rtl-reset`: Icarus reset test, 377 output bits, random inputs and register writes (seed 20261220) through 12 cycles of reset and 4,000 after | `unknown_outputs = 0` |
 | `make rtl-check`: six cases around `tests/phy_stub.sv` | see the table below |
-| Yosys 0.69 `synth -flatten` (generic cells, a check that it synthesises, not the flow) | 52,818 cells, 4,865 flops; warnings only for arrays kept as registers |
+| Yosys 0.69 `synth -flatten` (generic cells, a check that it synthesises, not the flow) | 52,818 cells, 4,865 flops. Warnings only for arrays kept as registers |
 
 `tests/phy_stub.sv` is a behavioural stand-in written for these cases: ideal
 linear edges and resistor levels in place of the transistors, a delay line of
 a fixed ps a code, 3 ps of sampling jitter on our own strobe and 40 ps on the
 DRAM's (in place of the channel's ISI, to give the read eye edges), a lane
 skew of up to 20 ps and a duty error of up to 30 ps a bit. Its figures say the
-logic closes its loops; they are not the model's or the slice's.
+logic closes its loops. They are not the model's or the slice's.
 
 The cases print each step's cycles and each bit's codes as they run. Case 3
 and case 6 (`make rtl-check`, Icarus 13, stand-in):
 
 | figure | case 3 (8.47 ps a code, 300 ps insertion) | case 6 (6.8 ps a code, 150 ps insertion) |
 |---|---|---|
-| cycles: ZQ, pull-down, delay scale, levels | 116, 267, 409, 114 | 116, 267, 408, 114 |
-| cycles: duty and slew, read | 1,948, 1,153 | 1,948, 1,153 |
-| training, whole | 4,007 cycles (40.1 us) | 4,006 cycles |
+| cycles: ZQ, pull-down, delay scale, levels | 116, 267, 433, 114 | 116, 267, 432, 114 |
+| cycles: duty and slew, read | 1,948, 1,170 | 1,948, 1,170 |
+| training, whole | 4,048 cycles (40.5 us) | 4,047 cycles (40.5 us) |
 | ODT code (stand-in's 240 ohm code 30) | 30 | 30 |
 | pull-down codes against the stand-in's 40 ohm codes | one below on each bit | one below on each bit |
 | SCALE, codes a half UI (stand-in's value) | 37 (36.9) | 46 (46.0) |
-| DQS code (the stand-in's read eye centre) | 76 (75.3) | 115 (115.8, a region cut by the range end and joined to its copy) |
+| DQS code (the stand-in's read eye centre) | 75 (75.3) | 115 (115.8, a region cut by the range end and joined to its copy) |
 | duty codes against the stand-in's ideal | within 0.6 code on every bit | |
-| slew on the stand-in's scale | 4.25 to 4.50 V/ns | |
+| slew on the stand-in's scale | 4.30 to 4.75 V/ns | |
 | bit slip | 15 on every bit (the first strobe edge samples burst bit 1) | |
 | read PRBS7 after training, bit 0 | 0 errors in 280 words | 0 errors in 577 words |
 
@@ -193,9 +193,9 @@ and case 6 (`make rtl-check`, Icarus 13, stand-in):
 |---|---|---|
 | 1 | writes out of range (PD_CODE 64, SLEW 16, DQS_CODE 128, traffic 3) and to SCALE refused, `reg_err` set and cleared by W1C | passes |
 | 2 | the write PRBS7: first word 0x3040 and 384 bits against bit n = bit n-6 xor bit n-7 | passes |
-| 3 | training on the stand-in, then read traffic; a register write while busy refused | passes |
+| 3 | training on the stand-in, then read traffic. A register write while busy refused | passes |
 | 4 | open ZQ (every decision "above vmid"): ZQ time-out reported, ODT_CODE keeps 32 | passes (`open_zq_timeouts = 1`) |
-| 5 | every slicer reads 0: pull-down, delay-scale, levels, duty and slew, read time-outs; PD_CODE keeps 32, SCALE 0 | passes |
+| 5 | every slicer reads 0: pull-down, delay-scale, levels, duty and slew, read time-outs. PD_CODE keeps 32, SCALE 0 | passes |
 | 6 | training on a faster, shorter delay line, then read traffic | passes |
 
 Not run: the logic inside the C++ link model, a divider slip (the stand-in
