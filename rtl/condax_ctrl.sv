@@ -1429,10 +1429,11 @@ module condax_ctrl (
 
   always @(*) begin
     oe         = ours;
-    odt_en     = (mode == M_LOOP) || (mode == M_READ) || (mode == M_TR);
+    // Hold the idle pads at VDDQ during the ZQ trials, as the lane does
+    odt_en     = (mode == M_ZQ) || (mode == M_LOOP) || (mode == M_READ) || (mode == M_TR);
     odt2_en    = (mode == M_LEVEL);
     dqs_oe     = ours;
-    dqs_odt_en = (mode == M_READ) || (mode == M_TR);
+    dqs_odt_en = (mode == M_ZQ) || (mode == M_READ) || (mode == M_TR);
     zq_on_b    = (mode != M_ZQ);
     dqs_ph     = (ours && strobe_on) ? launch : 2'b11;
     dqs_code   = dqs_r;

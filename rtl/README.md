@@ -27,7 +27,7 @@ at each position mod 8 (or PRBS7 errors on each phase) over a few words.
 
 | step | what you see on the ports | what decides | budget, cycles |
 |---|---|---|---|
-| 1 ZQ | `zq_on_b` 0, `odt_code` trials | SAR over 6 bits, MSB first, 8 cycles to settle, 8 `zq_hi` votes. A trial is kept when the pad stays below vmid. All six decisions alike (open ZQ) is a time-out | 500 |
+| 1 ZQ | `zq_on_b` 0, `odt_code` trials, `odt_en` and `dqs_odt_en` 1 (the idle pads held at VDDQ) | SAR over 6 bits, MSB first, 8 cycles to settle, 8 `zq_hi` votes. A trial is kept when the pad stays below vmid. All six decisions alike (open ZQ) is a time-out | 500 |
 | 2 ODT | `odt_code` to every leg | nothing to decide: the port carries the code | 0 |
 | 3 pull-down | `dram_cmd` 0, `oe` 1, `tx_d` 0, `odt_en` 1, our DQS on `dqs_ph` 01 into our receiver, `vref_e` 4 | SAR over each bit's 6-bit `pd_code`, 24 cycles to settle (16 round trips of the long channel), majority of the even bits of 4 words | 500 |
 | 4 delay scale | `dram_cmd` 1, `odt_en` 0, `tx_d` 11110000, both slicers at code 39 | bit 0's pattern: the first falling-edge crossing on `dqs_ph` 00 (binary search over the code), then the same crossing on 01 above it or on 10 below it. SCALE is the difference. The slicer and launch whose crossing lies nearest mid-range are kept for steps 5 and 6 | 500 |
@@ -128,7 +128,7 @@ keeps when it times out.
 | `zq_hi` | settles within 8 cycles of an `odt_code` change. 8 decisions are voted |
 | pull-down | the pad settles within 24 cycles of a `pd_code` change (16 round trips of the 7.3 ns long channel) |
 | `rq` words | a Vref change is seen within 4 cycles plus 3 words. The words of the first rclk edges after `rd_rst_b` rises are the first burst bits |
-| read burst | after `dram_cmd` becomes 2 the DRAM holds DQS static (DQS_t low, DQS_c high) for at least 4 cycles as seen at our pads, then starts PRBS7 from the state 0x7F on each DQ (first bits 0, 0, 0, 0, 0, 0, 1, as `meas/prbs.py`) with its first strobe edge. The logic raises `dqs_en` 2 cycles and `rd_rst_b` 3 cycles after `dram_cmd` becomes 2 |
+| read burst | after `dram_cmd` becomes 2 the DRAM's static preamble (DQS_t low, DQS_c high) reaches our pads within 2 cycles and holds until at least 4 cycles after it. The DRAM then starts PRBS7 from the state 0x7F on each DQ (first bits 0, 0, 0, 0, 0, 0, 1, as `meas/prbs.py`) with its first strobe edge. The logic raises `dqs_en` 2 cycles and `rd_rst_b` 3 cycles after `dram_cmd` becomes 2 |
 | `dram_cmd` 2 to 1 | the DRAM stops its burst. The logic shuts `dqs_en` 2 cycles later |
 | our strobe | `dqs_ph` 11 for 2 cycles before `dqs_en` falls, and `dqs_en`, then `rd_rst_b`, rise before `dqs_ph` leaves 11 |
 
@@ -164,6 +164,7 @@ around a behavioural stand-in for the slice). Combinational blocks are written
 | `make rtl-reset`: Icarus reset test, 377 output bits, random inputs and register writes (seed 20261220) through 12 cycles of reset and 4,000 after | `unknown_outputs = 0` |
 | `make rtl-check`: six cases around `tests/phy_stub.sv` | see the table below |
 | Yosys 0.69 `synth -flatten` (generic cells, a check that it synthesises, not the flow) | 52,818 cells, 4,865 flops. Warnings only for arrays kept as registers |
+| Yosys with `abc` on sky130_fd_sc_hd ss_100C_1v60, then OpenSTA at 100 MHz, no buffering and no wires (not the flow) | 366,380 um2 of cells. Worst setup path 54 ns, five cells of which two drive 142 and 323 loads unbuffered: fanout, which the flow's repair buffers, not logic depth. Slack is the flow's figure and is not claimed here |
 
 `tests/phy_stub.sv` is a behavioural stand-in written for these cases: ideal
 linear edges and resistor levels in place of the transistors, a delay line of
