@@ -161,6 +161,7 @@ around a behavioural stand-in for the slice). Combinational blocks are written
 |---|---|
 | `make rtl-lint`: Verilator 5.046 `--lint-only -Wall` | 0 warnings, no waivers |
 | `make rtl-lint`: Icarus 13 `-g2012` compile | clean |
+| Verilator 5.046 `--cc -Wall --build` (the model's route) | builds, 0 warnings |
 | `make rtl-reset`: Icarus reset test, 377 output bits, random inputs and register writes (seed 20261220) through 12 cycles of reset and 4,000 after | `unknown_outputs = 0` |
 | `make rtl-check`: six cases around `tests/phy_stub.sv` | see the table below |
 | Yosys 0.69 `synth -flatten` (generic cells, a check that it synthesises, not the flow) | 52,818 cells, 4,865 flops. Warnings only for arrays kept as registers |
