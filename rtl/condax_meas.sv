@@ -39,6 +39,7 @@ module condax_meas #(
   logic [7:0] t;
   logic [7:0] guard;
   logic [2:0] n;
+  logic [2:0] skip_q;
   logic [6:0] ref_st [8];
 
   assign coll = (st == COLL) && wvalid;
@@ -50,6 +51,7 @@ module condax_meas #(
       t         <= 8'd0;
       guard     <= 8'd0;
       n         <= 3'd0;
+      skip_q    <= 3'd0;
       done      <= 1'b0;
       fail      <= 1'b0;
       code_we   <= 1'b0;
@@ -71,9 +73,11 @@ module condax_meas #(
         rd_rst_b  <= 1'b0;
       end else begin
         case (st)
+          // A re-frame empties the FIFO: one word dropped is enough then
           IDLE: if (go) begin
-            fail <= 1'b0;
-            t    <= 8'd0;
+            fail   <= 1'b0;
+            t      <= 8'd0;
+            skip_q <= (restart && skip > 3'd1) ? 3'd1 : skip;
             if (restart) begin
               strobe_on <= 1'b0;
               st        <= STOP;
@@ -118,13 +122,13 @@ module condax_meas #(
             cnt   <= 256'd0;
             err_e <= 8'd0;
             err_o <= 8'd0;
-            st    <= state_t'((skip == 3'd0) ? (prbs ? LOCK : COLL) : SKIP);
+            st    <= state_t'((skip_q == 3'd0) ? (prbs ? LOCK : COLL) : SKIP);
           end
           SKIP: begin
             guard <= guard + 8'd1;
             if (wvalid) begin
               n <= n + 3'd1;
-              if (n + 3'd1 == skip) begin
+              if (n + 3'd1 == skip_q) begin
                 n  <= 3'd0;
                 st <= state_t'(prbs ? LOCK : COLL);
               end

@@ -307,7 +307,7 @@ Failures met while building `condax_ctrl` on its behavioural stand-in
 2. Duty and slew by a 4-bit search each (duty, slew, duty) ran out of their
    2,500-cycle budget at 2,509 cycles. Cause: 12 Vref searches of 6 points for
    each bit of each code. Fix: two codes a quantity (4 and 12) and a straight
-   line through them, then one more duty point with the first slope: 1,948
+   line through them, then one more duty point with the first slope: 1,926
    cycles.
 3. Two bits (lane skew -10 and -20 ps) failed the slew fit at the fast code.
    Cause: both samples of each edge, 25 ps either side of bit 0's crossing,

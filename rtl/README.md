@@ -22,7 +22,8 @@ measurement point (`condax_meas.sv`) is the unit the steps use: when the
 delay code changes it stops the strobe (`dqs_ph` 11, or `dram_cmd` back to 1),
 shuts `dqs_en`, loads the code, opens `dqs_en` and releases `rd_rst_b` inside
 the static preamble, and only then starts our strobe (or lets the DRAM's
-burst start). It then waits, drops the words still in flight and counts ones
+burst start). It then waits, drops the words still in flight (one word after a
+re-frame, which empties the FIFO, three after a Vref or driver code change) and counts ones
 at each position mod 8 (or PRBS7 errors on each phase) over a few words.
 
 | step | what you see on the ports | what decides | budget, cycles |
@@ -179,15 +180,15 @@ and case 6 (`make rtl-check`, Icarus 13, stand-in):
 
 | figure | case 3 (8.47 ps a code, 300 ps insertion) | case 6 (6.8 ps a code, 150 ps insertion) |
 |---|---|---|
-| cycles: ZQ, pull-down, delay scale, levels | 116, 267, 433, 114 | 116, 267, 432, 114 |
-| cycles: duty and slew, read | 1,948, 1,170 | 1,948, 1,170 |
-| training, whole | 4,048 cycles (40.5 us) | 4,047 cycles (40.5 us) |
+| cycles: ZQ, pull-down, delay scale, levels | 116, 265, 397, 112 | 116, 265, 396, 112 |
+| cycles: duty and slew, read | 1,926, 1,120 | 1,926, 1,120 |
+| training, whole | 3,936 cycles (39.4 us) | 3,935 cycles (39.4 us) |
 | ODT code (stand-in's 240 ohm code 30) | 30 | 30 |
 | pull-down codes against the stand-in's 40 ohm codes | one below on each bit | one below on each bit |
 | SCALE, codes a half UI (stand-in's value) | 37 (36.9) | 46 (46.0) |
-| DQS code (the stand-in's read eye centre) | 75 (75.3) | 115 (115.8, a region cut by the range end and joined to its copy) |
+| DQS code (the stand-in's read eye centre) | 76 (75.3) | 116 (115.8, a region cut by the range end and joined to its copy) |
 | duty codes against the stand-in's ideal | within 0.6 code on every bit | |
-| slew on the stand-in's scale | 4.30 to 4.75 V/ns | |
+| slew on the stand-in's scale | 4.25 to 4.70 V/ns | |
 | bit slip | 15 on every bit (the first strobe edge samples burst bit 1) | |
 | read PRBS7 after training, bit 0 | 0 errors in 280 words | 0 errors in 577 words |
 
