@@ -7,13 +7,16 @@
 #   make tables   gm/ID and delay tables (doc/sizing-tables.md)
 #   make channel  regenerate the channel ladders from channel/rlgc.py
 #   make plots    doc/channel_loss.png
+#   make model    the C++ link model around the Verilated logic (build/model/condax_model)
+#   make model-test  the model's unit tests (no logic needed)
+#   make logic-bench the logic's self-checking bench around the model (signoff bench logic)
 PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BLOCK_BENCHES := $(wildcard benches/*_tb.sp)
 
-.PHONY: lane test unit signoff blocks delay tables channel plots clean
+.PHONY: lane test unit signoff blocks delay tables channel plots clean model model-test logic-bench
 
 lane:
 	signoff sim signoff/condax.toml lane --corner $(CORNER)
@@ -47,3 +50,37 @@ plots:
 
 clean:
 	rm -rf build
+
+# The link model. RTL may name another source list, e.g. the harness
+# stand-in tests/cases/ctrl_standin.sv while rtl/ holds no logic yet.
+MODEL_DIR ?= build/model
+MODEL_SRC := model/tables.cpp model/link.cpp model/eye.cpp
+RTL ?= $(filter-out %_tb.sv,$(wildcard rtl/*.sv))
+CXXFLAGS_MODEL := -std=c++17 -O2 -Wall -Wextra
+
+model: $(MODEL_DIR)/condax_model
+
+# Rebuild when the source list changes
+$(MODEL_DIR)/rtl.list: FORCE
+	@mkdir -p $(MODEL_DIR); echo "$(RTL)" | cmp -s - $@ || echo "$(RTL)" > $@
+
+FORCE:
+
+$(MODEL_DIR)/condax_model: $(MODEL_SRC) model/main.cpp model/*.hpp $(RTL) $(MODEL_DIR)/rtl.list
+	@test -n "$(RTL)" || { echo "model: rtl/ holds no SystemVerilog source (condax_ctrl)" >&2; exit 1; }
+	@mkdir -p $(MODEL_DIR)
+	verilator --cc -O2 --top-module condax_ctrl -Wno-fatal -Mdir $(MODEL_DIR)/obj \
+	  --build -j 2 --exe $(abspath model/main.cpp $(MODEL_SRC)) \
+	  -CFLAGS "-std=c++17 -O2 -I$(abspath model)" -o condax_model $(RTL) >$(MODEL_DIR)/build.log 2>&1 \
+	  || { tail -30 $(MODEL_DIR)/build.log >&2; exit 1; }
+	cp $(MODEL_DIR)/obj/condax_model $@
+
+$(MODEL_DIR)/test_model: $(MODEL_SRC) tests/model/test_model.cpp model/*.hpp
+	@mkdir -p $(MODEL_DIR)
+	g++ $(CXXFLAGS_MODEL) -Imodel -o $@ tests/model/test_model.cpp $(MODEL_SRC)
+
+model-test: $(MODEL_DIR)/test_model
+	$(MODEL_DIR)/test_model tests/cases
+
+logic-bench:
+	$(PYTHON) benches/logic_bench.py

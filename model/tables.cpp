@@ -1,0 +1,264 @@
+// Corner tables
+#include "tables.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <set>
+#include <sstream>
+
+namespace condax {
+
+namespace {
+
+std::string trim(const std::string& s) {
+    size_t a = s.find_first_not_of(" \t\r");
+    if (a == std::string::npos) return "";
+    size_t b = s.find_last_not_of(" \t\r");
+    return s.substr(a, b - a + 1);
+}
+
+[[noreturn]] void fail(const std::string& where, const std::string& what) {
+    throw TableError(where + ": " + what);
+}
+
+// Parse a finite number or fail
+double number(const std::string& tok, const std::string& where) {
+    size_t used = 0;
+    double v = 0;
+    try {
+        v = std::stod(tok, &used);
+    } catch (...) {
+        fail(where, "not a number: '" + tok + "'");
+    }
+    if (used != tok.size() || !std::isfinite(v)) fail(where, "not a finite number: '" + tok + "'");
+    return v;
+}
+
+}  // namespace
+
+double TableFile::scalar(const std::string& key) const {
+    auto it = scalars.find(key);
+    if (it == scalars.end()) fail(path, "missing scalar '" + key + "'");
+    return number(it->second, path + " (" + key + ")");
+}
+
+std::string TableFile::text(const std::string& key) const {
+    auto it = scalars.find(key);
+    if (it == scalars.end()) fail(path, "missing scalar '" + key + "'");
+    return it->second;
+}
+
+TableFile read_table_file(const std::string& path, size_t ncol,
+                          const std::vector<std::string>& keys) {
+    std::ifstream in(path);
+    if (!in) fail(path, "missing");
+    TableFile f;
+    f.path = path;
+    std::set<std::string> known(keys.begin(), keys.end());
+    std::string line;
+    for (int n = 1; std::getline(in, line); ++n) {
+        std::string where = path + ":" + std::to_string(n);
+        std::string s = trim(line);
+        if (s.empty() || s[0] == '#') continue;
+        // Read a scalar
+        size_t eq = s.find('=');
+        if (eq != std::string::npos) {
+            std::string k = trim(s.substr(0, eq)), v = trim(s.substr(eq + 1));
+            if (!known.count(k)) fail(where, "unknown scalar '" + k + "'");
+            if (f.scalars.count(k)) fail(where, "scalar '" + k + "' set twice");
+            if (v.empty()) fail(where, "scalar '" + k + "' has no value");
+            f.scalars[k] = v;
+            continue;
+        }
+        // Read a row
+        std::istringstream is(s);
+        std::vector<double> row;
+        std::string tok;
+        while (is >> tok) row.push_back(number(tok, where));
+        if (row.size() != ncol)
+            fail(where, "expected " + std::to_string(ncol) + " columns, got " + std::to_string(row.size()));
+        f.rows.push_back(row);
+    }
+    for (const auto& k : keys)
+        if (!f.scalars.count(k)) fail(path, "missing scalar '" + k + "'");
+    return f;
+}
+
+double CodeTable::at(double c) const {
+    if (c <= code.front()) return value.front();
+    if (c >= code.back()) return value.back();
+    size_t i = std::upper_bound(code.begin(), code.end(), c) - code.begin();
+    double a = (c - code[i - 1]) / (code[i] - code[i - 1]);
+    return value[i - 1] + a * (value[i] - value[i - 1]);
+}
+
+double CodeTable::max_step() const {
+    double m = 0;
+    for (int c = (int)code.front(); c < (int)code.back(); ++c) m = std::max(m, std::fabs(at(c + 1) - at(c)));
+    return m;
+}
+
+double Wave::at(double tt) const {
+    if (tt < t.front() || tt > t.back()) return 0.0;
+    double x = (tt - t.front()) / dt;
+    size_t i = (size_t)x;
+    if (i + 1 >= u.size()) return u.back();
+    double a = x - i;
+    return u[i] + a * (u[i + 1] - u[i]);
+}
+
+std::array<double, 4> EdgeTable::at(double s, double d) const {
+    auto locate = [](const std::vector<double>& ax, double x, size_t& i, double& a) {
+        x = std::clamp(x, ax.front(), ax.back());
+        i = std::upper_bound(ax.begin(), ax.end(), x) - ax.begin();
+        if (i >= ax.size()) i = ax.size() - 1;
+        if (i == 0) i = 1;
+        a = (x - ax[i - 1]) / (ax[i] - ax[i - 1]);
+    };
+    size_t is, id;
+    double as, ad;
+    locate(slew, s, is, as);
+    locate(duty, d, id, ad);
+    std::array<double, 4> r{};
+    for (int k = 0; k < 4; ++k) {
+        double lo = cell[is - 1][id - 1][k] * (1 - ad) + cell[is - 1][id][k] * ad;
+        double hi = cell[is][id - 1][k] * (1 - ad) + cell[is][id][k] * ad;
+        r[k] = lo * (1 - as) + hi * as;
+    }
+    return r;
+}
+
+namespace {
+
+// Check codes ascending, first and last listed
+CodeTable code_table(const std::string& dir, const std::string& file, int last,
+                     double vmin, double vmax, const std::vector<std::string>& keys = {}) {
+    std::string path = dir + "/" + file;
+    TableFile f = read_table_file(path, 2, keys);
+    if (f.rows.size() < 2) fail(path, "fewer than two rows");
+    CodeTable t;
+    for (auto& r : f.rows) {
+        if (r[0] != std::floor(r[0])) fail(path, "code not an integer: " + std::to_string(r[0]));
+        if (!t.code.empty() && r[0] <= t.code.back()) fail(path, "codes not ascending at code " + std::to_string((int)r[0]));
+        if (r[1] < vmin || r[1] > vmax) fail(path, "value out of range at code " + std::to_string((int)r[0]));
+        t.code.push_back(r[0]);
+        t.value.push_back(r[1]);
+    }
+    if (t.code.front() != 0 || t.code.back() != last)
+        fail(path, "must list codes 0 and " + std::to_string(last));
+    return t;
+}
+
+// Load a pulse, resampled at 1 ps
+Wave wave(const TableFile& f) {
+    if (f.rows.size() < 4) fail(f.path, "fewer than four rows");
+    Wave w;
+    for (auto& r : f.rows) {
+        if (!w.t.empty() && r[0] <= w.t.back()) fail(f.path, "times not ascending at t = " + std::to_string(r[0]));
+        w.t.push_back(r[0]);
+        w.v.push_back(r[1]);
+    }
+    w.dt = 1.0;
+    size_t n = (size_t)std::floor((w.t.back() - w.t.front()) / w.dt) + 1;
+    w.u.resize(n);
+    size_t j = 0;
+    for (size_t i = 0; i < n; ++i) {
+        double tt = w.t.front() + i * w.dt;
+        while (j + 2 < w.t.size() && w.t[j + 1] < tt) ++j;
+        double a = (tt - w.t[j]) / (w.t[j + 1] - w.t[j]);
+        w.u[i] = w.v[j] + std::clamp(a, 0.0, 1.0) * (w.v[j + 1] - w.v[j]);
+    }
+    return w;
+}
+
+}  // namespace
+
+Tables load_tables(const std::string& dir) {
+    Tables T;
+    T.dir = dir;
+    // Read the corner
+    TableFile c = read_table_file(dir + "/corner.txt", 0, {"name", "vdd", "temp", "rzq", "dram_ohm", "ui_ps"});
+    if (!c.rows.empty()) fail(c.path, "rows not expected");
+    T.name = c.text("name");
+    T.vdd = c.scalar("vdd");
+    T.temp = c.scalar("temp");
+    T.rzq = c.scalar("rzq");
+    T.dram_ohm = c.scalar("dram_ohm");
+    T.ui_ps = c.scalar("ui_ps");
+    if (T.vdd < 1.0 || T.vdd > 2.5) fail(c.path, "vdd out of range");
+    if (T.ui_ps <= 0 || T.dram_ohm <= 0 || T.rzq <= 0) fail(c.path, "ui_ps, dram_ohm and rzq must be positive");
+    // Read the code tables
+    T.odt_leg = code_table(dir, "odt_leg.txt", 63, 1, 1e5);
+    T.pulldown = code_table(dir, "pulldown.txt", 63, 1, 1e5);
+    T.dac = code_table(dir, "dac.txt", 63, 0, 1);
+    {
+        TableFile d = read_table_file(dir + "/delay.txt", 2, {"duty_ps"});
+        T.dqs_duty_ps = d.scalar("duty_ps");
+    }
+    T.delay = code_table(dir, "delay.txt", 127, 0, 1e5, {"duty_ps"});
+    // Read the edge grid
+    {
+        std::string path = dir + "/edges.txt";
+        TableFile e = read_table_file(path, 6, {});
+        std::set<double> ss, dd;
+        std::map<std::pair<double, double>, std::array<double, 4>> m;
+        for (auto& r : e.rows) {
+            if (r[0] != std::floor(r[0]) || r[1] != std::floor(r[1])) fail(path, "codes not integers");
+            for (int k = 2; k < 6; ++k)
+                if (r[k] <= 0) fail(path, "edge times must be positive");
+            if (!m.emplace(std::make_pair(r[0], r[1]), std::array<double, 4>{r[2], r[3], r[4], r[5]}).second)
+                fail(path, "slew " + std::to_string((int)r[0]) + " duty " + std::to_string((int)r[1]) + " listed twice");
+            ss.insert(r[0]);
+            dd.insert(r[1]);
+        }
+        T.edges.slew.assign(ss.begin(), ss.end());
+        T.edges.duty.assign(dd.begin(), dd.end());
+        if (T.edges.slew.size() < 2 || T.edges.duty.size() < 2) fail(path, "fewer than two slew or duty codes");
+        if (T.edges.slew.front() != 0 || T.edges.slew.back() != 15 || T.edges.duty.front() != 0 || T.edges.duty.back() != 15)
+            fail(path, "must list slew and duty codes 0 and 15");
+        for (double s : T.edges.slew) {
+            T.edges.cell.emplace_back();
+            for (double d : T.edges.duty) {
+                auto it = m.find({s, d});
+                if (it == m.end()) fail(path, "grid hole at slew " + std::to_string((int)s) + " duty " + std::to_string((int)d));
+                T.edges.cell.back().push_back(it->second);
+            }
+        }
+    }
+    // Read the slicer
+    {
+        TableFile s = read_table_file(dir + "/slicer.txt", 0, {"offset_mv", "sigma_mv", "aperture_ps", "noise_mv", "clk_q_ps"});
+        if (!s.rows.empty()) fail(s.path, "rows not expected");
+        T.offset_mv = s.scalar("offset_mv");
+        T.sigma_mv = s.scalar("sigma_mv");
+        T.aperture_ps = s.scalar("aperture_ps");
+        T.noise_mv = s.scalar("noise_mv");
+        T.clk_q_ps = s.scalar("clk_q_ps");
+        if (T.sigma_mv < 0 || T.aperture_ps < 0 || T.noise_mv < 0) fail(s.path, "sigma, aperture and noise must not be negative");
+    }
+    // Read the pulse responses
+    {
+        TableFile p = read_table_file(dir + "/pulse_read_long.txt", 2, {"v0", "v1"});
+        T.rd_v0 = p.scalar("v0");
+        T.rd_v1 = p.scalar("v1");
+        if (T.rd_v1 <= T.rd_v0) fail(p.path, "v1 must be above v0");
+        T.read_long = wave(p);
+        // Check the levels against a run of ones
+        double sum = 0;
+        for (double t = T.read_long.start(); t <= T.read_long.end(); t += T.ui_ps) sum += T.read_long.at(t);
+        double tail = T.read_long.u.back();
+        if (std::fabs(T.rd_v0 + sum - T.rd_v1) > 0.05 * (T.rd_v1 - T.rd_v0) || std::fabs(tail) > 0.02 * (T.rd_v1 - T.rd_v0))
+            fail(p.path, "pulse does not settle to v1 - v0 within 5% (sum of cursors " + std::to_string(sum) + " V)");
+        T.x1 = wave(read_table_file(dir + "/pulse_read_long_x1.txt", 2, {}));
+        T.x2 = wave(read_table_file(dir + "/pulse_read_long_x2.txt", 2, {}));
+    }
+    {
+        TableFile s = read_table_file(dir + "/strobe.txt", 0, {"read_long_ps", "read_short_ps"});
+        T.strobe_long_ps = s.scalar("read_long_ps");
+        T.strobe_short_ps = s.scalar("read_short_ps");
+    }
+    return T;
+}
+
+}  // namespace condax

@@ -1,0 +1,69 @@
+// Corner tables
+#pragma once
+#include <array>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace condax {
+
+// Raise on any unreadable table
+struct TableError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+// One parsed file: scalars and rows
+struct TableFile {
+    std::string path;
+    std::map<std::string, std::string> scalars;
+    std::vector<std::vector<double>> rows;
+    double scalar(const std::string& key) const;
+    std::string text(const std::string& key) const;
+};
+
+// Parse one file with a fixed column count
+TableFile read_table_file(const std::string& path, size_t ncol,
+                          const std::vector<std::string>& keys);
+
+// Value against an integer code, linear between listed codes
+struct CodeTable {
+    std::vector<double> code, value;
+    double at(double c) const;
+    double max_step() const;
+};
+
+// Sampled waveform, zero outside its span
+struct Wave {
+    std::vector<double> t, v;
+    double dt = 0;   // uniform resampling step, ps
+    std::vector<double> u;   // resampled values from t.front()
+    double at(double tt) const;
+    double start() const { return t.front(); }
+    double end() const { return t.back(); }
+};
+
+// Edge times on a full slew by duty grid
+struct EdgeTable {
+    std::vector<double> slew, duty;
+    // [is][id] -> rise, fall, tpd_rise, tpd_fall
+    std::vector<std::vector<std::array<double, 4>>> cell;
+    std::array<double, 4> at(double s, double d) const;
+};
+
+// One corner's tables
+struct Tables {
+    std::string dir, name;
+    double vdd = 0, temp = 0, rzq = 0, dram_ohm = 0, ui_ps = 0;
+    CodeTable odt_leg, pulldown, dac, delay;
+    double dqs_duty_ps = 0;
+    EdgeTable edges;
+    double offset_mv = 0, sigma_mv = 0, aperture_ps = 0, noise_mv = 0, clk_q_ps = 0;
+    Wave read_long, x1, x2;
+    double rd_v0 = 0, rd_v1 = 0;
+    double strobe_long_ps = 0, strobe_short_ps = 0;
+};
+
+Tables load_tables(const std::string& dir);
+
+}  // namespace condax

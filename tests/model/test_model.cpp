@@ -1,0 +1,340 @@
+// Model unit tests
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <string>
+#include <vector>
+
+#include "eye.hpp"
+#include "link.hpp"
+#include "tables.hpp"
+
+using namespace condax;
+namespace fs = std::filesystem;
+
+static int passed = 0, failed = 0;
+static std::string cases;
+
+// Run one named test and report it
+static void test(const std::string& name, const std::function<bool(std::string&)>& f) {
+    std::string why;
+    bool ok = false;
+    try {
+        ok = f(why);
+    } catch (const std::exception& e) {
+        why = std::string("exception: ") + e.what();
+    }
+    std::printf("%s %s%s%s\n", ok ? "PASS" : "FAIL", name.c_str(), why.empty() ? "" : ": ", why.c_str());
+    std::fflush(stdout);
+    (ok ? passed : failed)++;
+}
+
+static bool near(double a, double b, double tol, std::string& why, const char* what) {
+    if (std::fabs(a - b) <= tol) return true;
+    char s[200];
+    std::snprintf(s, sizeof s, "%s %.6g, expected %.6g +- %.3g", what, a, b, tol);
+    why = s;
+    return false;
+}
+
+// Triangle pulse of height a, base 2 UI
+static Wave triangle(double a, double ui, double t0 = 0) {
+    Wave w;
+    w.dt = 1.0;
+    for (double t = t0; t <= t0 + 2 * ui; t += 1.0) {
+        w.t.push_back(t);
+        w.u.push_back(a * (1 - std::fabs(t - t0 - ui) / ui));
+    }
+    w.v = w.u;
+    return w;
+}
+
+// Copy the tt set with one file replaced
+static std::string broken(const std::string& file, const std::string& bad) {
+    fs::path d = fs::path("build/model/cases") / bad;
+    fs::remove_all(d);
+    fs::create_directories(d.parent_path());
+    fs::copy(cases + "/model_tables/tt", d, fs::copy_options::recursive);
+    if (bad.empty() || bad == "missing") fs::remove(d / file);
+    else fs::copy_file(cases + "/model_bad/" + bad, d / file, fs::copy_options::overwrite_existing);
+    return d.string();
+}
+
+static bool load_fails(const std::string& dir, const std::string& expect, std::string& why) {
+    try {
+        load_tables(dir);
+    } catch (const TableError& e) {
+        std::string m = e.what();
+        if (m.find(expect) != std::string::npos) return true;
+        why = "wrong message: " + m;
+        return false;
+    }
+    why = "loaded without an error";
+    return false;
+}
+
+int main(int argc, char** argv) {
+    cases = argc > 1 ? argv[1] : "tests/cases";
+    const double ui = 625;
+
+    // Gaussian tail at 1e-12
+    test("q_of_ber(1e-12) is 7.03", [](std::string& w) { return near(q_of_ber(1e-12), 7.034, 0.002, w, "Q"); });
+    test("ber_of_q inverts q_of_ber", [](std::string& w) { return near(std::log10(ber_of_q(q_of_ber(1e-9))), -9, 1e-6, w, "log10 ber"); });
+    test("q_of_ber refuses 0", [](std::string& w) {
+        try { q_of_ber(0); } catch (const std::invalid_argument&) { return true; }
+        w = "no error";
+        return false;
+    });
+
+    // Worst picked in both orders
+    test("worst of unequal values, both orders", [](std::string& w) {
+        bool ok = worst_index({3, 1, 2}) == 1 && worst_index({1, 3, 2}) == 0 && worst_index({2, 3, 1}) == 2;
+        if (!ok) w = "wrong index";
+        return ok;
+    });
+    test("worst of nothing fails", [](std::string& w) {
+        try { worst_index({}); } catch (const std::invalid_argument&) { return true; }
+        w = "no error";
+        return false;
+    });
+
+    // Eye of a pulse known by hand
+    test("triangle eye at half height is 1 UI", [&](std::string& w) {
+        Wave p = triangle(0.4, ui);
+        EyeEdge e = pulse_eye(p, {}, 1.0, 1.2, ui);
+        return near(e.width(), ui, 1.0, w, "width") && near(e.centre(), ui, 1.0, w, "centre") &&
+               near(e.slope_left, 0.4 / ui, 1e-5, w, "slope");
+    });
+    test("triangle eye at quarter height is 0.5 UI", [&](std::string& w) {
+        Wave p = triangle(0.4, ui);
+        EyeEdge e = pulse_eye(p, {}, 1.0, 1.1, ui);
+        return near(e.left, 0.75 * ui, 1.0, w, "left") && near(e.right, 1.25 * ui, 1.0, w, "right");
+    });
+    test("crosstalk of a known size closes the eye", [&](std::string& w) {
+        // A 0.1 A aggressor triangle: each edge moves by 0.1 A / (A / UI) on both sides
+        Wave p = triangle(0.4, ui), x = triangle(0.04, ui);
+        EyeEdge e = pulse_eye(p, {&x}, 1.0, 1.2, ui);
+        return near(e.width(), ui - 2 * 0.1 * ui, 2.0, w, "width");
+    });
+    test("closed eye has no width", [&](std::string& w) {
+        Wave p = triangle(0.4, ui);
+        EyeEdge e = pulse_eye(p, {}, 1.0, 1.5, ui);
+        return near(e.width(), 0, 1e-9, w, "width");
+    });
+
+    // Tables that must load and must fail
+    test("hand-written tt set loads", [&](std::string& w) {
+        Tables T = load_tables(cases + "/model_tables/tt");
+        return near(T.odt_leg.at(31.5), 240, 1, w, "leg at 31.5") && near(T.ui_ps, 625, 0, w, "UI");
+    });
+    test("missing table fails", [&](std::string& w) { return load_fails(broken("dac.txt", "missing"), "dac.txt: missing", w); });
+    test("table without its last code fails", [&](std::string& w) {
+        return load_fails(broken("odt_leg.txt", "odt_leg_no_last.txt"), "must list codes 0 and 63", w);
+    });
+    test("garbled number fails", [&](std::string& w) {
+        return load_fails(broken("pulldown.txt", "pulldown_garbled.txt"), "not a finite number", w);
+    });
+    test("missing scalar fails", [&](std::string& w) {
+        return load_fails(broken("slicer.txt", "slicer_no_noise.txt"), "missing scalar 'noise_mv'", w);
+    });
+    test("edge grid with a hole fails", [&](std::string& w) {
+        return load_fails(broken("edges.txt", "edges_hole.txt"), "grid hole", w);
+    });
+    test("unsettled pulse fails", [&](std::string& w) {
+        return load_fails(broken("pulse_read_long.txt", "pulse_unsettled.txt"), "does not settle", w);
+    });
+    test("extra column fails", [&](std::string& w) {
+        return load_fails(broken("delay.txt", "delay_columns.txt"), "expected 2 columns", w);
+    });
+
+    // Window terms on the triangle
+    test("window terms of a triangle", [&](std::string& w) {
+        Tables T = load_tables(cases + "/model_tables/tt");
+        T.read_long = triangle(0.4, ui, 7000);
+        T.rd_v0 = 1.0;
+        T.rd_v1 = 1.4;
+        T.x1 = triangle(0, ui);
+        T.x2 = triangle(0, ui);
+        Window x = slicer_window(T, 1.2, 0.0, 7000 + ui + 10);
+        return near(x.isi_width, ui, 1, w, "isi") && near(x.xtalk, 0, 0.5, w, "xtalk") &&
+               near(x.rj, 2 * 7.034 * 2, 0.02, w, "rj") && near(x.centring, 20, 1, w, "centring") &&
+               near(x.noise_dac, 2 * 7.034 * 0.5e-3 / (0.4 / ui), 0.1, w, "noise");
+    });
+
+    // ZQ answers a search
+    // Search ZQ as the logic does, MSB first
+    auto zq_search = [&](double offset_mv) {
+        Tables T = load_tables(cases + "/model_tables/tt");
+        T.offset_mv = offset_mv;
+        T.sigma_mv = 0;
+        T.noise_mv = 0;
+        Knobs k;
+        Link L(T, k, 3);
+        Outputs o;
+        o.zq_on_b = false;
+        int code = 0;
+        for (int b = 5; b >= 0; --b) {
+            o.odt_code = code | (1 << b);
+            if (!L.zq_decision(o)) code = o.odt_code;   // kept while the pad stays below vmid
+        }
+        return std::make_pair(T.odt_leg.at(code), T.odt_leg.at(code + 1));
+    };
+    test("ZQ search lands within a step below 240 ohm", [&](std::string& w) {
+        auto [r, r1] = zq_search(0);
+        if (r >= 240 && r1 < 240) return true;
+        w = "leg " + std::to_string(r) + " ohm, next code " + std::to_string(r1);
+        return false;
+    });
+    test("ZQ comparator offset of +10 mV lands near 234.7 ohm", [&](std::string& w) {
+        // The pad must reach vmid + 10 mV: R = 240 (1.8 / 0.91 - 1)
+        auto [r, r1] = zq_search(10);
+        if (r >= 234.73 && r1 < 234.73) return true;
+        w = "leg " + std::to_string(r) + " ohm, next code " + std::to_string(r1);
+        return false;
+    });
+    test("open ZQ reads high at every code", [&](std::string& w) {
+        Tables T = load_tables(cases + "/model_tables/tt");
+        Knobs k;
+        k.open_zq = true;
+        Link L(T, k, 3);
+        Outputs o;
+        o.zq_on_b = false;
+        for (int c = 0; c < 64; ++c) {
+            o.odt_code = c;
+            if (!L.zq_decision(o)) { w = "low at code " + std::to_string(c); return false; }
+        }
+        return true;
+    });
+
+    // Levels at our pad
+    test("pull-down against six legs, settled", [&](std::string& w) {
+        Tables T = load_tables(cases + "/model_tables/tt");
+        Knobs k;
+        Link L(T, k, 3);
+        Outputs o;
+        o.oe = true;
+        o.odt_en = true;
+        o.odt_code = 31;
+        o.pd_code.fill(31);
+        for (int n = 0; n < 40; ++n) L.cycle(n, o);
+        double rp = T.pulldown.at(31), ru = T.odt_leg.at(31) / 6;
+        return near(L.pad_v(0, 39 * kCycle), 1.8 * rp / (rp + ru), 1e-4, w, "pad");
+    });
+    test("two legs against the pull-down", [&](std::string& w) {
+        Tables T = load_tables(cases + "/model_tables/tt");
+        Knobs k;
+        Link L(T, k, 3);
+        Outputs o;
+        o.oe = true;
+        o.odt2_en = true;
+        o.odt_code = 31;
+        o.pd_code.fill(31);
+        o.dram_cmd = 1;
+        for (int n = 0; n < 5; ++n) L.cycle(n, o);
+        double rp = T.pulldown.at(31), ru = 1 / (2 / T.odt_leg.at(31) + 1 / 40.0);
+        return near(L.pad_v(0, 4 * kCycle), 1.8 * rp / (rp + ru), 1e-4, w, "pad");
+    });
+    test("high impedance settles only after round trips", [&](std::string& w) {
+        Tables T = load_tables(cases + "/model_tables/tt");
+        Knobs k;
+        Link L(T, k, 3);
+        Outputs o;
+        o.oe = true;
+        o.odt_en = true;
+        o.odt_code = 31;
+        o.pd_code.fill(31);
+        L.cycle(0, o);
+        double early = L.pad_v(0, kTxLatency + 100), late = L.pad_v(0, kTxLatency + 9 * 2 * T.strobe_long_ps);
+        double rp = T.pulldown.at(31), ru = T.odt_leg.at(31) / 6, dc = 1.8 * rp / (rp + ru);
+        if (std::fabs(early - dc) < 0.1) { w = "settled at once"; return false; }
+        return near(late, dc, 1e-3, w, "late");
+    });
+
+    // Read through the deserialiser at the eye's centre
+    auto read_run = [&](double dly_extra, int change_code_at, int& errors, int& bits, std::vector<int>& frames) {
+        Tables T = load_tables(cases + "/model_tables/tt");
+        Knobs k;
+        Link L(T, k, 5);
+        Outputs o;
+        o.odt_en = true;
+        o.odt_code = 31;
+        o.dqs_ph = 3;
+        o.vref_e.fill(0);
+        o.vref_o.fill(0);
+        // Put Vref mid-eye and the strobe at the eye's centre
+        double mid = 0.5 * (T.rd_v0 + T.rd_v1);
+        int vc = (int)std::lround((mid / T.vdd - 0.472) / 0.007063);
+        o.vref_e.fill(vc);
+        o.vref_o.fill(vc);
+        EyeEdge e = pulse_eye(T.read_long, {}, T.rd_v0, mid, T.ui_ps);
+        double want = e.centre() - T.strobe_long_ps + dly_extra;
+        want -= T.ui_ps * std::floor((want - T.delay.at(0)) / T.ui_ps);
+        int best = 0;
+        for (int c = 0; c < 128; ++c)
+            if (std::fabs(T.delay.at(c) - want) < std::fabs(T.delay.at(best) - want)) best = c;
+        o.dqs_code = best;
+        std::vector<int> stream;
+        int64_t n = 0;
+        auto run = [&](int cycles) {
+            for (int j = 0; j < cycles; ++j, ++n) {
+                if (n == change_code_at) o.dqs_code = (o.dqs_code + 40) % 128;
+                L.cycle(n, o);
+                for (const Event& ev : L.take((n + 1) * kCycle)) {
+                    static bool r = false;
+                    if (ev.rclk && !r) {
+                        for (int b = 0; b < 8; ++b) stream.push_back((ev.rq[0] >> b) & 1);
+                        frames.push_back(ev.rq[0]);
+                    }
+                    r = ev.rclk;
+                }
+            }
+        };
+        o.dram_cmd = 2;
+        run(2);
+        o.dqs_en = true;   // inside the DRAM's static preamble
+        run(1);
+        o.rd_rst_b = true;
+        run(60);
+        errors = 0;
+        bits = 0;
+        // Check the PRBS7 recurrence past the reset word
+        for (size_t k2 = 8 + 7; k2 < stream.size(); ++k2, ++bits)
+            errors += stream[k2] != (stream[k2 - 7] ^ stream[k2 - 6]);
+    };
+    test("read at the eye's centre is error-free", [&](std::string& w) {
+        int errors, bits;
+        std::vector<int> fr;
+        read_run(0, -1, errors, bits, fr);
+        if (bits < 500 || errors) { w = std::to_string(errors) + " errors in " + std::to_string(bits) + " bits"; return false; }
+        return true;
+    });
+    test("read half a UI off the centre fails", [&](std::string& w) {
+        int errors, bits;
+        std::vector<int> fr;
+        read_run(0.5 * ui, -1, errors, bits, fr);
+        if (errors < bits / 10) { w = std::to_string(errors) + " errors in " + std::to_string(bits) + " bits"; return false; }
+        return true;
+    });
+    test("rclk makes one word every 5 ns", [&](std::string& w) {
+        int errors, bits;
+        std::vector<int> fr;
+        read_run(0, -1, errors, bits, fr);
+        // 60 cycles less the preamble and line latency
+        if (fr.size() < 100 || fr.size() > 120) { w = std::to_string(fr.size()) + " words"; return false; }
+        return true;
+    });
+    test("code change with the gate open slips the frame", [&](std::string& w) {
+        int e0, b0, e1, b1;
+        std::vector<int> f0, f1;
+        read_run(0, -1, e0, b0, f0);
+        read_run(0, 30, e1, b1, f1);
+        // The code moves by 40 steps, back one frame later, so errors follow the slip
+        if (e1 == 0) { w = "no errors after the slip"; return false; }
+        return true;
+    });
+
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed ? 1 : 0;
+}

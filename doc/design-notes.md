@@ -293,3 +293,18 @@ not kept; with 4 um, 150 mV at a 1.6 V common mode passes at every corner.
 5. First crosstalk setting (Cm/C 0.30, K 0.10) gave 110 ps worst-case loss;
    0.13/0.043 gave 49 ps; 0.10/0.033 gives 39 ps (kept).
 
+
+## The link model (model/)
+
+1. A read burst never started on the first cycles of a run: the link took the
+   first cycle's outputs as their own previous state, so `dram_cmd` 2 at cycle
+   0 made no rising command. Fix: the state before cycle 0 is the reset state
+   of every output.
+2. The hand-written test tables first gave an ISI width of 0.89 UI, far from the
+   channel benches' 0.635 UI: their step response was too fast. Slower edge
+   and longer tails now give 0.585 UI and 34 ps of crosstalk, close to the
+   channel notes (shapes only; a characterisation replaces them).
+3. With an untrimmed ZQ comparator (sigma 7.15 mV) the search lands about two
+   codes from the exact one on the tt tables: the pad moves 4.3 mV a code, so
+   one sigma is almost two codes. The unit test checks the search with no
+   offset and with a known +10 mV offset (234.7 ohm), not with a drawn one.

@@ -1,10 +1,101 @@
 # The link model
 
 A bit-by-bit link simulator clocked at 100 MHz around the Verilated logic
-(`rtl/`), fed by the tables and pulse responses that the `blocks` script
-makes at its corner. It answers the logic only through the ports that the
-transistors have (`rtl/README.md`): the ZQ comparator's decision and the
-deserialised words. Its tables never reach the logic.
+(`rtl/`, top `condax_ctrl`), fed by one corner's tables. It answers the
+logic only through the ports that the transistors have (`rtl/README.md`):
+the ZQ comparator's decision `zq_hi`, the read clock `rclk` and the
+deserialised bits `rq`. Its tables never reach the logic. After training it
+reads the trained codes from the logic's registers, judges them on the
+tables, runs read PRBS7 traffic, and computes the statistical eye of the
+read on the long channel.
+
+| file | what |
+|---|---|
+| `tables.cpp` | reads and checks one corner's tables |
+| `link.cpp` | the slice, the channel and the DRAM as the logic sees them |
+| `eye.cpp` | the statistical eye and the window's terms |
+| `main.cpp` | the Verilated logic in its link, and the cases |
+
+## Build and run
+
+You build the model with `make model` (Verilator `--cc -O2`, two jobs, never
+`-march=native`) and its unit tests with `make model-test`, which need no
+logic. `RTL=...` names other SystemVerilog sources; while `rtl/` holds no
+logic, `make model RTL=tests/cases/ctrl_standin.sv` builds the harness around
+a stand-in that only searches ZQ (a test input, not the logic).
+
+    build/model/condax_model --tables DIR [--case NAME] [--seed N] [--traffic CYCLES]
+
+It prints `name = number` lines, and one `# case: ok|FAIL check (detail)`
+line for each check as it is judged. It exits non-zero when a table cannot be
+read or the case cannot run; a failed check is a figure (`case_failures`),
+not an exit code.
+
+| case | what it does | checks |
+|---|---|---|
+| `typical` (default) | trains, judges the codes, runs read PRBS7 for 2,000 cycles | ends without a time-out within 100 us; ODT and pull-down 36 to 44 ohm; slew 3.5 to 5.5 V/ns; duty distortion at most 25 ps; strobe centred within 10 ps plus one delay step; read error-free |
+| `open_zq` | no resistor on the ZQ pin | a ZQ time-out, the ODT at its reset code |
+| `zq_stuck_high`, `zq_stuck_low` | the ZQ comparator's decision fixed | training ends with a time-out |
+| `slicer_stuck` | bit 0's even slicer fixed low | training ends with a time-out |
+| `insertion_0` .. `insertion_7` | j/8 of a strobe cycle (156.25 ps a step) added to every delay code | as `typical`, 500 cycles of traffic |
+| `strobe_phase` | after training, 8 read bursts with the DRAM's launch moved by 1,370 ps each (a whole clk cycle in all) | each burst error-free, words checked, SLIP and DQS_CODE unchanged |
+| `regs` | out-of-range writes to every kind of code register, a write while busy | refused, value kept, `reg_err` set; W1C clears it; an in-range write is taken |
+
+The figures of `typical`:
+
+| figure | meaning |
+|---|---|
+| `train_us`, `train_cycles` | clk cycles from the start write to STATUS done, at 10 ns; `train_cycles_reg` is the logic's own CYCLES count |
+| `odt_code`, `dqs_code`, `scale` | the shared codes; `scale` in codes per half UI |
+| `pd_code_i`, `slew_i`, `duty_i`, `vref_e_i`, `vref_o_i`, `slip_i` | the codes of bit i |
+| `odt_ohm`, `pd_ohm_min`, `pd_ohm_max`, `slew_vns_min`, `slew_vns_max`, `dcd_ps` | the trained codes judged on the tables |
+| `read_errors`, `read_words_checked` | the logic's PRBS7 checker after the traffic (checked: fewest of the 8 bits) |
+| `window_ui`, `window_ps` and its terms | below |
+| `runt_edges`, `noise_edges` | strobe edges the model made at a gate or code change, and on an undriven pair |
+
+## The link, step by step
+
+Each clk cycle the logic's outputs hold from the rising edge. The model
+answers as follows.
+
+| what | the model |
+|---|---|
+| ZQ | pad = VDDQ rzq / (rzq + R_leg(odt_code)) with the leg on (`zq_on_b` low), VDDQ with an open ZQ; `zq_hi` = pad > VDDQ/2 + offset + noise. The comparator decides on each clk rising edge on the pad of the cycle before it, and the logic reads that decision at the next edge: two edges from a code to its decision |
+| our pad, DC | while driving low: VDDQ Rpd / (Rpd + Rpu), Rpu the legs on (six with `odt_en`, else two with `odt2_en`) in parallel with the DRAM's Rtt (`dram_cmd` 1) |
+| our pad, high impedance | with the DRAM in high impedance (`dram_cmd` 0), a new low level rings in: its error falls by rho = (Rs - 40) / (Rs + 40) each round trip of the long channel (2 `read_long_ps`), Rs our end's resistance; a decision before about 8 round trips may read the old level |
+| our pad, edges | bits leave one cycle after the word (`tx_d`, bit 0 first, UI 625 ps); each edge is a linear ramp, its 50% point at the table's data-to-pad delay and its 20 to 80% time from `edges.txt` at the bit's slew and duty codes (a matched line, review R3) |
+| Vref | DAC ratio times VDDQ; a code change settles as an exponential to 0.5 LSB in 100 ns (the DAC's budget) |
+| slicers | decide v + noise > Vref + offset at the slicer's clock edge, moved by 2 ps rms random jitter; each slicer (ZQ, 8 even, 8 odd) draws its offset once from offset_mv and sigma_mv with the seed |
+| our strobe | `dqs_oe` with `dqs_ph` 00 rises at even bits' mid-bit, 01 at even bits' starts, 10 at odd bits' starts, 11 static low (the preamble); pad crossing at the mean of bit 0's two data-to-pad delays |
+| the DRAM's read | on `dram_cmd` 2 the DRAM holds a static preamble for 4 cycles (40 ns, from one cycle after the command), then sends PRBS7 (b_k = b_k-7 xor b_k-6, another start a bit) with DQS rising at even bits' starts; after `dram_cmd` leaves 2 it stops 5 cycles later and holds one cycle of postamble |
+| read signal | v0 + the sum over launched ones of the read pulse response, plus both neighbours' crosstalk pulses (neighbours of bit i: bits i+1 and i-1 of the byte, wrapping) |
+| delay line | slicer clock = pad crossing + delay(`dqs_code`); the odd slicer's clock on the falling crossing is also late by `duty_ps` |
+| strobe gate | `dqs_en` gates crossings; raising it while DQS_t is above DQS_c makes a dqs_d edge, lowering it then makes a dqs_db edge; a `dqs_code` change while `dqs_en` is high makes a runt dqs_d edge (review R6); an undriven or doubly driven pair with the gate open toggles at random, 0 to 2 times a cycle |
+| deserialiser | as `blocks/README.md` and the rx_deser notes: `rd_rst_b` low clears it; the first dqs_d edge after release is D0; even bits shift on dqs_db, odd on dqs_d; q0 q2 q4 q6 load at D4, q1 q3 q5 q7 at B4; `rclk` rises at B1 (the reset word), B5 (frame 0), and every 4 strobe cycles on |
+
+## The window
+
+`eye.cpp` computes, for each of the 16 read slicers at its trained Vref and
+offset, the worst-case eye of the long channel's read pulse response by peak
+distortion (every other cursor, and every cursor of both neighbours, at its
+worst sign), then takes off the random and voltage terms as Gaussian tails at
+1e-12 (Q = 7.03). The window printed is the worst slicer's, and its terms
+read against the budget in `doc/budgets.md`:
+
+| figure | term |
+|---|---|
+| `isi_width_ps` | eye width at the slicer's threshold, ISI only |
+| `xtalk_ps` | width lost to both neighbours at their worst |
+| `rj_ps` | 2 Q x 2 ps |
+| `aperture_ps` | the slicer's aperture, from the table |
+| `noise_dac_ps` | (Q x noise + half a DAC step) over each edge's slope, both edges |
+| `dqs_duty_ps` | `duty_ps` of the delay table |
+| `half_step_ps` | half the largest delay step |
+| `centring_ps` | twice the distance from the trained sampling instant (strobe arrival plus delay at the trained code, folded into the eye) to the eye's centre |
+| `window_ps`, `window_ui` | the ISI width less every other term, never below zero |
+
+The centring term holds the trained code's quantisation too, so half a delay
+step is counted twice: the window is conservative by up to half a step.
 
 ## Tables
 
@@ -13,7 +104,11 @@ start with `#` are comments; a line `key = value` sets a scalar; every other
 line is a row of numbers separated by spaces, in the column order given
 below. Codes not listed in a table are interpolated linearly between the
 nearest listed codes; a table must list its first and last code. Times in
-ps, voltages in V, resistances in ohm.
+ps, voltages in V, resistances in ohm. The model refuses a table with a
+missing file, scalar, first or last code, an unknown scalar, a wrong column
+count, a word that is not a finite number, codes or times out of order, a
+hole in the edge grid, or a read pulse whose cursors do not add up to
+v1 - v0 within 5%.
 
 | file | scalars | rows | what |
 |---|---|---|---|
@@ -21,10 +116,35 @@ ps, voltages in V, resistances in ohm.
 | `odt_leg.txt` | | code ohm | one ODT leg to VDDQ, pad at VDDQ/2 |
 | `pulldown.txt` | | code ohm | the DQ driver's pull-down (six legs), pad at VDDQ/2, calibration state |
 | `dac.txt` | | code ratio | Vref / VDDQ |
-| `delay.txt` | | code ps | DQS pad crossing to the even slicer's clock rising, insertion included |
-| `edges.txt` | | slew duty rise_ps fall_ps tpd_rise_ps tpd_fall_ps | pad 20 to 80% edges into a matched line, and data-to-pad delays at 50% |
-| `slicer.txt` | `offset_mv`, `sigma_mv`, `aperture_ps`, `noise_mv`, `clk_q_ps` | | the slicer; `offset_mv` is the systematic offset at the calibration's input levels |
+| `delay.txt` | `duty_ps` | code ps | DQS pad crossing to the even slicer's clock rising, insertion included; `duty_ps` how much later the odd slicer's clock comes than half a strobe cycle after it (receiver and line) |
+| `edges.txt` | | slew duty rise_ps fall_ps tpd_rise_ps tpd_fall_ps | pad 20 to 80% edges into a matched line, and data-to-pad delays at 50%; the listed slew codes by the listed duty codes must form a full grid, with 0 and 15 of each |
+| `slicer.txt` | `offset_mv`, `sigma_mv`, `aperture_ps`, `noise_mv`, `clk_q_ps` | | the slicer; `offset_mv` is the systematic offset at the calibration's input levels, added to the threshold |
 | `pulse_read_long.txt`, `pulse_read_short.txt` | `v0`, `v1` | t_ps v | read, DRAM launch to slicer input: `v0` and `v1` the steady all-0 and all-1 levels, `v` the response to one isolated 1 less `v0`, launch at t = 0 |
 | `pulse_read_long_x1.txt`, `pulse_read_long_x2.txt` | | t_ps v | crosstalk at the victim's slicer input from one isolated 1 on neighbour 1 or 2 |
 | `pulse_write_long.txt`, `pulse_write_short.txt` | `v0`, `v1` | t_ps v | write, our data input to the DRAM pad at the trained codes |
 | `strobe.txt` | `read_long_ps`, `read_short_ps` | | DRAM strobe launch to the DQS pads' differential crossing |
+
+Changes from the first format: `delay.txt` has the scalar `duty_ps`, and
+`edges.txt` must be a full grid. The model reads neither the short channel's
+pulses nor the write pulses yet.
+
+A hand-written test set stands in `tests/cases/model_tables/` (tt, ss, ff,
+from `make_tables.py` there: shapes chosen by hand, not a characterisation).
+
+## What the model does not yet model
+
+- The short channel (`pulse_read_short.txt`, `read_short_ps`): every bit reads
+  and calibrates on the long channel.
+- The write at the DRAM (`pulse_write_*`): no write eye and no write PRBS7
+  check at the DRAM's sampler; the write traffic mode runs without a judge.
+- Our pad's waveform in the write condition is a clean step at our end (a
+  matched line), with no reflection from the channel; with the DRAM in high
+  impedance only the DC level rings in, not the edges of a toggling pattern.
+- The DQS pads' own levels, slew and ringing: the loopback strobe is a clean
+  crossing at the data-to-pad delay of bit 0's codes.
+- Slicer clk-to-q, metastability and the deserialiser's setup and hold:
+  every decision is made at the clock edge and is ready at once.
+- Supply noise, the DAC's differential nonlinearity beyond its table, and
+  mismatch in any table other than the slicers' offsets.
+- Any interaction between our strobe and the DRAM's when both drive the
+  pair: the model treats it as an undriven pair.
