@@ -51,27 +51,27 @@ plots:
 clean:
 	rm -rf build
 
-# The link model. RTL may name another source list, e.g. the harness
+# The link model. MODEL_RTL may name another source list, e.g. the harness
 # stand-in tests/cases/ctrl_standin.sv while rtl/ holds no logic yet.
 MODEL_DIR ?= build/model
 MODEL_SRC := model/tables.cpp model/link.cpp model/eye.cpp
-RTL ?= $(filter-out %_tb.sv,$(wildcard rtl/*.sv))
+MODEL_RTL ?= $(filter-out %_tb.sv,$(wildcard rtl/*.sv))
 CXXFLAGS_MODEL := -std=c++17 -O2 -Wall -Wextra
 
 model: $(MODEL_DIR)/condax_model
 
 # Rebuild when the source list changes
 $(MODEL_DIR)/rtl.list: FORCE
-	@mkdir -p $(MODEL_DIR); echo "$(RTL)" | cmp -s - $@ || echo "$(RTL)" > $@
+	@mkdir -p $(MODEL_DIR); echo "$(MODEL_RTL)" | cmp -s - $@ || echo "$(MODEL_RTL)" > $@
 
 FORCE:
 
-$(MODEL_DIR)/condax_model: $(MODEL_SRC) model/main.cpp model/*.hpp $(RTL) $(MODEL_DIR)/rtl.list
-	@test -n "$(RTL)" || { echo "model: rtl/ holds no SystemVerilog source (condax_ctrl)" >&2; exit 1; }
+$(MODEL_DIR)/condax_model: $(MODEL_SRC) model/main.cpp model/*.hpp $(MODEL_RTL) $(wildcard rtl/*.svh) $(MODEL_DIR)/rtl.list
+	@test -n "$(MODEL_RTL)" || { echo "model: rtl/ holds no SystemVerilog source (condax_ctrl)" >&2; exit 1; }
 	@mkdir -p $(MODEL_DIR)
-	verilator --cc -O2 --top-module condax_ctrl -Wno-fatal -Mdir $(MODEL_DIR)/obj \
+	verilator --cc -O2 --top-module condax_ctrl -Wno-fatal -Irtl -Mdir $(MODEL_DIR)/obj \
 	  --build -j 2 --exe $(abspath model/main.cpp $(MODEL_SRC)) \
-	  -CFLAGS "-std=c++17 -O2 -I$(abspath model)" -o condax_model $(RTL) >$(MODEL_DIR)/build.log 2>&1 \
+	  -CFLAGS "-std=c++17 -O2 -I$(abspath model)" -o condax_model $(MODEL_RTL) >$(MODEL_DIR)/build.log 2>&1 \
 	  || { tail -30 $(MODEL_DIR)/build.log >&2; exit 1; }
 	cp $(MODEL_DIR)/obj/condax_model $@
 

@@ -127,7 +127,7 @@ def main():
 
     # Run the logic's Icarus reset test
     say("== Icarus reset test")
-    cmd = shlex.split(os.environ.get("RESET_TEST", "make -s reset-test"))
+    cmd = shlex.split(os.environ.get("RESET_TEST", "make -s rtl-reset"))
     unknown = None
     try:
         p = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True, timeout=300)

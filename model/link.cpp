@@ -9,16 +9,15 @@ namespace condax {
 int dram_bit(int i, int64_t k) {
     // Hold the line high before the burst
     if (k < 0) return 1;
-    static std::array<std::array<uint8_t, 127>, kBits> seq = [] {
-        std::array<std::array<uint8_t, 127>, kBits> s{};
-        for (int b = 0; b < kBits; ++b) {
-            uint8_t st = (uint8_t)(0x7f ^ (b * 0x13));   // a distinct nonzero start a bit
-            if (st == 0) st = 1;
-            for (int j = 0; j < 127; ++j) s[b][j] = prbs7_next(st);
-        }
+    static const std::array<uint8_t, 127> seq = [] {
+        std::array<uint8_t, 127> s{};
+        uint8_t st = 0x7f;
+        for (int j = 0; j < 127; ++j) s[j] = prbs7_next(st);
         return s;
     }();
-    return seq[i][k % 127];
+    // Start each DQ at 0x7F; the two aggressors run 40 and 80 bits ahead
+    int ahead = i < kBits ? 0 : 40 * (i - kBits + 1);
+    return seq[(k + ahead) % 127];
 }
 
 Link::Link(const Tables& t, const Knobs& k, uint64_t seed) : knobs(k), T_(t), rng_(seed) {
@@ -120,7 +119,7 @@ double Link::read_v(int i, double t) const {
             }
             return s;
         };
-        return T_.rd_v0 + sum(T_.read_long, i) + sum(T_.x1, (i + 1) % kBits) + sum(T_.x2, (i + kBits - 1) % kBits);
+        return T_.rd_v0 + sum(T_.read_long, i) + sum(T_.x1, kBits) + sum(T_.x2, kBits + 1);
     }
     return T_.vdd;
 }
@@ -128,7 +127,7 @@ double Link::read_v(int i, double t) const {
 double Link::dram_driving_dq(double t) const {
     double flight = T_.strobe_long_ps;
     for (const Burst& B : bursts_)
-        if (t >= B.start - kPreambleCycles * kCycle + flight && t < B.stop + kCycle + flight) return true;
+        if (t >= B.pre + flight && t < B.stop + kPostambleCycles * kCycle + flight) return true;
     return false;
 }
 
@@ -254,13 +253,13 @@ void Link::cycle(int64_t n, const Outputs& o) {
     }
     // Start or stop a read burst
     if (o.dram_cmd == 2 && prev_.dram_cmd != 2) {
-        bursts_.push_back({T0 + kDramLatency + kPreambleCycles * kCycle + knobs.dram_phase_ps,
-                           std::numeric_limits<double>::infinity(), (uint64_t)bursts_.size()});
+        double pre = T0 + knobs.dram_phase_ps;
+        bursts_.push_back({pre, pre + kDramLatency + kPreambleCycles * kCycle, std::numeric_limits<double>::infinity()});
     } else if (o.dram_cmd != 2 && prev_.dram_cmd == 2 && !bursts_.empty()) {
         Burst& B = bursts_.back();
-        B.stop = std::max(B.start, T0 + kDramLatency + kPreambleCycles * kCycle + knobs.dram_phase_ps);
+        B.stop = std::max(B.start, T0 + knobs.dram_phase_ps);
     }
-    while (bursts_.size() > 2 && bursts_.front().stop + 3 * kCycle + T_.strobe_long_ps + 20000 < T0) bursts_.erase(bursts_.begin());
+    while (bursts_.size() > 2 && bursts_.front().stop + (kPostambleCycles + 2) * kCycle + T_.strobe_long_ps + 20000 < T0) bursts_.erase(bursts_.begin());
     // Reset the deserialiser
     if (!o.rd_rst_b) {
         started_ = false;

@@ -14,8 +14,9 @@ namespace condax {
 constexpr int kBits = 8;
 constexpr double kCycle = 10000.0;   // clk period, ps
 constexpr double kTxLatency = 10000.0;   // word captured at one clk edge, sent the next cycle
-constexpr double kDramLatency = 10000.0;   // DRAM command to its first launch
+constexpr double kDramLatency = 10000.0;   // one cycle more of preamble before the first launch
 constexpr int kPreambleCycles = 4;   // static preamble before a read burst's first edge
+constexpr int kPostambleCycles = 4;   // static postamble after it, then the pair is undriven
 constexpr double kZ0 = 40.0;   // the board's line impedance
 constexpr double kDacSettleNs = 100.0;   // the DAC's settling budget to 0.5 LSB
 constexpr double kRjPs = 2.0;   // random jitter, rms
@@ -75,7 +76,7 @@ public:
 private:
     struct Crossing { double t; bool rise; };
     struct Sample { double t; bool d; bool runt; };
-    struct Burst { double start; double stop = std::numeric_limits<double>::infinity(); uint64_t id; };
+    struct Burst { double pre, start, stop; };   // preamble, first bit and end at the DRAM
     struct Level { double t = -1e18; double from = 0, to = 0; };
 
     const Tables& T_;
@@ -120,7 +121,7 @@ inline uint8_t prbs7_next(uint8_t& s) {
     return b;
 }
 
-// Bit k of bit i's read burst
+// Bit k of DQ i's read burst; i = 8 and 9 are the two aggressors
 int dram_bit(int i, int64_t k);
 
 }  // namespace condax

@@ -1,6 +1,7 @@
 // Link model around the logic
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <cstring>
 #include <memory>
 #include <string>
@@ -44,6 +45,7 @@ struct Bench {
     int64_t n = 0;
     Outputs o;
     bool zq_dec = false;
+    FILE* trace = nullptr;   // one line a cycle when CONDAX_TRACE names a file
 
     Bench(const Tables& t, const Knobs& k, uint64_t seed)
         : ctx(new VerilatedContext), dut(new Vcondax_ctrl(ctx.get())), link(t, k, seed) {
@@ -56,12 +58,16 @@ struct Bench {
         dut->rclk = 0;
         dut->rq = 0;
         dut->eval();
+        if (const char* f = std::getenv("CONDAX_TRACE")) trace = std::fopen(f, "w");
         for (int i = 0; i < 4; ++i) step();
         dut->rst_n = 1;
         dut->eval();
         for (int i = 0; i < 4; ++i) step();
     }
-    ~Bench() { dut->final(); }
+    ~Bench() {
+        dut->final();
+        if (trace) std::fclose(trace);
+    }
 
     void read_outputs() {
         for (int i = 0; i < kBits; ++i) {
@@ -88,6 +94,7 @@ struct Bench {
 
     void deliver(double until) {
         for (const Event& e : link.take(until)) {
+            if (trace && e.rclk && !dut->rclk) std::fprintf(trace, " w%02x", e.rq[0]);
             dut->rclk = e.rclk;
             uint64_t q = 0;
             for (int i = 0; i < kBits; ++i) q |= uint64_t(e.rq[i]) << (8 * i);
@@ -107,6 +114,10 @@ struct Bench {
         zq_dec = dec;
         dut->eval();
         read_outputs();
+        if (trace)
+            std::fprintf(trace, "\n%lld st%x oe%d odt%d%d cmd%d dqs%d ph%d en%d rst%d code%d ve%d vo%d tx%04x zq%d",
+                         (long long)n, dut->reg_rdata, o.oe, o.odt_en, o.odt2_en, o.dram_cmd, o.dqs_oe, o.dqs_ph,
+                         o.dqs_en, o.rd_rst_b, o.dqs_code, o.vref_e[0], o.vref_o[0], o.tx_d[0], o.odt_code);
         link.cycle(n, o);
         deliver(T0 + 0.5 * kCycle);
         dut->clk = 0;
@@ -358,12 +369,14 @@ int run_regs(const Tables& T, Knobs k, uint64_t seed, Checks& ck) {
     ck.check("reg_err clears", (b.read(STATUS) & kRegErr) == 0, fmt("STATUS 0x%04x", b.read(STATUS)));
     b.write(ODT_CODE, 37);
     ck.check("in-range write taken", b.read(ODT_CODE) == 37, fmt("ODT_CODE %d", b.read(ODT_CODE)));
+    // Write once the sequencer shows busy
     b.write(CTRL, 1);
-    b.step();
-    int before = b.read(DQS_CODE);
-    b.write(DQS_CODE, (before + 5) % 128);
-    int s = b.read(STATUS);
-    ck.check("write while busy refused", (s & kBusy) && (s & kRegErr), fmt("STATUS 0x%04x", s));
+    for (int j = 0; j < 20 && !(b.read(STATUS) & kBusy); ++j) b.step();
+    int before = b.read(SLEW + 4);
+    b.write(SLEW + 4, (before + 5) % 16);
+    int s = b.read(STATUS), after = b.read(SLEW + 4);
+    ck.check("write while busy refused", (s & kBusy) && (s & kRegErr) && after == before,
+             fmt("SLEW[4] %d to %d, STATUS 0x%04x", before, after, s));
     return ck.failed;
 }
 

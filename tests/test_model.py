@@ -23,7 +23,7 @@ def test_model_unit_tests_pass():
 
 @pytest.fixture(scope="module")
 def standin():
-    p = run(["make", "-s", "model", f"MODEL_DIR={STANDIN}", "RTL=tests/cases/ctrl_standin.sv"], timeout=900)
+    p = run(["make", "-s", "model", f"MODEL_DIR={STANDIN}", "MODEL_RTL=tests/cases/ctrl_standin.sv"], timeout=900)
     assert p.returncode == 0, p.stderr[-2000:]
     return ROOT / STANDIN / "condax_model"
 

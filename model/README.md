@@ -20,8 +20,8 @@ read on the long channel.
 
 You build the model with `make model` (Verilator `--cc -O2`, two jobs, never
 `-march=native`) and its unit tests with `make model-test`, which need no
-logic. `RTL=...` names other SystemVerilog sources; while `rtl/` holds no
-logic, `make model RTL=tests/cases/ctrl_standin.sv` builds the harness around
+logic. `MODEL_RTL=...` names other SystemVerilog sources; while `rtl/` holds no
+logic, `make model MODEL_RTL=tests/cases/ctrl_standin.sv` builds the harness around
 a stand-in that only searches ZQ (a test input, not the logic).
 
     build/model/condax_model --tables DIR [--case NAME] [--seed N] [--traffic CYCLES]
