@@ -176,6 +176,7 @@ void Link::emit(double t) {
 
 void Link::sample(const Sample& s) {
     ++samples;
+    if (log_edges) edges.push_back({s.t, s.d});
     double t = s.t + kRjPs * gauss_(rng_);
     std::array<uint8_t, kBits> dec{};
     for (int i = 0; i < kBits; ++i) {

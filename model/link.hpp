@@ -65,6 +65,9 @@ public:
     Knobs knobs;
     // Counters for the bench
     int64_t runt_edges = 0, noise_edges = 0, samples = 0;
+    // Slicer clock edges, when logged: time and true for dqs_d
+    bool log_edges = false;
+    std::vector<std::pair<double, bool>> edges;
     double zq_pad_v = 0;
 
     // Pad level of bit i at time t (public for tests)

@@ -118,7 +118,10 @@ struct Bench {
             std::fprintf(trace, "\n%lld st%x oe%d odt%d%d cmd%d dqs%d ph%d en%d rst%d code%d ve%d vo%d tx%04x zq%d",
                          (long long)n, dut->reg_rdata, o.oe, o.odt_en, o.odt2_en, o.dram_cmd, o.dqs_oe, o.dqs_ph,
                          o.dqs_en, o.rd_rst_b, o.dqs_code, o.vref_e[0], o.vref_o[0], o.tx_d[0], o.odt_code);
+        int64_t runts = link.runt_edges, noise = link.noise_edges;
         link.cycle(n, o);
+        if (trace && link.runt_edges != runts) std::fprintf(trace, " RUNT");
+        if (trace && link.noise_edges != noise) std::fprintf(trace, " NOISE");
         deliver(T0 + 0.5 * kCycle);
         dut->clk = 0;
         dut->eval();

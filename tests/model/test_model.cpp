@@ -252,6 +252,83 @@ int main(int argc, char** argv) {
         return near(late, dc, 1e-3, w, "late");
     });
 
+
+    // Strobe and pad timing
+    auto first_d = [&](int ph, int code, bool dram) {
+        Tables T = load_tables(cases + "/model_tables/tt");
+        Knobs k;
+        Link L(T, k, 3);
+        L.log_edges = true;
+        Outputs o;
+        o.dqs_code = code;
+        o.slew.fill(8);
+        o.duty.fill(8);
+        o.dqs_oe = !dram;
+        o.dram_cmd = dram ? 2 : 1;
+        o.rd_rst_b = true;
+        for (int n = 0; n < 10; ++n) {
+            // Open the gate once the preamble is at the pads
+            o.dqs_en = !dram || n >= 1;
+            o.dqs_ph = dram ? 3 : (n < 2 ? 3 : ph);
+            L.cycle(n, o);
+        }
+        for (auto& e : L.edges)
+            if (e.second) return e.first;
+        return -1.0;
+    };
+    test("loopback launches 00 and 01 are half a UI apart", [&](std::string& w) {
+        return near(first_d(0, 10, false) - first_d(1, 10, false), 312.5, 1e-6, w, "00 less 01");
+    });
+    test("loopback edge at launch, pad delay and line", [&](std::string& w) {
+        Tables T = load_tables(cases + "/model_tables/tt");
+        auto e = T.edges.at(8, 8);
+        double want = 2 * kCycle + kTxLatency + 0.5 * (e[2] + e[3]) + T.delay.at(10);
+        return near(first_d(1, 10, false), want, 1e-6, w, "first dqs_d");
+    });
+    test("launch 10 is one UI after 01", [&](std::string& w) {
+        return near(first_d(2, 0, false) - first_d(1, 0, false), 625, 1e-6, w, "10 less 01");
+    });
+    test("DRAM strobe after preamble, flight and line", [&](std::string& w) {
+        Tables T = load_tables(cases + "/model_tables/tt");
+        double want = kDramLatency + kPreambleCycles * kCycle + T.strobe_long_ps + T.delay.at(20);
+        return near(first_d(0, 20, true), want, 1e-6, w, "first dqs_d");
+    });
+    test("gate open on an undriven pair makes edges", [&](std::string& w) {
+        Tables T = load_tables(cases + "/model_tables/tt");
+        Knobs k;
+        Link L(T, k, 3);
+        Outputs o;
+        o.dqs_en = true;
+        for (int n = 0; n < 20; ++n) L.cycle(n, o);
+        if (L.noise_edges > 5) return true;
+        w = std::to_string(L.noise_edges) + " edges";
+        return false;
+    });
+    test("pad fall: 50% at the pad delay, 20 to 80% as the table", [&](std::string& w) {
+        Tables T = load_tables(cases + "/model_tables/tt");
+        Knobs k;
+        Link L(T, k, 3);
+        Outputs o;
+        o.oe = true;
+        o.dram_cmd = 1;
+        o.pd_code.fill(31);
+        o.slew.fill(5);
+        o.duty.fill(11);
+        o.tx_d.fill(0x0f0f);
+        for (int n = 0; n < 3; ++n) L.cycle(n, o);
+        auto e = T.edges.at(5, 11);
+        double lo = 1.8 * T.pulldown.at(31) / (T.pulldown.at(31) + 40), sw = 1.8 - lo;
+        double c = kCycle + kTxLatency + 4 * 625 + e[3];
+        // Find the 80% and 20% crossings
+        double t80 = 0, t20 = 0;
+        for (double t = c - 300; t < c + 300; t += 0.01) {
+            double v = L.pad_v(0, t);
+            if (!t80 && v < lo + 0.8 * sw) t80 = t;
+            if (!t20 && v < lo + 0.2 * sw) t20 = t;
+        }
+        return near(L.pad_v(0, c), lo + 0.5 * sw, 1e-3, w, "50% level") && near(t20 - t80, e[1], 0.05, w, "20 to 80%");
+    });
+
     // Read through the deserialiser at the eye's centre
     auto read_run = [&](double dly_extra, int change_code_at, int& errors, int& bits, std::vector<int>& frames) {
         Tables T = load_tables(cases + "/model_tables/tt");

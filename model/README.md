@@ -16,6 +16,9 @@ read on the long channel.
 | `eye.cpp` | the statistical eye and the window's terms |
 | `main.cpp` | the Verilated logic in its link, and the cases |
 
+The last run's figures, and what they showed of the logic, are in
+`doc/notes/model.md`.
+
 ## Build and run
 
 You build the model with `make model` (Verilator `--cc -O2`, two jobs, never
@@ -67,8 +70,8 @@ answers as follows.
 | Vref | DAC ratio times VDDQ; a code change settles as an exponential to 0.5 LSB in 100 ns (the DAC's budget) |
 | slicers | decide v + noise > Vref + offset at the slicer's clock edge, moved by 2 ps rms random jitter; each slicer (ZQ, 8 even, 8 odd) draws its offset once from offset_mv and sigma_mv with the seed |
 | our strobe | `dqs_oe` with `dqs_ph` 00 rises at even bits' mid-bit, 01 at even bits' starts, 10 at odd bits' starts, 11 static low (the preamble); pad crossing at the mean of bit 0's two data-to-pad delays |
-| the DRAM's read | on `dram_cmd` 2 the DRAM holds a static preamble for 4 cycles (40 ns, from one cycle after the command), then sends PRBS7 (b_k = b_k-7 xor b_k-6, another start a bit) with DQS rising at even bits' starts; after `dram_cmd` leaves 2 it stops 5 cycles later and holds one cycle of postamble |
-| read signal | v0 + the sum over launched ones of the read pulse response, plus both neighbours' crosstalk pulses (neighbours of bit i: bits i+1 and i-1 of the byte, wrapping) |
+| the DRAM's read | when `dram_cmd` becomes 2 the DRAM drives DQS static (DQS_t low, DQS_c high) at once, seen at our pads one flight (`read_long_ps`) later; 5 cycles after the command it sends PRBS7 on every DQ from the state 0x7F (b_k = b_k-7 xor b_k-6, first bits 0 0 0 0 0 0 1), with DQS rising at even bits' starts; when `dram_cmd` leaves 2 it stops at once and holds DQS static for 4 cycles (the postamble), then leaves the pair undriven. The case `strobe_phase` moves all of it by `dram_phase_ps` |
+| read signal | v0 + the sum over launched ones of the read pulse response, plus the crosstalk pulses of the two neighbours, which carry the same PRBS7 40 and 80 bits ahead (independent of the victim over a burst) |
 | delay line | slicer clock = pad crossing + delay(`dqs_code`); the odd slicer's clock on the falling crossing is also late by `duty_ps` |
 | strobe gate | `dqs_en` gates crossings; raising it while DQS_t is above DQS_c makes a dqs_d edge, lowering it then makes a dqs_db edge; a `dqs_code` change while `dqs_en` is high makes a runt dqs_d edge (review R6); an undriven or doubly driven pair with the gate open toggles at random, 0 to 2 times a cycle |
 | deserialiser | as `blocks/README.md` and the rx_deser notes: `rd_rst_b` low clears it; the first dqs_d edge after release is D0; even bits shift on dqs_db, odd on dqs_d; q0 q2 q4 q6 load at D4, q1 q3 q5 q7 at B4; `rclk` rises at B1 (the reset word), B5 (frame 0), and every 4 strobe cycles on |

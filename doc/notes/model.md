@@ -1,0 +1,78 @@
+# The link model and the logic bench
+
+The model (`model/`, described in `model/README.md`) runs the Verilated logic
+in a bit-by-bit link fed by one corner's tables; the `logic` bench
+(`benches/logic_bench.py`, `make logic-bench`, signoff bench `logic`) closes
+the logic's loops around it. Every figure below comes from the model, on the
+hand-written test tables in `tests/cases/model_tables/` (shapes sized to the
+first lane's notes, not a characterisation), with the logic of branch
+`wt-logic` at commit 0c977fd checked out into `rtl/`, seed 1. No transistor
+simulation is involved.
+
+## How you run it
+
+| command | what |
+|---|---|
+| `make model-test` | the model's unit tests (34, no logic needed) |
+| `make model` | builds `build/model/condax_model` around `rtl/` |
+| `make logic-bench` | builds the model and runs every case below, then the logic's Icarus reset test (`make rtl-reset`) |
+| `signoff sim signoff/condax.toml logic` | the same through signoff |
+| `CONDAX_TRACE=FILE build/model/condax_model --tables DIR` | one line a cycle: step, enables, strobe phase, codes, bit 0's words, and where the model made a runt or a noise edge |
+
+## Results of the last run
+
+`signoff sim signoff/condax.toml logic` (the reset test run by its Icarus
+commands directly, since `make rtl-reset` lives on the logic's branch):
+failures = 12, unknown_outputs = 0, open_zq_timeouts = 3, cpu_s = 104.5
+(72 of them the Verilator build).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| `train_us` | 45.56 | 45.79 | 46.00 |
+| `odt_code`, ODT ohm | 31, 40.19 | 52, 40.16 | 15, 40.34 |
+| pull-down ohm, lowest to highest bit | 40.19 to 41.38 | 39.84 to 41.14 | 40.34 to 41.27 |
+| slew V/ns at the codes left (reset 8) | 3.76 to 4.20 | 2.97 to 3.31 | 4.41 to 4.91 |
+| `scale` (codes per half UI) | 37 | 29 | 43 |
+| `dqs_code` | 72 | 48 | 103 |
+| read errors, words checked | 0, 1980 | 0, 1980 | 0, 1980 |
+| `isi_width_ps` | 305.3 | 317.8 | 326.9 |
+| `xtalk_ps` | 34.9 | 36.3 | 33.0 |
+| `rj_ps` | 28.1 | 28.1 | 28.1 |
+| `aperture_ps` (table) | 31.7 | 35.6 | 28.0 |
+| `noise_dac_ps` | 28.3 | 29.2 | 25.2 |
+| `dqs_duty_ps` (table) | 6 | 8 | 5 |
+| `half_step_ps` | 5.7 | 7.3 | 4.3 |
+| `centring_ps` | 37.7 | 5.7 | 55.6 |
+| `window_ui` | 0.213 | 0.268 | 0.236 |
+
+| case | result |
+|---|---|
+| typical tt, ss, ff | missed: the duty and slew step times out (STATUS 0x0042) at every corner, and the strobe lands 19 ps (tt) and 28 ps (ff) from the eye's centre |
+| open ZQ tt, ss, ff | met: a ZQ time-out with the ODT at its reset code |
+| ZQ stuck high, stuck low, bit 0's even slicer stuck | met: training ends with a time-out |
+| insertion 0 to 7 | missed: the duty and slew time-out in each; the read is error-free in each; the centre is missed at 0 and 4 |
+| strobe phase | missed on the training's time-out only; all 8 bursts error-free with SLIP and DQS_CODE held |
+| registers | met |
+
+## Findings on the logic, from the model
+
+- Step 6 (duty, slew, duty) ran 2,510 cycles in the trace at tt and stopped
+  at its own budget of 2,500. A measurement point there costs about 23 cycles
+  (re-frame, settle, skip, words), and by count of its Vref trials (3 phases,
+  4 code bits, 2 or 4 Vref searches of 6 trials) the step needs about 190
+  points, some 4,400 cycles. It times out at every corner and leaves the slew
+  and duty codes at reset (8, 8); at ss that slew code gives 2.97 V/ns, below
+  the 3.5 V/ns row.
+- The read centring finds the middle of the PRBS7 pass region. On these
+  tables that region is about 440 ps wide while the 1e-12 eye with crosstalk
+  is 315 ps, and their centres differ by about 11 ps at tt (an eye with a
+  long tail is not symmetric). The centring term is then 38 ps at tt and
+  56 ps at ff against the budget's 10.
+- At the end of a step the logic drops `dqs_en` in the cycle in which it sets
+  `dqs_ph` to 11, while the strobe launched in the cycle before is still
+  arriving, or after the DQS drivers are off; the model makes a runt edge
+  there (3 at ff). The next measurement re-frames, so no word is lost, but it
+  breaks the rule of `rtl/README.md` (11 for 2 cycles before `dqs_en` falls).
+- A Vref change is taken as seen within 4 cycles; the DAC's budget gives
+  100 ns to 0.5 LSB for a full-scale step, so a jump of more than about 3
+  codes is not settled after 40 ns in the model.
