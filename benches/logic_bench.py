@@ -123,6 +123,7 @@ def main():
         for j in range(8):
             b.model(tt, f"insertion_{j}")
         b.model(tt, "strobe_phase")
+        b.model(tt, "slip")
         b.model(tt, "regs")
 
     # Run the logic's Icarus reset test

@@ -28,6 +28,7 @@ EyeEdge pulse_eye(const Wave& p, const std::vector<const Wave*>& xt, double v0, 
 struct Window {
     double isi_width = 0, xtalk = 0, rj = 0, aperture = 0, noise_dac = 0, duty = 0, half_step = 0, centring = 0;
     double window_ps = 0, window_ui = 0, centre = 0, instant = 0;
+    double centring_max = 0;   // the largest over the slicers, set by the caller
 };
 
 // Window of one slicer at its trained threshold and instant

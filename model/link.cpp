@@ -279,6 +279,7 @@ void Link::cycle(int64_t n, const Outputs& o) {
     if (o.dqs_en && !prev_.dqs_en && strobe_high_) { samp_.push_back({T0 + dly, true, true}); ++runt_edges; }
     if (!o.dqs_en && prev_.dqs_en && strobe_high_) { samp_.push_back({T0 + dly + T_.dqs_duty_ps, false, true}); ++runt_edges; }
     if (o.dqs_en && prev_.dqs_en && o.dqs_code != prev_.dqs_code) { samp_.push_back({T0 + dly, true, true}); ++runt_edges; }
+    if (n == knobs.slip_at && o.dqs_en) { samp_.push_back({T0 + 0.37 * kCycle + dly, true, true}); ++runt_edges; }
     // Take the strobe crossings of this cycle
     strobe_crossings(n, o);
     bool ours = o.dqs_oe, theirs = dram_strobe(T0 + 0.5 * kCycle);

@@ -49,6 +49,7 @@ struct Knobs {
     int slicer_stuck = -1;   // bit 0 even slicer's fixed decision
     double insertion_ps = 0;   // added to every delay code
     double dram_phase_ps = 0;   // DRAM launch against clk, latched at each burst
+    int64_t slip_at = -1;   // cycle at which a runt dqs_d edge is forced, gate open
 };
 
 class Link {

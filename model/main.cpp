@@ -210,7 +210,8 @@ Window window_of(const Tables& T, const Link& link, const Trained& c, bool print
     std::vector<double> ps;
     for (auto& x : w) ps.push_back(x.window_ps);
     size_t k = worst_index(ps);
-    const Window& x = w[k];
+    Window x = w[k];
+    for (auto& y : w) x.centring_max = std::max(x.centring_max, y.centring);
     if (print) {
         figure("window_ui", x.window_ui);
         figure("window_ps", x.window_ps);
@@ -224,6 +225,7 @@ Window window_of(const Tables& T, const Link& link, const Trained& c, bool print
         figure("dqs_duty_ps", x.duty);
         figure("half_step_ps", x.half_step);
         figure("centring_ps", x.centring);
+        figure("centring_max_ps", x.centring_max);
     }
     return x;
 }
@@ -277,7 +279,7 @@ int run_typical(const Tables& T, Knobs k, uint64_t seed, Checks& ck, bool print,
     ck.check("duty distortion at most 25 ps", dcd <= 25, fmt("%.1f ps", dcd));
     Window w = window_of(T, b.link, c, print);
     double allowed = 10 + 2 * w.half_step;
-    ck.check("strobe centred", w.centring <= allowed, fmt("%.1f ps against %.1f ps", w.centring, allowed));
+    ck.check("strobe centred on every slicer", w.centring_max <= allowed, fmt("%.1f ps against %.1f ps", w.centring_max, allowed));
     int64_t errors = 0, checked = 0;
     read_traffic(b, traffic, errors, checked);
     ck.check("read PRBS7 error-free", errors == 0 && checked > 0, fmt("%lld errors, %lld words checked (fewest of 8 bits)", (long long)errors, (long long)checked));
@@ -354,6 +356,25 @@ int run_strobe_phase(const Tables& T, Knobs k, uint64_t seed, Checks& ck) {
     return ck.failed;
 }
 
+// A slipped divider shows as errors, and the next burst re-frames
+int run_slip(const Tables& T, Knobs k, uint64_t seed, Checks& ck) {
+    Bench b(T, k, seed);
+    int64_t cyc = b.train();
+    int s = b.read(STATUS);
+    ck.check("training ends", cyc >= 0, fmt("STATUS 0x%04x", s));
+    Trained c0 = read_codes(b);
+    int64_t errors = 0, checked = 0;
+    b.link.knobs.slip_at = b.n + 150;
+    read_traffic(b, 300, errors, checked);
+    ck.check("slip in a burst is seen", errors > 0, fmt("%lld errors, %lld words", (long long)errors, (long long)checked));
+    b.link.knobs.slip_at = -1;
+    read_traffic(b, 300, errors, checked);
+    Trained c = read_codes(b);
+    ck.check("next burst re-framed", errors == 0 && checked > 0 && c.slip == c0.slip,
+             fmt("%lld errors, %lld words, alignment %s", (long long)errors, (long long)checked, c.slip == c0.slip ? "held" : "changed"));
+    return ck.failed;
+}
+
 // Out-of-range and busy register writes
 int run_regs(const Tables& T, Knobs k, uint64_t seed, Checks& ck) {
     Bench b(T, k, seed);
@@ -423,6 +444,7 @@ int main(int argc, char** argv) {
         }
         else if (cse == "strobe_phase") run_strobe_phase(T, k, seed, ck);
         else if (cse == "regs") run_regs(T, k, seed, ck);
+        else if (cse == "slip") run_slip(T, k, seed, ck);
         else throw std::invalid_argument("unknown case " + cse);
         figure("case_failures", ck.failed);
     } catch (const std::exception& e) {

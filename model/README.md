@@ -36,12 +36,13 @@ not an exit code.
 
 | case | what it does | checks |
 |---|---|---|
-| `typical` (default) | trains, judges the codes, runs read PRBS7 for 2,000 cycles | ends without a time-out within 100 us; ODT and pull-down 36 to 44 ohm; slew 3.5 to 5.5 V/ns; duty distortion at most 25 ps; strobe centred within 10 ps plus one delay step; read error-free |
+| `typical` (default) | trains, judges the codes, runs read PRBS7 for 2,000 cycles | ends without a time-out within 100 us; ODT and pull-down 36 to 44 ohm; slew 3.5 to 5.5 V/ns; duty distortion at most 25 ps; strobe centred on every slicer within 10 ps plus one delay step (`centring_max_ps`); read error-free |
 | `open_zq` | no resistor on the ZQ pin | a ZQ time-out, the ODT at its reset code |
 | `zq_stuck_high`, `zq_stuck_low` | the ZQ comparator's decision fixed | training ends with a time-out |
 | `slicer_stuck` | bit 0's even slicer fixed low | training ends with a time-out |
 | `insertion_0` .. `insertion_7` | j/8 of a strobe cycle (156.25 ps a step) added to every delay code | as `typical`, 500 cycles of traffic |
 | `strobe_phase` | after training, 8 read bursts with the DRAM's launch moved by 1,370 ps each (a whole clk cycle in all) | each burst error-free, words checked, SLIP and DQS_CODE unchanged |
+| `slip` | after training, one runt dqs_d edge forced in the middle of a read burst (review R6), then a clean burst | the slipped burst shows errors; the next burst is error-free with SLIP unchanged |
 | `regs` | out-of-range writes to every kind of code register, a write while busy | refused, value kept, `reg_err` set; W1C clears it; an in-range write is taken |
 
 The figures of `typical`:
@@ -53,7 +54,8 @@ The figures of `typical`:
 | `pd_code_i`, `slew_i`, `duty_i`, `vref_e_i`, `vref_o_i`, `slip_i` | the codes of bit i |
 | `odt_ohm`, `pd_ohm_min`, `pd_ohm_max`, `slew_vns_min`, `slew_vns_max`, `dcd_ps` | the trained codes judged on the tables |
 | `read_errors`, `read_words_checked` | the logic's PRBS7 checker after the traffic (checked: fewest of the 8 bits) |
-| `window_ui`, `window_ps` and its terms | below |
+| `window_ui`, `window_ps` and its terms | below; `window_bit` and `window_odd` name the worst slicer |
+| `centring_max_ps` | the largest centring term over the 16 slicers |
 | `runt_edges`, `noise_edges` | strobe edges the model made at a gate or code change, and on an undriven pair |
 
 ## The link, step by step

@@ -53,6 +53,7 @@ failures = 12, unknown_outputs = 0, open_zq_timeouts = 3, cpu_s = 104.5
 | insertion 0 to 7 | missed: the duty and slew time-out in each; the read is error-free in each; the centre is missed at 0 and 4 |
 | strobe phase | missed on the training's time-out only; all 8 bursts error-free with SLIP and DQS_CODE held |
 | registers | met |
+| slip (added after this run) | met when run alone at tt: 10,064 errors in the slipped burst, none in the next, SLIP held |
 
 ## Findings on the logic, from the model
 
