@@ -87,6 +87,44 @@ EyeEdge pulse_eye(const Wave& p, const std::vector<const Wave*>& xt, double v0, 
     return e;
 }
 
+PrbsEye prbs_eye(const Tables& T, double vth) {
+    const double ui = T.ui_ps;
+    const Wave& p = T.read_long;
+    // Find the main cursor
+    size_t ipk = 0;
+    for (size_t i = 1; i < p.u.size(); ++i)
+        if (p.u[i] > p.u[ipk]) ipk = i;
+    double tpk = p.start() + ipk * p.dt;
+    // Superpose one PRBS7 period at each phase
+    auto level = [&](double phi, int k) {
+        double v = T.rd_v0;
+        auto add = [&](const Wave& w, int src) {
+            int64_t j0 = (int64_t)std::floor((phi + k * ui - w.end()) / ui), j1 = (int64_t)std::ceil((phi + k * ui - w.start()) / ui);
+            for (int64_t j = j0; j <= j1; ++j)
+                if (dram_bit(src, ((j % 127) + 127) % 127)) v += w.at(phi + (k - j) * ui);
+        };
+        add(p, 0);
+        add(T.x1, kBits);
+        add(T.x2, kBits + 1);
+        return v;
+    };
+    PrbsEye e;
+    double run = 0, best_h = -1e9;
+    for (double phi = tpk - ui; phi <= tpk + ui; phi += 1.0) {
+        double lo1 = 1e9, hi0 = -1e9;
+        for (int k = 0; k < 127; ++k) {
+            double v = level(phi, k);
+            if (dram_bit(0, k)) lo1 = std::min(lo1, v);
+            else hi0 = std::max(hi0, v);
+        }
+        best_h = std::max(best_h, lo1 - hi0);
+        run = (lo1 > vth && hi0 < vth) ? run + 1.0 : 0.0;
+        e.width = std::max(e.width, run);
+    }
+    e.height = best_h;
+    return e;
+}
+
 Window slicer_window(const Tables& T, double vth, double dac_step_v, double instant_ps) {
     Window w;
     const double ui = T.ui_ps, q = q_of_ber(kBer);

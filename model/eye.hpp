@@ -24,6 +24,13 @@ struct EyeEdge {
 // Worst-case eye by peak distortion: each cursor and each aggressor at its worst
 EyeEdge pulse_eye(const Wave& p, const std::vector<const Wave*>& xt, double v0, double vth, double ui);
 
+// Eye of the DRAM's PRBS7 read at one threshold, no noise or jitter
+struct PrbsEye {
+    double width = 0;   // ps, the longest open run of sampling phases
+    double height = 0;   // V, at the best phase
+};
+PrbsEye prbs_eye(const Tables& T, double vth);
+
 // Window terms, ps, as the budget lists them
 struct Window {
     double isi_width = 0, xtalk = 0, rj = 0, aperture = 0, noise_dac = 0, duty = 0, half_step = 0, centring = 0;

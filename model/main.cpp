@@ -217,15 +217,19 @@ Window window_of(const Tables& T, const Link& link, const Trained& c, bool print
         figure("window_ps", x.window_ps);
         figure("window_bit", (double)(k / 2));
         figure("window_odd", (double)(k % 2));
-        figure("isi_width_ps", x.isi_width);
-        figure("xtalk_ps", x.xtalk);
-        figure("rj_ps", x.rj);
-        figure("aperture_ps", x.aperture);
-        figure("noise_dac_ps", x.noise_dac);
-        figure("dqs_duty_ps", x.duty);
-        figure("half_step_ps", x.half_step);
-        figure("centring_ps", x.centring);
-        figure("centring_max_ps", x.centring_max);
+        figure("window_isi_width_ps", x.isi_width);
+        figure("window_xtalk_ps", x.xtalk);
+        figure("window_rj_ps", x.rj);
+        figure("window_aperture_ps", x.aperture);
+        figure("window_noise_dac_ps", x.noise_dac);
+        figure("window_dqs_duty_ps", x.duty);
+        figure("window_half_step_ps", x.half_step);
+        figure("window_centring_ps", x.centring);
+        figure("window_centring_max_ps", x.centring_max);
+        // Eye of bit 0's even slicer at its Vref, as the transistor lane measures it
+        PrbsEye pe = prbs_eye(T, T.dac.at(c.ve[0]) * T.vdd);
+        figure("model_eye_ui", pe.width / T.ui_ps);
+        figure("model_eye_mv", pe.height * 1e3);
     }
     return x;
 }
@@ -290,6 +294,13 @@ int run_typical(const Tables& T, Knobs k, uint64_t seed, Checks& ck, bool print,
         figure("odt_code", c.odt);
         figure("dqs_code", c.dqs);
         figure("scale", c.scale / 256.0);
+        // Bit 0's codes also plain: the transistor slice holds bit 0
+        figure("pd_code", c.pd[0]);
+        figure("slew", c.slew[0]);
+        figure("duty", c.duty[0]);
+        figure("vref_e", c.ve[0]);
+        figure("vref_o", c.vo[0]);
+        figure("slip", c.slip[0]);
         for (int i = 0; i < kBits; ++i) {
             std::string s = "_" + std::to_string(i);
             figure("pd_code" + s, c.pd[i]);

@@ -163,6 +163,25 @@ int main(int argc, char** argv) {
                near(x.noise_dac, 2 * 7.034 * 0.5e-3 / (0.4 / ui), 0.1, w, "noise");
     });
 
+    test("PRBS7 eye of a triangle at half height is 1 UI", [&](std::string& w) {
+        Tables T = load_tables(cases + "/model_tables/tt");
+        T.read_long = triangle(0.4, ui, 7000);
+        T.rd_v0 = 1.0;
+        T.x1 = triangle(0, ui);
+        T.x2 = triangle(0, ui);
+        PrbsEye e = prbs_eye(T, 1.2);
+        return near(e.width, ui, 2, w, "width") && near(e.height, 0.4, 1e-6, w, "height");
+    });
+    test("PRBS7 eye no wider than the worst-case eye", [&](std::string& w) {
+        Tables T = load_tables(cases + "/model_tables/tt");
+        double vth = 0.5 * (T.rd_v0 + T.rd_v1);
+        PrbsEye e = prbs_eye(T, vth);
+        EyeEdge x = pulse_eye(T.read_long, {&T.x1, &T.x2}, T.rd_v0, vth, ui);
+        if (e.width >= x.width() && e.width < ui) return true;
+        w = "PRBS7 " + std::to_string(e.width) + " ps, worst case " + std::to_string(x.width()) + " ps";
+        return false;
+    });
+
     // ZQ answers a search
     // Search ZQ as the logic does, MSB first
     auto zq_search = [&](double offset_mv) {

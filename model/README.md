@@ -36,7 +36,7 @@ not an exit code.
 
 | case | what it does | checks |
 |---|---|---|
-| `typical` (default) | trains, judges the codes, runs read PRBS7 for 2,000 cycles | ends without a time-out within 100 us; ODT and pull-down 36 to 44 ohm; slew 3.5 to 5.5 V/ns; duty distortion at most 25 ps; strobe centred on every slicer within 10 ps plus one delay step (`centring_max_ps`); read error-free |
+| `typical` (default) | trains, judges the codes, runs read PRBS7 for 2,000 cycles | ends without a time-out within 100 us; ODT and pull-down 36 to 44 ohm; slew 3.5 to 5.5 V/ns; duty distortion at most 25 ps; strobe centred on every slicer within 10 ps plus one delay step (`window_centring_max_ps`); read error-free |
 | `open_zq` | no resistor on the ZQ pin | a ZQ time-out, the ODT at its reset code |
 | `zq_stuck_high`, `zq_stuck_low` | the ZQ comparator's decision fixed | training ends with a time-out |
 | `slicer_stuck` | bit 0's even slicer fixed low | training ends with a time-out |
@@ -52,10 +52,12 @@ The figures of `typical`:
 | `train_us`, `train_cycles` | clk cycles from the start write to STATUS done, at 10 ns; `train_cycles_reg` is the logic's own CYCLES count |
 | `odt_code`, `dqs_code`, `scale` | the shared codes; `scale` in codes per half UI |
 | `pd_code_i`, `slew_i`, `duty_i`, `vref_e_i`, `vref_o_i`, `slip_i` | the codes of bit i |
+| `pd_code`, `slew`, `duty`, `vref_e`, `vref_o`, `slip` | bit 0's codes again: the transistor slice holds bit 0 |
+| `model_eye_ui`, `model_eye_mv` | the read eye at the slicer input on the long channel as the transistor lane measures it: PRBS7 with both neighbours, no noise or jitter, width at bit 0's trained even Vref and height at the best phase |
 | `odt_ohm`, `pd_ohm_min`, `pd_ohm_max`, `slew_vns_min`, `slew_vns_max`, `dcd_ps` | the trained codes judged on the tables |
 | `read_errors`, `read_words_checked` | the logic's PRBS7 checker after the traffic (checked: fewest of the 8 bits) |
 | `window_ui`, `window_ps` and its terms | below; `window_bit` and `window_odd` name the worst slicer |
-| `centring_max_ps` | the largest centring term over the 16 slicers |
+| `window_centring_max_ps` | the largest centring term over the 16 slicers |
 | `runt_edges`, `noise_edges` | strobe edges the model made at a gate or code change, and on an undriven pair |
 
 ## The link, step by step
@@ -89,14 +91,14 @@ read against the budget in `doc/budgets.md`:
 
 | figure | term |
 |---|---|
-| `isi_width_ps` | eye width at the slicer's threshold, ISI only |
-| `xtalk_ps` | width lost to both neighbours at their worst |
-| `rj_ps` | 2 Q x 2 ps |
-| `aperture_ps` | the slicer's aperture, from the table |
-| `noise_dac_ps` | (Q x noise + half a DAC step) over each edge's slope, both edges |
-| `dqs_duty_ps` | `duty_ps` of the delay table |
-| `half_step_ps` | half the largest delay step |
-| `centring_ps` | twice the distance from the trained sampling instant (strobe arrival plus delay at the trained code, folded into the eye) to the eye's centre |
+| `window_isi_width_ps` | eye width at the slicer's threshold, ISI only |
+| `window_xtalk_ps` | width lost to both neighbours at their worst |
+| `window_rj_ps` | 2 Q x 2 ps |
+| `window_aperture_ps` | the slicer's aperture, from the table |
+| `window_noise_dac_ps` | (Q x noise + half a DAC step) over each edge's slope, both edges |
+| `window_dqs_duty_ps` | `duty_ps` of the delay table |
+| `window_half_step_ps` | half the largest delay step |
+| `window_centring_ps` | twice the distance from the trained sampling instant (strobe arrival plus delay at the trained code, folded into the eye) to the eye's centre |
 | `window_ps`, `window_ui` | the ISI width less every other term, never below zero |
 
 The centring term holds the trained code's quantisation too, so half a delay
@@ -123,7 +125,7 @@ v1 - v0 within 5%.
 | `dac.txt` | | code ratio | Vref / VDDQ |
 | `delay.txt` | `duty_ps` | code ps | DQS pad crossing to the even slicer's clock rising, insertion included; `duty_ps` how much later the odd slicer's clock comes than half a strobe cycle after it (receiver and line) |
 | `edges.txt` | | slew duty rise_ps fall_ps tpd_rise_ps tpd_fall_ps | pad 20 to 80% edges into a matched line, and data-to-pad delays at 50%; the listed slew codes by the listed duty codes must form a full grid, with 0 and 15 of each |
-| `slicer.txt` | `offset_mv`, `sigma_mv`, `aperture_ps`, `noise_mv`, `clk_q_ps` | | the slicer; `offset_mv` is the systematic offset at the calibration's input levels, added to the threshold |
+| `slicer.txt` | `offset_mv`, `sigma_mv`, `window_aperture_ps`, `noise_mv`, `clk_q_ps` | | the slicer; `offset_mv` is the systematic offset at the calibration's input levels, added to the threshold |
 | `pulse_read_long.txt`, `pulse_read_short.txt` | `v0`, `v1` | t_ps v | read, DRAM launch to slicer input: `v0` and `v1` the steady all-0 and all-1 levels, `v` the response to one isolated 1 less `v0`, launch at t = 0 |
 | `pulse_read_long_x1.txt`, `pulse_read_long_x2.txt` | | t_ps v | crosstalk at the victim's slicer input from one isolated 1 on neighbour 1 or 2 |
 | `pulse_write_long.txt`, `pulse_write_short.txt` | `v0`, `v1` | t_ps v | write, our data input to the DRAM pad at the trained codes |

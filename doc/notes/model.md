@@ -35,14 +35,14 @@ failures = 12, unknown_outputs = 0, open_zq_timeouts = 3, cpu_s = 104.5
 | `scale` (codes per half UI) | 37 | 29 | 43 |
 | `dqs_code` | 72 | 48 | 103 |
 | read errors, words checked | 0, 1980 | 0, 1980 | 0, 1980 |
-| `isi_width_ps` | 305.3 | 317.8 | 326.9 |
-| `xtalk_ps` | 34.9 | 36.3 | 33.0 |
-| `rj_ps` | 28.1 | 28.1 | 28.1 |
-| `aperture_ps` (table) | 31.7 | 35.6 | 28.0 |
-| `noise_dac_ps` | 28.3 | 29.2 | 25.2 |
-| `dqs_duty_ps` (table) | 6 | 8 | 5 |
-| `half_step_ps` | 5.7 | 7.3 | 4.3 |
-| `centring_ps` | 37.7 | 5.7 | 55.6 |
+| `window_isi_width_ps` | 305.3 | 317.8 | 326.9 |
+| `window_xtalk_ps` | 34.9 | 36.3 | 33.0 |
+| `window_rj_ps` | 28.1 | 28.1 | 28.1 |
+| `window_aperture_ps` (table) | 31.7 | 35.6 | 28.0 |
+| `window_noise_dac_ps` | 28.3 | 29.2 | 25.2 |
+| `window_dqs_duty_ps` (table) | 6 | 8 | 5 |
+| `window_half_step_ps` | 5.7 | 7.3 | 4.3 |
+| `window_centring_ps` | 37.7 | 5.7 | 55.6 |
 | `window_ui` | 0.213 | 0.268 | 0.236 |
 
 | case | result |
