@@ -1,17 +1,4 @@
-"""Logic bench: the logic's self-checking cases around the link model.
-
-Builds the model around the Verilated logic (make model), runs each case on
-the model with one corner's tables, runs the logic's Icarus reset test, and
-prints the figures of the signoff bench `logic`:
-
-    failures = N            cases that failed, each named as it runs
-    unknown_outputs = N     from the Icarus reset test
-    open_zq_timeouts = N    open-ZQ cases ending in a reported time-out, ODT at reset
-    cpu_s = N               CPU seconds of the whole bench
-
-and, for each typical table set, the trained codes, train_us and window_ui
-prefixed by the corner (tt_window_ui = ...). Exits non-zero when anything
-cannot run: a build, a table set, the model, or the reset test.
+"""Logic bench around the link model.
 
     python3 benches/logic_bench.py [--corners tt,ss,ff] [--seed N]
 """

@@ -72,7 +72,7 @@ double Link::low_at(int i, double t) const {
     if (t < L.t) return L.from;
     if (L.from == L.to) return L.to;
     double n = std::floor((t - L.t) / (2.0 * T_.strobe_long_ps));
-    return L.to + (L.from - L.to) * std::pow(rho_, std::min(n, 60.0));
+    return L.to + (L.from - L.to) * std::pow(rho_[i], std::min(n, 60.0));
 }
 
 double Link::pad_v(int i, double t) const {
@@ -245,12 +245,13 @@ void Link::cycle(int64_t n, const Outputs& o) {
             if (to_v != L.to) L = {T0, vref_v(i, odd, T0), to_v};
         }
     }
-    {
+    // Take each bit's source reflection
+    for (int i = 0; i < kBits; ++i) {
         double rleg = T_.odt_leg.at(o.odt_code), g = 0;
         if (o.odt_en) g += 6.0 / rleg;
         else if (o.odt2_en) g += 2.0 / rleg;
-        double rs = 1.0 / (g + 1.0 / T_.pulldown.at(o.pd_code[0]));
-        rho_ = (rs - kZ0) / (rs + kZ0);
+        double rs = 1.0 / (g + 1.0 / T_.pulldown.at(o.pd_code[i]));
+        rho_[i] = (rs - kZ0) / (rs + kZ0);
     }
     // Start or stop a read burst
     if (o.dram_cmd == 2 && prev_.dram_cmd != 2) {

@@ -96,7 +96,7 @@ private:
     std::deque<TxWord> tx_;
     std::array<Level, kBits> low_;   // settling low level of each bit
     std::array<Level, kBits> ve_, vo_;   // settling Vref of each slicer
-    double rho_ = 0;   // source reflection in high impedance
+    std::array<double, kBits> rho_{};   // source reflection in high impedance
     std::vector<Burst> bursts_;
     bool strobe_high_ = false;   // differential state at the pads
     std::deque<Crossing> cross_;

@@ -45,6 +45,16 @@ not an exit code.
 | `slip` | after training, one runt dqs_d edge forced in the middle of a read burst (review R6), then a clean burst | the slipped burst shows errors; the next burst is error-free with SLIP unchanged |
 | `regs` | out-of-range writes to every kind of code register, a write while busy | refused, value kept, `reg_err` set; W1C clears it; an in-range write is taken |
 
+The `logic` bench (`benches/logic_bench.py`, `make logic-bench`) builds the
+model, runs `typical` and `open_zq` on each table set (`model/tables/CORNER`
+when committed, else the hand-written test set), the other cases on tt, and
+the logic's Icarus reset test (`make rtl-reset`, or the command in
+`RESET_TEST`). It names each case as it runs and prints `failures` (missed
+cases and cases that could not run), `unknown_outputs`, `open_zq_timeouts`
+(open-ZQ cases ending in a ZQ time-out with the ODT at its reset code),
+`cpu_s`, and each typical figure prefixed by its corner (`tt_window_ui`). It
+exits non-zero when anything could not run.
+
 The figures of `typical`:
 
 | figure | meaning |

@@ -21,10 +21,14 @@ simulation is involved.
 
 ## Results of the last run
 
-`signoff sim signoff/condax.toml logic` (the reset test run by its Icarus
-commands directly, since `make rtl-reset` lives on the logic's branch):
-failures = 12, unknown_outputs = 0, open_zq_timeouts = 3, cpu_s = 104.5
-(72 of them the Verilator build).
+`signoff sim signoff/condax.toml logic` with the reset test run by its Icarus
+commands directly (`RESET_TEST`, since `make rtl-reset` lives on the logic's
+branch): failures = 12, unknown_outputs = 0, open_zq_timeouts = 3,
+cpu_s = 104.5 (about 72 of them the Verilator build). The rows below come
+from that run, and the `window_centring_max_ps`, `model_eye` and slip rows
+from `python3 benches/logic_bench.py` run after it on the same logic (cpu_s
+23.4 with the model built; the reset test could not run there, so it printed
+failures = 13).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -44,6 +48,8 @@ failures = 12, unknown_outputs = 0, open_zq_timeouts = 3, cpu_s = 104.5
 | `window_half_step_ps` | 5.7 | 7.3 | 4.3 |
 | `window_centring_ps` | 37.7 | 5.7 | 55.6 |
 | `window_ui` | 0.213 | 0.268 | 0.236 |
+| `window_centring_max_ps` | 39.2 | 6.8 | 56.2 |
+| `model_eye_ui`, `model_eye_mv` (PRBS7, no noise) | 0.712, 240 | 0.674, 218 | 0.698, 265 |
 
 | case | result |
 |---|---|
@@ -53,7 +59,7 @@ failures = 12, unknown_outputs = 0, open_zq_timeouts = 3, cpu_s = 104.5
 | insertion 0 to 7 | missed: the duty and slew time-out in each; the read is error-free in each; the centre is missed at 0 and 4 |
 | strobe phase | missed on the training's time-out only; all 8 bursts error-free with SLIP and DQS_CODE held |
 | registers | met |
-| slip (added after this run) | met when run alone at tt: 10,064 errors in the slipped burst, none in the next, SLIP held |
+| slip | met: 10,064 errors in the slipped burst, none in the next, SLIP held |
 
 ## Findings on the logic, from the model
 
