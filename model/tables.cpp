@@ -122,6 +122,14 @@ std::array<double, 4> EdgeTable::at(double s, double d) const {
     locate(duty, d, id, ad);
     std::array<double, 4> r{};
     for (int k = 0; k < 4; ++k) {
+        if (cross) {
+            // Add the duty's change to the slew's line
+            size_t js = std::find(slew.begin(), slew.end(), s0) - slew.begin();
+            double vs = along_slew[is - 1][k] * (1 - as) + along_slew[is][k] * as;
+            double vd = along_duty[id - 1][k] * (1 - ad) + along_duty[id][k] * ad;
+            r[k] = vs + vd - along_slew[js][k];
+            continue;
+        }
         double lo = cell[is - 1][id - 1][k] * (1 - ad) + cell[is - 1][id][k] * ad;
         double hi = cell[is][id - 1][k] * (1 - ad) + cell[is][id][k] * ad;
         r[k] = lo * (1 - as) + hi * as;
@@ -217,13 +225,25 @@ Tables load_tables(const std::string& dir) {
         if (T.edges.slew.size() < 2 || T.edges.duty.size() < 2) fail(path, "fewer than two slew or duty codes");
         if (T.edges.slew.front() != 0 || T.edges.slew.back() != 15 || T.edges.duty.front() != 0 || T.edges.duty.back() != 15)
             fail(path, "must list slew and duty codes 0 and 15");
-        for (double s : T.edges.slew) {
-            T.edges.cell.emplace_back();
-            for (double d : T.edges.duty) {
-                auto it = m.find({s, d});
-                if (it == m.end()) fail(path, "grid hole at slew " + std::to_string((int)s) + " duty " + std::to_string((int)d));
-                T.edges.cell.back().push_back(it->second);
+        if (m.size() == T.edges.slew.size() * T.edges.duty.size()) {
+            for (double s : T.edges.slew) {
+                T.edges.cell.emplace_back();
+                for (double d : T.edges.duty) T.edges.cell.back().push_back(m.at({s, d}));
             }
+        } else {
+            // Take a cross: every row on one slew line or one duty line
+            std::map<double, int> ns, nd;
+            for (auto& kv : m) { ns[kv.first.first]++; nd[kv.first.second]++; }
+            double s0 = -1, d0 = -1;
+            for (auto& kv : ns) if (kv.second == (int)T.edges.duty.size()) s0 = kv.first;
+            for (auto& kv : nd) if (kv.second == (int)T.edges.slew.size()) d0 = kv.first;
+            if (s0 < 0 || d0 < 0 || m.size() != T.edges.slew.size() + T.edges.duty.size() - 1)
+                fail(path, "neither a full slew by duty grid nor a cross through one slew and one duty code (grid hole?)");
+            T.edges.cross = true;
+            T.edges.s0 = s0;
+            T.edges.d0 = d0;
+            for (double s : T.edges.slew) T.edges.along_slew.push_back(m.at({s, d0}));
+            for (double d : T.edges.duty) T.edges.along_duty.push_back(m.at({s0, d}));
         }
     }
     // Read the slicer

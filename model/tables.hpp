@@ -43,11 +43,15 @@ struct Wave {
     double end() const { return t.back(); }
 };
 
-// Edge times on a full slew by duty grid
+// Edge times on a slew by duty grid, or a cross through one point
 struct EdgeTable {
     std::vector<double> slew, duty;
-    // [is][id] -> rise, fall, tpd_rise, tpd_fall
+    // Grid: [is][id] -> rise, fall, tpd_rise, tpd_fall
     std::vector<std::vector<std::array<double, 4>>> cell;
+    // Cross: each axis at the other's centre code, added about the centre
+    bool cross = false;
+    double s0 = 0, d0 = 0;
+    std::vector<std::array<double, 4>> along_slew, along_duty;
     std::array<double, 4> at(double s, double d) const;
 };
 

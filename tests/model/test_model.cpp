@@ -140,7 +140,19 @@ int main(int argc, char** argv) {
         return load_fails(broken("slicer.txt", "slicer_no_noise.txt"), "missing scalar 'noise_mv'", w);
     });
     test("edge grid with a hole fails", [&](std::string& w) {
-        return load_fails(broken("edges.txt", "edges_hole.txt"), "grid hole", w);
+        return load_fails(broken("edges.txt", "edges_hole.txt"), "grid hole?", w);
+    });
+    test("edge cross loads and adds about its centre", [&](std::string& w) {
+        fs::path d = "build/model/cases/edges_cross";
+        fs::remove_all(d);
+        fs::create_directories(d.parent_path());
+        fs::copy(cases + "/model_tables/tt", d, fs::copy_options::recursive);
+        fs::copy_file(cases + "/model_edges/edges_cross.txt", d / "edges.txt", fs::copy_options::overwrite_existing);
+        Tables T = load_tables(d.string());
+        auto a = T.edges.at(0, 15), b = T.edges.at(15, 0);
+        // Slew 0 keeps duty 15's fall change: 200 + (138 - 136)
+        return near(a[1], 202, 1e-9, w, "fall at 0, 15") && near(a[3], 354, 1e-9, w, "tpd fall at 0, 15") &&
+               near(b[1], 97, 1e-9, w, "fall at 15, 0") && near(b[3], 264, 1e-9, w, "tpd fall at 15, 0");
     });
     test("unsettled pulse fails", [&](std::string& w) {
         return load_fails(broken("pulse_read_long.txt", "pulse_unsettled.txt"), "does not settle", w);

@@ -124,7 +124,7 @@ nearest listed codes; a table must list its first and last code. Times in
 ps, voltages in V, resistances in ohm. The model refuses a table with a
 missing file, scalar, first or last code, an unknown scalar, a wrong column
 count, a word that is not a finite number, codes or times out of order, a
-hole in the edge grid, or a read pulse whose cursors do not add up to
+edge table that is neither a grid nor a cross, or a read pulse whose cursors do not add up to
 v1 - v0 within 5%.
 
 | file | scalars | rows | what |
@@ -134,7 +134,7 @@ v1 - v0 within 5%.
 | `pulldown.txt` | | code ohm | the DQ driver's pull-down (six legs), pad at VDDQ/2, calibration state |
 | `dac.txt` | | code ratio | Vref / VDDQ |
 | `delay.txt` | `duty_ps` | code ps | DQS pad crossing to the even slicer's clock rising, insertion included; `duty_ps` how much later the odd slicer's clock comes than half a strobe cycle after it (receiver and line) |
-| `edges.txt` | | slew duty rise_ps fall_ps tpd_rise_ps tpd_fall_ps | pad 20 to 80% edges into a matched line, and data-to-pad delays at 50%; the listed slew codes by the listed duty codes must form a full grid, with 0 and 15 of each |
+| `edges.txt` | | slew duty rise_ps fall_ps tpd_rise_ps tpd_fall_ps | pad 20 to 80% edges into a matched line, and data-to-pad delays at 50%; the rows form either a full grid of the listed slew and duty codes (bilinear), or a cross, one slew code at every listed duty code and one duty code at every listed slew code (each column then the slew line plus the duty line's change from the centre); 0 and 15 of each are listed |
 | `slicer.txt` | `offset_mv`, `sigma_mv`, `aperture_ps`, `noise_mv`, `clk_q_ps` | | the slicer; `offset_mv` is the systematic offset at the calibration's input levels, added to the threshold |
 | `pulse_read_long.txt`, `pulse_read_short.txt` | `v0`, `v1` | t_ps v | read, DRAM launch to slicer input: `v0` and `v1` the steady all-0 and all-1 levels, `v` the response to one isolated 1 less `v0`, launch at t = 0 |
 | `pulse_read_long_x1.txt`, `pulse_read_long_x2.txt` | | t_ps v | crosstalk at the victim's slicer input from one isolated 1 on neighbour 1 or 2 |
@@ -142,7 +142,7 @@ v1 - v0 within 5%.
 | `strobe.txt` | `read_long_ps`, `read_short_ps` | | DRAM strobe launch to the DQS pads' differential crossing |
 
 Changes from the first format: `delay.txt` has the scalar `duty_ps`, and
-`edges.txt` must be a full grid. The model reads neither the short channel's
+`edges.txt` is a full grid or a cross, as above. The model reads neither the short channel's
 pulses nor the write pulses yet.
 
 A hand-written test set stands in `tests/cases/model_tables/` (tt, ss, ff,
