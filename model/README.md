@@ -111,6 +111,11 @@ read against the budget in `doc/budgets.md`:
 | `window_centring_ps` | twice the distance from the trained sampling instant (strobe arrival plus delay at the trained code, folded into the eye) to the eye's centre |
 | `window_ps`, `window_ui` | the ISI width less every other term, never below zero |
 
+At 1e-12 every pattern of the 40 bits around a cursor turns up (2^-40 is
+about 1e-12), so the statistical eye's ISI and crosstalk edges are the
+peak-distortion edges, and the random terms add to them as a dual-Dirac
+budget does: each edge moves by Q sigma.
+
 The centring term holds the trained code's quantisation too, so half a delay
 step is counted twice: the window is conservative by up to half a step.
 
@@ -165,3 +170,10 @@ from `make_tables.py` there: shapes chosen by hand, not a characterisation).
   mismatch in any table other than the slicers' offsets.
 - Any interaction between our strobe and the DRAM's when both drive the
   pair: the model treats it as an undriven pair.
+- Every DQ of the byte carries the same PRBS7 (from 0x7F, as the logic
+  expects); the crosstalk comes from two separate neighbour lines, not from
+  the byte's own bits.
+- The ODT legs' and pull-down's change of resistance with the pad voltage:
+  each is read at VDDQ/2.
+- The DAC's settling is one exponential for every step size (100 ns to
+  0.5 LSB for a full-scale step), not the transistor DAC's.
