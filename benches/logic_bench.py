@@ -50,11 +50,11 @@ class Bench:
         self.failed = []
         self.broken = []
 
-    def model(self, tables, case):
+    def model(self, tables, case, channel="long"):
         """Run one case; return its figures, or None when it could not run."""
-        cmd = [str(MODEL), "--tables", str(tables), "--case", case, "--seed", str(self.seed)]
+        cmd = [str(MODEL), "--tables", str(tables), "--case", case, "--seed", str(self.seed), "--channel", channel]
         p = subprocess.run(cmd, capture_output=True, text=True, timeout=600)
-        name = f"{tables.name}/{case}"
+        name = f"{tables.name}/{case}" + ("" if channel == "long" else f"/{channel}")
         if p.returncode != 0:
             say(f"case {name}: could not run (exit {p.returncode}): {p.stderr.strip()[-400:]}")
             self.broken.append(name)
@@ -104,6 +104,11 @@ def main():
             if figs:
                 open_zq += int(figs.get("open_zq_timeouts", 0))
         tt, _ = tables_for("tt")
+        say("== tt on the short channel")
+        figs = b.model(tt, "typical", "short")
+        for k in ("train_us", "dqs_code", "window_ui", "model_eye_ui"):
+            if figs and k in figs:
+                say(f"tt_short_{k} = {figs[k]:g}")
         say("== faults and sweeps at tt")
         for case in ["zq_stuck_high", "zq_stuck_low", "slicer_stuck"]:
             b.model(tt, case)

@@ -89,7 +89,7 @@ EyeEdge pulse_eye(const Wave& p, const std::vector<const Wave*>& xt, double v0, 
 
 PrbsEye prbs_eye(const Tables& T, double vth) {
     const double ui = T.ui_ps;
-    const Wave& p = T.read_long;
+    const Wave& p = T.read;
     // Find the main cursor
     size_t ipk = 0;
     for (size_t i = 1; i < p.u.size(); ++i)
@@ -128,8 +128,8 @@ PrbsEye prbs_eye(const Tables& T, double vth) {
 Window slicer_window(const Tables& T, double vth, double dac_step_v, double instant_ps) {
     Window w;
     const double ui = T.ui_ps, q = q_of_ber(kBer);
-    EyeEdge isi = pulse_eye(T.read_long, {}, T.rd_v0, vth, ui);
-    EyeEdge all = pulse_eye(T.read_long, {&T.x1, &T.x2}, T.rd_v0, vth, ui);
+    EyeEdge isi = pulse_eye(T.read, {}, T.rd_v0, vth, ui);
+    EyeEdge all = pulse_eye(T.read, {&T.x1, &T.x2}, T.rd_v0, vth, ui);
     w.isi_width = isi.width();
     w.xtalk = isi.width() - all.width();
     // Gaussian tails at the error rate

@@ -71,7 +71,7 @@ double Link::low_at(int i, double t) const {
     const Level& L = low_[i];
     if (t < L.t) return L.from;
     if (L.from == L.to) return L.to;
-    double n = std::floor((t - L.t) / (2.0 * T_.strobe_long_ps));
+    double n = std::floor((t - L.t) / (2.0 * T_.strobe_ps));
     return L.to + (L.from - L.to) * std::pow(rho_[i], std::min(n, 60.0));
 }
 
@@ -119,13 +119,13 @@ double Link::read_v(int i, double t) const {
             }
             return s;
         };
-        return T_.rd_v0 + sum(T_.read_long, i) + sum(T_.x1, kBits) + sum(T_.x2, kBits + 1);
+        return T_.rd_v0 + sum(T_.read, i) + sum(T_.x1, kBits) + sum(T_.x2, kBits + 1);
     }
     return T_.vdd;
 }
 
 double Link::dram_driving_dq(double t) const {
-    double flight = T_.strobe_long_ps;
+    double flight = T_.strobe_ps;
     for (const Burst& B : bursts_)
         if (t >= B.pre + flight && t < B.stop + kPostambleCycles * kCycle + flight) return true;
     return false;
@@ -158,12 +158,12 @@ void Link::strobe_crossings(int64_t n, const Outputs& o) {
     }
     // Add the DRAM's strobe arriving this cycle
     for (const Burst& B : bursts_) {
-        double a = T0 - T_.strobe_long_ps, b = T0 + kCycle - T_.strobe_long_ps;
+        double a = T0 - T_.strobe_ps, b = T0 + kCycle - T_.strobe_ps;
         int64_t k0 = std::max<int64_t>(0, (int64_t)std::ceil((a - B.start) / ui));
         for (int64_t k = k0;; ++k) {
             double launch = B.start + k * ui;
             if (launch >= b || launch >= B.stop) break;
-            cross_.push_back({launch + T_.strobe_long_ps, k % 2 == 0});
+            cross_.push_back({launch + T_.strobe_ps, k % 2 == 0});
         }
     }
     std::sort(cross_.begin(), cross_.end(), [](const Crossing& x, const Crossing& y) { return x.t < y.t; });
@@ -261,7 +261,7 @@ void Link::cycle(int64_t n, const Outputs& o) {
         Burst& B = bursts_.back();
         B.stop = std::max(B.start, T0 + knobs.dram_phase_ps);
     }
-    while (bursts_.size() > 2 && bursts_.front().stop + (kPostambleCycles + 2) * kCycle + T_.strobe_long_ps + 20000 < T0) bursts_.erase(bursts_.begin());
+    while (bursts_.size() > 2 && bursts_.front().stop + (kPostambleCycles + 2) * kCycle + T_.strobe_ps + 20000 < T0) bursts_.erase(bursts_.begin());
     // Reset the deserialiser
     if (!o.rd_rst_b) {
         started_ = false;

@@ -199,7 +199,7 @@ Trained read_codes(Bench& b) {
 
 Window window_of(const Tables& T, const Link& link, const Trained& c, bool print) {
     std::vector<Window> w;
-    double instant = T.strobe_long_ps + T.delay.at(c.dqs) + link.knobs.insertion_ps;
+    double instant = T.strobe_ps + T.delay.at(c.dqs) + link.knobs.insertion_ps;
     for (int i = 0; i < kBits; ++i)
         for (int odd = 0; odd < 2; ++odd) {
             int code = odd ? c.vo[i] : c.ve[i];
@@ -418,7 +418,7 @@ int run_regs(const Tables& T, Knobs k, uint64_t seed, Checks& ck) {
 }  // namespace
 
 int main(int argc, char** argv) {
-    std::string dir, cse = "typical";
+    std::string dir, cse = "typical", channel = "long";
     uint64_t seed = 1;
     int traffic = 2000;
     for (int i = 1; i < argc; ++i) {
@@ -431,13 +431,14 @@ int main(int argc, char** argv) {
         else if (a == "--case") cse = next();
         else if (a == "--seed") seed = std::stoull(next());
         else if (a == "--traffic") traffic = std::stoi(next());
+        else if (a == "--channel") channel = next();
         else { std::fprintf(stderr, "unknown argument %s\n", a.c_str()); return 2; }
     }
-    if (dir.empty()) { std::fprintf(stderr, "usage: condax_model --tables DIR [--case NAME] [--seed N]\n"); return 2; }
+    if (dir.empty()) { std::fprintf(stderr, "usage: condax_model --tables DIR [--case NAME] [--seed N] [--channel long|short] [--traffic CYCLES]\n"); return 2; }
     try {
-        Tables T = load_tables(dir);
-        std::printf("# condax_model: tables %s (corner %s), case %s, seed %llu\n", dir.c_str(), T.name.c_str(),
-                    cse.c_str(), (unsigned long long)seed);
+        Tables T = load_tables(dir, channel);
+        std::printf("# condax_model: tables %s (corner %s), %s channel, case %s, seed %llu\n", dir.c_str(), T.name.c_str(),
+                    channel.c_str(), cse.c_str(), (unsigned long long)seed);
         Checks ck{cse};
         Knobs k;
         if (cse == "typical") run_typical(T, k, seed, ck, true, traffic);

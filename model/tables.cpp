@@ -182,9 +182,11 @@ Wave wave(const TableFile& f) {
 
 }  // namespace
 
-Tables load_tables(const std::string& dir) {
+Tables load_tables(const std::string& dir, const std::string& channel) {
+    if (channel != "long" && channel != "short") throw TableError("channel must be long or short, not " + channel);
     Tables T;
     T.dir = dir;
+    T.channel = channel;
     // Read the corner
     TableFile c = read_table_file(dir + "/corner.txt", 0, {"name", "vdd", "temp", "rzq", "dram_ohm", "ui_ps"});
     if (!c.rows.empty()) fail(c.path, "rows not expected");
@@ -257,26 +259,34 @@ Tables load_tables(const std::string& dir) {
         T.clk_q_ps = s.scalar("clk_q_ps");
         if (T.sigma_mv < 0 || T.aperture_ps < 0 || T.noise_mv < 0) fail(s.path, "sigma, aperture and noise must not be negative");
     }
-    // Read the pulse responses
+    // Read the channel's pulse responses
     {
-        TableFile p = read_table_file(dir + "/pulse_read_long.txt", 2, {"v0", "v1"});
+        TableFile p = read_table_file(dir + "/pulse_read_" + channel + ".txt", 2, {"v0", "v1"});
         T.rd_v0 = p.scalar("v0");
         T.rd_v1 = p.scalar("v1");
         if (T.rd_v1 <= T.rd_v0) fail(p.path, "v1 must be above v0");
-        T.read_long = wave(p);
+        T.read = wave(p);
         // Check the levels against a run of ones
         double sum = 0;
-        for (double t = T.read_long.start(); t <= T.read_long.end(); t += T.ui_ps) sum += T.read_long.at(t);
-        double tail = T.read_long.u.back();
+        for (double t = T.read.start(); t <= T.read.end(); t += T.ui_ps) sum += T.read.at(t);
+        double tail = T.read.u.back();
         if (std::fabs(T.rd_v0 + sum - T.rd_v1) > 0.05 * (T.rd_v1 - T.rd_v0) || std::fabs(tail) > 0.02 * (T.rd_v1 - T.rd_v0))
             fail(p.path, "pulse does not settle to v1 - v0 within 5% (sum of cursors " + std::to_string(sum) + " V)");
-        T.x1 = wave(read_table_file(dir + "/pulse_read_long_x1.txt", 2, {}));
-        T.x2 = wave(read_table_file(dir + "/pulse_read_long_x2.txt", 2, {}));
+        if (channel == "long") {
+            T.x1 = wave(read_table_file(dir + "/pulse_read_long_x1.txt", 2, {}));
+            T.x2 = wave(read_table_file(dir + "/pulse_read_long_x2.txt", 2, {}));
+        } else {
+            // Keep the short channel free of neighbours
+            TableFile z;
+            z.path = "no crosstalk";
+            for (int k = 0; k < 4; ++k) z.rows.push_back({T.read.start() + k * T.ui_ps, 0.0});
+            T.x1 = T.x2 = wave(z);
+        }
     }
     {
         TableFile s = read_table_file(dir + "/strobe.txt", 0, {"read_long_ps", "read_short_ps"});
-        T.strobe_long_ps = s.scalar("read_long_ps");
-        T.strobe_short_ps = s.scalar("read_short_ps");
+        T.strobe_ps = s.scalar("read_" + channel + "_ps");
+        if (T.strobe_ps <= 0) fail(s.path, "strobe flight must be positive");
     }
     return T;
 }

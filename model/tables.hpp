@@ -63,11 +63,13 @@ struct Tables {
     double dqs_duty_ps = 0;
     EdgeTable edges;
     double offset_mv = 0, sigma_mv = 0, aperture_ps = 0, noise_mv = 0, clk_q_ps = 0;
-    Wave read_long, x1, x2;
+    // The read channel: pulse, neighbours, levels, strobe flight
+    std::string channel;
+    Wave read, x1, x2;
     double rd_v0 = 0, rd_v1 = 0;
-    double strobe_long_ps = 0, strobe_short_ps = 0;
+    double strobe_ps = 0;
 };
 
-Tables load_tables(const std::string& dir);
+Tables load_tables(const std::string& dir, const std::string& channel = "long");
 
 }  // namespace condax

@@ -62,9 +62,10 @@ static std::string broken(const std::string& file, const std::string& bad) {
     return d.string();
 }
 
-static bool load_fails(const std::string& dir, const std::string& expect, std::string& why) {
+static bool load_fails(const std::string& dir, const std::string& expect, std::string& why,
+                       const std::string& channel = "long") {
     try {
-        load_tables(dir);
+        load_tables(dir, channel);
     } catch (const TableError& e) {
         std::string m = e.what();
         if (m.find(expect) != std::string::npos) return true;
@@ -129,6 +130,13 @@ int main(int argc, char** argv) {
         Tables T = load_tables(cases + "/model_tables/tt");
         return near(T.odt_leg.at(31.5), 240, 1, w, "leg at 31.5") && near(T.ui_ps, 625, 0, w, "UI");
     });
+    test("short channel loads without neighbours", [&](std::string& w) {
+        Tables T = load_tables(cases + "/model_tables/tt", "short");
+        double x = 0;
+        for (double v : T.x1.u) x = std::max(x, std::fabs(v));
+        return near(x, 0, 0, w, "crosstalk") && near(T.strobe_ps, 2690, 1e-9, w, "strobe flight");
+    });
+    test("unknown channel fails", [&](std::string& w) { return load_fails(cases + "/model_tables/tt", "channel must be", w, "nochannel"); });
     test("missing table fails", [&](std::string& w) { return load_fails(broken("dac.txt", "missing"), "dac.txt: missing", w); });
     test("table without its last code fails", [&](std::string& w) {
         return load_fails(broken("odt_leg.txt", "odt_leg_no_last.txt"), "must list codes 0 and 63", w);
@@ -164,7 +172,7 @@ int main(int argc, char** argv) {
     // Window terms on the triangle
     test("window terms of a triangle", [&](std::string& w) {
         Tables T = load_tables(cases + "/model_tables/tt");
-        T.read_long = triangle(0.4, ui, 7000);
+        T.read = triangle(0.4, ui, 7000);
         T.rd_v0 = 1.0;
         T.rd_v1 = 1.4;
         T.x1 = triangle(0, ui);
@@ -177,7 +185,7 @@ int main(int argc, char** argv) {
 
     test("PRBS7 eye of a triangle at half height is 1 UI", [&](std::string& w) {
         Tables T = load_tables(cases + "/model_tables/tt");
-        T.read_long = triangle(0.4, ui, 7000);
+        T.read = triangle(0.4, ui, 7000);
         T.rd_v0 = 1.0;
         T.x1 = triangle(0, ui);
         T.x2 = triangle(0, ui);
@@ -188,7 +196,7 @@ int main(int argc, char** argv) {
         Tables T = load_tables(cases + "/model_tables/tt");
         double vth = 0.5 * (T.rd_v0 + T.rd_v1);
         PrbsEye e = prbs_eye(T, vth);
-        EyeEdge x = pulse_eye(T.read_long, {&T.x1, &T.x2}, T.rd_v0, vth, ui);
+        EyeEdge x = pulse_eye(T.read, {&T.x1, &T.x2}, T.rd_v0, vth, ui);
         if (e.width >= x.width() && e.width < ui) return true;
         w = "PRBS7 " + std::to_string(e.width) + " ps, worst case " + std::to_string(x.width()) + " ps";
         return false;
@@ -277,7 +285,7 @@ int main(int argc, char** argv) {
         o.odt_code = 31;
         o.pd_code.fill(31);
         L.cycle(0, o);
-        double early = L.pad_v(0, kTxLatency + 100), late = L.pad_v(0, kTxLatency + 9 * 2 * T.strobe_long_ps);
+        double early = L.pad_v(0, kTxLatency + 100), late = L.pad_v(0, kTxLatency + 9 * 2 * T.strobe_ps);
         double rp = T.pulldown.at(31), ru = T.odt_leg.at(31) / 6, dc = 1.8 * rp / (rp + ru);
         if (std::fabs(early - dc) < 0.1) { w = "settled at once"; return false; }
         return near(late, dc, 1e-3, w, "late");
@@ -321,7 +329,7 @@ int main(int argc, char** argv) {
     });
     test("DRAM strobe after preamble, flight and line", [&](std::string& w) {
         Tables T = load_tables(cases + "/model_tables/tt");
-        double want = kDramLatency + kPreambleCycles * kCycle + T.strobe_long_ps + T.delay.at(20);
+        double want = kDramLatency + kPreambleCycles * kCycle + T.strobe_ps + T.delay.at(20);
         return near(first_d(0, 20, true), want, 1e-6, w, "first dqs_d");
     });
     test("gate open on an undriven pair makes edges", [&](std::string& w) {
@@ -376,8 +384,8 @@ int main(int argc, char** argv) {
         int vc = (int)std::lround((mid / T.vdd - 0.472) / 0.007063);
         o.vref_e.fill(vc);
         o.vref_o.fill(vc);
-        EyeEdge e = pulse_eye(T.read_long, {}, T.rd_v0, mid, T.ui_ps);
-        double want = e.centre() - T.strobe_long_ps + dly_extra;
+        EyeEdge e = pulse_eye(T.read, {}, T.rd_v0, mid, T.ui_ps);
+        double want = e.centre() - T.strobe_ps + dly_extra;
         want -= T.ui_ps * std::floor((want - T.delay.at(0)) / T.ui_ps);
         int best = 0;
         for (int c = 0; c < 128; ++c)

@@ -28,6 +28,8 @@ CORNERS = {
 }
 TD = 7166.0          # long channel's bulk delay, ps
 RCH = 5.6            # long channel's DC resistance, ohm
+TD_S = 2430.0        # short channel's bulk delay, ps
+RCH_S = 1.9          # short channel's DC resistance, ohm
 XPEAK = 0.0100       # far-end crosstalk peak a neighbour, V at 1.8 V
 
 
@@ -40,6 +42,15 @@ def step(t):
     slow1 = 1 - math.exp(-x / 900.0)
     slow2 = 1 - math.exp(-x / 4000.0)
     return 0.40 * fast + 0.35 * fast * slow1 + 0.25 * fast * slow2
+
+
+def step_short(t):
+    """Short-channel step response at the slicer, 0 to 1: a faster edge, shorter tails."""
+    if t <= TD_S:
+        return 0.0
+    x = t - TD_S
+    fast = 0.5 * (1 + math.erf((x - 200.0) / (math.sqrt(2) * 110.0)))
+    return 0.65 * fast + 0.25 * fast * (1 - math.exp(-x / 600.0)) + 0.10 * fast * (1 - math.exp(-x / 2500.0))
 
 
 def write(path, text):
@@ -85,6 +96,10 @@ def corner(name, c):
     scale = XPEAK * vdd / 1.8 / max(abs(x) for x in dp)
     for j, sgn in ((1, 1.0), (2, 0.9)):
         write(d / f"pulse_read_long_x{j}.txt", "".join(f"{t:.0f} {-sgn * scale * x:.7f}\n" for t, x in zip(ts, dp)))
+    v0s = vdd * (c["dram"] + RCH_S) / (c["dram"] + RCH_S + 40.0)
+    ts_s = [TD_S - 200 + 10 * k for k in range(1400)]
+    write(d / "pulse_read_short.txt", f"v0 = {v0s:.5f}\nv1 = {v1:.5f}\n" + "".join(
+        f"{t:.0f} {(v1 - v0s) * (step_short(t) - step_short(t - UI)):.6f}\n" for t in ts_s))
     write(d / "strobe.txt", f"read_long_ps = {TD + 260.0:.1f}\nread_short_ps = {2430.0 + 260.0:.1f}\n")
 
 

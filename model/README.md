@@ -27,7 +27,12 @@ logic. `MODEL_RTL=...` names other SystemVerilog sources; while `rtl/` holds no
 logic, `make model MODEL_RTL=tests/cases/ctrl_standin.sv` builds the harness around
 a stand-in that only searches ZQ (a test input, not the logic).
 
-    build/model/condax_model --tables DIR [--case NAME] [--seed N] [--traffic CYCLES]
+    build/model/condax_model --tables DIR [--case NAME] [--seed N] [--channel long|short] [--traffic CYCLES]
+
+Every bit reads on the long channel (with both neighbours) unless you give
+`--channel short` (`pulse_read_short.txt`, `read_short_ps`, no neighbours):
+the window row is the long channel's, and the short channel's run gives its
+own trained codes.
 
 It prints `name = number` lines, and one `# case: ok|FAIL check (detail)`
 line for each check as it is judged. It exits non-zero when a table cannot be
@@ -63,7 +68,7 @@ The figures of `typical`:
 | `odt_code`, `dqs_code`, `scale` | the shared codes; `scale` in codes per half UI |
 | `pd_code_i`, `slew_i`, `duty_i`, `vref_e_i`, `vref_o_i`, `slip_i` | the codes of bit i |
 | `pd_code`, `slew`, `duty`, `vref_e`, `vref_o`, `slip` | bit 0's codes again: the transistor slice holds bit 0 |
-| `model_eye_ui`, `model_eye_mv` | the read eye at the slicer input on the long channel as the transistor lane measures it: PRBS7 with both neighbours, no noise or jitter, width at bit 0's trained even Vref and height at the best phase |
+| `model_eye_ui`, `model_eye_mv` | the read eye at the slicer input on the channel as the transistor lane measures it: PRBS7 with the neighbours, no noise or jitter, width at bit 0's trained even Vref and height at the best phase |
 | `odt_ohm`, `pd_ohm_min`, `pd_ohm_max`, `slew_vns_min`, `slew_vns_max`, `dcd_ps` | the trained codes judged on the tables |
 | `read_errors`, `read_words_checked` | the logic's PRBS7 checker after the traffic (checked: fewest of the 8 bits) |
 | `window_ui`, `window_ps` and its terms | below; `window_bit` and `window_odd` name the worst slicer |
@@ -79,12 +84,12 @@ answers as follows.
 |---|---|
 | ZQ | pad = VDDQ rzq / (rzq + R_leg(odt_code)) with the leg on (`zq_on_b` low), VDDQ with an open ZQ; `zq_hi` = pad > VDDQ/2 + offset + noise. The comparator decides on each clk rising edge on the pad of the cycle before it, and the logic reads that decision at the next edge: two edges from a code to its decision |
 | our pad, DC | while driving low: VDDQ Rpd / (Rpd + Rpu), Rpu the legs on (six with `odt_en`, else two with `odt2_en`) in parallel with the DRAM's Rtt (`dram_cmd` 1) |
-| our pad, high impedance | with the DRAM in high impedance (`dram_cmd` 0), a new low level rings in: its error falls by rho = (Rs - 40) / (Rs + 40) each round trip of the long channel (2 `read_long_ps`), Rs our end's resistance; a decision before about 8 round trips may read the old level |
+| our pad, high impedance | with the DRAM in high impedance (`dram_cmd` 0), a new low level rings in: its error falls by rho = (Rs - 40) / (Rs + 40) each round trip of the channel (twice its strobe flight, `read_long_ps` or `read_short_ps`), Rs our end's resistance; a decision before about 8 round trips may read the old level |
 | our pad, edges | bits leave one cycle after the word (`tx_d`, bit 0 first, UI 625 ps); each edge is a linear ramp, its 50% point at the table's data-to-pad delay and its 20 to 80% time from `edges.txt` at the bit's slew and duty codes (a matched line, review R3) |
 | Vref | DAC ratio times VDDQ; a code change settles as an exponential to 0.5 LSB in 100 ns (the DAC's budget) |
 | slicers | decide v + noise > Vref + offset at the slicer's clock edge, moved by 2 ps rms random jitter; each slicer (ZQ, 8 even, 8 odd) draws its offset once from offset_mv and sigma_mv with the seed |
 | our strobe | `dqs_oe` with `dqs_ph` 00 rises at even bits' mid-bit, 01 at even bits' starts, 10 at odd bits' starts, 11 static low (the preamble); pad crossing at the mean of bit 0's two data-to-pad delays |
-| the DRAM's read | when `dram_cmd` becomes 2 the DRAM drives DQS static (DQS_t low, DQS_c high) at once, seen at our pads one flight (`read_long_ps`) later; 5 cycles after the command it sends PRBS7 on every DQ from the state 0x7F (b_k = b_k-7 xor b_k-6, first bits 0 0 0 0 0 0 1), with DQS rising at even bits' starts; when `dram_cmd` leaves 2 it stops at once and holds DQS static for 4 cycles (the postamble), then leaves the pair undriven. The case `strobe_phase` moves all of it by `dram_phase_ps` |
+| the DRAM's read | when `dram_cmd` becomes 2 the DRAM drives DQS static (DQS_t low, DQS_c high) at once, seen at our pads one strobe flight later; 5 cycles after the command it sends PRBS7 on every DQ from the state 0x7F (b_k = b_k-7 xor b_k-6, first bits 0 0 0 0 0 0 1), with DQS rising at even bits' starts; when `dram_cmd` leaves 2 it stops at once and holds DQS static for 4 cycles (the postamble), then leaves the pair undriven. The case `strobe_phase` moves all of it by `dram_phase_ps` |
 | read signal | v0 + the sum over launched ones of the read pulse response, plus the crosstalk pulses of the two neighbours, which carry the same PRBS7 40 and 80 bits ahead (independent of the victim over a burst) |
 | delay line | slicer clock = pad crossing + delay(`dqs_code`); the odd slicer's clock on the falling crossing is also late by `duty_ps` |
 | strobe gate | `dqs_en` gates crossings; raising it while DQS_t is above DQS_c makes a dqs_d edge, lowering it then makes a dqs_db edge; a `dqs_code` change while `dqs_en` is high makes a runt dqs_d edge (review R6); an undriven or doubly driven pair with the gate open toggles at random, 0 to 2 times a cycle |
@@ -93,7 +98,7 @@ answers as follows.
 ## The window
 
 `eye.cpp` computes, for each of the 16 read slicers at its trained Vref and
-offset, the worst-case eye of the long channel's read pulse response by peak
+offset, the worst-case eye of the channel's read pulse response by peak
 distortion (every other cursor, and every cursor of both neighbours, at its
 worst sign), then takes off the random and voltage terms as Gaussian tails at
 1e-12 (Q = 7.03). The window printed is the worst slicer's, and its terms
@@ -147,16 +152,14 @@ v1 - v0 within 5%.
 | `strobe.txt` | `read_long_ps`, `read_short_ps` | | DRAM strobe launch to the DQS pads' differential crossing |
 
 Changes from the first format: `delay.txt` has the scalar `duty_ps`, and
-`edges.txt` is a full grid or a cross, as above. The model reads neither the short channel's
-pulses nor the write pulses yet.
+`edges.txt` is a full grid or a cross, as above. The model does not read the write pulses yet.
 
 A hand-written test set stands in `tests/cases/model_tables/` (tt, ss, ff,
 from `make_tables.py` there: shapes chosen by hand, not a characterisation).
 
 ## What the model does not yet model
 
-- The short channel (`pulse_read_short.txt`, `read_short_ps`): every bit reads
-  and calibrates on the long channel.
+- Crosstalk on the short channel: there are no neighbour tables for it.
 - The write at the DRAM (`pulse_write_*`): no write eye and no write PRBS7
   check at the DRAM's sampler; the write traffic mode runs without a judge.
 - Our pad's waveform in the write condition is a clean step at our end (a
