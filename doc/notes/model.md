@@ -28,7 +28,8 @@ cpu_s = 104.5 (about 72 of them the Verilator build). The rows below come
 from that run, and the `window_centring_max_ps`, `model_eye` and slip rows
 from `python3 benches/logic_bench.py` run after it on the same logic (cpu_s
 23.4 with the model built; the reset test could not run there, so it printed
-failures = 13).
+failures = 13). The short-channel row comes from the bench run after it
+(failures = 14 with the reset test missing, cpu_s 25.4).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -54,6 +55,7 @@ failures = 13).
 | case | result |
 |---|---|
 | typical tt, ss, ff | missed: the duty and slew step times out (STATUS 0x0042) at every corner, and the strobe lands 19 ps (tt) and 28 ps (ff) from the eye's centre |
+| typical tt, short channel (`--channel short`, no neighbours) | missed on the step-6 time-out only: 45.55 us, `dqs_code` 56, strobe centred within 12.3 ps, window 0.748 UI, `model_eye_ui` 0.933 |
 | open ZQ tt, ss, ff | met: a ZQ time-out with the ODT at its reset code |
 | ZQ stuck high, stuck low, bit 0's even slicer stuck | met: training ends with a time-out |
 | insertion 0 to 7 | missed: the duty and slew time-out in each; the read is error-free in each; the centre is missed at 0 and 4 |
