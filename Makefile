@@ -16,7 +16,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BLOCK_BENCHES := $(wildcard benches/*_tb.sp)
 
-.PHONY: lane test unit signoff blocks delay tables channel plots clean model model-test logic-bench
+.PHONY: lane test unit signoff blocks delay tables channel plots clean model model-test logic-bench FORCE
 
 lane:
 	signoff sim signoff/condax.toml lane --corner $(CORNER)
@@ -58,7 +58,10 @@ MODEL_SRC := model/tables.cpp model/link.cpp model/eye.cpp
 MODEL_RTL ?= $(filter-out %_tb.sv,$(wildcard rtl/*.sv))
 CXXFLAGS_MODEL := -std=c++17 -O2 -Wall -Wextra
 
-model: $(MODEL_DIR)/condax_model
+# Build under a lock: the blocks and logic benches may both ask at once
+model:
+	@mkdir -p $(MODEL_DIR)
+	@flock $(MODEL_DIR)/.lock $(MAKE) --no-print-directory -s $(MODEL_DIR)/condax_model
 
 # Rebuild when the source list changes
 $(MODEL_DIR)/rtl.list: FORCE
