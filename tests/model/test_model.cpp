@@ -1,4 +1,5 @@
 // Model unit tests
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
@@ -449,6 +450,52 @@ int main(int argc, char** argv) {
         // The code moves by 40 steps, back one frame later, so errors follow the slip
         if (e1 == 0) { w = "no errors after the slip"; return false; }
         return true;
+    });
+
+    test("bit-by-bit pass region centres near the statistical eye", [&](std::string& w) {
+        // Sweep the delay code over a read at Vref code 41 (mid-eye at tt)
+        Tables T = load_tables(cases + "/model_tables/tt");
+        const int vc = 41;
+        double vth = T.dac.at(vc) * T.vdd;
+        EyeEdge e = pulse_eye(T.read, {&T.x1, &T.x2}, T.rd_v0, vth, ui);
+        std::vector<double> pass;
+        for (int code = 0; code < 128; ++code) {
+            Knobs k;
+            Link L(T, k, 5);
+            Outputs o;
+            o.odt_en = true;
+            o.vref_e.fill(vc);
+            o.vref_o.fill(vc);
+            o.dqs_code = code;
+            o.dram_cmd = 2;
+            std::vector<int> st;
+            bool r = false;
+            for (int n = 0; n < 60; ++n) {
+                o.dqs_en = n >= 2;
+                o.rd_rst_b = n >= 3;
+                L.cycle(n, o);
+                for (const Event& ev : L.take((n + 1) * kCycle)) {
+                    if (ev.rclk && !r)
+                        for (int b = 0; b < 8; ++b) st.push_back((ev.rq[0] >> b) & 1);
+                    r = ev.rclk;
+                }
+            }
+            int err = 0;
+            for (size_t j = 15; j < st.size(); ++j) err += st[j] != (st[j - 7] ^ st[j - 6]);
+            double t = T.strobe_ps + T.delay.at(code);
+            if (err == 0) pass.push_back(t - ui * std::round((t - e.centre()) / ui));
+        }
+        if (pass.size() < 10) { w = "too few passing codes"; return false; }
+        std::sort(pass.begin(), pass.end());
+        // Take the longest run of passing instants
+        size_t a = 0, best_a = 0, best_b = 0;
+        for (size_t j = 1; j <= pass.size(); ++j)
+            if (j == pass.size() || pass[j] - pass[j - 1] > 25) {
+                if (j - a > best_b - best_a) { best_a = a; best_b = j; }
+                a = j;
+            }
+        double mid = 0.5 * (pass[best_a] + pass[best_b - 1]);
+        return near(mid, e.centre(), 20, w, "pass centre");
     });
 
     std::printf("%d passed, %d failed\n", passed, failed);
