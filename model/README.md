@@ -156,6 +156,9 @@ Changes from the first format: `delay.txt` has the scalar `duty_ps`, and
 
 A hand-written test set stands in `tests/cases/model_tables/` (tt, ss, ff,
 from `make_tables.py` there: shapes chosen by hand, not a characterisation).
+Characterised sets committed as `model/tables/tt/`, `ss/` and `ff/` (with
+their generator named in each file's first line) take its place in the
+`logic` bench; the bench prints which set it used.
 
 ## What the model does not yet model
 
