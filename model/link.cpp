@@ -166,7 +166,14 @@ void Link::strobe_crossings(int64_t n, const Outputs& o) {
             cross_.push_back({launch + T_.strobe_ps, k % 2 == 0});
         }
     }
-    std::sort(cross_.begin(), cross_.end(), [](const Crossing& x, const Crossing& y) { return x.t < y.t; });
+    std::stable_sort(cross_.begin(), cross_.end(), [](const Crossing& x, const Crossing& y) { return x.t < y.t; });
+    // Drop a fall and a rise at one instant: the pair never crossed
+    for (size_t j = 0; j + 1 < cross_.size();) {
+        if (cross_[j + 1].t - cross_[j].t < 0.5 && cross_[j].rise != cross_[j + 1].rise)
+            cross_.erase(cross_.begin() + j, cross_.begin() + j + 2);
+        else
+            ++j;
+    }
 }
 
 void Link::emit(double t) {

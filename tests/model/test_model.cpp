@@ -333,6 +333,26 @@ int main(int argc, char** argv) {
         double want = kDramLatency + kPreambleCycles * kCycle + T.strobe_ps + T.delay.at(20);
         return near(first_d(0, 20, true), want, 1e-6, w, "first dqs_d");
     });
+    test("launch 10 then 01 makes no edge where they meet", [&](std::string& w) {
+        Tables T = load_tables(cases + "/model_tables/tt");
+        Knobs k;
+        Link L(T, k, 3);
+        L.log_edges = true;
+        Outputs o;
+        o.dqs_oe = true;
+        o.dqs_en = true;
+        o.rd_rst_b = true;
+        for (int n = 0; n < 6; ++n) {
+            o.dqs_ph = n < 2 ? 3 : (n < 4 ? 2 : 1);
+            L.cycle(n, o);
+        }
+        // Count eight rises a cycle, less the 01 rise that meets the 10 fall (DQS_t stays high)
+        int d = 0;
+        for (auto& e : L.edges) d += e.second;
+        if (d == 3 * 8 - 1) return true;
+        w = std::to_string(d) + " dqs_d edges";
+        return false;
+    });
     test("gate open on an undriven pair makes edges", [&](std::string& w) {
         Tables T = load_tables(cases + "/model_tables/tt");
         Knobs k;
