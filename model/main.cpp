@@ -257,7 +257,9 @@ int run_typical(const Tables& T, Knobs k, uint64_t seed, Checks& ck, bool print,
     int s = b.read(STATUS);
     ck.check("training ends", cyc >= 0, fmt("%lld cycles, STATUS 0x%04x", (long long)cyc, s));
     ck.check("no time-out", (s & kTimeouts) == 0 && (s & kDone), fmt("STATUS 0x%04x", s));
-    double train_us = cyc * kCycle * 1e-6;
+    // Print a hang as the limit, never as a short time
+    double train_us = (cyc >= 0 ? cyc : kTrainLimit) * kCycle * 1e-6;
+    if (cyc < 0) std::printf("# %s: training did not end within %.0f us; train_us is that limit\n", ck.name.c_str(), train_us);
     int reg_cyc = b.read(CYC_LO) | (b.read(CYC_HI) << 16);
     ck.check("training time within 100 us", cyc >= 0 && train_us <= 100, fmt("%.2f us", train_us));
     Trained c = read_codes(b);
@@ -289,7 +291,7 @@ int run_typical(const Tables& T, Knobs k, uint64_t seed, Checks& ck, bool print,
     ck.check("read PRBS7 error-free", errors == 0 && checked > 0, fmt("%lld errors, %lld words checked (fewest of 8 bits)", (long long)errors, (long long)checked));
     if (print) {
         figure("train_us", train_us);
-        figure("train_cycles", (double)cyc);
+        figure("train_cycles", (double)(cyc >= 0 ? cyc : kTrainLimit));
         figure("train_cycles_reg", (double)reg_cyc);
         figure("odt_code", c.odt);
         figure("dqs_code", c.dqs);

@@ -64,7 +64,7 @@ The figures of `typical`:
 
 | figure | meaning |
 |---|---|
-| `train_us`, `train_cycles` | clk cycles from the start write to STATUS done, at 10 ns; `train_cycles_reg` is the logic's own CYCLES count |
+| `train_us`, `train_cycles` | clk cycles from the start write to STATUS done, at 10 ns (a training that has not ended after 500 us prints 500); `train_cycles_reg` is the logic's own CYCLES count |
 | `odt_code`, `dqs_code`, `scale` | the shared codes; `scale` in codes per half UI |
 | `pd_code_i`, `slew_i`, `duty_i`, `vref_e_i`, `vref_o_i`, `slip_i` | the codes of bit i |
 | `pd_code`, `slew`, `duty`, `vref_e`, `vref_o`, `slip` | bit 0's codes again: the transistor slice holds bit 0 |
