@@ -237,7 +237,7 @@ void Link::cycle(int64_t n, const Outputs& o) {
     o_ = o;
     n_ = n;
     tx_.push_back({n, o});
-    while (tx_.size() > 4) tx_.pop_front();
+    while (tx_.size() > 6) tx_.pop_front();
     // Settle levels and Vref
     for (int i = 0; i < kBits; ++i) {
         double to = low_level(o, i);
@@ -308,11 +308,52 @@ void Link::cycle(int64_t n, const Outputs& o) {
         strobe_high_ = c.rise;
         if (o.dqs_en) samp_.push_back({c.t + dly + (c.rise ? 0 : T_.dqs_duty_ps), c.rise, false});
     }
+    write_sampler(n);
     // Decide the samples of this cycle
     std::sort(samp_.begin(), samp_.end(), [](const Sample& x, const Sample& y) { return x.t < y.t; });
     size_t k = 0;
     for (; k < samp_.size() && samp_[k].t < T1; ++k) sample(samp_[k]);
     samp_.erase(samp_.begin(), samp_.begin() + k);
+}
+
+double Link::dram_v(int i, double t) const {
+    // Superpose our launched ones at the DRAM pad
+    const Wave& p = T_.write;
+    const double ui = T_.ui_ps;
+    double v = T_.wr_v0;
+    int64_t g0 = (int64_t)std::floor((t - kTxLatency - p.end()) / ui), g1 = (int64_t)std::ceil((t - kTxLatency - p.start()) / ui);
+    for (int64_t g = g0; g <= g1; ++g) {
+        int64_t m = (int64_t)std::floor((double)g / 16.0);
+        const Outputs& o = tx_at(m);
+        int b = o.oe ? (int)((o.tx_d[i] >> (g - 16 * m)) & 1) : 1;
+        if (b) v += p.at(t - (g * ui + kTxLatency));
+    }
+    return v;
+}
+
+void Link::write_sampler(int64_t n) {
+    // Judge the words of two cycles back, whose neighbours are all launched
+    int64_t m = n - 2;
+    if (m < 0 || tx_.front().n > m) return;
+    const Outputs& o = tx_at(m);
+    if (!(o.oe && o.dqs_oe && o.dqs_ph == 0 && o.dram_cmd == 1)) {
+        wr_seen_.fill(0);
+        return;
+    }
+    // Sample at our strobe's crossing at the DRAM: mid-bit, pad delay, flight
+    auto e = T_.edges.at(o.slew[0], o.duty[0]);
+    double tpd = 0.5 * (e[2] + e[3]);
+    for (int j = 0; j < 16; ++j) {
+        double t = m * kCycle + kTxLatency + (j + 0.5) * T_.ui_ps + tpd + T_.strobe_ps;
+        for (int i = 0; i < kBits; ++i) {
+            int b = dram_v(i, t) > kDramVref * T_.vdd;
+            wr_hist_[i] = (wr_hist_[i] << 1) | (uint32_t)b;
+            if (++wr_seen_[i] > 7) {
+                ++write_bits;
+                write_errors += b != (int)(((wr_hist_[i] >> 7) ^ (wr_hist_[i] >> 6)) & 1);
+            }
+        }
+    }
 }
 
 std::vector<Event> Link::take(double t) {

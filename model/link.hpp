@@ -20,6 +20,7 @@ constexpr int kPostambleCycles = 4;   // static postamble after it, then the pai
 constexpr double kZ0 = 40.0;   // the board's line impedance
 constexpr double kDacSettleNs = 100.0;   // the DAC's settling budget to 0.5 LSB
 constexpr double kRjPs = 2.0;   // random jitter, rms
+constexpr double kDramVref = 0.75;   // the DRAM's write sampler, of VDDQ
 
 // What the logic drives, one clk cycle
 struct Outputs {
@@ -66,6 +67,9 @@ public:
     Knobs knobs;
     // Counters for the bench
     int64_t runt_edges = 0, noise_edges = 0, samples = 0;
+    // The DRAM's write sampler: bits taken and PRBS7 recurrence errors, all DQ
+    int64_t write_bits = 0, write_errors = 0;
+    double dram_v(int i, double t) const;
     // Slicer clock edges, when logged: time and true for dqs_d
     bool log_edges = false;
     std::vector<std::pair<double, bool>> edges;
@@ -106,6 +110,10 @@ private:
     bool started_ = false, r_ = false, odd_load_ = false;
     int cnt_ = 0;
     std::array<uint8_t, kBits> qe_{}, qo_{}, se_{}, so_{}, q_{};
+    // Write sampler history of each DQ, newest in bit 0
+    std::array<uint32_t, kBits> wr_hist_{};
+    std::array<int, kBits> wr_seen_{};
+    void write_sampler(int64_t n);
 
     const Outputs& tx_at(int64_t m) const;
     double low_level(const Outputs& o, int i) const;

@@ -290,7 +290,18 @@ int run_typical(const Tables& T, Knobs k, uint64_t seed, Checks& ck, bool print,
     int64_t errors = 0, checked = 0;
     read_traffic(b, traffic, errors, checked);
     ck.check("read PRBS7 error-free", errors == 0 && checked > 0, fmt("%lld errors, %lld words checked (fewest of 8 bits)", (long long)errors, (long long)checked));
+    // Write PRBS7 to the DRAM's sampler
+    int64_t wb0 = b.link.write_bits, we0 = b.link.write_errors;
+    b.write(CTRL, 1 << 2);
+    for (int j = 0; j < traffic; ++j) b.step();
+    b.write(CTRL, 0);
+    for (int j = 0; j < 20; ++j) b.step();
+    int64_t wbits = b.link.write_bits - wb0, werr = b.link.write_errors - we0;
+    ck.check("write PRBS7 error-free at the DRAM", werr == 0 && wbits > 0,
+             fmt("%lld errors in %lld bits, all 8 DQ", (long long)werr, (long long)wbits));
     if (print) {
+        figure("write_errors", (double)werr);
+        figure("write_bits", (double)wbits);
         figure("train_us", train_us);
         figure("train_cycles", (double)(cyc >= 0 ? cyc : kTrainLimit));
         figure("train_cycles_reg", (double)reg_cyc);

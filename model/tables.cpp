@@ -284,6 +284,13 @@ Tables load_tables(const std::string& dir, const std::string& channel) {
         }
     }
     {
+        TableFile p = read_table_file(dir + "/pulse_write_" + channel + ".txt", 2, {"v0", "v1"});
+        T.wr_v0 = p.scalar("v0");
+        T.wr_v1 = p.scalar("v1");
+        if (T.wr_v1 <= T.wr_v0) fail(p.path, "v1 must be above v0");
+        T.write = wave(p);
+    }
+    {
         TableFile s = read_table_file(dir + "/strobe.txt", 0, {"read_long_ps", "read_short_ps"});
         T.strobe_ps = s.scalar("read_" + channel + "_ps");
         if (T.strobe_ps <= 0) fail(s.path, "strobe flight must be positive");

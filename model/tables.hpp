@@ -68,6 +68,9 @@ struct Tables {
     Wave read, x1, x2;
     double rd_v0 = 0, rd_v1 = 0;
     double strobe_ps = 0;
+    // The write on the same channel: our data input to the DRAM pad
+    Wave write;
+    double wr_v0 = 0, wr_v1 = 0;
 };
 
 Tables load_tables(const std::string& dir, const std::string& channel = "long");

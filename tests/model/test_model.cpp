@@ -5,6 +5,7 @@
 #include <filesystem>
 #include <fstream>
 #include <functional>
+#include <random>
 #include <string>
 #include <vector>
 
@@ -351,6 +352,44 @@ int main(int argc, char** argv) {
         for (auto& e : L.edges) d += e.second;
         if (d == 3 * 8 - 1) return true;
         w = std::to_string(d) + " dqs_d edges";
+        return false;
+    });
+    // Write PRBS7 words to the DRAM's sampler
+    auto write_run = [&](bool prbs, int64_t& bits, int64_t& errors) {
+        Tables T = load_tables(cases + "/model_tables/tt");
+        Knobs k;
+        Link L(T, k, 3);
+        Outputs o;
+        o.oe = true;
+        o.dqs_oe = true;
+        o.dqs_ph = 0;
+        o.dram_cmd = 1;
+        o.pd_code.fill(31);
+        o.slew.fill(8);
+        o.duty.fill(8);
+        uint8_t st = 0x7f;
+        std::mt19937 rng(7);
+        for (int n = 0; n < 40; ++n) {
+            uint16_t w = 0;
+            for (int j = 0; j < 16; ++j) w |= (uint16_t)((prbs ? prbs7_next(st) : (rng() & 1)) << j);
+            o.tx_d.fill(w);
+            L.cycle(n, o);
+        }
+        bits = L.write_bits;
+        errors = L.write_errors;
+    };
+    test("write PRBS7 reaches the DRAM error-free", [&](std::string& w) {
+        int64_t bits, errors;
+        write_run(true, bits, errors);
+        if (bits > 3000 && errors == 0) return true;
+        w = std::to_string(errors) + " errors in " + std::to_string(bits) + " bits";
+        return false;
+    });
+    test("write of random bits fails the PRBS7 check", [&](std::string& w) {
+        int64_t bits, errors;
+        write_run(false, bits, errors);
+        if (errors > bits / 4) return true;
+        w = std::to_string(errors) + " errors in " + std::to_string(bits) + " bits";
         return false;
     });
     test("gate open on an undriven pair makes edges", [&](std::string& w) {

@@ -100,6 +100,12 @@ def corner(name, c):
     ts_s = [TD_S - 200 + 10 * k for k in range(1400)]
     write(d / "pulse_read_short.txt", f"v0 = {v0s:.5f}\nv1 = {v1:.5f}\n" + "".join(
         f"{t:.0f} {(v1 - v0s) * (step_short(t) - step_short(t - UI)):.6f}\n" for t in ts_s))
+    # Write: our 40 ohm pull-down and the line against the DRAM's Rtt, from our data input
+    for kind, fn, rch, t0 in (("long", step, RCH, TD), ("short", step_short, RCH_S, TD_S)):
+        w0 = vdd * (40.0 + rch) / (40.0 + rch + c["dram"])
+        tw = [t0 + 100 + 10 * k for k in range(1900 if kind == "long" else 1400)]
+        write(d / f"pulse_write_{kind}.txt", f"v0 = {w0:.5f}\nv1 = {vdd:.5f}\n" + "".join(
+            f"{t:.0f} {(vdd - w0) * (fn(t - 300) - fn(t - 300 - UI)):.6f}\n" for t in tw))
     write(d / "strobe.txt", f"read_long_ps = {TD + 260.0:.1f}\nread_short_ps = {2430.0 + 260.0:.1f}\n")
 
 

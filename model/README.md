@@ -41,7 +41,7 @@ not an exit code.
 
 | case | what it does | checks |
 |---|---|---|
-| `typical` (default) | trains, judges the codes, runs read PRBS7 for 2,000 cycles | ends without a time-out within 100 us; ODT and pull-down 36 to 44 ohm; slew 3.5 to 5.5 V/ns; duty distortion at most 25 ps; strobe centred on every slicer within 10 ps plus one delay step (`window_centring_max_ps`); read error-free |
+| `typical` (default) | trains, judges the codes, runs read PRBS7, then write PRBS7, for 2,000 cycles each | ends without a time-out within 100 us; ODT and pull-down 36 to 44 ohm; slew 3.5 to 5.5 V/ns; duty distortion at most 25 ps; strobe centred on every slicer within 10 ps plus one delay step (`window_centring_max_ps`); read error-free; write error-free at the DRAM's sampler |
 | `open_zq` | no resistor on the ZQ pin | a ZQ time-out, the ODT at its reset code |
 | `zq_stuck_high`, `zq_stuck_low` | the ZQ comparator's decision fixed | training ends with a time-out |
 | `slicer_stuck` | bit 0's even slicer fixed low | training ends with a time-out |
@@ -71,6 +71,7 @@ The figures of `typical`:
 | `model_eye_ui`, `model_eye_mv` | the read eye at the slicer input on the channel as the transistor lane measures it: PRBS7 with the neighbours, no noise or jitter, width at bit 0's trained even Vref and height at the best phase |
 | `odt_ohm`, `pd_ohm_min`, `pd_ohm_max`, `slew_vns_min`, `slew_vns_max`, `dcd_ps` | the trained codes judged on the tables |
 | `read_errors`, `read_words_checked` | the logic's PRBS7 checker after the traffic (checked: fewest of the 8 bits) |
+| `write_errors`, `write_bits` | the DRAM's write sampler: bits taken on all 8 DQ and those that break the PRBS7 recurrence |
 | `window_ui`, `window_ps` and its terms | below; `window_bit` and `window_odd` name the worst slicer |
 | `window_centring_max_ps` | the largest centring term over the 16 slicers |
 | `runt_edges`, `noise_edges` | strobe edges the model made at a gate or code change, and on an undriven pair |
@@ -90,6 +91,7 @@ answers as follows.
 | slicers | decide v + noise > Vref + offset at the slicer's clock edge, moved by 2 ps rms random jitter; each slicer (ZQ, 8 even, 8 odd) draws its offset once from offset_mv and sigma_mv with the seed |
 | our strobe | `dqs_oe` with `dqs_ph` 00 rises at even bits' mid-bit, 01 at even bits' starts, 10 at odd bits' starts, 11 static low (the preamble); pad crossing at the mean of bit 0's two data-to-pad delays |
 | the DRAM's read | when `dram_cmd` becomes 2 the DRAM drives DQS static (DQS_t low, DQS_c high) at once, seen at our pads one strobe flight later; 5 cycles after the command it sends PRBS7 on every DQ from the state 0x7F (b_k = b_k-7 xor b_k-6, first bits 0 0 0 0 0 0 1), with DQS rising at even bits' starts; when `dram_cmd` leaves 2 it stops at once and holds DQS static for 4 cycles (the postamble), then leaves the pair undriven. The case `strobe_phase` moves all of it by `dram_phase_ps` |
+| the DRAM's write sampler | while the words go out with `oe`, `dqs_oe`, `dqs_ph` 00 and `dram_cmd` 1, the DRAM pad is the write pulse response's superposition over our bits; the DRAM samples it at 0.75 VDDQ at our strobe's crossing there (our pad crossing plus the strobe flight of the channel), each bit on its own edge, and checks the PRBS7 recurrence |
 | read signal | v0 + the sum over launched ones of the read pulse response, plus the crosstalk pulses of the two neighbours, which carry the same PRBS7 40 and 80 bits ahead (independent of the victim over a burst) |
 | delay line | slicer clock = pad crossing + delay(`dqs_code`); the odd slicer's clock on the falling crossing is also late by `duty_ps` |
 | strobe gate | `dqs_en` gates crossings; raising it while DQS_t is above DQS_c makes a dqs_d edge, lowering it then makes a dqs_db edge; a `dqs_code` change while `dqs_en` is high makes a runt dqs_d edge (review R6); an undriven or doubly driven pair with the gate open toggles at random, 0 to 2 times a cycle |
@@ -152,7 +154,8 @@ v1 - v0 within 5%.
 | `strobe.txt` | `read_long_ps`, `read_short_ps` | | DRAM strobe launch to the DQS pads' differential crossing |
 
 Changes from the first format: `delay.txt` has the scalar `duty_ps`, and
-`edges.txt` is a full grid or a cross, as above. The model does not read the write pulses yet.
+`edges.txt` is a full grid or a cross, as above. `pulse_write_long.txt` (or `_short` with `--channel short`) is required:
+the DRAM's write sampler uses it.
 
 A hand-written test set stands in `tests/cases/model_tables/` (tt, ss, ff,
 from `make_tables.py` there: shapes chosen by hand, not a characterisation).
@@ -163,8 +166,9 @@ their generator named in each file's first line) take its place in the
 ## What the model does not yet model
 
 - Crosstalk on the short channel: there are no neighbour tables for it.
-- The write at the DRAM (`pulse_write_*`): no write eye and no write PRBS7
-  check at the DRAM's sampler; the write traffic mode runs without a judge.
+- The write pulse at the trained codes: `pulse_write_*` is taken at the codes
+  of its characterisation, whatever the logic trains; and no write eye or
+  window is computed, only the DRAM's bit decisions.
 - Our pad's waveform in the write condition is a clean step at our end (a
   matched line), with no reflection from the channel; with the DRAM in high
   impedance only the DC level rings in, not the edges of a toggling pattern.

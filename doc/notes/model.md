@@ -21,15 +21,13 @@ simulation is involved.
 
 ## Results of the last run
 
-`signoff sim signoff/condax.toml logic` with the reset test run by its Icarus
+`python3 benches/logic_bench.py`, with the reset test run by its Icarus
 commands directly (`RESET_TEST`, since `make rtl-reset` lives on the logic's
-branch): failures = 12, unknown_outputs = 0, open_zq_timeouts = 3,
-cpu_s = 104.5 (about 72 of them the Verilator build). The rows below come
-from that run, and the `window_centring_max_ps`, `model_eye` and slip rows
-from `python3 benches/logic_bench.py` run after it on the same logic (cpu_s
-23.4 with the model built; the reset test could not run there, so it printed
-failures = 13). The short-channel row comes from the bench run after it
-(failures = 14 with the reset test missing, cpu_s 25.4).
+branch), the model already built: failures = 13, unknown_outputs = 0,
+open_zq_timeouts = 3, cpu_s = 37.0. A run that builds the model adds about
+70 CPU-s of Verilator build (an earlier `signoff sim signoff/condax.toml
+logic` with the build gave cpu_s = 104.5, before the short-channel, slip and
+write checks were added).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -40,6 +38,7 @@ failures = 13). The short-channel row comes from the bench run after it
 | `scale` (codes per half UI) | 37 | 29 | 43 |
 | `dqs_code` | 72 | 48 | 103 |
 | read errors, words checked | 0, 1980 | 0, 1980 | 0, 1980 |
+| write errors at the DRAM, bits (all 8 DQ) | 0, 255176 | 0, 255176 | 0, 255176 |
 | `window_isi_width_ps` | 305.3 | 317.8 | 326.9 |
 | `window_xtalk_ps` | 34.9 | 36.3 | 33.0 |
 | `window_rj_ps` | 28.1 | 28.1 | 28.1 |
