@@ -74,8 +74,14 @@ write checks were added).
 - The read centring finds the middle of the PRBS7 pass region. On these
   tables that region is about 440 ps wide while the 1e-12 eye with crosstalk
   is 315 ps, and their centres differ by about 11 ps at tt (an eye with a
-  long tail is not symmetric). The centring term is then 38 ps at tt and
-  56 ps at ff against the budget's 10.
+  long tail is not symmetric). At ff the region at Vref code 39 is cut by
+  code 127 (codes 76 to 127, and its copy from code 0 to 46); joined, it
+  centres near code 104, about 19 ps before the 1e-12 eye's centre, and the
+  logic chose 103. The centring term is then 38 ps at tt and 56 ps at ff
+  against the budget's 10: centring on the pass region of a short PRBS7 run
+  cannot find the centre of the 1e-12 eye on an asymmetric channel. (Swept
+  with the link alone, no logic: a scratch sweep of all 128 codes at ff, 60
+  cycles a code.)
 - At the end of a step the logic drops `dqs_en` in the cycle in which it sets
   `dqs_ph` to 11, while the strobe launched in the cycle before is still
   arriving, or after the DQS drivers are off; the model makes a runt edge
