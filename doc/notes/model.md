@@ -79,9 +79,11 @@ write checks were added).
   centres near code 104, about 19 ps before the 1e-12 eye's centre, and the
   logic chose 103. The centring term is then 38 ps at tt and 56 ps at ff
   against the budget's 10: centring on the pass region of a short PRBS7 run
-  cannot find the centre of the 1e-12 eye on an asymmetric channel. (Swept
-  with the link alone, no logic: a scratch sweep of all 128 codes at ff, 60
-  cycles a code.)
+  cannot find the centre of the 1e-12 eye on an asymmetric channel. (The ff
+  region comes from a one-off sweep of the link alone, without the logic: the
+  unit tests' read run over all 128 codes, 80 cycles a code, not a committed
+  bench; the unit test "bit-by-bit pass region centres near the statistical
+  eye" does the same at tt.)
 - At the end of a step the logic drops `dqs_en` in the cycle in which it sets
   `dqs_ph` to 11, while the strobe launched in the cycle before is still
   arriving, or after the DQS drivers are off; the model makes a runt edge
