@@ -6,8 +6,8 @@ logic only through the ports that the transistors have (`rtl/README.md`):
 the ZQ comparator's decision `zq_hi`, the read clock `rclk` and the
 deserialised bits `rq`. Its tables never reach the logic. After training it
 reads the trained codes from the logic's registers, judges them on the
-tables, runs read PRBS7 traffic, and computes the statistical eye of the
-read on the long channel.
+tables, runs read and write PRBS7 traffic, and computes the statistical eye of the
+read (on the long channel unless told otherwise).
 
 | file | what |
 |---|---|
