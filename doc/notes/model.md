@@ -6,7 +6,7 @@ in a bit-by-bit link fed by one corner's tables; the `logic` bench
 the logic's loops around it. Every figure below comes from the model, on the
 hand-written test tables in `tests/cases/model_tables/` (shapes sized to the
 first lane's notes, not a characterisation), with the logic of branch
-`wt-logic` checked out into `rtl/` (commit 9f4abc5 unless said), seed 1. No transistor
+`wt-logic` checked out into `rtl/` (commit a4ac18d unless said), seed 1. No transistor
 simulation is involved.
 
 ## How you run it
@@ -21,71 +21,72 @@ simulation is involved.
 
 ## Results of the last run
 
-`python3 benches/logic_bench.py` on the logic at 9f4abc5, with the reset test
+`python3 benches/logic_bench.py` on the logic at a4ac18d, with the reset test
 run by its Icarus commands directly (`RESET_TEST`, since `make rtl-reset`
-lives on the logic's branch), the model already built: failures = 4,
-unknown_outputs = 0, open_zq_timeouts = 3, cpu_s = 34.0. A run that builds
-the model adds about 70 CPU-s of Verilator build (a run with the build on the
-same logic gave cpu_s = 101.3).
+lives on the logic's branch), building the model: failures = 4,
+unknown_outputs = 0, open_zq_timeouts = 3, cpu_s = 116.3 (about 70 of them
+the Verilator build).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| `train_us` | 35.83 | 35.83 | 36.50 |
+| `train_us` | 39.93 | 39.93 | 40.60 |
 | `odt_code`, ODT ohm | 31, 40.19 | 52, 40.16 | 15, 40.34 |
 | pull-down ohm, lowest to highest bit | 40.19 to 41.38 | 39.84 to 41.14 | 40.34 to 41.27 |
-| slew codes, slew V/ns | 10 to 11, 4.10 to 4.77 | 15, 3.94 to 4.40 | 8 and 9 (reset), 4.41 to 5.07 |
-| duty codes, `dcd_ps` | 7 and 8, 12 | 6, 6 | 8 (reset), 8 |
+| bit 0's slew and duty codes | 11, 6 | 15, 6 | 8, 7 |
+| slew V/ns over the 8 bits | 3.99 to 4.74 | 3.94 to 4.40 | 4.41 to 4.91 |
+| `dcd_ps` (worst bit) | 6 | 6 | 8 |
 | `scale` (codes per half UI) | 37 | 28 | 46 |
-| `dqs_code` | 72 | 48 | 105 |
+| `dqs_code` | 72 | 48 | 106 |
 | read errors, words checked | 0, 1980 | 0, 1980 | 0, 1980 |
 | write errors at the DRAM, bits (all 8 DQ) | 0, 255176 | 0, 255176 | 0, 255176 |
-| `window_isi_width_ps` | 305.3 | 317.8 | 326.9 |
-| `window_xtalk_ps` | 34.9 | 36.3 | 33.0 |
+| `window_isi_width_ps` | 328.5 | 317.8 | 326.9 |
+| `window_xtalk_ps` | 34.6 | 36.3 | 33.0 |
 | `window_rj_ps` | 28.1 | 28.1 | 28.1 |
 | `window_aperture_ps` (table) | 31.7 | 35.6 | 28.0 |
-| `window_noise_dac_ps` | 28.3 | 29.2 | 25.2 |
+| `window_noise_dac_ps` | 26.0 | 29.2 | 25.2 |
 | `window_dqs_duty_ps` (table) | 6 | 8 | 5 |
 | `window_half_step_ps` | 5.7 | 7.3 | 4.3 |
-| `window_centring_ps` | 37.7 | 5.7 | 25.6 |
-| `window_ui` | 0.213 | 0.268 | 0.284 |
-| `window_centring_max_ps` | 39.2 | 6.8 | 26.2 |
+| `window_centring_ps` | 38.2 | 5.7 | 12.6 |
+| `window_ui` | 0.253 | 0.268 | 0.305 |
+| `window_centring_max_ps` | 39.2 | 6.8 | 13.2 |
 | `model_eye_ui`, `model_eye_mv` (PRBS7, no noise) | 0.712, 240 | 0.674, 218 | 0.698, 265 |
 
 | case | result |
 |---|---|
 | typical tt | missed: the strobe lands 19 ps from the 1e-12 eye's centre (39.2 ps of centring against 21.3) |
-| typical ss | met |
-| typical ff | missed: step 6 reports its time-out (STATUS 0x0042, slew and duty left at reset), and 26.2 ps of centring against 18.5 |
-| typical tt, short channel (`--channel short`, no neighbours) | met: 35.82 us, `dqs_code` 56, window 0.748 UI, `model_eye_ui` 0.933 |
+| typical ss, ff | met |
+| typical tt, short channel (`--channel short`, no neighbours) | missed: `dqs_code` 40 lands 143 ps from the eye's centre (286.2 ps of centring), window 0.207 UI, though the read is error-free (`model_eye_ui` 0.933) |
 | open ZQ tt, ss, ff | met: a ZQ time-out with the ODT at its reset code |
 | ZQ stuck high, stuck low, bit 0's even slicer stuck | met: training ends with a time-out |
 | insertion 1, 2, 3, 5, 6, 7 | met |
-| insertion 0 | missed: centring, as typical tt |
-| insertion 4 (625 ps added) | missed: step 6's time-out and the centring |
+| insertion 0, 4 | missed: centring, as typical tt |
 | strobe phase | met: 8 bursts error-free, SLIP and DQS_CODE held |
-| slip | met: the slipped burst shows errors (10,064 on the first logic), the next none, SLIP held |
+| slip | met: the slipped burst shows errors, the next none, SLIP held |
 | registers | met |
 
-The logic at 0c977fd (the first commit) gave failures = 13 on the same
-model: step 6 ran into its budget of 2,500 cycles at every corner.
+Earlier commits of the logic on the same model: 0c977fd gave failures = 13
+(step 6 ran into its budget at every corner); 9f4abc5 gave failures = 4 (step
+6 flagged every lane at ff and at tt with 625 ps of added insertion, and the
+centring missed at tt and ff).
 
 ## Findings on the logic, from the model
 
 - Step 6 (duty, slew, duty): at 0c977fd it ran 2,510 cycles and stopped at
   its own budget of 2,500 at every corner (a measurement point costs about 23
-  cycles; the bit-by-bit Vref searches needed about 190 points). At 9f4abc5 it
-  takes about 1,540 cycles and ends at tt and ss; at ff, and at tt with 625 ps
-  added to the strobe insertion, it flags every lane (time-out bit 6) and
-  leaves slew and duty at reset. `CONDAX_TRACE` shows the step's measurement
-  points.
+  cycles); at 9f4abc5 it flagged every lane at ff; at a4ac18d it ends at
+  every corner with slew 3.94 to 4.91 V/ns and at most 8 ps of duty
+  distortion on these tables.
+- On the short channel at a4ac18d the read centring lands 143 ps from the
+  eye's centre (it was 6 ps at 9f4abc5): the pass region there spans most of
+  the UI and is cut by the delay range's ends.
 - The read centring finds the middle of the PRBS7 pass region. On these
   tables that region is about 440 ps wide while the 1e-12 eye with crosstalk
   is 315 ps, and their centres differ by about 11 ps at tt (an eye with a
   long tail is not symmetric). At ff the region at Vref code 39 is cut by
   code 127 (codes 76 to 127, and its copy from code 0 to 46); joined, it
   centres near code 104, about 19 ps before the 1e-12 eye's centre, and the
-  logic chose 103 (105 at 9f4abc5). The centring term is then 38 ps at tt
-  and 56 ps at ff (26 ps at 9f4abc5)
+  logic chose 103 (106 at a4ac18d). The centring term is then 38 ps at tt
+  and 56 ps at ff (13 ps at a4ac18d)
   against the budget's 10: centring on the pass region of a short PRBS7 run
   cannot find the centre of the 1e-12 eye on an asymmetric channel. (The ff
   region comes from a one-off sweep of the link alone, without the logic: the
