@@ -10,13 +10,16 @@
 #   make rtl-lint   the logic through Verilator lint (-Wall) and an Icarus compile
 #   make rtl-reset  the logic's Icarus reset test (prints unknown_outputs)
 #   make rtl-check  the logic's own cases around a behavioural stand-in for the slice
+#   make model    the C++ link model around the Verilated logic (build/model/condax_model)
+#   make model-test  the model's unit tests (no logic needed)
+#   make logic-bench the logic's self-checking bench around the model (signoff bench logic)
 PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BLOCK_BENCHES := $(wildcard benches/*_tb.sp)
 
-.PHONY: lane test unit signoff blocks delay tables channel plots clean rtl-lint rtl-reset rtl-check
+.PHONY: lane test unit signoff blocks delay tables channel plots clean rtl-lint rtl-reset rtl-check model model-test logic-bench FORCE
 RTL := rtl/condax_ctrl.sv rtl/condax_meas.sv rtl/condax_rfifo.sv
 RTL_INC := rtl/condax_prbs.svh rtl/condax_levels.svh
 
@@ -70,3 +73,40 @@ rtl/condax_levels.svh: rtl/gen_levels.py
 
 clean:
 	rm -rf build
+
+# The link model. MODEL_RTL may name another source list, e.g. the harness
+# stand-in tests/cases/ctrl_standin.sv while rtl/ holds no logic yet.
+MODEL_DIR ?= build/model
+MODEL_SRC := model/tables.cpp model/link.cpp model/eye.cpp
+MODEL_RTL ?= $(filter-out %_tb.sv,$(wildcard rtl/*.sv))
+CXXFLAGS_MODEL := -std=c++17 -O2 -Wall -Wextra
+
+# Build under a lock: the blocks and logic benches may both ask at once
+model:
+	@mkdir -p $(MODEL_DIR)
+	@flock $(MODEL_DIR)/.lock $(MAKE) --no-print-directory -s $(MODEL_DIR)/condax_model
+
+# Rebuild when the source list changes
+$(MODEL_DIR)/rtl.list: FORCE
+	@mkdir -p $(MODEL_DIR); echo "$(MODEL_RTL)" | cmp -s - $@ || echo "$(MODEL_RTL)" > $@
+
+FORCE:
+
+$(MODEL_DIR)/condax_model: $(MODEL_SRC) model/main.cpp model/*.hpp $(MODEL_RTL) $(wildcard rtl/*.svh) $(MODEL_DIR)/rtl.list
+	@test -n "$(MODEL_RTL)" || { echo "model: rtl/ holds no SystemVerilog source (condax_ctrl)" >&2; exit 1; }
+	@mkdir -p $(MODEL_DIR)
+	verilator --cc -O2 --top-module condax_ctrl -Wno-fatal -Irtl -Mdir $(MODEL_DIR)/obj \
+	  --build -j 2 --exe $(abspath model/main.cpp $(MODEL_SRC)) \
+	  -CFLAGS "-std=c++17 -O2 -I$(abspath model)" -o condax_model $(MODEL_RTL) >$(MODEL_DIR)/build.log 2>&1 \
+	  || { tail -30 $(MODEL_DIR)/build.log >&2; exit 1; }
+	cp $(MODEL_DIR)/obj/condax_model $@
+
+$(MODEL_DIR)/test_model: $(MODEL_SRC) tests/model/test_model.cpp model/*.hpp
+	@mkdir -p $(MODEL_DIR)
+	g++ $(CXXFLAGS_MODEL) -Imodel -o $@ tests/model/test_model.cpp $(MODEL_SRC)
+
+model-test: $(MODEL_DIR)/test_model
+	$(MODEL_DIR)/test_model tests/cases
+
+logic-bench:
+	$(PYTHON) benches/logic_bench.py
