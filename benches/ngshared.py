@@ -36,6 +36,10 @@ class Ngspice:
     """One libngspice instance (one a process: the library is not reentrant)."""
 
     def __init__(self, workdir):
+        # Open the log first: ngspice prints during ngSpice_Init.
+        self.workdir = str(workdir)
+        os.chdir(self.workdir)
+        self.logfile = open(os.path.join(self.workdir, "ngspice.log"), "w")
         path = ctypes.util.find_library("ngspice") or "libngspice.so.0"
         self.lib = ctypes.CDLL(path)
         self.log = []
@@ -46,9 +50,6 @@ class Ngspice:
                               None)
         self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VecInfo)
         self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
-        self.workdir = str(workdir)
-        os.chdir(self.workdir)
-        self.logfile = open(os.path.join(self.workdir, "ngspice.log"), "w")
 
     def _print(self, text, ident, user):
         s = text.decode(errors="replace")

@@ -136,3 +136,20 @@ def find_origin(t, v, ui, bits, vref, t_launch, max_delay, min_agree=0.9):
         raise ValueError(f"no delay up to {max_delay} s gives {min_agree:.0%} right decisions"
                          f" (best {0 if best is None else best[0]:.0%})")
     return best[1]
+
+
+def width_error_pct(model_ui, transistor_ui):
+    """The model's eye width against the transistors', in % of the
+    transistors': |model - transistors| / transistors x 100.
+
+    Raises ValueError unless both are finite and the transistors' width is
+    positive (a closed transistor eye has no figure to compare with).
+    """
+    try:
+        m, t = float(model_ui), float(transistor_ui)
+    except (TypeError, ValueError):
+        raise ValueError(f"eye widths {model_ui!r}, {transistor_ui!r} are not numbers")
+    if not (np.isfinite(m) and np.isfinite(t)) or t <= 0 or m < 0:
+        raise ValueError(f"eye widths {model_ui!r}, {transistor_ui!r}: need a finite model "
+                         "width >= 0 and a positive transistor width")
+    return abs(m - t) / t * 100

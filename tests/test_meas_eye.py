@@ -180,3 +180,18 @@ def test_find_origin_garbled_input_fails():
     v[10] = np.nan
     with pytest.raises(ValueError):
         find_origin(t, v, UI, BITS, 1.35, T0, 8 * UI)
+
+
+def test_width_error_known_answer_and_order():
+    from meas.eye import width_error_pct
+    assert width_error_pct(0.5, 0.4) == pytest.approx(25.0)
+    assert width_error_pct(0.4, 0.5) == pytest.approx(20.0)     # of the transistors'
+    assert width_error_pct(0.8, 0.4) == pytest.approx(100.0)    # a factor of 2
+    assert width_error_pct(0.45, 0.45) == 0
+
+
+def test_width_error_bad_input_fails():
+    from meas.eye import width_error_pct
+    for m, t in ((0.5, 0.0), (float("nan"), 0.5), (0.5, None), ("wide", 0.5), (-0.1, 0.5)):
+        with pytest.raises(ValueError):
+            width_error_pct(m, t)

@@ -3,6 +3,7 @@ bench sources with real source impedances, plain decks, and the ngspice
 runner with run slots shared by every process on the machine."""
 import os
 import pathlib
+import re
 import subprocess
 import time
 
@@ -111,8 +112,16 @@ class Bench:
         return "\n".join(self.lines)
 
 
-def deck(c, title, body, tstop, tstep, saves, wrfile):
-    """A plain ngspice deck: include, options, forces and DUT (body), control."""
+# Solver options: the lane's (gear, bypass) and the reference (trap, no bypass).
+SOLVERS = {
+    "gear": "klu=1 bypass=1 method=gear",
+    "trap": "klu=1 bypass=0 method=trap",
+}
+
+
+def deck(c, title, body, tstop, tstep, saves, wrfile, includes=(), solver="gear"):
+    """A plain ngspice deck: include, options, forces and DUT (body), control.
+    Every transient ends with rusage, for where the time went."""
     return "\n".join([
         f"* {title}",
         f".include {c.header}",
@@ -120,8 +129,9 @@ def deck(c, title, body, tstop, tstep, saves, wrfile):
         f".include {ROOT}/blocks/condax_pad.sp",
         f".include {ROOT}/blocks/condax_slice.sp",
         f".include {ROOT}/channel/channels.sp",
-        f".include {ROOT}/channel/dram.sp",
-        ".options klu=1 bypass=1 method=gear",
+        f".include {ROOT}/channel/dram.sp"]
+        + [f".include {x}" for x in includes] + [
+        f".options {SOLVERS[solver]}",
         "Vvdd vdd 0 {vdd}",
         "Vvddq vddq 0 {vdd}",
         "Vvodt vddq_odt 0 {vdd}",
@@ -134,7 +144,114 @@ def deck(c, title, body, tstop, tstep, saves, wrfile):
             f"save {' '.join(saves)}",
             f"tran {tstep:.3e} {tstop:.6e}",
             f"wrdata {wrfile} {' '.join(saves)}",
+            "rusage everything",
             ".endc"]) + [".end", ""])
+
+
+KIT_MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$", re.I)
+
+
+def _logical(text):
+    out = []
+    for ln in text.splitlines():
+        if ln.startswith("+") and out:
+            out[-1] += " " + ln[1:]
+        else:
+            out.append(ln)
+    return out
+
+
+def mos_count(deck_text, skip=()):
+    """MOS instances of a deck as ngspice expands it: every kit nfet or pfet
+    reached through the subcircuit calls from the top level, one an
+    instance (ngspice ignores m= on a call of a subcircuit that holds kit
+    devices). Follows the deck's .include files except those in skip (the
+    kit's models). A call of a subcircuit defined nowhere, other than a kit
+    device, raises SimError."""
+    skip = {str(x) for x in skip}
+    subs, top = {}, []
+
+    def read(text, where):
+        stack = []
+        for ln in _logical(text):
+            s = re.split(r"\s\$|;", ln, maxsplit=1)[0].strip()
+            if not s or s.startswith("*"):
+                continue
+            t = s.split()
+            key = t[0].lower()
+            if key == ".include":
+                path = t[1].strip("'\"")
+                if path in skip:
+                    continue
+                try:
+                    text2 = pathlib.Path(path).read_text()
+                except OSError as exc:
+                    raise SimError(f"{where}: cannot read include {path}: {exc}")
+                read(text2, path)
+            elif key == ".subckt":
+                stack.append(t[1].lower())
+                subs[stack[-1]] = []
+            elif key == ".ends":
+                if not stack:
+                    raise SimError(f"{where}: .ends without .subckt")
+                stack.pop()
+            elif key[0] in "xm":
+                if key[0] == "m":
+                    call = "m"
+                else:
+                    names = [x for x in t[1:] if "=" not in x]
+                    if not names:
+                        raise SimError(f"{where}: unreadable call '{s}'")
+                    call = names[-1].lower()
+                (subs[stack[-1]] if stack else top).append(call)
+        if stack:
+            raise SimError(f"{where}: .subckt {stack[-1]} has no .ends")
+
+    read(deck_text, "deck")
+    memo = {}
+
+    def count(name):
+        if name == "m" or KIT_MOS.match(name):
+            return 1
+        if name.startswith("sky130_fd_pr__"):
+            return 0
+        if name not in subs:
+            raise SimError(f"subcircuit {name} is called but defined nowhere")
+        if name not in memo:
+            memo[name] = 0
+            memo[name] = sum(count(x) for x in subs[name])
+        return memo[name]
+
+    n = sum(count(x) for x in top)
+    if n == 0:
+        raise SimError("the deck holds no MOS")
+    return n
+
+
+RUSAGE = {"points": "Transient timepoints", "rejected": "Rejected timepoints",
+          "analysis_s": "Total analysis time (seconds)", "tran_s": "Transient analysis time",
+          "load_s": "Netlist loading time", "expand_s": "Subckt and Param expansion time",
+          "parse_s": "Netlist parsing time"}
+
+
+def run_stats(rundir):
+    """Where a run's time went, from ngspice's rusage in its log."""
+    out = {}
+    for ln in (rundir / "run.log").read_text(errors="replace").splitlines():
+        if "=" not in ln:
+            continue
+        key, _, val = ln.partition("=")
+        for name, label in RUSAGE.items():
+            if key.strip() == label:
+                try:
+                    out[name] = float(val.split()[0])
+                except (ValueError, IndexError):
+                    raise SimError(f"{rundir.name}: unreadable rusage line '{ln}'")
+    missing = set(RUSAGE) - set(out)
+    if missing:
+        raise SimError(f"{rundir.name}: no rusage figures {sorted(missing)}")
+    out["op_s"] = out["analysis_s"] - out["tran_s"]
+    return out
 
 
 RUN_GB = 3.2             # one ngspice run of the whole slice holds 3.03 GB at tt (measured)

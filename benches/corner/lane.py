@@ -1,0 +1,137 @@
+"""Lane run circuits by direction."""
+import pathlib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
+SLICE = ROOT / "blocks" / "condax_slice.sp"
+
+# Keep the slice's elements that each direction needs. A write holds the
+# write path and every device on the three pads (both DQ slicers and dqs_rx
+# idle); a read holds the read path and every device on the pads (the
+# drivers off). ZQ sits on neither path nor on the three pads.
+PADS = {"XPAD_DQ", "XPAD_T", "XPAD_C", "Cw_dqo", "Cw_dqso", "Cw_dqsob", "Rw_dqin", "Cw_dqin", "XSLE", "XSLO", "Cw_qe", "Cw_qo",
+        "XDRX", "Cw_dqsr", "Cw_dqsbr", "Rw_ve", "Cw_ve", "Rw_vo", "Cw_vo",
+        "Rw_de", "Cw_de", "Rw_do", "Cw_do"}
+KEEP = {
+    "write": PADS | {"XSER"},
+    "read": PADS | {"XDAC", "XDLY", "XDES"},
+}
+LEFT_OUT = {"write": ("XZQ", "XDAC", "XDLY", "XDES"), "read": ("XSER", "XZQ")}
+
+# Hold each left-out block's nets at its idle level with kit devices.
+# lane_hold: a kit inverter whose input sits at a rail; lane_load: a kit
+# inverter whose gates load a net as the left-out stage's input does. Both
+# run from vdd_hold, a rail the energy leaves out (the idle blocks' own
+# current is added from their idle runs).
+HOLD_CELLS = """\
+.subckt lane_hold y a vdd vss
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as the delay line's inverter: holds a static net
+XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x minimum nfet
+.ends lane_hold
+.subckt lane_load a vdd vss w=0.84
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 w={2*w} l=0.15 ad={0.58*w} as={0.58*w} pd={4*w+0.58} ps={4*w+0.58} $ 2:1 p/n, the input stage's gate area
+XN y a vss vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58} $ w from the stage it stands for
+.ends lane_load
+"""
+
+
+def _vref_divider(code):
+    """Kit poly divider at the DAC's tap for code: (0.472 + 0.007063 code) VDDQ."""
+    ratio = 0.472 + 0.007063 * code
+    lb = round(160 * ratio, 2)
+    lt = round(160 - lb, 2)
+    return [f"XRVT vddq_hold vref_hold vss sky130_fd_pr__res_high_po w=1 l={lt} $ DAC tap at code {code}; long, so the heads hardly count",
+            f"XRVB vref_hold vss vss sky130_fd_pr__res_high_po w=1 l={lb} $ 160 um in all, about 52 kohm: 35 uA",
+            "Rh_ve vref_hold vref_e 1", "Rh_vo vref_hold vref_o 1"]
+
+
+HOLDERS = {
+    # Hold the ZQ comparator's clock load, the DAC, the delay line and the
+    # deserialiser's loads during a write.
+    "write": lambda code: [
+        "Rw_wz wclk wclk_z 10", "Cw_wz wclk_z vss 20f",
+        "XLWZ wclk_z vdd_hold vss lane_load w=12",        # the slicer's 12 um tail
+        *_vref_divider(code),
+        "XLDR dqs_r vdd_hold vss lane_load w=0.84", "XLDB dqsb_r vdd_hold vss lane_load w=0.84",
+        "XHDD dqs_d vdd_hold vdd_hold vss lane_hold",     # dqs_en low: dqs_d low
+        "XHDB dqs_db vss vdd_hold vss lane_hold",         # and dqs_db high
+        "XLQE qe vdd_hold vss lane_load w=0.84", "XLQO qo vdd_hold vss lane_load w=0.84"],
+    # Hold the serialiser's outputs at their read levels: dq_o high (words
+    # of ones), dqs_o low and dqs_ob high (static preamble).
+    "read": lambda code: [
+        "XHDQ dq_o vss vdd_hold vss lane_hold",
+        "XHSO dqs_o vdd_hold vdd_hold vss lane_hold",
+        "XHSB dqs_ob vss vdd_hold vss lane_hold"],
+}
+
+HOLD_RAILS = {"write": ["vdd_hold", "vddq_hold"], "read": ["vdd_hold"]}
+
+# Ports of each run circuit: the slice's, less those of the left-out blocks.
+DROP = {
+    "write": ["zq_on_b", "zq_hi", "zq", "rd_rst_b", "rclk"] + [f"q{k}" for k in range(8)]
+    + [f"vref_e{k}" for k in range(6)] + [f"vref_o{k}" for k in range(6)]
+    + [f"dqs_code{k}" for k in range(7)],
+    "read": [f"d{k}" for k in range(16)] + ["ck0", "ck90", "ck180", "ck270", "dqs_ph0", "dqs_ph1",
+                                            "wr_rst_b", "wclk", "zq_on_b", "zq_hi", "zq"],
+}
+
+
+def _logical_lines(text):
+    out = []
+    for ln in text.splitlines():
+        if ln.startswith("+") and out:
+            out[-1] += " " + ln[1:].strip()
+        else:
+            out.append(ln)
+    return out
+
+
+def slice_parts(text=None):
+    """The slice's ports and its elements as {name: line}."""
+    text = SLICE.read_text() if text is None else text
+    ports, elems, inside = None, {}, False
+    for ln in _logical_lines(text):
+        s = ln.split("$")[0].strip()
+        if not s or s.startswith("*"):
+            continue
+        t = s.split()
+        if t[0].lower() == ".subckt" and t[1] == "condax_slice":
+            ports, inside = t[2:], True
+        elif t[0].lower() == ".ends":
+            inside = False
+        elif inside:
+            if t[0] in elems:
+                raise ValueError(f"element {t[0]} twice in the slice")
+            elems[t[0]] = s
+    if ports is None:
+        raise ValueError("no .subckt condax_slice in the slice file")
+    return ports, elems
+
+
+def run_ports(direction, slice_text=None):
+    ports, _ = slice_parts(slice_text)
+    drop = set(DROP[direction])
+    return [p for p in ports if p not in drop] + HOLD_RAILS[direction]
+
+
+def run_circuit(direction, vref_code, slice_text=None):
+    """The subcircuit condax_<direction>: the slice's elements that the run
+    needs, nets of the left-out blocks held by kit devices."""
+    ports, elems = slice_parts(slice_text)
+    missing = (KEEP[direction] | set(LEFT_OUT[direction])) - set(elems)
+    if missing:
+        raise ValueError(f"the slice has no {sorted(missing)}")
+    unknown = set(elems) - KEEP[direction] - set(LEFT_OUT[direction])
+    if unknown:
+        raise ValueError(f"slice elements {sorted(unknown)} are in no run list")
+    rp = run_ports(direction, slice_text)
+    lines = [f"* the slice for a {direction} run (left out: {', '.join(LEFT_OUT[direction])})",
+             HOLD_CELLS.rstrip(),
+             f".subckt condax_{direction} " + " ".join(rp)]
+    body = [elems[n] for n in elems if n in KEEP[direction]] + HOLDERS[direction](vref_code)
+    lines += body + [f".ends condax_{direction}"]
+    # Check that every port reaches an element.
+    used = {tok for ln in body for tok in ln.split()[1:]}
+    dangling = [p for p in rp if p not in used]
+    if dangling:
+        raise ValueError(f"ports {dangling} reach no element of the {direction} run")
+    return "\n".join(lines) + "\n"
