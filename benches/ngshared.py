@@ -1,11 +1,4 @@
-"""ngspice as a shared library (libngspice), for searches that decide between runs.
-
-One circuit is read once (its subcircuit and parameter expansion costs minutes
-on the whole slice); each trial then changes DC sources with `alter` and
-runs again, so every trial starts from its own operating point. Output of
-ngspice is kept in `log`; an error line, a failed analysis or a missing
-vector raises NgError.
-"""
+"""ngspice as a shared library."""
 import ctypes
 import ctypes.util
 import os

@@ -1,6 +1,4 @@
-"""The corner scripts' common parts: the corner from signoff's environment,
-bench sources with real source impedances, plain decks, and the ngspice
-runner with run slots shared by every process on the machine."""
+"""Corner runner: sources, decks, run slots, ngspice."""
 import os
 import pathlib
 import re

@@ -1,0 +1,101 @@
+# The lane: runs by direction, their cost, and the cal bench
+
+The lane carries PRBS7 through the slice's transistors at one corner. You run
+it with `make lane` (`signoff sim signoff/condax.toml lane --corner tt`); it
+prints every figure as `name = number` and reports its progress as `#` lines.
+The corner script is `benches/lane.py`; its parts live in `benches/corner/`:
+`runner.py` (sources, decks, run slots, ngspice, MOS count, run statistics),
+`lane.py` (the run circuits by direction) and `cal.py` (the in-situ
+calibration). The calibration alone is the `cal` bench (`benches/cal.py`).
+
+## What a lane run does
+
+1. Codes, from one call site (`find_codes`). Where `benches/corner/train.py`
+   exists, its `trained_codes(c)` gives every code and the model's read eye
+   width. Until then the lane calibrates on transistors (ZQ leg, then the DQ
+   pull-down against its own ODT) and takes slew, duty, Vref and DQS codes
+   from `benches/lane_codes.toml`.
+2. Idle paths. A short run of `tx_ser` alone gives the wclk edges on which
+   the logic launches its words and the serialiser's idle clocking power; an
+   operating point of `vref_dac` alone gives the DAC ladder's power.
+3. Four PRBS7 runs, write and read on the short and the long channel, three
+   at once, each on the circuit of its direction (below).
+4. The judges: the DRAM model's sampler on writes, the deserialiser's words
+   on reads, the read eye at the slicer input, write margins, energy.
+
+## Run circuits by direction
+
+A write run holds the write path and every device on the three pads; a read
+run holds the read path and every device on the pads. `benches/corner/lane.py`
+builds both from the elements of `blocks/condax_slice.sp`, so the slice stays
+the one source of the wiring and the rebuilt pads drop in. A block is left out
+only where it is on neither path nor a pad; kit devices hold the nets it would
+drive, as when it is idle. Nothing ideal stands in for a block.
+
+| run | holds | left out, and what holds its nets | MOS (tt) |
+|---|---|---|---|
+| write | `tx_ser`, three `condax_pad`, both DQ slicers and `dqs_rx` (idle), the slice's wires | `vref_dac`: a kit poly divider at the read code's tap; `dqs_dly`: kit inverters hold dqs_d low and dqs_db high, kit gate loads on dqs_r and dqsb_r; `rx_deser`: kit gate loads on qe and qo; `condax_zq`: its wclk wire and a kit gate load of the comparator's tail | 1,973 |
+| read | three `condax_pad` (drivers off, ODT on), `vref_dac`, both slicers, `dqs_rx`, `dqs_dly`, `rx_deser`, the wires | `tx_ser`: kit inverters hold dq_o high (words of ones), dqs_o low and dqs_ob high (static preamble); `condax_zq` | 2,861 |
+
+The holders run from their own rails (`vdd_hold`, `vddq_hold`), which the
+energy leaves out. The MOS count walks the run's deck as ngspice expands it
+(`mos_count` in `runner.py`); ngspice's own expanded listing of the write and
+read decks gave the same 1,973 and 2,861.
+
+Where the MOS are, from the blocks as they stand:
+
+| part | MOS | in |
+|---|---|---|
+| three `condax_pad` (tx_drv 245, six odt_legs 150, pad_esd 2, each) | 1,191 | both |
+| `tx_ser` | 680 | write |
+| `vref_dac` | 552 | read |
+| `dqs_dly` | 514 | read |
+| `rx_deser` | 510 | read |
+| two slicers, `dqs_rx` | 88 | both |
+| holders and gate loads | 14 (write), 6 (read) | |
+
+The budget is 900 MOS a write run and 1,400 a read run. The pads alone exceed
+the write budget, so the budgets wait on the leaner pads, serialiser,
+deserialiser, delay line and DAC.
+
+## Run sizes
+
+Each run compares one whole PRBS7 period after its first word, which is left
+out as start-up: 144 bits are sent (9 words of 16), 128 compared.
+
+| run | start-up | bits | tail | length |
+|---|---|---|---|---|
+| write | reset 2 ns, then the first wclk edge | 144 from 1 ns after that edge | 15 ns after the 10th wclk edge | about 108 ns |
+| read | dqs_rx enabled at 2 ns, deserialiser re-framed at 3.5 ns, first bit at 5 ns | 144, the strobe running 24 UI longer | 12.5 ns | 107.5 ns |
+
+The tails come from the first lane's long runs, which compared bits up to
+about 12.8 ns plus k UI after the first wclk edge (write) and presented bit k
+about 11 ns plus k UI after the first strobe edge (read).
+
+## Energy
+
+Each run's energy is its supplies' energy over its window, per bit, with the
+termination DC left out (reads leave out the ODT legs' rail; writes sum the
+legs' rail with VDDQ, since the legs are the driver's pull-up). A run by
+direction leaves out the other path's idle power, so the lane adds it: the
+serialiser's clocking (words of ones, static preamble, from the `tx_ser` idle
+run) to each read, the DAC ladder at the read code (from its operating point)
+to each write. The lane prints both terms (`energy_idle_ser_pj_bit`,
+`energy_idle_dac_pj_bit`) and says so beside `energy_pj_bit`.
+
+## The cal bench
+
+`benches/cal.py` runs the calibration alone, once for each mismatch sample
+(`$SIGNOFF_HEADER` carries the sample). One libngspice reads two small
+circuits in turn:
+
+| trials | circuit | decision |
+|---|---|---|
+| ZQ, 6 | `condax_zq` against rzq; vmid from a kit divider matched as the DAC's own | the ZQ comparator, one wclk edge from the bench |
+| pull-down, 6 | the DQ `condax_pad` low against its own ODT at the ZQ code, both DQ slicers, `vref_dac` at code 4, the short channel with the DRAM in high impedance | the even slicer, one edge from the bench |
+
+Each trial starts from its own operating point and runs 0.3 ns to the edge and
+0.7 ns after it, more than twice the slicer's clk-to-q at ss. It prints
+`odt_code`, `pd_code`, `odt_ohm` (from the ZQ trial's level against rzq, six
+legs), `pd_ohm` (from the pull-down trial's level against that ODT), `trials`
+and `cpu_s`.
