@@ -103,17 +103,17 @@ FIRST = 16               # sent bits left out of the compare (start-up)
 T_RST = 2.0e-9           # serialiser reset release, in ck0's low phase
 SKIP = 20e-9             # start-up before the energy and margin window
 # The first lane's long write compared bits up to about 12.8 ns plus k UI
-# after the first wclk edge, and its long read presented bit k by about
-# 11 ns plus k UI after the first strobe edge: each tail covers the last
-# compared bit and 1 to 2 ns.
+# after the first wclk edge: the write's tail covers the last compared bit
+# and 2 ns. A long read here presented its 18th word at 103.8 ns (read tail
+# 12.5 ns, 126 bits compared): the read's tail holds one more word, 5 ns.
 WRITE_TAIL = 15.0e-9
 READ_T_EN = 2.0e-9       # dqs_rx enabled inside the static preamble
 READ_T_RST = 3.5e-9      # deserialiser re-framed inside the preamble
 READ_T0 = 5.0e-9         # the DRAM's first strobe edge and first bit
 READ_BITS = WORDS * 16
 # The strobe runs on through the tail, so that rclk presents the last frame.
-READ_TAIL = 12.5e-9
-READ_POST = 24
+READ_TAIL = 16.0e-9
+READ_POST = 28
 
 
 # ---------------------------------------------------------------- idle paths

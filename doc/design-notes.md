@@ -50,6 +50,30 @@ notes file (`doc/notes/`), which also holds its figures and what was run.
    fault is open (signoff/pending: lane_bits, reframe-ss); the measurement fix is
    that a read with no aligned words prints no error count for that run instead
    of stopping the corner's other figures.
+9. The first cut of the runs by direction counted MOS from ngspice's expanded
+   listing (`listing e`). Cause of its failure: a read run's listing is 100 MB, and
+   ngspice printed a truncation warning for each line into the run log. Fix: the
+   lane counts MOS by walking the deck's subcircuit calls as ngspice expands them
+   (`mos_count`, one kit nfet or pfet an instance); on the same decks it gives
+   ngspice's own 1,973 (write) and 2,861 (read).
+10. The first cut of the run sizes (9 words, tails of 6.5 ns on a write and 7 ns on
+    a read) would have compared fewer than 127 bits on the long runs. Cause: the
+    first lane's long write compared bits up to about 12.8 ns plus k UI after the
+    first wclk edge, and its long read presented bit k about 11 ns plus k UI after
+    the first strobe edge. Fix: tails of 15 ns and 12.5 ns, the read strobe running
+    24 UI past the last bit. Those runs were stopped before any result.
+11. Four tracebacks opened every lane log (review L7). Cause: libngspice prints
+    during `ngSpice_Init`, and the wrapper opened its log file after that call.
+    Fix: `benches/ngshared.py` opens the log first; the calibration's
+    `ngspice.log` now starts with ngspice's banner.
+12. The first run of the `cal` bench (`signoff sim signoff/condax.toml cal --corner
+    tt`, 30 mismatch samples) cost 37.8 to 40.2 CPU-s a sample against 12. Cause,
+    measured with libngspice's rusage: reading the pull-down circuit (the DQ pad's
+    397 MOS, vref_dac's 552, two slicers) costs about 12 s, 10.4 of them in
+    subcircuit and parameter expansion, and each of its six trials about 3.6 s
+    (an operating point of about 200 iterations with dynamic gmin stepping, then
+    about 80 time points at 7 to 8 ms an iteration on 6,019 equations). The ZQ
+    circuit reads in 1 s and decides in 0.07 s a trial.
 
 ## tx_ser (from doc/notes/tx_ser.md)
 
