@@ -72,7 +72,7 @@ def trained_codes(c):
     return train.trained_codes(c)
 
 
-def find_codes(c, solver, cpu):
+def find_codes(c, cpu):
     """Every code the runs use, from one place: the trained codes where the
     training stage exists, else the transistor calibration for the
     impedances and benches/lane_codes.toml for the rest."""
@@ -86,7 +86,9 @@ def find_codes(c, solver, cpu):
     print("# codes: in-situ calibration on transistors, the rest from "
           "benches/lane_codes.toml", flush=True)
     # The child prints each trial as it decides.
-    odt_code, pd_code, log, cpu["cal"] = calibrate(c, codes, solver)
+    # Calibrate on gear with bypass: a DC decision, the same codes and pad
+    # levels as on trap at tt, at a quarter of the CPU.
+    odt_code, pd_code, log, cpu["cal"] = calibrate(c, codes, "gear")
     r_odt, r_pd = impedances(c, log, odt_code, pd_code)
     print(f"cal_odt_ohm = {r_odt:.2f}")
     print(f"cal_pd_ohm = {r_pd:.2f}")
@@ -132,7 +134,8 @@ def wclk_edges(c, n):
                                              "dqs_ob", "vdd", "0"]
     body = "\n".join([b.text(), "XT " + " ".join(ports) + " tx_ser",
                       "Cl1 dq_o 0 20f", "Cl2 dqs_o 0 20f", "Cl3 dqs_ob 0 20f", "Cl4 wclk 0 20f"])
-    tstop = T_RST + 4 * 8 * TCK
+    # Stop 5 TCK after the third edge, which came 18.7 TCK after reset at tt.
+    tstop = T_RST + 24 * TCK
     text = "\n".join([f"* wclk timing at {c.name}", f".include {c.header}",
                       f".include {c.netlist}", "Vvdd vdd 0 {vdd}", body, ".control",
                       "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -380,8 +383,10 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--runs", default=",".join(RUN_NAMES),
                     help="PRBS7 runs to make (default: all four)")
-    ap.add_argument("--solver", default="gear", choices=("gear", "trap"),
-                    help="gear with bypass (the lane's) or trap without bypass")
+    # Run PRBS7 on trap without bypass: gear with bypass moved the short
+    # write's setup margin by 2.4% (doc/design-notes.md, the lane, 13).
+    ap.add_argument("--solver", default="trap", choices=("gear", "trap"),
+                    help="trap without bypass (the lane's) or gear with bypass")
     args = ap.parse_args(argv)
     names = args.runs.split(",")
     if not names or any(n not in RUN_NAMES for n in names):
@@ -391,7 +396,7 @@ def main(argv=None):
     cpu = {}
     print(f"# lane at {c.name}, solver {args.solver}, runs {', '.join(names)}", flush=True)
     # Find the codes (one call site).
-    codes = find_codes(c, args.solver, cpu)
+    codes = find_codes(c, cpu)
     for k in ("odt_code", "pd_code", "slew", "duty", "vref_e", "vref_o", "dqs_code"):
         print(f"{k} = {codes[k]}" if k.endswith("code") else f"{k}_code = {codes[k]}")
     # Run the idle paths: the serialiser's clocking (added to reads), the

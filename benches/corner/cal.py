@@ -6,11 +6,17 @@ from meas import impedance, wave
 from .runner import Bench, SimError, bits_of, deck, levels_pwl
 
 # Give each comparator one clock edge; read it once it has decided.
-# The slicer's clk-to-q is 308 ps at ss (benches/slicer_tb.sp), so 0.7 ns
-# after the edge leaves more than twice that.
-T_EDGE = 0.3e-9
-T_READ = T_EDGE + 0.7e-9
-T_STOP = T_READ + 0.05e-9
+# The slicer's clk-to-q is 308 ps at ss (benches/slicer_tb.sp), so 0.65 ns
+# after the edge leaves twice that.
+T_EDGE = 0.1e-9
+T_READ = T_EDGE + 0.65e-9
+T_STOP = T_READ + 0.02e-9
+# Step at most 50 ps: the circuit is static until the edge.
+T_STEP = 50e-12
+# The direct Newton from zero fails on these circuits after its 100
+# iterations and gmin stepping then converges: go straight to gmin stepping
+# (same pad levels and decisions, half the iterations).
+OP_OPTIONS = ".options noopiter"
 
 
 def zq_circuit(c):
@@ -28,7 +34,8 @@ def zq_circuit(c):
         "* hold vmid as the DAC's divider does",
         "XRM1 vddq vmid 0 sky130_fd_pr__res_high_po w=1 l=120",
         "XRM2 vmid 0 0 sky130_fd_pr__res_high_po w=1 l=120",
-        "XCM vmid 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30"])
+        "XCM vmid 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30",
+        OP_OPTIONS])
 
 
 def pd_circuit(c, odt_code, slew, duty, vref_code):
@@ -65,7 +72,8 @@ def pd_circuit(c, odt_code, slew, duty, vref_code):
         "Cw_qe qe 0 10f", "Cw_qo qo 0 10f",
         "* the short channel, the DRAM in high impedance",
         "XCH dq dq_far 0 ch_short",
-        "XDQ dq_far 0 0 0 vddq_dram 0 dram_dq ohm={dram_ohm}"])
+        "XDQ dq_far 0 0 0 vddq_dram 0 dram_dq ohm={dram_ohm}",
+        OP_OPTIONS])
 
 
 class Calibration:
@@ -99,7 +107,7 @@ class Calibration:
         """One trial from its operating point: the comparator's output after
         its edge, and the probed pad at the edge."""
         self.ng.cmd("destroy all", check=False)
-        self.ng.cmd(f"tran 20p {T_STOP:.4e}")
+        self.ng.cmd(f"tran {T_STEP:.3e} {T_STOP:.4e}")
         t = self.ng.vec("time")
         if t[-1] < T_READ:
             raise SimError(f"trial stopped at {t[-1]:.3e} s")
