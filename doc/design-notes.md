@@ -74,6 +74,33 @@ notes file (`doc/notes/`), which also holds its figures and what was run.
     (an operating point of about 200 iterations with dynamic gmin stepping, then
     about 80 time points at 7 to 8 ms an iteration on 6,019 equations). The ZQ
     circuit reads in 1 s and decides in 0.07 s a trial.
+    Fix so far: each trial goes straight to gmin stepping (`.options noopiter`:
+    the direct Newton from zero failed after its 100 iterations on every trial;
+    the pad levels and decisions came out the same to 0.01 mV), its edge comes at
+    0.1 ns and it stops 0.67 ns later, with a 50 ps largest step: 28.2 to 28.9
+    CPU-s a sample (`signoff sim -j 1 signoff/condax.toml cal --corner tt
+    --samples 3`). Left: about 11 s to read the pull-down circuit and 2.5 to 2.9 s
+    a pull-down trial, both set by the DQ pad's and the DAC's device counts.
+13. The lane's solver options moved the write's timing (review L6). Run: the short
+    read and the short write at tt, with the lane's calibrated codes (ODT 32,
+    pull-down 31), once on gear with bypass=1 (the lane run of these notes) and
+    once on trap with bypass=0 (`benches/lane.py --runs read_short --solver trap`,
+    and the same for write_short).
+
+    | figure | gear, bypass=1 | trap, bypass=0 | change |
+    |---|---|---|---|
+    | read eye width, short channel | 0.9382 UI | 0.9374 UI | -0.08% |
+    | read eye height, short channel | 689.4 mV | 687.5 mV | -0.27% |
+    | even slicer's sampling phase (diagnostic) | 0.492 UI | 0.460 UI | -20 ps |
+    | write setup margin, short channel | 269.0 ps | 262.4 ps | -2.43% |
+    | write hold margin, short channel | 279.7 ps | 283.8 ps | +1.45% |
+    | CPU-s, short read / short write | 811 / 719 | 874 / 719 | +8% / 0 |
+    | time points, short read / short write | 7,866 / 10,707 | 6,352 / 7,734 | |
+
+    Decision: the write's setup margin moved by more than 2%, so the PRBS7 runs
+    now use trap without bypass. The calibration keeps gear with bypass: a DC
+    decision, the same codes and pad levels on both at tt, and 35 CPU-s against
+    121 to 130 on trap.
 
 ## tx_ser (from doc/notes/tx_ser.md)
 

@@ -63,14 +63,47 @@ deserialiser, delay line and DAC.
 Each run compares one whole PRBS7 period after its first word, which is left
 out as start-up: 144 bits are sent (9 words of 16), 128 compared.
 
-| run | start-up | bits | tail | length |
+| run | start-up | bits | tail | length at tt |
 |---|---|---|---|---|
-| write | reset 2 ns, then the first wclk edge | 144 from 1 ns after that edge | 15 ns after the 10th wclk edge | about 108 ns |
-| read | dqs_rx enabled at 2 ns, deserialiser re-framed at 3.5 ns, first bit at 5 ns | 144, the strobe running 24 UI longer | 12.5 ns | 107.5 ns |
+| write | reset at 2 ns, first wclk edge at 5.4 ns | 144, from 1 ns after that edge | 15 ns after the 10th wclk edge | 110.4 ns |
+| read | dqs_rx enabled at 2 ns, deserialiser re-framed at 3.5 ns, first bit at 5 ns | 144, the strobe running 28 UI longer | 16 ns | 111 ns |
 
-The tails come from the first lane's long runs, which compared bits up to
-about 12.8 ns plus k UI after the first wclk edge (write) and presented bit k
-about 11 ns plus k UI after the first strobe edge (read).
+The write's tail comes from the first lane's long write, which compared bits
+up to about 12.8 ns plus k UI after the first wclk edge. A read with a 12.5 ns
+tail compared only 126 bits on the long channel (its 18th word came at
+103.8 ns, the next was due after the run's end), so the read's tail holds one
+more word.
+
+## Where the time goes
+
+From `signoff sim signoff/condax.toml lane --corner tt`, gear with bypass, read
+tail 12.5 ns (the run before the solver and tail changes). CPU-s per run from
+the operating system; points and the timers from ngspice's `rusage` (elapsed
+time, on a machine shared with other runs).
+
+| run | MOS | length | points (rejected) | CPU-s | CPU-ms a point | operating point | expansion and parse |
+|---|---|---|---|---|---|---|---|
+| write, short | 1,973 | 110.4 ns | 10,707 (1,850) | 719 | 67.2 | 1.1 s | 113 + 41 s |
+| write, long | 1,973 | 110.4 ns | 17,117 (3,615) | 1,109 | 64.8 | 1.7 s | 113 + 45 s |
+| read, short | 2,861 | 107.5 ns | 7,866 (980) | 811 | 103.2 | 1.4 s | 124 + 40 s |
+| read, long | 2,861 | 107.5 ns | 11,514 (2,497) | 1,143 | 99.3 | 3.1 s | 153 + 71 s |
+
+The rest of that run: calibration 34.7, wclk and serialiser idle 131, DAC idle
+2.9 CPU-s; 3,952 CPU-s in all against 2,000 a corner (about 1,700 for the lane
+once characterisation and training take theirs). The transient is almost all
+of it: about 34 us a MOS a point, the operating point a few seconds, reading
+the netlist about 15%. The long runs take 45 to 60% more points than the short
+ones (the neighbours' edges and the longer line's reflections). At the device
+budgets (900 and 1,400 MOS) with these points the four runs would cost about
+1,800 CPU-s, an estimate from 34 us a MOS a point: the points must come down
+by about 10% as well.
+
+## Solver options
+
+The PRBS7 runs use trap without bypass; gear with bypass moved the short
+write's setup margin by 2.4% (`doc/design-notes.md`, the lane, note 13). The
+calibration keeps gear with bypass: its decisions are DC, the codes and pad
+levels were the same on both at tt, and it costs a quarter of the CPU.
 
 ## Energy
 
@@ -94,8 +127,21 @@ circuits in turn:
 | ZQ, 6 | `condax_zq` against rzq; vmid from a kit divider matched as the DAC's own | the ZQ comparator, one wclk edge from the bench |
 | pull-down, 6 | the DQ `condax_pad` low against its own ODT at the ZQ code, both DQ slicers, `vref_dac` at code 4, the short channel with the DRAM in high impedance | the even slicer, one edge from the bench |
 
-Each trial starts from its own operating point and runs 0.3 ns to the edge and
-0.7 ns after it, more than twice the slicer's clk-to-q at ss. It prints
+Each trial starts from its own operating point (straight to gmin stepping,
+since the direct Newton from zero fails on both circuits) and runs 0.1 ns to
+the edge and 0.67 ns after it, twice the slicer's clk-to-q at ss. It prints
 `odt_code`, `pd_code`, `odt_ohm` (from the ZQ trial's level against rzq, six
 legs), `pd_ohm` (from the pull-down trial's level against that ODT), `trials`
 and `cpu_s`.
+
+| figure, tt, 3 mismatch samples (`signoff sim -j 1 signoff/condax.toml cal --corner tt --samples 3`, schematic) | range |
+|---|---|
+| odt_code | 30 to 33 |
+| pd_code | 30 to 32 |
+| odt_ohm | 39.74 to 40.62 ohm |
+| pd_ohm | 40.89 to 41.74 ohm |
+| CPU-s a sample | 28.2 to 28.9 (budget 12) |
+
+Of a sample's 28 CPU-s, reading the pull-down circuit takes about 11 and its
+six trials 2.5 to 2.9 each; the ZQ circuit reads in under 1 s and decides in
+0.07 s a trial. The DQ pad (397 MOS) and the DAC (552) set both.
