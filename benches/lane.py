@@ -65,11 +65,18 @@ def calibrate(c, codes, solver):
 def trained_codes(c):
     """The logic's codes trained on the model, or None while that stage is
     not in the project."""
-    try:
-        from corner import train
-    except ImportError:
+    import importlib
+    import importlib.util
+    # A training stage that is there but fails to import fails the lane.
+    if importlib.util.find_spec("corner.train") is None:
         return None
-    return train.trained_codes(c)
+    train = importlib.import_module("corner.train")
+    got = train.trained_codes(c)
+    missing = {"odt_code", "pd_code", "slew", "duty", "vref_e", "vref_o", "dqs_code",
+               "model_eye_ui"} - set(got)
+    if missing:
+        raise LaneError(f"trained codes lack {sorted(missing)}")
+    return got
 
 
 def find_codes(c, cpu):
@@ -81,7 +88,7 @@ def find_codes(c, cpu):
         print("# codes trained on the model", flush=True)
         return dict(odt_code=got["odt_code"], pd_code=got["pd_code"], slew=got["slew"],
                     duty=got["duty"], vref_e=got["vref_e"], vref_o=got["vref_o"],
-                    dqs_code=got["dqs_code"], model_eye_ui=got.get("model_eye_ui"))
+                    dqs_code=got["dqs_code"], model_eye_ui=got["model_eye_ui"])
     codes = lane_codes()
     print("# codes: in-situ calibration on transistors, the rest from "
           "benches/lane_codes.toml", flush=True)

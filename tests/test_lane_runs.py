@@ -142,3 +142,30 @@ def test_impedances_missing_trial_fails():
         impedances(C, [("zq", 32, 0.9, False)], 32, 31)
     with pytest.raises(ValueError):
         impedances(C, [("zq", 32, 1.8, False), ("pd", 31, 0.6, False)], 32, 31)
+
+
+def _fake_train(monkeypatch, codes):
+    import importlib.machinery
+    import types
+    mod = types.ModuleType("corner.train")
+    mod.__spec__ = importlib.machinery.ModuleSpec("corner.train", None)
+    mod.trained_codes = lambda c: dict(codes)
+    monkeypatch.setitem(sys.modules, "corner.train", mod)
+
+
+TRAINED = dict(odt_code=33, pd_code=30, slew=5, duty=7, vref_e=40, vref_o=38, dqs_code=70,
+               model_eye_ui=0.5)
+
+
+def test_trained_codes_taken_whole(monkeypatch):
+    import lane as lane_script
+    _fake_train(monkeypatch, TRAINED)
+    got = lane_script.find_codes(SimpleNamespace(), {})
+    assert got == TRAINED                      # every code from training, none from the table
+
+
+def test_trained_codes_missing_key_fails(monkeypatch):
+    import lane as lane_script
+    _fake_train(monkeypatch, {k: v for k, v in TRAINED.items() if k != "vref_o"})
+    with pytest.raises(SimError, match="vref_o"):
+        lane_script.find_codes(SimpleNamespace(), {})

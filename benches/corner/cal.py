@@ -84,6 +84,7 @@ class Calibration:
         from ngshared import Ngspice
         self.c, self.rundir, self.log = c, rundir, []
         self.slew, self.duty, self.vref_code, self.solver = slew, duty, vref_code, solver
+        self.loaded = False
         rundir.mkdir(parents=True, exist_ok=True)
         self.trace = open(rundir / "decisions.txt", "w")
         self.ng = Ngspice(rundir)
@@ -95,8 +96,10 @@ class Calibration:
         text = deck(self.c, f"in-situ calibration, {name}", body, None, None, None, None,
                     solver=self.solver)
         (self.rundir / f"{name}.sp").write_text(text)
-        self.ng.cmd("remcirc", check=False)
+        if self.loaded:
+            self.ng.cmd("remcirc")
         self.ng.cmd(f"source {name}.sp")
+        self.loaded = True
         self.ng.cmd(f"save {' '.join(saves)}")
 
     def set_bus(self, name, value, n):
