@@ -61,7 +61,13 @@ notes file (`doc/notes/`), which also holds its figures and what was run.
     first lane's long write compared bits up to about 12.8 ns plus k UI after the
     first wclk edge, and its long read presented bit k about 11 ns plus k UI after
     the first strobe edge. Fix: tails of 15 ns and 12.5 ns, the read strobe running
-    24 UI past the last bit. Those runs were stopped before any result.
+    24 UI past the last bit. Those runs were stopped before any result. The lane
+    at tt then met every write and the short read, but its long read printed 63
+    errors: its 18th word came at 103.8 ns and the next was due after the run's
+    end, so no shift compared 127 bits and the best of the shorter ones was
+    wrong. Fix: a read tail of 16 ns (one more word), the strobe 28 UI past the
+    last bit; the long read rerun at tt compared 128 bits with 0 errors (shift
+    18, slip 2).
 11. Four tracebacks opened every lane log (review L7). Cause: libngspice prints
     during `ngSpice_Init`, and the wrapper opened its log file after that call.
     Fix: `benches/ngshared.py` opens the log first; the calibration's
