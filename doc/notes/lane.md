@@ -58,6 +58,37 @@ The budget is 900 MOS a write run and 1,400 a read run. The pads alone exceed
 the write budget, so the budgets wait on the leaner pads, serialiser,
 deserialiser, delay line and DAC.
 
+## Results at tt
+
+All figures from the schematic (ngspice, transistors with junction areas and
+estimated wire loads), at tt, with the codes the lane found or read (ODT 32,
+pull-down 31 from the transistor calibration; slew 4, duty 8, Vref 39, DQS 67
+from `benches/lane_codes.toml`). The lane's own configuration (trap without
+bypass, read tail 16 ns) ran as three `benches/lane.py` processes on the
+corner's signoff header: `--runs read_short --solver trap`, `--runs
+write_short --solver trap` and `--runs write_long,read_long`. The whole lane
+in one `signoff sim` ran before the solver and tail changes (gear with
+bypass, read tail 12.5 ns); its figures are in the second column.
+
+| figure | trap, the lane's runs now | gear, `signoff sim ... lane --corner tt` |
+|---|---|---|
+| MOS, write runs / read runs | 1,973 / 2,861 | 1,973 / 2,861 |
+| PRBS7 errors / bits compared, write short | 0 / 128 | 0 / 128 |
+| write long | 0 / 128 | 0 / 128 |
+| read short | 0 / 128 | 0 / 128 |
+| read long | 0 / 128 | 63 / 128, the tail too short (0 / 128 on its rerun with 16 ns) |
+| read eye at the slicer input, long: height / width | 289.1 mV / 0.5574 UI | 287.9 mV / 0.5619 UI |
+| write margin at the DRAM, worst of both channels: setup / hold | 128.6 / 205.1 ps | 133.2 / 199.3 ps |
+| energy per bit, four runs averaged, idle paths added | 4.43 pJ/bit | 4.43 pJ/bit |
+| idle terms: serialiser clocking on reads / DAC ladder on writes | 0.958 / 0.179 pJ/bit | 0.958 / 0.179 pJ/bit |
+| CPU-s: write short, write long, read short, read long | 719, 1,020, 874, 1,075 | 719, 1,109, 811, 1,143 |
+| CPU-s: calibration, wclk and serialiser idle, DAC idle | 31, 95, 3 | 35, 131, 3 |
+| CPU-s, the corner | about 3,820 (sum of the runs above) | 3,952 |
+
+The budgets are 900 MOS a write run, 1,400 a read run and 2,000 CPU-s a
+corner: none is met with the blocks as they stand (see the device table
+below).
+
 ## Run sizes
 
 Each run compares one whole PRBS7 period after its first word, which is left
