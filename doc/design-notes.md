@@ -103,6 +103,12 @@ notes file (`doc/notes/`), which also holds its figures and what was run.
     | CPU-s, short read / short write | 811 / 719 | 874 / 719 | +8% / 0 |
     | time points, short read / short write | 7,866 / 10,707 | 6,352 / 7,734 | |
 
+    The long runs, run again on trap afterwards (`--runs write_long,read_long`,
+    read tail 16 ns), agree: eye width 0.5574 against 0.5619 UI (-0.8%), write
+    setup 128.6 against 133.2 ps (-3.5%), hold 205.1 against 199.3 ps (+2.9%),
+    and trap took fewer points (12,908 against 17,117 on the long write) and
+    less CPU (1,020 against 1,109 CPU-s).
+
     Decision: the write's setup margin moved by more than 2%, so the PRBS7 runs
     now use trap without bypass. The calibration keeps gear with bypass: a DC
     decision, the same codes and pad levels on both at tt, and 35 CPU-s against
