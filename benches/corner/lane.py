@@ -49,23 +49,25 @@ HOLDERS = {
     # deserialiser's loads during a write.
     "write": lambda code: [
         "Rw_wz wclk wclk_z 10", "Cw_wz wclk_z vss 20f",
-        "XLWZ wclk_z vdd_hold vss lane_load w=12",        # the slicer's 12 um tail
+        "XLWZ wclk_z vdd_hold vss lane_load w=12 $ the comparator's 12 um tail switch",
         *_vref_divider(code),
-        "XLDR dqs_r vdd_hold vss lane_load w=0.84", "XLDB dqsb_r vdd_hold vss lane_load w=0.84",
-        "XHDD dqs_d vdd_hold vdd_hold vss lane_hold",     # dqs_en low: dqs_d low
-        "XHDB dqs_db vss vdd_hold vss lane_hold",         # and dqs_db high
-        "XLQE qe vdd_hold vss lane_load w=0.84", "XLQO qo vdd_hold vss lane_load w=0.84"],
+        "XLDR dqs_r vdd_hold vss lane_load w=0.84 $ the delay line's first inverter",
+        "XLDB dqsb_r vdd_hold vss lane_load w=0.84 $ as XLDR",
+        "XHDD dqs_d vdd_hold vdd_hold vss lane_hold $ dqs_en low: dqs_d low",
+        "XHDB dqs_db vss vdd_hold vss lane_hold $ and dqs_db high",
+        "XLQE qe vdd_hold vss lane_load w=0.84 $ the deserialiser's input flop",
+        "XLQO qo vdd_hold vss lane_load w=0.84 $ as XLQE"],
     # Hold the serialiser's outputs at their read levels: dq_o high (words
     # of ones), dqs_o low and dqs_ob high (static preamble).
     "read": lambda code: [
-        "XHDQ dq_o vss vdd_hold vss lane_hold",
-        "XHSO dqs_o vdd_hold vdd_hold vss lane_hold",
-        "XHSB dqs_ob vss vdd_hold vss lane_hold"],
+        "XHDQ dq_o vss vdd_hold vss lane_hold $ words of ones: dq_o high",
+        "XHSO dqs_o vdd_hold vdd_hold vss lane_hold $ static preamble: dqs_o low",
+        "XHSB dqs_ob vss vdd_hold vss lane_hold $ and dqs_ob high"],
 }
 
 HOLD_RAILS = {"write": ["vdd_hold", "vddq_hold"], "read": ["vdd_hold"]}
 
-# Ports of each run circuit: the slice's, less those of the left-out blocks.
+# Drop the left-out blocks' ports from each run circuit's.
 DROP = {
     "write": ["zq_on_b", "zq_hi", "zq", "rd_rst_b", "rclk"] + [f"q{k}" for k in range(8)]
     + [f"vref_e{k}" for k in range(6)] + [f"vref_o{k}" for k in range(6)]

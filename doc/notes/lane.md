@@ -37,7 +37,9 @@ drive, as when it is idle. Nothing ideal stands in for a block.
 | write | `tx_ser`, three `condax_pad`, both DQ slicers and `dqs_rx` (idle), the slice's wires | `vref_dac`: a kit poly divider at the read code's tap; `dqs_dly`: kit inverters hold dqs_d low and dqs_db high, kit gate loads on dqs_r and dqsb_r; `rx_deser`: kit gate loads on qe and qo; `condax_zq`: its wclk wire and a kit gate load of the comparator's tail | 1,973 |
 | read | three `condax_pad` (drivers off, ODT on), `vref_dac`, both slicers, `dqs_rx`, `dqs_dly`, `rx_deser`, the wires | `tx_ser`: kit inverters hold dq_o high (words of ones), dqs_o low and dqs_ob high (static preamble); `condax_zq` | 2,861 |
 
-The holders run from their own rails (`vdd_hold`, `vddq_hold`), which the
+The write run's divider holds the slicers' Vref at 1.339 V at tt (an
+operating point of the write circuit), 4 mV below the DAC's 1.343 V in the
+read runs; the slicers are idle during a write. The holders run from their own rails (`vdd_hold`, `vddq_hold`), which the
 energy leaves out. The MOS count walks the run's deck as ngspice expands it
 (`mos_count` in `runner.py`); ngspice's own expanded listing of the write and
 read decks gave the same 1,973 and 2,861.
