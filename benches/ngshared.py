@@ -1,11 +1,4 @@
-"""ngspice as a shared library (libngspice), for searches that decide between runs.
-
-One circuit is read once (its subcircuit and parameter expansion costs minutes
-on the whole slice); each trial then changes DC sources with `alter` and
-runs again, so every trial starts from its own operating point. Output of
-ngspice is kept in `log`; an error line, a failed analysis or a missing
-vector raises NgError.
-"""
+"""ngspice as a shared library."""
 import ctypes
 import ctypes.util
 import os
@@ -36,6 +29,10 @@ class Ngspice:
     """One libngspice instance (one a process: the library is not reentrant)."""
 
     def __init__(self, workdir):
+        # Open the log first: ngspice prints during ngSpice_Init.
+        self.workdir = str(workdir)
+        os.chdir(self.workdir)
+        self.logfile = open(os.path.join(self.workdir, "ngspice.log"), "w")
         path = ctypes.util.find_library("ngspice") or "libngspice.so.0"
         self.lib = ctypes.CDLL(path)
         self.log = []
@@ -46,9 +43,6 @@ class Ngspice:
                               None)
         self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VecInfo)
         self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
-        self.workdir = str(workdir)
-        os.chdir(self.workdir)
-        self.logfile = open(os.path.join(self.workdir, "ngspice.log"), "w")
 
     def _print(self, text, ident, user):
         s = text.decode(errors="replace")

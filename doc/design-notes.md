@@ -50,6 +50,69 @@ notes file (`doc/notes/`), which also holds its figures and what was run.
    fault is open (signoff/pending: lane_bits, reframe-ss); the measurement fix is
    that a read with no aligned words prints no error count for that run instead
    of stopping the corner's other figures.
+9. The first cut of the runs by direction counted MOS from ngspice's expanded
+   listing (`listing e`). Cause of its failure: a read run's listing is 100 MB, and
+   ngspice printed a truncation warning for each line into the run log. Fix: the
+   lane counts MOS by walking the deck's subcircuit calls as ngspice expands them
+   (`mos_count`, one kit nfet or pfet an instance); on the same decks it gives
+   ngspice's own 1,973 (write) and 2,861 (read).
+10. The first cut of the run sizes (9 words, tails of 6.5 ns on a write and 7 ns on
+    a read) would have compared fewer than 127 bits on the long runs. Cause: the
+    first lane's long write compared bits up to about 12.8 ns plus k UI after the
+    first wclk edge, and its long read presented bit k about 11 ns plus k UI after
+    the first strobe edge. Fix: tails of 15 ns and 12.5 ns, the read strobe running
+    24 UI past the last bit. Those runs were stopped before any result. The lane
+    at tt then met every write and the short read, but its long read printed 63
+    errors: its 18th word came at 103.8 ns and the next was due after the run's
+    end, so no shift compared 127 bits and the best of the shorter ones was
+    wrong. Fix: a read tail of 16 ns (one more word), the strobe 28 UI past the
+    last bit; the long read rerun at tt compared 128 bits with 0 errors (shift
+    18, slip 2).
+11. Four tracebacks opened every lane log (review L7). Cause: libngspice prints
+    during `ngSpice_Init`, and the wrapper opened its log file after that call.
+    Fix: `benches/ngshared.py` opens the log first; the calibration's
+    `ngspice.log` now starts with ngspice's banner.
+12. The first run of the `cal` bench (`signoff sim signoff/condax.toml cal --corner
+    tt`, 30 mismatch samples) cost 37.8 to 40.2 CPU-s a sample against 12. Cause,
+    measured with libngspice's rusage: reading the pull-down circuit (the DQ pad's
+    397 MOS, vref_dac's 552, two slicers) costs about 12 s, 10.4 of them in
+    subcircuit and parameter expansion, and each of its six trials about 3.6 s
+    (an operating point of about 200 iterations with dynamic gmin stepping, then
+    about 80 time points at 7 to 8 ms an iteration on 6,019 equations). The ZQ
+    circuit reads in 1 s and decides in 0.07 s a trial.
+    Fix so far: each trial goes straight to gmin stepping (`.options noopiter`:
+    the direct Newton from zero failed after its 100 iterations on every trial;
+    the pad levels and decisions came out the same to 0.01 mV), its edge comes at
+    0.1 ns and it stops 0.67 ns later, with a 50 ps largest step: 28.2 to 28.9
+    CPU-s a sample (`signoff sim -j 1 signoff/condax.toml cal --corner tt
+    --samples 3`). Left: about 11 s to read the pull-down circuit and 2.5 to 2.9 s
+    a pull-down trial, both set by the DQ pad's and the DAC's device counts.
+13. The lane's solver options moved the write's timing (review L6). Run: the short
+    read and the short write at tt, with the lane's calibrated codes (ODT 32,
+    pull-down 31), once on gear with bypass=1 (the lane run of these notes) and
+    once on trap with bypass=0 (`benches/lane.py --runs read_short --solver trap`,
+    and the same for write_short).
+
+    | figure | gear, bypass=1 | trap, bypass=0 | change |
+    |---|---|---|---|
+    | read eye width, short channel | 0.9382 UI | 0.9374 UI | -0.08% |
+    | read eye height, short channel | 689.4 mV | 687.5 mV | -0.27% |
+    | even slicer's sampling phase (diagnostic) | 0.492 UI | 0.460 UI | -20 ps |
+    | write setup margin, short channel | 269.0 ps | 262.4 ps | -2.43% |
+    | write hold margin, short channel | 279.7 ps | 283.8 ps | +1.45% |
+    | CPU-s, short read / short write | 811 / 719 | 874 / 719 | +8% / 0 |
+    | time points, short read / short write | 7,866 / 10,707 | 6,352 / 7,734 | |
+
+    The long runs, run again on trap afterwards (`--runs write_long,read_long`,
+    read tail 16 ns), agree: eye width 0.5574 against 0.5619 UI (-0.8%), write
+    setup 128.6 against 133.2 ps (-3.5%), hold 205.1 against 199.3 ps (+2.9%),
+    and trap took fewer points (12,908 against 17,117 on the long write) and
+    less CPU (1,020 against 1,109 CPU-s).
+
+    Decision: the write's setup margin moved by more than 2%, so the PRBS7 runs
+    now use trap without bypass. The calibration keeps gear with bypass: a DC
+    decision, the same codes and pad levels on both at tt, and 35 CPU-s against
+    121 to 130 on trap.
 
 ## tx_ser (from doc/notes/tx_ser.md)
 
