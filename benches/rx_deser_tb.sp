@@ -6,7 +6,7 @@
 *    reset held while the strobe is static, the first dqs_d rising edge (D0) starts frame 0.
 *  DUT2 (xdut2): qe2 toggles every strobe cycle with its edge swept across the dqs_db rising
 *    edge that samples it (one offset a cycle:
-*    x = -60 -45 -30 -20 -10 0 10 20 30 40 50 60 75 90 ps), and qo2 likewise
+*    x = -240 -180 -140 -110 -90 -70 -50 -30 -10 0 10 20 40 70 ps), and qo2 likewise
 *    across dqs_d rising; the first register stage (e3, o3) is read after each edge.
 * PWL points: the bit lists below, an edge (60 ps) per change, at Dk + 170 ps (even) and
 * Bk + 170 ps (odd) at the source, Dk = 2.0 ns + k x 1.25 ns, Bk = Dk + 625 ps; the
@@ -37,14 +37,16 @@ vqe1 qe1_s 0 pwl(0.0p {vdd} 2140.0p {vdd} 2200.0p 0 7140.0p 0 7200.0p {vdd} 1464
 vqo1 qo1_s 0 pwl(0.0p {vdd} 2765.0p {vdd} 2825.0p 0 6515.0p 0 6575.0p {vdd} 10265.0p {vdd} 
 + 10325.0p 0 11515.0p 0 11575.0p {vdd} 14015.0p {vdd} 14075.0p 0 15265.0p 0 15325.0p {vdd} 
 + 17765.0p {vdd} 17825.0p 0 20265.0p 0 20325.0p {vdd} 21515.0p {vdd} 21575.0p 0)
-vqe2 qe2_s 0 pwl(0.0p {vdd} 2505.0p {vdd} 2565.0p 0 3770.0p 0 3830.0p {vdd} 5035.0p {vdd} 5095.0p 0 
-+ 6295.0p 0 6355.0p {vdd} 7555.0p {vdd} 7615.0p 0 8815.0p 0 8875.0p {vdd} 10075.0p {vdd} 10135.0p 0 
-+ 11335.0p 0 11395.0p {vdd} 12595.0p {vdd} 12655.0p 0 13855.0p 0 13915.0p {vdd} 15115.0p {vdd} 
-+ 15175.0p 0 16375.0p 0 16435.0p {vdd} 17640.0p {vdd} 17700.0p 0 18905.0p 0 18965.0p {vdd})
-vqo2 qo2_s 0 pwl(0.0p {vdd} 3130.0p {vdd} 3190.0p 0 4395.0p 0 4455.0p {vdd} 5660.0p {vdd} 5720.0p 0 
-+ 6920.0p 0 6980.0p {vdd} 8180.0p {vdd} 8240.0p 0 9440.0p 0 9500.0p {vdd} 10700.0p {vdd} 10760.0p 0 
-+ 11960.0p 0 12020.0p {vdd} 13220.0p {vdd} 13280.0p 0 14480.0p 0 14540.0p {vdd} 15740.0p {vdd} 
-+ 15800.0p 0 17000.0p 0 17060.0p {vdd} 18265.0p {vdd} 18325.0p 0 19530.0p 0 19590.0p {vdd})
+vqe2 qe2_s 0 pwl(0.0p {vdd} 2325.0p {vdd} 2385.0p 0 3635.0p 0 3695.0p {vdd} 
++ 4925.0p {vdd} 4985.0p 0 6205.0p 0 6265.0p {vdd} 7475.0p {vdd} 7535.0p 0 
++ 8745.0p 0 8805.0p {vdd} 10015.0p {vdd} 10075.0p 0 11285.0p 0 11345.0p {vdd} 
++ 12555.0p {vdd} 12615.0p 0 13815.0p 0 13875.0p {vdd} 15075.0p {vdd} 15135.0p 0 
++ 16335.0p 0 16395.0p {vdd} 17605.0p {vdd} 17665.0p 0 18885.0p 0 18945.0p {vdd})
+vqo2 qo2_s 0 pwl(0.0p {vdd} 2950.0p {vdd} 3010.0p 0 4260.0p 0 4320.0p {vdd} 
++ 5550.0p {vdd} 5610.0p 0 6830.0p 0 6890.0p {vdd} 8100.0p {vdd} 8160.0p 0 
++ 9370.0p 0 9430.0p {vdd} 10640.0p {vdd} 10700.0p 0 11910.0p 0 11970.0p {vdd} 
++ 13180.0p {vdd} 13240.0p 0 14440.0p 0 14500.0p {vdd} 15700.0p {vdd} 15760.0p 0 
++ 16960.0p 0 17020.0p {vdd} 18230.0p {vdd} 18290.0p 0 19510.0p 0 19570.0p {vdd})
 * ---- bench drivers (kit devices): inverters standing for the delay line's output
 * stage (strobe), the slicer's NAND latch (qe, qo) and a logic gate (rst_b)
 .subckt rxdtb_inv a y vd vs wn=1 wp=2
@@ -165,13 +167,21 @@ meas tran m.p2 when v(dqsd1)=$&vh rise=17
 meas tran m.iav avg i(vdd1) from=$&m.p1 to=$&m.p2
 let pw = -m.iav*v(vd1)[0]*1e6
 echo "deser_power_uw = $&pw"
-* ---------- reference clk-to-q of the first register stage with data settled ~425 ps early (DUT1)
+* ---------- reference clk-to-q of the first register stage with data settled ~425 ps early (DUT1),
+* falling and rising apart (a C2MOS slave rises and falls at different speeds): e3 falls at B4
+* and rises at B10, o3 falls at D4 and rises at D7 (the bit lists above)
 meas tran m.ce when v(dqsdb1)=$&vh rise=5
 meas tran m.qe3 when v(xdut1.e3)=$&vh cross=1 from=$&m.ce
-let tref_e = m.qe3 - m.ce
+let tref_ef = m.qe3 - m.ce
+meas tran m.ce when v(dqsdb1)=$&vh rise=11
+meas tran m.qe3 when v(xdut1.e3)=$&vh cross=1 from=$&m.ce
+let tref_er = m.qe3 - m.ce
 meas tran m.co when v(dqsd1)=$&vh rise=5
 meas tran m.qo3 when v(xdut1.o3)=$&vh cross=1 from=$&m.co
-let tref_o = m.qo3 - m.co
+let tref_of = m.qo3 - m.co
+meas tran m.co when v(dqsd1)=$&vh rise=8
+meas tran m.qo3 when v(xdut1.o3)=$&vh cross=1 from=$&m.co
+let tref_or = m.qo3 - m.co
 * ---------- reset recovery (DUT2): rst_b rises ~300 ps before D0; its first rclk rising edge
 * must follow exactly 2 dqs_d rising edges (it comes at B1: frame 0 started by D0)
 meas tran m.rr when v(rstb2)=$&vh rise=1
@@ -189,13 +199,15 @@ let th_w = -1e-9
 foreach ph 0 1
   if $ph eq 0
     let first = 0
-    let tref = tref_e
+    let treff = tref_ef
+    let trefr = tref_er
     set nd = xdut2.e3
     set ck = dqsdb2
     set dn = qe2
   else
     let first = 1
-    let tref = tref_o
+    let treff = tref_of
+    let trefr = tref_or
     set nd = xdut2.o3
     set ck = dqsd2
     set dn = qo2
@@ -224,6 +236,10 @@ foreach ph 0 1
       meas tran m.tq when v($nd)=$&vh cross=1 from=$&m.tc
       let tq = m.tq - m.tc
     end
+    let tref = treff
+    if b2
+      let tref = trefr
+    end
     let fast = tq le 1.1*tref
     let isnew = b2 eq par
     if suok and isnew and fast
@@ -243,15 +259,18 @@ foreach ph 0 1
   end
   let tsu_p = -xsu*1e12
   let th_p = xh*1e12
-  let tref_p = tref*1e12
+  let tref_p = treff*1e12
+  let trefr_p = trefr*1e12
   if $ph eq 0
     echo "deser_tsu_even_ps = $&tsu_p"
     echo "deser_th_even_ps = $&th_p"
     echo "deser_tcq_even_ps = $&tref_p"
+    echo "deser_tcq_even_rise_ps = $&trefr_p"
   else
     echo "deser_tsu_odd_ps = $&tsu_p"
     echo "deser_th_odd_ps = $&th_p"
     echo "deser_tcq_odd_ps = $&tref_p"
+    echo "deser_tcq_odd_rise_ps = $&trefr_p"
   end
   if -xsu gt tsu_w
     let tsu_w = -xsu

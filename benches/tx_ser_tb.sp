@@ -12,6 +12,9 @@
 * operating point: plain Newton, then source stepping (gmin stepping off: the
 * three drivers' interlocks made dynamic gmin stepping give up first)
 .options gminsteps=0 itl1=300
+* start the flops' floating slave outputs (ck0 is low at t = 0) at 0: source
+* stepping once failed at tt without it
+.nodeset v(xdut.jq2)=0 v(xdut.jq3)=0 v(xdut.jq4)=0 v(xdut.re)=0 v(xdut.ro)=0 v(xdut.sy1)=0
 
 * ---------------- sources ----------------
 Vdut vddd 0 {vdd} $ the serialiser's own supply (power measure)
