@@ -126,6 +126,10 @@ Cwclk wclk 0 20f $ the logic's clock net
 * dqs_phXX_rise_phase_ui  dqs_o rising, in UI after an even bit's start (00: 0.5, 01: 0, 10: 1)
 * dqs_ph11_o_max_v, dqs_ph11_ob_min_v   dqs_o held low, dqs_ob held high
 * cin_*_ff            charge into a pin over one rising edge / vdd
+* tx_ser_flop_hold_ps, _setup_ps    worst clocked-input crossing after ckl_b falls / before ckl rises
+*                     (retiming flops' tree inputs, counter flops), first crossings after d0
+* tx_ser_lockup_hold_ps, _setup_ps  the same for the odd lockup latch
+* tx_ser_mux_hold_ps, _setup_ps     mux inputs against their select line (even: line b, odd: line a)
 
 .control
 set num_threads=1
@@ -287,6 +291,85 @@ let tb = t0 + 64*ui
 meas tran iav avg i(vdut) from=$&t0 to=$&tb
 let pmw = -iav*v(vddd)[0]*1e3
 echo "tx_ser_power_mw = $&pmw"
+* ---- flop and latch timing: every crossing of a clocked input after d0
+* starts, against the clock edges around it (hold at ff, setup at ss)
+let ta = tref
+let hmin = 1
+let smin = 1
+foreach nd xdut.te xdut.to xdut.jq4b xdut.jq1 xdut.jq2 xdut.jq3
+  let i = 1
+  while i le 6
+    meas tran tc when v($nd)=$&vh cross=$&i td=$&ta
+    let tp = tc - 1250e-12
+    meas tran tf when v(xdut.ckl_b)=$&vh fall=1 td=$&tp
+    meas tran tn when v(xdut.ckl)=$&vh rise=1 td=$&tc
+    if tc - tf lt hmin
+      let hmin = tc - tf
+    end
+    if tn - tc lt smin
+      let smin = tn - tc
+    end
+    let i = i + 1
+  end
+end
+let hmin = hmin*1e12
+let smin = smin*1e12
+echo "tx_ser_flop_hold_ps = $&hmin"
+echo "tx_ser_flop_setup_ps = $&smin"
+* lockup latch: open while ck0 is low, shuts as c0n falls and then ckl rises
+* (timed against ckl, the later)
+let hmin = 1
+let smin = 1
+let i = 1
+while i le 10
+  meas tran tc when v(xdut.ro)=$&vh cross=$&i td=$&ta
+  let tp = tc - 1250e-12
+  meas tran tf when v(xdut.ckl)=$&vh rise=1 td=$&tp
+  meas tran tn when v(xdut.ckl)=$&vh rise=1 td=$&tc
+  if tc - tf lt hmin
+    let hmin = tc - tf
+  end
+  if tn - tc lt smin
+    let smin = tn - tc
+  end
+  let i = i + 1
+end
+let hmin = hmin*1e12
+let smin = smin*1e12
+echo "tx_ser_lockup_hold_ps = $&hmin"
+echo "tx_ser_lockup_setup_ps = $&smin"
+* output mux: the even input changes while line b (ck180) is low, the odd
+* one while line a (ck0) is low
+let hmin = 1
+let smin = 1
+let i = 1
+while i le 10
+  meas tran tc when v(xdut.qe)=$&vh cross=$&i td=$&ta
+  let tp = tc - 1250e-12
+  meas tran tf when v(xdut.cdb)=$&vh fall=1 td=$&tp
+  meas tran tn when v(xdut.cdb)=$&vh rise=1 td=$&tc
+  if tc - tf lt hmin
+    let hmin = tc - tf
+  end
+  if tn - tc lt smin
+    let smin = tn - tc
+  end
+  meas tran tc when v(xdut.qo)=$&vh cross=$&i td=$&ta
+  let tp = tc - 1250e-12
+  meas tran tf when v(xdut.cda)=$&vh fall=1 td=$&tp
+  meas tran tn when v(xdut.cda)=$&vh rise=1 td=$&tc
+  if tc - tf lt hmin
+    let hmin = tc - tf
+  end
+  if tn - tc lt smin
+    let smin = tn - tc
+  end
+  let i = i + 1
+end
+let hmin = hmin*1e12
+let smin = smin*1e12
+echo "tx_ser_mux_hold_ps = $&hmin"
+echo "tx_ser_mux_setup_ps = $&smin"
 * ---- pin capacitance: charge over one rising edge
 meas tran te when v(ck0)=$&vh rise=20
 let ta = te - 150e-12

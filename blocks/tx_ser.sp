@@ -183,7 +183,9 @@ XRE te ckl ckl_b re vdd vss tx_ser_dff
 XREI re qe vdd vss tx_ser_inv $ minimum: one mux input
 * Take the odd bit at ck0 rising, hold it through ck0 high
 XRO to ckl ckl_b ro vdd vss tx_ser_dff
-XROL ro ckl_b ckl qo vdd vss tx_ser_cinv $ lockup latch, open while ck0 is low
+* Shut the lockup's n side on c0n, two inverters before ckl_b: the flop's
+* slave pulls ro up on ckl_b, which left 2 ps of hold at ff
+XROL ro c0n ckl qo vdd vss tx_ser_cinv $ lockup latch, open while ck0 is low
 
 * ================= DQS mode decode (static) =================
 * Pick ck90/ck270 in 00, ck0/ck180 otherwise; 10 swaps the DQS data

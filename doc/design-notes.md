@@ -88,6 +88,27 @@ notes file (`doc/notes/`), which also holds its figures and what was run.
    load average ~25, so the CPU share is not known exactly): over the 90 s
    aim. Shortened from 91 ns by loading the registers during reset (no flush).
 
+10. The first lane's flops cost 680 MOS in tx_ser, against a write-run budget
+   of 900 MOS for the whole write path and pads. Cause: a 22-MOS stage (static
+   transmission-gate master-slave flop, local clock inverter, load mux) for
+   each of 16 shift-register bits, 22-MOS flops in the divider, three legs on
+   every clock line and dummy legs. Fix: sixteen 4-MOS word latches read by two
+   8:1 transmission-gate selects on the Johnson counter, C2MOS flops (8 MOS) on
+   shared ck0 clocks, two legs on a DQS line and one on a DQ line, kit MIM
+   capacitors for the pin and line balance: 299 MOS.
+11. The first lean run's operating point at tt printed "source stepping failed"
+   (the transient op then converged, but sim.py fails on the word). Cause: six
+   C2MOS slave outputs float at t = 0 (ck0 low). Fix in the bench: `.nodeset`
+   of those six nodes at 0.
+12. Pin balance with MIM capacitors, first sizes (2.0 and 1.4 um squares):
+   ck90 12.8 fF and ck180 12.1 fF against ck0 11.1 fF at tt, the ck180 phase
+   1.9 ps late at the pin (4.3 ps at ss), dq_o jitter 4.1 ps (6.8 at ss).
+   Resized to 1.79 and 1.21 um. A MIM capacitor follows the capacitor corner
+   and a gate does not, so the balance is exact at tt only (cin_ck* at ss
+   and ff in the notes).
+13. dqs_o/dqs_ob crossing skew 2.6 ps at tt (1.5 ps in the first lane): the
+   mux output fell 2.5 ps late into tx_drv. Output n 1.70 to 1.76 um.
+
 ## tx_drv (from doc/notes/tx_drv.md)
 
 1. `m=` on an X instance of a user subcircuit is ignored by ngspice 45 when the
@@ -271,6 +292,21 @@ not kept; with 4 um, 150 mV at a 1.6 V common mode passes at every corner.
 - Runtime: the first rx_deser_tb (14 frames, 56-point sweep, 4 ps steps) took 11 CPU-min;
   cut to 4 frames, a 14-point sweep and 10 ps steps (2.3 CPU-min). reframe_tb is about
   5 CPU-min at tt with 20 ps steps: over the ~2 min aim (see below).
+
+- The first lane's rx_deser cost 510 MOS (21 static flops of 20 to 24 MOS), against a read-run
+  budget of 1,400 MOS. Fix: C2MOS flops clocked by the strobe pair itself (8 to 12 MOS), and
+  the word register as eight 7-MOS latches that shut in the middle of their half word's
+  steady window (an extra enable flop, e34, gates the even half): 208 MOS.
+- rclk's master keeper, a weak inverter pair: at l = 1 um it held the master against its
+  C2MOS driver and r never fell at B3; at l = 4 um its gates loaded the keeper's inverter so
+  much that the master shut half-way and r sat at 1.2 V for a strobe cycle. Cause: a
+  ratioed keeper against a stack of two minimum pfets. Fix: a clocked feedback (off while
+  the master is open) and the master's clear pfet widened to 1.5 um to beat it.
+- The setup sweep read tsu = 1E12 (no passing point): the C2MOS first stage needs about
+  120 ps at tt, beyond the sweep's -60 ps. Offsets widened to -240 .. 70 ps. It then read
+  233 ps: the pass test compared rising captures (74 ps clock-to-q) against the one
+  falling reference (66 ps) within 10%. The bench now takes a reference for each edge
+  direction.
 
 ## channels and the DRAM model (from doc/notes/channel.md)
 

@@ -1,37 +1,53 @@
-# rx_deser: 1:4 deserialiser per phase, strobe divider, re-frame
+# rx_deser: the read deserialiser
 
-Files: `blocks/rx_deser.sp`, `benches/rx_deser_tb.sp`, `benches/reframe_tb.sp`,
-`benches/reframe_check.py` (post-check of the re-frame bench, with `--selftest`).
-All figures below are from schematic simulations made here (ngspice, `benches/sim.py`),
-with the corners' models; none from the model or a layout.
+`blocks/rx_deser.sp` takes the two slicers' held bits, qe (sliced on dqs_d
+rising) and qo (sliced on dqs_db rising), and hands the logic an 8-bit word
+each rclk cycle (rclk = dqs_d/4). Its bench is
+`python3 benches/sim.py benches/rx_deser_tb.sp --corner tt`; the re-frame
+bench is `benches/reframe_tb.sp` with `benches/reframe_check.py`. Every
+figure here comes from schematic simulations made in this tree (kit devices
+with junction areas, no extraction), none from the model.
 
-## Ports and function
+## The design
 
-`rx_deser qe qo dqs_d dqs_db rst_b q0 q1 q2 q3 q4 q5 q6 q7 rclk vdd vss` (as blocks/README.md).
+Dk is the k-th dqs_d rising edge after rst_b rises (D0 the first), Bk the
+dqs_db rising edge half a strobe cycle later.
 
-- Even shift register: 4 flops clocked by dqs_db rising; samples qe half a strobe cycle
-  after the even slicer fired on dqs_d rising. Odd shift register: 4 flops on dqs_d
-  rising, samples qo half a cycle after the odd slicer fired on dqs_db rising.
-- Divider: 2-flop Johnson counter on dqs_d, reset state 00, so the first dqs_d rising edge
-  after rst_b rises (D0) is bit 0 of frame 0. Two enables, each launched on the other
-  strobe phase (ee on dqs_db, eo on dqs_d), gate one load pulse per frame onto the
-  parallel register: q0 q2 q4 q6 load at D4, q1 q3 q5 q7 at B4 (Bk = the dqs_db rising
-  edge half a cycle after Dk). rclk is a flop r on dqs_db (d = b): rises at B1, B5, ..;
-  ee = r and not b. No path launched at D0 is captured at B0, so a narrow first strobe
-  pulse still counts (see the design failures).
-- q0 = bit sliced at D0 (oldest even), q1 at B0, q2 at D1, .. q7 at B3 (newest odd).
-- Output word timing: rclk rising at B1 presents the reset word 00000000, at B5 frame 0,
-  at B9 frame 1, ... q changes 2.5 strobe cycles after an rclk rising edge (even half,
-  at D8) and 1 cycle before the next (odd half, at B4): the FIFO flops get ~1.2 ns setup
-  and ~3.1 ns hold (figures below).
-- rst_b low (asynchronous) clears the divider, enables, rclk (low) and q (0). Its release
-  is safe by protocol only (below); there is no synchroniser.
-- All flops are static transmission-gate master-slave flops with their own clock
-  inverters; the resettable ones use a NAND in the master and a NOR in the slave.
-  Devices are minimum width except the reset buffers, the load-clock ANDs and the output
-  inverters (sized for ~5 fF FIFO flop + wire). 21 flops, 510 MOS.
-- Input loads: dqs_d and dqs_db each see 8 flop clock inputs and one AND input (~12 um of
-  gate, ~15 fF); qe and qo one flop input each (~1 fF).
+| part | what it is | MOS |
+|---|---|---|
+| shift registers | four C2MOS flops on dqs_db for the even bits (e3 <= qe .. e0 <= e1), four on dqs_d for the odd ones; the first of each has a wider master (it sets the setup time) | 64 |
+| divider | a, b: two C2MOS flops on dqs_d, Johnson count 00 10 11 01, slave cleared; `bb` inverter | 22 |
+| rclk | r: C2MOS flop on dqs_db, d = b (high B1 to B3), master and slave cleared, master kept by a clocked feedback while dqs_db is high; `rrb` and the rclk driver | 22 |
+| load enables | ee on dqs_db (d = r and not b: high B3 to B4), e34 on dqs_d (d = not a and b: high D3 to D4), their NOR gates | 30 |
+| load pulses | `go` = dqs_d and ee (D4 to B4), `ge` = dqs_db and e34 (B3 to D4), each with its complement | 12 |
+| output latches | eight transmission-gate latches, cleared by rst_b, each with an inverter and an output driver | 56 |
+| reset | `clr` = not rst_b (the masters' clears take rst_b itself) | 2 |
+| **total** | ngspice MOS instances (the first lane: 510) | **208** |
+
+Both strobes clock every flop, as clock and complement: a flop on dqs_d
+rising has its master open while dqs_d is low and dqs_db high. Each strobe
+therefore sees the same gates (13 flops' clock devices and one pulse gate,
+about 14 um of gate each, roughly 20 fF against the first lane's 15 fF).
+
+The output latches are open in the middle of their half word's steady window
+and shut half a strobe cycle before it changes: the even half (e0..e3 steady
+from B3 to B4) is open from B3 and shuts at D4, the odd half (o0..o3 steady
+from D4 to D5) is open from D4 and shuts at B4. A latch shuts with a full
+half cycle before its inputs move, so no hold race is left at the word
+register. Each pulse's enable is launched on the other strobe, so it is
+steady around every edge of the strobe it gates.
+
+| event | when |
+|---|---|
+| frame 0 starts | D0, the first dqs_d rising edge after rst_b rises |
+| q0 q2 q4 q6 (bits sliced at D0 .. D3) | follow e0..e3 from B3, held from D4 |
+| q1 q3 q5 q7 (bits sliced at B0 .. B3) | follow o0..o3 from D4, held from B4 |
+| rclk rising | B1 (the cleared word 00000000), B5 (frame 0), B9 (frame 1), .. |
+| q changes again | B7 (even half) and D8 (odd half): 2 and 2.5 strobe cycles after rclk, 1.5 cycles before the next |
+
+No path launched at D0 ends at B0 (r and ee only see b, which first changes at
+D1; e34 is on dqs_d), so a narrow first strobe pulse still counts. rst_b low
+clears the divider, the enables, rclk and the output latches at once.
 
 ## Re-frame rule (what the logic must do)
 
@@ -59,34 +75,7 @@ From the DRAM's first DQS_t rising edge at the pad to the FIRST rclk rising edge
 word) at tt: 3227 ps at code 0, 3394 at code 24, 4235 at code 127
 (`reframe_latency_codeN_ps`); add 4 strobe cycles (5000 ps) for the edge presenting frame 0.
 
-## Figures
-
-### benches/rx_deser_tb.sp
-
-Bench: two copies of the block on one strobe (from inverters, 60 ps source edges, the
-slice's 10 ohm / 20 fF wires plus 15 fF of slicer clock load); DUT1 takes 32 PRBS7 bits
-(4 frames) from slicer-like held sources (an inverter, qe/qo changing ~200 ps after their
-slicer's clock); DUT2 has its data edges swept across the sampling edge (one offset a
-strobe cycle, -60 to +90 ps) and a late reset release. ~5 fF FIFO loads on q and rclk.
-
-| figure | tt | ss | ff | budget / answers |
-|---|---|---|---|---|
-| deser_bit_errors (40 bits: reset word + 4 frames, read 300 ps before and after rclk) | 0 | 0 | 0 | 0 |
-| deser_setup_ps (625 - 10 duty - 250 slicer clk-to-q - tsu) | 353.5 | 353.4 | 340.4 | >= 100 at ss: met |
-| deser_hold_ps (625 - 10 - th, slicer clk-to-q taken as 0) | 574.7 | 576.7 | 597.0 | >= 100 at ss: met |
-| deser_tsu_ps / deser_th_ps (first stage's needs, worst of even/odd) | 11.5 / 40.4 | 11.7 / 38.3 | 24.6 / 18.0 | information |
-| deser_tcq_even_ps / odd (first stage clk-to-q) | 188 / 194 | 274 / 281 | 130 / 136 | information |
-| deser_power_uw (PRBS7 data, frames 1-3) | 478 | 443 | 515 | part of 2 mW (slicers, DAC, deser) |
-| deser_latency_ps (D0 to the rclk edge presenting frame 0) | 7147 | 7257 | 7076 | information |
-| deser_rclk_delay_ps (dqs_db rising to rclk rising) | 274.5 | 384.3 | 202.7 | information |
-| deser_q_setup_to_rclk_ps / deser_q_hold_to_rclk_ps | 1168 / 3209 | 1142 / 3237 | 1189 / 3188 | FIFO timing (no budget) |
-| deser_recovery_tested_ps / _frame_errors | 329 / 0 | 329 / 0 | 325 / 0 | re-frame rule step 4 |
-
-The setup/hold pass criterion: right value captured with the first stage's clk-to-q
-within 10% of its value with settled data. CPU: about 2.3 CPU-min a corner on this
-(loaded) machine.
-
-### benches/reframe_tb.sp + benches/reframe_check.py (review R6, second-review re-frame case)
+## The re-frame bench: benches/reframe_tb.sp + benches/reframe_check.py (review R6, second-review re-frame case)
 
 DQS pair at POD levels (VDDQ / VDDQ/2, 80 ps edges through 40 ohm into 200 fF) ->
 dqs_rx (en) -> dqs_dly (code) -> rx_deser, with both slicers on a DQ burst of
