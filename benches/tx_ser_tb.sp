@@ -9,11 +9,11 @@
 * 10.7 ns (t0). Bits 0..63 (words 0..3) run with dqs_ph = 00, bits 64..71
 * with 01, 72..79 with 10, 80..87 with 11 (dqs_ph steps 0.3 ns before each).
 .param tdck=1000p rck=1k rd=1k
-* operating point: plain Newton, then source stepping (gmin stepping off: the
-* three drivers' interlocks made dynamic gmin stepping give up first)
-.options gminsteps=0 itl1=300
-* start the flops' floating slave outputs (ck0 is low at t = 0) at 0: source
-* stepping once failed at tt without it
+* operating point: plain Newton, then ngspice's transient op. Gmin stepping
+* is off (the three drivers' interlocks made it give up first) and so is
+* source stepping (it gave up at ff on the flops' floating slave outputs).
+.options gminsteps=0 srcsteps=0 itl1=300
+* start the flops' floating slave outputs (ck0 is low at t = 0) at 0
 .nodeset v(xdut.jq2)=0 v(xdut.jq3)=0 v(xdut.jq4)=0 v(xdut.re)=0 v(xdut.ro)=0 v(xdut.sy1)=0
 
 * ---------------- sources ----------------
@@ -316,15 +316,15 @@ let hmin = hmin*1e12
 let smin = smin*1e12
 echo "tx_ser_flop_hold_ps = $&hmin"
 echo "tx_ser_flop_setup_ps = $&smin"
-* lockup latch: open while ck0 is low, shuts as c0n falls and then ckl rises
-* (timed against ckl, the later)
+* lockup latch: open while ck0 is low, shuts as ckl rises and ckl_b falls
+* (timed against ckl_b, the later)
 let hmin = 1
 let smin = 1
 let i = 1
 while i le 10
   meas tran tc when v(xdut.ro)=$&vh cross=$&i td=$&ta
   let tp = tc - 1250e-12
-  meas tran tf when v(xdut.ckl)=$&vh rise=1 td=$&tp
+  meas tran tf when v(xdut.ckl_b)=$&vh fall=1 td=$&tp
   meas tran tn when v(xdut.ckl)=$&vh rise=1 td=$&tc
   if tc - tf lt hmin
     let hmin = tc - tf

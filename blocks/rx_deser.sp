@@ -40,11 +40,11 @@ XS m ck ckb q vdd vss rx_deser_cinv
 
 * slave with a clear: clr high forces q to 0. Used where rst_b rises while
 * ck is low (the master is open and holds the cleared state's next bit).
-.subckt rx_deser_dffs d ck ckb clr q vdd vss
+.subckt rx_deser_dffs d ck ckb clr q vdd vss wps=0.84 wpc=0.42
 XM d ckb ck m vdd vss rx_deser_cinv
-XPA p1 m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as rx_deser_cinv
-XPR p2 clr p1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ cuts the pull-up in clear
-XPC q ckb p2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clock gate, minimum
+XPA p1 m vdd vdd sky130_fd_pr__pfet_01v8 w={wps} l=0.15 ad={0.29*wps} as={0.29*wps} pd={2*(wps+0.29)} ps={2*(wps+0.29)} $ as rx_deser_cinv; wider where a narrow pulse must flip q
+XPR p2 clr p1 vdd sky130_fd_pr__pfet_01v8 w={wps} l=0.15 ad={0.29*wps} as={0.29*wps} pd={2*(wps+0.29)} ps={2*(wps+0.29)} $ cuts the pull-up in clear
+XPC q ckb p2 vdd sky130_fd_pr__pfet_01v8 w={wpc} l=0.15 ad={0.29*wpc} as={0.29*wpc} pd={2*(wpc+0.29)} ps={2*(wpc+0.29)} $ clock gate, minimum but where set
 XNC q ck n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clock gate, minimum
 XNA n1 m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XNR q clr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ q to 0 in clear
@@ -94,7 +94,7 @@ XO0 o1 dqs_d dqs_db o0 vdd vss rx_deser_dff
 * ================= divider and frame enables =================
 * Count dqs_d by four (a b: 00 10 11 01); 00 is the reset state, so the
 * first dqs_d rising edge after rst_b rises is bit 0 of frame 0
-XDA bb dqs_d dqs_db clr a vdd vss rx_deser_dffs
+XDA bb dqs_d dqs_db clr a vdd vss rx_deser_dffs wps=2.5 wpc=1.68 $ a rises within D0's pulse, which may be narrow: three p in series (rx_deser_narrow_tb)
 XDB a dqs_d dqs_db clr b vdd vss rx_deser_dffs
 XDBB b bb vdd vss rx_deser_inv $ minimum
 * rclk: b taken on dqs_db (high B1 to B3). No path from D0 ends at B0, so

@@ -26,11 +26,11 @@ XNC n2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
 .ends tx_ser_oai21
 
 * clocked inverter: y = not a while en is high (enb low), else y floats
-.subckt tx_ser_cinv a en enb y vdd vss wn=0.42 wp=0.84
-XPA p1 a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ series pair, p twice n
+.subckt tx_ser_cinv a en enb y vdd vss wn=0.42 wp=0.84 la=0.15
+XPA p1 a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={la} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ series pair, p twice n; la set per instance
 XPC y enb p1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ as XPA
 XNC y en n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ load is one or two gates
-XNA n1 a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ as XNC
+XNA n1 a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={la} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ as XNC
 .ends tx_ser_cinv
 
 * transmission gate, on while en is high
@@ -182,10 +182,12 @@ XTO no5 no6 no7 no0 no1 no2 no3 no4 jq1 jq1b jq2 jq2b jq3 jq3b jq4 jq4b to vdd v
 XRE te ckl ckl_b re vdd vss tx_ser_dff
 XREI re qe vdd vss tx_ser_inv $ minimum: one mux input
 * Take the odd bit at ck0 rising, hold it through ck0 high
-XRO to ckl ckl_b ro vdd vss tx_ser_dff
-* Shut the lockup's n side on c0n, two inverters before ckl_b: the flop's
-* slave pulls ro up on ckl_b, which left 2 ps of hold at ff
-XROL ro c0n ckl qo vdd vss tx_ser_cinv $ lockup latch, open while ck0 is low
+XROM to ckl_b ckl rom vdd vss tx_ser_cinv
+* Slow the slave: it pulls ro up as ckl_b shuts the lockup, which left 2 ps
+* of hold at ff; a lockup shut earlier (on c0n) also opened before the mux
+* let go of the odd bit
+XROS rom ckl ckl_b ro vdd vss tx_ser_cinv la=0.5
+XROL ro ckl_b ckl qo vdd vss tx_ser_cinv $ lockup latch, open while ck0 is low
 
 * ================= DQS mode decode (static) =================
 * Pick ck90/ck270 in 00, ck0/ck180 otherwise; 10 swaps the DQS data

@@ -49,6 +49,38 @@ No path launched at D0 ends at B0 (r and ee only see b, which first changes at
 D1; e34 is on dqs_d), so a narrow first strobe pulse still counts. rst_b low
 clears the divider, the enables, rclk and the output latches at once.
 
+## Figures: benches/rx_deser_tb.sp
+
+The bench runs two copies of the block on one strobe (from inverters, 60 ps
+source edges, the slice's 10 ohm / 20 fF wires plus 15 fF of slicer clock
+load). DUT1 takes 32 PRBS7 bits (4 frames) from slicer-like held sources (an
+inverter, qe/qo changing ~200 ps after their slicer's clock). DUT2 has its
+data edges swept across the sampling edge, one offset a strobe cycle (-240 to
++70 ps at the source), and a late reset release. ~5 fF FIFO loads on q and
+rclk. Schematic, this block as committed, `python3 benches/sim.py
+benches/rx_deser_tb.sp --corner C`:
+
+| figure | tt | ss | ff | budget |
+|---|---|---|---|---|
+| deser_bit_errors (40 bits: the cleared word and 4 frames, read 300 ps before and after rclk) | 0 | 0 | 0 | 0 |
+| deser_setup_ps (625 - 10 duty - 250 slicer clk-to-q - tsu) | 244.1 | **201.5** | 249.2 | >= 100 at ss: met |
+| deser_hold_ps (625 - 10 - th, slicer clk-to-q taken as 0) | 666.6 | **673.0** | 659.2 | >= 100 at ss: met |
+| deser_tsu_ps / deser_th_ps (first stage, worst of even and odd) | 120.9 / -51.6 | 163.5 / -58.0 | 115.8 / -44.2 | |
+| deser_tcq_even_ps, fall / rise (first stage, settled data) | 66.5 / 74.0 | 101.2 / 111.4 | 43.7 / 50.3 | |
+| deser_power_uw (PRBS7 data, frames 1 to 3) | 110.9 | 103.9 | 117.9 | part of 2 mW (slicers, DAC, deserialiser) |
+| deser_latency_ps (D0 to the rclk edge that presents frame 0) | 7086 | 7186 | 7023 | |
+| deser_rclk_delay_ps (dqs_db rising to rclk rising) | 208.8 | 308.5 | 147.2 | |
+| deser_q_setup_to_rclk_ps / deser_q_hold_to_rclk_ps | 1875 / 2503 | 1893 / 2488 | 1869 / 2508 | what the FIFO flops get |
+| deser_recovery_tested_ps / deser_recovery_frame_errors | 320 / 0 | 319 / 0 | 316 / 0 | re-frame rule step 4 |
+| ngspice CPU (user s) | 56 | 51 | 66 | |
+
+A pass in the setup and hold sweep is the right value with the first stage's
+clock-to-q within 10% of its settled-data value for the same edge direction.
+A negative th means the stage needs no hold after the edge. The shift
+chains, the divider and the output latches are checked by the bit count (the
+word at every rclk edge, at every corner, including ff at -40 C, where the
+C2MOS stages are fastest against one another).
+
 ## Re-frame rule (what the logic must do)
 
 1. en low while the DRAM still drives DQS (inside the postamble: DQS_t low, DQS_c high),
@@ -69,8 +101,8 @@ clears the divider, the enables, rclk and the output latches at once.
    The FIFO must drop the first word after each re-frame.
 
 Latency: dqs_d rising D0 (the slicer clock of bit 0) to the rclk rising edge presenting
-its frame: 5.5 strobe cycles + the rclk flop and buffer = 7147 ps at tt (7257 ss, 7076 ff).
-The frame's last bit (sliced at B3) reaches that rclk edge 2 cycles + 275 ps (tt) later.
+its frame: 5.5 strobe cycles + the rclk flop and buffer = 7086 ps at tt (7186 ss, 7023 ff).
+The frame's last bit (sliced at B3) reaches that rclk edge 2 cycles + 209 ps (tt) later.
 From the DRAM's first DQS_t rising edge at the pad to the FIRST rclk rising edge (the reset
 word) at tt: 3227 ps at code 0, 3394 at code 24, 4235 at code 127
 (`reframe_latency_codeN_ps`); add 4 strobe cycles (5000 ps) for the edge presenting frame 0.

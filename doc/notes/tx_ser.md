@@ -91,3 +91,40 @@ output floats for half a cycle, so each one drives gates only. The word latch
 is 4 MOS; its stored node holds a bit for at most 9 ns (the leakage moves it
 about 10 mV a ns at ss, 105 C). The clocks run whenever the serialiser is in
 use, so no dynamic node is asked to hold longer.
+
+## The bench
+
+`benches/tx_ser_tb.sp` drives the clocks from 800 MHz pulse sources with 50 ps
+edges, each through a kit inverter (n 2 / p 4). rst_b, dqs_ph and d[15:0]
+come through 1 kohm; d as the logic launches it, PRBS7 (x^7 + x^6 + 1, seed
+all ones), bit 16k+i on d_i of word k, changing ~1 ns after wclk rises. Bits
+0..63 run with dqs_ph = 00, 64..71 with 01, 72..79 with 10, 80..87 with 11.
+Each output drives one `blocks/tx_drv.sp` (oe 1, ODT off, pd_code 32, slew 4,
+duty 8; pad 40 ohm to vddq and 200 fF) plus 20 fF of wire. The bench checks
+89 bits (the bit before d0 must be 0, then 88 PRBS7 bits) and times every
+dq_o crossing.
+
+| figure | what it is |
+|---|---|
+| dq_jitter_pk_ps | peak-to-peak spread of all dq_o crossings about the 625 ps grid (rise and fall, even and odd, all four modes) |
+| dqs_mid_bit_err_ps | the DQS differential crossing against the dq_o grid plus 0.5 UI, dqs_ph 00 |
+| dqs_cross_skew_ps | worst difference of the dqs_o and dqs_ob crossings at vdd/2 over 64 edges |
+| tx_ser_flop_hold_ps, _setup_ps | every crossing of a clocked C2MOS input (the two selects into their retiming flops, the counter chain) after the master shuts (ckl_b falling) and before the next ckl rising edge |
+| tx_ser_lockup_hold_ps, _setup_ps | the same for the odd lockup latch, against ckl_b falling |
+| tx_ser_mux_hold_ps, _setup_ps | each mux input's crossings after its select line falls (even: the ck180 line, odd: the ck0 line) and before it rises again |
+| cin_ck*_ff | charge into each clock pin over one rising edge, over vdd |
+
+The hold figures are read at ff (-40 C) and the setup figures at ss (105 C)
+against the real edges of the bench's phases through the block's own clock
+buffers; they are margins over zero, the crossing at vdd/2.
+
+## Review findings answered
+
+- R1 (DQS_c has its own driver of opposite polarity): dqs_o and dqs_ob come
+  from two equal muxes, each into its own tx_drv; dqs_cross_skew_ps (budget 5).
+- R2 (write strobe at DQ mid-bit): dqs_mid_bit_err_ps with dqs_ph = 00
+  (budget 15), and dqs_ph00_rise_phase_ui = 0.5.
+- R4 (in-situ delay scale): dqs_ph 01 and 10 put the DQS crossings on the
+  dq_o transitions (dqs_ph01_offset_ps, dqs_ph10_offset_ps); the rise phases
+  read 0.5 (00), 0 (01) and 1 (10) UI.
+- L5 and A1 (device count): 299 MOS, from 680.
