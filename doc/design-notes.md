@@ -108,6 +108,14 @@ notes file (`doc/notes/`), which also holds its figures and what was run.
    and ff in the notes).
 13. dqs_o/dqs_ob crossing skew 2.6 ps at tt (1.5 ps in the first lane): the
    mux output fell 2.5 ps late into tx_drv. Output n 1.70 to 1.76 um.
+14. Lockup hold 2.3 ps at ff (tx_ser_lockup_hold_ps): the odd flop's slave
+   pulled ro up as ckl_b shut the lockup. Shutting the lockup on c0n gave
+   29 ps of hold but opened it before the ck0 line had let go of the odd bit
+   (tx_ser_mux_hold_ps -9 ps at tt and ff). Fix: lockup on ckl_b, the slave's
+   data pair at l = 0.5 um: 18 ps at ff, mux hold 44 ps.
+15. The operating point at ff printed "source stepping failed" even with the
+   `.nodeset` of item 11. Fix in the bench: source stepping off too, so
+   ngspice goes from Newton straight to its transient op.
 
 ## tx_drv (from doc/notes/tx_drv.md)
 
@@ -307,6 +315,10 @@ not kept; with 4 um, 150 mV at a 1.6 V common mode passes at every corner.
   233 ps: the pass test compared rising captures (74 ps clock-to-q) against the one
   falling reference (66 ps) within 10%. The bench now takes a reference for each edge
   direction.
+- A narrow first strobe pulse (143 ps at the block, ss, rx_deser_narrow_tb) did not move
+  the divider: a's slave pulls up through three series pfets (data, clear, a 0.42 um
+  clock gate). Fix: that slave's pfets 2.5 um and its clock pfet 1.68 um; 143 and 218 ps
+  pass at ss. A 46 ps runt (the bench's 120 ps source pulse) still fails at ss: listed miss.
 
 ## channels and the DRAM model (from doc/notes/channel.md)
 

@@ -16,7 +16,7 @@ dqs_db rising edge half a strobe cycle later.
 | part | what it is | MOS |
 |---|---|---|
 | shift registers | four C2MOS flops on dqs_db for the even bits (e3 <= qe .. e0 <= e1), four on dqs_d for the odd ones; the first of each has a wider master (it sets the setup time) | 64 |
-| divider | a, b: two C2MOS flops on dqs_d, Johnson count 00 10 11 01, slave cleared; `bb` inverter | 22 |
+| divider | a, b: two C2MOS flops on dqs_d, Johnson count 00 10 11 01, slave cleared (a's slave wide, so a narrow D0 pulse moves it); `bb` inverter | 22 |
 | rclk | r: C2MOS flop on dqs_db, d = b (high B1 to B3), master and slave cleared, master kept by a clocked feedback while dqs_db is high; `rrb` and the rclk driver | 22 |
 | load enables | ee on dqs_db (d = r and not b: high B3 to B4), e34 on dqs_d (d = not a and b: high D3 to D4), their NOR gates | 30 |
 | load pulses | `go` = dqs_d and ee (D4 to B4), `ge` = dqs_db and e34 (B3 to D4), each with its complement | 12 |
@@ -25,9 +25,11 @@ dqs_db rising edge half a strobe cycle later.
 | **total** | ngspice MOS instances (the first lane: 510) | **208** |
 
 Both strobes clock every flop, as clock and complement: a flop on dqs_d
-rising has its master open while dqs_d is low and dqs_db high. Each strobe
-therefore sees the same gates (13 flops' clock devices and one pulse gate,
-about 14 um of gate each, roughly 20 fF against the first lane's 15 fF).
+rising has its master open while dqs_d is low and dqs_db high. dqs_d carries
+about 14.1 um of gate and dqs_db 15.3 um (13 flops' clock devices, r's keeper
+and one pulse gate each; roughly 21 and 23 fF), against the first lane's
+12 um (15 fF): the delay line's buffer, sized for 200 fF, takes 8 fF more of
+its margin (estimate from gate widths, not simulated).
 
 The output latches are open in the middle of their half word's steady window
 and shut half a strobe cycle before it changes: the even half (e0..e3 steady
@@ -63,16 +65,16 @@ benches/rx_deser_tb.sp --corner C`:
 | figure | tt | ss | ff | budget |
 |---|---|---|---|---|
 | deser_bit_errors (40 bits: the cleared word and 4 frames, read 300 ps before and after rclk) | 0 | 0 | 0 | 0 |
-| deser_setup_ps (625 - 10 duty - 250 slicer clk-to-q - tsu) | 244.1 | **201.5** | 249.2 | >= 100 at ss: met |
-| deser_hold_ps (625 - 10 - th, slicer clk-to-q taken as 0) | 666.6 | **673.0** | 659.2 | >= 100 at ss: met |
-| deser_tsu_ps / deser_th_ps (first stage, worst of even and odd) | 120.9 / -51.6 | 163.5 / -58.0 | 115.8 / -44.2 | |
-| deser_tcq_even_ps, fall / rise (first stage, settled data) | 66.5 / 74.0 | 101.2 / 111.4 | 43.7 / 50.3 | |
-| deser_power_uw (PRBS7 data, frames 1 to 3) | 110.9 | 103.9 | 117.9 | part of 2 mW (slicers, DAC, deserialiser) |
-| deser_latency_ps (D0 to the rclk edge that presents frame 0) | 7086 | 7186 | 7023 | |
-| deser_rclk_delay_ps (dqs_db rising to rclk rising) | 208.8 | 308.5 | 147.2 | |
-| deser_q_setup_to_rclk_ps / deser_q_hold_to_rclk_ps | 1875 / 2503 | 1893 / 2488 | 1869 / 2508 | what the FIFO flops get |
+| deser_setup_ps (625 - 10 duty - 250 slicer clk-to-q - tsu) | 242.0 | **201.0** | 247.4 | >= 100 at ss: met |
+| deser_hold_ps (625 - 10 - th, slicer clk-to-q taken as 0) | 666.6 | **673.1** | 659.2 | >= 100 at ss: met |
+| deser_tsu_ps / deser_th_ps (first stage, worst of even and odd) | 123.0 / -51.6 | 164.0 / -58.1 | 117.6 / -44.2 | |
+| deser_tcq_even_ps, fall / rise (first stage, settled data) | 67.0 / 72.8 | 102.3 / 109.9 | 44.1 / 49.2 | |
+| deser_power_uw (PRBS7 data, frames 1 to 3) | 114.7 | 107.5 | 121.8 | part of 2 mW (slicers, DAC, deserialiser) |
+| deser_latency_ps (D0 to the rclk edge that presents frame 0) | 7085 | 7186 | 7023 | |
+| deser_rclk_delay_ps (dqs_db rising to rclk rising) | 206.5 | 306.5 | 145.2 | |
+| deser_q_setup_to_rclk_ps / deser_q_hold_to_rclk_ps | 1875 / 2505 | 1894 / 2490 | 1869 / 2509 | what the FIFO flops get |
 | deser_recovery_tested_ps / deser_recovery_frame_errors | 320 / 0 | 319 / 0 | 316 / 0 | re-frame rule step 4 |
-| ngspice CPU (user s) | 56 | 51 | 66 | |
+| ngspice CPU (user s) | 52 | 58 | 61 | |
 
 A pass in the setup and hold sweep is the right value with the first stage's
 clock-to-q within 10% of its settled-data value for the same edge direction.
@@ -80,6 +82,26 @@ A negative th means the stage needs no hold after the edge. The shift
 chains, the divider and the output latches are checked by the bit count (the
 word at every rclk edge, at every corner, including ff at -40 C, where the
 C2MOS stages are fastest against one another).
+
+## Figures: benches/rx_deser_narrow_tb.sp (a narrow first strobe pulse)
+
+Three copies of the block, each with its own strobe: after rst_b rises, the
+first dqs_d high pulse is 120, 180 or 240 ps at the source (through the
+bench's inverter and 35 fF), then the strobe runs. The first rclk edge must
+come between D1 and D2 and the second between D5 and D6. Schematic,
+`python3 benches/sim.py benches/rx_deser_narrow_tb.sp --corner C`:
+
+| source pulse | width at the block tt / ss / ff (ps) | frame errors tt / ss / ff |
+|---|---|---|
+| 120 ps | 63 / 46 / 77 | 0 / **2** / 0 |
+| 180 ps | 148 / 143 / 153 | 0 / 0 / 0 |
+| 240 ps | 216 / 218 / 217 | 0 / 0 / 0 |
+| narrow_frame_errors (budget 0) | 0 / **2** / 0 | |
+
+The 46 ps pulse at ss is a runt (the re-frame checker counts pulses under
+300 ps as runts); it stays in the bench as a listed miss. The first lane's
+notes report first pulses of 180 to 300 ps out of the delay line at ss.
+CPU about 45 user s a corner.
 
 ## Re-frame rule (what the logic must do)
 
@@ -101,8 +123,8 @@ C2MOS stages are fastest against one another).
    The FIFO must drop the first word after each re-frame.
 
 Latency: dqs_d rising D0 (the slicer clock of bit 0) to the rclk rising edge presenting
-its frame: 5.5 strobe cycles + the rclk flop and buffer = 7086 ps at tt (7186 ss, 7023 ff).
-The frame's last bit (sliced at B3) reaches that rclk edge 2 cycles + 209 ps (tt) later.
+its frame: 5.5 strobe cycles + the rclk flop and buffer = 7085 ps at tt (7186 ss, 7023 ff).
+The frame's last bit (sliced at B3) reaches that rclk edge 2 cycles + 206 ps (tt) later.
 From the DRAM's first DQS_t rising edge at the pad to the FIRST rclk rising edge (the reset
 word) at tt: 3227 ps at code 0, 3394 at code 24, 4235 at code 127
 (`reframe_latency_codeN_ps`); add 4 strobe cycles (5000 ps) for the edge presenting frame 0.
@@ -118,7 +140,11 @@ B2 (24), C1, C2, C3 (0), each with en low, code change, driven preamble, en high
 high, and the logic's en / rst_b at different places against the strobe (en 300 to
 1200 ps into the preamble, rst_b 300 to 1600 ps before the first DQS edge).
 
-Figures (`python3 benches/reframe_check.py build/sim/reframe_tb/CORNER/reframe.txt`):
+Figures (`python3 benches/reframe_check.py build/sim/reframe_tb/CORNER/reframe.txt`).
+With this rx_deser at tt (270 user s): ungated_slips 1, ungated_runts 0, gated_slips 0,
+gated_runts 0, burst_alignment_changes 0, reframe_word_errors 0, the frame-0 word
+11100001 in C1, C2 and C3, reframe_latency_code0/24/127_ps 2995 / 3227 / 4062. Not run
+at ss or ff with it. The table below is the first lane's rx_deser:
 
 | figure | tt | ss | meaning |
 |---|---|---|---|
@@ -175,16 +201,22 @@ duty through it <= 5 ps).
   cut to 4 frames, a 14-point sweep and 10 ps steps (2.3 CPU-min). reframe_tb is about
   5 CPU-min at tt with 20 ps steps: over the ~2 min aim (see below).
 
+- The first lane's flops cost 510 MOS, against a read run of 1,400 MOS. Fix: C2MOS flops on
+  the strobe pair (8 to 12 MOS), the word register as eight 7-MOS latches (208 MOS).
+- rclk's master keeper as a weak inverter pair: at l = 1 um r never fell at B3, at l = 4 um
+  r sat at 1.2 V for a cycle. Fix: a clocked feedback, and a 1.5 um clear pfet to beat it.
+- The setup sweep's range (-60 ps) was short of the C2MOS first stage's needs (~120 ps),
+  and its 10% test compared rising captures with a falling reference. Fix: -240 to 70 ps,
+  a reference per edge direction.
+- A 143 ps first pulse at ss did not move the divider (a's slave: three series pfets with a
+  0.42 um clock gate). Fix: 2.5 um pfets, 1.68 um clock gate.
+
 ## What was run and what was not
 
-Run (schematic, this block's final version): rx_deser_tb at tt, ss and ff (all budgets
-met); reframe_tb at tt (all checks met) and ss (gated_slips 5: fails, upstream pulse
-distortion above); reframe_check.py --selftest (passes: a clean synthetic burst pair,
-a planted extra strobe pulse found as one slip, a garbled file refused).
-Not run: reframe_tb at ff; any mismatch sample; the block inside condax_slice or the
-lane; a sweep of rst_b release time beyond the one late-release check (329 ps);
-the slicers' own behaviour on the narrow first pulse (their first bit after a preamble
-at ss may be wrong even when the frame is right).
-CPU: rx_deser_tb about 2.1 to 2.4 CPU-min a corner; reframe_tb about 4.5 CPU-min a
-corner (over the ~2 min aim; 90 ns of a 1200-device lane with 20 ps maximum step;
-cutting it means fewer bursts).
+Run on this netlist: rx_deser_tb at tt, ss and ff (all budgets met),
+rx_deser_narrow_tb at tt, ss and ff (the 46 ps runt at ss missed), reframe_tb at
+tt (all checks met). Not run with it: reframe_tb at ss and ff (at ss the first
+lane's run failed upstream, see above); mismatch samples; the block inside the
+slice or the lane; a stopped strobe with rst_b high for longer than the benches
+(rclk's master is kept static for that case; the output latches and the other
+flops hold dynamically and are cleared by the next re-frame).

@@ -128,3 +128,64 @@ buffers; they are margins over zero, the crossing at vdd/2.
   dq_o transitions (dqs_ph01_offset_ps, dqs_ph10_offset_ps); the rise phases
   read 0.5 (00), 0 (01) and 1 (10) UI.
 - L5 and A1 (device count): 299 MOS, from 680.
+
+## Results
+
+Schematic, this block as committed,
+`python3 benches/sim.py benches/tx_ser_tb.sp --corner C`, tx_drv loads:
+
+| figure | tt | ss | ff | budget |
+|---|---|---|---|---|
+| tx_ser_bit_errors (89 bits) | 0 | 0 | 0 | 0 |
+| dq_jitter_pk_ps | 3.12 | **6.09** | 2.42 | <= 10: met |
+| dqs_mid_bit_err_ps | 0.20 | 0.19 | 0.18 | <= 15: met |
+| dqs_cross_skew_ps | 1.71 | 0.67 | 1.02 | <= 5: met |
+| tx_ser_power_mw | 0.76 | 0.71 | 0.81 | <= 4: met (the first lane: 1.82) |
+| tx_ser_flop_hold_ps / _setup_ps | 37.6 / 670.8 | 58.3 / **497.9** | **23.7** / 810.4 | > 0 |
+| tx_ser_lockup_hold_ps / _setup_ps | 37.8 / 1135.9 | 73.2 / 1104.7 | **18.2** / 1162.7 | > 0 |
+| tx_ser_mux_hold_ps / _setup_ps | 46.2 / 511.5 | 45.4 / **483.2** | **44.4** / 531.9 | > 0 |
+| tx_ser_latency_ps (wclk rising to d0 on dq_o) | 4216 | 4195 | 4238 | fixed |
+| dqs_ph01_offset_ps / dqs_ph10_offset_ps | 0.53 / 0.61 | 3.94 / 4.08 | 1.38 / 1.30 | ~0 |
+| rise phase 00 / 01 / 10 (UI) | 0.499 / -0.002 / 0.998 | 0.500 / -0.006 / 0.993 | 0.499 / 0.000 / 1.002 | 0.5 / 0 / 1 |
+| dqs_ph11 dqs_o max / dqs_ob min (V) | 0.002 / 1.799 | 0.002 / 1.709 | 0.003 / 1.889 | low / high |
+| cin_ck0 / ck90 / ck180 / ck270 (fF) | 11.10 / 11.07 / 11.01 / 11.07 | 11.16 / 12.86 / 12.12 / 12.86 | 11.20 / 9.63 / 10.26 / 9.63 | equal |
+| ck90 / ck180 spacing error at the pins (ps) | 0.91 / 0.33 | 3.98 / 2.03 | -1.11 / -0.80 | |
+| cin_d0_ff | 0.57 | 0.62 | 0.51 | |
+| wclk_period_ps | 10001.3 | 10002.5 | 10000.9 | 10000 |
+| ngspice CPU, user s (the block 299 MOS, three tx_drv 735) | 565 | 530 | 612 | |
+
+The ss jitter is mostly the pin balance: the MIM capacitors sit 1.0 fF (ck180)
+and 1.7 fF (ck90) above ck0's gates at ss, which puts ck180 2 ps late at the
+pin; at tt the pins match within 0.1 fF.
+
+## Failures met on the way (what, cause, fix)
+
+The first lane's notes 1 to 9 are in `doc/design-notes.md` under tx_ser;
+these came with the lean flops.
+
+10. 680 MOS against a write run of 900 MOS. Fix: word latches and 8:1
+    selects, C2MOS flops on shared clocks, fewer legs, MIM balance (299).
+11. "source stepping failed" at the operating point (tt once, ff with a
+    `.nodeset`), the transient op then converging: six C2MOS slave outputs
+    float at t = 0. Fix in the bench: source stepping off, so ngspice goes
+    from Newton to its transient op.
+12. Pin balance by MIM, first sizes: ck180 1.9 ps late at tt, dq_o jitter
+    4.1 ps (6.8 at ss). Resized; a MIM follows the capacitor corner and a gate
+    does not, so the balance is exact at tt only.
+13. dqs_o/dqs_ob skew 2.6 ps at tt: the mux output fell 2.5 ps late into
+    tx_drv. Output n 1.70 to 1.76 um (1.7 ps).
+14. Lockup hold 2.3 ps at ff: the odd flop's slave pulled ro up as ckl_b shut
+    the lockup. Shutting the lockup on c0n instead gave 29 ps of hold but
+    opened it before the ck0 line had let go of the odd bit (mux hold -9 ps
+    at tt and ff). Fix: lockup on ckl_b, the slave's data pair at l = 0.5 um
+    (18 ps at ff, mux hold 44 ps).
+
+## What was run and what was not
+
+Run: tx_ser_tb at tt, ss and ff on this netlist (figures above). Not run:
+mismatch samples; temperatures other than the corners'; a second reset in
+one run (the latency and the reset-length rule are stated from one release
+and from the design); supply noise (ideal supplies); the block in the lane
+(the lane's write run, its CPU and its MOS count belong to the lane). The
+ss and ff rows are from runs with source stepping off; the tt row from the
+run before that change (same netlist, source stepping succeeded there).
