@@ -152,7 +152,7 @@ Schematic, this block as committed,
 | ck90 / ck180 spacing error at the pins (ps) | 0.91 / 0.33 | 3.98 / 2.03 | -1.11 / -0.80 | |
 | cin_d0_ff | 0.57 | 0.62 | 0.51 | |
 | wclk_period_ps | 10001.3 | 10002.5 | 10000.9 | 10000 |
-| ngspice CPU, user s (the block 299 MOS, three tx_drv 735) | 565 | 530 | 612 | |
+| ngspice CPU, user s (the block 299 MOS, three tx_drv 735) | 565 | 487 | 561 | |
 
 The ss jitter is mostly the pin balance: the MIM capacitors sit 1.0 fF (ck180)
 and 1.7 fF (ck90) above ck0's gates at ss, which puts ck180 2 ps late at the
