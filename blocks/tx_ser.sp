@@ -128,12 +128,12 @@ XC270 ck270 vss sky130_fd_pr__cap_mim_m3_1 w=1.79 l=1.79 $ as XC90
 * ================= reset and /8 divider =================
 * Synchronise the rst_b release (two flops on ck0)
 XRI rst_b rclr vdd vss tx_ser_inv $ static, minimum
-* first flop takes 1: its master pulls low while ck0 is low, held 1 by rst_b low
+* Take 1 in the first flop: its master pulls low while ck0 is low; rst_b low holds it at 1
 XY1N m1 ckl_b y1n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master, minimum
 XY1R y1n rst_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cuts it in reset
 XY1P m1 rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master to 1 in reset
 XY1S m1 ckl ckl_b sy1 vdd vss tx_ser_cinv
-* second flop: its slave is cleared at once
+* Clear the second flop's slave at once
 XY2M sy1 ckl_b ckl m2 vdd vss tx_ser_cinv
 XY2PA p2 m2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave, as tx_ser_cinv
 XY2PR p3 rclr p2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ cuts the pull-up in reset

@@ -152,7 +152,7 @@ Schematic, this block as committed,
 | ck90 / ck180 spacing error at the pins (ps) | 0.91 / 0.33 | 3.98 / 2.03 | -1.11 / -0.80 | |
 | cin_d0_ff | 0.57 | 0.62 | 0.51 | |
 | wclk_period_ps | 10001.3 | 10002.5 | 10000.9 | 10000 |
-| ngspice CPU, user s (the block 299 MOS, three tx_drv 735) | 565 | 487 | 561 | |
+| ngspice CPU, user s (the block 299 MOS, three tx_drv 735) | 568 | 487 | 561 | |
 
 The ss jitter is mostly the pin balance: the MIM capacitors sit 1.0 fF (ck180)
 and 1.7 fF (ck90) above ck0's gates at ss, which puts ck180 2 ps late at the
@@ -186,6 +186,5 @@ Run: tx_ser_tb at tt, ss and ff on this netlist (figures above). Not run:
 mismatch samples; temperatures other than the corners'; a second reset in
 one run (the latency and the reset-length rule are stated from one release
 and from the design); supply noise (ideal supplies); the block in the lane
-(the lane's write run, its CPU and its MOS count belong to the lane). The
-ss and ff rows are from runs with source stepping off; the tt row from the
-run before that change (same netlist, source stepping succeeded there).
+(the lane's write run, its CPU and its MOS count belong to the lane). All
+three columns come from the committed bench, with source stepping off.
