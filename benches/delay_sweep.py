@@ -204,9 +204,9 @@ def long_figures(w, vdd):
     # Take the added duty as the change in the two slicers' spacing
     f["dcd_ps"] = ((ob[1] - pf[1]) - (er[1] - pr[1])) * 1e12
     f["dcd_first_ps"] = ((ob[0] - pf[0]) - (er[0] - pr[0])) * 1e12
+    # Pair the n-th edges: the line may hold more than one strobe cycle
     ir = [md.nth_edge(t, w["dqs"], h, "rise", 2), md.nth_edge(t, w["dqsb"], h, "rise", 2)]
-    orr = [md.nth_edge(t, w["dqs_d"], h, "rise", 1, after=ir[0]),
-           md.nth_edge(t, w["dqs_db"], h, "rise", 1, after=ir[1])]
+    orr = [md.nth_edge(t, w["dqs_d"], h, "rise", 2), md.nth_edge(t, w["dqs_db"], h, "rise", 2)]
     f["line_dcd_ps"] = ((orr[1] - ir[1]) - (orr[0] - ir[0])) * 1e12
     # Read the levels over the second cycle, after the start-up
     m = (t >= er[0]) & (t <= t[-1])

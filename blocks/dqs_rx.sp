@@ -1,46 +1,35 @@
-* dqs_rx: differential DQS receiver for CONDAX (SKY130, 1.8 V).
-* dqs = (dqs_t > dqs_c) while en is high, dqsb its complement; en low holds
-* dqs low and dqsb high (the amplifier's bias is off, and the two CMOS-level
-* nodes x and y are forced), so an undriven pair (both legs at VDDQ, 0 V
-* differential) makes no edge.
-* Topology: nfet pair (POD inputs, common mode ~1.35 V) with pfet diode
-* loads; two mirror-image pfet/nfet mirror converters give x (high when
-* dqs_t > dqs_c) and y (high when dqs_c > dqs_t) at CMOS levels; two equal
-* inverter pairs drive dqs and dqsb. dqs rising and dqsb rising are made by
-* mirror-image circuits, so their spacing follows the input crossings.
-* Bias: a res_high_po reference switched by en, mirrored into the tail.
-* Sizes cite doc/sizing-tables.md (tt rows) and benches/dqs_rx_tb.sp.
+* DQS receiver
 .subckt dqs_rx dqs_t dqs_c en dqs dqsb vdd vss
-* ---- en buffer (static control)
+* Buffer en
 XMenp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter, 2:1 p/n; en is static
 XMenn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nfet
-* ---- bias: ~40 uA reference, on only while en is high
+* Bias 40 uA while en is high
 XMbsw rb en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch: drop < 20 mV at 40 uA (pfet 0.15 table, far below gm/ID=5 density)
 XRb rb nb vss sky130_fd_pr__res_high_po w=0.35 l=22 $ ~24 kohm: (1.8 V - 0.82 V Vgs) / 40 uA
 XMnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference diode, L 0.3 like the tail; 40 uA at gm/ID~10 (11.2 uA/um) ~ 3.6 um
 XMnbo nb en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls the mirror gate to vss while en is low: tail off, no current
-* ---- stage 1: nfet pair, pfet diode loads
+* Amplify with an nfet pair
 XMt tail nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ tail 5x reference = 200 uA; gm/ID~10 keeps Vdsat < 0.3 V under the pair's 0.45 V source
 XM1 o1 dqs_t tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 100 uA at gm/ID~10 (18.7 uA/um) ~ 5.4 um: gm 1 mS, switches fully by ~0.2 V differential
 XM2 o1b dqs_c tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to XM1
 XP1 o1 o1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode load, 100 uA at gm/ID~5 (18.1 uA/um) ~ 5.5 um, made smaller for gain ~2.5
 XP2 o1b o1b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XP1
-* ---- stage 2, dqs side: x = high when dqs_t > dqs_c (o1 low)
+* Convert to x, high when dqs_t > dqs_c
 XP3 x o1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror of XP1: sources up to 200 uA into x
 XP4 n4 o1b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror of XP2 into the nfet mirror
 XN4 n4 n4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode, 100-200 uA at gm/ID~5 (71.8 uA/um) ~ 2 um
 XN3 x n4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 mirror of XN4, no static offset (a 1.4:1 ratio cured full-swing duty but gave -33 ps at 150 mV: doc/notes/dqs.md)
-* ---- stage 2, dqsb side: mirror image, y = high when dqs_c > dqs_t
+* Convert to y, the mirror image
 XP5 y o1b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XP3
 XP6 n6 o1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XP4
 XN6 n6 n6 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XN4
 XN5 y n6 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XN3
-* ---- en gating of x and y (each node carries one on-able and one dummy device)
+* Gate x and y by en
 XNg x en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds x low while en is low, 10x the off-state leakage of XP3
 XPgd x vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always-off dummy: gives x the pfet junction that y has
 XPg y en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds y high while en is low
 XNgd y vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always-off dummy: gives y the nfet junction that x has
-* ---- output inverters, equal on both sides
+* Drive dqs and dqsb
 XPx1 xi x vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 3.2:1 p/n puts the trip point at x's slow falling edge: duty within +-5 ps at 0.07-0.9 V input, tt/ss/ff (1.2 gave +41 to +74 ps, 4.2 gave -8 to -17)
 XNx1 xi x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first inverter nfet
 XPx2 dqs xi vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives dqs_dly's input (~6 fF) plus wire, fan-out ~3

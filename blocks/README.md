@@ -22,7 +22,7 @@ All supplies are 1.8 V nominal (1.71 to 1.89 V); `vdd` is the core supply,
 | `slicer` | inp inn clk q qb vdd vss | StrongARM latch, nfet input pair, NAND SR latch: on clk rising, q = (inp > inn); q and qb hold until the next rising edge. |
 | `vref_dac` | code_e0 .. code_e5 code_o0 .. code_o5 vref_e vref_o vmid vddq vss | one res_high_po ladder, tap k = (0.472 + 0.007063 k) VDDQ (code 4 = 0.5003 VDDQ, code 39 = 0.7475 VDDQ), a 64:1 transmission-gate tree for each phase, cap_mim_m3_1 on each output; vmid = VDDQ/2 from a matched divider. |
 | `dqs_rx` | dqs_t dqs_c en dqs dqsb vdd vss | differential receiver: dqs = (dqs_t > dqs_c) while en is high; en low holds dqs low and dqsb high. |
-| `dqs_dly` | dqs dqsb code0 .. code6 dqs_d dqs_db vdd vss | 7-bit delay: code6..code3 coarse tap of 16 cells, code2..code0 fine (switched MOS loads); monotonic. |
+| `dqs_dly` | dqs dqsb code0 .. code6 dqs_d dqs_db vdd vss | 7-bit delay: code6..code3 coarse tap of 16 cells, code2..code0 fine (binary switched MOS loads); monotonic. dqs_d and dqs_db each drive up to 200 fF (one slicer's clock, rx_deser, 100 um of wire) with full swing. Change the code only while dqs_rx.en is low. |
 | `rx_deser` | qe qo dqs_d dqs_db rst_b q0 .. q7 rclk vdd vss | qe is the even slicer (clocked by dqs_d rising), qo the odd one (clocked by dqs_db rising); each shifts into a 4-bit register; rclk = dqs_d/4 (200 MHz); q0 is the oldest even bit, q1 the oldest odd bit, .. q7 the newest odd bit, valid at rclk rising. rst_b low holds the divider; the first dqs_d rising edge after rst_b rises starts a frame. |
 
 The slice's top, `condax_slice.sp`, wires one DQ, the DQS pair and ZQ with

@@ -246,6 +246,38 @@ Load pfets 6 or 8 um instead of 4 (a smaller diode drop, for a higher common
 mode) made the duty worse at 1.35 V (8.0 and 12.7 ps at 0.9 V) and were
 not kept; with 4 um, 150 mV at a 1.6 V common mode passes at every corner.
 
+Second cut of the line (after the first lane's review, L3, L5, A2, A6):
+
+5. The output could not drive its load (L3). Cause: a 1 / 2 um output
+   inverter sized for 15 fF drove 64 to 121 fF of slicer clock, the
+   deserialiser and 20 fF of wire; at ss dqs_d reached 1.17 V of 1.71 V.
+   Fix: a three-stage clock buffer after the fine stage (last stage
+   10 / 24 um) sized for 200 fF, with one light gate on node f.
+6. Eight fine units exceeded a coarse cell (L3). First try of the second cut,
+   fine driver equal to a chain inverter: f 10.8 ps against C 60 ps at tt.
+   Fix: the fine driver at 1.8 chain inverters; f is then about C / 7.7 and
+   every tap boundary steps forward at tt, ss and ff (notes/delay.md).
+7. The line held 514 MOS (L5). Fix: no dummy in the chain cell's middle node
+   (the two paths see the same edge types, so the rise-to-rise spacing does
+   not need the cell's two edges equal), one inverter level in the tap tree
+   instead of three, binary fine loads instead of seven unit copies: 386 MOS
+   with both buffers.
+8. Each code's operating point went through dynamic gmin stepping at ff
+   (1,600 Newton iterations, 13 CPU-s a code): the slicers' and the
+   deserialiser's latches have two states. Fix: the delay bench holds every
+   node that no code bit moves at its code-0 operating point by `.ic`; a code
+   then takes about 30 iterations, and code 9 moved by 0.1 ps.
+9. A 20 ps largest time step read the 2.7 ps boundary step of codes 7 and 8
+   at ff as 6.9 ps (reference: 1 ps and reltol 1e-4). Fix: 10 ps, which read
+   2.97 ps.
+10. The delay bench misses its CPU budget, 150 CPU-s a corner. Attempts:
+    (a) KLU: a 1.2 ns run from 9.5 to 6.2 CPU-s, delays equal; (b) bypass:
+    under 15% on the load time, not kept; (c) the `.ic` hold of item 8: the
+    operating point from 1,600 to 30 iterations at ff. Cause of what is left:
+    about 1,000 MOS and 5,400 equations cost about 8 ms a Newton iteration,
+    and a code needs its whole simulated delay (0.6 to 2.3 ns) at four or
+    five iterations a point. Figures in doc/notes/delay.md.
+
 ## rx_deser (from doc/notes/rx_deser.md)
 
 - First reframe run stopped at t = 0 with "timestep too small" (trouble reported on the
