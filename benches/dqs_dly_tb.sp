@@ -55,7 +55,7 @@ cldb dqs_db vss 200f
 * ---- control
 .control
 set num_threads=1
-save dqs dqsb dqs_d dqs_db
+save dqs dqsb dqs_d dqs_db vdd
 foreach code 0 127
   if $code eq 127
     foreach k 0 1 2 3 4 5 6

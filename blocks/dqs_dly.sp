@@ -102,10 +102,10 @@ Xu2 f c2 c2b vdd vss dqs_dly_fu w=1.68 $ code2: four units
 * Buffer the clock for 200 fF
 XB1P g1 f vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ light fixed load on f, a chain inverter
 XB1N g1 f vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2:1 p/n
-XB2P g2 g1 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ fan-out 4 from the first stage
-XB2N g2 g1 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 2:1 p/n
-XB3P out g2 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 200 fF with 20 to 80% edges <= 80 ps at ss; rise 69 ps at tt with 16 um
-XB3N out g2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ p/n 2.4: the pfet edge is the slower one
+XB2P g2 g1 vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ fan-out 5 from the first stage
+XB2N g2 g1 vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 2:1 p/n; its fall makes the output's rise
+XB3P out g2 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 200 fF with 20 to 80% edges <= 80 ps at ss (24 um gave 85 ps, dqs_dly_tb)
+XB3N out g2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ p/n 3: the pfet edge is the slower one
 .ends dqs_dly_path
 
 * Complement the code

@@ -63,23 +63,64 @@ design committed with these notes.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| range_ps | 949.4 | running | running | at least 650 (about 700 to 800 at ff) |
-| step_ps (code) | 8.86 (81) | | | at most 15 |
-| nonmonotonic_steps | 0 | | | 0 |
-| step_min_ps (code) | 3.51 (64) | | | above 0 |
-| cell_ps C / unit_ps f | 59.66 / 7.79 | | | 7 f < C |
-| cell_minus_7unit_ps, smallest / largest | 3.51 / 6.08 | | | 0 to 15 |
-| insertion_ps / line_insertion_ps | 795.9 / 584.8 | | | |
-| edge_ps (slowest 20 to 80%) | 50.0 | | | at most 80 at ss |
-| load_ff | 119.6 | | | sized for 200 |
-| swing_frac | 1.044 | | | full swing |
-| dcd_ps (second edges) / first edges | -0.29 / -17.4 | | | at most 5 |
-| line_dcd_ps, code 0 | -0.31 | | | at most 5 |
-| cpu_s | 1134 | | | 150 |
+| range_ps | 949.4 | 1226 | 762.8 | at least 650 (about 700 to 800 at ff) |
+| step_ps (code) | 8.86 (81) | 11.28 (90) | 7.44 (1) | at most 15 |
+| nonmonotonic_steps | 0 | 0 | 0 | 0 |
+| step_min_ps (code) | 3.51 (64) | 4.64 (64) | 2.29 (64) | above 0 |
+| cell_ps C / unit_ps f | 59.66 / 7.79 | 77.06 / 10.01 | 47.93 / 6.23 | 7 f < C |
+| cell_minus_7unit_ps, smallest / largest | 3.51 / 6.08 | 4.64 / 7.75 | 2.29 / 5.45 | 0 to 15 |
+| fine steps, smallest / largest | 6.80 / 8.87 | 8.64 / 11.28 | 5.31 / 7.44 | |
+| insertion_ps / line_insertion_ps | 795.9 / 584.8 | 1063 / 801.8 | 606.4 / 435.7 | |
+| edge_ps (slowest 20 to 80%) | 50.0 | 61.1 | 41.1 | at most 80 at ss |
+| edge rise / fall on dqs_d_e, code 0 | 50.0 / 44.2 | 60.7 / 57.3 | 40.9 / 32.4 | |
+| load_ff | 119.6 | 125.3 | 115.0 | sized for 200 |
+| swing_frac | 1.044 | 1.043 | 1.039 | full swing |
+| dcd_ps (second edges) | -0.29 | -0.43 | -0.62 | at most 5 |
+| dcd_first_ps, code 0 (first edge after the preamble) | -17.4 | -29.7 | -15.4 | |
+| line_dcd_ps | -0.31 (code 0) | -0.43 | -0.57 | at most 5 |
+| cpu_s | 1134 | 1239 | 1093 | 150: missed |
+| wall_s | 1609 | 1785 | 1737 | |
 
 The tt run paired the line's duty at code 127 wrongly (the line then holds more
 than one strobe cycle, and it printed the first-edge figure, -17.0 ps); the
-bench now pairs the n-th input edge with the n-th output edge.
+bench now pairs the n-th input edge with the n-th output edge, and the ss and ff
+runs were made with it. The tt run was not repeated; its other figures do not
+depend on that pairing.
+
+swing_frac is above 1 because dqs_d_e overshoots both rails a little behind its
+10 ohm wire. The load behind the wire is 115 to 125 fF measured by charge over a
+whole edge; the 121 fF of slicer clock in the budget is the small-signal figure
+with clk low, so the large-signal load is smaller than the 156 fF budgeted.
+dcd_first is the first rising edge after the static preamble: the receiver's
+off side has recovered fully and that edge comes late (the first lane saw
+-72 ps at tt); the deserialiser's framing allows for it.
+
+Fine steps fall from the first unit of a tap to the seventh (at tt 8.8 to
+6.8 ps): each added load slows node f a little less. The smallest tap boundary
+is at code 64 (the code6 half of the tree) at every corner.
+
+Delay at each tap's first code and at code 127 (pad crossing to the even
+slicer's clock, the same runs):
+
+| code | tt delay ps | ss delay ps | ff delay ps |
+|---|---|---|---|
+| 0 | 795.9 | 1063.3 | 606.4 |
+| 8 | 855.7 | 1140.7 | 654.2 |
+| 16 | 915.3 | 1217.6 | 702.0 |
+| 24 | 974.9 | 1294.8 | 750.6 |
+| 32 | 1035.5 | 1372.6 | 799.9 |
+| 40 | 1095.0 | 1449.8 | 847.6 |
+| 48 | 1154.7 | 1526.7 | 895.4 |
+| 56 | 1214.3 | 1603.8 | 943.4 |
+| 64 | 1272.4 | 1678.5 | 989.1 |
+| 72 | 1332.2 | 1755.9 | 1037.0 |
+| 80 | 1391.6 | 1832.8 | 1085.5 |
+| 88 | 1451.4 | 1910.0 | 1133.5 |
+| 96 | 1511.9 | 1987.6 | 1180.9 |
+| 104 | 1571.7 | 2064.8 | 1228.4 |
+| 112 | 1630.7 | 2141.8 | 1276.9 |
+| 120 | 1690.8 | 2219.2 | 1325.4 |
+| 127 | 1745.3 | 2289.2 | 1369.2 |
 
 Fine steps at tt fall from 8.8 ps (the first unit of a tap) to 6.8 ps (the
 seventh): each added load slows node f a little less. Tap boundaries at tt
@@ -96,7 +137,7 @@ are 3.5 to 6.1 ps.
 
 ## Cost
 
-The budget is 150 CPU-s a corner, and the bench misses it: 1134 CPU-s at tt (the machine shared with seven other workers, load 9 to 12 on 8 cores).
+The budget is 150 CPU-s a corner, and the bench misses it: 1134, 1239 and 1093 CPU-s at tt, ss and ff (a machine shared with other runs, load 9 to 14 on 8 cores).
 
 Where it goes: the circuit holds about 1,000 MOS (rx_deser 510, the line 386,
 the slicers 58, the receiver 30), about 5,400 equations with the kit's body

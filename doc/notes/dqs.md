@@ -72,7 +72,7 @@ keep the input's half-cycle spacing. Each path, from input to output:
 | tap tree | 30 transmission gates (0.84 / 0.84 um): code3, code4, then an inverter on each of the four nodes, code5, code6 | every code passes the same stages |
 | fine driver | one inverter (1.51 / 3.02 um) onto node f | its strength against the loads sets the unit |
 | fine loads | code0, code1, code2 switch 1, 2 and 4 units: a transmission gate onto an nfet and a pfet gate (0.42, 0.84, 1.68 um wide, L 0.18) | fine unit f, complementary so both edges see the same load |
-| clock buffer | three inverters: 0.84 / 1.68, 3.5 / 7, 10 / 24 um | drives 200 fF with full swing; f sees one light, fixed gate |
+| clock buffer | three inverters: 0.84 / 1.68, 4.5 / 9, 10 / 30 um | drives 200 fF with full swing; f sees one light, fixed gate |
 
 delay(code) = insertion + (code >> 3) C + (code & 7) f, with 7 f < C and
 C - 7 f at most 15 ps: every tap boundary steps forward.
@@ -84,10 +84,11 @@ Sizing, in the order it was done (delay bench runs on a few codes, tt, ss, ff):
 | 1 | chain cell without the first lane's middle dummy; fine driver as a chain inverter; a two-stage buffer (1 / 2 then 6 / 12 um) | tt: C 60 ps, f 10.8 ps (7 f = 76 > C, backwards at every boundary); the last stage 98 ps slow, edge 69 ps at tt |
 | 2 | fine driver 1.5 chain inverters, three-stage buffer (last 8 / 16 um) | tt: f 8.4, C - 7 f 1.1 to 1.7 ps, too thin; rise 69 ps at tt |
 | 3 | fine driver 1.7, last buffer stage 10 / 24 um | ss: edges 62.6 / 58.9 ps, C - 7 f 4.2 to 5.3 ps; ff: 3.0 to 6.9 ps (20 ps time step, which reads such a step up to 4 ps high) |
-| 4 (kept) | fine driver 1.8 | ff (10 ps time step): C - 7 f 2.3 to 4.0 ps on codes 7/8 and 63/64; the figures below |
+| 4 | fine driver 1.8 | ff (10 ps time step): C - 7 f 2.3 to 4.0 ps on codes 7/8 and 63/64; the whole sweeps at tt and ff below |
+| 5 (kept) | last buffer stage 10 / 30 um, middle 4.5 / 9 um | into 200 fF at ss the 24 um stage rose in 85.3 ps (dqs_dly_tb); now 70.8 ps rise, 75.9 ps fall |
 
-Ratio p/n 2.4 in the last stage: with 2:1 the rising edge was the slower one
-(69 against 53 ps at tt).
+Ratio p/n 3 in the last stage: with 2:1 the rising edge was the slower one
+(69 against 53 ps at tt), and with 2.4 it still was into 200 fF at ss.
 
 The code must change only while dqs_rx.en is low (R6): with the strobe static
 every tap sits at the same level, so a tap change makes no edge. Let the code
@@ -95,14 +96,40 @@ inverters settle about 100 ps before en rises.
 
 ### dqs_dly figures (schematic, the delay bench, real loads)
 
-DLY_TABLE
+From `signoff sim signoff/condax.toml delay --corner C` (doc/notes/delay.md has
+every figure and the delay at each tap). The tt and ff sweeps ran with the
+buffer of step 4 (last stage 10 / 24 um); the ss sweep with the kept buffer
+(step 5). The buffer sits after node f, so it moves the insertion and the
+edges, not the steps (see doc/notes/delay.md).
+
+| figure | tt | ss | ff | budget |
+|---|---|---|---|---|
+| range, pad to slicer clock, ps | 949.4 | 1226 | 762.8 | at least 650 at ff, about 700 to 800 |
+| largest step, ps | 8.86 | 11.28 | 7.44 | at most 15 at ss |
+| backward steps | 0 | 0 | 0 | 0 at every corner |
+| coarse cell C / fine unit f, ps | 59.66 / 7.79 | 77.06 / 10.01 | 47.93 / 6.23 | 7 f < C |
+| C - 7 f at the tap boundaries, ps | 3.51 to 6.08 | 4.64 to 7.75 | 2.29 to 5.45 | 0 to 15 |
+| slicer clock 20 to 80% edge, slowest, ps | 50.0 | 61.1 | 41.1 | at most 80 at ss |
+| load behind the wire, fF | 119.6 | 125.3 | 115.0 | buffer sized for 200 |
+| swing over vdd | 1.044 | 1.043 | 1.039 | full swing |
+| duty added by the line (dqs_d against dqs_db rising), ps | -0.31 | -0.43 | -0.57 | at most 5 |
+| duty added by receiver and line, ps | -0.29 | -0.43 | -0.62 | |
+| line insertion (dqs to dqs_d, code 0), ps | 584.8 | 801.8 | 435.7 | |
 
 ### dqs_dly into 200 fF (schematic, `benches/dqs_dly_tb.sp`)
 
 The buffer is sized for 200 fF; the delay bench's real load is printed as
 `load_ff`. This bench puts 200 fF on each output and runs codes 0 and 127.
 
-TB_TABLE
+| figure | ss, code 0 | ss, code 127 | budget |
+|---|---|---|---|
+| 20 to 80% rise, ps | 70.8 | 70.7 | at most 80 |
+| 20 to 80% fall, ps | 75.9 | 76.0 | at most 80 |
+| swing, V (vdd 1.71) | 1.773 | 1.774 | full swing |
+| duty added by the line (dqs_d against dqs_db rising), ps | -0.05 | -0.04 | at most 5 |
+
+With the previous last stage (10 / 24 um, middle 3.5 / 7) the same bench gave
+85.3 ps rise and 76.1 ps fall at ss: the 80 ps budget was missed on the rise.
 
 
 ## Failures met, causes and fixes
@@ -136,6 +163,9 @@ TB_TABLE
    reads centre at ~1.35 V, where it passes; wider load pfets (a smaller
    drop) would widen the range. Not fixed.
 
+Items 5 to 10, the second cut of the line, are in doc/design-notes.md under this
+block's heading.
+
 Receiver variants (scratch decks, not kept; 40 ohm / 200 fF legs, 8 fF
 load; dcd = half the high-low difference of dqs, ps):
 
@@ -154,24 +184,23 @@ not kept; with 4 um, 150 mV at a 1.6 V common mode passes at every corner.
 
 ## What was run and what was not
 
-Run (schematic, this design session):
-- `benches/dqs_rx_tb.sp` at tt, ss and ff (about 15 CPU-s a corner).
-- `benches/dqs_dly_tb.sp` (all 128 codes, static code per run, strobe from
-  dqs_rx at 800 MHz) at tt, ss and ff.
-- Scratch decks (not kept): receiver variants above; en wake-up; time-step
-  comparison (2, 5, 10, 20 ps) on codes 0, 1, 7, 8, 9.
+Run on the second cut of the line (schematic):
+- The delay bench, all 128 codes, at tt, ss and ff (doc/notes/delay.md has the
+  runs, their figures and their cost).
+- `benches/dqs_dly_tb.sp` (200 fF on each output, codes 0 and 127) at ss.
+- `benches/reframe_tb.sp` with `benches/reframe_check.py` at ss and tt.
+- Scratch runs while sizing (a few codes each, not kept): the steps in the
+  sizing table above, the solver settings in doc/notes/delay.md.
 
-Not run: mismatch samples (receiver offset, path mismatch between dqs_d
-and dqs_db), supply noise, the real rx_deser and slicer loads (15 fF
-capacitors stand for them), estimated wire loads, the R6 bench stepping the
-code with the strobe running gated and ungated, layout. The receiver bench
-loads dqs_rx with dqs_dly's input inverter only; the delay bench drives the
-real line from the real receiver.
+Run on the first cut only, not again on the second: `benches/dqs_rx_tb.sp`
+(the receiver did not change; its load, the line's first inverter, did not
+either).
 
-Review findings these figures answer: R4 (the ps-per-code table at each
-corner for the delay-scale step: cell 67.5 ps tt, 87.2 ps ss), R6 (en low
-with both legs at VDDQ and with the strobe running: zero edges, dqs within
-0.003 mV of ground; the code path itself is untested while running), R7
-(range 1074 ps tt, 861.8 ps ff, over 625 ps; insertion 476 ps tt), R8
-(duty: receiver 3.4 ps, line 3.1 ps at tt, rise-to-rise).
+Not run: mismatch samples (receiver offset, the two paths' mismatch),
+supply noise, the R6 bench stepping the code with the strobe running (the
+re-frame bench's burst A does it at two steps), layout.
 
+Review findings these figures answer: L3 (buffer, edges and full swing at
+ss; C - 7 f at every corner), L5 and A1 (386 MOS in the line), A2 (the delay
+bench by alter, its CPU seconds printed and missed), A6 (the load printed),
+R7 (range over 625 ps at every corner).
