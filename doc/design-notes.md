@@ -251,8 +251,10 @@ Second cut of the line (after the first lane's review, L3, L5, A2, A6):
 5. The output could not drive its load (L3). Cause: a 1 / 2 um output
    inverter sized for 15 fF drove 64 to 121 fF of slicer clock, the
    deserialiser and 20 fF of wire; at ss dqs_d reached 1.17 V of 1.71 V.
-   Fix: a three-stage clock buffer after the fine stage (last stage
-   10 / 24 um) sized for 200 fF, with one light gate on node f.
+   Fix: a three-stage clock buffer after the fine stage sized for 200 fF,
+   with one light gate on node f. Its first last stage (10 / 24 um) rose in
+   85.3 ps into 200 fF at ss (dqs_dly_tb), against 80; at 10 / 30 um with a
+   4.5 / 9 um middle stage it rises in 70.8 ps and falls in 75.9 ps.
 6. Eight fine units exceeded a coarse cell (L3). First try of the second cut,
    fine driver equal to a chain inverter: f 10.8 ps against C 60 ps at tt.
    Fix: the fine driver at 1.8 chain inverters; f is then about C / 7.7 and

@@ -58,28 +58,33 @@ the even slicer's clock (dqs_d_e) at half vdd, first rising.
 
 ## Figures
 
-From the schematic, `signoff sim signoff/condax.toml delay --corner C` on the
-design committed with these notes.
+From the schematic, `signoff sim signoff/condax.toml delay --corner C`. The
+kept line (last buffer stage 10 / 30 um) ran at ss; tt and ff ran with the
+buffer before it (last stage 10 / 24 um, middle 3.5 / 7 um), and the ss column
+of that build is given beside for comparison. The buffer change moved the
+smallest tap boundary at ss from 4.64 to 3.72 ps (the first stage now drives a
+larger gate, which node f sees through its Miller capacitance); tt and ff were
+not rerun on the kept line.
 
-| figure | tt | ss | ff | limit |
-|---|---|---|---|---|
-| range_ps | 949.4 | 1226 | 762.8 | at least 650 (about 700 to 800 at ff) |
-| step_ps (code) | 8.86 (81) | 11.28 (90) | 7.44 (1) | at most 15 |
-| nonmonotonic_steps | 0 | 0 | 0 | 0 |
-| step_min_ps (code) | 3.51 (64) | 4.64 (64) | 2.29 (64) | above 0 |
-| cell_ps C / unit_ps f | 59.66 / 7.79 | 77.06 / 10.01 | 47.93 / 6.23 | 7 f < C |
-| cell_minus_7unit_ps, smallest / largest | 3.51 / 6.08 | 4.64 / 7.75 | 2.29 / 5.45 | 0 to 15 |
-| fine steps, smallest / largest | 6.80 / 8.87 | 8.64 / 11.28 | 5.31 / 7.44 | |
-| insertion_ps / line_insertion_ps | 795.9 / 584.8 | 1063 / 801.8 | 606.4 / 435.7 | |
-| edge_ps (slowest 20 to 80%) | 50.0 | 61.1 | 41.1 | at most 80 at ss |
-| edge rise / fall on dqs_d_e, code 0 | 50.0 / 44.2 | 60.7 / 57.3 | 40.9 / 32.4 | |
-| load_ff | 119.6 | 125.3 | 115.0 | sized for 200 |
-| swing_frac | 1.044 | 1.043 | 1.039 | full swing |
-| dcd_ps (second edges) | -0.29 | -0.43 | -0.62 | at most 5 |
-| dcd_first_ps, code 0 (first edge after the preamble) | -17.4 | -29.7 | -15.4 | |
-| line_dcd_ps | -0.31 (code 0) | -0.43 | -0.57 | at most 5 |
-| cpu_s | 1134 | 1239 | 1093 | 150: missed |
-| wall_s | 1609 | 1785 | 1737 | |
+| figure | tt (24 um) | ss (kept, 30 um) | ss (24 um) | ff (24 um) | limit |
+|---|---|---|---|---|---|
+| range_ps | 949.4 | 1227 | 1226 | 762.8 | at least 650 (about 700 to 800 at ff) |
+| step_ps (code) | 8.86 (81) | 11.37 (2) | 11.28 (90) | 7.44 (1) | at most 15 |
+| nonmonotonic_steps | 0 | 0 | 0 | 0 | 0 |
+| step_min_ps (code) | 3.51 (64) | 3.72 (64) | 4.64 (64) | 2.29 (64) | above 0 |
+| cell_ps C / unit_ps f | 59.66 / 7.79 | 77.06 / 10.13 | 77.06 / 10.01 | 47.93 / 6.23 | 7 f < C |
+| cell_minus_7unit_ps, smallest / largest | 3.51 / 6.08 | 3.72 / 6.99 | 4.64 / 7.75 | 2.29 / 5.45 | 0 to 15 |
+| fine steps, smallest / largest | 6.80 / 8.87 | 8.81 / 11.37 | 8.64 / 11.28 | 5.31 / 7.44 | |
+| insertion_ps / line_insertion_ps | 795.9 / 584.8 | 1070 / 808.4 | 1063 / 801.8 | 606.4 / 435.7 | |
+| edge_ps (slowest 20 to 80%) | 50.0 | 57.2 | 61.1 | 41.1 | at most 80 at ss |
+| edge rise / fall on dqs_d_e, code 0 | 50.0 / 44.2 | 51.7 / 56.7 | 60.7 / 57.3 | 40.9 / 32.4 | |
+| load_ff | 119.6 | 125.4 | 125.3 | 115.0 | sized for 200 |
+| swing_frac | 1.044 | 1.046 | 1.043 | 1.039 | full swing |
+| dcd_ps (second edges) | -0.29 | -0.36 | -0.43 | -0.62 | at most 5 |
+| dcd_first_ps, code 0 (first edge after the preamble) | -17.4 | -29.7 | -29.7 | -15.4 | |
+| line_dcd_ps | -0.31 (code 0) | -0.36 | -0.43 | -0.57 | at most 5 |
+| cpu_s | 1134 | 1131 | 1239 | 1093 | 150: missed |
+| wall_s | 1609 | 1443 | 1785 | 1737 | |
 
 The tt run paired the line's duty at code 127 wrongly (the line then holds more
 than one strobe cycle, and it printed the first-edge figure, -17.0 ps); the
@@ -100,7 +105,7 @@ Fine steps fall from the first unit of a tap to the seventh (at tt 8.8 to
 is at code 64 (the code6 half of the tree) at every corner.
 
 Delay at each tap's first code and at code 127 (pad crossing to the even
-slicer's clock, the same runs):
+slicer's clock; the runs with the 24 um buffer at all three corners):
 
 | code | tt delay ps | ss delay ps | ff delay ps |
 |---|---|---|---|
@@ -137,7 +142,7 @@ are 3.5 to 6.1 ps.
 
 ## Cost
 
-The budget is 150 CPU-s a corner, and the bench misses it: 1134, 1239 and 1093 CPU-s at tt, ss and ff (a machine shared with other runs, load 9 to 14 on 8 cores).
+The budget is 150 CPU-s a corner, and the bench misses it: 1134 (tt), 1131 and 1239 (ss) and 1093 (ff) CPU-s (a machine shared with other runs, load 9 to 14 on 8 cores).
 
 Where it goes: the circuit holds about 1,000 MOS (rx_deser 510, the line 386,
 the slicers 58, the receiver 30), about 5,400 equations with the kit's body

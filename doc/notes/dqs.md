@@ -99,22 +99,23 @@ inverters settle about 100 ps before en rises.
 From `signoff sim signoff/condax.toml delay --corner C` (doc/notes/delay.md has
 every figure and the delay at each tap). The tt and ff sweeps ran with the
 buffer of step 4 (last stage 10 / 24 um); the ss sweep with the kept buffer
-(step 5). The buffer sits after node f, so it moves the insertion and the
-edges, not the steps (see doc/notes/delay.md).
+(step 5). The buffer sits after node f but its first stage now drives a
+larger gate: at ss the change moved the smallest tap boundary from 4.64 to
+3.72 ps. tt and ff were not rerun on the kept line (doc/notes/delay.md).
 
-| figure | tt | ss | ff | budget |
+| figure | tt (24 um) | ss (kept) | ff (24 um) | budget |
 |---|---|---|---|---|
-| range, pad to slicer clock, ps | 949.4 | 1226 | 762.8 | at least 650 at ff, about 700 to 800 |
-| largest step, ps | 8.86 | 11.28 | 7.44 | at most 15 at ss |
+| range, pad to slicer clock, ps | 949.4 | 1227 | 762.8 | at least 650 at ff, about 700 to 800 |
+| largest step, ps | 8.86 | 11.37 | 7.44 | at most 15 at ss |
 | backward steps | 0 | 0 | 0 | 0 at every corner |
-| coarse cell C / fine unit f, ps | 59.66 / 7.79 | 77.06 / 10.01 | 47.93 / 6.23 | 7 f < C |
-| C - 7 f at the tap boundaries, ps | 3.51 to 6.08 | 4.64 to 7.75 | 2.29 to 5.45 | 0 to 15 |
-| slicer clock 20 to 80% edge, slowest, ps | 50.0 | 61.1 | 41.1 | at most 80 at ss |
-| load behind the wire, fF | 119.6 | 125.3 | 115.0 | buffer sized for 200 |
-| swing over vdd | 1.044 | 1.043 | 1.039 | full swing |
-| duty added by the line (dqs_d against dqs_db rising), ps | -0.31 | -0.43 | -0.57 | at most 5 |
-| duty added by receiver and line, ps | -0.29 | -0.43 | -0.62 | |
-| line insertion (dqs to dqs_d, code 0), ps | 584.8 | 801.8 | 435.7 | |
+| coarse cell C / fine unit f, ps | 59.66 / 7.79 | 77.06 / 10.13 | 47.93 / 6.23 | 7 f < C |
+| C - 7 f at the tap boundaries, ps | 3.51 to 6.08 | 3.72 to 6.99 | 2.29 to 5.45 | 0 to 15 |
+| slicer clock 20 to 80% edge, slowest, ps | 50.0 | 57.2 | 41.1 | at most 80 at ss |
+| load behind the wire, fF | 119.6 | 125.4 | 115.0 | buffer sized for 200 |
+| swing over vdd | 1.044 | 1.046 | 1.039 | full swing |
+| duty added by the line (dqs_d against dqs_db rising), ps | -0.31 | -0.36 | -0.57 | at most 5 |
+| duty added by receiver and line, ps | -0.29 | -0.36 | -0.62 | |
+| line insertion (dqs to dqs_d, code 0), ps | 584.8 | 808.4 | 435.7 | |
 
 ### dqs_dly into 200 fF (schematic, `benches/dqs_dly_tb.sp`)
 
@@ -131,6 +132,28 @@ The buffer is sized for 200 fF; the delay bench's real load is printed as
 With the previous last stage (10 / 24 um, middle 3.5 / 7) the same bench gave
 85.3 ps rise and 76.1 ps fall at ss: the 80 ps budget was missed on the rise.
 
+
+### Re-framing with the repaired line (`benches/reframe_tb.sp`)
+
+Run with `python3 benches/sim.py benches/reframe_tb.sp --corner C`, then
+`python3 benches/reframe_check.py build/sim/reframe_tb/C/reframe.txt`, on the
+kept line (step 5). The first lane's line slipped every gated burst at ss
+(5 of 5), because dqs_d was narrow and short of full swing.
+
+| figure | ss | tt | must be |
+|---|---|---|---|
+| gated_slips (of 5 re-framed bursts) | 0 | 0 | 0 |
+| gated_runts | 0 | 0 | 0 |
+| burst_alignment_changes (C1 to C3) | 0 | 0 | 0 |
+| reframe_word_errors | 0 | 0 | 0 |
+| ungated_slips (of 2 steps with the strobe running) | 1 | 0 | above 0: the R6 hazard shown |
+| ungated_runts | 1 | 0R | |
+| reframe_latency_code0 / 24 / 127, ps | 3276 / 3511 / 4514 | 2916 / 3097 / 3872 | |
+
+At both corners the three C bursts give the frame-0 word 11100001, as at tt in
+the first lane. At tt the two ungated steps made four runts and no slip: whether
+a step slips depends on its phase against the strobe (R6), so the bench shows
+the hazard here by its runts.
 
 ## Failures met, causes and fixes
 
