@@ -64,7 +64,15 @@ buffer before it (last stage 10 / 24 um, middle 3.5 / 7 um), and the ss column
 of that build is given beside for comparison. The buffer change moved the
 smallest tap boundary at ss from 4.64 to 3.72 ps (the first stage now drives a
 larger gate, which node f sees through its Miller capacitance); tt and ff were
-not rerun on the kept line.
+not rerun on the kept line. A scratch run of the same bench code on the kept
+line at a few codes (not the signoff bench) gave these tap boundaries:
+
+| boundary, ps | 7 to 8 | 55 to 56 | 63 to 64 | 71 to 72 |
+|---|---|---|---|---|
+| tt, kept line | 4.87 | 5.08 | 3.32 | |
+| tt, 24 um buffer (the sweep) | 5.22 | 5.33 | 3.51 | |
+| ff, kept line | 3.98 | | 2.26 | 4.22 |
+| ff, 24 um buffer (the sweep) | 4.01 | | 2.29 | 4.24 |
 
 | figure | tt (24 um) | ss (kept, 30 um) | ss (24 um) | ff (24 um) | limit |
 |---|---|---|---|---|---|
