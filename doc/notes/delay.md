@@ -161,3 +161,10 @@ through the chain, so a code costs its simulated time (the insertion, about
 left are fewer devices in the loads (the leaner rx_deser), a shorter insertion
 delay, and running the codes in parallel processes (the same CPU, less wall
 time).
+
+## The first lane's deck
+
+`benches/delay.sp`, the first lane's sweep in one ngspice control loop, is
+still what `make delay` runs. It gives the same kind of table at 20 to 50
+CPU-minutes a corner and a 20 ps time step; the signoff bench above replaces
+it.
