@@ -7,13 +7,15 @@
 #   make tables   gm/ID and delay tables (doc/sizing-tables.md)
 #   make channel  regenerate the channel ladders from channel/rlgc.py
 #   make plots    doc/channel_loss.png
+#   make model-tables  the model's tables at tt, ss and ff (model/tables/CORNER), from
+#                 the blocks bench through signoff sim (about 10 CPU-minutes a corner)
 PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BLOCK_BENCHES := $(wildcard benches/*_tb.sp)
 
-.PHONY: lane test unit signoff blocks delay tables channel plots clean
+.PHONY: lane test unit signoff blocks delay tables channel plots clean model-tables
 
 lane:
 	signoff sim signoff/condax.toml lane --corner $(CORNER)
@@ -44,6 +46,13 @@ channel:
 
 plots:
 	$(PYTHON) channel/bench.py
+
+# The blocks bench copies its run's tables to CONDAX_TABLES_OUT
+model-tables:
+	@set -e; for c in tt ss ff; do echo "== blocks at $$c: model/tables/$$c"; \
+	  rm -rf model/tables/$$c; \
+	  CONDAX_TABLES_OUT=$(CURDIR)/model/tables/$$c signoff sim signoff/condax.toml blocks --corner $$c; \
+	  test -f model/tables/$$c/corner.txt; done
 
 clean:
 	rm -rf build

@@ -1,0 +1,589 @@
+#!/usr/bin/env python3
+"""Characterise the blocks for the model at one corner.
+
+Writes every table of model/README.md into a folder from runs made here, at
+the corner of signoff's environment. Prints each table's CPU seconds and
+their sum as cpu_s_characterise.
+
+    python3 benches/corner/characterise.py --out DIR    (signoff's environment set)
+"""
+import argparse
+import os
+import pathlib
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+from meas import edge, prbs, table, wave  # noqa: E402
+from corner.runner import (EDGE, UI, Bench, Corner, SimError, bit_stream_pwl,  # noqa: E402
+                           deck, levels_pwl, run_ngspice)
+
+GENERATOR = "benches/corner/characterise.py"
+DRAM_EDGE = 80e-12       # the DRAM model's PWL edges
+JOBS = 2                 # ngspice runs at once
+
+# Codes a table samples: every fourth coarse delay tap, every other fine step
+# of tap 8 and the last code (a delay code costs about 32 CPU-s on the read
+# clock path at tt); a few slew and duty codes (the DC tables take every code).
+DELAY_CODES = [0, 32, 64, 66, 68, 70, 96, 127]
+SLEW_CODES = [0, 4, 8, 15]
+DUTY_CODES = [0, 8, 15]
+NOMINAL = dict(pd_code=32, odt_code=32, slew=7, duty=8)
+
+
+# ---------------------------------------------------------------- decks
+def pad_line(name, dq_i, oe, odt_en, odt2_en, pad, pfx, odt_supply="vddq_odt"):
+    """One pad assembly (condax_pad) with its code nets named pfx + port."""
+    pins = ([dq_i, oe, odt_en, odt2_en] + [f"{pfx}pd_code{k}" for k in range(6)]
+            + [f"{pfx}slew{k}" for k in range(4)] + [f"{pfx}duty{k}" for k in range(4)]
+            + [f"{pfx}odt_code{k}" for k in range(6)] + [pad, "vdd", "vddq", odt_supply, "0"])
+    return f"X{name} " + " ".join(pins) + " condax_pad"
+
+
+def pad_codes(b, pfx, codes):
+    b.bus(f"{pfx}pd_code", codes["pd_code"], 6)
+    b.bus(f"{pfx}slew", codes["slew"], 4)
+    b.bus(f"{pfx}duty", codes["duty"], 4)
+    b.bus(f"{pfx}odt_code", codes["odt_code"], 6)
+
+
+def alter_bus(c, name, value, n):
+    return [f"alter v{name}{k}_s dc = {((value >> k) & 1) * c.vdd:.4f}" for k in range(n)]
+
+
+def control_deck(c, title, body, control):
+    """A plain deck (runner.deck's includes, supplies and options) with its
+    own control section. Bypass is off: it moves edges by picoseconds."""
+    text = deck(c, title, body + "\n.options bypass=0", None, None, None, None)
+    head = text[:text.rindex(".end")]
+    return head + "\n".join([".control", "set num_threads=1", "set wr_singlescale",
+                             "set wr_vecnames"] + control + [".endc", ".end", ""])
+
+
+def run(c, name, text):
+    rundir = c.dir / "characterise" / name
+    cpu = run_ngspice(rundir, text, timeout=1800)
+    return rundir, cpu
+
+
+def tran_block(c, tstep, tstop, fname, saves):
+    return [f"tran {tstep:.3e} {tstop:.4e}", f"wrdata {fname} {' '.join(saves)}", "destroy all"]
+
+
+# ---------------------------------------------------------------- DC tables
+def dc_deck(c):
+    """The ZQ pad (its leg on, the pad forced at VDDQ/2, the leg on its own
+    supply), the DQ pad in the calibration state (driver low, ODT on, pad
+    forced at VDDQ/2, the legs on their own supply) and the Vref DAC with its
+    wires, vmid to the ZQ comparator as in the slice. One DC sweep of the code
+    (every table's code moves together): each operating point starts from the
+    last one, where a fresh one costs a second of gmin stepping."""
+    b = Bench(c)
+    b.static("zq_on_b", 0)
+    b.static("zwclk", 0)
+    for name, v in (("p_dqi", 0), ("p_oe", 1), ("p_odten", 1), ("p_odt2", 0)):
+        b.static(name, v)
+    b.bus("p_slew", NOMINAL["slew"], 4)
+    b.bus("p_duty", NOMINAL["duty"], 4)
+    b.bus("p_odt_code", NOMINAL["odt_code"], 6)
+    lines = [b.text(), "* the code: a swept level, its six bits as static logic levels",
+             "Vcv cv 0 0"]
+    for k in range(6):
+        lines.append(f"Bcb{k} cb{k} 0 V = {{vdd}}*(floor((v(cv)+0.25)/{2 ** k})"
+                     f" - 2*floor((v(cv)+0.25)/{2 ** (k + 1)}))")
+        for net in ("z_odt_code", "p_pd_code", "vre", "vro"):
+            lines.append(f"R{net}{k} cb{k} {net}{k} 1k")
+    zc = " ".join(f"z_odt_code{k}" for k in range(6))
+    lines += ["Vvzq vddq_zq 0 {vdd}",
+              f"XZQ {zc} zq_on_b zwclk vmid zq_hi zq vdd vddq_zq 0 condax_zq",
+              "Vfzq zq 0 {vdd/2}",
+              "Vvpo vddq_po 0 {vdd}",
+              pad_line("PD", "p_dqi", "p_oe", "p_odten", "p_odt2", "pdpad", "p_", "vddq_po"),
+              "Vfpd pdpad 0 {vdd/2}",
+              "XDAC " + " ".join(f"vre{k}" for k in range(6)) + " "
+              + " ".join(f"vro{k}" for k in range(6)) + " vref_e vref_o vmid vddq 0 vref_dac",
+              "Rw_ve vref_e vref_e_in 10", "Cw_ve vref_e_in 0 20f",
+              "Rw_vo vref_o vref_o_in 10", "Cw_vo vref_o_in 0 20f"]
+    ctl = ["dc vcv 0 63 1",
+           "wrdata dc.txt i(vvzq) i(vfpd) i(vvpo) v(vref_e) v(vref_o)"]
+    return control_deck(c, "DC tables: ODT leg, pull-down, DAC", "\n".join(lines), ctl)
+
+
+def dc_tables(c):
+    """Returns (odt, pulldown, dac) rows for every code, and the CPU seconds."""
+    rundir, cpu = run(c, "dc", dc_deck(c))
+    w = wave.read_wrdata(rundir / "dc.txt", ["i(vvzq)", "i(vfpd)", "i(vvpo)", "v(vref_e)"],
+                         scale="v-sweep")
+    code = np.rint(w["v-sweep"]).astype(int)
+    if list(code) != list(range(64)):
+        raise SimError(f"DC sweep: codes {code[:5]}..., expected 0 to 63")
+    half = c.vdd / 2
+    i_leg = -w["i(vvzq)"]
+    i_pd = -w["i(vfpd)"] - w["i(vvpo)"]
+    if np.any(i_leg <= 0) or np.any(i_pd <= 0):
+        raise SimError("DC sweep: a leg or pull-down current is not positive")
+    odt = [(k, (c.vdd - half) / i_leg[k]) for k in range(64)]
+    pd = [(k, half / i_pd[k]) for k in range(64)]
+    dac = [(k, w["v(vref_e)"][k] / c.vdd) for k in range(64)]
+    return odt, pd, dac, cpu
+
+
+# ---------------------------------------------------------------- edges
+E_T0 = 0.3e-9            # first data edge
+E_HALF = 4 * UI          # 11110000: four UI high, four low
+E_STOP = E_T0 + 2 * E_HALF + 1.6e-9   # the first lane's driver takes about 1.1 ns
+
+
+def edges_deck(c, points):
+    """The DQ pad writing 0000 1111 0 (after idle 1s) into the short channel
+    (a matched 40 ohm line) terminated by the DRAM model's Rtt; one transient
+    a (slew, duty) point, every other code nominal."""
+    b = Bench(c)
+    for name, v in (("e_oe", 1), ("e_odten", 0), ("e_odt2", 0)):
+        b.static(name, v)
+    pad_codes(b, "e_", NOMINAL)
+    ev = [(E_T0 + k * E_HALF, k % 2) for k in range(3)]
+    b.src("edqi", levels_pwl(ev, 1, c.vdd, EDGE), 100)
+    body = "\n".join([b.text(), pad_line("E", "edqi", "e_oe", "e_odten", "e_odt2", "epad", "e_"),
+                      "XCH epad efar 0 ch_short",
+                      "XDR efar 0 0 vddq_dram vddq_dram 0 dram_dq ohm={dram_ohm}"])
+    ctl = []
+    for s, d in points:
+        ctl += alter_bus(c, "e_slew", s, 4) + alter_bus(c, "e_duty", d, 4)
+        ctl += tran_block(c, 10e-12, E_STOP, f"e_{s}_{d}.txt", ["v(edqi)", "v(epad)"])
+    return control_deck(c, "edges: slew and duty codes at the DQ pad", body, ctl)
+
+
+def edge_row(c, path):
+    """rise_ps fall_ps tpd_rise_ps tpd_fall_ps: the rise after four low UI,
+    the fall after four high UI, between the settled levels."""
+    w = wave.read_wrdata(path, ["v(edqi)", "v(epad)"])
+    t, v, vi = w["time"], w["v(epad)"], w["v(edqi)"]
+    vol = edge.mean_level(t, v, E_T0 + E_HALF - 0.6e-9, E_T0 + E_HALF - 0.1e-9)
+    voh = edge.mean_level(t, v, E_T0 + 2 * E_HALF - 0.6e-9, E_T0 + 2 * E_HALF - 0.1e-9)
+    after_r, after_f = E_T0 + E_HALF - 0.05e-9, E_T0 + 2 * E_HALF - 0.05e-9
+    f20, f80 = edge.edge_times(t, v, vol, voh, "fall", after_f)
+    r20, r80 = edge.edge_times(t, v, vol, voh, "rise", after_r)
+    mid, vh = 0.5 * (vol + voh), c.vdd / 2
+    tpf = edge.delay(t, vi, vh, v, mid, "fall", "fall", after_f)
+    tpr = edge.delay(t, vi, vh, v, mid, "rise", "rise", after_r)
+    return [(r80 - r20) * 1e12, (f80 - f20) * 1e12, tpr * 1e12, tpf * 1e12]
+
+
+# ---------------------------------------------------------------- delay
+D_T0 = 0.3e-9            # the strobe's first rising launch after the preamble
+D_ENDS_STOP = 3.8e-9     # codes 0 and 127: past the slowest corner's first edge
+D_MARGIN = 0.35e-9       # other codes stop this long after their expected edge
+
+
+def delay_deck(c, codes, stops):
+    """The DQS pads in the read state, the DRAM's strobe at the pads, dqs_rx,
+    dqs_dly and the line's loads as in the slice (wires, two slicers' clocks,
+    the deserialiser); one transient a code, the code static."""
+    b = Bench(c)
+    for name, v in (("d_oe", 0), ("d_odten", 1), ("d_odt2", 0), ("d_en", 1),
+                    ("d_qe", 1), ("d_qo", 0), ("d_dqi", 1), ("d_inn", 0)):
+        b.static(name, v)
+    pad_codes(b, "d_", NOMINAL)
+    b.bus("dqs_code", 0, 7)
+    b.src("d_rstb", levels_pwl([(30e-12, 1)], 0, c.vdd, EDGE), 1000)
+    strobe = [1 - (k % 2) for k in range(8)]
+    b.src("d_st", bit_stream_pwl(strobe, D_T0, UI, c.vdd, 0.0, DRAM_EDGE, 0), 100)
+    b.src("d_sc", bit_stream_pwl([1 - s for s in strobe], D_T0, UI, c.vdd, 0.0, DRAM_EDGE, 1), 100)
+    cc = " ".join(f"dqs_code{k}" for k in range(7))
+    lines = [b.text(),
+             pad_line("T", "d_dqi", "d_oe", "d_odten", "d_odt2", "dqs_t", "d_"),
+             pad_line("C", "d_dqi", "d_oe", "d_odten", "d_odt2", "dqs_c", "d_"),
+             "XDT dqs_t d_st vddq_dram 0 vddq_dram 0 dram_dq ohm={dram_ohm}",
+             "XDC dqs_c d_sc vddq_dram 0 vddq_dram 0 dram_dq ohm={dram_ohm}",
+             "XDRX dqs_t dqs_c d_en dqs_r dqsb_r vdd 0 dqs_rx",
+             "Cw_dqsr dqs_r 0 10f", "Cw_dqsbr dqsb_r 0 10f",
+             f"XDLY dqs_r dqsb_r {cc} dqs_d dqs_db vdd 0 dqs_dly",
+             "Rw_de dqs_d dqs_d_e 10", "Cw_de dqs_d_e 0 20f",
+             "Rw_do dqs_db dqs_db_o 10", "Cw_do dqs_db_o 0 20f",
+             "Vdql dql 0 {0.78*vdd}", "Rdq dql dq_in 45", "Cw_dqin dq_in 0 10f",
+             "Vrfl rfl 0 {0.72*vdd}", "Rve rfl vref_in 3k", "Cve vref_in 0 1.3p",
+             "XSLE dq_in vref_in dqs_d_e qe_s qeb_s vdd 0 slicer",
+             "XSLO dq_in vref_in dqs_db_o qo_s qob_s vdd 0 slicer",
+             "Cw_qe qe_s 0 10f", "Cw_qo qo_s 0 10f",
+             "XDES d_qe d_qo dqs_d_e dqs_db_o d_rstb q0 q1 q2 q3 q4 q5 q6 q7 rclk vdd 0 rx_deser"]
+    ctl = []
+    for code, stop in zip(codes, stops):
+        ctl += alter_bus(c, "dqs_code", code, 7)
+        ctl += tran_block(c, 10e-12, stop, f"d_{code}.txt", ["v(dqs_t)", "v(dqs_c)", "v(dqs_d_e)"])
+    return control_deck(c, "delay: DQS pad crossing to the even slicer's clock", "\n".join(lines), ctl)
+
+
+def delay_of(c, path):
+    """The first rising pad crossing after the preamble to the first rising
+    dqs_d_e edge, s (the delay bench's definition; the steady strobe's later
+    edges differ by a few ps, doc/notes/delay.md)."""
+    w = wave.read_wrdata(path, ["v(dqs_t)", "v(dqs_c)", "v(dqs_d_e)"])
+    t = w["time"]
+    pc = wave.crossings(t, w["v(dqs_t)"] - w["v(dqs_c)"], 0.0, "rise")
+    ce = wave.crossings(t, w["v(dqs_d_e)"], c.vdd / 2, "rise")
+    if pc.size < 1 or ce.size < 1:
+        raise SimError(f"{path.name}: {pc.size} pad and {ce.size} clock rising edges")
+    return float(ce[0] - pc[0])
+
+
+# ---------------------------------------------------------------- slicer
+def slicer_deck(c):
+    """One slicer: clock from the delay line's buffer (50 ohm, 50 ps edges),
+    inp from the pad side (40 ohm and 200 fF), inn from the DAC (3 kohm and
+    1.3 pF), q into the deserialiser's input and its wire.
+    Clock-to-q at 10 mV and 1.35 V; the threshold at the calibration's levels
+    (both inputs at VDDQ/2) by binary search; the aperture by the flip time of
+    a 40 mV step with inn offset by 16 mV either way (10% and 90% of the
+    sampling function). Edges e0, e1, e2 at 0.525, 1.775 and 3.025 ns."""
+    tck = 2 * UI
+    half = c.vdd / 2
+    lines = [".param vcm=1.35 vref=1.35 va=-10m vb=10m vc=-10m vd=-10m tdin=10n tdr=40p",
+             ".param rinn=40 cinn=200f",
+             f"Vck ck 0 PULSE(0 {{vdd}} 0.5n 50p 50p {tck / 2 - 50e-12:.4e} {tck:.4e})",
+             "Rck ck clk 50",
+             "Vdp dp 0 PWL(0 {vcm+va} 1.2n {vcm+va} 1.24n {vcm+vb} 2.4n {vcm+vb} 2.44n {vcm+vc}"
+             " {tdin} {vcm+vc} {tdin+tdr} {vcm+vd})",
+             "Rdp dp inp 40", "Cdp inp 0 200f",
+             "Vrf rf 0 {vref}", "Rrf rf inn {rinn}", "Crf inn 0 {cinn}",
+             "XA inp inn clk q qb vdd 0 slicer",
+             "XLp y q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+             "XLn y q 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+             "Cwq q 0 10f", "Cwqb qb 0 3f"]
+    e1, e2 = 0.525e-9 + tck, 0.525e-9 + 2 * tck
+    # clock-to-q: q rises after e1 (+10 mV), falls after e2 (-10 mV)
+    ctl = [f"tran 2p {e2 + 0.6e-9:.4e}", "wrdata s_clkq.txt v(clk) v(q)", "destroy all"]
+    # threshold at VDDQ/2, inn behind the DAC's 3 kohm and 1.3 pF: a 1 at
+    # e1, then inp - inn = x at e2
+    ctl += [f"alterparam vcm={half:.5f}", f"alterparam vref={half:.5f}",
+            "alterparam rinn=3k", "alterparam cinn=1.3p",
+            "alterparam va=-20m", "alterparam vb=20m",
+            "set lo = -0.03", "set hi = 0.03",
+            "repeat 9",
+            "  let mid = 0.5*($lo + $hi)", "  set smid = \"$&mid\"",
+            "  alterparam vc=$smid", "  alterparam vd=$smid",
+            "  reset", f"  tran 5p {e2 + 0.5e-9:.4e}",
+            f"  meas tran qd find v(q) at={e2 + 0.45e-9:.4e}",
+            f"  if qd > {half:.4f}", "    set hi = $smid", "  else", "    set lo = $smid", "  end",
+            "end",
+            "let thr = 500*($lo + $hi)",
+            "echo \"slicer_threshold_mv = $&thr\""]
+    # aperture: a step -20 -> +20 mV near e2, inn offset by +16 and -16 mV,
+    # both inputs from 40 ohm and 200 fF so that the figure is the slicer's own
+    ctl += ["alterparam vcm=1.35", "alterparam rinn=40", "alterparam cinn=200f",
+            "alterparam va=20m", "alterparam vb=-20m",
+            "alterparam vc=-20m", "alterparam vd=20m"]
+    for k, vo in enumerate(("1.366", "1.334")):
+        ctl += [f"alterparam vref={vo}",
+                f"set lo = {e2 - 0.12e-9:.4e}", f"set hi = {e2 + 0.08e-9:.4e}",
+                "repeat 8",
+                "  let mid = 0.5*($lo + $hi)", "  set smid = \"$&mid\"",
+                "  let tdv = mid - 20e-12", "  set stdv = \"$&tdv\"",
+                "  alterparam tdin=$stdv", "  reset", f"  tran 5p {e2 + 0.45e-9:.4e}",
+                f"  meas tran qd find v(q) at={e2 + 0.42e-9:.4e}",
+                f"  if qd > {half:.4f}", "    set lo = $smid", "  else", "    set hi = $smid", "  end",
+                "end",
+                "let tf = 0.5*($lo + $hi)",
+                f"echo \"slicer_flip_{k}_s = $&tf\""]
+    return control_deck(c, "slicer: clock-to-q, threshold, aperture", "\n".join(lines), ctl), e1, e2
+
+
+def slicer_table(c, rundir, e1, e2):
+    w = wave.read_wrdata(rundir / "s_clkq.txt", ["v(clk)", "v(q)"])
+    t, vh = w["time"], c.vdd / 2
+    ck = wave.crossings(t, w["v(clk)"], vh, "rise")
+    ck = ck[ck > e1 - 0.1e-9]
+    if ck.size < 2:
+        raise SimError("slicer: no clock edges")
+    qr = wave.crossings(t, w["v(q)"], vh, "rise")
+    qf = wave.crossings(t, w["v(q)"], vh, "fall")
+    # q rises after edge 1 (inp above inn by 10 mV), falls after edge 2 (below)
+    tr = qr[(qr > ck[0]) & (qr < ck[0] + 0.6e-9)]
+    tf = qf[(qf > ck[1]) & (qf < ck[1] + 0.6e-9)]
+    if tr.size == 0 or tf.size == 0:
+        raise SimError("slicer: q did not follow the 10 mV inputs")
+    clk_q = max(tr[0] - ck[0], tf[0] - ck[1]) * 1e12
+    log = (rundir / "run.log").read_text(errors="replace")
+    fig = {}
+    for ln in log.splitlines():
+        if "=" in ln and ln.split("=")[0].strip() in ("slicer_threshold_mv", "slicer_flip_0_s",
+                                                       "slicer_flip_1_s"):
+            k, v = ln.split("=", 1)
+            fig[k.strip()] = float(v)
+    missing = {"slicer_threshold_mv", "slicer_flip_0_s", "slicer_flip_1_s"} - set(fig)
+    if missing:
+        raise SimError(f"slicer: {sorted(missing)} not printed")
+    # 10% to 90% of the sampling function, the 40 ps linear step removed as
+    # a variance of (40 ps)^2 / 12 (a Gaussian's 10-90% width is 2.563 sigma)
+    raw = abs(fig["slicer_flip_1_s"] - fig["slicer_flip_0_s"]) * 1e12
+    s2 = (raw / 2.563) ** 2 - 40.0 ** 2 / 12
+    aperture = 2.563 * np.sqrt(max(s2, 0.0))
+    return dict(offset_mv=fig["slicer_threshold_mv"], clk_q_ps=clk_q, aperture_ps=aperture,
+                aperture_raw_ps=raw)
+
+
+# ---------------------------------------------------------------- pulses
+def read_deck(c, kind):
+    """Read: the DRAM drives one isolated 1 through the channel into our DQ
+    pad (ODT on) and the slicers' input; on the long channel then one isolated
+    1 on each neighbour (victim at 0); then all 1s."""
+    win = WIN[kind]
+    b = Bench(c)
+    for name, v in (("r_oe", 0), ("r_odten", 1), ("r_odt2", 0), ("r_dqi", 1), ("r_clk", 0)):
+        b.static(name, v)
+    b.static("r_vref", 0.75)
+    pad_codes(b, "r_", NOMINAL)
+    n_ui = int(round(win / UI))
+    nwin = 4 if kind == "long" else 2
+    bits = [1] + [0] * (n_ui * (nwin - 1) - 1) + [1] * n_ui
+    lines = [b.text(),
+             pad_line("R", "r_dqi", "r_oe", "r_odten", "r_odt2", "dq", "r_"),
+             "Rw_dqin dq dq_in 5", "Cw_dqin dq_in 0 10f",
+             "Rw_vr r_vref r_vref_in 10", "Cw_vr r_vref_in 0 20f",
+             "XSLE dq_in r_vref_in r_clk qe qeb vdd 0 slicer",
+             "XSLO dq_in r_vref_in r_clk qo qob vdd 0 slicer",
+             "Cw_qe qe 0 10f", "Cw_qo qo 0 10f",
+             "Vdd_dram ddata 0 DC 0 " + bit_stream_pwl(bits, T0, UI, c.vdd, 0.0, DRAM_EDGE, 0),
+             "XDQ dq_far ddata vddq_dram 0 vddq_dram 0 dram_dq ohm={dram_ohm}"]
+    if kind == "short":
+        lines.append("XCH dq dq_far 0 ch_short")
+    else:
+        lines.append("XCH dq dq_far n1a n1b n2a n2b 0 ch_long")
+        for i in (1, 2):
+            nb = [0] * (i * n_ui) + [1] + [0] * (n_ui * (nwin - i) - 1)
+            lines += [f"Vagg{i} agg{i} 0 " + bit_stream_pwl(nb, T0, UI, c.vdd, 0.0, DRAM_EDGE, 0),
+                      f"XAD{i} n{i}b agg{i} vddq_dram 0 vddq_dram 0 dram_dq ohm={{dram_ohm}}",
+                      f"XAT{i} n{i}a 0 0 vddq_dram vddq_dram 0 dram_dq ohm={{dram_ohm}}"]
+    tstop = T0 + nwin * n_ui * UI
+    # the steady all-1 level first: the DRAM driving 1, no current in the
+    # line (an operating point after the transient gave a false level once)
+    ctl = [f"alter vdd_dram dc = {c.vdd:.4f}", "op", "let v1 = v(dq_in)",
+           "echo \"v1_steady = $&v1\"", "destroy all", "alter vdd_dram dc = 0"]
+    ctl += tran_block(c, 20e-12, tstop, "r.txt", ["v(dq_in)"])
+    return control_deck(c, f"read pulse, {kind} channel", "\n".join(lines), ctl), n_ui * UI, nwin
+
+
+STROBE_UI = 8
+STROBE_ARRIVAL = dict(short=3.0e-9, long=8.2e-9)   # more than the channel's delay
+
+
+def strobe_deck(c, kind):
+    """The DRAM's strobe from T0 on one channel (one line each leg, as the
+    lane's DQS) into our DQS pads in the read state and dqs_rx."""
+    b = Bench(c)
+    for name, v in (("s_oe", 0), ("s_odten", 1), ("s_odt2", 0), ("s_dqi", 1), ("s_en", 1)):
+        b.static(name, v)
+    pad_codes(b, "s_", NOMINAL)
+    strobe = [1 - (k % 2) for k in range(STROBE_UI)]
+    ch = "ch_short" if kind == "short" else "ch_long_single"
+    lines = [b.text(),
+             "Vdt_dram tdata 0 " + bit_stream_pwl(strobe, T0, UI, c.vdd, 0.0, DRAM_EDGE, 0),
+             "Vdc_dram cdata 0 " + bit_stream_pwl([1 - s for s in strobe], T0, UI, c.vdd, 0.0,
+                                                  DRAM_EDGE, 1),
+             pad_line("T", "s_dqi", "s_oe", "s_odten", "s_odt2", "dqs_t", "s_"),
+             pad_line("C", "s_dqi", "s_oe", "s_odten", "s_odt2", "dqs_c", "s_"),
+             "XDRX dqs_t dqs_c s_en dqs_r dqsb_r vdd 0 dqs_rx",
+             "Cw_dqsr dqs_r 0 10f", "Cw_dqsbr dqsb_r 0 10f",
+             f"XCHT dqs_t t_far 0 {ch}", f"XCHC dqs_c c_far 0 {ch}",
+             "XDT t_far tdata vddq_dram 0 vddq_dram 0 dram_dq ohm={dram_ohm}",
+             "XDC c_far cdata vddq_dram 0 vddq_dram 0 dram_dq ohm={dram_ohm}"]
+    tstop = T0 + STROBE_ARRIVAL[kind] + STROBE_UI * UI
+    ctl = tran_block(c, 20e-12, tstop, "s.txt", ["v(dqs_t)", "v(dqs_c)"])
+    return control_deck(c, f"strobe arrival, {kind} channel", "\n".join(lines), ctl)
+
+
+def strobe_arrival(c, rundir, kind):
+    """Mean of the pads' differential crossings 3 to 8 less their launches, ps."""
+    w = wave.read_wrdata(rundir / "s.txt", ["v(dqs_t)", "v(dqs_c)"])
+    pc = wave.crossings(w["time"], w["v(dqs_t)"] - w["v(dqs_c)"], 0.0, "both")
+    if pc.size != STROBE_UI:
+        raise SimError(f"strobe on the {kind} channel: {pc.size} crossings, expected {STROBE_UI}")
+    launches = T0 + UI * np.arange(STROBE_UI)
+    return float(np.mean(pc[2:] - launches[2:])) * 1e12
+
+
+def steady_v1(rundir):
+    """The all-1 level from the operating point after the transient."""
+    for ln in (rundir / "run.log").read_text(errors="replace").splitlines():
+        k, sep, v = ln.partition("=")
+        if sep and k.strip() == "v1_steady":
+            return float(v)
+    raise SimError(f"{rundir.name}: no all-1 operating point in the log")
+
+
+def pulse_tables(c, rundir, kind, win):
+    w = wave.read_wrdata(rundir / "r.txt", ["v(dq_in)"])
+    t, v = w["time"], w["v(dq_in)"]
+    v0 = edge.mean_level(t, v, T0 - SETTLE, T0 - 0.01e-9)
+    v1 = steady_v1(rundir)
+    if not v0 < v1 <= c.vdd * 1.01:
+        raise SimError(f"read on the {kind} channel: levels v0 {v0:.4f} V, v1 {v1:.4f} V")
+    out = {f"pulse_read_{kind}": ({"v0": v0, "v1": v1},
+                                  edge.pulse_response(t, v, T0, v0, win, 5e-12))}
+    if kind == "long":
+        for i in (1, 2):
+            out[f"pulse_read_long_x{i}"] = ({}, edge.pulse_response(t, v, T0 + i * win, v0, win,
+                                                                    5e-12))
+    return out
+
+
+def write_tables(c, rundir, kind, win):
+    w = wave.read_wrdata(rundir / "w.txt", ["v(dq_far)"])
+    t, v = w["time"], w["v(dq_far)"]
+    v0 = edge.mean_level(t, v, T0 - SETTLE, T0 - 0.01e-9)
+    v1 = steady_v1(rundir)
+    if not v0 < v1 <= c.vdd * 1.01:
+        raise SimError(f"write on the {kind} channel: levels v0 {v0:.4f} V, v1 {v1:.4f} V")
+    return {"v0": v0, "v1": v1}, edge.pulse_response(t, v, T0, v0, win, 5e-12)
+
+
+# ---------------------------------------------------------------- codes
+def floor_code(rows, target):
+    """The highest code (linear between listed codes) whose ohm is still at
+    or above target: successive approximation's answer on a monotonic trim."""
+    codes = np.arange(int(rows[0][0]), int(rows[-1][0]) + 1)
+    ohm = np.interp(codes, [r[0] for r in rows], [r[1] for r in rows])
+    ok = codes[ohm >= target]
+    return int(ok.max()) if ok.size else int(codes[0])
+
+
+def codes_from_tables(c, odt, pd, edges):
+    """The codes that the calibration and training would reach by the DC and
+    edge tables: used for the write pulses (the model's input) only."""
+    zq = floor_code(odt, c.rzq)
+    odt_ohm = float(np.interp(zq, [r[0] for r in odt], [r[1] for r in odt])) / 6
+    pdc = floor_code(pd, odt_ohm)
+    at8 = [r for r in edges if r[1] == 8]
+    slew = min(at8, key=lambda r: abs(0.6 * c.vdd / 2 / (0.5 * (r[2] + r[3]) * 1e-3) - 4.5))[0]
+    at_s = [r for r in edges if r[0] == slew]
+    duty = min(at_s, key=lambda r: abs(r[5] - r[4]))[1]
+    return dict(odt_code=zq, pd_code=pdc, slew=int(slew), duty=int(duty))
+
+
+# ---------------------------------------------------------------- all
+def characterise(c, out):
+    """Write every table of model/README.md into `out`; returns {table: CPU-s}."""
+    out = pathlib.Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    cpu = {}
+    gen = f"{GENERATOR} at corner {c.name}"
+    pts = [(s, d) for s in SLEW_CODES for d in DUTY_CODES]
+    half = len(pts) // 2
+    jobs = {
+        "edges_a": lambda: run(c, "edges_a", edges_deck(c, pts[:half])),
+        "edges_b": lambda: run(c, "edges_b", edges_deck(c, pts[half:])),
+        "delay_ends": lambda: run(c, "delay_ends", delay_deck(c, [0, 127], [D_ENDS_STOP] * 2)),
+        "slicer": lambda: run(c, "slicer", slicer_deck(c)[0]),
+        "read_short": lambda: run(c, "read_short", read_deck(c, "short")[0]),
+        "read_long": lambda: run(c, "read_long", read_deck(c, "long")[0]),
+        "strobe_short": lambda: run(c, "strobe_short", strobe_deck(c, "short")),
+        "strobe_long": lambda: run(c, "strobe_long", strobe_deck(c, "long")),
+    }
+    with ThreadPoolExecutor(max_workers=JOBS) as ex:
+        dc = ex.submit(dc_tables, c)
+        futs = {k: ex.submit(f) for k, f in jobs.items()}
+        odt, pd, dac, cpu["dc"] = dc.result()
+        res = {}
+        for k, f in futs.items():
+            res[k], cpu[k] = f.result()
+        # the edges
+        edges = []
+        for s, d in pts:
+            rd = res["edges_a"] if (s, d) in pts[:half] else res["edges_b"]
+            edges.append([s, d] + edge_row(c, rd / f"e_{s}_{d}.txt"))
+        codes = codes_from_tables(c, odt, pd, edges)
+        wj = {f"write_{k}": ex.submit(lambda k=k: run(c, f"write_{k}", write_deck(c, k, codes)[0]))
+              for k in ("short", "long")}
+        # the other delay codes stop shortly after their edge, expected on a
+        # line between codes 0 and 127
+        d0, d127 = (delay_of(c, res["delay_ends"] / f"d_{k}.txt") for k in (0, 127))
+        mid = [k for k in DELAY_CODES if k not in (0, 127)]
+        for part, ks in (("delay_a", mid[0::2]), ("delay_b", mid[1::2])):
+            stops = [D_T0 + d0 + (d127 - d0) * k / 127 + D_MARGIN for k in ks]
+            wj[part] = ex.submit(lambda p=part, ks=ks, st=stops: run(c, p, delay_deck(c, ks, st)))
+        for k, f in wj.items():
+            res[k], cpu[k] = f.result()
+
+    table.write_table(out / "corner.txt", gen, "the corner", scalars=dict(
+        name=c.name, vdd=c.vdd, temp=float(os.environ.get("SIGNOFF_TEMP", "nan")), rzq=c.rzq,
+        dram_ohm=c.dram_ohm, ui_ps=UI * 1e12))
+    table.write_table(out / "odt_leg.txt", gen, "one ODT leg (the ZQ pad's) to VDDQ, pad at VDDQ/2; "
+                      "operating points", columns=["code", "ohm"], rows=odt)
+    table.write_table(out / "pulldown.txt", gen, "DQ pull-down, six legs, pad at VDDQ/2, ODT on "
+                      "(calibration state); operating points", columns=["code", "ohm"], rows=pd)
+    table.write_table(out / "dac.txt", gen, "Vref_e / VDDQ; operating points",
+                      columns=["code", "ratio"], rows=dac)
+    where = {0: "delay_ends", 127: "delay_ends"}
+    where.update({k: "delay_a" for k in mid[0::2]})
+    where.update({k: "delay_b" for k in mid[1::2]})
+    drows = [(k, delay_of(c, res[where[k]] / f"d_{k}.txt") * 1e12) for k in DELAY_CODES]
+    table.write_table(out / "delay.txt", gen, "DQS pad crossing (first rising after the "
+                      "preamble) to the even slicer's clock rising; every other coarse tap, "
+                      "every other fine step of tap 8, code 127",
+                      columns=["code", "ps"], rows=drows)
+    table.write_table(out / "edges.txt", gen, "DQ pad into the short channel and the DRAM's Rtt, "
+                      "20 to 80% of the settled swing; other codes nominal",
+                      columns=["slew", "duty", "rise_ps", "fall_ps", "tpd_rise_ps", "tpd_fall_ps"],
+                      rows=edges)
+    _, e1, e2 = slicer_deck(c)
+    sl = slicer_table(c, res["slicer"], e1, e2)
+    table.write_table(out / "slicer.txt", gen,
+                      "offset_mv, clk_q_ps, aperture_ps simulated here (offset: threshold at "
+                      "VDDQ/2 against the DAC's impedance); sigma_mv and noise_mv are the "
+                      "slicer's budget (doc/budgets.md), not simulated here",
+                      scalars=dict(offset_mv=sl["offset_mv"], sigma_mv=8.0,
+                                   aperture_ps=sl["aperture_ps"], noise_mv=1.0,
+                                   clk_q_ps=sl["clk_q_ps"]))
+    for kind in ("short", "long"):
+        _, win, _ = read_deck(c, kind)
+        tabs = pulse_tables(c, res[f"read_{kind}"], kind, win)
+        for name, (sc, (tr, vr)) in tabs.items():
+            table.write_table(out / f"{name}.txt", gen,
+                              f"read on the {kind} channel at the slicer input, launch at t = 0",
+                              scalars=sc, columns=["t_ps", "v"],
+                              rows=list(zip(tr * 1e12, vr)))
+        _, win = write_deck(c, kind, codes)
+        sc, (tr, vr) = write_tables(c, res[f"write_{kind}"], kind, win)
+        table.write_table(out / f"pulse_write_{kind}.txt", gen,
+                          f"write on the {kind} channel at the DRAM pad at codes "
+                          + ", ".join(f"{k} {v}" for k, v in codes.items())
+                          + " (from the DC and edge tables)",
+                          scalars=sc, columns=["t_ps", "v"], rows=list(zip(tr * 1e12, vr)))
+    table.write_table(out / "strobe.txt", gen, "DRAM strobe launch to the DQS pads' crossing, "
+                      "mean of crossings 3 to 8", scalars=dict(
+                          read_long_ps=strobe_arrival(c, res["strobe_long"], "long"),
+                          read_short_ps=strobe_arrival(c, res["strobe_short"], "short")))
+    cpu_tables = {
+        "odt_leg_pulldown_dac": cpu["dc"], "edges": cpu["edges_a"] + cpu["edges_b"],
+        "delay": cpu["delay_ends"] + cpu["delay_a"] + cpu["delay_b"], "slicer": cpu["slicer"],
+        "pulse_read_short": cpu["read_short"], "pulse_read_long_x1_x2": cpu["read_long"],
+        "strobe": cpu["strobe_short"] + cpu["strobe_long"],
+        "pulse_write_short": cpu["write_short"], "pulse_write_long": cpu["write_long"]}
+    return cpu_tables, dict(codes=codes, slicer=sl)
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--out", required=True, help="folder for the tables")
+    a = ap.parse_args()
+    c = Corner()
+    t0 = time.time()
+    print(f"# characterise at {c.name}: tables into {a.out}", flush=True)
+    cpu, info = characterise(c, a.out)
+    for k, v in cpu.items():
+        print(f"cpu_s_table_{k} = {v:.1f}")
+    print(f"cpu_s_characterise = {sum(cpu.values()):.1f}")
+    print(f"# wall {time.time() - t0:.0f} s")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimError, ValueError, OSError) as exc:
+        sys.stderr.write(f"characterise: {exc}\n")
+        sys.exit(1)
