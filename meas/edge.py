@@ -89,23 +89,26 @@ def mean_level(t, v, t0, t1):
     return float(np.mean(np.interp(g, t, v)))
 
 
-def cap_from_charge(t, v, i, steps, v_dc, i_dc):
+def cap_from_charge(t, v, i, steps, v_dc=None, i_dc=None):
     """Capacitance from charge over a staircase of voltage steps.
 
     v, i: the forced node's voltage and the current into it, A. steps: a list
     of (ta, tb), each a window that holds one step and its settling, the node
-    settled at both ends. i_dc against v_dc (ascending) is the node's DC
-    current at each voltage (its resistive part, from operating points); it
-    is taken off before integrating, so only charge counts.
+    settled at both ends. The resistive part of the current is taken off
+    before integrating, so that only charge counts: from i_dc against v_dc
+    (ascending; the node's DC current from operating points) when given,
+    else as the straight line in v between the settled currents at ta and
+    tb (the run's own DC, free of the tolerance between two analyses).
     Returns a list of (v_mid, C in F), one a step: C = Q / (v(tb) - v(ta)).
     Raises ValueError on a step smaller than 1 mV, bad windows or DC data.
     """
     t, v = _check_tv(t, v)
     _, i = _check_tv(t, i)
-    v_dc = np.asarray(v_dc, dtype=float)
-    i_dc = np.asarray(i_dc, dtype=float)
-    if v_dc.size < 2 or v_dc.shape != i_dc.shape or np.any(np.diff(v_dc) <= 0):
-        raise ValueError("v_dc must ascend, with one i_dc a point")
+    if v_dc is not None:
+        v_dc = np.asarray(v_dc, dtype=float)
+        i_dc = np.asarray(i_dc, dtype=float)
+        if v_dc.size < 2 or v_dc.shape != i_dc.shape or np.any(np.diff(v_dc) <= 0):
+            raise ValueError("v_dc must ascend, with one i_dc a point")
     out = []
     for ta, tb in steps:
         if not (t[0] <= ta < tb <= t[-1]):
@@ -113,10 +116,14 @@ def cap_from_charge(t, v, i, steps, v_dc, i_dc):
         m = (t > ta) & (t < tb)
         tt = np.concatenate([[ta], t[m], [tb]])
         vv = np.interp(tt, t, v)
-        ii = np.interp(tt, t, i) - np.interp(vv, v_dc, i_dc)
-        q = float(np.sum(0.5 * (ii[1:] + ii[:-1]) * np.diff(tt)))
+        ii = np.interp(tt, t, i)
         dv = vv[-1] - vv[0]
         if abs(dv) < 1e-3:
             raise ValueError(f"step {ta}..{tb} moves only {dv} V")
+        if v_dc is not None:
+            ii = ii - np.interp(vv, v_dc, i_dc)
+        else:
+            ii = ii - (ii[0] + (ii[-1] - ii[0]) * (vv - vv[0]) / dv)
+        q = float(np.sum(0.5 * (ii[1:] + ii[:-1]) * np.diff(tt)))
         out.append((0.5 * (vv[0] + vv[-1]), q / dv))
     return out

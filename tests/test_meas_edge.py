@@ -79,6 +79,10 @@ def test_cap_from_charge_known_answer_with_resistor():
     cs = cap_from_charge(t, v, i, [(0.45e-9, 1.4e-9), (1.45e-9, 2.5e-9)], v_dc, i_dc)
     assert cs[0][1] == pytest.approx(1e-12, rel=0.02)
     assert cs[1][1] == pytest.approx(1.5e-12, rel=0.02)
+    # the run's own settled currents as the resistive reference
+    own = cap_from_charge(t, v, i, [(0.45e-9, 1.4e-9), (1.45e-9, 2.5e-9)])
+    assert own[0][1] == pytest.approx(1e-12, rel=0.02)
+    assert own[1][1] == pytest.approx(1.5e-12, rel=0.02)
     # without taking off the resistive current the answer is far off
     bad = cap_from_charge(t, v, i, [(0.45e-9, 1.4e-9)], v_dc, np.zeros_like(v_dc))
     assert abs(bad[0][1] - 1e-12) > 0.5e-12

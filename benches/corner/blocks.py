@@ -102,11 +102,11 @@ CAP_V = [0.9 + 0.1 * k for k in range(10)]     # 0.9 .. 1.8 V
 CAP_T0, CAP_RAMP, CAP_HOLD = 0.5e-9, 100e-12, 0.5e-9
 
 
-def cap_deck(c, codes):
-    """Each pin in two states, every leg and the driver off, and the read
-    state (legs on, driver off), all on one staircase from 0.9 to 1.8 V in
-    0.1 V steps, each through its own ammeter; a DC sweep of the same
-    staircase first, for the resistive current to take off."""
+def cap_deck(c, codes, k):
+    """Pin k in two states, every leg and the driver off, and the read state
+    (legs on, driver off), both on one staircase from 0.9 to 1.8 V in 0.1 V
+    steps, each through its own ammeter. One pin a deck: the operating point
+    of six pads at once took minutes of gmin stepping."""
     b = Bench(c)
     load_sources(b)
     pts = [(0.0, CAP_V[0])]
@@ -115,39 +115,34 @@ def cap_deck(c, codes):
         pts += [(t, v0), (t + CAP_RAMP, v1)]
         t += CAP_RAMP + CAP_HOLD
     tstop = t
-    lines = ["Vst st 0 DC 0.9 PWL(" + " ".join(f"{a:.4e} {v:.4f}" for a, v in pts) + ")"]
+    lines = ["Vst st 0 PWL(" + " ".join(f"{a:.4e} {v:.4f}" for a, v in pts) + ")"]
     names = []
+    p = PINS[k]
     for state, (oe, odt) in (("off", (0, 0)), ("read", (0, 1))):
-        for k, p in enumerate(PINS):
-            pfx = f"{state}{k}_"
-            pad_states(b, pfx, oe, odt, 0, 1)
-            ch.pad_codes(b, pfx, codes)
-            pad = f"{state}pad{k}"
-            lines += [f"Vam_{pad} st {pad} 0", pin(pfx, f"{state.upper()}{k}", pad)]
-            lines += pin_loads(p, pad)
-            names.append(pad)
+        pfx = f"{state}{k}_"
+        pad_states(b, pfx, oe, odt, 0, 1)
+        ch.pad_codes(b, pfx, codes)
+        pad = f"{state}pad{k}"
+        lines += [f"Vam_{pad} st {pad} 0", pin(pfx, f"{state.upper()}{k}", pad)]
+        lines += pin_loads(p, pad)
+        names.append(pad)
     ams = " ".join(f"i(vam_{n})" for n in names)
-    ctl = ["dc vst 0.85 1.85 0.025", f"wrdata cap_dc.txt {ams}", "destroy all",
-           f"tran 20p {tstop:.4e}", f"wrdata cap_tran.txt v(st) {ams}", "destroy all"]
+    ctl = [f"tran 20p {tstop:.4e}", f"wrdata cap_tran.txt v(st) {ams}", "destroy all"]
     steps = []
     t = CAP_T0
     for _ in CAP_V[:-1]:
         steps.append((t - 0.05e-9, t + CAP_RAMP + CAP_HOLD - 0.05e-9))
         t += CAP_RAMP + CAP_HOLD
-    return ch.control_deck(c, "pin capacitance from charge", "\n".join([b.text()] + lines),
+    return ch.control_deck(c, f"capacitance of {p} from charge", "\n".join([b.text()] + lines),
                            ctl), names, steps
 
 
 def pin_caps(rundir, names, steps):
-    dcw = wave.read_wrdata(rundir / "cap_dc.txt", [f"i(vam_{n})" for n in names],
-                           scale="v-sweep")
+    """{pad: [(v, C)]}: the resistive current taken off as the straight line
+    between each step's settled ends."""
     tw = wave.read_wrdata(rundir / "cap_tran.txt", ["v(st)"] + [f"i(vam_{n})" for n in names])
-    out = {}
-    for n in names:
-        cs = edge.cap_from_charge(tw["time"], tw["v(st)"], tw[f"i(vam_{n})"], steps,
-                                  dcw["v-sweep"], dcw[f"i(vam_{n})"])
-        out[n] = cs
-    return out
+    return {n: edge.cap_from_charge(tw["time"], tw["v(st)"], tw[f"i(vam_{n})"], steps)
+            for n in names}
 
 
 # ---------------------------------------------------------------- edges
@@ -212,7 +207,7 @@ def main():
     tables = c.dir / "tables"
     cpu_tab, info = ch.characterise(c, tables)
     for k, v in cpu_tab.items():
-        print(f"# characterise: table {k} {v:.1f} CPU-s")
+        print(f"cpu_s_table_{k} = {v:.1f}")
     cpu["characterise"] = sum(cpu_tab.values())
     print(f"cpu_s_characterise = {cpu['characterise']:.1f}", flush=True)
 
@@ -233,8 +228,10 @@ def main():
 
     jobs = {f"dc{k}": dc_deck(c, codes, k) for k in range(3)}
     jobs["slew"] = slew_deck(c, codes)
-    cap_text, cap_names, cap_steps = cap_deck(c, codes)
-    jobs["cap"] = cap_text
+    caps_of = {}
+    for k in range(3):
+        jobs[f"cap{k}"], names_k, cap_steps = cap_deck(c, codes, k)
+        caps_of[f"cap{k}"] = names_k
     with ThreadPoolExecutor(max_workers=ch.JOBS) as ex:
         futs = {k: ex.submit(ch.run, c, f"blocks_{k}", text) for k, text in jobs.items()}
         res = {}
@@ -269,7 +266,9 @@ def main():
     print(f"dcd_ps = {max(abs(d) for _, _, d in ed.values()) * 1e12:.2f}")
 
     print("# schematic: pin capacitance from charge, 0.9 to 1.8 V in 0.1 V steps, largest step")
-    caps = pin_caps(res["cap"], cap_names, cap_steps)
+    caps = {}
+    for job, names_k in caps_of.items():
+        caps.update(pin_caps(res[job], names_k, cap_steps))
     worst = {}
     for n, cs in caps.items():
         cmax = max(cv for _, cv in cs)

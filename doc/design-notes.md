@@ -293,3 +293,30 @@ not kept; with 4 um, 150 mV at a 1.6 V common mode passes at every corner.
 5. First crosstalk setting (Cm/C 0.30, K 0.10) gave 110 ps worst-case loss;
    0.13/0.043 gave 49 ps; 0.10/0.033 gives 39 ps (kept).
 
+
+## The blocks bench and the model's tables (from doc/notes/blocks.md)
+
+1. One operating point a code (17 codes, libngspice and `alter`) cost 62
+   CPU-s: each began with a second or more of dynamic gmin stepping on the pad
+   assembly. Fix: one DC sweep of a code level whose six bits drive the code
+   nets; each point starts from the last, and all 64 codes cost 37 CPU-s.
+2. The edge table missed every second fall: the first lane's driver takes
+   about 1.1 ns from its data input to the pad, and the run stopped 0.8 ns
+   after the last input edge. Fix: stop 1.6 ns after it.
+3. The slicer's aperture read 140 ps with inn behind the DAC's 3 kohm and
+   1.3 pF: each decision's kick recovers with a 3.9 ns time constant and moves
+   the threshold between trials. Fix: both inputs from 40 ohm and 200 fF for
+   the aperture and clock-to-q, as the slicer's own bench; the DAC's impedance
+   only for the threshold at the calibration's levels (32.2 ps and 7.9 mV at
+   tt).
+4. The all-1 level of the long read came out at -0.94 V from an operating
+   point taken after the transient; the same operating point alone gives
+   1.800 V. Fix: take it before the transient, and fail when v1 is not above
+   v0 and below 1.01 VDDQ.
+5. The pull-down and ODT of the three pins in one operating point cost 150
+   CPU-s of gmin stepping. Fix: one pin a deck (the DQ deck 34 CPU-s).
+6. CPU: the first characterisation at tt cost 898 CPU-s against 300: the
+   delay table 388 (12 codes on the read clock path with two pads and the
+   deserialiser, about 32 CPU-s a code), the edges 188 (15 points, 12.5 CPU-s
+   each on one pad), the strobe 161 (four pads in one 23.5 ns run). Cut to 8
+   delay codes, 12 edge points, and one strobe run a channel of 8 UI.
