@@ -11,8 +11,6 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-import numpy as np
-
 ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
@@ -286,6 +284,7 @@ def main():
         print(f"train_us = {figs['train_us']:.3f}")
         print(f"model_eye_ui = {figs['model_eye_ui']:.4f}")
     for k, v in cpu.items():
-        print(f"cpu_s_{k} = {v:.1f}")
+        if k != "characterise":
+            print(f"cpu_s_{k} = {v:.1f}")
     print(f"cpu_s = {sum(cpu.values()):.1f}")
     print(f"# wall {time.time() - t_start:.0f} s")

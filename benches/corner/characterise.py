@@ -19,7 +19,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from meas import edge, prbs, table, wave  # noqa: E402
+from meas import edge, table, wave  # noqa: E402
 from corner.runner import (EDGE, UI, Bench, Corner, SimError, bit_stream_pwl,  # noqa: E402
                            deck, levels_pwl, run_ngspice)
 
@@ -328,10 +328,17 @@ def slicer_table(c, rundir, e1, e2):
 
 
 # ---------------------------------------------------------------- pulses
+T0 = 1.0e-9              # the pulses' launch
+WIN = dict(short=6.25e-9, long=12.5e-9)   # a pulse response's span: delay and tail
+SETTLE = 0.5e-9          # a level is the mean over this span before the launch
+
+
 def read_deck(c, kind):
     """Read: the DRAM drives one isolated 1 through the channel into our DQ
-    pad (ODT on) and the slicers' input; on the long channel then one isolated
-    1 on each neighbour (victim at 0); then all 1s."""
+    pad (ODT on) and the slicers' input, with two windows for its tail. On
+    the long channel one isolated 1 on each neighbour comes first (victim at
+    0, one window each): a neighbour's window then starts from the operating
+    point or from the other's small tail, never from the victim's."""
     win = WIN[kind]
     b = Bench(c)
     for name, v in (("r_oe", 0), ("r_odten", 1), ("r_odt2", 0), ("r_dqi", 1), ("r_clk", 0)):
@@ -339,8 +346,8 @@ def read_deck(c, kind):
     b.static("r_vref", 0.75)
     pad_codes(b, "r_", NOMINAL)
     n_ui = int(round(win / UI))
-    nwin = 4 if kind == "long" else 2
-    bits = [1] + [0] * (n_ui * (nwin - 1) - 1) + [1] * n_ui
+    first = 2 * n_ui if kind == "long" else 0
+    bits = [0] * first + [1] + [0] * (2 * n_ui - 1)
     lines = [b.text(),
              pad_line("R", "r_dqi", "r_oe", "r_odten", "r_odt2", "dq", "r_"),
              "Rw_dqin dq dq_in 5", "Cw_dqin dq_in 0 10f",
@@ -355,17 +362,17 @@ def read_deck(c, kind):
     else:
         lines.append("XCH dq dq_far n1a n1b n2a n2b 0 ch_long")
         for i in (1, 2):
-            nb = [0] * (i * n_ui) + [1] + [0] * (n_ui * (nwin - i) - 1)
+            nb = [0] * ((i - 1) * n_ui) + [1] + [0] * (n_ui * (4 - i) - 1)
             lines += [f"Vagg{i} agg{i} 0 " + bit_stream_pwl(nb, T0, UI, c.vdd, 0.0, DRAM_EDGE, 0),
                       f"XAD{i} n{i}b agg{i} vddq_dram 0 vddq_dram 0 dram_dq ohm={{dram_ohm}}",
                       f"XAT{i} n{i}a 0 0 vddq_dram vddq_dram 0 dram_dq ohm={{dram_ohm}}"]
-    tstop = T0 + nwin * n_ui * UI
+    tstop = T0 + len(bits) * UI
     # the steady all-1 level first: the DRAM driving 1, no current in the
     # line (an operating point after the transient gave a false level once)
     ctl = [f"alter vdd_dram dc = {c.vdd:.4f}", "op", "let v1 = v(dq_in)",
            "echo \"v1_steady = $&v1\"", "destroy all", "alter vdd_dram dc = 0"]
     ctl += tran_block(c, 20e-12, tstop, "r.txt", ["v(dq_in)"])
-    return control_deck(c, f"read pulse, {kind} channel", "\n".join(lines), ctl), n_ui * UI, nwin
+    return control_deck(c, f"read pulse, {kind} channel", "\n".join(lines), ctl), win, first * UI
 
 
 STROBE_UI = 8
@@ -407,6 +414,34 @@ def strobe_arrival(c, rundir, kind):
     return float(np.mean(pc[2:] - launches[2:])) * 1e12
 
 
+def write_deck(c, kind, codes):
+    """Write: our driver (write state, codes given) sends one isolated 1 from
+    its data input through the channel to the DRAM pad (Rtt on), then all 1s."""
+    win = WIN[kind]
+    b = Bench(c)
+    for name, v in (("w_oe", 1), ("w_odten", 0), ("w_odt2", 0)):
+        b.static(name, v)
+    pad_codes(b, "w_", codes)
+    n_ui = int(round(win / UI))
+    bits = [1] + [0] * (2 * n_ui - 1)
+    b.src("w_dqi", "DC 0 " + bit_stream_pwl(bits, T0, UI, c.vdd, 0.0, EDGE, 0), 100)
+    lines = [b.text(), pad_line("W", "w_dqi", "w_oe", "w_odten", "w_odt2", "dq", "w_"),
+             "XDQ dq_far 0 0 vddq_dram vddq_dram 0 dram_dq ohm={dram_ohm}"]
+    if kind == "short":
+        lines.append("XCH dq dq_far 0 ch_short")
+    else:
+        lines.append("XCH dq dq_far n1a n1b n2a n2b 0 ch_long")
+        for i in (1, 2):
+            lines += [f"XAN{i} n{i}a 0 0 vddq_dram vddq_dram 0 dram_dq ohm={{dram_ohm}}",
+                      f"XAF{i} n{i}b 0 0 vddq_dram vddq_dram 0 dram_dq ohm={{dram_ohm}}"]
+    tstop = T0 + 2 * n_ui * UI
+    # the steady all-1 level first (as in the read)
+    ctl = [f"alter vw_dqi_s dc = {c.vdd:.4f}", "op", "let v1 = v(dq_far)",
+           "echo \"v1_steady = $&v1\"", "destroy all", "alter vw_dqi_s dc = 0"]
+    ctl += tran_block(c, 20e-12, tstop, "w.txt", ["v(dq_far)"])
+    return control_deck(c, f"write pulse, {kind} channel", "\n".join(lines), ctl), n_ui * UI
+
+
 def steady_v1(rundir):
     """The all-1 level from the operating point after the transient."""
     for ln in (rundir / "run.log").read_text(errors="replace").splitlines():
@@ -416,7 +451,9 @@ def steady_v1(rundir):
     raise SimError(f"{rundir.name}: no all-1 operating point in the log")
 
 
-def pulse_tables(c, rundir, kind, win):
+def pulse_tables(c, rundir, kind, win, t_victim):
+    """The victim's pulse over two windows from t_victim; on the long channel
+    each neighbour's over one window, n1 from T0 and n2 from T0 + win."""
     w = wave.read_wrdata(rundir / "r.txt", ["v(dq_in)"])
     t, v = w["time"], w["v(dq_in)"]
     v0 = edge.mean_level(t, v, T0 - SETTLE, T0 - 0.01e-9)
@@ -424,11 +461,11 @@ def pulse_tables(c, rundir, kind, win):
     if not v0 < v1 <= c.vdd * 1.01:
         raise SimError(f"read on the {kind} channel: levels v0 {v0:.4f} V, v1 {v1:.4f} V")
     out = {f"pulse_read_{kind}": ({"v0": v0, "v1": v1},
-                                  edge.pulse_response(t, v, T0, v0, win, 5e-12))}
+                                  edge.pulse_response(t, v, T0 + t_victim, v0, 2 * win, 5e-12))}
     if kind == "long":
         for i in (1, 2):
-            out[f"pulse_read_long_x{i}"] = ({}, edge.pulse_response(t, v, T0 + i * win, v0, win,
-                                                                    5e-12))
+            out[f"pulse_read_long_x{i}"] = ({}, edge.pulse_response(t, v, T0 + (i - 1) * win, v0,
+                                                                    win, 5e-12))
     return out
 
 
@@ -439,7 +476,7 @@ def write_tables(c, rundir, kind, win):
     v1 = steady_v1(rundir)
     if not v0 < v1 <= c.vdd * 1.01:
         raise SimError(f"write on the {kind} channel: levels v0 {v0:.4f} V, v1 {v1:.4f} V")
-    return {"v0": v0, "v1": v1}, edge.pulse_response(t, v, T0, v0, win, 5e-12)
+    return {"v0": v0, "v1": v1}, edge.pulse_response(t, v, T0, v0, 2 * win, 5e-12)
 
 
 # ---------------------------------------------------------------- codes
@@ -540,11 +577,14 @@ def characterise(c, out):
                                    aperture_ps=sl["aperture_ps"], noise_mv=1.0,
                                    clk_q_ps=sl["clk_q_ps"]))
     for kind in ("short", "long"):
-        _, win, _ = read_deck(c, kind)
-        tabs = pulse_tables(c, res[f"read_{kind}"], kind, win)
+        _, win, t_victim = read_deck(c, kind)
+        tabs = pulse_tables(c, res[f"read_{kind}"], kind, win, t_victim)
         for name, (sc, (tr, vr)) in tabs.items():
+            what = (f"crosstalk at the victim's slicer input from one isolated 1 on neighbour "
+                    f"{name[-1]} (victim at 0), long channel" if "_x" in name else
+                    f"read on the {kind} channel at the slicer input, one isolated 1")
             table.write_table(out / f"{name}.txt", gen,
-                              f"read on the {kind} channel at the slicer input, launch at t = 0",
+                              f"{what}; launch at t = 0; span {tr[-1] * 1e12 + 5:.0f} ps",
                               scalars=sc, columns=["t_ps", "v"],
                               rows=list(zip(tr * 1e12, vr)))
         _, win = write_deck(c, kind, codes)
