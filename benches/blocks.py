@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""The CONDAX blocks at one corner: the signoff command bench `blocks`.
-
-Runs from the project's root with signoff's environment; every deck it
-writes includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Characterises the
-blocks into $SIGNOFF_DIR/tables, trains on the model, and measures the pads
-at the trained codes (benches/corner/blocks.py). Exits non-zero when a
-simulation or the model fails.
-
-    signoff sim signoff/condax.toml blocks --corner tt
-"""
+"""The blocks bench."""
 import os
 import pathlib
 import shutil

@@ -1,5 +1,4 @@
-"""Pad edges: 20 to 80% slew, delays, duty distortion, pulse responses, and
-capacitance from charge."""
+"""Edges, pulses and charge."""
 import numpy as np
 
 from .wave import _check_tv, crossings, sample

@@ -1,5 +1,4 @@
-"""The model's table files: one table a file, `#` comments, `key = value`
-scalars, rows of numbers (model/README.md)."""
+"""The model's table files."""
 import math
 import pathlib
 

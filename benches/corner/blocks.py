@@ -1,11 +1,4 @@
-"""The blocks at the trained codes, on transistors.
-
-Characterise, train on the model, then measure the three pads at the trained
-codes: pull-down and ODT at VDDQ/2, the two-leg level, the pin capacitance
-with every leg and the driver off and in the read state, slew and duty
-distortion into a matched line. Prints `name = number` figures, each group
-under a comment that says whether it comes from the model or the schematic.
-"""
+"""The pads at the trained codes."""
 import pathlib
 import sys
 import time

@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Characterise the blocks for the model at one corner.
-
-Writes every table of model/README.md into a folder from runs made here, at
-the corner of signoff's environment. Prints each table's CPU seconds and
-their sum as cpu_s_characterise.
-
-    python3 benches/corner/characterise.py --out DIR    (signoff's environment set)
-"""
+"""Model tables at one corner."""
 import argparse
 import os
 import pathlib
@@ -560,7 +553,7 @@ def characterise(c, out):
     where.update({k: "delay_b" for k in mid[1::2]})
     drows = [(k, delay_of(c, res[where[k]] / f"d_{k}.txt") * 1e12) for k in DELAY_CODES]
     table.write_table(out / "delay.txt", gen, "DQS pad crossing (first rising after the "
-                      "preamble) to the even slicer's clock rising; every other coarse tap, "
+                      "preamble) to the even slicer's clock rising; every fourth coarse tap, "
                       "every other fine step of tap 8, code 127",
                       columns=["code", "ps"], rows=drows)
     table.write_table(out / "edges.txt", gen, "DQ pad into the short channel and the DRAM's Rtt, "

@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Train on the model at one corner.
-
-Builds the link model if needed (`make model`), runs it on the corner's
-tables (`build/model/condax_model --tables DIR`) and reads the `name = number`
-lines it prints: the trained codes, train_us, window_ui, each window term and
-the read eye width on the long channel.
-
-    python3 benches/corner/train.py --tables DIR
-"""
+"""Training on the model."""
 import argparse
 import os
 import pathlib

@@ -26,12 +26,12 @@ it comes from the schematic or the model.
 | `odt_leg.txt` | the ZQ pad (`condax_zq`), its leg on its own supply | pad forced at VDDQ/2; R = (VDDQ - VDDQ/2) / I | all 64, one DC sweep |
 | `pulldown.txt` | the DQ pad (`condax_pad`) in the calibration state, ODT on | pad forced at VDDQ/2; the driver's current is the force's plus the legs' | all 64, the same sweep |
 | `dac.txt` | `vref_dac` with its wires | Vref_e / VDDQ | all 64, the same sweep |
-| `edges.txt` | the DQ pad writing into the short channel and the DRAM's Rtt | 0000 1111 0 after idle 1s; 20 to 80% of the settled swing, and data to pad at 50% | slew 0, 3, 7, 11, 15 by duty 0, 8, 15 |
-| `delay.txt` | both DQS pads (read state), the DRAM's strobe at the pads, `dqs_rx`, `dqs_dly`, the wires, both slicers' clocks and `rx_deser` | first rising pad crossing after the preamble to the first rising even-slicer clock | 0, 16, 32, 48, 64, 66, 68, 70, 80, 96, 112, 127 |
+| `edges.txt` | the DQ pad writing into the short channel and the DRAM's Rtt | 0000 1111 0 after idle 1s; 20 to 80% of the settled swing, and data to pad at 50% | slew 0, 4, 8, 15 by duty 0, 8, 15 |
+| `delay.txt` | both DQS pads (read state), the DRAM's strobe at the pads, `dqs_rx`, `dqs_dly`, the wires, both slicers' clocks and `rx_deser` | first rising pad crossing after the preamble to the first rising even-slicer clock; codes 0 and 127 first, then each other code stops 0.35 ns after its expected edge | 0, 32, 64, 66, 68, 70, 96, 127 |
 | `slicer.txt` | one slicer, clock through 50 ohm, q into the deserialiser's input | clock-to-q at 10 mV; threshold at VDDQ/2 against the DAC's 3 kohm and 1.3 pF (`offset_mv`); aperture by the flip times of a 40 mV step, inn offset by 16 mV either way | |
-| `pulse_read_*.txt` | DRAM, channel, our DQ pad (ODT on), the wire and both slicers' inputs | one isolated 1, launch at t = 0; on the long channel then one isolated 1 on each neighbour; v0 from the starting operating point, v1 from an operating point with the DRAM driving 1 | |
+| `pulse_read_*.txt` | DRAM, channel, our DQ pad (ODT on), the wire and both slicers' inputs | on the long channel one isolated 1 on each neighbour first (one window each), then one on the victim (two windows); v0 from the starting operating point, v1 from an operating point with the DRAM driving 1 | |
 | `pulse_write_*.txt` | our DQ pad (write state), channel, DRAM with Rtt | one isolated 1 at our data input; codes from the DC and edge tables | |
-| `strobe.txt` | the DRAM's strobe on each channel into both DQS pads and `dqs_rx` | mean of the pad crossings 3 to 12 less their launches | |
+| `strobe.txt` | the DRAM's strobe on one channel into both DQS pads and `dqs_rx`, one run a channel | mean of the pad crossings 3 to 8 less their launches | |
 
 Two scalars of `slicer.txt` are not simulated here: `sigma_mv` (8) and
 `noise_mv` (1) are the slicer's budget from `doc/budgets.md`. The offset sigma
@@ -53,7 +53,7 @@ zero duty distortion; the table says which codes it used.
 | `two_leg_vol_ratio` | the DQ pad, driver low, two legs on, unloaded | V / VDDQ (ideal 40 / (40 + 120) = 0.25) |
 | `slew_vns` | the three pads writing into the short channel and Rtt | 20 to 80% of the settled swing, rising and falling; lowest and highest |
 | `dcd_ps` | the same run | half the difference of the high and the low time at mid-swing, worst pin |
-| `pin_cap_off_pf` | each pin with every leg and the driver off, with its slicer or receiver inputs | charge over a 0.1 V step, 0.9 to 1.8 V, the DC current taken off; the largest step of the three pins |
+| `pin_cap_off_pf` | each pin with every leg and the driver off, with its slicer or receiver inputs, one pin a deck | charge over a 0.1 V step, 0.9 to 1.8 V, less the resistive current (the straight line between the step's settled ends); the largest step of the three pins |
 | `pin_cap_read_pf` | the same in the read state (legs on) | as above |
 | `window_ui`, `train_us` | the model | as printed by the model |
 
