@@ -319,4 +319,11 @@ not kept; with 4 um, 150 mV at a 1.6 V common mode passes at every corner.
    delay table 388 (12 codes on the read clock path with two pads and the
    deserialiser, about 32 CPU-s a code), the edges 188 (15 points, 12.5 CPU-s
    each on one pad), the strobe 161 (four pads in one 23.5 ns run). Cut to 8
-   delay codes, 12 edge points, and one strobe run a channel of 8 UI.
+   delay codes, 12 edge points, and one strobe run a channel of 8 UI: 669
+   CPU-s, still over. The whole bench takes 892 CPU-s at tt against 400; the
+   first lane's pad assembly (about 11 CPU-ms a time point) and the read clock
+   path (about 100 CPU-ms a point) set the cost.
+7. The first crosstalk tables started in the victim pulse's tail (6 mV left
+   after 12.5 ns on the long channel) and read it as crosstalk. Fix: the
+   neighbours' pulses come first, the victim's last, with two windows for
+   its tail.
