@@ -162,7 +162,7 @@ def slew_deck(c, codes):
     b.static("l_en", 0)
     b.static("l_vref", 0.75)
     lines += pin_loads("dq", "dq") + pin_loads("dqs_t", "dqs_t") + pin_loads("dqs_c", "dqs_c")
-    tstop = S_T0 + 2 * S_HALF + 2.0e-9   # the first lane's driver takes about 1.1 ns
+    tstop = S_T0 + 2 * S_HALF + 2.4e-9   # the first lane's driver takes 1.1 ns at tt, 1.5 at ss
     ctl = ch.tran_block(c, 10e-12, tstop, "s.txt", ["v(dq)", "v(dqs_t)", "v(dqs_c)"])
     return ch.control_deck(c, "pad slew and duty at the trained codes",
                            "\n".join([b.text()] + lines), ctl)

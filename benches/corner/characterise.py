@@ -129,7 +129,7 @@ def dc_tables(c):
 # ---------------------------------------------------------------- edges
 E_T0 = 0.3e-9            # first data edge
 E_HALF = 4 * UI          # 11110000: four UI high, four low
-E_STOP = E_T0 + 2 * E_HALF + 1.6e-9   # the first lane's driver takes about 1.1 ns
+E_STOP = E_T0 + 2 * E_HALF + 2.4e-9   # the first lane's driver takes 1.1 ns at tt, 1.5 at ss
 
 
 def edges_deck(c, points):

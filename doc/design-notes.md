@@ -302,7 +302,8 @@ not kept; with 4 um, 150 mV at a 1.6 V common mode passes at every corner.
    nets; each point starts from the last, and all 64 codes cost 37 CPU-s.
 2. The edge table missed every second fall: the first lane's driver takes
    about 1.1 ns from its data input to the pad, and the run stopped 0.8 ns
-   after the last input edge. Fix: stop 1.6 ns after it.
+   after the last input edge. Fix: stop 1.6 ns after it. At ss (1.5 ns) the
+   last fall still ran past the stop; now 2.4 ns, in the pad slew run too.
 3. The slicer's aperture read 140 ps with inn behind the DAC's 3 kohm and
    1.3 pF: each decision's kick recovers with a 3.9 ns time constant and moves
    the threshold between trials. Fix: both inputs from 40 ohm and 200 fF for
