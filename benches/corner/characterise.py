@@ -18,7 +18,7 @@ from corner.runner import (EDGE, UI, Bench, Corner, SimError, bit_stream_pwl,  #
 
 GENERATOR = "benches/corner/characterise.py"
 DRAM_EDGE = 80e-12       # the DRAM model's PWL edges
-JOBS = 2                 # ngspice runs at once
+JOBS = int(os.environ.get("CONDAX_JOBS", "2"))   # ngspice runs at once
 
 # Codes a table samples: every fourth coarse delay tap, every other fine step
 # of tap 8 and the last code (a delay code costs about 32 CPU-s on the read
@@ -132,14 +132,14 @@ E_HALF = 4 * UI          # 11110000: four UI high, four low
 E_STOP = E_T0 + 2 * E_HALF + 2.4e-9   # the first lane's driver takes 1.1 ns at tt, 1.5 at ss
 
 
-def edges_deck(c, points):
+def edges_deck(c, points, codes):
     """The DQ pad writing 0000 1111 0 (after idle 1s) into the short channel
     (a matched 40 ohm line) terminated by the DRAM model's Rtt; one transient
-    a (slew, duty) point, every other code nominal."""
+    a (slew, duty) point at the impedance codes given."""
     b = Bench(c)
     for name, v in (("e_oe", 1), ("e_odten", 0), ("e_odt2", 0)):
         b.static(name, v)
-    pad_codes(b, "e_", NOMINAL)
+    pad_codes(b, "e_", codes)
     ev = [(E_T0 + k * E_HALF, k % 2) for k in range(3)]
     b.src("edqi", levels_pwl(ev, 1, c.vdd, EDGE), 100)
     body = "\n".join([b.text(), pad_line("E", "edqi", "e_oe", "e_odten", "e_odt2", "epad", "e_"),
@@ -326,7 +326,7 @@ WIN = dict(short=6.25e-9, long=12.5e-9)   # a pulse response's span: delay and t
 SETTLE = 0.5e-9          # a level is the mean over this span before the launch
 
 
-def read_deck(c, kind):
+def read_deck(c, kind, codes):
     """Read: the DRAM drives one isolated 1 through the channel into our DQ
     pad (ODT on) and the slicers' input, with two windows for its tail. On
     the long channel one isolated 1 on each neighbour comes first (victim at
@@ -337,7 +337,7 @@ def read_deck(c, kind):
     for name, v in (("r_oe", 0), ("r_odten", 1), ("r_odt2", 0), ("r_dqi", 1), ("r_clk", 0)):
         b.static(name, v)
     b.static("r_vref", 0.75)
-    pad_codes(b, "r_", NOMINAL)
+    pad_codes(b, "r_", codes)
     n_ui = int(round(win / UI))
     first = 2 * n_ui if kind == "long" else 0
     bits = [0] * first + [1] + [0] * (2 * n_ui - 1)
@@ -372,13 +372,13 @@ STROBE_UI = 8
 STROBE_ARRIVAL = dict(short=3.0e-9, long=8.2e-9)   # more than the channel's delay
 
 
-def strobe_deck(c, kind):
+def strobe_deck(c, kind, codes):
     """The DRAM's strobe from T0 on one channel (one line each leg, as the
     lane's DQS) into our DQS pads in the read state and dqs_rx."""
     b = Bench(c)
     for name, v in (("s_oe", 0), ("s_odten", 1), ("s_odt2", 0), ("s_dqi", 1), ("s_en", 1)):
         b.static(name, v)
-    pad_codes(b, "s_", NOMINAL)
+    pad_codes(b, "s_", codes)
     strobe = [1 - (k % 2) for k in range(STROBE_UI)]
     ch = "ch_short" if kind == "short" else "ch_long_single"
     lines = [b.text(),
@@ -482,17 +482,24 @@ def floor_code(rows, target):
     return int(ok.max()) if ok.size else int(codes[0])
 
 
-def codes_from_tables(c, odt, pd, edges):
-    """The codes that the calibration and training would reach by the DC and
-    edge tables: used for the write pulses (the model's input) only."""
+def impedance_codes(c, odt, pd):
+    """The codes that the calibration's search reaches on the DC tables: the
+    ZQ leg against rzq, then the pull-down against the six legs."""
     zq = floor_code(odt, c.rzq)
     odt_ohm = float(np.interp(zq, [r[0] for r in odt], [r[1] for r in odt])) / 6
-    pdc = floor_code(pd, odt_ohm)
+    return dict(odt_code=zq, pd_code=floor_code(pd, odt_ohm))
+
+
+def codes_from_tables(c, odt, pd, edges):
+    """The codes that calibration and training would reach by the DC and edge
+    tables: the impedance codes, the slew code nearest 4.5 V/ns at duty 8,
+    and the duty code nearest zero duty distortion at that slew."""
+    imp = impedance_codes(c, odt, pd)
     at8 = [r for r in edges if r[1] == 8]
     slew = min(at8, key=lambda r: abs(0.6 * c.vdd / 2 / (0.5 * (r[2] + r[3]) * 1e-3) - 4.5))[0]
     at_s = [r for r in edges if r[0] == slew]
     duty = min(at_s, key=lambda r: abs(r[5] - r[4]))[1]
-    return dict(odt_code=zq, pd_code=pdc, slew=int(slew), duty=int(duty))
+    return dict(imp, slew=int(slew), duty=int(duty))
 
 
 # ---------------------------------------------------------------- all
@@ -504,21 +511,25 @@ def characterise(c, out):
     gen = f"{GENERATOR} at corner {c.name}"
     pts = [(s, d) for s in SLEW_CODES for d in DUTY_CODES]
     half = len(pts) // 2
-    jobs = {
-        "edges_a": lambda: run(c, "edges_a", edges_deck(c, pts[:half])),
-        "edges_b": lambda: run(c, "edges_b", edges_deck(c, pts[half:])),
-        "delay_ends": lambda: run(c, "delay_ends", delay_deck(c, [0, 127], [D_ENDS_STOP] * 2)),
-        "slicer": lambda: run(c, "slicer", slicer_deck(c)[0]),
-        "read_short": lambda: run(c, "read_short", read_deck(c, "short")[0]),
-        "read_long": lambda: run(c, "read_long", read_deck(c, "long")[0]),
-        "strobe_short": lambda: run(c, "strobe_short", strobe_deck(c, "short")),
-        "strobe_long": lambda: run(c, "strobe_long", strobe_deck(c, "long")),
-    }
     with ThreadPoolExecutor(max_workers=JOBS) as ex:
+        # the DC tables first: every other run takes their impedance codes
         dc = ex.submit(dc_tables, c)
-        futs = {k: ex.submit(f) for k, f in jobs.items()}
+        ends = ex.submit(lambda: run(c, "delay_ends",
+                                     delay_deck(c, [0, 127], [D_ENDS_STOP] * 2)))
         odt, pd, dac, cpu["dc"] = dc.result()
+        base = dict(NOMINAL, **impedance_codes(c, odt, pd))
+        jobs = {
+            "edges_a": lambda: run(c, "edges_a", edges_deck(c, pts[:half], base)),
+            "edges_b": lambda: run(c, "edges_b", edges_deck(c, pts[half:], base)),
+            "slicer": lambda: run(c, "slicer", slicer_deck(c)[0]),
+            "read_short": lambda: run(c, "read_short", read_deck(c, "short", base)[0]),
+            "read_long": lambda: run(c, "read_long", read_deck(c, "long", base)[0]),
+            "strobe_short": lambda: run(c, "strobe_short", strobe_deck(c, "short", base)),
+            "strobe_long": lambda: run(c, "strobe_long", strobe_deck(c, "long", base)),
+        }
+        futs = {k: ex.submit(f) for k, f in jobs.items()}
         res = {}
+        res["delay_ends"], cpu["delay_ends"] = ends.result()
         for k, f in futs.items():
             res[k], cpu[k] = f.result()
         # the edges
@@ -557,7 +568,8 @@ def characterise(c, out):
                       "every other fine step of tap 8, code 127",
                       columns=["code", "ps"], rows=drows)
     table.write_table(out / "edges.txt", gen, "DQ pad into the short channel and the DRAM's Rtt, "
-                      "20 to 80% of the settled swing; other codes nominal",
+                      "20 to 80% of the settled swing; at the DC tables' impedance codes "
+                      f"(odt_code {base['odt_code']}, pd_code {base['pd_code']})",
                       columns=["slew", "duty", "rise_ps", "fall_ps", "tpd_rise_ps", "tpd_fall_ps"],
                       rows=edges)
     _, e1, e2 = slicer_deck(c)
@@ -570,7 +582,7 @@ def characterise(c, out):
                                    aperture_ps=sl["aperture_ps"], noise_mv=1.0,
                                    clk_q_ps=sl["clk_q_ps"]))
     for kind in ("short", "long"):
-        _, win, t_victim = read_deck(c, kind)
+        _, win, t_victim = read_deck(c, kind, base)
         tabs = pulse_tables(c, res[f"read_{kind}"], kind, win, t_victim)
         for name, (sc, (tr, vr)) in tabs.items():
             what = (f"crosstalk at the victim's slicer input from one isolated 1 on neighbour "
