@@ -20,7 +20,7 @@ blocks as they stand on this branch, the first lane's circuits.
 | corner | run | characterisation CPU-s |
 |---|---|---|
 | tt | `signoff sim signoff/condax.toml blocks --corner tt` (`make model-tables`) | 669 |
-| ss | `signoff sim signoff/condax.toml blocks --corner ss` (`make model-tables`) | SS_CPU |
+| ss | `signoff sim signoff/condax.toml blocks --corner ss` (`make model-tables`) | 632 |
 | ff | `signoff sim signoff/condax.toml blocks --corner ff` (`make model-tables`) | FF_CPU |
 
 ## What each table samples
