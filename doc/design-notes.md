@@ -328,3 +328,12 @@ not kept; with 4 um, 150 mV at a 1.6 V common mode passes at every corner.
    after 12.5 ns on the long channel) and read it as crosstalk. Fix: the
    neighbours' pulses come first, the victim's last, with two windows for
    its tail.
+8. The first ff run chose duty code 15 from an edge table made at the mid
+   impedance codes (pd 32, odt 32), where the table's duty distortion was
+   14 ps; the pads at the calibrated codes (pd 21, odt 15) showed 41 ps.
+   Fix: the DC sweep runs first and the edge, read and strobe runs take its
+   impedance codes.
+9. At ff the DC sweep falls back to gmin stepping at every code (the code
+   bits jump, and Newton from the last point fails at -40 C): 392 CPU-s
+   against 40 at tt and ss. Not fixed; smaller code steps, or the bits
+   ramped between codes, are the next try.

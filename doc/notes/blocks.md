@@ -71,4 +71,19 @@ yet, so the codes are those that the calibration's search would reach on the
 same run's tables, not the logic's, and `window_ui` and `train_us` are not
 printed.
 
-RESULTS_TABLE
+| figure | tt | ss | ff | row |
+|---|---|---|---|---|
+| codes (odt, pd, slew, duty) from the tables | 31, 32, 4, 8 | 49, 45, 15, 8 | FF_CODES | |
+| `pd_ohm`, ohm (three pins alike) | 40.56 | 40.83 | FF_PD | 36 to 44 |
+| `odt_ohm`, ohm | 40.33 | 40.65 | FF_ODT | 36 to 44 |
+| `two_leg_vol_ratio` | 0.2450 | 0.2445 | FF_TL | 0.21 to 0.29 |
+| `slew_vns`, lowest and highest | 4.47, 5.00 | 3.56, 3.88 | FF_SL | 3.5 to 5.5 |
+| `dcd_ps`, worst pin | 9.19 | 19.45 | FF_DCD | at most 25 |
+| `pin_cap_off_pf` | 1.441 | 1.699 | FF_CO | at most 1.0: missed |
+| `pin_cap_read_pf` | 1.642 | 1.413 | FF_CR | printed |
+| `cpu_s_characterise` | 669 | 632 | FF_CC | 300 |
+| `cpu_s`, the whole bench | 892 | 850 | FF_CPU | 400: missed |
+
+The tt column is from the run before the edge, read and strobe runs took the
+DC tables' impedance codes (commit bf139b6); ss and ff are from the change.
+ss and ff ran one ngspice run at a time each, side by side.
