@@ -73,17 +73,23 @@ printed.
 
 | figure | tt | ss | ff | row |
 |---|---|---|---|---|
-| codes (odt, pd, slew, duty) from the tables | 31, 32, 4, 8 | 49, 45, 15, 8 | FF_CODES | |
-| `pd_ohm`, ohm (three pins alike) | 40.56 | 40.83 | FF_PD | 36 to 44 |
-| `odt_ohm`, ohm | 40.33 | 40.65 | FF_ODT | 36 to 44 |
-| `two_leg_vol_ratio` | 0.2450 | 0.2445 | FF_TL | 0.21 to 0.29 |
-| `slew_vns`, lowest and highest | 4.47, 5.00 | 3.56, 3.88 | FF_SL | 3.5 to 5.5 |
-| `dcd_ps`, worst pin | 9.19 | 19.45 | FF_DCD | at most 25 |
-| `pin_cap_off_pf` | 1.441 | 1.699 | FF_CO | at most 1.0: missed |
-| `pin_cap_read_pf` | 1.642 | 1.413 | FF_CR | printed |
-| `cpu_s_characterise` | 669 | 632 | FF_CC | 300 |
-| `cpu_s`, the whole bench | 892 | 850 | FF_CPU | 400: missed |
+| codes (odt, pd, slew, duty) from the tables | 31, 32, 4, 8 | 49, 45, 15, 8 | 15, 21, 0, 8 | |
+| `pd_ohm`, ohm (three pins alike) | 40.56 | 40.83 | not run | 36 to 44 |
+| `odt_ohm`, ohm | 40.33 | 40.65 | not run | 36 to 44 |
+| `two_leg_vol_ratio` | 0.2450 | 0.2445 | not run | 0.21 to 0.29 |
+| `slew_vns`, lowest and highest | 4.47, 5.00 | 3.56, 3.88 | not run | 3.5 to 5.5 |
+| `dcd_ps`, worst pin | 9.19 | 19.45 | not run | at most 25 |
+| `pin_cap_off_pf` | 1.441 | 1.699 | not run | at most 1.0: missed |
+| `pin_cap_read_pf` | 1.642 | 1.413 | not run | printed |
+| `cpu_s_characterise` | 669 | 632 | 1461 | 300 |
+| `cpu_s`, the whole bench | 892 | 850 | over 1461 | 400: missed |
 
 The tt column is from the run before the edge, read and strobe runs took the
 DC tables' impedance codes (commit bf139b6); ss and ff are from the change.
-ss and ff ran one ngspice run at a time each, side by side.
+ss and ff ran one ngspice run at a time each, side by side. The ff run hit the
+bench's 30-minute limit after its characterisation, in the pad runs, so its
+pad figures are missing here; an earlier ff run (edge table at the mid
+codes, codes 15, 21, 0, 15) gave pull-down 40.54 ohm, ODT 39.86 ohm, two-leg
+level 0.247, slew 4.58 to 6.37 V/ns (missed), duty distortion 41.7 ps
+(missed), pin capacitance 1.226 pF off and 1.791 pF in the read state, and
+1,734 CPU-s.

@@ -19,9 +19,9 @@ blocks as they stand on this branch, the first lane's circuits.
 
 | corner | run | characterisation CPU-s |
 |---|---|---|
-| tt | `signoff sim signoff/condax.toml blocks --corner tt` (`make model-tables`) | 669 |
-| ss | `signoff sim signoff/condax.toml blocks --corner ss` (`make model-tables`) | 632 |
-| ff | `signoff sim signoff/condax.toml blocks --corner ff` (`make model-tables`) | FF_CPU |
+| tt | `signoff sim signoff/condax.toml blocks --corner tt` (`make model-tables`), at commit bf139b6: its edge, read and strobe runs used the mid codes (odt 32, pd 32) where the DC tables give odt 31, pd 32 | 669 |
+| ss | `signoff sim signoff/condax.toml blocks --corner ss --out build/so_ss` with `CONDAX_JOBS=1` (the copy as in `make model-tables`) | 632 |
+| ff | `signoff sim signoff/condax.toml blocks --corner ff --out build/so_ff` with `CONDAX_JOBS=1`: the characterisation finished and wrote these tables into the run folder, then the bench hit its 30-minute limit in the pad runs, so the tables were copied from the run folder by hand | 1461 |
 
 ## What each table samples
 
