@@ -13,13 +13,15 @@
 #   make model    the C++ link model around the Verilated logic (build/model/condax_model)
 #   make model-test  the model's unit tests (no logic needed)
 #   make logic-bench the logic's self-checking bench around the model (signoff bench logic)
+#   make model-tables  the model's tables at tt, ss and ff (model/tables/CORNER), from
+#                 the blocks bench through signoff sim (about 10 CPU-minutes a corner)
 PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BLOCK_BENCHES := $(wildcard benches/*_tb.sp)
 
-.PHONY: lane test unit signoff blocks delay tables channel plots clean rtl-lint rtl-reset rtl-check model model-test logic-bench FORCE
+.PHONY: lane test unit signoff blocks delay tables channel plots clean rtl-lint rtl-reset rtl-check model model-test logic-bench FORCE model-tables
 RTL := rtl/condax_ctrl.sv rtl/condax_meas.sv rtl/condax_rfifo.sv
 RTL_INC := rtl/condax_prbs.svh rtl/condax_levels.svh
 
@@ -70,6 +72,12 @@ rtl-check: $(RTL) $(RTL_INC) rtl/tests/check_tb.sv rtl/tests/phy_stub.sv
 
 rtl/condax_levels.svh: rtl/gen_levels.py
 	$(PYTHON) rtl/gen_levels.py > $@
+# The blocks bench copies its run's tables to CONDAX_TABLES_OUT
+model-tables:
+	@set -e; for c in tt ss ff; do echo "== blocks at $$c: model/tables/$$c"; \
+	  rm -rf model/tables/$$c; \
+	  CONDAX_TABLES_OUT=$(CURDIR)/model/tables/$$c signoff sim signoff/condax.toml blocks --corner $$c; \
+	  test -f model/tables/$$c/corner.txt; done
 
 clean:
 	rm -rf build

@@ -585,3 +585,47 @@ Failures met while building `condax_ctrl` on its behavioural stand-in
    codes from the exact one on the tt tables: the pad moves 4.3 mV a code, so
    one sigma is almost two codes. The unit test checks the search with no
    offset and with a known +10 mV offset (234.7 ohm), not with a drawn one.
+
+## The blocks bench and the model's tables (from doc/notes/blocks.md)
+
+1. One operating point a code (17 codes, libngspice and `alter`) cost 62
+   CPU-s: each began with a second or more of dynamic gmin stepping on the pad
+   assembly. Fix: one DC sweep of a code level whose six bits drive the code
+   nets; each point starts from the last, and all 64 codes cost 37 CPU-s.
+2. The edge table missed every second fall: the first lane's driver takes
+   about 1.1 ns from its data input to the pad, and the run stopped 0.8 ns
+   after the last input edge. Fix: stop 1.6 ns after it. At ss (1.5 ns) the
+   last fall still ran past the stop; now 2.4 ns, in the pad slew run too.
+3. The slicer's aperture read 140 ps with inn behind the DAC's 3 kohm and
+   1.3 pF: each decision's kick recovers with a 3.9 ns time constant and moves
+   the threshold between trials. Fix: both inputs from 40 ohm and 200 fF for
+   the aperture and clock-to-q, as the slicer's own bench; the DAC's impedance
+   only for the threshold at the calibration's levels (32.2 ps and 7.9 mV at
+   tt).
+4. The all-1 level of the long read came out at -0.94 V from an operating
+   point taken after the transient; the same operating point alone gives
+   1.800 V. Fix: take it before the transient, and fail when v1 is not above
+   v0 and below 1.01 VDDQ.
+5. The pull-down and ODT of the three pins in one operating point cost 150
+   CPU-s of gmin stepping. Fix: one pin a deck (the DQ deck 34 CPU-s).
+6. CPU: the first characterisation at tt cost 898 CPU-s against 300: the
+   delay table 388 (12 codes on the read clock path with two pads and the
+   deserialiser, about 32 CPU-s a code), the edges 188 (15 points, 12.5 CPU-s
+   each on one pad), the strobe 161 (four pads in one 23.5 ns run). Cut to 8
+   delay codes, 12 edge points, and one strobe run a channel of 8 UI: 669
+   CPU-s, still over. The whole bench takes 892 CPU-s at tt against 400; the
+   first lane's pad assembly (about 11 CPU-ms a time point) and the read clock
+   path (about 100 CPU-ms a point) set the cost.
+7. The first crosstalk tables started in the victim pulse's tail (6 mV left
+   after 12.5 ns on the long channel) and read it as crosstalk. Fix: the
+   neighbours' pulses come first, the victim's last, with two windows for
+   its tail.
+8. The first ff run chose duty code 15 from an edge table made at the mid
+   impedance codes (pd 32, odt 32), where the table's duty distortion was
+   14 ps; the pads at the calibrated codes (pd 21, odt 15) showed 41 ps.
+   Fix: the DC sweep runs first and the edge, read and strobe runs take its
+   impedance codes.
+9. At ff the DC sweep falls back to gmin stepping at every code (the code
+   bits jump, and Newton from the last point fails at -40 C): 392 CPU-s
+   against 40 at tt and ss. Not fixed; smaller code steps, or the bits
+   ramped between codes, are the next try.

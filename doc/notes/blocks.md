@@ -1,0 +1,95 @@
+# The blocks bench and the model's tables
+
+The `blocks` bench measures the slice's three pads on transistors at the codes
+that the logic trained on the model, and makes the model's tables on the way.
+You run it at one corner with
+
+    signoff sim signoff/condax.toml blocks --corner tt
+
+and it works in three stages, each a module of `benches/corner/`.
+
+| stage | module | what it runs |
+|---|---|---|
+| characterise | `characterise.py` | every table of `model/README.md`, from short runs on the smallest circuit that holds each block and its real loads |
+| train | `train.py` | `make model` if needed, then `build/model/condax_model --tables DIR`; reads the trained codes, `train_us`, `window_ui`, each window term and `model_eye_ui` |
+| measure | `blocks.py` | the three pads at the trained codes: pull-down, ODT, two-leg level, pin capacitance, slew and duty distortion |
+
+Every deck includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, runs in its own
+folder under `$SIGNOFF_DIR`, and the tables land in `$SIGNOFF_DIR/tables`.
+At most two ngspice runs go at once. Each figure's comment line says whether
+it comes from the schematic or the model.
+
+## The characterisation runs
+
+| table | circuit | stimulus and measure | codes |
+|---|---|---|---|
+| `odt_leg.txt` | the ZQ pad (`condax_zq`), its leg on its own supply | pad forced at VDDQ/2; R = (VDDQ - VDDQ/2) / I | all 64, one DC sweep |
+| `pulldown.txt` | the DQ pad (`condax_pad`) in the calibration state, ODT on | pad forced at VDDQ/2; the driver's current is the force's plus the legs' | all 64, the same sweep |
+| `dac.txt` | `vref_dac` with its wires | Vref_e / VDDQ | all 64, the same sweep |
+| `edges.txt` | the DQ pad writing into the short channel and the DRAM's Rtt, at the DC tables' impedance codes | 0000 1111 0 after idle 1s; 20 to 80% of the settled swing, and data to pad at 50% | slew 0, 4, 8, 15 by duty 0, 8, 15 |
+| `delay.txt` | both DQS pads (read state), the DRAM's strobe at the pads, `dqs_rx`, `dqs_dly`, the wires, both slicers' clocks and `rx_deser` | first rising pad crossing after the preamble to the first rising even-slicer clock; codes 0 and 127 first, then each other code stops 0.35 ns after its expected edge | 0, 32, 64, 66, 68, 70, 96, 127 |
+| `slicer.txt` | one slicer, clock through 50 ohm, q into the deserialiser's input | clock-to-q at 10 mV; threshold at VDDQ/2 against the DAC's 3 kohm and 1.3 pF (`offset_mv`); aperture by the flip times of a 40 mV step, inn offset by 16 mV either way | |
+| `pulse_read_*.txt` | DRAM, channel, our DQ pad (ODT on), the wire and both slicers' inputs | on the long channel one isolated 1 on each neighbour first (one window each), then one on the victim (two windows); v0 from the starting operating point, v1 from an operating point with the DRAM driving 1 | |
+| `pulse_write_*.txt` | our DQ pad (write state), channel, DRAM with Rtt | one isolated 1 at our data input; codes from the DC and edge tables | |
+| `strobe.txt` | the DRAM's strobe on one channel into both DQS pads and `dqs_rx`, one run a channel | mean of the pad crossings 3 to 8 less their launches | |
+
+Two scalars of `slicer.txt` are not simulated here: `sigma_mv` (8) and
+`noise_mv` (1) are the slicer's budget from `doc/budgets.md`. The offset sigma
+needs mismatch samples (`benches/slicer_offset.py`, 25 to 50 seeds) and the
+noise a transient noise run; neither fits the bench's CPU budget.
+
+The DC sweep runs first, and the edge, read and strobe runs take the
+impedance codes that the calibration would reach on its tables: an edge
+table made at the mid codes gave 14 ps of duty distortion at ff where the pad
+at the calibrated codes showed 41 ps.
+
+The write pulses need the trained codes before the model has run. The bench
+takes the codes that the calibration's successive approximation would reach
+on this run's DC tables (ZQ leg against rzq, then the pull-down against the
+six legs) and the slew and duty codes whose edges come nearest 4.5 V/ns and
+zero duty distortion; the table says which codes it used.
+
+## The pad figures
+
+| figure | circuit | measure |
+|---|---|---|
+| `pd_ohm` | each pin's pad, driver low, legs off, pad forced at VDDQ/2 | V / I; the lowest and the highest of the three pins, both under the name |
+| `odt_ohm` | each pin's pad, legs on, driver off, each on its own supply, pad at VDDQ/2 | (VDDQ - V) / I; lowest and highest |
+| `two_leg_vol_ratio` | the DQ pad, driver low, two legs on, unloaded | V / VDDQ (ideal 40 / (40 + 120) = 0.25) |
+| `slew_vns` | the three pads writing into the short channel and Rtt | 20 to 80% of the settled swing, rising and falling; lowest and highest |
+| `dcd_ps` | the same run | half the difference of the high and the low time at mid-swing, worst pin |
+| `pin_cap_off_pf` | each pin with every leg and the driver off, with its slicer or receiver inputs, one pin a deck | charge over a 0.1 V step, 0.9 to 1.8 V, less the resistive current (the straight line between the step's settled ends); the largest step of the three pins |
+| `pin_cap_read_pf` | the same in the read state (legs on) | as above |
+| `window_ui`, `train_us` | the model | as printed by the model |
+
+## Results
+
+Each figure below is from the schematic (ngspice 45, the kit's devices with
+junction areas, estimated wire loads), made by
+`signoff sim signoff/condax.toml blocks --corner C`. The model is not built
+yet, so the codes are those that the calibration's search would reach on the
+same run's tables, not the logic's, and `window_ui` and `train_us` are not
+printed.
+
+| figure | tt | ss | ff | row |
+|---|---|---|---|---|
+| codes (odt, pd, slew, duty) from the tables | 31, 32, 4, 8 | 49, 45, 15, 8 | 15, 21, 0, 8 | |
+| `pd_ohm`, ohm (three pins alike) | 40.56 | 40.83 | not run | 36 to 44 |
+| `odt_ohm`, ohm | 40.33 | 40.65 | not run | 36 to 44 |
+| `two_leg_vol_ratio` | 0.2450 | 0.2445 | not run | 0.21 to 0.29 |
+| `slew_vns`, lowest and highest | 4.47, 5.00 | 3.56, 3.88 | not run | 3.5 to 5.5 |
+| `dcd_ps`, worst pin | 9.19 | 19.45 | not run | at most 25 |
+| `pin_cap_off_pf` | 1.441 | 1.699 | not run | at most 1.0: missed |
+| `pin_cap_read_pf` | 1.642 | 1.413 | not run | printed |
+| `cpu_s_characterise` | 669 | 632 | 1461 | 300 |
+| `cpu_s`, the whole bench | 892 | 850 | over 1461 | 400: missed |
+
+The tt column is from the run before the edge, read and strobe runs took the
+DC tables' impedance codes (commit bf139b6); ss and ff are from the change.
+ss and ff ran one ngspice run at a time each, side by side. The ff run hit the
+bench's 30-minute limit after its characterisation, in the pad runs, so its
+pad figures are missing here; an earlier ff run (edge table at the mid
+codes, codes 15, 21, 0, 15) gave pull-down 40.54 ohm, ODT 39.86 ohm, two-leg
+level 0.247, slew 4.58 to 6.37 V/ns (missed), duty distortion 41.7 ps
+(missed), pin capacitance 1.226 pF off and 1.791 pF in the read state, and
+1,734 CPU-s.
