@@ -143,6 +143,70 @@ notes file (`doc/notes/`), which also holds its figures and what was run.
    at code 0, so code 8 sits mid-range and near zero DCD.
 9. BBM in PRBS: see the PRBS section (pull-up now also waits for an empty
    request path, and for a 4-stage hold-off after the pull-down gate sense).
+10. The pin carried 1.9 pF (review L1): every trim sub-leg was unit copies of
+   a long poly, 63 units a leg, and six legs of them. Fix: the six pull-down legs
+   are one 40 ohm bank, a base of 96 units and six binary branches, each branch k
+   copies of one short poly segment and three W 0.49 nfets; the ODT legs are one
+   pfet and one poly a branch. The pin with every leg and the driver off is in
+   `doc/notes/odt_leg.md`.
+11. The pad level at ff jumped 103 mV between pd_code 12 and 13 in the first lane
+   (review L2). Not reproduced on the old netlist here: the old tx_drv with six old
+   odt_legs at ff in the calibration state, swept over 64 codes (with and without
+   `ngbehavior=hs`), and each of codes 11 to 14 from its own operating point with
+   `ngbehavior=hs` and `bypass=1` (as the lane's trials), gave even steps of about
+   11 mV (49.6, 48.5, 47.4, 46.4 ohm). The jump therefore needs the lane's transient
+   trial; its cause is not found. The new bank cannot make a step of that size from
+   its weights: each weight is k copies of one unit of poly and nfet with its code
+   gate scaled to it, and `tx_drv_tb` checks all 64 codes in the calibration state
+   at tt, ss and ff.
+12. Slew by switched MOS loads on the node before one strong final inverter: 6.6 to
+   10 V/ns at every code, the code moving the slew by 1%. Cause: the strong final
+   stage hid its input's edge. Fix: a base finger and four binary fingers drive the
+   pull-down gate.
+13. Pad distortion +231 ps at duty code 8: the request waited about 400 ps on the
+   interlock, which then set the pad's fall. Fix: a short common delay on the
+   request (two inverters of L 0.35) and an AOI gate for the pull-up (one stage
+   instead of three), so that the four-leg group is off before the request.
+14. A long-channel replica (L 1.1 to 2 um) set the pad's rise at tt, but at ss the
+   path took 2 ns and the pad distortion at duty 8 was -74 ps against -10 ps at tt:
+   long channels slow down more than gates at ss. Fix: the pad's rise is delayed by
+   a copy of the duty cell with a fixed load, combined by two NOR gates so that the
+   duty cell sets only the rise of the request and the copy only its fall.
+15. The new pad assembly's operating point: `gminsteps=0` (source stepping first)
+   fails at ff in `tx_drv_tb` but is needed in `pin_cap_tb`, where gmin stepping
+   fails at every corner. Each deck keeps the option that converges on it.
+16. Slew steps of at most 10% with a code inside 3.5 to 5.5 V/ns at every corner
+   (review A5), three attempts, not met. (1) Binary switched MOS loads before one
+   strong final inverter: 6.6 to 10 V/ns at tt at every code (failure 12). (2) A base
+   of seven units and four binary fingers, equal on both sides: tt fall 2.9 to 7.2
+   and rise 3.8 to 7.1 V/ns, first step 13.5%, and ff's slowest rise (about 1.9 times
+   tt) above 5.5. (3) The base's nfet cut to 4.6 units, its pfet raised to 8: a code
+   in the band at every corner (tt 2 to 7, ss 11 to 15, ff 0), but the first steps
+   are 14 to 23%. Cause: binary fingers add equal drive, so the ratio step is about
+   1/(base + code), largest at code 0, while ss to ff spans about 2.9 to 1 and
+   forces a small base. (4, not kept) A poly resistor of 8 kohm a unit in series
+   with every finger and ten units of base, the fingers' MOS made 2.4 times wider
+   so that the poly sets the edge: ff code 0 4.98/4.48 V/ns, ss code 15 3.16/2.94,
+   ff/ss still 3.2 to 1 at code 15, so the spread is not in the drive's resistance
+   (the pre-driver's and the pull-down's own speed set it) and the ss band was
+   lost. What remains: weights that grow with the code, or a wider code.
+17. Duty code 8 fell 3 ps below code 7: the weight-8 load's channel charge came
+   through a minimum inverter (about 5 kohm), which hid half of it. Fix: the
+   weight-4 and weight-8 loads' inverters carry their charge (0.84 and 1.68 um),
+   loads resized to 3.3 and 6.5 um.
+18. In PRBS at tt the legs' base gates and the pull-down gate overlapped for 505 ps:
+   the pull-up looked only at `pdg` low, and a low bit of one UI was still inside
+   the request path (about 1.1 ns) when dq_i rose again. Fix: the pull-up waits for
+   the whole path to be empty (`pdg` low, `pb` high, `r` high): overlap 0 ps.
+19. Duty step at most 10 ps at ss and range of plus or minus 40 ps at ff, three
+   attempts, not both met. The duty step is a gate delay into a MOS load, so it
+   spreads about 2 to 1 between ss and ff (11.8 and 5.9 ps for the same loads),
+   more than the 1.75 to 1 that the two limits leave. (1) Loads of 0.83 um a unit,
+   minimum code inverters: code 8 below code 7 at tt (failure 17). (2) Stronger
+   inverters for the two large loads, units 0.83 um: about 11 ps a code at ss
+   (codes 0, 8 and 15). (3) Units 0.73 um: largest step 7.9 ps at tt, 11.8 at ss,
+   5.9 at ff, range +45/-57 ps at tt and +35/-43 ps at ff (`doc/notes/tx_drv.md`). What would meet both: a load whose delay tracks the corner less,
+   such as a poly resistor in series with the duty cell's weak stage.
 
 ## odt_leg and pad_esd (from doc/notes/odt_leg.md)
 
@@ -161,6 +225,11 @@ notes file (`doc/notes/`), which also holds its figures and what was run.
   voltage tolerance with the diode's ~1e-12 S conductance), and tighter options did
   not change it. The bench reads the leakage at the rails instead (what the diodes
   pass into vddq and vss), which is the pA figure above.
+- The pin's capacitance (review L1, A3): a leg of binary sub-legs of unit copies
+  presented 164 fF at tt. Fix: one pfet and one poly a branch, trim gates once a
+  group in `odt_gate`: 54 fF a leg at tt.
+- The new leg came out at 259 ohm at code 32 (240 at code 42): the unit pfet
+  went from W 0.42 to 0.45 and every poly 7.4% shorter.
 
 ## slicer and vref_dac (from doc/notes/slicer.md)
 
