@@ -93,9 +93,9 @@ XDUT d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ck0 ck90 ck180 ck270
 * as the channel's far end: 40 ohm to vddq and 200 fF; the pu_b nets carry
 * the odt_leg gates as capacitance (about 250 fF and 500 fF)
 Vq vddq 0 {vdd} $ the drivers' I/O supply
-XDRV1 dq_o hi lo lo lo lo lo lo lo hi lo lo hi lo lo lo hi pd1 pu21 pu41 vddb vddq 0 tx_drv
-XDRV2 dqs_o hi lo lo lo lo lo lo lo hi lo lo hi lo lo lo hi pd2 pu22 pu42 vddb vddq 0 tx_drv
-XDRV3 dqs_ob hi lo lo lo lo lo lo lo hi lo lo hi lo lo lo hi pd3 pu23 pu43 vddb vddq 0 tx_drv
+XDRV1 dq_o hi lo lo lo lo lo lo lo hi lo lo hi lo lo lo lo hi pd1 pu21 pu41 vddb vddq 0 tx_drv
+XDRV2 dqs_o hi lo lo lo lo lo lo lo hi lo lo hi lo lo lo lo hi pd2 pu22 pu42 vddb vddq 0 tx_drv
+XDRV3 dqs_ob hi lo lo lo lo lo lo lo hi lo lo hi lo lo lo lo hi pd3 pu23 pu43 vddb vddq 0 tx_drv
 Vhi hi 0 {vdd}
 Vlo lo 0 0
 Cw1 dq_o 0 20f
