@@ -1,0 +1,328 @@
+# Crossed corners
+
+The locked corners pair the extremes one way: slow transistors with a low
+supply, heat and high passives (ss), fast ones with a high supply, cold and low
+passives (ff). The specification's ranges also allow the crossings below, and
+this page gives each block's shortest bench at each of them. You run them all
+with `make crossed` (outside CI), or one with
+`python3 benches/sim.py benches/NAME_tb.sp --corner CORNER`.
+
+Every figure here is from the schematic (kit devices with junction areas, the
+benches' own loads, no extraction, no mismatch), made by that command in this
+tree on 20 December 2026, one run a bench and corner. The tt, ss and ff columns
+are copied from the block's notes in `doc/notes/` and were not run again here,
+except where a row says so.
+
+| corner | transistors | supply | temperature | resistors and capacitors | rzq, ohm | dram_ohm, ohm |
+|---|---|---|---|---|---|---|
+| ss_cold | ss | 1.71 V | -40 C | high | 242.4 | 44 |
+| ff_hot | ff | 1.71 V | 105 C | low | 237.6 | 36 |
+| ss_rclow | ss | 1.71 V | 105 C | low | 237.6 | 44 |
+| ff_rchigh | ff | 1.89 V | -40 C | high | 242.4 | 36 |
+
+A budget that the budgets page gives "at ss" is read here at the two slow
+crossings (ss_cold, ss_rclow); a figure in bold misses its budget.
+
+| block | bench run | runs | wall time a run here |
+|---|---|---|---|
+| tx_ser | `benches/tx_ser_tb.sp` | 4 of 4 | 226 to 467 s |
+| tx_drv | `benches/tx_drv_tb.sp` | 4 of 4 | 10 to 18 s |
+| tx_drv | `benches/tx_drv_edge_tb.sp` | 4 of 4, 1 failed | 167 to 244 s |
+| tx_drv | `benches/tx_drv_duty_tb.sp` | 4 of 4 | 123 to 149 s |
+| odt_leg, odt_gate | `benches/odt_leg_tb.sp` | 4 of 4 | 30 to 41 s |
+| pad_esd | `benches/pad_esd_tb.sp` | 4 of 4 | 2 to 3 s |
+| the pin | `benches/pin_cap_tb.sp` | 4 of 4 | 60 to 74 s |
+| slicer | `benches/slicer_tb.sp` | 4 of 4 | 86 to 104 s |
+| slicer | `benches/slicer_cal_tb.sp` | not run |  |
+| vref_dac | `benches/vref_dac_tb.sp` | 4 of 4 | 198 to 386 s |
+| dqs_rx | `benches/dqs_rx_tb.sp` | 4 of 4 | 19 to 36 s |
+| dqs_dly | `benches/dqs_dly_tb.sp` | 4 of 4, 4 failed | 34 to 52 s |
+| rx_deser | `benches/rx_deser_tb.sp` | 4 of 4 | 76 to 99 s |
+
+## tx_ser
+
+`benches/tx_ser_tb.sp`: 88 PRBS7 bits at 1.6 Gb/s through all four DQS modes,
+clock phases from kit inverters.
+
+| figure | budget | ss_cold | ff_hot | ss_rclow | ff_rchigh | ss, run here |
+|---|---|---|---|---|---|---|
+| `dq_jitter_pk_ps` | at most 10 | 8.51 | 4.53 | 4.61 | 3.79 | no output |
+| `dqs_mid_bit_err_ps` | within 15 | 2.71 | 0.634 | 2.96 | 1.56 | no output |
+| `dqs_cross_skew_ps` | at most 5 | **5.22** | 4.31 | 1.3 | 0.31 | no output |
+| `tx_ser_power_mw` | at most 4 | 0.671 | 0.704 | 0.695 | 0.819 | no output |
+| `tx_ser_bit_errors` | 0 (of 89) | 0 | 0 | 0 | 0 | no output |
+| `tx_ser_latency_ps` |  | 4153.5 | 4229.3 | 4180.9 | 4245.5 | no output |
+| `dqs_ph01_offset_ps` | about 0 | 3.25 | 2.29 | 4.67 | 3.81 | no output |
+| `dqs_ph10_offset_ps` | about 0 | 3.39 | 2.21 | 4.58 | 3.9 | no output |
+| `dqs_ph11_o_max_v` | low | 0.0022 | 0.0026 | 0.0016 | 0.0026 | no output |
+| `tx_ser_flop_hold_ps` | above 0 | 40.93 | 38.62 | 58.78 | 24.03 | no output |
+| `tx_ser_lockup_hold_ps` | above 0 | 55.86 | 41.07 | 71.72 | 28.92 | no output |
+| `tx_ser_mux_hold_ps` | above 0 | 57.12 | 40.97 | 8.73 | 42.75 | no output |
+| `ck90_spacing_err_ps` |  | 5.07 | -1.19 | -1.13 | 2.56 | no output |
+
+## tx_drv
+
+`tx_drv` has no single bench that prints every figure its budget names. The
+trim (`benches/tx_drv_tb.sp`, DC) ran at every crossed corner; the slew and
+duty benches (`benches/tx_drv_edge_tb.sp`, `benches/tx_drv_duty_tb.sp`) ran as
+they stand, with the hazard below; the power bench (`benches/tx_drv_prbs_tb.sp`)
+was not run, since its budget is at the typical corner.
+
+Pull-down in the calibration state (`tx_drv_tb`):
+
+| figure | budget | ss_cold | ff_hot | ss_rclow | ff_rchigh | tt | ss | ff |
+|---|---|---|---|---|---|---|---|---|
+| `pd_ohm_mid` |  | 42.79 | 36.55 | 38.83 | 41.60 | 39.32 | 47.9 | 32.63 |
+| `pd_ohm_code0` |  | 57.41 | 48.37 | 52.20 | 55.01 | 52.38 | 64.16 | 43.23 |
+| `pd_ohm_code63` |  | 34.35 | 29.58 | 31.13 | 33.69 | 31.71 | 38.48 | 26.41 |
+| `pd_code_for_40` | inside 0 to 63 | 41 | 21 | 28 | 37 | 30 | 57 | 8 |
+| `pd_trim_max_step_pct` | at most 2 | 1.5 | 1.21 | 1.39 | 1.38 | 1.347 | 1.685 | 1.089 |
+| `pd_trim_monotonic` | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| `pd_trim_step_at_40_pct` |  | 0.745 | 0.838 | 0.836 | 0.738 | 0.7947 | 0.6636 | 0.9482 |
+| `pd_cal_pad_ratio_at_40` |  | 0.456 | 0.529 | 0.498 | 0.495 | 0.4988 | 0.4566 | 0.5428 |
+| `two_leg_vol_ratio` | near 0.25 | 0.217 | 0.249 | 0.229 | 0.25 | 0.2394 | 0.2437 | 0.2379 |
+
+Slew and duty: these two benches choose the 40 ohm and 240 ohm codes (`pdc`,
+`odc`) from the supply alone, as the codes that calibration finds at the locked
+corners: below 1.75 V they take the ss codes (57 and 55), above 1.85 V the ff
+codes (8 and 13). At a crossed corner those are not the codes calibration would
+set (the table above and the odt_leg table give them), so the pad's drive
+and termination differ from 40 and 240 ohm and the slew and duty figures are
+off by that much. The fault is in the benches, not the block.
+
+| corner | codes the bench sets (pd, odt) | codes for 40 and 240 ohm here (pd, odt) |
+|---|---|---|
+| ss_cold | 57, 55 | 41, 54 |
+| ff_hot | 57, 55 | 21, 18 |
+| ss_rclow | 57, 55 | 28, 33 |
+| ff_rchigh | 8, 13 | 37, 35 |
+
+| figure | budget | ss_cold | ff_hot | ss_rclow | ff_rchigh | tt | ss | ff |
+|---|---|---|---|---|---|---|---|---|
+| slew codes with both edges in 3.5 to 5.5 V/ns (`tx_drv_edge_tb`) | at least one | **none** (no fall figure at 0, 1) | 3 to 7 | 10 to 15 | 0 to 1 | 2 to 7 | 13 to 15 | 0 |
+| `slew_min_vns` |  | 0 | 2.29 | 1.65 | 4.05 | 2.674 | 1.502 | 4.569 |
+| `slew_max_vns` |  | 4.21 | 7.62 | 4.19 | 10.77 | 7.452 | 3.735 | 12.59 |
+| `slew_max_step_pct` | at most 10 | **75.68** | **22.35** | **15.50** | **22.58** | 18.64 | 15.57 | 23.72 |
+| `slew_monotonic` | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| `bbm_gate_gap_min_ps` | above 0 | 374.4 | 220.5 | 313.5 | 185.4 | 251 | 309.9 | 185.4 |
+| `duty_dcd_at_code8_ps` |  | 52.35 | -38.85 | -34.93 | 5.48 | -11.46 | -48.49 | 9.79 |
+| `duty_range_lo_ps` | -40 or below | -90.78 | -50.97 | -79.60 | -42.68 | -56.85 | -79.6 | -42.72 |
+| `duty_range_hi_ps` | 40 or above | 69.56 | 42.49 | 63.22 | **34.37** | 45.23 | 63.07 | 34.53 |
+| `duty_max_step_ps` | at most 10 | **12.81** | 7.03 | **11.71** | 5.89 | 7.895 | 11.79 | 5.857 |
+| `duty_monotonic` | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| duty code nearest zero distortion (`tx_drv_duty_tb`) | | 3 (-4.3 ps) | 14 (-2.7 ps) | 12 (+1.6 ps) | 7 (-0.1 ps) | 10 (+1.6 ps) | 13 (-2.8 ps) | 6 (-1.2 ps) |
+| `duty_slew_min_vns` |  | 2.43 | 5.43 | 3.22 | 8.29 | 5.31 | 2.937 | 9.626 |
+| `bbm_gate_gap_min_ps` | above 0 | 302.6 | 204.2 | 296.0 | 149.8 | 204.7 | 296.4 | 149.8 |
+
+## odt_leg with odt_gate
+
+`benches/odt_leg_tb.sp`: one leg with its gate (n=1), 64 codes by DC, then
+linearity, capacitance and turn-on.
+
+| figure | budget | ss_cold | ff_hot | ss_rclow | ff_rchigh | tt | ss | ff |
+|---|---|---|---|---|---|---|---|---|
+| `leg_ohm_code32` |  | 283.8 | 213.4 | 242.2 | 245.2 | 240.8 | 284.1 | 202.7 |
+| `leg_ohm_code0` |  | 384.3 | 285.8 | 327.4 | 328.9 | 324.4 | 383.3 | 272.8 |
+| `leg_ohm_code63` |  | 226.4 | 171.3 | 193.5 | 196.7 | 192.6 | 227.2 | 162.3 |
+| `leg_code_240` | inside 0 to 63 | 54 | 18 | 33 | 35 | 32 | 55 | 13 |
+| `leg_max_step_pct` | at most 2 | 1.76 | 1.25 | 1.48 | 1.45 | 1.45 | 1.72 | 1.22 |
+| `leg_step_240_pct` |  | 0.701 | 0.899 | 0.813 | 0.782 | 0.81 | 0.68 | 0.96 |
+| `leg_monotonic` | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| `leg_lin_err_pct` | at most 5 | **6.67** | 3.32 | **6.33** | 2.18 | 3.91 | 4.31 | 3.38 |
+| `leg_poly_pct` |  | 63.54 | 68.16 | 59.09 | 74.76 | 67.7 | 66.2 | 68.8 |
+| `leg_pad_cap_ff` |  | 59.37 | 51.57 | 57.37 | 51.55 | 54.4 | 61.4 | 47.7 |
+| `leg_onb_cap_ff` |  | 2.13 | 2.4 | 2.29 | 2.31 | 2.29 | 2.29 | 2.31 |
+| `leg_ton_ps` |  | 342.0 | 261.4 | 354.1 | 219.0 | 269 | 350 | 220 |
+| `leg_ohm_into_rzq` |  | 286.2 | 213.0 | 242.4 | 245.2 | 240.8 | 285.5 | 202.0 |
+
+## pad_esd
+
+`benches/pad_esd_tb.sp`: AC at 10 MHz through 50 ohm.
+
+| figure | budget | ss_cold | ff_hot | ss_rclow | ff_rchigh | tt | ss | ff |
+|---|---|---|---|---|---|---|---|---|
+| `pad_cap_ff_0v9` | 180 to 220 | **228.2** | **175.6** | 180.4 | **223.2** | 200.9 | 229.2 | 174.4 |
+| `pad_cap_ff_1v35` | 180 to 220 | **227.9** | **175.7** | 180.2 | **223.0** | 200.6 | 229 | 174.3 |
+| `pad_cap_ff_1v8` | 180 to 220 | **228.9** | **177.8** | 182.3 | **223.7** | 201.7 | 231.1 | 174.9 |
+| `pad_leak_ua` | below 1 | 7.5e-06 | 0.00046 | 0.00035 | 6.9e-06 | 8.8e-06 | 0.00035 | 6.9e-06 |
+
+## The pin
+
+`benches/pin_cap_tb.sp`: the whole pad assembly, off (every leg and the driver
+off) and read (ODT on).
+
+| figure | budget | ss_cold | ff_hot | ss_rclow | ff_rchigh | tt | ss | ff |
+|---|---|---|---|---|---|---|---|---|
+| `pin_cap_off_pf_at_50` |  | 0.784 | 0.639 | 0.708 | 0.709 | 0.709 | 0.797 | 0.623 |
+| `pin_cap_off_pf_at_75` |  | 0.801 | 0.659 | 0.728 | 0.727 | 0.728 | 0.816 | 0.641 |
+| `pin_cap_off_pf_at_100` |  | 0.84 | 0.739 | 0.794 | 0.767 | 0.776 | 0.882 | 0.681 |
+| `pin_cap_off_pf` | at most 1.0 (aim 0.6) | 0.84 | 0.739 | 0.794 | 0.767 | 0.776 | 0.882 | 0.681 |
+| `pin_cap_read_pf` | printed | 0.673 | 0.518 | 0.634 | 0.555 | 0.579 | 0.676 | 0.491 |
+
+## slicer
+
+`benches/slicer_tb.sp` (clock-to-q, resolution, kickback, power, aperture) and
+`benches/slicer_cal_tb.sp` (offset at the calibration's input levels). The
+notes' figures predate the slicer now in this tree, so the ss column was run
+again here with `slicer_tb` (marked "ss, run here").
+
+| figure | budget | ss_cold | ff_hot | ss_rclow | ff_rchigh | tt | ss | ff | ss, run here |
+|---|---|---|---|---|---|---|---|---|---|
+| `slicer_clk_q_ps` | at most 250 at ss | 235.3 | 167.4 | 223.8 | 133.0 | 236.3 | 307.7 | 178.9 | no output |
+| `slicer_clk_q_rise_ps` |  | 235.3 | 167.4 | 223.8 | 133.0 | 199.1 | 253.5 | 153.1 | no output |
+| `slicer_clk_q_fall_ps` |  | 204.7 | 151.5 | 201.5 | 116.9 | 236.3 | 307.7 | 178.9 | no output |
+| `slicer_clk_q_1mv_ps` |  | 374.5 | 199.9 | 277.8 | 162.3 | 277.2 | 360.1 | 207.6 | no output |
+| `slicer_resolve_pass` | 6 of 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | no output |
+| `slicer_kick_mv` |  | 7.67 | 10.41 | 9.7 | 8.95 | 7.52 | 7.32 | 7.52 | no output |
+| `slicer_kick_settle_ps` | below 312 (0.5 UI) | 202.9 | 150.8 | 203.4 | 118.3 | 36.7 | 48.8 | 24.5 | no output |
+| `slicer_power_uw` |  | 414.9 | 433.8 | 450.1 | 475.7 | 357 | 345 | 371 | no output |
+| `slicer_aperture_ps` | at most 20 at ss | **33.14** | 31.29 | **35.16** | 27.91 | 31.7 | 35.6 | 28.0 | no output |
+| `slicer_aperture_raw_ps` |  | 44.43 | 43.07 | 45.96 | 40.68 | 43.4 | 46.3 | 40.7 | no output |
+| `slicer_sample_point_ps` |  | -10.48 | -16.05 | -11.95 | -20.14 | -12.5 | -9.4 | -16.5 | no output |
+
+Offset at the calibration's input levels (`slicer_cal_tb`, a slow ramp at the
+pad around the DAC's own level at codes 4 and 39):
+
+| figure | budget | ss_cold | ff_hot | ss_rclow | ff_rchigh |
+|---|---|---|---|---|---|
+| `cal_offset_mv` | printed | no output | no output | no output | no output |
+| `cal_offset_code39_mv` | printed | no output | no output | no output | no output |
+
+## vref_dac
+
+`benches/vref_dac_tb.sp`: DC transfer over 64 codes, ladder current, output
+resistance, a 0 to 63 code step into a clocked slicer.
+
+| figure | budget | ss_cold | ff_hot | ss_rclow | ff_rchigh | tt | ss | ff |
+|---|---|---|---|---|---|---|---|---|
+| `dac_dnl_lsb` | below 0.5 | 0.0561 | 0.0038 | 0.0089 | 8.1e-06 | 0.0044 | 0.0032 | 0.0000 |
+| `dac_inl_lsb` |  | 0.0561 | 0.0037 | 0.0095 | 1.6e-05 | 0.0044 | 0.0031 | 0.0000 |
+| `dac_lsb_mv` |  | 12.04 | 12.04 | 12.04 | 13.31 | 12.68 | 12.04 | 13.31 |
+| `dac_code4_ratio` | 0.5003 | 0.5 | 0.5 | 0.5 | 0.5 | 0.50000 | 0.50000 | 0.50000 |
+| `dac_code39_ratio` | 0.7475 | 0.746 | 0.746 | 0.746 | 0.746 | 0.74648 | 0.74648 | 0.74648 |
+| `dac_ladder_ua` | at most 200 | 136.5 | 174.8 | 170.9 | 149.9 | 159.3 | 129.3 | 198.1 |
+| `dac_rout_kohm` |  | 140.4 | 6.97 | 11.49 | 13.58 | 8.55 | 10.95 | 5.20 |
+| `dac_settle_ns` | at most 100 (0 to 63) | 40.48 | 27.98 | 30.48 | 37.98 | 34.2 | 44.2 | 26.7 |
+| `dac_vref_o_settle_ns` |  | 64.23 | 41.73 | 45.48 | 55.48 | 55.5 | 70.5 | 41.7 |
+| `dac_vref_o_pp_mv` |  | 38.99 | 65.66 | 52.24 | 64.77 | 39.0 | 37.2 | 41.0 |
+
+The vref_dac notes predate the DAC and its bench in this tree: their
+`dac_rout_kohm` was the largest of codes 0, 4, 39 and 63, while the bench now
+also reads codes 8, 10, 12 and 16. At ss_cold the largest is at code 8:
+
+| code | 0 | 4 | 8 | 10 | 12 | 16 | 39 | 63 |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold, kohm | 12.8 | 37.4 | 140.4 | 125.2 | 108.6 | 68.4 | 6.7 | 2.8 |
+| ff_hot, kohm | 5.0 | 5.7 | 6.4 | 6.4 | 7.0 | 6.6 | 4.1 | 2.2 |
+| ss_rclow, kohm | 6.7 | 8.6 | 11.1 | 11.1 | 11.5 | 9.7 | 4.8 | 2.6 |
+| ff_rchigh, kohm | 4.7 | 5.3 | 8.2 | 9.7 | 13.6 | 10.6 | 4.6 | 2.3 |
+
+## dqs_rx
+
+`benches/dqs_rx_tb.sp`: POD strobe at 800 MHz, loaded by the delay line's
+input stage.
+
+| figure | budget | ss_cold | ff_hot | ss_rclow | ff_rchigh | tt | ss | ff |
+|---|---|---|---|---|---|---|---|---|
+| `rx_delay_ps` | at most 250 | 232.6 | 165.9 | 197.6 | 152.0 | 176.4 | 219.2 | 137.7 |
+| `rx_dcd_ps` | within 5 | **21.17** | -3.91 | -0.157 | 2.2 | 3.44 | -0.82 | 3.00 |
+| `rx_dcd_150_ps` |  | 47.89 | -18.43 | -1.21 | -8.26 | -2.08 | -6.68 | -4.47 |
+| `rx_skew_ps` |  | 0.0195 | 0.0153 | 0.0225 | 0.0121 | 0.017 | 0.027 | 0.012 |
+| `rx_min_diff_mv` | at most 150 | 150 | 50 | 50 | 25 | 18 | 25 | 12 or less |
+| `rx_pass_150mv` | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| `rx_pass_150mv_cm1v1` | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| `rx_pass_150mv_cm1v6` | 1 | **0** | 1 | **0** | 1 | 1 | 1 | 1 |
+| `rx_current_ua` | at most 1000 | 432.2 | 604.3 | 571.4 | 551.7 | 558 | 485 | 660 |
+| `rx_off_current_ua` |  | 0.00036 | 1.15 | 0.0324 | 0.0067 | 0.005 | 0.032 | 0.007 |
+| `rx_idle_edges` | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| `rx_gated_edges` | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+
+## dqs_dly
+
+The shortest bench of the line, `benches/dqs_dly_tb.sp` (codes 0 and 127 into
+200 fF), prints no figure at any corner, tt included: its control section
+keeps only `dqs dqsb dqs_d dqs_db` (`save`), then reads `v(vdd)` for its
+thresholds, so every measurement fails and the code-127 run is never set to
+127. The fault is in the bench, not the block. To see the block at the
+crossed corners, a copy of the bench with `vdd` added to its `save` line was
+run from the run folder (not kept in the tree); its figures follow, and they
+are not the bench's own.
+
+| figure | budget | ss_cold | ff_hot | ss_rclow | ff_rchigh |
+|---|---|---|---|---|---|
+| `edge_rise_ps_code0` | at most 80 at ss | **94.78** | 71.71 | **85.20** | 61.81 |
+| `edge_rise_ps_code127` | at most 80 at ss | **94.71** | 71.47 | **85.35** | 61.98 |
+| `edge_fall_ps_code0` | at most 80 at ss | 64.59 | 65.88 | 76.08 | 44.55 |
+| `edge_fall_ps_code127` | at most 80 at ss | 64.51 | 65.86 | 76.08 | 44.53 |
+| `swing_v_code0` | full swing | 1.79 | 1.76 | 1.77 | 1.95 |
+| `swing_v_code127` | full swing | 1.78 | 1.76 | 1.77 | 1.95 |
+| `line_dcd_ps_code0` | within 5 | -0.0845 | 0.279 | -0.0275 | 0.0165 |
+| `line_dcd_ps_code127` | within 5 | -0.028 | 0.001 | -0.026 | -0.202 |
+
+## rx_deser
+
+`benches/rx_deser_tb.sp`: PRBS7 frames through the 1:4 deserialiser, a
+setup and hold sweep, power and reset recovery.
+
+| figure | budget | ss_cold | ff_hot | ss_rclow | ff_rchigh |
+|---|---|---|---|---|---|
+| `deser_bit_errors` | 0 | 0 | 0 | 0 | 0 |
+| `deser_tsu_ps` |  | 187.8 | 110.8 | 163.5 | 115.8 |
+| `deser_th_ps` |  | -66.65 | -46.10 | -58.01 | -44.19 |
+| `deser_setup_ps` | at least 100 at ss | 177.2 | 254.2 | 201.5 | 249.2 |
+| `deser_hold_ps` | at least 100 at ss | 681.6 | 661.1 | 673.0 | 659.2 |
+| `deser_power_uw` |  | 94.71 | 107.2 | 103.9 | 117.9 |
+| `deser_latency_ps` |  | 7174.4 | 7059.8 | 7185.7 | 7023.4 |
+| `deser_recovery_frame_errors` | 0 | 0 | 0 | 0 | 0 |
+
+## What failed
+
+Each item names the block, the corner, the figure and the bench run that
+made it (schematic).
+
+| block | corner | figure | budget | what happened |
+|---|---|---|---|---|
+| tx_ser | ss_cold | `dqs_cross_skew_ps` 5.22 | at most 5 | missed by 0.22 ps; the bench's own clock phases sit 5.1 ps off their spacing there (`ck90_spacing_err_ps`), against 2.6 ps or less at the other crossings |
+| tx_drv | ss_cold | no slew code with both edges in 3.5 to 5.5 V/ns | at least one code | the fall reaches 3.11 V/ns at code 15; at codes 0 and 1 `tx_drv_edge_tb` printed no fall figure and failed (below) |
+| tx_drv | ss_cold | `tx_drv_edge_tb` failed | a figure at every code | the transient stops at 7.05 ns, before the pad's second fall ends at slew codes 0 and 1 (dq_i to pad takes 1.65 ns there), so `slew_min_vns` prints 0 and `slew_max_step_pct` 75.7 from that failed measurement |
+| tx_drv | every crossing | `slew_max_step_pct` 22.4 (ff_hot), 15.5 (ss_rclow), 22.6 (ff_rchigh) | at most 10 | missed, as at tt, ss and ff (the notes say why) |
+| tx_drv | ss_cold | `duty_max_step_ps` 12.8 | at most 10 | missed, as at ss (11.8) |
+| odt_leg | ss_cold, ss_rclow | `leg_lin_err_pct` 6.67, 6.33 | at most 5 | missed: slow pfets carry more of R (poly 63.5% and 59.1% of R, against 66 to 69% at the locked corners) |
+| pad_esd | ss_cold, ff_hot, ff_rchigh | `pad_cap_ff_0v9` 228.2, 175.6, 223.2 | 180 to 220 | missed, as at ss and ff; ss_rclow is inside at 180.2 to 182.3 |
+| slicer | ss_cold, ss_rclow | `slicer_aperture_ps` 33.1, 35.2 | at most 20 at ss | missed (31.3 and 27.9 at the fast crossings) |
+| dqs_rx | ss_cold | `rx_dcd_ps` 21.2 | within 5 | missed; 47.9 ps at 150 mV (`rx_dcd_150_ps`), and `rx_min_diff_mv` is 150, at its limit |
+| dqs_rx | ss_cold, ss_rclow | `rx_pass_150mv_cm1v6` 0 | 1 | 150 mV no longer toggles cleanly at a 1.6 V common mode; it does at 1.1 and 1.35 V |
+| dqs_dly | every corner, tt included | `dqs_dly_tb` prints nothing | every figure | the bench's fault (its `save` line leaves out `vdd`, which its thresholds read) |
+| dqs_dly | ss_cold, ss_rclow | `edge_rise_ps_code0` 94.8, 85.2 (the copy with `vdd` saved) | at most 80 at ss | missed on the rising edge at both codes |
+
+Beside the budgets, you should know of these figures:
+
+| block | corner | figure | what it means |
+|---|---|---|---|
+| vref_dac | ss_cold | `dac_rout_kohm` 140.4, at code 8 | the block's own sizing allows 12 kohm with its 1.3 pF (16 ns). With 140 kohm the time constant is about 180 ns, so a code step into codes 8 to 16 should take several hundred ns to settle to 0.5 LSB, against 100 ns. An estimate only: the bench times the 0 to 63 step alone (40.5 ns, met) |
+| tx_ser | ss_rclow | `tx_ser_mux_hold_ps` 8.7 | the mux inputs' hold margin, 41 to 57 ps at the other crossings; no budget names it |
+| tx_drv | ss_cold | `two_leg_vol_ratio` 0.217 | the two-leg level, 0.24 at the locked corners, near 0.25 is the aim |
+| tx_drv | every crossing | the slew and duty rows | made at the locked corners' codes, not at the codes the corner calibrates to (the table in the tx_drv section) |
+| dqs_rx | ff_hot | `rx_off_current_ua` 1.15 | leakage with en low, 0.03 or less elsewhere |
+
+Met at every crossed corner: tx_ser's jitter, mid-bit error, power and bit
+errors; the pull-down trim (range, steps of at most 1.5%, monotonic); the
+leg's trim (240 ohm at codes 18 to 54, steps of at most 1.76%, monotonic); the
+pin at most 1.0 pF (0.74 to 0.84 pF off; the 0.6 pF aim is missed at every
+crossing); the slicer's clock-to-q at the slow crossings (235.3 and 223.8 ps)
+and kickback settling; the DAC's DNL, ladder current and 0 to 63 settling;
+the receiver's delay, current and gating; the line's duty into 200 fF; the
+deserialiser's setup (177.2 ps or more) and hold (659.2 ps or more) with no bit
+error.
+
+## What was not run
+
+| what | why |
+|---|---|
+| `benches/tx_drv_prbs_tb.sp` (driver power) | its budget is at the typical corner |
+| the slew and duty benches at each crossing's own 40 and 240 ohm codes | the benches pick the codes from the supply; running them at other codes needs a change to the benches, which this page does not make |
+| slicer offset sigma (`benches/slicer_offset.py`) | mismatch samples, 25 to 50 runs a corner, about an hour of the shared machine for the four crossings |
+| slicer noise | no bench prints it (the notes give an estimate) |
+| the delay bench (`benches/delay_sweep.py`, signoff bench `delay`) | it runs through `signoff sim` at the locked corners only and costs about 1,134 CPU-s a corner (its notes), so range, step, monotonicity and C - 7 f were not taken at any crossing |
+| `benches/rx_deser_narrow_tb.sp`, `benches/reframe_tb.sp` | not the shortest bench of the block |
+| the lane, and any mismatch sample | outside this page |
