@@ -34,8 +34,10 @@ blocks:
 	@set -e; for d in $(BLOCK_BENCHES); do echo "== $$d ($(CORNER))"; \
 	  $(PYTHON) benches/sim.py $$d --corner $(CORNER); done
 
-# Run outside CI: 52 bench runs, about 90 minutes here by the sum of each run's wall time (shared
-# machine). A run that fails is named and the target fails at the end.
+# crossed: each block's shortest bench at the four crossed corners, one run at
+# a time. It runs outside CI: here the 52 runs summed to 6,700 s of wall time
+# (42 minutes three at once, on a machine shared by eight). A run that fails is
+# named and the target fails at the end.
 CROSSED_CORNERS := ss_cold ff_hot ss_rclow ff_rchigh
 CROSSED_BENCHES := pad_esd pin_cap odt_leg dqs_rx tx_drv dqs_dly slicer slicer_cal \
   tx_ser vref_dac rx_deser tx_drv_edge tx_drv_duty

@@ -33,7 +33,7 @@ crossings (ss_cold, ss_rclow); a figure in bold misses its budget.
 | pad_esd | `benches/pad_esd_tb.sp` | 4 of 4 | 2 to 3 s |
 | the pin | `benches/pin_cap_tb.sp` | 4 of 4 | 60 to 74 s |
 | slicer | `benches/slicer_tb.sp` | 4 of 4 | 86 to 104 s |
-| slicer | `benches/slicer_cal_tb.sp` | not run |  |
+| slicer | `benches/slicer_cal_tb.sp` | 4 of 4, 1 failed | 331 to 383 s |
 | vref_dac | `benches/vref_dac_tb.sp` | 4 of 4 | 198 to 386 s |
 | dqs_rx | `benches/dqs_rx_tb.sp` | 4 of 4 | 19 to 36 s |
 | dqs_dly | `benches/dqs_dly_tb.sp` | 4 of 4, 4 failed | 34 to 52 s |
@@ -41,24 +41,25 @@ crossings (ss_cold, ss_rclow); a figure in bold misses its budget.
 
 ## tx_ser
 
-`benches/tx_ser_tb.sp`: 88 PRBS7 bits at 1.6 Gb/s through all four DQS modes,
-clock phases from kit inverters.
+`benches/tx_ser_tb.sp` sends 88 PRBS7 bits at 1.6 Gb/s through all four DQS
+modes, with the clock phases from kit inverters. Its notes give no figures at
+the locked corners, so the ss column was run here.
 
 | figure | budget | ss_cold | ff_hot | ss_rclow | ff_rchigh | ss, run here |
 |---|---|---|---|---|---|---|
-| `dq_jitter_pk_ps` | at most 10 | 8.51 | 4.53 | 4.61 | 3.79 | no output |
-| `dqs_mid_bit_err_ps` | within 15 | 2.71 | 0.634 | 2.96 | 1.56 | no output |
-| `dqs_cross_skew_ps` | at most 5 | **5.22** | 4.31 | 1.3 | 0.31 | no output |
-| `tx_ser_power_mw` | at most 4 | 0.671 | 0.704 | 0.695 | 0.819 | no output |
-| `tx_ser_bit_errors` | 0 (of 89) | 0 | 0 | 0 | 0 | no output |
-| `tx_ser_latency_ps` |  | 4153.5 | 4229.3 | 4180.9 | 4245.5 | no output |
-| `dqs_ph01_offset_ps` | about 0 | 3.25 | 2.29 | 4.67 | 3.81 | no output |
-| `dqs_ph10_offset_ps` | about 0 | 3.39 | 2.21 | 4.58 | 3.9 | no output |
-| `dqs_ph11_o_max_v` | low | 0.0022 | 0.0026 | 0.0016 | 0.0026 | no output |
-| `tx_ser_flop_hold_ps` | above 0 | 40.93 | 38.62 | 58.78 | 24.03 | no output |
-| `tx_ser_lockup_hold_ps` | above 0 | 55.86 | 41.07 | 71.72 | 28.92 | no output |
-| `tx_ser_mux_hold_ps` | above 0 | 57.12 | 40.97 | 8.73 | 42.75 | no output |
-| `ck90_spacing_err_ps` |  | 5.07 | -1.19 | -1.13 | 2.56 | no output |
+| `dq_jitter_pk_ps` | at most 10 | 8.51 | 4.53 | 4.61 | 3.79 | 5.68 |
+| `dqs_mid_bit_err_ps` | within 15 | 2.71 | 0.634 | 2.96 | 1.56 | 0.213 |
+| `dqs_cross_skew_ps` | at most 5 | **5.22** | 4.31 | 1.3 | 0.31 | 0.7 |
+| `tx_ser_power_mw` | at most 4 | 0.671 | 0.704 | 0.695 | 0.819 | 0.708 |
+| `tx_ser_bit_errors` | 0 (of 89) | 0 | 0 | 0 | 0 | 0 |
+| `tx_ser_latency_ps` |  | 4153.5 | 4229.3 | 4180.9 | 4245.5 | 4193.0 |
+| `dqs_ph01_offset_ps` | about 0 | 3.25 | 2.29 | 4.67 | 3.81 | 3.95 |
+| `dqs_ph10_offset_ps` | about 0 | 3.39 | 2.21 | 4.58 | 3.9 | 4.08 |
+| `dqs_ph11_o_max_v` | low | 0.0022 | 0.0026 | 0.0016 | 0.0026 | 0.0017 |
+| `tx_ser_flop_hold_ps` | above 0 | 40.93 | 38.62 | 58.78 | 24.03 | 58.78 |
+| `tx_ser_lockup_hold_ps` | above 0 | 55.86 | 41.07 | 71.72 | 28.92 | 71.72 |
+| `tx_ser_mux_hold_ps` | above 0 | 57.12 | 40.97 | 8.73 | 42.75 | 2.44 |
+| `ck90_spacing_err_ps` |  | 5.07 | -1.19 | -1.13 | 2.56 | 3.97 |
 
 ## tx_drv
 
@@ -68,7 +69,7 @@ duty benches (`benches/tx_drv_edge_tb.sp`, `benches/tx_drv_duty_tb.sp`) ran as
 they stand, with the hazard below; the power bench (`benches/tx_drv_prbs_tb.sp`)
 was not run, since its budget is at the typical corner.
 
-Pull-down in the calibration state (`tx_drv_tb`):
+The pull-down in the calibration state, from `tx_drv_tb`:
 
 | figure | budget | ss_cold | ff_hot | ss_rclow | ff_rchigh | tt | ss | ff |
 |---|---|---|---|---|---|---|---|---|
@@ -82,7 +83,7 @@ Pull-down in the calibration state (`tx_drv_tb`):
 | `pd_cal_pad_ratio_at_40` |  | 0.456 | 0.529 | 0.498 | 0.495 | 0.4988 | 0.4566 | 0.5428 |
 | `two_leg_vol_ratio` | near 0.25 | 0.217 | 0.249 | 0.229 | 0.25 | 0.2394 | 0.2437 | 0.2379 |
 
-Slew and duty: these two benches choose the 40 ohm and 240 ohm codes (`pdc`,
+The slew and duty benches choose the 40 ohm and 240 ohm codes (`pdc`,
 `odc`) from the supply alone, as the codes that calibration finds at the locked
 corners: below 1.75 V they take the ss codes (57 and 55), above 1.85 V the ff
 codes (8 and 13). At a crossed corner those are not the codes calibration would
@@ -100,9 +101,9 @@ off by that much. The fault is in the benches, not the block.
 | figure | budget | ss_cold | ff_hot | ss_rclow | ff_rchigh | tt | ss | ff |
 |---|---|---|---|---|---|---|---|---|
 | slew codes with both edges in 3.5 to 5.5 V/ns (`tx_drv_edge_tb`) | at least one | **none** (no fall figure at 0, 1) | 3 to 7 | 10 to 15 | 0 to 1 | 2 to 7 | 13 to 15 | 0 |
-| `slew_min_vns` |  | 0 | 2.29 | 1.65 | 4.05 | 2.674 | 1.502 | 4.569 |
+| `slew_min_vns` |  | **0, failed** | 2.29 | 1.65 | 4.05 | 2.674 | 1.502 | 4.569 |
 | `slew_max_vns` |  | 4.21 | 7.62 | 4.19 | 10.77 | 7.452 | 3.735 | 12.59 |
-| `slew_max_step_pct` | at most 10 | **75.68** | **22.35** | **15.50** | **22.58** | 18.64 | 15.57 | 23.72 |
+| `slew_max_step_pct` | at most 10 | **75.68, failed** | **22.35** | **15.50** | **22.58** | 18.64 | 15.57 | 23.72 |
 | `slew_monotonic` | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | `bbm_gate_gap_min_ps` | above 0 | 374.4 | 220.5 | 313.5 | 185.4 | 251 | 309.9 | 185.4 |
 | `duty_dcd_at_code8_ps` |  | 52.35 | -38.85 | -34.93 | 5.48 | -11.46 | -48.49 | 9.79 |
@@ -116,8 +117,8 @@ off by that much. The fault is in the benches, not the block.
 
 ## odt_leg with odt_gate
 
-`benches/odt_leg_tb.sp`: one leg with its gate (n=1), 64 codes by DC, then
-linearity, capacitance and turn-on.
+`benches/odt_leg_tb.sp` takes one leg with its gate (n=1) over 64 codes by DC,
+then linearity, capacitance and turn-on.
 
 | figure | budget | ss_cold | ff_hot | ss_rclow | ff_rchigh | tt | ss | ff |
 |---|---|---|---|---|---|---|---|---|
@@ -137,7 +138,7 @@ linearity, capacitance and turn-on.
 
 ## pad_esd
 
-`benches/pad_esd_tb.sp`: AC at 10 MHz through 50 ohm.
+`benches/pad_esd_tb.sp` reads the pad by AC at 10 MHz through 50 ohm.
 
 | figure | budget | ss_cold | ff_hot | ss_rclow | ff_rchigh | tt | ss | ff |
 |---|---|---|---|---|---|---|---|---|
@@ -148,8 +149,8 @@ linearity, capacitance and turn-on.
 
 ## The pin
 
-`benches/pin_cap_tb.sp`: the whole pad assembly, off (every leg and the driver
-off) and read (ODT on).
+`benches/pin_cap_tb.sp` charges the whole pad assembly, off (every leg and the
+driver off) and in the read state (ODT on).
 
 | figure | budget | ss_cold | ff_hot | ss_rclow | ff_rchigh | tt | ss | ff |
 |---|---|---|---|---|---|---|---|---|
@@ -168,30 +169,33 @@ again here with `slicer_tb` (marked "ss, run here").
 
 | figure | budget | ss_cold | ff_hot | ss_rclow | ff_rchigh | tt | ss | ff | ss, run here |
 |---|---|---|---|---|---|---|---|---|---|
-| `slicer_clk_q_ps` | at most 250 at ss | 235.3 | 167.4 | 223.8 | 133.0 | 236.3 | 307.7 | 178.9 | no output |
-| `slicer_clk_q_rise_ps` |  | 235.3 | 167.4 | 223.8 | 133.0 | 199.1 | 253.5 | 153.1 | no output |
-| `slicer_clk_q_fall_ps` |  | 204.7 | 151.5 | 201.5 | 116.9 | 236.3 | 307.7 | 178.9 | no output |
-| `slicer_clk_q_1mv_ps` |  | 374.5 | 199.9 | 277.8 | 162.3 | 277.2 | 360.1 | 207.6 | no output |
-| `slicer_resolve_pass` | 6 of 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | no output |
-| `slicer_kick_mv` |  | 7.67 | 10.41 | 9.7 | 8.95 | 7.52 | 7.32 | 7.52 | no output |
-| `slicer_kick_settle_ps` | below 312 (0.5 UI) | 202.9 | 150.8 | 203.4 | 118.3 | 36.7 | 48.8 | 24.5 | no output |
-| `slicer_power_uw` |  | 414.9 | 433.8 | 450.1 | 475.7 | 357 | 345 | 371 | no output |
-| `slicer_aperture_ps` | at most 20 at ss | **33.14** | 31.29 | **35.16** | 27.91 | 31.7 | 35.6 | 28.0 | no output |
-| `slicer_aperture_raw_ps` |  | 44.43 | 43.07 | 45.96 | 40.68 | 43.4 | 46.3 | 40.7 | no output |
-| `slicer_sample_point_ps` |  | -10.48 | -16.05 | -11.95 | -20.14 | -12.5 | -9.4 | -16.5 | no output |
+| `slicer_clk_q_ps` | at most 250 at ss | 235.3 | 167.4 | 223.8 | 133.0 | 236.3 | 307.7 | 178.9 | 223.8 |
+| `slicer_clk_q_rise_ps` |  | 235.3 | 167.4 | 223.8 | 133.0 | 199.1 | 253.5 | 153.1 | 223.8 |
+| `slicer_clk_q_fall_ps` |  | 204.7 | 151.5 | 201.5 | 116.9 | 236.3 | 307.7 | 178.9 | 201.5 |
+| `slicer_clk_q_1mv_ps` |  | 374.5 | 199.9 | 277.8 | 162.3 | 277.2 | 360.1 | 207.6 | 277.8 |
+| `slicer_resolve_pass` | 6 of 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 |
+| `slicer_kick_mv` |  | 7.67 | 10.41 | 9.7 | 8.95 | 7.52 | 7.32 | 7.52 | 7.69 |
+| `slicer_kick_settle_ps` | below 312 (0.5 UI) | 202.9 | 150.8 | 203.4 | 118.3 | 36.7 | 48.8 | 24.5 | 198.4 |
+| `slicer_power_uw` |  | 414.9 | 433.8 | 450.1 | 475.7 | 357 | 345 | 371 | 450.1 |
+| `slicer_aperture_ps` | at most 20 at ss | **33.14** | 31.29 | **35.16** | 27.91 | 31.7 | 35.6 | 28.0 | 35.16 |
+| `slicer_aperture_raw_ps` |  | 44.43 | 43.07 | 45.96 | 40.68 | 43.4 | 46.3 | 40.7 | 45.96 |
+| `slicer_sample_point_ps` |  | -10.48 | -16.05 | -11.95 | -20.14 | -12.5 | -9.4 | -16.5 | -11.95 |
 
-Offset at the calibration's input levels (`slicer_cal_tb`, a slow ramp at the
-pad around the DAC's own level at codes 4 and 39):
+The offset at the calibration's input levels comes from `slicer_cal_tb`, a slow
+ramp at the pad around the DAC's own level at codes 4 and 39.
 
 | figure | budget | ss_cold | ff_hot | ss_rclow | ff_rchigh |
 |---|---|---|---|---|---|
-| `cal_offset_mv` | printed | no output | no output | no output | no output |
-| `cal_offset_code39_mv` | printed | no output | no output | no output | no output |
+| `cal_offset_mv` | printed | 0.4 | 0.4 | 0 | 2 |
+| `cal_offset_code39_mv` | printed | 3.6 | 2.8 | 3.2 | 1.6 |
+
+At ff_rchigh the run printed both offsets but `benches/sim.py` failed it (an
+operating point needed source stepping after gmin stepping failed).
 
 ## vref_dac
 
-`benches/vref_dac_tb.sp`: DC transfer over 64 codes, ladder current, output
-resistance, a 0 to 63 code step into a clocked slicer.
+`benches/vref_dac_tb.sp` takes the DC transfer over 64 codes, the ladder
+current, the output resistance and a 0 to 63 code step into a clocked slicer.
 
 | figure | budget | ss_cold | ff_hot | ss_rclow | ff_rchigh | tt | ss | ff |
 |---|---|---|---|---|---|---|---|---|
@@ -208,7 +212,7 @@ resistance, a 0 to 63 code step into a clocked slicer.
 
 The vref_dac notes predate the DAC and its bench in this tree: their
 `dac_rout_kohm` was the largest of codes 0, 4, 39 and 63, while the bench now
-also reads codes 8, 10, 12 and 16. At ss_cold the largest is at code 8:
+also reads codes 8, 10, 12 and 16. At ss_cold the largest is at code 8.
 
 | code | 0 | 4 | 8 | 10 | 12 | 16 | 39 | 63 |
 |---|---|---|---|---|---|---|---|---|
@@ -219,8 +223,8 @@ also reads codes 8, 10, 12 and 16. At ss_cold the largest is at code 8:
 
 ## dqs_rx
 
-`benches/dqs_rx_tb.sp`: POD strobe at 800 MHz, loaded by the delay line's
-input stage.
+`benches/dqs_rx_tb.sp` drives a POD strobe at 800 MHz into the receiver, loaded
+by the delay line's input stage.
 
 | figure | budget | ss_cold | ff_hot | ss_rclow | ff_rchigh | tt | ss | ff |
 |---|---|---|---|---|---|---|---|---|
@@ -261,8 +265,9 @@ are not the bench's own.
 
 ## rx_deser
 
-`benches/rx_deser_tb.sp`: PRBS7 frames through the 1:4 deserialiser, a
-setup and hold sweep, power and reset recovery.
+`benches/rx_deser_tb.sp` runs PRBS7 frames through the deserialiser, a setup
+and hold sweep, power and reset recovery. Its notes give only the latency at
+the locked corners (7147, 7257 and 7076 ps at tt, ss and ff).
 
 | figure | budget | ss_cold | ff_hot | ss_rclow | ff_rchigh |
 |---|---|---|---|---|---|
@@ -286,12 +291,14 @@ made it (schematic).
 | tx_drv | ss_cold | no slew code with both edges in 3.5 to 5.5 V/ns | at least one code | the fall reaches 3.11 V/ns at code 15; at codes 0 and 1 `tx_drv_edge_tb` printed no fall figure and failed (below) |
 | tx_drv | ss_cold | `tx_drv_edge_tb` failed | a figure at every code | the transient stops at 7.05 ns, before the pad's second fall ends at slew codes 0 and 1 (dq_i to pad takes 1.65 ns there), so `slew_min_vns` prints 0 and `slew_max_step_pct` 75.7 from that failed measurement |
 | tx_drv | every crossing | `slew_max_step_pct` 22.4 (ff_hot), 15.5 (ss_rclow), 22.6 (ff_rchigh) | at most 10 | missed, as at tt, ss and ff (the notes say why) |
-| tx_drv | ss_cold | `duty_max_step_ps` 12.8 | at most 10 | missed, as at ss (11.8) |
-| odt_leg | ss_cold, ss_rclow | `leg_lin_err_pct` 6.67, 6.33 | at most 5 | missed: slow pfets carry more of R (poly 63.5% and 59.1% of R, against 66 to 69% at the locked corners) |
-| pad_esd | ss_cold, ff_hot, ff_rchigh | `pad_cap_ff_0v9` 228.2, 175.6, 223.2 | 180 to 220 | missed, as at ss and ff; ss_rclow is inside at 180.2 to 182.3 |
+| tx_drv | ss_cold, ss_rclow | `duty_max_step_ps` 12.8, 11.7 | at most 10 | missed, as at ss (11.8) |
+| tx_drv | ff_rchigh | `duty_range_hi_ps` 34.4 | 40 or above | missed, as at ff (34.5) |
+| odt_leg | ss_cold, ss_rclow | `leg_lin_err_pct` 6.67, 6.33 | at most 5 | missed, the slow pfets carry more of R (poly 63.5% and 59.1% of R, against 66 to 69% at the locked corners) |
+| pad_esd | ss_cold, ff_hot, ff_rchigh | `pad_cap_ff_0v9` 228.2, 175.6, 223.2 | 180 to 220 | missed, as at ss and ff (ss_rclow is inside at 180.2 to 182.3) |
 | slicer | ss_cold, ss_rclow | `slicer_aperture_ps` 33.1, 35.2 | at most 20 at ss | missed (31.3 and 27.9 at the fast crossings) |
-| dqs_rx | ss_cold | `rx_dcd_ps` 21.2 | within 5 | missed; 47.9 ps at 150 mV (`rx_dcd_150_ps`), and `rx_min_diff_mv` is 150, at its limit |
-| dqs_rx | ss_cold, ss_rclow | `rx_pass_150mv_cm1v6` 0 | 1 | 150 mV no longer toggles cleanly at a 1.6 V common mode; it does at 1.1 and 1.35 V |
+| dqs_rx | ss_cold | `rx_dcd_ps` 21.2 | within 5 | missed, with 47.9 ps at 150 mV (`rx_dcd_150_ps`) and `rx_min_diff_mv` at its limit of 150 |
+| dqs_rx | ss_cold, ss_rclow | `rx_pass_150mv_cm1v6` 0 | 1 | 150 mV no longer toggles cleanly at a 1.6 V common mode (it does at 1.1 and 1.35 V) |
+| slicer | ff_rchigh | `slicer_cal_tb` failed | a run without error | ngspice's gmin stepping failed on an operating point and source stepping then converged; `benches/sim.py` counts that as a failure, so the two offsets it printed (2.0 and 1.6 mV) stand in the table but the run is failed |
 | dqs_dly | every corner, tt included | `dqs_dly_tb` prints nothing | every figure | the bench's fault (its `save` line leaves out `vdd`, which its thresholds read) |
 | dqs_dly | ss_cold, ss_rclow | `edge_rise_ps_code0` 94.8, 85.2 (the copy with `vdd` saved) | at most 80 at ss | missed on the rising edge at both codes |
 
@@ -300,20 +307,24 @@ Beside the budgets, you should know of these figures:
 | block | corner | figure | what it means |
 |---|---|---|---|
 | vref_dac | ss_cold | `dac_rout_kohm` 140.4, at code 8 | the block's own sizing allows 12 kohm with its 1.3 pF (16 ns). With 140 kohm the time constant is about 180 ns, so a code step into codes 8 to 16 should take several hundred ns to settle to 0.5 LSB, against 100 ns. An estimate only: the bench times the 0 to 63 step alone (40.5 ns, met) |
-| tx_ser | ss_rclow | `tx_ser_mux_hold_ps` 8.7 | the mux inputs' hold margin, 41 to 57 ps at the other crossings; no budget names it |
+| tx_ser | ss_rclow | `tx_ser_mux_hold_ps` 8.7 | the mux inputs' hold margin, 41 to 57 ps at the other crossings and 2.4 ps at ss (run here); no budget names it |
 | tx_drv | ss_cold | `two_leg_vol_ratio` 0.217 | the two-leg level, 0.24 at the locked corners, near 0.25 is the aim |
 | tx_drv | every crossing | the slew and duty rows | made at the locked corners' codes, not at the codes the corner calibrates to (the table in the tx_drv section) |
 | dqs_rx | ff_hot | `rx_off_current_ua` 1.15 | leakage with en low, 0.03 or less elsewhere |
 
-Met at every crossed corner: tx_ser's jitter, mid-bit error, power and bit
-errors; the pull-down trim (range, steps of at most 1.5%, monotonic); the
-leg's trim (240 ohm at codes 18 to 54, steps of at most 1.76%, monotonic); the
-pin at most 1.0 pF (0.74 to 0.84 pF off; the 0.6 pF aim is missed at every
-crossing); the slicer's clock-to-q at the slow crossings (235.3 and 223.8 ps)
-and kickback settling; the DAC's DNL, ladder current and 0 to 63 settling;
-the receiver's delay, current and gating; the line's duty into 200 fF; the
-deserialiser's setup (177.2 ps or more) and hold (659.2 ps or more) with no bit
-error.
+These budgets hold at every crossed corner:
+
+| block | met |
+|---|---|
+| tx_ser | jitter (8.51 ps or less), DQS at mid-bit, power, no bit error |
+| tx_drv | pull-down trim in range, steps of at most 1.5%, monotonic |
+| odt_leg | 240 ohm at codes 18 to 54, steps of at most 1.76%, monotonic |
+| the pin | 0.74 to 0.84 pF off, at most 1.0 (the 0.6 pF aim is missed at every crossing) |
+| slicer | clock-to-q at the slow crossings (235.3 and 223.8 ps), kickback settling, resolution |
+| vref_dac | DNL, ladder current, the 0 to 63 settling |
+| dqs_rx | delay, current, no edge while gated |
+| dqs_dly | the line's duty into 200 fF, full swing (the copy with `vdd` saved) |
+| rx_deser | setup (177.2 ps or more) and hold (659.2 ps or more), no bit error |
 
 ## What was not run
 
@@ -321,8 +332,8 @@ error.
 |---|---|
 | `benches/tx_drv_prbs_tb.sp` (driver power) | its budget is at the typical corner |
 | the slew and duty benches at each crossing's own 40 and 240 ohm codes | the benches pick the codes from the supply; running them at other codes needs a change to the benches, which this page does not make |
-| slicer offset sigma (`benches/slicer_offset.py`) | mismatch samples, 25 to 50 runs a corner, about an hour of the shared machine for the four crossings |
+| slicer offset sigma (`benches/slicer_offset.py`) | mismatch samples, 25 to 50 seeds a corner, more than the time this page had |
 | slicer noise | no bench prints it (the notes give an estimate) |
-| the delay bench (`benches/delay_sweep.py`, signoff bench `delay`) | it runs through `signoff sim` at the locked corners only and costs about 1,134 CPU-s a corner (its notes), so range, step, monotonicity and C - 7 f were not taken at any crossing |
+| the delay bench (`benches/delay_sweep.py`, signoff bench `delay`) | it runs through `signoff sim`, whose corners come from the locked limits, and costs about 1,134 CPU-s a corner (its notes), so range, step, monotonicity and C - 7 f were not taken at any crossing |
 | `benches/rx_deser_narrow_tb.sp`, `benches/reframe_tb.sp` | not the shortest bench of the block |
 | the lane, and any mismatch sample | outside this page |
