@@ -5,7 +5,6 @@ import pathlib
 import resource
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -15,7 +14,6 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from meas import compare, dram, energy, eye, prbs, wave  # noqa: E402
 from corner import lane as runs  # noqa: E402
-from corner.cal import Calibration, impedances  # noqa: E402
 from corner.runner import (EDGE, TCK, UI, Bench, Corner, SimError, bit_stream_pwl,  # noqa: E402
                            deck, levels_pwl, mos_count, run_ngspice, run_stats)
 
@@ -28,50 +26,20 @@ RUN_NAMES = ("write_short", "write_long", "read_short", "read_long")
 
 
 # ---------------------------------------------------------------- codes
-def lane_codes():
-    """Slew, duty, Vref and DQS codes set from the block benches at tt."""
-    with open(ROOT / "benches" / "lane_codes.toml", "rb") as f:
-        return tomllib.load(f)
-
-
-def _calibrate_child(c, codes, solver, queue):
-    try:
-        cal = Calibration(c, c.dir / "cal", codes["slew"], codes["duty"], codes["vref_cal"],
-                          solver)
-        odt_code, pd_code = cal.calibrate()
-        r = resource.getrusage(resource.RUSAGE_SELF)
-        queue.put(("ok", odt_code, pd_code, cal.log, r.ru_utime + r.ru_stime))
-    except Exception as exc:  # reported to the parent, which fails the bench
-        queue.put(("error", repr(exc)))
-
-
-def calibrate(c, codes, solver):
-    """The calibration in a child process, so that libngspice's memory goes
-    with it before the PRBS runs start."""
-    import multiprocessing as mp
-    ctx = mp.get_context("fork")
-    q = ctx.Queue()
-    p = ctx.Process(target=_calibrate_child, args=(c, codes, solver, q))
-    p.start()
-    try:
-        r = q.get(timeout=3600)
-    finally:
-        p.join(timeout=60)
-    if r[0] != "ok":
-        raise LaneError(f"calibration failed: {r[1]}")
-    return r[1:]
-
-
-def trained_codes(c):
-    """The logic's codes trained on the model, or None while that stage is
-    not in the project."""
-    import importlib
-    import importlib.util
-    # A training stage that is there but fails to import fails the lane.
-    if importlib.util.find_spec("corner.train") is None:
-        return None
-    train = importlib.import_module("corner.train")
-    got = train.trained_codes(c)
+def trained_codes(c, cpu):
+    """The logic's codes trained on the model, after characterising the
+    corner's blocks into the model's tables (the same stages as the blocks
+    bench: benches share no results)."""
+    from corner import characterise, train
+    tables = c.dir / "tables"
+    print(f"# characterise the blocks at {c.name} for the model", flush=True)
+    cpu_tab, _ = characterise.characterise(c, tables)
+    cpu["characterise"] = sum(cpu_tab.values())
+    print(f"# train on the model with the tables in {tables}", flush=True)
+    t0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    got = train.trained_codes(c, tables)
+    t1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu["train"] = (t1.ru_utime + t1.ru_stime) - (t0.ru_utime + t0.ru_stime)
     missing = {"odt_code", "pd_code", "slew", "duty", "vref_e", "vref_o", "dqs_code",
                "model_eye_ui"} - set(got)
     if missing:
@@ -80,28 +48,13 @@ def trained_codes(c):
 
 
 def find_codes(c, cpu):
-    """Every code the runs use, from one place: the trained codes where the
-    training stage exists, else the transistor calibration for the
-    impedances and benches/lane_codes.toml for the rest."""
-    got = trained_codes(c)
-    if got is not None:
-        print("# codes trained on the model", flush=True)
-        return dict(odt_code=got["odt_code"], pd_code=got["pd_code"], slew=got["slew"],
-                    duty=got["duty"], vref_e=got["vref_e"], vref_o=got["vref_o"],
-                    dqs_code=got["dqs_code"], model_eye_ui=got["model_eye_ui"])
-    codes = lane_codes()
-    print("# codes: in-situ calibration on transistors, the rest from "
-          "benches/lane_codes.toml", flush=True)
-    # The child prints each trial as it decides.
-    # Calibrate on gear with bypass: a DC decision, the same codes and pad
-    # levels as on trap at tt, at a quarter of the CPU.
-    odt_code, pd_code, log, cpu["cal"] = calibrate(c, codes, "gear")
-    r_odt, r_pd = impedances(c, log, odt_code, pd_code)
-    print(f"cal_odt_ohm = {r_odt:.2f}")
-    print(f"cal_pd_ohm = {r_pd:.2f}")
-    return dict(odt_code=odt_code, pd_code=pd_code, slew=codes["slew"], duty=codes["duty"],
-                vref_e=codes["vref_read"], vref_o=codes["vref_read"],
-                dqs_code=codes["dqs_read"], model_eye_ui=None)
+    """Every code the runs use, from one place: the codes that the logic
+    trained on the model at this corner."""
+    got = trained_codes(c, cpu)
+    print("# codes trained on the model", flush=True)
+    return dict(odt_code=got["odt_code"], pd_code=got["pd_code"], slew=got["slew"],
+                duty=got["duty"], vref_e=got["vref_e"], vref_o=got["vref_o"],
+                dqs_code=got["dqs_code"], model_eye_ui=got["model_eye_ui"])
 
 
 # ---------------------------------------------------------------- run sizes
