@@ -2,8 +2,8 @@
 #   make lane     the whole transistor lane at tt (calibration, four PRBS7 runs)
 #   make test     what CI runs: unit tests, then signoff run on each configuration
 #   make blocks   each block's bench at tt (figures its budget names)
-#   make delay    the DQS delay line over 128 codes at tt, ss and ff (about 20 to 50
-#                 CPU-minutes a corner: a long sweep, kept out of CI; doc/notes/delay.md)
+#   make delay    the DQS receiver and delay line over 128 codes at tt, ss and ff
+#                 (the signoff bench delay, doc/notes/delay.md)
 #   make crossed  each block's shortest bench at the four crossed corners
 #                 (benches/crossed_corners.toml; doc/crossed-corners.md)
 #   make tables   gm/ID and delay tables (doc/sizing-tables.md)
@@ -60,8 +60,8 @@ crossed:
 	if [ -n "$$fail" ]; then echo "== failed:$$fail"; exit 1; fi
 
 delay:
-	@set -e; for c in tt ss ff; do echo "== benches/delay.sp ($$c)"; \
-	  $(PYTHON) benches/sim.py benches/delay.sp --add-includes --corner $$c; done
+	@set -e; for c in tt ss ff; do echo "== delay bench at $$c"; \
+	  signoff sim signoff/condax.toml delay --corner $$c; done
 
 tables:
 	$(PYTHON) benches/tables.py

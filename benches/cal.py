@@ -14,7 +14,7 @@ from ngshared import NgError  # noqa: E402
 
 def main():
     c = Corner()
-    with open(ROOT / "benches" / "lane_codes.toml", "rb") as f:
+    with open(ROOT / "benches" / "cal_codes.toml", "rb") as f:
         codes = tomllib.load(f)
     print(f"# cal at {c.name}: ZQ leg against rzq, then the DQ pull-down against its ODT",
           flush=True)

@@ -164,7 +164,6 @@ time).
 
 ## The first lane's deck
 
-`benches/delay.sp`, the first lane's sweep in one ngspice control loop, is
-still what `make delay` runs. It gives the same kind of table at 20 to 50
-CPU-minutes a corner and a 20 ps time step; the signoff bench above replaces
-it.
+`benches/delay.sp`, the first lane's sweep in one ngspice control loop (20 to
+50 CPU-minutes a corner, a 20 ps time step), is gone: the signoff bench above
+replaces it, and `make delay` runs that bench at tt, ss and ff.

@@ -10,11 +10,11 @@ calibration). The calibration alone is the `cal` bench (`benches/cal.py`).
 
 ## What a lane run does
 
-1. Codes, from one call site (`find_codes`). Where `benches/corner/train.py`
-   exists, its `trained_codes(c)` gives every code and the model's read eye
-   width. Until then the lane calibrates on transistors (ZQ leg, then the DQ
-   pull-down against its own ODT) and takes slew, duty, Vref and DQS codes
-   from `benches/lane_codes.toml`.
+1. Codes, from one call site (`find_codes`): the lane characterises the
+   corner's blocks into the model's tables (`benches/corner/characterise.py`),
+   and `trained_codes` (`benches/corner/train.py`) runs the logic on the model
+   and gives every code and the model's read eye width. The in-situ
+   calibration on transistors alone is the `cal` bench.
 2. Idle paths. A short run of `tx_ser` alone gives the wclk edges on which
    the logic launches its words and the serialiser's idle clocking power; an
    operating point of `vref_dac` alone gives the DAC ladder's power.
@@ -65,7 +65,7 @@ deserialiser, delay line and DAC.
 All figures from the schematic (ngspice, transistors with junction areas and
 estimated wire loads), at tt, with the codes the lane found or read (ODT 32,
 pull-down 31 from the transistor calibration; slew 4, duty 8, Vref 39, DQS 67
-from `benches/lane_codes.toml`). The lane's own configuration (trap without
+from the first lane's code file, since replaced by the trained codes). The lane's own configuration (trap without
 bypass, read tail 16 ns) ran as three `benches/lane.py` processes on the
 corner's signoff header: `--runs read_short --solver trap`, `--runs
 write_short --solver trap` and `--runs write_long,read_long`. The whole lane
