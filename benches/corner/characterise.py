@@ -208,7 +208,8 @@ def delay_deck(c, codes, stops):
     ctl = []
     for code, stop in zip(codes, stops):
         ctl += alter_bus(c, "dqs_code", code, 7)
-        ctl += tran_block(c, 10e-12, stop, f"d_{code}.txt", ["v(dqs_t)", "v(dqs_c)", "v(dqs_d_e)"])
+        ctl += tran_block(c, 10e-12, stop, f"d_{code}.txt",
+                          ["v(dqs_t)", "v(dqs_c)", "v(dqs_d_e)", "v(dqs_db_o)"])
     return control_deck(c, "delay: DQS pad crossing to the even slicer's clock", "\n".join(lines), ctl)
 
 
@@ -223,6 +224,29 @@ def delay_of(c, path):
     if pc.size < 1 or ce.size < 1:
         raise SimError(f"{path.name}: {pc.size} pad and {ce.size} clock rising edges")
     return float(ce[0] - pc[0])
+
+
+def duty_of(c, path):
+    """How much later the odd slicer's clock follows the first falling pad
+    crossing than the even one follows the rising crossing before it, s
+    (the line's duty distortion as the odd slicer sees it)."""
+    w = wave.read_wrdata(path, ["v(dqs_t)", "v(dqs_c)", "v(dqs_d_e)", "v(dqs_db_o)"])
+    t = w["time"]
+    d = w["v(dqs_t)"] - w["v(dqs_c)"]
+    pr = wave.crossings(t, d, 0.0, "rise")
+    if pr.size < 1:
+        raise SimError(f"{path.name}: no rising pad crossing")
+    pf = wave.crossings(t, d, 0.0, "fall")
+    pf = pf[pf > pr[0]]
+    ce = wave.crossings(t, w["v(dqs_d_e)"], c.vdd / 2, "rise")
+    ce = ce[ce > pr[0]]
+    if pf.size < 1 or ce.size < 1:
+        raise SimError(f"{path.name}: {pf.size} falling pad and {ce.size} even clock edges")
+    co = wave.crossings(t, w["v(dqs_db_o)"], c.vdd / 2, "rise")
+    co = co[co > pf[0]]
+    if co.size < 1:
+        raise SimError(f"{path.name}: no odd clock edge after the falling pad crossing")
+    return float((co[0] - pf[0]) - (ce[0] - pr[0]))
 
 
 # ---------------------------------------------------------------- slicer
@@ -565,7 +589,10 @@ def characterise(c, out):
     drows = [(k, delay_of(c, res[where[k]] / f"d_{k}.txt") * 1e12) for k in DELAY_CODES]
     table.write_table(out / "delay.txt", gen, "DQS pad crossing (first rising after the "
                       "preamble) to the even slicer's clock rising; every fourth coarse tap, "
-                      "every other fine step of tap 8, code 127",
+                      "every other fine step of tap 8, code 127; duty_ps: the odd slicer's "
+                      "clock after the falling crossing less the even one's after the rising, "
+                      "at code 0",
+                      scalars=dict(duty_ps=duty_of(c, res["delay_ends"] / "d_0.txt") * 1e12),
                       columns=["code", "ps"], rows=drows)
     table.write_table(out / "edges.txt", gen, "DQ pad into the short channel and the DRAM's Rtt, "
                       "20 to 80% of the settled swing; at the DC tables' impedance codes "
