@@ -20,16 +20,25 @@ def ramp(t, t0, tr, lo, hi):
     return lo + (hi - lo) * np.clip((t - t0) / tr, 0.0, 1.0)
 
 
-def write(path, even_ps, odd_ps, odd_edge=True):
-    """Pad strobe crossing at 300 ps (rise) and 925 ps (fall); the even
-    clock rises even_ps after the rise, the odd clock odd_ps after the fall."""
+def pulse(t, t_up, t_down, tr):
+    """0 to 1 and back, edges of tr centred on t_up and t_down."""
+    return ramp(t, t_up - tr / 2, tr, 0.0, 1.0) - ramp(t, t_down - tr / 2, tr, 0.0, 1.0)
+
+
+def write(path, even_ps, odd_ps, odd_edge=True, first_late_ps=20.0):
+    """Pad strobe crossings rising at 300 and 1550 ps, falling at 925 and
+    2175 ps; the even clock rises even_ps after each rise (the first one
+    first_late_ps later still), the odd clock odd_ps after each fall."""
     t = np.arange(0, 4000e-12, 1e-12)
-    # crossings at the middle of 80 ps edges
-    up = ramp(t, 260e-12, 80e-12, 0.0, 1.0) - ramp(t, 885e-12, 80e-12, 0.0, 1.0)
+    up = pulse(t, 300e-12, 925e-12, 80e-12) + pulse(t, 1550e-12, 2175e-12, 80e-12)
     dqs_t = 0.9 + 0.9 * up
     dqs_c = 1.8 - 0.9 * up
-    ev = ramp(t, 300e-12 + even_ps * 1e-12 - 20e-12, 40e-12, 0.0, 1.8)
-    od = ramp(t, 925e-12 + odd_ps * 1e-12 - 20e-12, 40e-12, 0.0, 1.8) if odd_edge else 0 * t
+    e = even_ps * 1e-12
+    ev = (pulse(t, 300e-12 + e + first_late_ps * 1e-12, 900e-12 + e, 40e-12)
+          + pulse(t, 1550e-12 + e, 2150e-12 + e, 40e-12)) * 1.8
+    o = odd_ps * 1e-12
+    od = (pulse(t, 925e-12 + o, 1500e-12 + o, 40e-12)
+          + pulse(t, 2175e-12 + o, 2750e-12 + o, 40e-12)) * 1.8 if odd_edge else 0 * t
     with open(path, "w") as f:
         f.write("time v(dqs_t) v(dqs_c) v(dqs_d_e) v(dqs_db_o)\n")
         for row in zip(t, dqs_t, dqs_c, ev, od):

@@ -227,26 +227,29 @@ def delay_of(c, path):
 
 
 def duty_of(c, path):
-    """How much later the odd slicer's clock follows the first falling pad
-    crossing than the even one follows the rising crossing before it, s
-    (the line's duty distortion as the odd slicer sees it)."""
+    """How much later the odd slicer's clock follows a falling pad crossing
+    than the even one follows the rising crossing before it, s (the line's
+    duty distortion as the odd slicer sees it). Taken on the strobe's second
+    cycle: the first rising edge after the static preamble comes 15 to 30 ps
+    later than a steady one."""
     w = wave.read_wrdata(path, ["v(dqs_t)", "v(dqs_c)", "v(dqs_d_e)", "v(dqs_db_o)"])
     t = w["time"]
     d = w["v(dqs_t)"] - w["v(dqs_c)"]
     pr = wave.crossings(t, d, 0.0, "rise")
-    if pr.size < 1:
-        raise SimError(f"{path.name}: no rising pad crossing")
+    if pr.size < 2:
+        raise SimError(f"{path.name}: {pr.size} rising pad crossings, need 2")
+    rise = pr[1]
     pf = wave.crossings(t, d, 0.0, "fall")
-    pf = pf[pf > pr[0]]
+    pf = pf[pf > rise]
     ce = wave.crossings(t, w["v(dqs_d_e)"], c.vdd / 2, "rise")
-    ce = ce[ce > pr[0]]
+    ce = ce[ce > rise]
     if pf.size < 1 or ce.size < 1:
         raise SimError(f"{path.name}: {pf.size} falling pad and {ce.size} even clock edges")
     co = wave.crossings(t, w["v(dqs_db_o)"], c.vdd / 2, "rise")
     co = co[co > pf[0]]
     if co.size < 1:
         raise SimError(f"{path.name}: no odd clock edge after the falling pad crossing")
-    return float((co[0] - pf[0]) - (ce[0] - pr[0]))
+    return float((co[0] - pf[0]) - (ce[0] - rise))
 
 
 # ---------------------------------------------------------------- slicer
@@ -590,8 +593,8 @@ def characterise(c, out):
     table.write_table(out / "delay.txt", gen, "DQS pad crossing (first rising after the "
                       "preamble) to the even slicer's clock rising; every fourth coarse tap, "
                       "every other fine step of tap 8, code 127; duty_ps: the odd slicer's "
-                      "clock after the falling crossing less the even one's after the rising, "
-                      "at code 0",
+                      "clock after a falling crossing less the even one's after the rising, "
+                      "second strobe cycle at code 0",
                       scalars=dict(duty_ps=duty_of(c, res["delay_ends"] / "d_0.txt") * 1e12),
                       columns=["code", "ps"], rows=drows)
     table.write_table(out / "edges.txt", gen, "DQ pad into the short channel and the DRAM's Rtt, "

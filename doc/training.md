@@ -1,11 +1,14 @@
 # Calibration and training
 
-What the logic does to calibrate and train one slice, step by step, and what
-each step may rely on. Steps 1 to 3 run on transistors in the lane today
-(`benches/lane.py`, the search done by the corner script in place of the
-logic); steps 4 to 7 are rules for the logic, which is not built yet (`signoff/pending`: logic, training-steps). Nothing from the model's tables
-is given to the logic: it learns through the ports the transistors have
-(comparator decisions and deserialised words).
+What the logic (`rtl/condax_ctrl.sv`) does to calibrate and train one byte,
+step by step, and what each step may rely on. The logic runs every step on
+the link model (`model/`, the `logic` bench and the `blocks` and `lane`
+benches' training); steps 1 and 3 also run on transistors in the `cal`
+bench (`benches/cal.py`, the search done by the bench in place of the
+logic). Nothing from the model's tables is given to the logic: it learns
+through the ports the transistors have (comparator decisions and
+deserialised words). `rtl/README.md` says how each step is built and what it
+does not yet do.
 
 The technique follows "Dynamic multi-parameter calibration for output signals"
 (calibrating the real off-chip driver, no replica and no added pin: the
