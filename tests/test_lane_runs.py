@@ -145,12 +145,16 @@ def test_impedances_missing_trial_fails():
 
 
 def _fake_train(monkeypatch, codes):
-    import importlib.machinery
+    """Stand-ins for the characterisation (no tables) and the training."""
+    import corner
     import types
-    mod = types.ModuleType("corner.train")
-    mod.__spec__ = importlib.machinery.ModuleSpec("corner.train", None)
-    mod.trained_codes = lambda c: dict(codes)
-    monkeypatch.setitem(sys.modules, "corner.train", mod)
+    ch = types.ModuleType("corner.characterise")
+    ch.characterise = lambda c, out: ({"dc": 1.0}, None)
+    tr = types.ModuleType("corner.train")
+    tr.trained_codes = lambda c, tables: dict(codes)
+    for name, mod in (("characterise", ch), ("train", tr)):
+        monkeypatch.setitem(sys.modules, f"corner.{name}", mod)
+        monkeypatch.setattr(corner, name, mod, raising=False)
 
 
 TRAINED = dict(odt_code=33, pd_code=30, slew=5, duty=7, vref_e=40, vref_o=38, dqs_code=70,
@@ -160,7 +164,7 @@ TRAINED = dict(odt_code=33, pd_code=30, slew=5, duty=7, vref_e=40, vref_o=38, dq
 def test_trained_codes_taken_whole(monkeypatch):
     import lane as lane_script
     _fake_train(monkeypatch, TRAINED)
-    got = lane_script.find_codes(SimpleNamespace(), {})
+    got = lane_script.find_codes(SimpleNamespace(dir=pathlib.Path("/nonexistent"), name="tt"), {})
     assert got == TRAINED                      # every code from training, none from the table
 
 
@@ -168,4 +172,4 @@ def test_trained_codes_missing_key_fails(monkeypatch):
     import lane as lane_script
     _fake_train(monkeypatch, {k: v for k, v in TRAINED.items() if k != "vref_o"})
     with pytest.raises(SimError, match="vref_o"):
-        lane_script.find_codes(SimpleNamespace(), {})
+        lane_script.find_codes(SimpleNamespace(dir=pathlib.Path("/nonexistent"), name="tt"), {})

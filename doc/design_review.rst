@@ -1,0 +1,203 @@
+Design review table
+===================
+
+You find here every fault found in CONDAX's plan and in its first lane, with
+the failing case, its severity, the fix (or the reason for none), the test or
+run that covers it, and its state. Three rounds fed it: a review of the plan
+before any circuit existed (R1 to R10), a second review of the plan (S1 to
+S5), and a review of the first transistor lane (L1 to L7) with a review of
+the changes it led to (A1 to A7). Figures are ngspice simulations of the
+schematic (transistors with junction areas and estimated wire loads) unless a
+row says model; each names the bench that printed it. Benches named
+``benches/NAME_tb.sp`` run with ``python3 benches/sim.py benches/NAME_tb.sp
+--corner tt``. "Answered" means the named bench was run and printed the
+figure given; "open" rows are listed in ``signoff/pending``.
+
+Severity: **high** loses a binding row of the specification or stops the
+lane; **medium** eats a budget's margin or costs CI its time; **low** is a
+loose end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 25 13
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - state
+   * - R1
+     - DQS_c had no driver of its own polarity: DQS_t - DQS_c = 0 V, no strobe for the DRAM or the loopback
+     - high
+     - ``tx_ser`` gives dqs_o and dqs_ob from two matched 2:1 muxes with swapped tied inputs
+     - ``benches/tx_ser_tb.sp`` (``dqs_cross_skew_ps``); the lane's write runs sample DQ on the DQS_t/DQS_c crossings
+     - STATE_R1
+   * - R2
+     - the write strobe's place was stated a quarter UI off: the DRAM samples 156 ps from the eye's centre
+     - high
+     - DQS edges at DQ mid-bit within 15 ps
+     - ``benches/tx_ser_tb.sp`` (``dqs_mid_bit_err_ps``); the lane's ``write_setup_ps`` and ``write_hold_ps`` at the DRAM model
+     - STATE_R2
+   * - R3
+     - a duty code on pull-up against pull-down timing cannot work in POD: V-shaped, saturating response
+     - high
+     - the duty code skews the pull-down gate's rise against its fall; the pull-up breaks before make; duty, then slew, then duty again
+     - ``benches/tx_drv_duty_tb.sp`` (duty sweep), ``benches/tx_drv_prbs_tb.sp`` (gate overlap)
+     - answered at tt on the rebuilt driver: duty -57 to +45 ps about its neutral code, monotonic, largest step 7.9 ps; gate overlap 0 ps in PRBS (``tx_drv_prbs_tb``); at ss the step is 11.8 ps and at ff the range above neutral +35 ps: open (``budget-duty``)
+   * - R4
+     - nothing measured picoseconds per delay code in situ: a slew target set at tt lands at 3.3 V/ns at ss
+     - high
+     - ``tx_ser`` launches DQS on ck0/ck180 or ck180/ck0 (dqs_ph); the logic learns codes per half UI from two crossings 312.5 ps apart
+     - the logic's delay-scale step in the ``logic`` bench (model); the slew row at every corner
+     - answered on the model: the logic learns SCALE (codes a half UI) from two launches, 36, 28 and 46 codes at tt, ss and ff on the blocks bench's tables; the trained slew lands inside 3.5 to 5.5 V/ns at every corner (``blocks`` bench, ``pad_slew``)
+   * - R5
+     - the level search looked for a high level above the DAC's top tap
+     - high
+     - VOH = VDDQ by construction; VOL read with two ODT legs on and back-computed; 20% and 80% codes as ratios of VDDQ
+     - ``benches/tx_drv_tb.sp`` (``two_leg_vol_ratio``); the levels step in the ``logic`` bench
+     - answered: two-leg level 0.245, 0.243, 0.248 VDDQ at tt, ss, ff (``blocks`` bench, own row ``two_leg_level``); the levels step runs in the logic on the model
+   * - R6
+     - delay-code changes and an idle strobe made false strobe edges that slip the /4 divider
+     - high
+     - codes change only while ``dqs_rx.en`` is low; ``rx_deser`` re-framed after en rises; 11110000 patterns; the model carries the divider and its slips
+     - ``benches/reframe_tb.sp``; the strobe cases of the ``logic`` bench
+     - answered on transistors: ``benches/reframe_tb.sp`` gives 0 gated slips and 0 alignment changes at tt and ss with the repaired delay line; the model's ``slip`` case shows the slipped burst and a clean next one
+   * - R7
+     - at ff a whole read eye may not fit in the delay range: centring on a cut region lands 40 to 60 ps late
+     - high
+     - a region touching either end is joined to its copy one UI away; the line is designed for about 800 ps at ff
+     - the strobe-insertion sweep of the ``logic`` bench; the window row at ff
+     - answered on the model: the logic joins a region cut by a range end to its copy one UI away; the ``logic`` bench sweeps the strobe insertion over a strobe cycle (cases missed are listed under ``logic_failures``)
+   * - R8
+     - the timing-window budget did not add up (about 0.29 UI against 0.30)
+     - high
+     - the stack-up is stated; aperture at most 20 ps at ss; DQS duty 5 + 5 ps; one Vref tree a phase; the pad's capacitance budgeted
+     - ``tests/test_channel.py`` (stack-up); the model's window with each term (``blocks`` bench)
+     - answered: the model prints each window term; window 0.376, 0.300, 0.392 UI at tt, ss, ff on an earlier blocks run (``blocks`` bench, see README for CI's figures)
+   * - R9
+     - the impedance trim was too coarse at ff and its error one-sided: 11 to 17% at ff
+     - high
+     - conductance trim, 6 bits, steps at most 2%; one whole step budgeted
+     - ``benches/odt_leg_tb.sp``, ``benches/tx_drv_tb.sp`` (impedance against code); the ``cal`` bench's 3-sigma rows
+     - answered: odt_leg monotonic, largest step 1.45, 1.72, 1.22% at tt, ss, ff; tx_drv pull-down monotonic over 64 codes in the calibration state, largest step 1.35, 1.69, 1.09% of 40 ohm (``odt_leg_tb``, ``tx_drv_tb``); the ``cal`` bench's 3-sigma rows in CI
+   * - R10
+     - the calibration bench as planned would not fit CI (8 round trips a decision, 90 samples)
+     - medium
+     - the logic and the model wait the round trips; the transistor bench starts each trial from its operating point and simulates one decision
+     - the ``cal`` bench's ``cpu_s`` a sample
+     - answered: 14 to 19 CPU-s a sample at tt (budget 12: open, ``budget-cal-cpu``)
+   * - S1
+     - the delay-scale slicer at VDDQ/2 may never see a crossing at ff (the pad falls only to 0.526 VDDQ)
+     - high
+     - Vref code 39 (mid-swing) for the delay scale; code 4 for the pull-down only
+     - the delay-scale step of the logic on the model at ff (``logic`` bench)
+     - answered on the model: the logic's delay scale uses Vref code 39; it trains at ff (``blocks`` bench at ff)
+   * - S2
+     - each read re-framed the strobe divider at an uncontrolled phase
+     - high
+     - static preamble; en, then rst_b, inside it; the first strobe edge frames the burst
+     - ``benches/reframe_tb.sp`` (repeated bursts); the repeated-read case of the ``logic`` bench
+     - answered: ``benches/reframe_tb.sp`` 0 alignment changes at tt and ss; the ``logic`` bench's ``strobe_phase`` case (8 bursts over a whole clk cycle of launch, SLIP and DQS_CODE held) met
+   * - S3
+     - DQS driver slew and duty are not observable through the loopback
+     - medium
+     - the DQS drivers take the DQ driver's codes (``blocks/condax_slice.sp``)
+     - the ``blocks`` bench's pad rows on DQ and both DQS pins
+     - answered: the ``blocks`` bench measures pull-down, ODT, slew and duty on DQ, DQS_t and DQS_c
+   * - S4
+     - one slicer samples once every 1250 ps against a 650 to 800 ps delay range
+     - high
+     - the slicer and launch are chosen so that every crossing lies inside the range
+     - the strobe-insertion sweep of the ``logic`` bench
+     - answered on the model: the ``logic`` bench sweeps the insertion over 8 steps of a strobe cycle; misses are listed under ``logic_failures``
+   * - S5
+     - level reading needs two ODT legs, the driver switched all six
+     - medium
+     - ``tx_drv`` has ``odt2_en`` and split gate nets for two and four legs
+     - ``benches/tx_drv_tb.sp`` and the ``blocks`` bench (``two_leg_vol_ratio``)
+     - answered: ``two_leg_vol_ratio`` 0.245, 0.243, 0.248 (``blocks`` bench)
+   * - L1
+     - the DQ pin carried 1.9 pF; at ss the fastest slew code may miss 3.5 V/ns
+     - high
+     - a leg is a few poly segments, coarse bits switch segments, fine bits in a binary transistor bank
+     - ``benches/pin_cap_tb.sp`` and the ``blocks`` bench (``pin_cap_off_pf``, own row ``pin_cap``)
+     - answered: with every leg and the driver off the pin carries 0.81, 0.93, 0.72 pF at tt, ss, ff (``blocks`` bench, row ``pin_cap``, at most 1.0), read state 0.63, 0.68, 0.58 pF; aim 0.6 pF missed
+   * - L2
+     - the pull-down calibration landed at 49 ohm at ff (a 103 mV jump between codes 12 and 13) and chose 41.2 ohm at tt from a systematic slicer decision error
+     - high
+     - a monotonic trim with every step at most 2%; the decision error's cause found and removed
+     - ``benches/tx_drv_tb.sp`` (64 codes, calibration state, tt ss ff); ``benches/slicer_tb.sp`` (``cal_offset_mv``); the ``blocks`` bench's ``pd_ohm``
+     - answered: pull-down monotonic, steps at most 1.69% of 40 ohm at every corner; the slicer's calibration-level offset +0.8, +0.2, +2.0 mV at tt, ss, ff (``slicer_cal_tb``; the cause was the kick-cancel charge arriving before the pair's own kick, held by the DAC's 1.3 pF); the 103 mV jump at ff was not reproduced on the first lane's netlist; ``pd_ohm`` 40.6, 41.2, 40.3 ohm (``blocks``)
+   * - L3
+     - the delay line's output could not drive its load: dqs_d reached 1.17 V of 1.71 V at ss, the long read made no words
+     - high
+     - a clock buffer sized for 200 fF after the fine stage; 7 f < C and C - 7 f at most 15 ps
+     - the ``delay`` bench at tt, ss and ff; ``benches/reframe_tb.sp`` at ss
+     - answered: range 949.7 ps at tt (``delay`` bench), 1227 ps at ss and 762.8 ps at ff; step at most 11.4 ps; 0 non-monotonic steps; edges 39 to 57 ps into the real load, 70.8 ps into 200 fF at ss; ``reframe_tb`` 0 slips at ss
+   * - L4
+     - the slicer was slow at ss: clk-to-q 308 ps, aperture 35.6 ps
+     - medium
+     - sized with the repaired delay line's clock edge, its clock load counted
+     - ``benches/slicer_tb.sp`` at ss driven by the buffer's edge
+     - clk-to-q answered: 231 ps at ss with a buffered clock of 76 ps edges into 200 fF; aperture 39.7 ps at ss: open (``budget-slicer-ss``)
+   * - L5
+     - the lane cost ten times its plan: CI would run past 120 minutes on 2 cores
+     - high
+     - runs split by direction, fewer devices on each pad, leaner flops, a delay sweep by alter
+     - CPU seconds per bench and per run, and MOS per run, printed by each bench in CI
+     - STATE_L5
+   * - L6
+     - the lane's solver options (gear, bypass) move timing by up to 32 ps
+     - medium
+     - compare one short read with trap and no bypass; keep the options only if eye width and write margins move less than 2%
+     - the comparison in ``doc/design-notes.md``
+     - STATE_L6
+   * - L7
+     - loose ends: tracebacks in every lane log, a README pointing outside the project, bench comments naming outside files, ``make plots`` needing matplotlib, the review table's place
+     - low
+     - open the log first; the project's own docs state the rows and budgets; documents cited by title; the targets' needs stated; this table in ``doc/``
+     - a clean lane log; ``git grep``
+     - answered: the lane and cal logs carry no traceback (the log opens first); the README states the rows and budgets in the project's own files; bench comments cite ``doc/budgets.md``; ``make plots`` needs matplotlib (README); this table is in ``doc/``
+   * - A1
+     - the lane could not fit its first CPU row (four runs cost 1,240 to 1,850 CPU-s each)
+     - high
+     - a device budget for each run: write at most 900 MOS, read at most 1,400
+     - each run's MOS count and CPU seconds, printed by the lane
+     - STATE_A1
+   * - A2
+     - the other CPU rows were below their measured cost
+     - medium
+     - each bench's measured unit cost beside its budget; alter sweeps; short characterisation
+     - CPU seconds per bench and corner from CI's own run
+     - STATE_A2
+   * - A3
+     - the pin capacitance was to be judged with the legs on, hiding most of it
+     - high
+     - judged with every leg and the driver off; the read state printed too
+     - both figures from the ``blocks`` bench at every corner
+     - answered: both figures from the ``blocks`` bench at every corner (L1)
+   * - A4
+     - trim in the switch bank alone breaks the 2% step
+     - high
+     - coarse bits switch poly segments, fine bits sit in the bank
+     - the leg's largest step at every corner (``benches/odt_leg_tb.sp``)
+     - answered: coarse branches are copies of one poly segment, fine branches binary pfets; largest step 1.45, 1.72, 1.22% (``odt_leg_tb``)
+   * - A5
+     - a 3-bit slew code cannot span the band at every corner
+     - high
+     - the budget is a code inside 3.5 to 5.5 V/ns at every corner; a fourth slew bit
+     - slew against code at tt, ss and ff (``benches/tx_drv_edge_tb.sp``)
+     - a code inside the band at every corner (trained 4, 14, 0 at tt, ss, ff; ``pad_slew`` met); steps 18.6, 15.6, 23.7% against 10%: open (``budget-slew-step``)
+   * - A6
+     - the delay line's output load was budgeted short (156 fF before margin)
+     - medium
+     - the buffer sized for 200 fF, the load printed
+     - the ``delay`` bench's load and edge figures at ss
+     - answered: 70.8 ps and 75.9 ps edges into 200 fF at ss (``dqs_dly_tb``); the real load 97 to 125 fF printed by the ``delay`` bench
+   * - A7
+     - runs split by direction drop the idle paths' power (about 15% of the energy)
+     - low
+     - each direction's idle-path current from a short idle run is added
+     - the energy figure's terms, printed by the lane
+     - STATE_A7

@@ -15,13 +15,20 @@ each run's tables here (about 11 to 15 CPU-minutes a corner on this machine).
 
 All figures come from schematic simulations (ngspice 45, the SKY130 kit's
 devices with junction areas, estimated wire loads, no extraction) of the
-blocks as they stand on this branch, the first lane's circuits.
+blocks as they stand in this tree (the lean pads, slicer, DAC, delay line and
+flops). One `signoff sim signoff/condax.toml blocks` ran the three corners at
+once on 2026-12-20, and each corner's `tables` folder was copied here from its
+run folder (`build/signoff/condax.sim.blocks/spec/blocks/CORNER/tables`), as
+`make model-tables` does one corner at a time.
 
-| corner | run | characterisation CPU-s |
+| corner | characterisation CPU-s | whole blocks bench CPU-s |
 |---|---|---|
-| tt | `signoff sim signoff/condax.toml blocks --corner tt` (`make model-tables`), at commit bf139b6: its edge, read and strobe runs used the mid codes (odt 32, pd 32) where the DC tables give odt 31, pd 32 | 669 |
-| ss | `signoff sim signoff/condax.toml blocks --corner ss --out build/so_ss` with `CONDAX_JOBS=1` (the copy as in `make model-tables`) | 632 |
-| ff | `signoff sim signoff/condax.toml blocks --corner ff --out build/so_ff` with `CONDAX_JOBS=1`: the characterisation finished and wrote these tables into the run folder, then the bench hit its 30-minute limit in the pad runs, so the tables were copied from the run folder by hand | 1461 |
+| tt | 377.6 | 479.0 |
+| ss | 387.1 | 512.7 |
+| ff | 595.0 | 770.9 |
+
+The CPU figures were taken with the lane, the delay bench and two other
+benches running on the same 8 cores.
 
 ## What each table samples
 
