@@ -86,7 +86,7 @@ all blocks, `channels.sp` and `dram.sp` (DRAM driving low into `ch_long`, 40 ohm
 ## What was not run
 
 - No short-channel eye; no eye at other seeds or longer runs; no statistical
-  (1e-12) eye: the model helper owns that.
+  (1e-12) eye: the model computes that.
 - The DRAM model was checked at DC levels (ohm 40 and 44), high impedance and
   one falling edge into a matched line (pytest); it has not been run inside
   the lane. The write sampler is in meas/dram.py.
