@@ -629,3 +629,28 @@ Failures met while building `condax_ctrl` on its behavioural stand-in
    bits jump, and Newton from the last point fails at -40 C): 392 CPU-s
    against 40 at tt and ss. Not fixed; smaller code steps, or the bits
    ramped between codes, are the next try.
+
+## Putting the slice together (the lane, blocks, cal and logic benches)
+
+1. The `blocks` and `cal` benches stopped at once with "unknown subckt
+   odt_gate". Cause: the pad gained a leaf block (`odt_gate`), and a command
+   bench's `$SIGNOFF_NETLIST` holds only the cells its `cell` list names.
+   Fix: `odt_gate` in every bench's `cell` list that holds a pad.
+2. The model refused every characterised table set ("missing scalar
+   duty_ps" in `delay.txt`): the model's delay table had gained the line's
+   duty, the characterisation did not write it. Fix: `duty_of` in
+   `benches/corner/characterise.py`, with tests.
+3. The first duty figure read 15 ps at tt and 31 ps at ss, and it took 31 ps
+   off the window at ss (0.300 UI). Cause: it timed the strobe's first cycle
+   after the static preamble, whose rising edge comes 15 to 30 ps later
+   through the receiver and line than a steady one; the falling edge after it
+   does not. Fix: time the second cycle (0.56, 0.48, 0.37 ps at tt, ss, ff);
+   the window at ss then read 0.369 UI.
+4. Three `signoff sim` runs of one bench at three corners, started side by
+   side, emptied each other's run folders. Fix: one `signoff sim` without
+   `--corner` runs every corner of a bench at once (or give each its own
+   `--out`).
+5. The lane took its codes from the first lane's code file and a transistor
+   calibration of its own. Fix: the lane characterises its corner and trains
+   on the model before its PRBS7 runs, as the blocks bench does, and takes
+   every code from the logic; the transistor calibration is the `cal` bench.
