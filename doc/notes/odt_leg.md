@@ -188,3 +188,19 @@ Figures (`benches/pad_esd_tb.sp`, AC at 10 MHz through 50 ohm):
 
 At ss and ff the kit's MIM and junction corners move the whole pad; the block
 cannot track them.
+
+## pad_esd
+
+Bond pad and ESD clamps of one DQ, DQS or ZQ pin, 200 fF in all. ESD to both
+rails by a gate-grounded nfet (pad to vss) and a gate-tied pfet (pad to vddq):
+their drain junctions are the ESD diodes (n+/p-well to vss, p+/n-well to
+vddq), and the channels clamp in snapback, which SPICE does not model. The
+kit's diode cells (diode_pw2nd_05v5, diode_pd2nw_05v5) were the first choice;
+their series resistance of about 1e-9 ohm stopped every lane transient with
+"timestep too small" at the pad (doc/design-notes.md), so the junctions are
+taken from the MOS devices, whose models carry them properly. Capacitance
+budget at tt (pad 0.9 .. 1.8 V, vddq 1.8 V): the two drain junctions ~ 60 fF
+(n+ falls and p+ rises with pad voltage: widths set so the slopes roughly
+cancel), bond pad metal 60 x 60 um on met5 ~ 35 fF estimated (the kit has no
+device for it: a cap_mim_m3_1 stands in), fill cap_mim_m3_1 to 200 fF. Sizes:
+benches/pad_esd_tb.sp.
