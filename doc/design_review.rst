@@ -32,13 +32,13 @@ loose end.
      - high
      - ``tx_ser`` gives dqs_o and dqs_ob from two matched 2:1 muxes with swapped tied inputs
      - ``benches/tx_ser_tb.sp`` (``dqs_cross_skew_ps``); the lane's write runs sample DQ on the DQS_t/DQS_c crossings
-     - STATE_R1
+     - answered: skew 1.71, 0.67, 1.02 ps at tt, ss, ff on the lean serialiser (``tx_ser_tb``, budget 5); 5.22 ps at the crossed corner ss_cold (``crossed-tx-ser``); the lane's writes are error-free at tt and ff in CI and fail at ss (``lane_errors``)
    * - R2
      - the write strobe's place was stated a quarter UI off: the DRAM samples 156 ps from the eye's centre
      - high
      - DQS edges at DQ mid-bit within 15 ps
      - ``benches/tx_ser_tb.sp`` (``dqs_mid_bit_err_ps``); the lane's ``write_setup_ps`` and ``write_hold_ps`` at the DRAM model
-     - STATE_R2
+     - answered at the serialiser: 0.20, 0.19, 0.18 ps (``tx_ser_tb``, budget 15); at the DRAM's sampler in CI the worst setup / hold is 113 / 198 ps at tt, 90 / 188 ps at ff, and 22 / 20 ps at ss, where the writes fail: open (``lane_errors``)
    * - R3
      - a duty code on pull-up against pull-down timing cannot work in POD: V-shaped, saturating response
      - high
@@ -74,7 +74,7 @@ loose end.
      - high
      - the stack-up is stated; aperture at most 20 ps at ss; DQS duty 5 + 5 ps; one Vref tree a phase; the pad's capacitance budgeted
      - ``tests/test_channel.py`` (stack-up); the model's window with each term (``blocks`` bench)
-     - answered: the model prints each window term; window 0.376, 0.300, 0.392 UI at tt, ss, ff on an earlier blocks run (``blocks`` bench, see README for CI's figures)
+     - answered: the model prints each window term; window 0.400, 0.369, 0.375 UI at tt, ss, ff in CI (``blocks`` bench, model on the schematic's tables); aperture (37 ps at ss) and noise with the DAC's half step (34 ps) exceed their budget terms (20 and 9 ps), and the eye's ISI-limited width (369 ps at ss) is wider than the 312 ps budgeted
    * - R9
      - the impedance trim was too coarse at ff and its error one-sided: 11 to 17% at ff
      - high
@@ -146,13 +146,13 @@ loose end.
      - high
      - runs split by direction, fewer devices on each pad, leaner flops, a delay sweep by alter
      - CPU seconds per bench and per run, and MOS per run, printed by each bench in CI
-     - STATE_L5
+     - open: CI took about 15,300 CPU-s (49 minutes on 8 cores) against 12,000; the write runs hold 1,109 MOS and the read runs 1,692 (from 3,591 in the first lane); lane 2,632 to 3,762, blocks 527 to 833, delay 670 to 782 CPU-s a corner, cal 20 to 24 a sample (``budget-ci-cpu`` and the rows beside it)
    * - L6
      - the lane's solver options (gear, bypass) move timing by up to 32 ps
      - medium
      - compare one short read with trap and no bypass; keep the options only if eye width and write margins move less than 2%
      - the comparison in ``doc/design-notes.md``
-     - STATE_L6
+     - answered: one short read and one short write at tt on both settings; eye width moved 0.08 %, write setup 2.4 %, hold 1.5 %, so the PRBS7 runs use trap without bypass; the calibration keeps gear (a DC decision, the same codes) (``doc/design-notes.md``, the lane, 13)
    * - L7
      - loose ends: tracebacks in every lane log, a README pointing outside the project, bench comments naming outside files, ``make plots`` needing matplotlib, the review table's place
      - low
@@ -164,13 +164,13 @@ loose end.
      - high
      - a device budget for each run: write at most 900 MOS, read at most 1,400
      - each run's MOS count and CPU seconds, printed by the lane
-     - STATE_A1
+     - open: write runs 1,109 MOS against 900, read runs 1,692 against 1,400, printed by the lane in CI (``budget-lane-mos``)
    * - A2
      - the other CPU rows were below their measured cost
      - medium
      - each bench's measured unit cost beside its budget; alter sweeps; short characterisation
      - CPU seconds per bench and corner from CI's own run
-     - STATE_A2
+     - open: every bench prints its CPU seconds; the measured figures stand beside their budgets in the README and in ``signoff/pending``
    * - A3
      - the pin capacitance was to be judged with the legs on, hiding most of it
      - high
@@ -200,4 +200,4 @@ loose end.
      - low
      - each direction's idle-path current from a short idle run is added
      - the energy figure's terms, printed by the lane
-     - STATE_A7
+     - answered: the lane adds the serialiser's idle clocking (0.31 pJ/bit) to each read and the DAC ladder (0.18 pJ/bit) to each write, from short idle runs, and says so beside ``energy_pj_bit`` (3.28 pJ/bit at tt)

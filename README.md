@@ -1,158 +1,231 @@
 # CONDAX
 
-CONDAX is one DQ bit of a graphics-style memory controller on SKY130 at 1.8 V:
-a 1.6 Gb/s pseudo-open-drain (POD) driver with 40 ohm on-die termination to
-VDDQ, a forwarded differential DQS, a 1:8 read path with two StrongARM slicers
-on a per-phase Vref, and a 7-bit DQS delay line. What sets it apart is in-situ
-calibration of the real output driver, with no replica and no added pin: an ODT
-leg is trimmed against the 240 ohm resistor on the ZQ pin by its comparator at
-VDDQ/2, its code sets every ODT leg, and then the DQ driver pulls down against
-its own ODT while its own DQ slicer compares the pad with VDDQ/2. The
-specification is `../shared/specification.md` in the project's workspace; its
-locked rows are copied unchanged into `signoff/condax.limits.toml`.
+CONDAX is one byte lane of a graphics-style memory controller on SKY130 at
+1.8 V: a 1.6 Gb/s pseudo-open-drain (POD) driver with 40 ohm on-die
+termination to VDDQ, a forwarded differential DQS, a 1:8 read path with two
+StrongARM slicers on a per-phase Vref, a 7-bit DQS delay line, and
+SystemVerilog logic that calibrates and trains it. What sets it apart is
+in-situ calibration of the real output driver, with no replica and no added
+pin: an ODT leg is trimmed against the 240 ohm resistor on the ZQ pin by its
+comparator at VDDQ/2, its code sets every ODT leg, and then the DQ driver
+pulls down against its own ODT while its own DQ slicer compares the pad with
+VDDQ/2. The same slicer, swept in time by the DQS delay line, times the
+driver's edges to set its slew and duty codes.
+
+The transistors hold one DQ with the DQS pair and ZQ; the logic and the C++
+link model around it hold all eight DQ bits.
 
 ```
- logic (bench today)             transistors, VDD = VDDQ = 1.8 V                          bench
- d[15:0], ck0/90/180/270 --> tx_ser --dq_o--> tx_drv --pd, pu_b2/pu_b4--> 6 odt_leg, pad_esd == DQ ==== short | long (+2 neighbours) ==== DRAM model
-             dqs_ph ------>        --dqs_o/dqs_ob--> tx_drv x2 --> 6 odt_leg x2, pad_esd x2 == DQS_t, DQS_c ====================== 40 ohm POD,
-                                                                                                                                  Rtt, 200 fF
- q[7:0], rclk <-- rx_deser <-- slicer (e, o) <-- DQ pad       dqs_rx <-- DQS pads
-                                   ^ vref_e, vref_o             | en
-                                   vref_dac (one ladder,        v
-                                   two 64:1 trees, vmid)      dqs_dly (7 bit) --> dqs_d, dqs_db (slicer and deserialiser clocks)
- zq_hi <-- slicer (ZQ comparator on vmid, clocked by wclk) <-- ZQ pad <-- odt_leg (ZQ code); 240 ohm to ground on the board
+ logic, 100 MHz (rtl/)           transistors, VDD = VDDQ = 1.8 V (blocks/)                          bench (channel/)
+ condax_ctrl --d[15:0]--> tx_ser --dq_o--> condax_pad: tx_drv, 2 odt_gate, 6 odt_leg, pad_esd == DQ ==== short | long (+2 neighbours) ==== DRAM model
+   sequencer   dqs_ph ->         --dqs_o/dqs_ob--> condax_pad x2 ======================== DQS_t, DQS_c ========================  40 ohm POD,
+   PRBS7 gen/chk                                                                                                                 Rtt, 200 fF
+   registers   <-- q[7:0], rclk -- rx_deser <-- slicer (e, o) <-- DQ pad      dqs_rx <-- DQS pads
+   cal loops                                      ^ vref_e, vref_o              | en
+   read FIFO                                      vref_dac (one ladder,         v
+               <-- zq_hi --------- condax_zq      two trees, vmid)            dqs_dly (7 bit) --> dqs_d, dqs_db
+                                   (odt_leg, slicer on vmid; 240 ohm on the board)
+
+ model/: the Verilated condax_ctrl in a bit-by-bit link fed by each corner's tables (benches/corner/characterise.py)
 ```
+
+## Signals
+
+| signal | direction | domain | what |
+|---|---|---|---|
+| `DQ` | inout | VDDQ | the data pin: POD driver, six ODT legs, both slicers' inputs |
+| `DQS_t`, `DQS_c` | inout | VDDQ | the strobe pair: two driver copies for writes, the receiver for reads |
+| `ZQ` | analog | VDDQ | one ODT leg and the ZQ comparator; 240 ohm to ground on the board |
+| `ck0`, `ck90`, `ck180`, `ck270` | in | VDD | 800 MHz clock phases |
+| `wclk` | out | VDD | 100 MHz, the logic's clock, made by `tx_ser` |
+| `reg_we`, `reg_addr`, `reg_wdata`, `reg_rdata` | in, out | VDD | the logic's registers (`rtl/README.md`) |
+| `VDD`, `VDDQ`, `VSS` | supply | | 1.8 V core and I/O, ground; the ODT legs draw from `VDDQ` on a pin of their own in the benches |
+
+## Key parameters
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supplies | 1.71 | 1.8 | 1.89 | V |
+| temperature | -40 | 25 | 105 | C |
+| data rate | | 1.6 | | Gb/s |
+| pull-down and ODT after calibration (CI, three corners) | 39.5 | 40.6 | 41.2 | ohm |
+| pin capacitance, legs and driver off (CI, three corners) | 0.72 | 0.81 | 0.93 | pF |
+| timing window, long channel, model (CI, three corners) | 0.369 | 0.400 | 0.400 | UI |
+| training of 8 bits, model (CI) | | 39.5 | 39.7 | us |
+| energy, termination DC excluded, tt (CI) | | 3.28 | | pJ/bit |
+
+## Views
+
+| view | state |
+|---|---|
+| schematic | every block as hand-written SPICE on the kit's devices (`blocks/`), with junction areas and estimated wire loads |
+| schematic simulation | the `lane`, `blocks`, `cal` and `delay` benches at tt, ss and ff in CI; each block's own bench (`benches/NAME_tb.sp`) at tt, ss, ff and four crossed corners (`doc/crossed-corners.md`) |
+| logic | `rtl/`, synthesisable SystemVerilog; Verilator lint clean; the Icarus reset test; the `logic` bench around the model |
+| model | `model/`, C++17 around the Verilated logic; unit tests; trains on each corner's characterised tables in the `blocks` and `lane` benches |
+| layout, extraction, extracted simulation, DRC, LVS | not drawn yet (`signoff/pending`: layout) |
+| logic flow | not built yet (`signoff/pending`: flow) |
 
 ## Results
 
-Every figure below names the run that made it and what it comes from; all are
-ngspice simulations of the schematic (transistors with junction areas and
-estimated wire loads). Nothing here is from a model or an extracted layout:
-the C++ model, the logic and the layout are not built yet (`signoff/pending`).
+Every figure below comes from CI's own run: `.ci/run` in a fresh clone with
+an empty HOME on this 8-core, 24 GB machine, 2026-12-20, `signoff run
+signoff/condax.toml`, read from each bench's `command.log` and signoff's
+`spec/table.md`. "Schematic" means ngspice 45 on the kit's devices with
+junction areas and estimated wire loads; nothing here is from an extracted
+layout. "Model" means the C++ link model around the Verilated logic, fed by
+tables that the same bench characterised on the schematic at that corner. A
+PRBS7 run proves no low error rate: each is a count of the bits simulated
+(128 compared a run, four runs a corner).
 
-### The lane (transistors, schematic)
+The trained codes, found by the logic on the model at each corner and used by
+the transistor benches (`blocks` bench):
 
-`signoff run signoff/condax.toml`, bench `lane` (`benches/lane.py`), in a fresh
-clone with an empty HOME on 2026-12-20; figures from its `command.log` at each
-corner. Each PRBS7 run compares at least one whole period (127 bits) after its
-start-up; a short run proves no low error rate: these are counts of bits
-simulated, not rates. Slew, duty, Vref and DQS codes are the tt block-bench
-values at every corner (`benches/lane_codes.toml`, pending `lane-codes`).
+| code | tt | ss | ff |
+|---|---|---|---|
+| ODT (ZQ), pull-down | 32, 28 | 52, 53 | 14, 7 |
+| slew, duty | 4, 10 | 15, 11 | 0, 15 |
+| Vref even, odd | 40, 40 | 42, 42 | 39, 38 |
+| DQS delay | 105 | 55 | 58 |
 
-| figure (lane) | tt | ss | ff | row |
-|---|---|---|---|---|
-| calibration: ODT code, ODT from the ZQ trial | 32, 40.00 ohm | 50, 40.37 ohm | 15, 39.87 ohm | odt_ohm (blocks bench: pending) |
-| calibration: pull-down code, from its trial's pad level | 31, 41.23 ohm | 44, 41.39 ohm | 12, 48.99 ohm (pd-trim-ff) | pulldown_ohm (blocks bench: pending) |
-| PRBS7 write, short: errors / bits compared | 0 / 144 | 0 / 144 | 0 / 144 | lane_errors |
-| PRBS7 write, long: errors / bits | 0 / 138 | 0 / 137 | 0 / 138 | long_write_errors |
-| PRBS7 read, short: errors / bits | 0 / 138 | 52 / 131 | 28 / 138 | lane_errors |
-| PRBS7 read, long: errors / bits | 0 / 134 | no words: dqs_d short of full swing | 29 / 131 | long_read_errors |
-| read strobe's sampling phase in the long-channel eye (eye centre) | 0.49 UI (0.51) | 0.16 UI (0.52) | 0.04 UI (0.50) | diagnostic |
-| read eye at the slicer input, long: height / width at Vref | 280.5 mV / 0.560 UI | 259.5 mV / 0.495 UI | 309.7 mV / 0.676 UI | read_eye_height, read_eye_width |
-| write margin at the DRAM's sampler, long: setup / hold | 132.9 / 198.4 ps | 111.6 / 185.0 ps | 17.8 / 158.9 ps | R2 |
-| energy per bit, write and read averaged, termination DC excluded | 4.45 pJ/bit | 4.01 pJ/bit | 4.75 pJ/bit | energy (stretch, 20 pJ/bit) |
+| row (limit) | tt | ss | ff | source | state |
+|---|---|---|---|---|---|
+| PRBS7 errors, four runs (0) | 0 | **20** (writes 8 short, 12 long) | 0 | schematic, lane | missed at ss (`signoff/pending`) |
+| PRBS7 errors, long write (0) | 0 | **12** | 0 | schematic, lane | missed at ss |
+| PRBS7 errors, long read (0) | 0 | 0 | 0 | schematic, lane | met |
+| bits compared, shortest run (127) | 128 | 128 | 128 | schematic, lane | met |
+| read eye height, long channel (150 mV) | 302.3 | 272.8 | 330.4 | schematic, lane | met |
+| read eye width, long channel (0.45 UI) | 0.624 | 0.654 | 0.665 | schematic, lane | met |
+| model's eye width against the transistors' (20 %) | 12.5 | 9.9 | 9.0 | model and schematic, lane | met |
+| pull-down after calibration, three pins (36 to 44 ohm) | 40.58 | 41.16 | 40.32 | schematic, blocks | met |
+| ODT after calibration, three pins (36 to 44 ohm) | 40.13 | 40.76 | 39.49 | schematic, blocks | met |
+| pull-down, mean and 3 sigma of 30 mismatch samples (34 to 46 ohm) | 40.29 +- 1.38 | 40.63 +- 1.66 | 39.98 +- 1.48 | schematic, cal | met |
+| ODT, mean and 3 sigma of 30 samples (34 to 46 ohm) | 39.88 +- 1.15 | 40.32 +- 1.22 | 39.31 +- 1.08 | schematic, cal | met |
+| pad slew 20 to 80 %, lowest and highest (3.5 to 5.5 V/ns) | 4.35, 4.64 | 3.97, 4.26 | 4.53, 5.28 | schematic, blocks | met |
+| duty distortion at the pad (25 ps) | 5.6 | 12.3 | **42.1** | schematic, blocks | missed at ff |
+| DQS delay range (650 ps, binding at ff) | 949.7 | 1227 | 762.6 | schematic, delay | met |
+| DQS delay step (15 ps, binding at ss) | 8.87 | 11.38 | 7.48 | schematic, delay | met |
+| DQS delay, non-monotonic steps (0) | 0 | 0 | 0 | schematic, delay | met |
+| timing window, long channel, 1e-12 (0.30 UI) | 0.400 | 0.369 | 0.375 | model, blocks | met (stretch 0.35 met too) |
+| training of 8 bits (100 us) | 39.45 | 39.67 | 39.45 | model, blocks | met |
+| logic bench, failed cases (0) | **6** of 21 | | | model, logic | missed (`signoff/pending`) |
+| logic outputs unknown after reset (0) | 0 | | | Icarus, logic | met |
+| open ZQ ends in a reported time-out (1) | 3 | | | model, logic | met |
+| flow setup and hold slack, route violations | not built | | | | pending |
+| energy, termination DC excluded (stretch, 20 pJ/bit) | 3.28 | 2.98 | 3.47 | schematic, lane | met |
+| pin capacitance, every leg and the driver off (own row, 1.0 pF) | 0.814 | 0.930 | 0.723 | schematic, blocks | met |
+| pin capacitance, read state (printed) | 0.627 | 0.677 | 0.576 | schematic, blocks | |
+| two-leg level (own row, 0.21 to 0.29 VDDQ) | 0.245 | 0.243 | 0.248 | schematic, blocks | met |
+| write margin at the DRAM's sampler, setup and hold, worst channel | 113.0, 198.1 ps | 21.9, 20.1 ps | 89.6, 187.8 ps | schematic, lane | (review R2) |
+| MOS in a write run, a read run (900, 1,400) | 1,109, 1,692 | | | schematic, lane | over (`budget-lane-mos`) |
 
-At tt the lane's own run printed these figures itself (`errors = 0`, `bits = 134`,
-`eye_mv = 280.5`, `eye_ui = 0.5596`, `energy_pj_bit = 4.453`) and signoff
-met `lane_errors_tt` on them. How the ss and ff columns were made: the lane ran in CI's configuration on this machine
-(`signoff run`, three corners at once, six whole-slice ngspice runs at a
-time); that run's own measurement stopped at ff (a supply-energy sanity
-check tripped on the ODT legs' rail) and at ss (a read with no deserialiser
-words was treated as a failed simulation). Both were fixed in
-`benches/lane.py` afterwards, and the figures above are the fixed
-measurement code applied to that run's own waveforms (`w.txt` of each run);
-the simulations were not repeated. At ss and ff the reads fail with the tt
-codes, as `signoff/pending` says.
+The energy adds each direction's idle path: the serialiser's clocking (0.31
+pJ/bit at tt) to the reads and the DAC ladder (0.18 pJ/bit) to the writes,
+from short idle runs in the lane. The window's terms are printed by the blocks
+bench (`window_*`) against the budget in `doc/budgets.md`.
 
+The only fault planted so far, `tests/faults/zq_open_check.patch` (the ZQ
+search's open-pin check with `||` for `&&`), was caught in the same run: the
+logic bench's open-ZQ cases reported no time-out.
 
-### The blocks (transistors, schematic, each block's own bench)
+## Blocks on their own benches
 
-Benches `benches/NAME_tb.sp` run by `python3 benches/sim.py` (`make blocks`);
-each figure is in the block's notes file (`doc/notes/`), which says what was
-and was not run. Budgets are the architecture's.
+Each block's bench prints the figures its budget names (`doc/budgets.md`).
+You run one with `python3 benches/sim.py benches/NAME_tb.sp --corner tt`
+(`make blocks` runs all at tt). Figures from the schematic, from the runs
+named in each block's notes file in `doc/notes/`, made on 2026-12-20.
 
 | block | figure (bench) | tt | ss | ff | budget |
 |---|---|---|---|---|---|
-| tx_ser | DQS at dq_o mid-bit, error (tx_ser_tb) | 0.39 ps | 0.92 ps | 0.17 ps | 15 ps |
-| tx_ser | dqs_o/dqs_ob crossing skew (tx_ser_tb) | 1.53 ps | 1.54 ps | 0.14 ps | 5 ps |
-| tx_ser | dq_o jitter, peak-to-peak (tx_ser_tb) | 2.72 ps | 3.29 ps | 2.39 ps | 10 ps |
-| tx_ser | power, PRBS (tx_ser_tb) | 1.82 mW | 1.69 mW | 1.96 mW | 4 mW |
-| tx_drv | pull-down at code 32 (tx_drv_tb) | 40.06 ohm | 48.4 ohm | 33.3 ohm | 40 ohm reachable: codes 32, 45, 21 |
-| tx_drv | largest trim step, all codes (tx_drv_tb) | 6.2 % | 7.6 % | 5.0 % | 2 % (missed) |
-| tx_drv | pad slew, slew codes 0..7 (tx_drv_edge_tb) | 3.15 to 4.83 V/ns | not run | not run | covers 3.5 to 5.5 (missed above 4.83) |
-| tx_drv | duty range about code 8, largest step (tx_drv_duty_tb) | -54 to +53 ps, 8.2 ps | not run | not run | +-40 ps, 10 ps |
-| tx_drv | two-leg level, ideal 0.25 VDDQ (tx_drv_tb) | 0.244 | 0.253 | 0.238 | second review S5 |
-| odt_leg | leg at code 32; code for 240 ohm (odt_leg_tb) | 240.0 ohm; 32 | 277.4 ohm; 51 | 206.2 ohm; 15 | in range at every corner |
-| odt_leg | largest trim step; linearity 0.9 to 1.8 V (odt_leg_tb) | 1.47 %; 3.60 % | 1.68 %; 3.36 % | 1.26 %; 3.85 % | 2 %; 5 % |
-| pad_esd | pad capacitance, 0.9 / 1.35 / 1.8 V (pad_esd_tb) | 200.9 / 200.6 / 201.7 fF | not rerun | not rerun | 200 fF +-10 % |
-| pad | the whole DQ pad: legs, driver, slicers, pad_esd | about 1.9 pF | | | 400 fF (missed) |
-| slicer | clk-to-q at 10 mV (slicer_tb) | 236 ps | 308 ps | 179 ps | 250 ps at ss (missed) |
-| slicer | offset sigma, mismatch (slicer_offset.py) | 7.15 mV (50 seeds) | 7.13 mV (25 seeds) | not run | 8 mV |
-| vref_dac | worst DNL; code 4 and 39 (vref_dac_tb) | 0.0044 LSB; 0.5000, 0.7465 VDDQ | 0.0032 LSB | ~0 | 0.5 LSB |
-| vref_dac | settling 0 to 63 into a slicer (vref_dac_tb) | 34 ns | 44 ns | 27 ns | 100 ns |
-| dqs_rx | delay; duty distortion (dqs_rx_tb) | 176 ps; 3.4 ps | 219 ps; -0.8 ps | 138 ps; 3.0 ps | 250 ps; 5 ps |
-| dqs_dly | range; largest step; non-monotonic steps (delay.sp, real loads) | 1075.8 ps; 9.60 ps; 0 | 1397.9 ps; 15.77 ps; 15 | about 860 ps (66 codes); 11.15 ps; 0 so far | 650 ps at ff; 15 ps at ss; 0 (ss missed) |
-| rx_deser | setup / hold margin (rx_deser_tb) | 354 / 575 ps | 353 / 577 ps | 340 / 597 ps | 100 ps at ss |
-| channels | loss at 800 MHz, short / long (tests/test_channel.py) | 3.000 / 9.000 dB | | | 3 / 9 dB +-0.3 |
-
+| tx_ser | MOS | 299 | | | write run 900 in all |
+| tx_ser | dq_o jitter, peak (tx_ser_tb) | 3.12 ps | 6.09 ps | 2.42 ps | 10 ps |
+| tx_ser | DQS at dq_o mid-bit, error (tx_ser_tb) | 0.20 ps | 0.19 ps | 0.18 ps | 15 ps |
+| tx_ser | dqs_o and dqs_ob crossing skew (tx_ser_tb) | 1.71 ps | 0.67 ps | 1.02 ps | 5 ps |
+| tx_ser | power (tx_ser_tb) | 0.76 mW | 0.71 mW | 0.81 mW | 4 mW |
+| tx_drv | MOS | 132 | | | |
+| tx_drv | pull-down, 40 ohm code, largest step over 64 codes, calibration state (tx_drv_tb) | 30, 1.35 % | 57, 1.69 % | 8, 1.09 % | 2 % |
+| tx_drv | slew codes with both edges in 3.5 to 5.5 V/ns, largest step (tx_drv_edge_tb) | 2 to 7, 18.6 % | 13 to 15, 15.6 % | 0, 23.7 % | a code in band, steps 10 % (missed) |
+| tx_drv | duty largest step, range about neutral (tx_drv_duty_tb) | 7.9 ps, -57 to +45 ps | 11.8 ps, -80 to +63 ps | 5.9 ps, -43 to +35 ps | 10 ps, plus or minus 40 ps (missed at ss and ff) |
+| odt_leg | 240 ohm code, largest step, linearity (odt_leg_tb) | 32, 1.45 %, 3.9 % | 55, 1.72 %, 4.3 % | 13, 1.22 %, 3.4 % | 2 %, 5 % |
+| pad_esd | capacitance (pad_esd_tb) | 201 fF | 229 to 231 fF | 174 fF | 200 fF within 10 % (missed at ss and ff) |
+| the pin | every leg and the driver off, read state (pin_cap_tb) | 0.776, 0.579 pF | 0.882, 0.676 pF | 0.681, 0.491 pF | 1.0 pF off (aim 0.6) |
+| slicer | clk-to-q, aperture (slicer_tb, clock from a buffer with 76 ps edges into 200 fF at ss) | 178, 34.5 ps | 231, 39.7 ps | 135, 30.1 ps | 250 ps, 20 ps at ss (aperture missed) |
+| slicer | clock load, offset at the calibration level (slicer_tb, slicer_cal_tb) | 100 fF, +0.8 mV | 104 fF, +0.2 mV | 97 fF, +2.0 mV | about 160 fF |
+| slicer | offset sigma, 25 seeds (slicer_offset.py) | 6.07 mV | 6.43 mV | not run | 8 mV |
+| vref_dac | MOS, worst DNL, settling 0 to 63 (vref_dac_tb) | 296, 0.0009 LSB, 34 ns | 0.0002 LSB, 43 ns | 0.00001 LSB, 26 ns | 0.5 LSB, 100 ns |
+| dqs_dly | MOS, edge into 200 fF (dqs_dly_tb) | 386 | 70.8 to 75.9 ps | | 80 ps at ss |
+| rx_deser | MOS, setup and hold margin (rx_deser_tb) | 208, 242 and 667 ps | 201 and 673 ps | 247 and 659 ps | 100 ps at ss |
 
 ## CI time and CPU
 
-The whole CI (`.ci/run` in a fresh clone, empty HOME, 8 cores, 24 GB) took
-about 60 minutes, almost all of it the `lane` bench: signoff runs the three
-corners at once, and each whole-slice ngspice run holds about 3 GB, so the lane
-runs at most six at a time (`benches/lane.py`, run slots). CPU seconds at tt,
-from the lane's own `cpu_s_*` figures in that run:
+CPU seconds from each bench's own `cpu_s` in CI's run (8 cores, the corners
+side by side; CPU seconds grow somewhat when the machine is full). The whole
+CI took 49 minutes of wall time and about 15,300 CPU-s, over the 12,000 that
+keep a 2-core machine inside CI's 120 minutes (`signoff/pending`:
+budget-ci-cpu).
 
-| step of the lane | CPU s at tt |
-|---|---|
-| calibration (12 trial decisions, one circuit read once) | 54 |
-| wclk timing (tx_ser alone) | 73 |
-| PRBS7 write, short / long | 1242 / 1854 |
-| PRBS7 read, short / long | 1273 / 1614 |
-| wall, the corner's lane | 3531 |
+| bench | tt | ss | ff | budget |
+|---|---|---|---|---|
+| `lane` (characterise, train, four PRBS7 runs) | 2,712 | 2,632 | 3,762 | 2,000 a corner |
+| of which the PRBS7 runs | 2,279 | 2,183 | 3,072 | |
+| `blocks` (characterise, train, the pads) | 579 | 527 | 833 | 400 a corner |
+| `cal`, 30 samples a corner | 598 | 601 | 710 | 12 a sample (360) |
+| `delay`, 128 codes | 678 | 782 | 670 | 150 a corner |
+| `logic` (no corner) | 28, plus about 70 to build the model | | | 300 |
+| fault `zq_open_check` | 66 s of wall time | | | 1,800 with the others |
+| unit tests | 56 | | | |
 
-The unit tests take about 8 s. The architecture planned about a CPU second a
-bit; a whole-slice run costs about 8 to 13 CPU seconds a bit, because the slice
-has 3,583 transistors (doc/design-notes.md). On a machine with 2 cores the
-lane would not fit CI's time; leaner flops in `tx_ser` and `rx_deser` are the
-planned fix. The 128-code delay sweep (`make delay`, 20 to 50 CPU-minutes a
-corner) is kept out of CI for now.
-
-## Two commands
+## Commands
 
 On a fresh machine:
 
-    make lane     # the whole transistor lane at tt: calibration, then PRBS7 write and read
-                  # on the short and the long channel; prints its figures
-    make test     # what CI runs: the unit tests, then `signoff run` on each configuration
-                  # in signoff/, then the list of what is not met yet (signoff/pending)
-
-`make blocks` runs each block's own bench at tt; `make tables` remakes the
-gm/ID and delay tables (`doc/sizing-tables.md`); `make channel` regenerates the
-channel ladders; `make plots` redraws `doc/channel_loss.png`.
+| command | what it does |
+|---|---|
+| `make test` | what CI runs: the unit tests, then `signoff run` on each configuration in `signoff/`, then the list of what is not met yet (`signoff/pending`) |
+| `make lane` | the `lane` bench at tt: characterise, train on the model, four PRBS7 runs |
+| `make blocks` | each block's own bench at tt |
+| `make delay` | the `delay` bench at tt, ss and ff |
+| `make crossed` | each block's shortest bench at the four crossed corners (outside CI) |
+| `make model`, `make model-test` | the link model, and its unit tests |
+| `make logic-bench` | the logic's self-checking bench around the model |
+| `make rtl-lint`, `make rtl-reset`, `make rtl-check` | the logic through Verilator lint and Icarus, its reset test, its own cases |
+| `make model-tables` | the model's committed tables at tt, ss and ff, from the `blocks` bench |
+| `make tables` | the gm/ID and delay tables (`doc/sizing-tables.md`) |
+| `make channel` | the channel ladders (`channel/channels.sp`, generated) |
+| `make plots` | `doc/channel_loss.png`; it needs matplotlib, which `.ci/run` does not install (`pip install matplotlib`) |
 
 ## What the project needs
 
-- `signoff`, the project's sign-off command (installed on these machines, `signoff help`).
-  It runs the benches of `signoff/condax.toml` at the corners of the locked limits and
-  holds each figure to the specification. Its last line is the verdict, and only
-  **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is
-  on the pending list, `signoff/pending`, which CI prints; it is not a sign-off.
-- ngspice 45 with its shared library (libngspice), the SKY130 kit under `$PDK_ROOT`,
-  Python 3.11 with numpy and pytest (`.ci/run` installs what is missing), make.
+- `signoff`, the project's sign-off command (installed on these machines,
+  `signoff help`). It runs the benches of `signoff/condax.toml` at the corners
+  of the locked limits and holds each figure to the specification. Its last
+  line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN
+  means that everything that failed is on the pending list, `signoff/pending`,
+  which CI prints; it is not a sign-off.
+- ngspice 45 with its shared library (libngspice), the SKY130 kit under
+  `$PDK_ROOT`, Python 3.11 with numpy and pytest, Verilator 5, Icarus Verilog,
+  g++ with C++17, and make. `.ci/run` installs what is missing.
+
+## The specification's rows and the budgets
+
+The specification's rows, limits and corners are in
+`signoff/condax.limits.toml`, a locked copy that the project never edits;
+`signoff/condax.toml` includes it and adds the project's own rows (`pin_cap`,
+`two_leg_level`). The block budgets, the CPU budgets and the timing window's
+terms are in `doc/budgets.md`.
 
 ## Layout of the project
 
 | path | what |
 |---|---|
-| `blocks/` | one hand-written SPICE subcircuit a block (`blocks/README.md`: ports), and the slice's top `condax_slice.sp` |
-| `benches/` | block benches (`NAME_tb.sp`), the gm/ID bench, `lane.py` (the corner script), `sim.py` (runs a deck at a corner outside signoff) |
+| `blocks/` | one hand-written SPICE subcircuit a block (`blocks/README.md`: ports), the pad assemblies `condax_pad.sp` and the slice's top `condax_slice.sp` |
+| `benches/` | block benches (`NAME_tb.sp`), the corner script (`benches/corner/`: runner, characterise, train, blocks, lane, cal), `lane.py`, `blocks.py`, `cal.py`, `delay_sweep.py`, `logic_bench.py`, `sim.py` (a deck at a corner outside signoff) |
+| `rtl/` | the logic (`rtl/README.md`: ports, registers, steps) and its tests |
+| `model/` | the link model (`model/README.md`) and its committed tables (`model/tables/`, generated) |
 | `channel/` | `rlgc.py` writes the board channels (`channels.sp`, generated); `dram.sp`, the DRAM model |
-| `meas/` | the lane's measurements: PRBS7, alignment and compare, the DRAM's write sampler, eye, energy, impedance and the successive approximation |
-| `tests/` | unit tests of `meas/` and of the channels (`tests/cases/`: inputs this project wrote) |
-| `signoff/` | `condax.toml` (cells and benches), the locked `condax.limits.toml`, `pending` |
-| `doc/` | `training.md` (calibration and training steps), `review.md` (review table), `design-notes.md` (failures, causes, fixes), `notes/` (each block's figures), `sizing-tables.md` (generated) |
+| `meas/` | the benches' measurements: PRBS7, alignment, the DRAM's write sampler, eye, energy, impedance, edges, delay, tables |
+| `tests/` | unit tests (`tests/cases/`: inputs this project wrote; `tests/faults/`: planted bugs) |
+| `signoff/` | `condax.toml`, the locked limits files, `pending` |
+| `doc/` | `budgets.md`, `training.md` (calibration and training), `design_review.rst` (review table), `design-notes.md` (failures, causes, fixes), `crossed-corners.md`, `notes/` (each block's figures), `sizing-tables.md` (generated) |
 
 ## References
 
