@@ -1,6 +1,6 @@
 # CONDAX
 
-CONDAX is one byte lane of a graphics-style memory controller on SKY130 at
+CONDAX is a DQ slice of a graphics-style memory controller on SKY130 at
 1.8 V: a 1.6 Gb/s pseudo-open-drain (POD) driver with 40 ohm on-die
 termination to VDDQ, a forwarded differential DQS, a 1:8 read path with two
 StrongARM slicers on a per-phase Vref, a 7-bit DQS delay line, and
