@@ -161,7 +161,10 @@ CPU seconds from each bench's own `cpu_s` in CI's run (8 cores, the corners
 side by side; CPU seconds grow somewhat when the machine is full). The whole
 CI took 49 minutes of wall time and about 15,300 CPU-s, over the 12,000 that
 keep a 2-core machine inside CI's 120 minutes (`signoff/pending`:
-budget-ci-cpu).
+budget-ci-cpu). A second whole run on the final commits, with the two ss
+write rows then on the pending list, gave the same row figures and ended
+SIGNOFF OPEN in 39 minutes and about 14,600 CPU-s (lane 2,588, 2,618 and
+3,286; blocks 593, 539 and 789; delay 645, 731 and 611; cal 1,941 in all).
 
 | bench | tt | ss | ff | budget |
 |---|---|---|---|---|
