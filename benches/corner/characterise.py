@@ -174,10 +174,12 @@ D_ENDS_STOP = 3.8e-9     # codes 0 and 127: past the slowest corner's first edge
 D_MARGIN = 0.35e-9       # other codes stop this long after their expected edge
 
 
-def delay_deck(c, codes, stops):
+def delay_deck(c, codes):
     """The DQS pads in the read state, the DRAM's strobe at the pads, dqs_rx,
     dqs_dly and the line's loads as in the slice (wires, two slicers' clocks,
-    the deserialiser); one transient a code, the code static."""
+    the deserialiser); one transient a code, the code static. The other codes'
+    stops come from the two ends' delays, measured in the same run (reading
+    the circuit costs as much as three codes' transients)."""
     b = Bench(c)
     for name, v in (("d_oe", 0), ("d_odten", 1), ("d_odt2", 0), ("d_en", 1),
                     ("d_qe", 1), ("d_qo", 0), ("d_dqi", 1), ("d_inn", 0)):
@@ -205,11 +207,23 @@ def delay_deck(c, codes, stops):
              "XSLO dq_in vref_in dqs_db_o qo_s qob_s vdd 0 slicer",
              "Cw_qe qe_s 0 10f", "Cw_qo qo_s 0 10f",
              "XDES d_qe d_qo dqs_d_e dqs_db_o d_rstb q0 q1 q2 q3 q4 q5 q6 q7 rclk vdd 0 rx_deser"]
+    # Run codes 0 and 127 first, then each other code until shortly after
+    # its edge, expected on a line between the two: one circuit read once.
+    saves = ["v(dqs_t)", "v(dqs_c)", "v(dqs_d_e)", "v(dqs_db_o)"]
     ctl = []
-    for code, stop in zip(codes, stops):
+    for code in (0, 127):
         ctl += alter_bus(c, "dqs_code", code, 7)
-        ctl += tran_block(c, 10e-12, stop, f"d_{code}.txt",
-                          ["v(dqs_t)", "v(dqs_c)", "v(dqs_d_e)", "v(dqs_db_o)"])
+        ctl += [f"tran 10p {D_ENDS_STOP:.4e}", f"wrdata d_{code}.txt {' '.join(saves)}",
+                f"meas tran tp when v(dqs_t)=v(dqs_c) rise=1",
+                f"meas tran tc when v(dqs_d_e)={c.vdd / 2:.4f} rise=1",
+                "let dd = tc - tp", f'set d{code} = "$&dd"', "destroy all"]
+    for code in codes:
+        if code in (0, 127):
+            continue
+        ctl += alter_bus(c, "dqs_code", code, 7)
+        ctl += [f"let st = {D_T0:.4e} + $d0 + ($d127 - $d0) * {code} / 127 + {D_MARGIN:.4e}",
+                'set stop = "$&st"', "tran 10p $stop",
+                f"wrdata d_{code}.txt {' '.join(saves)}", "destroy all"]
     return control_deck(c, "delay: DQS pad crossing to the even slicer's clock", "\n".join(lines), ctl)
 
 
@@ -541,8 +555,7 @@ def characterise(c, out):
     with ThreadPoolExecutor(max_workers=JOBS) as ex:
         # the DC tables first: every other run takes their impedance codes
         dc = ex.submit(dc_tables, c)
-        ends = ex.submit(lambda: run(c, "delay_ends",
-                                     delay_deck(c, [0, 127], [D_ENDS_STOP] * 2)))
+        dly = ex.submit(lambda: run(c, "delay", delay_deck(c, DELAY_CODES)))
         odt, pd, dac, cpu["dc"] = dc.result()
         base = dict(NOMINAL, **impedance_codes(c, odt, pd))
         jobs = {
@@ -556,7 +569,6 @@ def characterise(c, out):
         }
         futs = {k: ex.submit(f) for k, f in jobs.items()}
         res = {}
-        res["delay_ends"], cpu["delay_ends"] = ends.result()
         for k, f in futs.items():
             res[k], cpu[k] = f.result()
         # the edges
@@ -567,15 +579,9 @@ def characterise(c, out):
         codes = codes_from_tables(c, odt, pd, edges)
         wj = {f"write_{k}": ex.submit(lambda k=k: run(c, f"write_{k}", write_deck(c, k, codes)[0]))
               for k in ("short", "long")}
-        # the other delay codes stop shortly after their edge, expected on a
-        # line between codes 0 and 127
-        d0, d127 = (delay_of(c, res["delay_ends"] / f"d_{k}.txt") for k in (0, 127))
-        mid = [k for k in DELAY_CODES if k not in (0, 127)]
-        for part, ks in (("delay_a", mid[0::2]), ("delay_b", mid[1::2])):
-            stops = [D_T0 + d0 + (d127 - d0) * k / 127 + D_MARGIN for k in ks]
-            wj[part] = ex.submit(lambda p=part, ks=ks, st=stops: run(c, p, delay_deck(c, ks, st)))
         for k, f in wj.items():
             res[k], cpu[k] = f.result()
+        res["delay"], cpu["delay"] = dly.result()
 
     table.write_table(out / "corner.txt", gen, "the corner", scalars=dict(
         name=c.name, vdd=c.vdd, temp=float(os.environ.get("SIGNOFF_TEMP", "nan")), rzq=c.rzq,
@@ -586,16 +592,13 @@ def characterise(c, out):
                       "(calibration state); operating points", columns=["code", "ohm"], rows=pd)
     table.write_table(out / "dac.txt", gen, "Vref_e / VDDQ; operating points",
                       columns=["code", "ratio"], rows=dac)
-    where = {0: "delay_ends", 127: "delay_ends"}
-    where.update({k: "delay_a" for k in mid[0::2]})
-    where.update({k: "delay_b" for k in mid[1::2]})
-    drows = [(k, delay_of(c, res[where[k]] / f"d_{k}.txt") * 1e12) for k in DELAY_CODES]
+    drows = [(k, delay_of(c, res["delay"] / f"d_{k}.txt") * 1e12) for k in DELAY_CODES]
     table.write_table(out / "delay.txt", gen, "DQS pad crossing (first rising after the "
                       "preamble) to the even slicer's clock rising; every fourth coarse tap, "
                       "every other fine step of tap 8, code 127; duty_ps: the odd slicer's "
                       "clock after a falling crossing less the even one's after the rising, "
                       "second strobe cycle at code 0",
-                      scalars=dict(duty_ps=duty_of(c, res["delay_ends"] / "d_0.txt") * 1e12),
+                      scalars=dict(duty_ps=duty_of(c, res["delay"] / "d_0.txt") * 1e12),
                       columns=["code", "ps"], rows=drows)
     table.write_table(out / "edges.txt", gen, "DQ pad into the short channel and the DRAM's Rtt, "
                       "20 to 80% of the settled swing; at the DC tables' impedance codes "
@@ -635,7 +638,7 @@ def characterise(c, out):
                           read_short_ps=strobe_arrival(c, res["strobe_short"], "short")))
     cpu_tables = {
         "odt_leg_pulldown_dac": cpu["dc"], "edges": cpu["edges_a"] + cpu["edges_b"],
-        "delay": cpu["delay_ends"] + cpu["delay_a"] + cpu["delay_b"], "slicer": cpu["slicer"],
+        "delay": cpu["delay"], "slicer": cpu["slicer"],
         "pulse_read_short": cpu["read_short"], "pulse_read_long_x1_x2": cpu["read_long"],
         "strobe": cpu["strobe_short"] + cpu["strobe_long"],
         "pulse_write_short": cpu["write_short"], "pulse_write_long": cpu["write_long"]}
