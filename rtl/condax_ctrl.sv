@@ -51,16 +51,20 @@ module condax_ctrl (
   localparam logic [3:0] ZQ_VOTES    = 4'd8;
   localparam logic [7:0] PD_SETTLE   = 8'd24;  // 16 round trips of the 7.3 ns long channel
   localparam logic [7:0] CODE_SETTLE = 8'd2;
-  localparam logic [7:0] VREF_SETTLE = 8'd4;
   localparam logic [2:0] SKIP_W      = 3'd3;   // words still in the deserialiser and FIFO
+
+  // Words a read point checks: coarse grid, Vref edges, fine delay edges
+  localparam logic [6:0] RD_WC = 7'd8;
+  localparam logic [6:0] RD_WV = 7'd8;
+  localparam logic [6:0] RD_WF = 7'd120;  // edges at a PRBS7 error rate near 1e-5
 
   // Step budgets (time-outs), in clk cycles
   localparam logic [12:0] B_ZQ = 13'd500;
   localparam logic [12:0] B_PD = 13'd500;
-  localparam logic [12:0] B_DS = 13'd500;
+  localparam logic [12:0] B_DS = 13'd800;
   localparam logic [12:0] B_LV = 13'd500;
-  localparam logic [12:0] B_DU = 13'd2500;
-  localparam logic [12:0] B_RD = 13'd4000;
+  localparam logic [12:0] B_DU = 13'd4000;
+  localparam logic [12:0] B_RD = 13'd3500;
 
   // Slew target: dv SCALE <= K a (4.5 V/ns at VDDQ 1.8 V, both edges)
   localparam int unsigned SLEW_K = 113268;
@@ -79,7 +83,8 @@ module condax_ctrl (
     VS_INIT, VS_TRIAL, VS_DEC,
     ZQ_TRIAL, ZQ_WAIT, ZQ_VOTE, ZQ_DEC, ZQ_END,
     PD_INIT, PD_TRIAL, PD_DEC, PD_END,
-    DS_INIT, DS_E0, DS_E1, DS_BS, DS_BSR, DS_L2, DS_L2E, DS_BS2, DS_BS2R, DS_CH, DS_END,
+    DS_INIT, DS_E0, DS_E1, DS_BS, DS_BSR, DS_L2, DS_L2E, DS_BS2, DS_BS2R,
+    DS_X0, DS_X1, DS_X2, DS_XS, DS_XSR, DS_XE, DS_CH, DS_END,
     LV_INIT, LV_VS, LV_END,
     DU_INIT, DU_PM, DU_PP, DU_ITER, DU_D1, DU_D2, DU_D3,
     DU_S1, DU_S2, DU_S3, DU_SM1, DU_SM2, DU_SM3, DU_S4, DU_S5, DU_S6, DU_NEXT, DU_SCAN, DU_FIT, DU_END,
@@ -118,7 +123,11 @@ module condax_ctrl (
   logic         m_restart, m_dram, m_prbs, m_stop;
   logic [6:0]   m_code;
   logic [7:0]   m_settle;
-  logic [2:0]   m_skip, m_nwords;
+  logic [2:0]   m_skip;
+  logic [6:0]   m_nwords;
+  logic         m_fix;
+  logic [55:0]  m_lref, e_lock;
+  logic         vbusy;
   logic         e_go, e_done, e_fail, e_code_we, e_coll, e_idle;
   logic         strobe_on;
   logic [255:0] e_cnt;
@@ -135,9 +144,11 @@ module condax_ctrl (
   condax_meas u_meas (
     .clk, .rst_n, .go(e_go), .restart(m_restart), .stop(m_stop), .dram(m_dram),
     .prbs(m_prbs), .settle(m_settle), .skip(m_skip), .nwords(m_nwords),
+    .vbusy(vbusy), .fixref(m_fix), .lref(m_lref),
     .wvalid(f_valid), .word(f_word), .done(e_done), .fail(e_fail),
     .code_we(e_code_we), .coll(e_coll), .idle(e_idle), .strobe_on(strobe_on),
-    .dqs_en(dqs_en), .rd_rst_b(rd_rst_b), .cnt(e_cnt), .err_e(e_err_e), .err_o(e_err_o)
+    .dqs_en(dqs_en), .rd_rst_b(rd_rst_b), .cnt(e_cnt), .err_e(e_err_e), .err_o(e_err_o),
+    .lock(e_lock)
   );
 
   // ---------------------------------------------------------------- votes
@@ -155,10 +166,10 @@ module condax_ctrl (
       sum  = 7'd0;
       half = 7'd0;
       for (int p = 0; p < 8; p++) begin
-        pat[i][p] = cnt_of(e_cnt, i, p) > {1'b0, m_nwords};
+        pat[i][p] = cnt_of(e_cnt, i, p) > {1'b0, m_nwords[2:0]};
         if (dmask[i][p]) begin
           sum  = sum + {3'd0, cnt_of(e_cnt, i, p)};
-          half = half + {4'd0, m_nwords};
+          half = half + {4'd0, m_nwords[2:0]};
         end
       end
       dec[i] = sum > half;
@@ -181,6 +192,9 @@ module condax_ctrl (
   logic        cpar;
   logic        ds_ok;
   logic [7:0]  s_int;
+  logic [6:0]  c2;                   // second crossing, on launch 01 or 10
+  logic [15:0] s_frac;               // SCALE from a span of one UI, 8.8
+  logic        sf_ok;
   logic        sl_odd;
   logic [1:0]  sl_launch;
   logic [6:0]  xcode;
@@ -198,13 +212,15 @@ module condax_ctrl (
   logic        sub;
   logic [3:0]  fd;
   logic [3:0]  fit [8];
-  logic [3:0]  x0 [8];
   logic signed [32:0] ya [8];
   logic signed [32:0] yb [8];
   logic signed [32:0] slope [8];
-  logic signed [32:0] dslope [8];
+  logic signed [32:0] yc [8];        // slew at its first fit
+  logic [3:0]  lx [8];               // the line's lower code
+  logic [3:0]  ldx [8];              // and its span in codes
   logic signed [39:0] best [8];
   logic [7:0]  sat_l;
+  logic [7:0]  rf_ok;                // both edges of the slew refit inside 20 to 80%
   logic [5:0]  vr1 [8];
   logic [5:0]  vf1 [8];
   logic [5:0]  vr2 [8];
@@ -237,6 +253,9 @@ module condax_ctrl (
   logic [47:0] cap [8];
   logic [3:0]  si;
   logic [7:0]  found;
+  logic [6:0]  lk [17];              // bit 0's PRBS7 lock at each coarse point
+  logic [6:0]  eye_l [8];            // each bit's lock in the eye's own frame
+  logic [1:0]  rk;                   // frame of the point: 0 in range, 1 one UI above, 2 one UI below
   // traffic
   logic [6:0]  gen_st;
   logic [15:0] gen_w;
@@ -247,8 +266,8 @@ module condax_ctrl (
   // ---------------------------------------------------------------- arithmetic
   logic [7:0] a_codes;          // half-width of the slew window, in delay codes
   logic [7:0] a3;
-  assign a3      = {4'd0, s_int[7:4]} + {5'd0, s_int[7:5]};
-  assign a_codes = (a3 < 8'd2) ? 8'd2 : a3;   // about 3 S / 32, 30 ps
+  assign a3      = {3'd0, s_int[7:3]};
+  assign a_codes = (a3 < 8'd2) ? 8'd2 : a3;   // S / 8, 39 ps: the window's swing well above a DAC step
   // Half-width that brackets every bit's edges about the crossing: S / 4, a quarter UI
   logic [7:0] a_pos;
   assign a_pos = {2'd0, s_int[7:2]};
@@ -274,7 +293,7 @@ module condax_ctrl (
 
   // Map a code one UI away back into the delay range
   logic signed [9:0] two_s;
-  assign two_s = $signed({1'b0, s_int, 1'b0});
+  assign two_s = $signed({1'b0, 9'((scale_r + 16'h0040) >> 7)});
   function automatic logic signed [9:0] real_code(input logic signed [9:0] v,
                                                   input logic signed [9:0] ui);
     if (v > 10'sd127)    real_code = v - ui;
@@ -284,6 +303,81 @@ module condax_ctrl (
   function automatic logic in_range(input logic signed [9:0] v);
     in_range = (v >= 10'sd0) && (v <= 10'sd127);
   endfunction
+  // Frame of a code: 1 when it maps one UI down, 2 when one UI up
+  function automatic logic [1:0] frame_of(input logic signed [9:0] v);
+    if (v > 10'sd127)    frame_of = 2'd1;
+    else if (v < 10'sd0) frame_of = 2'd2;
+    else                 frame_of = 2'd0;
+  endfunction
+
+  // PRBS7 state one bit later, and one bit earlier
+  // Sampling one UI later shifts every word by one bit of the burst.
+  function automatic logic [6:0] prbs_fwd(input logic [6:0] v);
+    prbs_fwd = {v[5:0], v[6] ^ v[5]};
+  endfunction
+  function automatic logic [6:0] prbs_back(input logic [6:0] v);
+    prbs_back = {v[0] ^ v[6], v[6:1]};
+  endfunction
+
+  // Expected state of each bit at a read point, from the eye's own frame
+  always @(*) begin
+    for (int i = 0; i < 8; i++) begin
+      case (rk)
+        2'd1:    m_lref[7*i +: 7] = prbs_back(eye_l[i]);
+        2'd2:    m_lref[7*i +: 7] = prbs_fwd(eye_l[i]);
+        default: m_lref[7*i +: 7] = eye_l[i];
+      endcase
+    end
+  end
+
+  // ---------------------------------------------------------------- Vref settling
+  // The DAC settles as one exponential, 100 ns to 0.5 LSB for a full-scale
+  // step (tau about 2.1 cycles). A change of J codes waits until J e^(-t/tau)
+  // is below 0.25 LSB; measurement points hold until then.
+  function automatic logic [3:0] dac_wait(input logic [5:0] j);
+    if (j == 6'd0)       dac_wait = 4'd0;
+    else if (j <= 6'd1)  dac_wait = 4'd3;
+    else if (j <= 6'd2)  dac_wait = 4'd5;
+    else if (j <= 6'd4)  dac_wait = 4'd6;
+    else if (j <= 6'd8)  dac_wait = 4'd8;
+    else if (j <= 6'd16) dac_wait = 4'd9;
+    else if (j <= 6'd32) dac_wait = 4'd11;
+    else                 dac_wait = 4'd12;
+  endfunction
+
+  logic [5:0] vp_e [8];
+  logic [5:0] vp_o [8];
+  logic [3:0] vcnt, vw;
+  always @(*) begin
+    logic [5:0] j, d;
+    j = 6'd0;
+    for (int i = 0; i < 8; i++) begin
+      d = (vre_r[i] > vp_e[i]) ? vre_r[i] - vp_e[i] : vp_e[i] - vre_r[i];
+      if (d > j) j = d;
+      d = (vro_r[i] > vp_o[i]) ? vro_r[i] - vp_o[i] : vp_o[i] - vro_r[i];
+      if (d > j) j = d;
+    end
+    vw    = dac_wait(j);
+    vbusy = (vcnt != 4'd0) || (j != 6'd0);
+  end
+
+  // Count down the largest Vref step's settling
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      vcnt <= 4'd0;
+      for (int i = 0; i < 8; i++) begin
+        vp_e[i] <= RST_VREF;
+        vp_o[i] <= RST_VREF;
+      end
+    end else begin
+      for (int i = 0; i < 8; i++) begin
+        vp_e[i] <= vre_r[i];
+        vp_o[i] <= vro_r[i];
+      end
+      if (vw > vcnt) vcnt <= vw;
+      else if (vcnt != 4'd0) vcnt <= vcnt - 4'd1;
+    end
+  end
 
   // Candidate crossing of the kept slicer: ce + (2 sg + m + 4 k) S
   // sg 0 even, 1 odd; m -1, 0, 1 for launches 10, 00, 01; k -2 to 1 strobe cycles
@@ -418,7 +512,9 @@ module condax_ctrl (
       m_code   <= 7'd0;
       m_settle <= 8'd0;
       m_skip   <= 3'd0;
-      m_nwords <= 3'd1;
+      m_nwords <= 7'd1;
+      m_fix    <= 1'b0;
+      rk       <= 2'd0;
       zq_code  <= 6'd0;
       sbit     <= 3'd0;
       z_any0   <= 1'b0;
@@ -440,6 +536,9 @@ module condax_ctrl (
       cpar     <= 1'b0;
       ds_ok    <= 1'b0;
       s_int    <= 8'd0;
+      c2       <= 7'd0;
+      s_frac   <= 16'd0;
+      sf_ok    <= 1'b0;
       sl_odd   <= 1'b0;
       sl_launch <= 2'b00;
       xcode    <= 7'd64;
@@ -448,6 +547,7 @@ module condax_ctrl (
       sub      <= 1'b0;
       fd       <= 4'd0;
       sat_l    <= 8'd0;
+      rf_ok    <= 8'd0;
       ch_sg    <= 1'b0;
       ch_m     <= 2'd0;
       ch_k     <= 2'd0;
@@ -502,11 +602,12 @@ module condax_ctrl (
         rpos[i]   <= 3'd0;
         fpos[i]   <= 3'd0;
         fit[i]    <= 4'd0;
-        x0[i]     <= 4'd0;
         ya[i]     <= 33'sd0;
         yb[i]     <= 33'sd0;
         slope[i]  <= 33'sd0;
-        dslope[i] <= 33'sd0;
+        yc[i]     <= 33'sd0;
+        lx[i]     <= 4'd0;
+        ldx[i]    <= 4'd0;
         best[i]   <= 40'sd0;
         vr1[i]    <= 6'd0;
         vf1[i]    <= 6'd0;
@@ -524,7 +625,9 @@ module condax_ctrl (
         cap[i]    <= 48'd0;
         chk_st[i] <= 7'd0;
         prev_w[i] <= 16'd0;
+        eye_l[i]  <= 7'd0;
       end
+      for (int k = 0; k < 17; k++) lk[k] <= 7'd0;
     end else begin
       m_stop <= 1'b0;
       t      <= t + 8'd1;
@@ -628,7 +731,7 @@ module condax_ctrl (
               mode   <= mode_t'((traf == 2'd1) ? M_TW : M_TR);
               launch <= 2'b00;
               m_restart <= 1'b1; m_code <= dqs_r; m_settle <= CODE_SETTLE;
-              m_skip <= 3'd0; m_nwords <= 3'd1; m_prbs <= 1'b0; m_dram <= (traf == 2'd2);
+              m_skip <= 3'd0; m_nwords <= 7'd1; m_prbs <= 1'b0; m_dram <= (traf == 2'd2); m_fix <= 1'b0;
               pret <= TR_RUN; st <= PT_CALL;
             end
           end
@@ -670,8 +773,8 @@ module condax_ctrl (
             if (sl_odd) vro_r[i] <= vs_code[i] | (6'd1 << vs_bit);
             else        vre_r[i] <= vs_code[i] | (6'd1 << vs_bit);
           end
-          m_restart <= 1'b0; m_settle <= VREF_SETTLE; m_skip <= SKIP_W;
-          m_nwords <= 3'd2; m_prbs <= 1'b0;
+          m_restart <= 1'b0; m_settle <= 8'd0; m_skip <= SKIP_W;
+          m_nwords <= 7'd2; m_prbs <= 1'b0;
           pret <= VS_DEC; st <= PT_CALL;
         end
         VS_DEC: begin
@@ -746,13 +849,13 @@ module condax_ctrl (
           any1 <= 8'd0;
           sbit <= 3'd5;
           m_restart <= 1'b1; m_code <= dqs_r; m_settle <= PD_SETTLE; m_skip <= SKIP_W;
-          m_nwords <= 3'd4; m_prbs <= 1'b0; m_dram <= 1'b0;
+          m_nwords <= 7'd4; m_prbs <= 1'b0; m_dram <= 1'b0;
           pret <= PD_TRIAL; st <= PT_CALL;
         end
         // Try the next bit of every pull-down code
         PD_TRIAL: begin
           for (int i = 0; i < 8; i++) pd_r[i] <= pcode[i] | (6'd1 << sbit);
-          m_restart <= 1'b0; m_settle <= PD_SETTLE; m_skip <= SKIP_W; m_nwords <= 3'd4;
+          m_restart <= 1'b0; m_settle <= PD_SETTLE; m_skip <= SKIP_W; m_nwords <= 7'd4;
           pret <= PD_DEC; st <= PT_CALL;
         end
         // Keep the bit while the pad stays above Vref
@@ -792,7 +895,7 @@ module condax_ctrl (
             vro_r[i] <= VREF_MID;
           end
           m_restart <= 1'b1; m_code <= 7'd0; m_settle <= CODE_SETTLE; m_skip <= SKIP_W;
-          m_nwords <= 3'd4; m_prbs <= 1'b0; m_dram <= 1'b0;
+          m_nwords <= 7'd4; m_prbs <= 1'b0; m_dram <= 1'b0;
           pret <= DS_E0; st <= PT_CALL;
         end
         DS_E0: begin
@@ -862,19 +965,75 @@ module condax_ctrl (
             m_code <= 7'((8'(lo) + 8'(hi)) >> 1);
             pret <= DS_BS2R; st <= PT_CALL;
           end else begin
-            s_int   <= (launch == 2'b01) ? {1'b0, hi - c00} : {1'b0, c00 - hi};
-            ch_sg   <= 1'b0;
-            ch_m    <= 2'd0;
-            ch_k    <= 2'd0;
-            ch_best <= 12'sd2047;
-            ch_ok   <= 1'b0;
-            st      <= DS_CH;
+            s_int <= (launch == 2'b01) ? {1'b0, hi - c00} : {1'b0, c00 - hi};
+            c2    <= hi;
+            sf_ok <= 1'b0;
+            st    <= DS_X0;
           end
         end
         DS_BS2R: begin
           if ((launch == 2'b01) ? !fell(pat[0], ref1) : rose(pat[0], ref1)) lo <= mid;
           else hi <= mid;
           st <= DS_BS2;
+        end
+        // Refine SCALE over one UI: a third crossing, one UI above the first
+        // on ck90 or one below the second on ck180, when it lies in range.
+        // A whole code on one UI is then half a code on SCALE.
+        DS_X0: begin
+          logic [8:0] q, p1, p2;
+          q  = {3'd0, s_int[7:2]};
+          p1 = 9'(c00) + {s_int, 1'b0};
+          p2 = 9'(c00) - 9'(s_int);
+          if (launch == 2'b01 && p1 + q <= 9'd127) begin
+            launch <= 2'b00;
+            lo     <= 7'(p1 - q);
+            hi     <= 7'(p1 + q);
+            m_code <= 7'(p1 - q);
+            pret <= DS_X1; st <= PT_CALL;
+          end else if (launch == 2'b01 && 9'(c00) >= 9'(s_int) + q) begin
+            launch <= 2'b10;
+            lo     <= 7'(p2 - q);
+            hi     <= 7'(p2 + q);
+            m_code <= 7'(p2 - q);
+            pret <= DS_X1; st <= PT_CALL;
+          end else st <= DS_XE;
+        end
+        DS_X1: begin
+          ref1   <= pat[0];
+          m_code <= hi;
+          pret <= DS_X2; st <= PT_CALL;
+        end
+        DS_X2: st <= state_t'(fell(pat[0], ref1) ? DS_XS : DS_XE);
+        DS_XS: begin
+          if (hi - lo > 7'd1) begin
+            mid    <= 7'((8'(lo) + 8'(hi)) >> 1);
+            m_code <= 7'((8'(lo) + 8'(hi)) >> 1);
+            pret <= DS_XSR; st <= PT_CALL;
+          end else begin
+            logic [7:0]  span;
+            logic [15:0] sf;
+            span = (launch == 2'b00) ? 8'(hi) - 8'(c00) : 8'(c2) - 8'(hi);
+            sf   = {1'b0, span, 7'd0};
+            // Keep the span only when it agrees with SCALE within a code
+            if (sf + 16'd256 > {s_int, 8'd0} && sf < {s_int, 8'd0} + 16'd256) begin
+              s_frac <= sf;
+              sf_ok  <= 1'b1;
+            end
+            st <= DS_XE;
+          end
+        end
+        DS_XSR: begin
+          if (!fell(pat[0], ref1)) lo <= mid;
+          else hi <= mid;
+          st <= DS_XS;
+        end
+        DS_XE: begin
+          ch_sg   <= 1'b0;
+          ch_m    <= 2'd0;
+          ch_k    <= 2'd0;
+          ch_best <= 12'sd2047;
+          ch_ok   <= 1'b0;
+          st      <= DS_CH;
         end
         // Keep the slicer and launch whose crossing lies nearest mid-range
         DS_CH: begin
@@ -898,7 +1057,7 @@ module condax_ctrl (
         DS_END: begin
           if (s_int < 8'd4 || !ch_ok) st <= S_FAIL;
           else begin
-            scale_r   <= {s_int, 8'd0};
+            scale_r   <= sf_ok ? s_frac : {s_int, 8'd0};
             ds_ok     <= 1'b1;
             sl_odd    <= ch_odd;
             sl_launch <= ch_launch;
@@ -915,7 +1074,7 @@ module condax_ctrl (
           launch <= sl_launch;
           for (int i = 0; i < 8; i++) dmask[i] <= sl_odd ? 8'hAA : 8'h55;
           m_restart <= 1'b1; m_code <= xcode; m_settle <= CODE_SETTLE; m_skip <= SKIP_W;
-          m_nwords <= 3'd2; m_prbs <= 1'b0; m_dram <= 1'b0;
+          m_nwords <= 7'd2; m_prbs <= 1'b0; m_dram <= 1'b0;
           pret <= LV_VS; st <= PT_CALL;
         end
         LV_VS: begin
@@ -952,7 +1111,7 @@ module condax_ctrl (
               else        vre_r[i] <= k50[i];
             end
             m_restart <= 1'b1; m_code <= clamp7(11'(xcode) - 11'(a_pos));
-            m_settle <= CODE_SETTLE; m_skip <= SKIP_W; m_nwords <= 3'd4;
+            m_settle <= CODE_SETTLE; m_skip <= SKIP_W; m_nwords <= 7'd4;
             m_prbs <= 1'b0; m_dram <= 1'b0;
             pret <= DU_PM; st <= PT_CALL;
           end
@@ -985,18 +1144,21 @@ module condax_ctrl (
           st      <= state_t'((ok == 8'd0) ? S_FAIL : DU_ITER);
         end
         // Measure at the trial codes: duty at 4 and 12 (phase 0), slew at 4
-        // and 12 (phase 1), duty at its fitted code (phase 2)
+        // and 12 (phase 1), slew at its fit (phase 2), duty at 4 and 12
+        // again at the trained slew (phase 3)
         DU_ITER: begin
+          logic slw;
+          slw = (phase == 2'd1) || (phase == 2'd2);
           for (int i = 0; i < 8; i++) begin
             if (lane_ok[i]) begin
               if (phase == 2'd1) slew_r[i] <= sub ? 4'd12 : 4'd4;
-              else if (phase == 2'd0) duty_r[i] <= sub ? 4'd12 : 4'd4;
+              else if (!slw)     duty_r[i] <= sub ? 4'd12 : 4'd4;
             end
           end
           m_restart <= 1'b1;
-          m_code    <= (phase == 2'd1) ? clamp7(11'(xcode) - 11'(a_codes)) : xcode;
-          m_settle  <= CODE_SETTLE; m_skip <= SKIP_W; m_nwords <= 3'd2;
-          pret <= state_t'((phase == 2'd1) ? DU_S1 : DU_D1); st <= PT_CALL;
+          m_code    <= slw ? clamp7(11'(xcode) - 11'(a_codes)) : xcode;
+          m_settle  <= CODE_SETTLE; m_skip <= SKIP_W; m_nwords <= 7'd2;
+          pret <= state_t'(slw ? DU_S1 : DU_D1); st <= PT_CALL;
         end
         // Duty: the rising and the falling sample's level at the crossing
         DU_D1: begin
@@ -1017,9 +1179,8 @@ module condax_ctrl (
             logic signed [8:0] y;
             y = $signed({3'd0, vr1[i]}) + $signed({3'd0, vs_code[i]}) + 9'sd1
               - $signed({2'd0, k50x2[i]});
-            if (phase == 2'd0 && !sub) ya[i] <= 33'(y);
-            else if (phase == 2'd0)    yb[i] <= 33'(y);
-            else                       ya[i] <= 33'(y);
+            if (!sub) ya[i] <= 33'(y);
+            else      yb[i] <= 33'(y);
           end
           st <= DU_NEXT;
         end
@@ -1074,27 +1235,50 @@ module condax_ctrl (
         // neither fails.
         DU_S6: begin
           for (int i = 0; i < 8; i++) begin
-            logic signed [9:0] dr, df, dv;
-            logic              rok, fok;
+            logic signed [9:0]  dr, df, dv;
+            logic signed [32:0] y;
+            logic               rok, fok;
             {rok, dr} = edge_swing(vr1[i], vrm[i], vr2[i], k20[i], k80[i]);
             {fok, df} = edge_swing(vs_code[i], vfm[i], vf1[i], k20[i], k80[i]);
             dv = (rok && fok) ? dr + df : rok ? dr + dr : df + df;
             if (!rok && !fok) sat_l[i] <= 1'b1;
-            if (!sub) ya[i] <= 33'(dv) * $signed({17'd0, scale_r}) - $signed(33'(SLEW_K)) * $signed({25'd0, a_codes});
-            else      yb[i] <= 33'(dv) * $signed({17'd0, scale_r}) - $signed(33'(SLEW_K)) * $signed({25'd0, a_codes});
+            y = 33'(dv) * $signed({17'd0, scale_r}) - $signed(33'(SLEW_K)) * $signed({25'd0, a_codes});
+            if (phase == 2'd2) rf_ok[i] <= rok && fok;
+            if (phase == 2'd2) yc[i] <= y;
+            else if (!sub)     ya[i] <= y;
+            else               yb[i] <= y;
           end
           st <= DU_NEXT;
         end
-        // Second code of the pair, or the fit
+        // Second code of the pair, or the line to fit
+        // The slew's rate is concave in its code, so the line through 4 and
+        // 12 misses a target near either end; the refit takes the first fit
+        // and the trial code on the target's other side (or the nearer one).
         DU_NEXT: begin
-          if (phase != 2'd2 && !sub) begin
+          if (!sub && phase != 2'd2) begin
             sub <= 1'b1;
             st  <= DU_ITER;
           end else begin
             for (int i = 0; i < 8; i++) begin
-              if (phase == 2'd0) dslope[i] <= yb[i] - ya[i];
-              slope[i] <= (phase == 2'd2) ? dslope[i] : yb[i] - ya[i];
-              x0[i]   <= (phase == 2'd2) ? duty_r[i] : 4'd4;
+              logic [3:0]         xp;
+              logic signed [32:0] yp;
+              xp = (yc[i] > 0) ? 4'd4 : 4'd12;
+              yp = (yc[i] > 0) ? ya[i] : yb[i];
+              if (phase != 2'd2) begin
+                lx[i]    <= 4'd4;
+                ldx[i]   <= 4'd8;
+                slope[i] <= yb[i] - ya[i];
+              end else if (slew_r[i] < xp) begin
+                lx[i]    <= slew_r[i];
+                ldx[i]   <= xp - slew_r[i];
+                ya[i]    <= yc[i];
+                slope[i] <= yp - yc[i];
+              end else begin
+                lx[i]    <= xp;
+                ldx[i]   <= slew_r[i] - xp;
+                ya[i]    <= yp;
+                slope[i] <= yc[i] - yp;
+              end
               best[i] <= {1'b0, {39{1'b1}}};
             end
             fd <= 4'd0;
@@ -1105,7 +1289,7 @@ module condax_ctrl (
         DU_SCAN: begin
           for (int i = 0; i < 8; i++) begin
             logic signed [39:0] e;
-            e = 40'(ya[i]) * 40'sd8 + 40'(slope[i]) * ($signed({36'd0, fd}) - $signed({36'd0, x0[i]}));
+            e = 40'(ya[i]) * $signed({36'd0, ldx[i]}) + 40'(slope[i]) * ($signed({36'd0, fd}) - $signed({36'd0, lx[i]}));
             if (e < 0) e = -e;
             if (e < best[i]) begin
               best[i] <= e;
@@ -1116,9 +1300,14 @@ module condax_ctrl (
           if (fd == 4'd15) st <= DU_FIT;
         end
         // Take the fit where the line rises with the code
+        // The refit keeps the first fit when its line is flat, or when an
+        // edge of its point lay outside 20 to 80%: the duty fitted at slew 8
+        // may leave an edge far from the crossing at a slow code
         DU_FIT: begin
           for (int i = 0; i < 8; i++) begin
-            if (lane_ok[i] && slope[i] > 0 && !(phase == 2'd1 && sat_l[i])) begin
+            if (phase == 2'd2) begin
+              if (lane_ok[i] && ldx[i] != 4'd0 && slope[i] > 0 && rf_ok[i]) slew_r[i] <= fit[i];
+            end else if (lane_ok[i] && slope[i] > 0 && !(phase == 2'd1 && sat_l[i])) begin
               if (phase == 2'd1) slew_r[i] <= fit[i];
               else               duty_r[i] <= fit[i];
             end else if (lane_ok[i]) begin
@@ -1127,7 +1316,7 @@ module condax_ctrl (
           end
           sub   <= 1'b0;
           phase <= phase + 2'd1;
-          st    <= state_t'((phase == 2'd2) ? DU_END : DU_ITER);
+          st    <= state_t'((phase == 2'd3) ? DU_END : DU_ITER);
         end
         DU_END: begin
           for (int i = 0; i < 8; i++) begin
@@ -1155,15 +1344,18 @@ module condax_ctrl (
           ci    <= 5'd0;
           cpass <= 17'd0;
           rpass <= 1'b0;
+          rk    <= 2'd0;
           st    <= RD_CPT;
         end
         RD_CPT: begin
           m_restart <= 1'b1; m_code <= (ci == 5'd16) ? 7'd127 : {ci[3:0], 3'b000}; m_settle <= CODE_SETTLE;
-          m_skip <= SKIP_W; m_nwords <= 3'd4; m_prbs <= 1'b1; m_dram <= 1'b1;
+          m_skip <= SKIP_W; m_nwords <= RD_WC; m_prbs <= 1'b1; m_dram <= 1'b1; m_fix <= 1'b0;
           pret <= RD_CR; st <= PT_CALL;
         end
+        // Keep each point's result and bit 0's lock, which tells its eye
         RD_CR: begin
           cpass[ci] <= ~|(e_err_e | e_err_o);
+          lk[ci]    <= e_lock[6:0];
           if (ci == 5'd16) begin
             ci    <= 5'd0;
             rin   <= 1'b0;
@@ -1179,14 +1371,21 @@ module condax_ctrl (
           end
         end
         // Scan the grid for the longest passing run, one point a cycle
+        // Two passing neighbours locked on different words sit in two eyes:
+        // a crossing narrower than the grid lies between them and cuts the run.
         RD_REG: begin
           logic signed [9:0] a, c;
-          logic              pass, last;
-          c    = coarse(ci);
-          pass = cpass[ci];
-          last = (ci == 5'd16) || !cpass[(ci == 5'd16) ? 5'd16 : ci + 5'd1];
-          a    = (pass && !rin) ? c : run_a;
-          if (pass && !rin) begin
+          logic              pass, last, cut_here, cut_next;
+          logic [4:0]        cp, cn;
+          cp       = (ci == 5'd0) ? 5'd0 : ci - 5'd1;
+          cn       = (ci == 5'd16) ? 5'd16 : ci + 5'd1;
+          c        = coarse(ci);
+          pass     = cpass[ci];
+          cut_here = (ci != 5'd0) && pass && cpass[cp] && (lk[ci] != lk[cp]);
+          cut_next = (ci != 5'd16) && pass && cpass[cn] && (lk[cn] != lk[ci]);
+          last     = (ci == 5'd16) || !cpass[cn] || cut_next;
+          a        = (pass && (!rin || cut_here)) ? c : run_a;
+          if (pass && (!rin || cut_here)) begin
             rin   <= 1'b1;
             run_a <= c;
           end
@@ -1201,19 +1400,20 @@ module condax_ctrl (
             if (ci == 5'd16) ra1 <= a;
           end
           // The run from code 0 ends here
-          if (rbot && pass) rb0 <= c;
-          if (!pass) rbot <= 1'b0;
+          if (rbot && pass && !cut_here) rb0 <= c;
+          if (!pass || cut_here) rbot <= 1'b0;
           ci <= ci + 5'd1;
           if (ci == 5'd16) st <= RD_JOIN;
         end
-        // Join a run cut by both ends to its copy one UI away
+        // Join the runs at both ends when they are one eye, one UI apart:
+        // the lock one UI later is the lock one bit later.
         RD_JOIN: begin
           if (!rg_ok) st <= S_FAIL;
           else begin
             rlo <= rg_lo;
             rhi <= rg_hi;
-            if (cpass[0] && cpass[16] && !(&cpass) && ds_ok && two_s <= 10'sd135
-                && rb0 + two_s - ra1 > rblen) begin
+            if (cpass[0] && cpass[16] && rb0 < ra1 && prbs_fwd(lk[0]) == lk[16]
+                && ds_ok && two_s <= 10'sd135 && rb0 + two_s - ra1 > rblen) begin
               rlo <= ra1;
               rhi <= rb0 + two_s;
             end
@@ -1221,24 +1421,35 @@ module condax_ctrl (
           end
         end
         // Centre the delay code, then each phase's Vref
+        // The first centre locks on the burst to learn each bit's eye; every
+        // later point checks against that eye, moved by a bit when its code
+        // lies one UI away.
         RD_V0: begin
-          logic signed [9:0] c;
-          c = real_code((rlo + rhi) >>> 1, two_s);
+          logic signed [9:0] c, v;
+          v = (rlo + rhi) >>> 1;
+          c = real_code(v, two_s);
           rcode <= clamp7(11'(c));
+          rk    <= ds_ok ? frame_of(v) : 2'd0;
           m_restart <= 1'b1; m_code <= clamp7(11'(c)); m_settle <= CODE_SETTLE;
-          m_skip <= SKIP_W; m_nwords <= 3'd4; m_prbs <= 1'b1; m_dram <= 1'b1;
+          m_skip <= SKIP_W; m_nwords <= RD_WV; m_prbs <= 1'b1; m_dram <= 1'b1; m_fix <= rpass;
           pret <= RD_VSI; st <= PT_CALL;
         end
         RD_VSI: begin
           for (int i = 0; i < 8; i++) begin
+            if (!rpass) eye_l[i] <= (rk == 2'd1) ? prbs_fwd(e_lock[7*i +: 7]) : e_lock[7*i +: 7];
             ue_lo[i] <= 8'sd39; ue_hi[i] <= 8'sd64;
             uo_lo[i] <= 8'sd39; uo_hi[i] <= 8'sd64;
             de_lo[i] <= -8'sd1; de_hi[i] <= 8'sd39;
             do_lo[i] <= -8'sd1; do_hi[i] <= 8'sd39;
           end
+          // Re-frame every Vref point against the eye's lock: a point that
+          // ran on in the burst would lock on a word the old Vref sampled
+          m_fix <= 1'b1;
           viter <= 3'd0;
-          st    <= RD_VUP;
+          st    <= state_t'((!rpass && |(e_err_e | e_err_o)) ? S_FAIL : RD_VUP);
         end
+        // Search the upper Vref edges, then the lower ones: small steps
+        // settle fast
         RD_VUP: begin
           for (int i = 0; i < 8; i++) begin
             logic signed [7:0] me, mo;
@@ -1247,7 +1458,7 @@ module condax_ctrl (
             vre_r[i] <= code6(me);
             vro_r[i] <= code6(mo);
           end
-          m_restart <= 1'b0; m_settle <= VREF_SETTLE;
+          m_restart <= 1'b1; m_settle <= CODE_SETTLE;
           pret <= RD_VUPR; st <= PT_CALL;
         end
         RD_VUPR: begin
@@ -1255,7 +1466,11 @@ module condax_ctrl (
             if (!e_err_e[i]) ue_lo[i] <= $signed({2'b00, vre_r[i]}); else ue_hi[i] <= $signed({2'b00, vre_r[i]});
             if (!e_err_o[i]) uo_lo[i] <= $signed({2'b00, vro_r[i]}); else uo_hi[i] <= $signed({2'b00, vro_r[i]});
           end
-          st <= RD_VDN;
+          viter <= viter + 3'd1;
+          if (viter == 3'd4) begin
+            viter <= 3'd0;
+            st    <= RD_VDN;
+          end else st <= RD_VUP;
         end
         RD_VDN: begin
           for (int i = 0; i < 8; i++) begin
@@ -1273,9 +1488,14 @@ module condax_ctrl (
             if (!e_err_o[i]) do_hi[i] <= $signed({2'b00, vro_r[i]}); else do_lo[i] <= $signed({2'b00, vro_r[i]});
           end
           viter <= viter + 3'd1;
-          st    <= state_t'((viter == 3'd5) ? RD_VEND : RD_VUP);
+          st    <= state_t'((viter == 3'd5) ? RD_VEND : RD_VDN);
         end
+        // Search each fine edge from two grid steps outside the coarse edge
+        // to one inside it (or the middle): a coarse point may pass on a few
+        // words and fail on more, and its failing neighbour may pass
         RD_VEND: begin
+          logic signed [9:0] v;
+          v = (rlo + rhi) >>> 1;
           for (int i = 0; i < 8; i++) begin
             logic signed [7:0] ce, co;
             ce = (de_hi[i] + ue_lo[i]) >>> 1;
@@ -1285,10 +1505,10 @@ module condax_ctrl (
           end
           if (rpass) st <= RD_SLIP0;
           else begin
-            fl_lo <= rlo - 10'sd8;
-            fl_hi <= rlo;
-            fr_lo <= rhi;
-            fr_hi <= rhi + 10'sd8;
+            fl_lo <= rlo - 10'sd16;
+            fl_hi <= (rlo + 10'sd8 < v) ? rlo + 10'sd8 : v;
+            fr_lo <= (rhi - 10'sd8 > v) ? rhi - 10'sd8 : v;
+            fr_hi <= rhi + 10'sd16;
             st    <= RD_FL;
           end
         end
@@ -1301,7 +1521,9 @@ module condax_ctrl (
             fmid <= m;
             if (!in_range(r)) fl_lo <= m;
             else begin
-              m_restart <= 1'b1; m_code <= r[6:0]; m_settle <= CODE_SETTLE;
+              rk <= ds_ok ? frame_of(m) : 2'd0;
+              m_restart <= 1'b1; m_code <= r[6:0]; m_settle <= CODE_SETTLE; m_nwords <= RD_WF;
+              m_fix <= 1'b1;
               pret <= RD_FLR; st <= PT_CALL;
             end
           end else st <= RD_FR;
@@ -1318,7 +1540,9 @@ module condax_ctrl (
             fmid <= m;
             if (!in_range(r)) fr_hi <= m;
             else begin
-              m_restart <= 1'b1; m_code <= r[6:0]; m_settle <= CODE_SETTLE;
+              rk <= ds_ok ? frame_of(m) : 2'd0;
+              m_restart <= 1'b1; m_code <= r[6:0]; m_settle <= CODE_SETTLE; m_nwords <= RD_WF;
+              m_fix <= 1'b1;
               pret <= RD_FRR; st <= PT_CALL;
             end
           end else begin
@@ -1338,7 +1562,7 @@ module condax_ctrl (
           si    <= 4'd0;
           found <= 8'd0;
           m_restart <= 1'b1; m_code <= rcode; m_settle <= 8'd0; m_skip <= 3'd0;
-          m_nwords <= 3'd3; m_prbs <= 1'b0; m_dram <= 1'b1;
+          m_nwords <= 7'd3; m_prbs <= 1'b0; m_dram <= 1'b1; m_fix <= 1'b0;
           pret <= RD_SLIPS; st <= PT_CALL;
         end
         // Find the slip that starts a word on the burst's word boundary

@@ -13,7 +13,10 @@ module condax_meas #(
   input  logic         prbs,      // check PRBS7 instead of counting ones
   input  logic [7:0]   settle,    // cycles before the first word is trusted
   input  logic [2:0]   skip,      // words dropped after the settling
-  input  logic [2:0]   nwords,    // words counted
+  input  logic [6:0]   nwords,    // words counted (at most 7 when counting ones)
+  input  logic         vbusy,     // a Vref DAC still settling
+  input  logic         fixref,    // check PRBS7 against lref, not the first word
+  input  logic [55:0]  lref,      // expected state of bit i after the first word: [7 i +: 7]
   input  logic         wvalid,
   input  logic [127:0] word,
   output logic         done,
@@ -26,7 +29,8 @@ module condax_meas #(
   output logic         rd_rst_b,
   output logic [255:0] cnt,       // ones of bit i at position p mod 8: [32 i + 4 p +: 4]
   output logic [7:0]   err_e,     // PRBS7 error on the even bits of bit i
-  output logic [7:0]   err_o      // and on the odd bits
+  output logic [7:0]   err_o,     // and on the odd bits
+  output logic [55:0]  lock       // state of bit i taken from its first word
 );
 
   `include "condax_prbs.svh"
@@ -38,7 +42,7 @@ module condax_meas #(
   state_t     st;
   logic [7:0] t;
   logic [7:0] guard;
-  logic [2:0] n;
+  logic [6:0] n;
   logic [2:0] skip_q;
   logic [6:0] ref_st [8];
 
@@ -50,7 +54,7 @@ module condax_meas #(
       st        <= IDLE;
       t         <= 8'd0;
       guard     <= 8'd0;
-      n         <= 3'd0;
+      n         <= 7'd0;
       skip_q    <= 3'd0;
       done      <= 1'b0;
       fail      <= 1'b0;
@@ -61,6 +65,7 @@ module condax_meas #(
       cnt       <= 256'd0;
       err_e     <= 8'd0;
       err_o     <= 8'd0;
+      lock      <= 56'd0;
       for (int i = 0; i < 8; i++) ref_st[i] <= 7'd0;
     end else begin
       done    <= 1'b0;
@@ -93,8 +98,8 @@ module condax_meas #(
             t        <= 8'd0;
             st       <= CODE;
           end
-          // Start the DRAM's preamble
-          CODE: if (t == 8'd1) begin
+          // Start the DRAM's preamble once every Vref has settled
+          CODE: if (t >= 8'd1 && !vbusy) begin
             t <= 8'd0;
             if (dram) begin
               strobe_on <= 1'b1;
@@ -116,9 +121,9 @@ module condax_meas #(
             t  <= 8'd0;
             st <= SETTLE;
           end
-          SETTLE: if (t >= settle) begin
+          SETTLE: if (t >= settle && !vbusy) begin
             guard <= 8'd0;
-            n     <= 3'd0;
+            n     <= 7'd0;
             cnt   <= 256'd0;
             err_e <= 8'd0;
             err_o <= 8'd0;
@@ -127,25 +132,28 @@ module condax_meas #(
           SKIP: begin
             guard <= guard + 8'd1;
             if (wvalid) begin
-              n <= n + 3'd1;
-              if (n + 3'd1 == skip_q) begin
-                n  <= 3'd0;
+              n <= n + 7'd1;
+              if (n + 7'd1 == {4'd0, skip_q}) begin
+                n  <= 7'd0;
                 st <= state_t'(prbs ? LOCK : COLL);
               end
             end
-            if (guard == 8'(GUARD)) begin
+            if (guard == 8'(GUARD) + {1'b0, nwords}) begin
               fail <= 1'b1;
               st   <= DONE;
             end
           end
-          // Lock each bit's reference on its first word
+          // Lock each bit's reference on its first word, or take the given one
           LOCK: begin
             guard <= guard + 8'd1;
             if (wvalid) begin
-              for (int i = 0; i < 8; i++) ref_st[i] <= prbs7_lock(word[16*i + 9 +: 7]);
+              for (int i = 0; i < 8; i++) begin
+                lock[7*i +: 7] <= prbs7_lock(word[16*i + 9 +: 7]);
+                ref_st[i]      <= fixref ? lref[7*i +: 7] : prbs7_lock(word[16*i + 9 +: 7]);
+              end
               st <= COLL;
             end
-            if (guard == 8'(GUARD)) begin
+            if (guard == 8'(GUARD) + {1'b0, nwords}) begin
               fail <= 1'b1;
               st   <= DONE;
             end
@@ -169,10 +177,10 @@ module condax_meas #(
                                             + {3'd0, word[16*i + p]} + {3'd0, word[16*i + 8 + p]};
                 end
               end
-              n <= n + 3'd1;
-              if (n + 3'd1 == nwords) st <= DONE;
+              n <= n + 7'd1;
+              if (n + 7'd1 == nwords) st <= DONE;
             end
-            if (guard == 8'(GUARD)) begin
+            if (guard == 8'(GUARD) + {1'b0, nwords}) begin
               fail <= 1'b1;
               st   <= DONE;
             end

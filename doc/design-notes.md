@@ -571,6 +571,64 @@ Failures met while building `condax_ctrl` on its behavioural stand-in
    rounded. Fix: the sum takes 1 back and the levels table gives twice the
    50% code.
 
+6. Run in the link model (`make logic-bench` on the characterised tables):
+   the strobe of the short channel landed 590 ps off the eye's centre, with 3
+   read errors. Cause: the failing region there is 4 codes wide and fell
+   between two points of the 8-code coarse grid, so all 17 points passed and
+   the centre of "every code passes" was the crossing itself. Fix: each coarse
+   point keeps bit 0's PRBS7 lock; two passing neighbours locked on different
+   words lie in two eyes and cut the run, the runs at both ends join only when
+   the upper one's lock is the lower one's one bit later, and every later read
+   point is re-framed and checked against the eye's lock (moved by a bit for a
+   code one UI away), so a code in the next eye fails. 102, 4 ps of centring.
+7. Every Vref search read levels off by up to 2 codes, and differently on
+   identical bits: trained slew codes 1 to 5 and duty codes 9 to 15 on eight
+   bits that the model makes alike (insertion 1 and 4 at tt: slew 3.33 and
+   2.97 V/ns, duty 36 and 42 ps). Cause: the logic took a Vref change as seen
+   4 cycles later, while the DAC's budget is 100 ns to 0.5 LSB for a full-scale
+   step (tau 2.1 cycles); a successive-approximation step of 16 codes was still
+   2 codes short. Fix: the logic compares its Vref outputs each cycle and holds
+   every measurement point until the largest change J has settled to 0.25 LSB
+   (3 cycles for 1 code to 12 for a full-scale step).
+8. Duty at the trained slew missed by up to 3 codes where the slew moved far
+   from 8. Cause: the last duty point used the slope measured at slew 8, and a
+   duty code moves an edge by fewer mV at a slower slew. Fix: duty is measured
+   again at codes 4 and 12 at the trained slew and fitted by its own line.
+9. Slew still came out one code slow at tt (3.3 to 3.8 V/ns at the low end).
+   Causes: a window of 3 codes gave a swing of 16 DAC steps an edge, so one
+   step of quantisation was 6%; and the edge rate is concave in the slew code,
+   so the line through 4 and 12 is three times too shallow near 4. Fixes: the
+   window is S / 8 a side (39 ps); the slew is measured once more at its fitted
+   code and refitted through that point and the trial code on the target's
+   other side. At ff the refit point lay 55 ps off one edge (duty fitted at
+   slew 8, dcd 110 ps at slew 0) and read slow: the refit is kept only when
+   both edges lay inside 20 to 80%.
+10. The read centre missed the 1e-12 eye by 1 to 3 codes (typical ff 26.7 ps
+    against 17.2, insertion 6 and 7 39.0 and 19.5 ps against 18.7). Causes:
+    (a) 4 words a point put the edges near a PRBS7 error rate of 1e-3, where
+    the tails differ most from side to side; (b) the fine search assumed the
+    coarse edge passed and its failing neighbour failed; (c) a Vref point that
+    ran on in the burst locked on a word sampled before the DAC settled, read a
+    passing Vref as failing and left one slicer 4 codes off (44 against 40);
+    (d) SCALE had whole-code resolution, so a region joined across one UI (2 S
+    codes) was off by up to 2 codes. Fixes: fine edges on 120 words (an error
+    rate near 1e-5) over two grid steps outside the coarse edge to one inside;
+    Vref points re-framed and checked against the eye's lock; SCALE from a
+    third crossing one UI from the first where it lies in range (half-code
+    resolution, 41.5 at tt). Model, seed 1: centring 5.5, 4.0 and 4.1 ps at tt,
+    ss and ff.
+11. Left open: at ff the duty code saturates at 15 with 44.9 ps of duty
+    distortion at slew 0 (tx_drv's duty range; slew 1 would leave 22 ps but
+    misses the 4.5 V/ns target by 0.5 V/ns). And the read centre is the middle
+    of the PRBS7 pass region, which sits up to a code from the 1e-12 eye's
+    centre on an asymmetric channel: with other seeds (other slicer offsets)
+    ss lands 22 ps off against 21.2 allowed.
+
+Training on the model went from 39.5 to 69.6 us at tt (limit 100 us): the Vref
+waits, the slew refit, the second duty pair and the 120-word fine edges. The
+step budgets became 800 cycles for the delay scale, 4,000 for duty and slew
+and 3,500 for the read, so that every budget run out still ends within 98 us.
+
 ## The link model (model/)
 
 1. A read burst never started on the first cycles of a run: the link took the

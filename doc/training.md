@@ -54,8 +54,10 @@ of impedance matching, sweep-and-pick training).
    line may span only 650 to 800 ps, so the logic tries the even slicer and
    then the odd one (half a strobe cycle apart) and keeps, for all levels of
    steps 4 and 6, the one whose crossings lie away from both range ends
-   (second review, case 4). Nothing from the model's tables is given to the
-   logic.
+   (second review, case 4). Where a third crossing lies one UI from one of
+   the two, the logic measures it too and takes SCALE as half that span, to
+   half a code: the read step maps codes across one UI with it. Nothing from
+   the model's tables is given to the logic.
 5. **Levels.** VOH is VDDQ by construction (no DC current flows when high).
    VOL is read with two of our ODT legs also on (120 ohm, known after step
    2): `tx_drv` has an `odt2_en` input and splits its pull-up gate net into
@@ -70,12 +72,24 @@ of impedance matching, sweep-and-pick training).
    slipped strobe divider show as a rotated word, never as an edge. The DQS
    drivers are not measured through the loopback (it sees only where DQS_t
    equals DQS_c: neither slew nor a common duty error is observable there);
-   they take the DQ driver's codes (step 3).
+   they take the DQ driver's codes (step 3). The slew is fitted in two
+   passes: a line through slew codes 4 and 12, then a line through the first
+   fit and the trial code on the target's other side (the edge rate is
+   concave in the code). The last duty pair is measured at the trained slew.
 7. **Read.** The DRAM drives PRBS7 with an edge-aligned DQS after a static
    preamble; two-pass search (coarse grid, then fine) of each phase's Vref
    code and the shared DQS delay to the centre of the passing region; a region
    cut by either end of the delay range is joined to its copy one UI away
-   (codes per UI from step 4, review R7); word alignment by bit slip.
+   (codes per UI from step 4, review R7); word alignment by bit slip. The
+   burst restarts from 0x7F at every point, so each bit's first word tells
+   which eye a code lies in: a failing region narrower than the coarse grid
+   still cuts the passing run, and a point in the next eye fails. The fine
+   edges are judged over 120 words a point.
+
+**Vref settling.** Every Vref search waits for the DAC: the logic holds a
+measurement point after a change of J codes until J e^(-t/tau) is below
+0.25 LSB, tau = 2.1 cycles from the DAC's budget (100 ns to 0.5 LSB for a
+full-scale step).
 
 **Strobe enable and re-framing (review R6, second review case 2).** Every
 delay-code change happens with `dqs_rx.en` low. The deserialiser's divider is
