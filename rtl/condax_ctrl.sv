@@ -56,7 +56,8 @@ module condax_ctrl (
   // Words a read point checks: coarse grid, Vref edges, fine delay edges
   localparam logic [6:0] RD_WC = 7'd8;
   localparam logic [6:0] RD_WV = 7'd8;
-  localparam logic [6:0] RD_WF = 7'd120;  // edges at a PRBS7 error rate near 1e-5
+  localparam logic [6:0] RD_WF = 7'd32;   // wide fine edges
+  localparam logic [6:0] RD_WN = 7'd120;  // narrow fine edges: a PRBS7 error rate near 1e-5
 
   // Step budgets (time-outs), in clk cycles
   localparam logic [12:0] B_ZQ = 13'd500;
@@ -221,6 +222,7 @@ module condax_ctrl (
   logic signed [39:0] best [8];
   logic [7:0]  sat_l;
   logic [7:0]  rf_ok;                // both edges of the slew refit inside 20 to 80%
+  logic [3:0]  f1 [8];               // first slew fit
   logic [5:0]  vr1 [8];
   logic [5:0]  vf1 [8];
   logic [5:0]  vr2 [8];
@@ -239,7 +241,7 @@ module condax_ctrl (
   logic signed [9:0] run_a, rblen, rg_lo, rg_hi, rb0, ra1;
   logic [16:0] cpass;
   logic signed [9:0] rlo, rhi, fl_lo, fl_hi, fr_lo, fr_hi, fmid;
-  logic        rpass;
+  logic [1:0]  rpass;                // 0 coarse centre, 1 after the wide fine edges, 2 after the narrow ones
   logic [6:0]  rcode;
   logic signed [7:0] ue_lo [8];
   logic signed [7:0] ue_hi [8];
@@ -266,8 +268,8 @@ module condax_ctrl (
   // ---------------------------------------------------------------- arithmetic
   logic [7:0] a_codes;          // half-width of the slew window, in delay codes
   logic [7:0] a3;
-  assign a3      = {3'd0, s_int[7:3]};
-  assign a_codes = (a3 < 8'd2) ? 8'd2 : a3;   // S / 8, 39 ps: the window's swing well above a DAC step
+  assign a3      = 8'((10'(s_int) * 10'd3 + 10'd16) >> 5);
+  assign a_codes = (a3 < 8'd2) ? 8'd2 : a3;   // 3 S / 32 rounded, 30 ps
   // Half-width that brackets every bit's edges about the crossing: S / 4, a quarter UI
   logic [7:0] a_pos;
   assign a_pos = {2'd0, s_int[7:2]};
@@ -574,7 +576,7 @@ module condax_ctrl (
       fr_lo    <= 10'sd0;
       fr_hi    <= 10'sd0;
       fmid     <= 10'sd0;
-      rpass    <= 1'b0;
+      rpass    <= 2'd0;
       rcode    <= 7'd0;
       viter    <= 3'd0;
       si       <= 4'd0;
@@ -607,6 +609,7 @@ module condax_ctrl (
         slope[i]  <= 33'sd0;
         yc[i]     <= 33'sd0;
         lx[i]     <= 4'd0;
+        f1[i]     <= 4'd0;
         ldx[i]    <= 4'd0;
         best[i]   <= 40'sd0;
         vr1[i]    <= 6'd0;
@@ -1147,12 +1150,24 @@ module condax_ctrl (
         // and 12 (phase 1), slew at its fit (phase 2), duty at 4 and 12
         // again at the trained slew (phase 3)
         DU_ITER: begin
-          logic slw;
+          logic       slw;
+          logic [3:0] fc;
           slw = (phase == 2'd1) || (phase == 2'd2);
+          // Refit every bit at bit 0's first fit: the strobe takes bit 0's
+          // codes, so a bit at another slew code would lie off the crossing.
+          // A fit within a code of a trial code moves two codes from it,
+          // towards the target: a shorter line would amplify the noise.
+          if (slew_r[0] >= 4'd3 && slew_r[0] <= 4'd5)        fc = (ya[0] > 0) ? 4'd2 : 4'd6;
+          else if (slew_r[0] >= 4'd11 && slew_r[0] <= 4'd13) fc = (yb[0] > 0) ? 4'd10 : 4'd14;
+          else                                               fc = slew_r[0];
           for (int i = 0; i < 8; i++) begin
             if (lane_ok[i]) begin
               if (phase == 2'd1) slew_r[i] <= sub ? 4'd12 : 4'd4;
               else if (!slw)     duty_r[i] <= sub ? 4'd12 : 4'd4;
+              else begin
+                f1[i]     <= slew_r[i];
+                slew_r[i] <= fc;
+              end
             end
           end
           m_restart <= 1'b1;
@@ -1262,8 +1277,10 @@ module condax_ctrl (
             for (int i = 0; i < 8; i++) begin
               logic [3:0]         xp;
               logic signed [32:0] yp;
-              xp = (yc[i] > 0) ? 4'd4 : 4'd12;
-              yp = (yc[i] > 0) ? ya[i] : yb[i];
+              // Take the trial code on the target's side of the refit point
+              if (yc[i] > 0) xp = (slew_r[i] > 4'd12) ? 4'd12 : 4'd4;
+              else           xp = (slew_r[i] < 4'd4) ? 4'd4 : 4'd12;
+              yp = (xp == 4'd4) ? ya[i] : yb[i];
               if (phase != 2'd2) begin
                 lx[i]    <= 4'd4;
                 ldx[i]   <= 4'd8;
@@ -1307,6 +1324,7 @@ module condax_ctrl (
           for (int i = 0; i < 8; i++) begin
             if (phase == 2'd2) begin
               if (lane_ok[i] && ldx[i] != 4'd0 && slope[i] > 0 && rf_ok[i]) slew_r[i] <= fit[i];
+              else if (lane_ok[i]) slew_r[i] <= f1[i];
             end else if (lane_ok[i] && slope[i] > 0 && !(phase == 2'd1 && sat_l[i])) begin
               if (phase == 2'd1) slew_r[i] <= fit[i];
               else               duty_r[i] <= fit[i];
@@ -1343,7 +1361,7 @@ module condax_ctrl (
           end
           ci    <= 5'd0;
           cpass <= 17'd0;
-          rpass <= 1'b0;
+          rpass <= 2'd0;
           rk    <= 2'd0;
           st    <= RD_CPT;
         end
@@ -1420,7 +1438,8 @@ module condax_ctrl (
             st <= RD_V0;
           end
         end
-        // Centre the delay code, then each phase's Vref
+        // Centre the delay code, then each phase's Vref (not after the
+        // narrow edges: they were judged at the Vref of this centre's start)
         // The first centre locks on the burst to learn each bit's eye; every
         // later point checks against that eye, moved by a bit when its code
         // lies one UI away.
@@ -1431,12 +1450,15 @@ module condax_ctrl (
           rcode <= clamp7(11'(c));
           rk    <= ds_ok ? frame_of(v) : 2'd0;
           m_restart <= 1'b1; m_code <= clamp7(11'(c)); m_settle <= CODE_SETTLE;
-          m_skip <= SKIP_W; m_nwords <= RD_WV; m_prbs <= 1'b1; m_dram <= 1'b1; m_fix <= rpass;
-          pret <= RD_VSI; st <= PT_CALL;
+          m_skip <= SKIP_W; m_nwords <= RD_WV; m_prbs <= 1'b1; m_dram <= 1'b1; m_fix <= (rpass != 2'd0);
+          if (rpass == 2'd2) st <= RD_SLIP0;
+          else begin
+            pret <= RD_VSI; st <= PT_CALL;
+          end
         end
         RD_VSI: begin
           for (int i = 0; i < 8; i++) begin
-            if (!rpass) eye_l[i] <= (rk == 2'd1) ? prbs_fwd(e_lock[7*i +: 7]) : e_lock[7*i +: 7];
+            if (rpass == 2'd0) eye_l[i] <= (rk == 2'd1) ? prbs_fwd(e_lock[7*i +: 7]) : e_lock[7*i +: 7];
             ue_lo[i] <= 8'sd39; ue_hi[i] <= 8'sd64;
             uo_lo[i] <= 8'sd39; uo_hi[i] <= 8'sd64;
             de_lo[i] <= -8'sd1; de_hi[i] <= 8'sd39;
@@ -1446,7 +1468,7 @@ module condax_ctrl (
           // ran on in the burst would lock on a word the old Vref sampled
           m_fix <= 1'b1;
           viter <= 3'd0;
-          st    <= state_t'((!rpass && |(e_err_e | e_err_o)) ? S_FAIL : RD_VUP);
+          st    <= state_t'((rpass == 2'd0 && |(e_err_e | e_err_o)) ? S_FAIL : RD_VUP);
         end
         // Search the upper Vref edges, then the lower ones: small steps
         // settle fast
@@ -1503,14 +1525,19 @@ module condax_ctrl (
             vre_r[i] <= code6(ce);
             vro_r[i] <= code6(co);
           end
-          if (rpass) st <= RD_SLIP0;
-          else begin
+          if (rpass == 2'd0) begin
             fl_lo <= rlo - 10'sd16;
             fl_hi <= (rlo + 10'sd8 < v) ? rlo + 10'sd8 : v;
             fr_lo <= (rhi - 10'sd8 > v) ? rhi - 10'sd8 : v;
             fr_hi <= rhi + 10'sd16;
-            st    <= RD_FL;
+          end else begin
+            // Narrow edges at the new Vref, 4 codes about the wide ones
+            fl_lo <= rlo - 10'sd4;
+            fl_hi <= (rlo + 10'sd4 < v) ? rlo + 10'sd4 : v;
+            fr_lo <= (rhi - 10'sd4 > v) ? rhi - 10'sd4 : v;
+            fr_hi <= rhi + 10'sd4;
           end
+          st <= RD_FL;
         end
         // Fine edges of the passing region (codes one UI away allowed)
         RD_FL: begin
@@ -1522,7 +1549,8 @@ module condax_ctrl (
             if (!in_range(r)) fl_lo <= m;
             else begin
               rk <= ds_ok ? frame_of(m) : 2'd0;
-              m_restart <= 1'b1; m_code <= r[6:0]; m_settle <= CODE_SETTLE; m_nwords <= RD_WF;
+              m_restart <= 1'b1; m_code <= r[6:0]; m_settle <= CODE_SETTLE;
+              m_nwords <= (rpass == 2'd0) ? RD_WF : RD_WN;
               m_fix <= 1'b1;
               pret <= RD_FLR; st <= PT_CALL;
             end
@@ -1541,14 +1569,15 @@ module condax_ctrl (
             if (!in_range(r)) fr_hi <= m;
             else begin
               rk <= ds_ok ? frame_of(m) : 2'd0;
-              m_restart <= 1'b1; m_code <= r[6:0]; m_settle <= CODE_SETTLE; m_nwords <= RD_WF;
+              m_restart <= 1'b1; m_code <= r[6:0]; m_settle <= CODE_SETTLE;
+              m_nwords <= (rpass == 2'd0) ? RD_WF : RD_WN;
               m_fix <= 1'b1;
               pret <= RD_FRR; st <= PT_CALL;
             end
           end else begin
             rlo   <= fl_hi;
             rhi   <= fr_lo;
-            rpass <= 1'b1;
+            rpass <= rpass + 2'd1;
             st    <= RD_V0;
           end
         end

@@ -595,14 +595,18 @@ Failures met while building `condax_ctrl` on its behavioural stand-in
    duty code moves an edge by fewer mV at a slower slew. Fix: duty is measured
    again at codes 4 and 12 at the trained slew and fitted by its own line.
 9. Slew still came out one code slow at tt (3.3 to 3.8 V/ns at the low end).
-   Causes: a window of 3 codes gave a swing of 16 DAC steps an edge, so one
-   step of quantisation was 6%; and the edge rate is concave in the slew code,
-   so the line through 4 and 12 is three times too shallow near 4. Fixes: the
-   window is S / 8 a side (39 ps); the slew is measured once more at its fitted
-   code and refitted through that point and the trial code on the target's
-   other side. At ff the refit point lay 55 ps off one edge (duty fitted at
-   slew 8, dcd 110 ps at slew 0) and read slow: the refit is kept only when
-   both edges lay inside 20 to 80%.
+   Causes: the window meant as 3 S / 32 a side was truncated to 3 codes (22
+   ps), a swing of 16 DAC steps an edge, so one step of quantisation was 6%;
+   and the edge rate is concave in the slew code, so the line through 4 and 12
+   is three times too shallow near 4. Fixes: the window is rounded (4 codes,
+   30 ps, at tt); the slew is measured once more and refitted through that
+   point and the trial code on the target's side of it. Three details mattered
+   on other seeds: every bit takes the same refit code (bit 0's first fit),
+   since the strobe follows bit 0's codes and a bit at another slew code lies
+   46 ps a code off the crossing; that code keeps two codes from 4 and 12, as
+   a line one code long turned one DAC step of noise into two slew codes; and
+   the refit is kept only when both edges lay inside 20 to 80%, since at ff
+   slew 0 the duty fitted at slew 8 (dcd 110 ps) put one edge 55 ps off.
 10. The read centre missed the 1e-12 eye by 1 to 3 codes (typical ff 26.7 ps
     against 17.2, insertion 6 and 7 39.0 and 19.5 ps against 18.7). Causes:
     (a) 4 words a point put the edges near a PRBS7 error rate of 1e-3, where
@@ -611,21 +615,27 @@ Failures met while building `condax_ctrl` on its behavioural stand-in
     ran on in the burst locked on a word sampled before the DAC settled, read a
     passing Vref as failing and left one slicer 4 codes off (44 against 40);
     (d) SCALE had whole-code resolution, so a region joined across one UI (2 S
-    codes) was off by up to 2 codes. Fixes: fine edges on 120 words (an error
-    rate near 1e-5) over two grid steps outside the coarse edge to one inside;
+    codes) was off by up to 2 codes. Fixes: wide fine edges on 32 words over two
+    grid steps outside the coarse edge to one inside, then narrow ones (4
+    codes either side) at the trained Vref on 120 words, an error rate near
+    1e-5 (on the first Vref ss landed a code low);
     Vref points re-framed and checked against the eye's lock; SCALE from a
     third crossing one UI from the first where it lies in range (half-code
-    resolution, 41.5 at tt). Model, seed 1: centring 5.5, 4.0 and 4.1 ps at tt,
-    ss and ff.
+    resolution, 41.5 at tt). Model, `make logic-bench` (seed 1, characterised
+    tables): centring 4.5, 1.8 and 10.1 ps at tt, ss and ff, 4.1 ps on the
+    short channel, every insertion case met.
 11. Left open: at ff the duty code saturates at 15 with 44.9 ps of duty
     distortion at slew 0 (tx_drv's duty range; slew 1 would leave 22 ps but
     misses the 4.5 V/ns target by 0.5 V/ns). And the read centre is the middle
     of the PRBS7 pass region, which sits up to a code from the 1e-12 eye's
-    centre on an asymmetric channel: with other seeds (other slicer offsets)
-    ss lands 22 ps off against 21.2 allowed.
+    centre on an asymmetric channel. Over seeds 1 to 8 of the model (other
+    slicer offsets, 21 cases each, run outside the bench) one centring miss
+    was left (ss, seed 4); seed 8 at ss also ends with a pull-down time-out on
+    two bits, as it did before these changes (step 3, not looked into here).
 
-Training on the model went from 39.5 to 69.6 us at tt (limit 100 us): the Vref
-waits, the slew refit, the second duty pair and the 120-word fine edges. The
+Training on the model went from 39.5 to 68.7 us at tt (68.9 at ss, 67.4 at ff;
+limit 100 us): the Vref
+waits, the slew refit, the second duty pair and the two passes of fine edges. The
 step budgets became 800 cycles for the delay scale, 4,000 for duty and slew
 and 3,500 for the read, so that every budget run out still ends within 98 us.
 

@@ -73,9 +73,9 @@ of impedance matching, sweep-and-pick training).
    drivers are not measured through the loopback (it sees only where DQS_t
    equals DQS_c: neither slew nor a common duty error is observable there);
    they take the DQ driver's codes (step 3). The slew is fitted in two
-   passes: a line through slew codes 4 and 12, then a line through the first
-   fit and the trial code on the target's other side (the edge rate is
-   concave in the code). The last duty pair is measured at the trained slew.
+   passes: a line through slew codes 4 and 12, then, with every bit at bit
+   0's first fit, a line through that point and the trial code on the
+   target's side (the edge rate is concave in the code). The last duty pair is measured at the trained slew.
 7. **Read.** The DRAM drives PRBS7 with an edge-aligned DQS after a static
    preamble; two-pass search (coarse grid, then fine) of each phase's Vref
    code and the shared DQS delay to the centre of the passing region; a region
@@ -84,7 +84,8 @@ of impedance matching, sweep-and-pick training).
    burst restarts from 0x7F at every point, so each bit's first word tells
    which eye a code lies in: a failing region narrower than the coarse grid
    still cuts the passing run, and a point in the next eye fails. The fine
-   edges are judged over 120 words a point.
+   edges are found twice: on 32 words, then at the trained Vref on 120 words
+   a point.
 
 **Vref settling.** Every Vref search waits for the DAC: the logic holds a
 measurement point after a change of J codes until J e^(-t/tau) is below

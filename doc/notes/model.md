@@ -101,3 +101,7 @@ centring missed at tt and ff).
 - A Vref change is taken as seen within 4 cycles; the DAC's budget gives
   100 ns to 0.5 LSB for a full-scale step, so a jump of more than about 3
   codes is not settled after 40 ns in the model.
+- Later, on the characterised tables: the logic now holds each point until
+  its Vref change has settled (rtl/README.md), and the findings above on the
+  read centring and step 6 led to the changes listed in doc/design-notes.md
+  (the logic, items 6 to 11).
