@@ -612,8 +612,9 @@ Failures met while building `condax_ctrl` on its behavioural stand-in
     (a) 4 words a point put the edges near a PRBS7 error rate of 1e-3, where
     the tails differ most from side to side; (b) the fine search assumed the
     coarse edge passed and its failing neighbour failed; (c) a Vref point that
-    ran on in the burst locked on a word sampled before the DAC settled, read a
-    passing Vref as failing and left one slicer 4 codes off (44 against 40);
+    ran on in the burst locked on its own first word, and one bit error there
+    (a lock one PRBS7 step off) failed a Vref that passes: one slicer ended 4
+    codes off (44 against 40), its eye then 2 codes off in time;
     (d) SCALE had whole-code resolution, so a region joined across one UI (2 S
     codes) was off by up to 2 codes. Fixes: wide fine edges on 32 words over two
     grid steps outside the coarse edge to one inside, then narrow ones (4

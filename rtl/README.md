@@ -143,7 +143,7 @@ keeps when it times out.
 | `zq_hi` | settles within 8 cycles of an `odt_code` change. 8 decisions are voted |
 | pull-down | the pad settles within 24 cycles of a `pd_code` change (16 round trips of the 7.3 ns long channel) |
 | Vref | the DAC settles as one exponential, 100 ns to 0.5 LSB for a full-scale step (the DAC's budget) |
-| `rq` words | a sample is in a word at most 3 words after it is taken. The words of the first rclk edges after `rd_rst_b` rises are the first burst bits |
+| `rq` words | the words sampled before a point's wait ends have left the FIFO 3 words later. The words of the first rclk edges after `rd_rst_b` rises are the first burst bits |
 | read burst | after `dram_cmd` becomes 2 the DRAM's static preamble (DQS_t low, DQS_c high) reaches our pads within 2 cycles and holds until at least 4 cycles after it. The DRAM then starts PRBS7 from the state 0x7F on each DQ (first bits 0, 0, 0, 0, 0, 0, 1, as `meas/prbs.py`) with its first strobe edge. The logic raises `dqs_en` 2 cycles and `rd_rst_b` 3 cycles after `dram_cmd` becomes 2 |
 | `dram_cmd` 2 to 1 | the DRAM stops its burst. The logic shuts `dqs_en` 2 cycles later |
 | our strobe | `dqs_ph` 11 for 2 cycles before `dqs_en` falls, and `dqs_en`, then `rd_rst_b`, rise before `dqs_ph` leaves 11 |
