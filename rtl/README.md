@@ -178,7 +178,7 @@ around a behavioural stand-in for the slice). Combinational blocks are written
 | Verilator 5.046 `--cc -Wall --build` (the model's route) | builds, 0 warnings |
 | `make rtl-reset`: Icarus reset test, 377 output bits, random inputs and register writes (seed 20261220) through 12 cycles of reset and 4,000 after | `unknown_outputs = 0` |
 | `make rtl-check`: six cases around `tests/phy_stub.sv` | see the table below |
-| Yosys 0.69 `synth -flatten` (generic cells, a check that it synthesises, not the flow), on commit f1877cb | 52,818 cells, 4,865 flops. Warnings only for arrays kept as registers |
+| Yosys 0.69 `synth -flatten` (generic cells, a check that it synthesises, not the flow), on commit 2f7538f | 68,015 cells, 5,401 flops, no latch, `check` finds 0 problems. Warnings only for arrays kept as registers (52,818 cells and 4,865 flops on commit f1877cb) |
 | Yosys with `abc` on sky130_fd_sc_hd ss_100C_1v60, then OpenSTA at 100 MHz, no buffering and no wires (not the flow), on commit bdd91b2 | 366,380 um2 of cells. Worst setup path 54 ns, five cells of which two drive 142 and 323 loads unbuffered: fanout, which the flow's repair buffers, not logic depth. Slack is the flow's figure and is not claimed here |
 
 `tests/phy_stub.sv` is a behavioural stand-in written for these cases: ideal
