@@ -619,8 +619,8 @@ Failures met while building `condax_ctrl` on its behavioural stand-in
     codes) was off by up to 2 codes. Fixes: wide fine edges on 32 words over two
     grid steps outside the coarse edge to one inside, then narrow ones (4
     codes either side) at the trained Vref on 120 words, an error rate near
-    1e-5 (on the first Vref ss landed a code low);
-    Vref points re-framed and checked against the eye's lock; SCALE from a
+    1e-5 (on the first Vref ss landed a code low); Vref points re-framed
+    and checked against the eye's lock; SCALE from a
     third crossing one UI from the first where it lies in range (half-code
     resolution, 41.5 at tt). Model, `make logic-bench` (seed 1, characterised
     tables): centring 4.5, 1.8 and 10.1 ps at tt, ss and ff, 4.1 ps on the
@@ -634,11 +634,11 @@ Failures met while building `condax_ctrl` on its behavioural stand-in
     was left (ss, seed 4); seed 8 at ss also ends with a pull-down time-out on
     two bits, as it did before these changes (step 3, not looked into here).
 
-Training on the model went from 39.5 to 68.7 us at tt (68.9 at ss, 67.4 at ff;
-limit 100 us): the Vref
-waits, the slew refit, the second duty pair and the two passes of fine edges. The
-step budgets became 800 cycles for the delay scale, 4,000 for duty and slew
-and 3,500 for the read, so that every budget run out still ends within 98 us.
+Training on the model went from 39.5 to 68.7 us at tt (68.9 at ss, 67.4 at
+ff; limit 100 us): the Vref waits, the slew refit, the second duty pair and
+the two passes of fine edges. The step budgets became 800 cycles for the
+delay scale, 4,000 for duty and slew and 3,500 for the read, so that a
+training whose every step runs out of budget still ends within about 98 us.
 
 ## The link model (model/)
 
