@@ -113,6 +113,47 @@ notes file (`doc/notes/`), which also holds its figures and what was run.
     now use trap without bypass. The calibration keeps gear with bypass: a DC
     decision, the same codes and pad levels on both at tt, and 35 CPU-s against
     121 to 130 on trap.
+14. The whole CI took about 14,600 CPU-s against 12,000 (review L5), most of it
+    the lane's PRBS7 runs. Runs: the tt and ff lanes' own decks
+    (`signoff sim signoff/condax.toml lane --corner tt`, and `--corner ff`, on an
+    8-core machine with other runs beside it), run again with the options
+    changed and judged by the lane's own judges; CPU-s of ngspice alone.
+
+    | run, corner | trap, 20 ps (the lane's) | bypass | 40 ps largest step | both |
+    |---|---|---|---|---|
+    | short write, tt: CPU-s | 415 | 336 | 363 | 271 |
+    | short write, tt: setup / hold | 252.8 / 275.7 ps | 253.1 / 276.1 | 253.0 / 275.4 | 254.0 / 275.6 |
+    | long write, tt: CPU-s | 585 | 499 | 611 | 505 |
+    | long write, tt: setup / hold | 113.0 / 198.1 ps | 113.3 / 200.4 | 114.8 / 197.9 | 115.2 / 198.3 |
+    | long read, tt: CPU-s | 746 | | | 574 |
+    | long read, tt: eye | 0.6244 UI, 302.3 mV | | | 0.6242 UI, 301.4 mV |
+    | short write, ff: CPU-s | 414 | 323 | | 352 |
+    | short read, ff: CPU-s | 844 | 647 | | 727 |
+    | short read, ff: eye, Vref | 0.9728 UI, 1.4133 V | 0.9636 UI, 1.4248 V | | 1.4252 V |
+
+    (1) Bypass saves 15 to 23%, but at ff it let the operating point pass its
+    convergence test with the DAC's output 11.5 mV high (1.4248 V against
+    1.4133 V, and 1.4127 V from the DAC's ratio), and it stays there: the DAC
+    is static. The ff characterisation with bypass read every delay code up to
+    96 as -309 ps (the even slicer's clock sat at 0.48 V at the operating point
+    and rose before any strobe edge). Not kept. (2) A 40 ps largest step saves
+    12% on the tt short write but costs more on the long write (611 against
+    585 CPU-s, trap rejects more points), and with bypass at ff it cost 9 and
+    12% more than bypass alone. Not kept. (3) Bypass after a
+    bypass-free operating point (`stop when time > 1e-9`, `option bypass=1`,
+    `resume`): the resumed transient keeps the options it started with (424
+    CPU-s against 414 on the ff short write). Not kept. (4) The ff DC table
+    (ZQ leg, pull-down and DAC swept over 64 codes) takes 149 CPU-s against 23
+    at tt: every point falls into gmin stepping, and the DAC alone does so too.
+    itl1 and itl2 of 400 to 3,000, gmin 1e-10 and 1e-9, source stepping first
+    and rshunt 1e10 or 1e12 did not stop it; rshunt 1e8 did, but moved Vref by
+    17 mV. Not kept. (5) Reading a circuit costs about 21 ms a MOS for 1,109 MOS
+    and 11 ms a MOS for 600 (the kit's continuous models put a model card in
+    every instance; `perf` shows 40% of the read in string compares), so the
+    lane's four runs spend about 120 CPU-s a corner reading. (6) Kept: the
+    characterisation's delay table in one run (codes 0 and 127, then the others
+    with stops from those two, measured in the same run by `meas`): the same
+    delays to 0.001 ps in 119 CPU-s against 200 at tt.
 
 ## tx_ser (from doc/notes/tx_ser.md)
 
