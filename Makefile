@@ -15,6 +15,8 @@
 #   make model    the C++ link model around the Verilated logic (build/model/condax_model)
 #   make model-test  the model's unit tests (no logic needed)
 #   make logic-bench the logic's self-checking bench around the model (signoff bench logic)
+#   make slew-check  tx_drv's edge bench at tt: each slew code faster than the one below
+#                 (the fault slew_finger_polarity's own test)
 #   make model-tables  the model's tables at tt, ss and ff (model/tables/CORNER), from
 #                 the blocks bench through signoff sim (about 10 CPU-minutes a corner)
 PYTHON ?= python3
@@ -23,7 +25,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BLOCK_BENCHES := $(wildcard benches/*_tb.sp)
 
-.PHONY: lane test unit signoff blocks delay tables channel plots clean rtl-lint rtl-reset rtl-check model model-test logic-bench FORCE model-tables crossed
+.PHONY: lane test unit signoff blocks delay tables channel plots clean rtl-lint rtl-reset rtl-check model model-test logic-bench FORCE model-tables crossed slew-check
 RTL := rtl/condax_ctrl.sv rtl/condax_meas.sv rtl/condax_rfifo.sv
 RTL_INC := rtl/condax_prbs.svh rtl/condax_levels.svh
 
@@ -90,6 +92,9 @@ rtl-check: $(RTL) $(RTL_INC) rtl/tests/check_tb.sv rtl/tests/phy_stub.sv
 rtl/condax_levels.svh: rtl/gen_levels.py
 	$(PYTHON) rtl/gen_levels.py > $@
 # The blocks bench copies its run's tables to CONDAX_TABLES_OUT
+slew-check:
+	$(PYTHON) benches/slew_check.py --corner tt
+
 model-tables:
 	@set -e; for c in tt ss ff; do echo "== blocks at $$c: model/tables/$$c"; \
 	  rm -rf model/tables/$$c; \
