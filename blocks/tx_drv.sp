@@ -3,9 +3,9 @@
 + slew0 slew1 slew2 slew3 duty0 duty1 duty2 duty3 pd pu_b2 pu_b4 vdd vddq vss
 
 * define the helper cells
-.subckt tx_drv_inv a y vp vn wn=0.42 wp=0.84 l=0.15
+.subckt tx_drv_inv a y vp vn wn=0.42 wp=0.84 l=0.15 lnf=0.15
 XMP y a vp vp sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ width set per instance
-XMN y a vn vn sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ width set per instance
+XMN y a vn vn sky130_fd_pr__nfet_01v8 w={wn} l={lnf} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ width set per instance; its own channel length lnf
 .ends tx_drv_inv
 
 
@@ -78,8 +78,8 @@ XIDQ2 dqb dqt vdd vss tx_drv_inv wn=0.84 wp=1.68 $ drives the delay and the pull
 * delay the request on both edges
 * Without it the request waits about 160 ps on the interlock, which would then
 * set the pad's fall instead of the duty code.
-XW1 dqb w1 vdd vss tx_drv_inv wn=0.42 wp=1.26 l=0.35 $ moderate channel length: about 100 ps a stage and still tracks the gates
-XW2 w1 nd vdd vss tx_drv_inv wn=0.42 wp=1.26 l=0.35 $ common delay, nd = not dq_i
+XW1 dqb w1 vdd vss tx_drv_inv wn=0.42 wp=1.26 l=0.35 lnf=0.35 $ moderate channel length: about 100 ps a stage and still tracks the gates
+XW2 w1 nd vdd vss tx_drv_inv wn=0.42 wp=1.26 l=0.35 lnf=0.35 $ common delay, nd = not dq_i
 * gate the request behind the four-leg group's turn-off
 XR nd oe pu_b4 odt_en r vdd vss tx_drv_oai211 wn=2.5 wp=1.68 $ r low = pull-down requested and allowed; odt_en bypasses the interlock (calibration state)
 * delay the request's rise by the duty code
@@ -87,25 +87,26 @@ XD0 duty0 d0b vdd vss tx_drv_inv wn=0.42 wp=0.84 $ static code, min size
 XD1 duty1 d1b vdd vss tx_drv_inv wn=0.42 wp=0.84 $ static code, min size
 XD2 duty2 d2b vdd vss tx_drv_inv wn=0.84 wp=0.84 $ carries the weight-4 load's channel charge on every edge
 XD3 duty3 d3b vdd vss tx_drv_inv wn=1.68 wp=1.68 $ carries the weight-8 load's channel charge: at min size its 5 kohm hid half the load
-XDA r dn vdd vss tx_drv_inv wn=0.42 wp=0.84 $ weak stage, about 6 ps a fF: one unit load is one duty step
+XDA r dn vdd vss tx_drv_inv wn=0.42 wp=0.84 lnf=1.2 $ weak stage, about 6 ps a fF: one unit load is one duty step; nfet as long as XEA's, so that rd rises after rc
 XC0 d0b dn d0b vss sky130_fd_pr__nfet_01v8 w=0.73 l=0.4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04 $ unit MOS load: 6.4 ps at tt (tx_drv_duty_tb)
 XC1 d1b dn d1b vss sky130_fd_pr__nfet_01v8 w=1.47 l=0.4 ad=0.4263 as=0.4263 pd=3.52 ps=3.52 $ weight 2
 XC2 d2b dn d2b vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.4 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ weight 4 (tx_drv_duty_tb)
 XC3 d3b dn d3b vss sky130_fd_pr__nfet_01v8 w=5.72 l=0.4 ad=1.6588 as=1.6588 pd=12.02 ps=12.02 $ weight 8, set with its stronger driver (tx_drv_duty_tb)
 XDB dn rd vdd vss tx_drv_inv wn=0.42 wp=0.84 $ restores the edge
-XPA r rd pa vdd vss tx_drv_nor2 wn=0.84 wp=1.68 $ pa rises when both are low (late by the duty delay) and falls with r
-* delay the request's fall by a copy of the cell with a fixed load
-XEA pa en vdd vss tx_drv_inv wn=0.42 wp=0.84 $ copy of XDA, so that both delays track over corners
-XCE vss en vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.4 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ load always on, about 6 units: duty code 8 then sits near zero distortion (tx_drv_duty_tb)
-XEB en pad2 vdd vss tx_drv_inv wn=0.42 wp=0.84 $ copy of XDB
-XPB pa pad2 pb vdd vss tx_drv_nor2 wn=2 wp=6 $ pb falls with pa and rises when both are low; drives the fingers' data gates, about 60 fF
+* delay the request by a copy of the cell without the code loads
+* Both copies delay both edges of the request, so no pulse is first cut by a
+* whole cell delay and then restored: at ss that cut swallowed a lone low bit.
+XEA r en vdd vss tx_drv_inv wn=0.42 wp=0.84 lnf=1.2 $ copy of XDA; its nfet of L 1.2 delays the pad's rise, so that code 0 sits below zero distortion at every corner (tx_drv_duty_tb)
+XEB en rc vdd vss tx_drv_inv wn=0.42 wp=0.84 $ copy of XDB
+XPA rd rc pa vdd vss tx_drv_nor2 wn=0.84 wp=1.68 $ pa rises with the later copy (rd, by the duty code) and falls with the earlier (rc)
+XPB pa pb vdd vss tx_drv_inv wn=2 wp=3 $ drives the fingers' data gates, about 60 fF
 
 * drive pdg from a base and four binary fingers
 XS0 slew0 s0b vdd vss tx_drv_inv wn=0.42 wp=0.84 $ static code, min size
 XS1 slew1 s1b vdd vss tx_drv_inv wn=0.42 wp=0.84 $ static code, min size
 XS2 slew2 s2b vdd vss tx_drv_inv wn=0.42 wp=0.84 $ static code, min size
 XS3 slew3 s3b vdd vss tx_drv_inv wn=0.84 wp=1.68 $ drives eight fingers' enables
-XFB pb pdg vdd vss tx_drv_inv wn=1.93 wp=6.72 $ base, the slowest edge (slew code 0): nfet worth 4.6 finger units so that ff can reach 5.5 V/ns on the rise, pfet worth 8 for smaller steps on the fall
+XFB pb pdg vdd vss tx_drv_inv wn=2.1 wp=6.72 $ base, the slowest edge (slew code 0): nfet worth 5 finger units, ff's rise at code 0 below 5.5 V/ns and the pad's rise not late there; pfet worth 8 for smaller steps on the fall
 XF0 pb pdg slew0 s0b vdd vss tx_drv_fing k=1 $ slew0: one unit
 XF1 pb pdg slew1 s1b vdd vss tx_drv_fing k=2 $ slew1: two units
 XF2 pb pdg slew2 s2b vdd vss tx_drv_fing k=4 $ slew2: four units
