@@ -52,8 +52,8 @@ XMND y d vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
 
 * slew finger of weight k: inverting, enabled on both edges by stacked devices
 .subckt tx_drv_fing in out en enb vdd vss k=1
-XMPE n1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={k} $ enable pfet, as wide as the data pfet
-XMPD out in n1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={k} $ data pfet: pdg's rise, the pad's fall; twice the nfet
+XMPE n1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=2.07 l=0.15 ad=0.6003 as=0.6003 pd=4.72 ps=4.72 m={k} $ enable pfet, as wide as the data pfet
+XMPD out in n1 vdd sky130_fd_pr__pfet_01v8 w=2.07 l=0.15 ad=0.6003 as=0.6003 pd=4.72 ps=4.72 m={k} $ data pfet: pdg's rise, the pad's fall; 2.5 times the nfet, as the base's ratio, so that the slew code moves the duty little
 XMND out in n2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={k} $ data nfet: pdg's fall, the pad's rise; weak, so that pdg's edge sets the pad's
 XMNE n2 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={k} $ enable nfet
 .ends tx_drv_fing
@@ -87,26 +87,26 @@ XD0 duty0 d0b vdd vss tx_drv_inv wn=0.42 wp=0.84 $ static code, min size
 XD1 duty1 d1b vdd vss tx_drv_inv wn=0.42 wp=0.84 $ static code, min size
 XD2 duty2 d2b vdd vss tx_drv_inv wn=0.84 wp=0.84 $ carries the weight-4 load's channel charge on every edge
 XD3 duty3 d3b vdd vss tx_drv_inv wn=1.68 wp=1.68 $ carries the weight-8 load's channel charge: at min size its 5 kohm hid half the load
-XDA r dn vdd vss tx_drv_inv wn=0.42 wp=0.84 lnf=1.2 $ weak stage, about 6 ps a fF: one unit load is one duty step; nfet as long as XEA's, so that rd rises after rc
+XDA r dn vdd vss tx_drv_inv wn=0.42 wp=0.84 $ weak stage, about 6 ps a fF: one unit load is one duty step
 XC0 d0b dn d0b vss sky130_fd_pr__nfet_01v8 w=0.73 l=0.4 ad=0.2117 as=0.2117 pd=2.04 ps=2.04 $ unit MOS load: 6.4 ps at tt (tx_drv_duty_tb)
 XC1 d1b dn d1b vss sky130_fd_pr__nfet_01v8 w=1.47 l=0.4 ad=0.4263 as=0.4263 pd=3.52 ps=3.52 $ weight 2
 XC2 d2b dn d2b vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.4 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ weight 4 (tx_drv_duty_tb)
 XC3 d3b dn d3b vss sky130_fd_pr__nfet_01v8 w=5.72 l=0.4 ad=1.6588 as=1.6588 pd=12.02 ps=12.02 $ weight 8, set with its stronger driver (tx_drv_duty_tb)
-XDB dn rd vdd vss tx_drv_inv wn=0.42 wp=0.84 $ restores the edge
+XDB dn rd vdd vss tx_drv_inv wn=0.42 wp=0.84 l=0.65 $ restores the edge; pfet as long as XEB's, so that rd rises after rc
 * delay the request by a copy of the cell without the code loads
 * Both copies delay both edges of the request, so no pulse is first cut by a
 * whole cell delay and then restored: at ss that cut swallowed a lone low bit.
-XEA r en vdd vss tx_drv_inv wn=0.42 wp=0.84 lnf=1.2 $ copy of XDA; its nfet of L 1.2 delays the pad's rise, so that code 0 sits below zero distortion at every corner (tx_drv_duty_tb)
-XEB en rc vdd vss tx_drv_inv wn=0.42 wp=0.84 $ copy of XDB
+XEA r en vdd vss tx_drv_inv wn=0.42 wp=0.84 $ copy of XDA, so that both delays track over corners
+XEB en rc vdd vss tx_drv_inv wn=0.42 wp=0.84 l=0.65 $ copy of XDB; its pfet of L 0.65 delays the pad's rise, so that the zero falls mid-code at every corner (tx_drv_duty_tb)
 XPA rd rc pa vdd vss tx_drv_nor2 wn=0.84 wp=1.68 $ pa rises with the later copy (rd, by the duty code) and falls with the earlier (rc)
-XPB pa pb vdd vss tx_drv_inv wn=2 wp=3 $ drives the fingers' data gates, about 60 fF
+XPB pa pb vdd vss tx_drv_inv wn=2.3 wp=3.5 $ drives the fingers' data gates, about 70 fF
 
 * drive pdg from a base and four binary fingers
 XS0 slew0 s0b vdd vss tx_drv_inv wn=0.42 wp=0.84 $ static code, min size
 XS1 slew1 s1b vdd vss tx_drv_inv wn=0.42 wp=0.84 $ static code, min size
 XS2 slew2 s2b vdd vss tx_drv_inv wn=0.42 wp=0.84 $ static code, min size
 XS3 slew3 s3b vdd vss tx_drv_inv wn=0.84 wp=1.68 $ drives eight fingers' enables
-XFB pb pdg vdd vss tx_drv_inv wn=2.1 wp=6.72 $ base, the slowest edge (slew code 0): nfet worth 5 finger units, ff's rise at code 0 below 5.5 V/ns and the pad's rise not late there; pfet worth 8 for smaller steps on the fall
+XFB pb pdg vdd vss tx_drv_inv wn=2.1 wp=5.17 $ base, the slowest edge (slew code 0): nfet worth 5 finger units, ff's rise at code 0 below 5.5 V/ns; pfet 2.5 times the nfet as in the fingers, ff's fall at code 0 about 4 V/ns
 XF0 pb pdg slew0 s0b vdd vss tx_drv_fing k=1 $ slew0: one unit
 XF1 pb pdg slew1 s1b vdd vss tx_drv_fing k=2 $ slew1: two units
 XF2 pb pdg slew2 s2b vdd vss tx_drv_fing k=4 $ slew2: four units
