@@ -102,7 +102,8 @@ foreach c $codes
     alterparam dutyc = $c
   end
   reset
-  tran 8p 7.05n 0 8p
+* run past 7 ns: at ss with slew code 0 the last fall ends after it
+  tran 8p 7.6n 0 8p
   let vh0 = 0.5*v(vdd)[0]
   meas tran tdqf1 when v(dq_i)=$&vh0 fall=1
   meas tran tdqr1 when v(dq_i)=$&vh0 rise=1

@@ -141,10 +141,10 @@ named in each block's notes file in `doc/notes/`, made on 2026-12-20.
 | tx_ser | DQS at dq_o mid-bit, error (tx_ser_tb) | 0.20 ps | 0.19 ps | 0.18 ps | 15 ps |
 | tx_ser | dqs_o and dqs_ob crossing skew (tx_ser_tb) | 1.71 ps | 0.67 ps | 1.02 ps | 5 ps |
 | tx_ser | power (tx_ser_tb) | 0.76 mW | 0.71 mW | 0.81 mW | 4 mW |
-| tx_drv | MOS | 132 | | | |
+| tx_drv | MOS | 129 | | | |
 | tx_drv | pull-down, 40 ohm code, largest step over 64 codes, calibration state (tx_drv_tb) | 30, 1.35 % | 57, 1.69 % | 8, 1.09 % | 2 % |
 | tx_drv | slew codes with both edges in 3.5 to 5.5 V/ns, largest step (tx_drv_edge_tb) | 2 to 7, 18.6 % | 13 to 15, 15.6 % | 0, 23.7 % | a code in band, steps 10 % (missed) |
-| tx_drv | duty largest step, range about neutral (tx_drv_duty_tb) | 7.9 ps, -57 to +45 ps | 11.8 ps, -80 to +63 ps | 5.9 ps, -43 to +35 ps | 10 ps, plus or minus 40 ps (missed at ss and ff) |
+| tx_drv | duty largest step, range about code 8 (tx_drv_duty_tb) | 7.9 ps, -58 to +45 ps | 11.6 ps, -80 to +62 ps | 6.1 ps, -44 to +34 ps | 10 ps, plus or minus 40 ps (missed at ss and ff) |
 | odt_leg | 240 ohm code, largest step, linearity (odt_leg_tb) | 32, 1.45 %, 3.9 % | 55, 1.72 %, 4.3 % | 13, 1.22 %, 3.4 % | 2 %, 5 % |
 | pad_esd | capacitance (pad_esd_tb) | 201 fF | 229 to 231 fF | 174 fF | 200 fF within 10 % (missed at ss and ff) |
 | the pin | every leg and the driver off, read state (pin_cap_tb) | 0.776, 0.579 pF | 0.882, 0.676 pF | 0.681, 0.491 pF | 1.0 pF off (aim 0.6) |

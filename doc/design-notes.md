@@ -278,6 +278,52 @@ notes file (`doc/notes/`), which also holds its figures and what was run.
    (codes 0, 8 and 15). (3) Units 0.73 um: largest step 7.9 ps at tt, 11.8 at ss,
    5.9 at ff, range +45/-57 ps at tt and +35/-43 ps at ff (`doc/notes/tx_drv.md`). What would meet both: a load whose delay tracks the corner less,
    such as a poly resistor in series with the duty cell's weak stage.
+20. PRBS7 writes at ss made 8 errors on the short channel and 12 on the long (CI's
+   lane). A rerun of both write decks at CI's codes (schematic, run `txdrv/base_ss`)
+   gave the same counts and margins; every error was a lone 0 after two or more 1s.
+   Cause: the duty cell cut the request pulse by its whole delay before the fixed
+   copy stretched it back. At ss with duty code 11 the request fell 620 ps before
+   `pb`, while a low bit's request lasts one UI less the wait on the four-leg
+   group's turn-off (about 650 ps after a run of ones). What was left at `pa` was
+   too short to pass the copy: `pdg` peaked at 0.96 V and the pad fell to 1.50 V
+   instead of 0.82 V. Fix: the duty cell and the copy both take the request and
+   delay both of its edges, and a NOR of the two takes the later start and the
+   earlier end, so a pulse is shortened only by the code's part. The short write at
+   ss with duty code 15, the largest cut, then made 0 errors (run `txdrv/v1_ss`), and
+   with failures 21 and 22 fixed the lane at ss ran error-free (run `txdrv/lane_ss2`).
+21. Pad distortion at ff of 42.1 ps with the duty code at its top (CI). Cause: the
+   slew code moved the pad's duty, and ff trains slew code 0. At a low code the base
+   alone drives `pdg`, and its pfet (8 units) was strong against its nfet (4.6)
+   next to a finger's ratio, so `pdg` crossed the bank's middle band (about 1.0 V
+   at ff) sooner on its rise than on its fall and the pad's rise came late. At ff
+   with duty 8 the rise came 178 ps later at slew 0 than at slew 8 and the fall
+   74 ps later: 101 ps less distortion (`tx_drv_edge_tb`, run `txdrv/edge0`), so ff
+   needed about 100 ps more of the duty range than ss (slew 15) and tt (slew 4).
+   Tried and not kept: a poly resistor under a base nfet twice as wide, to make the
+   fall of `pdg` exponential (107 ps, run `txdrv/vc`); finger pfets 1.6 times as wide
+   with the old base (75 ps, run `txdrv/vf`). Fix: the base's nfet worth 5 units and
+   its pfet cut to 5.17 um, the fingers' pfets widened to 2.07 um, so that base and
+   fingers share one ratio (2.5 to 1); the loss from slew 8 to slew 0 at ff is then
+   39 ps (run `txdrv/v3`). The blocks bench at ff then trained slew 0 and duty 8
+   and measured 11.5 ps on the worst pin (run `txdrv/blocks_ff2`, schematic).
+22. The duty code's zero moved with the corner: with the copy side by side and
+   unloaded (failure 20), code 0 already gave +69 to +79 ps at slew 8 at every
+   corner (run `txdrv/v1`). A copy whose nfet was 1.2 um long delayed the pad's rise
+   and centred the code (run `txdrv/v2`), but the duty cell's nfet had to be as long
+   (so that `rd` rises after `rc`), and its loaded node `dn` then could not fall
+   within a lone 1 at ss: `rd` stayed low, a lone 1 lost the code's stretch and came
+   out 278 ps short at the pad, and the long write at ss made 3 errors on lone 1s
+   (lane at ss, run `txdrv/lane_ss1`; duty code 7 in place of the trained 5 gave the
+   same levels, run `txdrv/e1_ss`). A narrow slow pfet in the request's gate, in
+   place of the long nfet, put the zero at slew 8 at code 12 at ss and below 0 at ff
+   (run `txdrv/vA`). And
+   at ff the logic's duty step timed out: at its first readings (slew 8, duty 4
+   and 12) the pad showed +37 and +79 ps, beyond what its edge samples can take, so
+   slew and duty stayed at 8 (9.0 V/ns, 67 ps; run `txdrv/blocks_ff1`). Fix: the
+   delay sits in the restoring inverters' pfets (L 0.65 um in both cells, so `rd`
+   still rises after `rc`), which moves ss and ff by about the same number of codes
+   (4 codes for 0.1 um), and the loaded node stays fast on both edges. The long write at ss at duty
+   11 then made 0 errors with 29 mV left on the worst one (run `txdrv/e2_ss`).
 
 ## odt_leg and pad_esd (from doc/notes/odt_leg.md)
 

@@ -15,13 +15,13 @@ No mismatch run was made.
 |---|---|---|
 | input buffers | dq_i to dqb and dqt | 4 |
 | request | two inverters of L 0.35 (common delay), then an OAI gate: request = not dq_i and oe and (four-leg group off or odt_en) | 12 |
-| duty cell | weak inverter with four binary switched MOS loads (duty code), and a NOR that joins it to the request | 20 |
-| fixed copy | the same cell with a fixed load, and a NOR that joins it | 9 |
+| duty cell | weak inverter with four binary switched MOS loads (duty code), and a NOR that joins it to the fixed copy | 20 |
+| fixed copy | the same cell without loads, side by side with the duty cell, and the inverter that drives the fingers | 6 |
 | slew | a base inverter and four binary fingers with stacked enables drive the pull-down gate `pdg` | 26 |
 | code gates | for each code bit, a pass gate from `pdg` to the branch gate and a keeper to vss, scaled to the branch | 30 |
 | pull-down bank | the six 240 ohm legs as one 40 ohm bank: a base and six binary branches | 7 |
 | pull-up enables | `pdg` sensed low, the request path sensed empty, an AOI gate for the four-leg group, an inverter and a NOR2 for the two-leg group | 24 |
-| total | | 132 |
+| total | | 129 |
 
 ### Pull-down bank
 
@@ -41,24 +41,45 @@ series switch would double the nfet's share of R and with it the corner spread.
 ### Slew
 
 The pull-down gate `pdg` is driven by a base inverter and four fingers of 1, 2,
-4 and 8 units (each unit a stacked pair: data and enable pfets of 1.68 um,
-nfets of 0.84 um). The base's nfet is worth 4.6 units and its pfet 8: the rise
-(the nfet side releasing the pad) spreads more over the corners and needs the
-wider span. A higher code is faster on both edges.
+4 and 8 units (each unit a stacked pair: data and enable pfets of 2.07 um,
+nfets of 0.84 um). The base's nfet is worth 5 units (2.1 um) and its pfet
+5.17 um, the same 2.5 to 1 as a finger's: the rise (the nfet side releasing
+the pad) spreads more over the corners and needs the wider span. A higher
+code is faster on both edges.
+
+The slew code also moves the pad's duty, since `pdg` must cross the same
+middle band on both edges at a speed set by the code. With the base's pfet
+worth 8 units against its nfet's 5 (1.68 um finger pfets), the pad's rise came
+late at the low codes, where the base alone drives: at ff with duty 8 the
+distortion at slew code 0 was 101 ps below that at code 8 (run `txdrv/edge0`),
+and ff trains slew code 0. With the base and the fingers at one ratio it is
+39 ps at ff (run `txdrv/v3`); at ss the trend turns over, +36 ps at
+code 0, -21 at code 8 and -33 at code 15, where ss trains.
 
 ### Duty
 
-The request's rise (the pad's fall) goes through a weak inverter loaded by four
-binary MOS capacitors switched by the duty code (0.73, 1.47, 2.9 and 5.72 um
-by 0.4 um; the two large loads' code inverters are wider, since every edge
-draws the loads' channel charge through them);
-the request's fall (the pad's rise) goes through a copy of the same cell with
-a fixed load of about six units. A NOR of the request and its delayed copy
-rises late and falls at once; a second NOR of that signal and the fixed copy's
-output falls at once and rises late. So the duty code moves only the pad's
-fall, the fixed copy only the pad's rise, and the two cells track over the
-corners. Only the pull-down gate is skewed (review R3). A higher code lengthens
-the pad's high time.
+The request `r` goes to two cells side by side. The duty cell is a weak
+inverter loaded by four binary MOS capacitors switched by the duty code (0.73,
+1.47, 2.9 and 5.72 um by 0.4 um; the two large loads' code inverters are wider,
+since every edge draws the loads' channel charge through them) and a restoring
+inverter: `rd` is the request delayed on both edges, by more for a higher code.
+The fixed copy is the same pair without the loads: `rc`. A NOR of `rd` and `rc`
+rises with the later of the two (the duty cell's, on the request's start) and
+falls with the earlier (the copy's, on its end), so the duty code moves only
+the pad's fall and the copy only the pad's rise, and the two cells track over
+the corners. Both cells pass whole pulses: a pulse is shortened only by the
+code's part of the delay (failure 20 in `doc/design-notes.md`). Only the
+pull-down gate is skewed (review R3). A higher code lengthens the pad's high
+time.
+
+The pfets of both restoring inverters are 0.65 um long. The copy's sets the
+pad's rise: it puts the zero of the pad's distortion near the middle of the
+code at every corner, at the slew codes the corners train and at code 8,
+where the logic's duty step takes its first two readings (failure 21). The
+duty cell's is as long, so that `rd` always rises after `rc` and the code never
+reaches the pad's rise. Only the restoring stage is slow, on the request's
+end: the loaded node `dn` stays fast on both edges, so a lone bit gets the
+same code as a long run.
 
 ### Pull-up enables and break-before-make
 
@@ -206,42 +227,71 @@ Codes with both edges inside 3.5 to 5.5 V/ns: 2 to 7 at tt, 13 to 15 at ss,
 
 ### Duty against code (benches/tx_drv_duty_tb.sp)
 
-The same bench at slew code 8, duty codes 0 to 15. DCD is half the pad's high
-time minus its low time at 50%; the bench's dq_i brings about -10 ps of its own
-(-7 at ss, -11 at ff).
+The same bench at slew code 8, duty codes 0 to 15 (run `txdrv/v3`). DCD is half
+the pad's high time minus its low time at 50%; the bench's dq_i brings about
+-10 ps of its own (-7 at ss, -11 at ff).
 
 | duty code | tt DCD ps | ss DCD ps | ff DCD ps |
 |---|---|---|---|
-| 0 | -68.3 | -128 | -32.9 |
-| 1 | -60.6 | -118 | -27.1 |
-| 2 | -54.3 | -109 | -22.4 |
-| 3 | -46.7 | -98.7 | -16.7 |
-| 4 | -39.8 | -88.8 | -11.4 |
-| 5 | -32.7 | -78.7 | -5.89 |
-| 6 | -26.5 | -70.2 | -1.24 |
-| 7 | -19.4 | -60.3 | 4.15 |
-| 8 | -11.5 | -48.5 | 9.79 |
-| 9 | -4.49 | -38.9 | 15 |
-| 10 | 1.61 | -30.7 | 19.6 |
-| 11 | 8.31 | -21.2 | 24.8 |
-| 12 | 14.6 | -12.1 | 29.6 |
-| 13 | 21.3 | -2.81 | 34.7 |
-| 14 | 27.2 | 5.41 | 39.2 |
-| 15 | 33.8 | 14.6 | 44.3 |
+| 0 | -63.9 | -102 | -31.4 |
+| 1 | -55.9 | -91.1 | -25.2 |
+| 2 | -49.5 | -82.3 | -20.3 |
+| 3 | -41.9 | -71.7 | -14.5 |
+| 4 | -34.9 | -61.7 | -9.31 |
+| 5 | -27.5 | -51.5 | -3.6 |
+| 6 | -21.2 | -42.9 | 1.18 |
+| 7 | -13.9 | -33 | 6.58 |
+| 8 | -6.13 | -21.4 | 12.4 |
+| 9 | 0.762 | -11.9 | 17.6 |
+| 10 | 6.89 | -3.56 | 22.1 |
+| 11 | 13.8 | 5.75 | 27 |
+| 12 | 20.1 | 14.8 | 31.7 |
+| 13 | 26.7 | 23.8 | 36.7 |
+| 14 | 32.6 | 31.8 | 41.1 |
+| 15 | 39.1 | 40.7 | 46 |
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| duty_dcd_at_code8_ps | -11.46 | -48.49 | 9.79 |
-| duty_range_lo_ps | -56.85 | -79.6 | -42.72 |
-| duty_range_hi_ps | 45.23 | 63.07 | 34.53 |
-| duty_max_step_ps | 7.895 | 11.79 | 5.857 |
+| duty_dcd_at_code8_ps | -6.125 | -21.44 | 12.35 |
+| duty_range_lo_ps | -57.75 | -80.29 | -43.7 |
+| duty_range_hi_ps | 45.25 | 62.16 | 33.63 |
+| duty_max_step_ps | 7.933 | 11.57 | 6.115 |
 | duty_monotonic | 1 | 1 | 1 |
-| duty_slew_min_vns | 5.31 | 2.937 | 9.626 |
-| duty_slew_max_vns | 5.737 | 2.974 | 9.941 |
-| bbm_gate_gap_min_ps | 204.7 | 296.4 | 149.8 |
+| duty_slew_min_vns | 5.423 | 2.871 | 9.563 |
+| duty_slew_max_vns | 5.631 | 3.038 | 10.14 |
+| bbm_gate_gap_min_ps | 173.5 | 255.4 | 125.9 |
 
-The code nearest zero pad distortion: 10 at tt (+1.5 ps), 13 at ss (-2.8 ps),
-6 at ff (-1.2 ps).
+At slew code 8 the code nearest zero is 9 at tt (+0.8 ps), 10 at ss
+(-3.6 ps) and 6 at ff (+1.2 ps). Each corner trains its own slew code, and the
+slew code still moves the duty a little (see Slew): the codes the logic trains
+and the distortion they leave on the pads are in the blocks bench (below).
+
+### The pads at the trained codes (blocks bench) and the lane at ss
+
+`signoff sim signoff/condax.toml blocks --corner C` characterises the blocks,
+trains the logic on the model and measures the three pads at the codes it
+trained (schematic). Figures on this tx_drv, worst of the three pins:
+
+| figure | tt (run `txdrv/blocks_tt1`) | ss (`txdrv/blocks_ss1`) | ff (`txdrv/blocks_ff2`) |
+|---|---|---|---|
+| slew and duty codes trained | 5, 7 | 15, 10 | 0, 8 |
+| pad duty distortion, ps (limit 25) | 9.34 | 13.75 | 11.48 |
+| pad slew, V/ns (3.5 to 5.5) | 4.57 to 4.83 | 4.07 to 4.40 | 3.82 to 4.91 |
+| pull-down, ODT, ohm | 40.58, 40.13 | 41.16, 40.76 | 40.32, 39.49 |
+| two-leg level, VDDQ | 0.2453 | 0.2434 | 0.2484 |
+| pin capacitance off, read, pF | 0.814, 0.627 | 0.930, 0.677 | 0.723, 0.576 |
+| timing window, UI (model) | 0.360 | 0.381 | 0.387 |
+
+Before the change, CI's run gave 5.6, 12.3 and 42.1 ps of duty distortion,
+with duty code 15 at ff. The timing window is a read figure; at tt it fell
+from CI's 0.400 to 0.360 UI, the strobe's centring term from the model's read
+training (19.5 ps) being the largest change; it was not traced.
+
+The lane at ss (`signoff sim signoff/condax.toml lane --corner ss`, run
+`txdrv/lane_ss2`, schematic) trained slew 15 and duty 10 and ran all four PRBS7
+runs error-free: setup and hold at the DRAM 230 and 189 ps on the short
+channel, 130 and 91 ps on the long (CI's run: 8 and 12 errors, 59 / 89 and
+22 / 20 ps). The lane was not rerun at tt or ff.
 
 ### Power and break-before-make in PRBS (benches/tx_drv_prbs_tb.sp, tt)
 
@@ -265,7 +315,7 @@ vdd and vddq pins with the two group gates, termination current excluded.
 | L2 (pull-down trim) | `tx_drv_tb`: 64 codes in the calibration state, monotonic, largest step 1.35, 1.69, 1.09% of 40 ohm; 40 ohm at code 30, 57, 8 | met; the first lane's ff jump not reproduced (`doc/design-notes.md`) |
 | A4 (leg trim) | `odt_leg_tb`: largest step 1.45, 1.72, 1.22% of 240 ohm; 240 ohm at code 32, 55, 13 | met |
 | A5 (slew span) | `tx_drv_edge_tb`: slew against 16 codes at tt, ss and ff | a code in the band at every corner; steps not met |
-| R3 (duty) | `tx_drv_duty_tb` at tt, ss and ff | met at tt; ss step and ff range not met |
+| R3 (duty) | `tx_drv_duty_tb` at tt, ss and ff; the blocks bench at the trained codes | a zero inside the range at every corner; ss step (11.6 ps) and ff range (+34 ps) not met |
 | second review, case 5 | `tx_drv_tb`: two-leg level 0.239, 0.244, 0.238 VDDQ at pd_code 32 | near 0.25 |
 
 ## What is not met
@@ -280,14 +330,14 @@ vdd and vddq pins with the two group gates, termination current excluded.
 - Duty step at most 10 ps at ss and range of plus or minus 40 ps at ff: the
   step is a gate delay into a MOS load and spreads about 2 to 1 from ss to ff,
   so with one set of loads ss's largest step is above 10 ps while ff's range
-  above code 8 is under 40 ps (table above; three attempts in
-  `doc/design-notes.md`). At every corner a code gives a pad distortion within
-  plus or minus 5 ps of zero.
-- Latency: dq_i to the pad's edges takes about 1.0 ns at tt and 1.4 ns at ss (slew 8),
+  above code 8 is under 40 ps (table above: 11.6 ps and +34 ps; three attempts
+  in `doc/design-notes.md`).
+- Latency: dq_i to the pad's edges takes about 1.0 ns at tt, 1.3 ns at ss and 0.75
+  ns at ff (slew 8, duty 8, run `txdrv/v3`),
   so the legs' pull-up (which waits for the request path to be empty)
   engages only on runs of two ones or more; the rising edge is made by the far
   end's termination, and a single one is driven by it alone.
-- The aims of 110 MOS for tx_drv and 170 for a pad: 132 and 232. Two ODT gate
+- The aims of 110 MOS for tx_drv and 170 for a pad: 129 and 229. Two ODT gate
   groups cost 56 MOS and the six legs 42.
 
 ## Integration
