@@ -143,7 +143,7 @@ named in each block's notes file in `doc/notes/`, made on 2026-12-20.
 | tx_ser | power (tx_ser_tb) | 0.76 mW | 0.71 mW | 0.81 mW | 4 mW |
 | tx_drv | MOS | 129 | | | |
 | tx_drv | pull-down, 40 ohm code, largest step over 64 codes, calibration state (tx_drv_tb) | 30, 1.35 % | 57, 1.69 % | 8, 1.09 % | 2 % |
-| tx_drv | slew codes with both edges in 3.5 to 5.5 V/ns, largest step (tx_drv_edge_tb) | 2 to 7, 18.6 % | 13 to 15, 15.6 % | 0, 23.7 % | a code in band, steps 10 % (missed) |
+| tx_drv | slew codes with both edges in 3.5 to 5.5 V/ns, largest step (tx_drv_edge_tb) | 3 to 7, 19.1 % | 13 to 15, 16.9 % | 0, 21.5 % | a code in band, steps 10 % (missed) |
 | tx_drv | duty largest step, range about code 8 (tx_drv_duty_tb) | 7.9 ps, -58 to +45 ps | 11.6 ps, -80 to +62 ps | 6.1 ps, -44 to +34 ps | 10 ps, plus or minus 40 ps (missed at ss and ff) |
 | odt_leg | 240 ohm code, largest step, linearity (odt_leg_tb) | 32, 1.45 %, 3.9 % | 55, 1.72 %, 4.3 % | 13, 1.22 %, 3.4 % | 2 %, 5 % |
 | pad_esd | capacitance (pad_esd_tb) | 201 fF | 229 to 231 fF | 174 fF | 200 fF within 10 % (missed at ss and ff) |

@@ -197,33 +197,33 @@ calibration would set them. Static codes come through 1 kohm.
 
 | slew code | tt rise | tt fall | ss rise | ss fall | ff rise | ff fall |
 |---|---|---|---|---|---|---|
-| 0 | 2.67 | 3.09 | 1.5 | 1.66 | 4.57 | 5.21 |
-| 1 | 3.17 | 3.44 | 1.74 | 1.87 | 5.65 | 5.86 |
-| 2 | 3.6 | 3.8 | 1.96 | 2.06 | 6.62 | 6.43 |
-| 3 | 3.97 | 4.16 | 2.16 | 2.23 | 7.42 | 7.01 |
-| 4 | 4.3 | 4.49 | 2.35 | 2.39 | 8.13 | 7.57 |
-| 5 | 4.6 | 4.82 | 2.52 | 2.53 | 8.68 | 8.11 |
-| 6 | 4.86 | 5.14 | 2.68 | 2.67 | 9.19 | 8.63 |
-| 7 | 5.1 | 5.44 | 2.83 | 2.81 | 9.6 | 9.16 |
-| 8 | 5.31 | 5.74 | 2.97 | 2.94 | 9.94 | 9.65 |
-| 9 | 5.5 | 6.01 | 3.1 | 3.06 | 10.2 | 10.1 |
-| 10 | 5.68 | 6.28 | 3.22 | 3.18 | 10.5 | 10.6 |
-| 11 | 5.84 | 6.54 | 3.33 | 3.3 | 10.7 | 11 |
-| 12 | 5.99 | 6.77 | 3.43 | 3.42 | 10.9 | 11.4 |
-| 13 | 6.13 | 7 | 3.53 | 3.53 | 11.1 | 11.8 |
-| 14 | 6.25 | 7.24 | 3.62 | 3.63 | 11.2 | 12.2 |
-| 15 | 6.38 | 7.45 | 3.7 | 3.73 | 11.3 | 12.6 |
+| 0 | 2.85 | 2.33 | 1.57 | 1.35 | 4.91 | 4 |
+| 1 | 3.32 | 2.78 | 1.8 | 1.57 | 5.96 | 4.77 |
+| 2 | 3.73 | 3.22 | 2.02 | 1.79 | 6.9 | 5.51 |
+| 3 | 4.1 | 3.65 | 2.22 | 1.99 | 7.7 | 6.24 |
+| 4 | 4.42 | 4.07 | 2.41 | 2.19 | 8.4 | 6.95 |
+| 5 | 4.71 | 4.49 | 2.59 | 2.37 | 8.95 | 7.65 |
+| 6 | 4.97 | 4.88 | 2.75 | 2.55 | 9.43 | 8.31 |
+| 7 | 5.21 | 5.26 | 2.9 | 2.72 | 9.83 | 8.98 |
+| 8 | 5.42 | 5.62 | 3.04 | 2.88 | 10.1 | 9.58 |
+| 9 | 5.63 | 5.97 | 3.17 | 3.04 | 10.5 | 10.2 |
+| 10 | 5.82 | 6.3 | 3.29 | 3.19 | 10.7 | 10.7 |
+| 11 | 5.99 | 6.61 | 3.4 | 3.33 | 10.9 | 11.3 |
+| 12 | 6.13 | 6.92 | 3.5 | 3.47 | 11.1 | 11.8 |
+| 13 | 6.27 | 7.21 | 3.6 | 3.6 | 11.3 | 12.3 |
+| 14 | 6.4 | 7.47 | 3.69 | 3.73 | 11.5 | 12.8 |
+| 15 | 6.52 | 7.72 | 3.78 | 3.85 | 11.6 | 13.3 |
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| slew_min_vns | 2.674 | 1.502 | 4.569 |
-| slew_max_vns | 7.452 | 3.735 | 12.59 |
-| slew_max_step_pct | 18.64 | 15.57 | 23.72 |
+| slew_min_vns | 2.331 | 1.345 | 3.999 |
+| slew_max_vns | 7.718 | 3.852 | 13.26 |
+| slew_max_step_pct | 19.14 | 16.89 | 21.46 |
 | slew_monotonic | 1 | 1 | 1 |
-| bbm_gate_gap_min_ps | 251 | 309.9 | 185.4 |
+| bbm_gate_gap_min_ps | 220.3 | 318.7 | 162 |
 
-Codes with both edges inside 3.5 to 5.5 V/ns: 2 to 7 at tt, 13 to 15 at ss,
-0 at ff. The largest steps are at codes 0 to 2.
+Codes with both edges inside 3.5 to 5.5 V/ns: 3 to 7 at tt, 13 to 15 at ss,
+0 at ff (run `txdrv/v3`). The largest steps are at codes 0 to 2.
 
 ### Duty against code (benches/tx_drv_duty_tb.sp)
 
@@ -296,16 +296,17 @@ channel, 130 and 91 ps on the long (CI's run: 8 and 12 errors, 59 / 89 and
 ### Power and break-before-make in PRBS (benches/tx_drv_prbs_tb.sp, tt)
 
 24 PRBS7 bits at 1.6 Gb/s, slew 8, duty 8, pd_code 30; power of the driver's
-vdd and vddq pins with the two group gates, termination current excluded.
+vdd and vddq pins with the two group gates, termination current excluded (run
+`txdrv/v3`; the column before is the tx_drv before failures 20 to 22).
 
-| figure | tt |
-|---|---|
-| tx_drv_power_mw | 0.8597 |
-| tx_drv_power_mw_at_density_0p5 | 0.9825 |
-| tx_drv_energy_pj_per_bit | 0.5373 |
-| bbm_gate_overlap_ps | 0 |
-| bbm_current_overlap_ps | 185.5 |
-| pullup_current_peak_ma | 2.31 |
+| figure | tt | tt, before |
+|---|---|---|
+| tx_drv_power_mw | 0.8751 | 0.8597 |
+| tx_drv_power_mw_at_density_0p5 | 1.000 | 0.9825 |
+| tx_drv_energy_pj_per_bit | 0.5469 | 0.5373 |
+| bbm_gate_overlap_ps | 0 | 0 |
+| bbm_current_overlap_ps | 249.9 | 185.5 |
+| pullup_current_peak_ma | 2.28 | 2.31 |
 
 ## Review findings answered
 
