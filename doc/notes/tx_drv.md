@@ -291,7 +291,22 @@ The lane at ss (`signoff sim signoff/condax.toml lane --corner ss`, run
 `txdrv/lane_ss2`, schematic) trained slew 15 and duty 10 and ran all four PRBS7
 runs error-free: setup and hold at the DRAM 230 and 189 ps on the short
 channel, 130 and 91 ps on the long (CI's run: 8 and 12 errors, 59 / 89 and
-22 / 20 ps). The lane was not rerun at tt or ff.
+22 / 20 ps). The whole lane was not rerun at tt or ff. The lane's two write
+decks alone, at the codes the blocks bench trained at those corners, were run
+from a script outside the project (schematic, the reads not run):
+
+| write run | errors | setup, hold ps | run |
+|---|---|---|---|
+| tt, short | 0 / 128 | 258, 289 | `txdrv/wtt` |
+| tt, long | 0 / 128 | 117, 215 | `txdrv/wtt` |
+| ff, short | 0 / 128 | 214, 235 | `txdrv/wff` |
+| ff, long | 0 / 128 | 43, 123 | `txdrv/wff` |
+
+CI's run had 113 / 198 ps at tt and 90 / 188 ps at ff (worst channel). At ff
+the long write's setup fell to 43 ps: a lone 0 leaves the near-end pad about
+100 ps shorter than a longer low, since at slew code 0 the base's pfet, now
+5.17 um, does not lift `pdg` to VDD within one UI; its level at the DRAM's
+sampler keeps 25 mV.
 
 ### Power and break-before-make in PRBS (benches/tx_drv_prbs_tb.sp, tt)
 
