@@ -24,7 +24,7 @@ JOBS = int(os.environ.get("CONDAX_JOBS", "2"))   # ngspice runs at once
 # of tap 8 and the last code (a delay code costs about 32 CPU-s on the read
 # clock path at tt); a few slew and duty codes (the DC tables take every code).
 DELAY_CODES = [0, 32, 64, 66, 68, 70, 96, 127]
-SLEW_CODES = [0, 4, 8, 15]
+SLEW_CODES = [0, 1, 2, 4, 8, 15]
 DUTY_CODES = [0, 8, 15]
 NOMINAL = dict(pd_code=32, odt_code=32, slew=7, duty=8)
 

@@ -27,9 +27,9 @@ class ModelMissing(TrainError):
 
 
 def build_model(log):
-    """`make model` unless the model's binary is there; its output to log."""
-    if MODEL.exists():
-        return 0.0
+    """`make model` (make rebuilds it only when the logic or the model's
+    sources changed, so a binary left from older logic is never used); its
+    output to log."""
     mk = (ROOT / "Makefile").read_text()
     if not re.search(r"^model\s*:", mk, re.M):
         raise ModelMissing("the Makefile has no target 'model': the link model is not built")

@@ -35,7 +35,7 @@ benches running on the same 8 cores.
 | table | codes or span |
 |---|---|
 | `odt_leg.txt`, `pulldown.txt`, `dac.txt` | every code, 0 to 63 |
-| `edges.txt` | slew 0, 4, 8, 15 by duty 0, 8, 15 |
+| `edges.txt` | slew 0, 1, 2, 4, 8, 15 by duty 0, 8, 15 |
 | `delay.txt` | 0, 32, 64, 66, 68, 70, 96, 127 |
 | `pulse_read_short.txt` | 12.5 ns from the launch |
 | `pulse_read_long.txt` | 25 ns from the launch |
