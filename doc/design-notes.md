@@ -726,6 +726,15 @@ ff; limit 100 us): the Vref waits, the slew refit, the second duty pair and
 the two passes of fine edges. The step budgets became 800 cycles for the
 delay scale, 4,000 for duty and slew and 3,500 for the read, so that a
 training whose every step runs out of budget still ends within about 98 us.
+12. Open: at ff the logic trains slew code 1, where the model's own edge table
+   gives a rise of 5.80 V/ns and a fall of 4.54 V/ns (code 0: 4.81 and 3.79),
+   so one edge lies past 5.5 V/ns (`pad_slew` at ff, 5.94 V/ns on the pads,
+   and the logic bench's typical ff case, 4.26 to 5.53 V/ns on the model).
+   The step fits the swing of both edges over its window to 4.5 V/ns; the
+   mean of the table's two figures is 4.30 at code 0 and 5.17 at code 1, so a
+   fit on the table's 20 to 80% figures would stay at code 0. Where the
+   logic's window measure departs from the table's figures at ff is not yet
+   traced.
 
 ## The link model (model/)
 
@@ -785,6 +794,14 @@ training whose every step runs out of budget still ends within about 98 us.
    bits jump, and Newton from the last point fails at -40 C): 392 CPU-s
    against 40 at tt and ss. Not fixed; smaller code steps, or the bits
    ramped between codes, are the next try.
+10. The logic trained slew code 1 at ff on tables that sampled slew 0, 4, 8 and
+   15, and the pad's faster edge came out at 5.94 V/ns (CI's blocks bench,
+   limit 5.5). Cause, in part: the model drew codes 1 to 3 on a straight line
+   in time between codes 0 and 4, while the edge time falls fastest at the
+   low codes (at ff the rise takes 117.8, 97.8, 85.4 and 71.8 ps at codes 0,
+   1, 2 and 4). Fix: the edge table samples slew 0, 1, 2, 4, 8 and 15. The
+   logic still trains code 1 at ff on the new table (`signoff sim
+   signoff/condax.toml blocks --corner ff`): see the logic, 12.
 
 ## Putting the slice together (the lane, blocks, cal and logic benches)
 
@@ -810,3 +827,19 @@ training whose every step runs out of budget still ends within about 98 us.
    calibration of its own. Fix: the lane characterises its corner and trains
    on the model before its PRBS7 runs, as the blocks bench does, and takes
    every code from the logic; the transistor calibration is the `cal` bench.
+6. Three blocks runs after the logic changed trained on the old logic: the
+   corner script ran `make model` only when no model binary was there, so a
+   tree that had built the model before kept it. Fix: the script always runs
+   `make model`, whose rules rebuild the binary when the logic or the model's
+   sources are newer.
+7. The circuit fault `slew_finger_polarity` (`tests/faults/`): the weight-8
+   slew finger takes its two enables the wrong way round, so it drives at
+   codes 0 to 7 and not at 8 to 15. On the patched tree the blocks bench at tt
+   trained slew code 8 on the model (5 without the fault) and measured the
+   pads at 2.39 to 2.92 V/ns, outside `pad_slew`, with the window at 0.415 UI
+   (0.418 without it; `signoff sim signoff/condax.toml blocks --corner tt`
+   on each tree). The blocks bench would catch it, but a fault reruns its row
+   at every corner (about 1,500 CPU-s here); the fault runs the slew check of
+   `tx_drv` instead (`make slew-check`, the edge bench at tt, each slew code
+   faster than the one below, about 110 CPU-s), which fails on it at code 8
+   on both edges.

@@ -15,20 +15,20 @@ each run's tables here (about 11 to 15 CPU-minutes a corner on this machine).
 
 All figures come from schematic simulations (ngspice 45, the SKY130 kit's
 devices with junction areas, estimated wire loads, no extraction) of the
-blocks as they stand in this tree (the lean pads, slicer, DAC, delay line and
-flops). One `signoff sim signoff/condax.toml blocks` ran the three corners at
-once on 2026-12-20, and each corner's `tables` folder was copied here from its
-run folder (`build/signoff/condax.sim.blocks/spec/blocks/CORNER/tables`), as
-`make model-tables` does one corner at a time.
+blocks as they stand in this tree. Three `signoff sim signoff/condax.toml
+blocks --corner CORNER` runs, one a corner side by side on 2026-12-20, on the
+tree of commit d4b054c (the edge table with slew codes 1 and 2, the tx_drv
+with its duty cell and copy side by side, the logic that trains on them), and
+each run's `tables` folder was copied here, as `make model-tables` does one
+corner at a time.
 
 | corner | characterisation CPU-s | whole blocks bench CPU-s |
 |---|---|---|
-| tt | 377.6 | 479.0 |
-| ss | 387.1 | 512.7 |
-| ff | 595.0 | 770.9 |
+| tt | 276.7 | 372.2 |
+| ss | 288.1 | 392.4 |
+| ff | 527.7 | 691.9 |
 
-The CPU figures were taken with the lane, the delay bench and two other
-benches running on the same 8 cores.
+The CPU figures were taken with other runs on the same 8 cores.
 
 ## What each table samples
 
