@@ -146,7 +146,7 @@ loose end.
      - high
      - runs split by direction, fewer devices on each pad, leaner flops, a delay sweep by alter
      - CPU seconds per bench and per run, and MOS per run, printed by each bench in CI
-     - open: CI took about 15,300 CPU-s (49 minutes on 8 cores) against 12,000; the write runs hold 1,109 MOS and the read runs 1,692 (from 3,591 in the first lane); lane 2,632 to 3,762, blocks 527 to 833, delay 670 to 782 CPU-s a corner, cal 20 to 24 a sample (``budget-ci-cpu`` and the rows beside it)
+     - open: CI took 14,090 CPU-s (44 minutes on 8 cores, commit 38784ca) against 12,000; the write runs hold 1,100 MOS and the read runs 1,683 (from 3,591 in the first lane); lane 2,394 to 3,294, blocks 483 to 769, delay 625 to 724 CPU-s a corner, cal 16.7 to 23.0 a sample; bypass, a longer largest step, bypass after the operating point and the ff DC table's convergence were tried and not kept, the delay table in one run kept (``doc/design-notes.md``, the lane, 14; ``budget-ci-cpu`` and the rows beside it)
    * - L6
      - the lane's solver options (gear, bypass) move timing by up to 32 ps
      - medium
@@ -164,7 +164,7 @@ loose end.
      - high
      - a device budget for each run: write at most 900 MOS, read at most 1,400
      - each run's MOS count and CPU seconds, printed by the lane
-     - open: write runs 1,109 MOS against 900, read runs 1,692 against 1,400, printed by the lane in CI (``budget-lane-mos``)
+     - open: write runs 1,100 MOS against 900, read runs 1,683 against 1,400, printed by the lane in CI (``budget-lane-mos``)
    * - A2
      - the other CPU rows were below their measured cost
      - medium
@@ -188,7 +188,7 @@ loose end.
      - high
      - the budget is a code inside 3.5 to 5.5 V/ns at every corner; a fourth slew bit
      - slew against code at tt, ss and ff (``benches/tx_drv_edge_tb.sp``)
-     - a code inside the band at every corner (trained 4, 14, 0 at tt, ss, ff; ``pad_slew`` met); steps 18.6, 15.6, 23.7% against 10%: open (``budget-slew-step``)
+     - a code inside the band at every corner (codes 3 to 7, 13 to 15 and 0 at tt, ss, ff); the logic trains 5, 14 and 1, and at ff code 1's faster edge is 5.94 V/ns: ``pad_slew`` open at ff (CI, commit 38784ca); steps 19.1, 16.9, 21.5% against 10%: open (``budget-slew-step``)
    * - A6
      - the delay line's output load was budgeted short (156 fF before margin)
      - medium
