@@ -194,7 +194,7 @@ loose end.
      - medium
      - the buffer sized for 200 fF, the load printed
      - the ``delay`` bench's load and edge figures at ss
-     - answered: 70.8 ps and 75.9 ps edges into 200 fF at ss (``dqs_dly_tb``); the real load 97 to 125 fF printed by the ``delay`` bench
+     - answered: 70.8 ps and 75.9 ps edges into 200 fF at ss (``dqs_dly_tb``); the real load 95 to 100 fF printed by the ``delay`` bench at ff, ss and tt in CI (commit 38784ca)
    * - A7
      - runs split by direction drop the idle paths' power (about 15% of the energy)
      - low
