@@ -67,8 +67,8 @@ module condax_ctrl (
   localparam logic [12:0] B_DU = 13'd4000;
   localparam logic [12:0] B_RD = 13'd3500;
 
-  // Slew target: dv SCALE <= K a (4.5 V/ns at VDDQ 1.8 V, both edges)
-  localparam int unsigned SLEW_K = 113268;
+  // Slew target: dv SCALE <= K a (4.4 V/ns at VDDQ 1.8 V on the faster edge)
+  localparam int unsigned SLEW_K = 110751;
 
   // First two words of PRBS7 from the state 0x7F (read burst and write traffic)
   localparam logic [15:0] BURST_W0 = 16'h3040;
@@ -1243,25 +1243,36 @@ module condax_ctrl (
           end
           vs_ret <= DU_S6; st <= VS_INIT;
         end
-        // Swing over the window, both edges, against the target: dv SCALE - K a
-        // Each edge takes the widest pair of its three samples that lie inside
-        // 20 to 80% (a sample beyond reads the swing short), scaled to 2a; one
-        // edge with no such pair lets the other count twice, and a bit with
-        // neither fails.
+        // Swing over the window against the target: dv SCALE - K a
+        // The faster edge counts twice: where the edges differ (the rise is
+        // 27% faster than the fall at ff) it leaves 3.5 to 5.5 V/ns first, and
+        // 4.4 V/ns is the range's middle on a log scale. Each edge takes the
+        // widest pair of its three samples that lie inside 20 to 80% (a sample
+        // beyond reads the swing short), scaled to 2a; an edge with no such
+        // pair leaves the other, and a bit with neither fails.
+        // The byte takes one slew code, fitted on the sum of its bits: the
+        // drivers are copies, and the sum cuts the Vref searches' noise, which
+        // moved single bits two codes from the rest at tt.
         DU_S6: begin
+          logic signed [32:0] ys;
+          ys = 33'sd0;
           for (int i = 0; i < 8; i++) begin
             logic signed [9:0]  dr, df, dv;
             logic signed [32:0] y;
             logic               rok, fok;
             {rok, dr} = edge_swing(vr1[i], vrm[i], vr2[i], k20[i], k80[i]);
             {fok, df} = edge_swing(vs_code[i], vfm[i], vf1[i], k20[i], k80[i]);
-            dv = (rok && fok) ? dr + df : rok ? dr + dr : df + df;
+            dv = (rok && fok) ? ((dr > df) ? dr + dr : df + df) : rok ? dr + dr : df + df;
             if (!rok && !fok) sat_l[i] <= 1'b1;
             y = 33'(dv) * $signed({17'd0, scale_r}) - $signed(33'(SLEW_K)) * $signed({25'd0, a_codes});
+            if (lane_ok[i] && (rok || fok)) ys = ys + y;
             if (phase == 2'd2) rf_ok[i] <= rok && fok;
-            if (phase == 2'd2) yc[i] <= y;
-            else if (!sub)     ya[i] <= y;
-            else               yb[i] <= y;
+          end
+          // Give every bit the byte's sum
+          for (int i = 0; i < 8; i++) begin
+            if (phase == 2'd2) yc[i] <= ys;
+            else if (!sub)     ya[i] <= ys;
+            else               yb[i] <= ys;
           end
           st <= DU_NEXT;
         end

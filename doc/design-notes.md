@@ -726,15 +726,27 @@ ff; limit 100 us): the Vref waits, the slew refit, the second duty pair and
 the two passes of fine edges. The step budgets became 800 cycles for the
 delay scale, 4,000 for duty and slew and 3,500 for the read, so that a
 training whose every step runs out of budget still ends within about 98 us.
-12. Open: at ff the logic trains slew code 1, where the model's own edge table
-   gives a rise of 5.80 V/ns and a fall of 4.54 V/ns (code 0: 4.81 and 3.79),
-   so one edge lies past 5.5 V/ns (`pad_slew` at ff, 5.94 V/ns on the pads,
-   and the logic bench's typical ff case, 4.26 to 5.53 V/ns on the model).
-   The step fits the swing of both edges over its window to 4.5 V/ns; the
-   mean of the table's two figures is 4.30 at code 0 and 5.17 at code 1, so a
-   fit on the table's 20 to 80% figures would stay at code 0. Where the
-   logic's window measure departs from the table's figures at ff is not yet
-   traced.
+12. At ff the logic trained slew code 1, where the model's own edge table
+   gives a rise of 5.80 V/ns and a fall of 4.54 V/ns (code 0: 4.81 and 3.79):
+   `pad_slew` at ff read 5.94 V/ns on the pads, and the logic bench's typical
+   ff case 4.26 to 5.53 V/ns on the model. Traced with the step's levels
+   printed from a copy of the logic (model, ff tables, seed 1): at code 0 the
+   window read the rise at 4.36 and the fall at 3.11 V/ns, the fall's three
+   samples all past its crossing (the window sits on the crossing found at
+   slew 8), so the mean of the two lay 8% under the table's and the line
+   through codes 0 and 4 put 4.5 V/ns at code 1.13. A target on the mean also
+   misses the point: at ff the rise is 27% faster than the fall, so a mean
+   on target leaves the faster edge past 5.5 V/ns. Then, with the faster edge
+   alone against 4.5 V/ns, single bits split between codes 0 and 1 at ff and
+   one bit went to code 2 at tt (3.26 V/ns, insertion case 2): each bit's own
+   Vref searches moved its fit by up to two codes. Fix: the faster edge
+   counts against 4.4 V/ns, the middle of 3.5 to 5.5 V/ns on a log scale, and
+   the byte takes one slew code fitted on the sum of its eight bits. Model,
+   `make logic-bench`: slew 4, 13 and 0 at tt, ss and ff, 0 of 21 cases
+   missed; seeds 2 to 8 run outside the bench keep the slew inside at every
+   corner (seed 3 at ff trains code 1, 5.47 V/ns; seed 8 at ss still ends
+   with its old pull-down time-out). Schematic, `blocks` bench run by hand
+   at each corner: pads 4.16 to 4.54, 3.84 to 4.10 and 3.82 to 4.91 V/ns.
 
 ## The link model (model/)
 
