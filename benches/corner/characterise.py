@@ -69,13 +69,22 @@ def tran_block(c, tstep, tstop, fname, saves):
 
 
 # ---------------------------------------------------------------- DC tables
+def code_sweep(b):
+    """The code as a swept level, its six bits as static logic levels."""
+    lines = [b.text(), "* the code: a swept level, its six bits as static logic levels",
+             "Vcv cv 0 0"]
+    for k in range(6):
+        lines.append(f"Bcb{k} cb{k} 0 V = {{vdd}}*(floor((v(cv)+0.25)/{2 ** k})"
+                     f" - 2*floor((v(cv)+0.25)/{2 ** (k + 1)}))")
+    return lines
+
+
 def dc_deck(c):
     """The ZQ pad (its leg on, the pad forced at VDDQ/2, the leg on its own
-    supply), the DQ pad in the calibration state (driver low, ODT on, pad
-    forced at VDDQ/2, the legs on their own supply) and the Vref DAC with its
-    wires, vmid to the ZQ comparator as in the slice. One DC sweep of the code
-    (every table's code moves together): each operating point starts from the
-    last one, where a fresh one costs a second of gmin stepping."""
+    supply) and the DQ pad in the calibration state (driver low, ODT on, pad
+    forced at VDDQ/2, the legs on their own supply), vmid from a kit divider
+    matched as the DAC's own. One DC sweep of the code (both tables' codes
+    move together): each operating point starts from the last one."""
     b = Bench(c)
     b.static("zq_on_b", 0)
     b.static("zwclk", 0)
@@ -84,37 +93,56 @@ def dc_deck(c):
     b.bus("p_slew", NOMINAL["slew"], 4)
     b.bus("p_duty", NOMINAL["duty"], 4)
     b.bus("p_odt_code", NOMINAL["odt_code"], 6)
-    lines = [b.text(), "* the code: a swept level, its six bits as static logic levels",
-             "Vcv cv 0 0"]
+    lines = code_sweep(b)
     for k in range(6):
-        lines.append(f"Bcb{k} cb{k} 0 V = {{vdd}}*(floor((v(cv)+0.25)/{2 ** k})"
-                     f" - 2*floor((v(cv)+0.25)/{2 ** (k + 1)}))")
-        for net in ("z_odt_code", "p_pd_code", "vre", "vro"):
+        for net in ("z_odt_code", "p_pd_code"):
             lines.append(f"R{net}{k} cb{k} {net}{k} 1k")
     zc = " ".join(f"z_odt_code{k}" for k in range(6))
     lines += ["Vvzq vddq_zq 0 {vdd}",
               f"XZQ {zc} zq_on_b zwclk vmid zq_hi zq vdd vddq_zq 0 condax_zq",
               "Vfzq zq 0 {vdd/2}",
+              "* hold vmid as the DAC's divider does",
+              "XRM1 vddq vmid 0 sky130_fd_pr__res_high_po w=1 l=120",
+              "XRM2 vmid 0 0 sky130_fd_pr__res_high_po w=1 l=120",
               "Vvpo vddq_po 0 {vdd}",
               pad_line("PD", "p_dqi", "p_oe", "p_odten", "p_odt2", "pdpad", "p_", "vddq_po"),
-              "Vfpd pdpad 0 {vdd/2}",
-              "XDAC " + " ".join(f"vre{k}" for k in range(6)) + " "
+              "Vfpd pdpad 0 {vdd/2}"]
+    ctl = ["dc vcv 0 63 1", "wrdata dc.txt i(vvzq) i(vfpd) i(vvpo)"]
+    return control_deck(c, "DC tables: ODT leg, pull-down", "\n".join(lines), ctl)
+
+
+def dac_deck(c):
+    """The Vref DAC with its wires, one DC sweep of both phases' codes. It
+    runs apart from the pads: at ff (-40 C) every point of its sweep falls
+    into gmin stepping, and in one circuit with the pads that took 140 CPU-s
+    against 11 and 38 apart (doc/design-notes.md, the lane, 15)."""
+    b = Bench(c)
+    lines = code_sweep(b)
+    for k in range(6):
+        for net in ("vre", "vro"):
+            lines.append(f"R{net}{k} cb{k} {net}{k} 1k")
+    lines += ["XDAC " + " ".join(f"vre{k}" for k in range(6)) + " "
               + " ".join(f"vro{k}" for k in range(6)) + " vref_e vref_o vmid vddq 0 vref_dac",
               "Rw_ve vref_e vref_e_in 10", "Cw_ve vref_e_in 0 20f",
               "Rw_vo vref_o vref_o_in 10", "Cw_vo vref_o_in 0 20f"]
-    ctl = ["dc vcv 0 63 1",
-           "wrdata dc.txt i(vvzq) i(vfpd) i(vvpo) v(vref_e) v(vref_o)"]
-    return control_deck(c, "DC tables: ODT leg, pull-down, DAC", "\n".join(lines), ctl)
+    ctl = ["dc vcv 0 63 1", "wrdata dac.txt v(vref_e) v(vref_o)"]
+    return control_deck(c, "DC table: Vref DAC", "\n".join(lines), ctl)
+
+
+def swept_codes(w, what):
+    code = np.rint(w["v-sweep"]).astype(int)
+    if list(code) != list(range(64)):
+        raise SimError(f"{what} DC sweep: codes {code[:5]}..., expected 0 to 63")
 
 
 def dc_tables(c):
     """Returns (odt, pulldown, dac) rows for every code, and the CPU seconds."""
     rundir, cpu = run(c, "dc", dc_deck(c))
-    w = wave.read_wrdata(rundir / "dc.txt", ["i(vvzq)", "i(vfpd)", "i(vvpo)", "v(vref_e)"],
-                         scale="v-sweep")
-    code = np.rint(w["v-sweep"]).astype(int)
-    if list(code) != list(range(64)):
-        raise SimError(f"DC sweep: codes {code[:5]}..., expected 0 to 63")
+    dacdir, cpu_dac = run(c, "dac", dac_deck(c))
+    w = wave.read_wrdata(rundir / "dc.txt", ["i(vvzq)", "i(vfpd)", "i(vvpo)"], scale="v-sweep")
+    swept_codes(w, "pads")
+    wd = wave.read_wrdata(dacdir / "dac.txt", ["v(vref_e)", "v(vref_o)"], scale="v-sweep")
+    swept_codes(wd, "DAC")
     half = c.vdd / 2
     i_leg = -w["i(vvzq)"]
     i_pd = -w["i(vfpd)"] - w["i(vvpo)"]
@@ -122,8 +150,8 @@ def dc_tables(c):
         raise SimError("DC sweep: a leg or pull-down current is not positive")
     odt = [(k, (c.vdd - half) / i_leg[k]) for k in range(64)]
     pd = [(k, half / i_pd[k]) for k in range(64)]
-    dac = [(k, w["v(vref_e)"][k] / c.vdd) for k in range(64)]
-    return odt, pd, dac, cpu
+    dac = [(k, wd["v(vref_e)"][k] / c.vdd) for k in range(64)]
+    return odt, pd, dac, cpu + cpu_dac
 
 
 # ---------------------------------------------------------------- edges
@@ -538,9 +566,16 @@ def codes_from_tables(c, odt, pd, edges):
     imp = impedance_codes(c, odt, pd)
     at8 = [r for r in edges if r[1] == 8]
     slew = min(at8, key=lambda r: abs(0.6 * c.vdd / 2 / (0.5 * (r[2] + r[3]) * 1e-3) - 4.5))[0]
-    at_s = [r for r in edges if r[0] == slew]
-    duty = min(at_s, key=lambda r: abs(r[5] - r[4]))[1]
+    duty = min(DUTY_CODES, key=lambda d: abs(cross_row(edges, slew, d)[3] - cross_row(edges, slew, d)[2]))
     return dict(imp, slew=int(slew), duty=int(duty))
+
+
+def cross_row(edges, s, d):
+    """rise, fall, tpd_rise, tpd_fall at (s, d) from the cross: the slew
+    line at duty 8 plus the duty line's change from (8, 8), as the model
+    reads it (model/README.md)."""
+    row = {(r[0], r[1]): r[2:] for r in edges}
+    return [a + b - m for a, b, m in zip(row[(s, 8)], row[(8, d)], row[(8, 8)])]
 
 
 # ---------------------------------------------------------------- all
@@ -550,7 +585,12 @@ def characterise(c, out):
     out.mkdir(parents=True, exist_ok=True)
     cpu = {}
     gen = f"{GENERATOR} at corner {c.name}"
-    pts = [(s, d) for s in SLEW_CODES for d in DUTY_CODES]
+    # The edges on a cross: every slew code at duty 8, every duty code at
+    # slew 8. The duty moves the falling delay alone, by the same amount at
+    # every slew code: the full grid differed from the cross by 0.3 ps at
+    # tt and ff, and by up to 9 ps at ss only at slew codes 0 to 2, which
+    # ss never trains (doc/design-notes.md, the lane, 15).
+    pts = [(s, 8) for s in SLEW_CODES] + [(8, d) for d in DUTY_CODES if d != 8]
     half = len(pts) // 2
     with ThreadPoolExecutor(max_workers=JOBS) as ex:
         # the DC tables first: every other run takes their impedance codes
