@@ -21,7 +21,7 @@ LaneError = SimError
 
 DRAM_EDGE = 80e-12      # the DRAM model's PWL edges
 PERIOD = 127            # PRBS7
-RUNS_AT_ONCE = 3        # ngspice runs side by side, one thread each
+RUNS_AT_ONCE = 2        # ngspice runs side by side, one thread each (see the Makefile)
 RUN_NAMES = ("write_short", "write_long", "read_short", "read_long")
 
 

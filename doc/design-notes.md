@@ -154,6 +154,25 @@ notes file (`doc/notes/`), which also holds its figures and what was run.
     characterisation's delay table in one run (codes 0 and 127, then the others
     with stops from those two, measured in the same run by `meas`): the same
     delays to 0.001 ps in 119 CPU-s against 200 at tt.
+15. CI's run at 38784ca still took 14,090 CPU-s (eight cores, 44 minutes).
+    Three more measures, each run by hand on this machine:
+
+    | measure | run | before | after |
+    |---|---|---|---|
+    | the DAC's DC sweep apart from the pads (at ff every point of the DAC's sweep falls into gmin stepping, and with the pads in the same circuit each stepping solved them too) | `dc_tables` alone at ff, CPU-s | 140 (one circuit) | 53 (11 pads, the rest the DAC); tables the same to the printed digit |
+    | the edge table on a cross: every slew code at duty 8, every duty code at slew 8 (the model reads a cross as the slew line plus the duty line's change) | blocks bench at tt, edge table CPU-s | 61 (18 points) | 27 (8 points); trained codes and every pad figure the same |
+    | fewer runs at once | `benches/tx_drv_edge_tb.sp` at tt, CPU-s | 105.6 beside about six other runs | 87.5 alone |
+
+    The last row is the largest: the same characterisation read 330, 365 and
+    583 CPU-s in CI (eight and more ngspice runs at once) and 280, 301 and 516
+    by hand beside eight, and the transient's device loading (78% of a
+    write run) walks one model card for each instance, so it contends for the
+    shared cache. CI now gives signoff four cores and the lane two runs at
+    once; a 2-core machine runs two at a time, so CPU-s measured so are the
+    nearer guide to its wall time. Not kept: the pull-down search in one
+    transient (stop, alter the code, resume, 1.5 ns a trial): the same codes
+    at tt sample 1, but the pad 10 to 17 mV short of its settled level at
+    the decision, and 12.5 CPU-s against 13.1.
 
 ## tx_ser (from doc/notes/tx_ser.md)
 

@@ -18,7 +18,7 @@ calibration). The calibration alone is the `cal` bench (`benches/cal.py`).
 2. Idle paths. A short run of `tx_ser` alone gives the wclk edges on which
    the logic launches its words and the serialiser's idle clocking power; an
    operating point of `vref_dac` alone gives the DAC ladder's power.
-3. Four PRBS7 runs, write and read on the short and the long channel, three
+3. Four PRBS7 runs, write and read on the short and the long channel, two
    at once, each on the circuit of its direction (below).
 4. The judges: the DRAM model's sampler on writes, the deserialiser's words
    on reads, the read eye at the slicer input, write margins, energy.
