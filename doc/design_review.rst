@@ -146,7 +146,7 @@ loose end.
      - high
      - runs split by direction, fewer devices on each pad, leaner flops, a delay sweep by alter
      - CPU seconds per bench and per run, and MOS per run, printed by each bench in CI
-     - open: CI took 14,090 CPU-s (44 minutes on 8 cores, commit 38784ca) against 12,000; the write runs hold 1,100 MOS and the read runs 1,683 (from 3,591 in the first lane); lane 2,394 to 3,294, blocks 483 to 769, delay 625 to 724 CPU-s a corner, cal 16.7 to 23.0 a sample; bypass, a longer largest step, bypass after the operating point and the ff DC table's convergence were tried and not kept, the delay table in one run kept (``doc/design-notes.md``, the lane, 14; ``budget-ci-cpu`` and the rows beside it)
+     - answered for the whole: CI took 11,052 CPU-s (41 minutes, signoff on four of 8 cores, commit 9cc0344) against 12,000; the write runs hold 1,100 MOS and the read runs 1,683 (from 3,591 in the first lane). Still open by bench (``signoff/pending``): lane 1,903 to 2,643 CPU-s a corner, blocks 532 at ff, delay 469 to 521 a corner, cal 12.7 to 20.2 a sample. Kept: the delay table in one run, the DAC's DC sweep apart, the edge table on a cross, fewer runs at once; tried and not kept: bypass, a longer largest step, bypass after the operating point, the ff DC sweep's convergence options, the pull-down search in one transient (``doc/design-notes.md``, the lane, 14 and 15)
    * - L6
      - the lane's solver options (gear, bypass) move timing by up to 32 ps
      - medium
@@ -188,13 +188,13 @@ loose end.
      - high
      - the budget is a code inside 3.5 to 5.5 V/ns at every corner; a fourth slew bit
      - slew against code at tt, ss and ff (``benches/tx_drv_edge_tb.sp``)
-     - a code inside the band at every corner (codes 3 to 7, 13 to 15 and 0 at tt, ss, ff); the logic trains 5, 14 and 1, and at ff code 1's faster edge is 5.94 V/ns: ``pad_slew`` open at ff (CI, commit 38784ca); steps 19.1, 16.9, 21.5% against 10%: open (``budget-slew-step``)
+     - a code inside the band at every corner (codes 3 to 7, 13 to 15 and 0 at tt, ss, ff); the logic fits the faster edge to 4.4 V/ns, one code for the byte, and trains 4, 13 and 0: pads 4.16 to 4.54, 3.84 to 4.10 and 3.82 to 4.91 V/ns, ``pad_slew`` met (CI, commit 9cc0344; at 38784ca the logic trained code 1 at ff, 5.94 V/ns); steps 19.1, 16.9, 21.5% against 10%: open (``budget-slew-step``)
    * - A6
      - the delay line's output load was budgeted short (156 fF before margin)
      - medium
      - the buffer sized for 200 fF, the load printed
      - the ``delay`` bench's load and edge figures at ss
-     - answered: 70.8 ps and 75.9 ps edges into 200 fF at ss (``dqs_dly_tb``); the real load 95 to 100 fF printed by the ``delay`` bench at ff, ss and tt in CI (commit 38784ca)
+     - answered: 70.8 ps and 75.9 ps edges into 200 fF at ss (``dqs_dly_tb``); the real load 95 to 100 fF printed by the ``delay`` bench at ff, ss and tt in CI (commits 38784ca and 9cc0344)
    * - A7
      - runs split by direction drop the idle paths' power (about 15% of the energy)
      - low

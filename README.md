@@ -52,7 +52,7 @@ link model around it hold all eight DQ bits.
 | pin capacitance, legs and driver off (CI, three corners) | 0.72 | 0.81 | 0.93 | pF |
 | timing window, long channel, model (CI, three corners) | 0.414 | 0.418 | 0.445 | UI |
 | training of 8 bits, model (CI) | | 69.3 | 69.3 | us |
-| energy, termination DC excluded, tt (CI) | | 3.32 | | pJ/bit |
+| energy, termination DC excluded, tt (CI) | | 3.28 | | pJ/bit |
 
 ## Views
 
@@ -68,7 +68,7 @@ link model around it hold all eight DQ bits.
 ## Results
 
 Every figure below comes from CI's own run: `.ci/run` in a fresh clone with
-an empty HOME on this 8-core, 24 GB machine, 2026-12-20, at commit 38784ca, `signoff run
+an empty HOME on this 8-core, 24 GB machine, 2026-12-20, at commit 9cc0344, `signoff run
 signoff/condax.toml`, read from each bench's `command.log` and signoff's
 `spec/table.md`. "Schematic" means ngspice 45 on the kit's devices with
 junction areas and estimated wire loads; nothing here is from an extracted
@@ -83,7 +83,7 @@ the transistor benches (`blocks` bench):
 | code | tt | ss | ff |
 |---|---|---|---|
 | ODT (ZQ), pull-down | 32, 28 | 52, 53 | 14, 7 |
-| slew, duty | 5, 6 | 14, 9 | 1, 7 |
+| slew, duty | 4, 6 | 13, 10 | 0, 10 |
 | Vref even, odd | 40, 40 | 42, 41 | 38, 38 |
 | DQS delay | 23 | 54 | 60 |
 
@@ -93,29 +93,29 @@ the transistor benches (`blocks` bench):
 | PRBS7 errors, long write (0) | 0 | 0 | 0 | schematic, lane | met |
 | PRBS7 errors, long read (0) | 0 | 0 | 0 | schematic, lane | met |
 | bits compared, shortest run (127) | 128 | 128 | 128 | schematic, lane | met |
-| read eye height, long channel (150 mV) | 298.1 | 275.3 | 329.5 | schematic, lane | met |
+| read eye height, long channel (150 mV) | 298.1 | 275.2 | 329.0 | schematic, lane | met |
 | read eye width, long channel (0.45 UI) | 0.642 | 0.655 | 0.621 | schematic, lane | met |
-| model's eye width against the transistors' (20 %) | 9.4 | 9.7 | 11.5 | model and schematic, lane | met |
+| model's eye width against the transistors' (20 %) | 9.40 | 9.73 | 11.53 | model and schematic, lane | met |
 | pull-down after calibration, three pins (36 to 44 ohm) | 40.58 | 41.16 | 40.32 | schematic, blocks | met |
 | ODT after calibration, three pins (36 to 44 ohm) | 40.13 | 40.76 | 39.49 | schematic, blocks | met |
 | pull-down, mean and 3 sigma of 30 mismatch samples (34 to 46 ohm) | 40.19 +- 1.74 | 40.48 +- 1.78 | 39.87 +- 1.71 | schematic, cal | met |
 | ODT, mean and 3 sigma of 30 samples (34 to 46 ohm) | 39.88 +- 1.15 | 40.32 +- 1.22 | 39.31 +- 1.08 | schematic, cal | met |
-| pad slew 20 to 80 %, lowest and highest (3.5 to 5.5 V/ns) | 4.57, 4.83 | 3.97, 4.26 | 4.57, **5.94** | schematic, blocks | missed at ff (`signoff/pending`) |
-| duty distortion at the pad (25 ps) | 6.8 | 8.2 | 4.5 | schematic, blocks | met |
+| pad slew 20 to 80 %, lowest and highest (3.5 to 5.5 V/ns) | 4.16, 4.54 | 3.84, 4.10 | 3.82, 4.91 | schematic, blocks | met |
+| duty distortion at the pad (25 ps) | 7.7 | 16.0 | 1.9 | schematic, blocks | met |
 | DQS delay range (650 ps, binding at ff) | 949.7 | 1227 | 762.6 | schematic, delay | met |
 | DQS delay step (15 ps, binding at ss) | 8.87 | 11.38 | 7.48 | schematic, delay | met |
 | DQS delay, non-monotonic steps (0) | 0 | 0 | 0 | schematic, delay | met |
 | timing window, long channel, 1e-12 (0.30 UI) | 0.418 | 0.414 | 0.445 | model, blocks | met (stretch 0.35 met too) |
-| training of 8 bits (100 us) | 69.34 | 69.34 | 67.36 | model, blocks | met |
-| logic bench, failed cases (0) | **1** of 21 (typical ff: slew) | | | model, logic | missed (`signoff/pending`) |
+| training of 8 bits (100 us) | 69.34 | 68.79 | 67.36 | model, blocks | met |
+| logic bench, failed cases (0) | 0 of 21 | | | model, logic | met |
 | logic outputs unknown after reset (0) | 0 | | | Icarus, logic | met |
 | open ZQ ends in a reported time-out (1) | 3 | | | model, logic | met |
 | flow setup and hold slack, route violations | not built | | | | pending |
-| energy, termination DC excluded (stretch, 20 pJ/bit) | 3.32 | 3.16 | 3.42 | schematic, lane | met |
+| energy, termination DC excluded (stretch, 20 pJ/bit) | 3.28 | 3.16 | 3.37 | schematic, lane | met |
 | pin capacitance, every leg and the driver off (own row, 1.0 pF) | 0.814 | 0.930 | 0.723 | schematic, blocks | met |
 | pin capacitance, read state (printed) | 0.627 | 0.677 | 0.576 | schematic, blocks | |
 | two-leg level (own row, 0.21 to 0.29 VDDQ) | 0.245 | 0.243 | 0.248 | schematic, blocks | met |
-| write margin at the DRAM's sampler, setup and hold, worst channel | 122.5, 222.1 ps | 136.8, 118.8 ps | 70.9, 164.7 ps | schematic, lane | (review R2) |
+| write margin at the DRAM's sampler, setup and hold, worst channel (the long one) | 112.0, 207.0 ps | 124.1, 84.3 ps | 33.3, 105.9 ps | schematic, lane | (review R2; no limit) |
 | MOS in a write run, a read run (900, 1,400) | 1,100, 1,683 | | | schematic, lane | over (`budget-lane-mos`) |
 
 The energy adds each direction's idle path: the serialiser's clocking (0.31
@@ -123,14 +123,22 @@ pJ/bit at tt) to the reads and the DAC ladder (0.18 pJ/bit) to the writes,
 from short idle runs in the lane. The window's terms are printed by the blocks
 bench (`window_*`) against the budget in `doc/budgets.md`.
 
+The slower slew code that keeps the faster pad edge inside 5.5 V/ns at ff
+(code 0, where CI's run at 38784ca had code 1 and 5.94 V/ns) costs the long
+write at ff: its setup margin at the DRAM's sampler fell from 70.9 to 33.3
+ps, with no bit in error (`doc/design-notes.md`, the logic, 12). No row of
+the specification bounds the write margin.
+
 Two faults are planted so far, and CI's run caught both:
 `tests/faults/zq_open_check.patch` (the ZQ search's open-pin check with `||`
 for `&&`), caught by the logic bench's open-ZQ cases (no time-out reported),
 and `tests/faults/slew_finger_polarity.patch` (the weight-8 slew finger of
 `tx_drv` with its two enables swapped), caught by the slew check of `tx_drv`
-(`make slew-check`: slew code 8 no faster than code 7). On a patched tree the
-logic trains slew code 8 at tt instead of 5, and the pads then show 2.39 to
-2.92 V/ns (`doc/design-notes.md`, putting the slice together, 7).
+(`make slew-check`: slew code 8 no faster than code 7). On a patched tree,
+run by hand with the logic as it stood before its slew step fitted the
+faster edge, the logic trained slew code 8 at tt instead of 5, and the pads
+then showed 2.39 to 2.92 V/ns (`doc/design-notes.md`, putting the slice
+together, 7); that run was not repeated with the present logic.
 
 ## Blocks on their own benches
 
@@ -163,22 +171,25 @@ named in each block's notes file in `doc/notes/`, made on 2026-12-20.
 ## CI time and CPU
 
 CPU seconds from each bench's own `cpu_s` in CI's run (`.ci/run` in a fresh
-clone at commit 38784ca, this 8-core machine, the corners side by side).
-The whole CI took 44 minutes of wall time and 14,090 CPU-s by `.ci/run`'s own
-count, over the 12,000 that keep a 2-core machine inside CI's 120 minutes
-(`signoff/pending`: budget-ci-cpu; the attempts are in `doc/design-notes.md`,
-the lane, 14). The run before it gave about 14,600.
+clone at commit 9cc0344, this 8-core machine). CI gives `signoff run` four
+cores (`make test`, `SIGNOFF_CORES`) and the lane two ngspice runs at once:
+with eight or more runs at once the same runs read 15 to 20% more CPU-s
+(`doc/design-notes.md`, the lane, 15). The whole CI took 41 minutes of wall
+time and 11,052 CPU-s by `.ci/run`'s own count, inside the 12,000 that keep
+a 2-core machine inside CI's 120 minutes (about 92 minutes there). The run
+at 38784ca, eight cores and three lane runs at once, took 44 minutes and
+14,090 CPU-s.
 
 | bench | tt | ss | ff | budget |
 |---|---|---|---|---|
-| `lane` (characterise, train, four PRBS7 runs) | 2,511 | 2,394 | 3,294 | 2,000 a corner |
-| of which the PRBS7 runs | 2,160 | 2,012 | 2,659 | |
-| `blocks` (characterise, train, the pads) | 517 (77 of it the model's build) | 483 | 769 | 400 a corner |
-| `cal`, 30 samples a corner | 501 | 536 | 689 | 12 a sample (360) |
-| `delay`, 128 codes | 633 | 724 | 625 | 150 a corner |
-| `logic` (no corner) | 37 | | | 300 |
-| faults `zq_open_check`, `slew_finger_polarity` | 184 s of wall time for both | | | 1,800 with the others |
-| unit tests | 53 | | | |
+| `lane` (characterise, train, four PRBS7 runs) | 2,027 | 1,903 | 2,643 | 2,000 a corner (missed at tt and ff, `signoff/pending`) |
+| of which the PRBS7 runs | 1,748 | 1,678 | 2,255 | |
+| `blocks` (characterise, train, the pads) | 295 | 342 | 532 | 400 a corner (missed at ff) |
+| `cal`, 30 samples a corner | 382 | 419 | 606 | 12 a sample (360; missed) |
+| `delay`, 128 codes | 482 | 521 | 469 | 150 a corner (missed) |
+| `logic` (no corner) | 39 | | | 300 |
+| faults `zq_open_check`, `slew_finger_polarity` | 212 s of wall time for both | | | 1,800 with the others |
+| unit tests | 34 s of wall time | | | |
 
 ## Commands
 

@@ -172,7 +172,8 @@ notes file (`doc/notes/`), which also holds its figures and what was run.
     nearer guide to its wall time. Not kept: the pull-down search in one
     transient (stop, alter the code, resume, 1.5 ns a trial): the same codes
     at tt sample 1, but the pad 10 to 17 mV short of its settled level at
-    the decision, and 12.5 CPU-s against 13.1.
+    the decision, and 12.5 CPU-s against 13.1. CI's run at 9cc0344 with
+    the three kept: 11,052 CPU-s and 41 minutes, every row as before.
 
 ## tx_ser (from doc/notes/tx_ser.md)
 
@@ -765,7 +766,11 @@ training whose every step runs out of budget still ends within about 98 us.
    missed; seeds 2 to 8 run outside the bench keep the slew inside at every
    corner (seed 3 at ff trains code 1, 5.47 V/ns; seed 8 at ss still ends
    with its old pull-down time-out). Schematic, `blocks` bench run by hand
-   at each corner: pads 4.16 to 4.54, 3.84 to 4.10 and 3.82 to 4.91 V/ns.
+   at each corner: pads 4.16 to 4.54, 3.84 to 4.10 and 3.82 to 4.91 V/ns
+   (the same in CI's run at 9cc0344). The cost, from that run: at ff the long
+   write's setup margin at the DRAM's sampler fell from 70.9 to 33.3 ps
+   (hold 105.9 ps, no bit in error), and at ss the long write's hold from
+   118.8 to 84.3 ps.
 
 ## The link model (model/)
 

@@ -18,24 +18,28 @@ devices with junction areas, estimated wire loads, no extraction) of the
 blocks as they stand in this tree. Three `signoff sim signoff/condax.toml
 blocks --corner CORNER` runs, one a corner side by side on 2026-12-20, on the
 tree of commit d4b054c (the edge table with slew codes 1 and 2, the tx_drv
-with its duty cell and copy side by side, the logic that trains on them), and
-each run's `tables` folder was copied here, as `make model-tables` does one
-corner at a time.
+with its duty cell and copy side by side), and each run's `tables` folder was
+copied here, as `make model-tables` does one corner at a time. `edges.txt`
+then came again from CI's own run at commit 9cc0344 (`.ci/run` in a fresh
+clone; the `blocks` bench's `tables` folder at each corner), when the edge
+table became a cross; every other table of that run is the same as the
+older one to the printed digit.
 
-| corner | characterisation CPU-s | whole blocks bench CPU-s |
+| corner | characterisation CPU-s (CI, 9cc0344) | whole blocks bench CPU-s (CI, 9cc0344) |
 |---|---|---|
-| tt | 276.7 | 372.2 |
-| ss | 288.1 | 392.4 |
-| ff | 527.7 | 691.9 |
+| tt | 196.9 | 295.1 |
+| ss | 260.7 | 342.4 |
+| ff | 402.0 | 532.5 |
 
-The CPU figures were taken with other runs on the same 8 cores.
+The CPU figures were taken with other runs on the same 8 cores (CI runs four
+benches at once).
 
 ## What each table samples
 
 | table | codes or span |
 |---|---|
 | `odt_leg.txt`, `pulldown.txt`, `dac.txt` | every code, 0 to 63 |
-| `edges.txt` | slew 0, 1, 2, 4, 8, 15 by duty 0, 8, 15 |
+| `edges.txt` | a cross: slew 0, 1, 2, 4, 8, 15 at duty 8, and duty 0 and 15 at slew 8 |
 | `delay.txt` | 0, 32, 64, 66, 68, 70, 96, 127 |
 | `pulse_read_short.txt` | 12.5 ns from the launch |
 | `pulse_read_long.txt` | 25 ns from the launch |
