@@ -173,7 +173,8 @@ notes file (`doc/notes/`), which also holds its figures and what was run.
     transient (stop, alter the code, resume, 1.5 ns a trial): the same codes
     at tt sample 1, but the pad 10 to 17 mV short of its settled level at
     the decision, and 12.5 CPU-s against 13.1. CI's run at 9cc0344 with
-    the three kept: 11,052 CPU-s and 41 minutes, every row as before.
+    the three kept: 11,052 CPU-s and 41 minutes, every row of the
+    specification that was met before still met.
 
 ## tx_ser (from doc/notes/tx_ser.md)
 
