@@ -13,6 +13,7 @@ import argparse
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 import tomllib
@@ -110,6 +111,9 @@ def main():
     for l in log.splitlines():
         if FIG.match(l):
             print(l.strip())
+    # Print ngspice's CPU seconds
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {ru.ru_utime + ru.ru_stime:.1f}")
     sys.exit(rc)
 
 

@@ -6,6 +6,7 @@
 import argparse
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
@@ -60,6 +61,8 @@ def main():
         print(p.stdout[-2000:] + p.stderr[-2000:])
         print("slew check: the edge bench failed")
         return 1
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {ru.ru_utime + ru.ru_stime:.1f}", flush=True)
     rise, fall = read_slews(p.stdout)
     for code in range(CODES):
         print(f"slew code {code:2d}: rise {rise[code]:.3f} V/ns, fall {fall[code]:.3f} V/ns")

@@ -561,13 +561,17 @@ def impedance_codes(c, odt, pd):
 
 def codes_from_tables(c, odt, pd, edges):
     """The codes that calibration and training would reach by the DC and edge
-    tables: the impedance codes, the slew code nearest 4.5 V/ns at duty 8,
-    and the duty code nearest zero duty distortion at that slew."""
+    tables: the impedance codes, the slew code whose faster edge lies nearest
+    4.4 V/ns at duty 8 (the logic's target), and the duty code nearest zero
+    duty distortion at that slew."""
     imp = impedance_codes(c, odt, pd)
     at8 = [r for r in edges if r[1] == 8]
-    slew = min(at8, key=lambda r: abs(0.6 * c.vdd / 2 / (0.5 * (r[2] + r[3]) * 1e-3) - 4.5))[0]
-    duty = min(DUTY_CODES, key=lambda d: abs(cross_row(edges, slew, d)[3] - cross_row(edges, slew, d)[2]))
-    return dict(imp, slew=int(slew), duty=int(duty))
+    slew = min(at8, key=lambda r: abs(0.6 * c.vdd / 2 / (min(r[2], r[3]) * 1e-3) - 4.4))[0]
+
+    def dcd(d):
+        row = cross_row(edges, slew, d)
+        return abs(row[3] - row[2])
+    return dict(imp, slew=int(slew), duty=int(min(DUTY_CODES, key=dcd)))
 
 
 def cross_row(edges, s, d):
