@@ -35,11 +35,11 @@ lane:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Four benches at once, each with at most two ngspice runs: with eight or
-# more at once on eight cores the same runs read 15 to 20% more CPU-s, the
-# kit's per-instance models contending for the shared cache
-# (doc/design-notes.md, the lane, 15).
-SIGNOFF_CORES ?= 4
+# Two benches at once, each with at most two ngspice runs, as a 2-core
+# machine would run them: with more at once on eight cores the same runs
+# read 10 to 20% more CPU-s, the kit's per-instance models contending for
+# the shared cache (doc/design-notes.md, the lane, 15).
+SIGNOFF_CORES ?= 2
 signoff:
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run -j $(SIGNOFF_CORES) $$c; done
 
