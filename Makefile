@@ -35,10 +35,10 @@ lane:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Two benches at once, each with at most two ngspice runs, as a 2-core
-# machine would run them: with more at once on eight cores the same runs
-# read 10 to 20% more CPU-s, the kit's per-instance models contending for
-# the shared cache (doc/design-notes.md, the lane, 15).
+# Two benches at once, each with at most two ngspice runs, near what a
+# 2-core machine runs at once. One bench beside six other runs read 21% more
+# CPU-s than alone; whole CI runs on two and on four cores read within the
+# run-to-run spread (doc/design-notes.md, the lane, 15).
 SIGNOFF_CORES ?= 2
 signoff:
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run -j $(SIGNOFF_CORES) $$c; done

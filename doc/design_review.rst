@@ -146,7 +146,7 @@ loose end.
      - high
      - runs split by direction, fewer devices on each pad, leaner flops, a delay sweep by alter
      - CPU seconds per bench and per run, and MOS per run, printed by each bench in CI
-     - answered for the whole: CI took 11,052 CPU-s (41 minutes, signoff on four of 8 cores, commit 9cc0344) against 12,000; the write runs hold 1,100 MOS and the read runs 1,683 (from 3,591 in the first lane). Still open by bench (``signoff/pending``): lane 1,903 to 2,643 CPU-s a corner, blocks 532 at ff, delay 469 to 521 a corner, cal 12.7 to 20.2 a sample. Kept: the delay table in one run, the DAC's DC sweep apart, the edge table on a cross, fewer runs at once; tried and not kept: bypass, a longer largest step, bypass after the operating point, the ff DC sweep's convergence options, the pull-down search in one transient (``doc/design-notes.md``, the lane, 14 and 15)
+     - answered for the whole, with a thin margin: CI took 11,797 CPU-s at commit f869f96 (71 minutes, signoff on two of 8 cores) against 12,000, and 11,052 to 12,092 over four whole runs; the write runs hold 1,100 MOS and the read runs 1,683 (from 3,591 in the first lane). Still open by bench (``signoff/pending``): lane 1,903 to 2,643 CPU-s a corner, blocks 532 at ff, delay 469 to 521 a corner, cal 12.7 to 20.2 a sample. Kept: the delay table in one run, the DAC's DC sweep apart, the edge table on a cross, fewer runs at once; tried and not kept: bypass, a longer largest step, bypass after the operating point, the ff DC sweep's convergence options, the pull-down search in one transient (``doc/design-notes.md``, the lane, 14 and 15)
    * - L6
      - the lane's solver options (gear, bypass) move timing by up to 32 ps
      - medium

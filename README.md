@@ -68,7 +68,8 @@ link model around it hold all eight DQ bits.
 ## Results
 
 Every figure below comes from CI's own run: `.ci/run` in a fresh clone with
-an empty HOME on this 8-core, 24 GB machine, 2026-12-20, at commit 9cc0344, `signoff run
+an empty HOME on this 8-core, 24 GB machine, 2026-12-20, at commit 9cc0344
+(the later runs at fa0b43c, 112dc5f and f869f96 gave the same figures), `signoff run
 signoff/condax.toml`, read from each bench's `command.log` and signoff's
 `spec/table.md`. "Schematic" means ngspice 45 on the kit's devices with
 junction areas and estimated wire loads; nothing here is from an extracted
@@ -170,26 +171,31 @@ named in each block's notes file in `doc/notes/`, made on 2026-12-20.
 
 ## CI time and CPU
 
-CPU seconds from each bench's own `cpu_s` in CI's run (`.ci/run` in a fresh
-clone at commit 9cc0344, this 8-core machine). CI gives `signoff run` four
-cores (`make test`, `SIGNOFF_CORES`) and the lane two ngspice runs at once:
-with eight or more runs at once the same runs read 15 to 20% more CPU-s
-(`doc/design-notes.md`, the lane, 15). The whole CI took 41 minutes of wall
-time and 11,052 CPU-s by `.ci/run`'s own count, inside the 12,000 that keep
-a 2-core machine inside CI's 120 minutes (about 92 minutes there). The run
-at 38784ca, eight cores and three lane runs at once, took 44 minutes and
-14,090 CPU-s.
+CPU seconds from each bench's own `cpu_s` in CI's run at commit f869f96
+(`.ci/run` in a fresh clone, this 8-core machine, shared with other work).
+CI gives `signoff run` two cores (`make test`, `SIGNOFF_CORES`) and the lane
+two ngspice runs at once. That run took 71 minutes of wall time and 11,797
+CPU-s by `.ci/run`'s own count, inside the 12,000 that keep a 2-core machine
+inside CI's 120 minutes (about 98 minutes there). The wall time here misses
+CI's aim of 30 minutes.
+
+The margin is thin, and the count moves from run to run on this machine.
+Four whole runs of the same benches gave: 11,052 (9cc0344) and 11,161
+(fa0b43c) on four cores, 12,092 (112dc5f, four cores, over the 12,000) and
+11,797 (f869f96, two cores). Two cores did not read fewer CPU-s than four
+(`doc/design-notes.md`, the lane, 15). The run at 38784ca, on eight cores
+with three lane runs at once, took 14,090.
 
 | bench | tt | ss | ff | budget |
 |---|---|---|---|---|
-| `lane` (characterise, train, four PRBS7 runs) | 2,027 | 1,903 | 2,643 | 2,000 a corner (missed at tt and ff, `signoff/pending`) |
-| of which the PRBS7 runs | 1,748 | 1,678 | 2,255 | |
-| `blocks` (characterise, train, the pads) | 295 | 342 | 532 | 400 a corner (missed at ff) |
-| `cal`, 30 samples a corner | 382 | 419 | 606 | 12 a sample (360; missed) |
-| `delay`, 128 codes | 482 | 521 | 469 | 150 a corner (missed) |
-| `logic` (no corner) | 39 | | | 300 |
-| faults `zq_open_check`, `slew_finger_polarity` | 212 s of wall time for both | | | 1,800 with the others |
-| unit tests | 34 s of wall time | | | |
+| `lane` (characterise, train, four PRBS7 runs) | 2,265 | 2,087 | 3,021 | 2,000 a corner (missed, `signoff/pending`) |
+| of which the PRBS7 runs | 1,913 | 1,802 | 2,573 | |
+| `blocks` (characterise, train, the pads) | 340 | 352 | 535 | 400 a corner (missed at ff) |
+| `cal`, 30 samples a corner | 412 | 447 | 598 | 12 a sample (360; missed) |
+| `delay`, 128 codes | 400 | 470 | 436 | 150 a corner (missed) |
+| `logic` (no corner) | 40 | | | 300 |
+| faults `zq_open_check`, `slew_finger_polarity` | 189 s of wall time for both | | | 1,800 with the others |
+| unit tests | 55 s of wall time | | | |
 
 ## Commands
 

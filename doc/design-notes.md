@@ -176,6 +176,15 @@ notes file (`doc/notes/`), which also holds its figures and what was run.
     the three kept: 11,052 CPU-s and 41 minutes, every row of the
     specification that was met before still met.
 
+    Three more whole runs of the same benches (`.ci/run` in fresh clones):
+    11,161 CPU-s at fa0b43c and 12,092 at 112dc5f on four cores, then 11,797
+    at f869f96 with signoff on two cores (71 minutes). Every bench read 5 to
+    15% more in the 12,092 run than at 9cc0344, with nothing changed that it
+    runs, so the count on this shared machine moves by about 10% from run to
+    run; two cores gave no fewer CPU-s than four within that spread. CI keeps
+    two cores, as a 2-core machine runs, and the margin under 12,000 stays
+    thin (README, CI time and CPU).
+
 ## tx_ser (from doc/notes/tx_ser.md)
 
 1. First run: flops dead, 9 CPU-minutes. The local clock inverter of both
