@@ -17,6 +17,8 @@
 #   make logic-bench the logic's self-checking bench around the model (signoff bench logic)
 #   make slew-check  tx_drv's edge bench at tt: each slew code faster than the one below
 #                 (the fault slew_finger_polarity's own test)
+#   make layout   each drawn block from its own script (layout/NAME.py) into
+#                 build/layout/NAME.gds; no GDS is committed
 #   make model-tables  the model's tables at tt, ss and ff (model/tables/CORNER), from
 #                 the blocks bench through signoff sim (about 10 CPU-minutes a corner)
 PYTHON ?= python3
@@ -25,7 +27,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BLOCK_BENCHES := $(wildcard benches/*_tb.sp)
 
-.PHONY: lane test unit signoff blocks delay tables channel plots clean rtl-lint rtl-reset rtl-check model model-test logic-bench FORCE model-tables crossed slew-check
+.PHONY: layout lane test unit signoff blocks delay tables channel plots clean rtl-lint rtl-reset rtl-check model model-test logic-bench FORCE model-tables crossed slew-check
 RTL := rtl/condax_ctrl.sv rtl/condax_meas.sv rtl/condax_rfifo.sv
 RTL_INC := rtl/condax_prbs.svh rtl/condax_levels.svh
 
@@ -105,6 +107,16 @@ model-tables:
 	  rm -rf model/tables/$$c; \
 	  CONDAX_TABLES_OUT=$(CURDIR)/model/tables/$$c signoff sim signoff/condax.toml blocks --corner $$c; \
 	  test -f model/tables/$$c/corner.txt; done
+
+# The drawn blocks, each by one script of its own with the kit's klayout
+# module (PYTHON_EXE); the layouts go under build/, never into git
+LAYOUT_PY ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+DRAWN := dqs_rx dqs_dly
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py
+	@mkdir -p build/layout
+	$(LAYOUT_PY) layout/$*.py build/layout/$*.gds
 
 clean:
 	rm -rf build
