@@ -37,15 +37,14 @@ lane:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Two benches at once, each with at most two ngspice runs, near what a
-# 2-core machine runs at once. One bench beside six other runs read 21% more
-# CPU-s than alone; whole CI runs on two and on four cores read within the
-# run-to-run spread (doc/design-notes.md, the lane, 15).
-SIGNOFF_CORES ?= 2
+# Four benches at once, each with at most two ngspice runs. Whole CI runs on
+# two and on four cores read within the run-to-run spread of CPU-s, and two
+# cores took 71 minutes of wall time (doc/design-notes.md, the lane, 15).
+SIGNOFF_CORES ?= 4
 signoff:
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run -j $(SIGNOFF_CORES) $$c; done
 
-test: unit signoff
+test: unit layout signoff
 	@echo "== signoff/pending (figures not yet met, parts not yet built)"
 	@cat signoff/pending
 
