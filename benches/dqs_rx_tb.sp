@@ -3,7 +3,8 @@
 *   rx_delay_ps        input crossing (dqs_t = dqs_c) to dqs at VDD/2, worse of
 *                      rising and falling, full POD swing            <= 250
 *   rx_dcd_ps          half the high-low difference of dqs, full swing   <= 5
-*   rx_dcd_150_ps      the same at 150 mV differential (information)
+*   rx_dcd_150_ps      the same at 150 mV differential, 1.35 V common mode  <= 5
+*   rx_dcd_150_cm1v1_ps, rx_dcd_150_cm1v6_ps  the same at 1.1 V and 1.6 V   <= 5
 *   rx_skew_ps         dqs rise -> dqsb rise minus half a period, i.e. the
 *                      duty the two slicers see (information; R8 DQS duty)
 *   rx_min_diff_mv     smallest differential (|dqs_t - dqs_c| at the settled
@@ -45,7 +46,8 @@ ben en 0 v=v(vddl)*v(ken)  $ en from the logic, CMOS level
 * ---- device under test
 Xrx dqs_t dqs_c en dqs dqsb vddl vss dqs_rx
 
-* ---- loads: the next stage's input. dqs_dly's input on each of dqs and dqsb
+* ---- loads: the slice's wire on dqs and dqsb (10 fF each, the drawn
+* slice's estimate), then the next stage's input. dqs_dly's input on each of dqs and dqsb
 * is one chain inverter (nfet 0.84 / pfet 1.68 um) whose output carries the
 * next inverter and a small dummy (~6 fF); that inverter is put here alone,
 * since the whole line would cost 17x the receiver's simulation time. The
@@ -57,6 +59,8 @@ XLn2 lmb dqsb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XLp2 lmb dqsb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 clm lm 0 6f
 clmb lmb 0 6f
+cwire dqs 0 10f
+cwireb dqsb 0 10f
 
 * ---- measures (in .control)
 .control
@@ -153,10 +157,15 @@ foreach cmv 1.1 1.6
   let duty = dav/v(vddl)[0]
   let ok = (duty gt 0.45) and (duty lt 0.55) and (dmn lt 0.1*v(vddl)[0]) and (dmx gt 0.9*v(vddl)[0])
   echo "rx_cm_$cmv duty $&duty"
+  meas tran th trig v(dqs) val=$&vh rise=3 targ v(dqs) val=$&vh fall=3
+  meas tran tl trig v(dqs) val=$&vh fall=3 targ v(dqs) val=$&vh rise=4
+  let dcdc = 0.5*(th-tl)*1e12
   if $cmv eq 1.1
     echo "rx_pass_150mv_cm1v1 = $&ok"
+    echo "rx_dcd_150_cm1v1_ps = $&dcdc"
   else
     echo "rx_pass_150mv_cm1v6 = $&ok"
+    echo "rx_dcd_150_cm1v6_ps = $&dcdc"
   end
   destroy all
 end
