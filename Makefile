@@ -17,7 +17,7 @@
 #   make logic-bench the logic's self-checking bench around the model (signoff bench logic)
 #   make slew-check  tx_drv's edge bench at tt: each slew code faster than the one below
 #                 (the fault slew_finger_polarity's own test)
-#   make layout   each drawn block from its own script (layout/NAME.py) into
+#   make layout   each drawn block from its own script (layout/NAME.py, or layout/dqs_rx.tcl in Magic) into
 #                 build/layout/NAME.gds; no GDS is committed
 #   make model-tables  the model's tables at tt, ss and ff (model/tables/CORNER), from
 #                 the blocks bench through signoff sim (about 10 CPU-minutes a corner)
@@ -117,6 +117,12 @@ layout: $(DRAWN:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.py
 	@mkdir -p build/layout
 	$(LAYOUT_PY) layout/$*.py build/layout/$*.gds
+
+# dqs_rx is drawn by a Magic Tcl script with the kit's device generators
+MAGIC_RC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+build/layout/dqs_rx.gds: layout/dqs_rx.tcl
+	@mkdir -p build/layout
+	OUT=$@ magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/dqs_rx.tcl </dev/null
 
 clean:
 	rm -rf build

@@ -5,26 +5,26 @@ XMenp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XMenn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nfet
 * Bias 40 uA while en is high
 XMbsw rb en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch: drop < 20 mV at 40 uA (pfet 0.15 table, far below gm/ID=5 density)
-XRb rb nb vss sky130_fd_pr__res_high_po w=0.35 l=22 $ ~24 kohm: (1.8 V - 0.82 V Vgs) / 40 uA; the loads' drop is a ratio to it
+XRb rb nb vss sky130_fd_pr__res_high_po w=0.36 l=22.63 $ ~24 kohm: (1.8 V - 0.82 V Vgs) / 40 uA. w 0.36: a 0.35 um body extracts as res_high_po_0p35, which the models lack
 XMnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference diode, L 0.3 like the tails; 40 uA at gm/ID~10 (11.2 uA/um) ~ 3.6 um
 XMnbo nb en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls the mirror gate to vss while en is low: tails off, no current
 * Amplify with an nfet pair on resistor loads
-XMt tail nb vss vss sky130_fd_pr__nfet_01v8 w=26 l=0.3 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ 5x reference = 200 uA; gm/ID~13 keeps Vdsat < 0.2 V under the pair's 0.25 V source (cm 1.1 V, ss_cold)
-XM1 o1 dqs_t tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 100 uA at gm/ID~13 (tt table 5-19 uA/um) ~ 12 um: lowest Vgs for the tail's headroom at cm 1.1 V
+XMt tail nb vss vss sky130_fd_pr__nfet_01v8 w=26 l=0.3 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ 6.5x reference = 260 uA; gm/ID~13 keeps Vdsat < 0.2 V under the pair's 0.25 V source (cm 1.1 V, ss_cold)
+XM1 o1 dqs_t tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 130 uA at gm/ID~12 (tt table 5-19 uA/um) ~ 12 um: low Vgs for the tail's headroom at cm 1.1 V
 XM2 o1b dqs_c tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matched to XM1
-XR1 vdd o1 vss sky130_fd_pr__res_high_po w=0.35 l=2.5 $ ~3.5 kohm: 0.35 V drop at 100 uA, a ratio to XRb; keeps the pair saturated at cm 1.6 V (Vds > 0.3 V)
-XR2 vdd o1b vss sky130_fd_pr__res_high_po w=0.35 l=2.5 $ matched to XR1
+XR1 vdd o1 vss sky130_fd_pr__res_high_po w=0.36 l=2.57 $ ~2.7 kohm: 0.35 V drop at 130 uA, a ratio to XRb; the pair keeps Vds > Vdsat at cm 1.6 V (doc/notes/dqs.md)
+XR2 vdd o1b vss sky130_fd_pr__res_high_po w=0.36 l=2.57 $ matched to XR1
 * Fold into pfet diodes with a second pair
-XMt2 tail2 nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ tail 5x reference = 200 uA; gm/ID~10 keeps Vdsat < 0.3 V under the pair's 0.45 V source
-XM3 o2 o1b tail2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 100 uA at gm/ID~10 (18.7 uA/um) ~ 5.4 um: gm 1 mS, switches fully by ~0.2 V differential
-XM4 o2b o1 tail2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to XM1
-XP1 o2 o2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode load, 100 uA at gm/ID~5 (18.1 uA/um) ~ 5.5 um, made smaller for gain ~2.5
+XMt2 tail2 nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4x reference = 160 uA; more speeds x but costs 2x in the mirrors (1 mA at ff)
+XM3 o2 o1b tail2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 80 uA at gm/ID~8; small gate keeps o1's time constant short (6 um cost 60 ps at ss)
+XM4 o2b o1 tail2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to XM3
+XP1 o2 o2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode load, 80 uA at gm/ID~5 (18.1 uA/um) ~ 4.4 um; its drop is off the input pair
 XP2 o2b o2b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XP1
 * Convert to x, high when dqs_t > dqs_c
-XP3 x o2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror of XP1: sources up to 200 uA into x
+XP3 x o2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror of XP1: sources up to 160 uA into x
 XP4 n4 o2b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror of XP2 into the nfet mirror
-XN4 n4 n4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode, 100-200 uA at gm/ID~5 (71.8 uA/um) ~ 2 um
-XN3 x n4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 mirror of XN4, no static offset (a 1.4:1 ratio cured full-swing duty but gave -33 ps at 150 mV: doc/notes/dqs.md)
+XN4 n4 n4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode, 80-160 uA at gm/ID~5 (71.8 uA/um) ~ 2 um
+XN3 x n4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 mirror of XN4, no static offset
 * Convert to y, the mirror image
 XP5 y o2b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XP3
 XP6 n6 o2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XP4
@@ -36,9 +36,9 @@ XPgd x vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XPg y en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds y high while en is low
 XNgd y vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always-off dummy: gives y the nfet junction that x has
 * Drive dqs and dqsb
-XPx1 xi x vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 3.2:1 p/n puts the trip point at x's slow falling edge: duty within +-5 ps at 0.07-0.9 V input, tt/ss/ff (1.2 gave +41 to +74 ps, 4.2 gave -8 to -17)
+XPx1 xi x vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 3.2:1 p/n puts the trip at x's mid-swing: duty within +-2.5 ps at tt, ss, ff (2:1 gave +24 ps)
 XNx1 xi x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first inverter nfet
-XPx2 dqs xi vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives dqs_dly's input (~6 fF) plus wire, fan-out ~3
+XPx2 dqs xi vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives dqs_dly's input (~3 fF) plus the 10 fF wire
 XNx2 dqs xi vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2:1 p/n (inv_fo4 table: tplh/tphl ~1.2 at 2:1)
 XPy1 yi y vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as XPx1
 XNy1 yi y vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XNx1
