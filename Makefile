@@ -40,9 +40,10 @@ unit:
 # Two benches at once, each with at most two ngspice runs, near what a
 # 2-core machine runs at once. One bench beside six other runs read 21% more
 # CPU-s than alone; whole CI runs on two and on four cores read within the
-# run-to-run spread (doc/design-notes.md, the lane, 15).
+# run-to-run spread (doc/design-notes.md, the lane, 15). The drawn receiver's
+# layout is built first (signoff/dqs_rx.toml reads build/layout/dqs_rx.gds).
 SIGNOFF_CORES ?= 2
-signoff:
+signoff: build/layout/dqs_rx.gds
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run -j $(SIGNOFF_CORES) $$c; done
 
 test: unit signoff
