@@ -17,6 +17,7 @@
 #   make logic-bench the logic's self-checking bench around the model (signoff bench logic)
 #   make slew-check  tx_drv's edge bench at tt: each slew code faster than the one below
 #                 (the fault slew_finger_polarity's own test)
+#   make layout-png  doc/dqs_rx_layout.png, the drawn receiver's picture
 #   make layout   each drawn block from its own script (layout/NAME.py, or layout/dqs_rx.tcl in Magic) into
 #                 build/layout/NAME.gds; no GDS is committed
 #   make model-tables  the model's tables at tt, ss and ff (model/tables/CORNER), from
@@ -27,7 +28,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BLOCK_BENCHES := $(wildcard benches/*_tb.sp)
 
-.PHONY: layout lane test unit signoff blocks delay tables channel plots clean rtl-lint rtl-reset rtl-check model model-test logic-bench FORCE model-tables crossed slew-check
+PHONY_LAYOUT := layout-png
+.PHONY: layout layout-png lane test unit signoff blocks delay tables channel plots clean rtl-lint rtl-reset rtl-check model model-test logic-bench FORCE model-tables crossed slew-check
 RTL := rtl/condax_ctrl.sv rtl/condax_meas.sv rtl/condax_rfifo.sv
 RTL_INC := rtl/condax_prbs.svh rtl/condax_levels.svh
 
@@ -118,6 +120,10 @@ layout: $(DRAWN:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.py
 	@mkdir -p build/layout
 	$(LAYOUT_PY) layout/$*.py build/layout/$*.gds
+
+# The layout picture in the notes (KLayout's renderer)
+layout-png: build/layout/dqs_rx.gds
+	$(LAYOUT_PY) layout/render_png.py build/layout/dqs_rx.gds doc/dqs_rx_layout.png
 
 # dqs_rx is drawn by a Magic Tcl script with the kit's device generators
 MAGIC_RC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
