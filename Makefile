@@ -28,7 +28,6 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BLOCK_BENCHES := $(wildcard benches/*_tb.sp)
 
-PHONY_LAYOUT := layout-png
 .PHONY: layout layout-png lane test unit signoff blocks delay tables channel plots clean rtl-lint rtl-reset rtl-check model model-test logic-bench FORCE model-tables crossed slew-check
 RTL := rtl/condax_ctrl.sv rtl/condax_meas.sv rtl/condax_rfifo.sv
 RTL_INC := rtl/condax_prbs.svh rtl/condax_levels.svh
