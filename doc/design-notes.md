@@ -595,6 +595,81 @@ Second cut of the line (after the first lane's review, L3, L5, A2, A6):
     and a code needs its whole simulated delay (0.6 to 2.3 ns) at four or
     five iterations a point. Figures in doc/notes/delay.md.
 
+### The receiver repaired
+
+You now get a resistor-loaded input pair (XR1, XR2, a 0.35 V drop set as a
+ratio to the reference resistor) ahead of the first cut's folded converter,
+drawn by `layout/dqs_rx.tcl` and signed off alone in `signoff/dqs_rx.toml`
+(doc/notes/dqs.md has the topology, the layout and every table). Figures
+from `benches/dqs_rx_tb.sp` (schematic) and `signoff run
+signoff/dqs_rx.toml` (extracted):
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| rx.duty_ps, extracted, 150 mV, worst of 1.1 / 1.35 / 1.6 V | 2.25 | 3.38 | 3.94 | <= 5 |
+| duty at 150 mV, schematic bench, worst of the three | -3.25 | -8.38 | -4.75 | <= 5 |
+| rx_delay_ps, schematic, full swing | 249.5 | 312.0 | 197.0 | <= 250 |
+| rx_current_ua, schematic | 812 | 699 | 958 | <= 1000 |
+| 150 mV resolved at 1.1 and 1.6 V, also at ss_cold, ff_hot, ss_rclow, ff_rchigh | yes | yes | yes | yes |
+
+Met: the drawn block's locked row (rx_duty), the input pair's saturation at
+every corner (C2), current, resolution at the crossed corners. Missed: the
+delay at ss (312 ps against 250) and the schematic duty at ss (-8.4 ps); the
+duty is a trim of the nfet mirror against the first inverter, set on the
+extracted block, and it drifts 41 ps between ss_cold and ff_hot. Both output
+edges are still not made by the same kind of transition (C1's fix): the
+tied variants (items 3 and 4) cost 30 to 60 ps of delay and kept the drift.
+
+1. The input pair starved at a high common mode (C2). The first cut's pfet
+   diode loads dropped about 1.2 V at ss_cold, so 150 mV at 1.6 V never
+   toggled. Fix: res_high_po loads (0.35 V drop, a ratio to the reference
+   resistor XRb) and a second, folding pair behind them; the pair keeps at
+   least 336 mV of Vds over Vdsat and the tail 131 mV, 1.1 to 1.6 V, at the
+   seven corners (`benches/dqs_rx_sat_tb.sp`).
+2. A resistor-loaded limiter with cross-coupled pfets, then a NAND and an
+   inverter a side: duty +60 ps at tt (150 mV). Cause: an nfet pair fed from
+   a 1.36 V common mode cannot pull x below about 0.6 V, so x's fall reaches
+   the gate's trip point late. Not kept.
+3. A latch of cross-coupled pfets pulled down by x and y (both edges by the
+   same kind of transition), with cross-coupled output inverters on dqs and
+   dqsb: duty -8.9, -0.1 and -12.9 ps at tt, ss, ff (full swing), -23 ps at
+   ss_cold, 277 ps at ss. With en low it drew 230 to 380 uA: the latch's two
+   sides met through one shared en switch (one switch a side cured it). The
+   latch's late edge waits for x's slow fall: it did not remove the cause of
+   item 2. Not kept.
+4. Cross-coupled inverters on dqs and dqsb behind the kept converter: with a
+   2:1 first inverter the duty went from +26 to +9 ps at ss and -0.6 ps at
+   ss_cold, but the delay rose to 311 ps at ss. Not kept.
+5. Delay and current of the kept stages (schematic, full swing, ss / ff):
+   first pair 300 uA and folding pair 200 uA gave 265 ps and 1,078 uA; 260
+   and 200 uA with larger output inverters 268 ps and 1,037 uA; 260 and 160
+   uA (kept) 291 ps and 951 uA. The converters' four mirror branches cost
+   twice the folding tail. Delay missed (312 ps at ss with the final trim).
+6. The first drawing ran every net's track across the block: o1 30 fF and x
+   17.5 fF of wiring, 622 ps of extracted delay at tt. Fix: nets with nfets
+   only under the nfet row, diffusions aligned at the track band, the two
+   halves' nets sharing one track: o1 17.2 fF, x 9.8 fF, 495 ps at tt.
+7. The input pair ABBA across the axis put o1 and o1b on two tracks: 2.7 fF
+   apart in extraction, duty -16.5, -31.7, -13.9 ps extracted at tt, ss, ff.
+   Fix: the pair mirrored (XM1 left, XM2 right), o1 and o1b on one track:
+   both 17.2 fF.
+8. LVS: a 0.35 um high-po body extracts as res_high_po_0p35, which the
+   models lack. Fix: 0.36 um wide, l scaled to keep the resistance.
+9. DRC: Magic's via1, via2 and via3 are drawn with their enclosure (0.26,
+   0.28, 0.32 um), not as bare cuts; the kit's resistor cell is placed by its
+   corner, and its rpm layer needs 0.4 um to other poly. Fixes in the script.
+10. The extracted duty with the schematic's trim (first inverter 3.2 um,
+    nfet mirror 2 um): 2.28, -9.04 and 1.05 ps at tt, ss, ff. Fix, a trim
+    found on the extracted netlist in the channel bench: nfet mirror 1.8 um,
+    first inverter 5.1 um; extracted 2.25, 3.38, 3.94 ps. The schematic then
+    reads -3.1, -8.4, -6.0 ps in the same bench. 0.1 um on the mirror moves
+    the duty by about 15 ps.
+11. Wider converter mirrors (XP3 8 um, XN3 3.5 um) were 60 ps faster at ss
+    but drew 1,057 uA at ff. Not kept.
+12. Tool: ngspice 45 stopped with a segmentation fault on three trial
+    netlists (the extracted receiver with edited widths and junction areas)
+    at tt; the signoff runs of the drawn sizes did not.
+
 ## rx_deser (from doc/notes/rx_deser.md)
 
 - First reframe run stopped at t = 0 with "timestep too small" (trouble reported on the

@@ -7,52 +7,180 @@ run with `python3 benches/sim.py benches/NAME_tb.sp --corner C`.
 
 ## dqs_rx
 
-Ports: `dqs_t dqs_c en dqs dqsb vdd vss`.
+Ports: `dqs_t dqs_c en dqs dqsb vdd vss` (unchanged). 33 MOS and three
+res_high_po. The receiver is drawn (`layout/dqs_rx.tcl`) and signed off alone
+in `signoff/dqs_rx.toml`. Figures named "schematic" come from
+`python3 benches/sim.py benches/NAME_tb.sp --corner C`; figures named
+"extracted" come from `signoff run signoff/dqs_rx.toml` (Magic's extraction of
+the drawn block, capacitance only).
 
-- nfet pair (6 um, L 0.15) on a 200 uA tail (5x mirror of a 40 uA
-  res_high_po reference, switched by en), pfet diode loads.
-- Two mirror-image converters (pfet mirror of one diode, nfet mirror of the
-  other, 1:1) give x (high when dqs_t > dqs_c) and y (high when dqs_c >
-  dqs_t) at CMOS levels; equal inverter pairs drive dqs and dqsb. dqs rising
-  and dqsb rising come from mirror-image circuits, so the spacing the two
-  slicers see follows the input crossings (rx_skew_ps).
-- en low: the reference and tail are off (no current), x is held low by an
-  nfet, y high by a pfet (each node also carries an always-off dummy of the
-  other type, so x and y see equal junctions). An undriven pair (both legs
-  at VDDQ) makes no edge: the amplifier has no bias at all.
-- Input capacitance: 6.9 fF a leg at 1.35 V, en high (ac at 100 MHz, tt,
-  scratch deck), against the pad's 200 fF.
-- Load on dqs and dqsb: dqs_dly's input, one chain inverter (0.84/1.68 um,
-  3.0 fF by ac at tt) with ~6 fF on its output in the receiver bench; the
-  whole line (with 15 fF on each of its outputs) in the delay bench.
+You get three stages:
 
-### dqs_rx figures (schematic, `benches/dqs_rx_tb.sp`, loaded by dqs_dly's input stage)
+| stage | devices | what it does |
+|---|---|---|
+| input pair | XM1, XM2 (12 um, L 0.15) on a 260 uA tail XMt; loads XR1, XR2 (res_high_po, ~2.7 kohm) | gain ~3; the loads drop 0.35 V, a ratio to the reference resistor XRb, so the pair keeps Vds > Vdsat from 1.1 to 1.6 V common mode |
+| folding pair | XM3, XM4 (3 um) on a 160 uA tail XMt2, pfet diode loads XP1, XP2 (4 um) | the first stage's output sits at vdd - 0.35 V at every input common mode, so the diodes' drop no longer starves the input pair |
+| converters | XP3/XN3 and XP5/XN5: a pfet mirror of one diode and an nfet mirror (XP4/XN4, XP6/XN6) of the other | x high when dqs_t > dqs_c, y its mirror image, rail to rail |
+| drivers | XPx1/XNx1 (5.1 / 1 um), XPx2/XNx2 (4 / 2 um) and the same on y | dqs from x, dqsb from y |
+
+en low switches off the reference (XMbsw), pulls the mirror gate to vss
+(XMnbo) so that no tail conducts, holds x low (XNg) and y high (XPg); x and y
+each carry an always-off dummy of the other type. The resistors draw no
+current once the tails are off.
+
+The converters' two edges are not the same kind of transition: x rises
+through one mirror and falls through two. The first inverter's width (5.1
+um) and the nfet mirror XN3/XN5 (1.8 um against XN4's 2 um) balance them, and
+that balance was set on the extracted block (below). It is a trim: 0.1 um
+on XN3 moves the duty by about 15 ps, and the schematic alone, without the
+drawn wiring, sits 5 to 11 ps lower.
+
+### dqs_rx figures (schematic, `benches/dqs_rx_tb.sp`)
+
+The bench loads dqs and dqsb each with the slice's 10 fF wire and one
+inverter of the delay line's input (0.84 / 1.68 um with 6 fF behind it).
+Duty is half the high-low difference of dqs, ps.
 
 | figure | tt | ss | ff | budget |
 |---|---|---|---|---|
-| rx_delay_ps (worse edge, full POD swing) | 176.4 | 219.2 | 137.7 | <= 250 |
-| rx_dcd_ps (half high-low of dqs, full swing) | 3.44 | -0.82 | 3.00 | <= 5 |
-| rx_dcd_150_ps (at 150 mV) | -2.08 | -6.68 | -4.47 | (information) |
-| rx_skew_ps (dqs rise to dqsb rise minus T/2) | 0.017 | 0.027 | 0.012 | (what the slicers see) |
-| rx_min_diff_mv (smallest clean, tried 200..12 mV) | 18 | 25 | <= 12 | <= 150 |
-| rx_pass_150mv at cm 1.1 / 1.35 / 1.6 V | 1/1/1 | 1/1/1 | 1/1/1 | pass |
-| rx_current_ua (full swing, 800 MHz) | 558 | 485 | 660 | <= 1000 |
-| rx_off_current_ua (en low) | 0.005 | 0.032 | 0.007 | |
-| rx_idle_edges (en low, both legs at VDDQ, 10 ns) | 0 | 0 | 0 | 0 |
-| rx_idle_dqs_max_mv / rx_idle_dqsb_min_mv | 0.0002 / 1800 | 0.003 / 1710 | 0.00004 / 1890 | no glitch |
-| rx_gated_edges (en low, strobe running) | 0 | 0 | 0 | 0 |
+| rx_delay_ps (worse edge, full POD swing) | 249.5 | 312.0 | 197.0 | <= 250 |
+| rx_dcd_ps (full swing) | -2.54 | -7.21 | -4.38 | <= 5 |
+| duty at 150 mV, 1.1 / 1.35 / 1.6 V common mode | -3.25 / -3.09 / -3.03 | -8.38 / -8.18 / -8.15 | -4.75 / -4.61 / -4.55 | <= 5 |
+| rx_skew_ps (dqs rise to dqsb rise minus T/2) | 0.017 | 0.031 | 0.009 | (what the slicers see) |
+| rx_min_diff_mv (smallest clean, tried 200 to 12 mV) | 18 | 25 | 12 | <= 150 |
+| rx_pass_150mv at 1.1 / 1.35 / 1.6 V | 1/1/1 | 1/1/1 | 1/1/1 | pass |
+| rx_current_ua (full swing, 800 MHz) | 812 | 699 | 958 | <= 1000 |
+| rx_off_current_ua (en low) | 0.005 | 0.029 | 0.006 | |
+| rx_idle_edges / rx_gated_edges | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
 
-"Differential" here is |dqs_t - dqs_c| at the settled levels (each leg
-swings half of it around the common mode): 150 mV means +-150 mV
-differential. The 18 mV figure at tt is the smallest amplitude with every
-edge, a duty of 45-55% and rail-to-rail dqs; it is not a sensitivity
-claim (no mismatch sample was run).
+At the crossed corners (`--corner ss_cold` etc., the same bench):
 
-Wake-up: with en rising 0.2 ns after a strobe edge, the next strobe edge
-(1.1 ns after en) already has the steady delay (within 0.01 ps at tt, 0.07
-ps at ss; a scratch deck, not kept). The first rising edge after a long
-static preamble is slower than the steady one (rx_delay_loaded_first_ps in
-the delay bench), because the off side's diode node has recovered fully.
+| figure | ss_cold | ff_hot | ss_rclow | ff_rchigh |
+|---|---|---|---|---|
+| 150 mV resolved at 1.1 / 1.35 / 1.6 V | 1/1/1 | 1/1/1 | 1/1/1 | 1/1/1 |
+| duty at 150 mV, 1.35 V (information) | 25.2 | -15.9 | -8.2 | -5.7 |
+| rx_delay_ps | 325.9 | 236.2 | 281.1 | 222.0 |
+| rx_current_ua | 651 | 857 | 834 | 791 |
+| rx_min_diff_mv | 35 | 12 | 25 | 12 |
+
+The duty moves 41 ps between ss_cold and ff_hot: the trim above drifts with
+temperature, as the first cut's did (21.2 ps at ss_cold).
+
+### The input pair in saturation (schematic, `benches/dqs_rx_sat_tb.sp`)
+
+Vds - Vdsat at the operating point, both legs at the common mode, mV:
+
+| corner | XM1 at 1.1 / 1.35 / 1.6 V | tail XMt at 1.1 / 1.35 / 1.6 V |
+|---|---|---|
+| tt | 958 / 716 / 479 | 183 / 389 / 598 |
+| ss | 850 / 610 / 375 | 159 / 364 / 573 |
+| ff | 1068 / 817 / 574 | 212 / 428 / 642 |
+| ss_cold | 998 / 756 / 520 | 159 / 364 / 574 |
+| ff_hot | 808 / 569 / 336 | 213 / 419 / 623 |
+| ss_rclow | 884 / 644 / 410 | 131 / 335 / 543 |
+| ff_rchigh | 1044 / 792 / 547 | 233 / 449 / 662 |
+
+### The drawn receiver
+
+`layout/dqs_rx.tcl` (Magic, `make build/layout/dqs_rx.gds`) draws one
+transistor finger, steps it, and mirrors the x half about x = 0 to make the y
+half: every device of one half has its twin at the mirrored place, with the
+same neighbours, straps and routes. The nfet row holds, from the axis
+outwards, the input pair (XM1 left, XM2 right, four 3 um fingers each) with a
+tied-off dummy finger beyond it, the load resistor, XM4 and XM3 with a dummy,
+the converter nfets, the tails and the reference. The pfets sit in one row
+above, each over the nfet it joins. Every net has one metal3 track, in a band
+between the rows or, for nets with nfets only, under the nfet row; the two
+halves' nets (o1 and o1b, x and y, xi and yi, n4 and n6, dqs and dqsb) share
+one track, each on its own side, and the switching tracks have quiet tracks
+(en, en_b, rb, two vdd shields) beside them. The resistors are the kit's
+generator cells, 0.36 um wide: Magic names a 0.35 um body res_high_po_0p35,
+which the models do not hold. Picture: `doc/dqs_rx_layout.png`
+(`make layout-png`).
+
+The input pair is mirrored, not interdigitated: with the pair ABBA across the
+axis, o1 and o1b needed two tracks at different heights, and the extracted
+wiring differed by 2.7 fF (17.9 against 20.6 fF), which moved the duty by
+about 15 ps at every corner (extracted: -16.5, -31.7, -13.9 ps at tt, ss, ff).
+
+### dqs_rx figures (extracted, `signoff run signoff/dqs_rx.toml`, bench rx)
+
+The bench `benches/dqs_rx_chan.sp` feeds the receiver with the DRAM's
+Thevenin source (40 ohm at tt, the corner's dram_ohm) through
+`ch_long_single` on each leg into 200 fF pads and 40 ohm terminations to the
+common mode, scaled so that the pin differential swings +-150 mV (one
+calibration run), and loads dqs and dqsb as the block bench does.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| rx.duty_ps (worst of the three) | 2.25 | 3.375 | 3.94 | <= 5 (rx_duty) |
+| duty at 1.1 / 1.35 / 1.6 V | 2.07 / 2.23 / 2.25 | -3.38 / -3.30 / -2.98 | -3.74 / -3.71 / -3.94 | |
+| the same, schematic (`--schematic`) | -3.10 / -3.07 / -3.07 | -8.40 / -8.35 / -8.37 | -5.53 / -5.69 / -5.98 | |
+| rx.delay_ps, pin crossing to dqs, extracted | 494.6 | 613.2 | 390.6 | (information) |
+| the same, schematic | 277.1 | 348.5 | 213.6 | |
+| rx.cpu_s | 15.4 | 14.7 | 16.1 | |
+
+Extracted wiring on the signal nets: o1 and o1b 17.2 fF each, o2 16.0 and
+o2b 15.5 fF, x 9.8 and y 9.4 fF, xi and yi 7.0 fF, n4 and n6 4.8 fF, dqs and
+dqsb 4.0 fF. The delay nearly doubles with it: the converters are current
+starved (80 to 160 uA into about 25 fF at x). The whole configuration (DRC
+in KLayout and Magic, extraction, LVS, rx at three corners and the layout
+fault) took 52 CPU-s (33 s wall, two runs at once, beside other workers'
+simulations): the budget is 250.
+
+### Failures met in the repair
+
+Schematic unless named extracted.
+
+1. The input pair starved at a high common mode (C2). The first cut's pfet
+   diode loads dropped about 1.2 V at ss_cold, so 150 mV at 1.6 V never
+   toggled. Fix: res_high_po loads (0.35 V drop, a ratio to the reference
+   resistor XRb) and a second, folding pair behind them; the pair keeps at
+   least 336 mV of Vds over Vdsat and the tail 131 mV, 1.1 to 1.6 V, at the
+   seven corners (`benches/dqs_rx_sat_tb.sp`).
+2. A resistor-loaded limiter with cross-coupled pfets, then a NAND and an
+   inverter a side: duty +60 ps at tt (150 mV). Cause: an nfet pair fed from
+   a 1.36 V common mode cannot pull x below about 0.6 V, so x's fall reaches
+   the gate's trip point late. Not kept.
+3. A latch of cross-coupled pfets pulled down by x and y (both edges by the
+   same kind of transition), with cross-coupled output inverters on dqs and
+   dqsb: duty -8.9, -0.1 and -12.9 ps at tt, ss, ff (full swing), -23 ps at
+   ss_cold, 277 ps at ss. With en low it drew 230 to 380 uA: the latch's two
+   sides met through one shared en switch (one switch a side cured it). The
+   latch's late edge waits for x's slow fall: it did not remove the cause of
+   item 2. Not kept.
+4. Cross-coupled inverters on dqs and dqsb behind the kept converter: with a
+   2:1 first inverter the duty went from +26 to +9 ps at ss and -0.6 ps at
+   ss_cold, but the delay rose to 311 ps at ss. Not kept.
+5. Delay and current of the kept stages (schematic, full swing, ss / ff):
+   first pair 300 uA and folding pair 200 uA gave 265 ps and 1,078 uA; 260
+   and 200 uA with larger output inverters 268 ps and 1,037 uA; 260 and 160
+   uA (kept) 291 ps and 951 uA. The converters' four mirror branches cost
+   twice the folding tail. Delay missed (312 ps at ss with the final trim).
+6. The first drawing ran every net's track across the block: o1 30 fF and x
+   17.5 fF of wiring, 622 ps of extracted delay at tt. Fix: nets with nfets
+   only under the nfet row, diffusions aligned at the track band, the two
+   halves' nets sharing one track: o1 17.2 fF, x 9.8 fF, 495 ps at tt.
+7. The input pair ABBA across the axis put o1 and o1b on two tracks: 2.7 fF
+   apart in extraction, duty -16.5, -31.7, -13.9 ps extracted at tt, ss, ff.
+   Fix: the pair mirrored (XM1 left, XM2 right), o1 and o1b on one track:
+   both 17.2 fF.
+8. LVS: a 0.35 um high-po body extracts as res_high_po_0p35, which the
+   models lack. Fix: 0.36 um wide, l scaled to keep the resistance.
+9. DRC: Magic's via1, via2 and via3 are drawn with their enclosure (0.26,
+   0.28, 0.32 um), not as bare cuts; the kit's resistor cell is placed by its
+   corner, and its rpm layer needs 0.4 um to other poly. Fixes in the script.
+10. The extracted duty with the schematic's trim (first inverter 3.2 um,
+    nfet mirror 2 um): 2.28, -9.04 and 1.05 ps at tt, ss, ff. Fix, a trim
+    found on the extracted netlist in the channel bench: nfet mirror 1.8 um,
+    first inverter 5.1 um; extracted 2.25, 3.38, 3.94 ps. The schematic then
+    reads -3.1, -8.4, -6.0 ps in the same bench. 0.1 um on the mirror moves
+    the duty by about 15 ps.
+11. Wider converter mirrors (XP3 8 um, XN3 3.5 um) were 60 ps faster at ss
+    but drew 1,057 uA at ff. Not kept.
+12. Tool: ngspice 45 stopped with a segmentation fault on three trial
+    netlists (the extracted receiver with edited widths and junction areas)
+    at tt; the signoff runs of the drawn sizes did not.
 
 
 ## dqs_dly
@@ -184,7 +312,8 @@ the hazard here by its runts.
 4. Common mode 1.6 V at 150 mV fails: the pair's drains sit ~0.8 V (pfet
    diode drop), so at a 1.6 V gate the input nfets leave saturation. POD
    reads centre at ~1.35 V, where it passes; wider load pfets (a smaller
-   drop) would widen the range. Not fixed.
+   drop) would widen the range. Not fixed in the first cut; the repair's
+   resistor loads fix it (the dqs_rx part above).
 
 Items 5 to 10, the second cut of the line, are in doc/design-notes.md under this
 block's heading.
@@ -215,9 +344,11 @@ Run on the second cut of the line (schematic):
 - Scratch runs while sizing (a few codes each, not kept): the steps in the
   sizing table above, the solver settings in doc/notes/delay.md.
 
-Run on the first cut only, not again on the second: `benches/dqs_rx_tb.sp`
-(the receiver did not change; its load, the line's first inverter, did not
-either).
+The repaired receiver (the dqs_rx part above): `benches/dqs_rx_tb.sp` at
+the seven corners, `benches/dqs_rx_sat_tb.sp` at the seven corners, and
+`signoff run signoff/dqs_rx.toml` (DRC, extraction, LVS, the channel bench at
+tt, ss and ff, the layout fault). The delay bench and the lane were not run
+again with it.
 
 Not run: mismatch samples (receiver offset, the two paths' mismatch),
 supply noise, the R6 bench stepping the code with the strobe running (the
