@@ -618,7 +618,8 @@ delay at ss (312 ps against 250) and the schematic duty at ss (-8.4 ps); the
 duty is a trim of the nfet mirror against the first inverter, set on the
 extracted block, and it drifts 41 ps between ss_cold and ff_hot. Both output
 edges are still not made by the same kind of transition (C1's fix): the
-tied variants (items 3 and 4) cost 30 to 60 ps of delay and kept the drift.
+tied variants (items 3, 4 and 13) added delay, and the last one, drawn,
+missed the row at ss (12.4 ps).
 
 1. The input pair starved at a high common mode (C2). The first cut's pfet
    diode loads dropped about 1.2 V at ss_cold, so 150 mV at 1.6 V never
@@ -669,6 +670,15 @@ tied variants (items 3 and 4) cost 30 to 60 ps of delay and kept the drift.
 12. Tool: ngspice 45 stopped with a segmentation fault on three trial
     netlists (the extracted receiver with edited widths and junction areas)
     at tt; the signoff runs of the drawn sizes did not.
+13. A cross-coupled output latch (3.5 / 1.2 um) with a plain 2:1 first
+    inverter and 1:1 mirrors, that is both output edges made by one flip
+    (C1's fix), and the first tail at 220 uA to stay under 1 mA: schematic
+    duty -1.1, 4.3 and -3.5 ps at tt, ss, ff (150 mV), -8.7 ps at ss_cold
+    (25.2 without the latch), 969 uA at ff, 256 and 319 ps of delay at tt and
+    ss. Drawn (dqs and dqsb then need a track each, 23 fF of wiring), the
+    extracted duty was 4.7, 12.4 and -1.0 ps at tt, ss, ff. Not kept: the
+    latch narrows the temperature drift but not the spread between tt, ss and
+    ff once the wiring is on.
 
 ## rx_deser (from doc/notes/rx_deser.md)
 

@@ -125,8 +125,8 @@ o2b 15.5 fF, x 9.8 and y 9.4 fF, xi and yi 7.0 fF, n4 and n6 4.8 fF, dqs and
 dqsb 4.0 fF. The delay nearly doubles with it: the converters are current
 starved (80 to 160 uA into about 25 fF at x). The whole configuration (DRC
 in KLayout and Magic, extraction, LVS, rx at three corners and the layout
-fault) took 52 CPU-s (33 s wall, two runs at once, beside other workers'
-simulations): the budget is 250.
+fault) took 52 and 70 CPU-s in two runs (33 and 45 s wall, two runs at once,
+beside other workers' simulations): the budget is 250.
 
 ### Failures met in the repair
 
@@ -181,6 +181,15 @@ Schematic unless named extracted.
 12. Tool: ngspice 45 stopped with a segmentation fault on three trial
     netlists (the extracted receiver with edited widths and junction areas)
     at tt; the signoff runs of the drawn sizes did not.
+13. A cross-coupled output latch (3.5 / 1.2 um) with a plain 2:1 first
+    inverter and 1:1 mirrors, that is both output edges made by one flip
+    (C1's fix), and the first tail at 220 uA to stay under 1 mA: schematic
+    duty -1.1, 4.3 and -3.5 ps at tt, ss, ff (150 mV), -8.7 ps at ss_cold
+    (25.2 without the latch), 969 uA at ff, 256 and 319 ps of delay at tt and
+    ss. Drawn (dqs and dqsb then need a track each, 23 fF of wiring), the
+    extracted duty was 4.7, 12.4 and -1.0 ps at tt, ss, ff. Not kept: the
+    latch narrows the temperature drift but not the spread between tt, ss and
+    ff once the wiring is on.
 
 
 ## dqs_dly
