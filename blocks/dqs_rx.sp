@@ -21,10 +21,10 @@ XM4 o2b o1 tail2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 
 XP1 o2 o2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode load, 80 uA at gm/ID~5 (18.1 uA/um) ~ 4.4 um; its drop is off the input pair
 XP2 o2b o2b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XP1
 * Convert to x, high when dqs_t > dqs_c
-XP3 x o2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror of XP1: sources up to 160 uA into x
+XP3 x o2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror of XP1: sources up to 160 uA into x (8 um cost 1,057 uA at ff)
 XP4 n4 o2b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror of XP2 into the nfet mirror
 XN4 n4 n4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode, 80-160 uA at gm/ID~5 (71.8 uA/um) ~ 2 um
-XN3 x n4 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ 1:1 mirror of XN4, no static offset
+XN3 x n4 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ 0.9:1 mirror of XN4: with XPx1, balances x's two edges on the extracted block (signoff/dqs_rx.toml); 0.1 um moves the duty ~15 ps
 * Convert to y, the mirror image
 XP5 y o2b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XP3
 XP6 n6 o2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XP4
@@ -36,7 +36,7 @@ XPgd x vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XPg y en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds y high while en is low
 XNgd y vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always-off dummy: gives y the nfet junction that x has
 * Drive dqs and dqsb
-XPx1 xi x vdd vdd sky130_fd_pr__pfet_01v8 w=5.1 l=0.15 ad=1.479 as=1.479 pd=10.78 ps=10.78 $ 3.2:1 p/n puts the trip at x's mid-swing: duty within +-2.5 ps at tt, ss, ff (2:1 gave +24 ps)
+XPx1 xi x vdd vdd sky130_fd_pr__pfet_01v8 w=5.1 l=0.15 ad=1.479 as=1.479 pd=10.78 ps=10.78 $ 5.1:1 p/n raises the trip to meet x's late fall; set with XN3 on the extracted block (3.2 before the drawn wiring)
 XNx1 xi x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first inverter nfet
 XPx2 dqs xi vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives dqs_dly's input (~3 fF) plus the 10 fF wire
 XNx2 dqs xi vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2:1 p/n (inv_fo4 table: tplh/tphl ~1.2 at 2:1)
