@@ -1,10 +1,6 @@
 # dqs_rx layout
-# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/dqs_rx.tcl
-# Writes build/layout/dqs_rx.gds (OUT in the environment overrides it).
-# Coordinates in um. One transistor unit (one finger) is drawn by mos_unit and
-# stepped; the x half (left) is drawn, the y half is its mirror image about x = 0.
-# Wiring: nfet terminals climb on metal2, pfet terminals descend on metal4, to
-# one metal3 track a net in the band between the rows.
+# make build/layout/dqs_rx.gds (OUT names another file); doc/notes/dqs.md
+# describes the drawing.
 
 set out [expr {[info exists env(OUT)] ? $env(OUT) : "build/layout/dqs_rx.gds"}]
 drc off
