@@ -14,7 +14,7 @@ in `signoff/dqs_rx.toml`. Figures named "schematic" come from
 "extracted" come from `signoff run signoff/dqs_rx.toml` (Magic's extraction of
 the drawn block, capacitance only).
 
-You get three stages:
+You get four stages:
 
 | stage | devices | what it does |
 |---|---|---|
@@ -33,7 +33,7 @@ through one mirror and falls through two. The first inverter's width (5.1
 um) and the nfet mirror XN3/XN5 (1.8 um against XN4's 2 um) balance them, and
 that balance was set on the extracted block (below). It is a trim: 0.1 um
 on XN3 moves the duty by about 15 ps, and the schematic alone, without the
-drawn wiring, sits 5 to 11 ps lower.
+drawn wiring, reads 2 to 5 ps lower in the same bench.
 
 ### dqs_rx figures (schematic, `benches/dqs_rx_tb.sp`)
 
