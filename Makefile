@@ -17,7 +17,8 @@
 #   make logic-bench the logic's self-checking bench around the model (signoff bench logic)
 #   make slew-check  tx_drv's edge bench at tt: each slew code faster than the one below
 #                 (the fault slew_finger_polarity's own test)
-#   make layout   each drawn block from its own script (layout/NAME.py) into
+#   make layout-png  doc/dqs_rx_layout.png, the drawn receiver's picture
+#   make layout   each drawn block from its own script (layout/NAME.py, or layout/dqs_rx.tcl in Magic) into
 #                 build/layout/NAME.gds; no GDS is committed
 #   make model-tables  the model's tables at tt, ss and ff (model/tables/CORNER), from
 #                 the blocks bench through signoff sim (about 10 CPU-minutes a corner)
@@ -27,7 +28,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BLOCK_BENCHES := $(wildcard benches/*_tb.sp)
 
-.PHONY: layout lane test unit signoff blocks delay tables channel plots clean rtl-lint rtl-reset rtl-check model model-test logic-bench FORCE model-tables crossed slew-check
+.PHONY: layout layout-png lane test unit signoff blocks delay tables channel plots clean rtl-lint rtl-reset rtl-check model model-test logic-bench FORCE model-tables crossed slew-check
 RTL := rtl/condax_ctrl.sv rtl/condax_meas.sv rtl/condax_rfifo.sv
 RTL_INC := rtl/condax_prbs.svh rtl/condax_levels.svh
 
@@ -39,9 +40,10 @@ unit:
 
 # Four benches at once, each with at most two ngspice runs. Whole CI runs on
 # two and on four cores read within the run-to-run spread of CPU-s, and two
-# cores took 71 minutes of wall time (doc/design-notes.md, the lane, 15).
+# cores took 71 minutes of wall time (doc/design-notes.md, the lane, 15). The
+# drawn blocks' layouts are built first: the configurations read them.
 SIGNOFF_CORES ?= 4
-signoff:
+signoff: layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run -j $(SIGNOFF_CORES) $$c; done
 
 test: unit layout signoff
@@ -116,6 +118,16 @@ layout: $(DRAWN:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.py
 	@mkdir -p build/layout
 	$(LAYOUT_PY) layout/$*.py build/layout/$*.gds
+
+# The layout picture in the notes (KLayout's renderer)
+layout-png: build/layout/dqs_rx.gds
+	$(LAYOUT_PY) layout/render_png.py build/layout/dqs_rx.gds doc/dqs_rx_layout.png
+
+# dqs_rx is drawn by a Magic Tcl script with the kit's device generators
+MAGIC_RC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+build/layout/dqs_rx.gds: layout/dqs_rx.tcl
+	@mkdir -p build/layout
+	OUT=$@ magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/dqs_rx.tcl </dev/null
 
 clean:
 	rm -rf build
