@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from meas import compare, dram, energy, eye, prbs, wave  # noqa: E402
 from corner import lane as runs  # noqa: E402
 from corner.runner import (EDGE, TCK, UI, Bench, Corner, SimError, bit_stream_pwl,  # noqa: E402
-                           deck, levels_pwl, mos_count, run_ngspice, run_stats)
+                           deck, levels_pwl, mos_count, run_ngspice, run_stats, source)
 
 LaneError = SimError
 
@@ -23,6 +23,10 @@ DRAM_EDGE = 80e-12      # the DRAM model's PWL edges
 PERIOD = 127            # PRBS7
 RUNS_AT_ONCE = 2        # ngspice runs side by side, one thread each (see the Makefile)
 RUN_NAMES = ("write_short", "write_long", "read_short", "read_long")
+# Give the PRBS7 runs' bench sources no breakpoints (behavioural sources of
+# the same points): the corners of the clocks and of the DRAM's bits, not
+# the circuit, set the time step otherwise.
+BREAKPOINTS = False
 
 
 # ---------------------------------------------------------------- codes
@@ -160,7 +164,8 @@ def channel_lines(kind, near, far, nb_drive, seeds, t0, c, n_bits):
     for i, seed in zip((1, 2), seeds):
         drv, term = (f"n{i}a", f"n{i}b") if nb_drive == "near" else (f"n{i}b", f"n{i}a")
         bits = prbs.prbs7(n_bits, seed=seed)
-        lines += [f"Vagg{i} agg{i} 0 " + bit_stream_pwl(bits, t0, UI, c.vdd, 0.0, DRAM_EDGE, 1),
+        lines += [source(f"agg{i}", f"agg{i}", "0",
+                         bit_stream_pwl(bits, t0, UI, c.vdd, 0.0, DRAM_EDGE, 1), BREAKPOINTS),
                   f"XAD{i} {drv} agg{i} vddq_dram 0 vddq_dram 0 dram_dq ohm={{dram_ohm}}",
                   f"XAT{i} {term} 0 0 vddq_dram vddq_dram 0 dram_dq ohm={{dram_ohm}}"]
     return lines
@@ -169,7 +174,8 @@ def channel_lines(kind, near, far, nb_drive, seeds, t0, c, n_bits):
 def write_deck(c, kind, codes, wclk, solver):
     """Write: PRBS7 words into the serialiser, DQ and DQS to the DRAM model
     (Rtt on), the DRAM samples DQ at 0.75 VDDQ on the DQS crossings."""
-    b = Bench(c)
+    tstop = wclk[WORDS] + WRITE_TAIL
+    b = Bench(c, BREAKPOINTS, tstop)
     b.clocks()
     bits = prbs.prbs7(WORDS * 16)
     words = prbs.words(bits, 16)
@@ -197,7 +203,6 @@ def write_deck(c, kind, codes, wclk, solver):
               f"XCHT dqs_t t_far 0 {dqs_ch}", f"XCHC dqs_c c_far 0 {dqs_ch}",
               "XDT t_far 0 0 vddq_dram vddq_dram 0 dram_dq ohm={dram_ohm}",
               "XDC c_far 0 0 vddq_dram vddq_dram 0 dram_dq ohm={dram_ohm}"]
-    tstop = wclk[WORDS] + WRITE_TAIL
     saves = ["v(dq_far)", "v(t_far)", "v(c_far)", "i(vvdd)", "i(vvddq)", "i(vvodt)"]
     return deck(c, f"PRBS7 write, {kind} channel", "\n".join(lines), tstop, 20e-12, saves,
                 "w.txt", includes=[c.dir / "condax_write.sp"], solver=solver), bits, tstop
@@ -206,7 +211,8 @@ def write_deck(c, kind, codes, wclk, solver):
 def read_deck(c, kind, codes, solver):
     """Read: the DRAM drives PRBS7 with an edge-aligned DQS after a static
     preamble; our ODT terminates; the slicers and deserialiser take the bits."""
-    b = Bench(c)
+    tstop = READ_T0 + READ_BITS * UI + READ_TAIL
+    b = Bench(c, BREAKPOINTS, tstop)
     for name, v in (("oe", 0), ("odt_en", 1), ("odt2_en", 0), ("dqs_oe", 0),
                     ("dqs_odt_en", 1)):
         b.static(name, v)
@@ -225,15 +231,17 @@ def read_deck(c, kind, codes, solver):
     dqs_ch = "ch_short" if kind == "short" else "ch_long_single"
     lines = [holds(b), slice_line("read")]
     lines += channel_lines(kind, "dq", "dq_far", "far", (0x15, 0x4A), READ_T0, c, n_strobe + 40)
-    lines += ["Vdd_dram ddata 0 " + bit_stream_pwl(bits, READ_T0, UI, c.vdd, 0.0, DRAM_EDGE, 1),
-              "Vdt_dram tdata 0 " + bit_stream_pwl(strobe, READ_T0, UI, c.vdd, 0.0, DRAM_EDGE, 0),
-              "Vdc_dram cdata 0 " + bit_stream_pwl([1 - s for s in strobe], READ_T0, UI, c.vdd,
-                                                    0.0, DRAM_EDGE, 1),
+    lines += [source("dd_dram", "ddata", "0",
+                     bit_stream_pwl(bits, READ_T0, UI, c.vdd, 0.0, DRAM_EDGE, 1), BREAKPOINTS),
+              source("dt_dram", "tdata", "0",
+                     bit_stream_pwl(strobe, READ_T0, UI, c.vdd, 0.0, DRAM_EDGE, 0), BREAKPOINTS),
+              source("dc_dram", "cdata", "0",
+                     bit_stream_pwl([1 - s for s in strobe], READ_T0, UI, c.vdd, 0.0, DRAM_EDGE, 1),
+                     BREAKPOINTS),
               "XDQ dq_far ddata vddq_dram 0 vddq_dram 0 dram_dq ohm={dram_ohm}",
               f"XCHT dqs_t t_far 0 {dqs_ch}", f"XCHC dqs_c c_far 0 {dqs_ch}",
               "XDT t_far tdata vddq_dram 0 vddq_dram 0 dram_dq ohm={dram_ohm}",
               "XDC c_far cdata vddq_dram 0 vddq_dram 0 dram_dq ohm={dram_ohm}"]
-    tstop = READ_T0 + READ_BITS * UI + READ_TAIL
     saves = (["v(xs.dq_in)", "v(xs.vref_e)", "v(xs.dqs_d_e)", "v(rclk)"]
              + [f"v(q{k})" for k in range(8)]
              + ["i(vvdd)", "i(vvddq)", "i(vvodt)"])

@@ -173,3 +173,65 @@ def test_trained_codes_missing_key_fails(monkeypatch):
     _fake_train(monkeypatch, {k: v for k, v in TRAINED.items() if k != "vref_o"})
     with pytest.raises(SimError, match="vref_o"):
         lane_script.find_codes(SimpleNamespace(dir=pathlib.Path("/nonexistent"), name="tt"), {})
+
+
+def test_idle_pad_keeps_the_output_stages_and_drops_the_request_path():
+    text = lane.idle_pad()
+    drv = text.split(".subckt tx_drv_idle")[1].split(".ends tx_drv_idle")[0]
+    top, depth = set(), 0
+    for ln in drv.splitlines()[1:]:
+        if ln.startswith(".subckt"):
+            depth += 1
+        elif ln.startswith(".ends"):
+            depth -= 1
+        elif ln.startswith("X") and depth == 0:
+            top.add(ln.split()[0])
+    for need in ("XMB", "XB5", "XG5", "XK5", "XFB", "XF3", "XU4", "XU2", "XIDQ1", "XHPB", "XHEM"):
+        assert need in top
+    for gone in ("XPB", "XPA", "XEM", "XEI", "XR", "XDA", "XW1", "XPO"):
+        assert gone not in top
+    pad = text.split(".subckt condax_pad_idle")[1]
+    assert " tx_drv_idle" in pad and " tx_drv\n" not in pad
+
+
+def test_idle_pad_fails_on_a_missing_output_stage():
+    text = "\n".join(ln for ln in lane.DRV.read_text().splitlines() if not ln.startswith("XMB "))
+    with pytest.raises(ValueError, match="XMB"):
+        lane.idle_pad(drv_text=text)
+
+
+def test_read_run_idles_its_three_drivers_and_write_keeps_them():
+    read = lane.run_circuit("read", 39).split(".subckt condax_read")[1]
+    write = lane.run_circuit("write", 39).split(".subckt condax_write")[1]
+    assert sum(ln.endswith(" condax_pad_idle") for ln in read.splitlines()) == 3
+    assert sum(ln.endswith(" condax_pad") for ln in write.splitlines()) == 3
+    assert "condax_pad_idle" not in lane.run_circuit("write", 39)
+
+
+def test_breakpoint_free_source_holds_the_same_points():
+    from corner.runner import source
+    spec = "PWL(0.000000e+00 0.0000 1.000000e-09 0.0000 1.050000e-09 1.8000)"
+    assert source("x", "a", "0", spec) == f"Vx a 0 {spec}"
+    b = source("x", "a", "0", spec, breakpoints=False)
+    assert b == ("Bx a 0 V = pwl(time, 0.000000e+00, 0.0000, 1.000000e-09, 0.0000, "
+                 "1.050000e-09, 1.8000, 1, 1.8000)")
+    assert source("x", "a", "0", "DC 1.8", breakpoints=False) == "Vx a 0 DC 1.8"
+    with pytest.raises(SimError, match="unreadable"):
+        source("x", "a", "0", "PWL(0 0 1e-9)", breakpoints=False)
+
+
+def test_breakpoint_free_clocks_keep_the_pulse_edges():
+    from corner.runner import TCK, EDGE, Bench
+    c = SimpleNamespace(vdd=1.8)
+    b = Bench(c, breakpoints=False, tstop=5e-9)
+    b.clocks()
+    lines = {ln.split()[0]: ln for ln in b.lines}
+    nums = [float(x) for x in lines["Bck90_s"].split("pwl(time, ")[1].rstrip(")").split(", ")]
+    t, v = nums[0::2], nums[1::2]
+    # ck90: low until TCK/4, up in EDGE, down at TCK/4 + TCK/2, period TCK
+    assert t[:6] == pytest.approx([0.0, TCK / 4, TCK / 4 + EDGE, 3 * TCK / 4, 3 * TCK / 4 + EDGE,
+                                   5 * TCK / 4])
+    assert v[:5] == [0.0, 0.0, 1.8, 1.8, 0.0]
+    assert t[-2] > 5e-9 and t[-1] == 1.0 and v[-1] == v[-2]
+    with pytest.raises(SimError, match="run's end"):
+        Bench(c, breakpoints=False)

@@ -13,6 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from meas import edge, table, wave  # noqa: E402
+from corner.lane import HOLD_CELLS, idle_pad  # noqa: E402
 from corner.runner import (EDGE, UI, Bench, Corner, SimError, bit_stream_pwl,  # noqa: E402
                            deck, levels_pwl, run_ngspice)
 
@@ -30,12 +31,13 @@ NOMINAL = dict(pd_code=32, odt_code=32, slew=7, duty=8)
 
 
 # ---------------------------------------------------------------- decks
-def pad_line(name, dq_i, oe, odt_en, odt2_en, pad, pfx, odt_supply="vddq_odt"):
-    """One pad assembly (condax_pad) with its code nets named pfx + port."""
+def pad_line(name, dq_i, oe, odt_en, odt2_en, pad, pfx, odt_supply="vddq_odt", cell="condax_pad"):
+    """One pad assembly (condax_pad, or condax_pad_idle for a pad whose
+    driver stays off) with its code nets named pfx + port."""
     pins = ([dq_i, oe, odt_en, odt2_en] + [f"{pfx}pd_code{k}" for k in range(6)]
             + [f"{pfx}slew{k}" for k in range(4)] + [f"{pfx}duty{k}" for k in range(4)]
             + [f"{pfx}odt_code{k}" for k in range(6)] + [pad, "vdd", "vddq", odt_supply, "0"])
-    return f"X{name} " + " ".join(pins) + " condax_pad"
+    return f"X{name} " + " ".join(pins) + f" {cell}"
 
 
 def pad_codes(b, pfx, codes):
@@ -219,9 +221,11 @@ def delay_deck(c, codes):
     b.src("d_st", bit_stream_pwl(strobe, D_T0, UI, c.vdd, 0.0, DRAM_EDGE, 0), 100)
     b.src("d_sc", bit_stream_pwl([1 - s for s in strobe], D_T0, UI, c.vdd, 0.0, DRAM_EDGE, 1), 100)
     cc = " ".join(f"dqs_code{k}" for k in range(7))
-    lines = [b.text(),
-             pad_line("T", "d_dqi", "d_oe", "d_odten", "d_odt2", "dqs_t", "d_"),
-             pad_line("C", "d_dqi", "d_oe", "d_odten", "d_odt2", "dqs_c", "d_"),
+    # The pads' drivers stay off: each keeps the stages that hold its
+    # output gates, and every device on the pad (corner/lane.py).
+    lines = [HOLD_CELLS.rstrip(), idle_pad().rstrip(), b.text(),
+             pad_line("T", "d_dqi", "d_oe", "d_odten", "d_odt2", "dqs_t", "d_", cell="condax_pad_idle"),
+             pad_line("C", "d_dqi", "d_oe", "d_odten", "d_odt2", "dqs_c", "d_", cell="condax_pad_idle"),
              "XDT dqs_t d_st vddq_dram 0 vddq_dram 0 dram_dq ohm={dram_ohm}",
              "XDC dqs_c d_sc vddq_dram 0 vddq_dram 0 dram_dq ohm={dram_ohm}",
              "XDRX dqs_t dqs_c d_en dqs_r dqsb_r vdd 0 dqs_rx",
@@ -410,8 +414,8 @@ def read_deck(c, kind, codes):
     n_ui = int(round(win / UI))
     first = 2 * n_ui if kind == "long" else 0
     bits = [0] * first + [1] + [0] * (2 * n_ui - 1)
-    lines = [b.text(),
-             pad_line("R", "r_dqi", "r_oe", "r_odten", "r_odt2", "dq", "r_"),
+    lines = [HOLD_CELLS.rstrip(), idle_pad().rstrip(), b.text(),
+             pad_line("R", "r_dqi", "r_oe", "r_odten", "r_odt2", "dq", "r_", cell="condax_pad_idle"),
              "Rw_dqin dq dq_in 5", "Cw_dqin dq_in 0 10f",
              "Rw_vr r_vref r_vref_in 10", "Cw_vr r_vref_in 0 20f",
              "XSLE dq_in r_vref_in r_clk qe qeb vdd 0 slicer",
@@ -454,8 +458,9 @@ def strobe_deck(c, kind, codes):
              "Vdt_dram tdata 0 " + bit_stream_pwl(strobe, T0, UI, c.vdd, 0.0, DRAM_EDGE, 0),
              "Vdc_dram cdata 0 " + bit_stream_pwl([1 - s for s in strobe], T0, UI, c.vdd, 0.0,
                                                   DRAM_EDGE, 1),
-             pad_line("T", "s_dqi", "s_oe", "s_odten", "s_odt2", "dqs_t", "s_"),
-             pad_line("C", "s_dqi", "s_oe", "s_odten", "s_odt2", "dqs_c", "s_"),
+             HOLD_CELLS.rstrip(), idle_pad().rstrip(),
+             pad_line("T", "s_dqi", "s_oe", "s_odten", "s_odt2", "dqs_t", "s_", cell="condax_pad_idle"),
+             pad_line("C", "s_dqi", "s_oe", "s_odten", "s_odt2", "dqs_c", "s_", cell="condax_pad_idle"),
              "XDRX dqs_t dqs_c s_en dqs_r dqsb_r vdd 0 dqs_rx",
              "Cw_dqsr dqs_r 0 10f", "Cw_dqsbr dqsb_r 0 10f",
              f"XCHT dqs_t t_far 0 {ch}", f"XCHC dqs_c c_far 0 {ch}",

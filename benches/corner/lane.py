@@ -3,6 +3,8 @@ import pathlib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
 SLICE = ROOT / "blocks" / "condax_slice.sp"
+DRV = ROOT / "blocks" / "tx_drv.sp"
+PAD = ROOT / "blocks" / "condax_pad.sp"
 
 # Keep the slice's elements that each direction needs. A write holds the
 # write path and every device on the three pads (both DQ slicers and dqs_rx
@@ -32,6 +34,81 @@ XP y a vdd vdd sky130_fd_pr__pfet_01v8 w={2*w} l=0.15 ad={0.58*w} as={0.58*w} pd
 XN y a vss vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58} $ w from the stage it stands for
 .ends lane_load
 """
+
+
+# An idle driver behind a pad (the three pads of a read run): keep the
+# stages that hold its output gates and every device on the pad, as the
+# block has them; kit inverters hold the kept stages' inputs at their idle
+# levels (oe low, odt_en high), from the driver's own vdd.
+IDLE_DRV_KEEP = {
+    "XIDQ1", "XIDQ2",                                   # dqt follows dq_i
+    "XFB", "XF0", "XF1", "XF2", "XF3",                  # hold pdg low (base and fingers)
+    "XS0", "XS1", "XS2", "XS3",                         # the fingers' enables
+    "XK0", "XK1", "XK2", "XK3", "XK4", "XK5",           # the code gates' enables
+    "XG0", "XG1", "XG2", "XG3", "XG4", "XG5",           # hold the branch gates
+    "XRB", "XMB", "XB0", "XB1", "XB2", "XB3", "XB4", "XB5",   # on the pad
+    "XU4", "XU2I", "XU2"}                               # drive the ODT groups' gates
+IDLE_DRV_HOLD = [
+    "XHPB pb vss vdd vss lane_hold $ pb high: pdg low, the pull-down off",
+    "XHEM em vss vdd vss lane_hold $ no request in the path: em high"]
+
+
+def _subckt(text, name):
+    """The logical lines of .subckt name up to its own .ends, nested
+    definitions included."""
+    lines, depth = [], 0
+    for ln in _logical_lines(text):
+        t = ln.split("$")[0].split()
+        key = t[0].lower() if t else ""
+        if depth == 0 and key == ".subckt" and t[1] == name:
+            depth = 1
+            lines.append(ln)
+            continue
+        if depth:
+            lines.append(ln)
+            if key == ".subckt":
+                depth += 1
+            elif key == ".ends":
+                depth -= 1
+                if depth == 0:
+                    return lines
+    raise ValueError(f"no complete .subckt {name}")
+
+
+def idle_pad(drv_text=None, pad_text=None):
+    """condax_pad_idle and tx_drv_idle: the pad assembly with its driver
+    reduced to the stages that hold the output gates."""
+    drv = _subckt(DRV.read_text() if drv_text is None else drv_text, "tx_drv")
+    out, depth, seen = [], 0, set()
+    for ln in drv:
+        t = ln.split("$")[0].split()
+        key = t[0].lower() if t else ""
+        if key == ".subckt":
+            depth += 1
+            if depth == 1:
+                out.append(ln.replace(".subckt tx_drv ", ".subckt tx_drv_idle ", 1))
+                continue
+        elif key == ".ends":
+            depth -= 1
+            if depth == 0:
+                out += IDLE_DRV_HOLD + [".ends tx_drv_idle"]
+                continue
+        if depth == 1 and t and not key.startswith((".", "*")):
+            seen.add(t[0])
+            if t[0] not in IDLE_DRV_KEEP:
+                continue
+        out.append(ln)
+    missing = IDLE_DRV_KEEP - seen
+    if missing:
+        raise ValueError(f"tx_drv has no {sorted(missing)}")
+    pad = _subckt(PAD.read_text() if pad_text is None else pad_text, "condax_pad")
+    pad[0] = pad[0].replace(".subckt condax_pad ", ".subckt condax_pad_idle ", 1)
+    pad[-1] = ".ends condax_pad_idle"
+    drv_calls = [k for k, ln in enumerate(pad) if ln.split()[-1:] == ["tx_drv"]]
+    if len(drv_calls) != 1:
+        raise ValueError("condax_pad does not call tx_drv once")
+    pad[drv_calls[0]] = pad[drv_calls[0]].rsplit(" ", 1)[0] + " tx_drv_idle"
+    return "\n".join(out + pad) + "\n"
 
 
 def _vref_divider(code):
@@ -127,9 +204,17 @@ def run_circuit(direction, vref_code, slice_text=None):
         raise ValueError(f"slice elements {sorted(unknown)} are in no run list")
     rp = run_ports(direction, slice_text)
     lines = [f"* the slice for a {direction} run (left out: {', '.join(LEFT_OUT[direction])})",
-             HOLD_CELLS.rstrip(),
-             f".subckt condax_{direction} " + " ".join(rp)]
+             HOLD_CELLS.rstrip()]
     body = [elems[n] for n in elems if n in KEEP[direction]] + HOLDERS[direction](vref_code)
+    if direction == "read":
+        # Reduce the three pads' idle drivers.
+        lines.append(idle_pad().rstrip())
+        pads = [k for k, ln in enumerate(body) if ln.split()[-1] == "condax_pad"]
+        if len(pads) != 3:
+            raise ValueError(f"the read run has {len(pads)} condax_pad calls, not 3")
+        for k in pads:
+            body[k] = body[k].rsplit(" ", 1)[0] + " condax_pad_idle"
+    lines.append(f".subckt condax_{direction} " + " ".join(rp))
     lines += body + [f".ends condax_{direction}"]
     # Check that every port reaches an element.
     used = {tok for ln in body for tok in ln.split()[1:]}

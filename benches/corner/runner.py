@@ -79,16 +79,37 @@ def bit_stream_pwl(bits, t0, ui, vhi, vlo, tr, idle):
     return pwl(pts)
 
 
+def source(name, pos, neg, spec, breakpoints=True):
+    """A voltage source. Without breakpoints a PWL waveform becomes a
+    behavioural source of the same points: ngspice sets a breakpoint at
+    every corner of a PWL or PULSE source, and those corners, not the
+    circuit, then set the time step."""
+    if breakpoints or not spec.startswith("PWL("):
+        return f"V{name} {pos} {neg} {spec}"
+    nums = spec[4:-1].split()
+    if len(nums) < 2 or len(nums) % 2:
+        raise SimError(f"source {name}: unreadable {spec[:60]}")
+    # Hold the last level: pwl() extends its last segment's slope.
+    nums += ["1", nums[-1]]
+    return f"B{name} {pos} {neg} V = pwl(time, {', '.join(nums)})"
+
+
 class Bench:
     """Sources on the bench side of the slice, each through a real source
-    impedance: clocks and data 100 ohm and 50 ps edges, static controls 1 kohm."""
+    impedance: clocks and data 100 ohm and 50 ps edges, static controls 1 kohm.
+    breakpoints=False makes every waveform a behavioural source of the same
+    points (no breakpoints); clocks then need the run's end, tstop."""
 
-    def __init__(self, c):
+    def __init__(self, c, breakpoints=True, tstop=None):
+        if not breakpoints and tstop is None:
+            raise SimError("a bench without breakpoints needs its run's end")
         self.c = c
         self.lines = []
+        self.breakpoints = breakpoints
+        self.tstop = tstop
 
     def src(self, node, spec, r):
-        self.lines.append(f"V{node}_s {node}_s 0 {spec}")
+        self.lines.append(source(f"{node}_s", f"{node}_s", "0", spec, self.breakpoints))
         self.lines.append(f"R{node}_s {node}_s {node} {r}")
 
     def static(self, node, level):
@@ -103,8 +124,19 @@ class Bench:
         vdd = self.c.vdd
         for k, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
             d = t0 + k * TCK / 4
-            self.src(name, f"PULSE(0 {vdd:.4f} {d:.6e} {EDGE:.3e} {EDGE:.3e} "
-                           f"{TCK / 2 - EDGE:.6e} {TCK:.6e})", 100)
+            if self.breakpoints:
+                self.src(name, f"PULSE(0 {vdd:.4f} {d:.6e} {EDGE:.3e} {EDGE:.3e} "
+                               f"{TCK / 2 - EDGE:.6e} {TCK:.6e})", 100)
+                continue
+            # Write the same edges as points, through the run's end.
+            pts, n = [(0.0, 0.0)], 0
+            while d + n * TCK < self.tstop + TCK:
+                t = d + n * TCK
+                pts += [(t, 0.0), (t + EDGE, vdd), (t + TCK / 2, vdd), (t + TCK / 2 + EDGE, 0.0)]
+                n += 1
+            if pts[1][0] == 0.0:
+                pts = pts[1:]
+            self.src(name, pwl(pts), 100)
 
     def text(self):
         return "\n".join(self.lines)
