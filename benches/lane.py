@@ -23,10 +23,11 @@ DRAM_EDGE = 80e-12      # the DRAM model's PWL edges
 PERIOD = 127            # PRBS7
 RUNS_AT_ONCE = 2        # ngspice runs side by side, one thread each (see the Makefile)
 RUN_NAMES = ("write_short", "write_long", "read_short", "read_long")
-# Give the PRBS7 runs' bench sources no breakpoints (behavioural sources of
-# the same points): the corners of the clocks and of the DRAM's bits, not
-# the circuit, set the time step otherwise.
-BREAKPOINTS = False
+# Keep the PRBS7 runs' source breakpoints. Without them (behavioural
+# sources of the same points) the ff long write took 21% less CPU but its
+# setup margin moved from 34.9 to 33.7 ps, and the ff short read saved 1%
+# (doc/design-notes.md, the lane, 16).
+BREAKPOINTS = True
 
 
 # ---------------------------------------------------------------- codes
@@ -76,7 +77,13 @@ WRITE_TAIL = 15.0e-9
 READ_T_EN = 2.0e-9       # dqs_rx enabled inside the static preamble
 READ_T_RST = 3.5e-9      # deserialiser re-framed inside the preamble
 READ_T0 = 5.0e-9         # the DRAM's first strobe edge and first bit
-READ_BITS = WORDS * 16
+# A read compares every bit it sends, from the first: the DRAM's first bit
+# follows the static preamble, and the deserialiser took bits 0 to 15 of the
+# ff short read right as well as the later ones. One PRBS7 period and one bit.
+READ_BITS = 128
+READ_FIRST = 0
+# Begin the read's eye and energy window 8 UI after the first bit.
+READ_SKIP = 5.0e-9
 # The strobe runs on through the tail, so that rclk presents the last frame.
 READ_TAIL = 16.0e-9
 READ_POST = 28
@@ -295,12 +302,12 @@ def read_words(t, w, vh):
 
 def judge_read(c, rundir, bits, tstop, p_ser):
     """The deserialiser's words against the DRAM's bits, compared from sent
-    bit FIRST, and the eye at the slicer input."""
+    bit READ_FIRST, and the eye at the slicer input."""
     w = wave.read_wrdata(rundir / "w.txt")
     t = w["time"]
     vh = c.vdd / 2
-    sent = bits[FIRST:]
-    window = (READ_T0 + SKIP, READ_T0 + READ_BITS * UI)
+    sent = bits[READ_FIRST:]
+    window = (READ_T0 + READ_SKIP, READ_T0 + READ_BITS * UI)
     # Termination DC excluded: the ODT legs' own supply (vddq_odt) is left
     # out. The read run leaves the serialiser out: its idle clocking power is
     # added.

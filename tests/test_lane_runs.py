@@ -235,3 +235,13 @@ def test_breakpoint_free_clocks_keep_the_pulse_edges():
     assert t[-2] > 5e-9 and t[-1] == 1.0 and v[-1] == v[-2]
     with pytest.raises(SimError, match="run's end"):
         Bench(c, breakpoints=False)
+
+
+def test_run_needs_signoff_start_up_file(tmp_path, monkeypatch):
+    from corner import runner
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    with pytest.raises(SimError, match="start-up file"):
+        runner._run_ngspice(tmp_path / "run", "* empty\n.end\n", timeout=10)
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / "nowhere"))
+    with pytest.raises(SimError, match="start-up file"):
+        runner._run_ngspice(tmp_path / "run", "* empty\n.end\n", timeout=10)

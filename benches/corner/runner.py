@@ -329,9 +329,13 @@ def run_ngspice(rundir, text, timeout=5400):
 def _run_ngspice(rundir, text, timeout):
     rundir.mkdir(parents=True, exist_ok=True)
     (rundir / "deck.sp").write_text(text)
-    # hs: ngspice keeps only the model bins a device uses (the kit's binned
-    # models otherwise cost minutes of expansion on the whole slice)
-    (rundir / ".spiceinit").write_text("set ngbehavior=hs\nset num_threads=1\n")
+    # Leave ngspice to signoff's start-up file (SPICE_USERINIT_DIR: one
+    # thread, hsa, no model check): a .spiceinit in the run folder would be
+    # read in its place. The same short read at ff cost the same on both.
+    init = os.environ.get("SPICE_USERINIT_DIR")
+    if not init or not (pathlib.Path(init) / ".spiceinit").is_file():
+        raise SimError("no signoff start-up file (SPICE_USERINIT_DIR): run through signoff")
+    (rundir / ".spiceinit").unlink(missing_ok=True)
     with open(rundir / "run.log", "w") as logf:
         p = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=rundir, stdout=logf,
                              stderr=subprocess.STDOUT)
