@@ -63,28 +63,30 @@ def find_codes(c, cpu):
 
 
 # ---------------------------------------------------------------- run sizes
-# Size each run by its bit count: one whole PRBS7 period compared after the
-# first word, which is left out as start-up.
+# Size each run by its bit count. A write compares one whole PRBS7 period
+# after its first word, which is left out as start-up; its energy window runs
+# to the run's end, so a shorter tail would raise the write's energy per bit
+# (2 to 5% at ff: the idle tail leaves the window).
 WORDS = 9                # 144 bits a write: 128 compared
-FIRST = 16               # sent bits left out of the compare (start-up)
+FIRST = 16               # sent bits left out of a write's compare (start-up)
 T_RST = 2.0e-9           # serialiser reset release, in ck0's low phase
-SKIP = 20e-9             # start-up before the energy and margin window
-# The first lane's long write compared bits up to about 12.8 ns plus k UI
-# after the first wclk edge: the write's tail covers the last compared bit
-# and 2 ns. A long read here presented its 18th word at 103.8 ns (read tail
-# 12.5 ns, 126 bits compared): the read's tail holds one more word, 5 ns.
+SKIP = 20e-9             # start-up before the energy, margin and eye windows
+# The write's tail covers the last compared bit at the DRAM (wclk edge 9
+# plus 12.2 ns on the long channel at ff) and 2.8 ns more.
 WRITE_TAIL = 15.0e-9
 READ_T_EN = 2.0e-9       # dqs_rx enabled inside the static preamble
 READ_T_RST = 3.5e-9      # deserialiser re-framed inside the preamble
 READ_T0 = 5.0e-9         # the DRAM's first strobe edge and first bit
-# A read compares every bit it sends, from the first: the DRAM's first bit
-# follows the static preamble, and the deserialiser took bits 0 to 15 of the
-# ff short read right as well as the later ones. One PRBS7 period and one bit.
-READ_BITS = 128
-READ_FIRST = 0
-# Begin the read's eye and energy window 8 UI after the first bit.
-READ_SKIP = 5.0e-9
-# The strobe runs on through the tail, so that rclk presents the last frame.
+# A read sends 136 bits and compares the 128 from bit 8 (start-up). Its eye
+# window then ends with PRBS7 positions 0 to 8 after their periodic
+# predecessors: 128 bits from bit 0 left them after the idle ones only, and
+# the ff long read's eye height read 348.1 mV against 329.9
+# (doc/design-notes.md, the lane, 16).
+READ_BITS = 136
+READ_FIRST = 8
+# The strobe runs on through the tail, so that rclk presents the last frame:
+# the word holding the last bit came 6.1 ns after that bit at ff on the short
+# channel; the long channel adds 4.7 ns and the frame's slip up to 7 UI.
 READ_TAIL = 16.0e-9
 READ_POST = 28
 
@@ -307,7 +309,7 @@ def judge_read(c, rundir, bits, tstop, p_ser):
     t = w["time"]
     vh = c.vdd / 2
     sent = bits[READ_FIRST:]
-    window = (READ_T0 + READ_SKIP, READ_T0 + READ_BITS * UI)
+    window = (READ_T0 + SKIP, READ_T0 + READ_BITS * UI)
     # Termination DC excluded: the ODT legs' own supply (vddq_odt) is left
     # out. The read run leaves the serialiser out: its idle clocking power is
     # added.
