@@ -22,7 +22,7 @@ OP_OPTIONS = ".options noopiter"
 def zq_circuit(c):
     """The ZQ pin alone: condax_zq against the board's rzq, vmid from a kit
     divider matched as the DAC's own, one wclk edge from the bench."""
-    b = Bench(c, breakpoints=False, tstop=T_STOP)
+    b = Bench(c)
     b.static("zq_on_b", 0)
     b.bus("odt_code", 32, 6)
     b.src("wclk", levels_pwl([(T_EDGE, 1)], 0, c.vdd, 50e-12), 100)
@@ -42,7 +42,7 @@ def pd_circuit(c, odt_code, slew, duty, vref_code):
     """The DQ pin: condax_pad driving low against its own ODT at odt_code,
     both DQ slicers on the DAC at vref_code, the short channel with the DRAM
     in high impedance. One edge clocks both slicers from the bench."""
-    b = Bench(c, breakpoints=False, tstop=T_STOP)
+    b = Bench(c)
     for name, v in (("oe", 1), ("odt_en", 1), ("odt2_en", 0), ("dq_o", 0)):
         b.static(name, v)
     b.bus("pd_code", 32, 6)
