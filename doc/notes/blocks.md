@@ -33,6 +33,17 @@ it comes from the schematic or the model.
 | `pulse_write_*.txt` | our DQ pad (write state), channel, DRAM with Rtt | one isolated 1 at our data input; codes from the DC and edge tables | |
 | `strobe.txt` | the DRAM's strobe on one channel into both DQS pads and `dqs_rx`, one run a channel | mean of the pad crossings 3 to 8 less their launches | |
 
+The delay, strobe and read-pulse runs hold each pad whose driver stays off as
+`condax_pad_idle`: every device on the pad, and of the driver only the stages
+that hold its output gates and drive the ODT groups, their inputs held by kit
+inverters (`benches/corner/lane.py`, `idle_pad`; `doc/notes/lane.md`). At ff,
+run one deck at a time beside the same characterisation without it, the
+characterisation took 408 CPU-s against 452 (delay 187 against 221, strobe
+28 against 44, read pulses 24 against 33); the tables gave the same trained
+codes and model eye (0.6928 UI), and the delay table moved by at most 2.7 ps
+(0.19%) (`doc/design-notes.md`, the lane, 16). The budget is 150 CPU-s a
+corner: still missed, the delay table alone taking 187.
+
 Two scalars of `slicer.txt` are not simulated here: `sigma_mv` (8) and
 `noise_mv` (1) are the slicer's budget from `doc/budgets.md`. The offset sigma
 needs mismatch samples (`benches/slicer_offset.py`, 25 to 50 seeds) and the

@@ -32,33 +32,51 @@ the one source of the wiring and the rebuilt pads drop in. A block is left out
 only where it is on neither path nor a pad; kit devices hold the nets it would
 drive, as when it is idle. Nothing ideal stands in for a block.
 
-| run | holds | left out, and what holds its nets | MOS (tt) |
+| run | holds | left out, and what holds its nets | MOS |
 |---|---|---|---|
-| write | `tx_ser`, three `condax_pad`, both DQ slicers and `dqs_rx` (idle), the slice's wires | `vref_dac`: a kit poly divider at the read code's tap; `dqs_dly`: kit inverters hold dqs_d low and dqs_db high, kit gate loads on dqs_r and dqsb_r; `rx_deser`: kit gate loads on qe and qo; `condax_zq`: its wclk wire and a kit gate load of the comparator's tail | 1,973 |
-| read | three `condax_pad` (drivers off, ODT on), `vref_dac`, both slicers, `dqs_rx`, `dqs_dly`, `rx_deser`, the wires | `tx_ser`: kit inverters hold dq_o high (words of ones), dqs_o low and dqs_ob high (static preamble); `condax_zq` | 2,861 |
+| write | `tx_ser`, three `condax_pad`, both DQ slicers and `dqs_rx` (idle), the slice's wires | `vref_dac`: a kit poly divider at the read code's tap; `dqs_dly`: kit inverters hold dqs_d low and dqs_db high, kit gate loads on dqs_r and dqsb_r; `rx_deser`: kit gate loads on qe and qo; `condax_zq`: its wclk wire and a kit gate load of the comparator's tail | 1,100 |
+| read | three `condax_pad_idle` (below: drivers off, ODT on), `vref_dac`, both slicers, `dqs_rx`, `dqs_dly`, `rx_deser`, the wires | `tx_ser`: kit inverters hold dq_o high (words of ones), dqs_o low and dqs_ob high (static preamble); `condax_zq` | 1,551 |
+
+The MOS counts are the lane's own `mos_write_*` and `mos_read_*` at this
+commit (the read runs held 1,683 before their drivers were reduced).
+
+An idle driver behind a pad. During a read the three drivers are off, and
+most of `tx_drv` (the request path, the duty and slew delays, the
+interlock) only holds static nets. `condax_pad_idle` is `condax_pad` with its
+driver reduced to `tx_drv_idle`, which `benches/corner/lane.py` builds from
+`blocks/tx_drv.sp` itself: it keeps every device on the pad (the base and the
+six branches of the pull-down), the stages that hold their gates (the base
+inverter and the four slew fingers on `pdg`, the six code gates and their
+enables), the input buffer, and the three gates that drive the two ODT
+groups. Kit inverters from the driver's own vdd hold `pb` high and `em` high,
+the levels the dropped stages give when `oe` is low and `odt_en` high. A
+change in `tx_drv.sp` that removes a kept element stops the lane. The
+characterisation's read-state decks (delay, strobe, read pulses) use the same
+pad.
 
 The write run's divider holds the slicers' Vref at 1.339 V at tt (an
 operating point of the write circuit), 4 mV below the DAC's 1.343 V in the
 read runs; the slicers are idle during a write. The holders run from their own rails (`vdd_hold`, `vddq_hold`), which the
 energy leaves out. The MOS count walks the run's deck as ngspice expands it
-(`mos_count` in `runner.py`); ngspice's own expanded listing of the write and
-read decks gave the same 1,973 and 2,861.
+(`mos_count` in `runner.py`); on the first lane ngspice's own expanded
+listing of the write and read decks gave the same counts as it (1,973 and
+2,861 then).
 
-Where the MOS are, from the blocks as they stand:
+Where the MOS are, from the blocks as they stand (`signoff/pending`,
+`budget-lane-mos`, and `mos_count` on this commit's run circuits):
 
 | part | MOS | in |
 |---|---|---|
-| three `condax_pad` (tx_drv 245, six odt_legs 150, pad_esd 2, each) | 1,191 | both |
-| `tx_ser` | 680 | write |
-| `vref_dac` | 552 | read |
-| `dqs_dly` | 514 | read |
-| `rx_deser` | 510 | read |
-| two slicers, `dqs_rx` | 88 | both |
-| holders and gate loads | 14 (write), 6 (read) | |
+| three `condax_pad` (tx_drv 129, two odt_gate 56, six odt_leg 42, pad_esd 2, each) | 687 | write |
+| three `condax_pad_idle` (tx_drv_idle 85, the rest as above) | 555 | read |
+| `tx_ser` | 299 | write |
+| `vref_dac` | 296 | read |
+| `dqs_dly` | 386 | read |
+| `rx_deser` | 208 | read |
+| two slicers, `dqs_rx`, holders and gate loads | the rest | both |
 
-The budget is 900 MOS a write run and 1,400 a read run. The pads alone exceed
-the write budget, so the budgets wait on the leaner pads, serialiser,
-deserialiser, delay line and DAC.
+The budget is 900 MOS a write run and 1,400 a read run: the write runs hold
+1,100 and the read runs 1,551, so both still miss it.
 
 ## Results at tt
 
@@ -93,19 +111,58 @@ below).
 
 ## Run sizes
 
-Each run compares one whole PRBS7 period after its first word, which is left
-out as start-up: 144 bits are sent (9 words of 16), 128 compared.
+A write compares one whole PRBS7 period after its first word, which is left
+out as start-up: 144 bits are sent (9 words of 16), 128 compared. A read
+sends 136 bits and compares the 128 from bit 8.
 
-| run | start-up | bits | tail | length at tt |
+| run | start-up | bits | tail | length |
 |---|---|---|---|---|
-| write | reset at 2 ns, first wclk edge at 5.4 ns | 144, from 1 ns after that edge | 15 ns after the 10th wclk edge | 110.4 ns |
-| read | dqs_rx enabled at 2 ns, deserialiser re-framed at 3.5 ns, first bit at 5 ns | 144, the strobe running 28 UI longer | 16 ns | 111 ns |
+| write | reset at 2 ns, first wclk edge at 5.4 ns | 144, from 1 ns after that edge; 128 compared from bit 16 | 15 ns after the 10th wclk edge | 110.3 ns at ff |
+| read | dqs_rx enabled at 2 ns, deserialiser re-framed at 3.5 ns, first bit at 5 ns | 136, the strobe running 28 UI longer; 128 compared from bit 8 | 16 ns | 106 ns |
 
-The write's tail comes from the first lane's long write, which compared bits
-up to about 12.8 ns plus k UI after the first wclk edge. A read with a 12.5 ns
-tail compared only 126 bits on the long channel (its 18th word came at
-103.8 ns, the next was due after the run's end), so the read's tail holds one
-more word.
+Why these sizes, from the ff runs' own waveforms (`doc/design-notes.md`, the
+lane, 16):
+
+- The read's eye window must see every PRBS7 position after its periodic
+  predecessors. The last 9 bits of a 136-bit read repeat positions 0 to 8
+  after positions 119 to 126; a 128-bit read from bit 0 had those positions
+  only after the idle ones, and the ff long read's eye height then read 348.1
+  mV where the 144-bit read gave 329.9 (136 bits: 329.9 mV on the same
+  waveform, 330.3 mV in its own run).
+- The read's tail stays 16 ns: at ff the word holding the last bit came 6.1
+  ns after that bit on the short channel; the long channel adds 4.7 ns, and
+  the frame's slip can put the bit up to 7 UI before its word's end.
+- The write's tail stays 15 ns, although the long write's last compared bit
+  reached the DRAM 12.2 ns after the 10th wclk edge at ff: the write's energy
+  and margin window runs to the run's end, and cutting the idle tail raised
+  the write's energy per bit by 2.5 to 5% (the margins did not move).
+- Bits 0 to 15 of both the ff short read and the ff writes were received
+  right, so starting the compare earlier would be safe at ff; the windows
+  above, not the errors, set the sizes.
+
+## CPU at ff, and what was tried
+
+The lane's PRBS7 runs at ff, each on its own deck, side by side with its
+change on this machine while other sessions ran (load 4 to 7 on 8 cores), as
+CPU-s of ngspice alone; the whole table with every figure is in
+`doc/design-notes.md` (the lane, 16).
+
+| run at ff | before | after | what changed |
+|---|---|---|---|
+| write, short | 377 | 377 | nothing kept (without breakpoints 291, but the hold margin moved 1.07%) |
+| write, long | 602 to 616 | 602 to 616 | nothing kept (without breakpoints 474, setup 34.88 to 33.69 ps; smooth clocks 547, setup 30.24 ps) |
+| read, short | 718 | SHORT_FIN | drivers reduced, 136 bits |
+| read, long | 850 | 817 (run alone, load 5) | drivers reduced, 136 bits; with 128 bits 711 beside 850 |
+| characterisation | 452 | 408 | the read-state decks' drivers reduced |
+
+The run folders no longer write a `.spiceinit` of their own. ngspice reads a
+`.spiceinit` in the current folder in place of the one in
+`SPICE_USERINIT_DIR`, so the folder's file (`ngbehavior=hs`, `num_threads=1`)
+had replaced signoff's start-up file (`num_threads=1`, `ng_nomodcheck`,
+`norefvalue`, `numdgt=10`, `ngbehavior=hsa`, the source path). Both cost the
+same on the ff short read; the runs now take signoff's, and `runner.py`
+stops with an error when `SPICE_USERINIT_DIR` holds no start-up file. Every
+lane deck still sets `num_threads=1` in its control section as well.
 
 ## Where the time goes
 
