@@ -245,3 +245,17 @@ def test_run_needs_signoff_start_up_file(tmp_path, monkeypatch):
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / "nowhere"))
     with pytest.raises(SimError, match="start-up file"):
         runner._run_ngspice(tmp_path / "run", "* empty\n.end\n", timeout=10)
+
+
+def test_characterisation_read_state_decks_use_the_idle_pad():
+    from corner import characterise as ch
+    c = SimpleNamespace(vdd=1.8, header="/nokit/h.spice", netlist="/nokit/n.spice")
+    codes = dict(ch.NOMINAL)
+    for text in (ch.delay_deck(c, [0, 127]), ch.strobe_deck(c, "short", codes),
+                 ch.read_deck(c, "long", codes)[0]):
+        calls = [ln for ln in text.splitlines() if ln.startswith("X") and "condax_pad" in ln]
+        assert calls and all(ln.endswith(" condax_pad_idle") for ln in calls)
+        assert ".subckt tx_drv_idle" in text and ".subckt lane_hold" in text
+    # the write-state decks keep the whole driver
+    edges = ch.edges_deck(c, [(8, 8)], codes)
+    assert "condax_pad_idle" not in edges and " condax_pad" in edges
