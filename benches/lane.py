@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from meas import compare, dram, energy, eye, prbs, wave  # noqa: E402
 from corner import lane as runs  # noqa: E402
 from corner.runner import (EDGE, TCK, UI, Bench, Corner, SimError, bit_stream_pwl,  # noqa: E402
-                           deck, levels_pwl, mos_count, run_ngspice, run_stats)
+                           deck, levels_pwl, mos_count, run_ngspice, run_stats, source)
 
 LaneError = SimError
 
@@ -23,6 +23,11 @@ DRAM_EDGE = 80e-12      # the DRAM model's PWL edges
 PERIOD = 127            # PRBS7
 RUNS_AT_ONCE = 2        # ngspice runs side by side, one thread each (see the Makefile)
 RUN_NAMES = ("write_short", "write_long", "read_short", "read_long")
+# Keep the PRBS7 runs' source breakpoints. Without them (behavioural
+# sources of the same points) the ff long write took 21% less CPU but its
+# setup margin moved from 34.9 to 33.7 ps, and the ff short read saved 1%
+# (doc/design-notes.md, the lane, 16).
+BREAKPOINTS = True
 
 
 # ---------------------------------------------------------------- codes
@@ -58,22 +63,30 @@ def find_codes(c, cpu):
 
 
 # ---------------------------------------------------------------- run sizes
-# Size each run by its bit count: one whole PRBS7 period compared after the
-# first word, which is left out as start-up.
+# Size each run by its bit count. A write compares one whole PRBS7 period
+# after its first word, which is left out as start-up; its energy window runs
+# to the run's end, so a shorter tail would raise the write's energy per bit
+# (2 to 5% at ff: the idle tail leaves the window).
 WORDS = 9                # 144 bits a write: 128 compared
-FIRST = 16               # sent bits left out of the compare (start-up)
+FIRST = 16               # sent bits left out of a write's compare (start-up)
 T_RST = 2.0e-9           # serialiser reset release, in ck0's low phase
-SKIP = 20e-9             # start-up before the energy and margin window
-# The first lane's long write compared bits up to about 12.8 ns plus k UI
-# after the first wclk edge: the write's tail covers the last compared bit
-# and 2 ns. A long read here presented its 18th word at 103.8 ns (read tail
-# 12.5 ns, 126 bits compared): the read's tail holds one more word, 5 ns.
+SKIP = 20e-9             # start-up before the energy, margin and eye windows
+# The write's tail covers the last compared bit at the DRAM (wclk edge 9
+# plus 12.2 ns on the long channel at ff) and 2.8 ns more.
 WRITE_TAIL = 15.0e-9
 READ_T_EN = 2.0e-9       # dqs_rx enabled inside the static preamble
 READ_T_RST = 3.5e-9      # deserialiser re-framed inside the preamble
 READ_T0 = 5.0e-9         # the DRAM's first strobe edge and first bit
-READ_BITS = WORDS * 16
-# The strobe runs on through the tail, so that rclk presents the last frame.
+# A read sends 136 bits and compares the 128 from bit 8 (start-up). Its eye
+# window then ends with PRBS7 positions 0 to 8 after their periodic
+# predecessors: 128 bits from bit 0 left them after the idle ones only, and
+# the ff long read's eye height read 348.1 mV against 329.9
+# (doc/design-notes.md, the lane, 16).
+READ_BITS = 136
+READ_FIRST = 8
+# The strobe runs on through the tail, so that rclk presents the last frame:
+# the word holding the last bit came 6.1 ns after that bit at ff on the short
+# channel; the long channel adds 4.7 ns and the frame's slip up to 7 UI.
 READ_TAIL = 16.0e-9
 READ_POST = 28
 
@@ -160,7 +173,8 @@ def channel_lines(kind, near, far, nb_drive, seeds, t0, c, n_bits):
     for i, seed in zip((1, 2), seeds):
         drv, term = (f"n{i}a", f"n{i}b") if nb_drive == "near" else (f"n{i}b", f"n{i}a")
         bits = prbs.prbs7(n_bits, seed=seed)
-        lines += [f"Vagg{i} agg{i} 0 " + bit_stream_pwl(bits, t0, UI, c.vdd, 0.0, DRAM_EDGE, 1),
+        lines += [source(f"agg{i}", f"agg{i}", "0",
+                         bit_stream_pwl(bits, t0, UI, c.vdd, 0.0, DRAM_EDGE, 1), BREAKPOINTS),
                   f"XAD{i} {drv} agg{i} vddq_dram 0 vddq_dram 0 dram_dq ohm={{dram_ohm}}",
                   f"XAT{i} {term} 0 0 vddq_dram vddq_dram 0 dram_dq ohm={{dram_ohm}}"]
     return lines
@@ -169,7 +183,8 @@ def channel_lines(kind, near, far, nb_drive, seeds, t0, c, n_bits):
 def write_deck(c, kind, codes, wclk, solver):
     """Write: PRBS7 words into the serialiser, DQ and DQS to the DRAM model
     (Rtt on), the DRAM samples DQ at 0.75 VDDQ on the DQS crossings."""
-    b = Bench(c)
+    tstop = wclk[WORDS] + WRITE_TAIL
+    b = Bench(c, BREAKPOINTS, tstop)
     b.clocks()
     bits = prbs.prbs7(WORDS * 16)
     words = prbs.words(bits, 16)
@@ -197,7 +212,6 @@ def write_deck(c, kind, codes, wclk, solver):
               f"XCHT dqs_t t_far 0 {dqs_ch}", f"XCHC dqs_c c_far 0 {dqs_ch}",
               "XDT t_far 0 0 vddq_dram vddq_dram 0 dram_dq ohm={dram_ohm}",
               "XDC c_far 0 0 vddq_dram vddq_dram 0 dram_dq ohm={dram_ohm}"]
-    tstop = wclk[WORDS] + WRITE_TAIL
     saves = ["v(dq_far)", "v(t_far)", "v(c_far)", "i(vvdd)", "i(vvddq)", "i(vvodt)"]
     return deck(c, f"PRBS7 write, {kind} channel", "\n".join(lines), tstop, 20e-12, saves,
                 "w.txt", includes=[c.dir / "condax_write.sp"], solver=solver), bits, tstop
@@ -206,7 +220,8 @@ def write_deck(c, kind, codes, wclk, solver):
 def read_deck(c, kind, codes, solver):
     """Read: the DRAM drives PRBS7 with an edge-aligned DQS after a static
     preamble; our ODT terminates; the slicers and deserialiser take the bits."""
-    b = Bench(c)
+    tstop = READ_T0 + READ_BITS * UI + READ_TAIL
+    b = Bench(c, BREAKPOINTS, tstop)
     for name, v in (("oe", 0), ("odt_en", 1), ("odt2_en", 0), ("dqs_oe", 0),
                     ("dqs_odt_en", 1)):
         b.static(name, v)
@@ -225,15 +240,17 @@ def read_deck(c, kind, codes, solver):
     dqs_ch = "ch_short" if kind == "short" else "ch_long_single"
     lines = [holds(b), slice_line("read")]
     lines += channel_lines(kind, "dq", "dq_far", "far", (0x15, 0x4A), READ_T0, c, n_strobe + 40)
-    lines += ["Vdd_dram ddata 0 " + bit_stream_pwl(bits, READ_T0, UI, c.vdd, 0.0, DRAM_EDGE, 1),
-              "Vdt_dram tdata 0 " + bit_stream_pwl(strobe, READ_T0, UI, c.vdd, 0.0, DRAM_EDGE, 0),
-              "Vdc_dram cdata 0 " + bit_stream_pwl([1 - s for s in strobe], READ_T0, UI, c.vdd,
-                                                    0.0, DRAM_EDGE, 1),
+    lines += [source("dd_dram", "ddata", "0",
+                     bit_stream_pwl(bits, READ_T0, UI, c.vdd, 0.0, DRAM_EDGE, 1), BREAKPOINTS),
+              source("dt_dram", "tdata", "0",
+                     bit_stream_pwl(strobe, READ_T0, UI, c.vdd, 0.0, DRAM_EDGE, 0), BREAKPOINTS),
+              source("dc_dram", "cdata", "0",
+                     bit_stream_pwl([1 - s for s in strobe], READ_T0, UI, c.vdd, 0.0, DRAM_EDGE, 1),
+                     BREAKPOINTS),
               "XDQ dq_far ddata vddq_dram 0 vddq_dram 0 dram_dq ohm={dram_ohm}",
               f"XCHT dqs_t t_far 0 {dqs_ch}", f"XCHC dqs_c c_far 0 {dqs_ch}",
               "XDT t_far tdata vddq_dram 0 vddq_dram 0 dram_dq ohm={dram_ohm}",
               "XDC c_far cdata vddq_dram 0 vddq_dram 0 dram_dq ohm={dram_ohm}"]
-    tstop = READ_T0 + READ_BITS * UI + READ_TAIL
     saves = (["v(xs.dq_in)", "v(xs.vref_e)", "v(xs.dqs_d_e)", "v(rclk)"]
              + [f"v(q{k})" for k in range(8)]
              + ["i(vvdd)", "i(vvddq)", "i(vvodt)"])
@@ -287,11 +304,11 @@ def read_words(t, w, vh):
 
 def judge_read(c, rundir, bits, tstop, p_ser):
     """The deserialiser's words against the DRAM's bits, compared from sent
-    bit FIRST, and the eye at the slicer input."""
+    bit READ_FIRST, and the eye at the slicer input."""
     w = wave.read_wrdata(rundir / "w.txt")
     t = w["time"]
     vh = c.vdd / 2
-    sent = bits[FIRST:]
+    sent = bits[READ_FIRST:]
     window = (READ_T0 + SKIP, READ_T0 + READ_BITS * UI)
     # Termination DC excluded: the ODT legs' own supply (vddq_odt) is left
     # out. The read run leaves the serialiser out: its idle clocking power is
