@@ -119,6 +119,9 @@ build/layout/%.gds: layout/%.py
 	@mkdir -p build/layout
 	$(LAYOUT_PY) layout/$*.py build/layout/$*.gds
 
+# Redraw the line on a size change: its script reads every W and L there
+build/layout/dqs_dly.gds: blocks/dqs_dly.sp
+
 # The layout picture in the notes (KLayout's renderer)
 layout-png: build/layout/dqs_rx.gds
 	$(LAYOUT_PY) layout/render_png.py build/layout/dqs_rx.gds doc/dqs_rx_layout.png
