@@ -237,16 +237,6 @@ def test_breakpoint_free_clocks_keep_the_pulse_edges():
         Bench(c, breakpoints=False)
 
 
-def test_run_needs_signoff_start_up_file(tmp_path, monkeypatch):
-    from corner import runner
-    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
-    with pytest.raises(SimError, match="start-up file"):
-        runner._run_ngspice(tmp_path / "run", "* empty\n.end\n", timeout=10)
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / "nowhere"))
-    with pytest.raises(SimError, match="start-up file"):
-        runner._run_ngspice(tmp_path / "run", "* empty\n.end\n", timeout=10)
-
-
 def test_characterisation_read_state_decks_use_the_idle_pad():
     from corner import characterise as ch
     c = SimpleNamespace(vdd=1.8, header="/nokit/h.spice", netlist="/nokit/n.spice")
@@ -259,3 +249,12 @@ def test_characterisation_read_state_decks_use_the_idle_pad():
     # the write-state decks keep the whole driver
     edges = ch.edges_deck(c, [(8, 8)], codes)
     assert "condax_pad_idle" not in edges and " condax_pad" in edges
+
+
+def test_run_folder_start_up_file_keeps_one_thread(tmp_path):
+    from corner import runner
+    deck = "* one resistor\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    cpu = runner._run_ngspice(tmp_path / "run", deck, timeout=60)
+    init = (tmp_path / "run" / ".spiceinit").read_text().split("\n")
+    assert "set num_threads=1" in init and "set ngbehavior=hs" in init
+    assert cpu >= 0

@@ -190,12 +190,13 @@ notes file (`doc/notes/`), which also holds its figures and what was run.
     decks (trained codes ODT 14, pull-down 7, slew 0, duty 10, Vref 38 and 38,
     DQS 60; schematic), the two sides of each row side by side on this
     machine while three other sessions ran theirs (load 4 to 7 on 8 cores), and
-    judged by the lane's own judges; CPU-s of ngspice alone. A change was kept
-    only where every figure moved by less than 1%.
+    judged by the lane's own judges; CPU-s of ngspice alone. The PRBS7 pairs
+    ran both sides on signoff's start-up file (note 3 below). A change was
+    kept only where every figure moved by less than 1%.
 
     | measure | run at ff | CPU-s, before and after | time points | figures, before and after | kept |
     |---|---|---|---|---|---|
-    | no `.spiceinit` in the run folder, so that signoff's start-up file applies (one thread, `hsa`, no model check); the folder's file had replaced it with `hs` and one thread | short read | 718, 718 | 8,342, 8,320 | 0 errors both; eye 766.2 mV, 0.9608 UI both; energy 3.659, 3.657 pJ/bit | yes |
+    | no `.spiceinit` in the run folder, so that signoff's start-up file applies (one thread, `hsa`, no model check); the folder's file replaces it with `hs` and one thread | short read | 718, 718 | 8,342, 8,320 | 0 errors both; eye 766.2 mV, 0.9608 UI both; energy 3.659, 3.657 pJ/bit; but the ff tables moved (below, 3) | no |
     | bench sources without breakpoints (behavioural sources of the same PWL points, clocks as points) | short read | 718, 711 | 8,342, 7,293 | eye height 766.2, 765.3 mV | no: 1% saved |
     | the same | short write | 377, 291 | 8,755, 5,589 | setup 207.1, 206.4 ps; hold 224.8, 227.2 ps (+1.07%) | no |
     | the same | long write | 602, 474 | 13,393, 9,064 | setup 34.88, 33.69 ps (-3.4%); hold 107.8, 107.5 ps | no |
@@ -204,7 +205,7 @@ notes file (`doc/notes/`), which also holds its figures and what was run.
     | the read runs' three pad drivers reduced to the stages that hold their output gates (1,683 to 1,551 MOS), and 128 bits sent and compared from bit 0 (111 to 101 ns) | long read | 850, 711 | 9,891, 8,994 | 0 errors both; eye 329.9 mV, 0.6210 UI against 349.5 mV, 0.6211 UI | drivers yes, bits no |
     | 136 bits sent, 128 compared from bit 8 (106 ns), with the reduced drivers | long read | 850 (above), 817 (alone, load 5) | 9,891, 9,436 | 0 errors; eye 329.9 mV, 0.621 UI against 330.3 mV, 0.6204 UI; energy 3.706, 3.708 pJ/bit | yes |
     | the write's tail cut to 1.5 to 3 ns after its last compared bit (judged on the ff writes' own waveforms) | short and long write | about 5 to 14% shorter | | margins the same; energy per bit 2.5 to 5% higher (the idle tail leaves the window) | no |
-    | the characterisation's read-state decks (delay, strobe, read pulses) with the pads' drivers reduced as in the read runs | characterise at ff, one run at a time | 452, 408 | | the same trained codes and model eye (0.6928 UI); delay table within 2.7 ps (0.19%) | yes |
+    | the characterisation's read-state decks (delay, strobe, read pulses) with the pads' drivers reduced as in the read runs | characterise at ff, one ngspice run at a time | 452 (`hs`), 408 (`hsa`) side by side; 418 (`hs`) later, beside two long reads | | on `hs`: the same trained codes, model eye 0.6928 UI, window 0.444815 against 0.444814 UI, training 67.36 us | yes |
     | the cal trials' clock edges without breakpoints | cal at ff, sample 1, two runs each | 16.7 and 13.8, 15.7 and 18.9 | | the same codes; ODT 39.01, 38.89 ohm; pull-down 39.25, 39.20 ohm | no |
 
     (1) The write margins at ff are the most sensitive figures: the setup of
@@ -214,9 +215,18 @@ notes file (`doc/notes/`), which also holds its figures and what was run.
     positions 1 to 8 after the idle ones only; their periodic predecessors
     set the long read's eye height (329.9 mV), and without them it read 348.1
     mV on the same waveform. Sending 9 bits past the period keeps them. (3)
-    Moving the lane's runs onto signoff's start-up file (`hsa` for `hs`)
-    moved the edge table at ff by up to 0.4% (44.43 against 44.60 ps) with
-    the deck unchanged; the trained codes stayed the same. (4) Left open:
+    Signoff's start-up file sets `ngbehavior=hsa`, as the kit's own ngspice
+    start-up file does; the run folders' `.spiceinit` sets `hs`. The same ff
+    characterisation on `hsa` (one deck at a time, its read-state pads
+    reduced) gave the same trained codes and model eye, but propagation delays
+    0.4 ps (0.05%) shorter, duty codes one step higher on four bits, the
+    window 0.4498 UI against 0.4448 (+1.1%) and the training 67.06 us against
+    67.36; on `hs` with the reduced pads it gave 0.444815 UI against 0.444814,
+    so the pads moved nothing and the mode moved the window. The cal bench
+    on `hsa` drew other mismatch values for the same seed (sample 1 at ff:
+    codes 14 and 6 against 17 and 10). The run folders keep their `hs` file,
+    which sets one thread; moving every corner script onto the kit's `hsa`
+    is left open, to be made at once with every figure rerun. (4) Left open:
     nodesets for the operating points (30 to 53 s a run at ff, about 2,700
     Newton iterations of gmin stepping through the DAC's floating tree
     nodes); a nodeset from a previous solution needs a run of its own.

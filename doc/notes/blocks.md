@@ -39,9 +39,11 @@ that hold its output gates and drive the ODT groups, their inputs held by kit
 inverters (`benches/corner/lane.py`, `idle_pad`; `doc/notes/lane.md`). At ff,
 run one deck at a time beside the same characterisation without it, the
 characterisation took 408 CPU-s against 452 (delay 187 against 221, strobe
-28 against 44, read pulses 24 against 33); the tables gave the same trained
-codes and model eye (0.6928 UI), and the delay table moved by at most 2.7 ps
-(0.19%) (`doc/design-notes.md`, the lane, 16). The budget is 150 CPU-s a
+28 against 44, read pulses 24 against 33; the reduced side on signoff's
+start-up file, 418 CPU-s on the run folders' own, run later). On the same
+start-up file as before the tables gave the same trained codes, model eye
+(0.6928 UI), window (0.444815 against 0.444814 UI) and training time
+(`doc/design-notes.md`, the lane, 16). The budget is 150 CPU-s a
 corner: still missed, the delay table alone taking 187.
 
 Two scalars of `slicer.txt` are not simulated here: `sigma_mv` (8) and

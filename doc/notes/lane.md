@@ -155,14 +155,17 @@ CPU-s of ngspice alone; the whole table with every figure is in
 | read, long | 850 | 817 (run alone, load 5) | drivers reduced, 136 bits; with 128 bits 711 beside 850 |
 | characterisation | 452 | 408 | the read-state decks' drivers reduced |
 
-The run folders no longer write a `.spiceinit` of their own. ngspice reads a
-`.spiceinit` in the current folder in place of the one in
-`SPICE_USERINIT_DIR`, so the folder's file (`ngbehavior=hs`, `num_threads=1`)
-had replaced signoff's start-up file (`num_threads=1`, `ng_nomodcheck`,
-`norefvalue`, `numdgt=10`, `ngbehavior=hsa`, the source path). Both cost the
-same on the ff short read; the runs now take signoff's, and `runner.py`
-stops with an error when `SPICE_USERINIT_DIR` holds no start-up file. Every
-lane deck still sets `num_threads=1` in its control section as well.
+The run folders write a `.spiceinit` of their own (`ngbehavior=hs`,
+`num_threads=1`), and ngspice reads a `.spiceinit` in the current folder in
+place of the one in `SPICE_USERINIT_DIR`, signoff's start-up file
+(`num_threads=1`, `ng_nomodcheck`, `norefvalue`, `numdgt=10`,
+`ngbehavior=hsa`, the source path). Both cost the same on the ff short read.
+The folder's file stays: the ff characterisation on signoff's file (`hsa`,
+the kit's own mode) moved the model's window by 1.1% and the delays by 0.05%
+against `hs`, on which every lane, blocks and cal figure was made. It keeps
+one thread, and every lane deck also sets `num_threads=1` in its control
+section. Moving the corner scripts onto `hsa` is open (`doc/design-notes.md`,
+the lane, 16).
 
 ## Where the time goes
 
