@@ -203,7 +203,7 @@ notes file (`doc/notes/`), which also holds its figures and what was run.
     | the four clocks as smooth periodic sources (the same 50 ps ramps and crossings, corners rounded over 10 ps either side), the other sources as before | long write | 616, 547 | 13,393, 10,901 | setup 34.88, 30.24 ps (-13%); hold 107.8, 111.0 ps | no |
     | operating point straight to gmin stepping (`noopiter`) | short read, operating point alone | 29.5, 30.4 s | 2,753, 2,652 iterations | | no |
     | the read runs' three pad drivers reduced to the stages that hold their output gates (1,683 to 1,551 MOS), and 128 bits sent and compared from bit 0 (111 to 101 ns) | long read | 850, 711 | 9,891, 8,994 | 0 errors both; eye 329.9 mV, 0.6210 UI against 349.5 mV, 0.6211 UI | drivers yes, bits no |
-    | 136 bits sent, 128 compared from bit 8 (106 ns), with the reduced drivers | long read | 850 (above), 817 (alone, load 5) | 9,891, 9,436 | 0 errors; eye 329.9 mV, 0.621 UI against 330.3 mV, 0.6204 UI; energy 3.706, 3.708 pJ/bit | yes |
+    | 136 bits sent, 128 compared from bit 8 (106 ns), with the reduced drivers | long read | 930, 818 (side by side, load 6 to 7) | 9,891, 9,436 | 0 errors; eye 329.9 mV, 0.621 UI against 330.3 mV, 0.6204 UI; energy 3.706, 3.708 pJ/bit | yes |
     | the write's tail cut to 1.5 to 3 ns after its last compared bit (judged on the ff writes' own waveforms) | short and long write | about 5 to 14% shorter | | margins the same; energy per bit 2.5 to 5% higher (the idle tail leaves the window) | no |
     | the characterisation's read-state decks (delay, strobe, read pulses) with the pads' drivers reduced as in the read runs | characterise at ff, one ngspice run at a time | 452 (`hs`), 408 (`hsa`) side by side; 418 (`hs`) later, beside two long reads | | on `hs`: the same trained codes, model eye 0.6928 UI, window 0.444815 against 0.444814 UI, training 67.36 us | yes |
     | the cal trials' clock edges without breakpoints | cal at ff, sample 1, two runs each | 16.7 and 13.8, 15.7 and 18.9 | | the same codes; ODT 39.01, 38.89 ohm; pull-down 39.25, 39.20 ohm | no |

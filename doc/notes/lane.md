@@ -145,14 +145,18 @@ lane, 16):
 The lane's PRBS7 runs at ff, each on its own deck, side by side with its
 change on this machine while other sessions ran (load 4 to 7 on 8 cores), as
 CPU-s of ngspice alone; the whole table with every figure is in
-`doc/design-notes.md` (the lane, 16).
+`doc/design-notes.md` (the lane, 16). The whole lane at ff on this branch
+(`signoff sim signoff/condax.toml lane --corner ff`, two runs at once, on
+signoff's start-up file before the run folders' own was restored) took 2,937
+CPU-s: characterisation 431, training 4, idle runs 20, PRBS7 runs 378, 571,
+744 and 789; CI's run at f869f96 took 3,021. The budget is 1,900 a corner.
 
 | run at ff | before | after | what changed |
 |---|---|---|---|
 | write, short | 377 | 377 | nothing kept (without breakpoints 291, but the hold margin moved 1.07%) |
 | write, long | 602 to 616 | 602 to 616 | nothing kept (without breakpoints 474, setup 34.88 to 33.69 ps; smooth clocks 547, setup 30.24 ps) |
-| read, short | 718 | SHORT_FIN | drivers reduced, 136 bits |
-| read, long | 850 | 817 (run alone, load 5) | drivers reduced, 136 bits; with 128 bits 711 beside 850 |
+| read, short | 718 (load 3) | 693 (load 5, not side by side) | drivers reduced, 136 bits |
+| read, long | 930 | 818 (side by side, load 6 to 7; 9,891 and 9,436 points) | drivers reduced, 136 bits; with 128 bits 711 beside 850 |
 | characterisation | 452 | 408 | the read-state decks' drivers reduced |
 
 The run folders write a `.spiceinit` of their own (`ngbehavior=hs`,
