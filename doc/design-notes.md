@@ -226,7 +226,13 @@ notes file (`doc/notes/`), which also holds its figures and what was run.
     on `hsa` drew other mismatch values for the same seed (sample 1 at ff:
     codes 14 and 6 against 17 and 10). The run folders keep their `hs` file,
     which sets one thread; moving every corner script onto the kit's `hsa`
-    is left open, to be made at once with every figure rerun. (4) Left open:
+    is left open, to be made at once with every figure rerun. The read decks
+    as committed (reduced drivers, 136 bits), run on the folders' `hs` file:
+    short read 0 errors, eye 768.8 mV and 0.9608 UI (766.2 mV and 0.9608 UI
+    before), energy 3.662 pJ/bit (3.659); long read 0 errors, eye 329.3 mV
+    and 0.6205 UI (CI at f869f96: 329.0 mV, 0.621 UI), energy 3.708 pJ/bit
+    (3.706). With the model's 0.6928 UI the agreement figure reads 11.65%
+    against CI's 11.53%. (4) Left open:
     nodesets for the operating points (30 to 53 s a run at ff, about 2,700
     Newton iterations of gmin stepping through the DAC's floating tree
     nodes); a nodeset from a previous solution needs a run of its own.
