@@ -1,0 +1,474 @@
+#!/usr/bin/env python3
+"""DQS delay line layout"""
+import os
+import sys
+
+import klayout.db as db
+
+# Size the devices as blocks/dqs_dly.sp does (um)
+INV = dict(wp=1.68, wn=0.84, l=0.15)   # chain cell and restoring inverter
+SINV = dict(wp=0.84, wn=0.42, l=0.15)  # tap buffer and code inverter
+TG = dict(wp=0.84, wn=0.84, l=0.15)    # transmission gate
+FU_W = (0.42, 0.84, 1.68)              # fine units, code0..code2
+FU_L, FU_LC = 0.15, 0.18               # switch L, MOS load L
+DRV = dict(wp=3.02, wn=1.51, l=0.15)   # fine node driver
+BUF = (dict(wp=1.68, wn=0.84, l=0.15, nf=1),
+       dict(wp=9.0, wn=4.5, l=0.15, nf=3),
+       dict(wp=30.0, wn=10.0, l=0.15, nf=10))
+
+LAYERS = dict(nwell=(64, 20), diff=(65, 20), tap=(65, 44), poly=(66, 20),
+              licon=(66, 44), li=(67, 20), mcon=(67, 44), m1=(68, 20),
+              via=(68, 44), m2=(69, 20), via2=(69, 44), m3=(70, 20),
+              nsdm=(93, 44), psdm=(94, 20), npc=(95, 20))
+LABELS = dict(li=(67, 5), m1=(68, 5), m2=(69, 5), m3=(70, 5))
+
+
+def snap(v):
+    return round(v / 0.005) * 0.005
+
+
+class Pen:
+    """Draw boxes in a cell, y flipped about oy when fy is -1."""
+
+    def __init__(self, ly, cell, ox=0.0, oy=0.0, fy=1):
+        self.ly, self.cell, self.ox, self.oy, self.fy = ly, cell, ox, oy, fy
+
+    def at(self, ox, oy, fy):
+        return Pen(self.ly, self.cell, self.ox + ox, self.oy + self.fy * oy, self.fy * fy)
+
+    def r(self, lay, x0, y0, x1, y1):
+        ya, yb = self.oy + self.fy * y0, self.oy + self.fy * y1
+        box = db.DBox(snap(self.ox + min(x0, x1)), snap(min(ya, yb)),
+                      snap(self.ox + max(x0, x1)), snap(max(ya, yb)))
+        self.cell.shapes(self.ly.layer(*LAYERS[lay])).insert(box)
+
+    def label(self, lay, x, y, text):
+        t = db.DText(text, db.DTrans(db.DVector(snap(self.ox + x), snap(self.oy + self.fy * y))))
+        self.cell.shapes(self.ly.layer(*LABELS[lay])).insert(t)
+
+    # Place one contact or via with its pads
+    def mcon(self, x, y, pad=True):
+        self.r('mcon', x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        if pad:
+            self.r('m1', x - 0.145, y - 0.16, x + 0.145, y + 0.16)
+
+    def via1(self, x, y, pad=True):
+        self.r('via', x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        if pad:
+            self.r('m1', x - 0.145, y - 0.16, x + 0.145, y + 0.16)
+        self.r('m2', x - 0.145, y - 0.16, x + 0.145, y + 0.16)
+
+    def via2(self, x, y):
+        self.r('via2', x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.r('m2', x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+        self.r('m3', x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    def li(self, x, y0, y1):
+        self.r('li', x - 0.085, y0, x + 0.085, y1)
+
+    def hli(self, x0, x1, y):
+        self.r('li', x0 - 0.085, y - 0.085, x1 + 0.085, y + 0.085)
+
+    def hm1(self, x0, x1, y, h=0.32):
+        self.r('m1', min(x0, x1) - 0.145, y - h / 2, max(x0, x1) + 0.145, y + h / 2)
+
+    def vm2(self, x, y0, y1, w=0.26):
+        self.r('m2', x - w / 2, min(y0, y1) - 0.13, x + w / 2, max(y0, y1) + 0.13)
+
+    def hm2(self, x0, x1, y, w=0.26):
+        self.r('m2', min(x0, x1) - 0.13, y - w / 2, max(x0, x1) + 0.13, y + w / 2)
+
+    # Contact a poly gate: licon, poly pad, li pad, npc
+    def gpad(self, x, y, li_to=None):
+        self.r('licon', x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        self.r('poly', x - 0.135, y - 0.165, x + 0.135, y + 0.165)
+        lo, hi = y - 0.18, y + 0.18
+        if li_to is not None:
+            lo, hi = min(lo, li_to - 0.085), max(hi, li_to + 0.085)
+        self.r('li', x - 0.085, lo, x + 0.085, hi)
+        self.r('npc', x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+
+
+def contacts(p, x, y0, y1):
+    """Contact a diffusion column; return the licon centres."""
+    n = max(1, int((y1 - y0 - 0.12 - 0.17) / 0.34 + 1e-6) + 1)
+    c0 = (y0 + y1) / 2 - (n - 1) * 0.17
+    ys = [snap(c0 + i * 0.34) for i in range(n)]
+    for y in ys:
+        p.r('licon', x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    return ys
+
+
+def island(p, x0, y0, w, gates):
+    """Draw one diffusion island; return column and gate centres, end and contacts."""
+    xs, gx = [snap(x0 + 0.145)], []
+    for L in gates:
+        g = snap(xs[-1] + 0.145 + L / 2)
+        gx.append(g)
+        xs.append(snap(g + L / 2 + 0.145))
+    x1 = xs[-1] + 0.145
+    p.r('diff', x0, y0, x1, y0 + w)
+    cys = [contacts(p, x, y0, y0 + w) for x in xs]
+    return xs, gx, x1, cys
+
+
+def mcol(p, x, y0, y1):
+    """Strap a contacted li column with met1."""
+    n = max(1, int((y1 - y0 - 0.17) / 0.38 + 1e-6) + 1)
+    c0 = (y0 + y1) / 2 - (n - 1) * 0.19
+    for i in range(n):
+        y = snap(c0 + i * 0.38)
+        p.r('mcon', x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    p.r('m1', x - 0.145, y0 - 0.06, x + 0.145, y1 + 0.06)
+
+
+class Row:
+    """Vertical plan of one row: vss at 0, vdd at h, n below the gap, p above."""
+
+    def __init__(self, g0, h):
+        self.g0, self.g1, self.h = g0, g0 + 1.2, h
+        self.ya, self.yp, self.yb = g0 + 0.3, g0 + 0.6, g0 + 0.9
+
+
+def cmos(p, row, x0, wp, wn, L, roles, pads=True, strap=False):
+    """Draw n and p islands sharing columns (S to the rails, D across the gap)."""
+    nf = len(roles) - 1
+    xs, gx, x1, ncy = island(p, x0, row.g0 - wn, wn, [L] * nf)
+    _, _, _, pcy = island(p, x0, row.g1, wp, [L] * nf)
+    for x, role, nc, pc in zip(xs, roles, ncy, pcy):
+        nlo, nhi = nc[0] - 0.185, nc[-1] + 0.185
+        plo, phi = pc[0] - 0.185, pc[-1] + 0.185
+        if role == 'S':
+            p.li(x, 0, nhi)
+            p.li(x, plo, row.h)
+            if strap:
+                mcol(p, x, nc[0] - 0.085, nc[-1] + 0.085)
+                p.r('m1', x - 0.145, 0, x + 0.145, nc[-1] + 0.145)
+                mcol(p, x, pc[0] - 0.085, pc[-1] + 0.085)
+                p.r('m1', x - 0.145, pc[0] - 0.145, x + 0.145, row.h)
+        elif role == 'D':
+            p.li(x, nlo, phi)
+            if strap:
+                mcol(p, x, nc[0] - 0.085, pc[-1] + 0.085)
+        else:
+            p.li(x, nlo, nhi)
+            p.li(x, plo, phi)
+    for g in gx:
+        p.r('poly', g - L / 2, row.g0 - wn - 0.13, g + L / 2, row.g1 + wp + 0.13)
+    padx = [x for x, role in zip(xs, roles) if role == 'S'] if pads else []
+    if pads == 'first':
+        padx = padx[:1]
+    if padx:
+        for x in padx:
+            p.gpad(x, row.yp)
+        p.r('npc', min(padx) - 0.185, row.yp - 0.185, max(padx) + 0.185, row.yp + 0.185)
+        p.r('poly', min(padx + gx) - 0.135, row.yp - 0.165, max(padx + gx) + 0.075, row.yp + 0.165)
+    return xs, gx, x1, ncy, pcy
+
+
+def switch(p, row, x0, wn, wp, L, nf, ntrk, ptrk):
+    """Draw n and p switches in parallel with gates contacted in the code bands.
+
+    ntrk and ptrk give each gate's band track y; columns cross the gap."""
+    xs, gx, x1, ncy = island(p, x0, row.g0 - wn, wn, [L] * nf)
+    _, _, _, pcy = island(p, x0, row.g1, wp, [L] * nf)
+    for x, nc, pc in zip(xs, ncy, pcy):
+        p.li(x, nc[0] - 0.185, pc[-1] + 0.185)
+    off = [0.0] if nf == 1 else [-0.06 if i % 2 == 0 else 0.06 for i in range(nf)]
+    for g, o, yn, yq in zip(gx, off, ntrk, ptrk):
+        p.r('poly', g - L / 2, yn, g + L / 2, row.g0 + 0.13)
+        p.r('poly', g - L / 2, row.g1 - 0.13, g + L / 2, yq)
+        p.gpad(g + o, yn)
+        p.mcon(g + o, yn, pad=False)
+        p.gpad(g + o, yq)
+        p.mcon(g + o, yq, pad=False)
+    return xs, gx, x1, ncy, pcy
+
+
+def rails(p, x0, x1, y, tap):
+    """Draw one rail: tap strip, li, met1 and contacts."""
+    # Keep the tap inside the well's ends
+    p.r('tap', x0 + 0.25, y - 0.14, x1 - 0.25, y + 0.14)
+    p.r('li', x0, y - 0.17, x1, y + 0.17)
+    p.r('m1', x0, y - 0.24, x1, y + 0.24)
+    x = x0 + 0.5
+    while x + 0.5 < x1:
+        p.r('licon', x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        x += 0.34
+    x = x0 + 0.3
+    while x + 0.3 < x1:
+        p.r('mcon', x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        x += 0.38
+
+
+# Plan the rows: the chain row (and code rows) and the tree row
+ROW_A = Row(1.6, 4.95)
+TRK = 0.40                                   # band track pitch
+NTRK = [0.55 + TRK * i for i in range(8)]    # n band tracks from the vss rail
+NB = NTRK[-1] + 0.18 + 0.17 + 0.04           # lowest switch ndiff edge
+ROW_B = Row(snap(NB + TG['wn']), 0)
+_p_top = ROW_B.g1 + TG['wp'] - 0.06 + 0.1 + 0.17 + 0.18
+ROW_B.h = snap(_p_top + TRK * 7 + 0.55)
+PTRK = [ROW_B.h - 0.55 - TRK * i for i in range(8)]
+T1, T2, T3 = NB - 0.44, NB - 0.94, NB - 1.44  # met2 tracks of the tree's long nets
+YV = ROW_B.g0 - 0.42                           # via row on the n columns
+TREE_CODES = ['c3', 'c3b', 'c4', 'c4b', 'c5', 'c5b', 'c6', 'c6b']
+CELL_W = 3.0                                   # chain cell pitch
+XL, XR = -6.6, 71.0                            # row ends
+A = 4.0                                        # path offset from the axis
+H1, H2 = ROW_B.h, ROW_A.h
+
+
+def band_layers(p, row, x0, x1, top_tap_shared=False):
+    """Draw one row's implants and its well."""
+    p.r('psdm', x0, -0.3, x1, 0.3)
+    p.r('nsdm', x0, 0.3, x1, row.yp)
+    p.r('psdm', x0, row.yp, x1, row.h - 0.3)
+    p.r('nsdm', x0, row.h - 0.3, x1, row.h + 0.3)
+    p.r('nwell', x0, row.g0 + 0.7, x1, row.h + 0.35)
+
+
+def chain_cell(ly):
+    """Draw one delay cell: two inverters and the tap buffer."""
+    c = ly.create_cell('dqs_dly_cell')
+    p = Pen(ly, c)
+    r = ROW_A
+    x1s, _, _, _, _ = cmos(p, r, 0.135, INV['wp'], INV['wn'], INV['l'], 'SD')
+    x2s, _, _, _, _ = cmos(p, r, 1.135, INV['wp'], INV['wn'], INV['l'], 'SD')
+    x3s, _, _, nc, pc = cmos(p, r, 2.135, SINV['wp'], SINV['wn'], SINV['l'], 'SN')
+    # Join m to the second gate, out to the tap buffer and the next cell
+    p.hli(x1s[1], x2s[0], r.yp)
+    p.hli(x2s[1], CELL_W + x1s[0], r.yp)
+    # Strap the tap over the gap in met1, leave in met2 towards the vdd rail
+    xt = x3s[1]
+    p.mcon(xt, nc[1][0])
+    yt = (pc[1][0] + pc[1][-1]) / 2
+    p.mcon(xt, yt)
+    p.r('m1', xt - 0.145, nc[1][0] - 0.16, xt + 0.145, yt + 0.16)
+    p.via1(xt, yt)
+    p.vm2(xt, yt, r.h - 0.13)
+    return c, x1s[0], xt
+
+
+def tgpair(p, row, x0, code):
+    """Draw one mux level pair: a (left) passes while the code is low."""
+    i, ib = TREE_CODES.index(code), TREE_CODES.index(code + 'b')
+    xs, gx, x1, _, _ = switch(p, row, x0, TG['wn'], TG['wp'], TG['l'], 2,
+                              [NTRK[ib], NTRK[i]], [PTRK[i], PTRK[ib]])
+    p.r('npc', gx[0] - 0.305, min(NTRK[i], NTRK[ib]) - 0.185, gx[1] + 0.305, max(NTRK[i], NTRK[ib]) + 0.185)
+    p.r('npc', gx[0] - 0.305, min(PTRK[i], PTRK[ib]) - 0.185, gx[1] + 0.305, max(PTRK[i], PTRK[ib]) + 0.185)
+    return xs, gx
+
+
+def path_cell(ly, cell_chain, xin, xtap):
+    """Draw one path: the tree row below, the chain row above (flipped)."""
+    c = ly.create_cell('dqs_dly_path')
+    p = Pen(ly, c)
+    rb, ra = ROW_B, ROW_A
+    # Lay the rails, implants and wells of both rows
+    rails(p, XL, XR, 0, 'p')
+    rails(p, XL, XR, H1, 'n')
+    rails(p, XL, XR, H1 + H2, 'p')
+    band_layers(p, rb, XL, XR)
+    pa = p.at(0, H1 + H2, -1)
+    pa.r('psdm', XL, -0.3, XR, 0.3)
+    pa.r('nsdm', XL, 0.3, XR, ra.yp)
+    pa.r('psdm', XL, ra.yp, XR, ra.h - 0.3)
+    pa.r('nwell', XL, ra.g0 + 0.7, XR, ra.h)
+
+    # Step the chain cells and the end dummy
+    for k in range(16):
+        c.insert(db.DCellInstArray(cell_chain.cell_index(),
+                                   db.DTrans(db.DTrans.M0, db.DVector(k * CELL_W, H1 + H2))))
+    xe, _, _, _, _ = cmos(pa, ra, 16 * CELL_W + 0.135, INV['wp'], INV['wn'], INV['l'], 'SD')
+    # Bring the input in on met1
+    pa.hli(-0.6, xin, ra.yp)
+    pa.mcon(-0.6, ra.yp)
+    pin_in = (-0.6, H1 + H2 - ra.yp)
+
+    # Place the mux tree in order under its taps
+    mids = [6 * j + 4.24 for j in range(8)]
+    l1 = [tgpair(p, rb, m - 0.585, 'c3') for m in mids]
+    l2, inv, l3, l4 = [], [], [], None
+    for k in range(4):
+        j = 2 * k
+        l2.append(tgpair(p, rb, 6 * j + 5.6, 'c4'))
+        xs, _, _, _, _ = cmos(p, rb, 6 * j + 7.5, INV['wp'], INV['wn'], INV['l'], 'SD')
+        inv.append(xs)
+    l3 = [tgpair(p, rb, 6 * j + 6.6, 'c5') for j in (1, 5)]
+    l4 = tgpair(p, rb, 6 * 3 + 6.6, 'c6')
+
+    # Route each tap down to its first-level input
+    yj = PTRK[1] + 0.2
+    for k in range(16):
+        xt = k * CELL_W + xtap
+        xs = l1[k // 2][0]
+        xd = xs[0] if k % 2 == 0 else xs[2]
+        p.vm2(xt, H1, yj)
+        p.hm2(xt, xd, yj)
+        p.vm2(xd, yj, rb.yb)
+        p.mcon(xd, rb.yb)
+        p.via1(xd, rb.yb)
+    # Join the levels
+    for k in range(4):
+        a, b, l2x, ix = l1[2 * k][0], l1[2 * k + 1][0], l2[k][0], inv[k]
+        for src, dst in ((a[1], l2x[0]), (b[1], l2x[2])):
+            p.mcon(src, rb.ya)
+            p.mcon(dst, rb.ya)
+            p.hm1(src, dst, rb.ya)
+        p.mcon(l2x[1], rb.yb)
+        p.hm1(l2x[1], ix[0], rb.yb)
+        p.gpad(ix[0], rb.yp, li_to=rb.yb)
+        p.mcon(ix[0], rb.yb)
+
+    def down(x, ytrk):
+        p.mcon(x, YV)
+        p.via1(x, YV)
+        p.vm2(x, YV, ytrk)
+
+    for k in range(4):
+        dst = l3[k // 2][0][0 if k % 2 == 0 else 2]
+        down(inv[k][1], T1)
+        down(dst, T1)
+        p.hm2(inv[k][1], dst, T1)
+    for k in range(2):
+        dst = l4[0][0 if k == 0 else 2]
+        down(l3[k][0][1], T2)
+        down(dst, T2)
+        p.hm2(l3[k][0][1], dst, T2)
+
+    # Draw the output part: fine codes' taps, driver, fine units, buffers
+    xv = [47.8 + 0.8 * i for i in range(6)]   # c0 c0b c1 c1b c2 c2b
+    xd, _, _, _, _ = cmos(p, rb, 52.6, DRV['wp'], DRV['wn'], DRV['l'], 'SD')
+    down(l4[0][1], T3)
+    p.hm2(l4[0][1], xd[0], T3)
+    p.vm2(xd[0], T3, rb.ya)
+    p.gpad(xd[0], rb.yp, li_to=rb.ya)
+    p.mcon(xd[0], rb.ya)
+    p.via1(xd[0], rb.ya)
+    fcols, x = [xd[1]], 53.6
+    for k, w in enumerate(FU_W):
+        nf = 1 if w < 0.84 else 2
+        wf = snap(w / nf)
+        xs, gx, x1, _, _ = switch(p, rb, x, wf, wf, FU_L, nf, [NTRK[k]] * nf, [PTRK[k]] * nf)
+        p.r('npc', gx[0] - 0.305, NTRK[k] - 0.185, gx[-1] + 0.305, NTRK[k] + 0.185)
+        p.r('npc', gx[0] - 0.305, PTRK[k] - 0.185, gx[-1] + 0.305, PTRK[k] + 0.185)
+        # Tie the codes' taps to the band tracks
+        p.hm1(xv[2 * k] - 0.05, gx[-1] + 0.2, NTRK[k], h=0.26)
+        p.hm1(xv[2 * k + 1] - 0.05, gx[-1] + 0.2, PTRK[k], h=0.26)
+        for xx, yy in ((xv[2 * k], NTRK[k]), (xv[2 * k + 1], PTRK[k])):
+            p.via1(xx, yy, pad=False)
+            p.via2(xx, yy)
+        fcols += [xs[i] for i in range(0, nf + 1, 2)]
+        xu = xs[1]
+        xc, _, x1, _, _ = cmos(p, rb, x1 + 0.27, w, w, FU_LC, 'SS', pads='first')
+        p.mcon(xu, rb.ya)
+        p.hm1(xu, xc[0], rb.ya)
+        p.gpad(xc[0], rb.yp, li_to=rb.ya)
+        p.mcon(xc[0], rb.ya)
+        x = x1 + 0.27
+    # Buffer the fine node
+    xb1, _, x1, _, _ = cmos(p, rb, x, BUF[0]['wp'], BUF[0]['wn'], BUF[0]['l'], 'SD')
+    fcols.append(xb1[0])
+    p.gpad(xb1[0], rb.yp, li_to=rb.yb)
+    for xx in fcols:
+        p.mcon(xx, rb.yb)
+    p.hm1(fcols[0], fcols[-1], rb.yb)
+    prev = xb1[1]
+    for b in BUF[1:]:
+        nf = b['nf']
+        roles = ''.join('S' if i % 2 == 0 else 'D' for i in range(nf + 1))
+        xs, _, x1, _, _ = cmos(p, rb, x1 + 0.27, snap(b['wp'] / nf), snap(b['wn'] / nf), b['l'], roles, strap=True)
+        p.hli(prev, xs[0], rb.yp)
+        dcols = [xx for xx, role in zip(xs, roles) if role == 'D']
+        xend = dcols[-1] if roles[-1] == 'D' else x1 + 0.5
+        p.r('m1', dcols[0] - 0.145, rb.g0 + 0.3, xend + 0.145, rb.g1 - 0.3)
+        prev = dcols[-1]
+    pin_out = (x1 + 0.5, rb.yp)
+
+    # Extend the tree codes' band tracks to the left taps
+    xcode = [-4.4 + (i // 2) * 1.0 + (i % 2) * 0.44 for i in range(8)]
+    xlast = l1[-1][1][1] + 0.2
+    for i in range(8):
+        p.hm1(xcode[i] - 0.05, xlast, NTRK[i], h=0.26)
+        p.hm1(xcode[i] - 0.05, xlast, PTRK[i], h=0.26)
+        p.via1(xcode[i], NTRK[i], pad=False)
+        p.via1(xcode[i], PTRK[i], pad=False)
+    return c, pin_in, pin_out, xcode, xv
+
+
+def code_row(p, xcode, xv):
+    """Draw the code inverters on the axis and tie them to the verticals."""
+    r = ROW_A
+    rails(p, XL, XR, 0, 'p')
+    rails(p, XL, XR, r.h, 'n')
+    band_layers(p, r, XL, XR)
+    for k in range(4):
+        xs, _, _, _, _ = cmos(p, r, xcode[2 * k] - 0.145, SINV['wp'], SINV['wn'], SINV['l'], 'SD')
+        for x in xs:
+            p.mcon(x, r.yp)
+            p.via1(x, r.yp)
+    for k in range(3):
+        xs, _, _, nc, pc = cmos(p, r, xv[2 * k] - 0.145, SINV['wp'], SINV['wn'], SINV['l'], 'SD')
+        p.mcon(xs[0], r.yp)
+        p.via1(xs[0], r.yp)
+        p.via2(xs[0], r.yp)
+        yo = (pc[1][0] + pc[1][-1]) / 2
+        p.mcon(xs[1], yo)
+        p.hm1(xs[1], xv[2 * k + 1], yo)
+        p.via1(xv[2 * k + 1], yo)
+        p.via2(xv[2 * k + 1], yo)
+
+
+def build(out):
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell('dqs_dly')
+    print('dqs_dly: chain cell')
+    cchain, xin, xtap = chain_cell(ly)
+    print('dqs_dly: path')
+    cpath, pin_in, pin_out, xcode, xv = path_cell(ly, cchain, xin, xtap)
+    # Mirror the two paths about the axis
+    top.insert(db.DCellInstArray(cpath.cell_index(), db.DTrans(db.DTrans.R0, db.DVector(0, A))))
+    top.insert(db.DCellInstArray(cpath.cell_index(), db.DTrans(db.DTrans.M0, db.DVector(0, -A))))
+    p = Pen(ly, top)
+    print('dqs_dly: code row, verticals, straps')
+    pc = p.at(0, -H2 / 2, 1)
+    code_row(pc, xcode, xv)
+    ymid = -H2 / 2 + ROW_A.yp
+    yout = -H2 / 2 + (ROW_A.g1 + (SINV['wp'] - 0.0) / 2)
+    names = ['code3', None, 'code4', None, 'code5', None, 'code6', None]
+    for i, x in enumerate(xcode):
+        i_trk = i
+        ys = [A + NTRK[i_trk], A + PTRK[i_trk], -A - NTRK[i_trk], -A - PTRK[i_trk]]
+        p.vm2(x, min(ys), max(ys))
+        if names[i]:
+            p.label('m2', x, ymid, names[i])
+    for i, x in enumerate(xv):
+        k = i // 2
+        yt = NTRK[k] if i % 2 == 0 else PTRK[k]
+        p.r('m3', x - 0.2, -A - yt - 0.2, x + 0.2, A + yt + 0.2)
+        if i % 2 == 0:
+            p.label('m3', x, ymid, 'code%d' % k)
+    # Strap the rails at both ends
+    yv = [A, A + H1, A + H1 + H2, -A, -A - H1, -A - H1 - H2, -H2 / 2, H2 / 2]
+    nets = ['vss', 'vdd', 'vss', 'vss', 'vdd', 'vss', 'vss', 'vdd']
+    for xs, net in (((XL + 0.3, XR - 0.9), 'vss'), ((XL + 0.9, XR - 0.3), 'vdd')):
+        for x in xs:
+            p.r('m2', x - 0.2, min(yv) - 0.3, x + 0.2, max(yv) + 0.3)
+            for y, n in zip(yv, nets):
+                if n == net:
+                    p.via1(x, y)
+            p.label('m2', x, 0.0 if net == 'vss' else H2 / 2 - 1.0, net)
+    # Label the ports
+    p.label('m1', pin_in[0], A + pin_in[1], 'dqs')
+    p.label('m1', pin_in[0], -A - pin_in[1], 'dqsb')
+    p.label('m1', pin_out[0], A + pin_out[1], 'dqs_d')
+    p.label('m1', pin_out[0], -A - pin_out[1], 'dqs_db')
+    os.makedirs(os.path.dirname(out) or '.', exist_ok=True)
+    ly.write(out)
+    print('dqs_dly: wrote', out)
+
+
+if __name__ == '__main__':
+    build(sys.argv[1] if len(sys.argv) > 1 else 'build/layout/dqs_dly.gds')
