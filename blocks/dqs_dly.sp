@@ -13,6 +13,12 @@ XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26
 XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nfet
 .ends dqs_dly_sinv
 
+* Drive a code net
+.subckt dqs_dly_kinv a y vdd vss
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ holds the switch gates while an edge passes: 2x gave tap steps within 0.21 ps at ss, 1x 0.4 ps, the 1k pin drive 4.3 ps (line bench)
+XN y a vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ 2:1 p/n, both phases alike
+.ends dqs_dly_kinv
+
 * Pass while s is high
 .subckt dqs_dly_tg a b s sb vdd vss
 XN a s b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 1.5 kohm with the pfet against a few fF a tree node
@@ -93,8 +99,8 @@ Xg3b1 b2_3 a3_1 c5 c5b vdd vss dqs_dly_tg
 Xg4a0 a3_0 a4 c6b c6 vdd vss dqs_dly_tg
 Xg4b0 a3_1 a4 c6 c6b vdd vss dqs_dly_tg
 * Drive the fine node
-XFP f a4 vdd vdd sky130_fd_pr__pfet_01v8 w=3.02 l=0.15 ad=0.8758 as=0.8758 pd=6.62 ps=6.62 $ 1.8 chain pfets: unit near C/8, tracks the cell over corners (delay bench)
-XFN f a4 vss vss sky130_fd_pr__nfet_01v8 w=1.51 l=0.15 ad=0.4379 as=0.4379 pd=3.6 ps=3.6 $ 1.8 chain nfets
+XFP f a4 vdd vdd sky130_fd_pr__pfet_01v8 w=2.85 l=0.15 ad=0.8265 as=0.8265 pd=6.28 ps=6.28 $ weaker than 2:1: the falling output's fine unit to match the rising one (line bench)
+XFN f a4 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 1.9 chain nfets: the rising output's unit near (C - 5.5 ps) / 7 at ff (line bench)
 * Switch binary loads on f
 Xu0 f c0 c0b vdd vss dqs_dly_fu w=0.42 $ code0: one unit
 Xu1 f c1 c1b vdd vss dqs_dly_fu w=0.84 $ code1: two units
@@ -108,15 +114,22 @@ XB3P out g2 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 p
 XB3N out g2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ p/n 3: the pfet edge is the slower one
 .ends dqs_dly_path
 
-* Complement the code
-Xk0 code0 c0b vdd vss dqs_dly_sinv
-Xk1 code1 c1b vdd vss dqs_dly_sinv
-Xk2 code2 c2b vdd vss dqs_dly_sinv
-Xk3 code3 c3b vdd vss dqs_dly_sinv
-Xk4 code4 c4b vdd vss dqs_dly_sinv
-Xk5 code5 c5b vdd vss dqs_dly_sinv
-Xk6 code6 c6b vdd vss dqs_dly_sinv
+* Drive both phases of each code bit
+Xkb0 code0 c0b vdd vss dqs_dly_kinv
+Xkt0 c0b c0 vdd vss dqs_dly_kinv
+Xkb1 code1 c1b vdd vss dqs_dly_kinv
+Xkt1 c1b c1 vdd vss dqs_dly_kinv
+Xkb2 code2 c2b vdd vss dqs_dly_kinv
+Xkt2 c2b c2 vdd vss dqs_dly_kinv
+Xkb3 code3 c3b vdd vss dqs_dly_kinv
+Xkt3 c3b c3 vdd vss dqs_dly_kinv
+Xkb4 code4 c4b vdd vss dqs_dly_kinv
+Xkt4 c4b c4 vdd vss dqs_dly_kinv
+Xkb5 code5 c5b vdd vss dqs_dly_kinv
+Xkt5 c5b c5 vdd vss dqs_dly_kinv
+Xkb6 code6 c6b vdd vss dqs_dly_kinv
+Xkt6 c6b c6 vdd vss dqs_dly_kinv
 * Match two paths
-Xpt dqs dqs_d code0 c0b code1 c1b code2 c2b code3 c3b code4 c4b code5 c5b code6 c6b vdd vss dqs_dly_path $ even strobe
-Xpc dqsb dqs_db code0 c0b code1 c1b code2 c2b code3 c3b code4 c4b code5 c5b code6 c6b vdd vss dqs_dly_path $ odd strobe
+Xpt dqs dqs_d c0 c0b c1 c1b c2 c2b c3 c3b c4 c4b c5 c5b c6 c6b vdd vss dqs_dly_path $ even strobe
+Xpc dqsb dqs_db c0 c0b c1 c1b c2 c2b c3 c3b c4 c4b c5 c5b c6 c6b vdd vss dqs_dly_path $ odd strobe
 .ends dqs_dly
