@@ -277,6 +277,7 @@ def main():
         "unit_ps": fig["unit"] * 1e12,
         "cell_minus_7unit_ps": fig["boundary_min"] * 1e12,
         "cell_minus_7unit_max_ps": fig["boundary_max"] * 1e12,
+        **{f"cell_minus_7unit_b{k}_ps": v * 1e12 for k, v in enumerate(fig["boundaries"], start=1)},
         "insertion_ps": dly[0] * 1e12,
         "line_insertion_ps": line[0] * 1e12,
         "line_range_ps": lfig["range"] * 1e12,

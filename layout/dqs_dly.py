@@ -361,11 +361,11 @@ def path_cell(ly, cell_chain, xin, xtap):
             p.via2(xx, yy)
         fcols += [xs[i] for i in range(0, nf + 1, 2)]
         xu = xs[1]
-        xc, _, x1, _, _ = cmos(p, rb, x1 + 0.27, w, w, FU_LC, 'SS', pads='first')
-        p.mcon(xu, rb.ya)
-        p.hm1(xu, xc[0], rb.ya)
-        p.gpad(xc[0], rb.yp, li_to=rb.ya)
-        p.mcon(xc[0], rb.ya)
+        # Contact the load's gate on the u column itself: u is the switch's
+        # shared drain, its li strip and one poly bar, nothing more
+        xc, gxc, x1, _, _ = cmos(p, rb, x1 + 0.27, w, w, FU_LC, 'SS', pads=False)
+        p.gpad(xu, rb.yp)
+        p.r('poly', xu - 0.135, rb.yp - 0.165, gxc[0] + FU_LC / 2, rb.yp + 0.165)
         x = x1 + 0.27
     # Buffer the fine node
     xb1, _, x1, _, _ = cmos(p, rb, x, BUF[0]['wp'], BUF[0]['wn'], BUF[0]['l'], 'SD')

@@ -56,7 +56,8 @@ def sweep(delays, fine_bits=3):
     every code of the line present. Coarse cell C (mean tap step), fine unit f
     (mean over taps of the fine span / (2**fine_bits - 1)) and the worst
     C - 7 f seen at a tap boundary (the step from the last fine code of a tap
-    to the next tap's first) are given beside range and steps."""
+    to the next tap's first) are given beside range and steps; `boundaries`
+    lists every tap boundary's step, first tap's to last."""
     d = np.asarray(delays, dtype=float)
     per = 2 ** fine_bits
     if d.ndim != 1 or d.size < 2 * per or d.size % per:
@@ -79,4 +80,5 @@ def sweep(delays, fine_bits=3):
         "unit": float(np.mean(fine)),
         "boundary_min": float(boundary.min()),
         "boundary_max": float(boundary.max()),
+        "boundaries": [float(b) for b in boundary],
     }
