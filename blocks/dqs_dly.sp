@@ -100,7 +100,7 @@ Xg4a0 a3_0 a4 c6b c6 vdd vss dqs_dly_tg
 Xg4b0 a3_1 a4 c6 c6b vdd vss dqs_dly_tg
 * Drive the fine node
 XFP f a4 vdd vdd sky130_fd_pr__pfet_01v8 w=2.85 l=0.15 ad=0.8265 as=0.8265 pd=6.28 ps=6.28 $ weaker than 2:1: the falling output's fine unit to match the rising one (line bench)
-XFN f a4 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 1.9 chain nfets: the rising output's unit near (C - 5.5 ps) / 7 at ff (line bench)
+XFN f a4 vss vss sky130_fd_pr__nfet_01v8 w=1.63 l=0.15 ad=0.4727 as=0.4727 pd=3.84 ps=3.84 $ 1.94 chain nfets: the rising output's unit near (C - 5.5 ps) / 7 at ff (line bench)
 * Switch binary loads on f
 Xu0 f c0 c0b vdd vss dqs_dly_fu w=0.42 $ code0: one unit
 Xu1 f c1 c1b vdd vss dqs_dly_fu w=0.84 $ code1: two units
