@@ -5,16 +5,45 @@ import sys
 
 import klayout.db as db
 
-# Size the devices as blocks/dqs_dly.sp does (um)
-INV = dict(wp=1.68, wn=0.84, l=0.15)   # chain cell and restoring inverter
-SINV = dict(wp=0.84, wn=0.42, l=0.15)  # tap buffer and code inverter
-TG = dict(wp=0.84, wn=0.84, l=0.15)    # transmission gate
-FU_W = (0.42, 0.84, 1.68)              # fine units, code0..code2
-FU_L, FU_LC = 0.15, 0.18               # switch L, MOS load L
-DRV = dict(wp=3.02, wn=1.51, l=0.15)   # fine node driver
-BUF = (dict(wp=1.68, wn=0.84, l=0.15, nf=1),
-       dict(wp=9.0, wn=4.5, l=0.15, nf=3),
-       dict(wp=30.0, wn=10.0, l=0.15, nf=10))
+SCHEMATIC = 'blocks/dqs_dly.sp'
+
+
+def read_sizes(path):
+    """Read each device's W and L (um) from the schematic, by subcircuit and name."""
+    sizes, sub = {}, None
+    for line in open(path):
+        f = line.split('$')[0].split()
+        if not f:
+            continue
+        if f[0].lower() == '.subckt':
+            sub = f[1]
+        elif f[0].lower() == '.ends':
+            sub = None
+        elif f[0][0] in 'Xx' and sub:
+            kv = dict(t.split('=', 1) for t in f if '=' in t)
+            sizes[(sub, f[0])] = {k: v for k, v in kv.items() if k in ('w', 'l')}
+    return sizes
+
+
+def size(sizes, sub, name, key):
+    """One device's W or L; a missing or non-numeric one stops the build."""
+    try:
+        return float(sizes[(sub, name)][key])
+    except (KeyError, ValueError):
+        sys.exit('dqs_dly: no numeric %s for %s in %s of %s' % (key, name, sub, SCHEMATIC))
+
+
+# Size every device from blocks/dqs_dly.sp (W, L in um), one line a device
+S = read_sizes(SCHEMATIC)
+INV = dict(wp=size(S, 'dqs_dly_inv', 'XP', 'w'), wn=size(S, 'dqs_dly_inv', 'XN', 'w'), l=size(S, 'dqs_dly_inv', 'XN', 'l'))
+SINV = dict(wp=size(S, 'dqs_dly_sinv', 'XP', 'w'), wn=size(S, 'dqs_dly_sinv', 'XN', 'w'), l=size(S, 'dqs_dly_sinv', 'XN', 'l'))
+KINV = dict(wp=size(S, 'dqs_dly_kinv', 'XP', 'w'), wn=size(S, 'dqs_dly_kinv', 'XN', 'w'), l=size(S, 'dqs_dly_kinv', 'XN', 'l'), nf=4)
+TG = dict(wp=size(S, 'dqs_dly_tg', 'XP', 'w'), wn=size(S, 'dqs_dly_tg', 'XN', 'w'), l=size(S, 'dqs_dly_tg', 'XN', 'l'))
+FU_W = tuple(size(S, 'dqs_dly_path', 'Xu%d' % k, 'w') for k in range(3))
+FU_L, FU_LC = size(S, 'dqs_dly_fu', 'XTN', 'l'), size(S, 'dqs_dly_fu', 'XCN', 'l')
+DRV = dict(wp=size(S, 'dqs_dly_path', 'XFP', 'w'), wn=size(S, 'dqs_dly_path', 'XFN', 'w'), l=size(S, 'dqs_dly_path', 'XFN', 'l'))
+BUF = tuple(dict(wp=size(S, 'dqs_dly_path', 'XB%dP' % i, 'w'), wn=size(S, 'dqs_dly_path', 'XB%dN' % i, 'w'),
+                 l=size(S, 'dqs_dly_path', 'XB%dN' % i, 'l'), nf=nf) for i, nf in ((1, 1), (2, 3), (3, 10)))
 
 LAYERS = dict(nwell=(64, 20), diff=(65, 20), tap=(65, 44), poly=(66, 20),
               licon=(66, 44), li=(67, 20), mcon=(67, 44), m1=(68, 20),
@@ -185,6 +214,24 @@ def switch(p, row, x0, wn, wp, L, nf, ntrk, ptrk):
     return xs, gx, x1, ncy, pcy
 
 
+def dummy(p, r, x0):
+    """Draw an inverter-shaped dummy, its n tied to vss and its p to vdd."""
+    L, wn, wp = INV['l'], INV['wn'], INV['wp']
+    xs, gx, _, ncy = island(p, x0, r.g0 - wn, wn, [L])
+    _, _, _, pcy = island(p, x0, r.g1, wp, [L])
+    yn, yq = r.g0 + 0.275, r.g1 - 0.32
+    for x, nc, pc in zip(xs, ncy, pcy):
+        p.li(x, 0, yn if x == xs[0] else nc[-1] + 0.185)
+        p.li(x, yq if x == xs[0] else pc[0] - 0.185, r.h)
+    g = gx[0]
+    p.r('poly', g - L / 2, r.g0 - wn - 0.13, g + L / 2, yn + 0.165)
+    p.r('poly', g - L / 2, yq - 0.165, g + L / 2, r.g1 + wp + 0.13)
+    for y in (yn, yq):
+        p.gpad(xs[0], y)
+        p.r('poly', xs[0] - 0.135, y - 0.165, g + L / 2, y + 0.165)
+    p.r('npc', xs[0] - 0.185, yn - 0.185, xs[0] + 0.185, yq + 0.185)
+
+
 def rails(p, x0, x1, y, tap):
     """Draw one rail: tap strip, li, met1 and contacts."""
     # Keep the tap inside the well's ends
@@ -210,11 +257,11 @@ ROW_B = Row(snap(NB + TG['wn']), 0)
 _p_top = ROW_B.g1 + TG['wp'] - 0.06 + 0.1 + 0.17 + 0.18
 ROW_B.h = snap(_p_top + TRK * 7 + 0.55)
 PTRK = [ROW_B.h - 0.55 - TRK * i for i in range(8)]
-T1, T2, T3 = NB - 0.44, NB - 0.94, NB - 1.44  # met2 tracks of the tree's long nets
+T1, T2 = NB - 0.44, NB - 0.94                  # met2 tracks of the tree's long nets
 YV = ROW_B.g0 - 0.42                           # via row on the n columns
 TREE_CODES = ['c3', 'c3b', 'c4', 'c4b', 'c5', 'c5b', 'c6', 'c6b']
 CELL_W = 3.0                                   # chain cell pitch
-XL, XR = -6.6, 71.0                            # row ends
+XL, XR = -7.6, 72.0                            # row ends
 A = 4.0                                        # path offset from the axis
 H1, H2 = ROW_B.h, ROW_A.h
 
@@ -281,10 +328,13 @@ def path_cell(ly, cell_chain, xin, xtap):
         c.insert(db.DCellInstArray(cell_chain.cell_index(),
                                    db.DTrans(db.DTrans.M0, db.DVector(k * CELL_W, H1 + H2))))
     xe, _, _, _, _ = cmos(pa, ra, 16 * CELL_W + 0.135, INV['wp'], INV['wn'], INV['l'], 'SD')
-    # Bring the input in on met1
-    pa.hli(-0.6, xin, ra.yp)
-    pa.mcon(-0.6, ra.yp)
-    pin_in = (-0.6, H1 + H2 - ra.yp)
+    # Put equal dummies at both ends of the chain
+    dummy(pa, ra, -1.0 + 0.135)
+    dummy(pa, ra, 16 * CELL_W + 1.135)
+    # Bring the input in on met1 over the dummy
+    pa.mcon(xin, ra.yp)
+    pa.hm1(-1.6, xin, ra.yp)
+    pin_in = (-1.6, H1 + H2 - ra.yp)
 
     # Place the mux tree in order under its taps
     mids = [6 * j + 4.24 for j in range(8)]
@@ -340,12 +390,13 @@ def path_cell(ly, cell_chain, xin, xtap):
     # Draw the output part: fine codes' taps, driver, fine units, buffers
     xv = [47.8 + 0.8 * i for i in range(6)]   # c0 c0b c1 c1b c2 c2b
     xd, _, _, _, _ = cmos(p, rb, 52.6, DRV['wp'], DRV['wn'], DRV['l'], 'SD')
-    down(l4[0][1], T3)
-    p.hm2(l4[0][1], xd[0], T3)
-    p.vm2(xd[0], T3, rb.ya)
+    # Carry a4 to the driver in met3, over the fine codes' verticals
+    for xx in (l4[0][1], xd[0]):
+        p.mcon(xx, rb.ya)
+        p.via1(xx, rb.ya)
+        p.via2(xx, rb.ya)
+    p.r('m3', l4[0][1] - 0.2, rb.ya - 0.2, xd[0] + 0.2, rb.ya + 0.2)
     p.gpad(xd[0], rb.yp, li_to=rb.ya)
-    p.mcon(xd[0], rb.ya)
-    p.via1(xd[0], rb.ya)
     fcols, x = [xd[1]], 53.6
     for k, w in enumerate(FU_W):
         nf = 1 if w < 0.84 else 2
@@ -358,7 +409,6 @@ def path_cell(ly, cell_chain, xin, xtap):
         p.hm1(xv[2 * k + 1] - 0.05, gx[-1] + 0.2, PTRK[k], h=0.26)
         for xx, yy in ((xv[2 * k], NTRK[k]), (xv[2 * k + 1], PTRK[k])):
             p.via1(xx, yy, pad=False)
-            p.via2(xx, yy)
         fcols += [xs[i] for i in range(0, nf + 1, 2)]
         xu = xs[1]
         # Contact the load's gate on the u column itself: u is the switch's
@@ -387,7 +437,7 @@ def path_cell(ly, cell_chain, xin, xtap):
     pin_out = (x1 + 0.5, rb.yp)
 
     # Extend the tree codes' band tracks to the left taps
-    xcode = [-4.4 + (i // 2) * 1.0 + (i % 2) * 0.44 for i in range(8)]
+    xcode = [-5.4 + 0.6 * i for i in range(8)]   # c3 c3b c4 c4b .. c6b
     xlast = l1[-1][1][1] + 0.2
     for i in range(8):
         p.hm1(xcode[i] - 0.05, xlast, NTRK[i], h=0.26)
@@ -397,33 +447,66 @@ def path_cell(ly, cell_chain, xin, xtap):
     return c, pin_in, pin_out, xcode, xv
 
 
-def code_row(p, xcode, xv):
-    """Draw the code inverters on the axis and tie them to the verticals."""
+def kpair(p, r, x0):
+    """Draw one code bit's two drivers: code to cb, cb to c; return the net taps."""
+    nf = KINV['nf']
+    wp, wn = snap(KINV['wp'] / nf), snap(KINV['wn'] / nf)
+    xb, _, x1, _, _ = cmos(p, r, x0, wp, wn, KINV['l'], 'SDSDS')
+    xt, _, x2, _, _ = cmos(p, r, x1 + 0.4, wp, wn, KINV['l'], 'SDSDS')
+    # Take the code in at yb, cb out at ya, c out at yb
+    p.gpad(xb[0], r.yp, li_to=r.yb)
+    p.mcon(xb[0], r.yb)
+    p.hm1(xb[0] - 0.25, xb[0], r.yb)
+    xa, xc = x2 + 0.3, x2 + 0.84
+    for x in (xb[1], xb[3]):
+        p.mcon(x, r.ya)
+    for x in (xt[0], xt[2], xt[4]):
+        p.gpad(x, r.yp, li_to=r.ya)
+        p.mcon(x, r.ya)
+    p.hm1(xb[1], xa, r.ya)
+    for x in (xt[1], xt[3]):
+        p.mcon(x, r.yb)
+    p.hm1(xt[1], xc, r.yb)
+    p.via1(xa, r.ya)
+    p.via1(xc, r.yb)
+    return (xb[0] - 0.25, r.yb), (xa, r.ya), (xc, r.yb)
+
+
+def code_row(p, top, xcode, xv):
+    """Draw the code drivers on the axis; route them to the verticals in met3."""
     r = ROW_A
     rails(p, XL, XR, 0, 'p')
     rails(p, XL, XR, r.h, 'n')
     band_layers(p, r, XL, XR)
-    for k in range(4):
-        xs, _, _, _, _ = cmos(p, r, xcode[2 * k] - 0.145, SINV['wp'], SINV['wn'], SINV['l'], 'SD')
-        for x in xs:
-            p.mcon(x, r.yp)
-            p.via1(x, r.yp)
-    for k in range(3):
-        xs, _, _, nc, pc = cmos(p, r, xv[2 * k] - 0.145, SINV['wp'], SINV['wn'], SINV['l'], 'SD')
-        p.mcon(xs[0], r.yp)
-        p.via1(xs[0], r.yp)
-        p.via2(xs[0], r.yp)
-        yo = (pc[1][0] + pc[1][-1]) / 2
-        p.mcon(xs[1], yo)
-        p.hm1(xs[1], xv[2 * k + 1], yo)
-        p.via1(xv[2 * k + 1], yo)
-        p.via2(xv[2 * k + 1], yo)
+    pins = {}
+    chan = [-2.8 + 0.8 * i for i in range(8)]
+    for k in range(7):
+        x0 = 0.5 + (k - 3) * 6.0 if k >= 3 else 52.5 + k * 6.0
+        pin, (xa, ya), (xc, yc) = kpair(p, r, x0)
+        pins['code%d' % k] = pin
+        if k >= 3:
+            i = 2 * (k - 3)
+            ends = ((xa, ya, xcode[i + 1], chan[i + 1]), (xc, yc, xcode[i], chan[i]))
+        else:
+            ends = ((xa, ya, xv[2 * k + 1], chan[2 * k + 1]), (xc, yc, xv[2 * k], chan[2 * k]))
+        for xs, ys, xd, yt in ends:
+            # Drop to the channel track in met2, run in met3, land on the vertical
+            yg = p.oy + ys
+            top.vm2(xs, yg, yt, w=0.37)
+            top.via2(xs, yt)
+            top.via2(xd, yt)
+            top.r('m3', min(xs, xd) - 0.2, yt - 0.2, max(xs, xd) + 0.2, yt + 0.2)
+    return pins
 
 
 def build(out):
     ly = db.Layout()
     ly.dbu = 0.001
     top = ly.create_cell('dqs_dly')
+    for name, v in (('inv', INV), ('sinv', SINV), ('kinv', KINV), ('tg', TG), ('driver', DRV),
+                    ('b1', BUF[0]), ('b2', BUF[1]), ('b3', BUF[2])):
+        print('dqs_dly: %-6s' % name, ' '.join('%s=%g' % kv for kv in v.items()))
+    print('dqs_dly: fine units w=%s l=%g load l=%g' % (FU_W, FU_L, FU_LC))
     print('dqs_dly: chain cell')
     cchain, xin, xtap = chain_cell(ly)
     print('dqs_dly: path')
@@ -434,22 +517,16 @@ def build(out):
     p = Pen(ly, top)
     print('dqs_dly: code row, verticals, straps')
     pc = p.at(0, -H2 / 2, 1)
-    code_row(pc, xcode, xv)
-    ymid = -H2 / 2 + ROW_A.yp
-    yout = -H2 / 2 + (ROW_A.g1 + (SINV['wp'] - 0.0) / 2)
-    names = ['code3', None, 'code4', None, 'code5', None, 'code6', None]
+    pins = code_row(pc, p, xcode, xv)
+    for name, (x, y) in pins.items():
+        pc.label('m1', x, y, name)
+    # Run the code verticals between the two paths' bands
     for i, x in enumerate(xcode):
-        i_trk = i
-        ys = [A + NTRK[i_trk], A + PTRK[i_trk], -A - NTRK[i_trk], -A - PTRK[i_trk]]
-        p.vm2(x, min(ys), max(ys))
-        if names[i]:
-            p.label('m2', x, ymid, names[i])
+        p.vm2(x, -A - PTRK[i], A + PTRK[i])
     for i, x in enumerate(xv):
         k = i // 2
         yt = NTRK[k] if i % 2 == 0 else PTRK[k]
-        p.r('m3', x - 0.2, -A - yt - 0.2, x + 0.2, A + yt + 0.2)
-        if i % 2 == 0:
-            p.label('m3', x, ymid, 'code%d' % k)
+        p.vm2(x, -A - yt, A + yt)
     # Strap the rails at both ends
     yv = [A, A + H1, A + H1 + H2, -A, -A - H1, -A - H1 - H2, -H2 / 2, H2 / 2]
     nets = ['vss', 'vdd', 'vss', 'vss', 'vdd', 'vss', 'vss', 'vdd']
