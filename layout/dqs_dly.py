@@ -5,7 +5,7 @@ import sys
 
 import klayout.db as db
 
-SCHEMATIC = 'blocks/dqs_dly.sp'
+SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', 'blocks', 'dqs_dly.sp')
 
 
 def read_sizes(path):
@@ -30,7 +30,7 @@ def size(sizes, sub, name, key):
     try:
         return float(sizes[(sub, name)][key])
     except (KeyError, ValueError):
-        sys.exit('dqs_dly: no numeric %s for %s in %s of %s' % (key, name, sub, SCHEMATIC))
+        sys.exit('dqs_dly: no numeric %s for %s in %s of blocks/dqs_dly.sp' % (key, name, sub))
 
 
 # Size every device from blocks/dqs_dly.sp (W, L in um), one line a device
