@@ -595,6 +595,57 @@ Second cut of the line (after the first lane's review, L3, L5, A2, A6):
     and a code needs its whole simulated delay (0.6 to 2.3 ns) at four or
     five iterations a point. Figures in doc/notes/delay.md.
 
+### The line drawn
+
+You build the layout with `make layout` or `$PYTHON_EXE layout/dqs_dly.py
+build/layout/dqs_dly.gds`. The script reads every W and L from
+blocks/dqs_dly.sp, so a size change needs no edit of the layout. The two
+paths are one cell placed twice, mirrored about the row of code drivers: each
+path is a tree row (the mux tree in order under its taps, then the fine
+driver, the three fine units and the clock buffer) under a chain row (16
+chain cells of 3 um, one cell drawn once and stepped, the end inverter and a
+shorted dummy at each end). doc/dqs_dly_layout.png shows it
+(layout/dqs_dly_render.py).
+
+Extracted by `signoff extract signoff/dqs_dly.toml dqs_dly` at da29874, wiring
+capacitance per net summed by layout/dqs_dly_match.py:
+
+| nets | path dqs (aF) | path dqsb (aF) | difference (aF) |
+|---|---|---|---|
+| chain nodes o0 .. o15 | 1,297 .. 1,309 | equal | 0.0 |
+| chain nodes m (cells 0 .. 15) | 915 .. 933 | equal | 0.0 |
+| fine node f | 3,265 | 3,268 | 3.2 |
+| u of units 0, 1, 2 | 694, 867, 1,034 | 695, 870, 1,034 | 2.7 at most |
+| tree nodes (largest: a3_0) | 3,843 | 3,830 | 13.2 |
+
+The chain nodes match to the extraction's last digit. The small remainder on
+the tree, f and u comes from the code row, which is not symmetric about the
+axis (its nwell faces the dqs path) and lies within Magic's 8 um side halo of
+the tree rows.
+
+1. npc.2 (KLayout) between the two gate contacts of each fine unit's MOS
+   load, 0.19 um apart. Cause: one npc patch a contact. Fix: one gate
+   contact a load (item 3).
+2. licon.7 and diff/tap.10 (Magic) at the row ends. Cause: the tap strips
+   ran to the end of the well. Fix: taps stop 0.25 um inside the well.
+3. Wiring on u. With a met1 link from the u column to the load's gate
+   contact, u0 carried 0.86 fF. Fix: the load's gate poly runs under the f
+   column to a contact on the u column, and units 1 and 2 share one u drain
+   between two fingers: 0.69, 0.87 and 1.03 fF on u0, u1, u2 (extracted).
+   This still adds to the loads unequally; the line bench judges it.
+4. LVS failed after the schematic's new code drivers and fine driver (XFN
+   1.51, 1.6, then 1.63 um). Cause: the script kept its own sizes. Fix: it
+   reads them from blocks/dqs_dly.sp and prints them.
+5. licon.9 + psdm.5a (Magic) at the end dummies' pfet gate contact, 0.19 um
+   from pdiff against 0.235. Fix: 0.32 um, one npc patch over both contacts.
+6. npc.2 between the two drivers of a code bit, m2.2 at a 0.03 um notch
+   between the via1 and via2 pads of a channel stub, m1.2 between a code pin
+   and the previous bit's via. Fix: drivers 0.4 um apart, stubs as wide as
+   the via2 pad, a shorter pin stub.
+
+Not run here: antenna and density rules (signoff runs neither for this
+block), the line bench on the extracted line.
+
 ## rx_deser (from doc/notes/rx_deser.md)
 
 - First reframe run stopped at t = 0 with "timestep too small" (trouble reported on the
