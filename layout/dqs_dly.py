@@ -262,7 +262,7 @@ YV = ROW_B.g0 - 0.42                           # via row on the n columns
 TREE_CODES = ['c3', 'c3b', 'c4', 'c4b', 'c5', 'c5b', 'c6', 'c6b']
 CELL_W = 3.0                                   # chain cell pitch
 XL, XR = -7.6, 72.0                            # row ends
-A = 4.0                                        # path offset from the axis
+A = 4.95                                       # path offset: the code rows' vss rails
 H1, H2 = ROW_B.h, ROW_A.h
 
 
@@ -448,54 +448,64 @@ def path_cell(ly, cell_chain, xin, xtap):
 
 
 def kpair(p, r, x0):
-    """Draw one code bit's two drivers: code to cb, cb to c; return the net taps."""
-    nf = KINV['nf']
-    wp, wn = snap(KINV['wp'] / nf), snap(KINV['wn'] / nf)
-    xb, _, x1, _, _ = cmos(p, r, x0, wp, wn, KINV['l'], 'SDSDS')
-    xt, _, x2, _, _ = cmos(p, r, x1 + 0.4, wp, wn, KINV['l'], 'SDSDS')
+    """Draw half of one code bit's two drivers (code to cb, cb to c); return the taps."""
+    nf = KINV['nf'] // 2
+    wp, wn = snap(KINV['wp'] / KINV['nf']), snap(KINV['wn'] / KINV['nf'])
+    roles = ''.join('S' if i % 2 == 0 else 'D' for i in range(nf + 1))
+    xb, _, x1, _, _ = cmos(p, r, x0, wp, wn, KINV['l'], roles)
+    xt, _, x2, _, _ = cmos(p, r, x1 + 0.4, wp, wn, KINV['l'], roles)
     # Take the code in at yb, cb out at ya, c out at yb
+    xk = xb[0] - 0.25
     p.gpad(xb[0], r.yp, li_to=r.yb)
     p.mcon(xb[0], r.yb)
-    p.hm1(xb[0] - 0.25, xb[0], r.yb)
+    p.hm1(xk, xb[0], r.yb)
+    p.via1(xk, r.yb)
     xa, xc = x2 + 0.3, x2 + 0.84
-    for x in (xb[1], xb[3]):
+    for x in xb[1::2]:
         p.mcon(x, r.ya)
-    for x in (xt[0], xt[2], xt[4]):
+    for x in xt[0::2]:
         p.gpad(x, r.yp, li_to=r.ya)
         p.mcon(x, r.ya)
     p.hm1(xb[1], xa, r.ya)
-    for x in (xt[1], xt[3]):
+    for x in xt[1::2]:
         p.mcon(x, r.yb)
     p.hm1(xt[1], xc, r.yb)
     p.via1(xa, r.ya)
     p.via1(xc, r.yb)
-    return (xb[0] - 0.25, r.yb), (xa, r.ya), (xc, r.yb)
+    return (xk, r.yb), (xa, r.ya), (xc, r.yb)
 
 
-def code_row(p, top, xcode, xv):
-    """Draw the code drivers on the axis; route them to the verticals in met3."""
+def code_rows(top, xcode, xv):
+    """Draw the code drivers as two rows mirrored about the axis, half of
+    every driver in each, and route them to the verticals in met3 tracks
+    that are mirrored too: the paths see the same shapes either side."""
     r = ROW_A
-    rails(p, XL, XR, 0, 'p')
-    rails(p, XL, XR, r.h, 'n')
-    band_layers(p, r, XL, XR)
+    up, lo = top.at(0, H2, -1), top.at(0, -H2, 1)
+    for pen in (up, lo):
+        rails(pen, XL, XR, 0, 'p')
+        rails(pen, XL, XR, r.h, 'n')
+        band_layers(pen, r, XL, XR)
     pins = {}
-    chan = [-2.8 + 0.8 * i for i in range(8)]
+    chan = [0.35 + 0.7 * j for j in range(8)]
     for k in range(7):
-        x0 = 0.5 + (k - 3) * 6.0 if k >= 3 else 52.5 + k * 6.0
-        pin, (xa, ya), (xc, yc) = kpair(p, r, x0)
-        pins['code%d' % k] = pin
+        x0 = 0.5 + (k - 3) * 4.2 if k >= 3 else 52.5 + k * 4.2
+        for pen in (up, lo):
+            (xk, yk), (xa, ya), (xc, yc) = kpair(pen, r, x0)
+        pins['code%d' % k] = (xk, H2 - yk)
+        top.vm2(xk, -(H2 - yk), H2 - yk)
         if k >= 3:
             i = 2 * (k - 3)
-            ends = ((xa, ya, xcode[i + 1], chan[i + 1]), (xc, yc, xcode[i], chan[i]))
+            ends = ((xa, ya, xcode[i + 1], i + 1), (xc, yc, xcode[i], i))
         else:
-            ends = ((xa, ya, xv[2 * k + 1], chan[2 * k + 1]), (xc, yc, xv[2 * k], chan[2 * k]))
-        for xs, ys, xd, yt in ends:
-            # Drop to the channel track in met2, run in met3, land on the vertical
-            yg = p.oy + ys
-            top.vm2(xs, yg, yt, w=0.37)
-            top.via2(xs, yt)
-            top.via2(xd, yt)
-            top.r('m3', min(xs, xd) - 0.2, yt - 0.2, max(xs, xd) + 0.2, yt + 0.2)
+            ends = ((xa, ya, xv[2 * k + 1], 2 * k + 1), (xc, yc, xv[2 * k], 2 * k))
+        for xs, ys, xd, j in ends:
+            # Join the halves, run to the vertical on a track each side
+            yt, yh = chan[j], H2 - ys
+            top.vm2(xs, -max(yt, yh), max(yt, yh), w=0.37)
+            for y in (yt, -yt):
+                top.via2(xs, y)
+                top.via2(xd, y)
+                top.r('m3', min(xs, xd) - 0.2, y - 0.2, max(xs, xd) + 0.2, y + 0.2)
     return pins
 
 
@@ -516,10 +526,9 @@ def build(out):
     top.insert(db.DCellInstArray(cpath.cell_index(), db.DTrans(db.DTrans.M0, db.DVector(0, -A))))
     p = Pen(ly, top)
     print('dqs_dly: code row, verticals, straps')
-    pc = p.at(0, -H2 / 2, 1)
-    pins = code_row(pc, p, xcode, xv)
+    pins = code_rows(p, xcode, xv)
     for name, (x, y) in pins.items():
-        pc.label('m1', x, y, name)
+        p.label('m1', x, y, name)
     # Run the code verticals between the two paths' bands
     for i, x in enumerate(xcode):
         p.vm2(x, -A - PTRK[i], A + PTRK[i])
@@ -528,15 +537,15 @@ def build(out):
         yt = NTRK[k] if i % 2 == 0 else PTRK[k]
         p.vm2(x, -A - yt, A + yt)
     # Strap the rails at both ends
-    yv = [A, A + H1, A + H1 + H2, -A, -A - H1, -A - H1 - H2, -H2 / 2, H2 / 2]
-    nets = ['vss', 'vdd', 'vss', 'vss', 'vdd', 'vss', 'vss', 'vdd']
+    yv = [A, A + H1, A + H1 + H2, -A, -A - H1, -A - H1 - H2, 0.0]
+    nets = ['vss', 'vdd', 'vss', 'vss', 'vdd', 'vss', 'vdd']
     for xs, net in (((XL + 0.3, XR - 0.9), 'vss'), ((XL + 0.9, XR - 0.3), 'vdd')):
         for x in xs:
             p.r('m2', x - 0.2, min(yv) - 0.3, x + 0.2, max(yv) + 0.3)
             for y, n in zip(yv, nets):
                 if n == net:
                     p.via1(x, y)
-            p.label('m2', x, 0.0 if net == 'vss' else H2 / 2 - 1.0, net)
+            p.label('m2', x, A if net == 'vss' else 0.0, net)
     # Label the ports
     p.label('m1', pin_in[0], A + pin_in[1], 'dqs')
     p.label('m1', pin_in[0], -A - pin_in[1], 'dqsb')
