@@ -600,28 +600,26 @@ Second cut of the line (after the first lane's review, L3, L5, A2, A6):
 You build the layout with `make layout` or `$PYTHON_EXE layout/dqs_dly.py
 build/layout/dqs_dly.gds`. The script reads every W and L from
 blocks/dqs_dly.sp, so a size change needs no edit of the layout. The two
-paths are one cell placed twice, mirrored about the row of code drivers: each
-path is a tree row (the mux tree in order under its taps, then the fine
-driver, the three fine units and the clock buffer) under a chain row (16
-chain cells of 3 um, one cell drawn once and stepped, the end inverter and a
-shorted dummy at each end). doc/dqs_dly_layout.png shows it
-(layout/dqs_dly_render.py).
+paths are one cell placed twice, mirrored about the code drivers. Each path
+is a tree row (the mux tree in order under its taps, then the fine driver,
+the three fine units and the clock buffer) under a chain row (16 chain cells
+of 3 um, one cell drawn once and stepped, the end inverter, and a shorted
+dummy at each end). The code drivers sit in two rows that are mirror images,
+half of every driver in each, so the paths see the same shapes on either
+side. doc/dqs_dly_layout.png shows it (layout/dqs_dly_render.py).
 
-Extracted by `signoff extract signoff/dqs_dly.toml dqs_dly` at da29874, wiring
-capacitance per net summed by layout/dqs_dly_match.py:
+Extracted by `signoff extract signoff/dqs_dly.toml dqs_dly` at e8ad302,
+wiring capacitance per net (to ground and to other nets) summed by
+layout/dqs_dly_match.py (0.0 means under the 0.1 aF it prints):
 
-| nets | path dqs (aF) | path dqsb (aF) | difference (aF) |
+| nets | path dqs (aF) | path dqsb (aF) | largest difference (aF) |
 |---|---|---|---|
-| chain nodes o0 .. o15 | 1,297 .. 1,309 | equal | 0.0 |
-| chain nodes m (cells 0 .. 15) | 915 .. 933 | equal | 0.0 |
-| fine node f | 3,265 | 3,268 | 3.2 |
-| u of units 0, 1, 2 | 694, 867, 1,034 | 695, 870, 1,034 | 2.7 at most |
-| tree nodes (largest: a3_0) | 3,843 | 3,830 | 13.2 |
-
-The chain nodes match to the extraction's last digit. The small remainder on
-the tree, f and u comes from the code row, which is not symmetric about the
-axis (its nwell faces the dqs path) and lies within Magic's 8 um side halo of
-the tree rows.
+| chain nodes o0 .. o15 | 1,297 .. 1,310 | the same | 0.0 |
+| chain nodes m, cells 0 .. 15 | 915 .. 935 | the same | 0.0 |
+| tree nodes t, a1 .. a4, b2 | 1,053 .. 4,344 | the same | 0.0 |
+| fine node f | 3,271.6 | 3,271.1 | 0.6 |
+| u of units 0, 1, 2 | 695, 869, 1,037 | the same | 0.0 |
+| output dqs_d, dqs_db | 8,938 | 8,938 | 0.0 |
 
 1. npc.2 (KLayout) between the two gate contacts of each fine unit's MOS
    load, 0.19 um apart. Cause: one npc patch a contact. Fix: one gate
@@ -642,6 +640,11 @@ the tree rows.
    between the via1 and via2 pads of a channel stub, m1.2 between a code pin
    and the previous bit's via. Fix: drivers 0.4 um apart, stubs as wide as
    the via2 pad, a shorter pin stub.
+7. Tree nodes 13 aF apart between the paths (a3_0), f 3 aF, u 3 aF, with
+   the code drivers in one row on the axis. Cause: that row's nwell faced
+   the dqs path and its tracks were not mirrored, within Magic's 8 um side
+   halo of the tree rows. Fix: the two mirrored driver rows; then 0.6 aF at
+   most, on f.
 
 Not run here: antenna and density rules (signoff runs neither for this
 block), the line bench on the extracted line.
