@@ -249,7 +249,10 @@ def rails(p, x0, x1, y, tap):
 
 
 # Plan the rows: the chain row (and code rows) and the tree row
-ROW_A = Row(1.6, 4.95)
+_WN_A = max(INV['wn'], SINV['wn'], KINV['wn'] / KINV['nf'])
+_WP_A = max(INV['wp'], SINV['wp'], KINV['wp'] / KINV['nf'])
+ROW_A = Row(snap(max(1.6, 0.76 + _WN_A)), 0)  # n diff 0.62 um above the tap
+ROW_A.h = snap(ROW_A.g1 + _WP_A + 0.47)
 TRK = 0.40                                   # band track pitch
 NTRK = [0.55 + TRK * i for i in range(8)]    # n band tracks from the vss rail
 NB = NTRK[-1] + 0.18 + 0.17 + 0.04           # lowest switch ndiff edge
