@@ -232,7 +232,7 @@ def dummy(p, r, x0):
     p.r('npc', xs[0] - 0.185, yn - 0.185, xs[0] + 0.185, yq + 0.185)
 
 
-def rails(p, x0, x1, y, tap):
+def rails(p, x0, x1, y):
     """Draw one rail: tap strip, li, met1 and contacts."""
     # Keep the tap inside the well's ends
     p.r('tap', x0 + 0.25, y - 0.14, x1 - 0.25, y + 0.14)
@@ -269,7 +269,7 @@ A = 4.95                                       # path offset: the code rows' vss
 H1, H2 = ROW_B.h, ROW_A.h
 
 
-def band_layers(p, row, x0, x1, top_tap_shared=False):
+def band_layers(p, row, x0, x1):
     """Draw one row's implants and its well."""
     p.r('psdm', x0, -0.3, x1, 0.3)
     p.r('nsdm', x0, 0.3, x1, row.yp)
@@ -316,9 +316,9 @@ def path_cell(ly, cell_chain, xin, xtap):
     p = Pen(ly, c)
     rb, ra = ROW_B, ROW_A
     # Lay the rails, implants and wells of both rows
-    rails(p, XL, XR, 0, 'p')
-    rails(p, XL, XR, H1, 'n')
-    rails(p, XL, XR, H1 + H2, 'p')
+    rails(p, XL, XR, 0)
+    rails(p, XL, XR, H1)
+    rails(p, XL, XR, H1 + H2)
     band_layers(p, rb, XL, XR)
     pa = p.at(0, H1 + H2, -1)
     pa.r('psdm', XL, -0.3, XR, 0.3)
@@ -485,8 +485,8 @@ def code_rows(top, xcode, xv):
     r = ROW_A
     up, lo = top.at(0, H2, -1), top.at(0, -H2, 1)
     for pen in (up, lo):
-        rails(pen, XL, XR, 0, 'p')
-        rails(pen, XL, XR, r.h, 'n')
+        rails(pen, XL, XR, 0)
+        rails(pen, XL, XR, r.h)
         band_layers(pen, r, XL, XR)
     pins = {}
     chan = [0.35 + 0.7 * j for j in range(8)]
