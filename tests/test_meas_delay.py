@@ -112,6 +112,21 @@ def test_sweep_finds_one_large_step_in_both_orders(at):
     assert md.sweep(d4)["step_code"] == at + 2
 
 
+@pytest.mark.parametrize("lo, hi", [(3, 12), (12, 3)])
+def test_sweep_lists_each_boundary_in_order(lo, hi):
+    # taps 3 and 12 shifted: the boundaries into them and out of them move
+    d = sweep_delays(60e-12, 7e-12)
+    d[8 * lo:] += 2e-12                                # boundary lo: 13 ps, not 11
+    d[8 * hi:] -= 5e-12                                # boundary hi: 6 ps
+    f = md.sweep(d)
+    assert len(f["boundaries"]) == 15
+    want = [11e-12] * 15
+    want[lo - 1], want[hi - 1] = 13e-12, 6e-12
+    assert f["boundaries"] == pytest.approx(want)
+    assert f["boundary_min"] == pytest.approx(6e-12)
+    assert f["boundary_max"] == pytest.approx(13e-12)
+
+
 def test_sweep_refuses_missing_codes():
     d = sweep_delays(60e-12, 7e-12)
     with pytest.raises(ValueError):
@@ -137,9 +152,10 @@ def test_garbled_waveforms_fail():
         md.edge_20_80(t, np.zeros_like(v), 0.0, 1.8, "rise")   # no edge at all
 
 
-def test_bench_fails_without_its_environment():
+@pytest.mark.parametrize("bench", ["delay_sweep.py", "line_sweep.py"])
+def test_bench_fails_without_its_environment(bench):
     env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
-    r = subprocess.run([sys.executable, str(ROOT / "benches" / "delay_sweep.py")], env=env,
+    r = subprocess.run([sys.executable, str(ROOT / "benches" / bench)], env=env,
                        capture_output=True, text=True, timeout=60)
     assert r.returncode != 0
     assert "SIGNOFF_" in r.stderr

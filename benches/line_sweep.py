@@ -1,0 +1,386 @@
+#!/usr/bin/env python3
+"""DQS delay line alone, the signoff bench `line`
+
+    signoff sim signoff/dqs_dly.toml line --corner tt [--schematic]
+
+While sizing, `--codes 0,7,8,127` runs only those codes (no figure is judged
+then: a sweep figure needs every code).
+"""
+import argparse
+import ctypes
+import os
+import pathlib
+import re
+import resource
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+from meas import delay as md  # noqa: E402
+
+TPER = 1.25e-9           # 800 MHz strobe
+TEDGE = 100e-12          # edges of the receiver's x and y nodes into its output stage
+TSTART = 20e-12          # first rising edge on dqs; dqs low, dqsb high before it
+TMAX = 10e-12            # largest time step, as in the delay bench
+RW = 10.0                # 100 um of wire to each slicer, as in condax_slice
+CW = "20f"
+CODES = 128
+MARGIN = 60e-12          # run past the expected output edge
+RETRIES = 2              # longer reruns of a code whose edge came after its stop
+CLOCKS = ("dqs_d", "dqs_db")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def env(name):
+    v = os.environ.get(name)
+    if not v:
+        raise BenchError(f"{name} is not set: run through signoff sim")
+    return v
+
+
+def _subckts(text):
+    """Subcircuits of a hand-written block file: {name: (ports, params, lines)}."""
+    out, stack = {}, []
+    for raw in text.splitlines():
+        ln = raw.split("$")[0].strip()
+        if not ln or ln.startswith("*"):
+            continue
+        low = ln.lower()
+        if low.startswith(".subckt"):
+            f = ln.split()
+            ports = [p for p in f[2:] if "=" not in p]
+            params = dict(p.split("=", 1) for p in f[2:] if "=" in p)
+            stack.append((f[1], ports, params, []))
+        elif low.startswith(".ends"):
+            name, ports, params, lines = stack.pop()
+            out[name] = (ports, params, lines)
+        elif stack:
+            stack[-1][3].append(ln)
+    if stack:
+        raise BenchError(f"unclosed .subckt {stack[-1][0]}")
+    return out
+
+
+def _value(expr, params):
+    expr = expr.strip()
+    if expr.startswith("{") and expr.endswith("}"):
+        expr = expr[1:-1]
+    if not re.fullmatch(r"[A-Za-z0-9_.+\-*/() ]+", expr):
+        raise BenchError(f"cannot evaluate {expr!r}")
+    try:
+        return float(eval(expr, {"__builtins__": {}}, params))  # noqa: S307 (checked above)
+    except (NameError, SyntaxError, ZeroDivisionError) as exc:
+        raise BenchError(f"cannot evaluate {expr!r}: {exc}") from None
+
+
+def clock_gates(text, top, conn, clocks, prefix="xg"):
+    """The MOS of subcircuit `top` (instanced with ports `conn`) whose gate is
+    on one of `clocks`, as kit devices: gate and body kept, drain and source
+    tied to the body's rail. Only the clock's load is kept, not the logic."""
+    subs = _subckts(text)
+    found = []
+
+    def walk(name, nets, params, path):
+        if name not in subs:
+            raise BenchError(f"no subcircuit {name}")
+        ports, defaults, lines = subs[name]
+        p = {k: _value(v, {}) for k, v in defaults.items()}
+        p.update(params)
+        m = dict(zip(ports, nets))
+
+        def net(n):
+            return m.get(n, f"{path}.{n}")
+
+        for ln in lines:
+            f = ln.split()
+            kv = dict(x.split("=", 1) for x in f if "=" in x)
+            pos = [x for x in f if "=" not in x]
+            if pos[0][0].lower() != "x":
+                raise BenchError(f"{name}: only subcircuits and MOS expected, got {ln!r}")
+            model = pos[-1]
+            if model.startswith("sky130_fd_pr__"):
+                d, g, s, b = (net(x) for x in pos[1:5])
+                if d in clocks or s in clocks:
+                    raise BenchError(f"{path}.{pos[0]}: a clock on a drain or source")
+                if g in clocks:
+                    vals = {k: _value(v, p) for k, v in kv.items()}
+                    rail = "vss" if "nfet" in model else "vdd"
+                    found.append(f"{prefix}{len(found)} {rail} {g} {rail} {b} {model} "
+                                 + " ".join(f"{k}={vals[k]:.4g}" for k in ("w", "l", "ad", "as", "pd", "ps")))
+            else:
+                sub = {k: _value(v, p) for k, v in kv.items()}
+                walk(model, [net(x) for x in pos[1:-1]], sub, f"{path}.{pos[0]}")
+
+    walk(top, conn, {}, "x")
+    return found
+
+
+def deck(header, netlist, vdd, drive):
+    """The line, its driver and its loads; `drive` holds the sources of x, y
+    and the code bits code0 to code6."""
+    des = (ROOT / "blocks" / "rx_deser.sp").read_text()
+    ports = _subckts(des)["rx_deser"][0]
+    conn = {"dqs_d": "dqs_d_e", "dqs_db": "dqs_db_o", "vdd": "vdd", "vss": "vss"}
+    gates = clock_gates(des, "rx_deser", [conn.get(p, f"nc_{p}") for p in ports],
+                        ("dqs_d_e", "dqs_db_o"))
+    if len(gates) < 20:
+        raise BenchError(f"rx_deser: only {len(gates)} clock gates found")
+    gate_lines = "\n".join(gates)
+    return f"""* line: the DQS delay line alone over 128 codes
+* ---- include
+.include {header}
+.include {netlist}
+.include {ROOT / "blocks" / "slicer.sp"}
+* ---- options
+.options klu=1
+* ---- forces
+Vvdd vdd 0 {vdd}
+Vvss vss 0 0
+{drive}
+* ---- device under test
+* Drive dqs and dqsb with the receiver's output stage (blocks/dqs_rx.sp, XPx1 to XNy2)
+XPx1 xi x vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
+XNx1 xi x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPx2 dqs xi vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNx2 dqs xi vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPy1 yi y vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
+XNy1 yi y vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPy2 dqsb yi vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNy2 dqsb yi vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* Add the slice's wire from receiver to line
+Cw_dqs dqs vss 10f
+Cw_dqsb dqsb vss 10f
+Xdly dqs dqsb code0 code1 code2 code3 code4 code5 code6 dqs_d dqs_db vdd vss dqs_dly
+* ---- loads: 100 um of wire, both slicers, the deserialiser's clock gates
+Rw_de dqs_d dqs_d_e {RW}
+Cw_de dqs_d_e vss {CW}
+Rw_do dqs_db dqs_db_o {RW}
+Cw_do dqs_db_o vss {CW}
+* Hold the slicer inputs: DQ a one against Vref
+Vdq dq_in 0 {0.78 * vdd}
+Vrf vref_in 0 {0.72 * vdd}
+XSLE dq_in vref_in dqs_d_e qe_s qeb_s vdd vss slicer
+XSLO dq_in vref_in dqs_db_o qo_s qob_s vdd vss slicer
+Cw_qe qe_s vss 10f
+Cw_qo qo_s vss 10f
+* Load with rx_deser's {len(gates)} clock gates (blocks/rx_deser.sp, listed by this bench)
+{gate_lines}
+.end
+"""
+
+
+def strobe(vdd, code, odd=True):
+    """The 800 MHz strobe into x and y, one static code; with odd False, y
+    stays high and the odd path holds still."""
+    pulse = f"{TSTART:.3e} {TEDGE:.3e} {TEDGE:.3e} {TPER / 2 - TEDGE:.4e} {TPER:.4e}"
+    lines = ["* Drive x and y as the receiver's mirrors do, 800 MHz",
+             f"Vx x 0 PULSE(0 {vdd} {pulse})",
+             f"Vy y 0 PULSE({vdd} 0 {pulse})" if odd else f"Vy y 0 DC {vdd}",
+             "* Set the code bits, static"]
+    lines += [f"Vk{k} code{k} 0 DC {((code >> k) & 1) * vdd:.4f}" for k in range(7)]
+    return "\n".join(lines)
+
+
+def cpu_s():
+    r = resource.getrusage(resource.RUSAGE_SELF)
+    return r.ru_utime + r.ru_stime
+
+
+class Sweep:
+    """One libngspice instance, the deck read once; the code set by alter."""
+
+    def __init__(self, rundir, text, vdd, tmax=TMAX):
+        from ngshared import Ngspice
+
+        class Ng(Ngspice):
+            def __init__(self, workdir):
+                self.log = []
+                self.logfile = open(pathlib.Path(workdir) / "ngspice.log", "w")
+                super().__init__(workdir)
+
+        self.vdd, self.tmax = vdd, tmax
+        (rundir / "deck.sp").write_text(text)
+        self.ng = Ng(rundir)
+        self.ng.cmd("set ngbehavior=hs")
+        self.ng.cmd("set num_threads=1")
+        self.ng.cmd("source deck.sp")
+        self.rundir, self.text = rundir, text
+        self.runs = 0
+
+    def op_nodes(self, code):
+        """Node voltages at the operating point of one code."""
+        self.set_code(code)
+        self.ng.cmd("op")
+        lib = self.ng.lib
+        lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+        lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+        names = lib.ngSpice_AllVecs(lib.ngSpice_CurPlot())
+        out, i = {}, 0
+        while names[i]:
+            n = names[i].decode()
+            i += 1
+            if "#" not in n and not n.startswith("@") and n != "v-sweep":
+                out[n] = float(self.ng.vec(n)[0])
+        self.ng.cmd("destroy all", check=False)
+        if len(out) < 100:
+            raise BenchError(f"operating point has {len(out)} nodes")
+        return out
+
+    def hold_op(self):
+        """Read the circuit again with every node but the code nets held at
+        its code-127 operating point (.ic without uic). The operating point
+        moves with the code only on the code nets and on the fine units' inner
+        nodes, which float while their switch is off; holding them at node f's
+        level spares each code's dynamic gmin stepping."""
+        lo, hi = self.op_nodes(0), self.op_nodes(CODES - 1)
+        code_net = re.compile(r"^(code\d|xdly\.c\d+b?)$")
+        keep = {n: v for n, v in hi.items() if not code_net.match(n)}
+        moved = sorted(n for n, v in keep.items() if n in lo and abs(lo[n] - v) >= 1e-3)
+        self.ic = "\n".join(f".ic v({n})={v:.9g}" for n, v in sorted(keep.items()))
+        self.load("deck_ic", self.text)
+        return len(keep), moved
+
+    def load(self, name, text):
+        """Read a deck of the same circuit, the held nodes added."""
+        text = text.replace("\n.end\n", f"\n* Hold all but the code nets\n{self.ic}\n.end\n")
+        (self.rundir / f"{name}.sp").write_text(text)
+        self.ng.cmd("remcirc")
+        self.ng.cmd(f"source {name}.sp")
+        self.ng.cmd("save dqs dqsb dqs_d dqs_db dqs_d_e")
+
+    def set_code(self, code):
+        for k in range(7):
+            self.ng.cmd(f"alter vk{k} dc = {((code >> k) & 1) * self.vdd:.4f}")
+
+    def run(self, code, tstop):
+        self.set_code(code)
+        self.ng.cmd(f"tran 1p {tstop:.4e} 0 {self.tmax:.1e}")
+        self.runs += 1
+        w = {n: self.ng.vec(n) for n in ("time", "dqs", "dqsb", "dqs_d", "dqs_db", "dqs_d_e")}
+        self.ng.cmd("destroy all", check=False)
+        return w
+
+
+def even_delay(w, vdd):
+    """dqs rising to dqs_d rising, first edges; and the time dqs crossed."""
+    h, t = vdd / 2, w["time"]
+    a = md.nth_edge(t, w["dqs"], h, "rise")
+    return md.nth_edge(t, w["dqs_d"], h, "rise", after=a) - a, a
+
+
+def long_figures(w, vdd):
+    """Duty, edges and swing from a two-cycle run (second edges): the duty is
+    dqsb to dqs_db against dqs to dqs_d, rising, n-th edge to n-th edge (the
+    line may hold more than one strobe cycle)."""
+    h, t = vdd / 2, w["time"]
+    f = {}
+    ins = [md.nth_edge(t, w["dqs"], h, "rise", 2), md.nth_edge(t, w["dqsb"], h, "rise", 2)]
+    outs = [md.nth_edge(t, w["dqs_d"], h, "rise", 2), md.nth_edge(t, w["dqs_db"], h, "rise", 2)]
+    f["duty_ps"] = ((outs[1] - ins[1]) - (outs[0] - ins[0])) * 1e12
+    e1 = md.nth_edge(t, w["dqs_d_e"], h, "rise", 1)
+    m = t >= e1
+    lo, hi = float(w["dqs_d_e"][m].min()), float(w["dqs_d_e"][m].max())
+    f["swing_frac"] = (hi - lo) / vdd
+    f["edge_rise_ps"] = md.edge_20_80(t, w["dqs_d_e"], lo, hi, "rise", after=e1 + 1e-10) * 1e12
+    f["edge_fall_ps"] = md.edge_20_80(t, w["dqs_d_e"], lo, hi, "fall", after=e1) * 1e12
+    return f
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--codes", help="comma-separated codes, for sizing only (no sweep figure)")
+    ap.add_argument("--odd-moving", action="store_true",
+                    help="the odd path's strobe moving in the sweep too (a check of the held one)")
+    ap.add_argument("--tmax", type=float, default=TMAX, help="largest time step, s (accuracy checks)")
+    ap.add_argument("--reltol", type=float, default=None, help="ngspice reltol (accuracy checks)")
+    a = ap.parse_args()
+    t_wall = time.time()
+    corner = env("SIGNOFF_CORNER")
+    vdd = float(env("SIGNOFF_VDD"))
+    rundir = pathlib.Path(env("SIGNOFF_DIR")) / "line"
+    rundir.mkdir(parents=True, exist_ok=True)
+    print(f"line: {corner}, vdd {vdd} V, run folder {rundir}", flush=True)
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    s = Sweep(rundir, deck(header, netlist, vdd, strobe(vdd, 0)), vdd, a.tmax)
+    held, moved = s.hold_op()
+    print(f"operating points: {held} nodes held; besides the code nets, codes 0 and 127 differ at "
+          f"{len(moved)}: {' '.join(moved[:12])}", flush=True)
+    if a.reltol:
+        s.ng.cmd(f"option reltol={a.reltol}")
+    dly = np.full(CODES, np.nan)
+    longs = {}
+    # Run codes 0 and 127 over two strobe cycles
+    for code in (0, CODES - 1):
+        tstop = 3.0e-9 if code == 0 else 3.0e-9 + 2.0 * dly[0]
+        w = s.run(code, tstop)
+        dly[code], t_in = even_delay(w, vdd)
+        longs[code] = long_figures(w, vdd)
+        print(f"code {code} delay_ps {dly[code] * 1e12:.2f}", flush=True)
+    mean_step = (dly[-1] - dly[0]) / (CODES - 1)
+    if not a.odd_moving:
+        # Hold the odd path still in the sweep: its edges pass no node of the even path
+        s.load("deck_sweep", deck(header, netlist, vdd, strobe(vdd, 0, odd=False)))
+    codes = range(1, CODES - 1) if not a.codes else sorted({int(c) for c in a.codes.split(",")} - {0, CODES - 1})
+    last, last_code = dly[0], 0
+    # Run each other code just past its edge
+    for code in codes:
+        tstop = t_in + last + (code - last_code + 0.5) * mean_step + MARGIN
+        for attempt in range(RETRIES + 1):
+            w = s.run(code, tstop)
+            try:
+                dly[code], t_in = even_delay(w, vdd)
+                break
+            except ValueError:
+                if attempt == RETRIES:
+                    raise BenchError(f"code {code}: no output edge by {tstop * 1e9:.2f} ns")
+                tstop += 300e-12
+        last, last_code = dly[code], code
+        print(f"code {code} delay_ps {dly[code] * 1e12:.2f}", flush=True)
+    out = {}
+    if a.codes:
+        # Print the tap boundaries that the chosen codes cover
+        for k in range(1, CODES // 8):
+            if np.isfinite(dly[8 * k - 1]) and np.isfinite(dly[8 * k]):
+                out[f"boundary_{k}_ps"] = (dly[8 * k] - dly[8 * k - 1]) * 1e12
+    else:
+        f = md.sweep(dly)
+        out["nonmonotonic_steps"] = f["nonmonotonic"]
+        out["range_ps"] = f["range"] * 1e12
+        out["step_ps"] = f["step"] * 1e12
+        out["step_code"] = f["step_code"]
+        out["step_min_ps"] = f["step_min"] * 1e12
+        out["step_min_code"] = f["step_min_code"]
+        out["cell_ps"] = f["cell"] * 1e12
+        out["unit_ps"] = f["unit"] * 1e12
+        out["cell_minus_7unit_ps"] = f["boundary_min"] * 1e12
+        out["cell_minus_7unit_max_ps"] = f["boundary_max"] * 1e12
+        for k, v in enumerate(f["boundaries"], start=1):
+            out[f"cell_minus_7unit_b{k}_ps"] = v * 1e12
+        out["insertion_ps"] = dly[0] * 1e12
+    for code, f in longs.items():
+        for k, v in f.items():
+            out[f"{k}_code{code}"] = v
+    out["duty_ps"] = max((f["duty_ps"] for f in longs.values()), key=abs)
+    out["edge_ps"] = max(max(f["edge_rise_ps"], f["edge_fall_ps"]) for f in longs.values())
+    out["swing_frac"] = min(f["swing_frac"] for f in longs.values())
+    out["runs"] = s.runs
+    out["cpu_s"] = cpu_s()
+    out["wall_s"] = time.time() - t_wall
+    for k, v in out.items():
+        print(f"{k} = {v:.4g}" if isinstance(v, float) else f"{k} = {v}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except Exception as exc:  # a failed simulation or measurement fails the bench
+        print(f"line: FAILED: {exc}", file=sys.stderr)
+        sys.exit(1)
