@@ -7,7 +7,7 @@ XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94
 XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x minimum nfet
 .ends dqs_dly_inv
 
-* Buffer a tap or a code bit
+* Buffer a tap
 .subckt dqs_dly_sinv a y vdd vss
 XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum 2:1 inverter: half a chain inverter's load on a tap
 XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nfet
@@ -15,7 +15,7 @@ XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42
 
 * Drive a code net
 .subckt dqs_dly_kinv a y vdd vss
-XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ holds the switch gates while an edge passes: 2x gave tap steps within 0.21 ps at ss, 1x 0.4 ps, the 1k pin drive 4.3 ps (line bench)
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ holds the switch gates while an edge passes: tap steps at ss within 0.2 ps (2x), 0.4 ps (1x), 4.3 ps from the 1 kohm pins (line bench, doc/notes/delay.md)
 XN y a vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ 2:1 p/n, both phases alike
 .ends dqs_dly_kinv
 
@@ -29,7 +29,7 @@ XP a sb b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 
 .subckt dqs_dly_fu f s sb vdd vss w=0.42
 XTN f s u vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)} $ switch scales with the load: same RC in every bit
 XTP f sb u vdd sky130_fd_pr__pfet_01v8 w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)} $ equal to the nfet for both edges
-XCN vss u vss vss sky130_fd_pr__nfet_01v8 w={w} l=0.18 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)} $ nfet gate load; L sets the unit to about C/7.5 (delay bench)
+XCN vss u vss vss sky130_fd_pr__nfet_01v8 w={w} l=0.18 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)} $ nfet gate load; with the fine driver sets the unit (line bench)
 XCP vdd u vdd vdd sky130_fd_pr__pfet_01v8 w={w} l=0.18 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)} $ pfet gate load: with the nfet a near-flat C over the swing
 .ends dqs_dly_fu
 
