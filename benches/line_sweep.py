@@ -30,6 +30,7 @@ RW = 10.0                # 100 um of wire to each slicer, as in condax_slice
 CW = "20f"
 CODES = 128
 MARGIN = 60e-12          # run past the expected output edge
+NOOPITER = True           # straight to gmin stepping for each code's operating point
 RETRIES = 2              # longer reruns of a code whose edge came after its stop
 CLOCKS = ("dqs_d", "dqs_db")
 
@@ -139,7 +140,10 @@ def deck(header, netlist, vdd, drive):
 .include {netlist}
 .include {ROOT / "blocks" / "slicer.sp"}
 * ---- options
-.options klu=1
+* KLU as in the delay bench. noopiter: with the held nodes the direct Newton
+* solve of each code's operating point failed after its 100 iterations before
+* gmin stepping (70) found it; going to gmin stepping at once saves 1 CPU-s a code
+.options klu=1 {"noopiter" if NOOPITER else ""}
 * ---- forces
 Vvdd vdd 0 {vdd}
 Vvss vss 0 0
@@ -176,13 +180,12 @@ Cw_qo qo_s vss 10f
 """
 
 
-def strobe(vdd, code, odd=True):
-    """The 800 MHz strobe into x and y, one static code; with odd False, y
-    stays high and the odd path holds still."""
+def strobe(vdd, code):
+    """The 800 MHz strobe into x and y, one static code."""
     pulse = f"{TSTART:.3e} {TEDGE:.3e} {TEDGE:.3e} {TPER / 2 - TEDGE:.4e} {TPER:.4e}"
     lines = ["* Drive x and y as the receiver's mirrors do, 800 MHz",
              f"Vx x 0 PULSE(0 {vdd} {pulse})",
-             f"Vy y 0 PULSE({vdd} 0 {pulse})" if odd else f"Vy y 0 DC {vdd}",
+             f"Vy y 0 PULSE({vdd} 0 {pulse})",
              "* Set the code bits, static"]
     lines += [f"Vk{k} code{k} 0 DC {((code >> k) & 1) * vdd:.4f}" for k in range(7)]
     return "\n".join(lines)
@@ -296,10 +299,9 @@ def long_figures(w, vdd):
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--codes", help="comma-separated codes, for sizing only (no sweep figure)")
-    ap.add_argument("--odd-moving", action="store_true",
-                    help="the odd path's strobe moving in the sweep too (a check of the held one)")
     ap.add_argument("--tmax", type=float, default=TMAX, help="largest time step, s (accuracy checks)")
-    ap.add_argument("--reltol", type=float, default=None, help="ngspice reltol (accuracy checks)")
+    ap.add_argument("--option", action="append", default=[],
+                    help="an ngspice option such as reltol=1e-4 or method=gear (accuracy checks)")
     a = ap.parse_args()
     t_wall = time.time()
     corner = env("SIGNOFF_CORNER")
@@ -312,8 +314,8 @@ def main():
     held, moved = s.hold_op()
     print(f"operating points: {held} nodes held; besides the code nets, codes 0 and 127 differ at "
           f"{len(moved)}: {' '.join(moved[:12])}", flush=True)
-    if a.reltol:
-        s.ng.cmd(f"option reltol={a.reltol}")
+    for o in a.option:
+        s.ng.cmd(f"option {o}")
     dly = np.full(CODES, np.nan)
     longs = {}
     # Run codes 0 and 127 over two strobe cycles
@@ -324,9 +326,6 @@ def main():
         longs[code] = long_figures(w, vdd)
         print(f"code {code} delay_ps {dly[code] * 1e12:.2f}", flush=True)
     mean_step = (dly[-1] - dly[0]) / (CODES - 1)
-    if not a.odd_moving:
-        # Hold the odd path still in the sweep: its edges pass no node of the even path
-        s.load("deck_sweep", deck(header, netlist, vdd, strobe(vdd, 0, odd=False)))
     codes = range(1, CODES - 1) if not a.codes else sorted({int(c) for c in a.codes.split(",")} - {0, CODES - 1})
     last, last_code = dly[0], 0
     # Run each other code just past its edge
