@@ -24,6 +24,7 @@ TMAX = 10e-12            # largest time step: 20 ps moved a 2.7 ps step by 4 ps 
 RW = 10.0                # wire resistance to each slicer, as in condax_slice
 CODES = 128
 RETRIES = 2              # longer reruns of a code whose edge came after its stop
+TAIL = 40e-12            # run past the expected edge: two steps and 80 ps cost 5% more CPU
 
 
 class BenchError(RuntimeError):
@@ -37,7 +38,28 @@ def env(name):
     return v
 
 
-def deck(header, netlist, vdd, dram_ohm):
+def deser_load(vdd, loads):
+    """The deserialiser on the two slicer clocks: the whole block (loads
+    "full"), or its clock gates alone as kit devices (loads "gates")."""
+    if loads == "full":
+        return f"""* Hold the deserialiser's data; release its reset before the first edge
+Vqe qe_v 0 {vdd}
+Rqe qe_v qe 100
+Vqo qo_v 0 0
+Rqo qo_v qo 100
+Vrst rst_v 0 PWL(0 0 10p 0 40p {vdd})
+Rrst rst_v rst_b 100
+XDES qe qo dqs_d_e dqs_db_o rst_b q0 q1 q2 q3 q4 q5 q6 q7 rclk vdd vss rx_deser"""
+    from line_sweep import _subckts, clock_gates
+    text = (ROOT / "blocks" / "rx_deser.sp").read_text()
+    ports = _subckts(text)["rx_deser"][0]
+    conn = {"dqs_d": "dqs_d_e", "dqs_db": "dqs_db_o", "vdd": "vdd", "vss": "vss"}
+    gates = clock_gates(text, "rx_deser", [conn.get(q, f"nc_{q}") for q in ports], ("dqs_d_e", "dqs_db_o"))
+    return (f"* Load with the deserialiser's {len(gates)} clock gates (blocks/rx_deser.sp, listed by\n"
+            "* benches/line_sweep.py): its latches take no part in the clocks' edges\n" + "\n".join(gates))
+
+
+def deck(header, netlist, vdd, dram_ohm, loads="full"):
     lo, hi = vdd / 2, vdd
     pulse = (f"{TSTART:.3e} {TEDGE:.3e} {TEDGE:.3e} {TPER / 2 - TEDGE:.4e} {TPER:.4e}")
     codes = "\n".join(f"Vk{k} k{k} 0 DC 0\nRk{k} k{k} code{k} 1k" for k in range(7))
@@ -90,14 +112,7 @@ XSLE dq_in vref_e_in dqs_d_e qe_s qeb_s vdd vss slicer
 XSLO dq_in vref_o_in dqs_db_o qo_s qob_s vdd vss slicer
 Cw_qe qe_s vss 10f
 Cw_qo qo_s vss 10f
-* Hold the deserialiser's data; release its reset before the first edge
-Vqe qe_v 0 {vdd}
-Rqe qe_v qe 100
-Vqo qo_v 0 0
-Rqo qo_v qo 100
-Vrst rst_v 0 PWL(0 0 10p 0 40p {vdd})
-Rrst rst_v rst_b 100
-XDES qe qo dqs_d_e dqs_db_o rst_b q0 q1 q2 q3 q4 q5 q6 q7 rclk vdd vss rx_deser
+{deser_load(vdd, loads)}
 .end
 """
 
@@ -225,14 +240,20 @@ def long_figures(w, vdd):
 
 
 def main():
+    import argparse
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--loads", choices=("gates", "full"), default="full",
+                    help="the deserialiser whole (default) or as its clock gates, for comparison")
+    a = ap.parse_args()
     t_wall = time.time()
     corner = env("SIGNOFF_CORNER")
     vdd = float(env("SIGNOFF_VDD"))
     dram_ohm = float(env("SIGNOFF_DRAM_OHM"))
     rundir = pathlib.Path(env("SIGNOFF_DIR")) / "delay"
     rundir.mkdir(parents=True, exist_ok=True)
-    text = deck(env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), vdd, dram_ohm)
-    print(f"delay: {corner}, vdd {vdd} V, DRAM {dram_ohm} ohm, run folder {rundir}", flush=True)
+    text = deck(env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), vdd, dram_ohm, a.loads)
+    print(f"delay: {corner}, vdd {vdd} V, DRAM {dram_ohm} ohm, deserialiser {a.loads}, run folder {rundir}",
+          flush=True)
     s = Sweep(rundir, text, vdd)
     held, free = s.hold_op()
     print(f"operating points: {held} nodes held, {free} moved by the code", flush=True)
@@ -252,7 +273,7 @@ def main():
     # Run each other code just past its edge
     for code in range(1, CODES - 1):
         base = dly[code - 1] + TSTART + TEDGE / 2
-        tstop = base + 2 * mean_step + 80e-12
+        tstop = base + mean_step + TAIL
         for attempt in range(RETRIES + 1):
             w = s.run(code, tstop)
             try:
