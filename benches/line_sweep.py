@@ -321,9 +321,17 @@ def main():
     # Run codes 0 and 127 over two strobe cycles
     for code in (0, CODES - 1):
         tstop = 3.0e-9 if code == 0 else 3.0e-9 + 2.0 * dly[0]
-        w = s.run(code, tstop)
-        dly[code], t_in = even_delay(w, vdd)
-        longs[code] = long_figures(w, vdd)
+        for attempt in range(RETRIES + 1):
+            w = s.run(code, tstop)
+            try:
+                dly[code], t_in = even_delay(w, vdd)
+                longs[code] = long_figures(w, vdd)
+                break
+            except ValueError:
+                # Run on: the extracted line at ss holds more than the 3 ns guessed
+                if attempt == RETRIES:
+                    raise BenchError(f"code {code}: no second output edge by {tstop * 1e9:.2f} ns")
+                tstop += 1e-9
         print(f"code {code} delay_ps {dly[code] * 1e12:.2f}", flush=True)
     mean_step = (dly[-1] - dly[0]) / (CODES - 1)
     codes = range(1, CODES - 1) if not a.codes else sorted({int(c) for c in a.codes.split(",")} - {0, CODES - 1})
