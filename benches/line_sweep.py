@@ -30,9 +30,8 @@ RW = 10.0                # 100 um of wire to each slicer, as in condax_slice
 CW = "20f"
 CODES = 128
 MARGIN = 60e-12          # run past the expected output edge
-NOOPITER = True           # straight to gmin stepping for each code's operating point
+NOOPITER = True          # straight to gmin stepping for each code's operating point
 RETRIES = 2              # longer reruns of a code whose edge came after its stop
-CLOCKS = ("dqs_d", "dqs_db")
 
 
 class BenchError(RuntimeError):
