@@ -595,6 +595,58 @@ Second cut of the line (after the first lane's review, L3, L5, A2, A6):
     and a code needs its whole simulated delay (0.6 to 2.3 ns) at four or
     five iterations a point. Figures in doc/notes/delay.md.
 
+### The line repaired
+
+The second cut's tap boundaries (C - 7 f, the step from a tap's last fine
+code to the next tap's first) were 2.3 ps at ff at codes 63 to 64 and spread
+by 3 ps; extraction could reverse them. Figures in doc/notes/delay.md.
+
+11. The delay bench's 10 ps time step read the boundaries 0.3 to 0.7 ps
+    high, and the spread partly came from it: at ff the old line's
+    boundaries read 3.0 to 5.5 ps at 10 ps and 2.3 to 4.5 ps at 2 ps
+    (line bench, four to six boundaries). Kept at 10 ps: 2 ps costs three
+    times as much, and monotonicity is judged against steps of 5 ps and
+    more; the C - 7 f figures read about 0.3 ps high.
+12. The boundary that flips code6 stood 3 to 4 ps below the others at ss.
+    Cause: an edge passing a transmission gate couples charge into its gate;
+    the code pins came through 1 kohm and each complement from a minimum
+    inverter, and code6 (4 switch gates against code3's 32) bounced the
+    most. Fix: both phases of each code bit from two 6.72 / 3.36 um
+    inverters inside the line: the four sampled boundaries at ss within
+    0.21 ps (from 4.3 ps). MOS capacitors on the code nets (34 and 136 fF)
+    were tried first and helped less than a strong driver: they lower the
+    bump but lengthen it.
+13. With the code nets held, every boundary sat near 3.5 ps at ff, and the
+    falling output's near 13 ps at ss. Fix: the fine driver's nfet 1.51 to
+    1.63 um and its pfet 3.02 to 2.85 um. Line bench on the schematic:
+    boundaries 5.11 to 6.57 ps at ff, 6.92 to 7.58 at tt, 9.49 to 10.08 at
+    ss; range 758.7 ps at ff, largest step 10.80 ps at ss, monotonic at
+    every corner, duty 0.24 to 0.40 ps.
+14. The extracted line (line bench at ff, layout at the time of the run)
+    is monotonic but its boundaries are 8.56 to 14.40 ps and its largest
+    step 14.40 ps at ff, against 5.11 to 6.57 and 7.22 on the schematic.
+    Cause: extraction adds about 1.3 fF to each chain node o and 0.9 fF to
+    each m, so C grows 20% and f 11%; the tree's wiring differs from tap to
+    tap (a 5.8 ps spread); and the fine loads' inner nodes carry 0.69, 0.87
+    and 1.03 fF, so the binary weights read 1 : 1.73 : 3.16 and the fine
+    steps run from 4.40 to 8.70 ps. Not fixed: see doc/notes/delay.md for
+    what it needs.
+15. The line bench costs 351 (tt), 469 (ss) and 310 (ff) CPU-s on the
+    schematic and 601 at ff extracted, against 650 CPU-s for the whole
+    configuration. Tried: each code's operating point straight by gmin
+    stepping (noopiter), 23% less, delays equal (kept); the odd path held
+    still in the sweep, no saving (not kept); eight fine codes a run on one
+    strobe train, wrong: at 500 ps a pulse the tree's nodes had not settled
+    (the second edge 40 ps early), and at 1.25 ns each first edge after the
+    operating point read 1.4 ps slow against the rest (not kept).
+16. The delay bench misses its 320 CPU-s a corner: 592 at tt on the
+    schematic (shared machine). Tried: noopiter, worse there (its direct
+    solve converged, 2 gmin steppings in 128 codes); the deserialiser as
+    its clock gates, 493 CPU-s with the rows within 0.6% but the clock
+    edges 3% slower (not kept: more than 1%); each code stopped one mean
+    step and 40 ps past its edge instead of two and 80 ps, figures equal
+    (kept, about 3 to 4% of simulated time). Open.
+
 ### The line drawn
 
 You build the layout with `make layout` or `$PYTHON_EXE layout/dqs_dly.py

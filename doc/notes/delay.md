@@ -1,15 +1,200 @@
-# The delay bench
+# The delay line and its benches
 
-The signoff bench `delay` sweeps the DQS receiver and delay line over all 128
-codes at one corner, with their real loads, and prints the rows
-`dqs_delay_range`, `dqs_delay_step` and `dqs_delay_monotonic`. Run it with
+Two benches sweep the DQS delay line (`blocks/dqs_dly.sp`) over all 128
+codes:
+
+| bench | configuration | what it holds | rows |
+|---|---|---|---|
+| `delay` (`benches/delay_sweep.py`) | `signoff/condax.toml` | the read clock path: DRAM strobe, pads, `dqs_rx`, the line, both slicers and the deserialiser | `dqs_delay_range`, `dqs_delay_step`, `dqs_delay_monotonic` |
+| `line` (`benches/line_sweep.py`) | `signoff/dqs_dly.toml` | the line alone, extracted once drawn, driven by the receiver's output stage and loaded by its real loads | `line_monotonic` |
+
+Run them with
 
     signoff sim signoff/condax.toml delay --corner tt
+    signoff sim signoff/dqs_dly.toml line --corner tt --schematic
 
-It is `benches/delay_sweep.py`; its measurements are in `meas/delay.py`, with
-tests in `tests/test_meas_delay.py`.
+(without `--schematic` the `line` bench simulates the extracted layout).
+Their measurements are in `meas/delay.py`, with tests in
+`tests/test_meas_delay.py` and `tests/test_line_bench.py`.
 
-## What it simulates
+## The line
+
+| part | devices | sets |
+|---|---|---|
+| chain | 16 cells of two inverters (1.68 / 0.84 um), a dummy inverter after the last | coarse cell C |
+| tap buffers | one minimum inverter a cell | keeps the tree off the chain |
+| tap tree | transmission gates: code3 (16), code4 (8), four inverters, code5 (4), code6 (2) | the tap |
+| fine stage | driver 2.85 / 1.63 um into node f, three binary switched MOS loads (1, 2, 4 units) | fine unit f |
+| clock buffer | 1.68 / 0.84, 9 / 4.5, 30 / 10 um | 200 fF with full swing |
+| code drivers | two 6.72 / 3.36 um inverters a code bit, making both phases inside the line | holds the switch gates still |
+
+Two paths, one for dqs and one for dqsb, share the code drivers. A code
+k = 8 tap + fine delays the strobe by about tap C + fine f; the step from
+code 8 tap + 7 to the next tap's first code is C - 7 f, the tap boundary.
+
+## The repair: tap boundaries (C - 7 f)
+
+The tap boundaries are the line's smallest steps. Before the repair the
+delay bench gave 2.3 ps at ff at the 63-to-64 boundary, 3 ps of spread over
+the 16 taps and a 1.6 ratio from ff to ss: extraction could reverse that
+step. Three causes turned up, each with its fix.
+
+### The 10 ps time step misread the boundaries
+
+The delay bench's largest time step of 10 ps reads a boundary step 0.3 to
+0.7 ps high, and absolute delays several ps high. Against a 2 ps step (the
+reference: reltol 1e-4 changed it by under 0.01 ps) on the line bench of the
+old line at ff:
+
+| boundary (codes) | 7 to 8 | 31 to 32 | 55 to 56 | 63 to 64 | 71 to 72 | 95 to 96 |
+|---|---|---|---|---|---|---|
+| 10 ps step, ps | 4.45 | 5.45 | 4.48 | 3.01 | 4.74 | 3.62 |
+| 2 ps step, ps | 3.93 | 4.47 | 4.03 | 2.31 | 3.82 | 3.77 |
+
+At tt on the kept line, boundary 63 to 64 reads 6.60 ps at 2 ps, 6.93 at
+10 ps, 8.70 at 20 ps and 9.99 at 50 ps, for 33.8, 11.2, 7.6 and 7.1 CPU-s
+(four codes). The benches keep 10 ps: monotonicity is judged against steps
+of 5 ps and more, and 2 ps costs three times as much. Their C - 7 f figures
+are therefore about 0.3 ps high.
+
+### The code nets bounced, most on code6
+
+Cause: every transmission gate whose channel carries an edge couples charge
+into its gate, that is into a code net. The code pins were driven through
+1 kohm (by the bench, as by any driver outside the line) and each
+complement by a minimum inverter; code6 carries 4 switch gates against 32 on
+code3, so it moved the most, and the boundary that flips code6 (63 to 64)
+was the smallest at every corner. Fix: each code bit's two phases are made
+inside the line by two 6.72 / 3.36 um inverters, whatever drives the pin.
+The charge an edge couples into a gate leaves through that driver, so the
+bump's area is about the charge times the driver's resistance: a capacitor
+on the net lowers the bump but makes it longer, and did not help.
+
+Variants on the line bench at ss, 2 ps step, codes 7/8, 31/32, 63/64 and
+95/96 (old fine driver 3.02 / 1.51 um), boundary in ps:
+
+| code nets | 7 to 8 | 31 to 32 | 63 to 64 | 95 to 96 | spread |
+|---|---|---|---|---|---|
+| pins through 1 kohm, complement by a minimum inverter (old) | 6.31 | 6.42 | 2.73 | 7.00 | 4.27 |
+| both phases from minimum inverters, 34 fF MOS capacitor on each net | 5.46 | 5.60 | 4.31 | 5.59 | 1.29 |
+| both phases from minimum inverters, 136 fF MOS capacitor | 5.57 | 5.48 | 5.06 | 5.48 | 0.51 |
+| both phases from minimum inverters, an ideal 1 pF (a test only) | 5.65 | 5.48 | 5.42 | 5.47 | 0.23 |
+| both phases from 3.36 / 1.68 um inverters, 34 fF MOS capacitor | 5.67 | 5.62 | 5.09 | 5.63 | 0.58 |
+| both phases from 3.36 / 1.68 um inverters | 5.86 | 5.82 | 5.50 | 5.90 | 0.40 |
+| both phases from 6.72 / 3.36 um inverters (kept) | 5.76 | 5.65 | 5.55 | 5.69 | 0.21 |
+
+At ff the 3.36 / 1.68 um drivers gave 3.61, 3.53, 3.56 and 3.43 ps: the
+63-to-64 outlier was gone there too.
+
+### The fine unit was a little too large, and unequal between edges
+
+With the code nets held, every boundary sat near 3.5 ps at ff and 5.7 ps at
+ss, and the falling output's boundaries (node f rising, through the driver's
+pfet) near 13 ps at ss. Fix: the fine driver's nfet from 1.51 to 1.63 um
+(the rising output's unit about 4% smaller: boundaries up by about 2 ps at
+ff) and its pfet from 3.02 to 2.85 um (the falling output's unit larger:
+its boundaries at ss from about 13 to 10.4 ps, 2 ps step).
+
+## The line bench
+
+You get the line alone, as `signoff/dqs_dly.toml` names it (the extracted
+layout, or the schematic with `--schematic`):
+
+| part | in the bench |
+|---|---|
+| driver | the receiver's output stage as it stands in `blocks/dqs_rx.sp` (XPx1 to XNy2: 3.2 / 1 um, then 3 / 1.5 um, on each leg), its input x and y driven in opposite phase with 100 ps edges at 800 MHz |
+| receiver to line | 10 fF of wire on dqs and dqsb |
+| code | each code pin a DC source, set by `alter` |
+| line to its loads | 10 ohm and 20 fF (100 um) on each output |
+| slicers | both `slicer` instances, DQ a one against Vref |
+| deserialiser | its clock gates: every MOS of `rx_deser` whose gate is on dqs_d or dqs_db, listed by the bench from `blocks/rx_deser.sp`, drain and source tied to its rail |
+
+The driver copies the receiver's last two stages because the receiver is
+being redesigned apart; when its output stage changes, copy it again.
+
+Before the sweep the bench solves the operating point at codes 0 and 127
+and reads the deck again with every node but the code nets held by `.ic`
+at code 127's values (the fine loads' inner nodes float while their switch
+is off). Codes 0 and 127 run two strobe cycles; every other code runs one
+rising edge, from its own operating point, stopped 60 ps past the expected
+output edge (rerun 300 ps longer if the edge came later).
+
+| figure | meaning |
+|---|---|
+| `nonmonotonic_steps` | adjacent codes whose delay (dqs rising to dqs_d rising) does not increase: the row `line_monotonic` |
+| `range_ps`, `step_ps`, `step_min_ps` | delay(127) - delay(0), the largest and the smallest step, with their codes |
+| `cell_ps`, `unit_ps` | C (mean tap step) and f (mean fine span of a tap / 7) |
+| `cell_minus_7unit_ps`, `_max_ps`, `_b1_ps` .. `_b15_ps` | every tap boundary, from tap 0 to 1 (codes 7 to 8) to tap 14 to 15 (codes 119 to 120) |
+| `duty_ps` | (dqsb to dqs_db) - (dqs to dqs_d), rising, second edges, the larger of codes 0 and 127 |
+| `edge_ps`, `swing_frac` | the slowest 20 to 80% edge of the even slicer's clock, its swing over vdd |
+| `cpu_s` | the bench's CPU seconds |
+
+16 taps have 15 boundaries.
+
+## Figures of the line bench
+
+From `signoff sim signoff/dqs_dly.toml line --corner C --schematic` on the
+kept line (code drivers, fine driver 2.85 / 1.63 um), and without
+`--schematic` on the extracted layout (ff) as drawn at the time of the run:
+
+| figure | tt | ss | ff | ff, extracted | row |
+|---|---|---|---|---|---|
+| nonmonotonic_steps | 0 | 0 | 0 | 0 | 0 (`line_monotonic`) |
+| range_ps | 946.2 | 1,223 | 758.7 | 910.7 | |
+| step_ps (code) | 8.51 (89) | 10.80 (2) | 7.22 (17) | 14.40 (96) | |
+| step_min_ps (code) | 6.57 (103) | 8.39 (95) | 5.10 (15) | 4.40 (4) | |
+| cell_ps C / unit_ps f | 59.59 / 7.48 | 77.05 / 9.63 | 47.77 / 5.98 | 57.56 / 6.64 | |
+| C - 7 f, smallest / largest | 6.92 / 7.58 | 9.49 / 10.08 | 5.11 / 6.57 | 8.56 / 14.40 | |
+| insertion_ps (code 0) | 583.9 | 797.3 | 431.1 | 549.4 | |
+| duty_ps | 0.30 | 0.40 | 0.24 | 0.27 | |
+| edge_ps (slowest 20 to 80%) | 40.4 | 51.6 | 32.2 | 36.3 | |
+| swing_frac | 1.047 | 1.047 | 1.042 | 1.044 | |
+| cpu_s | 351 | 469 | 310 | 601 | |
+
+Every tap boundary, ps (b1 is codes 7 to 8, b15 codes 119 to 120):
+
+| boundary | b1 | b2 | b3 | b4 | b5 | b6 | b7 | b8 | b9 | b10 | b11 | b12 | b13 | b14 | b15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 7.12 | 7.17 | 7.34 | 7.22 | 7.38 | 7.22 | 7.37 | 6.92 | 7.14 | 6.93 | 7.10 | 7.24 | 7.27 | 7.35 | 7.58 |
+| ss | 9.69 | 9.64 | 9.62 | 9.53 | 9.71 | 9.49 | 9.84 | 9.50 | 9.67 | 9.65 | 9.70 | 9.55 | 9.69 | 9.67 | 10.08 |
+| ff | 6.18 | 5.44 | 6.01 | 6.19 | 6.28 | 5.56 | 5.57 | 6.25 | 6.38 | 5.11 | 6.34 | 5.40 | 5.73 | 5.67 | 6.57 |
+| ff, extracted | 12.40 | 13.82 | 13.62 | 9.13 | 10.54 | 11.91 | 11.25 | 11.03 | 10.04 | 11.03 | 10.51 | 14.40 | 8.56 | 8.68 | 9.61 |
+
+On the schematic the boundaries meet what was set: the smallest at ff near
+5.5 ps (5.11), the largest at ss at most 12 ps (10.08); tt sits at 6.92 to
+7.58, a little under the 7.5 to 10 ps first aimed at, because the ratio from
+ff to ss came out 1.6 and from ff to tt only 1.2. The spread over the 15
+boundaries is 0.66 ps at tt, 0.59 at ss and 1.46 at ff (the 10 ps step reads
+each within about 0.5 ps, see above).
+
+### The extracted line
+
+The drawn line is monotonic at ff, but its steps are those of another line:
+
+- C grows 20% (47.77 to 57.56 ps) and f 11% (5.98 to 6.64): each chain node
+  o carries about 1.3 fF of wiring and each m 0.9 fF, against a fine unit's
+  0.7 to 1.0 fF. The boundaries move up by 5 ps on average.
+- The boundaries spread by 5.8 ps (8.56 to 14.40), against 1.46 on the
+  schematic: the tree's nodes carry 1.05 to 4.34 fF of wiring, different
+  from tap to tap, and the path through each tap differs by that.
+- The fine loads' inner nodes u carry 0.69, 0.87 and 1.03 fF, so the three
+  loads weigh 1 : 1.73 : 3.16 instead of 1 : 2 : 4; the fine steps run from
+  4.40 ps (codes 3 to 4, where the largest load comes on and the two others
+  go off) to 8.70 ps.
+
+At ss the largest step would be about 1.6 times the ff figure, some 23 ps,
+past the 15 ps of the slice's `dqs_delay_step` once the delay bench takes
+the extracted line. What it needs: the fine loads as seven equal units
+(code0 one, code1 two, code2 four), each drawn alike, so that the wiring on
+u keeps the binary weights; the tree's wiring equal for every tap (equal
+lengths at each level); then f set again on the extracted line. By
+estimate (not simulated), unit copies each drawn like today's unit 0 add
+about 15% to the extracted f and move the extracted boundaries down by
+about 7 ps at ff. Not done here.
+
+## The delay bench
+
+### What it simulates
 
 You get the read clock path as the slice wires it (`blocks/condax_slice.sp`):
 
@@ -21,7 +206,7 @@ You get the read clock path as the slice wires it (`blocks/condax_slice.sp`):
 | receiver to line | 10 fF of wire on dqs and dqsb |
 | delay line | `dqs_dly`, each code bit a DC source through 1 kohm |
 | line to its loads | 10 ohm and 20 fF of wire on each output (100 um) |
-| loads | both `slicer` instances (DQ a one against Vref, held), one `rx_deser` (qe, qo held, reset released at 40 ps) |
+| loads | both `slicer` instances (DQ a one against Vref, held), one `rx_deser` (qe, qo held, reset released at 40 ps); `--loads gates` puts the deserialiser's clock gates in its place, for comparison only |
 
 The circuit is read once through libngspice (`benches/ngshared.py`). Before
 the sweep the bench solves the operating point at codes 0 and 127 and reads
@@ -29,12 +214,12 @@ the deck again with every node that no code bit moves held by `.ic` (without
 `uic`); the slicers' and the deserialiser's latches are held in their code-0
 state. Each code is then set by `alter` on the seven code sources and runs as
 one transient from its own operating point, stopped just after the even
-slicer's clock rises: at the previous code's edge plus two mean steps plus
-80 ps. A code whose edge comes later is run again 300 ps longer (twice at
+slicer's clock rises: at the previous code's edge plus one mean step plus
+40 ps. A code whose edge comes later is run again 300 ps longer (twice at
 most). Codes 0 and 127 run two strobe cycles and give the edge, load, swing
 and duty figures.
 
-## What it prints
+### What it prints
 
 | figure | meaning |
 |---|---|
@@ -43,7 +228,7 @@ and duty figures.
 | `nonmonotonic_steps` | adjacent codes whose delay does not increase |
 | `step_min_ps` | the smallest step, at code `step_min_code` |
 | `cell_ps`, `unit_ps` | coarse cell C (mean tap step) and fine unit f (mean fine span of a tap / 7) |
-| `cell_minus_7unit_ps`, `_max_ps` | smallest and largest step across a tap boundary (C - 7 f, 0 to 15 ps) |
+| `cell_minus_7unit_ps`, `_max_ps`, `_b1_ps` .. `_b15_ps` | smallest and largest step across a tap boundary (C - 7 f, 0 to 15 ps), and every one |
 | `insertion_ps`, `line_insertion_ps` | code 0: pad to slicer clock, and dqs to dqs_d (the line alone) |
 | `line_range_ps`, `line_step_ps`, `line_nonmonotonic_steps` | the same sweep taken on the line alone |
 | `edge_ps` | the slowest 20 to 80% edge of the slicers' clocks at codes 0 and 127 (rising and falling on dqs_d_e, rising on dqs_db_o) |
@@ -56,90 +241,7 @@ and duty figures.
 delay(k) is the time from the pad crossing (dqs_t = dqs_c, first rising) to
 the even slicer's clock (dqs_d_e) at half vdd, first rising.
 
-## Figures
-
-From the schematic, `signoff sim signoff/condax.toml delay --corner C`. The
-kept line (last buffer stage 10 / 30 um) ran at ss; tt and ff ran with the
-buffer before it (last stage 10 / 24 um, middle 3.5 / 7 um), and the ss column
-of that build is given beside for comparison. The buffer change moved the
-smallest tap boundary at ss from 4.64 to 3.72 ps (the first stage now drives a
-larger gate, which node f sees through its Miller capacitance); tt and ff were
-not rerun on the kept line. A scratch run of the same bench code on the kept
-line at a few codes (not the signoff bench) gave these tap boundaries:
-
-| boundary, ps | 7 to 8 | 55 to 56 | 63 to 64 | 71 to 72 |
-|---|---|---|---|---|
-| tt, kept line | 4.87 | 5.08 | 3.32 | |
-| tt, 24 um buffer (the sweep) | 5.22 | 5.33 | 3.51 | |
-| ff, kept line | 3.98 | | 2.26 | 4.22 |
-| ff, 24 um buffer (the sweep) | 4.01 | | 2.29 | 4.24 |
-
-| figure | tt (24 um) | ss (kept, 30 um) | ss (24 um) | ff (24 um) | limit |
-|---|---|---|---|---|---|
-| range_ps | 949.4 | 1227 | 1226 | 762.8 | at least 650 (about 700 to 800 at ff) |
-| step_ps (code) | 8.86 (81) | 11.37 (2) | 11.28 (90) | 7.44 (1) | at most 15 |
-| nonmonotonic_steps | 0 | 0 | 0 | 0 | 0 |
-| step_min_ps (code) | 3.51 (64) | 3.72 (64) | 4.64 (64) | 2.29 (64) | above 0 |
-| cell_ps C / unit_ps f | 59.66 / 7.79 | 77.06 / 10.13 | 77.06 / 10.01 | 47.93 / 6.23 | 7 f < C |
-| cell_minus_7unit_ps, smallest / largest | 3.51 / 6.08 | 3.72 / 6.99 | 4.64 / 7.75 | 2.29 / 5.45 | 0 to 15 |
-| fine steps, smallest / largest | 6.80 / 8.87 | 8.81 / 11.37 | 8.64 / 11.28 | 5.31 / 7.44 | |
-| insertion_ps / line_insertion_ps | 795.9 / 584.8 | 1070 / 808.4 | 1063 / 801.8 | 606.4 / 435.7 | |
-| edge_ps (slowest 20 to 80%) | 50.0 | 57.2 | 61.1 | 41.1 | at most 80 at ss |
-| edge rise / fall on dqs_d_e, code 0 | 50.0 / 44.2 | 51.7 / 56.7 | 60.7 / 57.3 | 40.9 / 32.4 | |
-| load_ff | 119.6 | 125.4 | 125.3 | 115.0 | sized for 200 |
-| swing_frac | 1.044 | 1.046 | 1.043 | 1.039 | full swing |
-| dcd_ps (second edges) | -0.29 | -0.36 | -0.43 | -0.62 | at most 5 |
-| dcd_first_ps, code 0 (first edge after the preamble) | -17.4 | -29.7 | -29.7 | -15.4 | |
-| line_dcd_ps | -0.31 (code 0) | -0.36 | -0.43 | -0.57 | at most 5 |
-| cpu_s | 1134 | 1131 | 1239 | 1093 | 150: missed |
-| wall_s | 1609 | 1443 | 1785 | 1737 | |
-
-The tt run paired the line's duty at code 127 wrongly (the line then holds more
-than one strobe cycle, and it printed the first-edge figure, -17.0 ps); the
-bench now pairs the n-th input edge with the n-th output edge, and the ss and ff
-runs were made with it. The tt run was not repeated; its other figures do not
-depend on that pairing.
-
-swing_frac is above 1 because dqs_d_e overshoots both rails a little behind its
-10 ohm wire. The load behind the wire is 115 to 125 fF measured by charge over a
-whole edge; the 121 fF of slicer clock in the budget is the small-signal figure
-with clk low, so the large-signal load is smaller than the 156 fF budgeted.
-dcd_first is the first rising edge after the static preamble: the receiver's
-off side has recovered fully and that edge comes late (the first lane saw
--72 ps at tt); the deserialiser's framing allows for it.
-
-Fine steps fall from the first unit of a tap to the seventh (at tt 8.8 to
-6.8 ps): each added load slows node f a little less. The smallest tap boundary
-is at code 64 (the code6 half of the tree) at every corner.
-
-Delay at each tap's first code and at code 127 (pad crossing to the even
-slicer's clock; the runs with the 24 um buffer at all three corners):
-
-| code | tt delay ps | ss delay ps | ff delay ps |
-|---|---|---|---|
-| 0 | 795.9 | 1063.3 | 606.4 |
-| 8 | 855.7 | 1140.7 | 654.2 |
-| 16 | 915.3 | 1217.6 | 702.0 |
-| 24 | 974.9 | 1294.8 | 750.6 |
-| 32 | 1035.5 | 1372.6 | 799.9 |
-| 40 | 1095.0 | 1449.8 | 847.6 |
-| 48 | 1154.7 | 1526.7 | 895.4 |
-| 56 | 1214.3 | 1603.8 | 943.4 |
-| 64 | 1272.4 | 1678.5 | 989.1 |
-| 72 | 1332.2 | 1755.9 | 1037.0 |
-| 80 | 1391.6 | 1832.8 | 1085.5 |
-| 88 | 1451.4 | 1910.0 | 1133.5 |
-| 96 | 1511.9 | 1987.6 | 1180.9 |
-| 104 | 1571.7 | 2064.8 | 1228.4 |
-| 112 | 1630.7 | 2141.8 | 1276.9 |
-| 120 | 1690.8 | 2219.2 | 1325.4 |
-| 127 | 1745.3 | 2289.2 | 1369.2 |
-
-Fine steps at tt fall from 8.8 ps (the first unit of a tap) to 6.8 ps (the
-seventh): each added load slows node f a little less. Tap boundaries at tt
-are 3.5 to 6.1 ps.
-
-## Solver settings, and what they cost
+### Solver settings, and what they cost
 
 | setting | why | measured |
 |---|---|---|
@@ -148,22 +250,40 @@ are 3.5 to 6.1 ps.
 | 10 ps largest time step | 20 ps moved a 2.7 ps boundary step to 6.9 ps at ff | against 1 ps and reltol 1e-4 on codes 7 and 8 at ff: 20 ps gave 6.92, 10 ps 2.97, reference 2.69 |
 | no `bypass` | saved under 15% of the load time here, and moved delays in the first lane | |
 
-## Cost
-
-The budget is 150 CPU-s a corner, and the bench misses it: 1134 (tt), 1131 and 1239 (ss) and 1093 (ff) CPU-s (a machine shared with other runs, load 9 to 14 on 8 cores).
-
-Where it goes: the circuit holds about 1,000 MOS (rx_deser 510, the line 386,
-the slicers 58, the receiver 30), about 5,400 equations with the kit's body
-nodes. A Newton iteration costs about 8 ms, most of it evaluating the
-models, and a time point takes four or five iterations while the edge runs
-through the chain, so a code costs its simulated time (the insertion, about
-0.6 to 1.1 ns, plus its own delay) at roughly 4 CPU-s a nanosecond. The levers
-left are fewer devices in the loads (the leaner rx_deser), a shorter insertion
-delay, and running the codes in parallel processes (the same CPU, less wall
-time).
-
-## The first lane's deck
+### The first lane's deck
 
 `benches/delay.sp`, the first lane's sweep in one ngspice control loop (20 to
 50 CPU-minutes a corner, a 20 ps time step), is gone: the signoff bench above
 replaces it, and `make delay` runs that bench at tt, ss and ff.
+
+## Cost
+
+CPU seconds here were read on a machine shared with other runs (two of
+these benches at once, and other work); compare them side by side only.
+
+| bench | run | CPU-s | budget |
+|---|---|---|---|
+| `line`, schematic | tt, ss, ff | 351, 469, 310 | 650 for the whole `dqs_dly` configuration (DRC, extraction, LVS and three corners) |
+| `line`, extracted | ff | 601 | |
+| `delay`, schematic | tt | 592 | 320 a corner once the line is extracted |
+
+A code costs its simulated time (the insertion, 0.4 to 1.1 ns, plus its
+own delay) at about 2 CPU-s a nanosecond: the 10 ps largest time step sets
+about 124 time points a nanosecond, at four Newton iterations each, and the
+kit's BSIM4 devices take most of each iteration's load time. Levers tried:
+
+| lever | bench | figures | CPU | kept |
+|---|---|---|---|---|
+| each code's operating point straight by gmin stepping (`noopiter`) | line | delays equal to 0.01 ps (12 codes at ff) | 70.3 to 54.3 CPU-s on those 12 codes | yes |
+| the same | delay | equal | the direct solve converged there (2 gmin steppings in 128 codes), so every code went through gmin stepping instead | no |
+| the odd path held still during the sweep | line | delays 0.3 to 0.5 ps lower, boundaries within 0.05 ps | 70.9 against 70.3 CPU-s: bypass already skips still devices | no |
+| eight fine codes a run, one pulse each, the fine bits changed between pulses | line | at 500 ps a pulse the tree's nodes had not settled and the second edge came 40 ps early; at 1.25 ns each run's first edge read 1.4 ps slower than the rest | a 1.25 ns period costs as much as a single edge | no |
+| the deserialiser as its clock gates (`--loads gates`) | delay | rows within 0.6%, but the clock edges 1 ps (3%) slower and the load 4% higher | 592 to 493 at tt, with `noopiter` | no (the edges moved by more than 1%) |
+| each code stopped one mean step and 40 ps past its expected edge, not two and 80 ps | delay | equal at tt | about 3 to 4% less simulated time, by arithmetic | yes |
+| a 20 ps largest step | line | boundaries 2 ps high at tt | 7.6 against 11.2 CPU-s (four codes) | no |
+| trtol 1 or 0.5 and no largest step | line | as 10 ps, or better at 0.5 | 14.3 and 19.0 against 11.2 CPU-s | no |
+
+Neither bench meets its budget. What is left: fewer simulated nanoseconds a
+code, which needs codes that share a run without the settling error found
+above (for example a real strobe train with a quiet cycle before each
+measured edge), or fewer devices in motion in the delay bench.
