@@ -260,7 +260,8 @@ ROW_B = Row(snap(NB + TG['wn']), 0)
 _p_top = ROW_B.g1 + TG['wp'] - 0.06 + 0.1 + 0.17 + 0.18
 ROW_B.h = snap(_p_top + TRK * 7 + 0.55)
 PTRK = [ROW_B.h - 0.55 - TRK * i for i in range(8)]
-T1, T2 = NB - 0.44, NB - 0.94                  # met2 tracks of the tree's long nets
+T1 = NB - 0.44                                 # met2 track of the a2 nets
+Y4 = 1.55                                      # met3 track of a4
 YV = ROW_B.g0 - 0.42                           # via row on the n columns
 TREE_CODES = ['c3', 'c3b', 'c4', 'c4b', 'c5', 'c5b', 'c6', 'c6b']
 CELL_W = 3.0                                   # chain cell pitch
@@ -339,17 +340,19 @@ def path_cell(ly, cell_chain, xin, xtap):
     pa.hm1(-1.6, xin, ra.yp)
     pin_in = (-1.6, H1 + H2 - ra.yp)
 
-    # Place the mux tree in order under its taps
+    # Place the mux tree under its taps, each node centred between its two
+    # inputs so that both routes into a node are mirror images
     mids = [6 * j + 4.24 for j in range(8)]
     l1 = [tgpair(p, rb, m - 0.585, 'c3') for m in mids]
-    l2, inv, l3, l4 = [], [], [], None
-    for k in range(4):
-        j = 2 * k
-        l2.append(tgpair(p, rb, 6 * j + 5.6, 'c4'))
-        xs, _, _, _, _ = cmos(p, rb, 6 * j + 7.5, INV['wp'], INV['wn'], INV['l'], 'SD')
-        inv.append(xs)
-    l3 = [tgpair(p, rb, 6 * j + 6.6, 'c5') for j in (1, 5)]
-    l4 = tgpair(p, rb, 6 * 3 + 6.6, 'c6')
+    l2 = [tgpair(p, rb, 12 * k + 7.24 - 0.585, 'c4') for k in range(4)]
+    l3, inv = [], []
+    for q in range(2):
+        c3 = 24 * q + 13.24
+        xl, _, _, _, _ = cmos(p, rb, c3 - 1.585, INV['wp'], INV['wn'], INV['l'], 'SD')
+        l3.append(tgpair(p, rb, c3 - 0.585, 'c5'))
+        xr, _, _, _, _ = cmos(p, rb, c3 + 0.855, INV['wp'], INV['wn'], INV['l'], 'DS')
+        inv += [(xl[0], xl[1]), (xr[1], xr[0])]   # (gate pad, output) each
+    l4 = tgpair(p, rb, 25.24 - 0.585, 'c6')
 
     # Route each tap down to its first-level input
     yj = PTRK[1] + 0.2
@@ -362,43 +365,59 @@ def path_cell(ly, cell_chain, xin, xtap):
         p.vm2(xd, yj, rb.yb)
         p.mcon(xd, rb.yb)
         p.via1(xd, rb.yb)
-    # Join the levels
+
+    def down(x, ytrk, y=YV):
+        p.mcon(x, y)
+        p.via1(x, y)
+        p.vm2(x, y, ytrk)
+
+    # Join the first two levels in the gap, a2 to the inverters in met2
     for k in range(4):
-        a, b, l2x, ix = l1[2 * k][0], l1[2 * k + 1][0], l2[k][0], inv[k]
+        a, b, l2x = l1[2 * k][0], l1[2 * k + 1][0], l2[k][0]
         for src, dst in ((a[1], l2x[0]), (b[1], l2x[2])):
             p.mcon(src, rb.ya)
             p.mcon(dst, rb.ya)
             p.hm1(src, dst, rb.ya)
-        p.mcon(l2x[1], rb.yb)
-        p.hm1(l2x[1], ix[0], rb.yb)
-        p.gpad(ix[0], rb.yp, li_to=rb.yb)
-        p.mcon(ix[0], rb.yb)
-
-    def down(x, ytrk):
-        p.mcon(x, YV)
-        p.via1(x, YV)
-        p.vm2(x, YV, ytrk)
-
-    for k in range(4):
+        xg, xo = inv[k]
+        down(l2x[1], T1)
+        p.gpad(xg, rb.yp, li_to=rb.ya)
+        down(xg, T1, rb.ya)
+        p.hm2(l2x[1], xg, T1)
+        # Join each inverter to its third-level input in li
         dst = l3[k // 2][0][0 if k % 2 == 0 else 2]
-        down(inv[k][1], T1)
-        down(dst, T1)
-        p.hm2(inv[k][1], dst, T1)
+        p.hli(xo, dst, rb.yp)
+    # Carry a3 in met3 over the gap, clear of the a2 tracks
     for k in range(2):
-        dst = l4[0][0 if k == 0 else 2]
-        down(l3[k][0][1], T2)
-        down(dst, T2)
-        p.hm2(l3[k][0][1], dst, T2)
+        src, dst = l3[k][0][1], l4[0][0 if k == 0 else 2]
+        for xx in (src, dst):
+            p.mcon(xx, rb.yb)
+            p.via1(xx, rb.yb)
+            p.via2(xx, rb.yb)
+        p.r('m3', min(src, dst) - 0.2, rb.yb - 0.2, max(src, dst) + 0.2, rb.yb + 0.2)
+    # Give the outer taps the same met3 above them, tied to vss
+    xm = l4[0][1]
+    for x0, x1, xt in ((1.24, 12.44, 1.2), (2 * xm - 12.44, 2 * xm - 1.24, 47.3)):
+        p.r('m3', x0 - 0.2, rb.yb - 0.2, x1 + 0.2, rb.yb + 0.2)
+        p.via2(xt, rb.yb)
+        p.vm2(xt, 0, rb.yb)
+        p.via1(xt, 0)
 
     # Draw the output part: fine codes' taps, driver, fine units, buffers
     xv = [47.8 + 0.8 * i for i in range(6)]   # c0 c0b c1 c1b c2 c2b
     xd, _, _, _, _ = cmos(p, rb, 52.6, DRV['wp'], DRV['wn'], DRV['l'], 'SD')
-    # Carry a4 to the driver in met3, over the fine codes' verticals
-    for xx in (l4[0][1], xd[0]):
+    # Carry a4 to the driver in met3 over the n band, and mirror it over
+    # the tree's left half with a track tied to vss
+    x4 = l4[0][1]
+    for xx in (x4, xd[0]):
         p.mcon(xx, rb.ya)
         p.via1(xx, rb.ya)
-        p.via2(xx, rb.ya)
-    p.r('m3', l4[0][1] - 0.2, rb.ya - 0.2, xd[0] + 0.2, rb.ya + 0.2)
+        p.vm2(xx, rb.ya, Y4)
+        p.via2(xx, Y4)
+    p.r('m3', x4 - 0.2, Y4 - 0.2, xd[0] + 0.2, Y4 + 0.2)
+    p.r('m3', 2 * x4 - xd[0] - 0.2, Y4 - 0.2, x4 - 0.6, Y4 + 0.2)
+    p.via2(1.2, Y4)
+    p.vm2(1.2, 0, Y4)
+    p.via1(1.2, 0)
     p.gpad(xd[0], rb.yp, li_to=rb.ya)
     fcols, x = [xd[1]], 53.6
     for k, w in enumerate(FU_W):
