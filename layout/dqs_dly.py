@@ -265,7 +265,7 @@ Y4 = 1.55                                      # met3 track of a4
 YV = ROW_B.g0 - 0.42                           # via row on the n columns
 TREE_CODES = ['c3', 'c3b', 'c4', 'c4b', 'c5', 'c5b', 'c6', 'c6b']
 CELL_W = 3.0                                   # chain cell pitch
-XL, XR = -7.6, 72.0                            # row ends
+XL, XR = -7.6, 80.0                            # row ends
 A = 4.95                                       # path offset: the code rows' vss rails
 H1, H2 = ROW_B.h, ROW_A.h
 
@@ -419,26 +419,70 @@ def path_cell(ly, cell_chain, xin, xtap):
     p.vm2(1.2, 0, Y4)
     p.via1(1.2, 0)
     p.gpad(xd[0], rb.yp, li_to=rb.ya)
-    fcols, x = [xd[1]], 53.6
+    # Draw every fine load as copies of the smallest unit, each copy a
+    # switch, its MOS load beside the u column and the poly bar between, so
+    # that u's wiring keeps the binary weights. Copies pair up mirrored
+    # about their loads (u joined in li), pairs share one f column (u
+    # joined in met1 over it).
+    w0 = FU_W[0]
     for k, w in enumerate(FU_W):
-        nf = 1 if w < 0.84 else 2
-        wf = snap(w / nf)
-        xs, gx, x1, _, _ = switch(p, rb, x, wf, wf, FU_L, nf, [NTRK[k]] * nf, [PTRK[k]] * nf)
+        if abs(w - w0 * 2 ** k) > 1e-6:
+            sys.exit('dqs_dly: fine unit %d is %g um, not %d times %g' % (k, w, 2 ** k, w0))
+    fcols, x = [xd[1]], 53.6
+
+    def load(xs0, xu):
+        """Draw one MOS load beside u; return its end."""
+        xc, gxc, xe, _, _ = cmos(p, rb, xs0, w0, w0, FU_LC, 'SS', pads=False)
+        p.gpad(xu, rb.yp)
+        p.r('poly', min(xu, gxc[0]) - 0.135, rb.yp - 0.165, max(xu, gxc[0]) + 0.135, rb.yp + 0.165)
+        return xe
+
+    def sw(x0, nf, k):
+        """Draw one switch island of nf copies' switches; return its columns."""
+        xs, gx, xe, _, _ = switch(p, rb, x0, w0, w0, FU_L, nf, [NTRK[k]] * nf, [PTRK[k]] * nf)
         p.r('npc', gx[0] - 0.305, NTRK[k] - 0.185, gx[-1] + 0.305, NTRK[k] + 0.185)
         p.r('npc', gx[0] - 0.305, PTRK[k] - 0.185, gx[-1] + 0.305, PTRK[k] + 0.185)
+        return xs, gx, xe
+
+    for k in range(3):
+        gates = []
+        if k == 0:
+            xs, gx, xe = sw(x, 1, k)
+            gates += gx
+            fcols.append(xs[0])
+            x = load(xe + 0.27, xs[1]) + 0.27
+        else:
+            # A pair: switch, two loads, switch; pairs share the f column
+            xs, gx, xe = sw(x, 1, k)
+            gates += gx
+            fcols.append(xs[0])
+            us = [xs[1]]
+            xa = load(xe + 0.27, xs[1])
+            xl = xa + 0.27
+            for pair in range(2 ** (k - 1)):
+                # Second load of the pair, then the next switch island
+                xc, gxc, xe2, _, _ = cmos(p, rb, xl, w0, w0, FU_LC, 'SS', pads=False)
+                last = pair == 2 ** (k - 1) - 1
+                xs2, gx2, xe3 = sw(xe2 + 0.27, 1 if last else 2, k)
+                gates += gx2
+                p.gpad(xs2[0], rb.yp)
+                p.r('poly', gxc[0] - 0.135, rb.yp - 0.165, xs2[0] + 0.135, rb.yp + 0.165)
+                p.hli(us[-1], xs2[0], rb.yp)
+                fcols.append(xs2[1])
+                if last:
+                    break
+                # Join this pair's u to the next pair's over the shared f
+                for xx in (xs2[0], xs2[2]):
+                    p.mcon(xx, rb.ya)
+                p.hm1(xs2[0], xs2[2], rb.ya)
+                us = [xs2[2]]
+                xl = load(xe3 + 0.27, xs2[2]) + 0.27
+            x = xe3 + 0.27
         # Tie the codes' taps to the band tracks
-        p.hm1(xv[2 * k] - 0.05, gx[-1] + 0.2, NTRK[k], h=0.26)
-        p.hm1(xv[2 * k + 1] - 0.05, gx[-1] + 0.2, PTRK[k], h=0.26)
+        p.hm1(xv[2 * k] - 0.05, max(gates) + 0.2, NTRK[k], h=0.26)
+        p.hm1(xv[2 * k + 1] - 0.05, max(gates) + 0.2, PTRK[k], h=0.26)
         for xx, yy in ((xv[2 * k], NTRK[k]), (xv[2 * k + 1], PTRK[k])):
             p.via1(xx, yy, pad=False)
-        fcols += [xs[i] for i in range(0, nf + 1, 2)]
-        xu = xs[1]
-        # Contact the load's gate on the u column itself: u is the switch's
-        # shared drain, its li strip and one poly bar, nothing more
-        xc, gxc, x1, _, _ = cmos(p, rb, x1 + 0.27, w, w, FU_LC, 'SS', pads=False)
-        p.gpad(xu, rb.yp)
-        p.r('poly', xu - 0.135, rb.yp - 0.165, gxc[0] + FU_LC / 2, rb.yp + 0.165)
-        x = x1 + 0.27
     # Buffer the fine node
     xb1, _, x1, _, _ = cmos(p, rb, x, BUF[0]['wp'], BUF[0]['wn'], BUF[0]['l'], 'SD')
     fcols.append(xb1[0])
