@@ -653,36 +653,45 @@ You build the layout with `make layout` or `$PYTHON_EXE layout/dqs_dly.py
 build/layout/dqs_dly.gds`. The script reads every W and L from
 blocks/dqs_dly.sp, so a size change needs no edit of the layout. The two
 paths are one cell placed twice, mirrored about the code drivers. Each path
-is a tree row (the mux tree in order under its taps, then the fine driver,
-the three fine units and the clock buffer) under a chain row (16 chain cells
-of 3 um, one cell drawn once and stepped, the end inverter, and a shorted
-dummy at each end). The code drivers sit in two rows that are mirror images,
-half of every driver in each, so the paths see the same shapes on either
-side. doc/dqs_dly_layout.png shows it (layout/dqs_dly_render.py).
+is a tree row (the mux tree under its taps, then the fine driver, the fine
+loads and the clock buffer) under a chain row (16 chain cells of 3 um, one
+cell drawn once and stepped, the end inverter, and a shorted dummy at each
+end). Each tree node sits centred between its two inputs, so the two routes
+into it are mirror images. The fine loads are 1, 2 and 4 copies of the
+smallest unit. The code drivers sit in two rows that are mirror images, half
+of every driver in each, so the paths see the same shapes on either side.
+doc/dqs_dly_layout.png shows it (layout/dqs_dly_render.py).
 
-Extracted by `signoff extract signoff/dqs_dly.toml dqs_dly` at e8ad302,
+Extracted by `signoff extract signoff/dqs_dly.toml dqs_dly` at 5114beb,
 wiring capacitance per net (to ground and to other nets) summed by
 layout/dqs_dly_match.py (0.0 means under the 0.1 aF it prints):
 
-| nets | path dqs (aF) | path dqsb (aF) | largest difference (aF) |
-|---|---|---|---|
-| chain nodes o0 .. o15 | 1,297 .. 1,310 | the same | 0.0 |
-| chain nodes m, cells 0 .. 15 | 915 .. 935 | the same | 0.0 |
-| tree nodes t, a1 .. a4, b2 | 1,053 .. 4,344 | the same | 0.0 |
-| fine node f | 3,271.6 | 3,271.1 | 0.6 |
-| u of units 0, 1, 2 | 695, 869, 1,037 | the same | 0.0 |
-| output dqs_d, dqs_db | 8,938 | 8,938 | 0.0 |
+| nets | one path (aF) | largest difference between the paths (aF) |
+|---|---|---|
+| chain nodes o0 .. o15 | 1,301 .. 1,311 | 0.0 |
+| chain nodes m, cells 0 .. 15 | 917 .. 936 | 0.0 |
+| taps t0 .. t14 (t15) | 2,117 .. 2,181 (2,013) | 0.0 |
+| tree a1, a2, b2, a3 | 1,196 .. 1,220, 1,989 .. 2,000, 751 .. 758, 2,529 .. 2,531 | 0.0 |
+| a4, f | 5,533, 4,256 | 0.0 |
+| u of loads 0, 1, 2 | 701, 1,528, 3,203 | 0.0 |
+| g2, dqs_d | 7,142, 8,932 | 0.3 |
+
+`signoff run signoff/dqs_dly.toml --only drc,lvs,pex` on that layout: no
+DRC violation in the kit's KLayout deck or Magic's full rules, 400 devices
+and 13 ports match, 880.2 fF of wiring, 3,602 um2.
 
 1. npc.2 (KLayout) between the two gate contacts of each fine unit's MOS
    load, 0.19 um apart. Cause: one npc patch a contact. Fix: one gate
-   contact a load (item 3).
+   contact a load, on the u column (item 3).
 2. licon.7 and diff/tap.10 (Magic) at the row ends. Cause: the tap strips
    ran to the end of the well. Fix: taps stop 0.25 um inside the well.
 3. Wiring on u. With a met1 link from the u column to the load's gate
-   contact, u0 carried 0.86 fF. Fix: the load's gate poly runs under the f
-   column to a contact on the u column, and units 1 and 2 share one u drain
-   between two fingers: 0.69, 0.87 and 1.03 fF on u0, u1, u2 (extracted).
-   This still adds to the loads unequally; the line bench judges it.
+   contact, u0 carried 0.86 fF. Fix: the load's gate poly runs to a contact
+   on the u column: 0.69 fF. Binary loads drawn as one switch and one load
+   of W, 2W and 4W then carried 0.69, 0.87 and 1.03 fF, weights 1 : 1.73 :
+   3.16 with the gates (the line bench's extracted steps ran from 4.4 to 8.7
+   ps at ff, doc/notes/delay.md). Fix: every load drawn as copies of the
+   smallest, paired about their loads: 0.70, 1.53 and 3.20 fF.
 4. LVS failed after the schematic's new code drivers and fine driver (XFN
    1.51, 1.6, then 1.63 um). Cause: the script kept its own sizes. Fix: it
    reads them from blocks/dqs_dly.sp and prints them.
@@ -695,11 +704,20 @@ layout/dqs_dly_match.py (0.0 means under the 0.1 aF it prints):
 7. Tree nodes 13 aF apart between the paths (a3_0), f 3 aF, u 3 aF, with
    the code drivers in one row on the axis. Cause: that row's nwell faced
    the dqs path and its tracks were not mirrored, within Magic's 8 um side
-   halo of the tree rows. Fix: the two mirrored driver rows; then 0.6 aF at
-   most, on f.
+   halo of the tree rows. Fix: the two mirrored driver rows.
+8. The tree's wiring differed from tap to tap: a1 1,053 to 1,490 aF, b2
+   1,948 to 2,509 aF, and the extracted tap boundaries spread 8.56 to 14.40
+   ps at ff (doc/notes/delay.md). Cause: each L2 pair and inverter sat just
+   right of its first input, so one route was short and the other long, and
+   a3's and a4's tracks ran beside some a2 tracks only. Fix: every node
+   centred between its inputs, a3 in met3 over the gap, a4 in met3 over the
+   n band with a vss track mirroring it, vss met3 over the outer taps.
+9. LU.3 and hvi.5 (Magic) after the copies lengthened the output part: the
+   rows ended inside the clock buffer. Fix: rows to 80 um.
 
 Not run here: antenna and density rules (signoff runs neither for this
-block), the line bench on the extracted line.
+block), and the line bench on this layout (the tree balance and the load
+copies are not yet simulated).
 
 ## rx_deser (from doc/notes/rx_deser.md)
 
