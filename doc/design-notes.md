@@ -622,9 +622,11 @@ by 3 ps; extraction could reverse them. Figures in doc/notes/delay.md.
     boundaries 5.11 to 6.57 ps at ff, 6.92 to 7.58 at tt, 9.49 to 10.08 at
     ss; range 758.7 ps at ff, largest step 10.80 ps at ss, monotonic at
     every corner, duty 0.24 to 0.40 ps.
-14. The extracted line (line bench at ff, layout at the time of the run)
-    is monotonic but its boundaries are 8.56 to 14.40 ps and its largest
-    step 14.40 ps at ff, against 5.11 to 6.57 and 7.22 on the schematic.
+14. The extracted line (`signoff run signoff/dqs_dly.toml`, layout at
+    ed1e9bc: SIGNOFF PASS, monotonic at tt, ss and ff) has boundaries of
+    8.56 to 14.40 ps at ff and 16.06 to 41.78 ps at ss, and a largest step
+    of 41.78 ps at ss, against 5.11 to 6.57, 9.49 to 10.08 and 10.80 on the
+    schematic.
     Cause: extraction adds about 1.3 fF to each chain node o and 0.9 fF to
     each m, so C grows 20% and f 11%; the tree's wiring differs from tap to
     tap (a 5.8 ps spread); and the fine loads' inner nodes carry 0.69, 0.87
@@ -632,8 +634,8 @@ by 3 ps; extraction could reverse them. Figures in doc/notes/delay.md.
     steps run from 4.40 to 8.70 ps. Not fixed: see doc/notes/delay.md for
     what it needs.
 15. The line bench costs 351 (tt), 469 (ss) and 310 (ff) CPU-s on the
-    schematic and 601 at ff extracted, against 650 CPU-s for the whole
-    configuration. Tried: each code's operating point straight by gmin
+    schematic and 618, 739 and 636 extracted, against 650 CPU-s for the
+    whole configuration. Tried: each code's operating point straight by gmin
     stepping (noopiter), 23% less, delays equal (kept); the odd path held
     still in the sweep, no saving (not kept); eight fine codes a run on one
     strobe train, wrong: at 500 ps a pulse the tree's nodes had not settled

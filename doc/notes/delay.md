@@ -134,22 +134,27 @@ output edge (rerun 300 ps longer if the edge came later).
 ## Figures of the line bench
 
 From `signoff sim signoff/dqs_dly.toml line --corner C --schematic` on the
-kept line (code drivers, fine driver 2.85 / 1.63 um), and without
-`--schematic` on the extracted layout (ff) as drawn at the time of the run:
+kept line (code drivers, fine driver 2.85 / 1.63 um), and from
+`signoff run signoff/dqs_dly.toml -j 2` on the extracted layout
+(layout/dqs_dly.py at ed1e9bc, its GDS built at 00:44; DRC, LVS and
+extraction passed, SIGNOFF PASS, area 3,273 um2, 838 fF of wiring):
 
-| figure | tt | ss | ff | ff, extracted | row |
-|---|---|---|---|---|---|
-| nonmonotonic_steps | 0 | 0 | 0 | 0 | 0 (`line_monotonic`) |
-| range_ps | 946.2 | 1,223 | 758.7 | 910.7 | |
-| step_ps (code) | 8.51 (89) | 10.80 (2) | 7.22 (17) | 14.40 (96) | |
-| step_min_ps (code) | 6.57 (103) | 8.39 (95) | 5.10 (15) | 4.40 (4) | |
-| cell_ps C / unit_ps f | 59.59 / 7.48 | 77.05 / 9.63 | 47.77 / 5.98 | 57.56 / 6.64 | |
-| C - 7 f, smallest / largest | 6.92 / 7.58 | 9.49 / 10.08 | 5.11 / 6.57 | 8.56 / 14.40 | |
-| insertion_ps (code 0) | 583.9 | 797.3 | 431.1 | 549.4 | |
-| duty_ps | 0.30 | 0.40 | 0.24 | 0.27 | |
-| edge_ps (slowest 20 to 80%) | 40.4 | 51.6 | 32.2 | 36.3 | |
-| swing_frac | 1.047 | 1.047 | 1.042 | 1.044 | |
-| cpu_s | 351 | 469 | 310 | 601 | |
+| figure | tt | ss | ff | tt, extracted | ss, extracted | ff, extracted | row |
+|---|---|---|---|---|---|---|---|
+| nonmonotonic_steps | 0 | 0 | 0 | 0 | 0 | 0 | 0 (`line_monotonic`) |
+| range_ps | 946.2 | 1,223 | 758.7 | 1,134 | 1,477 | 910.7 | |
+| step_ps (code) | 8.51 (89) | 10.80 (2) | 7.22 (17) | 20.31 (16) | 41.78 (96) | 14.40 (96) | |
+| step_min_ps (code) | 6.57 (103) | 8.39 (95) | 5.10 (15) | 5.73 (28) | 7.21 (6) | 4.40 (4) | |
+| cell_ps C / unit_ps f | 59.59 / 7.48 | 77.05 / 9.63 | 47.77 / 5.98 | 71.83 / 7.89 | 93.62 / 9.82 | 57.56 / 6.64 | |
+| C - 7 f, smallest / largest | 6.92 / 7.58 | 9.49 / 10.08 | 5.11 / 6.57 | 13.61 / 20.31 | 16.06 / 41.78 | 8.56 / 14.40 | |
+| insertion_ps (code 0) | 583.9 | 797.3 | 431.1 | 725.7 | 977.6 | 549.4 | |
+| duty_ps | 0.30 | 0.40 | 0.24 | 0.32 | 0.37 | 0.27 | |
+| edge_ps (slowest 20 to 80%) | 40.4 | 51.6 | 32.2 | 45.3 | 61.7 | 36.3 | |
+| swing_frac | 1.047 | 1.047 | 1.042 | 1.052 | 1.052 | 1.044 | |
+| cpu_s | 351 | 469 | 310 | 618 | 739 | 636 | |
+
+The extracted ff run of `signoff sim` before the whole run gave the same
+figures (601 CPU-s).
 
 Every tap boundary, ps (b1 is codes 7 to 8, b15 codes 119 to 120):
 
@@ -159,6 +164,8 @@ Every tap boundary, ps (b1 is codes 7 to 8, b15 codes 119 to 120):
 | ss | 9.69 | 9.64 | 9.62 | 9.53 | 9.71 | 9.49 | 9.84 | 9.50 | 9.67 | 9.65 | 9.70 | 9.55 | 9.69 | 9.67 | 10.08 |
 | ff | 6.18 | 5.44 | 6.01 | 6.19 | 6.28 | 5.56 | 5.57 | 6.25 | 6.38 | 5.11 | 6.34 | 5.40 | 5.73 | 5.67 | 6.57 |
 | ff, extracted | 12.40 | 13.82 | 13.62 | 9.13 | 10.54 | 11.91 | 11.25 | 11.03 | 10.04 | 11.03 | 10.51 | 14.40 | 8.56 | 8.68 | 9.61 |
+| tt, extracted | 18.81 | 20.31 | 19.97 | 13.83 | 14.65 | 16.33 | 15.22 | 19.82 | 16.54 | 17.50 | 16.89 | 18.32 | 13.61 | 13.73 | 15.24 |
+| ss, extracted | 27.34 | 29.85 | 29.14 | 25.80 | 21.27 | 22.64 | 22.21 | 16.06 | 24.08 | 24.08 | 26.19 | 41.78 | 21.19 | 21.99 | 23.14 |
 
 On the schematic the boundaries meet what was set: the smallest at ff near
 5.5 ps (5.11), the largest at ss at most 12 ps (10.08); tt sits at 6.92 to
@@ -169,22 +176,30 @@ each within about 0.5 ps, see above).
 
 ### The extracted line
 
-The drawn line is monotonic at ff, but its steps are those of another line:
+The drawn line is monotonic at tt, ss and ff (the row `line_monotonic`
+is met), but its steps are those of another line:
 
-- C grows 20% (47.77 to 57.56 ps) and f 11% (5.98 to 6.64): each chain node
-  o carries about 1.3 fF of wiring and each m 0.9 fF, against a fine unit's
-  0.7 to 1.0 fF. The boundaries move up by 5 ps on average.
-- The boundaries spread by 5.8 ps (8.56 to 14.40), against 1.46 on the
-  schematic: the tree's nodes carry 1.05 to 4.34 fF of wiring, different
-  from tap to tap, and the path through each tap differs by that.
+- C grows 20 to 22% (at tt 59.59 to 71.83 ps) and f only 2 to 11% (at tt
+  7.48 to 7.89): each chain node o carries about 1.3 fF of wiring and each
+  m 0.9 fF, against a fine unit's 0.7 to 1.0 fF. The boundaries move up by
+  5 ps at ff, 9 at tt and 14 at ss on average.
+- The boundaries spread by 5.8 ps at ff, 6.7 at tt and 25.7 at ss (8.56 to
+  14.40, 13.61 to 20.31, 16.06 to 41.78), against 1.46, 0.66 and 0.59 on the
+  schematic, and the largest is at codes 95 to 96 at ff and ss. The tree's
+  nodes carry unequal wiring (summed from the extracted netlist: a1 nodes
+  of odd index 1.42 to 1.49 fF against 1.05 to 1.11 for even; b2_0 to b2_3
+  1.95, 2.51, 2.22, 2.28 fF; a3 3.85 and a4 4.34 fF), but 0.4 to 0.6 fF does
+  not explain 25 ps at ss; the coupling between neighbouring tree nodes,
+  whose edges come at different times for different taps, is the next
+  suspect. Not found here.
 - The fine loads' inner nodes u carry 0.69, 0.87 and 1.03 fF, so the three
   loads weigh 1 : 1.73 : 3.16 instead of 1 : 2 : 4; the fine steps run from
   4.40 ps (codes 3 to 4, where the largest load comes on and the two others
   go off) to 8.70 ps.
 
-At ss the largest step would be about 1.6 times the ff figure, some 23 ps,
-past the 15 ps of the slice's `dqs_delay_step` once the delay bench takes
-the extracted line. What it needs: the fine loads as seven equal units
+The largest step at ss, 41.78 ps, is far past the 15 ps of the slice's
+`dqs_delay_step`, which the delay bench will judge once it takes the
+extracted line. What it needs: the fine loads as seven equal units
 (code0 one, code1 two, code2 four), each drawn alike, so that the wiring on
 u keeps the binary weights; the tree's wiring equal for every tap (equal
 lengths at each level); then f set again on the extracted line. By
@@ -264,7 +279,7 @@ these benches at once, and other work); compare them side by side only.
 | bench | run | CPU-s | budget |
 |---|---|---|---|
 | `line`, schematic | tt, ss, ff | 351, 469, 310 | 650 for the whole `dqs_dly` configuration (DRC, extraction, LVS and three corners) |
-| `line`, extracted | ff | 601 | |
+| `line`, extracted (`signoff run`, with DRC 10 s, LVS 3 s, extraction 3 s) | tt, ss, ff | 618, 739, 636: 1,993 with the checks, three times the budget | |
 | `delay`, schematic | tt | 592 | 320 a corner once the line is extracted |
 
 A code costs its simulated time (the insertion, 0.4 to 1.1 ns, plus its
