@@ -256,6 +256,37 @@ and duty figures.
 delay(k) is the time from the pad crossing (dqs_t = dqs_c, first rising) to
 the even slicer's clock (dqs_d_e) at half vdd, first rising.
 
+### Figures of the delay bench
+
+From the schematic, on the kept line: ss by
+`signoff sim signoff/condax.toml delay --corner ss`, ff by the same with
+`--out build/signoff/delay-ff`; tt by the same bench code outside signoff
+(its header and cells written as `benches/sim.py` writes them), run before
+and after the change of each code's stop, with equal figures.
+
+| figure | tt | ss | ff | row |
+|---|---|---|---|---|
+| range_ps | 945.6 | 1,223 | FF_RANGE | at least 650 at ff |
+| step_ps (code) | 8.45 (89) | 10.83 (34) | FF_STEP | at most 15 at ss |
+| nonmonotonic_steps | 0 | 0 | FF_NM | 0 |
+| step_min_ps (code) | 6.60 (55) | 8.36 (31) | FF_SMIN | |
+| cell_ps C / unit_ps f | 59.55 / 7.48 | 77.04 / 9.63 | FF_CF | |
+| C - 7 f, smallest / largest | 6.82 / 7.60 | 9.43 / 9.96 | FF_B | |
+| insertion_ps / line_insertion_ps | 793.9 / 583.0 | 1,058 / 796.3 | FF_INS | |
+| edge_ps (slowest 20 to 80%) | 39.0 | 50.2 | FF_EDGE | |
+| load_ff | 97.1 | 99.7 | FF_LOAD | |
+| swing_frac | 1.048 | 1.048 | FF_SW | full swing |
+| dcd_ps / line_dcd_ps | 0.49 / 0.45 | 0.57 / 0.54 | FF_DCD | at most 5 |
+| cpu_s | 592 | 789 | FF_CPU | 320 once the line is extracted |
+
+Every tap boundary, ps:
+
+| boundary | b1 | b2 | b3 | b4 | b5 | b6 | b7 | b8 | b9 | b10 | b11 | b12 | b13 | b14 | b15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 7.26 | 7.03 | 7.09 | 6.90 | 7.00 | 7.05 | 7.27 | 7.15 | 7.39 | 7.14 | 7.35 | 7.05 | 7.28 | 6.82 | 7.60 |
+| ss | 9.69 | 9.46 | 9.55 | 9.43 | 9.70 | 9.60 | 9.64 | 9.51 | 9.72 | 9.51 | 9.47 | 9.44 | 9.67 | 9.73 | 9.96 |
+FF_ROW
+
 ### Solver settings, and what they cost
 
 | setting | why | measured |
