@@ -631,8 +631,12 @@ by 3 ps; extraction could reverse them. Figures in doc/notes/delay.md.
     each m, so C grows 20% and f 11%; the tree's wiring differs from tap to
     tap (a 5.8 ps spread); and the fine loads' inner nodes carry 0.69, 0.87
     and 1.03 fF, so the binary weights read 1 : 1.73 : 3.16 and the fine
-    steps run from 4.40 to 8.70 ps. Not fixed: see doc/notes/delay.md for
-    what it needs.
+    steps run from 4.40 to 8.70 ps. Most of it is coupling between signal
+    nets: with every coupling capacitor moved to ground the sampled ss
+    boundaries fall from 16.1 to 41.8 ps to 6.0 to 12.8 ps; the coupling
+    across the tree's switches (b2_1 to a3_0 0.98 fF against 0.34 fF from
+    b2_0) favours some taps, and f to u (0.22 to 0.48 fF) keeps off loads
+    on f. Not fixed: see doc/notes/delay.md for what the drawing needs.
 15. The line bench costs 351 (tt), 469 (ss) and 310 (ff) CPU-s on the
     schematic and 618, 739 and 636 extracted, against 650 CPU-s for the
     whole configuration. Tried: each code's operating point straight by gmin

@@ -189,20 +189,40 @@ is met), but its steps are those of another line:
   nodes carry unequal wiring (summed from the extracted netlist: a1 nodes
   of odd index 1.42 to 1.49 fF against 1.05 to 1.11 for even; b2_0 to b2_3
   1.95, 2.51, 2.22, 2.28 fF; a3 3.85 and a4 4.34 fF), but 0.4 to 0.6 fF does
-  not explain 25 ps at ss; the coupling between neighbouring tree nodes,
-  whose edges come at different times for different taps, is the next
-  suspect. Not found here.
+  not explain 25 ps at ss. The coupling between signal nets does: with
+  every coupling capacitor of the extracted netlist moved to ground (each
+  end keeping its value), the ss boundaries sampled fall to 6.0 to 12.8 ps
+  (table below). Across the tree's switches it speeds some taps' paths and
+  not others: b2_1 to a3_0 carries 0.98 fF against 0.34 fF from b2_0 to
+  a3_0, a3_1 to b2_2 0.80 fF against 0.34 fF to b2_3, and each odd a1 node
+  0.36 fF to its a2 node. Across the fine switches it keeps an off load on
+  f: f to u0, u1, u2 0.22, 0.36 and 0.48 fF.
 - The fine loads' inner nodes u carry 0.69, 0.87 and 1.03 fF, so the three
   loads weigh 1 : 1.73 : 3.16 instead of 1 : 2 : 4; the fine steps run from
   4.40 ps (codes 3 to 4, where the largest load comes on and the two others
   go off) to 8.70 ps.
 
+Line bench at ss on copies of the extracted netlist (`--codes`, five
+boundaries, 10 ps step), boundary in ps; each row moves one class of
+coupling capacitors to ground:
+
+| coupling moved to ground | b1 | b4 | b8 | b12 | b13 |
+|---|---|---|---|---|---|
+| none (the signoff run) | 27.34 | 25.80 | 16.06 | 41.78 | 21.19 |
+| every net to every net (1,309 capacitors) | 12.77 | 10.86 | 6.04 | 6.46 | 12.44 |
+| code nets to taps, tree and chain (632) | 27.33 | 25.78 | 15.89 | 41.89 | 21.15 |
+| code nets to code nets (107; c3 to c3b alone 35 fF) | 27.35 | 25.82 | 16.09 | 41.78 | 21.21 |
+| tree to tree, taps to tree, taps to taps, chain to taps (408) | 21.88 | 20.06 | 15.44 | 15.62 | 21.73 |
+| chain to chain, and the fine node, buffer and outputs (130) | 18.77 | 16.94 | 7.11 | 32.19 | 11.71 |
+
 The largest step at ss, 41.78 ps, is far past the 15 ps of the slice's
 `dqs_delay_step`, which the delay bench will judge once it takes the
-extracted line. What it needs: the fine loads as seven equal units
-(code0 one, code1 two, code2 four), each drawn alike, so that the wiring on
-u keeps the binary weights; the tree's wiring equal for every tap (equal
-lengths at each level); then f set again on the extracted line. By
+extracted line. What it needs, in the drawing: the coupling across each tree switch
+equal for both of its inputs (or kept small by spacing the input and output
+wires), the fine node f apart from the u nodes, and the chain's o and m
+nodes apart; the fine loads as seven equal units (code0 one, code1 two,
+code2 four), each drawn alike, so that the wiring on u keeps the binary
+weights; then f set again on the extracted line. By
 estimate (not simulated), unit copies each drawn like today's unit 0 add
 about 15% to the extracted f and move the extracted boundaries down by
 about 7 ps at ff. Not done here.
