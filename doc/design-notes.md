@@ -601,8 +601,8 @@ The second cut's tap boundaries (C - 7 f, the step from a tap's last fine
 code to the next tap's first) were 2.3 ps at ff at codes 63 to 64 and spread
 by 3 ps; extraction could reverse them. Figures in doc/notes/delay.md.
 
-11. The delay bench's 10 ps time step read the boundaries 0.3 to 0.7 ps
-    high, and the spread partly came from it: at ff the old line's
+11. The delay bench's 10 ps time step read the boundaries up to 1 ps off,
+    mostly high, and the spread partly came from it: at ff the old line's
     boundaries read 3.0 to 5.5 ps at 10 ps and 2.3 to 4.5 ps at 2 ps
     (line bench, four to six boundaries). Kept at 10 ps: 2 ps costs three
     times as much, and monotonicity is judged against steps of 5 ps and

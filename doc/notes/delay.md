@@ -41,21 +41,21 @@ step. Three causes turned up, each with its fix.
 
 ### The 10 ps time step misread the boundaries
 
-The delay bench's largest time step of 10 ps reads a boundary step 0.3 to
-0.7 ps high, and absolute delays several ps high. Against a 2 ps step (the
+The delay bench's largest time step of 10 ps reads a boundary step up to
+1 ps off, mostly high, and absolute delays several ps high. Against a 2 ps step (the
 reference: reltol 1e-4 changed it by under 0.01 ps) on the line bench of the
 old line at ff:
 
 | boundary (codes) | 7 to 8 | 31 to 32 | 55 to 56 | 63 to 64 | 71 to 72 | 95 to 96 |
 |---|---|---|---|---|---|---|
-| 10 ps step, ps | 4.45 | 5.45 | 4.48 | 3.01 | 4.74 | 3.62 |
+| 10 ps step, ps | 4.45 | 5.45 | 4.11 | 3.01 | 4.74 | 3.62 |
 | 2 ps step, ps | 3.93 | 4.47 | 4.03 | 2.31 | 3.82 | 3.77 |
 
 At tt on the kept line, boundary 63 to 64 reads 6.60 ps at 2 ps, 6.93 at
 10 ps, 8.70 at 20 ps and 9.99 at 50 ps, for 33.8, 11.2, 7.6 and 7.1 CPU-s
 (four codes). The benches keep 10 ps: monotonicity is judged against steps
 of 5 ps and more, and 2 ps costs three times as much. Their C - 7 f figures
-are therefore about 0.3 ps high.
+therefore read a few tenths of a ps high.
 
 ### The code nets bounced, most on code6
 
@@ -306,6 +306,12 @@ Every tap boundary, ps:
 | tt | 7.26 | 7.03 | 7.09 | 6.90 | 7.00 | 7.05 | 7.27 | 7.15 | 7.39 | 7.14 | 7.35 | 7.05 | 7.28 | 6.82 | 7.60 |
 | ss | 9.69 | 9.46 | 9.55 | 9.43 | 9.70 | 9.60 | 9.64 | 9.51 | 9.72 | 9.51 | 9.47 | 9.44 | 9.67 | 9.73 | 9.96 |
 FF_ROW
+
+The clock buffer into 200 fF at ss (`python3 benches/sim.py
+benches/dqs_dly_tb.sp --corner ss`, the kept line): edges 70.4 ps rising
+and 75.8 ps falling at code 0, 70.7 and 75.9 at code 127 (at most 80),
+swing 1.77 V at vdd 1.71 V (full swing, a little overshoot), duty through
+the line 0.04 ps.
 
 ### Solver settings, and what they cost
 
