@@ -115,7 +115,10 @@ being redesigned apart; when its output stage changes, copy it again.
 Before the sweep the bench solves the operating point at codes 0 and 127
 and reads the deck again with every node but the code nets held by `.ic`
 at code 127's values (the fine loads' inner nodes float while their switch
-is off). Codes 0 and 127 run two strobe cycles; every other code runs one
+is off); each code's operating point then goes straight to gmin stepping
+(`noopiter`: the direct solve failed after its 100 iterations every time).
+Codes 0 and 127 run two strobe cycles (run on by 1 ns if their second edge
+is not in); every other code runs one
 rising edge, from its own operating point, stopped 60 ps past the expected
 output edge (rerun 300 ps longer if the edge came later).
 
