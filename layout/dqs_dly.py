@@ -262,6 +262,7 @@ ROW_B.h = snap(_p_top + TRK * 7 + 0.55)
 PTRK = [ROW_B.h - 0.55 - TRK * i for i in range(8)]
 T1 = NB - 0.44                                 # met2 track of the a2 nets
 Y4 = 1.55                                      # met3 track of a4
+YS = T1                                        # met3 shield between a3 and a4
 YV = ROW_B.g0 - 0.42                           # via row on the n columns
 TREE_CODES = ['c3', 'c3b', 'c4', 'c4b', 'c5', 'c5b', 'c6', 'c6b']
 CELL_W = 3.0                                   # chain cell pitch
@@ -374,15 +375,19 @@ def path_cell(ly, cell_chain, xin, xtap):
     # Join the first two levels in the gap, a2 to the inverters in met2
     for k in range(4):
         a, b, l2x = l1[2 * k][0], l1[2 * k + 1][0], l2[k][0]
-        for src, dst in ((a[1], l2x[0]), (b[1], l2x[2])):
+        # Cross both inputs' columns alike: the route crosses one, a stub
+        # the other, so the coupling across the switch is equal
+        for src, dst, far in ((a[1], l2x[0], a[0] - 0.3), (b[1], l2x[2], b[2] + 0.3)):
             p.mcon(src, rb.ya)
             p.mcon(dst, rb.ya)
-            p.hm1(src, dst, rb.ya)
+            p.hm1(far, dst, rb.ya)
         xg, xo = inv[k]
         down(l2x[1], T1)
         p.gpad(xg, rb.yp, li_to=rb.ya)
         down(xg, T1, rb.ya)
         p.hm2(l2x[1], xg, T1)
+        # Run a2 under the other input's route too, so both see it alike
+        p.hm2(l2x[1], l2x[1] - (3.0 if xg > l2x[1] else -3.0), T1)
         # Join each inverter to its third-level input in li
         dst = l3[k // 2][0][0 if k % 2 == 0 else 2]
         p.hli(xo, dst, rb.yp)
@@ -418,6 +423,12 @@ def path_cell(ly, cell_chain, xin, xtap):
     p.via2(1.2, Y4)
     p.vm2(1.2, 0, Y4)
     p.via1(1.2, 0)
+    # Shield the a3 tracks from a4 with a vss track over all the a2 tracks
+    p.r('m3', 7.0 - 0.2, YS - 0.2, 2 * x4 - 7.0 + 0.2, YS + 0.2)
+    for xt in (x4 - 0.74, x4 + 0.74):
+        p.via2(xt, YS)
+        p.vm2(xt, 0, YS)
+        p.via1(xt, 0)
     p.gpad(xd[0], rb.yp, li_to=rb.ya)
     # Draw every fine load as copies of the smallest unit, each copy a
     # switch, its MOS load beside the u column and the poly bar between, so
