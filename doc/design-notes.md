@@ -668,7 +668,7 @@ smallest unit. The code drivers sit in two rows that are mirror images, half
 of every driver in each, so the paths see the same shapes on either side.
 doc/dqs_dly_layout.png shows it (layout/dqs_dly_render.py).
 
-Extracted by `signoff extract signoff/dqs_dly.toml dqs_dly` at 5114beb,
+Extracted by `signoff extract signoff/dqs_dly.toml dqs_dly` at 84d08c5,
 wiring capacitance per net (to ground and to other nets) summed by
 layout/dqs_dly_match.py (0.0 means under the 0.1 aF it prints):
 
@@ -676,15 +676,20 @@ layout/dqs_dly_match.py (0.0 means under the 0.1 aF it prints):
 |---|---|---|
 | chain nodes o0 .. o15 | 1,301 .. 1,311 | 0.0 |
 | chain nodes m, cells 0 .. 15 | 917 .. 936 | 0.0 |
-| taps t0 .. t14 (t15) | 2,117 .. 2,181 (2,013) | 0.0 |
-| tree a1, a2, b2, a3 | 1,196 .. 1,220, 1,989 .. 2,000, 751 .. 758, 2,529 .. 2,531 | 0.0 |
-| a4, f | 5,533, 4,256 | 0.0 |
+| taps t0 .. t14 (t15) | 2,162 .. 2,191 (2,056) | 0.0 |
+| tree a1, a2, b2, a3 | 1,334 .. 1,365, 2,641 .. 2,710, 756 .. 761, 2,617 .. 2,618 | 0.0 |
+| a4, f | 5,974, 4,256 | 0.0 |
 | u of loads 0, 1, 2 | 701, 1,528, 3,203 | 0.0 |
 | g2, dqs_d | 7,142, 8,932 | 0.3 |
 
 `signoff run signoff/dqs_dly.toml --only drc,lvs,pex` on that layout: no
 DRC violation in the kit's KLayout deck or Magic's full rules, 400 devices
-and 13 ports match, 880.2 fF of wiring, 3,602 um2.
+and 13 ports match, 892.2 fF of wiring, 3,602 um2.
+
+Coupling across each tree switch, from its inputs to its output (aF, same
+netlist): t to a1 243 and 285 (one input of each pair against the other),
+a1 to a2 207 and 240, b2 to a3 185 and 205, a3 to a4 193 and 193; f to u
+219, 433 and 991 (1, 2 and 4 copies).
 
 1. npc.2 (KLayout) between the two gate contacts of each fine unit's MOS
    load, 0.19 um apart. Cause: one npc patch a contact. Fix: one gate
@@ -720,6 +725,15 @@ and 13 ports match, 880.2 fF of wiring, 3,602 um2.
    n band with a vss track mirroring it, vss met3 over the outer taps.
 9. LU.3 and hvi.5 (Magic) after the copies lengthened the output part: the
    rows ended inside the clock buffer. Fix: rows to 80 um.
+10. Coupling across the tree's switches, which the line bench found behind
+    the large extracted boundaries (doc/notes/delay.md): at 9bd7d75 a3_1
+    carried 422 aF to a4 against 193 from a3_0, and in each first-level pair
+    the input whose column the output route crossed 285 aF against 190.
+    Fix: a vss met3 shield between the a3 and a4 tracks (193 and 193), a
+    met1 stub from each a1 over its pair's other input column (243 and
+    285), a2's met2 run under both a1 routes. Left: 42 aF on t to a1, 33 on
+    a1 to a2 (the a1 route that ends near the inverter's input), 20 on b2
+    to a3.
 
 Not run here: antenna and density rules (signoff runs neither for this
 block), and the line bench on this layout (the tree balance and the load
