@@ -68,8 +68,10 @@ def deck(header, netlist, vdd, dram_ohm, loads="full"):
 .include {header}
 .include {netlist}
 * ---- options
-* KLU gives the same delays as the default solver here at about half the CPU
-.options klu=1
+* KLU gives the same delays as the default solver here at about half the CPU.
+* noopiter: each code's operating point straight by gmin stepping; the direct
+* solve first cost 179 iterations at ff (9 CPU-s a code) against 78
+.options klu=1 noopiter
 * ---- forces
 Vvdd vdd 0 {vdd}
 Vvss vss 0 0

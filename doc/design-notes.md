@@ -645,9 +645,13 @@ by 3 ps; extraction could reverse them. Figures in doc/notes/delay.md.
     strobe train, wrong: at 500 ps a pulse the tree's nodes had not settled
     (the second edge 40 ps early), and at 1.25 ns each first edge after the
     operating point read 1.4 ps slow against the rest (not kept).
-16. The delay bench misses its 320 CPU-s a corner: 592 at tt on the
-    schematic (shared machine). Tried: noopiter, worse there (its direct
-    solve converged, 2 gmin steppings in 128 codes); the deserialiser as
+16. The delay bench misses its 320 CPU-s a corner: 592, 789 and 1,418
+    CPU-s at tt, ss and ff on the schematic (shared machine). At ff each
+    code's operating point cost 9 CPU-s: the direct solve failed after its
+    iterations, then gmin stepping. Fix: noopiter, 2.5 to 2.9 CPU-s a code
+    there, figures equal at tt over 128 codes. A first whole-bench
+    comparison at tt had read noopiter as worse (790 against 592 CPU-s): it
+    ran beside other loads. Also tried: the deserialiser as
     its clock gates, 493 CPU-s with the rows within 0.6% but the clock
     edges 3% slower (not kept: more than 1%); each code stopped one mean
     step and 40 ps past its edge instead of two and 80 ps, figures equal

@@ -289,18 +289,18 @@ and after the change of each code's stop, with equal figures.
 
 | figure | tt | ss | ff | row |
 |---|---|---|---|---|
-| range_ps | 945.6 | 1,223 | FF_RANGE | at least 650 at ff |
-| step_ps (code) | 8.45 (89) | 10.83 (34) | FF_STEP | at most 15 at ss |
-| nonmonotonic_steps | 0 | 0 | FF_NM | 0 |
-| step_min_ps (code) | 6.60 (55) | 8.36 (31) | FF_SMIN | |
-| cell_ps C / unit_ps f | 59.55 / 7.48 | 77.04 / 9.63 | FF_CF | |
-| C - 7 f, smallest / largest | 6.82 / 7.60 | 9.43 / 9.96 | FF_B | |
-| insertion_ps / line_insertion_ps | 793.9 / 583.0 | 1,058 / 796.3 | FF_INS | |
-| edge_ps (slowest 20 to 80%) | 39.0 | 50.2 | FF_EDGE | |
-| load_ff | 97.1 | 99.7 | FF_LOAD | |
-| swing_frac | 1.048 | 1.048 | FF_SW | full swing |
-| dcd_ps / line_dcd_ps | 0.49 / 0.45 | 0.57 / 0.54 | FF_DCD | at most 5 |
-| cpu_s | 592 | 789 | FF_CPU | 320 once the line is extracted |
+| range_ps | 945.6 | 1,223 | 759.7 | at least 650 at ff |
+| step_ps (code) | 8.45 (89) | 10.83 (34) | 7.19 (105) | at most 15 at ss |
+| nonmonotonic_steps | 0 | 0 | 0 | 0 |
+| step_min_ps (code) | 6.60 (55) | 8.36 (31) | 5.10 (55) | |
+| cell_ps C / unit_ps f | 59.55 / 7.48 | 77.04 / 9.63 | 47.85 / 5.98 | |
+| C - 7 f, smallest / largest | 6.82 / 7.60 | 9.43 / 9.96 | 5.42 / 6.80 | |
+| insertion_ps / line_insertion_ps | 793.9 / 583.0 | 1,058 / 796.3 | 600.3 / 429.8 | |
+| edge_ps (slowest 20 to 80%) | 39.0 | 50.2 | 31.6 | |
+| load_ff | 97.1 | 99.7 | 95.0 | |
+| swing_frac | 1.048 | 1.048 | 1.040 | full swing |
+| dcd_ps / line_dcd_ps | 0.49 / 0.45 | 0.57 / 0.54 | 0.61 / 0.65 | at most 5 |
+| cpu_s | 592 | 789 | 1,418 | 320 once the line is extracted |
 
 Every tap boundary, ps:
 
@@ -308,7 +308,7 @@ Every tap boundary, ps:
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 7.26 | 7.03 | 7.09 | 6.90 | 7.00 | 7.05 | 7.27 | 7.15 | 7.39 | 7.14 | 7.35 | 7.05 | 7.28 | 6.82 | 7.60 |
 | ss | 9.69 | 9.46 | 9.55 | 9.43 | 9.70 | 9.60 | 9.64 | 9.51 | 9.72 | 9.51 | 9.47 | 9.44 | 9.67 | 9.73 | 9.96 |
-FF_ROW
+| ff | 5.51 | 5.82 | 6.57 | 6.16 | 5.49 | 5.55 | 6.20 | 5.42 | 5.63 | 6.32 | 6.22 | 5.65 | 5.73 | 6.45 | 6.80 |
 
 The clock buffer into 200 fF at ss (`python3 benches/sim.py
 benches/dqs_dly_tb.sp --corner ss`, the kept line): edges 70.4 ps rising
@@ -340,7 +340,7 @@ these benches at once, and other work); compare them side by side only.
 |---|---|---|---|
 | `line`, schematic | tt, ss, ff | 351, 469, 310 | 650 for the whole `dqs_dly` configuration (DRC, extraction, LVS and three corners) |
 | `line`, extracted (`signoff run`, with DRC 10 s, LVS 3 s, extraction 3 s) | tt, ss, ff | 618, 739, 636: 1,993 with the checks, three times the budget | |
-| `delay`, schematic | tt | 592 | 320 a corner once the line is extracted |
+| `delay`, schematic | tt, ss, ff | 592, 789, 1,418 | 320 a corner once the line is extracted |
 
 A code costs its simulated time (the insertion, 0.4 to 1.1 ns, plus its
 own delay) at about 2 CPU-s a nanosecond: the 10 ps largest time step sets
@@ -350,7 +350,7 @@ kit's BSIM4 devices take most of each iteration's load time. Levers tried:
 | lever | bench | figures | CPU | kept |
 |---|---|---|---|---|
 | each code's operating point straight by gmin stepping (`noopiter`) | line | delays equal to 0.01 ps (12 codes at ff) | 70.3 to 54.3 CPU-s on those 12 codes | yes |
-| the same | delay | equal | the direct solve converged there (2 gmin steppings in 128 codes), so every code went through gmin stepping instead | no |
+| the same | delay | equal at tt over all 128 codes | at ff each code's operating point took 179 iterations and 8.6 to 9.8 CPU-s, against 78 and 2.5 to 2.9 (three codes); at tt 2.6 to 3.1 against 2.2 to 2.7 CPU-s. A first whole-bench comparison at tt (592 against 790 CPU-s) ran beside other loads and misled | yes |
 | the odd path held still during the sweep | line | delays 0.3 to 0.5 ps lower, boundaries within 0.05 ps | 70.9 against 70.3 CPU-s: bypass already skips still devices | no |
 | eight fine codes a run, one pulse each, the fine bits changed between pulses | line | at 500 ps a pulse the tree's nodes had not settled and the second edge came 40 ps early; at 1.25 ns each run's first edge read 1.4 ps slower than the rest | a 1.25 ns period costs as much as a single edge | no |
 | the deserialiser as its clock gates (`--loads gates`) | delay | rows within 0.6%, but the clock edges 1 ps (3%) slower and the load 4% higher | 592 to 493 at tt, with `noopiter` | no (the edges moved by more than 1%) |
