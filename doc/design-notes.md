@@ -606,7 +606,7 @@ by 3 ps; extraction could reverse them. Figures in doc/notes/delay.md.
     boundaries read 3.0 to 5.5 ps at 10 ps and 2.3 to 4.5 ps at 2 ps
     (line bench, four to six boundaries). Kept at 10 ps: 2 ps costs three
     times as much, and monotonicity is judged against steps of 5 ps and
-    more; the C - 7 f figures read about 0.3 ps high.
+    more; the C - 7 f figures read a few tenths of a ps high.
 12. The boundary that flips code6 stood 3 to 4 ps below the others at ss.
     Cause: an edge passing a transmission gate couples charge into its gate;
     the code pins came through 1 kohm and each complement from a minimum
@@ -628,8 +628,8 @@ by 3 ps; extraction could reverse them. Figures in doc/notes/delay.md.
     of 41.78 ps at ss, against 5.11 to 6.57, 9.49 to 10.08 and 10.80 on the
     schematic.
     Cause: extraction adds about 1.3 fF to each chain node o and 0.9 fF to
-    each m, so C grows 20% and f 11%; the tree's wiring differs from tap to
-    tap (a 5.8 ps spread); and the fine loads' inner nodes carry 0.69, 0.87
+    each m, so C grows 20% and f 11% at ff; the boundaries spread by 5.8 ps
+    at ff and 25.7 ps at ss; and the fine loads' inner nodes carry 0.69, 0.87
     and 1.03 fF, so the binary weights read 1 : 1.73 : 3.16 and the fine
     steps run from 4.40 to 8.70 ps. Most of it is coupling between signal
     nets: with every coupling capacitor moved to ground the sampled ss
