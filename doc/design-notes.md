@@ -636,7 +636,10 @@ by 3 ps; extraction could reverse them. Figures in doc/notes/delay.md.
     boundaries fall from 16.1 to 41.8 ps to 6.0 to 12.8 ps; the coupling
     across the tree's switches (b2_1 to a3_0 0.98 fF against 0.34 fF from
     b2_0) favours some taps, and f to u (0.22 to 0.48 fF) keeps off loads
-    on f. Not fixed: see doc/notes/delay.md for what the drawing needs.
+    on f. After the drawing's answer (84d08c5: tree balanced, coupling
+    evened, loads as unit copies) the line bench at ss extracted reads
+    boundaries 6.26 to 16.39 ps and a largest step of 16.39 ps, monotonic:
+    better, still past 15 ps. Open; see doc/notes/delay.md.
 15. The line bench costs 351 (tt), 469 (ss) and 310 (ff) CPU-s on the
     schematic and 618, 739 and 636 extracted, against 650 CPU-s for the
     whole configuration. Tried: each code's operating point straight by gmin

@@ -218,7 +218,19 @@ coupling capacitors to ground:
 | tree to tree, taps to tree, taps to taps, chain to taps (408) | 21.88 | 20.06 | 15.44 | 15.62 | 21.73 |
 | chain to chain, and the fine node, buffer and outputs (130) | 18.77 | 16.94 | 7.11 | 32.19 | 11.71 |
 
-The largest step at ss, 41.78 ps, is far past the 15 ps of the slice's
+After those findings the drawing changed (layout/dqs_dly.py at 84d08c5:
+tree nodes centred between their inputs, the coupling across the tree's
+switches evened, the fine loads drawn as 1, 2 and 4 copies of the smallest).
+`signoff sim signoff/dqs_dly.toml line --corner ss` on that layout (not a
+whole signoff run; tt and ff not run on it): monotonic, range 1,471 ps,
+largest step 16.39 ps (codes 119 to 120), boundaries 6.26 to 16.39 ps
+(b1 to b15: 12.03, 10.39, 14.10, 14.12, 11.06, 6.26, 14.20, 15.95, 12.26,
+8.03, 16.12, 11.56, 14.04, 12.49, 16.39), fine steps of tap 0 from 10.65 to
+12.49 ps (the binary weights restored), C 92.53 and f 11.44 ps, duty
+-0.24 ps, edges 61.7 ps, 897 CPU-s. The boundaries still spread by 10 ps
+and the largest step is past 15 ps.
+
+At ed1e9bc the largest step at ss, 41.78 ps, was far past the 15 ps of the slice's
 `dqs_delay_step`, which the delay bench will judge once it takes the
 extracted line. What it needs, in the drawing: the coupling across each tree switch
 equal for both of its inputs (or kept small by spacing the input and output
