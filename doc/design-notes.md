@@ -652,7 +652,8 @@ by 3 ps; extraction could reverse them. Figures in doc/notes/delay.md.
     CPU-s at tt, ss and ff on the schematic (shared machine). At ff each
     code's operating point cost 9 CPU-s: the direct solve failed after its
     iterations, then gmin stepping. Fix: noopiter, 2.5 to 2.9 CPU-s a code
-    there, figures equal at tt over 128 codes. A first whole-bench
+    there; the whole bench at ff 1,418 to 862 CPU-s with every figure
+    equal (figures equal at tt too). A first whole-bench
     comparison at tt had read noopiter as worse (790 against 592 CPU-s): it
     ran beside other loads. Also tried: the deserialiser as
     its clock gates, 493 CPU-s with the rows within 0.6% but the clock

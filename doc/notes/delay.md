@@ -312,7 +312,7 @@ and after the change of each code's stop, with equal figures.
 | load_ff | 97.1 | 99.7 | 95.0 | |
 | swing_frac | 1.048 | 1.048 | 1.040 | full swing |
 | dcd_ps / line_dcd_ps | 0.49 / 0.45 | 0.57 / 0.54 | 0.61 / 0.65 | at most 5 |
-| cpu_s | 592 | 789 | 1,418 | 320 once the line is extracted |
+| cpu_s | 592 | 789 | 1,418 (862 with noopiter, every figure equal) | 320 once the line is extracted |
 
 Every tap boundary, ps:
 
@@ -352,7 +352,7 @@ these benches at once, and other work); compare them side by side only.
 |---|---|---|---|
 | `line`, schematic | tt, ss, ff | 351, 469, 310 | 650 for the whole `dqs_dly` configuration (DRC, extraction, LVS and three corners) |
 | `line`, extracted (`signoff run`, with DRC 10 s, LVS 3 s, extraction 3 s) | tt, ss, ff | 618, 739, 636: 1,993 with the checks, three times the budget | |
-| `delay`, schematic | tt, ss, ff | 592, 789, 1,418 | 320 a corner once the line is extracted |
+| `delay`, schematic | tt, ss, ff before noopiter; ff with it | 592, 789, 1,418; 862 (every figure equal) | 320 a corner once the line is extracted |
 
 A code costs its simulated time (the insertion, 0.4 to 1.1 ns, plus its
 own delay) at about 2 CPU-s a nanosecond: the 10 ps largest time step sets
