@@ -732,6 +732,158 @@ missed the row at ss (12.4 ps).
     latch narrows the temperature drift but not the spread between tt, ss and
     ff once the wiring is on.
 
+### The line repaired
+
+The second cut's tap boundaries (C - 7 f, the step from a tap's last fine
+code to the next tap's first) were 2.3 ps at ff at codes 63 to 64 and spread
+by 3 ps; extraction could reverse them. Figures in doc/notes/delay.md.
+
+11. The delay bench's 10 ps time step read the boundaries up to 1 ps off,
+    mostly high, and the spread partly came from it: at ff the old line's
+    boundaries read 3.0 to 5.5 ps at 10 ps and 2.3 to 4.5 ps at 2 ps
+    (line bench, four to six boundaries). Kept at 10 ps: 2 ps costs three
+    times as much, and monotonicity is judged against steps of 5 ps and
+    more; the C - 7 f figures read a few tenths of a ps high.
+12. The boundary that flips code6 stood 3 to 4 ps below the others at ss.
+    Cause: an edge passing a transmission gate couples charge into its gate;
+    the code pins came through 1 kohm and each complement from a minimum
+    inverter, and code6 (4 switch gates against code3's 32) bounced the
+    most. Fix: both phases of each code bit from two 6.72 / 3.36 um
+    inverters inside the line: the four sampled boundaries at ss within
+    0.21 ps (from 4.3 ps). MOS capacitors on the code nets (34 and 136 fF)
+    were tried first and helped less than a strong driver: they lower the
+    bump but lengthen it.
+13. With the code nets held, every boundary sat near 3.5 ps at ff, and the
+    falling output's near 13 ps at ss. Fix: the fine driver's nfet 1.51 to
+    1.63 um and its pfet 3.02 to 2.85 um. Line bench on the schematic:
+    boundaries 5.11 to 6.57 ps at ff, 6.92 to 7.58 at tt, 9.49 to 10.08 at
+    ss; range 758.7 ps at ff, largest step 10.80 ps at ss, monotonic at
+    every corner, duty 0.24 to 0.40 ps.
+14. The extracted line (`signoff run signoff/dqs_dly.toml`, layout at
+    ed1e9bc: SIGNOFF PASS, monotonic at tt, ss and ff) has boundaries of
+    8.56 to 14.40 ps at ff and 16.06 to 41.78 ps at ss, and a largest step
+    of 41.78 ps at ss, against 5.11 to 6.57, 9.49 to 10.08 and 10.80 on the
+    schematic.
+    Cause: extraction adds about 1.3 fF to each chain node o and 0.9 fF to
+    each m, so C grows 20% and f 11% at ff; the boundaries spread by 5.8 ps
+    at ff and 25.7 ps at ss; and the fine loads' inner nodes carry 0.69, 0.87
+    and 1.03 fF, so the binary weights read 1 : 1.73 : 3.16 and the fine
+    steps run from 4.40 to 8.70 ps. Most of it is coupling between signal
+    nets: with every coupling capacitor moved to ground the sampled ss
+    boundaries fall from 16.1 to 41.8 ps to 6.0 to 12.8 ps; the coupling
+    across the tree's switches (b2_1 to a3_0 0.98 fF against 0.34 fF from
+    b2_0) favours some taps, and f to u (0.22 to 0.48 fF) keeps off loads
+    on f. After the drawing's answer (84d08c5: tree balanced, coupling
+    evened, loads as unit copies) the line bench at ss extracted reads
+    boundaries 6.26 to 16.39 ps and a largest step of 16.39 ps, monotonic:
+    better, still past 15 ps. Open; see doc/notes/delay.md.
+15. The line bench costs 351 (tt), 469 (ss) and 310 (ff) CPU-s on the
+    schematic and 618, 739 and 636 extracted, against 650 CPU-s for the
+    whole configuration. Tried: each code's operating point straight by gmin
+    stepping (noopiter), 23% less, delays equal (kept); the odd path held
+    still in the sweep, no saving (not kept); eight fine codes a run on one
+    strobe train, wrong: at 500 ps a pulse the tree's nodes had not settled
+    (the second edge 40 ps early), and at 1.25 ns each first edge after the
+    operating point read 1.4 ps slow against the rest (not kept).
+16. The delay bench misses its 320 CPU-s a corner: 592, 789 and 1,418
+    CPU-s at tt, ss and ff on the schematic (shared machine). At ff each
+    code's operating point cost 9 CPU-s: the direct solve failed after its
+    iterations, then gmin stepping. Fix: noopiter, 2.5 to 2.9 CPU-s a code
+    there; the whole bench at ff 1,418 to 862 CPU-s with every figure
+    equal (figures equal at tt too). A first whole-bench
+    comparison at tt had read noopiter as worse (790 against 592 CPU-s): it
+    ran beside other loads. Also tried: the deserialiser as
+    its clock gates, 493 CPU-s with the rows within 0.6% but the clock
+    edges 3% slower (not kept: more than 1%); each code stopped one mean
+    step and 40 ps past its edge instead of two and 80 ps, figures equal
+    (kept, about 3 to 4% of simulated time). Open.
+
+### The line drawn
+
+You build the layout with `make layout` or `$PYTHON_EXE layout/dqs_dly.py
+build/layout/dqs_dly.gds`. The script reads every W and L from
+blocks/dqs_dly.sp, so a size change needs no edit of the layout. The two
+paths are one cell placed twice, mirrored about the code drivers. Each path
+is a tree row (the mux tree under its taps, then the fine driver, the fine
+loads and the clock buffer) under a chain row (16 chain cells of 3 um, one
+cell drawn once and stepped, the end inverter, and a shorted dummy at each
+end). Each tree node sits centred between its two inputs, so the two routes
+into it are mirror images. The fine loads are 1, 2 and 4 copies of the
+smallest unit. The code drivers sit in two rows that are mirror images, half
+of every driver in each, so the paths see the same shapes on either side.
+doc/dqs_dly_layout.png shows it (layout/dqs_dly_render.py).
+
+Extracted by `signoff extract signoff/dqs_dly.toml dqs_dly` at 84d08c5,
+wiring capacitance per net (to ground and to other nets) summed by
+layout/dqs_dly_match.py (0.0 means under the 0.1 aF it prints):
+
+| nets | one path (aF) | largest difference between the paths (aF) |
+|---|---|---|
+| chain nodes o0 .. o15 | 1,301 .. 1,311 | 0.0 |
+| chain nodes m, cells 0 .. 15 | 917 .. 936 | 0.0 |
+| taps t0 .. t14 (t15) | 2,162 .. 2,191 (2,056) | 0.0 |
+| tree a1, a2, b2, a3 | 1,334 .. 1,365, 2,641 .. 2,710, 756 .. 761, 2,617 .. 2,618 | 0.0 |
+| a4, f | 5,974, 4,256 | 0.0 |
+| u of loads 0, 1, 2 | 701, 1,528, 3,203 | 0.0 |
+| g2, dqs_d | 7,142, 8,932 | 0.3 |
+
+`signoff run signoff/dqs_dly.toml --only drc,lvs,pex` on that layout: no
+DRC violation in the kit's KLayout deck or Magic's full rules, 400 devices
+and 13 ports match, 892.2 fF of wiring, 3,602 um2.
+
+Coupling across each tree switch, from its inputs to its output (aF, same
+netlist): t to a1 243 and 285 (one input of each pair against the other),
+a1 to a2 207 and 240, b2 to a3 185 and 205, a3 to a4 193 and 193; f to u
+219, 433 and 991 (1, 2 and 4 copies).
+
+1. npc.2 (KLayout) between the two gate contacts of each fine unit's MOS
+   load, 0.19 um apart. Cause: one npc patch a contact. Fix: one gate
+   contact a load, on the u column (item 3).
+2. licon.7 and diff/tap.10 (Magic) at the row ends. Cause: the tap strips
+   ran to the end of the well. Fix: taps stop 0.25 um inside the well.
+3. Wiring on u. With a met1 link from the u column to the load's gate
+   contact, u0 carried 0.86 fF. Fix: the load's gate poly runs to a contact
+   on the u column: 0.69 fF. Binary loads drawn as one switch and one load
+   of W, 2W and 4W then carried 0.69, 0.87 and 1.03 fF, weights 1 : 1.73 :
+   3.16 with the gates (the line bench's extracted steps ran from 4.4 to 8.7
+   ps at ff, doc/notes/delay.md). Fix: every load drawn as copies of the
+   smallest, paired about their loads: 0.70, 1.53 and 3.20 fF.
+4. LVS failed after the schematic's new code drivers and fine driver (XFN
+   1.51, 1.6, then 1.63 um). Cause: the script kept its own sizes. Fix: it
+   reads them from blocks/dqs_dly.sp and prints them.
+5. licon.9 + psdm.5a (Magic) at the end dummies' pfet gate contact, 0.19 um
+   from pdiff against 0.235. Fix: 0.32 um, one npc patch over both contacts.
+6. npc.2 between the two drivers of a code bit, m2.2 at a 0.03 um notch
+   between the via1 and via2 pads of a channel stub, m1.2 between a code pin
+   and the previous bit's via. Fix: drivers 0.4 um apart, stubs as wide as
+   the via2 pad, a shorter pin stub.
+7. Tree nodes 13 aF apart between the paths (a3_0), f 3 aF, u 3 aF, with
+   the code drivers in one row on the axis. Cause: that row's nwell faced
+   the dqs path and its tracks were not mirrored, within Magic's 8 um side
+   halo of the tree rows. Fix: the two mirrored driver rows.
+8. The tree's wiring differed from tap to tap: a1 1,053 to 1,490 aF, b2
+   1,948 to 2,509 aF, and the extracted tap boundaries spread 8.56 to 14.40
+   ps at ff (doc/notes/delay.md). Cause: each L2 pair and inverter sat just
+   right of its first input, so one route was short and the other long, and
+   a3's and a4's tracks ran beside some a2 tracks only. Fix: every node
+   centred between its inputs, a3 in met3 over the gap, a4 in met3 over the
+   n band with a vss track mirroring it, vss met3 over the outer taps.
+9. LU.3 and hvi.5 (Magic) after the copies lengthened the output part: the
+   rows ended inside the clock buffer. Fix: rows to 80 um.
+10. Coupling across the tree's switches, which the line bench found behind
+    the large extracted boundaries (doc/notes/delay.md): at 9bd7d75 a3_1
+    carried 422 aF to a4 against 193 from a3_0, and in each first-level pair
+    the input whose column the output route crossed 285 aF against 190.
+    Fix: a vss met3 shield between the a3 and a4 tracks (193 and 193), a
+    met1 stub from each a1 over its pair's other input column (243 and
+    285), a2's met2 run under both a1 routes. Left: 42 aF on t to a1, 33 on
+    a1 to a2 (the a1 route that ends near the inverter's input), 20 on b2
+    to a3.
+
+Not run here: antenna and density rules (signoff runs neither for this
+block), and the line bench on this layout (the tree balance and the load
+copies are not yet simulated).
+
 ## rx_deser (from doc/notes/rx_deser.md)
 
 - First reframe run stopped at t = 0 with "timestep too small" (trouble reported on the
