@@ -39,8 +39,9 @@ INV = dict(wp=size(S, 'dqs_dly_inv', 'XP', 'w'), wn=size(S, 'dqs_dly_inv', 'XN',
 SINV = dict(wp=size(S, 'dqs_dly_sinv', 'XP', 'w'), wn=size(S, 'dqs_dly_sinv', 'XN', 'w'), l=size(S, 'dqs_dly_sinv', 'XN', 'l'))
 KINV = dict(wp=size(S, 'dqs_dly_kinv', 'XP', 'w'), wn=size(S, 'dqs_dly_kinv', 'XN', 'w'), l=size(S, 'dqs_dly_kinv', 'XN', 'l'), nf=4)
 TG = dict(wp=size(S, 'dqs_dly_tg', 'XP', 'w'), wn=size(S, 'dqs_dly_tg', 'XN', 'w'), l=size(S, 'dqs_dly_tg', 'XN', 'l'))
-FU_W = tuple(size(S, 'dqs_dly_path', 'Xu%d' % k, 'w') for k in range(3))
-FU_L, FU_LC = size(S, 'dqs_dly_fu', 'XTN', 'l'), size(S, 'dqs_dly_fu', 'XCN', 'l')
+FU = dict(w=size(S, 'dqs_dly_fu', 'XTN', 'w'), l=size(S, 'dqs_dly_fu', 'XTN', 'l'),
+          wc=size(S, 'dqs_dly_fu', 'XCN', 'w'), lc=size(S, 'dqs_dly_fu', 'XCN', 'l'))
+FU_CODES = (0, 1, 1, 2, 2, 2, 2)               # the fine units in order: code0 one, code1 two, code2 four
 DRV = dict(wp=size(S, 'dqs_dly_path', 'XFP', 'w'), wn=size(S, 'dqs_dly_path', 'XFN', 'w'), l=size(S, 'dqs_dly_path', 'XFN', 'l'))
 BUF = tuple(dict(wp=size(S, 'dqs_dly_path', 'XB%dP' % i, 'w'), wn=size(S, 'dqs_dly_path', 'XB%dN' % i, 'w'),
                  l=size(S, 'dqs_dly_path', 'XB%dN' % i, 'l'), nf=nf) for i, nf in ((1, 1), (2, 3), (3, 10)))
@@ -264,7 +265,7 @@ T1, T2 = NB - 0.44, NB - 0.94                  # met2 tracks of the tree's long 
 YV = ROW_B.g0 - 0.42                           # via row on the n columns
 TREE_CODES = ['c3', 'c3b', 'c4', 'c4b', 'c5', 'c5b', 'c6', 'c6b']
 CELL_W = 3.0                                   # chain cell pitch
-XL, XR = -7.6, 72.0                            # row ends
+XL, XR = -7.6, 77.6                            # row ends
 A = 4.95                                       # path offset: the code rows' vss rails
 H1, H2 = ROW_B.h, ROW_A.h
 
@@ -300,6 +301,29 @@ def chain_cell(ly):
     return c, x1s[0], xt
 
 
+def unit_cell(ly):
+    """Draw one fine unit: the switch pair, u, the gate load. Its gates run
+    over every fine code track; the parent contacts them on their own."""
+    c = ly.create_cell('dqs_dly_fu')
+    p = Pen(ly, c)
+    r, L = ROW_B, FU['l']
+    xs, gx, x1, ncy = island(p, 0.0, r.g0 - FU['w'], FU['w'], [L])
+    _, _, _, pcy = island(p, 0.0, r.g1, FU['w'], [L])
+    for xx, nc, pc in zip(xs, ncy, pcy):
+        p.li(xx, nc[0] - 0.185, pc[-1] + 0.185)
+    g = gx[0]
+    p.r('poly', g - L / 2, NTRK[0] - 0.165, g + L / 2, r.g0 + 0.13)
+    p.r('poly', g - L / 2, r.g1 - 0.13, g + L / 2, PTRK[0] + 0.165)
+    # Contact the load's gate on the u column itself
+    xu = xs[1]
+    _, gxc, x2, _, _ = cmos(p, r, x1 + 0.27, FU['wc'], FU['wc'], FU['lc'], 'SS', pads=False)
+    p.gpad(xu, r.yp)
+    p.r('poly', xu - 0.135, r.yp - 0.165, gxc[0] + FU['lc'] / 2, r.yp + 0.165)
+    # Take f to the strap row
+    p.mcon(xs[0], r.yb)
+    return c, g, xs[0], snap(x2 + 0.27)
+
+
 def tgpair(p, row, x0, code):
     """Draw one mux level pair: a (left) passes while the code is low."""
     i, ib = TREE_CODES.index(code), TREE_CODES.index(code + 'b')
@@ -310,7 +334,7 @@ def tgpair(p, row, x0, code):
     return xs, gx
 
 
-def path_cell(ly, cell_chain, xin, xtap):
+def path_cell(ly, cell_chain, cell_fu, xin, xtap):
     """Draw one path: the tree row below, the chain row above (flipped)."""
     c = ly.create_cell('dqs_dly_path')
     p = Pen(ly, c)
@@ -401,29 +425,28 @@ def path_cell(ly, cell_chain, xin, xtap):
     p.r('m3', l4[0][1] - 0.2, rb.ya - 0.2, xd[0] + 0.2, rb.ya + 0.2)
     p.gpad(xd[0], rb.yp, li_to=rb.ya)
     fcols, x = [xd[1]], 53.6
-    for k, w in enumerate(FU_W):
-        nf = 1 if w < 0.84 else 2
-        wf = snap(w / nf)
-        xs, gx, x1, _, _ = switch(p, rb, x, wf, wf, FU_L, nf, [NTRK[k]] * nf, [PTRK[k]] * nf)
-        p.r('npc', gx[0] - 0.305, NTRK[k] - 0.185, gx[-1] + 0.305, NTRK[k] + 0.185)
-        p.r('npc', gx[0] - 0.305, PTRK[k] - 0.185, gx[-1] + 0.305, PTRK[k] + 0.185)
-        # Tie the codes' taps to the band tracks
-        p.hm1(xv[2 * k] - 0.05, gx[-1] + 0.2, NTRK[k], h=0.26)
-        p.hm1(xv[2 * k + 1] - 0.05, gx[-1] + 0.2, PTRK[k], h=0.26)
+    cell_fu, fu_gx, fu_xf, fu_pitch = cell_fu
+    # Tie the codes' taps to band tracks that run over every unit
+    xlast_u = x + (len(FU_CODES) - 1) * fu_pitch + fu_gx + 0.2
+    for k in range(3):
+        p.hm1(xv[2 * k] - 0.05, xlast_u, NTRK[k], h=0.26)
+        p.hm1(xv[2 * k + 1] - 0.05, xlast_u, PTRK[k], h=0.26)
         for xx, yy in ((xv[2 * k], NTRK[k]), (xv[2 * k + 1], PTRK[k])):
             p.via1(xx, yy, pad=False)
-        fcols += [xs[i] for i in range(0, nf + 1, 2)]
-        xu = xs[1]
-        # Contact the load's gate on the u column itself: u is the switch's
-        # shared drain, its li strip and one poly bar, nothing more
-        xc, gxc, x1, _, _ = cmos(p, rb, x1 + 0.27, w, w, FU_LC, 'SS', pads=False)
-        p.gpad(xu, rb.yp)
-        p.r('poly', xu - 0.135, rb.yp - 0.165, gxc[0] + FU_LC / 2, rb.yp + 0.165)
-        x = x1 + 0.27
+    # Step the unit cell, each contacted on its own code's tracks
+    for k in FU_CODES:
+        c.insert(db.DCellInstArray(cell_fu.cell_index(), db.DTrans(db.DVector(x, 0))))
+        gx = x + fu_gx
+        for yy in (NTRK[k], PTRK[k]):
+            p.gpad(gx, yy)
+            p.mcon(gx, yy, pad=False)
+            p.r('npc', gx - 0.305, yy - 0.185, gx + 0.305, yy + 0.185)
+        x += fu_pitch
     # Buffer the fine node
     xb1, _, x1, _, _ = cmos(p, rb, x, BUF[0]['wp'], BUF[0]['wn'], BUF[0]['l'], 'SD')
     fcols.append(xb1[0])
     p.gpad(xb1[0], rb.yp, li_to=rb.yb)
+    # Contact f to its strap (each unit in its own cell)
     for xx in fcols:
         p.mcon(xx, rb.yb)
     p.hm1(fcols[0], fcols[-1], rb.yb)
@@ -519,11 +542,13 @@ def build(out):
     for name, v in (('inv', INV), ('sinv', SINV), ('kinv', KINV), ('tg', TG), ('driver', DRV),
                     ('b1', BUF[0]), ('b2', BUF[1]), ('b3', BUF[2])):
         print('dqs_dly: %-6s' % name, ' '.join('%s=%g' % kv for kv in v.items()))
-    print('dqs_dly: fine units w=%s l=%g load l=%g' % (FU_W, FU_L, FU_LC))
+    print('dqs_dly: fu    ', ' '.join('%s=%g' % kv for kv in FU.items()), 'codes', FU_CODES)
     print('dqs_dly: chain cell')
     cchain, xin, xtap = chain_cell(ly)
+    print('dqs_dly: fine unit')
+    cfu = unit_cell(ly)
     print('dqs_dly: path')
-    cpath, pin_in, pin_out, xcode, xv = path_cell(ly, cchain, xin, xtap)
+    cpath, pin_in, pin_out, xcode, xv = path_cell(ly, cchain, cfu, xin, xtap)
     # Mirror the two paths about the axis
     top.insert(db.DCellInstArray(cpath.cell_index(), db.DTrans(db.DTrans.R0, db.DVector(0, A))))
     top.insert(db.DCellInstArray(cpath.cell_index(), db.DTrans(db.DTrans.M0, db.DVector(0, -A))))
