@@ -267,6 +267,13 @@ TREE_CODES = ['c3', 'c3b', 'c4', 'c4b', 'c5', 'c5b', 'c6', 'c6b']
 CELL_W = 3.0                                   # chain cell pitch
 XL, XR = -7.6, 77.6                            # row ends
 A = 4.95                                       # path offset: the code rows' vss rails
+# Even out the tree's wiring with dummy stubs (um), set by extraction
+T_STUB = (0.11, 0.12, 0.14, 0.28, 0.15, 0.12, 0.16, 0.29, 0.05, 0.01, 0.02, 0.32, 0.04, 0.01, 0.03, 0.45)  # taps t0 .. t15 (t15 clear of the c0b vertical)
+A1_STUB = (3.95, 0.41, 3.06, 0.44, 2.6, 0.04, 2.72, 0.06)   # a1_0 .. a1_7 (a1_4 stops short of a4)
+T15_DROP = 2.6                                 # t15 runs on down: no tap beside it
+A2_STUB = (0.16, 0.18, 0.0, 0.0)               # a2_0 .. a2_3
+B2_STUB = (4.23, 0.05, 1.77, 1.66)              # b2_0 .. b2_3 on the T1 track
+A3_STUB = (0.33, 0.0)                          # a3_0, a3_1 on the T2 track
 H1, H2 = ROW_B.h, ROW_A.h
 
 
@@ -381,20 +388,21 @@ def path_cell(ly, cell_chain, cell_fu, xin, xtap):
         xt = k * CELL_W + xtap
         xs = l1[k // 2][0]
         xd = xs[0] if k % 2 == 0 else xs[2]
-        p.vm2(xt, H1, yj)
-        p.hm2(xt, xd, yj)
+        p.vm2(xt, H1, yj - (T15_DROP if k == 15 else 0.0))
+        stub = T_STUB[k] if xd > xt else -T_STUB[k]
+        p.hm2(xt - stub, xd, yj)
         p.vm2(xd, yj, rb.yb)
         p.mcon(xd, rb.yb)
         p.via1(xd, rb.yb)
     # Join the levels
     for k in range(4):
         a, b, l2x, ix = l1[2 * k][0], l1[2 * k + 1][0], l2[k][0], inv[k]
-        for src, dst in ((a[1], l2x[0]), (b[1], l2x[2])):
+        for src, dst, stub in ((a[1], l2x[0], A1_STUB[2 * k]), (b[1], l2x[2], -A1_STUB[2 * k + 1])):
             p.mcon(src, rb.ya)
             p.mcon(dst, rb.ya)
-            p.hm1(src, dst, rb.ya)
+            p.hm1(src - stub, dst, rb.ya)
         p.mcon(l2x[1], rb.yb)
-        p.hm1(l2x[1], ix[0], rb.yb)
+        p.hm1(l2x[1] - A2_STUB[k], ix[0], rb.yb)
         p.gpad(ix[0], rb.yp, li_to=rb.yb)
         p.mcon(ix[0], rb.yb)
 
@@ -407,12 +415,15 @@ def path_cell(ly, cell_chain, cell_fu, xin, xtap):
         dst = l3[k // 2][0][0 if k % 2 == 0 else 2]
         down(inv[k][1], T1)
         down(dst, T1)
-        p.hm2(inv[k][1], dst, T1)
+        # Run on past the source, away from the sink: a dummy stub
+        stub = B2_STUB[k] if dst > inv[k][1] else -B2_STUB[k]
+        p.hm2(inv[k][1] - stub, dst, T1)
     for k in range(2):
         dst = l4[0][0 if k == 0 else 2]
         down(l3[k][0][1], T2)
         down(dst, T2)
-        p.hm2(l3[k][0][1], dst, T2)
+        stub = A3_STUB[k] if dst > l3[k][0][1] else -A3_STUB[k]
+        p.hm2(l3[k][0][1] - stub, dst, T2)
 
     # Draw the output part: fine codes' taps, driver, fine units, buffers
     xv = [47.8 + 0.8 * i for i in range(6)]   # c0 c0b c1 c1b c2 c2b
