@@ -267,13 +267,14 @@ TREE_CODES = ['c3', 'c3b', 'c4', 'c4b', 'c5', 'c5b', 'c6', 'c6b']
 CELL_W = 3.0                                   # chain cell pitch
 XL, XR = -7.6, 77.6                            # row ends
 A = 4.95                                       # path offset: the code rows' vss rails
+XS1 = 49.0                                     # the fine driver's input inverters, between the c0b and c1b verticals
 # Even out the tree's wiring with dummy stubs (um), set by extraction
-T_STUB = (0.11, 0.12, 0.14, 0.28, 0.15, 0.12, 0.16, 0.29, 0.05, 0.01, 0.02, 0.32, 0.04, 0.01, 0.03, 0.45)  # taps t0 .. t15 (t15 clear of the c0b vertical)
-A1_STUB = (3.95, 0.41, 3.06, 0.44, 2.6, 0.04, 2.72, 0.06)   # a1_0 .. a1_7 (a1_4 stops short of a4)
-T15_DROP = 2.6                                 # t15 runs on down: no tap beside it
-A2_STUB = (0.16, 0.18, 0.0, 0.0)               # a2_0 .. a2_3
-B2_STUB = (4.23, 0.05, 1.77, 1.66)              # b2_0 .. b2_3 on the T1 track
-A3_STUB = (0.33, 0.0)                          # a3_0, a3_1 on the T2 track
+T_STUB = (1.9, 0, 2.5, 0, 0, 0.8, 0, 0, 0, 1.2, 0, 0.7, 0, 2.5, 0, 0.45)  # taps t0 .. t15 (t15 clear of the c0b vertical)
+A1_STUB = (5.7, 0.2, 1.45, 1.45, 1.55, 2.6, 0, 2.4)   # a1_0 .. a1_7 (a1_4 stops short of a4)
+T15_DROP = 0.0                                 # t15 runs on down: no tap beside it
+A2_STUB = (0, 0, 0, 0)               # a2_0 .. a2_3
+B2_STUB = (0, 0, 0, 0)              # b2_0 .. b2_3 on the T1 track
+A3_STUB = (0, 0)                          # a3_0, a3_1 on the T2 track
 H1, H2 = ROW_B.h, ROW_A.h
 
 
@@ -428,13 +429,18 @@ def path_cell(ly, cell_chain, cell_fu, xin, xtap):
     # Draw the output part: fine codes' taps, driver, fine units, buffers
     xv = [47.8 + 0.8 * i for i in range(6)]   # c0 c0b c1 c1b c2 c2b
     xd, _, _, _, _ = cmos(p, rb, 52.6, DRV['wp'], DRV['wn'], DRV['l'], 'SD')
-    # Carry a4 to the driver in met3, over the fine codes' verticals
-    for xx in (l4[0][1], xd[0]):
+    # Sharpen a4 with two inverters before the driver
+    xs1, _, x1, _, _ = cmos(p, rb, XS1, INV['wp'], INV['wn'], INV['l'], 'SD')
+    xs2, _, _, _, _ = cmos(p, rb, x1 + 0.27, INV['wp'], INV['wn'], INV['l'], 'SD')
+    p.hli(xs1[1], xs2[0], rb.yp)
+    p.hli(xs2[1], xd[0], rb.yp)
+    # Carry a4 to the first in met3, over the fine codes' verticals
+    for xx in (l4[0][1], xs1[0]):
         p.mcon(xx, rb.ya)
         p.via1(xx, rb.ya)
         p.via2(xx, rb.ya)
-    p.r('m3', l4[0][1] - 0.2, rb.ya - 0.2, xd[0] + 0.2, rb.ya + 0.2)
-    p.gpad(xd[0], rb.yp, li_to=rb.ya)
+    p.r('m3', l4[0][1] - 0.2, rb.ya - 0.2, xs1[0] + 0.2, rb.ya + 0.2)
+    p.gpad(xs1[0], rb.yp, li_to=rb.ya)
     fcols, x = [xd[1]], 53.6
     cell_fu, fu_gx, fu_xf, fu_pitch = cell_fu
     # Tie the codes' taps to band tracks that run over every unit
