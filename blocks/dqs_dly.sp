@@ -102,8 +102,8 @@ Xg4b0 a3_1 a4 c6 c6b vdd vss dqs_dly_tg
 Xs1 a4 s1 vdd vss dqs_dly_inv $ a4 carries the tree's wiring: a slow edge made the extracted fine unit scale less than the cell from ff to ss (line bench)
 Xs2 s1 s2 vdd vss dqs_dly_inv $ second inversion keeps the phase
 * Drive the fine node
-XFP f s2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.59 l=0.15 ad=0.4611 as=0.4611 pd=3.76 ps=3.76 $ 1.75:1 p/n as before: the falling output's unit near the rising one's (line bench)
-XFN f s2 vss vss sky130_fd_pr__nfet_01v8 w=0.91 l=0.15 ad=0.2639 as=0.2639 pd=2.4 ps=2.4 $ the extracted unit at ss about 12 ps with the boundaries at ss near 7 ps; 0.78 um reversed the ss boundaries (line bench)
+XFP f s2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.49 l=0.15 ad=0.4321 as=0.4321 pd=3.56 ps=3.56 $ 1.75:1 p/n as before: the falling output's unit near the rising one's (line bench)
+XFN f s2 vss vss sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 $ extracted boundaries at ss near 9 ps, unit at ss under 12.5 ps; 0.78 um reversed them, 0.91 left them at 13 to 16 ps (line bench)
 * Switch seven equal units on f, binary by count
 Xu0 f c0 c0b vdd vss dqs_dly_fu $ code0: one unit
 Xu1a f c1 c1b vdd vss dqs_dly_fu $ code1: two units, each drawn as unit 0 so the wiring keeps the weight
