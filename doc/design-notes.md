@@ -631,8 +631,8 @@ by 3 ps; extraction could reverse them. Figures in doc/notes/delay.md.
     each m, so C grows 20% and f 11%; the tree's wiring differs from tap to
     tap (a 5.8 ps spread); and the fine loads' inner nodes carry 0.69, 0.87
     and 1.03 fF, so the binary weights read 1 : 1.73 : 3.16 and the fine
-    steps run from 4.40 to 8.70 ps. Not fixed: see doc/notes/delay.md for
-    what it needs.
+    steps run from 4.40 to 8.70 ps. Repaired in "The line drawn" below
+    (items 8 and 10 to 13).
 15. The line bench costs 351 (tt), 469 (ss) and 310 (ff) CPU-s on the
     schematic and 618, 739 and 636 extracted, against 650 CPU-s for the
     whole configuration. Tried: each code's operating point straight by gmin
@@ -659,24 +659,30 @@ is a tree row (the mux tree under its taps, then the fine driver, the fine
 loads and the clock buffer) under a chain row (16 chain cells of 3 um, one
 cell drawn once and stepped, the end inverter, and a shorted dummy at each
 end). Each tree node sits centred between its two inputs, so the two routes
-into it are mirror images. The fine loads are 1, 2 and 4 copies of the
-smallest unit. The code drivers sit in two rows that are mirror images, half
+into it are mirror images. Two chain inverters sharpen the tree's output
+a4 before the fine driver. The fine loads are seven equal units (one for
+code0, two for code1, four for code2), one cell drawn once and stepped, each
+with its own u, and the code tracks run over all seven. The code drivers sit in two rows that are mirror images, half
 of every driver in each, so the paths see the same shapes on either side.
 doc/dqs_dly_layout.png shows it (layout/dqs_dly_render.py).
 
-Extracted by `signoff extract signoff/dqs_dly.toml dqs_dly` at 5114beb,
+Extracted by `signoff extract signoff/dqs_dly.toml dqs_dly` at d0dee43,
 wiring capacitance per net (to ground and to other nets) summed by
-layout/dqs_dly_match.py (0.0 means under the 0.1 aF it prints):
+layout/dqs_dly_match.py (0.0 means under the 0.1 aF it prints; it pairs the
+units' u nets, which extraction names by position, by their x):
 
 | nets | one path (aF) | largest difference between the paths (aF) |
 |---|---|---|
 | chain nodes o0 .. o15 | 1,301 .. 1,311 | 0.0 |
 | chain nodes m, cells 0 .. 15 | 917 .. 936 | 0.0 |
-| taps t0 .. t14 (t15) | 2,117 .. 2,181 (2,013) | 0.0 |
+| taps t0 .. t14 (t15) | 2,117 .. 2,181 (2,010) | 0.0 |
 | tree a1, a2, b2, a3 | 1,196 .. 1,220, 1,989 .. 2,000, 751 .. 758, 2,529 .. 2,531 | 0.0 |
-| a4, f | 5,533, 4,256 | 0.0 |
-| u of loads 0, 1, 2 | 701, 1,528, 3,203 | 0.0 |
-| g2, dqs_d | 7,142, 8,932 | 0.3 |
+| a4, s1, s2, f | 5,169, 926, 1,015, 4,185 | 0.0 |
+| u of the seven units | 691.6 (unit 0), 684.9 .. 688.1 | 0.0 |
+| g2, dqs_d | 7,142, 8,933 | 0.0 |
+
+At 5114beb, before the units and the input inverters, the loads' u carried
+701, 1,528 and 3,203 aF and g2 differed by 0.3 aF between the paths.
 
 `signoff run signoff/dqs_dly.toml --only drc,lvs,pex` on that layout: no
 DRC violation in the kit's KLayout deck or Magic's full rules, 400 devices
@@ -716,10 +722,44 @@ and 13 ports match, 880.2 fF of wiring, 3,602 um2.
    n band with a vss track mirroring it, vss met3 over the outer taps.
 9. LU.3 and hvi.5 (Magic) after the copies lengthened the output part: the
    rows ended inside the clock buffer. Fix: rows to 80 um.
+10. The copies of item 3 kept one u for each code bit (701, 1,528 and 3,203
+    aF, weights 1 : 2.18 : 4.57 on the wiring), and LVS merged parallel
+    devices. Fix: the schematic's fine loads are seven `dqs_dly_fu`
+    instances and the layout steps one unit cell seven times, each with its
+    own u: 684.9 to 691.6 aF, weights 1 : 1.98 : 3.96; LVS matches 440
+    devices one for one. Line bench (extracted, ff, codes 0 to 8 and every
+    boundary): fine steps 6.00 to 8.04 ps, boundaries 4.58 to 10.80 ps, down
+    by about 3.5 ps with the old pattern.
+11. Dummy stubs that gave every t, a1, a2, b2 and a3 the same wiring (within
+    14 aF) spread the extracted boundaries further, to -0.43 .. 12.73 ps at
+    ff (b14 reversed). Cause: a stub loads its net for every tap, but the
+    coupling that sets a tap's delay depends on which neighbours the
+    selected switches join to the path and which move the other way (a3_0
+    faced b2_1 with 979 aF on parallel met2 tracks, a load only while group
+    0 is selected). Stubs set against the measured boundaries did better
+    (b1 to b6 5.42 to 8.23 ps at ff) but were replaced by the balanced tree
+    of item 8, which removes the asymmetry by construction.
+12. The extracted fine unit grew 1.40 times from ff to ss against 1.60 for
+    the cell, so a line with 5.5 ps boundaries at ff had 26 to 30 ps at ss.
+    Cause: a4 carries 4.3 to 5.2 fF of wiring behind two switches, and the
+    fine driver's output then follows its slow input, whatever its load.
+    Fix: two chain inverters between a4 and the driver. Then f grows 1.84 to
+    1.89 times (its steps at ff 3.09 to 3.70 ps at the old driver 2.68 /
+    1.53 um), and minimum-size inverters gave the same ratio.
+13. With C growing 1.60 times and f 1.88 times from ff to ss, no fine driver
+    meets both aims: 1.37 / 0.78 um gave 5.40 ps at ff and -5.89 ps at ss
+    (reversed). The driver is set for the rows at ss: 1.59 / 0.91 um left
+    b3 at 16.18 ps at ss, 1.49 / 0.85 um is kept (boundaries at ss near 9
+    ps, the unit near 12 ps), and the boundaries at ff stand near 13 ps
+    instead of 5.5. Open: a unit whose ff-to-ss ratio follows the cell's.
+
+`signoff run signoff/dqs_dly.toml --only drc,lvs,pex` at d0dee43: no DRC
+violation in either deck, 440 devices and 13 ports match, 897.9 fF of
+wiring, 3,602 um2. The line bench's figures on this layout are in
+doc/notes/delay.md ("The extracted line repaired").
 
 Not run here: antenna and density rules (signoff runs neither for this
-block), and the line bench on this layout (the tree balance and the load
-copies are not yet simulated).
+block).
 
 ## rx_deser (from doc/notes/rx_deser.md)
 

@@ -205,7 +205,64 @@ u keeps the binary weights; the tree's wiring equal for every tap (equal
 lengths at each level); then f set again on the extracted line. By
 estimate (not simulated), unit copies each drawn like today's unit 0 add
 about 15% to the extracted f and move the extracted boundaries down by
-about 7 ps at ff. Not done here.
+about 7 ps at ff. The next section does it and measures each step.
+
+### The extracted line repaired
+
+The line now has seven equal fine units (`dqs_dly_fu`, code0 one, code1
+two, code2 four), drawn as one cell stepped seven times, each with its own
+u; the mux tree balanced (each node centred between its two inputs); two
+chain inverters (`Xs1`, `Xs2`) between the tree's output a4 and the fine
+driver; and the fine driver at 1.49 / 0.85 um.
+
+Each step was measured on the extracted layout by the line bench with
+`--codes` (codes 0 to 8, 127 and both codes of every boundary, 38 runs; a
+bench config under build/ that differs from `signoff/dqs_dly.toml` only in
+that option and in the GDS it reads). A dash means the run was stopped
+before those codes.
+
+| step | layout | fine steps, codes 0 to 7, ps | boundaries, ps | range, ps | kept |
+|---|---|---|---|---|---|
+| before (ss) | 26e9ced | 7.20 to 11.28 at ss | b1 to b4: 25.80 to 29.85 at ss | 1,477 at ss | |
+| seven unit cells, driver 2.85 / 1.63 um | 4b5c5ee | 6.00 to 8.04 at ff | 4.58 to 10.80 at ff (all 15) | 914.7 at ff | yes |
+| dummy stubs so that t, a1, a2, b2, a3 carry equal wiring (within 14 aF), driver 2.68 / 1.53 um | 6256498 | 6.20 to 8.25 at ff | -0.43 to 12.73 at ff: b14 reversed | 911.6 at ff | no |
+| stubs set against the measured boundaries of the seven-unit line instead | (before 6789aba) | 6.03 to 8.18 at ff, 9.64 to 11.36 at ss | b1 to b6 5.42 to 8.23 at ff; b1 to b5 14.85 to 20.57 at ss | 915.1 at ff, 1,483 at ss | no (superseded by the balanced tree) |
+| two chain inverters before the fine driver, driver 2.68 / 1.53 um | 6789aba | 3.09 to 3.70 at ff, 6.16 to 6.57 at ss | b1 to b5 30.63 to 34.15 at ff, 43.52 to 48.60 at ss | 883.9 at ff | the inverters |
+| driver 1.37 / 0.78 um | (scratch) | 6.48 to 7.60 at ff, 13.14 to 13.70 at ss | b1, b8, b15: 5.40, 8.80, 7.14 at ff; b1, b8: -5.89, -2.53 at ss | 909.6 at ff | no: reversed at ss |
+| the two inverters minimum size | (scratch) | 6.67 to 7.65 at ff, 13.32 to 13.79 at ss | | 910.3 at ff | no: the same ratio |
+| balanced tree (merged), driver 1.59 / 0.91 um | 9f7b3b3 | 5.33 to 6.56 at ff, 10.98 to 11.56 at ss | b1 to b5 15.07 to 17.34 at ff; b1 to b6 8.85 to 16.18 at ss | 899.2 at ff, 1,457 at ss | no: b3 16.18 at ss |
+| driver 1.49 / 0.85 um | d0dee43 | see the figures below | | | yes |
+
+What the steps showed:
+
+- The seven units keep the binary weights: u carries 684.9 to 691.6 aF on
+  every unit (unit 0 the most, beside the driver), so code1's units weigh
+  1.98 and code2's 3.96 of unit 0. The boundaries moved down by about 3.5
+  ps at ff and kept their pattern.
+- Equal wiring per tree net is not equal delay per tap. With every t, a1,
+  a2, b2 and a3 within 14 aF the boundaries spread more, and b14 reversed:
+  each stub loads its net whichever tap is selected, but a wire beside a
+  node that the selected switch joins to it costs nothing, and a wire beside
+  a node that moves the other way costs twice. The extracted netlist shows
+  it: a3_0 faced b2_1 with 979 aF along two parallel met2 tracks, which load
+  a3_0 only while group 0 is selected. The balanced tree (each node centred
+  between its inputs, a3 and a4 in met3) removes most of this by symmetry.
+- The fine unit scales less than the cell from ff to ss when the fine
+  driver's input is slow. a4 carries 4.3 to 5.2 fF of wiring behind two
+  switches; with it, the extracted f grew 1.40 times from ff to ss against
+  1.60 for C, so a line set for 5.5 ps at ff stood at 26 to 30 ps at ss.
+  Two chain inverters sharpen the driver's input: f then grows 1.84 to 1.89
+  times, the fine steps rise with the code instead of falling (6.48 to 7.60
+  ps at ff), and f more than halved at the same driver.
+- No driver meets both aims. With C growing 1.60 times and f 1.88 times
+  from ff to ss, the boundary at ss is 1.60 C - 1.88 (7 f): a line with 5.5
+  ps at ff reverses at ss (driver 0.78 um: -5.89 ps). The driver is set for
+  the ss rows instead: boundaries at ss near 9 ps and the unit at ss near
+  12 ps, which leaves the boundaries at ff near 13 ps.
+
+#### Figures of the repaired line
+
+RESULTS_LINE
 
 ## The delay bench
 
