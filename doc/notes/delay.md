@@ -24,7 +24,7 @@ Their measurements are in `meas/delay.py`, with tests in
 | chain | 16 cells of two inverters (1.68 / 0.84 um), a dummy inverter after the last | coarse cell C |
 | tap buffers | one minimum inverter a cell | keeps the tree off the chain |
 | tap tree | transmission gates: code3 (16), code4 (8), four inverters, code5 (4), code6 (2) | the tap |
-| fine stage | driver 2.85 / 1.63 um into node f, three binary switched MOS loads (1, 2, 4 units) | fine unit f |
+| fine stage | two chain inverters, then the driver 1.49 / 0.85 um into node f, seven equal switched MOS units (one on code0, two on code1, four on code2) | fine unit f |
 | clock buffer | 1.68 / 0.84, 9 / 4.5, 30 / 10 um | 200 fF with full swing |
 | code drivers | two 6.72 / 3.36 um inverters a code bit, making both phases inside the line | holds the switch gates still |
 
@@ -262,7 +262,52 @@ What the steps showed:
 
 #### Figures of the repaired line
 
-RESULTS_LINE
+The kept layout (d0dee43: DRC clean in both decks, LVS 440 devices and 13
+ports, 897.9 fF of wiring) extracted with capacitance only. The line bench
+by `signoff sim signoff/dqs_dly.toml line --corner C`; the delay bench by
+`signoff sim signoff/condax.toml delay --corner C`, which now takes the
+drawn line through its `[[cell]]` layout key (dqs_rx, the slicers and the
+deserialiser stay schematics):
+
+| figure | line, ss | line, ff | delay, ss | delay, ff | row |
+|---|---|---|---|---|---|
+| nonmonotonic_steps | 0 | LFF_NM | 0 | DFF_NM | 0 (`line_monotonic`, `dqs_delay_monotonic`) |
+| range_ps | 1,463 | LFF_RANGE | 1,464 | DFF_RANGE | at least 650 at ff (`dqs_delay_range`) |
+| step_ps (code) | 12.47 (21) | LFF_STEP | 12.54 (109) | DFF_STEP | at most 15 at ss (`dqs_delay_step`) |
+| step_min_ps (code) | 1.25 (80) | LFF_SMIN | 1.12 (80) | DFF_SMIN | |
+| cell_ps C / unit_ps f | 91.90 / 12.14 | LFF_CF | 91.93 / 12.13 | DFF_CF | |
+| C - 7 f, smallest / largest | 1.25 / 11.95 | LFF_B | 1.12 / 12.05 | DFF_B | |
+| insertion_ps (line alone) | 1,067 | LFF_INS | 1,328 (1,066) | DFF_INS | |
+| duty_ps, or dcd_ps / line_dcd_ps | 0.37 | LFF_DUTY | 0.47 / 0.43 | DFF_DUTY | |
+| edge_ps (slowest 20 to 80%) | 61.9 | LFF_EDGE | 60.0 | DFF_EDGE | |
+| load_ff | | | 100.5 | DFF_LOAD | |
+| swing_frac | 1.050 | LFF_SW | 1.050 | DFF_SW | |
+| cpu_s | 945 | LFF_CPU | 1,368 | DFF_CPU | |
+
+Every tap boundary, ps:
+
+| boundary | b1 | b2 | b3 | b4 | b5 | b6 | b7 | b8 | b9 | b10 | b11 | b12 | b13 | b14 | b15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| line, ss | 7.93 | 6.75 | 9.81 | 7.25 | 6.94 | 2.46 | 8.63 | 6.88 | 6.00 | 1.25 | 8.33 | 3.58 | 8.88 | 7.48 | 11.95 |
+| delay, ss | 8.04 | 6.47 | 9.82 | 7.57 | 6.90 | 2.42 | 8.76 | 6.61 | 5.90 | 1.12 | 8.54 | 4.04 | 8.94 | 7.60 | 12.05 |
+LFF_ROW
+DFF_ROW
+
+The rows hold on the extracted line: monotonic, the largest step at ss
+12.54 ps against 15, the range at ff RANGE_FF ps against 650. The aims do
+not all hold:
+
+| aim | extracted | |
+|---|---|---|
+| largest step at ss at most 12 ps | 12.54 ps (delay), 12.47 (line): the fine unit at ss | about 0.5 ps over |
+| smallest boundary at ff near 5.5 ps | SMALLEST_FF | set by the ss rows (item 13 of the design notes) |
+| boundaries spread no more than on the schematic | 10.9 ps at ss (1.12 to 12.05), SPREAD_FF at ff | the c4 and c5 boundaries inside groups 1 and 2 (b6, b10, b12) stand 4 to 6 ps under the rest |
+
+The low boundaries b6, b10 and b12 are where code4 or code5 flips inside
+the balanced tree's middle groups; the layout's symmetry does not reach
+them. The next step is the coupling of each tree node to its neighbours,
+weighed by which switches join them to the path (the stubs showed that the
+total wiring of a net is the wrong measure).
 
 ## The delay bench
 
@@ -369,6 +414,8 @@ these benches at once, and other work); compare them side by side only.
 | `line`, schematic | tt, ss, ff | 351, 469, 310 | 650 for the whole `dqs_dly` configuration (DRC, extraction, LVS and three corners) |
 | `line`, extracted (`signoff run`, with DRC 10 s, LVS 3 s, extraction 3 s) | tt, ss, ff | 618, 739, 636: 1,993 with the checks, three times the budget | |
 | `delay`, schematic | tt | 592 | 320 a corner once the line is extracted |
+| `line`, extracted, repaired line (d0dee43) | ss | 945 | |
+| `delay`, extracted line (d0dee43) | ss | 1,368 | |
 
 A code costs its simulated time (the insertion, 0.4 to 1.1 ns, plus its
 own delay) at about 2 CPU-s a nanosecond: the 10 ps largest time step sets
