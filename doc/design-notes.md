@@ -601,12 +601,12 @@ The second cut's tap boundaries (C - 7 f, the step from a tap's last fine
 code to the next tap's first) were 2.3 ps at ff at codes 63 to 64 and spread
 by 3 ps; extraction could reverse them. Figures in doc/notes/delay.md.
 
-11. The delay bench's 10 ps time step read the boundaries 0.3 to 0.7 ps
-    high, and the spread partly came from it: at ff the old line's
+11. The delay bench's 10 ps time step read the boundaries up to 1 ps off,
+    mostly high, and the spread partly came from it: at ff the old line's
     boundaries read 3.0 to 5.5 ps at 10 ps and 2.3 to 4.5 ps at 2 ps
     (line bench, four to six boundaries). Kept at 10 ps: 2 ps costs three
     times as much, and monotonicity is judged against steps of 5 ps and
-    more; the C - 7 f figures read about 0.3 ps high.
+    more; the C - 7 f figures read a few tenths of a ps high.
 12. The boundary that flips code6 stood 3 to 4 ps below the others at ss.
     Cause: an edge passing a transmission gate couples charge into its gate;
     the code pins came through 1 kohm and each complement from a minimum
@@ -628,11 +628,20 @@ by 3 ps; extraction could reverse them. Figures in doc/notes/delay.md.
     of 41.78 ps at ss, against 5.11 to 6.57, 9.49 to 10.08 and 10.80 on the
     schematic.
     Cause: extraction adds about 1.3 fF to each chain node o and 0.9 fF to
-    each m, so C grows 20% and f 11%; the tree's wiring differs from tap to
-    tap (a 5.8 ps spread); and the fine loads' inner nodes carry 0.69, 0.87
+    each m, so C grows 20% and f 11% at ff; the boundaries spread by 5.8 ps
+    at ff and 25.7 ps at ss; and the fine loads' inner nodes carry 0.69, 0.87
     and 1.03 fF, so the binary weights read 1 : 1.73 : 3.16 and the fine
-    steps run from 4.40 to 8.70 ps. Repaired in "The line drawn" below
-    (items 8 and 10 to 13).
+    steps run from 4.40 to 8.70 ps. Most of it is coupling between signal
+    nets: with every coupling capacitor moved to ground the sampled ss
+    boundaries fall from 16.1 to 41.8 ps to 6.0 to 12.8 ps; the coupling
+    across the tree's switches (b2_1 to a3_0 0.98 fF against 0.34 fF from
+    b2_0) favours some taps, and f to u (0.22 to 0.48 fF) keeps off loads
+    on f. After the drawing's answer (84d08c5: tree balanced, coupling
+    evened, loads as unit copies) the line bench at ss extracted reads
+    boundaries 6.26 to 16.39 ps and a largest step of 16.39 ps, monotonic:
+    better, still past 15 ps. With the seven unit cells, the fine driver's
+    input inverters and its size set on the extracted line (items 11 to 14
+    of "The line drawn") the rows hold; see doc/notes/delay.md.
 15. The line bench costs 351 (tt), 469 (ss) and 310 (ff) CPU-s on the
     schematic and 618, 739 and 636 extracted, against 650 CPU-s for the
     whole configuration. Tried: each code's operating point straight by gmin
@@ -641,9 +650,13 @@ by 3 ps; extraction could reverse them. Figures in doc/notes/delay.md.
     strobe train, wrong: at 500 ps a pulse the tree's nodes had not settled
     (the second edge 40 ps early), and at 1.25 ns each first edge after the
     operating point read 1.4 ps slow against the rest (not kept).
-16. The delay bench misses its 320 CPU-s a corner: 592 at tt on the
-    schematic (shared machine). Tried: noopiter, worse there (its direct
-    solve converged, 2 gmin steppings in 128 codes); the deserialiser as
+16. The delay bench misses its 320 CPU-s a corner: 592, 789 and 1,418
+    CPU-s at tt, ss and ff on the schematic (shared machine). At ff each
+    code's operating point cost 9 CPU-s: the direct solve failed after its
+    iterations, then gmin stepping. Fix: noopiter, 2.5 to 2.9 CPU-s a code
+    there, figures equal at tt over 128 codes. A first whole-bench
+    comparison at tt had read noopiter as worse (790 against 592 CPU-s): it
+    ran beside other loads. Also tried: the deserialiser as
     its clock gates, 493 CPU-s with the rows within 0.6% but the clock
     edges 3% slower (not kept: more than 1%); each code stopped one mean
     step and 40 ps past its edge instead of two and 80 ps, figures equal
@@ -666,7 +679,8 @@ with its own u, and the code tracks run over all seven. The code drivers sit in 
 of every driver in each, so the paths see the same shapes on either side.
 doc/dqs_dly_layout.png shows it (layout/dqs_dly_render.py).
 
-Extracted by `signoff extract signoff/dqs_dly.toml dqs_dly` at d0dee43,
+Extracted by `signoff extract signoff/dqs_dly.toml dqs_dly` at the merge
+of the two (layout/dqs_dly.py after 84d08c5 and d0dee43),
 wiring capacitance per net (to ground and to other nets) summed by
 layout/dqs_dly_match.py (0.0 means under the 0.1 aF it prints; it pairs the
 units' u nets, which extraction names by position, by their x):
@@ -675,18 +689,24 @@ units' u nets, which extraction names by position, by their x):
 |---|---|---|
 | chain nodes o0 .. o15 | 1,301 .. 1,311 | 0.0 |
 | chain nodes m, cells 0 .. 15 | 917 .. 936 | 0.0 |
-| taps t0 .. t14 (t15) | 2,117 .. 2,181 (2,010) | 0.0 |
-| tree a1, a2, b2, a3 | 1,196 .. 1,220, 1,989 .. 2,000, 751 .. 758, 2,529 .. 2,531 | 0.0 |
-| a4, s1, s2, f | 5,169, 926, 1,015, 4,185 | 0.0 |
+| taps t0 .. t14 (t15) | 2,162 .. 2,191 (2,053) | 0.0 |
+| tree a1, a2, b2, a3 | 1,335 .. 1,365, 2,641 .. 2,710, 756 .. 761, 2,617 .. 2,618 | 0.0 |
+| a4, s1, s2, f | 5,611, 926, 1,015, 4,185 | 0.0 |
 | u of the seven units | 691.6 (unit 0), 684.9 .. 688.1 | 0.0 |
 | g2, dqs_d | 7,142, 8,933 | 0.0 |
 
-At 5114beb, before the units and the input inverters, the loads' u carried
-701, 1,528 and 3,203 aF and g2 differed by 0.3 aF between the paths.
+At 84d08c5 (loads as 1, 2 and 4 copies with one u a code bit, no input
+inverters) u carried 701, 1,528 and 3,203 aF, a4 5,974 aF and f 4,256 aF,
+and g2 differed by 0.3 aF between the paths.
 
 `signoff run signoff/dqs_dly.toml --only drc,lvs,pex` on that layout: no
 DRC violation in the kit's KLayout deck or Magic's full rules, 400 devices
-and 13 ports match, 880.2 fF of wiring, 3,602 um2.
+and 13 ports match, 892.2 fF of wiring, 3,602 um2.
+
+Coupling across each tree switch, from its inputs to its output (aF, same
+netlist): t to a1 243 and 285 (one input of each pair against the other),
+a1 to a2 207 and 240, b2 to a3 185 and 205, a3 to a4 193 and 193; f to u
+219, 433 and 991 (1, 2 and 4 copies).
 
 1. npc.2 (KLayout) between the two gate contacts of each fine unit's MOS
    load, 0.19 um apart. Cause: one npc patch a contact. Fix: one gate
@@ -722,7 +742,16 @@ and 13 ports match, 880.2 fF of wiring, 3,602 um2.
    n band with a vss track mirroring it, vss met3 over the outer taps.
 9. LU.3 and hvi.5 (Magic) after the copies lengthened the output part: the
    rows ended inside the clock buffer. Fix: rows to 80 um.
-10. The copies of item 3 kept one u for each code bit (701, 1,528 and 3,203
+10. Coupling across the tree's switches, which the line bench found behind
+    the large extracted boundaries (doc/notes/delay.md): at 9bd7d75 a3_1
+    carried 422 aF to a4 against 193 from a3_0, and in each first-level pair
+    the input whose column the output route crossed 285 aF against 190.
+    Fix: a vss met3 shield between the a3 and a4 tracks (193 and 193), a
+    met1 stub from each a1 over its pair's other input column (243 and
+    285), a2's met2 run under both a1 routes. Left: 42 aF on t to a1, 33 on
+    a1 to a2 (the a1 route that ends near the inverter's input), 20 on b2
+    to a3.
+11. The copies of item 3 kept one u for each code bit (701, 1,528 and 3,203
     aF, weights 1 : 2.18 : 4.57 on the wiring), and LVS merged parallel
     devices. Fix: the schematic's fine loads are seven `dqs_dly_fu`
     instances and the layout steps one unit cell seven times, each with its
@@ -730,7 +759,7 @@ and 13 ports match, 880.2 fF of wiring, 3,602 um2.
     devices one for one. Line bench (extracted, ff, codes 0 to 8 and every
     boundary): fine steps 6.00 to 8.04 ps, boundaries 4.58 to 10.80 ps, down
     by about 3.5 ps with the old pattern.
-11. Dummy stubs that gave every t, a1, a2, b2 and a3 the same wiring (within
+12. Dummy stubs that gave every t, a1, a2, b2 and a3 the same wiring (within
     14 aF) spread the extracted boundaries further, to -0.43 .. 12.73 ps at
     ff (b14 reversed). Cause: a stub loads its net for every tap, but the
     coupling that sets a tap's delay depends on which neighbours the
@@ -738,25 +767,26 @@ and 13 ports match, 880.2 fF of wiring, 3,602 um2.
     faced b2_1 with 979 aF on parallel met2 tracks, a load only while group
     0 is selected). Stubs set against the measured boundaries did better
     (b1 to b6 5.42 to 8.23 ps at ff) but were replaced by the balanced tree
-    of item 8, which removes the asymmetry by construction.
-12. The extracted fine unit grew 1.40 times from ff to ss against 1.60 for
+    of items 8 and 10, which removes the asymmetry by construction.
+13. The extracted fine unit grew 1.40 times from ff to ss against 1.60 for
     the cell, so a line with 5.5 ps boundaries at ff had 26 to 30 ps at ss.
     Cause: a4 carries 4.3 to 5.2 fF of wiring behind two switches, and the
     fine driver's output then follows its slow input, whatever its load.
     Fix: two chain inverters between a4 and the driver. Then f grows 1.84 to
     1.89 times (its steps at ff 3.09 to 3.70 ps at the old driver 2.68 /
     1.53 um), and minimum-size inverters gave the same ratio.
-13. With C growing 1.60 times and f 1.88 times from ff to ss, no fine driver
+14. With C growing 1.60 times and f 1.88 times from ff to ss, no fine driver
     meets both aims: 1.37 / 0.78 um gave 5.40 ps at ff and -5.89 ps at ss
     (reversed). The driver is set for the rows at ss: 1.59 / 0.91 um left
     b3 at 16.18 ps at ss, 1.49 / 0.85 um is kept (boundaries at ss near 9
     ps, the unit near 12 ps), and the boundaries at ff stand near 13 ps
     instead of 5.5. Open: a unit whose ff-to-ss ratio follows the cell's.
 
-`signoff run signoff/dqs_dly.toml --only drc,lvs,pex` at d0dee43: no DRC
-violation in either deck, 440 devices and 13 ports match, 897.9 fF of
-wiring, 3,602 um2. The line bench's figures on this layout are in
-doc/notes/delay.md ("The extracted line repaired").
+`signoff run signoff/dqs_dly.toml --only drc,lvs,pex` on the merged
+layout: no DRC violation in either deck, 440 devices and 13 ports match,
+909.9 fF of wiring, 3,602 um2. The line bench's and the delay bench's
+figures (on d0dee43, before the merge brought item 10's shield and stubs)
+are in doc/notes/delay.md ("The extracted line repaired").
 
 Not run here: antenna and density rules (signoff runs neither for this
 block).

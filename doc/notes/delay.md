@@ -41,21 +41,21 @@ step. Three causes turned up, each with its fix.
 
 ### The 10 ps time step misread the boundaries
 
-The delay bench's largest time step of 10 ps reads a boundary step 0.3 to
-0.7 ps high, and absolute delays several ps high. Against a 2 ps step (the
+The delay bench's largest time step of 10 ps reads a boundary step up to
+1 ps off, mostly high, and absolute delays several ps high. Against a 2 ps step (the
 reference: reltol 1e-4 changed it by under 0.01 ps) on the line bench of the
 old line at ff:
 
 | boundary (codes) | 7 to 8 | 31 to 32 | 55 to 56 | 63 to 64 | 71 to 72 | 95 to 96 |
 |---|---|---|---|---|---|---|
-| 10 ps step, ps | 4.45 | 5.45 | 4.48 | 3.01 | 4.74 | 3.62 |
+| 10 ps step, ps | 4.45 | 5.45 | 4.11 | 3.01 | 4.74 | 3.62 |
 | 2 ps step, ps | 3.93 | 4.47 | 4.03 | 2.31 | 3.82 | 3.77 |
 
 At tt on the kept line, boundary 63 to 64 reads 6.60 ps at 2 ps, 6.93 at
 10 ps, 8.70 at 20 ps and 9.99 at 50 ps, for 33.8, 11.2, 7.6 and 7.1 CPU-s
 (four codes). The benches keep 10 ps: monotonicity is judged against steps
 of 5 ps and more, and 2 ps costs three times as much. Their C - 7 f figures
-are therefore about 0.3 ps high.
+therefore read a few tenths of a ps high.
 
 ### The code nets bounced, most on code6
 
@@ -115,7 +115,10 @@ being redesigned apart; when its output stage changes, copy it again.
 Before the sweep the bench solves the operating point at codes 0 and 127
 and reads the deck again with every node but the code nets held by `.ic`
 at code 127's values (the fine loads' inner nodes float while their switch
-is off). Codes 0 and 127 run two strobe cycles; every other code runs one
+is off); each code's operating point then goes straight to gmin stepping
+(`noopiter`: the direct solve failed after its 100 iterations every time).
+Codes 0 and 127 run two strobe cycles (run on by 1 ns if their second edge
+is not in); every other code runs one
 rising edge, from its own operating point, stopped 60 ps past the expected
 output edge (rerun 300 ps longer if the edge came later).
 
@@ -189,20 +192,52 @@ is met), but its steps are those of another line:
   nodes carry unequal wiring (summed from the extracted netlist: a1 nodes
   of odd index 1.42 to 1.49 fF against 1.05 to 1.11 for even; b2_0 to b2_3
   1.95, 2.51, 2.22, 2.28 fF; a3 3.85 and a4 4.34 fF), but 0.4 to 0.6 fF does
-  not explain 25 ps at ss; the coupling between neighbouring tree nodes,
-  whose edges come at different times for different taps, is the next
-  suspect. Not found here.
+  not explain 25 ps at ss. The coupling between signal nets does: with
+  every coupling capacitor of the extracted netlist moved to ground (each
+  end keeping its value), the ss boundaries sampled fall to 6.0 to 12.8 ps
+  (table below). Across the tree's switches it speeds some taps' paths and
+  not others: b2_1 to a3_0 carries 0.98 fF against 0.34 fF from b2_0 to
+  a3_0, a3_1 to b2_2 0.80 fF against 0.34 fF to b2_3, and each odd a1 node
+  0.36 fF to its a2 node. Across the fine switches it keeps an off load on
+  f: f to u0, u1, u2 0.22, 0.36 and 0.48 fF.
 - The fine loads' inner nodes u carry 0.69, 0.87 and 1.03 fF, so the three
   loads weigh 1 : 1.73 : 3.16 instead of 1 : 2 : 4; the fine steps run from
   4.40 ps (codes 3 to 4, where the largest load comes on and the two others
   go off) to 8.70 ps.
 
-The largest step at ss, 41.78 ps, is far past the 15 ps of the slice's
+Line bench at ss on copies of the extracted netlist (`--codes`, five
+boundaries, 10 ps step), boundary in ps; each row moves one class of
+coupling capacitors to ground:
+
+| coupling moved to ground | b1 | b4 | b8 | b12 | b13 |
+|---|---|---|---|---|---|
+| none (the signoff run) | 27.34 | 25.80 | 16.06 | 41.78 | 21.19 |
+| every net to every net (1,309 capacitors) | 12.77 | 10.86 | 6.04 | 6.46 | 12.44 |
+| code nets to taps, tree and chain (632) | 27.33 | 25.78 | 15.89 | 41.89 | 21.15 |
+| code nets to code nets (107; c3 to c3b alone 35 fF) | 27.35 | 25.82 | 16.09 | 41.78 | 21.21 |
+| tree to tree, taps to tree, taps to taps, chain to taps (408) | 21.88 | 20.06 | 15.44 | 15.62 | 21.73 |
+| chain to chain, and the fine node, buffer and outputs (130) | 18.77 | 16.94 | 7.11 | 32.19 | 11.71 |
+
+After those findings the drawing changed (layout/dqs_dly.py at 84d08c5:
+tree nodes centred between their inputs, the coupling across the tree's
+switches evened, the fine loads drawn as 1, 2 and 4 copies of the smallest).
+`signoff sim signoff/dqs_dly.toml line --corner ss` on that layout (not a
+whole signoff run; tt and ff not run on it): monotonic, range 1,471 ps,
+largest step 16.39 ps (codes 119 to 120), boundaries 6.26 to 16.39 ps
+(b1 to b15: 12.03, 10.39, 14.10, 14.12, 11.06, 6.26, 14.20, 15.95, 12.26,
+8.03, 16.12, 11.56, 14.04, 12.49, 16.39), fine steps of tap 0 from 10.65 to
+12.49 ps (the binary weights restored), C 92.53 and f 11.44 ps, duty
+-0.24 ps, edges 61.7 ps, 897 CPU-s. The boundaries still spread by 10 ps
+and the largest step is past 15 ps.
+
+At ed1e9bc the largest step at ss, 41.78 ps, was far past the 15 ps of the slice's
 `dqs_delay_step`, which the delay bench will judge once it takes the
-extracted line. What it needs: the fine loads as seven equal units
-(code0 one, code1 two, code2 four), each drawn alike, so that the wiring on
-u keeps the binary weights; the tree's wiring equal for every tap (equal
-lengths at each level); then f set again on the extracted line. By
+extracted line. What it needs, in the drawing: the coupling across each tree switch
+equal for both of its inputs (or kept small by spacing the input and output
+wires), the fine node f apart from the u nodes, and the chain's o and m
+nodes apart; the fine loads as seven equal units (code0 one, code1 two,
+code2 four), each drawn alike, so that the wiring on u keeps the binary
+weights; then f set again on the extracted line. By
 estimate (not simulated), unit copies each drawn like today's unit 0 add
 about 15% to the extracted f and move the extracted boundaries down by
 about 7 ps at ff. The next section does it and measures each step.
@@ -368,18 +403,18 @@ and after the change of each code's stop, with equal figures.
 
 | figure | tt | ss | ff | row |
 |---|---|---|---|---|
-| range_ps | 945.6 | 1,223 | FF_RANGE | at least 650 at ff |
-| step_ps (code) | 8.45 (89) | 10.83 (34) | FF_STEP | at most 15 at ss |
-| nonmonotonic_steps | 0 | 0 | FF_NM | 0 |
-| step_min_ps (code) | 6.60 (55) | 8.36 (31) | FF_SMIN | |
-| cell_ps C / unit_ps f | 59.55 / 7.48 | 77.04 / 9.63 | FF_CF | |
-| C - 7 f, smallest / largest | 6.82 / 7.60 | 9.43 / 9.96 | FF_B | |
-| insertion_ps / line_insertion_ps | 793.9 / 583.0 | 1,058 / 796.3 | FF_INS | |
-| edge_ps (slowest 20 to 80%) | 39.0 | 50.2 | FF_EDGE | |
-| load_ff | 97.1 | 99.7 | FF_LOAD | |
-| swing_frac | 1.048 | 1.048 | FF_SW | full swing |
-| dcd_ps / line_dcd_ps | 0.49 / 0.45 | 0.57 / 0.54 | FF_DCD | at most 5 |
-| cpu_s | 592 | 789 | FF_CPU | 320 once the line is extracted |
+| range_ps | 945.6 | 1,223 | 759.7 | at least 650 at ff |
+| step_ps (code) | 8.45 (89) | 10.83 (34) | 7.19 (105) | at most 15 at ss |
+| nonmonotonic_steps | 0 | 0 | 0 | 0 |
+| step_min_ps (code) | 6.60 (55) | 8.36 (31) | 5.10 (55) | |
+| cell_ps C / unit_ps f | 59.55 / 7.48 | 77.04 / 9.63 | 47.85 / 5.98 | |
+| C - 7 f, smallest / largest | 6.82 / 7.60 | 9.43 / 9.96 | 5.42 / 6.80 | |
+| insertion_ps / line_insertion_ps | 793.9 / 583.0 | 1,058 / 796.3 | 600.3 / 429.8 | |
+| edge_ps (slowest 20 to 80%) | 39.0 | 50.2 | 31.6 | |
+| load_ff | 97.1 | 99.7 | 95.0 | |
+| swing_frac | 1.048 | 1.048 | 1.040 | full swing |
+| dcd_ps / line_dcd_ps | 0.49 / 0.45 | 0.57 / 0.54 | 0.61 / 0.65 | at most 5 |
+| cpu_s | 592 | 789 | 1,418 | 320 once the line is extracted |
 
 Every tap boundary, ps:
 
@@ -387,7 +422,13 @@ Every tap boundary, ps:
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 7.26 | 7.03 | 7.09 | 6.90 | 7.00 | 7.05 | 7.27 | 7.15 | 7.39 | 7.14 | 7.35 | 7.05 | 7.28 | 6.82 | 7.60 |
 | ss | 9.69 | 9.46 | 9.55 | 9.43 | 9.70 | 9.60 | 9.64 | 9.51 | 9.72 | 9.51 | 9.47 | 9.44 | 9.67 | 9.73 | 9.96 |
-FF_ROW
+| ff | 5.51 | 5.82 | 6.57 | 6.16 | 5.49 | 5.55 | 6.20 | 5.42 | 5.63 | 6.32 | 6.22 | 5.65 | 5.73 | 6.45 | 6.80 |
+
+The clock buffer into 200 fF at ss (`python3 benches/sim.py
+benches/dqs_dly_tb.sp --corner ss`, the kept line): edges 70.4 ps rising
+and 75.8 ps falling at code 0, 70.7 and 75.9 at code 127 (at most 80),
+swing 1.77 V at vdd 1.71 V (full swing, a little overshoot), duty through
+the line 0.04 ps.
 
 ### Solver settings, and what they cost
 
@@ -413,7 +454,7 @@ these benches at once, and other work); compare them side by side only.
 |---|---|---|---|
 | `line`, schematic | tt, ss, ff | 351, 469, 310 | 650 for the whole `dqs_dly` configuration (DRC, extraction, LVS and three corners) |
 | `line`, extracted (`signoff run`, with DRC 10 s, LVS 3 s, extraction 3 s) | tt, ss, ff | 618, 739, 636: 1,993 with the checks, three times the budget | |
-| `delay`, schematic | tt | 592 | 320 a corner once the line is extracted |
+| `delay`, schematic | tt, ss, ff | 592, 789, 1,418 | 320 a corner once the line is extracted |
 | `line`, extracted, repaired line (d0dee43) | ss | 945 | |
 | `delay`, extracted line (d0dee43) | ss | 1,368 | |
 
@@ -425,7 +466,7 @@ kit's BSIM4 devices take most of each iteration's load time. Levers tried:
 | lever | bench | figures | CPU | kept |
 |---|---|---|---|---|
 | each code's operating point straight by gmin stepping (`noopiter`) | line | delays equal to 0.01 ps (12 codes at ff) | 70.3 to 54.3 CPU-s on those 12 codes | yes |
-| the same | delay | equal | the direct solve converged there (2 gmin steppings in 128 codes), so every code went through gmin stepping instead | no |
+| the same | delay | equal at tt over all 128 codes | at ff each code's operating point took 179 iterations and 8.6 to 9.8 CPU-s, against 78 and 2.5 to 2.9 (three codes); at tt 2.6 to 3.1 against 2.2 to 2.7 CPU-s. A first whole-bench comparison at tt (592 against 790 CPU-s) ran beside other loads and misled | yes |
 | the odd path held still during the sweep | line | delays 0.3 to 0.5 ps lower, boundaries within 0.05 ps | 70.9 against 70.3 CPU-s: bypass already skips still devices | no |
 | eight fine codes a run, one pulse each, the fine bits changed between pulses | line | at 500 ps a pulse the tree's nodes had not settled and the second edge came 40 ps early; at 1.25 ns each run's first edge read 1.4 ps slower than the rest | a 1.25 ns period costs as much as a single edge | no |
 | the deserialiser as its clock gates (`--loads gates`) | delay | rows within 0.6%, but the clock edges 1 ps (3%) slower and the load 4% higher | 592 to 493 at tt, with `noopiter` | no (the edges moved by more than 1%) |
