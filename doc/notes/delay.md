@@ -306,18 +306,18 @@ deserialiser stay schematics):
 
 | figure | line, ss | line, ff | delay, ss | delay, ff | row |
 |---|---|---|---|---|---|
-| nonmonotonic_steps | 0 | LFF_NM | 0 | DFF_NM | 0 (`line_monotonic`, `dqs_delay_monotonic`) |
-| range_ps | 1,463 | LFF_RANGE | 1,464 | DFF_RANGE | at least 650 at ff (`dqs_delay_range`) |
-| step_ps (code) | 12.47 (21) | LFF_STEP | 12.54 (109) | DFF_STEP | at most 15 at ss (`dqs_delay_step`) |
-| step_min_ps (code) | 1.25 (80) | LFF_SMIN | 1.12 (80) | DFF_SMIN | |
-| cell_ps C / unit_ps f | 91.90 / 12.14 | LFF_CF | 91.93 / 12.13 | DFF_CF | |
-| C - 7 f, smallest / largest | 1.25 / 11.95 | LFF_B | 1.12 / 12.05 | DFF_B | |
-| insertion_ps (line alone) | 1,067 | LFF_INS | 1,328 (1,066) | DFF_INS | |
-| duty_ps, or dcd_ps / line_dcd_ps | 0.37 | LFF_DUTY | 0.47 / 0.43 | DFF_DUTY | |
-| edge_ps (slowest 20 to 80%) | 61.9 | LFF_EDGE | 60.0 | DFF_EDGE | |
+| nonmonotonic_steps | 0 | 0 | 0 | DFF_NM | 0 (`line_monotonic`, `dqs_delay_monotonic`) |
+| range_ps | 1,463 | 902.7 | 1,464 | DFF_RANGE | at least 650 at ff (`dqs_delay_range`) |
+| step_ps (code) | 12.47 (21) | 14.04 (24) | 12.54 (109) | DFF_STEP | at most 15 at ss (`dqs_delay_step`) |
+| step_min_ps (code) | 1.25 (80) | 5.65 (9) | 1.12 (80) | DFF_SMIN | |
+| cell_ps C / unit_ps f | 91.90 / 12.14 | 57.16 / 6.45 | 91.93 / 12.13 | DFF_CF | |
+| C - 7 f, smallest / largest | 1.25 / 11.95 | 10.11 / 14.04 | 1.12 / 12.05 | DFF_B | |
+| insertion_ps (line alone) | 1,067 | 593.9 | 1,328 (1,066) | DFF_INS | |
+| duty_ps, or dcd_ps / line_dcd_ps | 0.37 | 0.33 | 0.47 / 0.43 | DFF_DUTY | |
+| edge_ps (slowest 20 to 80%) | 61.9 | 36.2 | 60.0 | DFF_EDGE | |
 | load_ff | | | 100.5 | DFF_LOAD | |
-| swing_frac | 1.050 | LFF_SW | 1.050 | DFF_SW | |
-| cpu_s | 945 | LFF_CPU | 1,368 | DFF_CPU | |
+| swing_frac | 1.050 | 1.045 | 1.050 | DFF_SW | |
+| cpu_s | 945 | 755 | 1,368 | DFF_CPU | |
 
 Every tap boundary, ps:
 
@@ -325,7 +325,7 @@ Every tap boundary, ps:
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | line, ss | 7.93 | 6.75 | 9.81 | 7.25 | 6.94 | 2.46 | 8.63 | 6.88 | 6.00 | 1.25 | 8.33 | 3.58 | 8.88 | 7.48 | 11.95 |
 | delay, ss | 8.04 | 6.47 | 9.82 | 7.57 | 6.90 | 2.42 | 8.76 | 6.61 | 5.90 | 1.12 | 8.54 | 4.04 | 8.94 | 7.60 | 12.05 |
-LFF_ROW
+| line, ff | 12.92 | 11.85 | 14.04 | 12.58 | 11.66 | 10.87 | 12.99 | 11.43 | 11.53 | 10.11 | 12.81 | 11.45 | 12.66 | 11.31 | 11.75 |
 DFF_ROW
 
 The rows hold on the extracted line: monotonic, the largest step at ss
@@ -335,8 +335,8 @@ not all hold:
 | aim | extracted | |
 |---|---|---|
 | largest step at ss at most 12 ps | 12.54 ps (delay), 12.47 (line): the fine unit at ss | about 0.5 ps over |
-| smallest boundary at ff near 5.5 ps | SMALLEST_FF | set by the ss rows (item 13 of the design notes) |
-| boundaries spread no more than on the schematic | 10.9 ps at ss (1.12 to 12.05), SPREAD_FF at ff | the c4 and c5 boundaries inside groups 1 and 2 (b6, b10, b12) stand 4 to 6 ps under the rest |
+| smallest boundary at ff near 5.5 ps | 10.11 ps (line) | set by the ss rows (item 13 of the design notes) |
+| boundaries spread no more than on the schematic | 10.9 ps at ss (1.12 to 12.05), 3.9 ps (10.11 to 14.04, line) at ff | the c4 and c5 boundaries inside groups 1 and 2 (b6, b10, b12) stand 4 to 6 ps under the rest |
 
 The low boundaries b6, b10 and b12 are where code4 or code5 flips inside
 the balanced tree's middle groups; the layout's symmetry does not reach
@@ -456,6 +456,7 @@ these benches at once, and other work); compare them side by side only.
 | `line`, extracted (`signoff run`, with DRC 10 s, LVS 3 s, extraction 3 s) | tt, ss, ff | 618, 739, 636: 1,993 with the checks, three times the budget | |
 | `delay`, schematic | tt, ss, ff | 592, 789, 1,418 | 320 a corner once the line is extracted |
 | `line`, extracted, repaired line (d0dee43) | ss | 945 | |
+| `line`, extracted, repaired line (d0dee43) | ff | 755 | |
 | `delay`, extracted line (d0dee43) | ss | 1,368 | |
 
 A code costs its simulated time (the insertion, 0.4 to 1.1 ns, plus its
