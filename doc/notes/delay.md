@@ -302,22 +302,23 @@ ports, 897.9 fF of wiring) extracted with capacitance only. The line bench
 by `signoff sim signoff/dqs_dly.toml line --corner C`; the delay bench by
 `signoff sim signoff/condax.toml delay --corner C`, which now takes the
 drawn line through its `[[cell]]` layout key (dqs_rx, the slicers and the
-deserialiser stay schematics):
+deserialiser stay schematics). n/f: the delay bench at ff was started but
+had not finished when these notes were written:
 
 | figure | line, ss | line, ff | delay, ss | delay, ff | row |
 |---|---|---|---|---|---|
-| nonmonotonic_steps | 0 | 0 | 0 | DFF_NM | 0 (`line_monotonic`, `dqs_delay_monotonic`) |
-| range_ps | 1,463 | 902.7 | 1,464 | DFF_RANGE | at least 650 at ff (`dqs_delay_range`) |
-| step_ps (code) | 12.47 (21) | 14.04 (24) | 12.54 (109) | DFF_STEP | at most 15 at ss (`dqs_delay_step`) |
-| step_min_ps (code) | 1.25 (80) | 5.65 (9) | 1.12 (80) | DFF_SMIN | |
-| cell_ps C / unit_ps f | 91.90 / 12.14 | 57.16 / 6.45 | 91.93 / 12.13 | DFF_CF | |
-| C - 7 f, smallest / largest | 1.25 / 11.95 | 10.11 / 14.04 | 1.12 / 12.05 | DFF_B | |
-| insertion_ps (line alone) | 1,067 | 593.9 | 1,328 (1,066) | DFF_INS | |
-| duty_ps, or dcd_ps / line_dcd_ps | 0.37 | 0.33 | 0.47 / 0.43 | DFF_DUTY | |
-| edge_ps (slowest 20 to 80%) | 61.9 | 36.2 | 60.0 | DFF_EDGE | |
-| load_ff | | | 100.5 | DFF_LOAD | |
-| swing_frac | 1.050 | 1.045 | 1.050 | DFF_SW | |
-| cpu_s | 945 | 755 | 1,368 | DFF_CPU | |
+| nonmonotonic_steps | 0 | 0 | 0 | n/f | 0 (`line_monotonic`, `dqs_delay_monotonic`) |
+| range_ps | 1,463 | 902.7 | 1,464 | n/f | at least 650 at ff (`dqs_delay_range`) |
+| step_ps (code) | 12.47 (21) | 14.04 (24) | 12.54 (109) | n/f | at most 15 at ss (`dqs_delay_step`) |
+| step_min_ps (code) | 1.25 (80) | 5.65 (9) | 1.12 (80) | n/f | |
+| cell_ps C / unit_ps f | 91.90 / 12.14 | 57.16 / 6.45 | 91.93 / 12.13 | n/f | |
+| C - 7 f, smallest / largest | 1.25 / 11.95 | 10.11 / 14.04 | 1.12 / 12.05 | n/f | |
+| insertion_ps (line alone) | 1,067 | 593.9 | 1,328 (1,066) | n/f | |
+| duty_ps, or dcd_ps / line_dcd_ps | 0.37 | 0.33 | 0.47 / 0.43 | n/f | |
+| edge_ps (slowest 20 to 80%) | 61.9 | 36.2 | 60.0 | n/f | |
+| load_ff | | | 100.5 | n/f | |
+| swing_frac | 1.050 | 1.045 | 1.050 | n/f | |
+| cpu_s | 945 | 755 | 1,368 | n/f | |
 
 Every tap boundary, ps:
 
@@ -326,10 +327,9 @@ Every tap boundary, ps:
 | line, ss | 7.93 | 6.75 | 9.81 | 7.25 | 6.94 | 2.46 | 8.63 | 6.88 | 6.00 | 1.25 | 8.33 | 3.58 | 8.88 | 7.48 | 11.95 |
 | delay, ss | 8.04 | 6.47 | 9.82 | 7.57 | 6.90 | 2.42 | 8.76 | 6.61 | 5.90 | 1.12 | 8.54 | 4.04 | 8.94 | 7.60 | 12.05 |
 | line, ff | 12.92 | 11.85 | 14.04 | 12.58 | 11.66 | 10.87 | 12.99 | 11.43 | 11.53 | 10.11 | 12.81 | 11.45 | 12.66 | 11.31 | 11.75 |
-DFF_ROW
 
 The rows hold on the extracted line: monotonic, the largest step at ss
-12.54 ps against 15, the range at ff RANGE_FF ps against 650. The aims do
+12.54 ps against 15, the range at ff 902.7 ps against 650 (line bench; the delay bench at ff had not finished). The aims do
 not all hold:
 
 | aim | extracted | |
