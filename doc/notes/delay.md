@@ -267,6 +267,7 @@ before those codes.
 | the two inverters minimum size | (scratch) | 6.67 to 7.65 at ff, 13.32 to 13.79 at ss | | 910.3 at ff | no: the same ratio |
 | balanced tree (merged), driver 1.59 / 0.91 um | 9f7b3b3 | 5.33 to 6.56 at ff, 10.98 to 11.56 at ss | b1 to b5 15.07 to 17.34 at ff; b1 to b6 8.85 to 16.18 at ss | 899.2 at ff, 1,457 at ss | no: b3 16.18 at ss |
 | driver 1.49 / 0.85 um | d0dee43 | see the figures below | | | yes |
+| merged with the shield between a3 and a4 and the evened switch coupling (ss) | 40fe594 | 11.83 to 12.46 at ss | 1.68 to 13.13 at ss (all 15, none reversed) | 1,471.7 at ss | yes (not yet run over all 128 codes) |
 
 What the steps showed:
 
@@ -337,6 +338,14 @@ not all hold:
 | largest step at ss at most 12 ps | 12.54 ps (delay), 12.47 (line): the fine unit at ss | about 0.5 ps over |
 | smallest boundary at ff near 5.5 ps | 10.11 ps (line) | set by the ss rows (item 13 of the design notes) |
 | boundaries spread no more than on the schematic | 10.9 ps at ss (1.12 to 12.05), 3.9 ps (10.11 to 14.04, line) at ff | the c4 and c5 boundaries inside groups 1 and 2 (b6, b10, b12) stand 4 to 6 ps under the rest |
+
+On the merged layout (40fe594, the shield and stubs of the design notes'
+item 10 added) the line bench with `--codes` at ss gave the boundaries
+8.00, 7.01, 9.56, 7.80, 6.69, 1.94, 9.07, 13.13, 5.97, 1.68, 8.95, 3.44,
+8.94, 8.04 and 12.30 ps, fine steps 11.83 to 12.46 ps and a range of
+1,471.7 ps (305 CPU-s): b8 rose from 6.88 to 13.13 ps, the rest moved by
+under 1 ps. The whole sweeps above are on d0dee43; neither bench has run
+over all 128 codes on the merged layout.
 
 The low boundaries b6, b10 and b12 are where code4 or code5 flips inside
 the balanced tree's middle groups; the layout's symmetry does not reach
