@@ -24,7 +24,7 @@ Their measurements are in `meas/delay.py`, with tests in
 | chain | 16 cells of two inverters (1.68 / 0.84 um), a dummy inverter after the last | coarse cell C |
 | tap buffers | one minimum inverter a cell | keeps the tree off the chain |
 | tap tree | transmission gates: code3 (16), code4 (8), four inverters, code5 (4), code6 (2) | the tap |
-| fine stage | driver 2.85 / 1.63 um into node f, three binary switched MOS loads (1, 2, 4 units) | fine unit f |
+| fine stage | two chain inverters, then the driver 1.49 / 0.85 um into node f, seven equal switched MOS units (one on code0, two on code1, four on code2) | fine unit f |
 | clock buffer | 1.68 / 0.84, 9 / 4.5, 30 / 10 um | 200 fF with full swing |
 | code drivers | two 6.72 / 3.36 um inverters a code bit, making both phases inside the line | holds the switch gates still |
 
@@ -240,7 +240,118 @@ code2 four), each drawn alike, so that the wiring on u keeps the binary
 weights; then f set again on the extracted line. By
 estimate (not simulated), unit copies each drawn like today's unit 0 add
 about 15% to the extracted f and move the extracted boundaries down by
-about 7 ps at ff. Not done here.
+about 7 ps at ff. The next section does it and measures each step.
+
+### The extracted line repaired
+
+The line now has seven equal fine units (`dqs_dly_fu`, code0 one, code1
+two, code2 four), drawn as one cell stepped seven times, each with its own
+u; the mux tree balanced (each node centred between its two inputs); two
+chain inverters (`Xs1`, `Xs2`) between the tree's output a4 and the fine
+driver; and the fine driver at 1.49 / 0.85 um.
+
+Each step was measured on the extracted layout by the line bench with
+`--codes` (codes 0 to 8, 127 and both codes of every boundary, 38 runs; a
+bench config under build/ that differs from `signoff/dqs_dly.toml` only in
+that option and in the GDS it reads). A dash means the run was stopped
+before those codes.
+
+| step | layout | fine steps, codes 0 to 7, ps | boundaries, ps | range, ps | kept |
+|---|---|---|---|---|---|
+| before (ss) | 26e9ced | 7.20 to 11.28 at ss | b1 to b4: 25.80 to 29.85 at ss | 1,477 at ss | |
+| seven unit cells, driver 2.85 / 1.63 um | 4b5c5ee | 6.00 to 8.04 at ff | 4.58 to 10.80 at ff (all 15) | 914.7 at ff | yes |
+| dummy stubs so that t, a1, a2, b2, a3 carry equal wiring (within 14 aF), driver 2.68 / 1.53 um | 6256498 | 6.20 to 8.25 at ff | -0.43 to 12.73 at ff: b14 reversed | 911.6 at ff | no |
+| stubs set against the measured boundaries of the seven-unit line instead | (before 6789aba) | 6.03 to 8.18 at ff, 9.64 to 11.36 at ss | b1 to b6 5.42 to 8.23 at ff; b1 to b5 14.85 to 20.57 at ss | 915.1 at ff, 1,483 at ss | no (superseded by the balanced tree) |
+| two chain inverters before the fine driver, driver 2.68 / 1.53 um | 6789aba | 3.09 to 3.70 at ff, 6.16 to 6.57 at ss | b1 to b5 30.63 to 34.15 at ff, 43.52 to 48.60 at ss | 883.9 at ff | the inverters |
+| driver 1.37 / 0.78 um | (scratch) | 6.48 to 7.60 at ff, 13.14 to 13.70 at ss | b1, b8, b15: 5.40, 8.80, 7.14 at ff; b1, b8: -5.89, -2.53 at ss | 909.6 at ff | no: reversed at ss |
+| the two inverters minimum size | (scratch) | 6.67 to 7.65 at ff, 13.32 to 13.79 at ss | | 910.3 at ff | no: the same ratio |
+| balanced tree (merged), driver 1.59 / 0.91 um | 9f7b3b3 | 5.33 to 6.56 at ff, 10.98 to 11.56 at ss | b1 to b5 15.07 to 17.34 at ff; b1 to b6 8.85 to 16.18 at ss | 899.2 at ff, 1,457 at ss | no: b3 16.18 at ss |
+| driver 1.49 / 0.85 um | d0dee43 | see the figures below | | | yes |
+| merged with the shield between a3 and a4 and the evened switch coupling (ss) | 40fe594 | 11.83 to 12.46 at ss | 1.68 to 13.13 at ss (all 15, none reversed) | 1,471.7 at ss | yes (not yet run over all 128 codes) |
+
+What the steps showed:
+
+- The seven units keep the binary weights: u carries 684.9 to 691.6 aF on
+  every unit (unit 0 the most, beside the driver), so code1's units weigh
+  1.98 and code2's 3.96 of unit 0. The boundaries moved down by about 3.5
+  ps at ff and kept their pattern.
+- Equal wiring per tree net is not equal delay per tap. With every t, a1,
+  a2, b2 and a3 within 14 aF the boundaries spread more, and b14 reversed:
+  each stub loads its net whichever tap is selected, but a wire beside a
+  node that the selected switch joins to it costs nothing, and a wire beside
+  a node that moves the other way costs twice. The extracted netlist shows
+  it: a3_0 faced b2_1 with 979 aF along two parallel met2 tracks, which load
+  a3_0 only while group 0 is selected. The balanced tree (each node centred
+  between its inputs, a3 and a4 in met3) removes most of this by symmetry.
+- The fine unit scales less than the cell from ff to ss when the fine
+  driver's input is slow. a4 carries 4.3 to 5.2 fF of wiring behind two
+  switches; with it, the extracted f grew 1.40 times from ff to ss against
+  1.60 for C, so a line set for 5.5 ps at ff stood at 26 to 30 ps at ss.
+  Two chain inverters sharpen the driver's input: f then grows 1.84 to 1.89
+  times, the fine steps rise with the code instead of falling (6.48 to 7.60
+  ps at ff), and f more than halved at the same driver.
+- No driver meets both aims. With C growing 1.60 times and f 1.88 times
+  from ff to ss, the boundary at ss is 1.60 C - 1.88 (7 f): a line with 5.5
+  ps at ff reverses at ss (driver 0.78 um: -5.89 ps). The driver is set for
+  the ss rows instead: boundaries at ss near 9 ps and the unit at ss near
+  12 ps, which leaves the boundaries at ff near 13 ps.
+
+#### Figures of the repaired line
+
+The kept layout (d0dee43: DRC clean in both decks, LVS 440 devices and 13
+ports, 897.9 fF of wiring) extracted with capacitance only. The line bench
+by `signoff sim signoff/dqs_dly.toml line --corner C`; the delay bench by
+`signoff sim signoff/condax.toml delay --corner C`, which now takes the
+drawn line through its `[[cell]]` layout key (dqs_rx, the slicers and the
+deserialiser stay schematics). n/f: the delay bench at ff was started but
+had not finished when these notes were written:
+
+| figure | line, ss | line, ff | delay, ss | delay, ff | row |
+|---|---|---|---|---|---|
+| nonmonotonic_steps | 0 | 0 | 0 | n/f | 0 (`line_monotonic`, `dqs_delay_monotonic`) |
+| range_ps | 1,463 | 902.7 | 1,464 | n/f | at least 650 at ff (`dqs_delay_range`) |
+| step_ps (code) | 12.47 (21) | 14.04 (24) | 12.54 (109) | n/f | at most 15 at ss (`dqs_delay_step`) |
+| step_min_ps (code) | 1.25 (80) | 5.65 (9) | 1.12 (80) | n/f | |
+| cell_ps C / unit_ps f | 91.90 / 12.14 | 57.16 / 6.45 | 91.93 / 12.13 | n/f | |
+| C - 7 f, smallest / largest | 1.25 / 11.95 | 10.11 / 14.04 | 1.12 / 12.05 | n/f | |
+| insertion_ps (line alone) | 1,067 | 593.9 | 1,328 (1,066) | n/f | |
+| duty_ps, or dcd_ps / line_dcd_ps | 0.37 | 0.33 | 0.47 / 0.43 | n/f | |
+| edge_ps (slowest 20 to 80%) | 61.9 | 36.2 | 60.0 | n/f | |
+| load_ff | | | 100.5 | n/f | |
+| swing_frac | 1.050 | 1.045 | 1.050 | n/f | |
+| cpu_s | 945 | 755 | 1,368 | n/f | |
+
+Every tap boundary, ps:
+
+| boundary | b1 | b2 | b3 | b4 | b5 | b6 | b7 | b8 | b9 | b10 | b11 | b12 | b13 | b14 | b15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| line, ss | 7.93 | 6.75 | 9.81 | 7.25 | 6.94 | 2.46 | 8.63 | 6.88 | 6.00 | 1.25 | 8.33 | 3.58 | 8.88 | 7.48 | 11.95 |
+| delay, ss | 8.04 | 6.47 | 9.82 | 7.57 | 6.90 | 2.42 | 8.76 | 6.61 | 5.90 | 1.12 | 8.54 | 4.04 | 8.94 | 7.60 | 12.05 |
+| line, ff | 12.92 | 11.85 | 14.04 | 12.58 | 11.66 | 10.87 | 12.99 | 11.43 | 11.53 | 10.11 | 12.81 | 11.45 | 12.66 | 11.31 | 11.75 |
+
+The rows hold on the extracted line: monotonic, the largest step at ss
+12.54 ps against 15, the range at ff 902.7 ps against 650 (line bench; the delay bench at ff had not finished). The aims do
+not all hold:
+
+| aim | extracted | |
+|---|---|---|
+| largest step at ss at most 12 ps | 12.54 ps (delay), 12.47 (line): the fine unit at ss | about 0.5 ps over |
+| smallest boundary at ff near 5.5 ps | 10.11 ps (line) | set by the ss rows (item 13 of the design notes) |
+| boundaries spread no more than on the schematic | 10.9 ps at ss (1.12 to 12.05), 3.9 ps (10.11 to 14.04, line) at ff | the c4 and c5 boundaries inside groups 1 and 2 (b6, b10, b12) stand 4 to 6 ps under the rest |
+
+On the merged layout (40fe594, the shield and stubs of the design notes'
+item 10 added) the line bench with `--codes` at ss gave the boundaries
+8.00, 7.01, 9.56, 7.80, 6.69, 1.94, 9.07, 13.13, 5.97, 1.68, 8.95, 3.44,
+8.94, 8.04 and 12.30 ps, fine steps 11.83 to 12.46 ps and a range of
+1,471.7 ps (305 CPU-s): b8 rose from 6.88 to 13.13 ps, the rest moved by
+under 1 ps. The whole sweeps above are on d0dee43; neither bench has run
+over all 128 codes on the merged layout.
+
+The low boundaries b6, b10 and b12 are where code4 or code5 flips inside
+the balanced tree's middle groups; the layout's symmetry does not reach
+them. The next step is the coupling of each tree node to its neighbours,
+weighed by which switches join them to the path (the stubs showed that the
+total wiring of a net is the wrong measure).
 
 ## The delay bench
 
@@ -353,6 +464,9 @@ these benches at once, and other work); compare them side by side only.
 | `line`, schematic | tt, ss, ff | 351, 469, 310 | 650 for the whole `dqs_dly` configuration (DRC, extraction, LVS and three corners) |
 | `line`, extracted (`signoff run`, with DRC 10 s, LVS 3 s, extraction 3 s) | tt, ss, ff | 618, 739, 636: 1,993 with the checks, three times the budget | |
 | `delay`, schematic | tt, ss, ff before noopiter; ff with it | 592, 789, 1,418; 862 (every figure equal) | 320 a corner once the line is extracted |
+| `line`, extracted, repaired line (d0dee43) | ss | 945 | |
+| `line`, extracted, repaired line (d0dee43) | ff | 755 | |
+| `delay`, extracted line (d0dee43) | ss | 1,368 | |
 
 A code costs its simulated time (the insertion, 0.4 to 1.1 ns, plus its
 own delay) at about 2 CPU-s a nanosecond: the 10 ps largest time step sets
