@@ -23,7 +23,7 @@ All supplies are 1.8 V nominal (1.71 to 1.89 V); `vdd` is the core supply,
 | `slicer` | inp inn clk q qb vdd vss | StrongARM latch, nfet input pair, outputs driven from each side's buffer with a keeper: on clk rising, q = (inp > inn); q and qb hold until the next rising edge. clk carries about 100 fF at every corner (charge over swing on a rising edge). |
 | `vref_dac` | code_e0 .. code_e5 code_o0 .. code_o5 vref_e vref_o vmid vddq vss | one res_high_po ladder, tap k = (0.472 + 0.007063 k) VDDQ (code 4 = 0.5003 VDDQ, code 39 = 0.7475 VDDQ), a 64:1 tree for each phase (nfet, pfet or transmission-gate switches by the codes each passes), cap_mim_m3_1 on each output; vmid = VDDQ/2 from a matched divider. Each code pin drives its level's true gates directly (the leaf bits about 32 gates). |
 | `dqs_rx` | dqs_t dqs_c en dqs dqsb vdd vss | differential receiver: dqs = (dqs_t > dqs_c) while en is high; en low holds dqs low and dqsb high. |
-| `dqs_dly` | dqs dqsb code0 .. code6 dqs_d dqs_db vdd vss | 7-bit delay: code6..code3 coarse tap of 16 cells, code2..code0 fine (binary switched MOS loads); monotonic. dqs_d and dqs_db each drive up to 200 fF (one slicer's clock, rx_deser, 100 um of wire) with full swing. Change the code only while dqs_rx.en is low. |
+| `dqs_dly` | dqs dqsb code0 .. code6 dqs_d dqs_db vdd vss | 7-bit delay: code6..code3 coarse tap of 16 cells, code2..code0 fine (seven equal switched MOS-load units: one on code0, two on code1, four on code2); monotonic. Each code pin drives one inverter gate inside the line (6.72 / 3.36 um, about 10 fF), which makes both phases of that bit. dqs_d and dqs_db each drive up to 200 fF (one slicer's clock, rx_deser, 100 um of wire) with full swing. Change the code only while dqs_rx.en is low. |
 | `rx_deser` | qe qo dqs_d dqs_db rst_b q0 .. q7 rclk vdd vss | qe is the even slicer (clocked by dqs_d rising), qo the odd one (clocked by dqs_db rising); each shifts into a 4-bit register; rclk = dqs_d/4 (200 MHz); q0 is the oldest even bit, q1 the oldest odd bit, .. q7 the newest odd bit, valid at rclk rising. rst_b low holds the divider and clears rclk and q; the first dqs_d rising edge after rst_b rises starts a frame. |
 The pad assembly, `condax_pad.sp`, holds one `tx_drv`, two `odt_gate` groups
 (n=2 and n=4), six `odt_leg` on `vddq_odt` and `pad_esd`, with estimated wire

@@ -15,25 +15,30 @@ plus or minus 5%, -40 to 105 C.
 | the pin (DQ, DQS_t, DQS_c) | at most 1.0 pF with every leg and the driver off, at every corner over 0.9 to 1.8 V, pad_esd included (aim 0.6 pF); the read state (ODT on) is printed beside it |
 | `slicer` | offset sigma at most 8 mV; clk-to-q at most 250 ps at ss; aperture at most 20 ps at ss; noise at most 1 mV rms; kickback at inn settles within 0.5 UI; systematic offset at the calibration's input levels printed |
 | `vref_dac` | DNL below 0.5 LSB; settles to 0.5 LSB within 100 ns of a code step; ladder at most 0.2 mA |
-| `dqs_rx` | delay at most 250 ps; duty distortion at most 5 ps; works from 150 mV differential; at most 1 mA |
-| `dqs_dly` | range at least 650 ps at ff (about 700 to 800 ps); step at most 15 ps at ss; monotonic over 128 codes at every corner; coarse cell C and fine unit f with 7 f < C and C - 7 f at most 15 ps at every corner; each output full swing into 200 fF with 20 to 80% edges of at most 80 ps at ss; DQS duty through it at most 5 ps |
+| `dqs_rx` | delay at most 250 ps; duty distortion at most 5 ps from a 150 mV differential strobe at 1.1, 1.35 and 1.6 V common mode, loaded by the line's input and the slice's 10 fF wire; resolves 150 mV at every crossed corner; input pair saturated over that common-mode range; at most 1 mA |
+| `dqs_dly` | range at least 650 ps at ff (about 700 to 800 ps); step at most 15 ps at ss; monotonic over 128 codes at every corner; coarse cell C and fine unit f with 7 f < C and C - 7 f at most 15 ps at every corner, the smallest tap boundary at ff near 5.5 ps and the largest at ss at most 12 ps; each output full swing into 200 fF with 20 to 80% edges of at most 80 ps at ss; DQS duty through it at most 5 ps |
 | `rx_deser` | setup and hold at least 100 ps at ss |
 
 ## Simulation cost
 
-CI must end within 120 minutes on a 2-core machine, so the whole of CI stays
-within 12,000 CPU seconds. Each bench prints its CPU seconds.
+CI must end within 120 minutes. The analog benches stay within 12,000
+CPU-s, so that a 2-core machine still ends them in time, with 13,000 as the
+ceiling; the logic's flow adds 4,000 once it is built (16,000 in all,
+ceiling 17,000). Each bench prints its CPU seconds, and each budget is the
+bench's measured cost less a named lever.
 
 | bench | budget, CPU-s |
 |---|---|
-| `lane` | 2,000 a corner; a write run holds at most 900 MOS, a read run at most 1,400 |
-| `blocks` | 400 a corner, characterisation included |
-| `cal` | 12 a sample (30 samples at each of three corners) |
-| `delay` | 150 a corner |
-| `logic` | 300 |
-| `flow` | 600 |
-| faults | 1,800 together |
-| drawn blocks | 500 together |
+| `lane` | 1,900 a corner; a write run holds at most 900 MOS, a read run at most 1,400 |
+| `blocks` | 400 a corner, characterisation (at most 150) included |
+| `cal` | 350 a corner (30 samples) |
+| `delay` | 320 a corner, the drawn line extracted |
+| `logic` | 100 |
+| `flow` | 4,000 |
+| `signoff/dqs_rx.toml`: DRC, extraction, LVS, `rx` at three corners | 250 |
+| `signoff/dqs_dly.toml`: DRC, extraction, LVS, `line` at three corners | 650 |
+| faults, four | 1,400 |
+| unit tests and builds | 250 |
 
 ## Timing window (long channel, read, at 1e-12)
 

@@ -241,6 +241,21 @@ by the delay line's input stage.
 | `rx_idle_edges` | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | `rx_gated_edges` | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
+The table above is the first cut's, with pfet diode loads. The repaired
+receiver (resistor loads ahead of a folding pair, `doc/notes/dqs.md`) ran the
+same bench, now loaded by the slice's 10 fF wire on dqs and dqsb as well,
+at the four crossings (schematic, `python3 benches/sim.py
+benches/dqs_rx_tb.sp --corner C`). It resolves 150 mV at every common mode
+there; its duty drifts with temperature and its delay is over budget.
+
+| figure | budget | ss_cold | ff_hot | ss_rclow | ff_rchigh |
+|---|---|---|---|---|---|
+| 150 mV resolved at 1.1, 1.35, 1.6 V | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
+| duty at 150 mV and 1.35 V, ps | within 5 | **25.2** | **-15.9** | **-8.2** | **-5.7** |
+| `rx_delay_ps` | at most 250 | **325.9** | 236.2 | **281.1** | 222.0 |
+| `rx_current_ua` | at most 1000 | 651 | 857 | 834 | 791 |
+| `rx_min_diff_mv` | at most 150 | 35 | 12 | 25 | 12 |
+
 ## dqs_dly
 
 The shortest bench of the line, `benches/dqs_dly_tb.sp` (codes 0 and 127 into
@@ -262,6 +277,22 @@ are not the bench's own.
 | `swing_v_code127` | full swing | 1.78 | 1.76 | 1.77 | 1.95 |
 | `line_dcd_ps_code0` | within 5 | -0.0845 | 0.279 | -0.0275 | 0.0165 |
 | `line_dcd_ps_code127` | within 5 | -0.028 | 0.001 | -0.026 | -0.202 |
+
+The bench now keeps `vdd` in its `save` line and prints its figures. On
+the repaired line (the code drivers inside the line, seven fine units, the same output
+buffer), the bench itself ran at the two slow crossings (schematic,
+`python3 benches/sim.py benches/dqs_dly_tb.sp --corner C`, commit
+cdfc7ed): both meet the 80 ps edge now.
+
+| figure | budget | ss_cold | ss_rclow |
+|---|---|---|---|
+| `edge_rise_ps_code0`, `_code127` | at most 80 at ss | 77.31, 77.53 | 70.58, 70.80 |
+| `edge_fall_ps_code0`, `_code127` | at most 80 at ss | 64.15, 64.25 | 75.77, 76.09 |
+| `swing_v_code0`, `_code127` | full swing | 1.795, 1.792 | 1.775, 1.772 |
+| `line_dcd_ps_code0`, `_code127` | within 5 | -0.026, -0.041 | -0.007, -0.031 |
+
+The fast crossings were not run on the repaired line, nor the 128-code
+sweep at any crossing.
 
 ## rx_deser
 
@@ -296,11 +327,12 @@ made it (schematic).
 | odt_leg | ss_cold, ss_rclow | `leg_lin_err_pct` 6.67, 6.33 | at most 5 | missed, the slow pfets carry more of R (poly 63.5% and 59.1% of R, against 66 to 69% at the locked corners) |
 | pad_esd | ss_cold, ff_hot, ff_rchigh | `pad_cap_ff_0v9` 228.2, 175.6, 223.2 | 180 to 220 | missed, as at ss and ff (ss_rclow is inside at 180.2 to 182.3) |
 | slicer | ss_cold, ss_rclow | `slicer_aperture_ps` 33.1, 35.2 | at most 20 at ss | missed (31.3 and 27.9 at the fast crossings) |
-| dqs_rx | ss_cold | `rx_dcd_ps` 21.2 | within 5 | missed, with 47.9 ps at 150 mV (`rx_dcd_150_ps`) and `rx_min_diff_mv` at its limit of 150 |
-| dqs_rx | ss_cold, ss_rclow | `rx_pass_150mv_cm1v6` 0 | 1 | 150 mV no longer toggles cleanly at a 1.6 V common mode (it does at 1.1 and 1.35 V) |
+| dqs_rx | ss_cold | `rx_dcd_ps` 21.2 | within 5 | missed by the first cut, with 47.9 ps at 150 mV (`rx_dcd_150_ps`); the repaired receiver reads 25.2 ps at 150 mV there and -15.9 at ff_hot, missed |
+| dqs_rx | ss_cold, ss_rclow | `rx_pass_150mv_cm1v6` 0 | 1 | missed by the first cut; the repaired receiver resolves 150 mV at 1.1, 1.35 and 1.6 V at every crossing |
+| dqs_rx | ss_cold, ss_rclow | `rx_delay_ps` 325.9, 281.1 (repaired receiver) | at most 250 | missed, as at ss (312.0) |
 | slicer | ff_rchigh | `slicer_cal_tb` failed | a run without error | ngspice's gmin stepping failed on an operating point and source stepping then converged; `benches/sim.py` counts that as a failure, so the two offsets it printed (2.0 and 1.6 mV) stand in the table but the run is failed |
 | dqs_dly | every corner, tt included | `dqs_dly_tb` prints nothing | every figure | the bench's fault (its `save` line leaves out `vdd`, which its thresholds read) |
-| dqs_dly | ss_cold, ss_rclow | `edge_rise_ps_code0` 94.8, 85.2 (the copy with `vdd` saved) | at most 80 at ss | missed on the rising edge at both codes |
+| dqs_dly | ss_cold, ss_rclow | `edge_rise_ps_code0` 94.8, 85.2 (the copy with `vdd` saved) | at most 80 at ss | missed by the first cut on the rising edge; the repaired line reads 77.3 and 70.6 ps (met) |
 
 Beside the budgets, you should know of these figures:
 
