@@ -56,6 +56,11 @@ def test_odd_early_is_negative(tmp_path):
     assert duty_of(C, p) == pytest.approx(-12e-12, abs=0.5e-12)
 
 
+def test_insertion_past_a_period(tmp_path):
+    p = write(tmp_path / "w.txt", 1400.0, 1391.0)
+    assert duty_of(C, p) == pytest.approx(-9e-12, abs=0.5e-12)
+
+
 def test_missing_odd_edge_fails(tmp_path):
     p = write(tmp_path / "w.txt", 1000.0, 1000.0, odd_edge=False)
     with pytest.raises(SimError):

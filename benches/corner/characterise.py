@@ -277,25 +277,23 @@ def duty_of(c, path):
     than the even one follows the rising crossing before it, s (the line's
     duty distortion as the odd slicer sees it). Taken on the strobe's second
     cycle: the first rising edge after the static preamble comes 15 to 30 ps
-    later than a steady one."""
+    later than a steady one. Each clock edge is paired with its pad crossing
+    by count, since the insertion delay may exceed a strobe period."""
     w = wave.read_wrdata(path, ["v(dqs_t)", "v(dqs_c)", "v(dqs_d_e)", "v(dqs_db_o)"])
     t = w["time"]
     d = w["v(dqs_t)"] - w["v(dqs_c)"]
     pr = wave.crossings(t, d, 0.0, "rise")
-    if pr.size < 2:
-        raise SimError(f"{path.name}: {pr.size} rising pad crossings, need 2")
-    rise = pr[1]
-    pf = wave.crossings(t, d, 0.0, "fall")
-    pf = pf[pf > rise]
     ce = wave.crossings(t, w["v(dqs_d_e)"], c.vdd / 2, "rise")
-    ce = ce[ce > rise]
-    if pf.size < 1 or ce.size < 1:
-        raise SimError(f"{path.name}: {pf.size} falling pad and {ce.size} even clock edges")
+    if pr.size < 2 or ce.size < 2:
+        raise SimError(f"{path.name}: {pr.size} rising pad crossings and {ce.size} even clock edges, need 2")
+    # Take the falling crossing after the second rise, and its odd clock edge
+    pf = wave.crossings(t, d, 0.0, "fall")
     co = wave.crossings(t, w["v(dqs_db_o)"], c.vdd / 2, "rise")
-    co = co[co > pf[0]]
-    if co.size < 1:
-        raise SimError(f"{path.name}: no odd clock edge after the falling pad crossing")
-    return float((co[0] - pf[0]) - (ce[0] - rise))
+    later = np.nonzero(pf > pr[1])[0]
+    if later.size < 1 or co.size <= later[0]:
+        raise SimError(f"{path.name}: {pf.size} falling pad crossings and {co.size} odd clock edges")
+    j = int(later[0])
+    return float((co[j] - pf[j]) - (ce[1] - pr[1]))
 
 
 # ---------------------------------------------------------------- slicer
