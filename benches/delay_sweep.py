@@ -265,10 +265,18 @@ def main():
     # Run codes 0 and 127 over two cycles
     for code in (0, CODES - 1):
         tstop = 3.6e-9 if code == 0 else 3.6e-9 + 2.0 * (dly[0] if np.isfinite(dly[0]) else 1e-9)
-        w = s.run(code, tstop)
-        d, ln, _ = s.first_delays(w)
+        # Run on by 1 ns while the second cycle's edges come after the stop
+        for attempt in range(RETRIES + 1):
+            w = s.run(code, tstop)
+            try:
+                d, ln, _ = s.first_delays(w)
+                longs[code] = long_figures(w, vdd)
+                break
+            except ValueError:
+                if attempt == RETRIES:
+                    raise BenchError(f"code {code}: the second strobe cycle not through by {tstop * 1e9:.2f} ns")
+                tstop += 1e-9
         dly[code], line[code] = d, ln
-        longs[code] = long_figures(w, vdd)
         print(f"code {code} delay_ps {d * 1e12:.2f} line_ps {ln * 1e12:.2f}", flush=True)
     mean_step = (dly[-1] - dly[0]) / (CODES - 1)
     t_prev = None
