@@ -3,12 +3,14 @@ Design review table
 
 You find here every fault found in CONDAX's plan and in its first lane, with
 the failing case, its severity, the fix (or the reason for none), the test or
-run that covers it, and its state. Three rounds fed it: a review of the plan
+run that covers it, and its state. Four rounds fed it: a review of the plan
 before any circuit existed (R1 to R10), a second review of the plan (S1 to
-S5), and a review of the first transistor lane (L1 to L7) with a review of
-the changes it led to (A1 to A7). Figures are ngspice simulations of the
+S5), a review of the first transistor lane (L1 to L7) with a review of
+the changes it led to (A1 to A7), and a review of the logic, model and
+corners (C1 to C14, of which the rows below answer C1 to C4 and C14, the
+work on the drawn receiver and line). Figures are ngspice simulations of the
 schematic (transistors with junction areas and estimated wire loads) unless a
-row says model; each names the bench that printed it. Benches named
+row says model or extracted; each names the bench that printed it. Benches named
 ``benches/NAME_tb.sp`` run with ``python3 benches/sim.py benches/NAME_tb.sp
 --corner tt``. "Answered" means the named bench was run and printed the
 figure given; "open" rows are listed in ``signoff/pending``.
@@ -201,3 +203,33 @@ loose end.
      - each direction's idle-path current from a short idle run is added
      - the energy figure's terms, printed by the lane
      - answered: the lane adds the serialiser's idle clocking (0.31 pJ/bit) to each read and the DAC ladder (0.18 pJ/bit) to each write, from short idle runs, and says so beside ``energy_pj_bit`` (3.28 pJ/bit at tt)
+   * - C1
+     - the DQS receiver missed its drawn duty row in schematic: -6.7 ps at ss from 150 mV (-8.7 ps with the slice's wire), -21 to -34 ps at ff_hot; dqs fell from a current-starved node trimmed by a skewed inverter
+     - high
+     - resistor loads ahead of a folding pair; both output edges by the same kind of transition was tried (cross-coupled output latch: met the schematic, 12.4 ps extracted at ss) and not kept; the edges are balanced by a trim set on the extracted block (XN3, XN5 against XPx1, XPy1)
+     - ``signoff/dqs_rx.toml``, bench ``rx`` (the drawn receiver extracted, behind the long channel, 150 mV, 1.1, 1.35 and 1.6 V common mode); ``benches/dqs_rx_tb.sp`` (schematic)
+     - row met on the extracted block: ``rx.duty_ps`` @@RXDUTY@@ ps at tt, ss, ff in CI (limit 5); the schematic reads -8.2 ps at ss and -4.6 ps at ff at 150 mV, and the same-transition fix is open (``rx-same-edges``); the temperature drift stands (25.2 ps at ss_cold, -15.9 at ff_hot, ``crossed-dqs-rx``)
+   * - C2
+     - the receiver starved at a high common mode on the slow, cold corner: each pfet diode load dropped 1.2 V, the pair in triode, 150 mV at 1.6 V never toggled
+     - high
+     - res_high_po loads whose 0.35 V drop is a ratio to the reference resistor, ahead of a folding pair
+     - ``benches/dqs_rx_tb.sp`` at the four crossed corners; ``benches/dqs_rx_sat_tb.sp`` (Vds - Vdsat of the pair and the tail)
+     - answered: 150 mV resolves at 1.1, 1.35 and 1.6 V at ss_cold, ff_hot, ss_rclow and ff_rchigh; the pair keeps at least 336 mV over Vdsat and the tail 131 mV over 1.1 to 1.6 V at seven corners (schematic); the receiver's delay is 312 ps at ss against 250 (``budget-rx-delay``)
+   * - C3
+     - the delay line's fine units sat 2.2 ps from a backward step at ff; 0.35 fF of extraction on each inner node would reverse it
+     - high
+     - the code bits driven inside the line (the code6 boundary bounced), the fine loads as seven equal unit cells drawn alike, the mux tree balanced, two inverters before the fine driver, the fine driver set on the extracted line
+     - ``signoff/dqs_dly.toml``, bench ``line`` (the drawn line extracted, 128 codes, its real loads); the ``delay`` bench of ``signoff/condax.toml`` on both extractions
+     - answered for monotonicity: ``line_monotonic`` 0 at tt, ss and ff extracted in CI, the ``delay`` rows met (@@DELAYROWS@@); the boundary aims are missed on the extraction (smallest at ff 10.1 ps against about 5.5, spread 10.9 ps at ss, ``dly-boundaries``)
+   * - C4
+     - the two strobe paths must match to tens of attofarads (0.2 fF a chain node gives 32 ps of duty at ss)
+     - high
+     - the line's two paths one cell placed as mirror images about mirrored code-driver rows, one chain cell stepped, the tree nodes centred between their inputs; the receiver's halves mirrored with shared tracks for each pair of nets (the input pair mirrored, not interdigitated: the interdigitated pair left o1 and o1b 2.7 fF apart)
+     - ``layout/dqs_dly_match.py`` on the extracted line; the ``line`` bench's duty; the receiver's extracted wiring and ``rx.duty_ps``
+     - answered: every net of the line's two paths within the 0.1 aF the script prints (fine node f 0.6 aF before the unit cells); the line's duty @@LINEDUTY@@ ps extracted in CI; the receiver's o1 and o1b carry 17.2 fF each
+   * - C14
+     - CI had no room for the drawn blocks, their sweeps and the faults (11,797 of 12,000 CPU-s)
+     - medium
+     - a CPU table with every part in it (``doc/budgets.md``); idle pad drivers in the read runs and the characterisation, reads trimmed to 136 bits; the line's own bench on the line and its real loads alone
+     - each bench's ``cpu_s`` in CI's own run (``.ci/run`` in a fresh clone)
+     - open: @@CICPU@@

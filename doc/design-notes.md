@@ -1223,3 +1223,23 @@ training whose every step runs out of budget still ends within about 98 us.
    `tx_drv` instead (`make slew-check`, the edge bench at tt, each slew code
    faster than the one below, about 110 CPU-s), which fails on it at code 8
    on both edges.
+8. With both drawn blocks extracted in the slice, CI's blocks bench at tt
+   (run at cdfc7ed, stopped) trained no slew or duty code (slew 8, duty 8,
+   status 0x0042, a time-out), read 5.81 V/ns at the pad and a window of 0.
+   Cause: the extracted receiver and line put the strobe's insertion at code
+   0 at 1,343 ps against 865 ps on the schematic, past one strobe period,
+   and the characterisation's duty measurement took the first slicer clock
+   after the strobe's second rising crossing, which then belonged to the
+   first. The table's duty read 1,158 ps, and the model placed the odd
+   slicer's clock a strobe period away. Fix: each clock edge is paired with
+   its pad crossing by count (`benches/corner/characterise.py`, with a test at
+   a 1.4 ns insertion). The blocks bench at tt then trained slew 4 and duty
+   7, window 0.414 UI, 68.8 us (`signoff sim signoff/condax.toml blocks
+   --corner tt`, both blocks extracted).
+9. At ss the same delay table stopped its code-0 run at 3.8 ns, before the
+   odd slicer's clock of the strobe's second cycle (insertion about 1.8 ns
+   there). Fix: codes 0 and 127 run to 5 ns. The delay bench's code 0 had
+   the same stop at 3.6 ns and failed at ss; its ends now run on by 1 ns while
+   the second cycle is not through (twice at most). The blocks bench at ss
+   and ff then met every row with both blocks extracted (window 0.371 and
+   0.434 UI).
