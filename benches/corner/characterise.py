@@ -200,7 +200,7 @@ def edge_row(c, path):
 
 # ---------------------------------------------------------------- delay
 D_T0 = 0.3e-9            # the strobe's first rising launch after the preamble
-D_ENDS_STOP = 3.8e-9     # codes 0 and 127: past the slowest corner's first edge
+D_ENDS_STOP = 5.0e-9     # codes 0 and 127: past the odd clock edge of the second cycle at ss, extracted
 D_MARGIN = 0.35e-9       # other codes stop this long after their expected edge
 
 
