@@ -25,12 +25,12 @@ XN a s b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 p
 XP a sb b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to the nfet so both edges pass alike
 .ends dqs_dly_tg
 
-* Load f with one switched unit
-.subckt dqs_dly_fu f s sb vdd vss
-XTN f s u vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch, about 1.5 kohm with the pfet against the unit's gates
-XTP f sb u vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to the nfet for both edges
-XCN vss u vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nfet gate load; with the fine driver sets the unit (line bench)
-XCP vdd u vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pfet gate load: with the nfet a near-flat C over the swing
+* Load f with a switched gate
+.subckt dqs_dly_fu f s sb vdd vss w=0.42
+XTN f s u vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)} $ switch scales with the load: same RC in every bit
+XTP f sb u vdd sky130_fd_pr__pfet_01v8 w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)} $ equal to the nfet for both edges
+XCN vss u vss vss sky130_fd_pr__nfet_01v8 w={w} l=0.18 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)} $ nfet gate load; with the fine driver sets the unit (line bench)
+XCP vdd u vdd vdd sky130_fd_pr__pfet_01v8 w={w} l=0.18 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)} $ pfet gate load: with the nfet a near-flat C over the swing
 .ends dqs_dly_fu
 
 * Delay one cell, buffer its tap
@@ -98,20 +98,13 @@ Xg3b1 b2_3 a3_1 c5 c5b vdd vss dqs_dly_tg
 * Select by code6
 Xg4a0 a3_0 a4 c6b c6 vdd vss dqs_dly_tg
 Xg4b0 a3_1 a4 c6 c6b vdd vss dqs_dly_tg
-* Sharpen the fine driver's input
-Xs1 a4 s1 vdd vss dqs_dly_inv $ a4 carries the tree's wiring: a slow edge made the extracted fine unit scale less than the cell from ff to ss (line bench)
-Xs2 s1 s2 vdd vss dqs_dly_inv $ second inversion keeps the phase
 * Drive the fine node
-XFP f s2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.49 l=0.15 ad=0.4321 as=0.4321 pd=3.56 ps=3.56 $ 1.75:1 p/n as before: the falling output's unit near the rising one's (line bench)
-XFN f s2 vss vss sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 $ extracted boundaries at ss near 9 ps, unit at ss under 12.5 ps; 0.78 um reversed them, 0.91 left them at 13 to 16 ps (line bench)
-* Switch seven equal units on f, binary by count
-Xu0 f c0 c0b vdd vss dqs_dly_fu $ code0: one unit
-Xu1a f c1 c1b vdd vss dqs_dly_fu $ code1: two units, each drawn as unit 0 so the wiring keeps the weight
-Xu1b f c1 c1b vdd vss dqs_dly_fu $ code1
-Xu2a f c2 c2b vdd vss dqs_dly_fu $ code2: four units
-Xu2b f c2 c2b vdd vss dqs_dly_fu $ code2
-Xu2c f c2 c2b vdd vss dqs_dly_fu $ code2
-Xu2d f c2 c2b vdd vss dqs_dly_fu $ code2
+XFP f a4 vdd vdd sky130_fd_pr__pfet_01v8 w=2.85 l=0.15 ad=0.8265 as=0.8265 pd=6.28 ps=6.28 $ weaker than 2:1: the falling output's fine unit to match the rising one (line bench)
+XFN f a4 vss vss sky130_fd_pr__nfet_01v8 w=1.63 l=0.15 ad=0.4727 as=0.4727 pd=3.84 ps=3.84 $ 1.94 chain nfets: the rising output's unit near (C - 5.5 ps) / 7 at ff (line bench)
+* Switch binary loads on f
+Xu0 f c0 c0b vdd vss dqs_dly_fu w=0.42 $ code0: one unit
+Xu1 f c1 c1b vdd vss dqs_dly_fu w=0.84 $ code1: two units
+Xu2 f c2 c2b vdd vss dqs_dly_fu w=1.68 $ code2: four units
 * Buffer the clock for 200 fF
 XB1P g1 f vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ light fixed load on f, a chain inverter
 XB1N g1 f vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2:1 p/n

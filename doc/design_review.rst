@@ -34,13 +34,13 @@ loose end.
      - high
      - ``tx_ser`` gives dqs_o and dqs_ob from two matched 2:1 muxes with swapped tied inputs
      - ``benches/tx_ser_tb.sp`` (``dqs_cross_skew_ps``); the lane's write runs sample DQ on the DQS_t/DQS_c crossings
-     - answered: skew 1.71, 0.67, 1.02 ps at tt, ss, ff on the lean serialiser (``tx_ser_tb``, budget 5); 5.22 ps at the crossed corner ss_cold (``crossed-tx-ser``); the lane's writes are error-free at tt and ff in CI and fail at ss (``lane_errors``)
+     - answered: skew 1.71, 0.67, 1.02 ps at tt, ss, ff on the lean serialiser (``tx_ser_tb``, budget 5); 5.22 ps at the crossed corner ss_cold (``crossed-tx-ser``); the lane's writes are error-free at tt, ss and ff (CI at f869f96) and at tt and ff with both drawn blocks extracted (CI at e224ede)
    * - R2
      - the write strobe's place was stated a quarter UI off: the DRAM samples 156 ps from the eye's centre
      - high
      - DQS edges at DQ mid-bit within 15 ps
      - ``benches/tx_ser_tb.sp`` (``dqs_mid_bit_err_ps``); the lane's ``write_setup_ps`` and ``write_hold_ps`` at the DRAM model
-     - answered at the serialiser: 0.20, 0.19, 0.18 ps (``tx_ser_tb``, budget 15); at the DRAM's sampler in CI the worst setup / hold is 113 / 198 ps at tt, 90 / 188 ps at ff, and 22 / 20 ps at ss, where the writes fail: open (``lane_errors``)
+     - answered at the serialiser: 0.20, 0.19, 0.18 ps (``tx_ser_tb``, budget 15); at the DRAM's sampler on the long channel the setup and hold are 108.1 and 198.8 ps at tt and 31.1 and 103.0 ps at ff with both drawn blocks extracted (CI at e224ede), 124.1 and 84.3 ps at ss (CI at f869f96, schematic); no row bounds them (C8)
    * - R3
      - a duty code on pull-up against pull-down timing cannot work in POD: V-shaped, saturating response
      - high
@@ -76,7 +76,7 @@ loose end.
      - high
      - the stack-up is stated; aperture at most 20 ps at ss; DQS duty 5 + 5 ps; one Vref tree a phase; the pad's capacitance budgeted
      - ``tests/test_channel.py`` (stack-up); the model's window with each term (``blocks`` bench)
-     - answered: the model prints each window term; window 0.400, 0.369, 0.375 UI at tt, ss, ff in CI (``blocks`` bench, model on the schematic's tables); aperture (37 ps at ss) and noise with the DAC's half step (34 ps) exceed their budget terms (20 and 9 ps), and the eye's ISI-limited width (369 ps at ss) is wider than the 312 ps budgeted
+     - answered: the model prints each window term; window 0.414, 0.371, 0.434 UI at tt, ss, ff with both drawn blocks extracted (``blocks`` bench: CI at e224ede at tt and ff, ``signoff sim`` at 7406281 at ss); the aperture term (33.3 ps at tt, 30.1 at ff) and the noise with the DAC's half step (29.8 ps at tt) exceed their budget terms (20 and 9 ps); the strobe's duty term is 5.95 and 4.63 ps at tt and ff through the drawn blocks
    * - R9
      - the impedance trim was too coarse at ff and its error one-sided: 11 to 17% at ff
      - high
@@ -208,7 +208,7 @@ loose end.
      - high
      - resistor loads ahead of a folding pair; both output edges by the same kind of transition was tried (cross-coupled output latch: met the schematic, 12.4 ps extracted at ss) and not kept; the edges are balanced by a trim set on the extracted block (XN3, XN5 against XPx1, XPy1)
      - ``signoff/dqs_rx.toml``, bench ``rx`` (the drawn receiver extracted, behind the long channel, 150 mV, 1.1, 1.35 and 1.6 V common mode); ``benches/dqs_rx_tb.sp`` (schematic)
-     - row met on the extracted block: ``rx.duty_ps`` @@RXDUTY@@ ps at tt, ss, ff in CI (limit 5); the schematic reads -8.2 ps at ss and -4.6 ps at ff at 150 mV, and the same-transition fix is open (``rx-same-edges``); the temperature drift stands (25.2 ps at ss_cold, -15.9 at ff_hot, ``crossed-dqs-rx``)
+     - row met on the extracted block: ``rx.duty_ps`` 2.25, 3.38, 3.94 ps at tt, ss, ff (``signoff run signoff/dqs_rx.toml`` on the tree, limit 5); the schematic reads -8.2 ps at ss and -4.6 ps at ff at 150 mV, and the same-transition fix is open (``rx-same-edges``); the temperature drift stands (25.2 ps at ss_cold, -15.9 at ff_hot, ``crossed-dqs-rx``)
    * - C2
      - the receiver starved at a high common mode on the slow, cold corner: each pfet diode load dropped 1.2 V, the pair in triode, 150 mV at 1.6 V never toggled
      - high
@@ -218,15 +218,15 @@ loose end.
    * - C3
      - the delay line's fine units sat 2.2 ps from a backward step at ff; 0.35 fF of extraction on each inner node would reverse it
      - high
-     - the code bits driven inside the line (the code6 boundary bounced), the fine loads as seven equal unit cells drawn alike, the mux tree balanced, two inverters before the fine driver, the fine driver set on the extracted line
+     - the code bits driven inside the line (the code6 boundary bounced), the fine driver set for 5.1 ps at ff and 10.1 ps at ss on the schematic; drawn with the mux tree balanced and the fine loads as 1, 2 and 4 copies of one unit; seven unit cells with two inverters before a resized fine driver were tried and not kept
      - ``signoff/dqs_dly.toml``, bench ``line`` (the drawn line extracted, 128 codes, its real loads); the ``delay`` bench of ``signoff/condax.toml`` on both extractions
-     - answered for monotonicity: ``line_monotonic`` 0 at tt, ss and ff extracted in CI, the ``delay`` rows met (@@DELAYROWS@@); the boundary aims are missed on the extraction (smallest at ff 10.1 ps against about 5.5, spread 10.9 ps at ss, ``dly-boundaries``)
+     - open: the kept drawing is monotonic extracted (``line_monotonic`` @@LM@@ at tt, ss, ff, ``signoff/dqs_dly.toml`` on the tree), but its tap boundaries grow and spread with the wiring (6.26 to 16.39 ps at ss, line bench); with the line extracted in the slice the ``delay`` bench missed ``dqs_delay_step`` (17.61 ps at tt, 17.28 at ff, CI e224ede, on a later drawing with seven unit cells, not kept), so the slice simulates the line's schematic, where the ``delay`` rows hold (@@DELAYROWS@@); three drawings tried (``line-in-slice``, ``dly-boundaries``)
    * - C4
      - the two strobe paths must match to tens of attofarads (0.2 fF a chain node gives 32 ps of duty at ss)
      - high
      - the line's two paths one cell placed as mirror images about mirrored code-driver rows, one chain cell stepped, the tree nodes centred between their inputs; the receiver's halves mirrored with shared tracks for each pair of nets (the input pair mirrored, not interdigitated: the interdigitated pair left o1 and o1b 2.7 fF apart)
      - ``layout/dqs_dly_match.py`` on the extracted line; the ``line`` bench's duty; the receiver's extracted wiring and ``rx.duty_ps``
-     - answered: every net of the line's two paths within the 0.1 aF the script prints (fine node f 0.6 aF before the unit cells); the line's duty @@LINEDUTY@@ ps extracted in CI; the receiver's o1 and o1b carry 17.2 fF each
+     - answered: every net of the line's two paths within the 0.1 aF the script prints ; the line's duty @@LD@@ ps extracted (``line`` bench on the tree); the receiver's o1 and o1b carry 17.2 fF each
    * - C14
      - CI had no room for the drawn blocks, their sweeps and the faults (11,797 of 12,000 CPU-s)
      - medium

@@ -39,9 +39,8 @@ INV = dict(wp=size(S, 'dqs_dly_inv', 'XP', 'w'), wn=size(S, 'dqs_dly_inv', 'XN',
 SINV = dict(wp=size(S, 'dqs_dly_sinv', 'XP', 'w'), wn=size(S, 'dqs_dly_sinv', 'XN', 'w'), l=size(S, 'dqs_dly_sinv', 'XN', 'l'))
 KINV = dict(wp=size(S, 'dqs_dly_kinv', 'XP', 'w'), wn=size(S, 'dqs_dly_kinv', 'XN', 'w'), l=size(S, 'dqs_dly_kinv', 'XN', 'l'), nf=4)
 TG = dict(wp=size(S, 'dqs_dly_tg', 'XP', 'w'), wn=size(S, 'dqs_dly_tg', 'XN', 'w'), l=size(S, 'dqs_dly_tg', 'XN', 'l'))
-FU = dict(w=size(S, 'dqs_dly_fu', 'XTN', 'w'), l=size(S, 'dqs_dly_fu', 'XTN', 'l'),
-          wc=size(S, 'dqs_dly_fu', 'XCN', 'w'), lc=size(S, 'dqs_dly_fu', 'XCN', 'l'))
-FU_CODES = (0, 1, 1, 2, 2, 2, 2)               # the fine units in order: code0 one, code1 two, code2 four
+FU_W = tuple(size(S, 'dqs_dly_path', 'Xu%d' % k, 'w') for k in range(3))
+FU_L, FU_LC = size(S, 'dqs_dly_fu', 'XTN', 'l'), size(S, 'dqs_dly_fu', 'XCN', 'l')
 DRV = dict(wp=size(S, 'dqs_dly_path', 'XFP', 'w'), wn=size(S, 'dqs_dly_path', 'XFN', 'w'), l=size(S, 'dqs_dly_path', 'XFN', 'l'))
 BUF = tuple(dict(wp=size(S, 'dqs_dly_path', 'XB%dP' % i, 'w'), wn=size(S, 'dqs_dly_path', 'XB%dN' % i, 'w'),
                  l=size(S, 'dqs_dly_path', 'XB%dN' % i, 'l'), nf=nf) for i, nf in ((1, 1), (2, 3), (3, 10)))
@@ -269,7 +268,6 @@ TREE_CODES = ['c3', 'c3b', 'c4', 'c4b', 'c5', 'c5b', 'c6', 'c6b']
 CELL_W = 3.0                                   # chain cell pitch
 XL, XR = -7.6, 80.0                            # row ends
 A = 4.95                                       # path offset: the code rows' vss rails
-XS1 = 49.0                                     # the fine driver's input inverters, between the c0b and c1b verticals
 H1, H2 = ROW_B.h, ROW_A.h
 
 
@@ -304,29 +302,6 @@ def chain_cell(ly):
     return c, x1s[0], xt
 
 
-def unit_cell(ly):
-    """Draw one fine unit: the switch pair, u, the gate load. Its gates run
-    over every fine code track; the parent contacts them on their own."""
-    c = ly.create_cell('dqs_dly_fu')
-    p = Pen(ly, c)
-    r, L = ROW_B, FU['l']
-    xs, gx, x1, ncy = island(p, 0.0, r.g0 - FU['w'], FU['w'], [L])
-    _, _, _, pcy = island(p, 0.0, r.g1, FU['w'], [L])
-    for xx, nc, pc in zip(xs, ncy, pcy):
-        p.li(xx, nc[0] - 0.185, pc[-1] + 0.185)
-    g = gx[0]
-    p.r('poly', g - L / 2, NTRK[0] - 0.165, g + L / 2, r.g0 + 0.13)
-    p.r('poly', g - L / 2, r.g1 - 0.13, g + L / 2, PTRK[0] + 0.165)
-    # Contact the load's gate on the u column itself
-    xu = xs[1]
-    _, gxc, x2, _, _ = cmos(p, r, x1 + 0.27, FU['wc'], FU['wc'], FU['lc'], 'SS', pads=False)
-    p.gpad(xu, r.yp)
-    p.r('poly', xu - 0.135, r.yp - 0.165, gxc[0] + FU['lc'] / 2, r.yp + 0.165)
-    # Take f to the strap row
-    p.mcon(xs[0], r.yb)
-    return c, g, xs[0], snap(x2 + 0.27)
-
-
 def tgpair(p, row, x0, code):
     """Draw one mux level pair: a (left) passes while the code is low."""
     i, ib = TREE_CODES.index(code), TREE_CODES.index(code + 'b')
@@ -337,7 +312,7 @@ def tgpair(p, row, x0, code):
     return xs, gx
 
 
-def path_cell(ly, cell_chain, cell_fu, xin, xtap):
+def path_cell(ly, cell_chain, xin, xtap):
     """Draw one path: the tree row below, the chain row above (flipped)."""
     c = ly.create_cell('dqs_dly_path')
     p = Pen(ly, c)
@@ -435,21 +410,16 @@ def path_cell(ly, cell_chain, cell_fu, xin, xtap):
     # Draw the output part: fine codes' taps, driver, fine units, buffers
     xv = [47.8 + 0.8 * i for i in range(6)]   # c0 c0b c1 c1b c2 c2b
     xd, _, _, _, _ = cmos(p, rb, 52.6, DRV['wp'], DRV['wn'], DRV['l'], 'SD')
-    # Sharpen a4 with two inverters before the driver
-    xs1, _, x1, _, _ = cmos(p, rb, XS1, INV['wp'], INV['wn'], INV['l'], 'SD')
-    xs2, _, _, _, _ = cmos(p, rb, x1 + 0.27, INV['wp'], INV['wn'], INV['l'], 'SD')
-    p.hli(xs1[1], xs2[0], rb.yp)
-    p.hli(xs2[1], xd[0], rb.yp)
-    # Carry a4 to the first in met3 over the n band, and mirror it over
+    # Carry a4 to the driver in met3 over the n band, and mirror it over
     # the tree's left half with a track tied to vss
     x4 = l4[0][1]
-    for xx in (x4, xs1[0]):
+    for xx in (x4, xd[0]):
         p.mcon(xx, rb.ya)
         p.via1(xx, rb.ya)
         p.vm2(xx, rb.ya, Y4)
         p.via2(xx, Y4)
-    p.r('m3', x4 - 0.2, Y4 - 0.2, xs1[0] + 0.2, Y4 + 0.2)
-    p.r('m3', 2 * x4 - xs1[0] - 0.2, Y4 - 0.2, x4 - 0.6, Y4 + 0.2)
+    p.r('m3', x4 - 0.2, Y4 - 0.2, xd[0] + 0.2, Y4 + 0.2)
+    p.r('m3', 2 * x4 - xd[0] - 0.2, Y4 - 0.2, x4 - 0.6, Y4 + 0.2)
     p.via2(1.2, Y4)
     p.vm2(1.2, 0, Y4)
     p.via1(1.2, 0)
@@ -459,25 +429,71 @@ def path_cell(ly, cell_chain, cell_fu, xin, xtap):
         p.via2(xt, YS)
         p.vm2(xt, 0, YS)
         p.via1(xt, 0)
-    p.gpad(xs1[0], rb.yp, li_to=rb.ya)
+    p.gpad(xd[0], rb.yp, li_to=rb.ya)
+    # Draw every fine load as copies of the smallest unit, each copy a
+    # switch, its MOS load beside the u column and the poly bar between, so
+    # that u's wiring keeps the binary weights. Copies pair up mirrored
+    # about their loads (u joined in li), pairs share one f column (u
+    # joined in met1 over it).
+    w0 = FU_W[0]
+    for k, w in enumerate(FU_W):
+        if abs(w - w0 * 2 ** k) > 1e-6:
+            sys.exit('dqs_dly: fine unit %d is %g um, not %d times %g' % (k, w, 2 ** k, w0))
     fcols, x = [xd[1]], 53.6
-    cell_fu, fu_gx, fu_xf, fu_pitch = cell_fu
-    # Tie the codes' taps to band tracks that run over every unit
-    xlast_u = x + (len(FU_CODES) - 1) * fu_pitch + fu_gx + 0.2
+
+    def load(xs0, xu):
+        """Draw one MOS load beside u; return its end."""
+        xc, gxc, xe, _, _ = cmos(p, rb, xs0, w0, w0, FU_LC, 'SS', pads=False)
+        p.gpad(xu, rb.yp)
+        p.r('poly', min(xu, gxc[0]) - 0.135, rb.yp - 0.165, max(xu, gxc[0]) + 0.135, rb.yp + 0.165)
+        return xe
+
+    def sw(x0, nf, k):
+        """Draw one switch island of nf copies' switches; return its columns."""
+        xs, gx, xe, _, _ = switch(p, rb, x0, w0, w0, FU_L, nf, [NTRK[k]] * nf, [PTRK[k]] * nf)
+        p.r('npc', gx[0] - 0.305, NTRK[k] - 0.185, gx[-1] + 0.305, NTRK[k] + 0.185)
+        p.r('npc', gx[0] - 0.305, PTRK[k] - 0.185, gx[-1] + 0.305, PTRK[k] + 0.185)
+        return xs, gx, xe
+
     for k in range(3):
-        p.hm1(xv[2 * k] - 0.05, xlast_u, NTRK[k], h=0.26)
-        p.hm1(xv[2 * k + 1] - 0.05, xlast_u, PTRK[k], h=0.26)
+        gates = []
+        if k == 0:
+            xs, gx, xe = sw(x, 1, k)
+            gates += gx
+            fcols.append(xs[0])
+            x = load(xe + 0.27, xs[1]) + 0.27
+        else:
+            # A pair: switch, two loads, switch; pairs share the f column
+            xs, gx, xe = sw(x, 1, k)
+            gates += gx
+            fcols.append(xs[0])
+            us = [xs[1]]
+            xa = load(xe + 0.27, xs[1])
+            xl = xa + 0.27
+            for pair in range(2 ** (k - 1)):
+                # Second load of the pair, then the next switch island
+                xc, gxc, xe2, _, _ = cmos(p, rb, xl, w0, w0, FU_LC, 'SS', pads=False)
+                last = pair == 2 ** (k - 1) - 1
+                xs2, gx2, xe3 = sw(xe2 + 0.27, 1 if last else 2, k)
+                gates += gx2
+                p.gpad(xs2[0], rb.yp)
+                p.r('poly', gxc[0] - 0.135, rb.yp - 0.165, xs2[0] + 0.135, rb.yp + 0.165)
+                p.hli(us[-1], xs2[0], rb.yp)
+                fcols.append(xs2[1])
+                if last:
+                    break
+                # Join this pair's u to the next pair's over the shared f
+                for xx in (xs2[0], xs2[2]):
+                    p.mcon(xx, rb.ya)
+                p.hm1(xs2[0], xs2[2], rb.ya)
+                us = [xs2[2]]
+                xl = load(xe3 + 0.27, xs2[2]) + 0.27
+            x = xe3 + 0.27
+        # Tie the codes' taps to the band tracks
+        p.hm1(xv[2 * k] - 0.05, max(gates) + 0.2, NTRK[k], h=0.26)
+        p.hm1(xv[2 * k + 1] - 0.05, max(gates) + 0.2, PTRK[k], h=0.26)
         for xx, yy in ((xv[2 * k], NTRK[k]), (xv[2 * k + 1], PTRK[k])):
             p.via1(xx, yy, pad=False)
-    # Step the unit cell, each contacted on its own code's tracks
-    for k in FU_CODES:
-        c.insert(db.DCellInstArray(cell_fu.cell_index(), db.DTrans(db.DVector(x, 0))))
-        gx = x + fu_gx
-        for yy in (NTRK[k], PTRK[k]):
-            p.gpad(gx, yy)
-            p.mcon(gx, yy, pad=False)
-            p.r('npc', gx - 0.305, yy - 0.185, gx + 0.305, yy + 0.185)
-        x += fu_pitch
     # Buffer the fine node
     xb1, _, x1, _, _ = cmos(p, rb, x, BUF[0]['wp'], BUF[0]['wn'], BUF[0]['l'], 'SD')
     fcols.append(xb1[0])
@@ -577,13 +593,11 @@ def build(out):
     for name, v in (('inv', INV), ('sinv', SINV), ('kinv', KINV), ('tg', TG), ('driver', DRV),
                     ('b1', BUF[0]), ('b2', BUF[1]), ('b3', BUF[2])):
         print('dqs_dly: %-6s' % name, ' '.join('%s=%g' % kv for kv in v.items()))
-    print('dqs_dly: fu    ', ' '.join('%s=%g' % kv for kv in FU.items()), 'codes', FU_CODES)
+    print('dqs_dly: fine units w=%s l=%g load l=%g' % (FU_W, FU_L, FU_LC))
     print('dqs_dly: chain cell')
     cchain, xin, xtap = chain_cell(ly)
-    print('dqs_dly: fine unit')
-    cfu = unit_cell(ly)
     print('dqs_dly: path')
-    cpath, pin_in, pin_out, xcode, xv = path_cell(ly, cchain, cfu, xin, xtap)
+    cpath, pin_in, pin_out, xcode, xv = path_cell(ly, cchain, xin, xtap)
     # Mirror the two paths about the axis
     top.insert(db.DCellInstArray(cpath.cell_index(), db.DTrans(db.DTrans.R0, db.DVector(0, A))))
     top.insert(db.DCellInstArray(cpath.cell_index(), db.DTrans(db.DTrans.M0, db.DVector(0, -A))))

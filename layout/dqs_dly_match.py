@@ -15,26 +15,10 @@ for line in open(path):
         cap[f[2]] += v
 
 
-# Pair the nets that extraction names by position (net_X_Y_...): the same x,
-# one in each path (y below the axis starts with n)
-byx = defaultdict(list)
-for n in cap:
-    m = re.match(r'^net_(\d+_\d+)_(n?)', n)
-    if m:
-        byx[m.group(1)].append((m.group(2) == 'n', n))
-unnamed = {}
-for x, nets in byx.items():
-    if len(nets) == 2 and nets[0][0] != nets[1][0]:
-        top, bot = sorted(nets)
-        unnamed[top[1]], unnamed[bot[1]] = bot[1], None
-
-
 def pair(name):
     """The matching net of the other path, or None."""
     if name.startswith('xpt_'):
         return 'xpc_' + name[4:]
-    if unnamed.get(name):
-        return unnamed[name]
     return {'dqs': 'dqsb', 'dqs_d': 'dqs_db'}.get(name)
 
 

@@ -48,105 +48,153 @@ link model around it hold all eight DQ bits.
 | supplies | 1.71 | 1.8 | 1.89 | V |
 | temperature | -40 | 25 | 105 | C |
 | data rate | | 1.6 | | Gb/s |
-| pull-down and ODT after calibration (CI, three corners) | 39.5 | 40.6 | 41.2 | ohm |
-| pin capacitance, legs and driver off (CI, three corners) | 0.72 | 0.81 | 0.93 | pF |
-| timing window, long channel, model (CI, three corners) | 0.414 | 0.418 | 0.445 | UI |
-| training of 8 bits, model (CI) | | 69.3 | 69.3 | us |
-| energy, termination DC excluded, tt (CI) | | 3.28 | | pJ/bit |
+| pull-down and ODT after calibration (three corners) | 39.5 | 40.6 | 41.2 | ohm |
+| pin capacitance, legs and driver off (three corners) | 0.72 | 0.81 | 0.93 | pF |
+| timing window, long channel, model, drawn blocks extracted (three corners) | 0.371 | 0.414 | 0.434 | UI |
+| training of 8 bits, model (three corners) | 68.8 | 68.8 | 69.4 | us |
+| DQS receiver duty at 150 mV, extracted (three corners) | | 2.25 | 3.94 | ps |
+| energy, termination DC excluded, tt, drawn blocks extracted | | 3.61 | | pJ/bit |
 
 ## Views
 
 | view | state |
 |---|---|
-| schematic | every block as hand-written SPICE on the kit's devices (`blocks/`), with junction areas and estimated wire loads |
+| schematic | every block as hand-written SPICE on the kit's devices (`blocks/`), with junction areas and estimated wire loads on the nets between blocks |
 | schematic simulation | the `lane`, `blocks`, `cal` and `delay` benches at tt, ss and ff in CI; each block's own bench (`benches/NAME_tb.sp`) at tt, ss, ff and four crossed corners (`doc/crossed-corners.md`) |
 | logic | `rtl/`, synthesisable SystemVerilog; Verilator lint clean; the Icarus reset test; the `logic` bench around the model |
 | model | `model/`, C++17 around the Verilated logic; unit tests; trains on each corner's characterised tables in the `blocks` and `lane` benches |
-| layout, extraction, extracted simulation, DRC, LVS | not drawn yet (`signoff/pending`: layout) |
+| layout | `dqs_rx` and `dqs_dly` drawn, each by one script of its own (`layout/dqs_rx.tcl` in Magic, `layout/dqs_dly.py` with KLayout's Python module), built into `build/layout/` by `make layout` in CI; no GDS is kept in git; the other blocks are not drawn |
+| DRC, LVS, extraction | both drawn blocks in CI: no violation in the kit's KLayout deck and in Magic's full rules, a netgen match, Magic's extraction (capacitance only) (`signoff/dqs_rx.toml`, `signoff/dqs_dly.toml`) |
+| extracted simulation | the `rx` bench on the drawn receiver and the `line` bench on the drawn line, each alone, at tt, ss and ff; the `lane`, `blocks` and `delay` benches simulate the receiver's extraction inside the slice and the line's schematic, since the extracted line missed the delay step row there (`signoff/pending`: line-in-slice) |
 | logic flow | not built yet (`signoff/pending`: flow) |
 
 ## Results
 
-Every figure below comes from CI's own run: `.ci/run` in a fresh clone with
-an empty HOME on this 8-core, 24 GB machine, 2026-12-20, at commit 9cc0344
-(the later runs at fa0b43c, 112dc5f and f869f96 gave the same figures), `signoff run
-signoff/condax.toml`, read from each bench's `command.log` and signoff's
-`spec/table.md`. "Schematic" means ngspice 45 on the kit's devices with
-junction areas and estimated wire loads; nothing here is from an extracted
-layout. "Model" means the C++ link model around the Verilated logic, fed by
-tables that the same bench characterised on the schematic at that corner. A
-PRBS7 run proves no low error rate: each is a count of the bits simulated
-(128 compared a run, four runs a corner).
+You read here figures from runs made on 2026-12-21 on this 8-core, 24 GB
+machine, each named with what it simulated. "Schematic" means ngspice 45 on
+the kit's devices with junction areas and estimated wire loads; "extracted"
+means the drawn block's layout extracted by Magic (capacitance only) in
+place of its schematic, the other blocks staying schematics. "Model" means
+the C++ link model around the Verilated logic, fed by tables that the same
+bench characterised at that corner. A PRBS7 run proves no low error rate:
+each is a count of the bits simulated (128 compared a run, four runs a
+corner).
 
-The trained codes, found by the logic on the model at each corner and used by
-the transistor benches (`blocks` bench):
+| run | what it simulated |
+|---|---|
+| CI e224ede | `.ci/run` in a fresh clone with an empty HOME at commit e224ede, both drawn blocks extracted in the slice; stopped after `signoff/condax.toml`. Its ss lane and ss blocks runs stopped in the characterisation (fixed at 7406281), and its delay bench missed `dqs_delay_step` with the extracted line (17.61 ps at tt, 17.28 at ff), so the slice now simulates the line's schematic (`signoff/pending`: line-in-slice) |
+| sim 7406281 | `signoff sim signoff/condax.toml blocks --corner ss` on that code, both drawn blocks extracted |
+| tree | the submitted tree: `signoff run` on `signoff/dqs_rx.toml` and `signoff/dqs_dly.toml`, and the delay bench at tt, ss and ff (receiver extracted, line schematic) |
+| lane schematic | `signoff sim signoff/condax.toml lane --corner tt` with both blocks repaired as schematics (the receiver and line of the tree) |
+| CI f869f96 | the last whole CI before the repairs, every block a schematic |
+
+The trained codes, found by the logic on the model at each corner (blocks
+bench, both drawn blocks extracted: CI e224ede at tt and ff, sim 7406281 at
+ss):
 
 | code | tt | ss | ff |
 |---|---|---|---|
 | ODT (ZQ), pull-down | 32, 28 | 52, 53 | 14, 7 |
-| slew, duty | 4, 6 | 13, 10 | 0, 10 |
-| Vref even, odd | 40, 40 | 42, 41 | 38, 38 |
-| DQS delay | 23 | 54 | 60 |
+| slew, duty | 4, 7 | 13, 9 | 0, 11 |
+| Vref even, odd | 40, 40 | 42, 41 | 39, 38 (lane) |
+| DQS delay | 28 (lane) | 40 (lane) | 78 (lane) |
+
+The lane, with both drawn blocks extracted (CI e224ede) beside the
+schematic (lane schematic at tt, CI f869f96 at ss and ff):
+
+| row (limit) | tt, extracted | tt, schematic | ss, schematic | ff, extracted | ff, schematic | state |
+|---|---|---|---|---|---|---|
+| PRBS7 errors, four runs (0) | 0 | 0 | 0 | 0 | 0 | met |
+| bits compared, shortest run (127) | 128 | 128 | 128 | 128 | 128 | met |
+| read eye height, long channel (150 mV) | 303.9 | 306.1 | 275.2 | 331.2 | 329.0 | met |
+| read eye width, long channel (0.45 UI) | 0.625 | 0.626 | 0.655 | 0.647 | 0.621 | met |
+| model's eye width against the transistors' (20 %) | 12.38 | 12.23 | 9.73 | 11.98 | 11.53 | met |
+| energy, termination DC excluded (stretch, 20 pJ/bit) | 3.61 | 3.37 | 3.16 | 3.79 | 3.37 | met |
+| write margin at the DRAM's sampler, setup and hold, long channel (no limit) | 108.1, 198.8 ps | 112.2, 207.3 ps | 124.1, 84.3 ps | 31.1, 103.0 ps | 33.3, 105.9 ps | (review R2) |
+| MOS in a write run, a read run (900, 1,400) | 1,126, 1,767 | 1,103, 1,700 | | | | over (`budget-lane-mos`) |
+
+The lane at ss with both blocks extracted trained at 7406281 and was
+stopped in its read runs, its writes not read out: no ss figure with the
+drawn blocks is given here.
+
+The other rows:
 
 | row (limit) | tt | ss | ff | source | state |
 |---|---|---|---|---|---|
-| PRBS7 errors, four runs (0) | 0 | 0 | 0 | schematic, lane | met |
-| PRBS7 errors, long write (0) | 0 | 0 | 0 | schematic, lane | met |
-| PRBS7 errors, long read (0) | 0 | 0 | 0 | schematic, lane | met |
-| bits compared, shortest run (127) | 128 | 128 | 128 | schematic, lane | met |
-| read eye height, long channel (150 mV) | 298.1 | 275.2 | 329.0 | schematic, lane | met |
-| read eye width, long channel (0.45 UI) | 0.642 | 0.655 | 0.621 | schematic, lane | met |
-| model's eye width against the transistors' (20 %) | 9.40 | 9.73 | 11.53 | model and schematic, lane | met |
-| pull-down after calibration, three pins (36 to 44 ohm) | 40.58 | 41.16 | 40.32 | schematic, blocks | met |
-| ODT after calibration, three pins (36 to 44 ohm) | 40.13 | 40.76 | 39.49 | schematic, blocks | met |
-| pull-down, mean and 3 sigma of 30 mismatch samples (34 to 46 ohm) | 40.19 +- 1.74 | 40.48 +- 1.78 | 39.87 +- 1.71 | schematic, cal | met |
-| ODT, mean and 3 sigma of 30 samples (34 to 46 ohm) | 39.88 +- 1.15 | 40.32 +- 1.22 | 39.31 +- 1.08 | schematic, cal | met |
-| pad slew 20 to 80 %, lowest and highest (3.5 to 5.5 V/ns) | 4.16, 4.54 | 3.84, 4.10 | 3.82, 4.91 | schematic, blocks | met |
-| duty distortion at the pad (25 ps) | 7.7 | 16.0 | 1.9 | schematic, blocks | met |
-| DQS delay range (650 ps, binding at ff) | 949.7 | 1227 | 762.6 | schematic, delay | met |
-| DQS delay step (15 ps, binding at ss) | 8.87 | 11.38 | 7.48 | schematic, delay | met |
-| DQS delay, non-monotonic steps (0) | 0 | 0 | 0 | schematic, delay | met |
-| timing window, long channel, 1e-12 (0.30 UI) | 0.418 | 0.414 | 0.445 | model, blocks | met (stretch 0.35 met too) |
-| training of 8 bits (100 us) | 69.34 | 68.79 | 67.36 | model, blocks | met |
-| logic bench, failed cases (0) | 0 of 21 | | | model, logic | met |
+| pull-down after calibration, three pins (36 to 44 ohm) | 40.58 | 41.16 | 40.32 | blocks, both drawn blocks extracted | met |
+| ODT after calibration, three pins (36 to 44 ohm) | 40.13 | 40.76 | 39.49 | blocks, both extracted | met |
+| pull-down and ODT, 3 sigma of 30 mismatch samples, worst (34 to 46 ohm) | | 42.26 (pull-down) | 38.23 (ODT) | schematic, cal, CI e224ede | met |
+| pad slew 20 to 80 %, lowest and highest (3.5 to 5.5 V/ns) | 4.16, 4.53 | 3.84, 4.10 | 3.82, 4.90 | blocks, both extracted | met |
+| duty distortion at the pad (25 ps) | 9.5 | 7.7 | 6.9 | blocks, both extracted | met |
+| timing window, long channel, 1e-12 (0.30 UI) | 0.414 | 0.371 | 0.434 | model, blocks, both extracted | met (stretch 0.35 met too) |
+| training of 8 bits (100 us) | 68.79 | 69.19 | 69.36 | model, blocks, both extracted | met |
+| DQS delay range (650 ps, binding at ff) | @@DR@@ | | | schematic line, extracted receiver, delay (tree) | @@DRS@@ |
+| DQS delay step (15 ps, binding at ss) | @@DS@@ | | | the same | @@DSS@@ |
+| DQS delay, non-monotonic steps (0) | @@DM@@ | | | the same | @@DMS@@ |
+| logic bench, failed cases (0) | 0 of 21 | | | model, logic, CI e224ede | met |
 | logic outputs unknown after reset (0) | 0 | | | Icarus, logic | met |
 | open ZQ ends in a reported time-out (1) | 3 | | | model, logic | met |
 | flow setup and hold slack, route violations | not built | | | | pending |
-| energy, termination DC excluded (stretch, 20 pJ/bit) | 3.28 | 3.16 | 3.37 | schematic, lane | met |
-| pin capacitance, every leg and the driver off (own row, 1.0 pF) | 0.814 | 0.930 | 0.723 | schematic, blocks | met |
-| pin capacitance, read state (printed) | 0.627 | 0.677 | 0.576 | schematic, blocks | |
-| two-leg level (own row, 0.21 to 0.29 VDDQ) | 0.245 | 0.243 | 0.248 | schematic, blocks | met |
-| write margin at the DRAM's sampler, setup and hold, worst channel (the long one) | 112.0, 207.0 ps | 124.1, 84.3 ps | 33.3, 105.9 ps | schematic, lane | (review R2; no limit) |
-| MOS in a write run, a read run (900, 1,400) | 1,100, 1,683 | | | schematic, lane | over (`budget-lane-mos`) |
+| pin capacitance, every leg and the driver off (own row, 1.0 pF) | 0.814 | 0.930 | 0.723 | blocks | met |
+| pin capacitance, read state (printed) | 0.627 | 0.677 | 0.576 | blocks | |
+| two-leg level (own row, 0.21 to 0.29 VDDQ) | 0.245 | 0.243 | 0.248 | blocks | met |
 
 The energy adds each direction's idle path: the serialiser's clocking (0.31
 pJ/bit at tt) to the reads and the DAC ladder (0.18 pJ/bit) to the writes,
 from short idle runs in the lane. The window's terms are printed by the blocks
-bench (`window_*`) against the budget in `doc/budgets.md`.
+bench (`window_*`) against the budget in `doc/budgets.md`; with both drawn
+blocks extracted the strobe's duty term is 5.95, 4.63 ps at tt and ff.
 
 The slower slew code that keeps the faster pad edge inside 5.5 V/ns at ff
-(code 0, where CI's run at 38784ca had code 1 and 5.94 V/ns) costs the long
-write at ff: its setup margin at the DRAM's sampler fell from 70.9 to 33.3
-ps, with no bit in error (`doc/design-notes.md`, the logic, 12). No row of
-the specification bounds the write margin.
+(code 0) costs the long write at ff: its setup margin at the DRAM's sampler
+is 31.1 ps with the drawn blocks, with no bit in error (`doc/design-notes.md`,
+the logic, 12). No row of the specification bounds the write margin.
 
-Two faults are planted so far, and CI's run caught both:
-`tests/faults/zq_open_check.patch` (the ZQ search's open-pin check with `||`
-for `&&`), caught by the logic bench's open-ZQ cases (no time-out reported),
-and `tests/faults/slew_finger_polarity.patch` (the weight-8 slew finger of
-`tx_drv` with its two enables swapped), caught by the slew check of `tx_drv`
-(`make slew-check`: slew code 8 no faster than code 7). On a patched tree,
-run by hand with the logic as it stood before its slew step fitted the
-faster edge, the logic trained slew code 8 at tt instead of 5, and the pads
-then showed 2.39 to 2.92 V/ns (`doc/design-notes.md`, putting the slice
-together, 7); that run was not repeated with the present logic.
+## The drawn receiver and line
+
+You find each drawn block's own configuration in `signoff/`, judged alone
+on its extracted layout (tree runs). Pictures: `doc/dqs_rx_layout.png`,
+`doc/dqs_dly_layout.png`.
+
+| block | DRC (KLayout deck, Magic's full rules) | LVS (netgen) | area | wiring |
+|---|---|---|---|---|
+| `dqs_rx` | no violation | match | 2,594 um2 | o1 and o1b 17.2 fF each |
+| `dqs_dly` | no violation | match, 400 devices and 13 ports | 3,602 um2 | 892 fF; the two paths' nets equal within 0.1 aF |
+
+| figure | tt, extracted | ss, extracted | ff, extracted | tt, schematic | ss, schematic | ff, schematic |
+|---|---|---|---|---|---|---|
+| receiver duty at 150 mV, worst of 1.1, 1.35, 1.6 V common mode (`rx.duty_ps`, 5 ps) | 2.25 | 3.38 | 3.94 | 3.10 | 8.40 | 5.98 |
+| line, non-monotonic steps (`line.nonmonotonic_steps`, 0) | @@LM@@ | | | 0 | 0 | 0 |
+| line range, ps | @@LR@@ | | | 946.2 | 1,223 | 758.7 |
+| line largest step, ps | @@LS@@ | | | 8.51 | 10.80 | 7.22 |
+| line tap boundaries C - 7f, smallest and largest, ps | @@LB@@ | | | 6.92, 7.58 | 9.49, 10.08 | 5.11, 6.57 |
+| line duty, ps | @@LD@@ | | | 0.30 | 0.40 | 0.24 |
+
+The receiver meets its row on the extracted block by a trim set on the
+layout; its schematic misses it at ss and ff, and its two output edges are
+not yet made alike (`signoff/pending`: rx-same-edges). Its delay is 312 ps
+at ss on the schematic against a 250 ps budget (budget-rx-delay). The
+line's extracted steps are those of another line: its tap boundaries grow
+and spread with the wiring, so the slice keeps the line's schematic
+(line-in-slice, dly-boundaries). Schematic figures of the receiver come from
+the same `rx` bench with `--schematic`; the line's from its `line` bench on
+the schematic of the same sizes (doc/notes/delay.md).
+
+Three faults are planted so far. `tests/faults/zq_open_check.patch` (the ZQ
+search's open-pin check with `||` for `&&`) is caught by the logic bench's
+open-ZQ cases, `tests/faults/slew_finger_polarity.patch` (the weight-8 slew
+finger of `tx_drv` with its two enables swapped) by the slew check of
+`tx_drv`, both in earlier whole CI runs (the run at e224ede was stopped
+before its faults), and `tests/faults/dqs_rx_drain_via.patch` (the via under
+the x-half converter nfet's drain left out of the drawn receiver) by LVS
+in `signoff run signoff/dqs_rx.toml` on the tree.
 
 ## Blocks on their own benches
 
 Each block's bench prints the figures its budget names (`doc/budgets.md`).
 You run one with `python3 benches/sim.py benches/NAME_tb.sp --corner tt`
 (`make blocks` runs all at tt). Figures from the schematic, from the runs
-named in each block's notes file in `doc/notes/`, made on 2026-12-20.
+named in each block's notes file in `doc/notes/`, made on 2026-12-20 (dqs_rx and dqs_dly on 2026-12-21).
 
 | block | figure (bench) | tt | ss | ff | budget |
 |---|---|---|---|---|---|
@@ -166,36 +214,34 @@ named in each block's notes file in `doc/notes/`, made on 2026-12-20.
 | slicer | clock load, offset at the calibration level (slicer_tb, slicer_cal_tb) | 100 fF, +0.8 mV | 104 fF, +0.2 mV | 97 fF, +2.0 mV | about 160 fF |
 | slicer | offset sigma, 25 seeds (slicer_offset.py) | 6.07 mV | 6.43 mV | not run | 8 mV |
 | vref_dac | MOS, worst DNL, settling 0 to 63 (vref_dac_tb) | 296, 0.0009 LSB, 34 ns | 0.0002 LSB, 43 ns | 0.00001 LSB, 26 ns | 0.5 LSB, 100 ns |
-| dqs_dly | MOS, edge into 200 fF (dqs_dly_tb) | 386 | 70.8 to 75.9 ps | | 80 ps at ss |
+| dqs_rx | delay, duty at 150 mV (worst of 1.1, 1.35 and 1.6 V common mode), current (dqs_rx_tb, with the slice's 10 fF wire) | 249.5 ps, -3.25 ps, 812 uA | 312.0 ps, -8.38 ps, 699 uA | 197.0 ps, -4.75 ps, 958 uA | 250 ps, 5 ps, 1 mA (delay missed at ss; duty missed at ss on the schematic, met on the extracted block) |
+| dqs_dly | edge into 200 fF, rising and falling (dqs_dly_tb, repaired line) | | 70.5 to 76.2 ps | | 80 ps at ss |
 | rx_deser | MOS, setup and hold margin (rx_deser_tb) | 208, 242 and 667 ps | 201 and 673 ps | 247 and 659 ps | 100 ps at ss |
 
 ## CI time and CPU
 
-CPU seconds from each bench's own `cpu_s` in CI's run at commit f869f96
-(`.ci/run` in a fresh clone, this 8-core machine, shared with other work).
-CI gives `signoff run` two cores (`make test`, `SIGNOFF_CORES`) and the lane
-two ngspice runs at once. That run took 71 minutes of wall time and 11,797
-CPU-s by `.ci/run`'s own count, inside the 12,000 that keep a 2-core machine
-inside CI's 120 minutes (about 98 minutes there). The wall time here misses
-CI's aim of 30 minutes.
-
-The margin is thin, and the count moves from run to run on this machine.
-Four whole runs of the same benches gave: 11,052 (9cc0344) and 11,161
-(fa0b43c) on four cores, 12,092 (112dc5f, four cores, over the 12,000) and
-11,797 (f869f96, two cores). Two cores did not read fewer CPU-s than four
-(`doc/design-notes.md`, the lane, 15). The run at 38784ca, on eight cores
-with three lane runs at once, took 14,090.
+No whole CI ran on the submitted tree. The last `.ci/run` (commit e224ede,
+a fresh clone with an empty HOME, signoff on four cores, `SIGNOFF_CORES`)
+ran the slice's configuration with both drawn blocks extracted and was
+stopped after it (see Results); other simulations ran beside part of it,
+so its CPU-s read high. Its benches' own `cpu_s`:
 
 | bench | tt | ss | ff | budget |
 |---|---|---|---|---|
-| `lane` (characterise, train, four PRBS7 runs) | 2,265 | 2,087 | 3,021 | 2,000 a corner (missed, `signoff/pending`) |
-| of which the PRBS7 runs | 1,913 | 1,802 | 2,573 | |
-| `blocks` (characterise, train, the pads) | 340 | 352 | 535 | 400 a corner (missed at ff) |
-| `cal`, 30 samples a corner | 412 | 447 | 598 | 12 a sample (360; missed) |
-| `delay`, 128 codes | 400 | 470 | 436 | 150 a corner (missed) |
-| `logic` (no corner) | 40 | | | 300 |
-| faults `zq_open_check`, `slew_finger_polarity` | 189 s of wall time for both | | | 1,800 with the others |
-| unit tests | 55 s of wall time | | | |
+| `lane` (characterise, train, four PRBS7 runs) | 2,074 | stopped | 2,824 | 1,900 a corner (missed) |
+| of which the characterisation | 256 | | 568 | at most 150 |
+| `blocks` (characterise, train, the pads) | 507 | stopped | 544 | 400 a corner (missed) |
+| `cal`, 30 samples a corner | 382 | 365 | 483 | 350 a corner (missed) |
+| `delay`, 128 codes, both blocks extracted | 1,343 | 1,670 | 1,364 | 320 a corner (missed) |
+| `logic` (no corner) | 50 | | | 100 |
+| `signoff/dqs_rx.toml`: DRC, extraction, LVS, `rx` at three corners | 13 to 16 a corner (tree) | | | 250 |
+| `signoff/dqs_dly.toml`: DRC, extraction, LVS, `line` at three corners | @@LCPU@@ | | | 650 |
+
+The sum of these passes the 12,000 CPU-s that keep a 2-core machine inside
+CI's 120 minutes, and its 13,000 ceiling: the two delay sweeps (the slice's
+`delay` bench and the drawn line's `line` bench) alone come to about 6,000.
+Each missed budget stands in `signoff/pending`. The last whole CI before the
+drawn blocks (f869f96) took 11,797 CPU-s and 71 minutes on two cores.
 
 ## Commands
 
@@ -205,6 +251,8 @@ On a fresh machine:
 |---|---|
 | `make test` | what CI runs: the unit tests, then `signoff run` on each configuration in `signoff/`, then the list of what is not met yet (`signoff/pending`) |
 | `make lane` | the `lane` bench at tt: characterise, train on the model, four PRBS7 runs |
+| `make layout` | the drawn receiver and line from their scripts into `build/layout/` |
+| `make layout-png` | `doc/dqs_rx_layout.png`; `$PYTHON_EXE layout/dqs_dly_render.py` makes `doc/dqs_dly_layout.png` |
 | `make blocks` | each block's own bench at tt |
 | `make delay` | the `delay` bench at tt, ss and ff |
 | `make crossed` | each block's shortest bench at the four crossed corners (outside CI) |
@@ -227,7 +275,9 @@ On a fresh machine:
   which CI prints; it is not a sign-off.
 - ngspice 45 with its shared library (libngspice), the SKY130 kit under
   `$PDK_ROOT`, Python 3.11 with numpy and pytest, Verilator 5, Icarus Verilog,
-  g++ with C++17, and make. `.ci/run` installs what is missing.
+  g++ with C++17, make, and for the drawn blocks Magic, Netgen, KLayout and
+  KLayout's Python module (`$PYTHON_EXE`, or `pip install klayout`).
+  `.ci/run` installs what is missing.
 
 ## The specification's rows and the budgets
 
@@ -242,13 +292,14 @@ terms are in `doc/budgets.md`.
 | path | what |
 |---|---|
 | `blocks/` | one hand-written SPICE subcircuit a block (`blocks/README.md`: ports), the pad assemblies `condax_pad.sp` and the slice's top `condax_slice.sp` |
-| `benches/` | block benches (`NAME_tb.sp`), the corner script (`benches/corner/`: runner, characterise, train, blocks, lane, cal), `lane.py`, `blocks.py`, `cal.py`, `delay_sweep.py`, `logic_bench.py`, `sim.py` (a deck at a corner outside signoff) |
+| `benches/` | block benches (`NAME_tb.sp`), the corner script (`benches/corner/`: runner, characterise, train, blocks, lane, cal), `lane.py`, `blocks.py`, `cal.py`, `delay_sweep.py`, `logic_bench.py`, `sim.py` (a deck at a corner outside signoff); the drawn blocks' benches `dqs_rx_chan.sp` (`rx`) and `line_sweep.py` (`line`) |
+| `layout/` | one drawing script a drawn block (`dqs_rx.tcl`, `dqs_dly.py`), their picture makers and the line's path-matching report (`dqs_dly_match.py`) |
 | `rtl/` | the logic (`rtl/README.md`: ports, registers, steps) and its tests |
 | `model/` | the link model (`model/README.md`) and its committed tables (`model/tables/`, generated) |
 | `channel/` | `rlgc.py` writes the board channels (`channels.sp`, generated); `dram.sp`, the DRAM model |
 | `meas/` | the benches' measurements: PRBS7, alignment, the DRAM's write sampler, eye, energy, impedance, edges, delay, tables |
 | `tests/` | unit tests (`tests/cases/`: inputs this project wrote; `tests/faults/`: planted bugs) |
-| `signoff/` | `condax.toml`, the locked limits files, `pending` |
+| `signoff/` | `condax.toml` (the slice), `dqs_rx.toml` and `dqs_dly.toml` (each drawn block alone), the locked limits files, `pending` |
 | `doc/` | `budgets.md`, `training.md` (calibration and training), `design_review.rst` (review table), `design-notes.md` (failures, causes, fixes), `crossed-corners.md`, `notes/` (each block's figures), `sizing-tables.md` (generated) |
 
 ## References

@@ -929,6 +929,19 @@ are in doc/notes/delay.md ("The extracted line repaired").
 Not run here: antenna and density rules (signoff runs neither for this
 block).
 
+15. Items 11 to 14 were not kept. With both drawn blocks extracted in the
+    slice, CI's delay bench (run at e224ede) read a largest step of 17.61 ps
+    at tt and 17.28 ps at ff (row `dqs_delay_step`, 15 ps; 14.26 at ss),
+    from tap boundaries of 4.97 to 17.61 ps at tt, and the same line's
+    schematic reversed at ss (boundaries near -1.9 ps, the delay bench
+    stopped at code 22). The line went back to the drawing of 84d08c5 (the
+    balanced tree, the fine loads as 1, 2 and 4 copies, the fine driver
+    2.85 / 1.63 um), whose schematic meets the delay rows, and the slice's
+    benches simulate that schematic while the drawn line is judged alone in
+    `signoff/dqs_dly.toml` (`signoff/pending`: line-in-slice). Three
+    drawings were tried against the extracted steps: ed1e9bc (41.78 ps at
+    ss), 84d08c5 (16.39 ps at ss) and items 11 to 14 (17.61 ps at tt).
+
 ## rx_deser (from doc/notes/rx_deser.md)
 
 - First reframe run stopped at t = 0 with "timestep too small" (trouble reported on the

@@ -244,6 +244,11 @@ about 7 ps at ff. The next section does it and measures each step.
 
 ### The extracted line repaired
 
+Not kept: this line's extraction read 17.61 ps steps at tt in the slice's
+delay bench and its schematic reversed at ss (doc/design-notes.md, the line
+drawn, 15). The line in the tree is the drawing of 84d08c5 described
+above; what follows records the attempt.
+
 The line now has seven equal fine units (`dqs_dly_fu`, code0 one, code1
 two, code2 four), drawn as one cell stepped seven times, each with its own
 u; the mux tree balanced (each node centred between its two inputs); two
@@ -298,7 +303,7 @@ What the steps showed:
 
 #### Figures of the repaired line
 
-The kept layout (d0dee43: DRC clean in both decks, LVS 440 devices and 13
+The layout of that attempt (d0dee43: DRC clean in both decks, LVS 440 devices and 13
 ports, 897.9 fF of wiring) extracted with capacitance only. The line bench
 by `signoff sim signoff/dqs_dly.toml line --corner C`; the delay bench by
 `signoff sim signoff/condax.toml delay --corner C`, which now takes the
