@@ -220,16 +220,16 @@ loose end.
      - high
      - the code bits driven inside the line (the code6 boundary bounced), the fine driver set for 5.1 ps at ff and 10.1 ps at ss on the schematic; drawn with the mux tree balanced and the fine loads as 1, 2 and 4 copies of one unit; seven unit cells with two inverters before a resized fine driver were tried and not kept
      - ``signoff/dqs_dly.toml``, bench ``line`` (the drawn line extracted, 128 codes, its real loads); the ``delay`` bench of ``signoff/condax.toml`` on both extractions
-     - open: the kept drawing is monotonic extracted (``line_monotonic`` @@LM@@ at tt, ss, ff, ``signoff/dqs_dly.toml`` on the tree), but its tap boundaries grow and spread with the wiring (6.26 to 16.39 ps at ss, line bench); with the line extracted in the slice the ``delay`` bench missed ``dqs_delay_step`` (17.61 ps at tt, 17.28 at ff, CI e224ede, on a later drawing with seven unit cells, not kept), so the slice simulates the line's schematic, where the ``delay`` rows hold (@@DELAYROWS@@); three drawings tried (``line-in-slice``, ``dly-boundaries``)
+     - open: the kept drawing is monotonic extracted (``line_monotonic`` 0 at tt, ss, ff, ``signoff/dqs_dly.toml`` on the tree), but its tap boundaries grow and spread with the wiring (3.04 to 14.82 ps at tt, 5.86 to 15.76 at ss, 0.15 to 7.01 at ff, ``line`` bench on the tree); with the line extracted in the slice the ``delay`` bench missed ``dqs_delay_step`` (17.61 ps at tt, 17.28 at ff, CI e224ede, on a later drawing with seven unit cells, not kept), so the slice simulates the line's schematic, where the ``delay`` rows hold (range 946.7, 1,223, 759.8 ps, largest step 8.58, 10.90, 7.23 ps, monotonic, at tt, ss, ff with the receiver extracted, on the tree); three drawings tried (``line-in-slice``, ``dly-boundaries``)
    * - C4
      - the two strobe paths must match to tens of attofarads (0.2 fF a chain node gives 32 ps of duty at ss)
      - high
      - the line's two paths one cell placed as mirror images about mirrored code-driver rows, one chain cell stepped, the tree nodes centred between their inputs; the receiver's halves mirrored with shared tracks for each pair of nets (the input pair mirrored, not interdigitated: the interdigitated pair left o1 and o1b 2.7 fF apart)
      - ``layout/dqs_dly_match.py`` on the extracted line; the ``line`` bench's duty; the receiver's extracted wiring and ``rx.duty_ps``
-     - answered: every net of the line's two paths within the 0.1 aF the script prints ; the line's duty @@LD@@ ps extracted (``line`` bench on the tree); the receiver's o1 and o1b carry 17.2 fF each
+     - answered: every net of the line's two paths within the 0.1 aF the script prints ; the line's duty 0.31, 0.23, 0.42 ps at tt, ss, ff extracted (``line`` bench on the tree); the receiver's o1 and o1b carry 17.2 fF each
    * - C14
      - CI had no room for the drawn blocks, their sweeps and the faults (11,797 of 12,000 CPU-s)
      - medium
      - a CPU table with every part in it (``doc/budgets.md``); idle pad drivers in the read runs and the characterisation, reads trimmed to 136 bits; the line's own bench on the line and its real loads alone
      - each bench's ``cpu_s`` in CI's own run (``.ci/run`` in a fresh clone)
-     - open: @@CICPU@@
+     - open: no whole CI ran on the submitted tree; by the benches' own figures it passes 13,000 CPU-s (the ``delay`` bench 802 to 1,670 a corner, the ``line`` bench 608 to 713, the lane 2,074 and 2,824 at tt and ff); kept levers saved about 12% of a read run and 10% of the characterisation; every missed budget is in ``signoff/pending``
