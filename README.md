@@ -82,8 +82,8 @@ corner).
 
 | run | what it simulated |
 |---|---|
-| CI e224ede | `.ci/run` in a fresh clone with an empty HOME at commit e224ede, both drawn blocks extracted in the slice; stopped after `signoff/condax.toml`. Its ss lane and ss blocks runs stopped in the characterisation (fixed at 7406281), and its delay bench missed `dqs_delay_step` with the extracted line (17.61 ps at tt, 17.28 at ff), so the slice now simulates the line's schematic (`signoff/pending`: line-in-slice) |
-| sim 7406281 | `signoff sim signoff/condax.toml blocks --corner ss` on that code, both drawn blocks extracted |
+| CI e224ede | `.ci/run` in a fresh clone with an empty HOME at commit e224ede, both drawn blocks extracted in the slice (the line there a later drawing with seven unit cells and another fine driver, not kept); stopped after `signoff/condax.toml`. Its ss lane and ss blocks runs stopped in the characterisation (fixed at 7406281), and its delay bench missed `dqs_delay_step` with the extracted line (17.61 ps at tt, 17.28 at ff), so the slice now simulates the line's schematic (`signoff/pending`: line-in-slice) |
+| sim 7406281 | `signoff sim signoff/condax.toml blocks --corner ss` on that code, both drawn blocks extracted (the same line as CI e224ede) |
 | tree | the submitted tree: `signoff run` on `signoff/dqs_rx.toml` and `signoff/dqs_dly.toml`, and the delay bench at tt, ss and ff (receiver extracted, line schematic) |
 | lane schematic | `signoff sim signoff/condax.toml lane --corner tt` with both blocks repaired as schematics (the receiver and line of the tree) |
 | CI f869f96 | the last whole CI before the repairs, every block a schematic |
