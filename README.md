@@ -117,6 +117,12 @@ The lane at ss with both blocks extracted trained at 7406281 and was
 stopped in its read runs, its writes not read out: no ss figure with the
 drawn blocks is given here.
 
+On the submitted tree (the receiver extracted, the line's schematic), the
+blocks bench at ss met every row: pull-down 41.16 ohm, ODT 40.76 ohm, slew
+3.84 to 4.10 V/ns, pad duty 7.7 ps, window 0.390 UI, training 69.27 us, at
+slew code 13 and duty code 9 (`signoff sim signoff/condax.toml blocks
+--corner ss`, 377 CPU-s beside other runs).
+
 The other rows:
 
 | row (limit) | tt | ss | ff | source | state |
