@@ -121,7 +121,12 @@ On the submitted tree (the receiver extracted, the line's schematic), the
 blocks bench at ss met every row: pull-down 41.16 ohm, ODT 40.76 ohm, slew
 3.84 to 4.10 V/ns, pad duty 7.7 ps, window 0.390 UI, training 69.27 us, at
 slew code 13 and duty code 9 (`signoff sim signoff/condax.toml blocks
---corner ss`, 377 CPU-s beside other runs).
+--corner ss`, 377 CPU-s beside other runs). The lane at tt on the submitted tree
+met every row: 0 errors in four PRBS7 runs of 128 bits, read eye 304.4 mV
+and 0.627 UI, model agreement 12.05%, energy 3.43 pJ/bit, write setup and
+hold 108.1 and 198.8 ps, 1,126 and 1,591 MOS a write and a read run,
+2,294 CPU-s beside other runs (`signoff sim signoff/condax.toml lane
+--corner tt`).
 
 The other rows:
 
