@@ -7,7 +7,6 @@ While sizing, `--codes 0,7,8,127` runs only those codes (no figure is judged
 then: a sweep figure needs every code).
 """
 import argparse
-import ctypes
 import os
 import pathlib
 import re
@@ -29,9 +28,12 @@ TMAX = 10e-12            # largest time step, as in the delay bench
 RW = 10.0                # 100 um of wire to each slicer, as in condax_slice
 CW = "20f"
 CODES = 128
-MARGIN = 60e-12          # run past the expected output edge
-NOOPITER = True          # straight to gmin stepping for each code's operating point
-RETRIES = 2              # longer reruns of a code whose edge came after its stop
+NOOPITER = True          # straight to gmin stepping for each run's operating point
+RETRIES = 2              # longer reruns of an end code whose edge came after its stop
+SETTLE = 3               # strobe cycles at the first code before its measured edge
+AFTER = 200e-12          # a code is set this long after the last code's expected edge
+CODE_EDGE = 20e-12       # code bits' ramps
+COARSE_CYCLES = 2        # strobe cycles a code holds when a tap-select bit changes
 
 
 class BenchError(RuntimeError):
@@ -139,9 +141,8 @@ def deck(header, netlist, vdd, drive):
 .include {netlist}
 .include {ROOT / "blocks" / "slicer.sp"}
 * ---- options
-* KLU as in the delay bench. noopiter: with the held nodes the direct Newton
-* solve of each code's operating point failed after its 100 iterations before
-* gmin stepping (70) found it; going to gmin stepping at once saves 1 CPU-s a code
+* KLU as in the delay bench. noopiter: the direct Newton solve of the operating
+* point failed after its 100 iterations before gmin stepping (70) found it
 .options klu=1 {"noopiter" if NOOPITER else ""}
 * ---- forces
 Vvdd vdd 0 {vdd}
@@ -190,6 +191,44 @@ def strobe(vdd, code):
     return "\n".join(lines)
 
 
+def sweep_plan(codes, e0, e127, coarse_cycles=COARSE_CYCLES):
+    """Each code's measured strobe launch, its expected output edge (on a line
+    from code 0's e0 to code 127's e127, after the launch) and the time the
+    code is set. A code that changes a tap-select bit (code3 to code6) holds
+    `coarse_cycles` cycles and is measured on its last: the tap tree keeps
+    the edges of its last selection for about a cycle (doc/design-notes.md)."""
+    if list(codes) != sorted(set(codes)) or not codes:
+        raise BenchError(f"codes must rise and be distinct: {codes[:8]}")
+    n = [SETTLE]
+    for prev, c in zip(codes, codes[1:]):
+        n.append(n[-1] + (coarse_cycles if (prev >> 3) != (c >> 3) else 1))
+    launch = TSTART + TPER * np.array(n, dtype=float)
+    expect = launch + e0 + (e127 - e0) * np.array(codes, dtype=float) / (CODES - 1)
+    sets = np.concatenate(([0.0], expect[:-1] + AFTER))
+    return launch, expect, sets
+
+
+def schedule_deck(text, codes, sets, vdd):
+    """The deck with each code bit's source (Vk0 to Vk6) a PWL: codes[i] from
+    sets[i] on, CODE_EDGE ramps. The PWL goes into the deck because an alter
+    of a long vector through libngspice kept only its first points."""
+    def pwl(k):
+        bit = [((c >> k) & 1) * vdd for c in codes]
+        pts = [(0.0, bit[0])]
+        for i in range(1, len(codes)):
+            if bit[i] != bit[i - 1]:
+                pts += [(sets[i], bit[i - 1]), (sets[i] + CODE_EDGE, bit[i])]
+        if len(pts) == 1:
+            return f"DC {bit[0]:.4f}"
+        rows = [" ".join(f"{t:.6e} {v:.4f}" for t, v in pts[j:j + 4]) for j in range(0, len(pts), 4)]
+        return "PWL(\n+ " + "\n+ ".join(rows) + ")"
+
+    out, n = re.subn(r"^(Vk(\d) \S+ 0) DC .*$", lambda m: f"{m[1]} {pwl(int(m[2]))}", text, flags=re.M)
+    if n != 7:
+        raise BenchError(f"{n} code sources found in the deck, want 7")
+    return out
+
+
 def cpu_s():
     r = resource.getrusage(resource.RUSAGE_SELF)
     return r.ru_utime + r.ru_stime
@@ -208,54 +247,23 @@ class Sweep:
                 super().__init__(workdir)
 
         self.vdd, self.tmax = vdd, tmax
-        (rundir / "deck.sp").write_text(text)
         self.ng = Ng(rundir)
         self.ng.cmd("set ngbehavior=hs")
         self.ng.cmd("set num_threads=1")
-        self.ng.cmd("source deck.sp")
         self.rundir, self.text = rundir, text
+        self.load("deck", text)
         self.runs = 0
 
-    def op_nodes(self, code):
-        """Node voltages at the operating point of one code."""
-        self.set_code(code)
-        self.ng.cmd("op")
-        lib = self.ng.lib
-        lib.ngSpice_CurPlot.restype = ctypes.c_char_p
-        lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
-        names = lib.ngSpice_AllVecs(lib.ngSpice_CurPlot())
-        out, i = {}, 0
-        while names[i]:
-            n = names[i].decode()
-            i += 1
-            if "#" not in n and not n.startswith("@") and n != "v-sweep":
-                out[n] = float(self.ng.vec(n)[0])
-        self.ng.cmd("destroy all", check=False)
-        if len(out) < 100:
-            raise BenchError(f"operating point has {len(out)} nodes")
-        return out
-
-    def hold_op(self):
-        """Read the circuit again with every node but the code nets held at
-        its code-127 operating point (.ic without uic). The operating point
-        moves with the code only on the code nets and on the fine units' inner
-        nodes, which float while their switch is off; holding them at node f's
-        level spares each code's dynamic gmin stepping."""
-        lo, hi = self.op_nodes(0), self.op_nodes(CODES - 1)
-        code_net = re.compile(r"^(code\d|xdly\.c\d+b?)$")
-        keep = {n: v for n, v in hi.items() if not code_net.match(n)}
-        moved = sorted(n for n, v in keep.items() if n in lo and abs(lo[n] - v) >= 1e-3)
-        self.ic = "\n".join(f".ic v({n})={v:.9g}" for n, v in sorted(keep.items()))
-        self.load("deck_ic", self.text)
-        return len(keep), moved
-
     def load(self, name, text):
-        """Read a deck of the same circuit, the held nodes added."""
-        text = text.replace("\n.end\n", f"\n* Hold all but the code nets\n{self.ic}\n.end\n")
+        """Read a deck of the circuit and name the saved nodes."""
         (self.rundir / f"{name}.sp").write_text(text)
-        self.ng.cmd("remcirc")
+        self.ng.cmd("remcirc", check=False)
         self.ng.cmd(f"source {name}.sp")
         self.ng.cmd("save dqs dqsb dqs_d dqs_db dqs_d_e")
+
+    def set_schedule(self, codes, sets):
+        """Read the deck again with the code bits as PWL sources."""
+        self.load("deck_sweep", schedule_deck(self.text, codes, sets, self.vdd))
 
     def set_code(self, code):
         for k in range(7):
@@ -263,6 +271,10 @@ class Sweep:
 
     def run(self, code, tstop):
         self.set_code(code)
+        return self.tran(tstop)
+
+    def tran(self, tstop):
+        self.ng.cmd("destroy all", check=False)
         self.ng.cmd(f"tran 1p {tstop:.4e} 0 {self.tmax:.1e}")
         self.runs += 1
         w = {n: self.ng.vec(n) for n in ("time", "dqs", "dqsb", "dqs_d", "dqs_db", "dqs_d_e")}
@@ -298,6 +310,8 @@ def long_figures(w, vdd):
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--codes", help="comma-separated codes, for sizing only (no sweep figure)")
+    ap.add_argument("--coarse-cycles", type=int, default=COARSE_CYCLES,
+                    help="strobe cycles a code holds when a tap-select bit changes (settling checks)")
     ap.add_argument("--tmax", type=float, default=TMAX, help="largest time step, s (accuracy checks)")
     ap.add_argument("--option", action="append", default=[],
                     help="an ngspice option such as reltol=1e-4 or method=gear (accuracy checks)")
@@ -310,20 +324,16 @@ def main():
     print(f"line: {corner}, vdd {vdd} V, run folder {rundir}", flush=True)
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     s = Sweep(rundir, deck(header, netlist, vdd, strobe(vdd, 0)), vdd, a.tmax)
-    held, moved = s.hold_op()
-    print(f"operating points: {held} nodes held; besides the code nets, codes 0 and 127 differ at "
-          f"{len(moved)}: {' '.join(moved[:12])}", flush=True)
     for o in a.option:
         s.ng.cmd(f"option {o}")
-    dly = np.full(CODES, np.nan)
-    longs = {}
-    # Run codes 0 and 127 over two strobe cycles
+    ends, longs = {}, {}
+    # Run codes 0 and 127 alone over two strobe cycles: duty, edges, swing
     for code in (0, CODES - 1):
-        tstop = 3.0e-9 if code == 0 else 3.0e-9 + 2.0 * dly[0]
+        tstop = 3.0e-9 if code == 0 else 3.0e-9 + 2.0 * ends[0]
         for attempt in range(RETRIES + 1):
             w = s.run(code, tstop)
             try:
-                dly[code], t_in = even_delay(w, vdd)
+                d, t_in = even_delay(w, vdd)
                 longs[code] = long_figures(w, vdd)
                 break
             except ValueError:
@@ -331,24 +341,23 @@ def main():
                 if attempt == RETRIES:
                     raise BenchError(f"code {code}: no second output edge by {tstop * 1e9:.2f} ns")
                 tstop += 1e-9
-        print(f"code {code} delay_ps {dly[code] * 1e12:.2f}", flush=True)
-    mean_step = (dly[-1] - dly[0]) / (CODES - 1)
-    codes = range(1, CODES - 1) if not a.codes else sorted({int(c) for c in a.codes.split(",")} - {0, CODES - 1})
-    last, last_code = dly[0], 0
-    # Run each other code just past its edge
-    for code in codes:
-        tstop = t_in + last + (code - last_code + 0.5) * mean_step + MARGIN
-        for attempt in range(RETRIES + 1):
-            w = s.run(code, tstop)
-            try:
-                dly[code], t_in = even_delay(w, vdd)
-                break
-            except ValueError:
-                if attempt == RETRIES:
-                    raise BenchError(f"code {code}: no output edge by {tstop * 1e9:.2f} ns")
-                tstop += 300e-12
-        last, last_code = dly[code], code
-        print(f"code {code} delay_ps {dly[code] * 1e12:.2f}", flush=True)
+        ends[code] = t_in + d - TSTART
+        print(f"code {code} alone: first-edge delay_ps {d * 1e12:.2f}", flush=True)
+    codes = list(range(CODES)) if not a.codes else sorted({int(c) for c in a.codes.split(",")})
+    # Sweep the codes on a running strobe, a cycle or two a code
+    launch, expect, sets = sweep_plan(codes, ends[0], ends[CODES - 1], a.coarse_cycles)
+    lo, hi = md.sweep_spans(expect, TPER, AFTER)
+    s.set_schedule(codes, sets)
+    cycles = int(round((launch[-1] - TSTART) / TPER)) + 1
+    print(f"sweep: {len(codes)} codes on a running strobe, {cycles} cycles, to {hi[-1] * 1e9:.1f} ns", flush=True)
+    w = s.tran(hi[-1])
+    h, t = vdd / 2, w["time"]
+    l_in = np.array([md.nth_edge(t, w["dqs"], h, "rise", 1, after=x) for x in launch])
+    got = md.windowed_delays(t, w["dqs_d"], h, l_in, lo, hi)
+    dly = np.full(CODES, np.nan)
+    for code, d in zip(codes, got):
+        dly[code] = d
+        print(f"code {code} delay_ps {d * 1e12:.2f}")
     out = {}
     if a.codes:
         # Print the tap boundaries that the chosen codes cover
@@ -370,6 +379,7 @@ def main():
         for k, v in enumerate(f["boundaries"], start=1):
             out[f"cell_minus_7unit_b{k}_ps"] = v * 1e12
         out["insertion_ps"] = dly[0] * 1e12
+        out["range_first_edges_ps"] = (ends[CODES - 1] - ends[0]) * 1e12
     for code, f in longs.items():
         for k, v in f.items():
             out[f"{k}_code{code}"] = v

@@ -220,7 +220,7 @@ loose end.
      - high
      - the code bits driven inside the line (the code6 boundary bounced), the fine driver set for 5.1 ps at ff and 10.1 ps at ss on the schematic; drawn with the mux tree balanced and the fine loads as 1, 2 and 4 copies of one unit; seven unit cells with two inverters before a resized fine driver were tried and not kept
      - ``signoff/dqs_dly.toml``, bench ``line`` (the drawn line extracted, 128 codes, its real loads); the ``delay`` bench of ``signoff/condax.toml`` on both extractions
-     - open: the kept drawing is monotonic extracted (``line_monotonic`` 0 at tt, ss, ff, ``signoff/dqs_dly.toml`` on the tree), but its tap boundaries grow and spread with the wiring (3.04 to 14.82 ps at tt, 5.86 to 15.76 at ss, 0.15 to 7.01 at ff, ``line`` bench on the tree); with the line extracted in the slice the ``delay`` bench missed ``dqs_delay_step`` (17.61 ps at tt, 17.28 at ff, CI e224ede, on a later drawing with seven unit cells, not kept), so the slice simulates the line's schematic, where the ``delay`` rows hold (range 946.7, 1,223, 759.8 ps, largest step 8.58, 10.90, 7.23 ps, monotonic, at tt, ss, ff with the receiver extracted, on the tree); three drawings tried (``line-in-slice``, ``dly-boundaries``)
+     - open: the kept drawing is monotonic extracted (``line_monotonic`` 0 at tt, ss, ff, ``signoff/dqs_dly.toml``), but its tap boundaries grow and spread with the wiring (on a running strobe 3.82 to 14.60 ps at tt, 8.11 to 20.05 at ss, 0.18 to 7.70 at ff; on first edges after a static preamble 3.04 to 14.82, 5.86 to 15.76, 0.15 to 7.01; ``line`` bench); with the line extracted in the slice the ``delay`` bench missed ``dqs_delay_step`` (17.61 ps at tt, 17.28 at ff, CI e224ede, on a later drawing with seven unit cells, not kept), so the slice simulates the line's schematic, where the ``delay`` rows hold (range 946.7, 1,223, 759.8 ps, largest step 8.58, 10.90, 7.23 ps, monotonic, at tt, ss, ff with the receiver extracted, on the tree); three drawings tried (``line-in-slice``, ``dly-boundaries``)
    * - C4
      - the two strobe paths must match to tens of attofarads (0.2 fF a chain node gives 32 ps of duty at ss)
      - high

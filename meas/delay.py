@@ -82,3 +82,44 @@ def sweep(delays, fine_bits=3):
         "boundary_max": float(boundary.max()),
         "boundaries": [float(b) for b in boundary],
     }
+
+
+def sweep_spans(expect, period, after):
+    """Where a running sweep looks for each code's output edge: code c's span
+    ends `after` past its expected edge expect[c], and starts where code
+    c - 1's ended, or `after` past the edge one strobe period before its
+    own, whichever is later (a code held for more than one cycle has an
+    earlier edge of its own). Returns the starts and ends."""
+    e = np.asarray(expect, dtype=float)
+    if e.ndim != 1 or e.size < 1 or not np.all(np.isfinite(e)):
+        raise ValueError(f"{e.size} expected edges: need one or more, all finite")
+    if not (0 < after < period):
+        raise ValueError(f"`after` {after} must lie between 0 and the period {period}")
+    if np.any(np.diff(e) < period / 2):
+        raise ValueError("expected edges of consecutive codes less than half a period apart")
+    hi = e + after
+    lo = e - period + after
+    lo[1:] = np.maximum(lo[1:], hi[:-1])
+    return lo, hi
+
+
+def windowed_delays(t, v, level, t_in, lo, hi):
+    """Delays of a running sweep: for code c, the one rising crossing of v in
+    [lo[c], hi[c]) less its input edge t_in[c]. A span with no crossing, or
+    with more than one (a glitch as the code changed), or a crossing before
+    its input edge, raises ValueError."""
+    ti, a, b = (np.asarray(x, dtype=float) for x in (t_in, lo, hi))
+    if ti.ndim != 1 or ti.size < 1 or ti.shape != a.shape or a.shape != b.shape:
+        raise ValueError(f"{ti.size} input edges, {a.size} starts and {b.size} ends: need one each")
+    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))) or np.any(b <= a):
+        raise ValueError("spans must be finite, each ending after it starts")
+    x = crossings(t, v, level, "rise")
+    out = np.empty(ti.size)
+    for c in range(ti.size):
+        inside = x[(x >= a[c]) & (x < b[c])]
+        if inside.size != 1:
+            raise ValueError(f"code span {c}: {inside.size} rising crossings of {level:.3f} V, want one")
+        if not inside[0] > ti[c]:
+            raise ValueError(f"code span {c}: the crossing comes before its input edge")
+        out[c] = inside[0] - ti[c]
+    return out

@@ -2,6 +2,7 @@
 import pathlib
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -44,3 +45,30 @@ def test_garbled_block_fails():
                        ("clk",))
     with pytest.raises(ls.BenchError):
         ls.clock_gates(CASE, "nosuch", ["a"], ("a",))
+
+
+def test_sweep_plan_holds_a_tap_change_two_cycles():
+    launch, expect, sets = ls.sweep_plan([6, 7, 8, 9], 1.0e-9, 2.27e-9)
+    # codes 6 and 7 one cycle each, code 8 (a new tap) two, code 9 one
+    cycles = np.round((launch - ls.TSTART) / ls.TPER).astype(int)
+    assert cycles.tolist() == [3, 4, 6, 7]
+    assert expect - launch == pytest.approx(1.0e-9 + 1e-11 * np.array([6, 7, 8, 9]))
+    assert sets[0] == 0.0 and sets[2] == pytest.approx(expect[1] + ls.AFTER)
+    with pytest.raises(ls.BenchError):
+        ls.sweep_plan([8, 7], 1.0e-9, 2.27e-9)
+
+
+def test_schedule_deck_sets_each_code_bit():
+    text = "* d\n" + "".join(f"Vk{k} code{k} 0 DC 0\n" for k in range(7)) + ".end\n"
+    out = ls.schedule_deck(text, [0, 1, 2, 3, 5], [0.0, 1e-9, 2e-9, 3e-9, 4e-9], 1.8)
+    src = {int(b.split(" ", 1)[0]): b.split(" ", 1)[1] for b in out.split("\nVk")[1:]}
+
+    def points(k):
+        return [float(x) for x in src[k].split("PWL(")[1].replace("\n+", " ").replace(")", " ").split()]
+
+    # bit 1 rises as code 2 is set and falls as code 5 is set
+    assert points(1) == pytest.approx([0, 0, 2e-9, 0, 2.02e-9, 1.8, 4e-9, 1.8, 4.02e-9, 0])
+    assert points(2) == pytest.approx([0, 0, 4e-9, 0, 4.02e-9, 1.8])
+    assert "DC 0.0000" in src[6]
+    with pytest.raises(ls.BenchError):
+        ls.schedule_deck(text.replace("Vk3", "Vx3"), [0, 1], [0.0, 1e-9], 1.8)

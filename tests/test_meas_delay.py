@@ -159,3 +159,73 @@ def test_bench_fails_without_its_environment(bench):
                        capture_output=True, text=True, timeout=60)
     assert r.returncode != 0
     assert "SIGNOFF_" in r.stderr
+
+
+def running_strobe(delays, cycles, period=1.25e-9, first=3, t0=20e-12, tr=40e-12, dt=1e-12):
+    """A running strobe whose output follows each input rise by the delay of
+    the code held then: code c for cycles[c] strobe cycles, code 0 also
+    for the `first` cycles before. Returns t, input, output and the launch of
+    each code's last cycle."""
+    per_cycle = [delays[0]] * first
+    for d, n in zip(delays, cycles):
+        per_cycle += [d] * n
+    launches = t0 + period * np.arange(len(per_cycle))
+    t = np.arange(0, launches[-1] + max(delays) + period, dt)
+
+    def pulses(starts):
+        v = np.zeros_like(t)
+        for a in starts:
+            v = np.maximum(v, np.interp(t, [a, a + tr, a + period / 2, a + period / 2 + tr], [0, 1.8, 1.8, 0],
+                                        left=0, right=0))
+        return v
+
+    vin = pulses(launches)
+    vout = pulses(launches + np.array(per_cycle))
+    last = launches[first - 1 + np.cumsum(cycles)]
+    return t, vin, vout, last
+
+
+@pytest.mark.parametrize("delays", [[900, 911, 905, 960, 1003], [1600, 1608, 1613, 1700, 1650]])
+def test_running_sweep_reads_each_code(delays):
+    # a step back at code 2 (or 4), delays under and over one strobe period
+    want = np.array(delays) * 1e-12
+    cycles = [1, 1, 2, 1, 2]
+    t, vin, vout, last = running_strobe(want, cycles)
+    expect = last + want.mean()
+    lo, hi = md.sweep_spans(expect, 1.25e-9, 200e-12)
+    t_in = np.array([md.nth_edge(t, vin, 0.9, "rise", 1, after=a - 1e-12) for a in last])
+    got = md.windowed_delays(t, vout, 0.9, t_in, lo, hi)
+    assert got == pytest.approx(want, abs=0.05e-12)
+    # a code held two cycles: its span starts after its first cycle's edge
+    assert lo[2] == pytest.approx(expect[2] - 1.25e-9 + 200e-12)
+    assert lo[1] == pytest.approx(hi[0])
+
+
+def test_running_sweep_refuses_a_glitch_or_a_missed_edge():
+    want = np.array([900, 910, 920, 930]) * 1e-12
+    t, vin, vout, last = running_strobe(want, [1, 1, 1, 1])
+    lo, hi = md.sweep_spans(last + 915e-12, 1.25e-9, 200e-12)
+    t_in = last + 20e-12
+    # a runt pulse while the output is low, inside span 2
+    g = vout.copy()
+    m = (t > lo[2] + 500e-12) & (t < lo[2] + 530e-12)
+    g[m] = 1.8
+    with pytest.raises(ValueError, match="span 2"):
+        md.windowed_delays(t, g, 0.9, t_in, lo, hi)
+    # a delay past its estimate by more than `after`: its span holds no edge
+    t2, _, late, _ = running_strobe(np.array([900, 910, 1200, 930]) * 1e-12, [1, 1, 1, 1])
+    with pytest.raises(ValueError, match="span 2"):
+        md.windowed_delays(t2, late, 0.9, t_in, lo, hi)
+
+
+def test_sweep_spans_refuse_bad_inputs():
+    with pytest.raises(ValueError):
+        md.sweep_spans([1e-9, np.nan], 1.25e-9, 200e-12)
+    with pytest.raises(ValueError):
+        md.sweep_spans([1e-9, 2.25e-9], 1.25e-9, 0.0)
+    with pytest.raises(ValueError):
+        md.sweep_spans([1e-9, 2.25e-9], 1.25e-9, 1.3e-9)
+    with pytest.raises(ValueError):
+        md.sweep_spans([1e-9, 1.05e-9], 1.25e-9, 200e-12)      # two codes' edges 50 ps apart
+    with pytest.raises(ValueError):
+        md.windowed_delays([0, 1], [0, 1], 0.5, [0.1], [0.0, 0.5], [0.5, 1.0])

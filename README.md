@@ -176,10 +176,10 @@ on its extracted layout (tree runs). Pictures: `doc/dqs_rx_layout.png`,
 |---|---|---|---|---|---|---|
 | receiver duty at 150 mV, worst of 1.1, 1.35, 1.6 V common mode (`rx.duty_ps`, 5 ps) | 2.25 | 3.38 | 3.94 | 3.10 | 8.40 | 5.98 |
 | line, non-monotonic steps (`line.nonmonotonic_steps`, 0) | 0 | 0 | 0 | 0 | 0 | 0 |
-| line range, ps | 1,138 | 1,472 | 915.3 | 946.2 | 1,223 | 758.7 |
-| line largest step, ps | 14.82 | 15.76 | 9.02 | 8.51 | 10.80 | 7.22 |
-| line tap boundaries C - 7f, smallest and largest, ps | 3.04, 14.82 | 5.86, 15.76 | 0.15, 7.01 | 6.92, 7.58 | 9.49, 10.08 | 5.11, 6.57 |
-| line duty, ps | 0.31 | 0.23 | 0.42 | 0.30 | 0.40 | 0.24 |
+| line range, ps | 1,135 | 1,458 | 915.4 | 945.5 | 1,223 | 758.2 |
+| line largest step, ps | 14.60 | 20.05 | 10.04 | 9.16 | 10.91 | 7.84 |
+| line tap boundaries C - 7f, smallest and largest, ps | 3.82, 14.60 | 8.11, 20.05 | 0.18, 7.70 | 7.00, 8.20 | 10.02, 10.77 | 5.23, 6.98 |
+| line duty, ps | 0.36 | 0.27 | 0.42 | 0.30 | 0.40 | 1.27 |
 
 The receiver meets its row on the extracted block by a trim set on the
 layout; its schematic misses it at ss and ff, and its two output edges are
@@ -189,7 +189,12 @@ line's extracted steps are those of another line: its tap boundaries grow
 and spread with the wiring, so the slice keeps the line's schematic
 (line-in-slice, dly-boundaries). Schematic figures of the receiver come from
 the same `rx` bench with `--schematic`; the line's from its `line` bench on
-the schematic of the same sizes (doc/notes/delay.md).
+the schematic of the same sizes (doc/notes/delay.md). The `line` bench times
+a running strobe, whose steady edges sample a read burst's bits: on the drawn
+line they come up to 4.8 ps (tt), 23.7 ps (ss) and 2.2 ps (ff) earlier than
+the first edge after a static preamble, and its largest step at ss is 20.05
+ps there against 15.76 on first edges (`signoff sim signoff/dqs_dly.toml line
+-j 3`, with and without `--schematic`, beside other runs).
 
 Three faults are planted so far. `tests/faults/zq_open_check.patch` (the ZQ
 search's open-pin check with `||` for `&&`) is caught by the logic bench's
@@ -247,7 +252,7 @@ so its CPU-s read high. Its benches' own `cpu_s`:
 | `delay`, the receiver extracted and the line's schematic (tree, beside other runs) | 802 | 886 | 810 | |
 | `logic` (no corner) | 50 | | | 100 |
 | `signoff/dqs_rx.toml`: DRC, extraction, LVS, `rx` at three corners | 13 to 16 a corner (tree) | | | 250 |
-| `signoff/dqs_dly.toml`: DRC, extraction, LVS, `line` at three corners | 610 (line bench, tree) | 713 | 608 | 650 |
+| `signoff/dqs_dly.toml`: DRC, extraction, LVS, `line` at three corners | 523 (line bench on a running strobe, three corners at once) | 515 | 589 | 650 |
 
 The sum of these passes the 12,000 CPU-s that keep a 2-core machine inside
 CI's 120 minutes, and its 13,000 ceiling: the two delay sweeps (the slice's

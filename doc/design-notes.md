@@ -1256,3 +1256,34 @@ training whose every step runs out of budget still ends within about 98 us.
    the second cycle is not through (twice at most). The blocks bench at ss
    and ff then met every row with both blocks extracted (window 0.371 and
    0.434 UI).
+
+10. The line bench cost 610, 713 and 608 CPU-s at tt, ss and ff (one run a
+    code, each from its own operating point) against 650 for the whole
+    `dqs_dly` configuration. It now runs codes 0 and 127 alone, then every
+    code in one transient on a running strobe, a cycle a code and two where a
+    tap-select bit changes (doc/notes/delay.md, the line bench on a running
+    strobe): 523, 515 and 589 CPU-s, `line_monotonic` 0 at each corner as
+    before. Failures met on the way: (a) with one cycle at every code, the
+    codes that change a tap-select bit read up to 109 ps off (code 64 at tt),
+    because the tap tree's nodes still carried the last selection's edges;
+    two cycles there move no code by more than 0.17 ps against three. (b)
+    The code bits first went in by `alter @vk0[pwl]` through libngspice, and
+    every bit stopped switching after about 20 changes (codes 20 to 127 read
+    in groups of two, four and eight): the library kept only the first part
+    of a long vector, where batch ngspice kept it whole. Fix: the PWL sources
+    are written into a second deck. (c) The same sweep in the slice's `delay`
+    bench cost 555 CPU-s at tt against 802, but its largest step moved from
+    8.58 to 9.41 ps (steady edges against first edges), past the 1% a CPU
+    lever may move a row: not kept, the `delay` bench runs one code at a
+    time as before. (d) The direct Newton solve of each code's operating
+    point, without `noopiter`, cost 25% less at tt and twice as much at ff
+    (3.5 to 6.3 against 8.0 to 11.5 CPU-s a code): not kept.
+11. The steady edges showed two things the first edges after a static
+    preamble hide. The drawn line's steady edges come earlier than its first
+    edge, by 1.7 to 4.8 ps at tt, 7.8 to 23.7 ps at ss and 0.1 to 2.2 ps at
+    ff, more with every tap passed, and at ss its tap boundaries reach 20.05
+    ps on a running strobe (15.76 on first edges; `signoff/pending`:
+    dly-boundaries). And the receiver's first edge after the preamble comes
+    85 ps after a steady one in the slice's delay bench at tt (1,121 ps
+    against 1,036 at code 0, the receiver extracted), 32 ps on its schematic:
+    the model's delay table times that first edge.

@@ -104,7 +104,7 @@ layout, or the schematic with `--schematic`):
 |---|---|
 | driver | the receiver's output stage as it stands in `blocks/dqs_rx.sp` (XPx1 to XNy2: 3.2 / 1 um, then 3 / 1.5 um, on each leg), its input x and y driven in opposite phase with 100 ps edges at 800 MHz |
 | receiver to line | 10 fF of wire on dqs and dqsb |
-| code | each code pin a DC source, set by `alter` |
+| code | each code pin a DC source for codes 0 and 127 alone, then a PWL source that steps through the codes on the running strobe |
 | line to its loads | 10 ohm and 20 fF (100 um) on each output |
 | slicers | both `slicer` instances, DQ a one against Vref |
 | deserialiser | its clock gates: every MOS of `rx_deser` whose gate is on dqs_d or dqs_db, listed by the bench from `blocks/rx_deser.sp`, drain and source tied to its rail |
@@ -112,15 +112,18 @@ layout, or the schematic with `--schematic`):
 The driver copies the receiver's last two stages because the receiver is
 being redesigned apart; when its output stage changes, copy it again.
 
-Before the sweep the bench solves the operating point at codes 0 and 127
-and reads the deck again with every node but the code nets held by `.ic`
-at code 127's values (the fine loads' inner nodes float while their switch
-is off); each code's operating point then goes straight to gmin stepping
-(`noopiter`: the direct solve failed after its 100 iterations every time).
-Codes 0 and 127 run two strobe cycles (run on by 1 ns if their second edge
-is not in); every other code runs one
-rising edge, from its own operating point, stopped 60 ps past the expected
-output edge (rerun 300 ps longer if the edge came later).
+Codes 0 and 127 first run alone from their own operating points, two
+strobe cycles each (run on by 1 ns if their second edge is not in): they
+give the duty, the edges and the swing, and the two delays that place the
+sweep. The sweep then runs every code in one transient on a running 800 MHz
+strobe: three cycles at code 0, then a cycle a code, two where a tap-select
+bit (code3 to code6) changes, each code set 200 ps after the last code's
+expected output edge and timed on its last cycle (`sweep_plan`,
+`schedule_deck`; `sweep_spans` and `windowed_delays` in `meas/delay.py`
+find the one rising output edge in each code's span and fail on none or
+two). The steady strobe's edges are the ones that sample a read burst's
+bits; the first edge after a static preamble runs through other node
+levels (below).
 
 | figure | meaning |
 |---|---|
@@ -128,7 +131,8 @@ output edge (rerun 300 ps longer if the edge came later).
 | `range_ps`, `step_ps`, `step_min_ps` | delay(127) - delay(0), the largest and the smallest step, with their codes |
 | `cell_ps`, `unit_ps` | C (mean tap step) and f (mean fine span of a tap / 7) |
 | `cell_minus_7unit_ps`, `_max_ps`, `_b1_ps` .. `_b15_ps` | every tap boundary, from tap 0 to 1 (codes 7 to 8) to tap 14 to 15 (codes 119 to 120) |
-| `duty_ps` | (dqsb to dqs_db) - (dqs to dqs_d), rising, second edges, the larger of codes 0 and 127 |
+| `duty_ps` | (dqsb to dqs_db) - (dqs to dqs_d), rising, second edges, the larger of codes 0 and 127 (their runs alone) |
+| `range_first_edges_ps` | delay(127) - delay(0) of the first edges after the preamble, from the two runs alone |
 | `edge_ps`, `swing_frac` | the slowest 20 to 80% edge of the even slicer's clock, its swing over vdd |
 | `cpu_s` | the bench's CPU seconds |
 
@@ -459,6 +463,51 @@ the line 0.04 ps.
 50 CPU-minutes a corner, a 20 ps time step), is gone: the signoff bench above
 replaces it, and `make delay` runs that bench at tt, ss and ff.
 
+## The line bench on a running strobe
+
+From `signoff sim signoff/dqs_dly.toml line -j 3 --schematic` and
+`signoff sim signoff/dqs_dly.toml line -j 3` (the extracted layout of
+layout/dqs_dly.py, the kept drawing of 84d08c5), the bench on a running
+strobe as described above, all three corners at once beside other runs:
+
+| figure | tt | ss | ff | tt, extracted | ss, extracted | ff, extracted |
+|---|---|---|---|---|---|---|
+| nonmonotonic_steps | 0 | 0 | 0 | 0 | 0 | 0 |
+| range_ps | 945.5 | 1,223 | 758.2 | 1,135 | 1,458 | 915.4 |
+| step_ps (code) | 9.16 (57) | 10.91 (34) | 7.84 (89) | 14.60 (64) | 20.05 (120) | 10.04 (106) |
+| step_min_ps | 5.91 | 8.18 | 4.01 | 3.82 | 6.63 | 0.18 |
+| C - 7 f, smallest | 7.00 | 10.02 | 5.23 | 3.82 | 8.11 | 0.18 |
+| C - 7 f, largest | 8.20 | 10.77 | 6.98 | 14.60 | 20.05 | 7.70 |
+| insertion_ps (code 0, steady) | 580.1 | 788.2 | 428.5 | 746.7 | 1,005 | 562.2 |
+| range_first_edges_ps | 945.8 | 1,223 | 758.9 | 1,138 | 1,472 | 915.3 |
+| duty_ps | 0.30 | 0.40 | 1.27 | 0.36 | 0.27 | 0.42 |
+| cpu_s | 365.9 | 315.6 | 390.7 | 523.4 | 514.9 | 588.5 |
+
+| boundary | b1 | b2 | b3 | b4 | b5 | b6 | b7 | b8 | b9 | b10 | b11 | b12 | b13 | b14 | b15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 7.26 | 7.27 | 7.37 | 7.49 | 7.36 | 7.20 | 8.20 | 7.00 | 7.89 | 8.01 | 7.06 | 7.69 | 7.46 | 7.82 | 7.78 |
+| ss | 10.20 | 10.15 | 10.12 | 10.23 | 10.37 | 10.13 | 10.47 | 10.02 | 10.40 | 10.25 | 10.50 | 10.23 | 10.33 | 10.38 | 10.77 |
+| ff | 5.84 | 5.67 | 5.49 | 5.44 | 5.91 | 5.23 | 6.98 | 5.72 | 5.48 | 5.40 | 5.70 | 5.66 | 5.79 | 6.28 | 6.36 |
+| tt, extracted | 6.70 | 5.81 | 7.75 | 6.77 | 6.04 | 3.82 | 6.64 | 14.60 | 7.52 | 4.95 | 7.90 | 4.78 | 6.94 | 5.29 | 8.48 |
+| ss, extracted | 16.08 | 12.36 | 18.13 | 18.41 | 14.85 | 8.11 | 18.32 | 16.02 | 16.08 | 9.63 | 19.94 | 17.57 | 17.57 | 13.87 | 20.05 |
+| ff, extracted | 3.67 | 3.09 | 4.33 | 4.36 | 2.93 | 1.64 | 3.88 | 7.70 | 2.10 | 0.18 | 3.40 | 1.62 | 2.18 | 1.17 | 2.63 |
+
+Against the first edge after a static preamble (the same drawing's line
+bench before, one run a code: range 1,138, 1,472 and 915.3 ps, largest step
+14.82, 15.76 and 9.02 ps extracted), the steady edges of the extracted line
+come 1.7 to 4.8 ps earlier at tt, 7.8 to 23.7 ps earlier at ss and 0.1 to
+2.2 ps earlier at ff, more with every tap the edge passes, and the
+boundaries at ss grow by 2 to 8 ps: at ss the drawn line's largest step on
+a running strobe is 20.05 ps. The schematic's steady and first edges give
+the same range within 0.7 ps. A strobe that runs is what samples a read
+burst's bits, so the steady figures are the ones the slice works with.
+
+Two checks of the sweep itself, at tt on the extracted line: with three
+cycles at every tap change instead of two, no code moved by more than
+0.17 ps; with one cycle at every code, the codes that change a tap-select
+bit read up to 109 ps off (code 64), because the tree's nodes still carried
+the last selection's edges when the next edge arrived.
+
 ## Cost
 
 CPU seconds here were read on a machine shared with other runs (two of
@@ -472,6 +521,8 @@ these benches at once, and other work); compare them side by side only.
 | `line`, extracted, repaired line (d0dee43) | ss | 945 | |
 | `line`, extracted, repaired line (d0dee43) | ff | 755 | |
 | `delay`, extracted line (d0dee43) | ss | 1,368 | |
+| `line`, schematic, running strobe | tt, ss, ff | 366, 316, 391 (three at once) | |
+| `line`, extracted, running strobe (84d08c5 drawing) | tt, ss, ff | 523, 515, 589 (three at once, beside three more); 610, 713, 608 one run a code before | |
 
 A code costs its simulated time (the insertion, 0.4 to 1.1 ns, plus its
 own delay) at about 2 CPU-s a nanosecond: the 10 ps largest time step sets
