@@ -59,7 +59,7 @@ XDES qe qo dqs_d_e dqs_db_o rst_b q0 q1 q2 q3 q4 q5 q6 q7 rclk vdd vss rx_deser"
             "* benches/line_sweep.py): its latches take no part in the clocks' edges\n" + "\n".join(gates))
 
 
-def deck(header, netlist, vdd, dram_ohm, loads="full"):
+def deck(header, netlist, vdd, dram_ohm, loads="gates"):
     lo, hi = vdd / 2, vdd
     pulse = (f"{TSTART:.3e} {TEDGE:.3e} {TEDGE:.3e} {TPER / 2 - TEDGE:.4e} {TPER:.4e}")
     codes = "\n".join(f"Vk{k} k{k} 0 DC 0\nRk{k} k{k} code{k} 1k" for k in range(7))
@@ -244,8 +244,10 @@ def long_figures(w, vdd):
 def main():
     import argparse
     ap = argparse.ArgumentParser()
-    ap.add_argument("--loads", choices=("gates", "full"), default="full",
-                    help="the deserialiser whole (default) or as its clock gates, for comparison")
+    # The clock gates alone moved the delay rows by 0.12% at most and cost a
+    # third less CPU; the edge and load figures read 3 to 4% higher
+    ap.add_argument("--loads", choices=("gates", "full"), default="gates",
+                    help="the deserialiser as its clock gates (default) or whole, for comparison")
     a = ap.parse_args()
     t_wall = time.time()
     corner = env("SIGNOFF_CORNER")

@@ -1287,3 +1287,13 @@ training whose every step runs out of budget still ends within about 98 us.
     85 ps after a steady one in the slice's delay bench at tt (1,121 ps
     against 1,036 at code 0, the receiver extracted), 32 ps on its schematic:
     the model's delay table times that first edge.
+12. The delay bench loads the slicer clocks with the deserialiser's clock
+    gates instead of the whole block. Run side by side with the whole block
+    (receiver extracted, line schematic), the rows moved by 0.12% at most:
+    range 946.7 and 946.6 ps at tt, 759.8 and 759.8 at ff, largest step
+    8.576 and 8.586 ps, 7.232 and 7.234 ps, monotonic both; every delay
+    came 0.7 to 1.0 ps later. The bench cost 549 against 802 CPU-s at tt and
+    500 against 810 at ff (beside other runs). Its clock edge read 2.7% and
+    its charged load 4% higher, which had kept the whole block at first;
+    neither is a row of this bench, and the edge budget is judged on
+    `benches/dqs_dly_tb.sp`. `--loads full` runs the whole block.

@@ -376,7 +376,7 @@ You get the read clock path as the slice wires it (`blocks/condax_slice.sp`):
 | receiver to line | 10 fF of wire on dqs and dqsb |
 | delay line | `dqs_dly`, each code bit a DC source through 1 kohm |
 | line to its loads | 10 ohm and 20 fF of wire on each output (100 um) |
-| loads | both `slicer` instances (DQ a one against Vref, held), one `rx_deser` (qe, qo held, reset released at 40 ps); `--loads gates` puts the deserialiser's clock gates in its place, for comparison only |
+| loads | both `slicer` instances (DQ a one against Vref, held), and the deserialiser's clock gates (every MOS of `rx_deser` whose gate is on a slicer clock, drain and source tied to its rail, as in the line bench); `--loads full` puts the whole `rx_deser` there instead (qe, qo held, reset released at 40 ps), for comparison |
 
 The circuit is read once through libngspice (`benches/ngshared.py`). Before
 the sweep the bench solves the operating point at codes 0 and 127 and reads
@@ -535,7 +535,8 @@ kit's BSIM4 devices take most of each iteration's load time. Levers tried:
 | the same | delay | equal at tt over all 128 codes | at ff each code's operating point took 179 iterations and 8.6 to 9.8 CPU-s, against 78 and 2.5 to 2.9 (three codes); at tt 2.6 to 3.1 against 2.2 to 2.7 CPU-s. A first whole-bench comparison at tt (592 against 790 CPU-s) ran beside other loads and misled | yes |
 | the odd path held still during the sweep | line | delays 0.3 to 0.5 ps lower, boundaries within 0.05 ps | 70.9 against 70.3 CPU-s: bypass already skips still devices | no |
 | eight fine codes a run, one pulse each, the fine bits changed between pulses | line | at 500 ps a pulse the tree's nodes had not settled and the second edge came 40 ps early; at 1.25 ns each run's first edge read 1.4 ps slower than the rest | a 1.25 ns period costs as much as a single edge | no |
-| the deserialiser as its clock gates (`--loads gates`) | delay | rows within 0.6%, but the clock edges 1 ps (3%) slower and the load 4% higher | 592 to 493 at tt, with `noopiter` | no (the edges moved by more than 1%) |
+| the deserialiser as its clock gates (`--loads gates`) | delay | rows within 0.6%, but the clock edges 1 ps (3%) slower and the load 4% higher | 592 to 493 at tt, with `noopiter` | no at first (the edges moved by more than 1%) |
+| the same, judged on the rows alone | delay, receiver extracted, line schematic, tt and ff | range 946.7 and 946.6 ps, 759.8 and 759.8; step 8.576 and 8.586, 7.232 and 7.234 ps (0.12% at most); monotonic both; every delay 0.7 to 1.0 ps later; edge 39.15 and 40.22 ps, load 97.0 and 100.9 fF (information here: the edge budget is judged on `dqs_dly_tb`) | 802 to 549 at tt, 810 to 500 at ff (beside other runs) | yes: the rule is on the rows |
 | each code stopped one mean step and 40 ps past its expected edge, not two and 80 ps | delay | equal at tt | about 3 to 4% less simulated time, by arithmetic | yes |
 | a 20 ps largest step | line | boundaries 2 ps high at tt | 7.6 against 11.2 CPU-s (four codes) | no |
 | trtol 1 or 0.5 and no largest step | line | as 10 ps, or better at 0.5 | 14.3 and 19.0 against 11.2 CPU-s | no |
