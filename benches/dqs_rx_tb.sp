@@ -5,6 +5,9 @@
 *   rx_dcd_ps          half the high-low difference of dqs, full swing   <= 5
 *   rx_dcd_150_ps      the same at 150 mV differential, 1.35 V common mode  <= 5
 *   rx_dcd_150_cm1v1_ps, rx_dcd_150_cm1v6_ps  the same at 1.1 V and 1.6 V   <= 5
+*   rx_first_edge_ps   the first rising edge's delay after the static
+*                      preamble less a steady (third) one's, full swing
+*                      (information)
 *   rx_skew_ps         dqs rise -> dqsb rise minus half a period, i.e. the
 *                      duty the two slicers see (information; R8 DQS duty)
 *   rx_min_diff_mv     smallest differential (|dqs_t - dqs_c| at the settled
@@ -75,6 +78,7 @@ meas tran tdr trig vdf val=0 rise=3 targ v(dqs) val=$&vh rise=3
 meas tran tdf trig vdf val=0 fall=3 targ v(dqs) val=$&vh fall=3
 meas tran th trig v(dqs) val=$&vh rise=3 targ v(dqs) val=$&vh fall=3
 meas tran tl trig v(dqs) val=$&vh fall=3 targ v(dqs) val=$&vh rise=4
+meas tran tdr1 trig vdf val=0 rise=1 targ v(dqs) val=$&vh rise=1
 meas tran tsk trig v(dqs) val=$&vh rise=3 targ v(dqsb) val=$&vh rise=3
 meas tran iav avg i(vsup) from=2.8e-9 to=6.55e-9
 let dmax = 1e12*tdr
@@ -86,10 +90,12 @@ let skew = (tsk - 0.5*tp)*1e12
 let iua = -1e6*iav
 let tdr_ps = tdr*1e12
 let tdf_ps = tdf*1e12
+let fe = (tdr1 - tdr)*1e12
 echo "rx_delay_rise_ps = $&tdr_ps"
 echo "rx_delay_fall_ps = $&tdf_ps"
 echo "rx_delay_ps = $&dmax"
 echo "rx_dcd_ps = $&dcd"
+echo "rx_first_edge_ps = $&fe"
 echo "rx_skew_ps = $&skew"
 echo "rx_current_ua = $&iua"
 destroy all

@@ -92,7 +92,8 @@ proc mos_unit {kind ox oy sx sy W L g s d rail {tie 0} {yr -0.8}} {
 # x half, {g s d} of the y half, flag}; kind r is a resistor {top bottom}.
 # Sizes and nets follow blocks/dqs_rx.sp.
 # nfet row: the input pair ABBA and a dummy, the load resistor, M4/M3 and a
-# dummy, the converter's nfets, the tails, the reference and the en nfets.
+# dummy, the keep-alive, the converter's nfets, the tails, the reference and
+# the en nfets.
 set nrow {
     {n 3 0.15 {dqs_t tail o1}   {dqs_c tail o1b}}
     {n 3 0.15 {dqs_t tail o1}   {dqs_c tail o1b}}
@@ -103,6 +104,7 @@ set nrow {
     {n 1.5 0.15 {o1 tail2 o2b}  {o1b tail2 o2}}
     {n 1.5 0.15 {o1 tail2 o2b}  {o1b tail2 o2}}
     {n 1.5 0.15 {vss vss vss}   {vss vss vss} dummy}
+    {n 0.42 1.5 {nb vss o2b}    {nb vss o2}}
     {n 2 0.15 {n4 vss n4}       {n6 vss n6}}
     {n 1.8 0.15 {n4 vss x}      {n6 vss y}}
     {n 1 0.15 {en_b vss x}      {vss vss y} tieright}
@@ -119,13 +121,13 @@ set nrow {
 # pfet row, sources on vdd; the last field is the nfet unit each sits over
 set prow {
     {p 4 0.15 {o2b vdd o2b}     {o2 vdd o2} {} 7}
-    {p 4 0.15 {o2b vdd n4}      {o2 vdd n6} {} 9}
-    {p 4 0.15 {o2 vdd x}        {o2b vdd y} {} 10}
-    {p 1 0.15 {vdd vdd x}       {en vdd y} tieleft 11}
-    {p 5.1 0.15 {x vdd xi}      {y vdd yi} {} 12}
-    {p 4 0.15 {xi vdd dqs}      {yi vdd dqsb} {} 13}
-    {p 0.42 0.15 {en vdd en_b}  {en vdd en_b} {} 14}
-    {p 1 0.15 {en_b vdd rb}     {en_b vdd rb} {} 15}
+    {p 4 0.15 {o2b vdd n4}      {o2 vdd n6} {} 10}
+    {p 4 0.15 {o2 vdd x}        {o2b vdd y} {} 11}
+    {p 1 0.15 {vdd vdd x}       {en vdd y} tieleft 12}
+    {p 5.1 0.15 {x vdd xi}      {y vdd yi} {} 13}
+    {p 4 0.15 {xi vdd dqs}      {yi vdd dqsb} {} 14}
+    {p 0.42 0.15 {en vdd en_b}  {en vdd en_b} {} 15}
+    {p 1 0.15 {en_b vdd rb}     {en_b vdd rb} {} 16}
 }
 
 # ---- resistor, the kit's generator, centred at x y; vias on its two pads
