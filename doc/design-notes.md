@@ -651,22 +651,25 @@ Second cut of the line (after the first lane's review, L3, L5, A2, A6):
 
 You now get a resistor-loaded input pair (XR1, XR2, a 0.35 V drop set as a
 ratio to the reference resistor) ahead of the first cut's folded converter,
-drawn by `layout/dqs_rx.tcl` and signed off alone in `signoff/dqs_rx.toml`
+with a 2 uA keep-alive on each folding diode (item 14), drawn by `layout/dqs_rx.tcl` and signed off alone in `signoff/dqs_rx.toml`
 (doc/notes/dqs.md has the topology, the layout and every table). Figures
 from `benches/dqs_rx_tb.sp` (schematic) and `signoff run
 signoff/dqs_rx.toml` (extracted):
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| rx.duty_ps, extracted, 150 mV, worst of 1.1 / 1.35 / 1.6 V | 2.25 | 3.38 | 3.94 | <= 5 |
-| duty at 150 mV, schematic bench, worst of the three | -3.25 | -8.38 | -4.75 | <= 5 |
-| rx_delay_ps, schematic, full swing | 249.5 | 312.0 | 197.0 | <= 250 |
-| rx_current_ua, schematic | 812 | 699 | 958 | <= 1000 |
+| rx.duty_ps, extracted, 150 mV, worst of 1.1 / 1.35 / 1.6 V | 2.79 | 1.72 | 4.08 | <= 5 |
+| duty at 150 mV, schematic bench, worst of the three | -3.80 | -8.71 | -5.69 | <= 5 |
+| rx_delay_ps, schematic, full swing | 248.0 | 310.9 | 195.0 | <= 250 |
+| rx_current_ua, schematic | 823 | 706 | 978 | <= 1000 |
+| rx_first_edge_ps, schematic, full swing (information) | 1.9 | 4.5 | 0.6 | |
+| first_edge_ps, extracted (`signoff sim signoff/dqs_rx.toml first`) | 11.0 | 23.7 | 5.0 | |
 | 150 mV resolved at 1.1 and 1.6 V, also at ss_cold, ff_hot, ss_rclow, ff_rchigh | yes | yes | yes | yes |
 
 Met: the drawn block's locked row (rx_duty), the input pair's saturation at
 every corner (C2), current, resolution at the crossed corners. Missed: the
-delay at ss (312 ps against 250) and the schematic duty at ss (-8.4 ps); the
+delay at ss (311 ps against 250) and the schematic duty at ss and ff (-8.7
+and -5.7 ps); the
 duty is a trim of the nfet mirror against the first inverter, set on the
 extracted block, and it drifts 41 ps between ss_cold and ff_hot. Both output
 edges are still not made by the same kind of transition (C1's fix): the
@@ -731,6 +734,27 @@ missed the row at ss (12.4 ps).
     extracted duty was 4.7, 12.4 and -1.0 ps at tt, ss, ff. Not kept: the
     latch narrows the temperature drift but not the spread between tt, ss and
     ff once the wiring is on.
+14. The first rising edge after a static preamble came late: 31.8, 35.6 and
+    27.0 ps behind a steady edge on the schematic at tt, ss, ff
+    (`rx_first_edge_ps`, `benches/dqs_rx_tb.sp`), 85.0, 100.4 and 66.7 ps on
+    the extracted block (`benches/dqs_rx_first.sp`), and 85 ps at code 0 in
+    the slice's delay bench at tt. The model's delay table times that first
+    edge, so the lane sampled the steady bits early. Cause: with a static
+    input one folding transistor (XM3 or XM4) carries no current, its pfet
+    diode (XP1 or XP2) floats to about 0.1 V under vdd, and the first edge
+    must pull it down from there; while toggling it recovers only to about
+    1.05 V. Fix: a keep-alive nfet from each diode node to vss (XMk1, XMk2,
+    0.42 / 1.5 um on the bias, about 2 uA). Schematic: 1.9, 4.5 and 0.6 ps
+    at tt, ss, ff, 823, 706 and 978 uA. Extracted: 11.0, 23.7 and 5.0 ps;
+    the rest comes from the off diode's slow recovery into its 18 fF of
+    wiring (at tt it sits at 1.12 V after the preamble against 1.04 V at a
+    steady edge) and from the nfet mirror's diode (n4 or n6), 63 mV lower
+    after the preamble. More current buys little: the keep-alive at L 1.0
+    um gave 8.9 and 19.7 ps extracted at tt and ss for 984 uA at ff, and at
+    L 0.75 um 7.8 and 18.4 ps for 989 uA; a trial at about 10 uA drew
+    1,028 uA at ff, since the L 0.15 mirrors XP3 to XP6 copy the
+    keep-alive about five times over at their large Vds. rx_duty stays met
+    (2.79, 1.72, 4.08 ps extracted, no new trim).
 
 ### The line repaired
 

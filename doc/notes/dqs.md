@@ -7,7 +7,7 @@ run with `python3 benches/sim.py benches/NAME_tb.sp --corner C`.
 
 ## dqs_rx
 
-Ports: `dqs_t dqs_c en dqs dqsb vdd vss` (unchanged). 33 MOS and three
+Ports: `dqs_t dqs_c en dqs dqsb vdd vss` (unchanged). 35 MOS and three
 res_high_po. The receiver is drawn (`layout/dqs_rx.tcl`) and signed off alone
 in `signoff/dqs_rx.toml`. Figures named "schematic" come from
 `python3 benches/sim.py benches/NAME_tb.sp --corner C`; figures named
@@ -19,7 +19,7 @@ You get four stages:
 | stage | devices | what it does |
 |---|---|---|
 | input pair | XM1, XM2 (12 um, L 0.15) on a 260 uA tail XMt; loads XR1, XR2 (res_high_po, ~2.7 kohm) | gain ~3; the loads drop 0.35 V, a ratio to the reference resistor XRb, so the pair keeps Vds > Vdsat from 1.1 to 1.6 V common mode |
-| folding pair | XM3, XM4 (3 um) on a 160 uA tail XMt2, pfet diode loads XP1, XP2 (4 um) | the first stage's output sits at vdd - 0.35 V at every input common mode, so the diodes' drop no longer starves the input pair |
+| folding pair | XM3, XM4 (3 um) on a 160 uA tail XMt2, pfet diode loads XP1, XP2 (4 um), keep-alives XMk1, XMk2 (0.42 / 1.5 um on the bias, about 2 uA) | the first stage's output sits at vdd - 0.35 V at every input common mode, so the diodes' drop no longer starves the input pair; the keep-alives hold the off diode on through a static preamble (below) |
 | converters | XP3/XN3 and XP5/XN5: a pfet mirror of one diode and an nfet mirror (XP4/XN4, XP6/XN6) of the other | x high when dqs_t > dqs_c, y its mirror image, rail to rail |
 | drivers | XPx1/XNx1 (5.1 / 1 um), XPx2/XNx2 (4 / 2 um) and the same on y | dqs from x, dqsb from y |
 
@@ -43,14 +43,15 @@ Duty is half the high-low difference of dqs, ps.
 
 | figure | tt | ss | ff | budget |
 |---|---|---|---|---|
-| rx_delay_ps (worse edge, full POD swing) | 249.5 | 312.0 | 197.0 | <= 250 |
-| rx_dcd_ps (full swing) | -2.54 | -7.21 | -4.38 | <= 5 |
-| duty at 150 mV, 1.1 / 1.35 / 1.6 V common mode | -3.25 / -3.09 / -3.03 | -8.38 / -8.18 / -8.15 | -4.75 / -4.61 / -4.55 | <= 5 |
-| rx_skew_ps (dqs rise to dqsb rise minus T/2) | 0.017 | 0.031 | 0.009 | (what the slicers see) |
+| rx_delay_ps (worse edge, full POD swing) | 248.0 | 310.9 | 195.0 | <= 250 |
+| rx_dcd_ps (full swing) | -3.09 | -7.57 | -5.30 | <= 5 |
+| duty at 150 mV, 1.1 / 1.35 / 1.6 V common mode | -3.80 / -3.63 / -3.56 | -8.71 / -8.53 / -8.48 | -5.69 / -5.52 / -5.50 | <= 5 |
+| rx_first_edge_ps (first rising edge after the preamble less a steady one, full swing) | 1.9 | 4.5 | 0.6 | (information) |
+| rx_skew_ps (dqs rise to dqsb rise minus T/2) | 0.017 | 0.031 | 0.008 | (what the slicers see) |
 | rx_min_diff_mv (smallest clean, tried 200 to 12 mV) | 18 | 25 | 12 | <= 150 |
 | rx_pass_150mv at 1.1 / 1.35 / 1.6 V | 1/1/1 | 1/1/1 | 1/1/1 | pass |
-| rx_current_ua (full swing, 800 MHz) | 812 | 699 | 958 | <= 1000 |
-| rx_off_current_ua (en low) | 0.005 | 0.029 | 0.006 | |
+| rx_current_ua (full swing, 800 MHz) | 823 | 706 | 978 | <= 1000 |
+| rx_off_current_ua (en low) | 0.005 | 0.029 | 0.008 | |
 | rx_idle_edges / rx_gated_edges | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
 
 At the crossed corners (`--corner ss_cold` etc., the same bench):
@@ -58,10 +59,11 @@ At the crossed corners (`--corner ss_cold` etc., the same bench):
 | figure | ss_cold | ff_hot | ss_rclow | ff_rchigh |
 |---|---|---|---|---|
 | 150 mV resolved at 1.1 / 1.35 / 1.6 V | 1/1/1 | 1/1/1 | 1/1/1 | 1/1/1 |
-| duty at 150 mV, 1.35 V (information) | 25.2 | -15.9 | -8.2 | -5.7 |
-| rx_delay_ps | 325.9 | 236.2 | 281.1 | 222.0 |
-| rx_current_ua | 651 | 857 | 834 | 791 |
+| duty at 150 mV, 1.35 V (information) | 25.1 | -16.4 | -8.4 | -6.8 |
+| rx_delay_ps | 324.3 | 234.4 | 280.2 | 219.6 |
+| rx_current_ua | 658 | 871 | 843 | 807 |
 | rx_min_diff_mv | 35 | 12 | 25 | 12 |
+| rx_first_edge_ps (information) | 2.3 | 2.2 | 3.3 | 0.9 |
 
 The duty moves 41 ps between ss_cold and ff_hot: the trim above drifts with
 temperature, as the first cut's did (21.2 ps at ss_cold).
@@ -88,6 +90,7 @@ half: every device of one half has its twin at the mirrored place, with the
 same neighbours, straps and routes. The nfet row holds, from the axis
 outwards, the input pair (XM1 left, XM2 right, four 3 um fingers each) with a
 tied-off dummy finger beyond it, the load resistor, XM4 and XM3 with a dummy,
+the keep-alive (XMk2 on the x half's diode node o2b, XMk1 its mirror image),
 the converter nfets, the tails and the reference. The pfets sit in one row
 above, each over the nfet it joins. Every net has one metal3 track, in a band
 between the rows or, for nets with nfets only, under the nfet row; the two
@@ -113,20 +116,78 @@ calibration run), and loads dqs and dqsb as the block bench does.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| rx.duty_ps (worst of the three) | 2.25 | 3.375 | 3.94 | <= 5 (rx_duty) |
-| duty at 1.1 / 1.35 / 1.6 V | 2.07 / 2.23 / 2.25 | -3.38 / -3.30 / -2.98 | -3.74 / -3.71 / -3.94 | |
-| the same, schematic (`--schematic`) | -3.10 / -3.07 / -3.07 | -8.40 / -8.35 / -8.37 | -5.53 / -5.69 / -5.98 | |
-| rx.delay_ps, pin crossing to dqs, extracted | 494.6 | 613.2 | 390.6 | (information) |
-| the same, schematic | 277.1 | 348.5 | 213.6 | |
-| rx.cpu_s | 15.4 | 14.7 | 16.1 | |
+| rx.duty_ps (worst of the three) | 2.79 | 1.72 | 4.08 | <= 5 (rx_duty) |
+| duty at 1.1 / 1.35 / 1.6 V | 2.63 / 2.77 / 2.79 | -1.72 / -1.70 / -1.33 | -3.91 / -3.86 / -4.08 | |
+| rx.delay_ps, pin crossing to dqs, extracted | 497.1 | 616.3 | 392.1 | (information) |
+| rx.cpu_s | 18.1 | 17.4 | 18.6 | |
+| before the keep-alive: rx.duty_ps | 2.25 | 3.38 | 3.94 | |
+| before the keep-alive: duty at 1.1 / 1.35 / 1.6 V | 2.07 / 2.23 / 2.25 | -3.38 / -3.30 / -2.98 | -3.74 / -3.71 / -3.94 | |
+| before the keep-alive: the same, schematic (`--schematic`) | -3.10 / -3.07 / -3.07 | -8.40 / -8.35 / -8.37 | -5.53 / -5.69 / -5.98 | |
+| before the keep-alive: rx.delay_ps, extracted | 494.6 | 613.2 | 390.6 | |
+| before the keep-alive: the same, schematic | 277.1 | 348.5 | 213.6 | |
 
-Extracted wiring on the signal nets: o1 and o1b 17.2 fF each, o2 16.0 and
-o2b 15.5 fF, x 9.8 and y 9.4 fF, xi and yi 7.0 fF, n4 and n6 4.8 fF, dqs and
-dqsb 4.0 fF. The delay nearly doubles with it: the converters are current
+The rx bench on the schematic was not rerun with the keep-alive.
+
+Extracted wiring on the signal nets: o1 and o1b 17.2 fF each, o2 18.1 and
+o2b 17.8 fF (16.0 and 15.5 before the keep-alive), x 9.8 and y 9.4 fF, xi
+and yi 7.5 and 7.4 fF, n4 and n6 4.8 fF, dqs and dqsb 4.0 fF; the block is
+2,783.5 um2 (2,593.8 before). The delay nearly doubles with it: the converters are current
 starved (80 to 160 uA into about 25 fF at x). The whole configuration (DRC
 in KLayout and Magic, extraction, LVS, rx at three corners and the layout
 fault) took 52 and 70 CPU-s in two runs (33 and 45 s wall, two runs at once,
 beside other workers' simulations): the budget is 250.
+
+### The first edge after a static preamble
+
+Before a read burst the strobe is static (dqs_t low), and then one folding
+transistor (XM3 or XM4) carries no current. Without help its pfet diode (XP1
+or XP2) floats to about 0.1 V under vdd, and the first rising edge must pull
+it down from there, while in steady toggling it recovers only to about 1.05
+V: the first edge came 31.8 ps behind a steady one at tt on the schematic,
+85 ps on the extracted block. The delay table that the model reads times
+that first edge, so the lane samples the steady bits early of the eye's
+centre.
+
+The keep-alives XMk1 and XMk2 (0.42 / 1.5 um, gates on the bias nb) each draw
+about 2 uA from a diode node to vss, so the off diode stays on and sits near
+its toggling level. Two benches print the figure, the first rising edge's
+delay (input crossing to dqs at VDD/2) less the third one's, full POD swing
+with 40 ohm into 200 fF on each leg:
+
+- `benches/dqs_rx_tb.sp` (`rx_first_edge_ps`), the schematic, run with
+  `python3 benches/sim.py benches/dqs_rx_tb.sp --corner C`;
+- `benches/dqs_rx_first.sp` (`first_edge_ps`), bench `first` of
+  `signoff/dqs_rx.toml`, run with `signoff sim signoff/dqs_rx.toml first
+  --corner C` on the extracted block (`--schematic` for the schematic). It
+  has no limit, and `signoff run` leaves it out (no row uses it).
+
+| first edge less a steady edge, ps | tt | ss | ff |
+|---|---|---|---|
+| schematic, before (dqs_rx_tb) | 31.8 | 35.6 | 27.0 |
+| schematic, with the keep-alive (dqs_rx_tb) | 1.9 | 4.5 | 0.6 |
+| extracted, before (first, the previous drawing built in a scratch copy) | 85.0 | 100.4 | 66.7 |
+| extracted, with the keep-alive (first) | 11.0 | 23.7 | 5.0 |
+| extracted steady delay, before / with (first, `steady_delay_ps`) | 452.6 / 455.4 | 562.7 / 566.6 | 359.0 / 360.6 |
+
+The schematic with the keep-alive reads 2.3, 2.2, 3.3 and 0.9 ps at ss_cold,
+ff_hot, ss_rclow and ff_rchigh. The extracted rest has two causes, read from
+the extracted block's waveforms at tt: the off diode node recovers slowly into
+its 18 fF of wiring (1.12 V after the preamble against 1.04 V at a steady
+edge), and the nfet mirror's diode on the same side (n4 or n6), fed by the
+off diode's copy, sits 63 mV lower after the preamble (0.68 against 0.74 V).
+More keep-alive current buys little and costs the mirrors' copies of it:
+
+| keep-alive | extracted first edge, tt / ss | rx_current_ua at ff (schematic) |
+|---|---|---|
+| none | 85.0 / 100.4 ps | 958 |
+| 0.42 / 1.5 um, about 2 uA (kept) | 11.0 / 23.7 ps | 978 |
+| 0.42 / 1.0 um | 8.9 / 19.7 ps | 984 |
+| 0.42 / 0.75 um | 7.8 / 18.4 ps | 989 |
+
+A trial on a scratch copy at about 10 uA drew 1,028 uA at ff: the L 0.15
+mirrors XP3 to XP6 copy the keep-alive about five times over at their large
+Vds. The L 1.0 and 0.75 um rows were drawn and extracted in scratch copies of
+the project; the rx duty row was not run on them.
 
 ### Failures met in the repair
 
@@ -190,6 +251,12 @@ Schematic unless named extracted.
     extracted duty was 4.7, 12.4 and -1.0 ps at tt, ss, ff. Not kept: the
     latch narrows the temperature drift but not the spread between tt, ss and
     ff once the wiring is on.
+14. The first rising edge after a static preamble came 31.8, 35.6 and 27.0
+    ps behind a steady one on the schematic at tt, ss, ff, and 85.0, 100.4
+    and 66.7 ps extracted. Cause: the off folding diode floats to 0.1 V under
+    vdd. Fix: a 2 uA keep-alive on each diode node (XMk1, XMk2); 1.9, 4.5 and
+    0.6 ps on the schematic, 11.0, 23.7 and 5.0 ps extracted, 20 uA more at
+    ff (978 uA). Above.
 
 
 ## dqs_dly
