@@ -135,7 +135,9 @@ and yi 7.5 and 7.4 fF, n4 and n6 4.8 fF, dqs and dqsb 4.0 fF; the block is
 starved (80 to 160 uA into about 25 fF at x). The whole configuration (DRC
 in KLayout and Magic, extraction, LVS, rx at three corners and the layout
 fault) took 52 and 70 CPU-s in two runs (33 and 45 s wall, two runs at once,
-beside other workers' simulations): the budget is 250.
+beside other workers' simulations), and 58 CPU-s with the keep-alive (36 s
+wall, `-j 2`, beside the delay bench and other workers' simulations): the
+budget is 250.
 
 ### The first edge after a static preamble
 
