@@ -118,15 +118,15 @@ calibration run), and loads dqs and dqsb as the block bench does.
 |---|---|---|---|---|
 | rx.duty_ps (worst of the three) | 2.79 | 1.72 | 4.08 | <= 5 (rx_duty) |
 | duty at 1.1 / 1.35 / 1.6 V | 2.63 / 2.77 / 2.79 | -1.72 / -1.70 / -1.33 | -3.91 / -3.86 / -4.08 | |
+| the same, schematic (`--schematic`) | -3.05 / -3.01 / -3.01 | -8.29 / -8.27 / -8.28 | -5.91 / -5.97 / -6.17 | |
 | rx.delay_ps, pin crossing to dqs, extracted | 497.1 | 616.3 | 392.1 | (information) |
+| the same, schematic | 276.1 | 347.8 | 212.3 | |
 | rx.cpu_s | 18.1 | 17.4 | 18.6 | |
 | before the keep-alive: rx.duty_ps | 2.25 | 3.38 | 3.94 | |
 | before the keep-alive: duty at 1.1 / 1.35 / 1.6 V | 2.07 / 2.23 / 2.25 | -3.38 / -3.30 / -2.98 | -3.74 / -3.71 / -3.94 | |
 | before the keep-alive: the same, schematic (`--schematic`) | -3.10 / -3.07 / -3.07 | -8.40 / -8.35 / -8.37 | -5.53 / -5.69 / -5.98 | |
 | before the keep-alive: rx.delay_ps, extracted | 494.6 | 613.2 | 390.6 | |
 | before the keep-alive: the same, schematic | 277.1 | 348.5 | 213.6 | |
-
-The rx bench on the schematic was not rerun with the keep-alive.
 
 Extracted wiring on the signal nets: o1 and o1b 17.2 fF each, o2 18.1 and
 o2b 17.8 fF (16.0 and 15.5 before the keep-alive), x 9.8 and y 9.4 fF, xi
