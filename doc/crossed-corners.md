@@ -246,15 +246,22 @@ receiver (resistor loads ahead of a folding pair, `doc/notes/dqs.md`) ran the
 same bench, now loaded by the slice's 10 fF wire on dqs and dqsb as well,
 at the four crossings (schematic, `python3 benches/sim.py
 benches/dqs_rx_tb.sp --corner C`). It resolves 150 mV at every common mode
-there; its duty drifts with temperature and its delay is over budget.
+there; its duty drifts with temperature and its delay is over budget. With
+the keep-alive on the folding diodes (XMk1, XMk2, about 2 uA each) the same
+runs read:
 
 | figure | budget | ss_cold | ff_hot | ss_rclow | ff_rchigh |
 |---|---|---|---|---|---|
 | 150 mV resolved at 1.1, 1.35, 1.6 V | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
-| duty at 150 mV and 1.35 V, ps | within 5 | **25.2** | **-15.9** | **-8.2** | **-5.7** |
-| `rx_delay_ps` | at most 250 | **325.9** | 236.2 | **281.1** | 222.0 |
-| `rx_current_ua` | at most 1000 | 651 | 857 | 834 | 791 |
+| duty at 150 mV and 1.35 V, ps | within 5 | **25.1** | **-16.4** | **-8.4** | **-6.8** |
+| `rx_delay_ps` | at most 250 | **324.3** | 234.4 | **280.2** | 219.6 |
+| `rx_current_ua` | at most 1000 | 658 | 871 | 843 | 807 |
 | `rx_min_diff_mv` | at most 150 | 35 | 12 | 25 | 12 |
+| `rx_first_edge_ps` (information) | | 2.3 | 2.2 | 3.3 | 0.9 |
+
+Before the keep-alive: duty 25.2, -15.9, -8.2, -5.7 ps; delay 325.9, 236.2,
+281.1, 222.0 ps; current 651, 857, 834, 791 uA; the same smallest
+differentials.
 
 ## dqs_dly
 
