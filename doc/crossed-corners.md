@@ -334,9 +334,9 @@ made it (schematic).
 | odt_leg | ss_cold, ss_rclow | `leg_lin_err_pct` 6.67, 6.33 | at most 5 | missed, the slow pfets carry more of R (poly 63.5% and 59.1% of R, against 66 to 69% at the locked corners) |
 | pad_esd | ss_cold, ff_hot, ff_rchigh | `pad_cap_ff_0v9` 228.2, 175.6, 223.2 | 180 to 220 | missed, as at ss and ff (ss_rclow is inside at 180.2 to 182.3) |
 | slicer | ss_cold, ss_rclow | `slicer_aperture_ps` 33.1, 35.2 | at most 20 at ss | missed (31.3 and 27.9 at the fast crossings) |
-| dqs_rx | ss_cold | `rx_dcd_ps` 21.2 | within 5 | missed by the first cut, with 47.9 ps at 150 mV (`rx_dcd_150_ps`); the repaired receiver reads 25.2 ps at 150 mV there and -15.9 at ff_hot, missed |
+| dqs_rx | ss_cold | `rx_dcd_ps` 21.2 | within 5 | missed by the first cut, with 47.9 ps at 150 mV (`rx_dcd_150_ps`); the repaired receiver reads 25.1 ps at 150 mV there and -16.4 at ff_hot (with the keep-alive), missed |
 | dqs_rx | ss_cold, ss_rclow | `rx_pass_150mv_cm1v6` 0 | 1 | missed by the first cut; the repaired receiver resolves 150 mV at 1.1, 1.35 and 1.6 V at every crossing |
-| dqs_rx | ss_cold, ss_rclow | `rx_delay_ps` 325.9, 281.1 (repaired receiver) | at most 250 | missed, as at ss (312.0) |
+| dqs_rx | ss_cold, ss_rclow | `rx_delay_ps` 324.3, 280.2 (repaired receiver, keep-alive) | at most 250 | missed, as at ss (310.9) |
 | slicer | ff_rchigh | `slicer_cal_tb` failed | a run without error | ngspice's gmin stepping failed on an operating point and source stepping then converged; `benches/sim.py` counts that as a failure, so the two offsets it printed (2.0 and 1.6 mV) stand in the table but the run is failed |
 | dqs_dly | every corner, tt included | `dqs_dly_tb` prints nothing | every figure | the bench's fault (its `save` line leaves out `vdd`, which its thresholds read) |
 | dqs_dly | ss_cold, ss_rclow | `edge_rise_ps_code0` 94.8, 85.2 (the copy with `vdd` saved) | at most 80 at ss | missed by the first cut on the rising edge; the repaired line reads 77.3 and 70.6 ps (met) |
