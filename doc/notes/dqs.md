@@ -163,6 +163,9 @@ with 40 ohm into 200 fF on each leg:
   --corner C` on the extracted block (`--schematic` for the schematic). It
   has no limit, and `signoff run` leaves it out (no row uses it).
 
+The third edge is a steady one: the fifth read within 0.1 ps of it on the
+extracted block at tt and ss (a scratch copy of the bench).
+
 | first edge less a steady edge, ps | tt | ss | ff |
 |---|---|---|---|
 | schematic, before (dqs_rx_tb) | 31.8 | 35.6 | 27.0 |
