@@ -737,8 +737,11 @@ missed the row at ss (12.4 ps).
 14. The first rising edge after a static preamble came late: 31.8, 35.6 and
     27.0 ps behind a steady edge on the schematic at tt, ss, ff
     (`rx_first_edge_ps`, `benches/dqs_rx_tb.sp`), 85.0, 100.4 and 66.7 ps on
-    the extracted block (`benches/dqs_rx_first.sp`), and 85 ps at code 0 in
-    the slice's delay bench at tt. The model's delay table times that first
+    the extracted block (`benches/dqs_rx_first.sp`); in the slice's delay
+    bench at tt (`signoff sim signoff/condax.toml delay`, receiver extracted)
+    the insertion at code 0 read 1,121 ps and the first rising slicer clock
+    came 94.1 ps behind the first falling one (`dcd_first_ps_code0`). The
+    model's delay table times that first
     edge, so the lane sampled the steady bits early. Cause: with a static
     input one folding transistor (XM3 or XM4) carries no current, its pfet
     diode (XP1 or XP2) floats to about 0.1 V under vdd, and the first edge
@@ -754,7 +757,9 @@ missed the row at ss (12.4 ps).
     L 0.75 um 7.8 and 18.4 ps for 989 uA; a trial at about 10 uA drew
     1,028 uA at ff, since the L 0.15 mirrors XP3 to XP6 copy the
     keep-alive about five times over at their large Vds. rx_duty stays met
-    (2.79, 1.72, 4.08 ps extracted, no new trim).
+    (2.79, 1.72, 4.08 ps extracted, no new trim). The delay bench at tt
+    now reads 1,051 ps of insertion and -17.7 ps for `dcd_first_ps_code0`;
+    range 945.1 ps and largest step 8.53 ps (946.7 and 8.58 before).
 
 ### The line repaired
 

@@ -174,6 +174,21 @@ extracted block at tt and ss (a scratch copy of the bench).
 | extracted, with the keep-alive (first) | 11.0 | 23.7 | 5.0 |
 | extracted steady delay, before / with (first, `steady_delay_ps`) | 452.6 / 455.4 | 562.7 / 566.6 | 359.0 / 360.6 |
 
+In the slice, `signoff sim signoff/condax.toml delay --corner tt` (the
+receiver extracted, the line's schematic; the before run on the previous
+drawing in a scratch copy, both beside other workers' simulations):
+
+| figure, delay bench at tt | before | with the keep-alive |
+|---|---|---|
+| insertion_ps (code 0, pad to slicer clock, the first edge) | 1,121 | 1,051 |
+| dcd_first_ps_code0 (first odd clock's delay less the first even one's) | -94.12 | -17.65 |
+| dcd_ps_code0 (steady) | -5.82 | -5.11 |
+| range_ps / step_ps | 946.7 / 8.58 | 945.1 / 8.53 |
+| cpu_s | 865 | 924 |
+
+The model's tables (`make model-tables`) were made with the late first edge
+and were not regenerated here.
+
 The schematic with the keep-alive reads 2.3, 2.2, 3.3 and 0.9 ps at ss_cold,
 ff_hot, ss_rclow and ff_rchigh. The extracted rest has two causes, read from
 the extracted block's waveforms at tt: the off diode node recovers slowly into
