@@ -21,7 +21,7 @@ XM4 o2b o1 tail2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 
 XP1 o2 o2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode load, 80 uA at gm/ID~5 (18.1 uA/um) ~ 4.4 um; its drop is off the input pair
 XP2 o2b o2b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XP1
 * Keep both diodes conducting
-XMk1 o2 nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ~2 uA keeps XP1 on while XM3 is off: first edge within 5 ps of a steady one (dqs_rx_tb); more costs 6x in XP3, XP6
+XMk1 o2 nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ~2 uA keeps XP1 on while XM3 is off: first edge within 5 ps of a steady one (dqs_rx_tb)
 XMk2 o2b nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to XMk1
 * Convert to x, high when dqs_t > dqs_c
 XP3 x o2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror of XP1: sources up to 160 uA into x (8 um cost 1,057 uA at ff)
