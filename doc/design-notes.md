@@ -744,9 +744,9 @@ missed the row at ss (12.4 ps).
     model's delay table times that first
     edge, so the lane sampled the steady bits early. Cause: with a static
     input one folding transistor (XM3 or XM4) carries no current, its pfet
-    diode (XP1 or XP2) floats to about 0.1 V under vdd, and the first edge
+    diode (XP1 or XP2) floats to 0.11 V under vdd, and the first edge
     must pull it down from there; while toggling it recovers only to about
-    1.05 V. Fix: a keep-alive nfet from each diode node to vss (XMk1, XMk2,
+    1.14 V (schematic, tt). Fix: a keep-alive nfet from each diode node to vss (XMk1, XMk2,
     0.42 / 1.5 um on the bias, about 2 uA). Schematic: 1.9, 4.5 and 0.6 ps
     at tt, ss, ff, 823, 706 and 978 uA. Extracted: 11.0, 23.7 and 5.0 ps;
     the rest comes from the off diode's slow recovery into its 18 fF of

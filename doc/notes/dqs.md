@@ -143,9 +143,9 @@ budget is 250.
 
 Before a read burst the strobe is static (dqs_t low), and then one folding
 transistor (XM3 or XM4) carries no current. Without help its pfet diode (XP1
-or XP2) floats to about 0.1 V under vdd, and the first rising edge must pull
-it down from there, while in steady toggling it recovers only to about 1.05
-V: the first edge came 31.8 ps behind a steady one at tt on the schematic,
+or XP2) floats to 0.11 V under vdd (1.69 V at tt on the schematic), and the
+first rising edge must pull it down from there, while in steady toggling it
+recovers only to about 1.14 V: the first edge came 31.8 ps behind a steady one at tt on the schematic,
 85 ps on the extracted block. The delay table that the model reads times
 that first edge, so the lane samples the steady bits early of the eye's
 centre.
