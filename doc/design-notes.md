@@ -738,28 +738,28 @@ missed the row at ss (12.4 ps).
     27.0 ps behind a steady edge on the schematic at tt, ss, ff
     (`rx_first_edge_ps`, `benches/dqs_rx_tb.sp`), 85.0, 100.4 and 66.7 ps on
     the extracted block (`benches/dqs_rx_first.sp`); in the slice's delay
-    bench at tt (`signoff sim signoff/condax.toml delay`, receiver extracted)
-    the insertion at code 0 read 1,121 ps and the first rising slicer clock
-    came 94.1 ps behind the first falling one (`dcd_first_ps_code0`). The
-    model's delay table times that first
-    edge, so the lane sampled the steady bits early. Cause: with a static
-    input one folding transistor (XM3 or XM4) carries no current, its pfet
-    diode (XP1 or XP2) floats to 0.11 V under vdd, and the first edge
-    must pull it down from there; while toggling it recovers only to about
-    1.14 V (schematic, tt). Fix: a keep-alive nfet from each diode node to vss (XMk1, XMk2,
-    0.42 / 1.5 um on the bias, about 2 uA). Schematic: 1.9, 4.5 and 0.6 ps
-    at tt, ss, ff, 823, 706 and 978 uA. Extracted: 11.0, 23.7 and 5.0 ps;
-    the rest comes from the off diode's slow recovery into its 18 fF of
-    wiring (at tt it sits at 1.12 V after the preamble against 1.04 V at a
-    steady edge) and from the nfet mirror's diode (n4 or n6), 63 mV lower
-    after the preamble. More current buys little: the keep-alive at L 1.0
-    um gave 8.9 and 19.7 ps extracted at tt and ss for 984 uA at ff, and at
-    L 0.75 um 7.8 and 18.4 ps for 989 uA; a trial at about 10 uA drew
-    1,028 uA at ff, since the L 0.15 mirrors XP3 to XP6 copy the
-    keep-alive about five times over at their large Vds. rx_duty stays met
-    (2.79, 1.72, 4.08 ps extracted, no new trim). The delay bench at tt
-    now reads 1,051 ps of insertion and -17.7 ps for `dcd_first_ps_code0`;
-    range 945.1 ps and largest step 8.53 ps (946.7 and 8.58 before).
+    bench at tt (`signoff sim signoff/condax.toml delay`, receiver
+    extracted) the insertion at code 0 read 1,121 ps and the first rising
+    slicer clock came 94.1 ps behind the first falling one
+    (`dcd_first_ps_code0`). The model's delay table times that first edge,
+    so the lane sampled the steady bits early. Cause: with a static input
+    one folding transistor (XM3 or XM4) carries no current, its pfet diode
+    (XP1 or XP2) floats to 0.11 V under vdd, and the first edge must pull it
+    down from there; while toggling it recovers only to about 1.14 V
+    (schematic, tt). Fix: a keep-alive nfet from each diode node to vss
+    (XMk1, XMk2, 0.42 / 1.5 um on the bias, about 2 uA). Schematic: 1.9, 4.5
+    and 0.6 ps at tt, ss, ff, 823, 706 and 978 uA. Extracted: 11.0, 23.7 and
+    5.0 ps; the rest comes from the off diode's slow recovery into its 18 fF
+    of wiring (at tt it sits at 1.12 V after the preamble against 1.04 V at
+    a steady edge) and from the nfet mirror's diode (n4 or n6), 63 mV lower
+    after the preamble. More current buys little: the keep-alive at L 1.0 um
+    gave 8.9 and 19.7 ps extracted at tt and ss for 984 uA at ff, and at L
+    0.75 um 7.8 and 18.4 ps for 989 uA; a trial at about 10 uA drew 1,028 uA
+    at ff, since the L 0.15 mirrors XP3 to XP6 copy the keep-alive about
+    five times over at their large Vds. rx_duty stays met (2.79, 1.72, 4.08
+    ps extracted, no new trim). The delay bench at tt now reads 1,051 ps of
+    insertion and -17.7 ps for `dcd_first_ps_code0`; range 945.1 ps and
+    largest step 8.53 ps (946.7 and 8.58 before).
 
 ### The line repaired
 
