@@ -246,15 +246,22 @@ receiver (resistor loads ahead of a folding pair, `doc/notes/dqs.md`) ran the
 same bench, now loaded by the slice's 10 fF wire on dqs and dqsb as well,
 at the four crossings (schematic, `python3 benches/sim.py
 benches/dqs_rx_tb.sp --corner C`). It resolves 150 mV at every common mode
-there; its duty drifts with temperature and its delay is over budget.
+there; its duty drifts with temperature and its delay is over budget. With
+the keep-alive on the folding diodes (XMk1, XMk2, about 2 uA each) the same
+runs read:
 
 | figure | budget | ss_cold | ff_hot | ss_rclow | ff_rchigh |
 |---|---|---|---|---|---|
 | 150 mV resolved at 1.1, 1.35, 1.6 V | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
-| duty at 150 mV and 1.35 V, ps | within 5 | **25.2** | **-15.9** | **-8.2** | **-5.7** |
-| `rx_delay_ps` | at most 250 | **325.9** | 236.2 | **281.1** | 222.0 |
-| `rx_current_ua` | at most 1000 | 651 | 857 | 834 | 791 |
+| duty at 150 mV and 1.35 V, ps | within 5 | **25.1** | **-16.4** | **-8.4** | **-6.8** |
+| `rx_delay_ps` | at most 250 | **324.3** | 234.4 | **280.2** | 219.6 |
+| `rx_current_ua` | at most 1000 | 658 | 871 | 843 | 807 |
 | `rx_min_diff_mv` | at most 150 | 35 | 12 | 25 | 12 |
+| `rx_first_edge_ps` (information) | | 2.3 | 2.2 | 3.3 | 0.9 |
+
+Before the keep-alive: duty 25.2, -15.9, -8.2, -5.7 ps; delay 325.9, 236.2,
+281.1, 222.0 ps; current 651, 857, 834, 791 uA; the same smallest
+differentials.
 
 ## dqs_dly
 
@@ -327,9 +334,9 @@ made it (schematic).
 | odt_leg | ss_cold, ss_rclow | `leg_lin_err_pct` 6.67, 6.33 | at most 5 | missed, the slow pfets carry more of R (poly 63.5% and 59.1% of R, against 66 to 69% at the locked corners) |
 | pad_esd | ss_cold, ff_hot, ff_rchigh | `pad_cap_ff_0v9` 228.2, 175.6, 223.2 | 180 to 220 | missed, as at ss and ff (ss_rclow is inside at 180.2 to 182.3) |
 | slicer | ss_cold, ss_rclow | `slicer_aperture_ps` 33.1, 35.2 | at most 20 at ss | missed (31.3 and 27.9 at the fast crossings) |
-| dqs_rx | ss_cold | `rx_dcd_ps` 21.2 | within 5 | missed by the first cut, with 47.9 ps at 150 mV (`rx_dcd_150_ps`); the repaired receiver reads 25.2 ps at 150 mV there and -15.9 at ff_hot, missed |
+| dqs_rx | ss_cold | `rx_dcd_ps` 21.2 | within 5 | missed by the first cut, with 47.9 ps at 150 mV (`rx_dcd_150_ps`); the repaired receiver reads 25.1 ps at 150 mV there and -16.4 at ff_hot (with the keep-alive), missed |
 | dqs_rx | ss_cold, ss_rclow | `rx_pass_150mv_cm1v6` 0 | 1 | missed by the first cut; the repaired receiver resolves 150 mV at 1.1, 1.35 and 1.6 V at every crossing |
-| dqs_rx | ss_cold, ss_rclow | `rx_delay_ps` 325.9, 281.1 (repaired receiver) | at most 250 | missed, as at ss (312.0) |
+| dqs_rx | ss_cold, ss_rclow | `rx_delay_ps` 324.3, 280.2 (repaired receiver, keep-alive) | at most 250 | missed, as at ss (310.9) |
 | slicer | ff_rchigh | `slicer_cal_tb` failed | a run without error | ngspice's gmin stepping failed on an operating point and source stepping then converged; `benches/sim.py` counts that as a failure, so the two offsets it printed (2.0 and 1.6 mV) stand in the table but the run is failed |
 | dqs_dly | every corner, tt included | `dqs_dly_tb` prints nothing | every figure | the bench's fault (its `save` line leaves out `vdd`, which its thresholds read) |
 | dqs_dly | ss_cold, ss_rclow | `edge_rise_ps_code0` 94.8, 85.2 (the copy with `vdd` saved) | at most 80 at ss | missed by the first cut on the rising edge; the repaired line reads 77.3 and 70.6 ps (met) |
