@@ -8,7 +8,7 @@ before any circuit existed (R1 to R10), a second review of the plan (S1 to
 S5), a review of the first transistor lane (L1 to L7) with a review of
 the changes it led to (A1 to A7), and a review of the logic, model and
 corners (C1 to C14, of which the rows below answer C1 to C4 and C14, the
-work on the drawn receiver and line). Figures are ngspice simulations of the
+work on the drawn receiver and line), with a fault found during that work (F1). Figures are ngspice simulations of the
 schematic (transistors with junction areas and estimated wire loads) unless a
 row says model or extracted; each names the bench that printed it. Benches named
 ``benches/NAME_tb.sp`` run with ``python3 benches/sim.py benches/NAME_tb.sp
@@ -208,7 +208,13 @@ loose end.
      - high
      - resistor loads ahead of a folding pair; both output edges by the same kind of transition was tried (cross-coupled output latch: met the schematic, 12.4 ps extracted at ss) and not kept; the edges are balanced by a trim set on the extracted block (XN3, XN5 against XPx1, XPy1)
      - ``signoff/dqs_rx.toml``, bench ``rx`` (the drawn receiver extracted, behind the long channel, 150 mV, 1.1, 1.35 and 1.6 V common mode); ``benches/dqs_rx_tb.sp`` (schematic)
-     - row met on the extracted block: ``rx.duty_ps`` 2.25, 3.38, 3.94 ps at tt, ss, ff (``signoff run signoff/dqs_rx.toml`` on the tree, limit 5); the schematic reads -8.2 ps at ss and -4.6 ps at ff at 150 mV, and the same-transition fix is open (``rx-same-edges``); the temperature drift stands (25.2 ps at ss_cold, -15.9 at ff_hot, ``crossed-dqs-rx``)
+     - row met on the extracted block: ``rx.duty_ps`` 2.79, 1.72, 4.08 ps at tt, ss, ff (``signoff run signoff/dqs_rx.toml``, with the keep-alive, limit 5); the schematic reads -8.7 ps at ss and -5.7 ps at ff at 150 mV, and the same-transition fix is open (``rx-same-edges``); the temperature drift stands (25.2 ps at ss_cold, -15.9 at ff_hot, ``crossed-dqs-rx``)
+   * - F1
+     - the receiver's first rising edge after a static strobe preamble came 85 ps after a steady edge (extracted, tt; 32 ps on the schematic): with one side of the folding pair off, its pfet diode floated up to 0.1 V under VDD; the model's delay table times that first edge, so steady strobe edges sampled early
+     - high
+     - a 2 uA keep-alive nfet on each folding diode, mirrored from the bias, drawn in both halves
+     - ``benches/dqs_rx_first.sp`` (``signoff sim signoff/dqs_rx.toml first``, extracted), ``rx_first_edge_ps`` in ``benches/dqs_rx_tb.sp`` (schematic); the delay bench's code-0 insertion
+     - open: 11.0, 23.7, 5.0 ps extracted at tt, ss, ff (85.0, 100.4, 66.7 before), 1.9, 4.5, 0.6 ps on the schematic; the delay bench's code-0 insertion at tt went from 1,121 to 1,051 ps; a larger keep-alive costs the ff current (``rx-first-edge``)
    * - C2
      - the receiver starved at a high common mode on the slow, cold corner: each pfet diode load dropped 1.2 V, the pair in triode, 150 mV at 1.6 V never toggled
      - high

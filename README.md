@@ -52,7 +52,7 @@ link model around it hold all eight DQ bits.
 | pin capacitance, legs and driver off (three corners) | 0.72 | 0.81 | 0.93 | pF |
 | timing window, long channel, model, drawn blocks extracted (three corners) | 0.371 | 0.414 | 0.434 | UI |
 | training of 8 bits, model (three corners) | 68.8 | 68.8 | 69.4 | us |
-| DQS receiver duty at 150 mV, extracted (three corners) | | 2.25 | 3.94 | ps |
+| DQS receiver duty at 150 mV, extracted (three corners) | 1.72 | 2.79 | 4.08 | ps |
 | energy, termination DC excluded, tt, drawn blocks extracted | | 3.61 | | pJ/bit |
 
 ## Views
@@ -169,12 +169,13 @@ on its extracted layout (tree runs). Pictures: `doc/dqs_rx_layout.png`,
 
 | block | DRC (KLayout deck, Magic's full rules) | LVS (netgen) | area | wiring |
 |---|---|---|---|---|
-| `dqs_rx` | no violation | match | 2,594 um2 | o1 and o1b 17.2 fF each |
+| `dqs_rx` | no violation | match | 2,784 um2 | o2 and o2b 18.1 and 17.8 fF |
 | `dqs_dly` | no violation | match, 400 devices and 13 ports | 3,602 um2 | 892 fF; the two paths' nets equal within 0.1 aF |
 
 | figure | tt, extracted | ss, extracted | ff, extracted | tt, schematic | ss, schematic | ff, schematic |
 |---|---|---|---|---|---|---|
-| receiver duty at 150 mV, worst of 1.1, 1.35, 1.6 V common mode (`rx.duty_ps`, 5 ps) | 2.25 | 3.38 | 3.94 | 3.10 | 8.40 | 5.98 |
+| receiver duty at 150 mV, worst of 1.1, 1.35, 1.6 V common mode (`rx.duty_ps`, 5 ps) | 2.79 | 1.72 | 4.08 | 3.05 | 8.29 | 6.17 |
+| receiver's first edge after a static preamble less a steady edge, ps (`first` bench, information) | 11.0 | 23.7 | 5.0 | 1.9 | 4.5 | 0.6 |
 | line, non-monotonic steps (`line.nonmonotonic_steps`, 0) | 0 | 0 | 0 | 0 | 0 | 0 |
 | line range, ps | 1,135 | 1,458 | 915.4 | 945.5 | 1,223 | 758.2 |
 | line largest step, ps | 14.60 | 20.05 | 10.04 | 9.16 | 10.91 | 7.84 |
@@ -183,7 +184,7 @@ on its extracted layout (tree runs). Pictures: `doc/dqs_rx_layout.png`,
 
 The receiver meets its row on the extracted block by a trim set on the
 layout; its schematic misses it at ss and ff, and its two output edges are
-not yet made alike (`signoff/pending`: rx-same-edges). Its delay is 312 ps
+not yet made alike (`signoff/pending`: rx-same-edges). Its delay is 310.9 ps
 at ss on the schematic against a 250 ps budget (budget-rx-delay). The
 line's extracted steps are those of another line: its tap boundaries grow
 and spread with the wiring, so the slice keeps the line's schematic
@@ -230,7 +231,7 @@ named in each block's notes file in `doc/notes/`, made on 2026-12-20 (dqs_rx and
 | slicer | clock load, offset at the calibration level (slicer_tb, slicer_cal_tb) | 100 fF, +0.8 mV | 104 fF, +0.2 mV | 97 fF, +2.0 mV | about 160 fF |
 | slicer | offset sigma, 25 seeds (slicer_offset.py) | 6.07 mV | 6.43 mV | not run | 8 mV |
 | vref_dac | MOS, worst DNL, settling 0 to 63 (vref_dac_tb) | 296, 0.0009 LSB, 34 ns | 0.0002 LSB, 43 ns | 0.00001 LSB, 26 ns | 0.5 LSB, 100 ns |
-| dqs_rx | delay, duty at 150 mV (worst of 1.1, 1.35 and 1.6 V common mode), current (dqs_rx_tb, with the slice's 10 fF wire) | 249.5 ps, -3.25 ps, 812 uA | 312.0 ps, -8.38 ps, 699 uA | 197.0 ps, -4.75 ps, 958 uA | 250 ps, 5 ps, 1 mA (delay missed at ss; duty missed at ss on the schematic, met on the extracted block) |
+| dqs_rx | delay, duty at 150 mV (worst of 1.1, 1.35 and 1.6 V common mode), current (dqs_rx_tb, with the slice's 10 fF wire and the keep-alive) | 248.0 ps, -3.80 ps, 823 uA | 310.9 ps, -8.71 ps, 706 uA | 195.0 ps, -5.69 ps, 978 uA | 250 ps, 5 ps, 1 mA (delay missed at ss; duty missed at ss on the schematic, met on the extracted block) |
 | dqs_dly | edge into 200 fF, rising and falling (dqs_dly_tb, repaired line) | | 70.5 to 76.2 ps | | 80 ps at ss |
 | rx_deser | MOS, setup and hold margin (rx_deser_tb) | 208, 242 and 667 ps | 201 and 673 ps | 247 and 659 ps | 100 ps at ss |
 
