@@ -276,8 +276,9 @@ def duty_of(c, path):
     """How much later the odd slicer's clock follows a falling pad crossing
     than the even one follows the rising crossing before it, s (the line's
     duty distortion as the odd slicer sees it). Taken on the strobe's second
-    cycle: the first rising edge after the static preamble comes 15 to 30 ps
-    later than a steady one. Each clock edge is paired with its pad crossing
+    cycle: the first rising edge after the static preamble comes later than
+    a steady one (11 ps at tt through the extracted receiver, doc/notes/dqs.md).
+    Each clock edge is paired with its pad crossing
     by count, since the insertion delay may exceed a strobe period."""
     w = wave.read_wrdata(path, ["v(dqs_t)", "v(dqs_c)", "v(dqs_d_e)", "v(dqs_db_o)"])
     t = w["time"]

@@ -1315,7 +1315,9 @@ training whose every step runs out of budget still ends within about 98 us.
     dly-boundaries). And the receiver's first edge after the preamble comes
     85 ps after a steady one in the slice's delay bench at tt (1,121 ps
     against 1,036 at code 0, the receiver extracted), 32 ps on its schematic:
-    the model's delay table times that first edge.
+    the model's delay table times that first edge. A 2 uA keep-alive on
+    each folding diode brought the receiver's part to 11.0 ps at tt
+    extracted (the receiver repaired, 14; `rx-first-edge`).
 12. The delay bench loads the slicer clocks with the deserialiser's clock
     gates instead of the whole block. Run side by side with the whole block
     (receiver extracted, line schematic), the rows moved by 0.12% at most:
