@@ -50,10 +50,10 @@ link model around it hold all eight DQ bits.
 | data rate | | 1.6 | | Gb/s |
 | pull-down and ODT after calibration (three corners) | 39.5 | 40.6 | 41.2 | ohm |
 | pin capacitance, legs and driver off (three corners) | 0.72 | 0.81 | 0.93 | pF |
-| timing window, long channel, model, drawn blocks extracted (three corners) | 0.371 | 0.414 | 0.434 | UI |
-| training of 8 bits, model (three corners) | 68.8 | 68.8 | 69.4 | us |
+| timing window, long channel, model, the receiver extracted (three corners) | 0.399 | 0.410 | 0.439 | UI |
+| training of 8 bits, model (three corners) | 67.2 | 68.5 | 68.7 | us |
 | DQS receiver duty at 150 mV, extracted (three corners) | 1.72 | 2.79 | 4.08 | ps |
-| energy, termination DC excluded, tt, drawn blocks extracted | | 3.61 | | pJ/bit |
+| energy, termination DC excluded, tt, the receiver extracted | | 3.41 | | pJ/bit |
 
 ## Views
 
@@ -82,67 +82,55 @@ corner).
 
 | run | what it simulated |
 |---|---|
-| CI e224ede | `.ci/run` in a fresh clone with an empty HOME at commit e224ede, both drawn blocks extracted in the slice (the line there a later drawing with seven unit cells and another fine driver, not kept); stopped after `signoff/condax.toml`. Its ss lane and ss blocks runs stopped in the characterisation (fixed at 7406281), and its delay bench missed `dqs_delay_step` with the extracted line (17.61 ps at tt, 17.28 at ff), so the slice now simulates the line's schematic (`signoff/pending`: line-in-slice) |
-| sim 7406281 | `signoff sim signoff/condax.toml blocks --corner ss` on that code, both drawn blocks extracted (the same line as CI e224ede) |
-| tree | the submitted tree: `signoff run` on `signoff/dqs_rx.toml` and `signoff/dqs_dly.toml`, and the delay bench at tt, ss and ff (receiver extracted, line schematic) |
-| lane schematic | `signoff sim signoff/condax.toml lane --corner tt` with both blocks repaired as schematics (the receiver and line of the tree) |
-| CI f869f96 | the last whole CI before the repairs, every block a schematic |
+| CI d556908 | `.ci/run` in a fresh clone with an empty HOME at commit d556908, nothing else running: every configuration whole; in the slice the drawn receiver's extraction (with its keep-alive) and the line's schematic (`signoff/pending`: line-in-slice). `signoff/condax.toml` SIGNOFF OPEN (the flow's three rows pending), `signoff/dqs_dly.toml` and `signoff/dqs_rx.toml` SIGNOFF PASS |
+| CI e224ede | an earlier `.ci/run` with both drawn blocks extracted in the slice (the receiver without its keep-alive, the line a later drawing with seven unit cells, not kept), stopped after `signoff/condax.toml`: its delay bench missed `dqs_delay_step` with that extracted line (17.61 ps at tt, 17.28 at ff) |
 
 The trained codes, found by the logic on the model at each corner (blocks
-bench, both drawn blocks extracted: CI e224ede at tt and ff, sim 7406281 at
-ss):
+bench, CI d556908; Vref and DQS from the lane):
 
 | code | tt | ss | ff |
 |---|---|---|---|
 | ODT (ZQ), pull-down | 32, 28 | 52, 53 | 14, 7 |
 | slew, duty | 4, 7 | 13, 9 | 0, 11 |
-| Vref even, odd | 40, 40 | 42, 41 | 39, 38 (lane) |
-| DQS delay | 28 (lane) | 40 (lane) | 78 (lane) |
+| Vref even, odd | 40, 40 | 42, 41 | 39, 38 |
+| DQS delay | 72 | 20 | 28 |
 
-The lane, with both drawn blocks extracted (CI e224ede) beside the
-schematic (lane schematic at tt, CI f869f96 at ss and ff):
+The lane (CI d556908: the receiver extracted, the line's schematic), with
+both drawn blocks extracted beside it at tt and ff (CI e224ede):
 
-| row (limit) | tt, extracted | tt, schematic | ss, schematic | ff, extracted | ff, schematic | state |
+| row (limit) | tt | ss | ff | tt, both extracted | ff, both extracted | state |
 |---|---|---|---|---|---|---|
 | PRBS7 errors, four runs (0) | 0 | 0 | 0 | 0 | 0 | met |
 | bits compared, shortest run (127) | 128 | 128 | 128 | 128 | 128 | met |
-| read eye height, long channel (150 mV) | 303.9 | 306.1 | 275.2 | 331.2 | 329.0 | met |
-| read eye width, long channel (0.45 UI) | 0.625 | 0.626 | 0.655 | 0.647 | 0.621 | met |
-| model's eye width against the transistors' (20 %) | 12.38 | 12.23 | 9.73 | 11.98 | 11.53 | met |
-| energy, termination DC excluded (stretch, 20 pJ/bit) | 3.61 | 3.37 | 3.16 | 3.79 | 3.37 | met |
-| write margin at the DRAM's sampler, setup and hold, long channel (no limit) | 108.1, 198.8 ps | 112.2, 207.3 ps | 124.1, 84.3 ps | 31.1, 103.0 ps | 33.3, 105.9 ps | (review R2) |
-| MOS in a write run, a read run (900, 1,400) | 1,126, 1,767 | 1,103, 1,700 | | | | over (`budget-lane-mos`) |
+| read eye height, long channel (150 mV) | 304.6 | 280.5 | 327.9 | 303.9 | 331.2 | met |
+| read eye width, long channel (0.45 UI) | 0.628 | 0.659 | 0.665 | 0.625 | 0.647 | met |
+| model's eye width against the transistors' (20 %) | 11.91 | 9.03 | 9.01 | 12.38 | 11.98 | met |
+| energy, termination DC excluded (stretch, 20 pJ/bit) | 3.41 | 3.28 | 3.58 | 3.61 | 3.79 | met |
+| long read: sampling phase and the eye's centre (no limit) | 0.525, 0.510 UI | 0.491, 0.508 UI | 0.529, 0.507 UI | 0.403, 0.510 UI | | |
+| write margin at the DRAM's sampler, setup and hold, long channel (no limit) | 108.1, 198.7 ps | 134.2, 117.0 ps | 31.6, 97.5 ps | 108.1, 198.8 ps | 31.1, 103.0 ps | (review R2) |
+| MOS in a write run, a read run (900, 1,400) | 1,128, 1,593 | | | 1,126, 1,767 | | over (`budget-lane-mos`) |
 
-The lane at ss with both blocks extracted trained at 7406281 and was
-stopped in its read runs, its writes not read out: no ss figure with the
-drawn blocks is given here.
+The long read now samples within 0.02 UI of its eye's centre at every
+corner: before the receiver's keep-alive its first strobe edge after the
+preamble came 85 ps late, the model's delay table timed that edge, and the
+steady edges sampled 0.107 UI early at tt (CI e224ede).
 
-On the submitted tree (the receiver extracted, the line's schematic), the
-blocks bench at ss met every row: pull-down 41.16 ohm, ODT 40.76 ohm, slew
-3.84 to 4.10 V/ns, pad duty 7.7 ps, window 0.390 UI, training 69.27 us, at
-slew code 13 and duty code 9 (`signoff sim signoff/condax.toml blocks
---corner ss`, 377 CPU-s beside other runs). The lane at tt on the submitted tree
-met every row: 0 errors in four PRBS7 runs of 128 bits, read eye 304.4 mV
-and 0.627 UI, model agreement 12.05%, energy 3.43 pJ/bit, write setup and
-hold 108.1 and 198.8 ps, 1,126 and 1,591 MOS a write and a read run,
-2,294 CPU-s beside other runs (`signoff sim signoff/condax.toml lane
---corner tt`).
-
-The other rows:
+The other rows (CI d556908):
 
 | row (limit) | tt | ss | ff | source | state |
 |---|---|---|---|---|---|
-| pull-down after calibration, three pins (36 to 44 ohm) | 40.58 | 41.16 | 40.32 | blocks, both drawn blocks extracted | met |
-| ODT after calibration, three pins (36 to 44 ohm) | 40.13 | 40.76 | 39.49 | blocks, both extracted | met |
-| pull-down and ODT, 3 sigma of 30 mismatch samples, worst (34 to 46 ohm) | | 42.26 (pull-down) | 38.23 (ODT) | schematic, cal, CI e224ede | met |
-| pad slew 20 to 80 %, lowest and highest (3.5 to 5.5 V/ns) | 4.16, 4.53 | 3.84, 4.10 | 3.82, 4.90 | blocks, both extracted | met |
-| duty distortion at the pad (25 ps) | 9.5 | 7.7 | 6.9 | blocks, both extracted | met |
-| timing window, long channel, 1e-12 (0.30 UI) | 0.414 | 0.371 | 0.434 | model, blocks, both extracted | met (stretch 0.35 met too) |
-| training of 8 bits (100 us) | 68.79 | 69.19 | 69.36 | model, blocks, both extracted | met |
-| DQS delay range (650 ps, binding at ff) | 946.7 | 1,223 | 759.8 | schematic line, extracted receiver, delay (tree) | met |
-| DQS delay step (15 ps, binding at ss) | 8.58 | 10.90 | 7.23 | the same | met |
+| pull-down after calibration, three pins (36 to 44 ohm) | 40.58 | 41.16 | 40.32 | blocks, receiver extracted | met |
+| ODT after calibration, three pins (36 to 44 ohm) | 40.13 | 40.76 | 39.49 | blocks | met |
+| pull-down, mean +-3 sigma of 30 mismatch samples (34 to 46 ohm) | 38.45 to 41.93 | 38.71 to 42.26 | 38.16 to 41.58 | schematic, cal | met |
+| ODT, mean +-3 sigma of 30 mismatch samples (34 to 46 ohm) | 38.73 to 41.02 | 39.10 to 41.54 | 38.23 to 40.38 | schematic, cal | met |
+| pad slew 20 to 80 %, lowest and highest (3.5 to 5.5 V/ns) | 4.16, 4.53 | 3.84, 4.10 | 3.82, 4.90 | blocks | met |
+| duty distortion at the pad (25 ps) | 9.5 | 7.7 | 6.9 | blocks | met |
+| timing window, long channel, 1e-12 (0.30 UI) | 0.410 | 0.399 | 0.439 | model, blocks | met (stretch 0.35 met too) |
+| training of 8 bits (100 us) | 68.49 | 68.73 | 67.18 | model, blocks | met |
+| DQS delay range (650 ps, binding at ff) | 945.1 | 1,223 | 758.6 | delay: receiver extracted, line schematic | met |
+| DQS delay step (15 ps, binding at ss) | 8.55 | 10.89 | 7.21 | the same | met |
 | DQS delay, non-monotonic steps (0) | 0 | 0 | 0 | the same | met |
-| logic bench, failed cases (0) | 0 of 21 | | | model, logic, CI e224ede | met |
+| logic bench, failed cases (0) | 0 | | | model, logic | met |
 | logic outputs unknown after reset (0) | 0 | | | Icarus, logic | met |
 | open ZQ ends in a reported time-out (1) | 3 | | | model, logic | met |
 | flow setup and hold slack, route violations | not built | | | | pending |
@@ -150,16 +138,17 @@ The other rows:
 | pin capacitance, read state (printed) | 0.627 | 0.677 | 0.576 | blocks | |
 | two-leg level (own row, 0.21 to 0.29 VDDQ) | 0.245 | 0.243 | 0.248 | blocks | met |
 
-The energy adds each direction's idle path: the serialiser's clocking (0.31
-pJ/bit at tt) to the reads and the DAC ladder (0.18 pJ/bit) to the writes,
-from short idle runs in the lane. The window's terms are printed by the blocks
-bench (`window_*`) against the budget in `doc/budgets.md`; with both drawn
-blocks extracted the strobe's duty term is 5.95, 4.63 ps at tt and ff.
+The energy adds each direction's idle path: the serialiser's clocking to
+the reads and the DAC ladder to the writes, from short idle runs in the
+lane. The window's terms are printed by the blocks bench (`window_*`)
+against the budget in `doc/budgets.md`; through the drawn receiver the
+strobe's duty term is 5.15, 5.37 and 4.54 ps at tt, ss and ff, and the
+aperture term (33.3, 37.3, 30.1 ps) passes its 20 ps budget term.
 
 The slower slew code that keeps the faster pad edge inside 5.5 V/ns at ff
 (code 0) costs the long write at ff: its setup margin at the DRAM's sampler
-is 31.1 ps with the drawn blocks, with no bit in error (`doc/design-notes.md`,
-the logic, 12). No row of the specification bounds the write margin.
+is 31.6 ps, with no bit in error (`doc/design-notes.md`, the logic, 12). No
+row of the specification bounds the write margin.
 
 ## The drawn receiver and line
 
@@ -201,10 +190,9 @@ Three faults are planted so far. `tests/faults/zq_open_check.patch` (the ZQ
 search's open-pin check with `||` for `&&`) is caught by the logic bench's
 open-ZQ cases, `tests/faults/slew_finger_polarity.patch` (the weight-8 slew
 finger of `tx_drv` with its two enables swapped) by the slew check of
-`tx_drv`, both in earlier whole CI runs (the run at e224ede was stopped
-before its faults), and `tests/faults/dqs_rx_drain_via.patch` (the via under
-the x-half converter nfet's drain left out of the drawn receiver) by LVS
-in `signoff run signoff/dqs_rx.toml` on the tree.
+`tx_drv`, and `tests/faults/dqs_rx_drain_via.patch` (the via under the
+x-half converter nfet's drain left out of the drawn receiver) by LVS in
+`signoff/dqs_rx.toml`: all three caught in CI d556908.
 
 ## Blocks on their own benches
 
@@ -237,28 +225,27 @@ named in each block's notes file in `doc/notes/`, made on 2026-12-20 (dqs_rx and
 
 ## CI time and CPU
 
-No whole CI ran on the submitted tree. The last `.ci/run` (commit e224ede,
-a fresh clone with an empty HOME, signoff on four cores, `SIGNOFF_CORES`)
-ran the slice's configuration with both drawn blocks extracted and was
-stopped after it (see Results); other simulations ran beside part of it,
-so its CPU-s read high. Its benches' own `cpu_s`:
+The last `.ci/run` (CI d556908: a fresh clone with an empty HOME, signoff
+on four cores, nothing else running) passed in 3,495 s of wall time and
+14,506 CPU-s (user and system of every child, as `.ci/run` prints them).
+Four benches ran at once, so each bench's CPU-s read somewhat above what it
+costs alone. Its benches' own `cpu_s`:
 
 | bench | tt | ss | ff | budget |
 |---|---|---|---|---|
-| `lane` (characterise, train, four PRBS7 runs) | 2,074 | stopped | 2,824 | 1,900 a corner (missed) |
-| of which the characterisation | 256 | | 568 | at most 150 |
-| `blocks` (characterise, train, the pads) | 507 | stopped | 544 | 400 a corner (missed) |
-| `cal`, 30 samples a corner | 382 | 365 | 483 | 350 a corner (missed) |
-| `delay`, 128 codes, both blocks extracted | 1,343 | 1,670 | 1,364 | 320 a corner (missed) |
-| `delay`, the receiver extracted and the line's schematic (tree, beside other runs) | 802 | 886 | 810 | |
-| `logic` (no corner) | 50 | | | 100 |
-| `signoff/dqs_rx.toml`: DRC, extraction, LVS, `rx` at three corners | 13 to 16 a corner (tree) | | | 250 |
-| `signoff/dqs_dly.toml`: DRC, extraction, LVS, `line` at three corners | 523 (line bench on a running strobe, three corners at once) | 515 | 589 | 650 |
+| `lane` (characterise, train, four PRBS7 runs) | 2,341 | 2,213 | 3,061 | 1,900 a corner (missed) |
+| of which the characterisation | 275 | 273 | 422 | at most 150 |
+| `blocks` (characterise, train, the pads) | 456 | 393 | 550 | 400 a corner (missed at tt and ff) |
+| `cal`, 30 samples a corner | 431 | 493 | 648 | 350 a corner (missed) |
+| `delay`, 128 codes, the receiver extracted and the line's schematic | 536 | 639 | 518 | 320 a corner (missed) |
+| `logic` (no corner) | 49 | | | 100 |
+| faults of `signoff/condax.toml` (the logic's open-ZQ check, the slew finger) | 225 s of wall | | | 1,400 for four |
+| `signoff/dqs_rx.toml`: DRC, extraction, LVS, `rx` at three corners | 13 a corner, 27 s of wall for the whole | | | 250 |
+| `signoff/dqs_dly.toml`: DRC, extraction, LVS, `line` at three corners | 530 | 527 | 580 | 650 in all (missed: about 1,650) |
 
-The sum of these passes the 12,000 CPU-s that keep a 2-core machine inside
-CI's 120 minutes, and its 13,000 ceiling: the two delay sweeps (the slice's
-`delay` bench and the drawn line's `line` bench) alone come to about 6,000.
-Each missed budget stands in `signoff/pending`. The last whole CI before the
+The whole passes the 13,000 CPU-s ceiling that keeps a 2-core machine
+inside CI's 120 minutes by about 1,500; the lane alone is 7,615. Each missed
+budget stands in `signoff/pending`, with what was tried. The CI before the
 drawn blocks (f869f96) took 11,797 CPU-s and 71 minutes on two cores.
 
 ## Commands

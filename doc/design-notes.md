@@ -1328,3 +1328,13 @@ training whose every step runs out of budget still ends within about 98 us.
     its charged load 4% higher, which had kept the whole block at first;
     neither is a row of this bench, and the edge budget is judged on
     `benches/dqs_dly_tb.sp`. `--loads full` runs the whole block.
+13. CI d556908 (a fresh clone, nothing else running) passed in 3,495 s and
+    14,506 CPU-s, past the 13,000 ceiling by about 1,500; the lane took 7,615
+    of it. Each lane run spends 22 to 36 s in ngspice's subcircuit and
+    parameter expansion and 9 to 14 s parsing (the run logs' `expansion` and
+    `parse`), about 500 CPU-s over the lane's twelve runs. The expansion
+    grows faster than the device count: the read run's slice expands in 29 s
+    on this machine, 8.5 s without its three pads (a third of its MOS), and
+    1,600 kit transistors in a flat deck expand in 4 s; flattening the
+    slice's subcircuit one level into the deck left it at 27 s. Not solved;
+    a lead for the lane's budget.
