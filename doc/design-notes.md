@@ -1335,6 +1335,13 @@ training whose every step runs out of budget still ends within about 98 us.
     `parse`), about 500 CPU-s over the lane's twelve runs. The expansion
     grows faster than the device count: the read run's slice expands in 29 s
     on this machine, 8.5 s without its three pads (a third of its MOS), and
-    1,600 kit transistors in a flat deck expand in 4 s; flattening the
-    slice's subcircuit one level into the deck left it at 27 s. Not solved;
-    a lead for the lane's budget.
+    1,600 kit transistors in a flat deck, or nested four levels deep in
+    subcircuits without parameters, expand in 4 s; flattening the slice's
+    subcircuit one level into the deck left it at 27 s. The cost follows the
+    instances of subcircuits that take parameters: `condax_pad_idle` alone
+    1, 2, 3 and 6 times took 0.8, 3.0, 5.1 and 20.4 s, `odt_gate` (n, and
+    its NANDs' d) 2, 4 and 8 times 0.27, 0.63 and 1.93 s, `tx_drv_idle` 1,
+    2 and 4 times 0.55, 1.10 and 2.86 s, while `odt_leg` and `pad_esd`
+    (none) stay near constant. Not solved: the lead is fixed-size
+    subcircuits in place of the sized ones in `odt_gate`, `tx_drv`,
+    `tx_ser` and `rx_deser`, judged like any CPU lever on the rows.
