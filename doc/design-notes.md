@@ -1342,6 +1342,11 @@ training whose every step runs out of budget still ends within about 98 us.
     1, 2, 3 and 6 times took 0.8, 3.0, 5.1 and 20.4 s, `odt_gate` (n, and
     its NANDs' d) 2, 4 and 8 times 0.27, 0.63 and 1.93 s, `tx_drv_idle` 1,
     2 and 4 times 0.55, 1.10 and 2.86 s, while `odt_leg` and `pad_esd`
-    (none) stay near constant. Not solved: the lead is fixed-size
-    subcircuits in place of the sized ones in `odt_gate`, `tx_drv`,
-    `tx_ser` and `rx_deser`, judged like any CPU lever on the rows.
+    (none) stay near constant. A scratch script that wrote every sized
+    subcircuit of the read run's netlist out once for each set of values it
+    is called with (the same devices and sizes, no parameters left) brought
+    that run's expansion and parsing from 29 and 12 s to 6.1 and 2.5 s; it
+    was measured on the netlist alone, not simulated, and is not in the
+    project. The lead: such fixed-size subcircuits in every deck of the
+    lane, blocks and cal benches (about 30 s a lane run, and every cal
+    sample reads two circuits), kept if the rows do not move.
