@@ -1347,6 +1347,6 @@ training whose every step runs out of budget still ends within about 98 us.
     is called with (the same devices and sizes, no parameters left) brought
     that run's expansion and parsing from 29 and 12 s to 6.1 and 2.5 s; it
     was measured on the netlist alone, not simulated, and is not in the
-    project. The lead: such fixed-size subcircuits in every deck of the
+    project. Left to try: such fixed-size subcircuits in every deck of the
     lane, blocks and cal benches (about 30 s a lane run, and every cal
     sample reads two circuits), kept if the rows do not move.
