@@ -93,8 +93,10 @@ class Calibration:
 
     def load(self, name, body, saves):
         """Read one circuit in place of the one before."""
+        # Keep the netlist as written: fixed-size copies would draw the
+        # kit's mismatch in another order, a different sample at one seed.
         text = deck(self.c, f"in-situ calibration, {name}", body, None, None, None, None,
-                    solver=self.solver)
+                    solver=self.solver, fixed=False)
         (self.rundir / f"{name}.sp").write_text(text)
         if self.loaded:
             self.ng.cmd("remcirc")

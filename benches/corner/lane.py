@@ -29,9 +29,9 @@ HOLD_CELLS = """\
 XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as the delay line's inverter: holds a static net
 XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x minimum nfet
 .ends lane_hold
-.subckt lane_load a vdd vss w=0.84
-XP y a vdd vdd sky130_fd_pr__pfet_01v8 w={2*w} l=0.15 ad={0.58*w} as={0.58*w} pd={4*w+0.58} ps={4*w+0.58} $ 2:1 p/n, the input stage's gate area
-XN y a vss vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58} $ w from the stage it stands for
+.subckt lane_load a vdd vss wn=0.84
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 w={2*wn} l=0.15 ad={0.58*wn} as={0.58*wn} pd={4*wn+0.58} ps={4*wn+0.58} $ 2:1 p/n, the input stage's gate area
+XN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ wn from the stage it stands for
 .ends lane_load
 """
 
@@ -126,14 +126,14 @@ HOLDERS = {
     # deserialiser's loads during a write.
     "write": lambda code: [
         "Rw_wz wclk wclk_z 10", "Cw_wz wclk_z vss 20f",
-        "XLWZ wclk_z vdd_hold vss lane_load w=12 $ the comparator's 12 um tail switch",
+        "XLWZ wclk_z vdd_hold vss lane_load wn=12 $ the comparator's 12 um tail switch",
         *_vref_divider(code),
-        "XLDR dqs_r vdd_hold vss lane_load w=0.84 $ the delay line's first inverter",
-        "XLDB dqsb_r vdd_hold vss lane_load w=0.84 $ as XLDR",
+        "XLDR dqs_r vdd_hold vss lane_load wn=0.84 $ the delay line's first inverter",
+        "XLDB dqsb_r vdd_hold vss lane_load wn=0.84 $ as XLDR",
         "XHDD dqs_d vdd_hold vdd_hold vss lane_hold $ dqs_en low: dqs_d low",
         "XHDB dqs_db vss vdd_hold vss lane_hold $ and dqs_db high",
-        "XLQE qe vdd_hold vss lane_load w=0.84 $ the deserialiser's input flop",
-        "XLQO qo vdd_hold vss lane_load w=0.84 $ as XLQE"],
+        "XLQE qe vdd_hold vss lane_load wn=0.84 $ the deserialiser's input flop",
+        "XLQO qo vdd_hold vss lane_load wn=0.84 $ as XLQE"],
     # Hold the serialiser's outputs at their read levels: dq_o high (words
     # of ones), dqs_o low and dqs_ob high (static preamble).
     "read": lambda code: [

@@ -5,6 +5,8 @@ import re
 import subprocess
 import time
 
+from .fixed import fix_sizes
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
 UI = 625e-12            # 1.6 Gb/s
 TCK = 2 * UI            # 800 MHz bench phases
@@ -149,10 +151,13 @@ SOLVERS = {
 }
 
 
-def deck(c, title, body, tstop, tstep, saves, wrfile, includes=(), solver="gear"):
+def deck(c, title, body, tstop, tstep, saves, wrfile, includes=(), solver="gear",
+         fixed=True):
     """A plain ngspice deck: include, options, forces and DUT (body), control.
-    Every transient ends with rusage, for where the time went."""
-    return "\n".join([
+    Every transient ends with rusage, for where the time went. fixed writes
+    the deck's subcircuits in as fixed-size copies (fixed.fix_sizes: the
+    same devices, expanded and parsed in a fraction of the time)."""
+    text = "\n".join([
         f"* {title}",
         f".include {c.header}",
         f".include {c.netlist}",
@@ -176,6 +181,7 @@ def deck(c, title, body, tstop, tstep, saves, wrfile, includes=(), solver="gear"
             f"wrdata {wrfile} {' '.join(saves)}",
             "rusage everything",
             ".endc"]) + [".end", ""])
+    return fix_sizes(text, skip=[c.header]) if fixed else text
 
 
 KIT_MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$", re.I)

@@ -1350,3 +1350,34 @@ training whose every step runs out of budget still ends within about 98 us.
     project. Left to try: such fixed-size subcircuits in every deck of the
     lane, blocks and cal benches (about 30 s a lane run, and every cal
     sample reads two circuits), kept if the rows do not move.
+14. Fixed-size subcircuits, built (`benches/corner/fixed.py`, tests in
+    `tests/test_fixed_sizes.py`). Every deck of the lane, the characterisation
+    and the blocks bench now reads the project's netlists in, each
+    subcircuit that takes parameters written out once for each set of values
+    it is called with. `signoff sim signoff/condax.toml lane --corner tt`
+    beside other runs: expansion and parsing of the read run 8.9 and 3.3 s
+    (33.6 and 13.4 in CI d556908), of the write runs 4.7 to 6.9 and 1.7 to
+    2.5 s (22 to 23 and 9 to 10); every row within 0.02% of CI d556908 (eye
+    304.65 against 304.65 mV, 0.62756 against 0.62767 UI, agreement 11.92
+    against 11.91%, energy 3.414, write setup 108.05 against 108.07 ps), the
+    characterised tables equal but for 1 nV in two pulse tables. The blocks
+    bench at tt printed the same rows to the last digit. Three failures met
+    on the way:
+    - The lane's first run characterised a delay 71 ps longer than CI's.
+      Cause: the run folder's receiver came from a layout built before the
+      keep-alive devices (`build/layout` was not rebuilt before a direct
+      `signoff sim`). Fix: `make layout` first; `make lane` does it.
+    - The write decks' `lane_load` pfets came out with half the drain and
+      source area and perimeter that ngspice had given them. Cause:
+      ngspice reads `w` in `ad={0.58*w}` as the device's own width, just
+      set by `w={2*w}`, not the subcircuit's parameter, so the deck as
+      written had twice the intended junctions on those five idle loads.
+      Fix: the parameter is now `wn`, and the copier refuses any line that
+      sets a device parameter named as a subcircuit parameter and uses the
+      name again.
+    - The cal bench's samples changed. Cause: a cal sample is one draw of
+      the kit's mismatch at a fixed seed, and ngspice draws it in another
+      order from fixed-size copies (the same device sizes, other delvto
+      values), so every sample would be another one. Fix: the cal decks
+      keep the netlist as written (`fixed=False`), and their 90 readings of
+      the pad, 4 to 7 s each, stay.

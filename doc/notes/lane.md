@@ -195,6 +195,15 @@ budgets (900 and 1,400 MOS) with these points the four runs would cost about
 1,800 CPU-s, an estimate from 34 us a MOS a point: the points must come down
 by about 10% as well.
 
+Reading the netlist has come down since. Each deck now holds the project's
+subcircuits as fixed-size copies, one for each set of parameter values a
+subcircuit is called with (`benches/corner/fixed.py`): ngspice's expansion of
+subcircuits that take parameters grows faster than their calls. At tt the read
+run's expansion and parsing fell from 33.6 and 13.4 s (CI d556908) to 8.9 and
+3.3 s, with every row within 0.02% (`doc/design-notes.md`, putting the slice
+together, 14). The cal bench keeps its netlist as written, since a copy draws
+the kit's mismatch in another order.
+
 ## Solver options
 
 The PRBS7 runs use trap without bypass; gear with bypass moved the short
