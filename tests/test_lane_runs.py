@@ -237,8 +237,11 @@ def test_breakpoint_free_clocks_keep_the_pulse_edges():
         Bench(c, breakpoints=False)
 
 
-def test_characterisation_read_state_decks_use_the_idle_pad():
+def test_characterisation_read_state_decks_use_the_idle_pad(monkeypatch):
     from corner import characterise as ch
+    from corner import runner
+    # Read the decks as written: the copier needs the netlist files.
+    monkeypatch.setattr(runner, "fix_sizes", lambda text, skip: text)
     c = SimpleNamespace(vdd=1.8, header="/nokit/h.spice", netlist="/nokit/n.spice")
     codes = dict(ch.NOMINAL)
     for text in (ch.delay_deck(c, [0, 127]), ch.strobe_deck(c, "short", codes),
