@@ -30,10 +30,12 @@ CW = "20f"
 CODES = 128
 NOOPITER = True          # straight to gmin stepping for each run's operating point
 RETRIES = 2              # longer reruns of an end code whose edge came after its stop
-SETTLE = 3               # strobe cycles at the first code before its measured edge
+SETTLE = 2               # strobe cycles at the first code before its measured edge (3 read the same)
 AFTER = 200e-12          # a code is set this long after the last code's expected edge
 CODE_EDGE = 20e-12       # code bits' ramps
 COARSE_CYCLES = 2        # strobe cycles a code holds when a tap-select bit changes
+COARSE_BIT = 3           # the lowest code bit whose change makes a code hold COARSE_CYCLES
+SWEEP_OPTIONS = "bypass=1"  # the sweep's deck only (doc/design-notes.md, "Putting the slice together")
 
 
 class BenchError(RuntimeError):
@@ -124,9 +126,9 @@ def clock_gates(text, top, conn, clocks, prefix="xg"):
     return found
 
 
-def deck(header, netlist, vdd, drive):
+def deck(header, netlist, vdd, drive, options=()):
     """The line, its driver and its loads; `drive` holds the sources of x, y
-    and the code bits code0 to code6."""
+    and the code bits code0 to code6; `options` go on its .options line."""
     des = (ROOT / "blocks" / "rx_deser.sp").read_text()
     ports = _subckts(des)["rx_deser"][0]
     conn = {"dqs_d": "dqs_d_e", "dqs_db": "dqs_db_o", "vdd": "vdd", "vss": "vss"}
@@ -143,7 +145,7 @@ def deck(header, netlist, vdd, drive):
 * ---- options
 * KLU as in the delay bench. noopiter: the direct Newton solve of the operating
 * point failed after its 100 iterations before gmin stepping (70) found it
-.options klu=1 {"noopiter" if NOOPITER else ""}
+.options klu=1 {"noopiter" if NOOPITER else ""} {" ".join(options)}
 * ---- forces
 Vvdd vdd 0 {vdd}
 Vvss vss 0 0
@@ -191,7 +193,7 @@ def strobe(vdd, code):
     return "\n".join(lines)
 
 
-def sweep_plan(codes, e0, e127, coarse_cycles=COARSE_CYCLES):
+def sweep_plan(codes, e0, e127, coarse_cycles=COARSE_CYCLES, settle=SETTLE, coarse_bit=COARSE_BIT):
     """Each code's measured strobe launch, its expected output edge (on a line
     from code 0's e0 to code 127's e127, after the launch) and the time the
     code is set. A code that changes a tap-select bit (code3 to code6) holds
@@ -199,19 +201,20 @@ def sweep_plan(codes, e0, e127, coarse_cycles=COARSE_CYCLES):
     the edges of its last selection for about a cycle (doc/design-notes.md)."""
     if list(codes) != sorted(set(codes)) or not codes:
         raise BenchError(f"codes must rise and be distinct: {codes[:8]}")
-    n = [SETTLE]
+    n = [settle]
     for prev, c in zip(codes, codes[1:]):
-        n.append(n[-1] + (coarse_cycles if (prev >> 3) != (c >> 3) else 1))
+        n.append(n[-1] + (coarse_cycles if (prev >> coarse_bit) != (c >> coarse_bit) else 1))
     launch = TSTART + TPER * np.array(n, dtype=float)
     expect = launch + e0 + (e127 - e0) * np.array(codes, dtype=float) / (CODES - 1)
     sets = np.concatenate(([0.0], expect[:-1] + AFTER))
     return launch, expect, sets
 
 
-def schedule_deck(text, codes, sets, vdd):
+def schedule_deck(text, codes, sets, vdd, options=""):
     """The deck with each code bit's source (Vk0 to Vk6) a PWL: codes[i] from
-    sets[i] on, CODE_EDGE ramps. The PWL goes into the deck because an alter
-    of a long vector through libngspice kept only its first points."""
+    sets[i] on, CODE_EDGE ramps, and `options` added to its .options line.
+    The PWL goes into the deck because an alter of a long vector through
+    libngspice kept only its first points."""
     def pwl(k):
         bit = [((c >> k) & 1) * vdd for c in codes]
         pts = [(0.0, bit[0])]
@@ -226,6 +229,10 @@ def schedule_deck(text, codes, sets, vdd):
     out, n = re.subn(r"^(Vk(\d) \S+ 0) DC .*$", lambda m: f"{m[1]} {pwl(int(m[2]))}", text, flags=re.M)
     if n != 7:
         raise BenchError(f"{n} code sources found in the deck, want 7")
+    if options.strip():
+        out, n = re.subn(r"^(\.options .*?)\s*$", lambda m: f"{m[1]} {options.strip()}", out, flags=re.M)
+        if n != 1:
+            raise BenchError(f"{n} .options lines found in the deck, want 1")
     return out
 
 
@@ -261,9 +268,9 @@ class Sweep:
         self.ng.cmd(f"source {name}.sp")
         self.ng.cmd("save dqs dqsb dqs_d dqs_db dqs_d_e")
 
-    def set_schedule(self, codes, sets):
+    def set_schedule(self, codes, sets, options=""):
         """Read the deck again with the code bits as PWL sources."""
-        self.load("deck_sweep", schedule_deck(self.text, codes, sets, self.vdd))
+        self.load("deck_sweep", schedule_deck(self.text, codes, sets, self.vdd, options))
 
     def set_code(self, code):
         for k in range(7):
@@ -276,6 +283,8 @@ class Sweep:
     def tran(self, tstop):
         self.ng.cmd("destroy all", check=False)
         self.ng.cmd(f"tran 1p {tstop:.4e} 0 {self.tmax:.1e}")
+        # Log the run's points, iterations and times
+        self.ng.cmd("rusage all", check=False)
         self.runs += 1
         w = {n: self.ng.vec(n) for n in ("time", "dqs", "dqsb", "dqs_d", "dqs_db", "dqs_d_e")}
         self.ng.cmd("destroy all", check=False)
@@ -312,9 +321,14 @@ def main():
     ap.add_argument("--codes", help="comma-separated codes, for sizing only (no sweep figure)")
     ap.add_argument("--coarse-cycles", type=int, default=COARSE_CYCLES,
                     help="strobe cycles a code holds when a tap-select bit changes (settling checks)")
+    ap.add_argument("--settle", type=int, default=SETTLE, help="strobe cycles at the first code (settling checks)")
+    ap.add_argument("--coarse-bit", type=int, default=COARSE_BIT,
+                    help="the lowest code bit whose change holds a code --coarse-cycles (settling checks)")
     ap.add_argument("--tmax", type=float, default=TMAX, help="largest time step, s (accuracy checks)")
     ap.add_argument("--option", action="append", default=[],
                     help="an ngspice option such as reltol=1e-4 or method=gear (accuracy checks)")
+    ap.add_argument("--sweep-options", default=SWEEP_OPTIONS,
+                    help=f"ngspice options of the sweep's deck alone (default {SWEEP_OPTIONS!r}, '' for none)")
     a = ap.parse_args()
     t_wall = time.time()
     corner = env("SIGNOFF_CORNER")
@@ -323,9 +337,7 @@ def main():
     rundir.mkdir(parents=True, exist_ok=True)
     print(f"line: {corner}, vdd {vdd} V, run folder {rundir}", flush=True)
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
-    s = Sweep(rundir, deck(header, netlist, vdd, strobe(vdd, 0)), vdd, a.tmax)
-    for o in a.option:
-        s.ng.cmd(f"option {o}")
+    s = Sweep(rundir, deck(header, netlist, vdd, strobe(vdd, 0), a.option), vdd, a.tmax)
     ends, longs = {}, {}
     # Run codes 0 and 127 alone over two strobe cycles: duty, edges, swing
     for code in (0, CODES - 1):
@@ -345,9 +357,10 @@ def main():
         print(f"code {code} alone: first-edge delay_ps {d * 1e12:.2f}", flush=True)
     codes = list(range(CODES)) if not a.codes else sorted({int(c) for c in a.codes.split(",")})
     # Sweep the codes on a running strobe, a cycle or two a code
-    launch, expect, sets = sweep_plan(codes, ends[0], ends[CODES - 1], a.coarse_cycles)
+    launch, expect, sets = sweep_plan(codes, ends[0], ends[CODES - 1], a.coarse_cycles, a.settle,
+                                       a.coarse_bit)
     lo, hi = md.sweep_spans(expect, TPER, AFTER)
-    s.set_schedule(codes, sets)
+    s.set_schedule(codes, sets, a.sweep_options)
     cycles = int(round((launch[-1] - TSTART) / TPER)) + 1
     print(f"sweep: {len(codes)} codes on a running strobe, {cycles} cycles, to {hi[-1] * 1e9:.1f} ns", flush=True)
     w = s.tran(hi[-1])

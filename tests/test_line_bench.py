@@ -51,11 +51,20 @@ def test_sweep_plan_holds_a_tap_change_two_cycles():
     launch, expect, sets = ls.sweep_plan([6, 7, 8, 9], 1.0e-9, 2.27e-9)
     # codes 6 and 7 one cycle each, code 8 (a new tap) two, code 9 one
     cycles = np.round((launch - ls.TSTART) / ls.TPER).astype(int)
-    assert cycles.tolist() == [3, 4, 6, 7]
+    assert cycles.tolist() == [ls.SETTLE + k for k in (0, 1, 3, 4)]
     assert expect - launch == pytest.approx(1.0e-9 + 1e-11 * np.array([6, 7, 8, 9]))
     assert sets[0] == 0.0 and sets[2] == pytest.approx(expect[1] + ls.AFTER)
     with pytest.raises(ls.BenchError):
         ls.sweep_plan([8, 7], 1.0e-9, 2.27e-9)
+
+
+def test_sweep_plan_settle_and_coarse_bit():
+    launch, _, _ = ls.sweep_plan([6, 7, 8, 16, 17], 1.0e-9, 2.27e-9, settle=5, coarse_bit=4)
+    cycles = np.round((launch - ls.TSTART) / ls.TPER).astype(int)
+    # code 8 changes code3 alone (one cycle), code 16 changes code4 (two)
+    assert cycles.tolist() == [5, 6, 7, 9, 10]
+    launch, _, _ = ls.sweep_plan([6, 7, 8, 16, 17], 1.0e-9, 2.27e-9, settle=1)
+    assert np.round((launch - ls.TSTART) / ls.TPER).astype(int).tolist() == [1, 2, 4, 6, 7]
 
 
 def test_schedule_deck_sets_each_code_bit():
@@ -72,3 +81,30 @@ def test_schedule_deck_sets_each_code_bit():
     assert "DC 0.0000" in src[6]
     with pytest.raises(ls.BenchError):
         ls.schedule_deck(text.replace("Vk3", "Vx3"), [0, 1], [0.0, 1e-9], 1.8)
+
+
+def test_options_go_on_the_decks_options_line():
+    text = ls.deck("h.spice", "n.spice", 1.8, ls.strobe(1.8, 0), ["bypass=1", "reltol=1e-4"])
+    opts = [l for l in text.splitlines() if l.startswith(".options")]
+    assert len(opts) == 1 and opts[0].split()[1:] == ["klu=1", "noopiter", "bypass=1", "reltol=1e-4"]
+    # Keep them in the sweep's deck, which is read anew
+    sweep = ls.schedule_deck(text, [0, 1], [0.0, 1e-9], 1.8)
+    assert "bypass=1 reltol=1e-4" in sweep
+    plain = ls.deck("h.spice", "n.spice", 1.8, ls.strobe(1.8, 0))
+    assert [l for l in plain.splitlines() if l.startswith(".options")][0].split()[1:] == ["klu=1", "noopiter"]
+
+
+def test_sweep_options_go_on_the_sweeps_deck_alone():
+    text = ls.deck("h.spice", "n.spice", 1.8, ls.strobe(1.8, 0))
+    sweep = ls.schedule_deck(text, [0, 1], [0.0, 1e-9], 1.8, "bypass=1")
+    opts = [l for l in sweep.splitlines() if l.startswith(".options")]
+    assert len(opts) == 1 and opts[0].split()[1:] == ["klu=1", "noopiter", "bypass=1"]
+    assert "bypass" not in text
+    # the default sweep takes bypass, none given takes nothing
+    assert ls.SWEEP_OPTIONS == "bypass=1"
+    assert ls.schedule_deck(text, [0, 1], [0.0, 1e-9], 1.8, "") == ls.schedule_deck(text, [0, 1], [0.0, 1e-9], 1.8)
+    # a deck without one .options line fails
+    with pytest.raises(ls.BenchError):
+        ls.schedule_deck(text.replace(".options", "* options"), [0, 1], [0.0, 1e-9], 1.8, "bypass=1")
+    with pytest.raises(ls.BenchError):
+        ls.schedule_deck(text + ".options gmin=1e-12\n", [0, 1], [0.0, 1e-9], 1.8, "bypass=1")
