@@ -1350,3 +1350,84 @@ training whose every step runs out of budget still ends within about 98 us.
     project. Left to try: such fixed-size subcircuits in every deck of the
     lane, blocks and cal benches (about 30 s a lane run, and every cal
     sample reads two circuits), kept if the rows do not move.
+
+30. Where the line bench's CPU goes, from ngspice's `rusage all` after each
+    transient (now written into the run folder's `ngspice.log`; `signoff sim
+    signoff/dqs_dly.toml line --corner tt`, extracted, the bench of 06c1abe
+    with the rusage lines added): the sweep took 21,231 time points over 183.5
+    ns (115 a ns, of which the 10 ps largest step sets 100), 186 rejected,
+    4.06 Newton iterations a point and 589 s of analysis: matrix load 453 s
+    (77%), factor 57, solve 15, truncation 26. Code 0 alone took 344 points
+    (9.8 s), code 127 alone 542 (15.6 s); each deck read spent 2 to 3 s in
+    expansion and 1 s parsing; the operating points about 75 iterations each.
+    At ss code 127's first run alone stops before its second edge and runs
+    again (451 points spent). The cost is the sweep's simulated time at a time
+    step the 10 ps limit holds, and the BSIM4 load of each iteration.
+    The CPU seconds in items 30 to 38 were read beside the other runs of the
+    machine, two of these runs at once: compare them pair by pair only.
+31. Kept: `bypass=1` on the sweep's deck alone (`SWEEP_OPTIONS`), with two
+    settling cycles at code 0 (item 32). A/B pairs, the unchanged bench beside
+    the changed one, `signoff sim signoff/dqs_dly.toml line --corner C`,
+    extracted layout:
+
+    | corner | CPU-s, unchanged / kept | range_ps | step_ps | nonmonotonic | duty_ps | largest delay change |
+    |---|---|---|---|---|---|---|
+    | tt | 615.5 / 525.5 (-14.6%) | 1,135 / 1,135 | 14.60 / 14.60 | 0 / 0 | 0.3589 / 0.3589 | 0.30 ps (code 80; rms 0.04) |
+    | ss | 532.2 / 454.2 (-14.7%) | 1,458 / 1,458 | 20.05 / 19.97 (-0.40%) | 0 / 0 | 0.2729 / 0.2729 | 0.20 ps (codes 108, 111; rms 0.06) |
+    | ff | 619.5 / 527.2 (-14.9%) | 915.4 / 915.4 | 10.04 / 10.04 | 0 / 0 | 0.4178 / 0.4178 | 0.20 ps (code 121; rms 0.03) |
+
+    Over the three corners 1,506.9 against 1,767.2 CPU-s, 260 less (14.7%).
+    The matrix load of the sweep fell from 453 to 364 s at tt (85,553
+    iterations against 86,161), 457 to 365 s at ff. The smallest step,
+    not a row, moved from 3.818 to 3.847 ps at tt (boundary b10 by 0.34
+    ps) and from 0.179 to 0.207 ps at ff; edges, swing and
+    `range_first_edges_ps` are those of the runs alone and did not move.
+    With bypass the sweep's operating point at ff took 1,187 iterations
+    against 529 (the lane found bypass can pass an operating point with a
+    node off, "The lane" 14 (1)); the delays at ff moved by 0.20 ps at most,
+    so it did not here.
+    The runs alone keep the options without bypass: with it their duty moved
+    by 5% (item 33), and they are about 5% of the bench.
+32. Kept: two strobe cycles at code 0 before its measured edge, not three.
+    On codes 0 to 15 and 56 to 71 at tt (the bench run directly with
+    signoff's tt header and extracted netlist, `--codes`, no bypass in
+    either) every delay read the same to 0.01 ps, 139 points fewer (177
+    against 195.8 CPU-s, different pairs). It saves a cycle of the sweep's 146.
+33. Not kept: `bypass=1` in both decks. On codes 0 to 15 and 56 to 71 at tt
+    (beside the unchanged bench on the same codes) the delays moved by 0.10 ps
+    at most, the sweep's load time by 15% and the run's CPU by 12% (172 against
+    195.8 CPU-s), but the duty of code 0 moved from 0.3589 to 0.3780 ps (5.3%)
+    and of code 127 from 0.1548 to 0.1467 ps: hence bypass on the sweep alone.
+34. Not kept: the lane's solver, gear with bypass (`--option method=gear
+    --option bypass=1`, all 128 codes at tt beside the unchanged bench):
+    557.4 against 613.0 CPU-s, but the range moved from 1,135 to 1,146 ps
+    (0.97%), the largest step from 14.60 to 15.85 ps (8.6%), the duty from
+    0.3589 to 0.3867 ps (7.8%) and the delays by up to 12.4 ps (code 120).
+    Gear rejected 888 sweep points against 186.
+35. Not kept: a 12.5 ps largest step (`--tmax 12.5e-12`, codes 0 to 15 and
+    56 to 71 at tt): 18% fewer sweep points and 144.9 against 195.8 CPU-s
+    (different pairs), but the delays moved by up to 2.3 ps (code 62), b1
+    from 6.70 to 7.11 ps and code 127's duty from 0.155 to 0.499 ps.
+36. Not kept: ngspice's tolerances, `abstol=1e-10` and `vntol=1e-5` (codes 0
+    to 15 and 56 to 71 at tt, run side by side): the sweep's iterations fell
+    by 0.8% and 1.7%, every delay read the same to 0.01 ps, and the CPU
+    (189 and 188 against 195.8 CPU-s, different pairs) stayed within what
+    the machine's load moves. `trtol=10` on the sweep: 1.2% fewer points, no
+    rejected ones, the delays moved by up to 0.48 ps (code 58). The time step
+    follows the 10 ps limit, not the error estimate, and the iterations do
+    not follow these tolerances.
+37. Not kept: one cycle at a code that changes code3 alone, two only where
+    code4 to code6 change (`--coarse-bit 4`, codes 0 to 15 and 56 to 71 at
+    tt): code 8 read 9.47 ps late, as item 10 (a) found for every tap
+    change. It would have saved 8 of the sweep's 146 cycles.
+38. Not tried: sharing the runs alone with the sweep. The sweep's schedule
+    needs both their delays before it starts (each code is set 200 ps after
+    its predecessor's expected edge), its PWL code sources cannot change
+    once read (item 10 (b)), and code 127's duty is timed after a static
+    start, which the sweep never has. The runs alone cost 25 s of analysis
+    and one deck read at tt (about 5%). The trial flag `--option` now puts
+    its options on both decks' `.options` lines; it used to give ngspice's
+    `option` command once, after the first deck was read and before the
+    sweep's deck was read anew, and whether that reached the sweep was not
+    checked. Left to try: a first guess of code 127's stop that covers ss,
+    which would save the rerun of item 30 (about 2% at ss).

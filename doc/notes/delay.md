@@ -116,12 +116,16 @@ Codes 0 and 127 first run alone from their own operating points, two
 strobe cycles each (run on by 1 ns if their second edge is not in): they
 give the duty, the edges and the swing, and the two delays that place the
 sweep. The sweep then runs every code in one transient on a running 800 MHz
-strobe: three cycles at code 0, then a cycle a code, two where a tap-select
+strobe: two cycles at code 0, then a cycle a code, two where a tap-select
 bit (code3 to code6) changes, each code set 200 ps after the last code's
 expected output edge and timed on its last cycle (`sweep_plan`,
 `schedule_deck`; `sweep_spans` and `windowed_delays` in `meas/delay.py`
 find the one rising output edge in each code's span and fail on none or
-two). The steady strobe's edges are the ones that sample a read burst's
+two). The sweep's deck alone adds `bypass=1` to the solver options
+(`SWEEP_OPTIONS`); the runs alone, which give the duty, keep the options
+without it (see Cost). After each transient the bench writes ngspice's
+`rusage all` into `ngspice.log` in its run folder: time points, rejected
+points, iterations, and the load, factor and solve times. The steady strobe's edges are the ones that sample a read burst's
 bits; the first edge after a static preamble runs through other node
 levels (below).
 
@@ -523,6 +527,7 @@ these benches at once, and other work); compare them side by side only.
 | `delay`, extracted line (d0dee43) | ss | 1,368 | |
 | `line`, schematic, running strobe | tt, ss, ff | 366, 316, 391 (three at once) | |
 | `line`, extracted, running strobe (84d08c5 drawing) | tt, ss, ff | 523, 515, 589 (three at once, beside three more); 610, 713, 608 one run a code before | |
+| `line`, extracted, running strobe, `bypass=1` on the sweep, two settling cycles | tt, ss, ff | 525.5, 454.2, 527.2 against 615.5, 532.2, 619.5 for the bench before, each pair side by side (two runs at once, beside other work) | |
 
 A code costs its simulated time (the insertion, 0.4 to 1.1 ns, plus its
 own delay) at about 2 CPU-s a nanosecond: the 10 ps largest time step sets
@@ -540,6 +545,14 @@ kit's BSIM4 devices take most of each iteration's load time. Levers tried:
 | each code stopped one mean step and 40 ps past its expected edge, not two and 80 ps | delay | equal at tt | about 3 to 4% less simulated time, by arithmetic | yes |
 | a 20 ps largest step | line | boundaries 2 ps high at tt | 7.6 against 11.2 CPU-s (four codes) | no |
 | trtol 1 or 0.5 and no largest step | line | as 10 ps, or better at 0.5 | 14.3 and 19.0 against 11.2 CPU-s | no |
+| `bypass=1` on the sweep's deck alone, the runs alone without it | line, extracted, all 128 codes, tt, ss, ff | range, largest step, monotonic steps and duty within 0.40% (the largest step 20.05 to 19.97 ps at ss; range, step and duty equal at tt and ff); every delay within 0.30 ps (code 80 at tt; 0.20 at ss and ff) | 615.5 to 525.5 at tt, 532.2 to 454.2 at ss, 619.5 to 527.2 at ff: 14.6 to 14.9%, each pair side by side | yes |
+| two settling cycles at code 0, not three | line, codes 0 to 15 and 56 to 71, tt | every delay equal to 0.01 ps | a cycle of 146 | yes |
+| `bypass=1` in both decks | line, codes 0 to 15 and 56 to 71, tt | delays within 0.10 ps, but code 0's duty 0.3589 to 0.3780 ps (5.3%) | 195.8 to 172.0 CPU-s | no: bypass on the sweep alone |
+| gear with bypass, as the lane | line, all codes, tt | range 0.97%, largest step 14.60 to 15.85 ps, duty 7.8%, delays up to 12.4 ps | 613.0 to 557.4 | no |
+| a 12.5 ps largest step | line, codes 0 to 15 and 56 to 71, tt | delays up to 2.3 ps, b1 6.70 to 7.11 ps | 18% fewer points | no |
+| `abstol=1e-10`, `vntol=1e-5` | the same | delays equal to 0.01 ps | iterations 0.8% and 1.7% fewer, CPU within the machine's noise | no |
+| `trtol=10` on the sweep | the same | delays up to 0.48 ps | 1.2% fewer points | no |
+| one cycle where code3 alone changes | the same | code 8 read 9.47 ps late | 8 cycles of 146 | no |
 
 Neither bench meets its budget. What is left: fewer simulated nanoseconds a
 code, which needs codes that share a run without the settling error found
