@@ -1422,12 +1422,14 @@ training whose every step runs out of budget still ends within about 98 us.
     change. It would have saved 8 of the sweep's 146 cycles.
 38. Not tried: sharing the runs alone with the sweep. The sweep's schedule
     needs both their delays before it starts (each code is set 200 ps after
-    its predecessor's expected edge), its PWL code sources cannot change
-    once read (item 10 (b)), and code 127's duty is timed after a static
-    start, which the sweep never has. The runs alone cost 25 s of analysis
-    and one deck read at tt (about 5%). The trial flag `--option` now puts
-    its options on both decks' `.options` lines; it used to give ngspice's
-    `option` command once, after the first deck was read and before the
-    sweep's deck was read anew, and whether that reached the sweep was not
-    checked. Left to try: a first guess of code 127's stop that covers ss,
-    which would save the rerun of item 30 (about 2% at ss).
+    its predecessor's expected edge), its PWL code sources cannot change once
+    read (item 10 (b)), and code 127's duty is timed after a static start,
+    which the sweep never has. The runs alone cost 25 s of analysis and one
+    deck read at tt (about 5%). Left to try: a first guess of code 127's stop
+    that covers ss, which would save the rerun of item 30 (about 2% at ss).
+39. The trial flag `--option` gave ngspice's `option` command after the first
+    deck was read, and an `option` reaches only the circuit then loaded: a 1
+    kohm, 1 pF deck read through `benches/ngshared.py` ran at 80 C after
+    `option temp=80`, and a second deck read after it at 27 C. So the flag
+    never reached the sweep. Fix: `--option` writes its options onto the
+    `.options` line of both decks (`deck`, with a test).
