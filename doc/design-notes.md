@@ -1410,12 +1410,14 @@ training whose every step runs out of budget still ends within about 98 us.
     from 6.70 to 7.11 ps and code 127's duty from 0.155 to 0.499 ps.
 36. Not kept: ngspice's tolerances, `abstol=1e-10` and `vntol=1e-5` (codes 0
     to 15 and 56 to 71 at tt, run side by side): the sweep's iterations fell
-    by 0.8% and 1.7%, every delay read the same to 0.01 ps, and the CPU
-    (189 and 188 against 195.8 CPU-s, different pairs) stayed within what
-    the machine's load moves. `trtol=10` on the sweep: 1.2% fewer points, no
-    rejected ones, the delays moved by up to 0.48 ps (code 58). The time step
-    follows the 10 ps limit, not the error estimate, and the iterations do
-    not follow these tolerances.
+    by 0.8% and 1.7%, every delay read the same to 0.01 ps, and the CPU (189
+    and 188 against 195.8 CPU-s, different pairs) stayed within what the
+    machine's load moves. `trtol=10` on the sweep: 1.2% fewer points, no
+    rejected ones, the delays moved by up to 0.48 ps (code 58). `reltol=2e-3`
+    on the sweep with bypass, beside the kept bench on the same codes: 1.8%
+    fewer points, 3.2% fewer iterations, 141.9 against 145.6 CPU-s, the delays
+    moved by up to 0.52 ps (code 58). The time step follows the 10 ps limit,
+    not the error estimate, and the iterations do not follow these tolerances.
 37. Not kept: one cycle at a code that changes code3 alone, two only where
     code4 to code6 change (`--coarse-bit 4`, codes 0 to 15 and 56 to 71 at
     tt): code 8 read 9.47 ps late, as item 10 (a) found for every tap

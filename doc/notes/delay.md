@@ -552,6 +552,7 @@ kit's BSIM4 devices take most of each iteration's load time. Levers tried:
 | a 12.5 ps largest step | line, codes 0 to 15 and 56 to 71, tt | delays up to 2.3 ps, b1 6.70 to 7.11 ps | 18% fewer points | no |
 | `abstol=1e-10`, `vntol=1e-5` | the same | delays equal to 0.01 ps | iterations 0.8% and 1.7% fewer, CPU within the machine's noise | no |
 | `trtol=10` on the sweep | the same | delays up to 0.48 ps | 1.2% fewer points | no |
+| `reltol=2e-3` on the sweep, with bypass | the same, against the kept bench | delays up to 0.52 ps | 1.8% fewer points, 141.9 against 145.6 CPU-s | no |
 | one cycle where code3 alone changes | the same | code 8 read 9.47 ps late | 8 cycles of 146 | no |
 
 Neither bench meets its budget. What is left: fewer simulated nanoseconds a
