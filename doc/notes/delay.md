@@ -555,6 +555,13 @@ kit's BSIM4 devices take most of each iteration's load time. Levers tried:
 | `reltol=2e-3` on the sweep, with bypass | the same, against the kept bench | delays up to 0.52 ps | 1.8% fewer points, 141.9 against 145.6 CPU-s | no |
 | one cycle where code3 alone changes | the same | code 8 read 9.47 ps late | 8 cycles of 146 | no |
 
+The line bench's trial flags are `--option` (both decks), `--sweep-options`
+(the sweep's deck alone; `''` for none), `--tmax`, `--settle`,
+`--coarse-cycles`, `--coarse-bit` and `--codes`. The trials on codes 0 to 15
+and 56 to 71 ran the bench directly, with the `SIGNOFF_` variables of a
+`signoff sim` run at tt (its header and extracted netlist); each run's
+`ngspice.log` holds ngspice's `rusage all` after each transient.
+
 Neither bench meets its budget. What is left: fewer simulated nanoseconds a
 code, which needs codes that share a run without the settling error found
 above (for example a real strobe train with a quiet cycle before each
