@@ -1429,6 +1429,8 @@ training whose every step runs out of budget still ends within about 98 us.
     which the sweep never has. The runs alone cost 25 s of analysis and one
     deck read at tt (about 5%). Left to try: a first guess of code 127's stop
     that covers ss, which would save the rerun of item 30 (about 2% at ss).
+    Not tried either: a shorter AFTER, which moves only where each code is set
+    inside its cycle and the sweep's end (by 200 ps of 183 ns).
 39. The trial flag `--option` gave ngspice's `option` command after the first
     deck was read, and an `option` reaches only the circuit then loaded: a 1
     kohm, 1 pF deck read through `benches/ngshared.py` ran at 80 C after
