@@ -25,6 +25,11 @@ RW = 10.0                # wire resistance to each slicer, as in condax_slice
 CODES = 128
 RETRIES = 2              # longer reruns of a code whose edge came after its stop
 TAIL = 40e-12            # run past the expected edge: two steps and 80 ps cost 5% more CPU
+OPTS_FREE = "klu=1 noopiter"
+# A direct solve with every node held takes 6 iterations; gmin stepping took 49.
+# bypass=1 skips still devices: about a fifth less CPU, delays within 0.12 ps
+OPTS_HELD = "klu=1 bypass=1"
+SETTLED = 1e-3          # largest error of a code net, V, when the strobe reaches the line (read 0.008 mV)
 
 
 class BenchError(RuntimeError):
@@ -69,9 +74,9 @@ def deck(header, netlist, vdd, dram_ohm, loads="gates"):
 .include {netlist}
 * ---- options
 * KLU gives the same delays as the default solver here at about half the CPU.
-* noopiter: each code's operating point straight by gmin stepping; the direct
-* solve first cost 179 iterations at ff (9 CPU-s a code) against 78
-.options klu=1 noopiter
+* noopiter: the two free operating points straight by gmin stepping; a direct
+* solve failed there at ff after 100 iterations
+.options {OPTS_FREE}
 * ---- forces
 Vvdd vdd 0 {vdd}
 Vvss vss 0 0
@@ -168,21 +173,30 @@ class Sweep:
         return out
 
     def hold_op(self):
-        """Read the circuit again with every node that no code bit moves held
-        at its operating point (.ic without uic): each code's own operating
-        point then takes a few Newton iterations, not gmin stepping."""
+        """Read the circuit again with every node held at code 0's operating
+        point (.ic without uic): each code's operating point is then a direct
+        solve of the devices' inner nodes. The nodes a code moves (its code
+        nets, their drivers' outputs, the fine loads) start at code 0's levels
+        and settle when the transient releases them, long before the strobe
+        reaches the line; run() checks that they did."""
         lo, hi = self.op_nodes(0), self.op_nodes(CODES - 1)
-        # Hold the latches in their code-0 state too: they may settle either way
         line = ("k", "code", "xdly.")
-        keep = {n: v for n, v in lo.items()
-                if not (n.startswith(line) and (n not in hi or abs(hi[n] - v) >= 1e-3))}
-        ic = "\n".join(f".ic v({n})={v:.9g}" for n, v in sorted(keep.items()))
-        text = self.text.replace("\n.end\n", f"\n* Hold the code-independent nodes\n{ic}\n.end\n")
+        moved = sorted(n for n, v in lo.items()
+                       if n.startswith(line) and (n not in hi or abs(hi[n] - v) >= 1e-3))
+        self.code_nets = {n: k for k in range(7) for n in (f"xdly.c{k}", f"xdly.c{k}b")}
+        missing = sorted(set(self.code_nets) - set(moved))
+        if missing:
+            raise BenchError(f"code nets {missing} not moved from code 0 to {CODES - 1}")
+        ic = "\n".join(f".ic v({n})={v:.9g}" for n, v in sorted(lo.items()))
+        text = self.text.replace(f".options {OPTS_FREE}\n", f".options {OPTS_HELD}\n")
+        if text == self.text:
+            raise BenchError("deck has no options line to replace")
+        text = text.replace("\n.end\n", f"\n* Hold every node at code 0's operating point\n{ic}\n.end\n")
         (self.rundir / "deck_ic.sp").write_text(text)
         self.ng.cmd("remcirc")
         self.ng.cmd("source deck_ic.sp")
-        self.ng.cmd("save dqs_t dqs_c dqs dqsb dqs_d dqs_db dqs_d_e dqs_db_o")
-        return len(keep), len(lo) - len(keep)
+        self.ng.cmd("save dqs_t dqs_c dqs dqsb dqs_d dqs_db dqs_d_e dqs_db_o " + " ".join(self.code_nets))
+        return len(lo), len(moved)
 
     def set_code(self, code):
         for k in range(7):
@@ -196,7 +210,18 @@ class Sweep:
         w = {n: self.ng.vec(n) for n in
              ("time", "dqs_t", "dqs_c", "dqs", "dqsb", "dqs_d", "dqs_db", "dqs_d_e", "dqs_db_o")}
         w["vdf"] = w["dqs_t"] - w["dqs_c"]
+        self.check_codes(code, w["time"], w["dqs"])
         return w
+
+    def check_codes(self, code, t, dqs):
+        """Fail unless each code net sits at this code's level when the
+        strobe's first rising edge reaches the line."""
+        t_in = md.nth_edge(t, dqs, self.vdd / 2, "rise")
+        want = {n: (((code >> k) & 1) ^ n.endswith("b")) * self.vdd for n, k in self.code_nets.items()}
+        err = md.settled(t, {n: self.ng.vec(n) for n in want}, want, t_in)
+        if err > SETTLED:
+            raise BenchError(f"code {code}: a code net {err * 1e3:.1f} mV off its level at {t_in * 1e12:.0f} ps")
+        self.worst_settle = max(getattr(self, "worst_settle", 0.0), err)
 
     def first_delays(self, w):
         """Pad to slicer clock, and the line alone (dqs to dqs_d)."""
@@ -260,7 +285,7 @@ def main():
           flush=True)
     s = Sweep(rundir, text, vdd)
     held, free = s.hold_op()
-    print(f"operating points: {held} nodes held, {free} moved by the code", flush=True)
+    print(f"operating points: {held} nodes held at code 0's, {free} of them moved by the code", flush=True)
     dly = np.full(CODES, np.nan)
     line = np.full(CODES, np.nan)
     longs = {}
@@ -325,6 +350,7 @@ def main():
     out["swing_frac"] = min(f["swing_frac"] for f in longs.values())
     out["dcd_ps"] = max((f["dcd_ps"] for f in longs.values()), key=abs)
     out["line_dcd_ps"] = max((f["line_dcd_ps"] for f in longs.values()), key=abs)
+    out["code_net_error_mv"] = s.worst_settle * 1e3
     out["runs"] = s.runs
     out["cpu_s"] = cpu_s()
     out["wall_s"] = time.time() - t_wall

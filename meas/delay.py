@@ -51,6 +51,25 @@ def charge_load(t, v_drive, v_load, r, t0, t1, swing):
     return float(np.trapezoid(np.interp(grid, t, i), grid)) / swing
 
 
+def settled(t, waves, levels, at):
+    """Largest distance of each wave from its level at time `at`, over the
+    names in `levels`; waves maps the same names to voltages on t."""
+    t = np.asarray(t, dtype=float)
+    if not levels:
+        raise ValueError("no levels to check")
+    if t.size < 2 or not t[0] <= at <= t[-1]:
+        raise ValueError(f"time {at} outside the waveform")
+    worst = 0.0
+    for name, level in levels.items():
+        if name not in waves:
+            raise ValueError(f"no wave {name}")
+        v = np.asarray(waves[name], dtype=float)
+        if v.shape != t.shape or not np.all(np.isfinite(v)):
+            raise ValueError(f"wave {name} not finite or not one a time point")
+        worst = max(worst, abs(float(np.interp(at, t, v)) - level))
+    return worst
+
+
 def sweep(delays, fine_bits=3):
     """Figures of a code sweep: delays[k] is the delay at code k in seconds,
     every code of the line present. Coarse cell C (mean tap step), fine unit f

@@ -229,3 +229,35 @@ def test_sweep_spans_refuse_bad_inputs():
         md.sweep_spans([1e-9, 1.05e-9], 1.25e-9, 200e-12)      # two codes' edges 50 ps apart
     with pytest.raises(ValueError):
         md.windowed_delays([0, 1], [0, 1], 0.5, [0.1], [0.0, 0.5], [0.5, 1.0])
+
+
+def test_settled_reads_the_worst_net_in_both_orders():
+    t = np.linspace(0, 1e-9, 1001)
+    # an RC settling from 0 to 1.8 V with a 100 ps time constant, and a net at 0
+    rc = 1.8 * (1 - np.exp(-t / 100e-12))
+    flat = np.full_like(t, 0.002)
+    at = 300e-12
+    want = 1.8 * np.exp(-3)
+    # the worst net is found whichever comes first
+    for levels in ({"a": 1.8, "b": 0.0}, {"b": 0.0, "a": 1.8}):
+        assert md.settled(t, {"a": rc, "b": flat}, levels, at) == pytest.approx(want, rel=1e-3)
+    # a later time reads a smaller error (not the first or last point)
+    assert md.settled(t, {"a": rc}, {"a": 1.8}, 600e-12) == pytest.approx(1.8 * np.exp(-6), rel=1e-3)
+    # the net that reads high is caught whichever level it is checked against
+    assert md.settled(t, {"a": flat}, {"a": 0.0}, at) == pytest.approx(0.002, rel=1e-6)
+    assert md.settled(t, {"a": rc}, {"a": 0.0}, at) == pytest.approx(1.8 - want, rel=1e-3)
+
+
+def test_settled_refuses_bad_inputs():
+    t = np.linspace(0, 1e-9, 11)
+    v = np.zeros_like(t)
+    with pytest.raises(ValueError):
+        md.settled(t, {"a": v}, {"b": 0.0}, 0.5e-9)
+    with pytest.raises(ValueError):
+        md.settled(t, {"a": v}, {"a": 0.0}, 2e-9)
+    with pytest.raises(ValueError):
+        md.settled(t, {"a": v[:5]}, {"a": 0.0}, 0.5e-9)
+    with pytest.raises(ValueError):
+        md.settled(t, {"a": np.full_like(t, np.nan)}, {"a": 0.0}, 0.5e-9)
+    with pytest.raises(ValueError):
+        md.settled(t, {"a": v}, {}, 0.5e-9)
