@@ -202,10 +202,17 @@ class Sweep:
         for k in range(7):
             self.ng.cmd(f"alter vk{k} dc = {((code >> k) & 1) * self.vdd:.4f}")
 
-    def run(self, code, tstop):
+    def run(self, code, tstop, stop=False):
+        """One transient to tstop; with stop, halted at the first time point
+        past the even slicer clock's rising mid-level (its steps up to there
+        are those of the whole run)."""
         self.set_code(code)
         self.ng.cmd("destroy all", check=False)
+        if stop:
+            self.ng.cmd(f"stop when v(dqs_d_e) > {self.vdd / 2:.4f}")
         self.ng.cmd(f"tran 1p {tstop:.4e} 0 {TMAX:.1e}")
+        if stop:
+            self.ng.cmd("delete all")
         self.runs += 1
         w = {n: self.ng.vec(n) for n in
              ("time", "dqs_t", "dqs_c", "dqs", "dqsb", "dqs_d", "dqs_db", "dqs_d_e", "dqs_db_o")}
@@ -312,7 +319,7 @@ def main():
         base = dly[code - 1] + TSTART + TEDGE / 2
         tstop = base + mean_step + TAIL
         for attempt in range(RETRIES + 1):
-            w = s.run(code, tstop)
+            w = s.run(code, tstop, stop=True)
             try:
                 d, ln, t_prev = s.first_delays(w)
                 break
