@@ -27,8 +27,8 @@ RETRIES = 2              # longer reruns of a code whose edge came after its sto
 TAIL = 40e-12            # run past the expected edge: two steps and 80 ps cost 5% more CPU
 OPTS_FREE = "klu=1 noopiter"
 # A direct solve with every node held takes 6 iterations; gmin stepping took 49.
-# bypass=1 skips still devices: about a fifth less CPU, delays within 0.12 ps
-OPTS_HELD = "klu=1 bypass=1"
+# No bypass: it saved about a fifth but moved delays by up to 0.41 ps at ss
+OPTS_HELD = "klu=1"
 SETTLED = 1e-3          # largest error of a code net, V, when the strobe reaches the line (read 0.008 mV)
 
 
