@@ -1350,3 +1350,74 @@ training whose every step runs out of budget still ends within about 98 us.
     project. Left to try: such fixed-size subcircuits in every deck of the
     lane, blocks and cal benches (about 30 s a lane run, and every cal
     sample reads two circuits), kept if the rows do not move.
+20. Where the delay bench's CPU goes. Run: a scratch copy of the bench that
+    printed ngspice's `rusage all` after each transient (not in the project),
+    at tt, receiver extracted, line schematic, on codes 0, 127 and 1 to 16.
+    A code took 3.5 to 4.6 CPU-s: 138 to 153 time points (the 10 ps largest
+    step sets 116 in 1.16 ns, the strobe source's corners most of the rest),
+    none rejected, 491 to 557 Newton iterations (3.6 a point) and 38 to 49
+    more for its operating point (gmin stepping, `noopiter`). The transient's
+    load took 1.9 to 2.3 s (4 ms an iteration), its factor 0.2 to 0.3 s and
+    its solve 0.07 s; the operating point's load took 0.8 to 1.6 s (20 to
+    25 ms an iteration), about a third of the code. Codes 0 and 127 (two
+    strobe cycles) took 10.4 and 15.9 CPU-s.
+21. The operating point of each code, tried on the same codes (iterations
+    from ngspice, CPU-s from runs made beside one other run). The 34 nodes a
+    code moves are its pins and code nets (k, code, c, cb) and the fine
+    loads' inner nodes u, each set by one code bit; an off unit's u floats at
+    0.79 to 1.76 V on leakage. (a) The direct solve without `noopiter`, the
+    other nodes held as before: 23 to 25 iterations at tt with every delay
+    equal, but at ff it failed after 100 iterations every code and fell back
+    to gmin stepping (149 to 151 iterations, 5.4 to 7.4 CPU-s a code): not
+    kept. (b) `.nodeset` of the 34 nodes at code 0's levels: 13 to 15
+    iterations at tt, the same failure at ff; of the u nodes alone with
+    `noopiter`, 51 to 53 at tt and ff: not kept. (c) The u nodes held too:
+    9 at tt, failed at ff (so the code nets stop the direct solve there): not
+    kept. (d) `uic` from code 0's operating point, every node set by `.ic`:
+    the kit's transistors carry inner body nodes (`#sbody`, `#body`,
+    `#dbody`) that `.ic` cannot reach, `uic` starts them at 0 V, dqs_d stood
+    at 0.67 V at t = 0 and reached 1.5 V at 100 ps, and the first delay read
+    2.5 ps: not kept. (e) Every node held at code 0's operating point (`.ic`
+    without `uic`), a direct solve: 6 iterations at tt and at ff, 0.4 to 0.6
+    CPU-s for the operating point and two time points against 1.1 to 1.9;
+    the nodes the code moves settle after their release, long before the
+    strobe reaches the line (the code nets 0.008 mV off their levels there at
+    ss and ff); every delay within 0.01 ps of the unchanged bench at tt
+    (codes 0 to 16 and 127) and ff (0 to 7 and 127), 0.02 ps at ss (0 to 16
+    and 127). Kept,
+    with a check that fails any code whose code nets sit more than 1 mV off
+    when the strobe reaches the line (`meas.delay.settled`, with tests).
+22. The length of each code's transient. (a) 10 ps past the expected edge
+    instead of 40: 1.8% fewer Newton iterations over the 18 codes above, but
+    code 4 moved by 0.11 ps, since the stop's breakpoint cuts the steps just
+    before the edge (by its breakpoint): not kept. (b) ngspice's `stop when` at the first time
+    point past the even slicer clock's mid-level, the stop time as before:
+    every delay equal as printed (0.01 ps; the time points up to the edge
+    are the same), about 40 ps of simulated time less a code: kept. The largest step
+    was not tried again: 20 ps moved a boundary by 2 ps on the line bench
+    (doc/notes/delay.md).
+23. The solver, on the same 18 codes at tt with every node held. (a) Gear
+    with bypass, as the lane's gear setting: every delay 2.8 to 16.1 ps
+    later (code 127): not kept. (b) Gear alone: 2.7 to 16.0 ps later: not
+    kept. (c) bypass=1 alone (trapezoidal): the analysis of codes 1 to 16
+    took 33.9 against 43.3 s (22% less, each run beside another screening
+    run), delays 0.04 to 0.12 ps later at tt. The whole bench with every
+    node held and bypass on (`signoff sim signoff/condax.toml delay`, beside
+    the unchanged bench; at tt without the stop of 22 (b), at ss with it)
+    moved every delay by 0.03 to 0.14 ps at tt but 0.16 to 0.41 ps at ss
+    (code 119), past the 0.3 ps a lever may move a delay: not kept. It cost
+    442 against 641 CPU-s at tt and 528 against 681 at ss, rows within 0.2%
+    (largest step 8.531 against 8.546 ps, 10.91 against 10.89; range 945.1
+    and 1,223 ps both; monotonic).
+24. The strobe as a behavioural source of the same points (`pwl(time)`, no
+    source breakpoints), with bypass and the stop of 22 (b): 134 to 136 time
+    points a code, but every delay 0.29 to 1.39 ps later than without it
+    (code 127), as the corners of the edges fall between time points: not
+    kept.
+25. bypass=1 with reltol 1e-4 (the tolerance under which bypass skips a
+    device drops tenfold), every node held and the stop of 22 (b), on codes
+    0 to 16 and 127 at ss beside the same bench without them: every delay
+    -0.06 to +0.14 ps from the unchanged bench, but 8% more time points and
+    13% more Newton iterations, the analysis of codes 1 to 16 10% shorter
+    (55.5 against 61.6 s) and the run 7% shorter (83.3 against 89.2 CPU-s).
+    Not run over all 128 codes or at tt and ff: left open.

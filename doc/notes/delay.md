@@ -379,15 +379,23 @@ You get the read clock path as the slice wires it (`blocks/condax_slice.sp`):
 | loads | both `slicer` instances (DQ a one against Vref, held), and the deserialiser's clock gates (every MOS of `rx_deser` whose gate is on a slicer clock, drain and source tied to its rail, as in the line bench); `--loads full` puts the whole `rx_deser` there instead (qe, qo held, reset released at 40 ps), for comparison |
 
 The circuit is read once through libngspice (`benches/ngshared.py`). Before
-the sweep the bench solves the operating point at codes 0 and 127 and reads
-the deck again with every node that no code bit moves held by `.ic` (without
-`uic`); the slicers' and the deserialiser's latches are held in their code-0
-state. Each code is then set by `alter` on the seven code sources and runs as
-one transient from its own operating point, stopped just after the even
-slicer's clock rises: at the previous code's edge plus one mean step plus
-40 ps. A code whose edge comes later is run again 300 ps longer (twice at
-most). Codes 0 and 127 run two strobe cycles and give the edge, load, swing
-and duty figures.
+the sweep the bench solves the operating point at codes 0 and 127 (gmin
+stepping, `noopiter`) and reads the deck again with every node held by `.ic`
+(without `uic`) at code 0's operating point; the slicers' and the
+deserialiser's latches are held in their code-0 state. Each code is then set
+by `alter` on the seven code sources and runs as one transient. Its
+operating point is a direct Newton solve of six iterations,
+in which only the devices' inner body nodes move. The 34 nodes that a code
+moves (the code pins and nets, the code drivers' outputs, the fine loads'
+inner nodes) start at code 0's levels and settle once the transient releases
+them: the bench fails a code whose code nets (c0 to c6b) sit more than 1 mV
+off their levels when the strobe reaches the line (they read 0.02 mV at
+most, printed as `code_net_error_mv`). Each run stops at the first time point
+past the even slicer clock's rising mid-level (ngspice's `stop when`), and
+its stop time is only the bound: the previous code's edge plus one mean step
+plus 40 ps. A code whose edge comes later is run again 300 ps longer (twice
+at most). Codes 0 and 127 run two strobe cycles and give the edge, load,
+swing and duty figures.
 
 ### What it prints
 
@@ -406,6 +414,7 @@ and duty figures.
 | `swing_frac` | the slicer clock's swing over vdd, the smaller of codes 0 and 127 |
 | `dcd_ps` | the duty the receiver and line add to the spacing of the two slicers' clocks (second edges) |
 | `line_dcd_ps` | the same for the line alone, dqs to dqs_d against dqsb to dqs_db |
+| `code_net_error_mv` | the code nets' largest distance from their levels when the strobe reaches the line, over every run (the bench fails past 1 mV) |
 | `cpu_s` | the bench's own CPU seconds, parsing and every run included |
 
 delay(k) is the time from the pad crossing (dqs_t = dqs_c, first rising) to
@@ -454,8 +463,9 @@ the line 0.04 ps.
 |---|---|---|
 | `.options klu=1` | half the factor time, same delays | 6.2 s against 9.5 s for one 1.2 ns run at tt, delays equal to 0.1 ps |
 | `.ic` of the code-independent nodes | each operating point otherwise took dynamic gmin stepping (the latches) | at ff 2101 Newton iterations a code without, 539 with; code 9 moved by 0.1 ps |
+| `.ic` of every node at code 0's operating point, a direct solve | 6 Newton iterations a code at tt and ff, against 38 to 50 by gmin stepping | see the cost table below |
 | 10 ps largest time step | 20 ps moved a 2.7 ps boundary step to 6.9 ps at ff | against 1 ps and reltol 1e-4 on codes 7 and 8 at ff: 20 ps gave 6.92, 10 ps 2.97, reference 2.69 |
-| no `bypass` | saved under 15% of the load time here, and moved delays in the first lane | |
+| no `bypass` | saved under 15% of the load time here, and moved delays in the first lane; tried again with the held operating points: about a fifth less CPU, but delays up to 0.41 ps later at ss (see the cost table below) | |
 
 ### The first lane's deck
 
