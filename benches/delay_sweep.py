@@ -24,12 +24,12 @@ TMAX = 10e-12            # largest time step: 20 ps moved a 2.7 ps step by 4 ps 
 RW = 10.0                # wire resistance to each slicer, as in condax_slice
 CODES = 128
 RETRIES = 2              # longer reruns of a code whose edge came after its stop
-TAIL = 40e-12            # run past the expected edge: two steps and 80 ps cost 5% more CPU
+TAIL = 40e-12            # bound each run past its expected edge; 10 ps moved code 4 by 0.11 ps
 OPTS_FREE = "klu=1 noopiter"
 # A direct solve with every node held takes 6 iterations; gmin stepping took 49.
 # No bypass: it saved about a fifth but moved delays by up to 0.41 ps at ss
 OPTS_HELD = "klu=1"
-SETTLED = 1e-3          # largest error of a code net, V, when the strobe reaches the line (read 0.008 mV)
+SETTLED = 1e-3           # largest error of a code net, V, when the strobe reaches the line (read 0.008 mV)
 
 
 class BenchError(RuntimeError):

@@ -1421,3 +1421,21 @@ training whose every step runs out of budget still ends within about 98 us.
     13% more Newton iterations, the analysis of codes 1 to 16 10% shorter
     (55.5 against 61.6 s) and the run 7% shorter (83.3 against 89.2 CPU-s).
     Not run over all 128 codes or at tt and ff: left open.
+26. Kept: every node held at code 0's operating point (21 e) and each run
+    stopped at its edge (22 b), at commit 819171a. Run: `signoff sim
+    signoff/condax.toml delay --corner C` on it and on the unchanged bench
+    (06c1abe), side by side, receiver extracted, line schematic, other work
+    on the machine:
+
+    | corner | CPU-s, unchanged | CPU-s, kept | range, ps | largest step, ps | non-monotonic steps | every delay moved by |
+    |---|---|---|---|---|---|---|
+    | tt | 550.1 | 491.0 (-11%) | 945.07 and 945.06 | 8.546 and 8.546 | 0 and 0 | -0.01 to +0.01 ps |
+    | ss | 691.6 | 630.7 (-9%) | 1,223.23 and 1,223.22 | 10.89 and 10.89 | 0 and 0 | -0.01 to +0.02 ps |
+    | ff | 545.7 | 447.1 (-18%) | 758.58 and 758.59 | 7.213 and 7.212 | 0 and 0 | -0.01 to +0.01 ps |
+
+    The edge, load and duty figures of codes 0 and 127 agree within the last
+    printed digit (dcd_ps -6.283 against -6.282 at tt). The code nets sat at
+    most 0.0083 mV off their levels when the strobe reached the line. The bench
+    still misses its 320 CPU-s a corner: the transients are now three
+    quarters of it (about 140 time points a code at 3.7 Newton iterations),
+    and the levers left on them (bypass, 23 c and 25) move the delays.

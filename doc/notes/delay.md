@@ -389,8 +389,8 @@ in which only the devices' inner body nodes move. The 34 nodes that a code
 moves (the code pins and nets, the code drivers' outputs, the fine loads'
 inner nodes) start at code 0's levels and settle once the transient releases
 them: the bench fails a code whose code nets (c0 to c6b) sit more than 1 mV
-off their levels when the strobe reaches the line (they read 0.02 mV at
-most, printed as `code_net_error_mv`). Each run stops at the first time point
+off their levels when the strobe reaches the line (they read 0.0083 mV at
+most at tt, ss and ff, printed as `code_net_error_mv`). Each run stops at the first time point
 past the even slicer clock's rising mid-level (ngspice's `stop when`), and
 its stop time is only the bound: the previous code's edge plus one mean step
 plus 40 ps. A code whose edge comes later is run again 300 ps longer (twice
@@ -533,6 +533,7 @@ these benches at once, and other work); compare them side by side only.
 | `delay`, extracted line (d0dee43) | ss | 1,368 | |
 | `line`, schematic, running strobe | tt, ss, ff | 366, 316, 391 (three at once) | |
 | `line`, extracted, running strobe (84d08c5 drawing) | tt, ss, ff | 523, 515, 589 (three at once, beside three more); 610, 713, 608 one run a code before | |
+| `delay`, receiver extracted, line schematic, every node held and each run stopped at its edge (819171a) | tt, ss, ff | 491.0, 630.7, 447.1 against 550.1, 691.6, 545.7 for the unchanged bench beside it (doc/design-notes.md, putting the slice together, 26) | 320 a corner |
 
 A code costs its simulated time (the insertion, 0.4 to 1.1 ns, plus its
 own delay) at about 2 CPU-s a nanosecond: the 10 ps largest time step sets
@@ -550,8 +551,21 @@ kit's BSIM4 devices take most of each iteration's load time. Levers tried:
 | each code stopped one mean step and 40 ps past its expected edge, not two and 80 ps | delay | equal at tt | about 3 to 4% less simulated time, by arithmetic | yes |
 | a 20 ps largest step | line | boundaries 2 ps high at tt | 7.6 against 11.2 CPU-s (four codes) | no |
 | trtol 1 or 0.5 and no largest step | line | as 10 ps, or better at 0.5 | 14.3 and 19.0 against 11.2 CPU-s | no |
+| each code's operating point a direct solve, the code-independent nodes held | delay, codes 0 to 16 and 127 (the screening codes below) | equal at tt | 23 to 25 Newton iterations at tt; at ff it failed after 100 every code, then gmin stepping (149 to 151) | no |
+| `.nodeset` of the 34 nodes a code moves, at code 0's levels | delay, screening codes | | 13 to 15 iterations at tt, the same failure at ff; with `noopiter` 51 to 53 | no |
+| `uic` from code 0's operating point | delay, tt | the kit's inner body nodes start at 0 V (`.ic` cannot reach them): dqs_d at 0.67 V at t = 0, the first delay read 2.5 ps | | no |
+| every node held at code 0's operating point, a direct solve | delay, screening codes at tt, ss, ff | every delay within 0.02 ps; the code nets 0.008 mV off their levels when the strobe reaches the line | 6 iterations a code against 38 to 50; codes 1 to 16 at tt 50.5 against 63.4 s of analysis, each run beside another (the transient 6% longer: the code nets settle in it) | yes |
+| 10 ps past the expected edge, not 40 | delay, screening codes at tt | code 4 0.11 ps earlier | 1.8% fewer iterations | no |
+| each run stopped at the first time point past the slicer clock's edge (`stop when`) | delay, screening codes at tt | every delay equal as printed | about 40 ps of simulated time a code | yes |
+| gear, with or without bypass | delay, screening codes at tt | 2.7 to 16.1 ps later | | no |
+| bypass=1 | delay, all 128 codes at tt and ss | 0.03 to 0.14 ps later at tt, 0.16 to 0.41 at ss | 442 against 641 CPU-s at tt, 528 against 681 at ss | no |
+| bypass=1 with reltol 1e-4 | delay, screening codes at ss | -0.06 to +0.14 ps | 83.3 against 89.2 CPU-s; 8% more time points | open: not run over 128 codes |
+| the strobe as a behavioural pwl(time) source, no breakpoints | delay, screening codes at tt | 0.29 to 1.39 ps later | 134 to 136 time points a code | no |
 
 Neither bench meets its budget. What is left: fewer simulated nanoseconds a
 code, which needs codes that share a run without the settling error found
 above (for example a real strobe train with a quiet cycle before each
-measured edge), or fewer devices in motion in the delay bench.
+measured edge), or fewer devices in motion in the delay bench. With its
+operating points held, the delay bench spends about three quarters of its
+CPU in the codes' transients; bypass with a tighter reltol is the one lever
+on them found within 0.3 ps, on 18 codes at ss alone.
