@@ -64,6 +64,12 @@ XDES qe qo dqs_d_e dqs_db_o rst_b q0 q1 q2 q3 q4 q5 q6 q7 rclk vdd vss rx_deser"
             "* benches/line_sweep.py): its latches take no part in the clocks' edges\n" + "\n".join(gates))
 
 
+def code_levels(code, vdd):
+    """The line's code nets and their levels at `code`: ck is high with bit
+    k, ckb is its complement."""
+    return {f"xdly.c{k}{s}": (((code >> k) & 1) ^ (s == "b")) * vdd for k in range(7) for s in ("", "b")}
+
+
 def deck(header, netlist, vdd, dram_ohm, loads="gates"):
     lo, hi = vdd / 2, vdd
     pulse = (f"{TSTART:.3e} {TEDGE:.3e} {TEDGE:.3e} {TPER / 2 - TEDGE:.4e} {TPER:.4e}")
@@ -183,7 +189,7 @@ class Sweep:
         line = ("k", "code", "xdly.")
         moved = sorted(n for n, v in lo.items()
                        if n.startswith(line) and (n not in hi or abs(hi[n] - v) >= 1e-3))
-        self.code_nets = {n: k for k in range(7) for n in (f"xdly.c{k}", f"xdly.c{k}b")}
+        self.code_nets = sorted(code_levels(0, self.vdd))
         missing = sorted(set(self.code_nets) - set(moved))
         if missing:
             raise BenchError(f"code nets {missing} not moved from code 0 to {CODES - 1}")
@@ -224,7 +230,7 @@ class Sweep:
         """Fail unless each code net sits at this code's level when the
         strobe's first rising edge reaches the line."""
         t_in = md.nth_edge(t, dqs, self.vdd / 2, "rise")
-        want = {n: (((code >> k) & 1) ^ n.endswith("b")) * self.vdd for n, k in self.code_nets.items()}
+        want = code_levels(code, self.vdd)
         err = md.settled(t, {n: self.ng.vec(n) for n in want}, want, t_in)
         if err > SETTLED:
             raise BenchError(f"code {code}: a code net {err * 1e3:.1f} mV off its level at {t_in * 1e12:.0f} ps")

@@ -261,3 +261,17 @@ def test_settled_refuses_bad_inputs():
         md.settled(t, {"a": np.full_like(t, np.nan)}, {"a": 0.0}, 0.5e-9)
     with pytest.raises(ValueError):
         md.settled(t, {"a": v}, {}, 0.5e-9)
+
+
+def test_code_levels_follow_each_bit():
+    sys.path.insert(0, str(ROOT / "benches"))
+    from delay_sweep import code_levels
+    lv = code_levels(5, 1.8)                      # bits 0 and 2 set
+    assert len(lv) == 14
+    assert lv["xdly.c0"] == 1.8 and lv["xdly.c0b"] == 0.0
+    assert lv["xdly.c1"] == 0.0 and lv["xdly.c1b"] == 1.8
+    assert lv["xdly.c2"] == 1.8 and lv["xdly.c2b"] == 0.0
+    assert lv["xdly.c6"] == 0.0 and lv["xdly.c6b"] == 1.8
+    top = code_levels(127, 1.71)
+    assert all(top[f"xdly.c{k}"] == 1.71 and top[f"xdly.c{k}b"] == 0.0 for k in range(7))
+    assert code_levels(64, 1.8)["xdly.c6"] == 1.8 and code_levels(63, 1.8)["xdly.c6"] == 0.0
