@@ -1354,8 +1354,7 @@ training whose every step runs out of budget still ends within about 98 us.
     printed ngspice's `rusage all` after each transient (not in the project),
     at tt, receiver extracted, line schematic, on codes 0, 127 and 1 to 16.
     A code took 3.5 to 4.6 CPU-s: 138 to 153 time points (the 10 ps largest
-    step sets 116 in 1.16 ns, the strobe source's corners most of the rest),
-    none rejected, 491 to 557 Newton iterations (3.6 a point) and 38 to 49
+    step alone sets 116 in 1.16 ns), none rejected, 491 to 557 Newton iterations (3.6 a point) and 38 to 49
     more for its operating point (gmin stepping, `noopiter`). The transient's
     load took 1.9 to 2.3 s (4 ms an iteration), its factor 0.2 to 0.3 s and
     its solve 0.07 s; the operating point's load took 0.8 to 1.6 s (20 to
@@ -1384,18 +1383,18 @@ training whose every step runs out of budget still ends within about 98 us.
     strobe reaches the line (the code nets 0.008 mV off their levels there at
     ss and ff); every delay within 0.01 ps of the unchanged bench at tt
     (codes 0 to 16 and 127) and ff (0 to 7 and 127), 0.02 ps at ss (0 to 16
-    and 127). Kept,
-    with a check that fails any code whose code nets sit more than 1 mV off
-    when the strobe reaches the line (`meas.delay.settled`, with tests).
+    and 127). Kept, with a check that fails any code whose code nets sit
+    more than 1 mV off when the strobe reaches the line
+    (`meas.delay.settled`, with tests).
 22. The length of each code's transient. (a) 10 ps past the expected edge
     instead of 40: 1.8% fewer Newton iterations over the 18 codes above, but
-    code 4 moved by 0.11 ps, since the stop's breakpoint cuts the steps just
-    before the edge (by its breakpoint): not kept. (b) ngspice's `stop when` at the first time
-    point past the even slicer clock's mid-level, the stop time as before:
-    every delay equal as printed (0.01 ps; the time points up to the edge
-    are the same), about 40 ps of simulated time less a code: kept. The largest step
-    was not tried again: 20 ps moved a boundary by 2 ps on the line bench
-    (doc/notes/delay.md).
+    code 4 moved by 0.11 ps, since the stop time's breakpoint shortens the
+    steps just before the edge: not kept. (b) ngspice's `stop when` at the
+    first time point past the even slicer clock's mid-level, the stop time
+    as before: every delay equal as printed (0.01 ps; the time points up to
+    the edge are the same), about 40 ps of simulated time less a code: kept.
+    The largest step was not tried again: 20 ps moved a boundary by 2 ps on
+    the line bench (doc/notes/delay.md).
 23. The solver, on the same 18 codes at tt with every node held. (a) Gear
     with bypass, as the lane's gear setting: every delay 2.8 to 16.1 ps
     later (code 127): not kept. (b) Gear alone: 2.7 to 16.0 ps later: not
@@ -1435,7 +1434,8 @@ training whose every step runs out of budget still ends within about 98 us.
 
     The edge, load and duty figures of codes 0 and 127 agree within the last
     printed digit (dcd_ps -6.283 against -6.282 at tt). The code nets sat at
-    most 0.0083 mV off their levels when the strobe reached the line. The bench
-    still misses its 320 CPU-s a corner: the transients are now three
-    quarters of it (about 140 time points a code at 3.7 Newton iterations),
-    and the levers left on them (bypass, 23 c and 25) move the delays.
+    most 0.0083 mV off their levels when the strobe reached the line. The
+    bench still misses its 320 CPU-s a corner: the transients are now three
+    quarters of it (about 140 time points a code at 3.8 Newton iterations);
+    bypass on them moves the delays past 0.3 ps (23 c), and bypass with
+    reltol 1e-4 (25) is open.
