@@ -1419,7 +1419,12 @@ training whose every step runs out of budget still ends within about 98 us.
     -0.06 to +0.14 ps from the unchanged bench, but 8% more time points and
     13% more Newton iterations, the analysis of codes 1 to 16 10% shorter
     (55.5 against 61.6 s) and the run 7% shorter (83.3 against 89.2 CPU-s).
-    Not run over all 128 codes or at tt and ff: left open.
+    Over all 128 codes at ss (`signoff sim`, beside the kept bench of 26):
+    every delay -0.13 to +0.14 ps from the unchanged bench, range 1,223.18
+    against 1,223.23 ps, largest step 10.91 against 10.89 ps (+0.18%),
+    monotonic, 492.1 against 539.2 CPU-s (-9%; the kept bench read 630.7 in
+    its own pair of 26, so the machine's load moves a run by more than this
+    lever). Not kept yet: its pairs at tt and ff are not run (left open).
 26. Kept: every node held at code 0's operating point (21 e) and each run
     stopped at its edge (22 b), at commit 819171a. Run: `signoff sim
     signoff/condax.toml delay --corner C` on it and on the unchanged bench
