@@ -1424,7 +1424,11 @@ training whose every step runs out of budget still ends within about 98 us.
     against 1,223.23 ps, largest step 10.91 against 10.89 ps (+0.18%),
     monotonic, 492.1 against 539.2 CPU-s (-9%; the kept bench read 630.7 in
     its own pair of 26, so the machine's load moves a run by more than this
-    lever). Not kept yet: its pairs at tt and ff are not run (left open).
+    lever). At tt and ff (the two runs beside each other, no pair) it failed:
+    every delay -0.63 to +1.12 ps from the unchanged bench at tt, largest
+    step 8.670 against 8.546 ps (+1.5%); at ff every delay 1.15 to 6.13 ps
+    earlier, largest step 7.780 against 7.213 ps (+7.9%), range 755.47
+    against 758.58 ps; 463.2 and 527.3 CPU-s. Not kept.
 26. Kept: every node held at code 0's operating point (21 e) and each run
     stopped at its edge (22 b), at commit 819171a. Run: `signoff sim
     signoff/condax.toml delay --corner C` on it and on the unchanged bench
@@ -1442,5 +1446,5 @@ training whose every step runs out of budget still ends within about 98 us.
     most 0.0083 mV off their levels when the strobe reached the line. The
     bench still misses its 320 CPU-s a corner: the transients are now three
     quarters of it (about 140 time points a code at 3.8 Newton iterations);
-    bypass on them moves the delays past 0.3 ps (23 c), and bypass with
-    reltol 1e-4 (25) is open.
+    bypass on them moves the delays past 0.3 ps (23 c), with reltol 1e-4
+    too by up to 6 ps at ff (25).

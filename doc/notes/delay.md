@@ -559,7 +559,7 @@ kit's BSIM4 devices take most of each iteration's load time. Levers tried:
 | each run stopped at the first time point past the slicer clock's edge (`stop when`) | delay, screening codes at tt | every delay equal as printed | about 40 ps of simulated time a code | yes |
 | gear, with or without bypass | delay, screening codes at tt | 2.7 to 16.1 ps later | | no |
 | bypass=1 | delay, all 128 codes at tt and ss | 0.03 to 0.14 ps later at tt, 0.16 to 0.41 at ss | 442 against 641 CPU-s at tt, 528 against 681 at ss | no |
-| bypass=1 with reltol 1e-4 | delay, screening codes at ss; all 128 codes at ss | -0.06 to +0.14 ps; over 128 codes -0.13 to +0.14 ps, largest step 10.91 against 10.89 ps | 83.3 against 89.2 CPU-s, 8% more time points; 492.1 against 539.2 over 128 codes | open: its pairs at tt and ff not run |
+| bypass=1 with reltol 1e-4 | delay, screening codes at ss; all 128 codes at tt, ss, ff | -0.06 to +0.14 ps; over 128 codes -0.13 to +0.14 ps at ss, but -0.63 to +1.12 at tt and -6.13 to -1.15 at ff (largest step 8.670 against 8.546 and 7.780 against 7.213 ps) | 83.3 against 89.2 CPU-s, 8% more time points; 492.1 against 539.2 over 128 codes at ss | no |
 | the strobe as a behavioural pwl(time) source, no breakpoints | delay, screening codes at tt | 0.29 to 1.39 ps later | 134 to 136 time points a code | no |
 
 Neither bench meets its budget. What is left: fewer simulated nanoseconds a
@@ -567,5 +567,5 @@ code, which needs codes that share a run without the settling error found
 above (for example a real strobe train with a quiet cycle before each
 measured edge), or fewer devices in motion in the delay bench. With its
 operating points held, the delay bench spends about three quarters of its
-CPU in the codes' transients; bypass with a tighter reltol is the one lever
-on them found within 0.3 ps, so far at ss alone.
+CPU in the codes' transients; bypass moved the delays there, alone or with
+a tighter reltol (up to 6 ps at ff).
