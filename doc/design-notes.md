@@ -1382,7 +1382,106 @@ training whose every step runs out of budget still ends within about 98 us.
       keep the netlist as written (`fixed=False`), and their 90 readings of
       the pad, 4 to 7 s each, stay.
 
-30. Where the line bench's CPU goes, from ngspice's `rusage all` after each
+15. Where the delay bench's CPU goes. Run: a scratch copy of the bench that
+    printed ngspice's `rusage all` after each transient (not in the project),
+    at tt, receiver extracted, line schematic, on codes 0, 127 and 1 to 16.
+    A code took 3.5 to 4.6 CPU-s: 138 to 153 time points (the 10 ps largest
+    step alone sets 116 in 1.16 ns), none rejected, 491 to 557 Newton iterations (3.6 a point) and 38 to 49
+    more for its operating point (gmin stepping, `noopiter`). The transient's
+    load took 1.9 to 2.3 s (4 ms an iteration), its factor 0.2 to 0.3 s and
+    its solve 0.07 s; the operating point's load took 0.8 to 1.6 s (20 to
+    25 ms an iteration), about a third of the code. Codes 0 and 127 (two
+    strobe cycles) took 10.4 and 15.9 CPU-s.
+16. The operating point of each code, tried on the same codes (iterations
+    from ngspice, CPU-s from runs made beside one other run). The 34 nodes a
+    code moves are its pins and code nets (k, code, c, cb) and the fine
+    loads' inner nodes u, each set by one code bit; an off unit's u floats at
+    0.79 to 1.76 V on leakage. (a) The direct solve without `noopiter`, the
+    other nodes held as before: 23 to 25 iterations at tt with every delay
+    equal, but at ff it failed after 100 iterations every code and fell back
+    to gmin stepping (149 to 151 iterations, 5.4 to 7.4 CPU-s a code): not
+    kept. (b) `.nodeset` of the 34 nodes at code 0's levels: 13 to 15
+    iterations at tt, the same failure at ff; of the u nodes alone with
+    `noopiter`, 51 to 53 at tt and ff: not kept. (c) The u nodes held too:
+    9 at tt, failed at ff (so the code nets stop the direct solve there): not
+    kept. (d) `uic` from code 0's operating point, every node set by `.ic`:
+    the kit's transistors carry inner body nodes (`#sbody`, `#body`,
+    `#dbody`) that `.ic` cannot reach, `uic` starts them at 0 V, dqs_d stood
+    at 0.67 V at t = 0 and reached 1.5 V at 100 ps, and the first delay read
+    2.5 ps: not kept. (e) Every node held at code 0's operating point (`.ic`
+    without `uic`), a direct solve: 6 iterations at tt and at ff, 0.4 to 0.6
+    CPU-s for the operating point and two time points against 1.1 to 1.9;
+    the nodes the code moves settle after their release, long before the
+    strobe reaches the line (the code nets 0.008 mV off their levels there at
+    ss and ff); every delay within 0.01 ps of the unchanged bench at tt
+    (codes 0 to 16 and 127) and ff (0 to 7 and 127), 0.02 ps at ss (0 to 16
+    and 127). Kept, with a check that fails any code whose code nets sit
+    more than 1 mV off when the strobe reaches the line
+    (`meas.delay.settled`, with tests).
+17. The length of each code's transient. (a) 10 ps past the expected edge
+    instead of 40: 1.8% fewer Newton iterations over the 18 codes above, but
+    code 4 moved by 0.11 ps, since the stop time's breakpoint shortens the
+    steps just before the edge: not kept. (b) ngspice's `stop when` at the
+    first time point past the even slicer clock's mid-level, the stop time
+    as before: every delay equal as printed (0.01 ps; the time points up to
+    the edge are the same), about 40 ps of simulated time less a code: kept.
+    The largest step was not tried again: 20 ps moved a boundary by 2 ps on
+    the line bench (doc/notes/delay.md).
+18. The solver, on the same 18 codes at tt with every node held. (a) Gear
+    with bypass, as the lane's gear setting: every delay 2.8 to 16.1 ps
+    later (code 127): not kept. (b) Gear alone: 2.7 to 16.0 ps later: not
+    kept. (c) bypass=1 alone (trapezoidal): the analysis of codes 1 to 16
+    took 33.9 against 43.3 s (22% less, each run beside another screening
+    run), delays 0.04 to 0.12 ps later at tt. The whole bench with every
+    node held and bypass on (`signoff sim signoff/condax.toml delay`, beside
+    the unchanged bench; at tt without the stop of 22 (b), at ss with it)
+    moved every delay by 0.03 to 0.14 ps at tt but 0.16 to 0.41 ps at ss
+    (code 119), past the 0.3 ps a lever may move a delay: not kept. It cost
+    442 against 641 CPU-s at tt and 528 against 681 at ss, rows within 0.2%
+    (largest step 8.531 against 8.546 ps, 10.91 against 10.89; range 945.1
+    and 1,223 ps both; monotonic).
+19. The strobe as a behavioural source of the same points (`pwl(time)`, no
+    source breakpoints), with bypass and the stop of 22 (b): 134 to 136 time
+    points a code, but every delay 0.29 to 1.39 ps later than without it
+    (code 127), as the corners of the edges fall between time points: not
+    kept.
+20. bypass=1 with reltol 1e-4 (the tolerance under which bypass skips a
+    device drops tenfold), every node held and the stop of 22 (b), on codes
+    0 to 16 and 127 at ss beside the same bench without them: every delay
+    -0.06 to +0.14 ps from the unchanged bench, but 8% more time points and
+    13% more Newton iterations, the analysis of codes 1 to 16 10% shorter
+    (55.5 against 61.6 s) and the run 7% shorter (83.3 against 89.2 CPU-s).
+    Over all 128 codes at ss (`signoff sim`, beside the kept bench of 26):
+    every delay -0.13 to +0.14 ps from the unchanged bench, range 1,223.18
+    against 1,223.23 ps, largest step 10.91 against 10.89 ps (+0.18%),
+    monotonic, 492.1 against 539.2 CPU-s (-9%; the kept bench read 630.7 in
+    its own pair of 26, so the machine's load moves a run by more than this
+    lever). At tt and ff (the two runs beside each other, no pair) it failed:
+    every delay -0.63 to +1.12 ps from the unchanged bench at tt, largest
+    step 8.670 against 8.546 ps (+1.5%); at ff every delay 1.15 to 6.13 ps
+    earlier, largest step 7.780 against 7.213 ps (+7.9%), range 755.47
+    against 758.58 ps; 463.2 and 527.3 CPU-s. Not kept.
+21. Kept: every node held at code 0's operating point (16 e) and each run
+    stopped at its edge (17 b), at commit 819171a. Run: `signoff sim
+    signoff/condax.toml delay --corner C` on it and on the unchanged bench
+    (06c1abe), side by side, receiver extracted, line schematic, other work
+    on the machine:
+
+    | corner | CPU-s, unchanged | CPU-s, kept | range, ps | largest step, ps | non-monotonic steps | every delay moved by |
+    |---|---|---|---|---|---|---|
+    | tt | 550.1 | 491.0 (-11%) | 945.07 and 945.06 | 8.546 and 8.546 | 0 and 0 | -0.01 to +0.01 ps |
+    | ss | 691.6 | 630.7 (-9%) | 1,223.23 and 1,223.22 | 10.89 and 10.89 | 0 and 0 | -0.01 to +0.02 ps |
+    | ff | 545.7 | 447.1 (-18%) | 758.58 and 758.59 | 7.213 and 7.212 | 0 and 0 | -0.01 to +0.01 ps |
+
+    The edge, load and duty figures of codes 0 and 127 agree within the last
+    printed digit (dcd_ps -6.283 against -6.282 at tt). The code nets sat at
+    most 0.0083 mV off their levels when the strobe reached the line. The
+    bench still misses its 320 CPU-s a corner: the transients are now three
+    quarters of it (about 140 time points a code at 3.8 Newton iterations);
+    bypass on them moves the delays past 0.3 ps (18 c), with reltol 1e-4
+    too by up to 6 ps at ff (20).
+
+22. Where the line bench's CPU goes, from ngspice's `rusage all` after each
     transient (now written into the run folder's `ngspice.log`; `signoff sim
     signoff/dqs_dly.toml line --corner tt`, extracted, the bench of 06c1abe
     with the rusage lines added): the sweep took 21,231 time points over 183.5
@@ -1394,10 +1493,10 @@ training whose every step runs out of budget still ends within about 98 us.
     At ss code 127's first run alone stops before its second edge and runs
     again (451 points spent). The cost is the sweep's simulated time at a time
     step the 10 ps limit holds, and the BSIM4 load of each iteration.
-    The CPU seconds in items 30 to 38 were read beside the other runs of the
+    The CPU seconds in items 22 to 30 were read beside the other runs of the
     machine, two of these runs at once: compare them pair by pair only.
-31. Kept: `bypass=1` on the sweep's deck alone (`SWEEP_OPTIONS`), with two
-    settling cycles at code 0 (item 32). A/B pairs, the unchanged bench beside
+23. Kept: `bypass=1` on the sweep's deck alone (`SWEEP_OPTIONS`), with two
+    settling cycles at code 0 (item 24). A/B pairs, the unchanged bench beside
     the changed one, `signoff sim signoff/dqs_dly.toml line --corner C`,
     extracted layout:
 
@@ -1418,28 +1517,28 @@ training whose every step runs out of budget still ends within about 98 us.
     node off, "The lane" 14 (1)); the delays at ff moved by 0.20 ps at most,
     so it did not here.
     The runs alone keep the options without bypass: with it their duty moved
-    by 5% (item 33), and they are about 5% of the bench.
-32. Kept: two strobe cycles at code 0 before its measured edge, not three.
+    by 5% (item 25), and they are about 5% of the bench.
+24. Kept: two strobe cycles at code 0 before its measured edge, not three.
     On codes 0 to 15 and 56 to 71 at tt (the bench run directly with
     signoff's tt header and extracted netlist, `--codes`, no bypass in
     either) every delay read the same to 0.01 ps, 139 points fewer (177
     against 195.8 CPU-s, different pairs). It saves a cycle of the sweep's 146.
-33. Not kept: `bypass=1` in both decks. On codes 0 to 15 and 56 to 71 at tt
+25. Not kept: `bypass=1` in both decks. On codes 0 to 15 and 56 to 71 at tt
     (beside the unchanged bench on the same codes) the delays moved by 0.10 ps
     at most, the sweep's load time by 15% and the run's CPU by 12% (172 against
     195.8 CPU-s), but the duty of code 0 moved from 0.3589 to 0.3780 ps (5.3%)
     and of code 127 from 0.1548 to 0.1467 ps: hence bypass on the sweep alone.
-34. Not kept: the lane's solver, gear with bypass (`--option method=gear
+26. Not kept: the lane's solver, gear with bypass (`--option method=gear
     --option bypass=1`, all 128 codes at tt beside the unchanged bench):
     557.4 against 613.0 CPU-s, but the range moved from 1,135 to 1,146 ps
     (0.97%), the largest step from 14.60 to 15.85 ps (8.6%), the duty from
     0.3589 to 0.3867 ps (7.8%) and the delays by up to 12.4 ps (code 120).
     Gear rejected 888 sweep points against 186.
-35. Not kept: a 12.5 ps largest step (`--tmax 12.5e-12`, codes 0 to 15 and
+27. Not kept: a 12.5 ps largest step (`--tmax 12.5e-12`, codes 0 to 15 and
     56 to 71 at tt): 18% fewer sweep points and 144.9 against 195.8 CPU-s
     (different pairs), but the delays moved by up to 2.3 ps (code 62), b1
     from 6.70 to 7.11 ps and code 127's duty from 0.155 to 0.499 ps.
-36. Not kept: ngspice's tolerances, `abstol=1e-10` and `vntol=1e-5` (codes 0
+28. Not kept: ngspice's tolerances, `abstol=1e-10` and `vntol=1e-5` (codes 0
     to 15 and 56 to 71 at tt, run side by side): the sweep's iterations fell
     by 0.8% and 1.7%, every delay read the same to 0.01 ps, and the CPU (189
     and 188 against 195.8 CPU-s, different pairs) stayed within what the
@@ -1449,20 +1548,20 @@ training whose every step runs out of budget still ends within about 98 us.
     fewer points, 3.2% fewer iterations, 141.9 against 145.6 CPU-s, the delays
     moved by up to 0.52 ps (code 58). The time step follows the 10 ps limit,
     not the error estimate, and the iterations do not follow these tolerances.
-37. Not kept: one cycle at a code that changes code3 alone, two only where
+29. Not kept: one cycle at a code that changes code3 alone, two only where
     code4 to code6 change (`--coarse-bit 4`, codes 0 to 15 and 56 to 71 at
     tt): code 8 read 9.47 ps late, as item 10 (a) found for every tap
     change. It would have saved 8 of the sweep's 146 cycles.
-38. Not tried: sharing the runs alone with the sweep. The sweep's schedule
+30. Not tried: sharing the runs alone with the sweep. The sweep's schedule
     needs both their delays before it starts (each code is set 200 ps after
     its predecessor's expected edge), its PWL code sources cannot change once
     read (item 10 (b)), and code 127's duty is timed after a static start,
     which the sweep never has. The runs alone cost 25 s of analysis and one
     deck read at tt (about 5%). Left to try: a first guess of code 127's stop
-    that covers ss, which would save the rerun of item 30 (about 2% at ss).
+    that covers ss, which would save the rerun of item 22 (about 2% at ss).
     Not tried either: a shorter AFTER, which moves only where each code is set
     inside its cycle and the sweep's end (by 200 ps of 183 ns).
-39. The trial flag `--option` gave ngspice's `option` command after the first
+31. The trial flag `--option` gave ngspice's `option` command after the first
     deck was read, and an `option` reaches only the circuit then loaded: a 1
     kohm, 1 pF deck read through `benches/ngshared.py` ran at 80 C after
     `option temp=80`, and a second deck read after it at 27 C. So the flag

@@ -383,15 +383,23 @@ You get the read clock path as the slice wires it (`blocks/condax_slice.sp`):
 | loads | both `slicer` instances (DQ a one against Vref, held), and the deserialiser's clock gates (every MOS of `rx_deser` whose gate is on a slicer clock, drain and source tied to its rail, as in the line bench); `--loads full` puts the whole `rx_deser` there instead (qe, qo held, reset released at 40 ps), for comparison |
 
 The circuit is read once through libngspice (`benches/ngshared.py`). Before
-the sweep the bench solves the operating point at codes 0 and 127 and reads
-the deck again with every node that no code bit moves held by `.ic` (without
-`uic`); the slicers' and the deserialiser's latches are held in their code-0
-state. Each code is then set by `alter` on the seven code sources and runs as
-one transient from its own operating point, stopped just after the even
-slicer's clock rises: at the previous code's edge plus one mean step plus
-40 ps. A code whose edge comes later is run again 300 ps longer (twice at
-most). Codes 0 and 127 run two strobe cycles and give the edge, load, swing
-and duty figures.
+the sweep the bench solves the operating point at codes 0 and 127 (gmin
+stepping, `noopiter`) and reads the deck again with every node held by `.ic`
+(without `uic`) at code 0's operating point; the slicers' and the
+deserialiser's latches are held in their code-0 state. Each code is then set
+by `alter` on the seven code sources and runs as one transient. Its
+operating point is a direct Newton solve of six iterations,
+in which only the devices' inner body nodes move. The 34 nodes that a code
+moves (the code pins and nets, the code drivers' outputs, the fine loads'
+inner nodes) start at code 0's levels and settle once the transient releases
+them: the bench fails a code whose code nets (c0 to c6b) sit more than 1 mV
+off their levels when the strobe reaches the line (they read 0.0083 mV at
+most at tt, ss and ff, printed as `code_net_error_mv`). Each run stops at the first time point
+past the even slicer clock's rising mid-level (ngspice's `stop when`), and
+its stop time is only the bound: the previous code's edge plus one mean step
+plus 40 ps. A code whose edge comes later is run again 300 ps longer (twice
+at most). Codes 0 and 127 run two strobe cycles and give the edge, load,
+swing and duty figures.
 
 ### What it prints
 
@@ -410,6 +418,7 @@ and duty figures.
 | `swing_frac` | the slicer clock's swing over vdd, the smaller of codes 0 and 127 |
 | `dcd_ps` | the duty the receiver and line add to the spacing of the two slicers' clocks (second edges) |
 | `line_dcd_ps` | the same for the line alone, dqs to dqs_d against dqsb to dqs_db |
+| `code_net_error_mv` | the code nets' largest distance from their levels when the strobe reaches the line, over every run (the bench fails past 1 mV) |
 | `cpu_s` | the bench's own CPU seconds, parsing and every run included |
 
 delay(k) is the time from the pad crossing (dqs_t = dqs_c, first rising) to
@@ -458,8 +467,9 @@ the line 0.04 ps.
 |---|---|---|
 | `.options klu=1` | half the factor time, same delays | 6.2 s against 9.5 s for one 1.2 ns run at tt, delays equal to 0.1 ps |
 | `.ic` of the code-independent nodes | each operating point otherwise took dynamic gmin stepping (the latches) | at ff 2101 Newton iterations a code without, 539 with; code 9 moved by 0.1 ps |
+| `.ic` of every node at code 0's operating point, a direct solve | 6 Newton iterations a code at tt and ff, against 38 to 50 by gmin stepping | see the cost table below |
 | 10 ps largest time step | 20 ps moved a 2.7 ps boundary step to 6.9 ps at ff | against 1 ps and reltol 1e-4 on codes 7 and 8 at ff: 20 ps gave 6.92, 10 ps 2.97, reference 2.69 |
-| no `bypass` | saved under 15% of the load time here, and moved delays in the first lane | |
+| no `bypass` | saved under 15% of the load time here, and moved delays in the first lane; tried again with the held operating points: about a fifth less CPU, but delays up to 0.41 ps later at ss (see the cost table below) | |
 
 ### The first lane's deck
 
@@ -528,6 +538,7 @@ these benches at once, and other work); compare them side by side only.
 | `line`, schematic, running strobe | tt, ss, ff | 366, 316, 391 (three at once) | |
 | `line`, extracted, running strobe (84d08c5 drawing) | tt, ss, ff | 523, 515, 589 (three at once, beside three more); 610, 713, 608 one run a code before | |
 | `line`, extracted, running strobe, `bypass=1` on the sweep, two settling cycles | tt, ss, ff | 525.5, 454.2, 527.2 against 615.5, 532.2, 619.5 for the bench before, each pair side by side (two runs at once, beside other work) | |
+| `delay`, receiver extracted, line schematic, every node held and each run stopped at its edge (819171a) | tt, ss, ff | 491.0, 630.7, 447.1 against 550.1, 691.6, 545.7 for the unchanged bench beside it (doc/design-notes.md, putting the slice together, 21) | 320 a corner |
 
 A code costs its simulated time (the insertion, 0.4 to 1.1 ns, plus its
 own delay) at about 2 CPU-s a nanosecond: the 10 ps largest time step sets
@@ -561,8 +572,21 @@ The line bench's trial flags are `--option` (both decks), `--sweep-options`
 and 56 to 71 ran the bench directly, with the `SIGNOFF_` variables of a
 `signoff sim` run at tt (its header and extracted netlist); each run's
 `ngspice.log` holds ngspice's `rusage all` after each transient.
+| each code's operating point a direct solve, the code-independent nodes held | delay, codes 0 to 16 and 127 (the screening codes below) | equal at tt | 23 to 25 Newton iterations at tt; at ff it failed after 100 every code, then gmin stepping (149 to 151) | no |
+| `.nodeset` of the 34 nodes a code moves, at code 0's levels | delay, screening codes | | 13 to 15 iterations at tt, the same failure at ff; with `noopiter` 51 to 53 | no |
+| `uic` from code 0's operating point | delay, tt | the kit's inner body nodes start at 0 V (`.ic` cannot reach them): dqs_d at 0.67 V at t = 0, the first delay read 2.5 ps | | no |
+| every node held at code 0's operating point, a direct solve | delay, screening codes at tt, ss, ff | every delay within 0.02 ps; the code nets 0.008 mV off their levels when the strobe reaches the line | 6 iterations a code against 38 to 50; codes 1 to 16 at tt 50.5 against 63.4 s of analysis, each run beside another (the transient 6% longer: the code nets settle in it) | yes |
+| 10 ps past the expected edge, not 40 | delay, screening codes at tt | code 4 0.11 ps earlier | 1.8% fewer iterations | no |
+| each run stopped at the first time point past the slicer clock's edge (`stop when`) | delay, screening codes at tt | every delay equal as printed | about 40 ps of simulated time a code | yes |
+| gear, with or without bypass | delay, screening codes at tt | 2.7 to 16.1 ps later | | no |
+| bypass=1 | delay, all 128 codes at tt and ss | 0.03 to 0.14 ps later at tt, 0.16 to 0.41 at ss | 442 against 641 CPU-s at tt, 528 against 681 at ss | no |
+| bypass=1 with reltol 1e-4 | delay, screening codes at ss; all 128 codes at tt, ss, ff | -0.06 to +0.14 ps; over 128 codes -0.13 to +0.14 ps at ss, but -0.63 to +1.12 at tt and -6.13 to -1.15 at ff (largest step 8.670 against 8.546 and 7.780 against 7.213 ps) | 83.3 against 89.2 CPU-s, 8% more time points; 492.1 against 539.2 over 128 codes at ss | no |
+| the strobe as a behavioural pwl(time) source, no breakpoints | delay, screening codes at tt | 0.29 to 1.39 ps later | 134 to 136 time points a code | no |
 
 Neither bench meets its budget. What is left: fewer simulated nanoseconds a
 code, which needs codes that share a run without the settling error found
 above (for example a real strobe train with a quiet cycle before each
-measured edge), or fewer devices in motion in the delay bench.
+measured edge), or fewer devices in motion in the delay bench. With its
+operating points held, the delay bench spends about three quarters of its
+CPU in the codes' transients; bypass moved the delays there, alone or with
+a tighter reltol (up to 6 ps at ff).
