@@ -82,11 +82,11 @@ corner).
 
 | run | what it simulated |
 |---|---|
-| CI d556908 | `.ci/run` in a fresh clone with an empty HOME at commit d556908, nothing else running: every configuration whole; in the slice the drawn receiver's extraction (with its keep-alive) and the line's schematic (`signoff/pending`: line-in-slice). `signoff/condax.toml` SIGNOFF OPEN (the flow's three rows pending), `signoff/dqs_dly.toml` and `signoff/dqs_rx.toml` SIGNOFF PASS |
+| CI 1b55f85 | `.ci/run` in a fresh clone with an empty HOME at commit 1b55f85, nothing else running: every configuration whole; in the slice the drawn receiver's extraction (with its keep-alive) and the line's schematic (`signoff/pending`: line-in-slice). `signoff/condax.toml` SIGNOFF OPEN (the flow's three rows pending), `signoff/dqs_dly.toml` and `signoff/dqs_rx.toml` SIGNOFF PASS |
 | CI e224ede | an earlier `.ci/run` with both drawn blocks extracted in the slice (the receiver without its keep-alive, the line a later drawing with seven unit cells, not kept), stopped after `signoff/condax.toml`: its delay bench missed `dqs_delay_step` with that extracted line (17.61 ps at tt, 17.28 at ff) |
 
 The trained codes, found by the logic on the model at each corner (blocks
-bench, CI d556908; Vref and DQS from the lane):
+bench, CI 1b55f85; Vref and DQS from the lane):
 
 | code | tt | ss | ff |
 |---|---|---|---|
@@ -95,19 +95,19 @@ bench, CI d556908; Vref and DQS from the lane):
 | Vref even, odd | 40, 40 | 42, 41 | 39, 38 |
 | DQS delay | 72 | 20 | 28 |
 
-The lane (CI d556908: the receiver extracted, the line's schematic), with
+The lane (CI 1b55f85: the receiver extracted, the line's schematic), with
 both drawn blocks extracted beside it at tt and ff (CI e224ede):
 
 | row (limit) | tt | ss | ff | tt, both extracted | ff, both extracted | state |
 |---|---|---|---|---|---|---|
 | PRBS7 errors, four runs (0) | 0 | 0 | 0 | 0 | 0 | met |
 | bits compared, shortest run (127) | 128 | 128 | 128 | 128 | 128 | met |
-| read eye height, long channel (150 mV) | 304.6 | 280.5 | 327.9 | 303.9 | 331.2 | met |
+| read eye height, long channel (150 mV) | 304.7 | 280.5 | 327.4 | 303.9 | 331.2 | met |
 | read eye width, long channel (0.45 UI) | 0.628 | 0.659 | 0.665 | 0.625 | 0.647 | met |
-| model's eye width against the transistors' (20 %) | 11.91 | 9.03 | 9.01 | 12.38 | 11.98 | met |
+| model's eye width against the transistors' (20 %) | 11.92 | 9.02 | 9.00 | 12.38 | 11.98 | met |
 | energy, termination DC excluded (stretch, 20 pJ/bit) | 3.41 | 3.28 | 3.58 | 3.61 | 3.79 | met |
-| long read: sampling phase and the eye's centre (no limit) | 0.525, 0.510 UI | 0.491, 0.508 UI | 0.529, 0.507 UI | 0.403, 0.510 UI | | |
-| write margin at the DRAM's sampler, setup and hold, long channel (no limit) | 108.1, 198.7 ps | 134.2, 117.0 ps | 31.6, 97.5 ps | 108.1, 198.8 ps | 31.1, 103.0 ps | (review R2) |
+| long read: sampling phase and the eye's centre (no limit) | 0.526, 0.510 UI | 0.491, 0.508 UI | 0.529, 0.507 UI | 0.403, 0.510 UI | | |
+| write margin at the DRAM's sampler, setup and hold, long channel (no limit) | 108.1, 198.7 ps | 134.3, 116.5 ps | 30.0, 102.6 ps | 108.1, 198.8 ps | 31.1, 103.0 ps | (review R2) |
 | MOS in a write run, a read run (900, 1,400) | 1,128, 1,593 | | | 1,126, 1,767 | | over (`budget-lane-mos`) |
 
 The long read now samples within 0.02 UI of its eye's centre at every
@@ -115,7 +115,7 @@ corner: before the receiver's keep-alive its first strobe edge after the
 preamble came 85 ps late, the model's delay table timed that edge, and the
 steady edges sampled 0.107 UI early at tt (CI e224ede).
 
-The other rows (CI d556908):
+The other rows (CI 1b55f85):
 
 | row (limit) | tt | ss | ff | source | state |
 |---|---|---|---|---|---|
@@ -147,7 +147,7 @@ aperture term (33.3, 37.3, 30.1 ps) passes its 20 ps budget term.
 
 The slower slew code that keeps the faster pad edge inside 5.5 V/ns at ff
 (code 0) costs the long write at ff: its setup margin at the DRAM's sampler
-is 31.6 ps, with no bit in error (`doc/design-notes.md`, the logic, 12). No
+is 30.0 ps, with no bit in error (`doc/design-notes.md`, the logic, 12). No
 row of the specification bounds the write margin.
 
 ## The drawn receiver and line
@@ -167,8 +167,8 @@ on its extracted layout (tree runs). Pictures: `doc/dqs_rx_layout.png`,
 | receiver's first edge after a static preamble less a steady edge, ps (`first` bench, information) | 11.0 | 23.7 | 5.0 | 1.9 | 4.5 | 0.6 |
 | line, non-monotonic steps (`line.nonmonotonic_steps`, 0) | 0 | 0 | 0 | 0 | 0 | 0 |
 | line range, ps | 1,135 | 1,458 | 915.4 | 945.5 | 1,223 | 758.2 |
-| line largest step, ps | 14.60 | 20.05 | 10.04 | 9.16 | 10.91 | 7.84 |
-| line tap boundaries C - 7f, smallest and largest, ps | 3.82, 14.60 | 8.11, 20.05 | 0.18, 7.70 | 7.00, 8.20 | 10.02, 10.77 | 5.23, 6.98 |
+| line largest step, ps | 14.60 | 19.97 | 10.04 | 9.16 | 10.91 | 7.84 |
+| line tap boundaries C - 7f, smallest and largest, ps | 3.85, 14.60 | 8.10, 19.97 | 0.21, 7.70 | 7.00, 8.20 | 10.02, 10.77 | 5.23, 6.98 |
 | line duty, ps | 0.36 | 0.27 | 0.42 | 0.30 | 0.40 | 1.27 |
 
 The receiver meets its row on the extracted block by a trim set on the
@@ -182,7 +182,7 @@ the same `rx` bench with `--schematic`; the line's from its `line` bench on
 the schematic of the same sizes (doc/notes/delay.md). The `line` bench times
 a running strobe, whose steady edges sample a read burst's bits: on the drawn
 line they come up to 4.8 ps (tt), 23.7 ps (ss) and 2.2 ps (ff) earlier than
-the first edge after a static preamble, and its largest step at ss is 20.05
+the first edge after a static preamble, and its largest step at ss is 19.97
 ps there against 15.76 on first edges (`signoff sim signoff/dqs_dly.toml line
 -j 3`, with and without `--schematic`, beside other runs).
 
@@ -192,7 +192,7 @@ open-ZQ cases, `tests/faults/slew_finger_polarity.patch` (the weight-8 slew
 finger of `tx_drv` with its two enables swapped) by the slew check of
 `tx_drv`, and `tests/faults/dqs_rx_drain_via.patch` (the via under the
 x-half converter nfet's drain left out of the drawn receiver) by LVS in
-`signoff/dqs_rx.toml`: all three caught in CI d556908.
+`signoff/dqs_rx.toml`: all three caught in CI 1b55f85.
 
 ## Blocks on their own benches
 
@@ -225,28 +225,36 @@ named in each block's notes file in `doc/notes/`, made on 2026-12-20 (dqs_rx and
 
 ## CI time and CPU
 
-The last `.ci/run` (CI d556908: a fresh clone with an empty HOME, signoff
-on four cores, nothing else running) passed in 3,495 s of wall time and
-14,506 CPU-s (user and system of every child, as `.ci/run` prints them).
+The last `.ci/run` (CI 1b55f85: a fresh clone with an empty HOME, signoff
+on four cores, nothing else running) passed in 2,945 s of wall time and
+12,461 CPU-s (user and system of every child, as `.ci/run` prints them).
 Four benches ran at once, so each bench's CPU-s read somewhat above what it
 costs alone. Its benches' own `cpu_s`:
 
 | bench | tt | ss | ff | budget |
 |---|---|---|---|---|
-| `lane` (characterise, train, four PRBS7 runs) | 2,341 | 2,213 | 3,061 | 1,900 a corner (missed) |
-| of which the characterisation | 275 | 273 | 422 | at most 150 |
-| `blocks` (characterise, train, the pads) | 456 | 393 | 550 | 400 a corner (missed at tt and ff) |
-| `cal`, 30 samples a corner | 431 | 493 | 648 | 350 a corner (missed) |
-| `delay`, 128 codes, the receiver extracted and the line's schematic | 536 | 639 | 518 | 320 a corner (missed) |
-| `logic` (no corner) | 49 | | | 100 |
-| faults of `signoff/condax.toml` (the logic's open-ZQ check, the slew finger) | 225 s of wall | | | 1,400 for four |
-| `signoff/dqs_rx.toml`: DRC, extraction, LVS, `rx` at three corners | 13 a corner, 27 s of wall for the whole | | | 250 |
-| `signoff/dqs_dly.toml`: DRC, extraction, LVS, `line` at three corners | 530 | 527 | 580 | 650 in all (missed: about 1,650) |
+| `lane` (characterise, train, four PRBS7 runs) | 2,299 | 2,106 | 2,817 | 1,900 a corner (missed) |
+| of which the characterisation | 262 | 270 | 417 | at most 150 |
+| `blocks` (characterise, train, the pads) | 340 | 314 | 388 | 400 a corner |
+| `cal`, 30 samples a corner | 343 | 429 | 489 | 350 a corner (missed at ss and ff) |
+| `delay`, 128 codes, the receiver extracted and the line's schematic | 407 | 496 | 374 | 320 a corner (missed) |
+| `logic` (no corner) | 42 | | | 100 |
+| faults of `signoff/condax.toml` (the logic's open-ZQ check, the slew finger) | 209 s of wall | | | 1,400 for four |
+| `signoff/dqs_rx.toml`: DRC, extraction, LVS, `rx` at three corners | 12, 17 and 11 a corner, 19 s of wall for the `rx` runs | | | 250 |
+| `signoff/dqs_dly.toml`: DRC, extraction, LVS, `line` at three corners | 343 | 360 | 383 | 650 in all (missed: about 1,100) |
 
-The whole passes the 13,000 CPU-s ceiling that keeps a 2-core machine
-inside CI's 120 minutes by about 1,500; the lane alone is 7,615. Each missed
-budget stands in `signoff/pending`, with what was tried. The CI before the
-drawn blocks (f869f96) took 11,797 CPU-s and 71 minutes on two cores.
+The whole lies under the 13,000 CPU-s ceiling that keeps a 2-core machine
+inside CI's 120 minutes, and over the 12,000 budget by about 460; the lane
+alone is 7,222. Each missed budget stands in `signoff/pending`, with what
+was tried. Against CI d556908 (14,506 CPU-s) three levers came in: every
+deck of the lane, the characterisation and the blocks bench holds its
+subcircuits as fixed-size copies, one for each set of parameter values
+(`benches/corner/fixed.py`); the line bench runs its sweep with bypass and
+two settling cycles; the delay bench holds every node at code 0's operating
+point and stops each run at its edge (`doc/design-notes.md`, putting the
+slice together, 14 to 32). The four benches at once also finished sooner, so
+part of the drop is less contention (cal, unchanged, read 1,261 against
+1,572).
 
 ## Commands
 

@@ -1567,3 +1567,32 @@ training whose every step runs out of budget still ends within about 98 us.
     `option temp=80`, and a second deck read after it at 27 C. So the flag
     never reached the sweep. Fix: `--option` writes its options onto the
     `.options` line of both decks (`deck`, with a test).
+32. CI 1b55f85 (a fresh clone, nothing else running), with the fixed-size
+    copies (14), the line bench's kept levers (23, 24) and the delay
+    bench's (21), passed in 2,945 s and 12,461 CPU-s against 14,506 for CI
+    d556908: the lane 7,222 (7,615), delay 1,278 (1,693), line 1,086
+    (1,636), blocks 1,042 (1,398), cal 1,261 (1,572). Cal did not change
+    and read a fifth less: some of every bench's drop is the four benches
+    at once contending less. Every row stayed within 0.4%: the eye
+    at ff 327.4 against 327.9 mV, agreement 11.92, 9.02 and 9.00
+    against 11.91, 9.03 and 9.01%, the line's largest step at ss 19.97
+    against 20.05 ps (23). The long write's margins at ff, which no row
+    bounds, moved further: setup 30.0 against 31.6 ps, hold 102.6 against
+    97.5 ps; at tt they read the same to 0.1 ps. That figure moved by 1 to 5
+    ps under every breakpoint change tried before (the lane, 16), and here
+    the write decks changed by the `lane_load` junctions (14) as well as by
+    the copies.
+33. The lane's operating points, tried and not kept. Each write run's
+    operating point takes 1,700 to 4,100 Newton iterations of gmin or
+    source stepping (17 to 43 s at tt, 38 to 55 s at ff in CI d556908 and
+    at tt on the fixed-size decks), and the count moves by chance with any
+    change of the deck: the write_long run's rose from 1,674 to 3,546
+    iterations with the copies, its write_short's fell from 40.9 to 25.4 s.
+    On the op alone of three CI d556908 decks (tt write_short, ff read_long,
+    ff write_long, fixed-size, several at once on this machine): `noopiter`
+    took 4 to 11 s off each; `rshunt` of 1e12 and 1e9 ohm 2 to 32 s, with
+    the ff write's source stepping gone; `itl1=400` nothing; `itl1=1500`
+    added 12 to 35 s; `gminsteps=1` nothing; ngspice's transient operating
+    point (`optran`) left the iterations unchanged. None was kept: the
+    savings follow no pattern a next change of the deck would keep, and the
+    shunts add a conductance to every node of the lane.
