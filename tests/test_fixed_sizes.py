@@ -66,15 +66,6 @@ def test_local_cell_gets_a_name_of_its_own():
     assert "w=0.5 " in subckt(out, re.search(r"X2 y z vdd vss (\S+)", outer).group(1))
 
 
-def test_nested_cell_unlike_its_namesake_fails(tmp_path):
-    cells = tmp_path / "c.sp"
-    cells.write_text(".subckt inv a y vss\nR1 a y 1k\n.ends inv\n"
-                     ".subckt outer a y vss\n.subckt inv a y vss\nR1 a y 2k\n.ends inv\n"
-                     "X1 a y vss inv\n.ends outer\n")
-    with pytest.raises(FixError, match="defined twice, differently"):
-        fix_sizes(f".include {cells}\nX1 a b 0 outer\n.end\n")
-
-
 def test_control_and_top_level_kept():
     out = fix_sizes(deck("Vx x 0 {vdd}", ".control", "x1 = 2", "tran 1p 1n", ".endc"))
     assert "Vx x 0 {vdd}" in out and "x1 = 2" in out and "tran 1p 1n" in out
@@ -99,21 +90,22 @@ def test_bad_decks_fail(lines, match):
         fix_sizes(deck(*lines))
 
 
-def test_shadowed_device_parameter_fails(tmp_path):
+@pytest.mark.parametrize("cells, top, match", [
+    # a nested cell unlike its namesake: ngspice mixes the pair
+    (".subckt inv a y vss\nR1 a y 1k\n.ends inv\n"
+     ".subckt outer a y vss\n.subckt inv a y vss\nR1 a y 2k\n.ends inv\n"
+     "X1 a y vss inv\n.ends outer\n", "X1 a b 0 outer", "defined twice, differently"),
     # ngspice reads w in ad={0.58*w} as the device's new w here
-    cells = tmp_path / "c.sp"
-    cells.write_text(".subckt ld a vdd vss w=0.84\n"
-                     "XP y a vdd vdd sky130_fd_pr__pfet_01v8 w={2*w} l=0.15 ad={0.58*w}\n"
-                     ".ends ld\n")
-    with pytest.raises(FixError, match="rename the parameter"):
-        fix_sizes(f".include {cells}\nX1 a vdd 0 ld\n.end\n")
-
-
-def test_unclosed_subckt_fails(tmp_path):
-    cells = tmp_path / "c.sp"
-    cells.write_text(".subckt ld a vdd vss\nR1 a vss 1k\n")
-    with pytest.raises(FixError, match="no .ends"):
-        fix_sizes(f".include {cells}\nX1 a vdd 0 ld\n.end\n")
+    (".subckt ld a vdd vss w=0.84\n"
+     "XP y a vdd vdd sky130_fd_pr__pfet_01v8 w={2*w} l=0.15 ad={0.58*w}\n.ends ld\n",
+     "X1 a vdd 0 ld", "rename the parameter"),
+    (".subckt ld a vdd vss\nR1 a vss 1k\n", "X1 a vdd 0 ld", "no .ends"),
+])
+def test_bad_cell_files_fail(tmp_path, cells, top, match):
+    path = tmp_path / "c.sp"
+    path.write_text(cells)
+    with pytest.raises(FixError, match=match):
+        fix_sizes(f".include {path}\n{top}\n.end\n")
 
 
 def ngspice_op(tmp_path, name, text):

@@ -5,7 +5,7 @@ import re
 import subprocess
 import time
 
-from .fixed import fix_sizes
+from .fixed import fix_sizes, logical
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
 UI = 625e-12            # 1.6 Gb/s
@@ -187,16 +187,6 @@ def deck(c, title, body, tstop, tstep, saves, wrfile, includes=(), solver="gear"
 KIT_MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$", re.I)
 
 
-def _logical(text):
-    out = []
-    for ln in text.splitlines():
-        if ln.startswith("+") and out:
-            out[-1] += " " + ln[1:]
-        else:
-            out.append(ln)
-    return out
-
-
 def mos_count(deck_text, skip=()):
     """MOS instances of a deck as ngspice expands it: every kit nfet or pfet
     reached through the subcircuit calls from the top level, one an
@@ -209,7 +199,7 @@ def mos_count(deck_text, skip=()):
 
     def read(text, where):
         stack = []
-        for ln in _logical(text):
+        for ln in logical(text):
             s = re.split(r"\s\$|;", ln, maxsplit=1)[0].strip()
             if not s or s.startswith("*"):
                 continue
