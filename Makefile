@@ -16,7 +16,7 @@
 #   make model-test  the model's unit tests (no logic needed)
 #   make logic-bench the logic's self-checking bench around the model (signoff bench logic)
 #   make slew-check  tx_drv's edge bench at tt: each slew code faster than the one below
-#                 (the fault slew_finger_polarity's own test)
+#                 (the fault slew_load_polarity's own test)
 #   make layout-png  doc/dqs_rx_layout.png, the drawn receiver's picture
 #   make layout   each drawn block from its own script (layout/NAME.py, or layout/dqs_rx.tcl in Magic) into
 #                 build/layout/NAME.gds; no GDS is committed
@@ -55,12 +55,13 @@ blocks:
 	  $(PYTHON) benches/sim.py $$d --corner $(CORNER); done
 
 # crossed: each block's shortest bench at the four crossed corners, one run at
-# a time. It runs outside CI: here the 52 runs summed to 6,700 s of wall time
-# (42 minutes three at once, on a machine shared by eight). A run that fails is
-# named and the target fails at the end.
+# a time. It runs outside CI: here the first 52 runs summed to 6,700 s of wall
+# time (42 minutes three at once, on a machine shared by eight); tx_drv_clock
+# adds four runs of 2 to 3 minutes. A run that fails is named and the target
+# fails at the end.
 CROSSED_CORNERS := ss_cold ff_hot ss_rclow ff_rchigh
 CROSSED_BENCHES := pad_esd pin_cap odt_leg dqs_rx tx_drv dqs_dly slicer slicer_cal \
-  tx_ser vref_dac rx_deser tx_drv_edge tx_drv_duty
+  tx_ser vref_dac rx_deser tx_drv_edge tx_drv_duty tx_drv_clock
 
 crossed:
 	@fail=""; for b in $(CROSSED_BENCHES); do for c in $(CROSSED_CORNERS); do \

@@ -4,11 +4,11 @@
 * ---- options
 .options itl1=400
 * ---- parameters
-* pdc and odc: the corner's 40 ohm and 240 ohm codes (tx_drv_tb, odt_leg_tb), as calibration sets them
+* pdc and odc: the codes that calibration trains at the corner (blocks bench, schematic)
 .param slewc=8 dutyc=8
-.param pdc={vdd<1.75 ? 57 : (vdd>1.85 ? 8 : 30)}
-.param odc={vdd<1.75 ? 55 : (vdd>1.85 ? 13 : 32)}
-.nodeset v(pad)={vdd} v(far)={vdd} v(xpad.xdrv.pdg)=0 v(xpad.pu_b4)=0 v(xpad.pu_b2)=0 $ start guess: dq_i = 1, pad high, pull-up on
+.param pdc={vdd<1.75 ? 54 : (vdd>1.85 ? 8 : 29)}
+.param odc={vdd<1.75 ? 52 : (vdd>1.85 ? 14 : 32)}
+.nodeset v(pad)={vdd} v(far)={vdd} v(xpad.xdrv.sg1)=0 v(xpad.xdrv.pdg)=0 v(xpad.xdrv.sg3)=0 v(xpad.pu_b4)=0 v(xpad.pu_b2)=0 $ start guess: dq_i = 1, pad high, pull-up on
 * ---- forces
 vvdd vdd 0 {vdd}
 vvddq vddq 0 {vdd}
@@ -74,7 +74,7 @@ ctt far 0 200f
 * ---- measures (control section), pad levels VL/VH = the pad's own low and high levels
 * slew_rise/fall_vns_sN: a code inside 3.5 .. 5.5 V/ns, steps at most 10% (20-80% of VH-VL)
 * dcd_ps_dN = (high time - low time)/2 at 50%: range >= +-40 ps around neutral, step <= 10 ps, monotonic (R3)
-* bbm_gate_gap_ps: pull-down gate (pdg) at 0.45 V against the legs' base gates (gb2, gb4) at VDDQ - 0.45 V; overlap = -gap <= 0
+* bbm_gate_gap_ps: first pull-down segment's gate (sg1, the first on and the last off) at 0.45 V against the legs' base gates (gb2, gb4) at VDDQ - 0.45 V; overlap = -gap <= 0
 .control
 set num_threads=1
 set modes = ( 0 )
@@ -125,8 +125,8 @@ foreach c $codes
   meas tran tf2 when v(pad)=$&v50 fall=1 td=$&tdqf2
   meas tran tpu4off when v(xpad.gb4)=$&vpon rise=1 td=$&tdqf2
   meas tran tpu2off when v(xpad.gb2)=$&vpon rise=1 td=$&tdqf2
-  meas tran tpdon when v(xpad.xdrv.pdg)=$&vnon rise=1 td=$&tdqf2
-  meas tran tpdoff when v(xpad.xdrv.pdg)=$&vnon fall=1 td=$&tdqr1
+  meas tran tpdon when v(xpad.xdrv.sg1)=$&vnon rise=1 td=$&tdqf2
+  meas tran tpdoff when v(xpad.xdrv.sg1)=$&vnon fall=1 td=$&tdqr1
   meas tran tpu4on when v(xpad.gb4)=$&vpon fall=1 td=$&tdqr1
   meas tran tpu2on when v(xpad.gb2)=$&vpon fall=1 td=$&tdqr1
   meas tran tyr when v(xpad.xdrv.pa)=$&vh0 rise=1 td=$&tdqf2

@@ -3,8 +3,8 @@
 .include cells.spice
 * ---- parameters
 .param slewc=8 dutyc=8
-.options itl1=400
-.nodeset v(pad)={0.5*vdd} v(far)={0.5*vdd} v(xdut.pdg)={vdd} v(pu_b4)={vdd} v(pu_b2)={vdd} $ start guess: dq_i low, pull-down on
+.options itl1=400 method=gear
+.nodeset v(pad)={0.5*vdd} v(far)={0.5*vdd} v(xdut.sg1)={vdd} v(xdut.pdg)={vdd} v(xdut.sg3)={vdd} v(xdut.pb)=0 v(pu_b4)={vdd} v(pu_b2)={vdd} $ start guess: dq_i low, pull-down on
 * ---- forces / sources
 vvdd vdd 0 {vdd} $ bench logic supply
 vvddd vddd 0 {vdd} $ the driver's vdd pin alone: power probe
@@ -55,7 +55,7 @@ ctt far 0 200f
 * bbm_current_overlap_ps = time with both pull-down and pull-up (at the legs' pad pins) current above 2 mA (~10% of the
 * 22.5 mA on-current): 0 (no overlap); the legs' pad capacitance carries some mA of displacement current on an edge,
 * so this figure is an upper bound; bbm_gate_overlap_ps is the conduction criterion
-* bbm_gate_overlap_ps = time with pdg > 0.45 V and a legs' base gate (gb2, gb4) < vddq - 0.45 V: 0
+* bbm_gate_overlap_ps = time with sg1 (the first pull-down segment on, the last off) > 0.45 V and a legs' base gate (gb2, gb4) < vddq - 0.45 V: 0
 .control
 set num_threads=1
 tran 10p 16.600n 0 10p
@@ -77,7 +77,7 @@ meas tran ovc integ bothn from=0.5n to=$&t2
 let ovc_ps = ovc*1e12
 echo "bbm_current_overlap_ps = $&ovc_ps"
 let vq = v(vddqd)[0]
-let pdon = v(xdut.pdg) gt 0.45
+let pdon = v(xdut.sg1) gt 0.45
 let puon = (v(gb4) lt (vq-0.45)) or (v(gb2) lt (vq-0.45))
 let gov = (pdon and puon)*1
 meas tran ovg integ gov from=0.5n to=$&t2

@@ -3,7 +3,7 @@
 .include cells.spice
 * ---- options
 .options itl1=400
-.nodeset v(pad)={0.5*vdd} v(xpad.xdrv.pdg)={vdd} v(xpad.pu_b4)=0 v(xpad.pu_b2)=0 $ start guess: the calibration state
+.nodeset v(pad)={0.5*vdd} v(xpad.xdrv.sg1)={vdd} v(xpad.xdrv.pdg)={vdd} v(xpad.xdrv.sg3)={vdd} v(xpad.pu_b4)=0 v(xpad.pu_b2)=0 $ start guess: the calibration state
 * ---- parameters
 .param odtv=1 odt2v=0
 * ---- forces

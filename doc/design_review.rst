@@ -8,7 +8,7 @@ before any circuit existed (R1 to R10), a second review of the plan (S1 to
 S5), a review of the first transistor lane (L1 to L7) with a review of
 the changes it led to (A1 to A7), and a review of the logic, model and
 corners (C1 to C14, of which the rows below answer C1 to C4 and C14, the
-work on the drawn receiver and line), with a fault found during that work (F1). Figures are ngspice simulations of the
+work on the drawn receiver and line), with faults found during that work (F1, F2). Figures are ngspice simulations of the
 schematic (transistors with junction areas and estimated wire loads) unless a
 row says model or extracted; each names the bench that printed it. Benches named
 ``benches/NAME_tb.sp`` run with ``python3 benches/sim.py benches/NAME_tb.sp
@@ -46,7 +46,7 @@ loose end.
      - high
      - the duty code skews the pull-down gate's rise against its fall; the pull-up breaks before make; duty, then slew, then duty again
      - ``benches/tx_drv_duty_tb.sp`` (duty sweep), ``benches/tx_drv_prbs_tb.sp`` (gate overlap)
-     - answered at tt on the rebuilt driver: duty -57 to +45 ps about its neutral code, monotonic, largest step 7.9 ps; gate overlap 0 ps in PRBS (``tx_drv_prbs_tb``); at ss the step is 11.8 ps and at ff the range above neutral +35 ps: open (``budget-duty``)
+     - answered on the segmented driver: duty at least 42 ps either side of code 8 at tt, ss, ff, monotonic, largest step 8.8 ps at tt, 6.6 at ff; gate overlap 0 ps in PRBS at every corner (``tx_drv_prbs_tb``); at ss the step is 12.6 ps: open (``budget-duty``)
    * - R4
      - nothing measured picoseconds per delay code in situ: a slew target set at tt lands at 3.3 V/ns at ss
      - high
@@ -190,7 +190,7 @@ loose end.
      - high
      - the budget is a code inside 3.5 to 5.5 V/ns at every corner; a fourth slew bit
      - slew against code at tt, ss and ff (``benches/tx_drv_edge_tb.sp``)
-     - a code inside the band at every corner (codes 3 to 7, 13 to 15 and 0 at tt, ss, ff); the logic fits the faster edge to 4.4 V/ns, one code for the byte, and trains 4, 13 and 0: pads 4.16 to 4.54, 3.84 to 4.10 and 3.82 to 4.91 V/ns, ``pad_slew`` met (CI, commit 9cc0344; at 38784ca the logic trained code 1 at ff, 5.94 V/ns); steps 19.1, 16.9, 21.5% against 10%: open (``budget-slew-step``)
+     - a code inside the band at every corner on the segmented driver (codes 3 to 6, 7 and 8, 0 and 1 at tt, ss, ff); the logic trains 4, 6 and 1: short-channel pads 3.91 to 4.53, 3.71 to 4.39 and 4.03 to 5.10 V/ns, ``pad_slew`` met (``blocks`` bench, schematic); steps 21.4, 9.9, 27.3% against 10%: open (``budget-slew-step``)
    * - A6
      - the delay line's output load was budgeted short (156 fF before margin)
      - medium
@@ -215,6 +215,12 @@ loose end.
      - a 2 uA keep-alive nfet on each folding diode, mirrored from the bias, drawn in both halves
      - ``benches/dqs_rx_first.sp`` (``signoff sim signoff/dqs_rx.toml first``, extracted), ``rx_first_edge_ps`` in ``benches/dqs_rx_tb.sp`` (schematic); the delay bench's code-0 insertion
      - open: 11.0, 23.7, 5.0 ps extracted at tt, ss, ff (85.0, 100.4, 66.7 before), 1.9, 4.5, 0.6 ps on the schematic; the delay bench's code-0 insertion at tt went from 1,121 to 1,051 ps; a larger keep-alive costs the ff current (``rx-first-edge``)
+   * - F2
+     - clock-pattern duty distortion 28 to 112 ps: pull-down gates unfinished within a UI
+     - high
+     - three timed segments, each gate driven rail to rail
+     - ``blocks`` ``dcd_clock_ps``; ``tx_drv_clock_tb``
+     - answered: 3.3, 5.9, 9.0 ps at tt, ss, ff
    * - C2
      - the receiver starved at a high common mode on the slow, cold corner: each pfet diode load dropped 1.2 V, the pair in triode, 150 mV at 1.6 V never toggled
      - high

@@ -69,6 +69,22 @@ def duty_distortion(t, v, level, window):
     return float(0.5 * (d[high].mean() - d[~high].mean()))
 
 
+def duty_from_edges(times, rising):
+    """Half the difference of the mean high and the mean low time, s, from
+    a run of alternating edges (times ascending, rising the edges' kinds):
+    positive when the high time is the longer. Raises ValueError when the
+    kinds do not alternate or the run holds no whole high or low interval."""
+    times = np.asarray(times, dtype=float)
+    rising = np.asarray(rising, dtype=bool)
+    if times.shape != rising.shape or times.size < 3:
+        raise ValueError(f"need at least 3 edges with a kind each, got {times.size}")
+    if np.any(np.diff(times) <= 0) or np.any(rising[1:] == rising[:-1]):
+        raise ValueError("edges must ascend and alternate rise and fall")
+    d = np.diff(times)
+    high = rising[:-1]
+    return float(0.5 * (d[high].mean() - d[~high].mean()))
+
+
 def pulse_response(t, v, t0, v0, width, dt):
     """(t_rel, v - v0) on a grid of dt from t0 to t0 + width (excluded):
     a pulse response launched at t0 over its settled baseline v0.

@@ -85,6 +85,38 @@ def crossings(t, v, level, edge="both"):
     return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
 
 
+def band_edges(t, v, lo, hi):
+    """(times, rising) of the edges of v between its two bands, v <= lo and
+    v > hi, lo < hi: an edge is the passage from one band to the other, and
+    its time the mean of the crossings of the middle, (lo + hi) / 2, in that
+    passage, so that ringing about the middle counts once. rising is a bool
+    array. An excursion that leaves a band and returns to it is no edge.
+    Raises ValueError on bad (t, v) or lo >= hi; returns empty arrays when v
+    never passes from one band to the other.
+    """
+    t, v = _check_tv(t, v)
+    if not (math.isfinite(lo) and math.isfinite(hi) and lo < hi):
+        raise ValueError(f"need finite lo < hi, got {lo!r}, {hi!r}")
+    mid = 0.5 * (lo + hi)
+    cm = crossings(t, v, mid, "both")
+    # the band each sample is in: -1 low, +1 high, 0 between
+    band = np.where(v <= lo, -1, np.where(v > hi, 1, 0))
+    times, rising = [], []
+    state, left = 0, None
+    for k in np.flatnonzero(band):
+        if band[k] == state:
+            left = k
+            continue
+        if state != 0:
+            inside = cm[(cm >= t[left]) & (cm <= t[k])]
+            if inside.size == 0:
+                raise ValueError(f"passage from {t[left]} to {t[k]} has no middle crossing")
+            times.append(float(inside.mean()))
+            rising.append(bool(band[k] > state))
+        state, left = band[k], k
+    return np.array(times), np.array(rising, dtype=bool)
+
+
 def sample(t, v, times):
     """v at `times` by linear interpolation; no extrapolation.
 

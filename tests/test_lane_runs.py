@@ -186,17 +186,18 @@ def test_idle_pad_keeps_the_output_stages_and_drops_the_request_path():
             depth -= 1
         elif ln.startswith("X") and depth == 0:
             top.add(ln.split()[0])
-    for need in ("XMB", "XB5", "XG5", "XK5", "XFB", "XF3", "XU4", "XU2", "XIDQ1", "XHPB", "XHEM"):
+    for need in ("XMB1", "XMB3", "XB5", "XG2", "XD25", "XK5", "XU4", "XU2", "XIDQ1", "XHM2",
+                 "XHEM"):
         assert need in top
-    for gone in ("XPB", "XPA", "XEM", "XEI", "XR", "XDA", "XW1", "XPO"):
+    for gone in ("XPB", "XPA", "XEM", "XEI", "XR", "XDA", "XPO", "XT2T", "XQB2"):
         assert gone not in top
     pad = text.split(".subckt condax_pad_idle")[1]
     assert " tx_drv_idle" in pad and " tx_drv\n" not in pad
 
 
 def test_idle_pad_fails_on_a_missing_output_stage():
-    text = "\n".join(ln for ln in lane.DRV.read_text().splitlines() if not ln.startswith("XMB "))
-    with pytest.raises(ValueError, match="XMB"):
+    text = "\n".join(ln for ln in lane.DRV.read_text().splitlines() if not ln.startswith("XMB2 "))
+    with pytest.raises(ValueError, match="XMB2"):
         lane.idle_pad(drv_text=text)
 
 

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from meas.edge import (cap_from_charge, delay, duty_distortion, edge_times, mean_level,
+from meas.edge import (cap_from_charge, delay, duty_distortion, duty_from_edges, edge_times,
+                       mean_level,
                        pulse_response, slew_vns)
 
 
@@ -97,3 +98,21 @@ def test_cap_from_charge_bad_input():
         cap_from_charge(t, v, v, [(0.1e-9, 2e-9)], [0.8, 1.0], [0, 0])       # outside
     with pytest.raises(ValueError):
         cap_from_charge(t, v, v, [(0.1e-9, 0.9e-9)], [1.0, 0.8], [0, 0])     # not ascending
+
+
+def test_duty_from_edges_known_and_sign():
+    # highs of 700 ps and lows of 550 ps: +75 ps; swapped: -75 ps
+    t = np.cumsum([0.0, 700e-12, 550e-12, 700e-12, 550e-12])
+    assert duty_from_edges(t, [True, False, True, False, True]) == pytest.approx(75e-12)
+    assert duty_from_edges(t, [False, True, False, True, False]) == pytest.approx(-75e-12)
+
+
+@pytest.mark.parametrize("times, rising", [
+    ([0.0, 1.0], [True, False]),                  # no whole high and low
+    ([0.0, 1.0, 2.0], [True, True, False]),       # kinds do not alternate
+    ([0.0, 2.0, 1.0], [True, False, True]),       # times do not ascend
+    ([0.0, 1.0, 2.0], [True, False]),             # a kind missing
+])
+def test_duty_from_edges_bad_input(times, rising):
+    with pytest.raises(ValueError):
+        duty_from_edges(times, rising)

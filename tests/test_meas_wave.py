@@ -3,7 +3,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from meas.wave import crossings, read_wrdata, sample
+from meas.wave import band_edges, crossings, read_wrdata, sample
 
 CASES = pathlib.Path(__file__).parent / "cases"
 RC = CASES / "meas_wrdata_rc.txt"       # from meas_wrdata_rc.sp (ngspice)
@@ -105,3 +105,28 @@ def test_sample_interpolates():
 def test_sample_bad_times_raise(times):
     with pytest.raises(ValueError):
         sample(TRI_T, TRI_V, times)
+
+
+def test_band_edges_ringing_counts_once_at_its_mean():
+    t = np.linspace(0.0, 10.0, 10001)
+    v = np.where((t > 2.0) & (t < 6.0), 1.0, 0.0)
+    # ring about the middle for a while on the rise
+    ring = (t > 2.0) & (t < 2.4)
+    v = np.where(ring, 0.5 + 0.1 * np.sin((t - 2.0) * 60.0), v)
+    times, rising = band_edges(t, v, 0.25, 0.75)
+    assert list(rising) == [True, False]
+    assert 2.0 < times[0] < 2.4 and times[1] == pytest.approx(6.0, abs=2e-3)
+
+
+def test_band_edges_excursion_into_the_middle_is_no_edge():
+    t = np.linspace(0.0, 10.0, 10001)
+    v = np.where((t > 2.0) & (t < 3.0), 0.6, 0.0)     # rises past the middle, falls back
+    v = np.where(t > 6.0, 1.0, v)
+    times, rising = band_edges(t, v, 0.25, 0.75)
+    assert list(rising) == [True] and times[0] == pytest.approx(6.0, abs=2e-3)
+
+
+@pytest.mark.parametrize("lo, hi", [(0.75, 0.25), (0.5, 0.5), (np.nan, 0.75)])
+def test_band_edges_bad_bands_raise(lo, hi):
+    with pytest.raises(ValueError):
+        band_edges(TRI_T, TRI_V, lo, hi)

@@ -7,6 +7,8 @@ from concurrent.futures import ThreadPoolExecutor
 ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+import numpy as np  # noqa: E402
+
 from meas import edge, wave  # noqa: E402
 from corner import characterise as ch  # noqa: E402
 from corner import train  # noqa: E402
@@ -137,54 +139,104 @@ def pin_caps(rundir, names, steps):
 
 
 # ---------------------------------------------------------------- edges
-S_T0, S_HALF = 0.3e-9, 4 * UI
-
-
-def slew_deck(c, codes):
-    """The three pads in the write state at the trained codes, each into the
-    short channel (a matched 40 ohm line) and the DRAM model's Rtt, data
-    0000 1111 0 after idle 1s (DQS_c the complement)."""
+# The bits at all three pads (DQS_c the complement, from the same idle 1 as
+# every pad in the slice): idle 1s, 0000 1111 0000
+# (the settled levels, the slew and the distortion on 4-UI runs), then 1010
+# for 24 UI (the clock pattern, the one each DQS pad carries in a write),
+# measured over its last 12 UI.
+# The channel's loss keeps a tail of tens of mV for some ns, so the first run's
+# level is not settled and the clock's first periods still carry the runs:
+# the levels come from the two runs before the clock, and the clock is
+# measured from its 13th UI on.
+E_BITS = [1] * 2 + [0] * 4 + [1] * 4 + [0] * 4 + [1, 0] * 12 + [1] * 2
+E_T0 = 0.4e-9
+E_EDGES = sum(a != b for a, b in zip(E_BITS, E_BITS[1:]))
+E_RUNS = (1, 3)           # crossings that bound the two runs before the clock
+E_CLOCK = (15, E_EDGES - 1)   # the clock pattern's last 12 UI
+E_TAIL = 2.4e-9           # the pad follows dq_i 1.0 to 1.5 ns late (doc/notes/tx_drv.md)
+def edge_deck(c, codes, kind):
+    """The three pads in the write state at the trained codes, each driven
+    from its own copy of the serialiser's output mux, into the short or the
+    long channel and the DRAM model's Rtt. On the long channel the two
+    neighbours are quiet, terminated at both ends."""
     b = Bench(c)
-    ev = [(S_T0 + k * S_HALF, k % 2) for k in range(3)]
-    b.src("s_data", levels_pwl(ev, 1, c.vdd, EDGE), 100)
-    b.src("s_datab", levels_pwl([(t, 1 - lev) for t, lev in ev], 0, c.vdd, EDGE), 100)
-    lines = []
+    tstop = E_T0 + len(E_BITS) * UI + E_TAIL
+    ch.mux_clocks(b, c, E_T0, tstop)
+    ch.mux_sources(b, c, E_BITS, E_T0, "m_t", idle=1)
+    ch.mux_sources(b, c, [1 - x for x in E_BITS], E_T0, "m_c", idle=1)
+    lines = [ch.mux_cells()]
     for k, p in enumerate(PINS):
         pfx = f"s{k}_"
         for name, v in (("oe", 1), ("odten", 0), ("odt2", 0)):
             b.static(f"{pfx}{name}", v)
         ch.pad_codes(b, pfx, codes)
-        src = "s_datab" if p == "dqs_c" else "s_data"
-        lines += [ch.pad_line(f"S{k}", src, f"{pfx}oe", f"{pfx}odten", f"{pfx}odt2", p, pfx),
-                  f"XCH{k} {p} {p}_far 0 ch_short",
-                  f"XDR{k} {p}_far 0 0 vddq_dram vddq_dram 0 dram_dq ohm={{dram_ohm}}"]
+        src = "m_c" if p == "dqs_c" else "m_t"
+        lines += [f"XM{k} {src}_da {src}_db m_ca m_cb {p}_o vdd 0 pad_drive_mux2",
+                  f"Cw_{p}_o {p}_o 0 20f",
+                  ch.pad_line(f"S{k}", f"{p}_o", f"{pfx}oe", f"{pfx}odten", f"{pfx}odt2", p, pfx)]
+        if kind == "short":
+            lines.append(f"XCH{k} {p} {p}_far 0 ch_short")
+        elif p == "dq":
+            lines.append(f"XCH{k} {p} {p}_far n1a n1b n2a n2b 0 ch_long")
+            for i in (1, 2):
+                lines += [f"XAN{i} n{i}a 0 0 vddq_dram vddq_dram 0 dram_dq ohm={{dram_ohm}}",
+                          f"XAF{i} n{i}b 0 0 vddq_dram vddq_dram 0 dram_dq ohm={{dram_ohm}}"]
+        else:
+            lines.append(f"XCH{k} {p} {p}_far 0 ch_long_single")
+        lines.append(f"XDR{k} {p}_far 0 0 vddq_dram vddq_dram 0 dram_dq ohm={{dram_ohm}}")
     b.static("l_clk", 0)
     b.static("l_en", 0)
     b.static("l_vref", 0.75)
     lines += pin_loads("dq", "dq") + pin_loads("dqs_t", "dqs_t") + pin_loads("dqs_c", "dqs_c")
-    tstop = S_T0 + 2 * S_HALF + 2.4e-9   # the first lane's driver takes 1.1 ns at tt, 1.5 at ss
-    ctl = ch.tran_block(c, 10e-12, tstop, "s.txt", ["v(dq)", "v(dqs_t)", "v(dqs_c)"])
-    return ch.control_deck(c, "pad slew and duty at the trained codes",
+    ctl = ch.tran_block(c, 10e-12, tstop, f"e_{kind}.txt", ["v(dq)", "v(dqs_t)", "v(dqs_c)"])
+    return ch.control_deck(c, f"pad edges at the trained codes, {kind} channel",
                            "\n".join([b.text()] + lines), ctl)
 
 
-def pad_edges(c, rundir):
-    """{pin: (rise V/ns, fall V/ns, dcd s)} between the settled levels."""
-    w = wave.read_wrdata(rundir / "s.txt", ["v(dq)", "v(dqs_t)", "v(dqs_c)"])
-    t = w["time"]
+def pad_figures(t, v, n_edges=E_EDGES, runs=E_RUNS, clock=E_CLOCK, lead=0):
+    """(rise V/ns, fall V/ns, dcd on the 4-UI runs s, dcd on the clock
+    pattern s) of one pad that follows E_BITS or its complement. The settled
+    levels are the means before the ends of the two 4-UI runs that the edges
+    runs bound; slew is 20 to 80% of them on the edges that end those runs;
+    an edge's time is its mid-swing crossing (the mean of them where it rings
+    about the middle, wave.band_edges between 25% and 75%), and distortion
+    half the high-low difference over the edges runs and clock (inclusive).
+    The pad must make one edge for every data edge, else ValueError; the
+    first lead of them (DQS_c's, from its idle 1) are left out."""
+    v = np.asarray(v, dtype=float)
+    sw = v.max() - v.min()
+    e, _ = wave.band_edges(t, v, v.min() + 0.25 * sw, v.min() + 0.75 * sw)
+    if e.size != n_edges + lead:
+        raise ValueError(f"{e.size} edges, expected one a data edge ({n_edges + lead})")
+    e = e[lead:]
+    ends = (e[runs[0] + 1], e[runs[1]])
+    first = edge.mean_level(t, v, ends[0] - 0.55e-9, ends[0] - 0.2e-9)
+    second = edge.mean_level(t, v, ends[1] - 0.55e-9, ends[1] - 0.2e-9)
+    vol, voh = min(first, second), max(first, second)
+    if not voh - vol > 0.1:
+        raise ValueError(f"settled levels {vol:.3f} and {voh:.3f} V: no swing")
+    low_first = first < second
+    rise = edge.slew_vns(t, v, vol, voh, "rise", (ends[0] if low_first else ends[1]) - 0.4e-9)
+    fall = edge.slew_vns(t, v, vol, voh, "fall", (ends[1] if low_first else ends[0]) - 0.4e-9)
+    sw = voh - vol
+    em, kind = wave.band_edges(t, v, vol + 0.25 * sw, vol + 0.75 * sw)
+    if em.size != n_edges + lead:
+        raise ValueError(f"{em.size} edges about the mid level, expected {n_edges + lead}")
+    em, kind = em[lead:], kind[lead:]
+    dcd4 = edge.duty_from_edges(em[runs[0]:runs[1] + 1], kind[runs[0]:runs[1] + 1])
+    dclk = edge.duty_from_edges(em[clock[0]:clock[1] + 1], kind[clock[0]:clock[1] + 1])
+    return rise, fall, dcd4, dclk
+
+
+def pad_edges(c, rundir, kind):
+    """{pin: pad_figures} on one channel."""
+    w = wave.read_wrdata(rundir / f"e_{kind}.txt", ["v(dq)", "v(dqs_t)", "v(dqs_c)"])
     out = {}
     for p in PINS:
-        v = w[f"v({p})"]
-        # DQ and DQS_t go low at S_T0; DQS_c goes high there
-        first_low = p != "dqs_c"
-        tl = S_T0 + (1 if first_low else 2) * S_HALF
-        th = S_T0 + (2 if first_low else 1) * S_HALF
-        vol = edge.mean_level(t, v, tl - 0.6e-9, tl - 0.1e-9)
-        voh = edge.mean_level(t, v, th - 0.6e-9, th - 0.1e-9)
-        rise = edge.slew_vns(t, v, vol, voh, "rise", tl - 0.05e-9)
-        fall = edge.slew_vns(t, v, vol, voh, "fall", th - 0.05e-9)
-        dcd = edge.duty_distortion(t, v, 0.5 * (vol + voh), (S_T0, t[-1]))
-        out[p] = (rise, fall, dcd)
+        try:
+            out[p] = pad_figures(w["time"], w[f"v({p})"], lead=int(p == "dqs_c"))
+        except ValueError as exc:
+            raise SimError(f"{p} on the {kind} channel: {exc}")
     return out
 
 
@@ -218,7 +270,8 @@ def main():
         print(f"{k} = {v}")
 
     jobs = {f"dc{k}": dc_deck(c, codes, k) for k in range(3)}
-    jobs["slew"] = slew_deck(c, codes)
+    for kind in ("short", "long"):
+        jobs[f"edges_{kind}"] = edge_deck(c, codes, kind)
     caps_of = {}
     for k in range(3):
         jobs[f"cap{k}"], names_k, cap_steps = cap_deck(c, codes, k)
@@ -246,15 +299,28 @@ def main():
     print("# schematic: DQ two-leg level (driver low, two legs on, unloaded), ideal 0.25")
     print(f"two_leg_vol_ratio = {dc['two_leg']:.4f}")
 
-    print("# schematic: pad slew 20 to 80% into the short channel and Rtt (lowest, then highest)")
-    ed = pad_edges(c, res["slew"])
-    for p, (r, f, d) in ed.items():
-        print(f"# {p}: rise {r:.3f} V/ns, fall {f:.3f} V/ns, duty distortion {d * 1e12:+.2f} ps")
-    sl = [x for r, f, _ in ed.values() for x in (r, f)]
+    print("# schematic: the pads driven by the serialiser's mux copy, into each channel and Rtt")
+    ed = {kind: pad_edges(c, res[f"edges_{kind}"], kind) for kind in ("short", "long")}
+    for kind, pins in ed.items():
+        for p, (r, f, d4, dk) in pins.items():
+            print(f"# {kind} {p}: rise {r:.3f} V/ns, fall {f:.3f} V/ns, duty distortion "
+                  f"{d4 * 1e12:+.2f} ps on 4-UI runs, {dk * 1e12:+.2f} ps on the clock pattern")
+    print("# schematic: pad slew 20 to 80%, short channel (lowest, then highest)")
+    sl = [x for r, f, _, _ in ed["short"].values() for x in (r, f)]
     print(f"slew_vns = {min(sl):.3f}")
     print(f"slew_vns = {max(sl):.3f}")
-    print("# schematic: duty distortion, half the high-low difference, worst of the three pins")
-    print(f"dcd_ps = {max(abs(d) for _, _, d in ed.values()) * 1e12:.2f}")
+    print("# schematic: pad slew 20 to 80%, long channel (printed; lowest, then highest)")
+    sll = [x for r, f, _, _ in ed["long"].values() for x in (r, f)]
+    print(f"slew_long_vns = {min(sll):.3f}")
+    print(f"slew_long_vns = {max(sll):.3f}")
+    print("# schematic: duty distortion, half the high-low difference, worst pin on either "
+          "channel, clock pattern")
+    dclk = max(abs(dk) for pins in ed.values() for _, _, _, dk in pins.values())
+    print(f"dcd_clock_ps = {dclk * 1e12:.2f}")
+    print("# schematic: duty distortion, worst of the 4-UI runs and the clock pattern, "
+          "either channel, every pin")
+    dall = max(max(abs(d4), abs(dk)) for pins in ed.values() for _, _, d4, dk in pins.values())
+    print(f"dcd_ps = {dall * 1e12:.2f}")
 
     print("# schematic: pin capacitance from charge, 0.9 to 1.8 V in 0.1 V steps, largest step")
     caps = {}

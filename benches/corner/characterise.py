@@ -3,6 +3,7 @@
 import argparse
 import os
 import pathlib
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -13,7 +14,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from meas import edge, table, wave  # noqa: E402
-from corner.lane import HOLD_CELLS, idle_pad  # noqa: E402
+from corner.lane import HOLD_CELLS, _subckt, idle_pad  # noqa: E402
 from corner.runner import (EDGE, UI, Bench, Corner, SimError, bit_stream_pwl,  # noqa: E402
                            deck, levels_pwl, run_ngspice)
 
@@ -25,7 +26,7 @@ JOBS = int(os.environ.get("CONDAX_JOBS", "2"))   # ngspice runs at once
 # of tap 8 and the last code (a delay code costs about 32 CPU-s on the read
 # clock path at tt); a few slew and duty codes (the DC tables take every code).
 DELAY_CODES = [0, 32, 64, 66, 68, 70, 96, 127]
-SLEW_CODES = [0, 1, 2, 4, 8, 15]
+SLEW_CODES = [0, 2, 4, 6, 8, 10, 12, 14, 15]
 DUTY_CODES = [0, 8, 15]
 NOMINAL = dict(pd_code=32, odt_code=32, slew=7, duty=8)
 
@@ -68,6 +69,45 @@ def run(c, name, text):
 
 def tran_block(c, tstep, tstop, fname, saves):
     return [f"tran {tstep:.3e} {tstop:.4e}", f"wrdata {fname} {' '.join(saves)}", "destroy all"]
+
+
+# ---------------------------------------------------------------- pad drive
+MUX_CELLS = ("tx_ser_inv", "tx_ser_mux2")
+
+
+def mux_cells(text=None):
+    """The serialiser's output mux and its inverter, copied from
+    blocks/tx_ser.sp under names of their own: a pad is driven as in the
+    slice, by the mux's output stage into its 20 fF of wire."""
+    src = (ROOT / "blocks" / "tx_ser.sp").read_text() if text is None else text
+    out = []
+    for name in MUX_CELLS:
+        body = "\n".join(_subckt(src, name))
+        for other in MUX_CELLS:
+            body = re.sub(rf"\b{other}\b", other.replace("tx_ser_", "pad_drive_"), body)
+        out.append(body)
+    return "\n".join(out) + "\n"
+
+
+def mux_sources(b, c, bits, t0, name, idle=1):
+    """The mux's inputs for one bit stream launched at t0, at the idle level
+    before: line a carries the even UIs and line b the odd ones, each
+    changing in the middle of the other's half, from the bench through 100
+    ohm. t0 must leave half a UI for the first change."""
+    if t0 < 0.5 * UI + EDGE:
+        raise SimError(f"mux bits launched at {t0:.3e} s leave no room for the first change")
+    for line, phase in (("a", 0), ("b", 1)):
+        ev = [(t0 + (k - 0.5) * UI, bit) for k, bit in enumerate(bits) if k % 2 == phase]
+        b.src(f"{name}_d{line}", levels_pwl(ev, idle, c.vdd, EDGE), 100)
+
+
+def mux_clocks(b, c, t0, tstop):
+    """The mux's selects, m_ca high while the UI index is even and m_cb
+    while it is odd: 800 MHz, through 100 ohm."""
+    n = int((tstop - t0) / UI) + 2
+    ca = [(t0 + k * UI - 0.5 * EDGE, 1 - k % 2) for k in range(n)]
+    b.src("m_ca", levels_pwl(ca, 0, c.vdd, EDGE), 100)
+    b.src("m_cb", levels_pwl([(t, 1 - lev) for t, lev in ca], 1, c.vdd, EDGE), 100)
 
 
 # ---------------------------------------------------------------- DC tables
@@ -157,22 +197,26 @@ def dc_tables(c):
 
 
 # ---------------------------------------------------------------- edges
-E_T0 = 0.3e-9            # first data edge
+E_T0 = 0.4e-9            # first data edge: half a UI after the mux's first change
 E_HALF = 4 * UI          # 11110000: four UI high, four low
 E_STOP = E_T0 + 2 * E_HALF + 2.4e-9   # the first lane's driver takes 1.1 ns at tt, 1.5 at ss
 
 
 def edges_deck(c, points, codes):
-    """The DQ pad writing 0000 1111 0 (after idle 1s) into the short channel
-    (a matched 40 ohm line) terminated by the DRAM model's Rtt; one transient
-    a (slew, duty) point at the impedance codes given."""
+    """The DQ pad writing 0000 1111 0 (after idle 1s), driven by a copy of the
+    serialiser's output mux as in the slice, into the short channel (a
+    matched 40 ohm line) terminated by the DRAM model's Rtt; one transient a
+    (slew, duty) point at the impedance codes given."""
     b = Bench(c)
     for name, v in (("e_oe", 1), ("e_odten", 0), ("e_odt2", 0)):
         b.static(name, v)
     pad_codes(b, "e_", codes)
-    ev = [(E_T0 + k * E_HALF, k % 2) for k in range(3)]
-    b.src("edqi", levels_pwl(ev, 1, c.vdd, EDGE), 100)
-    body = "\n".join([b.text(), pad_line("E", "edqi", "e_oe", "e_odten", "e_odt2", "epad", "e_"),
+    bits = [0] * 4 + [1] * 4 + [0] * (int((E_STOP - E_T0) / UI) - 7)
+    mux_clocks(b, c, E_T0, E_STOP)
+    mux_sources(b, c, bits, E_T0, "e_m")
+    body = "\n".join([b.text(), mux_cells(), "XEM e_m_da e_m_db m_ca m_cb edqi vdd 0 pad_drive_mux2",
+                      "Cw_edqi edqi 0 20f",
+                      pad_line("E", "edqi", "e_oe", "e_odten", "e_odt2", "epad", "e_"),
                       "XCH epad efar 0 ch_short",
                       "XDR efar 0 0 vddq_dram vddq_dram 0 dram_dq ohm={dram_ohm}"])
     ctl = []
@@ -182,20 +226,40 @@ def edges_deck(c, points, codes):
     return control_deck(c, "edges: slew and duty codes at the DQ pad", body, ctl)
 
 
-def edge_row(c, path):
-    """rise_ps fall_ps tpd_rise_ps tpd_fall_ps: the rise after four low UI,
-    the fall after four high UI, between the settled levels."""
-    w = wave.read_wrdata(path, ["v(edqi)", "v(epad)"])
-    t, v, vi = w["time"], w["v(epad)"], w["v(edqi)"]
-    vol = edge.mean_level(t, v, E_T0 + E_HALF - 0.6e-9, E_T0 + E_HALF - 0.1e-9)
-    voh = edge.mean_level(t, v, E_T0 + 2 * E_HALF - 0.6e-9, E_T0 + 2 * E_HALF - 0.1e-9)
-    after_r, after_f = E_T0 + E_HALF - 0.05e-9, E_T0 + 2 * E_HALF - 0.05e-9
-    f20, f80 = edge.edge_times(t, v, vol, voh, "fall", after_f)
-    r20, r80 = edge.edge_times(t, v, vol, voh, "rise", after_r)
-    mid, vh = 0.5 * (vol + voh), c.vdd / 2
-    tpf = edge.delay(t, vi, vh, v, mid, "fall", "fall", after_f)
-    tpr = edge.delay(t, vi, vh, v, mid, "rise", "rise", after_r)
+def edge_figures(t, v, vi, vdd):
+    """[rise_ps, fall_ps, tpd_rise_ps, tpd_fall_ps] of a pad v that falls,
+    rises and falls again (0000 1111 0), its data input vi: 20 to 80% of the
+    levels settled before the rise (low) and before the second fall (high);
+    each delay from vi's crossing of vdd/2 to the pad's mid-swing crossing.
+    The windows follow the pad's own edges (wave.band_edges), so that any
+    latency is measured. Raises ValueError when the pad does not fall, rise
+    and fall."""
+    v = np.asarray(v, dtype=float)
+    sw = v.max() - v.min()
+    e, rising = wave.band_edges(t, v, v.min() + 0.25 * sw, v.min() + 0.75 * sw)
+    if e.size < 3 or list(rising[:3]) != [False, True, False]:
+        raise ValueError(f"the pad made edges {list(rising[:4])}, not a fall, a rise and a fall")
+    vol = edge.mean_level(t, v, e[1] - 0.55e-9, e[1] - 0.2e-9)
+    voh = edge.mean_level(t, v, e[2] - 0.55e-9, e[2] - 0.2e-9)
+    r20, r80 = edge.edge_times(t, v, vol, voh, "rise", e[1] - 0.4e-9)
+    f20, f80 = edge.edge_times(t, v, vol, voh, "fall", e[2] - 0.4e-9)
+    mid, vh = 0.5 * (vol + voh), vdd / 2
+    ci = wave.crossings(t, vi, vh, "both")
+    cr, cf = ci[ci < r20], ci[ci < f20]
+    if cr.size == 0 or cf.size == 0:
+        raise ValueError("no data edge before the pad's rise or fall")
+    tpr = edge.delay(t, vi, vh, v, mid, "rise", "rise", cr[-1] - 1e-12)
+    tpf = edge.delay(t, vi, vh, v, mid, "fall", "fall", cf[-1] - 1e-12)
     return [(r80 - r20) * 1e12, (f80 - f20) * 1e12, tpr * 1e12, tpf * 1e12]
+
+
+def edge_row(c, path):
+    """edge_figures of one (slew, duty) run of the edges deck."""
+    w = wave.read_wrdata(path, ["v(edqi)", "v(epad)"])
+    try:
+        return edge_figures(w["time"], w["v(epad)"], w["v(edqi)"], c.vdd)
+    except ValueError as exc:
+        raise SimError(f"{path.name}: {exc}")
 
 
 # ---------------------------------------------------------------- delay

@@ -42,14 +42,16 @@ XN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} p
 # levels (oe low, odt_en high), from the driver's own vdd.
 IDLE_DRV_KEEP = {
     "XIDQ1", "XIDQ2",                                   # dqt follows dq_i
-    "XFB", "XF0", "XF1", "XF2", "XF3",                  # hold pdg low (base and fingers)
-    "XS0", "XS1", "XS2", "XS3",                         # the fingers' enables
-    "XK0", "XK1", "XK2", "XK3", "XK4", "XK5",           # the code gates' enables
-    "XG0", "XG1", "XG2", "XG3", "XG4", "XG5",           # hold the branch gates
-    "XRB", "XMB", "XB0", "XB1", "XB2", "XB3", "XB4", "XB5",   # on the pad
+    "XG1", "XG2", "XG3",                                # hold the three segment gates low
+    "XK0", "XK1", "XK2", "XK3", "XK4", "XK5",           # the code drivers' enables
+    "XD20", "XD21", "XD22", "XD23", "XD24", "XD25",     # hold the branch gates low
+    "XRB1", "XMB1", "XRB2", "XMB2", "XRB3", "XMB3",     # on the pad
+    "XB0", "XB1", "XB2", "XB3", "XB4", "XB5",
     "XU4", "XU2I", "XU2"}                               # drive the ODT groups' gates
 IDLE_DRV_HOLD = [
-    "XHPB pb vss vdd vss lane_hold $ pb high: pdg low, the pull-down off",
+    "XHM1 m1 vss vdd vss lane_hold $ m1 high: the first segment's gate low",
+    "XHM2 m2 vss vdd vss lane_hold $ m2 high: the middle segment and the code branches off",
+    "XHM3 m3 vss vdd vss lane_hold $ m3 high: the last segment's gate low",
     "XHEM em vss vdd vss lane_hold $ no request in the path: em high"]
 
 

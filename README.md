@@ -188,18 +188,20 @@ ps there against 15.76 on first edges (`signoff sim signoff/dqs_dly.toml line
 
 Three faults are planted so far. `tests/faults/zq_open_check.patch` (the ZQ
 search's open-pin check with `||` for `&&`) is caught by the logic bench's
-open-ZQ cases, `tests/faults/slew_finger_polarity.patch` (the weight-8 slew
-finger of `tx_drv` with its two enables swapped) by the slew check of
-`tx_drv`, and `tests/faults/dqs_rx_drain_via.patch` (the via under the
-x-half converter nfet's drain left out of the drawn receiver) by LVS in
-`signoff/dqs_rx.toml`: all three caught in CI 1b55f85.
+open-ZQ cases, `tests/faults/slew_load_polarity.patch` (the middle segment's
+timer of `tx_drv` with the two lines of slew bit 3 swapped, so that its
+weight-8 load is on at the fast codes) by the slew check of `tx_drv`, and
+`tests/faults/dqs_rx_drain_via.patch` (the via under the x-half converter
+nfet's drain left out of the drawn receiver) by LVS in `signoff/dqs_rx.toml`.
+The first and the last were caught in CI 1b55f85; the slew load fault fails
+`make -s slew-check` on a patched copy.
 
 ## Blocks on their own benches
 
 Each block's bench prints the figures its budget names (`doc/budgets.md`).
 You run one with `python3 benches/sim.py benches/NAME_tb.sp --corner tt`
 (`make blocks` runs all at tt). Figures from the schematic, from the runs
-named in each block's notes file in `doc/notes/`, made on 2026-12-20 (dqs_rx and dqs_dly on 2026-12-21).
+named in each block's notes file in `doc/notes/`, made on 2026-12-20 (dqs_rx and dqs_dly on 2026-12-21, tx_drv on 2026-12-22).
 
 | block | figure (bench) | tt | ss | ff | budget |
 |---|---|---|---|---|---|
@@ -208,10 +210,12 @@ named in each block's notes file in `doc/notes/`, made on 2026-12-20 (dqs_rx and
 | tx_ser | DQS at dq_o mid-bit, error (tx_ser_tb) | 0.20 ps | 0.19 ps | 0.18 ps | 15 ps |
 | tx_ser | dqs_o and dqs_ob crossing skew (tx_ser_tb) | 1.71 ps | 0.67 ps | 1.02 ps | 5 ps |
 | tx_ser | power (tx_ser_tb) | 0.76 mW | 0.71 mW | 0.81 mW | 4 mW |
-| tx_drv | MOS | 129 | | | |
+| tx_drv | MOS | 225 | | | |
 | tx_drv | pull-down, 40 ohm code, largest step over 64 codes, calibration state (tx_drv_tb) | 30, 1.35 % | 57, 1.69 % | 8, 1.09 % | 2 % |
-| tx_drv | slew codes with both edges in 3.5 to 5.5 V/ns, largest step (tx_drv_edge_tb) | 3 to 7, 19.1 % | 13 to 15, 16.9 % | 0, 21.5 % | a code in band, steps 10 % (missed) |
-| tx_drv | duty largest step, range about code 8 (tx_drv_duty_tb) | 7.9 ps, -58 to +45 ps | 11.6 ps, -80 to +62 ps | 6.1 ps, -44 to +34 ps | 10 ps, plus or minus 40 ps (missed at ss and ff) |
+| tx_drv | slew codes with both edges in 3.5 to 5.5 V/ns, largest step (tx_drv_edge_tb) | 3 to 6, 21.4 % | 7 and 8, 9.9 % | 0 and 1, 27.3 % | a code in band, steps 10 % (missed at tt and ff) |
+| tx_drv | duty largest step, range about code 8 (tx_drv_duty_tb) | 8.8 ps, -63 to +55 ps | 12.6 ps, -86 to +74 ps | 6.6 ps, -49 to +42 ps | 10 ps, plus or minus 40 ps (step missed at ss) |
+| tx_drv | clock pattern against 4-UI runs, slew 4 to 15 by duty 0, 8, 15; segment gates within a UI (tx_drv_clock_tb) | -4.6 to +4.2 ps, all | -7.6 to +16.5 ps, all | -9.3 to -1.6 ps, all | every gate within a UI (missed at ss at slew 0 to 2 with duty 0 to 4) |
+| tx_drv | power at 1.6 Gb/s, PRBS7, density 0.5 (tx_drv_prbs_tb) | 1.69 mW | 1.41 mW | 2.01 mW | 3 mW |
 | odt_leg | 240 ohm code, largest step, linearity (odt_leg_tb) | 32, 1.45 %, 3.9 % | 55, 1.72 %, 4.3 % | 13, 1.22 %, 3.4 % | 2 %, 5 % |
 | pad_esd | capacitance (pad_esd_tb) | 201 fF | 229 to 231 fF | 174 fF | 200 fF within 10 % (missed at ss and ff) |
 | the pin | every leg and the driver off, read state (pin_cap_tb) | 0.776, 0.579 pF | 0.882, 0.676 pF | 0.681, 0.491 pF | 1.0 pF off (aim 0.6) |
@@ -239,7 +243,7 @@ costs alone. Its benches' own `cpu_s`:
 | `cal`, 30 samples a corner | 343 | 429 | 489 | 350 a corner (missed at ss and ff) |
 | `delay`, 128 codes, the receiver extracted and the line's schematic | 407 | 496 | 374 | 320 a corner (missed) |
 | `logic` (no corner) | 42 | | | 100 |
-| faults of `signoff/condax.toml` (the logic's open-ZQ check, the slew finger) | 209 s of wall | | | 1,400 for four |
+| faults of `signoff/condax.toml` (the logic's open-ZQ check, the slew load) | 209 s of wall | | | 1,400 for four |
 | `signoff/dqs_rx.toml`: DRC, extraction, LVS, `rx` at three corners | 12, 17 and 11 a corner, 19 s of wall for the `rx` runs | | | 250 |
 | `signoff/dqs_dly.toml`: DRC, extraction, LVS, `line` at three corners | 343 | 360 | 383 | 650 in all (missed: about 1,100) |
 
@@ -273,7 +277,7 @@ On a fresh machine:
 | `make logic-bench` | the logic's self-checking bench around the model |
 | `make rtl-lint`, `make rtl-reset`, `make rtl-check` | the logic through Verilator lint and Icarus, its reset test, its own cases |
 | `make model-tables` | the model's committed tables at tt, ss and ff, from the `blocks` bench |
-| `make slew-check` | `tx_drv`'s edge bench at tt, each slew code faster than the one below (the fault `slew_finger_polarity`'s test) |
+| `make slew-check` | `tx_drv`'s edge bench at tt, each slew code faster than the one below (the fault `slew_load_polarity`'s test) |
 | `make tables` | the gm/ID and delay tables (`doc/sizing-tables.md`) |
 | `make channel` | the channel ladders (`channel/channels.sp`, generated) |
 | `make plots` | `doc/channel_loss.png`; it needs matplotlib, which `.ci/run` does not install (`pip install matplotlib`) |

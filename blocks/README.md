@@ -16,7 +16,7 @@ All supplies are 1.8 V nominal (1.71 to 1.89 V); `vdd` is the core supply,
 | block | ports, in order | meaning |
 |---|---|---|
 | `tx_ser` | d0 .. d15 ck0 ck90 ck180 ck270 dqs_ph0 dqs_ph1 rst_b wclk dq_o dqs_o dqs_ob vdd vss | 16:1 serialiser: sixteen word latches read by two 8:1 selects (even bits d0 d2 .. d14, odd bits d1 .. d15), each retimed on ck0, and a half-rate 2:1 mux on ck0/ck180; d0 leaves first. ck0..ck270 are 800 MHz bench phases. wclk = ck0/8 (100 MHz) for the logic; d is captured once per wclk cycle at a fixed edge. dqs_ph: 00 write strobe (edges from ck90/ck270, at dq_o mid-bit), 01 edges from ck0/ck180, 10 from ck180/ck0 (the delay-scale launches), 11 static preamble (dqs_o low, dqs_ob high). rst_b low resets the divider and wclk at once; hold it low over at least one ck0 rising edge. |
-| `tx_drv` | dq_i oe odt_en odt2_en pd_code0 .. pd_code5 slew0 slew1 slew2 slew3 duty0 .. duty3 pd pu_b2 pu_b4 vdd vddq vss | POD driver: the six 240 ohm pull-down legs as one 40 ohm bank on `pd` (the pad), a base and six binary branches of poly and nfet, the code passing the pull-down gate to each branch; pre-drivers with slew and duty codes; `pu_b2` (two legs) and `pu_b4` (four legs) drive the two `odt_gate` groups, low = on. Pull-down on = oe and not dq_i. All six legs on = (oe and dq_i) or odt_en; the two legs on pu_b2 are also on when odt2_en (level reading with 120 ohm). Pull-up and pull-down break before make. Higher pd_code = stronger; higher slew = faster (slew3 the most significant bit); a higher duty code lengthens the pad's high time (neutral near code 9 at tt, 10 at ss, 6 at ff, at slew code 8). |
+| `tx_drv` | dq_i oe odt_en odt2_en pd_code0 .. pd_code5 slew0 slew1 slew2 slew3 duty0 .. duty3 pd pu_b2 pu_b4 vdd vddq vss | POD driver: the six 240 ohm pull-down legs as one 40 ohm bank on `pd` (the pad), a base of three segments (22, 52 and 22 units) and six binary branches of poly and nfet, each branch's gate driven with the middle segment while its code bit is 1; a pre-driver that times the three segments by the slew code and skews the request by the duty code; `pu_b2` (two legs) and `pu_b4` (four legs) drive the two `odt_gate` groups, low = on. Pull-down on = oe and not dq_i. All six legs on = (oe and dq_i) or odt_en; the two legs on pu_b2 are also on when odt2_en (level reading with 120 ohm). Pull-up and pull-down break before make. Higher pd_code = stronger; higher slew = faster (slew3 the most significant bit); a higher duty code lengthens the pad's high time (neutral between codes 7 and 8 at tt, 9 and 10 at ss, 5 and 6 at ff, at slew code 8). |
 | `odt_leg` | pad gb g0 g1 g2 g3 g4 g5 vddq vss | one 240 ohm leg to vddq: a base branch and six binary branches, each one pfet_01v8 in series with res_high_po; gate low = branch on (from `odt_gate`). |
 | `odt_gate` | on_b trim0 .. trim5 gb g0 .. g5 vddq vss (parameter n, the legs it drives) | the gates of one group of legs: gb = on_b (buffered), gk low when on_b is low and trim k is 1; on vddq. Higher trim = stronger leg. |
 | `pad_esd` | pad vddq vss | bond pad and ESD clamps to both rails (a gate-grounded nfet and a gate-tied pfet, whose drain junctions are the diodes), cap_mim_m3_1 for the rest: 200 fF. |

@@ -26,9 +26,10 @@ crossings (ss_cold, ss_rclow); a figure in bold misses its budget.
 | block | bench run | runs | wall time a run here |
 |---|---|---|---|
 | tx_ser | `benches/tx_ser_tb.sp` | 4 of 4 | 226 to 467 s |
-| tx_drv | `benches/tx_drv_tb.sp` | 4 of 4 | 10 to 18 s |
-| tx_drv | `benches/tx_drv_edge_tb.sp` | 4 of 4, 1 failed | 167 to 244 s |
-| tx_drv | `benches/tx_drv_duty_tb.sp` | 4 of 4 | 123 to 149 s |
+| tx_drv | `benches/tx_drv_tb.sp` | 4 of 4 | 4 to 26 CPU-s |
+| tx_drv | `benches/tx_drv_edge_tb.sp` | 4 of 4, 1 flagged failed | 69 to 111 CPU-s |
+| tx_drv | `benches/tx_drv_duty_tb.sp` | 4 of 4, 1 flagged failed | 70 to 116 CPU-s |
+| tx_drv | `benches/tx_drv_clock_tb.sp` | 4 of 4, 1 flagged failed | 128 to 148 CPU-s |
 | odt_leg, odt_gate | `benches/odt_leg_tb.sp` | 4 of 4 | 30 to 41 s |
 | pad_esd | `benches/pad_esd_tb.sp` | 4 of 4 | 2 to 3 s |
 | the pin | `benches/pin_cap_tb.sp` | 4 of 4 | 60 to 74 s |
@@ -63,57 +64,71 @@ the locked corners, so the ss column was run here.
 
 ## tx_drv
 
-`tx_drv` has no single bench that prints every figure its budget names. The
-trim (`benches/tx_drv_tb.sp`, DC) ran at every crossed corner; the slew and
-duty benches (`benches/tx_drv_edge_tb.sp`, `benches/tx_drv_duty_tb.sp`) ran as
-they stand, with the hazard below; the power bench (`benches/tx_drv_prbs_tb.sp`)
-was not run, since its budget is at the typical corner.
+The tx_drv runs below are of the segmented pre-driver, made on 22 December
+2026 five at a time (CPU seconds, as `benches/sim.py` prints them), and the
+tt, ss and ff columns are that driver's (`doc/notes/tx_drv.md`). The trim
+(`benches/tx_drv_tb.sp`, DC) ran at every crossed corner; the slew, duty and
+clock benches ran as they stand, with the hazard below; the power bench
+(`benches/tx_drv_prbs_tb.sp`) was not run, since its budget is at the typical
+corner. At ff_rchigh the edge, duty and clock benches printed every figure,
+and `benches/sim.py` flagged each failed on ngspice's "Dynamic gmin stepping
+failed" warnings before source stepping converged.
 
 The pull-down in the calibration state, from `tx_drv_tb`:
 
 | figure | budget | ss_cold | ff_hot | ss_rclow | ff_rchigh | tt | ss | ff |
 |---|---|---|---|---|---|---|---|---|
-| `pd_ohm_mid` |  | 42.79 | 36.55 | 38.83 | 41.60 | 39.32 | 47.9 | 32.63 |
-| `pd_ohm_code0` |  | 57.41 | 48.37 | 52.20 | 55.01 | 52.38 | 64.16 | 43.23 |
-| `pd_ohm_code63` |  | 34.35 | 29.58 | 31.13 | 33.69 | 31.71 | 38.48 | 26.41 |
-| `pd_code_for_40` | inside 0 to 63 | 41 | 21 | 28 | 37 | 30 | 57 | 8 |
-| `pd_trim_max_step_pct` | at most 2 | 1.5 | 1.21 | 1.39 | 1.38 | 1.347 | 1.685 | 1.089 |
+| `pd_ohm_mid` |  | 42.90 | 36.61 | 38.92 | 41.68 | 39.41 | 48.01 | 32.70 |
+| `pd_ohm_code0` |  | 57.60 | 48.48 | 52.35 | 55.15 | 52.52 | 64.35 | 43.34 |
+| `pd_ohm_code63` |  | 34.42 | 29.62 | 31.18 | 33.74 | 31.76 | 38.55 | 26.45 |
+| `pd_code_for_40` | inside 0 to 63 | 41 | 21 | 29 | 38 | 30 | 57 | 8 |
+| `pd_trim_max_step_pct` | at most 2 | 1.505 | 1.218 | 1.396 | 1.382 | 1.354 | 1.695 | 1.094 |
 | `pd_trim_monotonic` | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| `pd_trim_step_at_40_pct` |  | 0.745 | 0.838 | 0.836 | 0.738 | 0.7947 | 0.6636 | 0.9482 |
-| `pd_cal_pad_ratio_at_40` |  | 0.456 | 0.529 | 0.498 | 0.495 | 0.4988 | 0.4566 | 0.5428 |
-| `two_leg_vol_ratio` | near 0.25 | 0.217 | 0.249 | 0.229 | 0.25 | 0.2394 | 0.2437 | 0.2379 |
+| `pd_trim_step_at_40_pct` |  | 0.748 | 0.841 | 0.825 | 0.730 | 0.798 | 0.666 | 0.953 |
+| `pd_cal_pad_ratio_at_40` |  | 0.456 | 0.530 | 0.497 | 0.494 | 0.499 | 0.457 | 0.543 |
+| `two_leg_vol_ratio` | near 0.25 | 0.218 | 0.250 | 0.230 | 0.250 | 0.240 | 0.244 | 0.238 |
 
-The slew and duty benches choose the 40 ohm and 240 ohm codes (`pdc`,
-`odc`) from the supply alone, as the codes that calibration finds at the locked
-corners: below 1.75 V they take the ss codes (57 and 55), above 1.85 V the ff
-codes (8 and 13). At a crossed corner those are not the codes calibration would
-set (the table above and the odt_leg table give them), so the pad's drive
-and termination differ from 40 and 240 ohm and the slew and duty figures are
-off by that much. The fault is in the benches, not the block.
+The slew, duty and clock benches choose the 40 ohm and 240 ohm codes (`pdc`,
+`odc`) from the supply alone, as the codes that calibration trains at the
+locked corners: below 1.75 V they take the ss codes (54 and 52), above 1.85 V
+the ff codes (8 and 14), and tt's (29 and 32) between. At a crossed corner
+those are not the codes calibration would set (the table above and the
+odt_leg table give them), so the pad's drive and termination differ from 40
+and 240 ohm and the slew and duty figures are off by that much. The fault is
+in the benches, not the block.
 
 | corner | codes the bench sets (pd, odt) | codes for 40 and 240 ohm here (pd, odt) |
 |---|---|---|
-| ss_cold | 57, 55 | 41, 54 |
-| ff_hot | 57, 55 | 21, 18 |
-| ss_rclow | 57, 55 | 28, 33 |
-| ff_rchigh | 8, 13 | 37, 35 |
+| ss_cold | 54, 52 | 41, 54 |
+| ff_hot | 54, 52 | 21, 18 |
+| ss_rclow | 54, 52 | 29, 33 |
+| ff_rchigh | 8, 14 | 38, 35 |
 
 | figure | budget | ss_cold | ff_hot | ss_rclow | ff_rchigh | tt | ss | ff |
 |---|---|---|---|---|---|---|---|---|
-| slew codes with both edges in 3.5 to 5.5 V/ns (`tx_drv_edge_tb`) | at least one | **none** (no fall figure at 0, 1) | 3 to 7 | 10 to 15 | 0 to 1 | 2 to 7 | 13 to 15 | 0 |
-| `slew_min_vns` |  | **0, failed** | 2.29 | 1.65 | 4.05 | 2.674 | 1.502 | 4.569 |
-| `slew_max_vns` |  | 4.21 | 7.62 | 4.19 | 10.77 | 7.452 | 3.735 | 12.59 |
-| `slew_max_step_pct` | at most 10 | **75.68, failed** | **22.35** | **15.50** | **22.58** | 18.64 | 15.57 | 23.72 |
-| `slew_monotonic` | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| `bbm_gate_gap_min_ps` | above 0 | 374.4 | 220.5 | 313.5 | 185.4 | 251 | 309.9 | 185.4 |
-| `duty_dcd_at_code8_ps` |  | 52.35 | -38.85 | -34.93 | 5.48 | -11.46 | -48.49 | 9.79 |
-| `duty_range_lo_ps` | -40 or below | -90.78 | -50.97 | -79.60 | -42.68 | -56.85 | -79.6 | -42.72 |
-| `duty_range_hi_ps` | 40 or above | 69.56 | 42.49 | 63.22 | **34.37** | 45.23 | 63.07 | 34.53 |
-| `duty_max_step_ps` | at most 10 | **12.81** | 7.03 | **11.71** | 5.89 | 7.895 | 11.79 | 5.857 |
+| slew codes with both edges in 3.5 to 5.5 V/ns (`tx_drv_edge_tb`) | at least one | 8, 9 | 0 to 2 | **none** (the fall is 5.60 V/ns at code 0) | 7, 8 | 3 to 6 | 7, 8 | 0, 1 |
+| `slew_min_vns` |  | 2.19 | 4.39 | 3.63 | 2.54 | 3.19 | 2.50 | 3.91 |
+| `slew_max_vns` |  | 7.93 | 13.83 | 9.85 | 10.57 | 11.77 | 7.90 | 15.27 |
+| `slew_max_step_pct` | at most 10 | **41.69** | **18.85** | 7.90 | **40.51** | 21.39 | 9.89 | 27.32 |
+| `slew_monotonic` | 1 | 1 | 1 | 1 | 1 | 1 | 0 | 1 |
+| `bbm_gate_gap_min_ps` | above 0 | 342.7 | 238.1 | 368.5 | 196.3 | 259.1 | 367.9 | 196.8 |
+| `duty_dcd_at_code8_ps` |  | 66.74 | -16.95 | -11.16 | 22.47 | 1.53 | -15.90 | 16.18 |
+| `duty_range_lo_ps` | -40 or below | -86.65 | -52.80 | -85.96 | -49.70 | -63.2 | -86.3 | -48.9 |
+| `duty_range_hi_ps` | 40 or above | 73.42 | 46.00 | 73.77 | 41.75 | 54.8 | 73.7 | 42.0 |
+| `duty_max_step_ps` | at most 10 | **12.30** | 7.46 | **12.44** | 7.11 | 8.80 | 12.64 | 6.61 |
 | `duty_monotonic` | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| duty code nearest zero distortion (`tx_drv_duty_tb`) | | 3 (-4.3 ps) | 14 (-2.7 ps) | 12 (+1.6 ps) | 7 (-0.1 ps) | 10 (+1.6 ps) | 13 (-2.8 ps) | 6 (-1.2 ps) |
-| `duty_slew_min_vns` |  | 2.43 | 5.43 | 3.22 | 8.29 | 5.31 | 2.937 | 9.626 |
-| `bbm_gate_gap_min_ps` | above 0 | 302.6 | 204.2 | 296.0 | 149.8 | 204.7 | 296.4 | 149.8 |
+| duty code nearest zero distortion (`tx_drv_duty_tb`) | | 2 (+1.1 ps) | 11 (+3.0 ps) | 9 (-0.0 ps) | 4 (-2.4 ps) | 8 (+1.5 ps) | 10 (+4.9 ps) | 5 (-2.3 ps) |
+| `bbm_gate_gap_min_ps` (duty bench) | above 0 | 281.7 | 206.9 | 310.8 | 164.3 | 216.9 | 311.2 | 164.6 |
+| clock minus 4-UI runs, largest (`tx_drv_clock_tb`) | | 24.19 | 9.64 | 17.63 | 14.98 | 12.62 | 31.06 | 9.30 |
+| segment gates within a UI on the clock pattern (`tx_drv_clock_tb`) | every gate | **`sg3` short by 1.7 V at slew 0 with duty 8 and 15, slew 4 with duty 15** | every gate | every gate | every gate | every gate | **`sg1` at slew 0, duty 0** | every gate |
+
+The largest slew steps at ss_cold and ff_rchigh (41.7% and 40.5%) are one
+jump in the fall, between codes 8 and 9 at ss_cold (3.62 to 5.13 V/ns): there
+the first segment's step moves from below the 80% level to above it, and the
+fall's 20 to 80% time drops by the stagger of one step. At ss_cold the last
+segment's gate does not turn on within a lone 0 at the high duty codes of the
+slow slew codes, where the staircase narrows its pulse; the duty code
+nearest zero there is 2.
 
 ## odt_leg with odt_gate
 
@@ -326,11 +341,10 @@ made it (schematic).
 | block | corner | figure | budget | what happened |
 |---|---|---|---|---|
 | tx_ser | ss_cold | `dqs_cross_skew_ps` 5.22 | at most 5 | missed by 0.22 ps; the bench's own clock phases sit 5.1 ps off their spacing there (`ck90_spacing_err_ps`), against 2.6 ps or less at the other crossings |
-| tx_drv | ss_cold | no slew code with both edges in 3.5 to 5.5 V/ns | at least one code | the fall reaches 3.11 V/ns at code 15; at codes 0 and 1 `tx_drv_edge_tb` printed no fall figure and failed (below) |
-| tx_drv | ss_cold | `tx_drv_edge_tb` failed | a figure at every code | the transient stops at 7.05 ns, before the pad's second fall ends at slew codes 0 and 1 (dq_i to pad takes 1.65 ns there), so `slew_min_vns` prints 0 and `slew_max_step_pct` 75.7 from that failed measurement |
-| tx_drv | every crossing | `slew_max_step_pct` 22.4 (ff_hot), 15.5 (ss_rclow), 22.6 (ff_rchigh) | at most 10 | missed, as at tt, ss and ff (the notes say why) |
-| tx_drv | ss_cold, ss_rclow | `duty_max_step_ps` 12.8, 11.7 | at most 10 | missed, as at ss (11.8) |
-| tx_drv | ff_rchigh | `duty_range_hi_ps` 34.4 | 40 or above | missed, as at ff (34.5) |
+| tx_drv | ss_rclow | no slew code with both edges in 3.5 to 5.5 V/ns | at least one code | the fall is 5.60 V/ns at code 0, at the bench's pd_code 54, where 29 gives 40 ohm at this corner (the hazard in the tx_drv section) |
+| tx_drv | ss_cold, ff_hot, ff_rchigh | `slew_max_step_pct` 41.7, 18.9, 40.5 | at most 10 | missed, as at tt and ff (the notes say why; the two largest are one jump in the fall) |
+| tx_drv | ss_cold, ss_rclow | `duty_max_step_ps` 12.3, 12.4 | at most 10 | missed, as at ss (12.6) |
+| tx_drv | ss_cold | `sg3` short by 1.7 V on the clock pattern at slew 0 with duty 8 and 15, slew 4 with duty 15 (`tx_drv_clock_tb`) | every segment gate within a UI | missed, as at ss for `sg1` at slew 0, duty 0; the duty code nearest zero at ss_cold is 2 |
 | odt_leg | ss_cold, ss_rclow | `leg_lin_err_pct` 6.67, 6.33 | at most 5 | missed, the slow pfets carry more of R (poly 63.5% and 59.1% of R, against 66 to 69% at the locked corners) |
 | pad_esd | ss_cold, ff_hot, ff_rchigh | `pad_cap_ff_0v9` 228.2, 175.6, 223.2 | 180 to 220 | missed, as at ss and ff (ss_rclow is inside at 180.2 to 182.3) |
 | slicer | ss_cold, ss_rclow | `slicer_aperture_ps` 33.1, 35.2 | at most 20 at ss | missed (31.3 and 27.9 at the fast crossings) |
@@ -347,8 +361,8 @@ Beside the budgets, you should know of these figures:
 |---|---|---|---|
 | vref_dac | ss_cold | `dac_rout_kohm` 140.4, at code 8 | the block's own sizing allows 12 kohm with its 1.3 pF (16 ns). With 140 kohm the time constant is about 180 ns, so a code step into codes 8 to 16 should take several hundred ns to settle to 0.5 LSB, against 100 ns. An estimate only: the bench times the 0 to 63 step alone (40.5 ns, met) |
 | tx_ser | ss_rclow | `tx_ser_mux_hold_ps` 8.7 | the mux inputs' hold margin, 41 to 57 ps at the other crossings and 2.4 ps at ss (run here); no budget names it |
-| tx_drv | ss_cold | `two_leg_vol_ratio` 0.217 | the two-leg level, 0.24 at the locked corners, near 0.25 is the aim |
-| tx_drv | every crossing | the slew and duty rows | made at the locked corners' codes, not at the codes the corner calibrates to (the table in the tx_drv section) |
+| tx_drv | ss_cold | `two_leg_vol_ratio` 0.218 | the two-leg level, 0.24 at the locked corners, near 0.25 is the aim |
+| tx_drv | every crossing | the slew, duty and clock rows | made at the locked corners' codes, not at the codes the corner calibrates to (the table in the tx_drv section) |
 | dqs_rx | ff_hot | `rx_off_current_ua` 1.15 | leakage with en low, 0.03 or less elsewhere |
 
 These budgets hold at every crossed corner:
@@ -356,7 +370,7 @@ These budgets hold at every crossed corner:
 | block | met |
 |---|---|
 | tx_ser | jitter (8.51 ps or less), DQS at mid-bit, power, no bit error |
-| tx_drv | pull-down trim in range, steps of at most 1.5%, monotonic |
+| tx_drv | pull-down trim in range, steps of at most 1.51%, monotonic; break before make (164 ps or more between the legs' gates and the first segment) |
 | odt_leg | 240 ohm at codes 18 to 54, steps of at most 1.76%, monotonic |
 | the pin | 0.74 to 0.84 pF off, at most 1.0 (the 0.6 pF aim is missed at every crossing) |
 | slicer | clock-to-q at the slow crossings (235.3 and 223.8 ps), kickback settling, resolution |
@@ -370,7 +384,7 @@ These budgets hold at every crossed corner:
 | what | why |
 |---|---|
 | `benches/tx_drv_prbs_tb.sp` (driver power) | its budget is at the typical corner |
-| the slew and duty benches at each crossing's own 40 and 240 ohm codes | the benches pick the codes from the supply; running them at other codes needs a change to the benches, which this page does not make |
+| the slew, duty and clock benches at each crossing's own 40 and 240 ohm codes | the benches pick the codes from the supply; running them at other codes needs a change to the benches, which this page does not make |
 | slicer offset sigma (`benches/slicer_offset.py`) | mismatch samples, 25 to 50 seeds a corner, more than the time this page had |
 | slicer noise | no bench prints it (the notes give an estimate) |
 | the delay bench (`benches/delay_sweep.py`, signoff bench `delay`) | it runs through `signoff sim`, whose corners come from the locked limits, and costs about 1,134 CPU-s a corner (its notes), so range, step, monotonicity and C - 7 f were not taken at any crossing |

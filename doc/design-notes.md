@@ -448,6 +448,75 @@ notes file (`doc/notes/`), which also holds its figures and what was run.
    (4 codes for 0.1 um), and the loaded node stays fast on both edges. The long write at ss at duty
    11 then made 0 errors with 29 mV left on the worst one (run `txdrv/e2_ss`).
 
+23. Duty distortion of 28 to 112 ps on a clock pattern at the trained codes
+   (1010 into the short channel, schematic), while the blocks bench read 6 to
+   10 ps on 0000 1111: no bench toggled the pad every UI. Cause: `pdg`, driven
+   by the base and the slew fingers, did not finish its swing within a UI (it
+   peaked at 1.57 V of 1.89 V at ff), and at ss the duty cell's L 0.65 restoring
+   pfets did not complete `rd`; each edge after a one-UI run started from a
+   partly swung gate. Fix: the pre-driver rebuilt as three timed segments of
+   the base (22, 52 and 22 units), each gate driven rail to rail by its own
+   buffer, the slew code a switched MOS load on each timer's poly-charged node,
+   and the duty cell at the kit's shortest channels with its loads split over
+   two nodes. The blocks bench gained `dcd_clock_ps` (row `pad_dcd_clock`):
+   three pads driven from copies of the serialiser's mux, on both channels.
+   Runs `seg/blocks_C`: 3.3, 5.9 and 9.0 ps at tt, ss and ff.
+24. Tried on the way to item 23 and not kept. (1) Level-sensed finishers that
+   pull a gate to its rail once it passes a threshold: every threshold fell
+   inside the band where the bank conducts, so the finisher moved the pad's
+   edge. (2) Two segments: the mid-swing crossing jumped from one step to the
+   other between slew codes, so the duty moved with the slew code. (3) MOS
+   capacitors on taps of one chain, joined by NAND and NOR gates: the paths
+   did not match, and each restorer steepened the mismatch. (4) MIM
+   capacitors as the timers' load: the MIM's corner follows the poly's, so
+   the RC moved 1.6 to 1.76 times from ff to ss, against about 1.3 with MOS
+   gate capacitance. (5) Outer segments of 28 units: behind the long
+   channel's package the first step alone reached mid-swing at ff, and the
+   long channel's duty sat 40 to 55 ps below the short one's; 22 units keep
+   the first step below half. (6) A large fixed capacitor on each timer node,
+   against the restorer's own load: replaced by a minimum restorer and a taper
+   of three a stage. (7) Keepers switched
+   late, from the segment's buffer: they fought the fast side on the next
+   edge; they now take the restorer's own output.
+25. Code 8 no faster than code 7 (`make slew-check`: rise 5.84 against 5.87
+   V/ns at tt). Cause: the weight-8 load's transmission gate, three times
+   minimum, hid part of its load behind its resistance. Fix: four times
+   minimum; code 8 is then 3.9% faster than code 7 on the rise and 5.5% on
+   the fall (run `seg/slew_check`).
+26. The clock pattern's distortion sat 8 to 17 ps below the 4-UI runs' at
+   every code (tx_drv_clock_tb). Cause, found node by node: 7.5 ps of it came
+   in at the request `r`, where the request waited for the four-leg group's
+   turn-off. After a long high the pull-up was on and the wait delayed the
+   fall; on the clock the pull-up never came on and nothing waited. Fix: the
+   request no longer waits (a NAND of dq_i and oe), and the two slow
+   inverters that kept that wait short went with it; break before make holds
+   by timing, 165 ps or more between the legs' gates and the first segment at
+   every corner, 0 ps of overlap in PRBS. The difference then lies within 9 ps
+   at the middle duty codes (runs `seg/clock_C`).
+27. The blocks bench read 24.9 ps on DQS_c's clock pattern at ss against 5 ps
+   on DQS_t. Cause, in the bench: the channel's loss leaves a tail of tens of
+   mV for several ns, so the first 4-UI run's level was 45 mV short of
+   settled, and DQS_c, the complement, idled low while every pad in the slice
+   idles high. The mid level moved 5% of the swing, about 20 ps of distortion.
+   Fix: the levels come from the two runs just before the clock, the clock
+   runs 24 UI and is measured over its last 12, and DQS_c idles high as DQ
+   does (a test in `tests/test_blocks_pads.py` lifts the first run by 45 mV).
+28. `tx_drv_prbs_tb` stopped at ff with "timestep too small" at 3.58 ns once
+   the request's wait was gone. Fix: the bench integrates with ngspice's gear
+   method, which runs at every corner; it moved the tt power by 0.8%.
+29. Left open: at ss the first segment's gate does not turn off within a lone
+   1 at slew codes 0 to 2 with duty codes 0 to 4 (the clock bench at slew 0,
+   duty 0, and a sweep of slew 0 to 3 by duty 0, 2, 4, 6). The first segment
+   is on for the middle one's pulse and both staircase steps beside it, about
+   360 ps more at ss slew 0, and those duty codes already cut the pad's high
+   below 450 ps (-87 to -139 ps of distortion). Tried and not kept: the three
+   timers in a row (first, middle, last on and off in the same order, the
+   last timer fed by the middle one), so that no segment's pulse grows. Every
+   pulse then kept its width, but the chain put a fixed delay between the
+   middle and last steps: the slew fell to 1.8 to 3.3 V/ns at tt on the rise
+   and the last gate failed at ss at slew 15. ss trains slew 6 and duty 10,
+   where every gate completes.
+
 ## odt_leg and pad_esd (from doc/notes/odt_leg.md)
 
 - `m=` on an instance of the block's own nested subcircuit (`odt_leg_unit m=8`)
@@ -1224,6 +1293,18 @@ training whose every step runs out of budget still ends within about 98 us.
    1, 2 and 4). Fix: the edge table samples slew 0, 1, 2, 4, 8 and 15. The
    logic still trains code 1 at ff on the new table (`signoff sim
    signoff/condax.toml blocks --corner ff`): see the logic, 12.
+11. With the segmented tx_drv the edge table samples slew 0, 2, 4, 6, 8, 10,
+   12, 14 and 15: its edge time changes almost evenly with the code.
+12. The committed tables, refreshed from the blocks bench with the segmented
+   tx_drv, made the logic bench fail ss/typical: the strobe sits 23.2 ps from
+   the centre of its worst slicer against 20.6 allowed (DQS code 21; code 20
+   gives 3.8 ps). The tables before the refresh had been made before the
+   receiver was extracted (1,067 ps at delay code 0, now 1,398) and passed at
+   seeds 1 to 8 (code 54). On the refreshed ss tables four of seeds 1 to 8
+   miss, and on the blocks bench's ss tables at the driver before this one,
+   three: the read centre's offset from the 1e-12 eye (the logic, 11), met
+   again on the delay table the slice now uses. Not fixed (`signoff/pending`,
+   condax:spec:logic_failures).
 
 ## Putting the slice together (the lane, blocks, cal and logic benches)
 

@@ -26,7 +26,7 @@ it comes from the schematic or the model.
 | `odt_leg.txt` | the ZQ pad (`condax_zq`), its leg on its own supply | pad forced at VDDQ/2; R = (VDDQ - VDDQ/2) / I | all 64, one DC sweep |
 | `pulldown.txt` | the DQ pad (`condax_pad`) in the calibration state, ODT on | pad forced at VDDQ/2; the driver's current is the force's plus the legs' | all 64, the same sweep |
 | `dac.txt` | `vref_dac` with its wires | Vref_e / VDDQ | all 64, the same sweep |
-| `edges.txt` | the DQ pad writing into the short channel and the DRAM's Rtt, at the DC tables' impedance codes | 0000 1111 0 after idle 1s; 20 to 80% of the settled swing, and data to pad at 50% | slew 0, 1, 2, 4, 8, 15 by duty 0, 8, 15 |
+| `edges.txt` | the DQ pad writing into the short channel and the DRAM's Rtt, at the DC tables' impedance codes, driven from a copy of the serialiser's output mux | 0000 1111 0 after idle 1s; 20 to 80% of the settled swing, and data to pad at 50% | slew 0, 2, 4, 6, 8, 10, 12, 14, 15 at duty 8, and duty 0 and 15 at slew 8 |
 | `delay.txt` | both DQS pads (read state), the DRAM's strobe at the pads, `dqs_rx`, `dqs_dly`, the wires, both slicers' clocks and `rx_deser` | first rising pad crossing after the preamble to the first rising even-slicer clock; codes 0 and 127 first, then each other code stops 0.35 ns after its expected edge | 0, 32, 64, 66, 68, 70, 96, 127 |
 | `slicer.txt` | one slicer, clock through 50 ohm, q into the deserialiser's input | clock-to-q at 10 mV; threshold at VDDQ/2 against the DAC's 3 kohm and 1.3 pF (`offset_mv`); aperture by the flip times of a 40 mV step, inn offset by 16 mV either way | |
 | `pulse_read_*.txt` | DRAM, channel, our DQ pad (ODT on), the wire and both slicers' inputs | on the long channel one isolated 1 on each neighbour first (one window each), then one on the victim (two windows); v0 from the starting operating point, v1 from an operating point with the DRAM driving 1 | |
@@ -69,8 +69,10 @@ zero duty distortion; the table says which codes it used.
 | `pd_ohm` | each pin's pad, driver low, legs off, pad forced at VDDQ/2 | V / I; the lowest and the highest of the three pins, both under the name |
 | `odt_ohm` | each pin's pad, legs on, driver off, each on its own supply, pad at VDDQ/2 | (VDDQ - V) / I; lowest and highest |
 | `two_leg_vol_ratio` | the DQ pad, driver low, two legs on, unloaded | V / VDDQ (ideal 40 / (40 + 120) = 0.25) |
-| `slew_vns` | the three pads writing into the short channel and Rtt | 20 to 80% of the settled swing, rising and falling; lowest and highest |
-| `dcd_ps` | the same run | half the difference of the high and the low time at mid-swing, worst pin |
+| `slew_vns` | the three pads, each driven from its own copy of the serialiser's output mux, writing into the short channel and Rtt: idle 1s, 0000 1111 0000, then 1010 for 24 UI (DQS_c the complement, from the same idle 1) | 20 to 80% of the settled swing (the two 4-UI runs before the clock), rising and falling; lowest and highest |
+| `slew_long_vns` | the same three pads on the long channel (DQ with its two neighbours quiet and terminated, each DQS pad on its own line) | as `slew_vns`; printed, no row |
+| `dcd_clock_ps` | both channels' runs | half the difference of the mean high and low times over the clock pattern's last 12 UI, at mid-swing of the settled levels; worst pin on either channel (row `pad_dcd_clock`) |
+| `dcd_ps` | both channels' runs | the worst of `dcd_clock_ps` and the same on the two 4-UI runs (row `pad_dcd`) |
 | `pin_cap_off_pf` | each pin with every leg and the driver off, with its slicer or receiver inputs, one pin a deck | charge over a 0.1 V step, 0.9 to 1.8 V, less the resistive current (the straight line between the step's settled ends); the largest step of the three pins |
 | `pin_cap_read_pf` | the same in the read state (legs on) | as above |
 | `window_ui`, `train_us` | the model | as printed by the model |
@@ -78,31 +80,31 @@ zero duty distortion; the table says which codes it used.
 ## Results
 
 Each figure below is from the schematic (ngspice 45, the kit's devices with
-junction areas, estimated wire loads), made by
-`signoff sim signoff/condax.toml blocks --corner C`. The model is not built
-yet, so the codes are those that the calibration's search would reach on the
-same run's tables, not the logic's, and `window_ui` and `train_us` are not
-printed.
+junction areas, estimated wire loads, the drawn receiver's extraction), made
+by `signoff sim signoff/condax.toml blocks --corner C --out build/blk_C` with
+the segmented tx_drv (runs `seg/blocks_C`, the three corners side by side).
+The codes are those the logic trained on the model from the same run's
+tables.
 
 | figure | tt | ss | ff | row |
 |---|---|---|---|---|
-| codes (odt, pd, slew, duty) from the tables | 31, 32, 4, 8 | 49, 45, 15, 8 | 15, 21, 0, 8 | |
-| `pd_ohm`, ohm (three pins alike) | 40.56 | 40.83 | not run | 36 to 44 |
-| `odt_ohm`, ohm | 40.33 | 40.65 | not run | 36 to 44 |
-| `two_leg_vol_ratio` | 0.2450 | 0.2445 | not run | 0.21 to 0.29 |
-| `slew_vns`, lowest and highest | 4.47, 5.00 | 3.56, 3.88 | not run | 3.5 to 5.5 |
-| `dcd_ps`, worst pin | 9.19 | 19.45 | not run | at most 25 |
-| `pin_cap_off_pf` | 1.441 | 1.699 | not run | at most 1.0: missed |
-| `pin_cap_read_pf` | 1.642 | 1.413 | not run | printed |
-| `cpu_s_characterise` | 669 | 632 | 1461 | 300 |
-| `cpu_s`, the whole bench | 892 | 850 | over 1461 | 400: missed |
+| codes (odt, pd, slew, duty) | 32, 29, 4, 7 | 52, 54, 6, 10 | 14, 8, 1, 3 | |
+| `pd_ohm`, ohm, lowest and highest pin | 40.35 | 40.96 | 40.04 | 36 to 44 |
+| `odt_ohm`, ohm | 40.13 | 40.76 | 39.49 | 36 to 44 |
+| `two_leg_vol_ratio` | 0.2442 | 0.2425 | 0.2470 | 0.21 to 0.29 |
+| `slew_vns`, lowest and highest | 3.91, 4.53 | 3.71, 4.39 | 4.03, 5.10 | 3.5 to 5.5 |
+| `slew_long_vns`, lowest and highest | 4.07, 8.29 | 3.90, 8.21 | 4.45, 6.41 | printed |
+| `dcd_clock_ps`, worst pin and channel | 3.27 | 5.91 | 8.98 | at most 25 |
+| `dcd_ps`, worst pin, channel and pattern | 6.61 | 9.87 | 10.06 | at most 25 |
+| `pin_cap_off_pf` | 0.8137 | 0.9299 | 0.7234 | at most 1.0 |
+| `pin_cap_read_pf` | 0.6272 | 0.6766 | 0.5757 | printed |
+| `window_ui` (model) | 0.4176 | 0.3716 | 0.4435 | at least 0.3 |
+| `train_us` (model) | 68.39 | 68.52 | 68.00 | at most 100 |
+| `cpu_s_characterise` | 116.5 | 117.1 | 233.4 | 150 |
+| `cpu_s`, the whole bench | 295.2 | 278.5 | 457.3 | 400 |
 
-The tt column is from the run before the edge, read and strobe runs took the
-DC tables' impedance codes (commit bf139b6); ss and ff are from the change.
-ss and ff ran one ngspice run at a time each, side by side. The ff run hit the
-bench's 30-minute limit after its characterisation, in the pad runs, so its
-pad figures are missing here; an earlier ff run (edge table at the mid
-codes, codes 15, 21, 0, 15) gave pull-down 40.54 ohm, ODT 39.86 ohm, two-leg
-level 0.247, slew 4.58 to 6.37 V/ns (missed), duty distortion 41.7 ps
-(missed), pin capacitance 1.226 pF off and 1.791 pF in the read state, and
-1,734 CPU-s.
+The three corners ran side by side, each with two ngspice runs at once, so
+the CPU figures read above what a run alone costs. On the long channel the
+pads' rise is 7.2 to 8.3 V/ns at tt and ss at these codes: the package's bond
+wire at the pad makes the first step fast, and no row binds the long
+channel's slew.

@@ -34,22 +34,23 @@ drive, as when it is idle. Nothing ideal stands in for a block.
 
 | run | holds | left out, and what holds its nets | MOS |
 |---|---|---|---|
-| write | `tx_ser`, three `condax_pad`, both DQ slicers and `dqs_rx` (idle), the slice's wires | `vref_dac`: a kit poly divider at the read code's tap; `dqs_dly`: kit inverters hold dqs_d low and dqs_db high, kit gate loads on dqs_r and dqsb_r; `rx_deser`: kit gate loads on qe and qo; `condax_zq`: its wclk wire and a kit gate load of the comparator's tail | 1,100 |
-| read | three `condax_pad_idle` (below: drivers off, ODT on), `vref_dac`, both slicers, `dqs_rx`, `dqs_dly`, `rx_deser`, the wires | `tx_ser`: kit inverters hold dq_o high (words of ones), dqs_o low and dqs_ob high (static preamble); `condax_zq` | 1,551 |
+| write | `tx_ser`, three `condax_pad`, both DQ slicers and `dqs_rx` (idle), the slice's wires | `vref_dac`: a kit poly divider at the read code's tap; `dqs_dly`: kit inverters hold dqs_d low and dqs_db high, kit gate loads on dqs_r and dqsb_r; `rx_deser`: kit gate loads on qe and qo; `condax_zq`: its wclk wire and a kit gate load of the comparator's tail | 1,416 |
+| read | three `condax_pad_idle` (below: drivers off, ODT on), `vref_dac`, both slicers, `dqs_rx`, `dqs_dly`, `rx_deser`, the wires | `tx_ser`: kit inverters hold dq_o high (words of ones), dqs_o low and dqs_ob high (static preamble); `condax_zq` | 1,569 |
 
 The MOS counts are the lane's own `mos_write_*` and `mos_read_*` at this
 commit (the read runs held 1,683 before their drivers were reduced).
 
 An idle driver behind a pad. During a read the three drivers are off, and
-most of `tx_drv` (the request path, the duty and slew delays, the
-interlock) only holds static nets. `condax_pad_idle` is `condax_pad` with its
-driver reduced to `tx_drv_idle`, which `benches/corner/lane.py` builds from
-`blocks/tx_drv.sp` itself: it keeps every device on the pad (the base and the
-six branches of the pull-down), the stages that hold their gates (the base
-inverter and the four slew fingers on `pdg`, the six code gates and their
-enables), the input buffer, and the three gates that drive the two ODT
-groups. Kit inverters from the driver's own vdd hold `pb` high and `em` high,
-the levels the dropped stages give when `oe` is low and `odt_en` high. A
+most of `tx_drv` (the request path, the duty cell, the segment timers) only
+holds static nets. `condax_pad_idle` is `condax_pad` with its driver reduced
+to `tx_drv_idle`, which `benches/corner/lane.py` builds from
+`blocks/tx_drv.sp` itself: it keeps every device on the pad (the three base
+segments and the six branches of the pull-down), the stages that hold their
+gates (the three segment gate inverters, the six code drivers and their code
+inverters), the input buffers, and the three gates that drive the two ODT
+groups. Kit inverters from the driver's own vdd hold `m1`, `m2`, `m3` and
+`em` high, the levels the dropped stages give when `oe` is low and `odt_en`
+high. A
 change in `tx_drv.sp` that removes a kept element stops the lane. The
 characterisation's read-state decks (delay, strobe, read pulses) use the same
 pad.
@@ -67,8 +68,8 @@ Where the MOS are, from the blocks as they stand (`signoff/pending`,
 
 | part | MOS | in |
 |---|---|---|
-| three `condax_pad` (tx_drv 129, two odt_gate 56, six odt_leg 42, pad_esd 2, each) | 687 | write |
-| three `condax_pad_idle` (tx_drv_idle 85, the rest as above) | 555 | read |
+| three `condax_pad` (tx_drv 225, two odt_gate 56, six odt_leg 42, pad_esd 2, each) | 975 | write |
+| three `condax_pad_idle` (tx_drv_idle 77, the rest as above) | 531 | read |
 | `tx_ser` | 299 | write |
 | `vref_dac` | 296 | read |
 | `dqs_dly` | 386 | read |
@@ -76,7 +77,8 @@ Where the MOS are, from the blocks as they stand (`signoff/pending`,
 | two slicers, `dqs_rx`, holders and gate loads | the rest | both |
 
 The budget is 900 MOS a write run and 1,400 a read run: the write runs hold
-1,100 and the read runs 1,551, so both still miss it.
+1,416 and the read runs 1,569 (the lane at ss with the segmented tx_drv, run
+`seg/lane_ss`), so both still miss it.
 
 ## Results at tt
 

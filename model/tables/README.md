@@ -16,30 +16,26 @@ each run's tables here (about 11 to 15 CPU-minutes a corner on this machine).
 All figures come from schematic simulations (ngspice 45, the SKY130 kit's
 devices with junction areas, estimated wire loads, no extraction) of the
 blocks as they stand in this tree. Three `signoff sim signoff/condax.toml
-blocks --corner CORNER` runs, one a corner side by side on 2026-12-20, on the
-tree of commit d4b054c (the edge table with slew codes 1 and 2, the tx_drv
-with its duty cell and copy side by side), and each run's `tables` folder was
-copied here, as `make model-tables` does one corner at a time. `edges.txt`
-then came again from CI's own run at commit 9cc0344 (`.ci/run` in a fresh
-clone; the `blocks` bench's `tables` folder at each corner), when the edge
-table became a cross; every other table of that run is the same as the
-older one to the printed digit.
+blocks --corner CORNER --out build/blk_CORNER` runs, one a corner side by
+side on 2026-12-22, on the tree with the segmented tx_drv (the commit that
+brought it in), and each run's `tables` folder was copied here, as `make
+model-tables` does one corner at a time.
 
-| corner | characterisation CPU-s (CI, 9cc0344) | whole blocks bench CPU-s (CI, 9cc0344) |
+| corner | characterisation CPU-s | whole blocks bench CPU-s |
 |---|---|---|
-| tt | 196.9 | 295.1 |
-| ss | 260.7 | 342.4 |
-| ff | 402.0 | 532.5 |
+| tt | 116.5 | 295.2 |
+| ss | 117.1 | 278.5 |
+| ff | 233.4 | 457.3 |
 
-The CPU figures were taken with other runs on the same 8 cores (CI runs four
-benches at once).
+The CPU figures were taken with the other two corners' runs on the same 8
+cores.
 
 ## What each table samples
 
 | table | codes or span |
 |---|---|
 | `odt_leg.txt`, `pulldown.txt`, `dac.txt` | every code, 0 to 63 |
-| `edges.txt` | a cross: slew 0, 1, 2, 4, 8, 15 at duty 8, and duty 0 and 15 at slew 8 |
+| `edges.txt` | a cross: slew 0, 2, 4, 6, 8, 10, 12, 14, 15 at duty 8, and duty 0 and 15 at slew 8 |
 | `delay.txt` | 0, 32, 64, 66, 68, 70, 96, 127 |
 | `pulse_read_short.txt` | 12.5 ns from the launch |
 | `pulse_read_long.txt` | 25 ns from the launch |
