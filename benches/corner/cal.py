@@ -73,6 +73,10 @@ def pd_circuit(c, odt_code, slew, duty, vref_code):
         "* the short channel, the DRAM in high impedance",
         "XCH dq dq_far 0 ch_short",
         "XDQ dq_far 0 0 0 vddq_dram 0 dram_dq ohm={dram_ohm}",
+        "* Bypass off: with it, true gmin stepping ended on one ff sample with the",
+        "* driver's inverters near mid-rail (dq_i 0, its inverter at 0.89 V), and",
+        "* the trial's edge came before they settled.",
+        ".options bypass=0",
         OP_OPTIONS])
 
 

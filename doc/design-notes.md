@@ -516,6 +516,14 @@ notes file (`doc/notes/`), which also holds its figures and what was run.
    middle and last steps: the slew fell to 1.8 to 3.3 V/ns at tt on the rise
    and the last gate failed at ss at slew 15. ss trains slew 6 and duty 10,
    where every gate completes.
+30. CI's cal bench stopped at ff, sample 28: "pull-down search saturated at
+   code 0", the pad at 1.019 V at code 8 where the other samples sat at 0.94
+   to 0.97 V. Cause: with device bypass on, the trial's operating point ended
+   in true gmin stepping on a false solution (dq_i at 0 V, its inverter at
+   0.89 V, the segment gates at 0.9 V), and the comparator's edge at 0.1 ns
+   came before the driver settled. Fix: bypass off in the pull-down circuit;
+   sample 28 then trains code 8 (39.99 ohm), four other ff samples keep their
+   codes, and a sample costs about 6% more (10.3 to 11.3 CPU-s).
 
 ## odt_leg and pad_esd (from doc/notes/odt_leg.md)
 
