@@ -48,12 +48,12 @@ link model around it hold all eight DQ bits.
 | supplies | 1.71 | 1.8 | 1.89 | V |
 | temperature | -40 | 25 | 105 | C |
 | data rate | | 1.6 | | Gb/s |
-| pull-down and ODT after calibration (three corners) | 39.5 | 40.6 | 41.2 | ohm |
+| pull-down and ODT after calibration (three corners) | 39.5 | 40.3 | 41.0 | ohm |
 | pin capacitance, legs and driver off (three corners) | 0.72 | 0.81 | 0.93 | pF |
-| timing window, long channel, model, the receiver extracted (three corners) | 0.399 | 0.410 | 0.439 | UI |
-| training of 8 bits, model (three corners) | 67.2 | 68.5 | 68.7 | us |
+| timing window, long channel, model, the receiver extracted (three corners) | 0.372 | 0.418 | 0.444 | UI |
+| training of 8 bits, model (three corners) | 68.0 | 68.4 | 68.5 | us |
 | DQS receiver duty at 150 mV, extracted (three corners) | 1.72 | 2.79 | 4.08 | ps |
-| energy, termination DC excluded, tt, the receiver extracted | | 3.41 | | pJ/bit |
+| energy, termination DC excluded, tt, the receiver extracted | | 4.73 | | pJ/bit |
 
 ## Views
 
@@ -70,7 +70,7 @@ link model around it hold all eight DQ bits.
 
 ## Results
 
-You read here figures from runs made on 2026-12-21 on this 8-core, 24 GB
+You read here figures from runs made on 2026-12-22 on this 8-core, 24 GB
 machine, each named with what it simulated. "Schematic" means ngspice 45 on
 the kit's devices with junction areas and estimated wire loads; "extracted"
 means the drawn block's layout extracted by Magic (capacitance only) in
@@ -82,73 +82,82 @@ corner).
 
 | run | what it simulated |
 |---|---|
-| CI 1b55f85 | `.ci/run` in a fresh clone with an empty HOME at commit 1b55f85, nothing else running: every configuration whole; in the slice the drawn receiver's extraction (with its keep-alive) and the line's schematic (`signoff/pending`: line-in-slice). `signoff/condax.toml` SIGNOFF OPEN (the flow's three rows pending), `signoff/dqs_dly.toml` and `signoff/dqs_rx.toml` SIGNOFF PASS |
+| CI e41eb5f | `.ci/run` in a fresh clone with an empty HOME at commit e41eb5f, nothing else running: every configuration whole; in the slice the drawn receiver's extraction (with its keep-alive) and the line's schematic (`signoff/pending`: line-in-slice). `signoff/condax.toml` SIGNOFF OPEN (the flow's three rows and `logic_failures` pending), `signoff/dqs_dly.toml` and `signoff/dqs_rx.toml` SIGNOFF PASS |
+| CI 1b55f85 | the run before, with the earlier tx_drv (a base and slew fingers on one pull-down gate): every configuration whole; in the slice the drawn receiver's extraction (with its keep-alive) and the line's schematic (`signoff/pending`: line-in-slice). `signoff/condax.toml` SIGNOFF OPEN (the flow's three rows pending), `signoff/dqs_dly.toml` and `signoff/dqs_rx.toml` SIGNOFF PASS |
 | CI e224ede | an earlier `.ci/run` with both drawn blocks extracted in the slice (the receiver without its keep-alive, the line a later drawing with seven unit cells, not kept), stopped after `signoff/condax.toml`: its delay bench missed `dqs_delay_step` with that extracted line (17.61 ps at tt, 17.28 at ff) |
 
 The trained codes, found by the logic on the model at each corner (blocks
-bench, CI 1b55f85; Vref and DQS from the lane):
+bench, CI e41eb5f; Vref and DQS from the lane):
 
 | code | tt | ss | ff |
 |---|---|---|---|
-| ODT (ZQ), pull-down | 32, 28 | 52, 53 | 14, 7 |
-| slew, duty | 4, 7 | 13, 9 | 0, 11 |
-| Vref even, odd | 40, 40 | 42, 41 | 39, 38 |
-| DQS delay | 72 | 20 | 28 |
+| ODT (ZQ), pull-down | 32, 29 | 52, 54 | 14, 8 |
+| slew, duty | 4, 7 | 6, 10 | 1, 3 |
+| Vref even, odd | 40, 40 | 42, 41 | 38, 38 |
+| DQS delay | 72 | 21 | 28 |
 
-The lane (CI 1b55f85: the receiver extracted, the line's schematic), with
-both drawn blocks extracted beside it at tt and ff (CI e224ede):
+The lane (CI e41eb5f: the receiver extracted, the line's schematic), with
+both drawn blocks extracted beside it at tt and ff (CI e224ede, the earlier
+tx_drv):
 
 | row (limit) | tt | ss | ff | tt, both extracted | ff, both extracted | state |
 |---|---|---|---|---|---|---|
 | PRBS7 errors, four runs (0) | 0 | 0 | 0 | 0 | 0 | met |
 | bits compared, shortest run (127) | 128 | 128 | 128 | 128 | 128 | met |
-| read eye height, long channel (150 mV) | 304.7 | 280.5 | 327.4 | 303.9 | 331.2 | met |
-| read eye width, long channel (0.45 UI) | 0.628 | 0.659 | 0.665 | 0.625 | 0.647 | met |
-| model's eye width against the transistors' (20 %) | 11.92 | 9.02 | 9.00 | 12.38 | 11.98 | met |
-| energy, termination DC excluded (stretch, 20 pJ/bit) | 3.41 | 3.28 | 3.58 | 3.61 | 3.79 | met |
-| long read: sampling phase and the eye's centre (no limit) | 0.526, 0.510 UI | 0.491, 0.508 UI | 0.529, 0.507 UI | 0.403, 0.510 UI | | |
-| write margin at the DRAM's sampler, setup and hold, long channel (no limit) | 108.1, 198.7 ps | 134.3, 116.5 ps | 30.0, 102.6 ps | 108.1, 198.8 ps | 31.1, 103.0 ps | (review R2) |
-| MOS in a write run, a read run (900, 1,400) | 1,128, 1,593 | | | 1,126, 1,767 | | over (`budget-lane-mos`) |
+| read eye height, long channel (150 mV) | 304.6 | 281.0 | 327.8 | 303.9 | 331.2 | met |
+| read eye width, long channel (0.45 UI) | 0.628 | 0.659 | 0.621 | 0.625 | 0.647 | met |
+| model's eye width against the transistors' (20 %) | 11.89 | 9.07 | 11.63 | 12.38 | 11.98 | met |
+| energy, termination DC excluded (stretch, 20 pJ/bit) | 4.73 | 4.54 | 5.04 | 3.61 | 3.79 | met |
+| long read: sampling phase and the eye's centre (no limit) | 0.526, 0.510 UI | 0.506, 0.508 UI | 0.527, 0.512 UI | 0.403, 0.510 UI | | |
+| write margin at the DRAM's sampler, setup and hold, long channel (no limit) | 168.9, 232.9 ps | 182.4, 212.3 ps | 132.7, 232.4 ps | 108.1, 198.8 ps | 31.1, 103.0 ps | (review R2) |
+| MOS in a write run, a read run (900, 1,400) | 1,416, 1,569 | | | 1,126, 1,767 | | over (`budget-lane-mos`) |
 
 The long read now samples within 0.02 UI of its eye's centre at every
 corner: before the receiver's keep-alive its first strobe edge after the
 preamble came 85 ps late, the model's delay table timed that edge, and the
 steady edges sampled 0.107 UI early at tt (CI e224ede).
 
-The other rows (CI 1b55f85):
+The other rows (CI e41eb5f):
 
 | row (limit) | tt | ss | ff | source | state |
 |---|---|---|---|---|---|
-| pull-down after calibration, three pins (36 to 44 ohm) | 40.58 | 41.16 | 40.32 | blocks, receiver extracted | met |
+| pull-down after calibration, three pins (36 to 44 ohm) | 40.35 | 40.96 | 40.04 | blocks, receiver extracted | met |
 | ODT after calibration, three pins (36 to 44 ohm) | 40.13 | 40.76 | 39.49 | blocks | met |
-| pull-down, mean +-3 sigma of 30 mismatch samples (34 to 46 ohm) | 38.45 to 41.93 | 38.71 to 42.26 | 38.16 to 41.58 | schematic, cal | met |
+| pull-down, mean +-3 sigma of 30 mismatch samples (34 to 46 ohm) | 38.48 to 42.20 | 38.66 to 42.62 | 38.24 to 41.79 | schematic, cal | met |
 | ODT, mean +-3 sigma of 30 mismatch samples (34 to 46 ohm) | 38.73 to 41.02 | 39.10 to 41.54 | 38.23 to 40.38 | schematic, cal | met |
-| pad slew 20 to 80 %, lowest and highest (3.5 to 5.5 V/ns) | 4.16, 4.53 | 3.84, 4.10 | 3.82, 4.90 | blocks | met |
-| duty distortion at the pad (25 ps) | 9.5 | 7.7 | 6.9 | blocks | met |
-| timing window, long channel, 1e-12 (0.30 UI) | 0.410 | 0.399 | 0.439 | model, blocks | met (stretch 0.35 met too) |
-| training of 8 bits (100 us) | 68.49 | 68.73 | 67.18 | model, blocks | met |
+| pad slew 20 to 80 %, lowest and highest, short channel (3.5 to 5.5 V/ns) | 3.91, 4.53 | 3.71, 4.39 | 4.03, 5.09 | blocks | met |
+| pad slew on the long channel at the same codes (printed) | 4.07, 8.29 | 3.90, 8.21 | 4.43, 6.29 | blocks | no row |
+| duty distortion at the pad, worst of the clock pattern and 4-UI runs, both channels (25 ps) | 6.61 | 9.87 | 9.99 | blocks | met |
+| of which the clock pattern, the pad toggling every UI (own row, 25 ps) | 3.27 | 5.91 | 9.45 | blocks | met |
+| timing window, long channel, 1e-12 (0.30 UI) | 0.418 | 0.372 | 0.444 | model, blocks | met (stretch 0.35 met too) |
+| training of 8 bits (100 us) | 68.39 | 68.52 | 68.00 | model, blocks | met |
 | DQS delay range (650 ps, binding at ff) | 945.1 | 1,223 | 758.6 | delay: receiver extracted, line schematic | met |
 | DQS delay step (15 ps, binding at ss) | 8.55 | 10.89 | 7.21 | the same | met |
 | DQS delay, non-monotonic steps (0) | 0 | 0 | 0 | the same | met |
-| logic bench, failed cases (0) | 0 | | | model, logic | met |
+| logic bench, failed cases (0) | 1 (ss/typical, the strobe's centring) | | | model, logic | open (`condax:spec:logic_failures`) |
 | logic outputs unknown after reset (0) | 0 | | | Icarus, logic | met |
 | open ZQ ends in a reported time-out (1) | 3 | | | model, logic | met |
 | flow setup and hold slack, route violations | not built | | | | pending |
 | pin capacitance, every leg and the driver off (own row, 1.0 pF) | 0.814 | 0.930 | 0.723 | blocks | met |
 | pin capacitance, read state (printed) | 0.627 | 0.677 | 0.576 | blocks | |
-| two-leg level (own row, 0.21 to 0.29 VDDQ) | 0.245 | 0.243 | 0.248 | blocks | met |
+| two-leg level (own row, 0.21 to 0.29 VDDQ) | 0.244 | 0.243 | 0.247 | blocks | met |
 
 The energy adds each direction's idle path: the serialiser's clocking to
 the reads and the DAC ladder to the writes, from short idle runs in the
 lane. The window's terms are printed by the blocks bench (`window_*`)
 against the budget in `doc/budgets.md`; through the drawn receiver the
-strobe's duty term is 5.15, 5.37 and 4.54 ps at tt, ss and ff, and the
-aperture term (33.3, 37.3, 30.1 ps) passes its 20 ps budget term.
+strobe's duty term is 5.13, 5.36 and 4.58 ps at tt, ss and ff, and the
+aperture term (33.3, 37.3, 30.1 ps) passes its 20 ps budget term. At ss the
+strobe sits 18.3 ps (twice its offset) from the worst slicer's centre, the
+largest term after the aperture: the logic's read centre is the middle of
+the PRBS7 pass region (`signoff/pending`, `condax:spec:logic_failures`).
 
-The slower slew code that keeps the faster pad edge inside 5.5 V/ns at ff
-(code 0) costs the long write at ff: its setup margin at the DRAM's sampler
-is 30.0 ps, with no bit in error (`doc/design-notes.md`, the logic, 12). No
-row of the specification bounds the write margin.
+The duty distortion rows name the pattern: the clock pattern is the one each
+DQS pad carries in a write, and the 4-UI runs are the one the logic's duty
+step calibrates on. At the trained codes the long channel's pads rise at up
+to 8.3 V/ns: the package's bond wire at the pad makes the first step of the
+edge fast, and no row binds the long channel's slew. No row of the
+specification bounds the write margin.
 
 ## The drawn receiver and line
 
@@ -192,9 +201,8 @@ open-ZQ cases, `tests/faults/slew_load_polarity.patch` (the middle segment's
 timer of `tx_drv` with the two lines of slew bit 3 swapped, so that its
 weight-8 load is on at the fast codes) by the slew check of `tx_drv`, and
 `tests/faults/dqs_rx_drain_via.patch` (the via under the x-half converter
-nfet's drain left out of the drawn receiver) by LVS in `signoff/dqs_rx.toml`.
-The first and the last were caught in CI 1b55f85; the slew load fault fails
-`make -s slew-check` on a patched copy.
+nfet's drain left out of the drawn receiver) by LVS in `signoff/dqs_rx.toml`:
+all three caught in CI e41eb5f.
 
 ## Blocks on their own benches
 
@@ -229,36 +237,32 @@ named in each block's notes file in `doc/notes/`, made on 2026-12-20 (dqs_rx and
 
 ## CI time and CPU
 
-The last `.ci/run` (CI 1b55f85: a fresh clone with an empty HOME, signoff
-on four cores, nothing else running) passed in 2,945 s of wall time and
-12,461 CPU-s (user and system of every child, as `.ci/run` prints them).
+The last `.ci/run` (CI e41eb5f: a fresh clone with an empty HOME, signoff
+on four cores, nothing else running) passed in 1,639 s of wall time and
+7,563 CPU-s (user and system of every child, as `.ci/run` prints them).
 Four benches ran at once, so each bench's CPU-s read somewhat above what it
 costs alone. Its benches' own `cpu_s`:
 
 | bench | tt | ss | ff | budget |
 |---|---|---|---|---|
-| `lane` (characterise, train, four PRBS7 runs) | 2,299 | 2,106 | 2,817 | 1,900 a corner (missed) |
-| of which the characterisation | 262 | 270 | 417 | at most 150 |
-| `blocks` (characterise, train, the pads) | 340 | 314 | 388 | 400 a corner |
-| `cal`, 30 samples a corner | 343 | 429 | 489 | 350 a corner (missed at ss and ff) |
-| `delay`, 128 codes, the receiver extracted and the line's schematic | 407 | 496 | 374 | 320 a corner (missed) |
-| `logic` (no corner) | 42 | | | 100 |
-| faults of `signoff/condax.toml` (the logic's open-ZQ check, the slew load) | 209 s of wall | | | 1,400 for four |
-| `signoff/dqs_rx.toml`: DRC, extraction, LVS, `rx` at three corners | 12, 17 and 11 a corner, 19 s of wall for the `rx` runs | | | 250 |
-| `signoff/dqs_dly.toml`: DRC, extraction, LVS, `line` at three corners | 343 | 360 | 383 | 650 in all (missed: about 1,100) |
+| `lane` (characterise, train, four PRBS7 runs) | 1,283 | 1,254 | 1,988 | 1,900 a corner (missed at ff) |
+| of which the characterisation | 123 | 118 | 196 | at most 150 (missed at ff) |
+| `blocks` (characterise, train, the pads) | 272 | 299 | 421 | 400 a corner (missed at ff) |
+| of which the characterisation | 114 | 127 | 216 | at most 150 (missed at ff) |
+| `cal`, 30 samples a corner | 255 | 271 | 334 | 350 a corner |
+| `delay`, 128 codes, the receiver extracted and the line's schematic | 154 | 183 | 145 | 320 a corner |
+| `logic` (no corner) | 13 | | | 100 |
+| faults of `signoff/condax.toml` (the logic's open-ZQ check, the slew load) | 140 s of wall | | | 1,400 for four |
+| `signoff/dqs_rx.toml`: DRC, extraction, LVS, `rx` at three corners | 6.3, 6.2 and 6.6 for `rx`, 8 s of wall | | | 250 |
+| `signoff/dqs_dly.toml`: DRC, extraction, LVS, `line` at three corners | 133 | 142 | 133 | 650 in all |
 
-The whole lies under the 13,000 CPU-s ceiling that keeps a 2-core machine
-inside CI's 120 minutes, and over the 12,000 budget by about 460; the lane
-alone is 7,222. Each missed budget stands in `signoff/pending`, with what
-was tried. Against CI d556908 (14,506 CPU-s) three levers came in: every
-deck of the lane, the characterisation and the blocks bench holds its
-subcircuits as fixed-size copies, one for each set of parameter values
-(`benches/corner/fixed.py`); the line bench runs its sweep with bypass and
-two settling cycles; the delay bench holds every node at code 0's operating
-point and stops each run at its edge (`doc/design-notes.md`, putting the
-slice together, 14 to 32). The four benches at once also finished sooner, so
-part of the drop is less contention (cal, unchanged, read 1,261 against
-1,572).
+The whole lies under the 12,000 CPU-s budget. CI 1b55f85, the run before
+with the earlier tx_drv, took 12,461 CPU-s and 2,945 s (the lane 2,299,
+2,106 and 2,817 CPU-s, the delay bench 374 to 496). Its line bench, which
+nothing has changed since, read 343 to 383 CPU-s against 133 to 142 here, so
+most of the drop is this machine: CPU seconds differ by a third or more
+between the machines CI runs on. Each missed budget stands in
+`signoff/pending`, with what was tried.
 
 ## Commands
 

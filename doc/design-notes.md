@@ -460,7 +460,7 @@ notes file (`doc/notes/`), which also holds its figures and what was run.
    and the duty cell at the kit's shortest channels with its loads split over
    two nodes. The blocks bench gained `dcd_clock_ps` (row `pad_dcd_clock`):
    three pads driven from copies of the serialiser's mux, on both channels.
-   Runs `seg/blocks_C`: 3.3, 5.9 and 9.0 ps at tt, ss and ff.
+   CI e41eb5f: 3.3, 5.9 and 9.5 ps at tt, ss and ff.
 24. Tried on the way to item 23 and not kept. (1) Level-sensed finishers that
    pull a gate to its rail once it passes a threshold: every threshold fell
    inside the band where the bank conducts, so the finisher moved the pad's

@@ -81,8 +81,8 @@ zero duty distortion; the table says which codes it used.
 
 Each figure below is from the schematic (ngspice 45, the kit's devices with
 junction areas, estimated wire loads, the drawn receiver's extraction), made
-by `signoff sim signoff/condax.toml blocks --corner C --out build/blk_C` with
-the segmented tx_drv (runs `seg/blocks_C`, the three corners side by side).
+by CI e41eb5f's blocks bench (`signoff sim signoff/condax.toml blocks
+--corner C` inside `signoff run`), with the segmented tx_drv.
 The codes are those the logic trained on the model from the same run's
 tables.
 
@@ -92,19 +92,19 @@ tables.
 | `pd_ohm`, ohm, lowest and highest pin | 40.35 | 40.96 | 40.04 | 36 to 44 |
 | `odt_ohm`, ohm | 40.13 | 40.76 | 39.49 | 36 to 44 |
 | `two_leg_vol_ratio` | 0.2442 | 0.2425 | 0.2470 | 0.21 to 0.29 |
-| `slew_vns`, lowest and highest | 3.91, 4.53 | 3.71, 4.39 | 4.03, 5.10 | 3.5 to 5.5 |
-| `slew_long_vns`, lowest and highest | 4.07, 8.29 | 3.90, 8.21 | 4.45, 6.41 | printed |
-| `dcd_clock_ps`, worst pin and channel | 3.27 | 5.91 | 8.98 | at most 25 |
-| `dcd_ps`, worst pin, channel and pattern | 6.61 | 9.87 | 10.06 | at most 25 |
+| `slew_vns`, lowest and highest | 3.91, 4.53 | 3.71, 4.39 | 4.03, 5.09 | 3.5 to 5.5 |
+| `slew_long_vns`, lowest and highest | 4.07, 8.29 | 3.90, 8.21 | 4.43, 6.29 | printed |
+| `dcd_clock_ps`, worst pin and channel | 3.27 | 5.91 | 9.45 | at most 25 |
+| `dcd_ps`, worst pin, channel and pattern | 6.61 | 9.87 | 9.99 | at most 25 |
 | `pin_cap_off_pf` | 0.8137 | 0.9299 | 0.7234 | at most 1.0 |
 | `pin_cap_read_pf` | 0.6272 | 0.6766 | 0.5757 | printed |
 | `window_ui` (model) | 0.4176 | 0.3716 | 0.4435 | at least 0.3 |
 | `train_us` (model) | 68.39 | 68.52 | 68.00 | at most 100 |
-| `cpu_s_characterise` | 116.5 | 117.1 | 233.4 | 150 |
-| `cpu_s`, the whole bench | 295.2 | 278.5 | 457.3 | 400 |
+| `cpu_s_characterise` | 114.4 | 126.8 | 216.2 | 150 |
+| `cpu_s`, the whole bench | 271.7 | 298.6 | 421.3 | 400 |
 
-The three corners ran side by side, each with two ngspice runs at once, so
-the CPU figures read above what a run alone costs. On the long channel the
+CI runs four benches at once, so the CPU figures read above what a run
+alone costs. On the long channel the
 pads' rise is 7.2 to 8.3 V/ns at tt and ss at these codes: the package's bond
 wire at the pad makes the first step fast, and no row binds the long
 channel's slew.

@@ -258,16 +258,16 @@ has already cut the pad's high to under 450 ps. Every other pair completes
 The three pads, each driven from its own copy of the serialiser's output mux,
 idle 1, then 0000 1111 0000 and 1010 for 24 UI, into the short and the long
 channel and the DRAM model's Rtt, at the codes the logic trains on the model
-(schematic; runs `seg/blocks_C`). The settled levels are the two 4-UI runs
+(schematic; CI e41eb5f's blocks bench). The settled levels are the two 4-UI runs
 before the clock; the clock is measured over its last 12 UI.
 
 | figure | tt | ss | ff | row |
 |---|---|---|---|---|
 | slew and duty codes trained | 4, 7 | 6, 10 | 1, 3 | |
-| clock pattern distortion, worst pin and channel, ps | 3.27 | 5.91 | 8.98 | at most 25 |
-| 4-UI and clock distortion, worst, ps | 6.61 | 9.87 | 10.06 | at most 25 |
-| pad slew, short channel, V/ns | 3.91 to 4.53 | 3.71 to 4.39 | 4.03 to 5.10 | 3.5 to 5.5 |
-| pad slew, long channel, V/ns (printed) | 4.07 to 8.29 | 3.90 to 8.21 | 4.45 to 6.41 | |
+| clock pattern distortion, worst pin and channel, ps | 3.27 | 5.91 | 9.45 | at most 25 |
+| 4-UI and clock distortion, worst, ps | 6.61 | 9.87 | 9.99 | at most 25 |
+| pad slew, short channel, V/ns | 3.91 to 4.53 | 3.71 to 4.39 | 4.03 to 5.09 | 3.5 to 5.5 |
+| pad slew, long channel, V/ns (printed) | 4.07 to 8.29 | 3.90 to 8.21 | 4.43 to 6.29 | |
 | pull-down, ODT, ohm | 40.35, 40.13 | 40.96, 40.76 | 40.04, 39.49 | 36 to 44 |
 | two-leg level, VDDQ | 0.2442 | 0.2425 | 0.2470 | 0.21 to 0.29 |
 | pin capacitance off, read, pF | 0.814, 0.627 | 0.930, 0.677 | 0.723, 0.576 | at most 1.0 |
@@ -279,7 +279,7 @@ codes: the package's bond wire at the pad makes the first step fast.
 ### The lane at ss
 
 `signoff sim signoff/condax.toml lane --corner ss` (run `seg/lane_ss`,
-schematic) ran all four PRBS7 runs error-free:
+schematic; CI e41eb5f gave the same figures) ran all four PRBS7 runs error-free:
 
 | run | errors | setup, hold at the DRAM's sampler, ps |
 |---|---|---|
@@ -288,8 +288,9 @@ schematic) ran all four PRBS7 runs error-free:
 | short read, long read | 0 / 128 each | |
 
 It trained odt 52, pd 54, slew 6 and duty 10, as the blocks bench did. The
-long read's eye is 281 mV by 0.659 UI. The lane was not rerun at tt or ff
-outside CI.
+long read's eye is 281 mV by 0.659 UI. In CI e41eb5f the long write's
+setup and hold are 168.9 and 232.9 ps at tt and 132.7 and 232.4 ps at ff,
+every run error-free.
 
 ### Power and break-before-make in PRBS (benches/tx_drv_prbs_tb.sp)
 
