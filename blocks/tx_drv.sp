@@ -122,11 +122,11 @@ XNB g enb vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.229*k)} l=0.15 ad={0.29*
 .ends tx_drv_cd
 
 * buffer the inputs
-XIDQ1 dq_i dqb vdd vss tx_drv_inv wn=0.84 wp=1.68 $ dq_i input about 4 fF
+XIDQ1 dq_i dqb vdd vss tx_drv_inv wn=0.84 wp=1.68 $ twice minimum: drives XIDQ2 and the request gate; dq_i input about 4 fF
 XIDQ2 dqb dqt vdd vss tx_drv_inv wn=0.84 wp=1.68 $ drives the pull-up gate
 
 * request the pull-down
-XR dqb oe r vdd vss tx_drv_nand2 wn=1.68 wp=1.68 $ r low = pull-down requested
+XR dqb oe r vdd vss tx_drv_nand2 wn=1.68 wp=1.68 $ r low = pull-down requested; the 2-stack of 1.68 pulls down as one 0.84 nfet, for the duty cell, its copy and XEM
 
 * delay the request's start by the duty code
 XD0 duty0 d0b vdd vss tx_drv_inv wn=0.42 wp=0.84 $ static code, min size

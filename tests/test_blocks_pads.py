@@ -83,7 +83,7 @@ def test_complement_pad_keeps_the_sign():
     t, v = pad_wave(bits, 150e-12, 100e-12, late_fall=10e-12)
     with pytest.raises(ValueError, match="edges"):
         blocks.pad_figures(t, v)
-    rise, fall, d4, dk = blocks.pad_figures(t, v, lead=1)
+    rise, fall, d4, dk = blocks.pad_figures(t, v, from_idle=1)
     assert rise == pytest.approx(6.0, rel=0.01)
     assert fall == pytest.approx(9.0, rel=0.01)
     assert d4 == pytest.approx(-15e-12, abs=1e-12)

@@ -193,7 +193,7 @@ def edge_deck(c, codes, kind):
                            "\n".join([b.text()] + lines), ctl)
 
 
-def pad_figures(t, v, n_edges=E_EDGES, runs=E_RUNS, clock=E_CLOCK, lead=0):
+def pad_figures(t, v, n_edges=E_EDGES, runs=E_RUNS, clock=E_CLOCK, from_idle=0):
     """(rise V/ns, fall V/ns, dcd on the 4-UI runs s, dcd on the clock
     pattern s) of one pad that follows E_BITS or its complement. The settled
     levels are the means before the ends of the two 4-UI runs that the edges
@@ -202,13 +202,13 @@ def pad_figures(t, v, n_edges=E_EDGES, runs=E_RUNS, clock=E_CLOCK, lead=0):
     about the middle, wave.band_edges between 25% and 75%), and distortion
     half the high-low difference over the edges runs and clock (inclusive).
     The pad must make one edge for every data edge, else ValueError; the
-    first lead of them (DQS_c's, from its idle 1) are left out."""
+    first from_idle of them (DQS_c's, from its idle 1) are left out."""
     v = np.asarray(v, dtype=float)
     sw = v.max() - v.min()
     e, _ = wave.band_edges(t, v, v.min() + 0.25 * sw, v.min() + 0.75 * sw)
-    if e.size != n_edges + lead:
-        raise ValueError(f"{e.size} edges, expected one a data edge ({n_edges + lead})")
-    e = e[lead:]
+    if e.size != n_edges + from_idle:
+        raise ValueError(f"{e.size} edges, expected one a data edge ({n_edges + from_idle})")
+    e = e[from_idle:]
     ends = (e[runs[0] + 1], e[runs[1]])
     first = edge.mean_level(t, v, ends[0] - 0.55e-9, ends[0] - 0.2e-9)
     second = edge.mean_level(t, v, ends[1] - 0.55e-9, ends[1] - 0.2e-9)
@@ -220,9 +220,9 @@ def pad_figures(t, v, n_edges=E_EDGES, runs=E_RUNS, clock=E_CLOCK, lead=0):
     fall = edge.slew_vns(t, v, vol, voh, "fall", (ends[1] if low_first else ends[0]) - 0.4e-9)
     sw = voh - vol
     em, kind = wave.band_edges(t, v, vol + 0.25 * sw, vol + 0.75 * sw)
-    if em.size != n_edges + lead:
-        raise ValueError(f"{em.size} edges about the mid level, expected {n_edges + lead}")
-    em, kind = em[lead:], kind[lead:]
+    if em.size != n_edges + from_idle:
+        raise ValueError(f"{em.size} edges about the mid level, expected {n_edges + from_idle}")
+    em, kind = em[from_idle:], kind[from_idle:]
     dcd4 = edge.duty_from_edges(em[runs[0]:runs[1] + 1], kind[runs[0]:runs[1] + 1])
     dclk = edge.duty_from_edges(em[clock[0]:clock[1] + 1], kind[clock[0]:clock[1] + 1])
     return rise, fall, dcd4, dclk
@@ -234,7 +234,7 @@ def pad_edges(c, rundir, kind):
     out = {}
     for p in PINS:
         try:
-            out[p] = pad_figures(w["time"], w[f"v({p})"], lead=int(p == "dqs_c"))
+            out[p] = pad_figures(w["time"], w[f"v({p})"], from_idle=int(p == "dqs_c"))
         except ValueError as exc:
             raise SimError(f"{p} on the {kind} channel: {exc}")
     return out
