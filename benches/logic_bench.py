@@ -103,12 +103,12 @@ def main():
             figs = b.model(tables, "open_zq")
             if figs:
                 open_zq += int(figs.get("open_zq_timeouts", 0))
+            say(f"== {corner} on the short channel")
+            figs = b.model(tables, "typical", "short")
+            for k in ("train_us", "slew", "duty", "dqs_code", "window_ui", "model_eye_ui"):
+                if figs and k in figs:
+                    say(f"{corner}_short_{k} = {figs[k]:g}")
         tt, _ = tables_for("tt")
-        say("== tt on the short channel")
-        figs = b.model(tt, "typical", "short")
-        for k in ("train_us", "dqs_code", "window_ui", "model_eye_ui"):
-            if figs and k in figs:
-                say(f"tt_short_{k} = {figs[k]:g}")
         say("== faults and sweeps at tt")
         for case in ["zq_stuck_high", "zq_stuck_low", "slicer_stuck"]:
             b.model(tt, case)

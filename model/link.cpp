@@ -77,27 +77,30 @@ double Link::low_at(int i, double t) const {
 
 double Link::pad_v(int i, double t) const {
     const double ui = T_.ui_ps;
-    double low = low_at(i, t);
+    double low = low_at(i, t), swing = T_.vdd - low;
     auto bit = [&](int64_t g, const Outputs*& o) {
         int64_t m = (int64_t)std::floor((double)g / 16.0);
         o = &tx_at(m);
         if (!o->oe) return 1;
         return (int)((o->tx_d[i] >> (g - 16 * m)) & 1);
     };
-    int64_t g0 = (int64_t)std::floor((t - kTxLatency) / ui) - 3;
+    // Take the last edge launched by t and the settled level before the waves' reach
+    int64_t g1 = (int64_t)std::floor((t - kTxLatency) / ui);
+    int64_t g0 = g1 - (int64_t)std::ceil(T_.pad_reach_ps / ui);
     const Outputs* o = nullptr;
     int b = bit(g0, o);
     double v = b ? T_.vdd : low;
-    // Add each edge as a linear ramp
-    for (int64_t g = g0 + 1; g <= g0 + 5; ++g) {
+    // Add each edge's wave, moved by its duty code
+    for (int64_t g = g0 + 1; g <= g1; ++g) {
         int nb = bit(g, o);
         if (nb == b) continue;
-        auto e = T_.edges.at(o->slew[i], o->duty[i]);
         bool rise = nb > b;
-        double c = g * ui + kTxLatency + (rise ? e[2] : e[3]);
-        double w = (rise ? e[0] : e[1]) / 0.6;
-        double a = std::clamp((t - c) / w + 0.5, 0.0, 1.0);
-        v += (rise ? 1.0 : -1.0) * (T_.vdd - low) * a;
+        int s = std::clamp(o->slew[i], 0, kSlewCodes - 1), d = std::clamp(o->duty[i], 0, kDutyCodes - 1);
+        const Wave& w = rise ? T_.pad[s].rise : T_.pad[s].fall;
+        double x = t - (g * ui + kTxLatency) - T_.duty_shift[s][d][rise ? 0 : 1];
+        // Count an edge past its wave's span as settled
+        double a = x > w.end() ? (rise ? 1.0 : 0.0) : w.at(x);
+        v += swing * (rise ? a : a - 1.0);
         b = nb;
     }
     return v;
@@ -144,7 +147,7 @@ void Link::strobe_crossings(int64_t n, const Outputs& o) {
     const double ui = T_.ui_ps, T0 = n * kCycle;
     // Launch our own strobe with the words
     if (o.dqs_oe && o.dqs_ph != 3) {
-        auto e = T_.edges.at(o.slew[0], o.duty[0]);
+        auto e = T_.edge_at(o.slew[0], o.duty[0]);
         double tpd = 0.5 * (e[2] + e[3]);
         double base = T0 + kTxLatency + tpd;
         for (int j = 0; j < 8; ++j) {
@@ -341,7 +344,7 @@ void Link::write_sampler(int64_t n) {
         return;
     }
     // Sample at our strobe's crossing at the DRAM: mid-bit, pad delay, flight
-    auto e = T_.edges.at(o.slew[0], o.duty[0]);
+    auto e = T_.edge_at(o.slew[0], o.duty[0]);
     double tpd = 0.5 * (e[2] + e[3]);
     for (int j = 0; j < 16; ++j) {
         double t = m * kCycle + kTxLatency + (j + 0.5) * T_.ui_ps + tpd + T_.strobe_ps;

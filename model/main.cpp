@@ -272,7 +272,7 @@ int run_typical(const Tables& T, Knobs k, uint64_t seed, Checks& ck, bool print,
         double r = T.pulldown.at(c.pd[i]);
         pd_lo = std::min(pd_lo, r);
         pd_hi = std::max(pd_hi, r);
-        auto e = T.edges.at(c.slew[i], c.duty[i]);
+        auto e = T.edge_at(c.slew[i], c.duty[i]);
         double swing = T.vdd - T.vdd * r / (r + T.dram_ohm);
         for (double t : {e[0], e[1]}) {
             double sr = 0.6 * swing / t * 1e3;

@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <fstream>
 #include <set>
 #include <sstream>
@@ -100,12 +101,19 @@ double CodeTable::max_step() const {
 }
 
 double Wave::at(double tt) const {
-    if (tt < t.front() || tt > t.back()) return 0.0;
+    if (tt < t.front()) return hold ? v.front() : 0.0;
+    if (tt > t.back()) return hold ? v.back() : 0.0;
     double x = (tt - t.front()) / dt;
     size_t i = (size_t)x;
     if (i + 1 >= u.size()) return u.back();
     double a = x - i;
     return u[i] + a * (u[i + 1] - u[i]);
+}
+
+std::array<double, 4> Tables::edge_at(int slew, int duty) const {
+    int s = std::clamp(slew, 0, kSlewCodes - 1), d = std::clamp(duty, 0, kDutyCodes - 1);
+    const PadWave& p = pad[s];
+    return {p.rise_ps, p.fall_ps, p.tpd_rise_ps + duty_shift[s][d][0], p.tpd_fall_ps + duty_shift[s][d][1]};
 }
 
 std::array<double, 4> EdgeTable::at(double s, double d) const {
@@ -158,6 +166,27 @@ CodeTable code_table(const std::string& dir, const std::string& file, int last,
     return t;
 }
 
+// Print a number short
+std::string str(double x) {
+    char s[40];
+    std::snprintf(s, sizeof s, "%g", x);
+    return s;
+}
+
+// Resample on a uniform grid from the first row
+void resample(Wave& w, double dt) {
+    w.dt = dt;
+    size_t n = (size_t)std::floor((w.t.back() - w.t.front()) / w.dt + 1e-9) + 1;
+    w.u.resize(n);
+    size_t j = 0;
+    for (size_t i = 0; i < n; ++i) {
+        double tt = w.t.front() + i * w.dt;
+        while (j + 2 < w.t.size() && w.t[j + 1] < tt) ++j;
+        double a = (tt - w.t[j]) / (w.t[j + 1] - w.t[j]);
+        w.u[i] = w.v[j] + std::clamp(a, 0.0, 1.0) * (w.v[j + 1] - w.v[j]);
+    }
+}
+
 // Load a pulse, resampled at 1 ps
 Wave wave(const TableFile& f) {
     if (f.rows.size() < 4) fail(f.path, "fewer than four rows");
@@ -167,17 +196,68 @@ Wave wave(const TableFile& f) {
         w.t.push_back(r[0]);
         w.v.push_back(r[1]);
     }
-    w.dt = 1.0;
-    size_t n = (size_t)std::floor((w.t.back() - w.t.front()) / w.dt) + 1;
-    w.u.resize(n);
-    size_t j = 0;
-    for (size_t i = 0; i < n; ++i) {
-        double tt = w.t.front() + i * w.dt;
-        while (j + 2 < w.t.size() && w.t[j + 1] < tt) ++j;
-        double a = (tt - w.t[j]) / (w.t[j + 1] - w.t[j]);
-        w.u[i] = w.v[j] + std::clamp(a, 0.0, 1.0) * (w.v[j + 1] - w.v[j]);
-    }
+    resample(w, 1.0);
     return w;
+}
+
+// First time a wave reaches a level, linear between rows
+double first_reach(const Wave& w, double level, bool up) {
+    auto reached = [&](double v) { return up ? v >= level : v <= level; };
+    if (reached(w.v[0])) return w.t[0];
+    for (size_t j = 1; j < w.v.size(); ++j)
+        if (reached(w.v[j])) return w.t[j - 1] + (level - w.v[j - 1]) / (w.v[j] - w.v[j - 1]) * (w.t[j] - w.t[j - 1]);
+    return w.t.back();
+}
+
+// Load our pad's waves, one block per slew code
+void pad_waves(Tables& T, const std::string& path) {
+    TableFile f = read_table_file(path, 4, {});
+    std::array<std::vector<const std::vector<double>*>, kSlewCodes> block;
+    int last = -1;
+    for (auto& r : f.rows) {
+        if (r[0] != std::floor(r[0])) fail(path, "slew code not an integer: " + str(r[0]));
+        if (r[0] < 0 || r[0] >= kSlewCodes) fail(path, "slew code " + str(r[0]) + " outside 0 to 15");
+        int s = (int)r[0];
+        if (s != last) {
+            if (!block[s].empty()) fail(path, "slew code " + str(s) + " listed twice");
+            if (s < last) fail(path, "slew codes not ascending at code " + str(s));
+            last = s;
+        } else if (r[1] <= (*block[s].back())[1]) {
+            fail(path, "times not ascending at slew code " + str(s) + ", t = " + str(r[1]));
+        }
+        block[s].push_back(&r);
+    }
+    for (int s = 0; s < kSlewCodes; ++s) {
+        std::string at = " at slew code " + str(s);
+        if (block[s].empty()) fail(path, "slew code " + str(s) + " missing");
+        if (block[s].size() < 4) fail(path, "fewer than four rows" + at);
+        PadWave& p = T.pad[s];
+        p.rise = p.fall = Wave{};
+        for (auto* r : block[s]) {
+            p.rise.t.push_back((*r)[1]);
+            p.rise.v.push_back((*r)[2]);
+            p.fall.v.push_back((*r)[3]);
+        }
+        p.fall.t = p.rise.t;
+        // Check the ends against the settled levels
+        if (std::fabs(p.rise.v.front()) > 0.05 || std::fabs(p.rise.v.back() - 1) > 0.05)
+            fail(path, "rise must start within 0.05 of 0 and end within 0.05 of 1" + at + " (" +
+                           str(p.rise.v.front()) + " to " + str(p.rise.v.back()) + ")");
+        if (std::fabs(p.fall.v.front() - 1) > 0.05 || std::fabs(p.fall.v.back()) > 0.05)
+            fail(path, "fall must start within 0.05 of 1 and end within 0.05 of 0" + at + " (" +
+                           str(p.fall.v.front()) + " to " + str(p.fall.v.back()) + ")");
+        // Derive the 20 to 80% times and the delays
+        p.rise_ps = first_reach(p.rise, 0.8, true) - first_reach(p.rise, 0.2, true);
+        p.fall_ps = first_reach(p.fall, 0.2, false) - first_reach(p.fall, 0.8, false);
+        p.tpd_rise_ps = first_reach(p.rise, 0.5, true);
+        p.tpd_fall_ps = first_reach(p.fall, 0.5, false);
+        // Resample with the grid ending on the last row
+        double span = p.rise.t.back() - p.rise.t.front();
+        double dt = span / std::max(1.0, std::ceil(span));
+        p.rise.hold = p.fall.hold = true;
+        resample(p.rise, dt);
+        resample(p.fall, dt);
+    }
 }
 
 }  // namespace
@@ -247,6 +327,22 @@ Tables load_tables(const std::string& dir, const std::string& channel) {
             for (double s : T.edges.slew) T.edges.along_slew.push_back(m.at({s, d0}));
             for (double d : T.edges.duty) T.edges.along_duty.push_back(m.at({s0, d}));
         }
+        if (!dd.count(8.0)) fail(path, "must list duty code 8, the pad waves' duty code");
+    }
+    // Read our pad's waves on this channel and move them by the duty code
+    pad_waves(T, dir + "/pad_wave_" + channel + ".txt");
+    {
+        double end = 0, late = 0;
+        for (int s = 0; s < kSlewCodes; ++s) {
+            end = std::max({end, T.pad[s].rise.end(), T.pad[s].fall.end()});
+            auto e8 = T.edges.at(s, 8);
+            for (int d = 0; d < kDutyCodes; ++d) {
+                auto e = T.edges.at(s, d);
+                T.duty_shift[s][d] = {e[2] - e8[2], e[3] - e8[3]};
+                late = std::max({late, T.duty_shift[s][d][0], T.duty_shift[s][d][1]});
+            }
+        }
+        T.pad_reach_ps = end + late;
     }
     // Read the slicer
     {

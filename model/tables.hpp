@@ -33,11 +33,12 @@ struct CodeTable {
     double max_step() const;
 };
 
-// Sampled waveform, zero outside its span
+// Sampled waveform, zero outside its span unless held
 struct Wave {
     std::vector<double> t, v;
     double dt = 0;   // uniform resampling step, ps
     std::vector<double> u;   // resampled values from t.front()
+    bool hold = false;   // hold the first and last values outside the span
     double at(double tt) const;
     double start() const { return t.front(); }
     double end() const { return t.back(); }
@@ -55,6 +56,15 @@ struct EdgeTable {
     std::array<double, 4> at(double s, double d) const;
 };
 
+// Our pad's edges at one slew code, duty code 8, on the loaded channel
+struct PadWave {
+    Wave rise, fall;   // fraction of the settled swing after the data edge, held outside
+    double rise_ps = 0, fall_ps = 0;   // 20 to 80% times
+    double tpd_rise_ps = 0, tpd_fall_ps = 0;   // data edge to 50%
+};
+
+constexpr int kSlewCodes = 16, kDutyCodes = 16;
+
 // One corner's tables
 struct Tables {
     std::string dir, name;
@@ -62,6 +72,12 @@ struct Tables {
     CodeTable odt_leg, pulldown, dac, delay;
     double dqs_duty_ps = 0;
     EdgeTable edges;
+    // Our pad's edges: waves per slew code, moved by the duty code
+    std::array<PadWave, kSlewCodes> pad;
+    std::array<std::array<std::array<double, 2>, kDutyCodes>, kSlewCodes> duty_shift{};   // rise, fall
+    double pad_reach_ps = 0;   // latest time after a data edge at which a shifted wave still moves
+    // Rise and fall 20 to 80%, rise and fall data-to-pad delay, all ps
+    std::array<double, 4> edge_at(int slew, int duty) const;
     double offset_mv = 0, sigma_mv = 0, aperture_ps = 0, noise_mv = 0, clk_q_ps = 0;
     // The read channel: pulse, neighbours, levels, strobe flight
     std::string channel;

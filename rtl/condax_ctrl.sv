@@ -45,6 +45,7 @@ module condax_ctrl (
   localparam logic [5:0] VREF_PD  = 6'd4;    // 0.5003 VDDQ, the pull-down's VDDQ/2
   localparam logic [5:0] VREF_MID = 6'd39;   // 0.7475 VDDQ, mid-swing
   localparam logic [18:0] LV_DEF  = {6'd18, 7'd79, 6'd61};   // VOL 0.5 VDDQ
+  localparam logic [8:0]  T2_DEF  = 9'd246;                    // and its 20 to 80% aim
 
   // Waits, in clk cycles
   localparam logic [7:0] ZQ_SETTLE   = 8'd8;
@@ -67,8 +68,8 @@ module condax_ctrl (
   localparam logic [12:0] B_DU = 13'd4000;
   localparam logic [12:0] B_RD = 13'd3500;
 
-  // Slew target: dv SCALE <= K a (4.4 V/ns at VDDQ 1.8 V on the faster edge)
-  localparam int unsigned SLEW_K = 110751;
+  // Delay codes to ps: 312.5 ps a half UI, SCALE in 8.8 codes per half UI
+  localparam int unsigned HALF_UI_X256 = 80000;
 
   // First two words of PRBS7 from the state 0x7F (read burst and write traffic)
   localparam logic [15:0] BURST_W0 = 16'h3040;
@@ -88,7 +89,7 @@ module condax_ctrl (
     DS_X0, DS_X1, DS_X2, DS_XS, DS_XSR, DS_XE, DS_CH, DS_END,
     LV_INIT, LV_VS, LV_END,
     DU_INIT, DU_PM, DU_PP, DU_ITER, DU_D1, DU_D2, DU_D3,
-    DU_S1, DU_S2, DU_S3, DU_SM1, DU_SM2, DU_SM3, DU_S4, DU_S5, DU_S6, DU_NEXT, DU_SCAN, DU_FIT, DU_END,
+    DU_XV, DU_XS, DU_XR, DU_S6, DU_NEXT, DU_SCAN, DU_FIT, DU_END,
     RD_INIT, RD_CPT, RD_CR, RD_REG, RD_JOIN, RD_V0, RD_VSI, RD_VUP, RD_VUPR, RD_VDN, RD_VDNR,
     RD_VEND, RD_FL, RD_FLR, RD_FR, RD_FRR, RD_SLIP0, RD_SLIPS, RD_END,
     TR_RUN
@@ -204,6 +205,7 @@ module condax_ctrl (
   logic [6:0]  k50x2 [8];            // twice the 50% code
   logic [5:0]  k50 [8];
   logic [5:0]  k80 [8];
+  logic [8:0]  t2 [8];               // twice the 20 to 80% time aimed at, ps
   // duty and slew
   logic [3:0]  pm [8];
   logic [2:0]  rpos [8];
@@ -224,10 +226,11 @@ module condax_ctrl (
   logic [7:0]  rf_ok;                // both edges of the slew refit inside 20 to 80%
   logic [3:0]  f1 [8];               // first slew fit
   logic [5:0]  vr1 [8];
-  logic [5:0]  vf1 [8];
-  logic [5:0]  vr2 [8];
-  logic [5:0]  vrm [8];
-  logic [5:0]  vfm [8];
+  // slew: crossings timed by the delay code
+  logic [1:0]  xi;                   // 0 rise 20%, 1 fall 20%, 2 rise 80%, 3 fall 80%
+  logic [6:0]  xc [4];               // last code before each crossing
+  logic [3:0]  xsat;                 // crossing at an end of its window
+  logic [6:0]  w_lo, w_hi;           // the window searched
   // launch choice, one candidate a cycle
   logic        ch_sg;
   logic [1:0]  ch_m, ch_k;
@@ -265,11 +268,23 @@ module condax_ctrl (
   logic [1:0]  chk_n;
   logic [15:0] prev_w [8];
 
+  // Most of the byte's bits past the edge under search
+  logic after_x;
+  always @(*) begin
+    logic [3:0] n_ok, n_after;
+    n_ok    = 4'd0;
+    n_after = 4'd0;
+    for (int i = 0; i < 8; i++) begin
+      n_ok    = n_ok + {3'd0, lane_ok[i]};
+      n_after = n_after + {3'd0, lane_ok[i] && (xi[0] ? !dec[i] : dec[i])};
+    end
+    after_x = {n_after, 1'b0} > {1'b0, n_ok};
+  end
+
   // ---------------------------------------------------------------- arithmetic
-  logic [7:0] a_codes;          // half-width of the slew window, in delay codes
-  logic [7:0] a3;
-  assign a3      = 8'((10'(s_int) * 10'd3 + 10'd16) >> 5);
-  assign a_codes = (a3 < 8'd2) ? 8'd2 : a3;   // 3 S / 32 rounded, 30 ps
+  // Half-width of the window that holds an edge's 20 and 80% crossings: 3 S / 4, 234 ps
+  logic [7:0] a_win;
+  assign a_win = 8'((10'(s_int) * 10'd3) >> 2);
   // Half-width that brackets every bit's edges about the crossing: S / 4, a quarter UI
   logic [7:0] a_pos;
   assign a_pos = {2'd0, s_int[7:2]};
@@ -394,24 +409,6 @@ module condax_ctrl (
     ch_c = ce + 12'(n) * s;
     ch_d = (ch_c > 12'sd64) ? ch_c - 12'sd64 : 12'sd64 - ch_c;
   end
-
-  // Rising swing of one edge over 2a from samples at -a, 0 and +a: {ok, swing}
-  function automatic logic [10:0] edge_swing(input logic [5:0] v1, input logic [5:0] vm,
-                                             input logic [5:0] v2, input logic [5:0] l20,
-                                             input logic [5:0] l80);
-    logic signed [9:0] s1, sm, s2;
-    logic in1, inm, in2;
-    s1  = $signed({4'd0, v1});
-    sm  = $signed({4'd0, vm});
-    s2  = $signed({4'd0, v2});
-    in1 = (v1 >= l20) && (v1 <= l80);
-    inm = (vm >= l20) && (vm <= l80);
-    in2 = (v2 >= l20) && (v2 <= l80);
-    if (in1 && in2)      edge_swing = {1'b1, s2 - s1};
-    else if (inm && in2) edge_swing = {1'b1, (s2 - sm) <<< 1};
-    else if (in1 && inm) edge_swing = {1'b1, (sm - s1) <<< 1};
-    else                 edge_swing = {1'b0, s2 - s1};
-  endfunction
 
   // Burst start found in a captured window
   function automatic logic burst_at(input logic [47:0] w, input logic [3:0] s);
@@ -549,6 +546,11 @@ module condax_ctrl (
       sub      <= 1'b0;
       fd       <= 4'd0;
       sat_l    <= 8'd0;
+      xi       <= 2'd0;
+      xsat     <= 4'd0;
+      w_lo     <= 7'd0;
+      w_hi     <= 7'd0;
+      for (int k = 0; k < 4; k++) xc[k] <= 7'd0;
       rf_ok    <= 8'd0;
       ch_sg    <= 1'b0;
       ch_m     <= 2'd0;
@@ -613,10 +615,7 @@ module condax_ctrl (
         ldx[i]    <= 4'd0;
         best[i]   <= 40'sd0;
         vr1[i]    <= 6'd0;
-        vf1[i]    <= 6'd0;
-        vr2[i]    <= 6'd0;
-        vrm[i]    <= 6'd0;
-        vfm[i]    <= 6'd0;
+        t2[i]     <= T2_DEF;
         ue_lo[i]  <= 8'sd0;
         ue_hi[i]  <= 8'sd0;
         uo_lo[i]  <= 8'sd0;
@@ -1093,6 +1092,7 @@ module condax_ctrl (
             k50x2[i] <= lv[12:6];
             k50[i]   <= lv[12:7] + {5'd0, lv[6]};
             k80[i]   <= lv[5:0];
+            t2[i]    <= (vs_any0[i] && vs_any1[i]) ? t2080_of(vs_code[i]) : T2_DEF;
             vre_r[i] <= RST_VREF;
             vro_r[i] <= RST_VREF;
           end
@@ -1142,6 +1142,8 @@ module condax_ctrl (
           end
           lane_ok <= ok;
           sat_l   <= 8'd0;
+          w_lo    <= clamp7(11'(xcode) - 11'(a_win));
+          w_hi    <= clamp7(11'(xcode) + 11'(a_win));
           phase   <= 2'd0;
           sub     <= 1'b0;
           st      <= state_t'((ok == 8'd0) ? S_FAIL : DU_ITER);
@@ -1171,9 +1173,13 @@ module condax_ctrl (
             end
           end
           m_restart <= 1'b1;
-          m_code    <= slw ? clamp7(11'(xcode) - 11'(a_codes)) : xcode;
+          m_code    <= xcode;
           m_settle  <= CODE_SETTLE; m_skip <= SKIP_W; m_nwords <= 7'd2;
-          pret <= state_t'(slw ? DU_S1 : DU_D1); st <= PT_CALL;
+          xi        <= 2'd0;
+          if (slw) st <= DU_XV;
+          else begin
+            pret <= DU_D1; st <= PT_CALL;
+          end
         end
         // Duty: the rising and the falling sample's level at the crossing
         DU_D1: begin
@@ -1199,73 +1205,60 @@ module condax_ctrl (
           end
           st <= DU_NEXT;
         end
-        // Slew: both samples' levels before and after the crossing
-        DU_S1: begin
-          for (int i = 0; i < 8; i++) dmask[i] <= 8'd1 << rpos[i];
-          vs_ret <= DU_S2; st <= VS_INIT;
-        end
-        DU_S2: begin
+        // Slew: time each edge's 20 and 80% crossings with the delay code
+        // Each bit's slicer sits at its 20% code (xi 0, 1), then at its 80%
+        // code (xi 2, 3); the search reads each bit's sample after the rise
+        // (xi even) or the fall (xi odd) and follows most of the byte.
+        DU_XV: begin
           for (int i = 0; i < 8; i++) begin
-            vr1[i]   <= vs_code[i];
-            dmask[i] <= 8'd1 << fpos[i];
+            dmask[i] <= 8'd1 << (xi[0] ? fpos[i] : rpos[i]);
+            if (sl_odd) vro_r[i] <= xi[1] ? k80[i] : k20[i];
+            else        vre_r[i] <= xi[1] ? k80[i] : k20[i];
           end
-          vs_ret <= DU_S3; st <= VS_INIT;
+          lo <= w_lo;
+          hi <= w_hi;
+          st <= DU_XS;
         end
-        DU_S3: begin
-          for (int i = 0; i < 8; i++) vf1[i] <= vs_code[i];
-          m_restart <= 1'b1; m_code <= xcode;
-          pret <= DU_SM1; st <= PT_CALL;
-        end
-        DU_SM1: begin
-          for (int i = 0; i < 8; i++) dmask[i] <= 8'd1 << rpos[i];
-          vs_ret <= DU_SM2; st <= VS_INIT;
-        end
-        DU_SM2: begin
-          for (int i = 0; i < 8; i++) begin
-            vrm[i]   <= vs_code[i];
-            dmask[i] <= 8'd1 << fpos[i];
+        // Bisect the window; the ends count as before and after the edge
+        DU_XS: begin
+          if (hi - lo > 7'd1) begin
+            mid    <= 7'((8'(lo) + 8'(hi)) >> 1);
+            m_code <= 7'((8'(lo) + 8'(hi)) >> 1);
+            pret <= DU_XR; st <= PT_CALL;
+          end else begin
+            xc[xi]   <= lo;
+            xsat[xi] <= (lo == w_lo) || (hi == w_hi);
+            xi       <= xi + 2'd1;
+            st       <= state_t'((xi == 2'd3) ? DU_S6 : DU_XV);
           end
-          vs_ret <= DU_SM3; st <= VS_INIT;
         end
-        DU_SM3: begin
-          for (int i = 0; i < 8; i++) vfm[i] <= vs_code[i];
-          m_restart <= 1'b1; m_code <= clamp7(11'(xcode) + 11'(a_codes));
-          pret <= DU_S4; st <= PT_CALL;
+        DU_XR: begin
+          if (after_x) hi <= mid;
+          else         lo <= mid;
+          st <= DU_XS;
         end
-        DU_S4: begin
-          for (int i = 0; i < 8; i++) dmask[i] <= 8'd1 << rpos[i];
-          vs_ret <= DU_S5; st <= VS_INIT;
-        end
-        DU_S5: begin
-          for (int i = 0; i < 8; i++) begin
-            vr2[i]   <= vs_code[i];
-            dmask[i] <= 8'd1 << fpos[i];
-          end
-          vs_ret <= DU_S6; st <= VS_INIT;
-        end
-        // Swing over the window against the target: dv SCALE - K a
-        // The faster edge counts twice: where the edges differ (the rise is
-        // 27% faster than the fall at ff) it leaves 3.5 to 5.5 V/ns first, and
-        // 4.4 V/ns is the range's middle on a log scale. Each edge takes the
-        // widest pair of its three samples that lie inside 20 to 80% (a sample
-        // beyond reads the swing short), scaled to 2a; an edge with no such
-        // pair leaves the other, and a bit with neither fails.
+        // Both edges' 20 to 80% times against the aim: t2 SCALE - (tr + tf) 312.5 ps 256
+        // The sum of the two times sets the code: it centres the pair on
+        // 4.39 V/ns on a log scale within 1% where the edges differ by 30%.
+        // An edge with a crossing at an end of its window, or out of order,
+        // counts the other edge twice; a byte with neither fails.
         // The byte takes one slew code, fitted on the sum of its bits: the
-        // drivers are copies, and the sum cuts the Vref searches' noise, which
-        // moved single bits two codes from the rest at tt.
+        // drivers are copies.
         DU_S6: begin
+          logic signed [8:0]  dr, df, tsum;
+          logic               rok, fok;
           logic signed [32:0] ys;
+          dr  = $signed({2'd0, xc[2]}) - $signed({2'd0, xc[0]});
+          df  = $signed({2'd0, xc[1]}) - $signed({2'd0, xc[3]});
+          rok = !xsat[0] && !xsat[2] && dr > 9'sd0;
+          fok = !xsat[1] && !xsat[3] && df > 9'sd0;
+          tsum = (rok && fok) ? dr + df : rok ? dr + dr : df + df;
           ys = 33'sd0;
           for (int i = 0; i < 8; i++) begin
-            logic signed [9:0]  dr, df, dv;
-            logic signed [32:0] y;
-            logic               rok, fok;
-            {rok, dr} = edge_swing(vr1[i], vrm[i], vr2[i], k20[i], k80[i]);
-            {fok, df} = edge_swing(vs_code[i], vfm[i], vf1[i], k20[i], k80[i]);
-            dv = (rok && fok) ? ((dr > df) ? dr + dr : df + df) : rok ? dr + dr : df + df;
+            if (lane_ok[i] && (rok || fok))
+              ys = ys + $signed({24'd0, t2[i]}) * $signed({17'd0, scale_r})
+                 - $signed(33'(HALF_UI_X256)) * 33'(tsum);
             if (!rok && !fok) sat_l[i] <= 1'b1;
-            y = 33'(dv) * $signed({17'd0, scale_r}) - $signed(33'(SLEW_K)) * $signed({25'd0, a_codes});
-            if (lane_ok[i] && (rok || fok)) ys = ys + y;
             if (phase == 2'd2) rf_ok[i] <= rok && fok;
           end
           // Give every bit the byte's sum
@@ -1651,6 +1644,7 @@ module condax_ctrl (
               k50x2[i] <= LV_DEF[12:6];
               k50[i]   <= 6'd40;
               k80[i]   <= LV_DEF[5:0];
+              t2[i]    <= T2_DEF;
             end
             4'd6: for (int i = 0; i < 8; i++) begin
               slew_r[i] <= RST_SLEW;

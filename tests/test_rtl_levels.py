@@ -44,3 +44,16 @@ def test_committed_table_is_current(capsys):
 def test_garbled_code_fails():
     with pytest.raises(TypeError):
         gen.row("13")
+
+
+def test_slew_aim_at_half_vddq_low():
+    # VOL 0.5 at 1.8 V: 0.54 V over 20 to 80% at 4.387 V/ns is 123.1 ps, twice 246
+    assert gen.target2(k2_of(40.0, 40.0)) == 246
+    assert gen.SLEW_AIM == pytest.approx(4.387, abs=1e-3)
+
+
+def test_slew_aim_falls_as_vol_rises():
+    # A smaller swing takes less time at the same slew
+    aims = [gen.target2(k) for k in range(64)]
+    assert all(b <= a for a, b in zip(aims, aims[1:]))
+    assert aims[0] > 300 > 50 > aims[63]

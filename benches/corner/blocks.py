@@ -254,24 +254,33 @@ def main():
     cpu["characterise"] = sum(cpu_tab.values())
     print(f"cpu_s_characterise = {cpu['characterise']:.1f}", flush=True)
 
+    # Train on each channel: the pads' edges are judged on each at its own codes
     model_ok = False
+    figs_of, codes_of = {}, {}
     try:
-        figs, _, cpu["train"] = train.run_model(tables, c.dir / "train")
-        codes = {k: int(figs[k]) for k in ("odt_code", "pd_code", "slew", "duty")}
+        for kind in ("long", "short"):
+            figs_of[kind], _, cpu[f"train_{kind}"] = train.run_model(tables, c.dir / f"train_{kind}",
+                                                                     kind)
+            codes_of[kind] = {k: int(figs_of[kind][k]) for k in ("odt_code", "pd_code", "slew", "duty")}
+            print(f"# codes: trained by the logic on the model, {kind} channel (" +
+                  ", ".join(f"{k} {int(figs_of[kind][k])}" for k in train.CODES) + ")")
+        figs = figs_of["long"]
         model_ok = True
-        print("# codes: trained by the logic on the model (" +
-              ", ".join(f"{k} {int(figs[k])}" for k in train.CODES) + ")")
     except train.ModelMissing as exc:
-        codes = info["codes"]
+        codes_of = {kind: info["codes"] for kind in ("long", "short")}
         print(f"# model: {exc}; no window_ui, train_us (their rows stay unmeasured)")
         print("# codes: from the DC and edge tables of this run, as the calibration's search "
-              "would land (" + ", ".join(f"{k} {v}" for k, v in codes.items()) + ")")
+              "would land (" + ", ".join(f"{k} {v}" for k, v in info["codes"].items()) + ")")
+    # The DC rows at the long channel's codes; each channel's codes printed
+    codes = codes_of["long"]
     for k, v in codes.items():
         print(f"{k} = {v}")
+    for k, v in codes_of["short"].items():
+        print(f"{k}_short = {v}")
 
     jobs = {f"dc{k}": dc_deck(c, codes, k) for k in range(3)}
     for kind in ("short", "long"):
-        jobs[f"edges_{kind}"] = edge_deck(c, codes, kind)
+        jobs[f"edges_{kind}"] = edge_deck(c, codes_of[kind], kind)
     caps_of = {}
     for k in range(3):
         jobs[f"cap{k}"], names_k, cap_steps = cap_deck(c, codes, k)
@@ -299,7 +308,8 @@ def main():
     print("# schematic: DQ two-leg level (driver low, two legs on, unloaded), ideal 0.25")
     print(f"two_leg_vol_ratio = {dc['two_leg']:.4f}")
 
-    print("# schematic: the pads driven by the serialiser's mux copy, into each channel and Rtt")
+    print("# schematic: the pads driven by the serialiser's mux copy, into each channel and Rtt, "
+          "at the codes trained on that channel")
     ed = {kind: pad_edges(c, res[f"edges_{kind}"], kind) for kind in ("short", "long")}
     for kind, pins in ed.items():
         for p, (r, f, d4, dk) in pins.items():
@@ -309,7 +319,7 @@ def main():
     sl = [x for r, f, _, _ in ed["short"].values() for x in (r, f)]
     print(f"slew_vns = {min(sl):.3f}")
     print(f"slew_vns = {max(sl):.3f}")
-    print("# schematic: pad slew 20 to 80%, long channel (printed; lowest, then highest)")
+    print("# schematic: pad slew 20 to 80%, long channel (lowest, then highest)")
     sll = [x for r, f, _, _ in ed["long"].values() for x in (r, f)]
     print(f"slew_long_vns = {min(sll):.3f}")
     print(f"slew_long_vns = {max(sll):.3f}")
@@ -335,13 +345,17 @@ def main():
     print(f"pin_cap_read_pf = {max(worst[f'readpad{k}'] for k in range(3)) * 1e12:.4f}")
 
     if model_ok:
-        print("# model: the logic trained on this run's tables (Verilated), statistical eye at 1e-12")
+        print("# model: the logic trained on this run's tables (Verilated), statistical eye at 1e-12, "
+              "long channel")
         terms = [k for k in figs if k.startswith("window_") and k != "window_ui"]
         for k in terms:
             print(f"{k} = {figs[k]:g}")
         print(f"window_ui = {figs['window_ui']:.4f}")
-        print(f"train_us = {figs['train_us']:.3f}")
         print(f"model_eye_ui = {figs['model_eye_ui']:.4f}")
+        print("# model: training time on each channel (long, then short), and the longer")
+        for kind in ("long", "short"):
+            print(f"train_us_{kind} = {figs_of[kind]['train_us']:.3f}")
+        print(f"train_us = {max(f['train_us'] for f in figs_of.values()):.3f}")
     for k, v in cpu.items():
         if k != "characterise":
             print(f"cpu_s_{k} = {v:.1f}")

@@ -24,10 +24,12 @@ JOBS = int(os.environ.get("CONDAX_JOBS", "2"))   # ngspice runs at once
 
 # Codes a table samples: every fourth coarse delay tap, every other fine step
 # of tap 8 and the last code (a delay code costs about 32 CPU-s on the read
-# clock path at tt); a few slew and duty codes (the DC tables take every code).
+# clock path at tt); every slew code, whose waves the model takes as they are,
+# and three duty codes (the DC tables take every code).
 DELAY_CODES = [0, 32, 64, 66, 68, 70, 96, 127]
-SLEW_CODES = [0, 2, 4, 6, 8, 10, 12, 14, 15]
+SLEW_CODES = list(range(16))
 DUTY_CODES = [0, 8, 15]
+SLEW_AIM = (3.5 * 5.5) ** 0.5   # V/ns, as the logic's slew step
 NOMINAL = dict(pd_code=32, odt_code=32, slew=7, duty=8)
 
 
@@ -202,11 +204,24 @@ E_HALF = 4 * UI          # 11110000: four UI high, four low
 E_STOP = E_T0 + 2 * E_HALF + 2.4e-9   # the first lane's driver takes 1.1 ns at tt, 1.5 at ss
 
 
-def edges_deck(c, points, codes):
+def channel_lines(kind, pad, far):
+    """The short channel, or the long one with both neighbours quiet and
+    terminated at both ends by the DRAM model."""
+    if kind == "short":
+        return [f"XCH_{pad} {pad} {far} 0 ch_short"]
+    lines = [f"XCH_{pad} {pad} {far} {pad}_n1a {pad}_n1b {pad}_n2a {pad}_n2b 0 ch_long"]
+    for i in (1, 2):
+        for end in "ab":
+            lines.append(f"XN{i}{end}_{pad} {pad}_n{i}{end} 0 0 vddq_dram vddq_dram 0 dram_dq "
+                         "ohm={dram_ohm}")
+    return lines
+
+
+def edges_deck(c, points, codes, kind="short"):
     """The DQ pad writing 0000 1111 0 (after idle 1s), driven by a copy of the
-    serialiser's output mux as in the slice, into the short channel (a
-    matched 40 ohm line) terminated by the DRAM model's Rtt; one transient a
-    (slew, duty) point at the impedance codes given."""
+    serialiser's output mux as in the slice, into the short or the long
+    channel terminated by the DRAM model's Rtt; one transient a (slew, duty)
+    point at the impedance codes given."""
     b = Bench(c)
     for name, v in (("e_oe", 1), ("e_odten", 0), ("e_odt2", 0)):
         b.static(name, v)
@@ -216,14 +231,16 @@ def edges_deck(c, points, codes):
     mux_sources(b, c, bits, E_T0, "e_m")
     body = "\n".join([b.text(), mux_cells(), "XEM e_m_da e_m_db m_ca m_cb edqi vdd 0 pad_drive_mux2",
                       "Cw_edqi edqi 0 20f",
-                      pad_line("E", "edqi", "e_oe", "e_odten", "e_odt2", "epad", "e_"),
-                      "XCH epad efar 0 ch_short",
-                      "XDR efar 0 0 vddq_dram vddq_dram 0 dram_dq ohm={dram_ohm}"])
+                      pad_line("E", "edqi", "e_oe", "e_odten", "e_odt2", "epad", "e_")]
+                     + channel_lines(kind, "epad", "efar")
+                     + ["XDR efar 0 0 vddq_dram vddq_dram 0 dram_dq ohm={dram_ohm}"])
     ctl = []
+    # Reset between points: at ff on the long channel an operating point
+    # started from the last transient's solution went to -1.5 V.
     for s, d in points:
         ctl += alter_bus(c, "e_slew", s, 4) + alter_bus(c, "e_duty", d, 4)
-        ctl += tran_block(c, 10e-12, E_STOP, f"e_{s}_{d}.txt", ["v(edqi)", "v(epad)"])
-    return control_deck(c, "edges: slew and duty codes at the DQ pad", body, ctl)
+        ctl += tran_block(c, 10e-12, E_STOP, f"e_{s}_{d}.txt", ["v(edqi)", "v(epad)"]) + ["reset"]
+    return control_deck(c, f"edges: slew and duty codes at the DQ pad, {kind} channel", body, ctl)
 
 
 def edge_figures(t, v, vi, vdd):
@@ -260,6 +277,57 @@ def edge_row(c, path):
         return edge_figures(w["time"], w["v(epad)"], w["v(edqi)"], c.vdd)
     except ValueError as exc:
         raise SimError(f"{path.name}: {exc}")
+
+
+WAVE_SPAN = 2.2e-9       # each wave from its data edge: the run's next edge is 2.5 ns on
+WAVE_STEP = 5e-12
+LEVEL_WIN = 0.3e-9       # a settled level's window; the pad follows its data 0.7 ns late or more
+
+
+def pad_waves(t, v, vi, vdd):
+    """(t_s, rise, fall) of a pad v that falls, rises and falls again (0000
+    1111 0) after its data input vi: each wave from its data edge (vi's
+    crossing of vdd/2) over WAVE_SPAN, as a fraction of the swing between
+    the levels settled before it and after it. The low before the rise and
+    the high before the second fall are read in the LEVEL_WIN after their
+    data edges, before the pad moves; the last low in the run's last
+    LEVEL_WIN. Raises ValueError when vi does not fall, rise and fall, when
+    the pad moves inside a level's window or does not swing."""
+    t, v, vi = (np.asarray(x, dtype=float) for x in (t, v, vi))
+    ci = wave.crossings(t, vi, vdd / 2, "both")
+    if ci.size != 3 or not (vi[0] > vdd / 2 and vi[-1] < vdd / 2):
+        raise ValueError(f"the data input made {ci.size} edges, not a fall, a rise and a fall")
+    tr, tf = ci[1], ci[2]
+    if tf + WAVE_SPAN > t[-1]:
+        raise ValueError(f"the run ends {(t[-1] - tf) * 1e12:.0f} ps after the last data edge")
+
+    def level(a):
+        m = (t >= a) & (t <= a + LEVEL_WIN)
+        if np.ptp(v[m]) > 0.02 * vdd:
+            raise ValueError(f"the pad moves {np.ptp(v[m]) * 1e3:.0f} mV in the level window "
+                             f"at {a * 1e9:.3f} ns")
+        return edge.mean_level(t, v, a, a + LEVEL_WIN)
+    lo1, hi, lo2 = level(tr), level(tf), level(t[-1] - LEVEL_WIN)
+    if not (hi - lo1 > 0.1 and hi - lo2 > 0.1):
+        raise ValueError(f"levels {lo1:.3f}, {hi:.3f}, {lo2:.3f} V: no swing")
+    g = np.arange(0.0, WAVE_SPAN + WAVE_STEP / 2, WAVE_STEP)
+    rise = (np.interp(tr + g, t, v) - lo1) / (hi - lo1)
+    fall = (np.interp(tf + g, t, v) - lo2) / (hi - lo2)
+    return g, rise, fall
+
+
+def wave_rows(c, res_of, kind):
+    """Rows slew t_ps rise fall of one channel, every slew code at duty 8."""
+    rows = []
+    for s in SLEW_CODES:
+        path = res_of(kind, s) / f"e_{s}_8.txt"
+        w = wave.read_wrdata(path, ["v(edqi)", "v(epad)"])
+        try:
+            g, r, f = pad_waves(w["time"], w["v(epad)"], w["v(edqi)"], c.vdd)
+        except ValueError as exc:
+            raise SimError(f"{kind} channel, {path.name}: {exc}")
+        rows += [[s, x * 1e12, a, b] for x, a, b in zip(g, r, f)]
+    return rows
 
 
 # ---------------------------------------------------------------- delay
@@ -629,12 +697,13 @@ def impedance_codes(c, odt, pd):
 
 def codes_from_tables(c, odt, pd, edges):
     """The codes that calibration and training would reach by the DC and edge
-    tables: the impedance codes, the slew code whose faster edge lies nearest
-    4.4 V/ns at duty 8 (the logic's target), and the duty code nearest zero
-    duty distortion at that slew."""
+    tables: the impedance codes, the slew code whose two edges' mean 20 to
+    80% time lies nearest that of 4.39 V/ns at duty 8 (the logic's aim), and
+    the duty code nearest zero duty distortion at that slew."""
     imp = impedance_codes(c, odt, pd)
     at8 = [r for r in edges if r[1] == 8]
-    slew = min(at8, key=lambda r: abs(0.6 * c.vdd / 2 / (min(r[2], r[3]) * 1e-3) - 4.4))[0]
+    aim_ps = 0.6 * c.vdd / 2 / SLEW_AIM * 1e3
+    slew = min(at8, key=lambda r: abs(0.5 * (r[2] + r[3]) - aim_ps))[0]
 
     def dcd(d):
         row = cross_row(edges, slew, d)
@@ -661,9 +730,11 @@ def characterise(c, out):
     # slew 8. The duty moves the falling delay alone, by the same amount at
     # every slew code: the full grid differed from the cross by 0.3 ps at
     # tt and ff, and by up to 9 ps at ss only at slew codes 0 to 2, which
-    # ss never trains (doc/design-notes.md, the lane, 15).
+    # ss never trains (doc/design-notes.md, the lane, 15). The long
+    # channel takes the slew line alone: its waves are the model's there.
     pts = [(s, 8) for s in SLEW_CODES] + [(8, d) for d in DUTY_CODES if d != 8]
     half = len(pts) // 2
+    lpts = [(s, 8) for s in SLEW_CODES]
     with ThreadPoolExecutor(max_workers=JOBS) as ex:
         # the DC tables first: every other run takes their impedance codes
         dc = ex.submit(dc_tables, c)
@@ -673,6 +744,8 @@ def characterise(c, out):
         jobs = {
             "edges_a": lambda: run(c, "edges_a", edges_deck(c, pts[:half], base)),
             "edges_b": lambda: run(c, "edges_b", edges_deck(c, pts[half:], base)),
+            "edges_la": lambda: run(c, "edges_la", edges_deck(c, lpts[0::2], base, "long")),
+            "edges_lb": lambda: run(c, "edges_lb", edges_deck(c, lpts[1::2], base, "long")),
             "slicer": lambda: run(c, "slicer", slicer_deck(c)[0]),
             "read_short": lambda: run(c, "read_short", read_deck(c, "short", base)[0]),
             "read_long": lambda: run(c, "read_long", read_deck(c, "long", base)[0]),
@@ -717,6 +790,22 @@ def characterise(c, out):
                       f"(odt_code {base['odt_code']}, pd_code {base['pd_code']})",
                       columns=["slew", "duty", "rise_ps", "fall_ps", "tpd_rise_ps", "tpd_fall_ps"],
                       rows=edges)
+
+    def res_of(kind, s):
+        if kind == "long":
+            return res["edges_la"] if (s, 8) in lpts[0::2] else res["edges_lb"]
+        return res["edges_a"] if (s, 8) in pts[:half] else res["edges_b"]
+    for kind in ("short", "long"):
+        far = ("the DRAM's Rtt" if kind == "short" else
+               "the DRAM's Rtt, both neighbours quiet and terminated at both ends")
+        table.write_table(out / f"pad_wave_{kind}.txt", gen,
+                          f"DQ pad into the {kind} channel and {far}, duty 8, at the DC "
+                          f"tables' impedance codes (odt_code {base['odt_code']}, pd_code "
+                          f"{base['pd_code']}); t_ps from the data input's crossing of VDD/2; "
+                          "rise and fall as fractions of the swing between the levels "
+                          "settled before and after each edge",
+                          columns=["slew", "t_ps", "rise", "fall"],
+                          rows=wave_rows(c, res_of, kind))
     _, e1, e2 = slicer_deck(c)
     sl = slicer_table(c, res["slicer"], e1, e2)
     table.write_table(out / "slicer.txt", gen,
@@ -750,6 +839,7 @@ def characterise(c, out):
                           read_short_ps=strobe_arrival(c, res["strobe_short"], "short")))
     cpu_tables = {
         "odt_leg_pulldown_dac": cpu["dc"], "edges": cpu["edges_a"] + cpu["edges_b"],
+        "pad_wave_long": cpu["edges_la"] + cpu["edges_lb"],
         "delay": cpu["delay"], "slicer": cpu["slicer"],
         "pulse_read_short": cpu["read_short"], "pulse_read_long_x1_x2": cpu["read_long"],
         "strobe": cpu["strobe_short"] + cpu["strobe_long"],

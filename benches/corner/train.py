@@ -67,14 +67,17 @@ def parse_figures(text):
     return figs
 
 
-def run_model(tables, workdir):
-    """Run the model on a table folder; returns (figures, output, CPU-s)."""
+def run_model(tables, workdir, channel="long"):
+    """Run the model on a table folder, training on one channel; returns
+    (figures, output, CPU-s)."""
+    if channel not in ("long", "short"):
+        raise TrainError(f"no channel {channel!r}: long or short")
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     cpu = build_model(workdir / "make_model.log")
     with open(workdir / "model.log", "w") as f:
-        p = subprocess.Popen([str(MODEL), "--tables", str(tables)], cwd=workdir, stdout=f,
-                             stderr=subprocess.STDOUT)
+        p = subprocess.Popen([str(MODEL), "--tables", str(tables), "--channel", channel],
+                             cwd=workdir, stdout=f, stderr=subprocess.STDOUT)
         _, status, ru = os.wait4(p.pid, 0)
     cpu += ru.ru_utime + ru.ru_stime
     out = (workdir / "model.log").read_text(errors="replace")
@@ -101,10 +104,11 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--tables", required=True)
     ap.add_argument("--work", default=str(ROOT / "build" / "train"))
+    ap.add_argument("--channel", default="long", choices=("long", "short"))
     a = ap.parse_args()
     t0 = time.time()
-    print(f"# training on the model with the tables in {a.tables}", flush=True)
-    figs, _, cpu = run_model(pathlib.Path(a.tables).resolve(), a.work)
+    print(f"# training on the model with the tables in {a.tables}, {a.channel} channel", flush=True)
+    figs, _, cpu = run_model(pathlib.Path(a.tables).resolve(), a.work, a.channel)
     for k, v in figs.items():
         print(f"{k} = {v:g}")
     print(f"cpu_s_train = {cpu:.1f}")

@@ -78,6 +78,54 @@ static bool load_fails(const std::string& dir, const std::string& expect, std::s
     return false;
 }
 
+// Copy the tt set into a named folder
+static fs::path tt_copy(const std::string& name) {
+    fs::path d = fs::path("build/model/cases") / name;
+    fs::remove_all(d);
+    fs::create_directories(d.parent_path());
+    fs::copy(cases + "/model_tables/tt", d, fs::copy_options::recursive);
+    return d;
+}
+
+static void write_text(const fs::path& p, const std::string& text) {
+    std::ofstream(p) << text;
+}
+
+// Edge figures of one slew code: rise and fall 20 to 80%, their delays at 50%
+struct Ramp { double rise, fall, tpd_rise, tpd_fall; };
+
+// Rows of linear-ramp pad waves, one string a row, 0 to end ps in 5 ps steps
+static std::vector<std::string> ramp_rows(const std::function<Ramp(int)>& of, double end = 800) {
+    std::vector<std::string> rows;
+    auto ramp = [](double t, double t50, double t2080) { return std::clamp((t - t50) * 0.6 / t2080 + 0.5, 0.0, 1.0); };
+    for (int s = 0; s < 16; ++s) {
+        Ramp r = of(s);
+        for (double t = 0; t <= end; t += 5) {
+            char line[120];
+            std::snprintf(line, sizeof line, "%d %g %.6f %.6f", s, t, ramp(t, r.tpd_rise, r.rise), 1 - ramp(t, r.tpd_fall, r.fall));
+            rows.push_back(line);
+        }
+    }
+    return rows;
+}
+
+static std::string joined(const std::vector<std::string>& rows) {
+    std::string t = "# slew t_ps rise fall\n";
+    for (auto& r : rows) t += r + "\n";
+    return t;
+}
+
+// The tt set with both wave files from rows
+static std::string with_waves(const std::string& name, const std::vector<std::string>& rows) {
+    fs::path d = tt_copy(name);
+    write_text(d / "pad_wave_long.txt", joined(rows));
+    write_text(d / "pad_wave_short.txt", joined(rows));
+    return d.string();
+}
+
+// Index of slew s's row at time t in ramp_rows
+static size_t row_of(int s, double t, double end = 800) { return (size_t)(s * (end / 5 + 1) + t / 5); }
+
 int main(int argc, char** argv) {
     cases = argc > 1 ? argv[1] : "tests/cases";
     const double ui = 625;
@@ -169,6 +217,179 @@ int main(int argc, char** argv) {
     });
     test("extra column fails", [&](std::string& w) {
         return load_fails(broken("delay.txt", "delay_columns.txt"), "expected 2 columns", w);
+    });
+
+    // Our pad's waves
+    auto unequal = [](int s) { return Ramp{120.0 + 3 * s, 80.0 + 2 * s, 250.0 + s, 330.0 - s}; };
+    test("linear-ramp waves give their 20 to 80% times and delays", [&](std::string& w) {
+        Tables T = load_tables(with_waves("wave_ramp", ramp_rows(unequal)));
+        for (int s = 0; s < 16; ++s) {
+            auto e = T.edge_at(s, 8);
+            Ramp r = unequal(s);
+            std::string at = " at slew " + std::to_string(s);
+            if (!near(e[0], r.rise, 1e-3, w, ("rise 20 to 80%" + at).c_str()) || !near(e[1], r.fall, 1e-3, w, ("fall 20 to 80%" + at).c_str()) ||
+                !near(e[2], r.tpd_rise, 1e-3, w, ("rise delay" + at).c_str()) || !near(e[3], r.tpd_fall, 1e-3, w, ("fall delay" + at).c_str()))
+                return false;
+        }
+        return true;
+    });
+    test("each channel reads its own waves", [&](std::string& w) {
+        fs::path d = with_waves("wave_channels", ramp_rows(unequal));
+        write_text(d / "pad_wave_short.txt", joined(ramp_rows([](int) { return Ramp{150, 60, 200, 210}; })));
+        auto l = load_tables(d.string(), "long").edge_at(4, 8), s = load_tables(d.string(), "short").edge_at(4, 8);
+        return near(l[0], 132, 1e-3, w, "long rise") && near(s[0], 150, 1e-3, w, "short rise") &&
+               near(s[3], 210, 1e-3, w, "short fall delay");
+    });
+    test("step and plateau give the interpolated first crossings", [&](std::string& w) {
+        // Rise: 0 to 0.5 at 100 ps, to 1 at 300 ps; fall: 1 to 0.5 at 150 ps, to 0 at 400 ps
+        std::vector<std::string> rows;
+        for (int s = 0; s < 16; ++s)
+            for (double t = 0; t <= 600; t += 5) {
+                double r = t < 100 ? 0 : t < 300 ? 0.5 : 1, f = t < 150 ? 1 : t < 400 ? 0.5 : 0;
+                char line[80];
+                std::snprintf(line, sizeof line, "%d %g %g %g", s, t, r, f);
+                rows.push_back(line);
+            }
+        auto e = load_tables(with_waves("wave_step", rows)).edge_at(9, 8);
+        // 20% at 95 + 0.4 x 5, 80% at 295 + 0.6 x 5; fall 80% at 147, 20% at 398
+        return near(e[0], 201, 1e-9, w, "rise 20 to 80%") && near(e[2], 100, 1e-9, w, "rise delay") &&
+               near(e[1], 251, 1e-9, w, "fall 20 to 80%") && near(e[3], 150, 1e-9, w, "fall delay");
+    });
+    test("a ringing wave within its end bounds loads", [&](std::string& w) {
+        auto rows = ramp_rows(unequal);
+        rows[row_of(3, 500)] = "3 500 1.4 -0.3";
+        rows[row_of(3, 800)] = "3 800 1.04 -0.04";
+        Tables T = load_tables(with_waves("wave_ringing", rows));
+        return near(T.pad[3].rise.at(500), 1.4, 1e-9, w, "overshoot") && near(T.pad[3].fall.at(900), -0.04, 1e-9, w, "held last value") &&
+               near(T.pad[3].rise.at(-50), 0, 1e-9, w, "held first value");
+    });
+
+    // Find where bit 0's pad crosses mid-swing, rising or falling, near a time
+    auto mid_crossing = [](const Link& L, double lo, double hi, double around, bool up) {
+        double mid = 0.5 * (lo + hi);
+        for (double t = around - 300; t < around + 300; t += 0.01) {
+            double v = L.pad_v(0, t);
+            if (up ? v >= mid : v <= mid) return t;
+        }
+        return -1.0;
+    };
+    // Drive one word every cycle into the DRAM's Rtt, at slew 5 and a duty code
+    auto pad_run = [](const Tables& T, Link& L, uint16_t word, int duty) {
+        Outputs o;
+        o.oe = true;
+        o.dram_cmd = 1;
+        o.pd_code.fill(31);
+        o.slew.fill(5);
+        o.duty.fill(duty);
+        o.tx_d.fill(word);
+        for (int n = 0; n < 4; ++n) L.cycle(n, o);
+        return 1.8 * T.pulldown.at(31) / (T.pulldown.at(31) + 40);
+    };
+    test("lone 1 and a run cross mid-swing at the data edge plus the delay", [&](std::string& w) {
+        Tables T = load_tables(with_waves("wave_pad", ramp_rows([](int) { return Ramp{120, 80, 250, 330}; })));
+        Knobs k;
+        // Bit 4 of cycle 1, then bits 4 to 7
+        double edge = kCycle + kTxLatency + 4 * ui;
+        for (uint16_t word : {0x0010, 0x00f0}) {
+            Link L(T, k, 3);
+            double lo = pad_run(T, L, word, 8), fall_at = edge + (word == 0x0010 ? 1 : 4) * ui;
+            std::string what = word == 0x0010 ? "lone 1" : "run";
+            if (!near(mid_crossing(L, lo, 1.8, edge + 250, true), edge + 250, 0.02, w, (what + " rise").c_str()) ||
+                !near(mid_crossing(L, lo, 1.8, fall_at + 330, false), fall_at + 330, 0.02, w, (what + " fall").c_str()))
+                return false;
+        }
+        return true;
+    });
+    test("the duty code moves only the fall", [&](std::string& w) {
+        // The tt set's duty line moves the fall 6 ps a code and the rise not at all
+        Tables T = load_tables(with_waves("wave_duty", ramp_rows([](int) { return Ramp{120, 80, 250, 330}; })));
+        Knobs k;
+        double edge = kCycle + kTxLatency + 4 * ui;
+        Link L(T, k, 3);
+        double lo = pad_run(T, L, 0x0010, 11);
+        auto e = T.edge_at(5, 11);
+        return near(e[2], 250, 1e-3, w, "rise delay") && near(e[3], 348, 1e-3, w, "fall delay") &&
+               near(mid_crossing(L, lo, 1.8, edge + 250, true), edge + 250, 0.02, w, "rise") &&
+               near(mid_crossing(L, lo, 1.8, edge + ui + 348, false), edge + ui + 348, 0.02, w, "fall");
+    });
+    test("a ring 3.3 UI after its edge reaches the pad", [&](std::string& w) {
+        // A bump of 0.2 from 2000 to 2100 ps on every rise wave
+        auto rows = ramp_rows([](int) { return Ramp{120, 80, 250, 330}; }, 2400);
+        for (int s = 0; s < 16; ++s)
+            for (double t = 2000; t <= 2100; t += 5) rows[row_of(s, t, 2400)] = std::to_string(s) + " " + std::to_string(t) + " 1.2 0";
+        Tables T = load_tables(with_waves("wave_late", rows));
+        Knobs k;
+        Link L(T, k, 3);
+        double lo = pad_run(T, L, 0xfff0, 8), edge = kCycle + kTxLatency + 4 * ui;
+        return near(L.pad_v(0, edge + 2050), 1.8 + 0.2 * (1.8 - lo), 1e-6, w, "pad in the ring") &&
+               near(L.pad_v(0, edge + 2300), 1.8, 1e-6, w, "pad after it");
+    });
+
+    // Wave tables that must fail
+    auto wave_fails = [&](const std::string& name, const std::function<void(std::vector<std::string>&)>& change,
+                          const std::string& expect, std::string& w) {
+        auto rows = ramp_rows(unequal);
+        change(rows);
+        return load_fails(with_waves(name, rows), expect, w);
+    };
+    test("missing wave file fails", [&](std::string& w) {
+        fs::path d = tt_copy("wave_missing");
+        fs::remove(d / "pad_wave_long.txt");
+        return load_fails(d.string(), "pad_wave_long.txt: missing", w);
+    });
+    test("wave file without a slew code fails", [&](std::string& w) {
+        return wave_fails("wave_no_code", [](auto& r) {
+            r.erase(r.begin() + row_of(7, 0), r.begin() + row_of(8, 0));
+        }, "slew code 7 missing", w);
+    });
+    test("wave file with a slew code twice fails", [&](std::string& w) {
+        return wave_fails("wave_twice", [](auto& r) {
+            std::vector<std::string> again(r.begin() + row_of(3, 0), r.begin() + row_of(4, 0));
+            r.insert(r.begin() + row_of(5, 0), again.begin(), again.end());
+        }, "slew code 3 listed twice", w);
+    });
+    test("wave file with slew codes out of order fails", [&](std::string& w) {
+        return wave_fails("wave_order", [](auto& r) {
+            std::rotate(r.begin(), r.begin() + row_of(1, 0), r.begin() + row_of(2, 0));
+        }, "slew codes not ascending at code 0", w);
+    });
+    test("wave file with a slew code past 15 fails", [&](std::string& w) {
+        return wave_fails("wave_code16", [](auto& r) { r.push_back("16 0 0 1"); }, "slew code 16 outside 0 to 15", w);
+    });
+    test("wave file with times out of order fails", [&](std::string& w) {
+        return wave_fails("wave_times", [](auto& r) { std::swap(r[row_of(2, 40)], r[row_of(2, 45)]); },
+                          "times not ascending at slew code 2, t = 40", w);
+    });
+    test("wave file with a fractional slew code fails", [&](std::string& w) {
+        return wave_fails("wave_fraction", [](auto& r) { r[row_of(2, 100)] = "2.5 100 0 1"; }, "slew code not an integer: 2.5", w);
+    });
+    test("wave file with three columns fails", [&](std::string& w) {
+        return wave_fails("wave_columns", [](auto& r) { r[row_of(2, 100)] = "2 100 0"; }, "expected 4 columns, got 3", w);
+    });
+    test("wave file with a non-finite word fails", [&](std::string& w) {
+        return wave_fails("wave_nan", [](auto& r) { r[row_of(2, 100)] = "2 100 nan 1"; }, "not a finite number: 'nan'", w);
+    });
+    test("wave block of three rows fails", [&](std::string& w) {
+        return wave_fails("wave_short_block", [](auto& r) {
+            r.erase(r.begin() + row_of(5, 0) + 3, r.begin() + row_of(6, 0));
+        }, "fewer than four rows at slew code 5", w);
+    });
+    test("rise not starting at 0 fails", [&](std::string& w) {
+        return wave_fails("wave_rise_start", [](auto& r) { r[row_of(6, 0)] = "6 0 0.06 1"; }, "rise must start within 0.05 of 0 and end within 0.05 of 1 at slew code 6 (0.06 to 1)", w);
+    });
+    test("rise not ending at 1 fails", [&](std::string& w) {
+        return wave_fails("wave_rise_end", [](auto& r) { r[row_of(6, 800)] = "6 800 0.94 0"; }, "rise must start within 0.05 of 0 and end within 0.05 of 1 at slew code 6 (0 to 0.94)", w);
+    });
+    test("fall not starting at 1 fails", [&](std::string& w) {
+        return wave_fails("wave_fall_start", [](auto& r) { r[row_of(6, 0)] = "6 0 0 0.94"; }, "fall must start within 0.05 of 1 and end within 0.05 of 0 at slew code 6 (0.94 to 0)", w);
+    });
+    test("fall not ending at 0 fails", [&](std::string& w) {
+        return wave_fails("wave_fall_end", [](auto& r) { r[row_of(6, 800)] = "6 800 1 0.06"; }, "fall must start within 0.05 of 1 and end within 0.05 of 0 at slew code 6 (1 to 0.06)", w);
+    });
+    test("edge table without duty code 8 fails", [&](std::string& w) {
+        fs::path d = tt_copy("edges_no_duty8");
+        write_text(d / "edges.txt", "0 0 200 200 300 300\n0 15 200 200 300 320\n15 0 100 100 300 300\n15 15 100 100 300 320\n");
+        return load_fails(d.string(), "must list duty code 8", w);
     });
 
     // Window terms on the triangle
@@ -322,7 +543,7 @@ int main(int argc, char** argv) {
     });
     test("loopback edge at launch, pad delay and line", [&](std::string& w) {
         Tables T = load_tables(cases + "/model_tables/tt");
-        auto e = T.edges.at(8, 8);
+        auto e = T.edge_at(8, 8);
         double want = 2 * kCycle + kTxLatency + 0.5 * (e[2] + e[3]) + T.delay.at(10);
         return near(first_d(1, 10, false), want, 1e-6, w, "first dqs_d");
     });
@@ -415,7 +636,7 @@ int main(int argc, char** argv) {
         o.duty.fill(11);
         o.tx_d.fill(0x0f0f);
         for (int n = 0; n < 3; ++n) L.cycle(n, o);
-        auto e = T.edges.at(5, 11);
+        auto e = T.edge_at(5, 11);
         double lo = 1.8 * T.pulldown.at(31) / (T.pulldown.at(31) + 40), sw = 1.8 - lo;
         double c = kCycle + kTxLatency + 4 * 625 + e[3];
         // Find the 80% and 20% crossings

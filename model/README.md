@@ -86,7 +86,7 @@ answers as follows.
 | ZQ | pad = VDDQ rzq / (rzq + R_leg(odt_code)) with the leg on (`zq_on_b` low), VDDQ with an open ZQ; `zq_hi` = pad > VDDQ/2 + offset + noise. The comparator decides on each clk rising edge on the pad of the cycle before it, and the logic reads that decision at the next edge: two edges from a code to its decision |
 | our pad, DC | while driving low: VDDQ Rpd / (Rpd + Rpu), Rpu the legs on (six with `odt_en`, else two with `odt2_en`) in parallel with the DRAM's Rtt (`dram_cmd` 1) |
 | our pad, high impedance | with the DRAM in high impedance (`dram_cmd` 0), a new low level rings in: its error falls by rho = (Rs - 40) / (Rs + 40) each round trip of the channel (twice its strobe flight, `read_long_ps` or `read_short_ps`), Rs our end's resistance; a decision before about 8 round trips may read the old level |
-| our pad, edges | bits leave one cycle after the word (`tx_d`, bit 0 first, UI 625 ps); each edge is a linear ramp, its 50% point at the table's data-to-pad delay and its 20 to 80% time from `edges.txt` at the bit's slew and duty codes (a matched line, review R3) |
+| our pad, edges | bits leave one cycle after the word (`tx_d`, bit 0 first, UI 625 ps). Each data edge adds the pad's wave on the channel trained (`pad_wave_long.txt` or `pad_wave_short.txt`) at the bit's slew code, scaled to the swing from the low level to VDDQ and moved in time by the bit's duty code (that edge's delay in `edges.txt` less its delay at duty code 8). An edge counts as settled once its wave's last row has passed. The 20 to 80% times and the data-to-pad delays that the model judges, and times its strobe by, are the waves' own first crossings |
 | Vref | DAC ratio times VDDQ; a code change settles as an exponential to 0.5 LSB in 100 ns (the DAC's budget) |
 | slicers | decide v + noise > Vref + offset at the slicer's clock edge, moved by 2 ps rms random jitter; each slicer (ZQ, 8 even, 8 odd) draws its offset once from offset_mv and sigma_mv with the seed |
 | our strobe | `dqs_oe` with `dqs_ph` 00 rises at even bits' mid-bit, 01 at even bits' starts, 10 at odd bits' starts, 11 static low (the preamble); pad crossing at the mean of bit 0's two data-to-pad delays |
@@ -136,8 +136,11 @@ nearest listed codes; a table must list its first and last code. Times in
 ps, voltages in V, resistances in ohm. The model refuses a table with a
 missing file, scalar, first or last code, an unknown scalar, a wrong column
 count, a word that is not a finite number, codes or times out of order, a
-edge table that is neither a grid nor a cross, or a read pulse whose cursors do not add up to
-v1 - v0 within 5%.
+edge table that is neither a grid nor a cross or does not list duty code 8, or a read pulse whose cursors do not add up to
+v1 - v0 within 5%. It refuses a pad wave file that misses or repeats a slew
+code, lists them out of order or not as integers, has fewer than four rows for
+a code, or whose rise does not start within 0.05 of 0 and end within 0.05 of
+1, or whose fall does not start within 0.05 of 1 and end within 0.05 of 0.
 
 | file | scalars | rows | what |
 |---|---|---|---|
@@ -146,7 +149,8 @@ v1 - v0 within 5%.
 | `pulldown.txt` | | code ohm | the DQ driver's pull-down (six legs), pad at VDDQ/2, calibration state |
 | `dac.txt` | | code ratio | Vref / VDDQ |
 | `delay.txt` | `duty_ps` | code ps | DQS pad crossing to the even slicer's clock rising, insertion included; `duty_ps` how much later the odd slicer's clock comes than half a strobe cycle after it (receiver and line) |
-| `edges.txt` | | slew duty rise_ps fall_ps tpd_rise_ps tpd_fall_ps | pad 20 to 80% edges into a matched line, and data-to-pad delays at 50%; the rows form either a full grid of the listed slew and duty codes (bilinear), or a cross, one slew code at every listed duty code and one duty code at every listed slew code (each column then the slew line plus the duty line's change from the centre); 0 and 15 of each are listed |
+| `edges.txt` | | slew duty rise_ps fall_ps tpd_rise_ps tpd_fall_ps | pad 20 to 80% edges into a matched line, and data-to-pad delays at 50%; the rows form either a full grid of the listed slew and duty codes (bilinear), or a cross, one slew code at every listed duty code and one duty code at every listed slew code (each column then the slew line plus the duty line's change from the centre); 0 and 15 of each, and duty code 8, are listed. The model takes from it only how the duty code moves each edge: tpd at duty d less tpd at duty 8, rise and fall apart |
+| `pad_wave_long.txt`, `pad_wave_short.txt` | | slew t_ps rise fall | our pad's edges on that channel with the DRAM terminated, at duty code 8: one block of rows per slew code, 0 to 15 ascending, each with at least four rows and its times ascending; `t_ps` from the data edge at the driver's input; `rise` the pad after a data rise as a fraction of the settled swing (0 the settled low, 1 the settled high), `fall` after a data fall; ringing outside 0 to 1 is allowed. Before its first row a wave holds its first value, after its last row its last value. The model reads the file of the channel it runs on and resamples each wave at 1 ps or finer |
 | `slicer.txt` | `offset_mv`, `sigma_mv`, `aperture_ps`, `noise_mv`, `clk_q_ps` | | the slicer; `offset_mv` is the systematic offset at the calibration's input levels, added to the threshold |
 | `pulse_read_long.txt`, `pulse_read_short.txt` | `v0`, `v1` | t_ps v | read, DRAM launch to slicer input: `v0` and `v1` the steady all-0 and all-1 levels, `v` the response to one isolated 1 less `v0`, launch at t = 0 |
 | `pulse_read_long_x1.txt`, `pulse_read_long_x2.txt` | | t_ps v | crosstalk at the victim's slicer input from one isolated 1 on neighbour 1 or 2 |
@@ -159,6 +163,9 @@ the DRAM's write sampler uses it.
 
 A hand-written test set stands in `tests/cases/model_tables/` (tt, ss, ff,
 from `make_tables.py` there: shapes chosen by hand, not a characterisation).
+Its pad waves are linear ramps with its own `edges.txt` figures at duty 8;
+`make_tables.py --waves DIR` writes such ramps into any folder from its
+`edges.txt`.
 Characterised sets committed as `model/tables/tt/`, `ss/` and `ff/` (with
 their generator named in each file's first line) take its place in the
 `logic` bench; the bench prints which set it used.
@@ -169,9 +176,12 @@ their generator named in each file's first line) take its place in the
 - The write pulse at the trained codes: `pulse_write_*` is taken at the codes
   of its characterisation, whatever the logic trains; and no write eye or
   window is computed, only the DRAM's bit decisions.
-- Our pad's waveform in the write condition is a clean step at our end (a
-  matched line), with no reflection from the channel; with the DRAM in high
-  impedance only the DC level rings in, not the edges of a toggling pattern.
+- Our pad's edges are the transistor waves on the channel trained, taken
+  with the DRAM terminated and at duty code 8. With the DRAM in high
+  impedance the model still uses those shapes, and only the DC level rings
+  in. Other duty codes move a wave in time without changing its shape, and
+  the impedance codes the waves were taken at stand for every pull-down and
+  ODT code (only the swing follows the trained codes).
 - The DQS pads' own levels, slew and ringing: the loopback strobe is a clean
   crossing at the data-to-pad delay of bit 0's codes.
 - Slicer clk-to-q, metastability and the deserialiser's setup and hold:
