@@ -8,7 +8,7 @@ before any circuit existed (R1 to R10), a second review of the plan (S1 to
 S5), a review of the first transistor lane (L1 to L7) with a review of
 the changes it led to (A1 to A7), and a review of the logic, model and
 corners (C1 to C14, of which the rows below answer C1 to C4 and C14, the
-work on the drawn receiver and line), with faults found during that work (F1, F2). Figures are ngspice simulations of the
+work on the drawn receiver and line), with faults found during that work (F1 to F3). Figures are ngspice simulations of the
 schematic (transistors with junction areas and estimated wire loads) unless a
 row says model or extracted; each names the bench that printed it. Benches named
 ``benches/NAME_tb.sp`` run with ``python3 benches/sim.py benches/NAME_tb.sp
@@ -221,6 +221,12 @@ loose end.
      - three timed segments, each gate driven rail to rail
      - ``blocks`` ``dcd_clock_ps``; ``tx_drv_clock_tb``
      - answered: 3.3, 5.9, 9.5 ps at tt, ss, ff (CI e41eb5f)
+   * - F3
+     - the slew step fitted three fixed samples; fast long-channel edges timed out
+     - high
+     - step 6 times each edge's 20% and 80% crossings; the model takes transistor waves per channel
+     - ``blocks`` ``pad_slew``, ``pad_slew_long``
+     - open: short met; long misses, tx_drv's staircase
    * - C2
      - the receiver starved at a high common mode on the slow, cold corner: each pfet diode load dropped 1.2 V, the pair in triode, 150 mV at 1.6 V never toggled
      - high

@@ -524,6 +524,26 @@ notes file (`doc/notes/`), which also holds its figures and what was run.
    came before the driver settled. Fix: bypass off in the pull-down circuit;
    sample 28 then trains code 8 (39.99 ohm), four other ff samples keep their
    codes, and a sample costs about 6% more (10.3 to 11.3 CPU-s).
+31. Left open: on the long channel no slew code puts the pad's rise inside
+   3.5 to 5.5 V/ns. The rise is a staircase of the three segments, and behind
+   the package's bond wire the middle segment's step alone carries the pad
+   from below 20% to about 80%: at tt and ss its 20 to 80% time is about 60
+   ps at every slew code from 0 to 11 (8.3 to 9.1 V/ns), while the fall
+   follows the code (163 to 47 ps at tt). Three attempts on the edges deck
+   at even slew codes (`build/blk30` netlists edited, long and short channel,
+   tt, ss and ff; not kept): (1) the middle gate's nfet 10.2 to 2.0 um and
+   the code drivers' nfets five times longer: the middle segment then turns
+   off last, and the rise at tt grew faster as the code fell (58 ps on the
+   long channel at slew 0, 75 on the short); (2) as (1) with the outer gates'
+   nfets 4.32 to 0.85 um: long rise 88 to 64 ps at tt, 110 to 83 at ss, 82
+   to 53 at ff over slew 0 to 14, still 6.1 V/ns at slew 0 at tt against a
+   fall of 189 ps (2.9 V/ns); (3) as (2) with the gates' pfets four times
+   weaker and the code drivers' pfets four times longer: the rise no longer
+   follows the code (80 to 92 ps at tt) and the ss fall on the short channel
+   went to 264 to 290 ps at every code. What remains: a turn-off whose speed
+   the code sets, such as current-limited pre-drivers on every segment, in
+   place of timed rail-to-rail steps (`signoff/pending`,
+   condax:spec:pad_slew_long).
 
 ## odt_leg and pad_esd (from doc/notes/odt_leg.md)
 
@@ -1234,6 +1254,22 @@ training whose every step runs out of budget still ends within about 98 us.
    write's setup margin at the DRAM's sampler fell from 70.9 to 33.3 ps
    (hold 105.9 ps, no bit in error), and at ss the long write's hold from
    118.8 to 84.3 ps.
+13. The slew step read the pad's level at three fixed delay codes, the
+   crossing and 3 S / 32 codes (about 29 ps) either side, and fitted the
+   swing over that window. An edge whose 20 to 80% time is under about 58 ps
+   left no pair of samples inside 20 to 80% (at ff on the long channel the
+   pad went from 8% to 99% inside the window), the step timed out and kept
+   the reset codes; and on a curved edge the centre's rate is steeper than
+   the 20 to 80% rate, so it chose too slow a code. The model had hidden it:
+   its pad edges were linear ramps into a matched line on both channels.
+   Fix: the model takes the pad's own waves per channel (the link model, 4),
+   and the step searches each edge's 20% and 80% crossings with the delay
+   code at each bit's own levels, the byte's majority deciding, then fits
+   the code whose two 20 to 80% times sum to that of 4.39 V/ns. Runs
+   `build/blk30_tt`, `_ss`, `_ff` (`signoff sim` blocks, schematic): no
+   time-out on either channel, training 61 to 63 us, the short channel's
+   pads 4.19 to 4.91, 3.71 to 4.39 and 4.20 to 5.26 V/ns at slew 5, 6 and 2.
+   The long channel trains slew 0 and still misses (tx_drv, 31).
 
 ## The link model (model/)
 
@@ -1249,6 +1285,13 @@ training whose every step runs out of budget still ends within about 98 us.
    codes from the exact one on the tt tables: the pad moves 4.3 mV a code, so
    one sigma is almost two codes. The unit test checks the search with no
    offset and with a known +10 mV offset (234.7 ohm), not with a drawn one.
+4. Every pad edge was a linear ramp with the 20 to 80% time and delay of
+   `edges.txt`, taken into a matched line, on whichever channel the model
+   trained: the slew step never met the long channel's edge, fast at its
+   start behind the package's bond wire. Fix: `pad_wave_short.txt` and
+   `pad_wave_long.txt` give the pad's rise and fall at every slew code from
+   the transistor runs, and the model's pad, strobe, write sampler and judged
+   slew take the trained channel's waves (`model/README.md`).
 
 ## The blocks bench and the model's tables (from doc/notes/blocks.md)
 
@@ -1313,6 +1356,10 @@ training whose every step runs out of budget still ends within about 98 us.
    three: the read centre's offset from the 1e-12 eye (the logic, 11), met
    again on the delay table the slice now uses. Not fixed (`signoff/pending`,
    condax:spec:logic_failures).
+13. At ff the edges deck on the long channel gave one good point and then a pad
+   at -1.5 V for every later one: each transient's operating point began from
+   the last run's solution and landed on a false one. Fix: `reset` between
+   the points; code 2 then matches its run alone (86.8 and 126.3 ps).
 
 ## Putting the slice together (the lane, blocks, cal and logic benches)
 

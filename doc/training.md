@@ -66,16 +66,35 @@ of impedance matching, sweep-and-pick training).
    transistors by `benches/tx_drv_tb.sp`). The logic back-computes VOL/VDDQ
    and the 20% and 80% codes as ratios of VDDQ.
 6. **Duty, then slew, then duty again** (review R3), pattern 11110000 with the
-   DRAM terminated; the slicer chosen in step 4 is swept in time by the delay
-   code at the 20%, 50% and 80% levels, giving rise and fall times (codes per
-   half UI from step 4) and the high and low times. The 8-UI pattern makes a
-   slipped strobe divider show as a rotated word, never as an edge. The DQS
-   drivers are not measured through the loopback (it sees only where DQS_t
-   equals DQS_c: neither slew nor a common duty error is observable there);
-   they take the DQ driver's codes (step 3). The slew is fitted in two
-   passes: a line through slew codes 4 and 12, then, with every bit at bit
-   0's first fit, a line through that point and the trial code on the
-   target's side (the edge rate is concave in the code). The last duty pair is measured at the trained slew.
+   DRAM terminated, on the slicer and launch chosen in step 4. The logic
+   first finds, for each bit, the word positions whose samples cross the
+   rising and the falling edge, at delay codes a quarter UI either side of
+   the step-4 crossing X. The 8-UI pattern makes a slipped strobe divider
+   show as a rotated word, never as an edge.
+   - **Duty** (at slew 8, and again at the trained slew) is read from levels:
+     at X, the Vref DAC searches each bit's rising and falling sample, and
+     their sum less twice the 50% code grows with the high time. Duty codes 4
+     and 12 give a straight line whose zero is the code.
+   - **Slew** is timed with the delay line, as the specification names it.
+     Each bit's slicer is set to its own 20% code from step 5, and the delay
+     code is bisected over a window of 3 S / 4 codes (about 234 ps) either
+     side of X for the rising edge's crossing, then for the falling edge's;
+     then the same at the 80% code. A point moves the search up when most of
+     the byte's bits read past the edge. The 20 to 80% times are the
+     differences of those codes (codes per half UI from step 4). A crossing
+     at an end of its window leaves that edge out and the other counts twice;
+     with neither edge the step ends in a time-out. The code is fitted where
+     the sum of the two edges' times equals twice that of 4.39 V/ns over the
+     swing from VOL to 1.8 V (the middle of 3.5 to 5.5 V/ns on a log scale:
+     the pair is centred on it within 1% where the edges differ by 30%):
+     first a line through slew codes 4 and 12, then a line through that fit
+     and the trial code on the aim's side (the edge time is not straight in
+     the code). The byte takes one slew code, fitted on the sum of its bits.
+   The DQS drivers are not measured through the loopback (it sees only where
+   DQS_t equals DQS_c: neither slew nor a common duty error is observable
+   there); they take the DQ driver's codes (step 3). The logic trains on each
+   channel on its own: the model's pad edges are the pad's own transistor
+   waves on the channel being trained.
 7. **Read.** The DRAM drives PRBS7 with an edge-aligned DQS after a static
    preamble; two-pass search (coarse grid, then fine) of each phase's Vref
    code and the shared DQS delay to the centre of the passing region; a region

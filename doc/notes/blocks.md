@@ -11,8 +11,8 @@ and it works in three stages, each a module of `benches/corner/`.
 | stage | module | what it runs |
 |---|---|---|
 | characterise | `characterise.py` | every table of `model/README.md`, from short runs on the smallest circuit that holds each block and its real loads |
-| train | `train.py` | `make model` if needed, then `build/model/condax_model --tables DIR`; reads the trained codes, `train_us`, `window_ui`, each window term and `model_eye_ui` |
-| measure | `blocks.py` | the three pads at the trained codes: pull-down, ODT, two-leg level, pin capacitance, slew and duty distortion |
+| train | `train.py` | `make model` if needed, then `build/model/condax_model --tables DIR --channel long`, and again with `short`; reads each channel's trained codes and `train_us`, and the long channel's `window_ui`, window terms and `model_eye_ui` |
+| measure | `blocks.py` | the three pads at the trained codes: pull-down, ODT, two-leg level and pin capacitance at the long channel's, slew and duty distortion on each channel at its own |
 
 Every deck includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, runs in its own
 folder under `$SIGNOFF_DIR`, and the tables land in `$SIGNOFF_DIR/tables`.
@@ -26,7 +26,8 @@ it comes from the schematic or the model.
 | `odt_leg.txt` | the ZQ pad (`condax_zq`), its leg on its own supply | pad forced at VDDQ/2; R = (VDDQ - VDDQ/2) / I | all 64, one DC sweep |
 | `pulldown.txt` | the DQ pad (`condax_pad`) in the calibration state, ODT on | pad forced at VDDQ/2; the driver's current is the force's plus the legs' | all 64, the same sweep |
 | `dac.txt` | `vref_dac` with its wires | Vref_e / VDDQ | all 64, the same sweep |
-| `edges.txt` | the DQ pad writing into the short channel and the DRAM's Rtt, at the DC tables' impedance codes, driven from a copy of the serialiser's output mux | 0000 1111 0 after idle 1s; 20 to 80% of the settled swing, and data to pad at 50% | slew 0, 2, 4, 6, 8, 10, 12, 14, 15 at duty 8, and duty 0 and 15 at slew 8 |
+| `edges.txt` | the DQ pad writing into the short channel and the DRAM's Rtt, at the DC tables' impedance codes, driven from a copy of the serialiser's output mux | 0000 1111 0 after idle 1s; 20 to 80% of the settled swing, and data to pad at 50% | every slew code at duty 8, and duty 0 and 15 at slew 8 |
+| `pad_wave_short.txt`, `pad_wave_long.txt` | the same pad into the short channel, and into the long one with both neighbours quiet and terminated at both ends | the same runs; the rise and the fall from each data edge over 2.2 ns, every 5 ps, as fractions of the swing between the levels settled before and after the edge | every slew code at duty 8 |
 | `delay.txt` | both DQS pads (read state), the DRAM's strobe at the pads, `dqs_rx`, `dqs_dly`, the wires, both slicers' clocks and `rx_deser` | first rising pad crossing after the preamble to the first rising even-slicer clock; codes 0 and 127 first, then each other code stops 0.35 ns after its expected edge | 0, 32, 64, 66, 68, 70, 96, 127 |
 | `slicer.txt` | one slicer, clock through 50 ohm, q into the deserialiser's input | clock-to-q at 10 mV; threshold at VDDQ/2 against the DAC's 3 kohm and 1.3 pF (`offset_mv`); aperture by the flip times of a 40 mV step, inn offset by 16 mV either way | |
 | `pulse_read_*.txt` | DRAM, channel, our DQ pad (ODT on), the wire and both slicers' inputs | on the long channel one isolated 1 on each neighbour first (one window each), then one on the victim (two windows); v0 from the starting operating point, v1 from an operating point with the DRAM driving 1 | |
@@ -59,8 +60,9 @@ at the calibrated codes showed 41 ps.
 The write pulses need the trained codes before the model has run. The bench
 takes the codes that the calibration's successive approximation would reach
 on this run's DC tables (ZQ leg against rzq, then the pull-down against the
-six legs) and the slew and duty codes whose edges come nearest 4.5 V/ns and
-zero duty distortion; the table says which codes it used.
+six legs) and the slew code whose two edges' mean 20 to 80% time comes
+nearest that of 4.39 V/ns on the short channel, with the duty code nearest
+zero duty distortion there; the table says which codes it used.
 
 ## The pad figures
 
@@ -69,13 +71,13 @@ zero duty distortion; the table says which codes it used.
 | `pd_ohm` | each pin's pad, driver low, legs off, pad forced at VDDQ/2 | V / I; the lowest and the highest of the three pins, both under the name |
 | `odt_ohm` | each pin's pad, legs on, driver off, each on its own supply, pad at VDDQ/2 | (VDDQ - V) / I; lowest and highest |
 | `two_leg_vol_ratio` | the DQ pad, driver low, two legs on, unloaded | V / VDDQ (ideal 40 / (40 + 120) = 0.25) |
-| `slew_vns` | the three pads, each driven from its own copy of the serialiser's output mux, writing into the short channel and Rtt: idle 1s, 0000 1111 0000, then 1010 for 24 UI (DQS_c the complement, from the same idle 1) | 20 to 80% of the settled swing (the two 4-UI runs before the clock), rising and falling; lowest and highest |
-| `slew_long_vns` | the same three pads on the long channel (DQ with its two neighbours quiet and terminated, each DQS pad on its own line) | as `slew_vns`; printed, no row |
-| `dcd_clock_ps` | both channels' runs | half the difference of the mean high and low times over the clock pattern's last 12 UI, at mid-swing of the settled levels; worst pin on either channel (row `pad_dcd_clock`) |
+| `slew_vns` | the three pads at the short channel's trained codes, each driven from its own copy of the serialiser's output mux, writing into the short channel and Rtt: idle 1s, 0000 1111 0000, then 1010 for 24 UI (DQS_c the complement, from the same idle 1) | 20 to 80% of the settled swing (the two 4-UI runs before the clock), rising and falling; lowest and highest (row `pad_slew`) |
+| `slew_long_vns` | the same three pads on the long channel at its own trained codes (DQ with its two neighbours quiet and terminated, each DQS pad on its own line) | as `slew_vns` (row `pad_slew_long`) |
+| `dcd_clock_ps` | both channels' runs, each at its own codes | half the difference of the mean high and low times over the clock pattern's last 12 UI, at mid-swing of the settled levels; worst pin on either channel (row `pad_dcd_clock`) |
 | `dcd_ps` | both channels' runs | the worst of `dcd_clock_ps` and the same on the two 4-UI runs (row `pad_dcd`) |
 | `pin_cap_off_pf` | each pin with every leg and the driver off, with its slicer or receiver inputs, one pin a deck | charge over a 0.1 V step, 0.9 to 1.8 V, less the resistive current (the straight line between the step's settled ends); the largest step of the three pins |
 | `pin_cap_read_pf` | the same in the read state (legs on) | as above |
-| `window_ui`, `train_us` | the model | as printed by the model |
+| `window_ui`, `train_us` | the model | the long channel's window; the longer of the two channels' training times |
 
 ## Results
 

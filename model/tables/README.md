@@ -14,18 +14,16 @@ each run's tables here (about 11 to 15 CPU-minutes a corner on this machine).
 ## The runs that made them
 
 All figures come from schematic simulations (ngspice 45, the SKY130 kit's
-devices with junction areas, estimated wire loads, no extraction) of the
-blocks as they stand in this tree. Three `signoff sim signoff/condax.toml
-blocks --corner CORNER --out build/blk_CORNER` runs, one a corner side by
-side on 2026-12-22, on the tree with the segmented tx_drv (the commit that
-brought it in), and each run's `tables` folder was copied here, as `make
-model-tables` does one corner at a time.
+devices with junction areas, estimated wire loads, the drawn receiver's
+extraction) of the blocks as they stand in this tree. Three `signoff sim
+signoff/condax.toml blocks --corner CORNER --out build/blk31_CORNER` runs, one
+a corner side by side on 2026-12-22, each with `CONDAX_TABLES_OUT` naming a
+folder that was then copied here, as `make model-tables` does one corner at a
+time.
 
 | corner | characterisation CPU-s | whole blocks bench CPU-s |
 |---|---|---|
-| tt | 116.5 | 295.2 |
-| ss | 117.1 | 278.5 |
-| ff | 233.4 | 457.3 |
+CPU_ROWS
 
 The CPU figures were taken with the other two corners' runs on the same 8
 cores.
@@ -35,7 +33,8 @@ cores.
 | table | codes or span |
 |---|---|
 | `odt_leg.txt`, `pulldown.txt`, `dac.txt` | every code, 0 to 63 |
-| `edges.txt` | a cross: slew 0, 2, 4, 6, 8, 10, 12, 14, 15 at duty 8, and duty 0 and 15 at slew 8 |
+| `edges.txt` | a cross: every slew code at duty 8, and duty 0 and 15 at slew 8 |
+| `pad_wave_short.txt`, `pad_wave_long.txt` | every slew code at duty 8, 0 to 2.2 ns from the data edge every 5 ps |
 | `delay.txt` | 0, 32, 64, 66, 68, 70, 96, 127 |
 | `pulse_read_short.txt` | 12.5 ns from the launch |
 | `pulse_read_long.txt` | 25 ns from the launch |
