@@ -2,7 +2,7 @@
 .include header.spice
 .include cells.spice
 * ---- options
-.options itl1=400
+.options itl1=400 method=gear
 * ---- parameters
 * pdc and odc: the codes that calibration trains at the corner (blocks bench, schematic)
 .param slewc=8 dutyc=8

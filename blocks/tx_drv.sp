@@ -172,12 +172,12 @@ XT1T q2 z1 s0t s1t s2t s3t s0b s1b s2b s3b vdd vss tx_drv_t1
 XT2T q2 z2 s0t s1t s2t s3t s0b s1b s2b s3b vdd vss tx_drv_t2
 XT3T q2 z3 s0t s1t s2t s3t s0b s1b s2b s3b vdd vss tx_drv_t3
 * drive the segment gates
-XQB1 z1 m1 vdd vss tx_drv_inv wn=1.83 wp=3.67 $ a third of the gate driver
+XQB1 z1 m1 vdd vss tx_drv_inv wn=1.83 wp=3.67 $ a third of XG1's input load
 XQB2 z2 m2 vdd vss tx_drv_inv wn=10.3 wp=20.5 $ a third of the middle driver and the six code drivers
-XQB3 z3 m3 vdd vss tx_drv_inv wn=1.83 wp=3.67 $ as XQB1
-XG1 m1 sg1 vdd vss tx_drv_inv wn=4.32 wp=8.64 $ 66 nfets: 10 to 90% in about 120 ps up and 70 ps down at ss (tx_drv_clock_tb)
-XG2 m2 pdg vdd vss tx_drv_inv wn=10.2 wp=20.4 $ 156 nfets, scaled from XG1
-XG3 m3 sg3 vdd vss tx_drv_inv wn=4.32 wp=8.64 $ as XG1
+XQB3 z3 m3 vdd vss tx_drv_inv wn=1.83 wp=3.67 $ two fifths of XG3's input load
+XG1 m1 sg1 vdd vss tx_drv_inv wn=5.89 wp=11.78 $ 90 nfets, scaled from XG3
+XG2 m2 pdg vdd vss tx_drv_inv wn=8.64 wp=17.28 $ 132 nfets, scaled from XG3
+XG3 m3 sg3 vdd vss tx_drv_inv wn=4.32 wp=8.64 $ 66 nfets: 10 to 90% in about 120 ps up and 70 ps down at ss (tx_drv_clock_tb)
 * drive the code branches with the middle segment
 XK0 pd_code0 c0b vdd vss tx_drv_inv wn=0.42 wp=0.84 $ static code, min size
 XK1 pd_code1 c1b vdd vss tx_drv_inv wn=0.42 wp=0.84 $ static code, min size
@@ -193,15 +193,15 @@ XD24 m2 c4b g4 vdd vss tx_drv_cd k=16 $ weight 16
 XD25 m2 c5b g5 vdd vss tx_drv_cd k=32 $ weight 32
 
 * pull down: the six 240 ohm legs as one 40 ohm bank
-* The base is three segments of 22, 52 and 22 units. The first turns on first
+* The base is three segments of 30, 44 and 22 units. The first turns on first
 * and off last; the middle, with the code branches, holds the pad's mid-swing
-* crossing on both edges at every corner; the last turns on last, off first.
-XRB1 pd nb1 vss sky130_fd_pr__res_high_po w=4.58 l=1.45 $ 22 units of the base's 44 ohm poly
-XMB1 nb1 sg1 vss vss sky130_fd_pr__nfet_01v8 w=0.49 l=0.15 ad=0.1421 as=0.1421 pd=1.56 ps=1.56 m=66 $ 22 units: its step alone passes 20% of the swing at ss and stays below half at ff behind the long channel's package
-XRB2 pd nb2 vss sky130_fd_pr__res_high_po w=10.83 l=1.45 $ 52 units
-XMB2 nb2 pdg vss vss sky130_fd_pr__nfet_01v8 w=0.49 l=0.15 ad=0.1421 as=0.1421 pd=1.56 ps=1.56 m=156 $ 52 units: with the code, its step holds 50% and 80% of the fall
-XRB3 pd nb3 vss sky130_fd_pr__res_high_po w=4.58 l=1.45 $ as the first segment
-XMB3 nb3 sg3 vss vss sky130_fd_pr__nfet_01v8 w=0.49 l=0.15 ad=0.1421 as=0.1421 pd=1.56 ps=1.56 m=66 $ as the first segment
+* crossing; the last turns on last, off first.
+XRB1 pd nb1 vss sky130_fd_pr__res_high_po w=6.245 l=1.45 $ 30 units of the base's 44 ohm poly
+XMB1 nb1 sg1 vss vss sky130_fd_pr__nfet_01v8 w=0.49 l=0.15 ad=0.1421 as=0.1421 pd=1.56 ps=1.56 m=90 $ 30 units: alone it holds the rising pad below 80% behind the long channel's package at ss, so the last step times the rise
+XRB2 pd nb2 vss sky130_fd_pr__res_high_po w=9.164 l=1.45 $ 44 units
+XMB2 nb2 pdg vss vss sky130_fd_pr__nfet_01v8 w=0.49 l=0.15 ad=0.1421 as=0.1421 pd=1.56 ps=1.56 m=132 $ 44 units: with the code, its step holds 20% of the rise and 50% of the fall
+XRB3 pd nb3 vss sky130_fd_pr__res_high_po w=4.58 l=1.45 $ 22 units
+XMB3 nb3 sg3 vss vss sky130_fd_pr__nfet_01v8 w=0.49 l=0.15 ad=0.1421 as=0.1421 pd=1.56 ps=1.56 m=66 $ 22 units: off first, its step alone keeps the rising pad below 20%
 XB0 pd g0 vss tx_drv_br k=1 $ weight 1
 XB1 pd g1 vss tx_drv_br k=2 $ weight 2
 XB2 pd g2 vss tx_drv_br k=4 $ weight 4

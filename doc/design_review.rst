@@ -46,13 +46,13 @@ loose end.
      - high
      - the duty code skews the pull-down gate's rise against its fall; the pull-up breaks before make; duty, then slew, then duty again
      - ``benches/tx_drv_duty_tb.sp`` (duty sweep), ``benches/tx_drv_prbs_tb.sp`` (gate overlap)
-     - answered on the segmented driver: duty at least 42 ps either side of code 8 at tt, ss, ff, monotonic, largest step 8.8 ps at tt, 6.6 at ff; gate overlap 0 ps in PRBS at every corner (``tx_drv_prbs_tb``); at ss the step is 12.6 ps: open (``budget-duty``)
+     - answered on the segmented driver: duty at least 42 ps either side of code 8 at tt, ss, ff, monotonic, largest step 8.7 ps at tt, 6.8 at ff; gate overlap 0 ps in PRBS at every corner (``tx_drv_prbs_tb``, runs ``build/seg30``); at ss the step is 12.6 ps: open (``budget-duty``)
    * - R4
      - nothing measured picoseconds per delay code in situ: a slew target set at tt lands at 3.3 V/ns at ss
      - high
      - ``tx_ser`` launches DQS on ck0/ck180 or ck180/ck0 (dqs_ph); the logic learns codes per half UI from two crossings 312.5 ps apart
      - the logic's delay-scale step in the ``logic`` bench (model); the slew row at every corner
-     - answered on the model: the logic learns SCALE (codes a half UI) from two launches, 36, 28 and 46 codes at tt, ss and ff on the blocks bench's tables; the trained slew lands inside 3.5 to 5.5 V/ns at every corner (``blocks`` bench, ``pad_slew``)
+     - answered on the model: the logic learns SCALE (codes a half UI) from two launches, 36, 28 and 46 codes at tt, ss and ff on the blocks bench's tables; the slew step times each edge's 20 and 80% crossings in those codes, and the trained slew lands inside 3.5 to 5.5 V/ns on both channels at every corner (``blocks`` bench, ``pad_slew``, ``pad_slew_long``)
    * - R5
      - the level search looked for a high level above the DAC's top tap
      - high
@@ -190,7 +190,7 @@ loose end.
      - high
      - the budget is a code inside 3.5 to 5.5 V/ns at every corner; a fourth slew bit
      - slew against code at tt, ss and ff (``benches/tx_drv_edge_tb.sp``)
-     - a code inside the band at every corner on the segmented driver (codes 3 to 6, 7 and 8, 0 and 1 at tt, ss, ff); the logic trains 4, 6 and 1: short-channel pads 3.91 to 4.53, 3.71 to 4.39 and 4.03 to 5.10 V/ns, ``pad_slew`` met (``blocks`` bench, schematic); steps 21.4, 9.9, 27.3% against 10%: open (``budget-slew-step``)
+     - a code inside the band at every corner on the segmented driver of 30, 44 and 22 units (codes 3 to 9, 9 and 10, 0 to 4 at tt, ss, ff on its edge bench); the logic trains each channel: short-channel pads 4.28 to 4.35, 3.57 to 4.30 and 4.81 to 4.98 V/ns, long-channel pads 4.21 to 4.52, 3.76 to 3.90 and 4.79 to 5.22 V/ns, ``pad_slew`` and ``pad_slew_long`` met (``blocks`` bench, schematic, runs ``build/blk33_C``); steps 24.3, 14.7, 24.7% against 10%: open (``budget-slew-step``)
    * - A6
      - the delay line's output load was budgeted short (156 fF before margin)
      - medium
@@ -222,11 +222,11 @@ loose end.
      - ``blocks`` ``dcd_clock_ps``; ``tx_drv_clock_tb``
      - answered: 3.3, 5.9, 9.5 ps at tt, ss, ff (CI e41eb5f)
    * - F3
-     - the slew step fitted three fixed samples; fast long-channel edges timed out
+     - slew step fitted three fixed samples; fast long-channel edges timed out
      - high
-     - step 6 times each edge's 20% and 80% crossings; the model takes transistor waves per channel
-     - ``blocks`` ``pad_slew``, ``pad_slew_long``
-     - open: short met; long misses, tx_drv's staircase
+     - step 6 times 20% and 80% crossings; per-channel transistor waves; bank 30, 44, 22
+     - ``blocks`` ``pad_slew_long``
+     - answered: both channels in band at tt, ss, ff
    * - C2
      - the receiver starved at a high common mode on the slow, cold corner: each pfet diode load dropped 1.2 V, the pair in triode, 150 mV at 1.6 V never toggled
      - high

@@ -89,7 +89,7 @@ module condax_ctrl (
     DS_X0, DS_X1, DS_X2, DS_XS, DS_XSR, DS_XE, DS_CH, DS_END,
     LV_INIT, LV_VS, LV_END,
     DU_INIT, DU_PM, DU_PP, DU_ITER, DU_D1, DU_D2, DU_D3,
-    DU_XV, DU_XS, DU_XR, DU_S6, DU_NEXT, DU_SCAN, DU_FIT, DU_END,
+    DU_XV, DU_XS, DU_XR, DU_XD, DU_S6, DU_NEXT, DU_SCAN, DU_FIT, DU_END,
     RD_INIT, RD_CPT, RD_CR, RD_REG, RD_JOIN, RD_V0, RD_VSI, RD_VUP, RD_VUPR, RD_VDN, RD_VDNR,
     RD_VEND, RD_FL, RD_FLR, RD_FR, RD_FRR, RD_SLIP0, RD_SLIPS, RD_END,
     TR_RUN
@@ -228,8 +228,12 @@ module condax_ctrl (
   logic [5:0]  vr1 [8];
   // slew: crossings timed by the delay code
   logic [1:0]  xi;                   // 0 rise 20%, 1 fall 20%, 2 rise 80%, 3 fall 80%
-  logic [6:0]  xc [4];               // last code before each crossing
+  logic [10:0] xc [4];               // each crossing, in sixteenths of a code
   logic [3:0]  xsat;                 // crossing at an end of its window
+  logic [5:0]  n_lo, n_hi;           // samples past the edge at lo and at hi
+  logic [7:0]  dv_r;                 // interpolation: remainder
+  logic [2:0]  dv_q;                 // and quotient, a bit a cycle
+  logic [1:0]  dv_k;
   logic [6:0]  w_lo, w_hi;           // the window searched
   // launch choice, one candidate a cycle
   logic        ch_sg;
@@ -268,17 +272,24 @@ module condax_ctrl (
   logic [1:0]  chk_n;
   logic [15:0] prev_w [8];
 
-  // Most of the byte's bits past the edge under search
-  logic after_x;
+  // Samples past the edge under search, over the byte's bits
+  logic [5:0] n_x, n_tot;
+  logic       after_x;
   always @(*) begin
-    logic [3:0] n_ok, n_after;
-    n_ok    = 4'd0;
-    n_after = 4'd0;
+    n_x   = 6'd0;
+    n_tot = 6'd0;
     for (int i = 0; i < 8; i++) begin
-      n_ok    = n_ok + {3'd0, lane_ok[i]};
-      n_after = n_after + {3'd0, lane_ok[i] && (xi[0] ? !dec[i] : dec[i])};
+      logic [3:0] c, w;
+      logic [2:0] ps;
+      ps = xi[0] ? fpos[i] : rpos[i];
+      c  = cnt_of(e_cnt, i, int'(ps));
+      w = {m_nwords[2:0], 1'b0};
+      if (lane_ok[i]) begin
+        n_x   = n_x + {2'd0, xi[0] ? w - c : c};
+        n_tot = n_tot + {2'd0, w};
+      end
     end
-    after_x = {n_after, 1'b0} > {1'b0, n_ok};
+    after_x = {n_x, 1'b0} > {1'b0, n_tot};
   end
 
   // ---------------------------------------------------------------- arithmetic
@@ -550,7 +561,12 @@ module condax_ctrl (
       xsat     <= 4'd0;
       w_lo     <= 7'd0;
       w_hi     <= 7'd0;
-      for (int k = 0; k < 4; k++) xc[k] <= 7'd0;
+      for (int k = 0; k < 4; k++) xc[k] <= 11'd0;
+      n_lo     <= 6'd0;
+      n_hi     <= 6'd0;
+      dv_r     <= 8'd0;
+      dv_q     <= 3'd0;
+      dv_k     <= 2'd0;
       rf_ok    <= 8'd0;
       ch_sg    <= 1'b0;
       ch_m     <= 2'd0;
@@ -1215,9 +1231,11 @@ module condax_ctrl (
             if (sl_odd) vro_r[i] <= xi[1] ? k80[i] : k20[i];
             else        vre_r[i] <= xi[1] ? k80[i] : k20[i];
           end
-          lo <= w_lo;
-          hi <= w_hi;
-          st <= DU_XS;
+          lo   <= w_lo;
+          hi   <= w_hi;
+          n_lo <= 6'd0;
+          n_hi <= n_tot;
+          st   <= DU_XS;
         end
         // Bisect the window; the ends count as before and after the edge
         DU_XS: begin
@@ -1226,18 +1244,45 @@ module condax_ctrl (
             m_code <= 7'((8'(lo) + 8'(hi)) >> 1);
             pret <= DU_XR; st <= PT_CALL;
           end else begin
-            xc[xi]   <= lo;
             xsat[xi] <= (lo == w_lo) || (hi == w_hi);
-            xi       <= xi + 2'd1;
-            st       <= state_t'((xi == 2'd3) ? DU_S6 : DU_XV);
+            dv_r     <= {2'd0, n_tot} - {1'b0, n_lo, 1'b0};
+            dv_q     <= 3'd0;
+            dv_k     <= 2'd3;
+            st       <= DU_XD;
           end
         end
         DU_XR: begin
-          if (after_x) hi <= mid;
-          else         lo <= mid;
+          if (after_x) begin
+            hi   <= mid;
+            n_hi <= n_x;
+          end else begin
+            lo   <= mid;
+            n_lo <= n_x;
+          end
           st <= DU_XS;
         end
-        // Both edges' 20 to 80% times against the aim: t2 SCALE - (tr + tf) 312.5 ps 256
+        // Place the crossing between lo and hi, where half the samples are
+        // past it: 16 (n_tot - 2 n_lo) / (2 (n_hi - n_lo)), a bit a cycle
+        DU_XD: begin
+          logic [8:0] r2, b;
+          r2 = {dv_r, 1'b0};
+          b  = {2'd0, n_hi - n_lo, 1'b0};
+          if (r2 >= b) begin
+            dv_r <= 8'(r2 - b);
+            dv_q <= {dv_q[1:0], 1'b1};
+          end else begin
+            dv_r <= r2[7:0];
+            dv_q <= {dv_q[1:0], 1'b0};
+          end
+          dv_k <= dv_k - 2'd1;
+          if (dv_k == 2'd0) begin
+            xc[xi] <= {lo, 4'd0} + {7'd0, (r2 >= b) ? {dv_q[2:0], 1'b1} : {dv_q[2:0], 1'b0}};
+            xi     <= xi + 2'd1;
+            st     <= state_t'((xi == 2'd3) ? DU_S6 : DU_XV);
+          end
+        end
+        // Both edges' 20 to 80% times against the aim: t2 SCALE - (tr + tf) 312.5 ps 256,
+        // the times in sixteenths of a code
         // The sum of the two times sets the code: it centres the pair on
         // 4.39 V/ns on a log scale within 1% where the edges differ by 30%.
         // An edge with a crossing at an end of its window, or out of order,
@@ -1245,19 +1290,19 @@ module condax_ctrl (
         // The byte takes one slew code, fitted on the sum of its bits: the
         // drivers are copies.
         DU_S6: begin
-          logic signed [8:0]  dr, df, tsum;
+          logic signed [12:0] dr, df, tsum;
           logic               rok, fok;
           logic signed [32:0] ys;
           dr  = $signed({2'd0, xc[2]}) - $signed({2'd0, xc[0]});
           df  = $signed({2'd0, xc[1]}) - $signed({2'd0, xc[3]});
-          rok = !xsat[0] && !xsat[2] && dr > 9'sd0;
-          fok = !xsat[1] && !xsat[3] && df > 9'sd0;
+          rok = !xsat[0] && !xsat[2] && dr > 13'sd0;
+          fok = !xsat[1] && !xsat[3] && df > 13'sd0;
           tsum = (rok && fok) ? dr + df : rok ? dr + dr : df + df;
           ys = 33'sd0;
           for (int i = 0; i < 8; i++) begin
             if (lane_ok[i] && (rok || fok))
               ys = ys + $signed({24'd0, t2[i]}) * $signed({17'd0, scale_r})
-                 - $signed(33'(HALF_UI_X256)) * 33'(tsum);
+                 - $signed(33'(HALF_UI_X256 / 16)) * 33'(tsum);
             if (!rok && !fok) sat_l[i] <= 1'b1;
             if (phase == 2'd2) rf_ok[i] <= rok && fok;
           end

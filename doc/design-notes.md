@@ -524,26 +524,33 @@ notes file (`doc/notes/`), which also holds its figures and what was run.
    came before the driver settled. Fix: bypass off in the pull-down circuit;
    sample 28 then trains code 8 (39.99 ohm), four other ff samples keep their
    codes, and a sample costs about 6% more (10.3 to 11.3 CPU-s).
-31. Left open: on the long channel no slew code puts the pad's rise inside
-   3.5 to 5.5 V/ns. The rise is a staircase of the three segments, and behind
-   the package's bond wire the middle segment's step alone carries the pad
-   from below 20% to about 80%: at tt and ss its 20 to 80% time is about 60
-   ps at every slew code from 0 to 11 (8.3 to 9.1 V/ns), while the fall
-   follows the code (163 to 47 ps at tt). Three attempts on the edges deck
-   at even slew codes (`build/blk30` netlists edited, long and short channel,
-   tt, ss and ff; not kept): (1) the middle gate's nfet 10.2 to 2.0 um and
-   the code drivers' nfets five times longer: the middle segment then turns
-   off last, and the rise at tt grew faster as the code fell (58 ps on the
-   long channel at slew 0, 75 on the short); (2) as (1) with the outer gates'
-   nfets 4.32 to 0.85 um: long rise 88 to 64 ps at tt, 110 to 83 at ss, 82
-   to 53 at ff over slew 0 to 14, still 6.1 V/ns at slew 0 at tt against a
-   fall of 189 ps (2.9 V/ns); (3) as (2) with the gates' pfets four times
-   weaker and the code drivers' pfets four times longer: the rise no longer
-   follows the code (80 to 92 ps at tt) and the ss fall on the short channel
-   went to 264 to 290 ps at every code. What remains: a turn-off whose speed
-   the code sets, such as current-limited pre-drivers on every segment, in
-   place of timed rail-to-rail steps (`signoff/pending`,
-   condax:spec:pad_slew_long).
+31. On the long channel no slew code put the pad's rise inside 3.5 to 5.5
+   V/ns. The rise is a staircase of the three segments, and behind the
+   package's bond wire the first segment alone, at 22 units, let the pad ring
+   past 80% of its swing: the rise's 20 to 80% time was the middle segment's
+   own step, about 60 ps at every slew code from 0 to 11 at tt and ss (8.3 to
+   9.1 V/ns at the codes trained there), while the fall followed the code.
+   Three attempts on the gates' drive, on the edges deck at even slew codes
+   on both channels at tt, ss and ff, were not kept: (1) the middle gate's
+   nfet 10.2 to 2.0 um and the code drivers' nfets five times longer: the
+   middle segment then turned off last, and the long rise at tt was 58 ps at
+   slew 0; (2) as (1) with the outer gates' nfets 4.32 to 0.85 um: long rise
+   88 to 64 ps at tt, 110 to 83 at ss, 82 to 53 at ff over slew 0 to 14, still
+   6.1 V/ns at tt slew 0 against a fall of 2.9 V/ns; (3) as (2) with the
+   gates' pfets four times weaker: the rise no longer followed the code and
+   the ss fall on the short channel went to 264 to 290 ps at every code. Fix
+   (4): the segments 30, 44 and 22 units (26 and 28 left the ss rise at 70 to
+   80 ps; 34 moved the long fall's mid-swing crossing to the first step at
+   tt). The long rise then follows the code, 156 to 54 ps at tt, and the
+   blocks bench at the trained codes reads 4.21 to 4.52, 3.76 to 3.90 and
+   4.79 to 5.22 V/ns on the long channel at tt, ss and ff (runs
+   `build/blk33_C`, schematic). At ff the long fall's mid-swing crossing is on
+   the first step, 56 ps before the rise's at slew 0, and the logic trains
+   duty 14 there.
+32. `tx_drv_clock_tb` stopped at tt, slew 12, duty 8, with "Timestep too
+   small" at 7.17 ns on the resized bank (trouble at a code source's branch),
+   and its later measures failed. Fix: gear integration, as in
+   `tx_drv_prbs_tb`; every gate completes at tt (run `build/seg30b`).
 
 ## odt_leg and pad_esd (from doc/notes/odt_leg.md)
 
@@ -1269,7 +1276,15 @@ training whose every step runs out of budget still ends within about 98 us.
    `build/blk30_tt`, `_ss`, `_ff` (`signoff sim` blocks, schematic): no
    time-out on either channel, training 61 to 63 us, the short channel's
    pads 4.19 to 4.91, 3.71 to 4.39 and 4.20 to 5.26 V/ns at slew 5, 6 and 2.
-   The long channel trains slew 0 and still misses (tx_drv, 31).
+   The long channel trained slew 0 and missed (tx_drv, 31).
+14. With tx_drv's segments resized, the ff long channel trained slew 3 and
+   its pads rose at 5.52 to 5.57 V/ns (runs `build/blk32_ff`): each crossing
+   was known to a whole delay code (5.5 ps at ff), so the sum of the two 20
+   to 80% times to two codes either way, about 5% of the aim, as much as a
+   slew step. Fix: each crossing is placed between the bisection's last two
+   codes where half the byte's samples lie past the edge, to a sixteenth of
+   a code; ff long then trains slew 2, 4.79 to 5.22 V/ns (runs
+   `build/blk33_ff`).
 
 ## The link model (model/)
 

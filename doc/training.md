@@ -79,9 +79,11 @@ of impedance matching, sweep-and-pick training).
      Each bit's slicer is set to its own 20% code from step 5, and the delay
      code is bisected over a window of 3 S / 4 codes (about 234 ps) either
      side of X for the rising edge's crossing, then for the falling edge's;
-     then the same at the 80% code. A point moves the search up when most of
-     the byte's bits read past the edge. The 20 to 80% times are the
-     differences of those codes (codes per half UI from step 4). A crossing
+     then the same at the 80% code. A point moves the search up when half
+     the byte's samples read past the edge, and the crossing is placed
+     between the last two codes where half of them would, to a sixteenth of
+     a code. The 20 to 80% times are the differences of those crossings
+     (codes per half UI from step 4). A crossing
      at an end of its window leaves that edge out and the other counts twice;
      with neither edge the step ends in a time-out. The code is fitted where
      the sum of the two edges' times equals twice that of 4.39 V/ns over the

@@ -3,17 +3,18 @@
 The model (`model/`, described in `model/README.md`) runs the Verilated logic
 in a bit-by-bit link fed by one corner's tables; the `logic` bench
 (`benches/logic_bench.py`, `make logic-bench`, signoff bench `logic`) closes
-the logic's loops around it. Every figure below comes from the model, on the
-hand-written test tables in `tests/cases/model_tables/` (shapes sized to the
-first lane's notes, not a characterisation), with the logic of branch
-`wt-logic` checked out into `rtl/` (commit a4ac18d unless said), seed 1. No transistor
-simulation is involved.
+the logic's loops around it. Every figure in the first results section comes
+from the model on the characterised tables committed in `model/tables/`
+(`model/tables/README.md` names their runs), seed 1. No transistor
+simulation is involved. The findings after it come from earlier runs on the
+hand-written test tables (`tests/cases/model_tables/`), and each names its
+commit.
 
 ## How you run it
 
 | command | what |
 |---|---|
-| `make model-test` | the model's unit tests (34, no logic needed) |
+| `make model-test` | the model's unit tests (no logic needed) |
 | `make model` | builds `build/model/condax_model` around `rtl/` |
 | `make logic-bench` | builds the model and runs every case below, then the logic's Icarus reset test (`make rtl-reset`) |
 | `signoff sim signoff/condax.toml logic` | the same through signoff |
@@ -21,53 +22,42 @@ simulation is involved.
 
 ## Results of the last run
 
-`python3 benches/logic_bench.py` on the logic at a4ac18d, with the reset test
-run by its Icarus commands directly (`RESET_TEST`, since `make rtl-reset`
-lives on the logic's branch), building the model: failures = 4,
-unknown_outputs = 0, open_zq_timeouts = 3, cpu_s = 116.3 (about 70 of them
-the Verilator build).
+`make logic-bench` on the tree that brought the timed slew step and the
+segment bank of 30, 44 and 22 units, with the tables of runs
+`build/blk33_tt`, `_ss`, `_ff`: failures = 1, unknown_outputs = 0,
+open_zq_timeouts = 3, cpu_s = 12.5. The typical cases train on the long
+channel; the short channel's typical cases train on its own waves.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| `train_us` | 39.93 | 39.93 | 40.60 |
-| `odt_code`, ODT ohm | 31, 40.19 | 52, 40.16 | 15, 40.34 |
-| pull-down ohm, lowest to highest bit | 40.19 to 41.38 | 39.84 to 41.14 | 40.34 to 41.27 |
-| bit 0's slew and duty codes | 11, 6 | 15, 6 | 8, 7 |
-| slew V/ns over the 8 bits | 3.99 to 4.74 | 3.94 to 4.40 | 4.41 to 4.91 |
-| `dcd_ps` (worst bit) | 6 | 6 | 8 |
-| `scale` (codes per half UI) | 37 | 28 | 46 |
-| `dqs_code` | 72 | 48 | 106 |
-| read errors, words checked | 0, 1980 | 0, 1980 | 0, 1980 |
-| write errors at the DRAM, bits (all 8 DQ) | 0, 255176 | 0, 255176 | 0, 255176 |
-| `window_isi_width_ps` | 328.5 | 317.8 | 326.9 |
-| `window_xtalk_ps` | 34.6 | 36.3 | 33.0 |
-| `window_rj_ps` | 28.1 | 28.1 | 28.1 |
-| `window_aperture_ps` (table) | 31.7 | 35.6 | 28.0 |
-| `window_noise_dac_ps` | 26.0 | 29.2 | 25.2 |
-| `window_dqs_duty_ps` (table) | 6 | 8 | 5 |
-| `window_half_step_ps` | 5.7 | 7.3 | 4.3 |
-| `window_centring_ps` | 38.2 | 5.7 | 12.6 |
-| `window_ui` | 0.253 | 0.268 | 0.305 |
-| `window_centring_max_ps` | 39.2 | 6.8 | 13.2 |
-| `model_eye_ui`, `model_eye_mv` (PRBS7, no noise) | 0.712, 240 | 0.674, 218 | 0.698, 265 |
+| `train_us`, long and short channel | 62.32, 62.78 | 62.97, 63.51 | 62.57, 61.72 |
+| `odt_code`, `pd_code` | 32, 29 | 52, 54 | 14, 8 |
+| slew and duty codes, long channel | 4, 9 | 6, 10 | 2, 14 |
+| slew and duty codes, short channel | 6, 9 | 8, 10 | 4, 9 |
+| slew V/ns over the 8 bits, long channel, on the model's waves | 4.02 to 4.46 | 3.93 to 4.00 | 4.40 to 4.79 |
+| `dcd_ps` (worst bit), long channel | 10.9 | 0.7 | 4.0 |
+| `scale` (codes per half UI) | 41.5 | 31.5 | 51 |
+| `dqs_code`, long and short channel | 71, 69 | 21, 82 | 28, 127 |
+| `window_ui`, long channel | 0.423 | 0.376 | 0.443 |
+| `window_centring_max_ps` | 5.0 | 23.2 | 2.3 |
+| `model_eye_ui`, `model_eye_mv` (PRBS7, no noise) | 0.702, 297 | 0.718, 269 | 0.725, 328 |
+| read errors, write errors at the DRAM | 0, 0 | 0, 0 | 0, 0 |
 
 | case | result |
 |---|---|
-| typical tt | missed: the strobe lands 19 ps from the 1e-12 eye's centre (39.2 ps of centring against 21.3) |
-| typical ss, ff | met |
-| typical tt, short channel (`--channel short`, no neighbours) | missed: `dqs_code` 40 lands 143 ps from the eye's centre (286.2 ps of centring), window 0.207 UI, though the read is error-free (`model_eye_ui` 0.933) |
+| typical tt, ff, long and short channel; typical ss, short channel | met |
+| typical ss, long channel | missed: the strobe lands 23.2 ps from its worst slicer's centre against 20.6 allowed (`signoff/pending`, `condax:spec:logic_failures`) |
 | open ZQ tt, ss, ff | met: a ZQ time-out with the ODT at its reset code |
 | ZQ stuck high, stuck low, bit 0's even slicer stuck | met: training ends with a time-out |
-| insertion 1, 2, 3, 5, 6, 7 | met |
-| insertion 0, 4 | missed: centring, as typical tt |
+| insertion 0 to 7 | met |
 | strobe phase | met: 8 bursts error-free, SLIP and DQS_CODE held |
 | slip | met: the slipped burst shows errors, the next none, SLIP held |
 | registers | met |
 
-Earlier commits of the logic on the same model: 0c977fd gave failures = 13
-(step 6 ran into its budget at every corner); 9f4abc5 gave failures = 4 (step
-6 flagged every lane at ff and at tt with 625 ps of added insertion, and the
-centring missed at tt and ff).
+The model judges slew on the swing from the DC tables' pull-down and the
+DRAM's termination, which leaves out the long channel's own resistance: at ff
+it reads the long channel's pads about 7% slower than the `blocks` bench does
+on transistors (4.79 against 5.22 V/ns).
 
 ## Findings on the logic, from the model
 

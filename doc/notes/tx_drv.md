@@ -5,10 +5,13 @@ The POD output driver of one DQ or DQS pin: a 40 ohm pull-down bank with a
 the enables of the pad's two ODT gate groups. It sits in `condax_pad` with two
 `odt_gate`, six `odt_leg` and `pad_esd` (`doc/notes/odt_leg.md`). Every
 figure below is a schematic simulation (ngspice 45, kit devices with junction
-areas, the wire loads of `condax_pad`). The block benches are printed by
-`python3 benches/sim.py benches/NAME.sp --corner tt|ss|ff`, the pads at the
-trained codes by `signoff sim signoff/condax.toml blocks --corner C`, both in
-the commit that brought in the segmented pre-driver (runs `seg/NAME_C`).
+areas, the wire loads of `condax_pad`). The driver's own benches are printed
+by `python3 benches/sim.py benches/NAME.sp --corner tt|ss|ff --out DIR`; the
+figures under each of them come from the runs of 2026-12-22 in the folders
+it names (`build/seg30/NAME/C`, and for the clock bench `build/seg30b` at tt
+and `build/seg30c` at ss and ff), with the bank of 30, 44 and 22 units
+described below. The pads at the trained codes are printed by `signoff sim
+signoff/condax.toml blocks --corner C`, and their section names its own run.
 No mismatch run was made.
 
 ## The design
@@ -22,7 +25,7 @@ No mismatch run was made.
 | slew code | true and inverted lines of the four slew bits | 16 |
 | taper | three inverters from `pb` to the timers' common input `q2` | 6 |
 | segment timers | three timers, each an inverter that charges the slew load through poly, then a restorer and two taper stages | 78 |
-| segment buffers | two inverters a segment, to the gates `sg1`, `pdg`, `sg3` | 12 |
+| segment buffers | two inverters a segment, to the gates `sg1`, `pdg`, `sg3`, each gate driver scaled with its segment's nfets (the bank table) | 12 |
 | code drivers | each pd_code bit drives its branch's gate with the middle segment (a NOR of `m2` and the inverted bit) | 36 |
 | pull-down bank | three base segments and six binary branches | 9 |
 | pull-up enables | the bank sensed off, the request path sensed empty, an AOI gate for the four-leg group, an inverter and a NOR2 for the two-leg group | 24 |
@@ -34,22 +37,39 @@ Each branch runs pad, poly, nfet, vss: the poly at the pad keeps R flat over
 the pad voltage, the nfet with its source at vss gets the full gate drive.
 The 96 base units are three segments.
 
-| branch | weight | nfets (W 0.49) | poly (w 0.35 a unit) | gate |
+| branch | weight | nfets (W 0.49) | poly (um) | gate |
 |---|---|---|---|---|
-| first segment | 22 units | 66 copies | w 4.58, l 1.45 | `sg1`: on first, off last |
-| middle segment | 52 units | 156 copies | w 10.83, l 1.45 | `pdg` |
+| first segment | 30 units | 90 copies | w 6.245, l 1.45 | `sg1`: on first, off last |
+| middle segment | 44 units | 132 copies | w 9.164, l 1.45 | `pdg` |
 | last segment | 22 units | 66 copies | w 4.58, l 1.45 | `sg3`: on last, off first |
-| code bit k | 2^k units | 3 x 2^k copies | 2^k copies of one segment, l 3.31 | `gk`, with `pdg` while the bit is 1 |
+| code bit k | 2^k units | 3 x 2^k copies | 2^k copies of w 0.35, l 3.31 | `gk`, with `pdg` while the bit is 1 |
 
 G(code) = (96 + code) Gu, and every weight is exact copies of one unit. The
 code is on the gate, never in series: a series switch would double the nfet's
 share of R and with it the corner spread. The code branches switch with the
-middle segment, so the pad's mid-swing crossing falls inside the middle step
-on both edges at every corner and code.
+middle segment, so the middle step holds the pad's mid-swing crossing.
 
-The outer segments are 22 units so that the first step alone passes 20% of
-the swing at ss and stays below half at ff behind the long channel's package,
-where the bond wire at the pad makes the first step larger.
+The segments' sizes are set by the rise on the long channel, where the
+package's bond wire sits at the pad and each step of the staircase
+overshoots. The first segment is 30 units: alone it holds the rising pad below
+80% of its swing behind that package at ss, so the pad passes 80% only on the
+last step (the first segment's turn-off) and the slew code times the rise on
+both channels. A smaller first segment lets the pad overshoot past 80% on the
+middle segment's step, and the rise's 20 to 80% time is then that step's own
+fast edge, whatever the code. The last segment is 22 units: it turns off
+first, and its step alone keeps the rising pad below 20%. The middle segment
+with the code branches holds 20% of the rise and 50% of the fall.
+
+Each segment gate has two inverters. The gate drivers carry 0.0655 um of nfet
+and twice that of pfet for each of their segment's nfets, so that every
+segment's nfets see the same drive; the middle segment's first inverter also
+drives the six code drivers.
+
+| segment | first inverter, wn and wp (um) | gate driver, wn and wp (um) | load |
+|---|---|---|---|
+| first (`sg1`) | 1.83, 3.67 | 5.89, 11.78 | 90 nfets |
+| middle (`pdg`) | 10.3, 20.5 | 8.64, 17.28 | 132 nfets and the code drivers' inputs |
+| last (`sg3`) | 1.83, 3.67 | 4.32, 8.64 | 66 nfets |
 
 ### Slew: three timed segments
 
@@ -79,9 +99,10 @@ match.
 On the pad's fall the segments come on in the order first, middle, last, and
 on its rise they go off in the order last, middle, first. The staircase sets
 the edge rate; the middle segment's symmetric timer sets the crossing on both
-edges, so the slew code moves the pad's duty little. Every gate is driven
-rail to rail by its own buffer, so each edge starts from the same level
-whatever the pattern before it.
+edges. Over the 16 slew codes the pad's duty moves by 12 ps at tt and 8 ps at
+ff, but by 55 ps at ss, where the rise is slower than the fall at every code
+(the edge bench below). Every gate is driven rail to rail by its own buffer,
+so each edge starts from the same level whatever the pattern before it.
 
 ### Duty
 
@@ -94,7 +115,8 @@ The fixed copy is the same pair without loads (`rc`). The NOR `pa` rises with
 the later of `rd` and `rc` (the duty cell's, on the request's start) and falls
 with the earlier (the copy's, on its end), so the code shortens the request by
 the code's part of its delay, on the pad's fall only. The stretch gives that
-back at about the middle code: `pb` is low from the rise of `pa` to the fall
+back near the middle code (at slew code 8 the zero lies between codes 7 and
+11, the duty bench below): `pb` is low from the rise of `pa` to the fall
 of `pa` two L 0.25 inverters later. A higher code lengthens the pad's high
 time. Both cells pass whole pulses: a pulse is shortened only by the code's
 part of the delay.
@@ -109,9 +131,10 @@ bit of one UI is still inside the request path when dq_i rises again. `pu_b2`
 reading).
 
 The pull-up turns off at dq_i's fall, through three gates and `odt_gate`,
-while the bank's first segment comes on 0.8 to 1.3 ns after dq_i, so break
-before make holds by timing: between the legs' base gates and `sg1` there
-are at least 165 ps on either edge at every corner (below). The request does not wait on
+while the bank's first segment comes on 0.6 to 1.2 ns after dq_i (the edge
+and duty benches below), so break before make holds by timing: between the
+legs' base gates and `sg1` there are at least 171 ps on either edge at every
+corner (below). The request does not wait on
 `pu_b4`: with that wait, a fall after a long high (pull-up on) came later than
 a fall after a lone 1 (pull-up never on), about 7.5 ps of the request's duty
 that the clock pattern saw and the 4-UI runs did not. odt_en turns the legs
@@ -128,14 +151,14 @@ termination.
 The pad assembly with oe high, dq_i low and odt_en high: the pull-down against
 its own six legs (odt_code 32), nothing else on the pad. R = V(pad) over the
 legs' current (the `vddq_odt` rail). `pd_code` is swept by `.dc` over 64 codes
-(runs `seg/tx_drv_tb_C`).
+(runs `build/seg30/tx_drv_tb/C`, schematic).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| pd_ohm_code0 | 52.52 | 64.35 | 43.34 |
+| pd_ohm_code0 | 52.52 | 64.36 | 43.34 |
 | pd_ohm_mid (code 32) | 39.41 | 48.01 | 32.70 |
 | pd_ohm_code63 | 31.76 | 38.55 | 26.45 |
-| pd_trim_max_step_pct | 1.354 | 1.695 | 1.094 |
+| pd_trim_max_step_pct | 1.355 | 1.695 | 1.094 |
 | pd_trim_monotonic | 1 | 1 | 1 |
 | pd_code_for_40 | 30 | 57 | 8 |
 | pd_trim_step_at_40_pct | 0.798 | 0.666 | 0.953 |
@@ -149,109 +172,133 @@ VDDQ.
 
 Pattern 00001111 at 1.6 Gb/s from a bench inverter into the pad assembly, a 1 ns
 40 ohm line and the DRAM's Rtt (`dram_ohm`: 40, 44, 36 ohm at tt, ss, ff) with
-200 fF at the far end. Slew is 20 to 80% of the pad's own swing. Duty code 8;
-pd_code and odt_code are the codes the blocks bench trains (29 and 32 at tt,
-54 and 52 at ss, 8 and 14 at ff). Static codes come through 1 kohm (runs
-`seg/edge_C`).
+200 fF at the far end. Slew is 20 to 80% of the pad's own swing, in V/ns. Duty
+code 8; pd_code and odt_code are the codes the blocks bench trains (29 and 32
+at tt, 54 and 52 at ss, 8 and 14 at ff). Static codes come through 1 kohm
+(runs `build/seg30/tx_drv_edge_tb/C`, schematic). The run at ff printed every
+figure, but `benches/sim.py` marks it failed: ngspice's log holds "Warning:
+Dynamic gmin stepping failed" eight times, each followed by "True gmin
+stepping completed".
 
 | slew code | tt rise | tt fall | ss rise | ss fall | ff rise | ff fall |
 |---|---|---|---|---|---|---|
-| 0 | 3.72 | 3.19 | 2.50 | 5.02 | 5.09 | 3.91 |
-| 1 | 3.97 | 3.37 | 2.67 | 5.03 | 5.38 | 4.14 |
-| 2 | 4.11 | 3.48 | 2.76 | 5.03 | 5.59 | 4.28 |
-| 3 | 4.39 | 3.70 | 2.97 | 5.03 | 5.95 | 4.55 |
-| 4 | 4.54 | 3.83 | 3.08 | 5.09 | 6.20 | 4.71 |
-| 5 | 4.90 | 4.10 | 3.32 | 5.14 | 6.69 | 5.05 |
-| 6 | 5.10 | 4.27 | 3.46 | 5.18 | 6.90 | 5.26 |
-| 7 | 5.51 | 4.62 | 3.76 | 5.33 | 7.43 | 5.72 |
-| 8 | 5.71 | 4.88 | 3.90 | 5.46 | 7.72 | 6.00 |
-| 9 | 6.20 | 5.42 | 4.26 | 5.72 | 8.40 | 6.58 |
-| 10 | 6.49 | 5.82 | 4.46 | 5.85 | 8.89 | 6.98 |
-| 11 | 7.06 | 7.07 | 4.87 | 6.21 | 9.75 | 7.95 |
-| 12 | 7.36 | 7.86 | 5.09 | 6.45 | 10.18 | 8.67 |
-| 13 | 8.04 | 9.44 | 5.57 | 6.98 | 11.07 | 11.04 |
-| 14 | 8.38 | 10.04 | 5.78 | 7.19 | 11.70 | 12.47 |
-| 15 | 9.12 | 11.77 | 6.28 | 7.90 | 13.01 | 15.27 |
+| 0 | 3.25 | 3.15 | 2.22 | 2.70 | 4.40 | 4.06 |
+| 1 | 3.45 | 3.33 | 2.36 | 2.85 | 4.62 | 4.28 |
+| 2 | 3.56 | 3.42 | 2.43 | 2.92 | 4.77 | 4.43 |
+| 3 | 3.77 | 3.65 | 2.59 | 3.09 | 5.04 | 4.73 |
+| 4 | 3.89 | 3.77 | 2.68 | 3.20 | 5.27 | 4.89 |
+| 5 | 4.16 | 4.04 | 2.88 | 3.43 | 5.59 | 5.27 |
+| 6 | 4.33 | 4.21 | 2.99 | 3.56 | 5.77 | 5.53 |
+| 7 | 4.65 | 4.54 | 3.23 | 3.93 | 6.20 | 5.98 |
+| 8 | 4.81 | 4.78 | 3.34 | 4.30 | 6.41 | 6.31 |
+| 9 | 5.22 | 5.27 | 3.64 | 4.93 | 6.94 | 6.94 |
+| 10 | 5.44 | 5.60 | 3.80 | 5.16 | 7.31 | 7.38 |
+| 11 | 5.94 | 6.53 | 4.17 | 5.74 | 7.98 | 8.32 |
+| 12 | 6.19 | 7.21 | 4.38 | 6.07 | 8.38 | 9.06 |
+| 13 | 6.86 | 8.97 | 4.84 | 6.75 | 9.22 | 11.30 |
+| 14 | 7.19 | 9.75 | 5.08 | 7.03 | 9.77 | 12.72 |
+| 15 | 8.04 | 11.83 | 5.66 | 7.93 | 11.06 | 15.53 |
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| slew_min_vns | 3.191 | 2.501 | 3.913 |
-| slew_max_vns | 11.77 | 7.904 | 15.27 |
-| slew_max_step_pct | 21.39 | 9.894 | 27.32 |
-| slew_monotonic | 1 | 0 | 1 |
-| bbm_gate_gap_min_ps | 259.1 | 367.9 | 196.8 |
-| latency at slew 8, fall and rise, ps | 1010, 998 | 1308, 1318 | 791, 763 |
+| slew_min_vns | 3.154 | 2.222 | 4.056 |
+| slew_max_vns | 11.83 | 7.932 | 15.53 |
+| slew_max_step_pct | 24.32 | 14.74 | 24.72 |
+| slew_monotonic | 1 | 1 | 1 |
+| bbm_gate_gap_min_ps | 267.4 | 378.7 | 203.9 |
+| latency at slew 8, fall and rise, ps | 1004, 1007 | 1302, 1327 | 783, 771 |
+| pad DCD over the 16 codes (dcd_ps_sN), ps | -13.2 to -1.7 | -51.3 to +4.0 | -0.1 to +7.8 |
 
-Codes with both edges inside 3.5 to 5.5 V/ns on this bench: 3 to 6 at tt, 7
-and 8 at ss, 0 and 1 at ff. The largest steps are at the fast end (codes 12
-to 15), where little load is left. At ss the fall is flat over codes 0 to 3
-(5.02 to 5.03 V/ns, code 2's 0.03% below code 1's, hence slew_monotonic 0):
-on this bench at ss pd_code 54 puts 106 of 150 units on `pdg`, and the fall
-between 80% and 20% lies inside that one step. `make slew-check` runs this
-bench at tt, where every code is faster than the one below on both edges.
+Codes with both edges inside 3.5 to 5.5 V/ns on this bench: 3 to 9 at tt, 9
+and 10 at ss, 0 to 4 at ff. At ss the rise is the slower edge at every code
+(2.22 against 2.70 V/ns at code 0, 5.66 against 7.93 at code 15): it reaches
+3.5 V/ns only at code 9, and the fall passes 5.5 V/ns at code 11. At tt and ff
+the fall is the slower edge up to code 8 at tt and code 9 at ff, and the faster
+one above. Every code is faster than the one below on both edges at every
+corner (slew_monotonic 1). The steps above
+10% are on the fall at codes 9, 11, 12, 13 and 15 at tt, 7, 9, 11, 13 and 15
+at ss, 11, 13, 14 and 15 at ff, and on the rise at codes 13 and 15 at every
+corner. The largest are at the fast end at tt and ff (the fall's steps to
+codes 13 and 15, 24.3 and 21.3% at tt, 24.7 and 22.1% at ff), where little
+load is left; at ss it is the fall's step from code 8 to code 9 (14.7%).
+`make slew-check` runs this bench at tt.
 
 ### Duty against code (benches/tx_drv_duty_tb.sp)
 
-The same bench at slew code 8, duty codes 0 to 15 (runs `seg/duty_C`). DCD is
-half the pad's high time minus its low time at 50%; the bench's dq_i brings
-about -10 ps of its own.
+The same bench at slew code 8, duty codes 0 to 15 (runs
+`build/seg30/tx_drv_duty_tb/C`, schematic). DCD is half the pad's high time
+minus its low time at 50%; the bench's dq_i brings -7 to -12 ps of its own
+(`dq_i_dcd_ps`: about -11 ps at tt and ff, -7 ps at ss). The run at ff printed
+every figure, but `benches/sim.py` marks it failed: ngspice's log holds
+"Warning: Dynamic gmin stepping failed" 16 times, each followed by "True gmin
+stepping completed".
 
 | duty code | tt DCD ps | ss DCD ps | ff DCD ps |
 |---|---|---|---|
-| 0 | -61.7 | -102.2 | -32.7 |
-| 1 | -53.5 | -91.4 | -26.2 |
-| 2 | -46.6 | -81.8 | -20.7 |
-| 3 | -38.3 | -70.5 | -14.4 |
-| 4 | -30.3 | -60.2 | -8.4 |
-| 5 | -22.2 | -49.2 | -2.3 |
-| 6 | -15.3 | -39.5 | 3.1 |
-| 7 | -7.3 | -28.5 | 9.6 |
-| 8 | 1.5 | -15.9 | 16.2 |
-| 9 | 10.3 | -4.6 | 22.7 |
-| 10 | 17.7 | 4.9 | 28.1 |
-| 11 | 25.7 | 15.9 | 34.4 |
-| 12 | 32.8 | 25.9 | 40.0 |
-| 13 | 41.0 | 36.8 | 46.6 |
-| 14 | 48.2 | 46.5 | 52.1 |
-| 15 | 56.4 | 57.8 | 58.2 |
+| 0 | -76.8 | -117.1 | -48.4 |
+| 1 | -68.6 | -106.2 | -41.7 |
+| 2 | -61.5 | -96.5 | -36.5 |
+| 3 | -53.3 | -85.1 | -29.7 |
+| 4 | -45.6 | -75.1 | -24.2 |
+| 5 | -37.1 | -63.9 | -17.7 |
+| 6 | -30.2 | -54.3 | -12.3 |
+| 7 | -21.9 | -43.2 | -5.9 |
+| 8 | -13.2 | -30.6 | 0.6 |
+| 9 | -4.7 | -19.4 | 7.2 |
+| 10 | 2.5 | -9.8 | 12.5 |
+| 11 | 10.7 | 1.1 | 18.9 |
+| 12 | 17.8 | 11.0 | 24.5 |
+| 13 | 26.1 | 22.2 | 31.1 |
+| 14 | 33.3 | 32.0 | 36.5 |
+| 15 | 41.3 | 42.9 | 42.7 |
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| duty_dcd_at_code8_ps | 1.53 | -15.90 | 16.18 |
-| duty_range_lo_ps | -63.2 | -86.3 | -48.9 |
-| duty_range_hi_ps | 54.8 | 73.7 | 42.0 |
-| duty_max_step_ps | 8.80 | 12.64 | 6.61 |
+| duty_dcd_at_code8_ps | -13.25 | -30.61 | 0.58 |
+| duty_range_lo_ps | -63.6 | -86.5 | -49.0 |
+| duty_range_hi_ps | 54.5 | 73.5 | 42.1 |
+| duty_max_step_ps | 8.68 | 12.62 | 6.78 |
 | duty_monotonic | 1 | 1 | 1 |
-| bbm_gate_gap_min_ps | 216.9 | 311.2 | 164.6 |
+| bbm_gate_gap_min_ps | 225.1 | 321.9 | 171.3 |
 
-At slew code 8 the zero lies between codes 7 and 8 at tt, 9 and 10 at ss, and
-5 and 6 at ff.
+At slew code 8 the zero lies between codes 9 and 10 at tt, 10 and 11 at ss,
+and 7 and 8 at ff. The range figures are taken from code 8.
 
 ### The clock pattern (benches/tx_drv_clock_tb.sp)
 
 The same bench with 0000 1111 and then 1010 for 12 UI, at slew codes 0, 4, 8,
-12, 15 and duty codes 0, 8, 15 (runs `seg/clock_C`). Distortion on the 4-UI
-runs and on four clock periods, both at the mid level of the 4-UI runs'
+12, 15 and duty codes 0, 8, 15 (runs `build/seg30b/tx_drv_clock_tb/tt`,
+`build/seg30c/tx_drv_clock_tb/ss` and `build/seg30c/tx_drv_clock_tb/ff`,
+schematic). The bench runs with ngspice's gear integration: with the
+trapezoidal rule it stopped at tt (slew 12, duty 8) with "Timestep too small"
+at 7.17 ns. The run at ff printed every figure, but `benches/sim.py` marks it
+failed: ngspice's log holds "Warning: Dynamic gmin stepping failed" nine
+times, each followed by "True gmin stepping completed". Distortion on the
+4-UI runs and on four clock periods, both at the mid level of the 4-UI runs'
 settled levels; each segment gate's shortfall is the closest it came to the
 rail it is due to leave over the UI before each of its clock transitions
-(negative: it passed the rail).
+(negative: it passed the rail). The bench holds the difference to 20 ps
+either way and the shortfall to 5% of vdd.
 
-| corner | clock minus 4-UI, ps, over the 15 code pairs | the same at slew 4 to 15 | worst gate shortfall, mV |
-|---|---|---|---|
-| tt | -12.6 to +6.1 (slew 0, duty 0 and 15) | -4.6 to +4.2 | -35 (every gate completes) |
-| ss | -17.1 to +31.1 (slew 0, duty 0 and 15) | -7.6 to +16.5 | 1700: `sg1` at slew 0, duty 0 |
-| ff | -9.3 to -1.6 | -9.3 to -1.6 | -27 (every gate completes) |
+| corner | clock minus 4-UI, ps, over the 15 code pairs | the same at slew 4 to 15 | the same at duty 8 | worst gate shortfall, mV |
+|---|---|---|---|---|
+| tt | -12.6 to +6.2 (slew 0, duty 0 and 15) | -5.2 to +6.0 | 0.0 to +3.5 | -31 (every gate completes) |
+| ss | -16.1 to +35.1 (slew 0, duty 0 and 15) | -6.1 to +19.8 | +6.4 to +10.3 | 1701: `sg1` at slew 0, duty 0 |
+| ff | -29.4 to -2.1 (slew 4, duty 15 and 0) | -29.4 to -2.1 | -20.8 to -3.4 | -26 (every gate completes) |
 
-At the middle duty codes, where the calibration lands, the clock and the 4-UI
-runs agree within 9 ps at every slew code and corner. A sweep of slew codes
-0 to 3 against duty codes 0, 2, 4 and 6 at ss (the same bench with those code
-lists, outside the project's files) found where the first segment's gate does
-not turn off within a lone 1: slew 0 with duty 0 to 4, slew 1 with duty 0
-and 2, slew 2 with duty 0. At those pairs the pad's clock distortion is -87 to
--139 ps: the first segment is on for the middle segment's pulse and both
-staircase steps beside it, about 360 ps more at ss slew 0, and the duty code
-has already cut the pad's high to under 450 ps. Every other pair completes
-(`sg3` at ss slew 0, duty 15 stops 62 mV short of its rail, inside 5%).
+At ff the clock's high is shorter than the 4-UI runs' at every code pair, and
+most at duty 8 and 15 with slew 0 to 8: -26.4 ps at slew 0 duty 15, -20.8 and
+-29.4 ps at slew 4 duty 8 and 15, -19.8 and -19.6 ps at slew 8 duty 8 and 15.
+At slew 12 and 15 it is within 9.5 ps, and at duty 0 within 8.1 ps. At tt the
+clock and the 4-UI runs agree within 6.0 ps at slew 4 and above, and at ss
+within 10.3 ps at duty 8.
+
+At ss with slew 0 and duty 0 the first segment's gate does not turn off
+within a lone 1: the first timer's turn-off is at its slowest, and the duty
+code has cut the pad's high time the most (the 4-UI runs' distortion there is
+-137.7 ps, the clock's -153.9 ps). The bench samples no pair between slew 0
+and slew 4 or between duty 0 and duty 8. Every other sampled pair completes
+(`sg3` at ss slew 0, duty 15 stops 55 mV short of its rail, inside 5%).
 
 ### The pads at the trained codes (blocks bench)
 
@@ -296,20 +343,22 @@ every run error-free.
 
 24 PRBS7 bits at 1.6 Gb/s, slew 8, duty 8, pd_code 30; power of the driver's
 vdd and vddq pins with the two group gates, termination current excluded
-(runs `seg/prbs_C`). The bench runs with ngspice's gear integration: with
-the trapezoidal rule it stopped at ff with "timestep too small".
+(runs `build/seg30/tx_drv_prbs_tb/C`, schematic). The bench runs with
+ngspice's gear integration: with the trapezoidal rule it stopped at ff with
+"timestep too small".
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| tx_drv_power_mw | 1.475 | 1.238 | 1.762 |
-| tx_drv_power_mw_at_density_0p5 | 1.686 | 1.415 | 2.014 |
-| tx_drv_energy_pj_per_bit | 0.922 | 0.774 | 1.101 |
+| tx_drv_power_mw | 1.450 | 1.237 | 1.763 |
+| tx_drv_power_mw_at_density_0p5 | 1.657 | 1.414 | 2.015 |
+| tx_drv_energy_pj_per_bit | 0.906 | 0.773 | 1.102 |
 | bbm_gate_overlap_ps | 0 | 0 | 0 |
-| bbm_current_overlap_ps | 291.7 | 176.6 | 366.2 |
-| pullup_current_peak_ma | 3.42 | 2.55 | 4.37 |
+| bbm_current_overlap_ps | 235.1 | 67.7 | 416.6 |
+| pullup_current_peak_ma | 2.89 | 2.23 | 3.73 |
 
 The current figure counts the legs' displacement current on every edge, so it
-is an upper bound; the gate figure is the conduction criterion.
+is an upper bound; the gate figure is the conduction criterion, and no gate
+overlap is seen at any corner.
 
 ## Review findings answered
 
@@ -324,16 +373,22 @@ is an upper bound; the gate figure is the conduction criterion.
 
 ## What is not met
 
-- Slew steps at most 10%: 21.4% at tt and 27.3% at ff, at the fast end of the
+- Slew steps at most 10%: 24.3% at tt, 14.7% at ss and 24.7% at ff (the edge
+  bench). At tt and ff the largest steps are the fall's at the fast end of the
   code, where the switched loads are small against what stays on the timed
-  node (9.9% at ss). A code inside 3.5 to 5.5 V/ns on both edges exists at
-  every corner.
+  node; at ss it is the fall's step from code 8 to 9. A code inside 3.5 to
+  5.5 V/ns on both edges exists at every corner (3 to 9 at tt, 9 and 10 at ss,
+  0 to 4 at ff).
 - Duty step at most 10 ps at ss: 12.6 ps. The step is a gate delay into a MOS
   load, and it spreads about 1.9 to 1 from ff to ss; the range is met at
   every corner (at least 42 ps either side of code 8).
 - The first segment's gate at ss does not complete its swing within a lone 1
-  at slew codes 0 to 2 with duty codes 0 to 4 (the clock pattern table). The
-  calibration at ss trains slew 6 and duty 10.
+  at slew 0 with duty 0 (the clock pattern table); the bench samples no pair
+  between slew 0 and 4 or between duty 0 and 8. The codes the calibration
+  trains at ss are under "The lane at ss".
+- Clock pattern against the 4-UI runs at most 20 ps either way (the clock
+  bench): +35.1 ps at ss slew 0 duty 15, and at ff -26.4 ps at slew 0 duty
+  15, -20.8 and -29.4 ps at slew 4 duty 8 and 15.
 - The lane's MOS budgets (`signoff/pending`, budget-lane-mos): tx_drv holds 225
   MOS and a pad 323 (two ODT gate groups 56, the six legs 42).
 
