@@ -69,6 +69,16 @@ def cells():
 FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
+BAD_LINE = re.compile(r"\berror\b|failed|no such vector|timestep too small|simulation\(s\) aborted", re.I)
+
+
+def log_failures(log):
+    """The lines of an ngspice log that fail a run: an error, a failed step or
+    measure, a missing vector, or a transient stopped short (a figure's own
+    name with "errors = " is not one)."""
+    return [l for l in log.splitlines() if BAD_LINE.search(l) and "errors = " not in l]
+
+
 def run(deck, corner, out, seed=None, add_includes=False):
     known = corners()
     if corner not in known:
@@ -89,8 +99,7 @@ def run(deck, corner, out, seed=None, add_includes=False):
     p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=rundir, capture_output=True, text=True)
     log = p.stdout + p.stderr
     (rundir / "run.log").write_text(log)
-    bad = [l for l in log.splitlines() if re.search(r"\berror\b|failed|no such vector", l, re.I)
-           and "errors = " not in l]
+    bad = log_failures(log)
     if p.returncode != 0 or bad:
         sys.stderr.write(f"{deck.name} at {corner}: ngspice failed (see {rundir/'run.log'})\n")
         sys.stderr.write("\n".join(bad[:10]) + "\n")

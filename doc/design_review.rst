@@ -34,13 +34,13 @@ loose end.
      - high
      - ``tx_ser`` gives dqs_o and dqs_ob from two matched 2:1 muxes with swapped tied inputs
      - ``benches/tx_ser_tb.sp`` (``dqs_cross_skew_ps``); the lane's write runs sample DQ on the DQS_t/DQS_c crossings
-     - answered: skew 1.71, 0.67, 1.02 ps at tt, ss, ff on the lean serialiser (``tx_ser_tb``, budget 5); 5.22 ps at the crossed corner ss_cold (``crossed-tx-ser``); the lane's writes are error-free at tt, ss and ff with the receiver extracted (CI e41eb5f) and at tt and ff with both drawn blocks extracted (CI at e224ede)
+     - answered: skew 1.71, 0.67, 1.02 ps at tt, ss, ff on the lean serialiser (``tx_ser_tb``, budget 5); 5.22 ps at the crossed corner ss_cold (``crossed-tx-ser``); the lane's writes are error-free at tt, ss and ff with the receiver extracted (CI 09f91fc) and at tt and ff with both drawn blocks extracted (CI at e224ede)
    * - R2
      - the write strobe's place was stated a quarter UI off: the DRAM samples 156 ps from the eye's centre
      - high
      - DQS edges at DQ mid-bit within 15 ps
      - ``benches/tx_ser_tb.sp`` (``dqs_mid_bit_err_ps``); the lane's ``write_setup_ps`` and ``write_hold_ps`` at the DRAM model
-     - answered at the serialiser: 0.20, 0.19, 0.18 ps (``tx_ser_tb``, budget 15); at the DRAM's sampler on the long channel the setup and hold are 168.9 and 232.9 ps at tt, 182.4 and 212.3 ps at ss and 132.7 and 232.4 ps at ff with the receiver extracted (CI e41eb5f); no row bounds them (C8)
+     - answered at the serialiser: 0.20, 0.19, 0.18 ps (``tx_ser_tb``, budget 15); at the DRAM's sampler on the long channel the setup and hold are 172.4 and 227.4 ps at tt, 167.9 and 194.0 ps at ss and 106.9 and 200.3 ps at ff with the receiver extracted (CI 09f91fc); no row bounds them (C8)
    * - R3
      - a duty code on pull-up against pull-down timing cannot work in POD: V-shaped, saturating response
      - high
@@ -76,7 +76,7 @@ loose end.
      - high
      - the stack-up is stated; aperture at most 20 ps at ss; DQS duty 5 + 5 ps; one Vref tree a phase; the pad's capacitance budgeted
      - ``tests/test_channel.py`` (stack-up); the model's window with each term (``blocks`` bench)
-     - answered: the model prints each window term; window 0.418, 0.372, 0.444 UI at tt, ss, ff with the receiver extracted (``blocks`` bench, CI e41eb5f); the aperture term (33.3, 37.3, 30.1 ps) and the noise with the DAC's half step exceed their budget terms (20 and 9 ps); the strobe's duty term is 5.13, 5.36 and 4.58 ps through the drawn receiver; at ss the strobe's centring costs 18.3 ps (``condax:spec:logic_failures``)
+     - answered: the model prints each window term; window 0.423, 0.376, 0.443 UI at tt, ss, ff with the receiver extracted (``blocks`` bench, CI 09f91fc); the aperture term (33.3, 37.3, 30.1 ps) and the noise with the DAC's half step exceed their budget terms (20 and 9 ps); the strobe's duty term is 5.13, 5.36 and 4.58 ps through the drawn receiver; at ss the strobe's centring costs 19.7 ps (``condax:spec:logic_failures``)
    * - R9
      - the impedance trim was too coarse at ff and its error one-sided: 11 to 17% at ff
      - high
@@ -220,7 +220,7 @@ loose end.
      - high
      - three timed segments, each gate driven rail to rail
      - ``blocks`` ``dcd_clock_ps``; ``tx_drv_clock_tb``
-     - answered: 3.3, 5.9, 9.5 ps at tt, ss, ff (CI e41eb5f)
+     - answered: 8.4, 14.7, 6.9 ps at tt, ss, ff (CI 09f91fc)
    * - F3
      - slew step fitted three fixed samples; fast long-channel edges timed out
      - high
@@ -250,4 +250,4 @@ loose end.
      - medium
      - a CPU table with every part in it (``doc/budgets.md``); idle pad drivers in the read runs and the characterisation, reads trimmed to 136 bits; the line's own bench on the line and its real loads alone, on a running strobe; the delay bench's deserialiser as its clock gates, every node of it held at code 0's operating point and each run stopped at its edge; fixed-size subcircuit copies in the lane, characterisation and blocks decks; bypass on the line bench's sweep
      - each bench's ``cpu_s`` in CI's own run (``.ci/run`` in a fresh clone)
-     - answered: CI e41eb5f passed in 1,639 s and 7,563 CPU-s, under the 12,000 budget (the lane 1,283, 1,254 and 1,988 a corner, the ``delay`` bench 145 to 183, the ``line`` bench 133 to 142, cal 255 to 334, blocks 272 to 421); CI 1b55f85 took 12,461 CPU-s, most of the difference the machine's (its unchanged ``line`` bench read 343 to 383); every missed budget is in ``signoff/pending``
+     - answered: CI 09f91fc passed in 1,996 s and 9,565 CPU-s, under the 12,000 budget (the lane 1,414 to 2,488 a corner, the ``delay`` bench 189 to 217, the ``line`` bench 140 to 156, cal 307 to 522, blocks 387 to 688); the wall time is over the 30 minutes aimed at; every missed budget is in ``signoff/pending``

@@ -9,8 +9,9 @@ in-situ calibration of the real output driver, with no replica and no added
 pin: an ODT leg is trimmed against the 240 ohm resistor on the ZQ pin by its
 comparator at VDDQ/2, its code sets every ODT leg, and then the DQ driver
 pulls down against its own ODT while its own DQ slicer compares the pad with
-VDDQ/2. The same slicer, swept in time by the DQS delay line, times the
-driver's edges to set its slew and duty codes.
+VDDQ/2. The same slicer, swept in time by the DQS delay line at 20% and 80%
+of the pad swing, times the driver's edges to set its slew code, and reads
+their levels at the crossing to set its duty code.
 
 The transistors hold one DQ with the DQS pair and ZQ; the logic and the C++
 link model around it hold all eight DQ bits.
@@ -50,10 +51,10 @@ link model around it hold all eight DQ bits.
 | data rate | | 1.6 | | Gb/s |
 | pull-down and ODT after calibration (three corners) | 39.5 | 40.3 | 41.0 | ohm |
 | pin capacitance, legs and driver off (three corners) | 0.72 | 0.81 | 0.93 | pF |
-| timing window, long channel, model, the receiver extracted (three corners) | 0.372 | 0.418 | 0.444 | UI |
-| training of 8 bits, model (three corners) | 68.0 | 68.4 | 68.5 | us |
+| timing window, long channel, model, the receiver extracted (three corners) | 0.376 | 0.423 | 0.443 | UI |
+| training of 8 bits, model, the longer of the two channels (three corners) | 62.6 | 62.8 | 63.5 | us |
 | DQS receiver duty at 150 mV, extracted (three corners) | 1.72 | 2.79 | 4.08 | ps |
-| energy, termination DC excluded, tt, the receiver extracted | | 4.73 | | pJ/bit |
+| energy, termination DC excluded, tt, the receiver extracted | | 4.75 | | pJ/bit |
 
 ## Views
 
@@ -82,55 +83,57 @@ corner).
 
 | run | what it simulated |
 |---|---|
-| CI e41eb5f | `.ci/run` in a fresh clone with an empty HOME at commit e41eb5f, nothing else running: every configuration whole; in the slice the drawn receiver's extraction (with its keep-alive) and the line's schematic (`signoff/pending`: line-in-slice). `signoff/condax.toml` SIGNOFF OPEN (the flow's three rows and `logic_failures` pending), `signoff/dqs_dly.toml` and `signoff/dqs_rx.toml` SIGNOFF PASS |
-| CI 1b55f85 | the run before, with the earlier tx_drv (a base and slew fingers on one pull-down gate): every configuration whole; in the slice the drawn receiver's extraction (with its keep-alive) and the line's schematic (`signoff/pending`: line-in-slice). `signoff/condax.toml` SIGNOFF OPEN (the flow's three rows pending), `signoff/dqs_dly.toml` and `signoff/dqs_rx.toml` SIGNOFF PASS |
+| CI 09f91fc | `.ci/run` in a fresh clone with an empty HOME at commit 09f91fc, nothing else running: every configuration whole; in the slice the drawn receiver's extraction (with its keep-alive) and the line's schematic (`signoff/pending`: line-in-slice). `signoff/condax.toml` SIGNOFF OPEN (the flow's three rows and `logic_failures` pending), `signoff/dqs_dly.toml` and `signoff/dqs_rx.toml` SIGNOFF PASS |
+| CI e41eb5f | the run before, with the pull-down bank of 22, 52 and 22 units and a slew step that read three fixed samples: every configuration whole, the same verdicts |
 | CI e224ede | an earlier `.ci/run` with both drawn blocks extracted in the slice (the receiver without its keep-alive, the line a later drawing with seven unit cells, not kept), stopped after `signoff/condax.toml`: its delay bench missed `dqs_delay_step` with that extracted line (17.61 ps at tt, 17.28 at ff) |
 
-The trained codes, found by the logic on the model at each corner (blocks
-bench, CI e41eb5f; Vref and DQS from the lane):
+The trained codes, found by the logic on the model at each corner on each
+channel (blocks bench, CI 09f91fc; Vref and DQS from the lane, which runs
+both channels at the long channel's codes):
 
 | code | tt | ss | ff |
 |---|---|---|---|
-| ODT (ZQ), pull-down | 32, 29 | 52, 54 | 14, 8 |
-| slew, duty | 4, 7 | 6, 10 | 1, 3 |
-| Vref even, odd | 40, 40 | 42, 41 | 38, 38 |
-| DQS delay | 72 | 21 | 28 |
+| ODT (ZQ), pull-down, both channels | 32, 29 | 52, 54 | 14, 8 |
+| slew, duty, long channel | 4, 9 | 6, 10 | 2, 14 |
+| slew, duty, short channel | 6, 9 | 8, 10 | 4, 9 |
+| Vref even, odd, long channel | 40, 40 | 42, 41 | 39, 38 |
+| DQS delay, long channel | 71 | 21 | 28 |
 
-The lane (CI e41eb5f: the receiver extracted, the line's schematic), with
-both drawn blocks extracted beside it at tt and ff (CI e224ede, the earlier
-tx_drv):
+The lane (CI 09f91fc: the receiver extracted, the line's schematic; both
+channels at the long channel's codes), with both drawn blocks extracted beside
+it at tt and ff (CI e224ede, an earlier tx_drv and slew step):
 
 | row (limit) | tt | ss | ff | tt, both extracted | ff, both extracted | state |
 |---|---|---|---|---|---|---|
 | PRBS7 errors, four runs (0) | 0 | 0 | 0 | 0 | 0 | met |
 | bits compared, shortest run (127) | 128 | 128 | 128 | 128 | 128 | met |
-| read eye height, long channel (150 mV) | 304.6 | 281.0 | 327.8 | 303.9 | 331.2 | met |
-| read eye width, long channel (0.45 UI) | 0.628 | 0.659 | 0.621 | 0.625 | 0.647 | met |
-| model's eye width against the transistors' (20 %) | 11.89 | 9.07 | 11.63 | 12.38 | 11.98 | met |
-| energy, termination DC excluded (stretch, 20 pJ/bit) | 4.73 | 4.54 | 5.04 | 3.61 | 3.79 | met |
-| long read: sampling phase and the eye's centre (no limit) | 0.526, 0.510 UI | 0.506, 0.508 UI | 0.527, 0.512 UI | 0.403, 0.510 UI | | |
-| write margin at the DRAM's sampler, setup and hold, long channel (no limit) | 168.9, 232.9 ps | 182.4, 212.3 ps | 132.7, 232.4 ps | 108.1, 198.8 ps | 31.1, 103.0 ps | (review R2) |
+| read eye height, long channel (150 mV) | 305.5 | 280.9 | 327.9 | 303.9 | 331.2 | met |
+| read eye width, long channel (0.45 UI) | 0.629 | 0.659 | 0.665 | 0.625 | 0.647 | met |
+| model's eye width against the transistors' (20 %) | 11.75 | 9.07 | 9.00 | 12.38 | 11.98 | met |
+| energy, termination DC excluded (stretch, 20 pJ/bit) | 4.75 | 4.54 | 5.05 | 3.61 | 3.79 | met |
+| long read: sampling phase and the eye's centre (no limit) | 0.513, 0.510 UI | 0.505, 0.508 UI | 0.529, 0.507 UI | 0.403, 0.510 UI | | |
+| write margin at the DRAM's sampler, setup and hold, long channel (no limit) | 172.4, 227.4 ps | 167.9, 194.0 ps | 106.9, 200.3 ps | 108.1, 198.8 ps | 31.1, 103.0 ps | (review R2) |
 | MOS in a write run, a read run (900, 1,400) | 1,416, 1,569 | | | 1,126, 1,767 | | over (`budget-lane-mos`) |
 
-The long read now samples within 0.02 UI of its eye's centre at every
+The long read samples within 0.03 UI of its eye's centre at every
 corner: before the receiver's keep-alive its first strobe edge after the
 preamble came 85 ps late, the model's delay table timed that edge, and the
 steady edges sampled 0.107 UI early at tt (CI e224ede).
 
-The other rows (CI e41eb5f):
+The other rows (CI 09f91fc):
 
 | row (limit) | tt | ss | ff | source | state |
 |---|---|---|---|---|---|
 | pull-down after calibration, three pins (36 to 44 ohm) | 40.35 | 40.96 | 40.04 | blocks, receiver extracted | met |
 | ODT after calibration, three pins (36 to 44 ohm) | 40.13 | 40.76 | 39.49 | blocks | met |
-| pull-down, mean +-3 sigma of 30 mismatch samples (34 to 46 ohm) | 38.48 to 42.20 | 38.66 to 42.62 | 38.24 to 41.79 | schematic, cal | met |
+| pull-down, mean +-3 sigma of 30 mismatch samples (34 to 46 ohm) | 38.57 to 42.15 | 38.71 to 42.58 | 38.24 to 41.79 | schematic, cal | met |
 | ODT, mean +-3 sigma of 30 mismatch samples (34 to 46 ohm) | 38.73 to 41.02 | 39.10 to 41.54 | 38.23 to 40.38 | schematic, cal | met |
-| pad slew 20 to 80 %, lowest and highest, short channel (3.5 to 5.5 V/ns) | 3.91, 4.53 | 3.71, 4.39 | 4.03, 5.09 | blocks | met |
-| pad slew on the long channel at the same codes (printed) | 4.07, 8.29 | 3.90, 8.21 | 4.43, 6.29 | blocks | no row |
-| duty distortion at the pad, worst of the clock pattern and 4-UI runs, both channels (25 ps) | 6.61 | 9.87 | 9.99 | blocks | met |
-| of which the clock pattern, the pad toggling every UI (own row, 25 ps) | 3.27 | 5.91 | 9.45 | blocks | met |
-| timing window, long channel, 1e-12 (0.30 UI) | 0.418 | 0.372 | 0.444 | model, blocks | met (stretch 0.35 met too) |
-| training of 8 bits (100 us) | 68.39 | 68.52 | 68.00 | model, blocks | met |
+| pad slew 20 to 80 %, lowest and highest, short channel at its trained codes (3.5 to 5.5 V/ns) | 4.28, 4.35 | 3.57, 4.30 | 4.81, 4.98 | blocks | met |
+| pad slew 20 to 80 %, lowest and highest, long channel at its trained codes (own row, 3.5 to 5.5 V/ns) | 4.21, 4.52 | 3.76, 3.90 | 4.79, 5.22 | blocks | met |
+| duty distortion at the pad, worst of the clock pattern (1010) and the 4-UI runs (0000 1111), both channels each at its codes (25 ps) | 9.95 | 14.67 | 12.03 | blocks | met |
+| of which the clock pattern, the pad toggling every UI (own row, 25 ps) | 8.36 | 14.67 | 6.89 | blocks | met |
+| timing window, long channel, 1e-12 (0.30 UI) | 0.423 | 0.376 | 0.443 | model, blocks | met (stretch 0.35 met too) |
+| training of 8 bits, the longer of the two channels (100 us) | 62.78 | 63.51 | 62.57 | model, blocks | met |
 | DQS delay range (650 ps, binding at ff) | 945.1 | 1,223 | 758.6 | delay: receiver extracted, line schematic | met |
 | DQS delay step (15 ps, binding at ss) | 8.55 | 10.89 | 7.21 | the same | met |
 | DQS delay, non-monotonic steps (0) | 0 | 0 | 0 | the same | met |
@@ -148,15 +151,19 @@ lane. The window's terms are printed by the blocks bench (`window_*`)
 against the budget in `doc/budgets.md`; through the drawn receiver the
 strobe's duty term is 5.13, 5.36 and 4.58 ps at tt, ss and ff, and the
 aperture term (33.3, 37.3, 30.1 ps) passes its 20 ps budget term. At ss the
-strobe sits 18.3 ps (twice its offset) from the worst slicer's centre, the
+strobe sits 19.7 ps (twice its offset) from the worst slicer's centre, the
 largest term after the aperture: the logic's read centre is the middle of
 the PRBS7 pass region (`signoff/pending`, `condax:spec:logic_failures`).
 
-The duty distortion rows name the pattern: the clock pattern is the one each
-DQS pad carries in a write, and the 4-UI runs are the one the logic's duty
-step calibrates on. At the trained codes the long channel's pads rise at up
-to 8.3 V/ns: the package's bond wire at the pad makes the first step of the
-edge fast, and no row binds the long channel's slew. No row of the
+Each slew row names its channel, at the codes the logic trained on that
+channel: the long channel, with the package's bond wire at the pad, trains a
+slower code than the short one at every corner (slew 4, 6 and 2 against 6, 8
+and 4). The lane runs both channels at the long channel's codes. The duty
+distortion rows name the pattern: the clock pattern (1010) is the one each
+DQS pad carries in a write, and the 4-UI runs (0000 1111) are the one the
+logic's duty step calibrates on. The logic's slew aim assumes VDDQ = 1.8 V,
+so the pads land slowest at ss (3.57 V/ns, the short channel's rise) and
+fastest at ff (5.22 V/ns, the long channel's rise). No row of the
 specification bounds the write margin.
 
 ## The drawn receiver and line
@@ -202,7 +209,7 @@ timer of `tx_drv` with the two lines of slew bit 3 swapped, so that its
 weight-8 load is on at the fast codes) by the slew check of `tx_drv`, and
 `tests/faults/dqs_rx_drain_via.patch` (the via under the x-half converter
 nfet's drain left out of the drawn receiver) by LVS in `signoff/dqs_rx.toml`:
-all three caught in CI e41eb5f.
+all three caught in CI 09f91fc.
 
 ## Blocks on their own benches
 
@@ -220,10 +227,10 @@ named in each block's notes file in `doc/notes/`, made on 2026-12-20 (dqs_rx and
 | tx_ser | power (tx_ser_tb) | 0.76 mW | 0.71 mW | 0.81 mW | 4 mW |
 | tx_drv | MOS | 225 | | | |
 | tx_drv | pull-down, 40 ohm code, largest step over 64 codes, calibration state (tx_drv_tb) | 30, 1.35 % | 57, 1.69 % | 8, 1.09 % | 2 % |
-| tx_drv | slew codes with both edges in 3.5 to 5.5 V/ns, largest step (tx_drv_edge_tb) | 3 to 6, 21.4 % | 7 and 8, 9.9 % | 0 and 1, 27.3 % | a code in band, steps 10 % (missed at tt and ff) |
-| tx_drv | duty largest step, range about code 8 (tx_drv_duty_tb) | 8.8 ps, -63 to +55 ps | 12.6 ps, -86 to +74 ps | 6.6 ps, -49 to +42 ps | 10 ps, plus or minus 40 ps (step missed at ss) |
-| tx_drv | clock pattern against 4-UI runs, slew 4 to 15 by duty 0, 8, 15; segment gates within a UI (tx_drv_clock_tb) | -4.6 to +4.2 ps, all | -7.6 to +16.5 ps, all | -9.3 to -1.6 ps, all | every gate within a UI (missed at ss at slew 0 to 2 with duty 0 to 4) |
-| tx_drv | power at 1.6 Gb/s, PRBS7, density 0.5 (tx_drv_prbs_tb) | 1.69 mW | 1.41 mW | 2.01 mW | 3 mW |
+| tx_drv | slew codes with both edges in 3.5 to 5.5 V/ns, largest step (tx_drv_edge_tb) | 3 to 9, 24.3 % | 9 and 10, 14.7 % | 0 to 4, 24.7 % | a code in band, steps 10 % (steps missed) |
+| tx_drv | duty largest step, range about code 8 (tx_drv_duty_tb) | 8.7 ps, -64 to +54 ps | 12.6 ps, -86 to +74 ps | 6.8 ps, -49 to +42 ps | 10 ps, plus or minus 40 ps (step missed at ss) |
+| tx_drv | clock pattern against 4-UI runs, slew 0, 4, 8, 12, 15 by duty 0, 8, 15; segment gates within a UI (tx_drv_clock_tb) | -12.6 to +6.2 ps, all | -16.1 to +35.1 ps, all but one | -29.4 to -2.1 ps, all | 20 ps either way, every gate within a UI (missed at ss at slew 0 with duty 0, and the 20 ps at ss and ff) |
+| tx_drv | power at 1.6 Gb/s, PRBS7, density 0.5 (tx_drv_prbs_tb) | 1.66 mW | 1.41 mW | 2.01 mW | 3 mW |
 | odt_leg | 240 ohm code, largest step, linearity (odt_leg_tb) | 32, 1.45 %, 3.9 % | 55, 1.72 %, 4.3 % | 13, 1.22 %, 3.4 % | 2 %, 5 % |
 | pad_esd | capacitance (pad_esd_tb) | 201 fF | 229 to 231 fF | 174 fF | 200 fF within 10 % (missed at ss and ff) |
 | the pin | every leg and the driver off, read state (pin_cap_tb) | 0.776, 0.579 pF | 0.882, 0.676 pF | 0.681, 0.491 pF | 1.0 pF off (aim 0.6) |
@@ -237,32 +244,31 @@ named in each block's notes file in `doc/notes/`, made on 2026-12-20 (dqs_rx and
 
 ## CI time and CPU
 
-The last `.ci/run` (CI e41eb5f: a fresh clone with an empty HOME, signoff
-on four cores, nothing else running) passed in 1,639 s of wall time and
-7,563 CPU-s (user and system of every child, as `.ci/run` prints them).
+The last `.ci/run` (CI 09f91fc: a fresh clone with an empty HOME, signoff
+on four cores, nothing else running) passed in 1,996 s of wall time and
+9,565 CPU-s (user and system of every child, as `.ci/run` prints them).
 Four benches ran at once, so each bench's CPU-s read somewhat above what it
 costs alone. Its benches' own `cpu_s`:
 
 | bench | tt | ss | ff | budget |
 |---|---|---|---|---|
-| `lane` (characterise, train, four PRBS7 runs) | 1,283 | 1,254 | 1,988 | 1,900 a corner (missed at ff) |
-| of which the characterisation | 123 | 118 | 196 | at most 150 (missed at ff) |
-| `blocks` (characterise, train, the pads) | 272 | 299 | 421 | 400 a corner (missed at ff) |
-| of which the characterisation | 114 | 127 | 216 | at most 150 (missed at ff) |
-| `cal`, 30 samples a corner | 255 | 271 | 334 | 350 a corner |
-| `delay`, 128 codes, the receiver extracted and the line's schematic | 154 | 183 | 145 | 320 a corner |
-| `logic` (no corner) | 13 | | | 100 |
-| faults of `signoff/condax.toml` (the logic's open-ZQ check, the slew load) | 140 s of wall | | | 1,400 for four |
-| `signoff/dqs_rx.toml`: DRC, extraction, LVS, `rx` at three corners | 6.3, 6.2 and 6.6 for `rx`, 8 s of wall | | | 250 |
-| `signoff/dqs_dly.toml`: DRC, extraction, LVS, `line` at three corners | 133 | 142 | 133 | 650 in all |
+| `lane` (characterise, train, four PRBS7 runs) | 1,603 | 1,414 | 2,488 | 1,900 a corner (missed at ff) |
+| of which the characterisation | 203 | 215 | 357 | at most 150 (missed) |
+| `blocks` (characterise, train on both channels, the pads) | 387 | 388 | 688 | 400 a corner (missed at ff) |
+| of which the characterisation | 208 | 218 | 377 | at most 150 (missed) |
+| `cal`, 30 samples a corner | 307 | 392 | 522 | 350 a corner (missed at ss and ff) |
+| `delay`, 128 codes, the receiver extracted and the line's schematic | 189 | 217 | 201 | 320 a corner |
+| `logic` (no corner) | 19 | | | 100 |
+| faults of `signoff/condax.toml` (the logic's open-ZQ check, the slew load) | 142 s of wall | | | 1,400 for four |
+| `signoff/dqs_rx.toml`: DRC, extraction, LVS, `rx` at three corners | 6.5 to 6.6 for `rx`, 8 s of wall | | | 250 |
+| `signoff/dqs_dly.toml`: DRC, extraction, LVS, `line` at three corners | 152 | 140 | 156 | 650 in all |
 
-The whole lies under the 12,000 CPU-s budget. CI 1b55f85, the run before
-with the earlier tx_drv, took 12,461 CPU-s and 2,945 s (the lane 2,299,
-2,106 and 2,817 CPU-s, the delay bench 374 to 496). Its line bench, which
-nothing has changed since, read 343 to 383 CPU-s against 133 to 142 here, so
-most of the drop is this machine: CPU seconds differ by a third or more
-between the machines CI runs on. Each missed budget stands in
-`signoff/pending`, with what was tried.
+The whole lies under the 12,000 CPU-s budget; the wall time is over the 30
+minutes CI aims at (`signoff/pending`, budget-ci-wall). The characterisation
+now takes the pad's edge at every slew code on both channels (34 transients
+where it took 11), about 80 to 95 CPU-s more at tt and 160 at ff, in both the lane
+and the blocks bench. CI e41eb5f, the run before, took 7,563 CPU-s and 1,639
+s. Each missed budget stands in `signoff/pending`, with what was tried.
 
 ## Commands
 

@@ -26,10 +26,10 @@ crossings (ss_cold, ss_rclow); a figure in bold misses its budget.
 | block | bench run | runs | wall time a run here |
 |---|---|---|---|
 | tx_ser | `benches/tx_ser_tb.sp` | 4 of 4 | 226 to 467 s |
-| tx_drv | `benches/tx_drv_tb.sp` | 4 of 4 | 4 to 26 CPU-s |
-| tx_drv | `benches/tx_drv_edge_tb.sp` | 4 of 4, 1 flagged failed | 69 to 111 CPU-s |
-| tx_drv | `benches/tx_drv_duty_tb.sp` | 4 of 4, 1 flagged failed | 70 to 116 CPU-s |
-| tx_drv | `benches/tx_drv_clock_tb.sp` | 4 of 4, 1 flagged failed | 128 to 148 CPU-s |
+| tx_drv | `benches/tx_drv_tb.sp` | 4 of 4 | 4 to 30 CPU-s |
+| tx_drv | `benches/tx_drv_edge_tb.sp` | 4 of 4, 1 flagged failed | 94 to 148 CPU-s |
+| tx_drv | `benches/tx_drv_duty_tb.sp` | 4 of 4, 1 flagged failed | 89 to 130 CPU-s |
+| tx_drv | `benches/tx_drv_clock_tb.sp` | 4 of 4, 1 flagged failed | 142 to 185 CPU-s |
 | odt_leg, odt_gate | `benches/odt_leg_tb.sp` | 4 of 4 | 30 to 41 s |
 | pad_esd | `benches/pad_esd_tb.sp` | 4 of 4 | 2 to 3 s |
 | the pin | `benches/pin_cap_tb.sp` | 4 of 4 | 60 to 74 s |
@@ -64,25 +64,36 @@ the locked corners, so the ss column was run here.
 
 ## tx_drv
 
-The tx_drv runs below are of the segmented pre-driver, made on 22 December
-2026 five at a time (CPU seconds, as `benches/sim.py` prints them), and the
-tt, ss and ff columns are that driver's (`doc/notes/tx_drv.md`). The trim
-(`benches/tx_drv_tb.sp`, DC) ran at every crossed corner; the slew, duty and
-clock benches ran as they stand, with the hazard below; the power bench
-(`benches/tx_drv_prbs_tb.sp`) was not run, since its budget is at the typical
-corner. At ff_rchigh the edge, duty and clock benches printed every figure,
-and `benches/sim.py` flagged each failed on ngspice's "Dynamic gmin stepping
-failed" warnings before source stepping converged.
+The tx_drv runs below are of the driver whose pull-down base segments are 30,
+44 and 22 units, made on 22 December 2026 with `python3 benches/sim.py
+benches/NAME_tb.sp --corner C --out build/crossed30` (runs
+`build/crossed30/NAME_tb/C`, schematic), several at once. The CPU seconds in
+the table at the top are as `benches/sim.py` prints them. The tt, ss and ff
+columns are the same driver's (`doc/notes/tx_drv.md`, runs
+`build/seg30/NAME_tb/C`, and for the clock bench `build/seg30b` at tt and
+`build/seg30c` at ss and ff). The trim (`benches/tx_drv_tb.sp`, DC) ran at
+every crossed corner. The slew, duty and clock benches ran as they stand, the
+clock bench with ngspice's gear integration, with the hazard below. The power
+bench (`benches/tx_drv_prbs_tb.sp`) was not run, since its budget is at the
+typical corner.
+
+At ff_rchigh the edge, duty and clock benches printed every figure, and
+`benches/sim.py` flagged each failed on ngspice's "Dynamic gmin stepping
+failed" warnings (15, 16 and 12 of them), each followed by "True gmin
+stepping completed". In the edge run the transient at slew code 7 also
+stopped at 7.33 ns of its 7.6 ns with "Timestep too small" (at `vo5#branch`),
+a line `benches/sim.py` does not count. Every measure of that code falls
+before 6.2 ns, and its figures are printed with the others.
 
 The pull-down in the calibration state, from `tx_drv_tb`:
 
 | figure | budget | ss_cold | ff_hot | ss_rclow | ff_rchigh | tt | ss | ff |
 |---|---|---|---|---|---|---|---|---|
 | `pd_ohm_mid` |  | 42.90 | 36.61 | 38.92 | 41.68 | 39.41 | 48.01 | 32.70 |
-| `pd_ohm_code0` |  | 57.60 | 48.48 | 52.35 | 55.15 | 52.52 | 64.35 | 43.34 |
+| `pd_ohm_code0` |  | 57.60 | 48.48 | 52.35 | 55.16 | 52.52 | 64.36 | 43.34 |
 | `pd_ohm_code63` |  | 34.42 | 29.62 | 31.18 | 33.74 | 31.76 | 38.55 | 26.45 |
 | `pd_code_for_40` | inside 0 to 63 | 41 | 21 | 29 | 38 | 30 | 57 | 8 |
-| `pd_trim_max_step_pct` | at most 2 | 1.505 | 1.218 | 1.396 | 1.382 | 1.354 | 1.695 | 1.094 |
+| `pd_trim_max_step_pct` | at most 2 | 1.506 | 1.218 | 1.396 | 1.382 | 1.355 | 1.695 | 1.094 |
 | `pd_trim_monotonic` | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | `pd_trim_step_at_40_pct` |  | 0.748 | 0.841 | 0.825 | 0.730 | 0.798 | 0.666 | 0.953 |
 | `pd_cal_pad_ratio_at_40` |  | 0.456 | 0.530 | 0.497 | 0.494 | 0.499 | 0.457 | 0.543 |
@@ -106,29 +117,34 @@ in the benches, not the block.
 
 | figure | budget | ss_cold | ff_hot | ss_rclow | ff_rchigh | tt | ss | ff |
 |---|---|---|---|---|---|---|---|---|
-| slew codes with both edges in 3.5 to 5.5 V/ns (`tx_drv_edge_tb`) | at least one | 8, 9 | 0 to 2 | **none** (the fall is 5.60 V/ns at code 0) | 7, 8 | 3 to 6 | 7, 8 | 0, 1 |
-| `slew_min_vns` |  | 2.19 | 4.39 | 3.63 | 2.54 | 3.19 | 2.50 | 3.91 |
-| `slew_max_vns` |  | 7.93 | 13.83 | 9.85 | 10.57 | 11.77 | 7.90 | 15.27 |
-| `slew_max_step_pct` | at most 10 | **41.69** | **18.85** | 7.90 | **40.51** | 21.39 | 9.89 | 27.32 |
-| `slew_monotonic` | 1 | 1 | 1 | 1 | 1 | 1 | 0 | 1 |
-| `bbm_gate_gap_min_ps` | above 0 | 342.7 | 238.1 | 368.5 | 196.3 | 259.1 | 367.9 | 196.8 |
-| `duty_dcd_at_code8_ps` |  | 66.74 | -16.95 | -11.16 | 22.47 | 1.53 | -15.90 | 16.18 |
-| `duty_range_lo_ps` | -40 or below | -86.65 | -52.80 | -85.96 | -49.70 | -63.2 | -86.3 | -48.9 |
-| `duty_range_hi_ps` | 40 or above | 73.42 | 46.00 | 73.77 | 41.75 | 54.8 | 73.7 | 42.0 |
-| `duty_max_step_ps` | at most 10 | **12.30** | 7.46 | **12.44** | 7.11 | 8.80 | 12.64 | 6.61 |
+| slew codes with both edges in 3.5 to 5.5 V/ns (`tx_drv_edge_tb`) | at least one | 10 to 12 | 0 to 4 | 3 to 5 | 6 to 10 | 3 to 9 | 9, 10 | 0 to 4 |
+| `slew_min_vns` |  | 1.95 | 4.00 | 3.16 | 2.60 | 3.15 | 2.22 | 4.06 |
+| `slew_max_vns` |  | 7.79 | 14.30 | 10.13 | 10.62 | 11.83 | 7.93 | 15.53 |
+| `slew_max_step_pct` | at most 10 | **24.51** | **18.66** | 9.87 | **38.77** | 24.32 | 14.74 | 24.72 |
+| `slew_monotonic` | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| `bbm_gate_gap_min_ps` | above 0 | 352.0 | 246.6 | 379.2 | 203.0 | 267.4 | 378.7 | 203.9 |
+| `duty_dcd_at_code8_ps` |  | 50.82 | -25.17 | -26.36 | 8.24 | -13.25 | -30.61 | 0.58 |
+| `duty_range_lo_ps` | -40 or below | -86.81 | -53.03 | -86.20 | -50.29 | -63.6 | -86.5 | -49.0 |
+| `duty_range_hi_ps` | 40 or above | 73.52 | 46.17 | 73.71 | 41.87 | 54.5 | 73.5 | 42.1 |
+| `duty_max_step_ps` | at most 10 | **12.53** | 7.42 | **12.48** | 6.95 | 8.68 | 12.62 | 6.78 |
 | `duty_monotonic` | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| duty code nearest zero distortion (`tx_drv_duty_tb`) | | 2 (+1.1 ps) | 11 (+3.0 ps) | 9 (-0.0 ps) | 4 (-2.4 ps) | 8 (+1.5 ps) | 10 (+4.9 ps) | 5 (-2.3 ps) |
-| `bbm_gate_gap_min_ps` (duty bench) | above 0 | 281.7 | 206.9 | 310.8 | 164.3 | 216.9 | 311.2 | 164.6 |
-| clock minus 4-UI runs, largest (`tx_drv_clock_tb`) | | 24.19 | 9.64 | 17.63 | 14.98 | 12.62 | 31.06 | 9.30 |
-| segment gates within a UI on the clock pattern (`tx_drv_clock_tb`) | every gate | **`sg3` short by 1.7 V at slew 0 with duty 8 and 15, slew 4 with duty 15** | every gate | every gate | every gate | every gate | **`sg1` at slew 0, duty 0** | every gate |
+| duty code nearest zero distortion (`tx_drv_duty_tb`) | | 3 (-3.8 ps) | 12 (+0.9 ps) | 11 (+5.4 ps) | 7 (+1.3 ps) | 10 (+2.5 ps) | 11 (+1.1 ps) | 8 (+0.6 ps) |
+| `bbm_gate_gap_min_ps` (duty bench) | above 0 | 290.9 | 215.4 | 321.5 | 171.0 | 225.1 | 321.9 | 171.3 |
+| clock minus 4-UI runs, largest (`tx_drv_clock_tb`) | at most 20 either way | **24.80** | 9.17 | **20.96** | **22.72** | 12.6 | 35.1 | 29.4 |
+| segment gates within a UI on the clock pattern (`tx_drv_clock_tb`) | every gate | **`sg3` short by 1.7 V at slew 0 with duty 8 and 15, by 1.5 V at slew 4 with duty 15** | every gate | every gate | every gate | every gate | **`sg1` at slew 0, duty 0** | every gate |
 
-The largest slew steps at ss_cold and ff_rchigh (41.7% and 40.5%) are one
-jump in the fall, between codes 8 and 9 at ss_cold (3.62 to 5.13 V/ns): there
-the first segment's step moves from below the 80% level to above it, and the
-fall's 20 to 80% time drops by the stagger of one step. At ss_cold the last
-segment's gate does not turn on within a lone 0 at the high duty codes of the
-slow slew codes, where the staircase narrows its pulse; the duty code
-nearest zero there is 2.
+The largest slew steps are the fall's at the fast end of the code, as at tt
+and ff: from code 12 to 13 at ss_cold (4.80 to 5.98 V/ns), from 10 to 11 at
+ff_hot (8.04 to 9.54 V/ns) and from 14 to 15 at ff_rchigh (7.65 to 10.62
+V/ns). At ss_rclow every step is within 10%, the largest being the fall's
+from code 4 to 5 (9.87%).
+
+The clock's largest departures from the 4-UI runs are +24.80 ps at ss_cold
+and +20.96 ps at ss_rclow, both at slew 0 with duty 15, and -22.72 ps at
+ff_rchigh at slew 8 with duty 15. At ss_cold the last segment's gate (`sg3`)
+does not complete its swing within a UI at the high duty codes of the slow
+slew codes (the bench's limit is 5% of vdd, 86 mV there). The duty code
+nearest zero there is 3.
 
 ## odt_leg with odt_gate
 
@@ -341,10 +357,11 @@ made it (schematic).
 | block | corner | figure | budget | what happened |
 |---|---|---|---|---|
 | tx_ser | ss_cold | `dqs_cross_skew_ps` 5.22 | at most 5 | missed by 0.22 ps; the bench's own clock phases sit 5.1 ps off their spacing there (`ck90_spacing_err_ps`), against 2.6 ps or less at the other crossings |
-| tx_drv | ss_rclow | no slew code with both edges in 3.5 to 5.5 V/ns | at least one code | the fall is 5.60 V/ns at code 0, at the bench's pd_code 54, where 29 gives 40 ohm at this corner (the hazard in the tx_drv section) |
-| tx_drv | ss_cold, ff_hot, ff_rchigh | `slew_max_step_pct` 41.7, 18.9, 40.5 | at most 10 | missed, as at tt and ff (the notes say why; the two largest are one jump in the fall) |
-| tx_drv | ss_cold, ss_rclow | `duty_max_step_ps` 12.3, 12.4 | at most 10 | missed, as at ss (12.6) |
-| tx_drv | ss_cold | `sg3` short by 1.7 V on the clock pattern at slew 0 with duty 8 and 15, slew 4 with duty 15 (`tx_drv_clock_tb`) | every segment gate within a UI | missed, as at ss for `sg1` at slew 0, duty 0; the duty code nearest zero at ss_cold is 2 |
+| tx_drv | ss_cold, ff_hot, ff_rchigh | `slew_max_step_pct` 24.5, 18.7, 38.8 | at most 10 | missed, as at tt, ss and ff (24.3, 14.7 and 24.7), on the fall's steps at the fast end of the code (the tx_drv section) |
+| tx_drv | ss_cold, ss_rclow | `duty_max_step_ps` 12.5, 12.5 | at most 10 | missed, as at ss (12.6) |
+| tx_drv | ss_cold, ss_rclow, ff_rchigh | clock minus 4-UI runs, largest, 24.8, 21.0, 22.7 ps (`tx_drv_clock_tb`) | at most 20 either way | missed, as at ss (35.1) and ff (29.4), at slew 0 with duty 15 at the slow crossings and at slew 8 with duty 15 at ff_rchigh |
+| tx_drv | ss_cold | `sg3` short by 1.7 V on the clock pattern at slew 0 with duty 8 and 15, by 1.5 V at slew 4 with duty 15 (`tx_drv_clock_tb`) | every segment gate within a UI | missed, as at ss for `sg1` at slew 0, duty 0. The duty code nearest zero at ss_cold is 3 |
+| tx_drv | ff_rchigh | `tx_drv_edge_tb`, `tx_drv_duty_tb` and `tx_drv_clock_tb` flagged failed | a run without error | ngspice's dynamic gmin stepping failed on operating points and true gmin stepping then completed, which `benches/sim.py` counts as a failure. The figures they printed stand in the tables. The edge run's transient at slew code 7 also stopped at 7.33 ns ("Timestep too small"), after its last measure; `benches/sim.py` counts that as a failure too |
 | odt_leg | ss_cold, ss_rclow | `leg_lin_err_pct` 6.67, 6.33 | at most 5 | missed, the slow pfets carry more of R (poly 63.5% and 59.1% of R, against 66 to 69% at the locked corners) |
 | pad_esd | ss_cold, ff_hot, ff_rchigh | `pad_cap_ff_0v9` 228.2, 175.6, 223.2 | 180 to 220 | missed, as at ss and ff (ss_rclow is inside at 180.2 to 182.3) |
 | slicer | ss_cold, ss_rclow | `slicer_aperture_ps` 33.1, 35.2 | at most 20 at ss | missed (31.3 and 27.9 at the fast crossings) |
@@ -370,7 +387,7 @@ These budgets hold at every crossed corner:
 | block | met |
 |---|---|
 | tx_ser | jitter (8.51 ps or less), DQS at mid-bit, power, no bit error |
-| tx_drv | pull-down trim in range, steps of at most 1.51%, monotonic; break before make (164 ps or more between the legs' gates and the first segment) |
+| tx_drv | pull-down trim in range, steps of at most 1.51% and monotonic, break before make (171 ps or more between the legs' gates and the first segment), a slew code with both edges in 3.5 to 5.5 V/ns, a duty range of 40 ps or more either way of code 8, slew and duty monotonic |
 | odt_leg | 240 ohm at codes 18 to 54, steps of at most 1.76%, monotonic |
 | the pin | 0.74 to 0.84 pF off, at most 1.0 (the 0.6 pF aim is missed at every crossing) |
 | slicer | clock-to-q at the slow crossings (235.3 and 223.8 ps), kickback settling, resolution |

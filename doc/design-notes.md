@@ -551,6 +551,13 @@ notes file (`doc/notes/`), which also holds its figures and what was run.
    small" at 7.17 ns on the resized bank (trouble at a code source's branch),
    and its later measures failed. Fix: gear integration, as in
    `tx_drv_prbs_tb`; every gate completes at tt (run `build/seg30b`).
+33. `benches/sim.py` did not see a transient that stopped short: at
+   ff_rchigh the edge bench's slew 7 stopped at 7.33 ns with "Timestep too
+   small" after its last measure, and no line of it said "failed" (the run
+   was flagged only for its gmin stepping warnings). Fix: the runner
+   also fails on "timestep too small" and "simulation(s) aborted"
+   (`tests/test_sim_log.py`); that run is listed as failed in
+   `doc/crossed-corners.md`.
 
 ## odt_leg and pad_esd (from doc/notes/odt_leg.md)
 

@@ -304,40 +304,44 @@ and slew 4 or between duty 0 and duty 8. Every other sampled pair completes
 
 The three pads, each driven from its own copy of the serialiser's output mux,
 idle 1, then 0000 1111 0000 and 1010 for 24 UI, into the short and the long
-channel and the DRAM model's Rtt, at the codes the logic trains on the model
-(schematic; CI e41eb5f's blocks bench). The settled levels are the two 4-UI runs
-before the clock; the clock is measured over its last 12 UI.
+channel and the DRAM model's Rtt, each channel at the codes the logic trains
+on it on the model (schematic; CI 09f91fc's blocks bench). The settled
+levels are the two 4-UI runs before the clock; the clock is measured over its
+last 12 UI.
 
 | figure | tt | ss | ff | row |
 |---|---|---|---|---|
-| slew and duty codes trained | 4, 7 | 6, 10 | 1, 3 | |
-| clock pattern distortion, worst pin and channel, ps | 3.27 | 5.91 | 9.45 | at most 25 |
-| 4-UI and clock distortion, worst, ps | 6.61 | 9.87 | 9.99 | at most 25 |
-| pad slew, short channel, V/ns | 3.91 to 4.53 | 3.71 to 4.39 | 4.03 to 5.09 | 3.5 to 5.5 |
-| pad slew, long channel, V/ns (printed) | 4.07 to 8.29 | 3.90 to 8.21 | 4.43 to 6.29 | |
-| pull-down, ODT, ohm | 40.35, 40.13 | 40.96, 40.76 | 40.04, 39.49 | 36 to 44 |
+| slew and duty codes trained, long channel | 4, 9 | 6, 10 | 2, 14 | |
+| slew and duty codes trained, short channel | 6, 9 | 8, 10 | 4, 9 | |
+| pad slew, short channel, V/ns | 4.28 to 4.35 | 3.57 to 4.30 | 4.81 to 4.98 | 3.5 to 5.5 |
+| pad slew, long channel, V/ns | 4.21 to 4.52 | 3.76 to 3.90 | 4.79 to 5.22 | 3.5 to 5.5 |
+| clock pattern distortion, worst pin and channel, ps | 8.36 | 14.67 | 6.89 | at most 25 |
+| 4-UI and clock distortion, worst, ps | 9.95 | 14.67 | 12.03 | at most 25 |
+| pull-down, ODT, ohm (long channel's codes) | 40.35, 40.13 | 40.96, 40.76 | 40.04, 39.49 | 36 to 44 |
 | two-leg level, VDDQ | 0.2442 | 0.2425 | 0.2470 | 0.21 to 0.29 |
 | pin capacitance off, read, pF | 0.814, 0.627 | 0.930, 0.677 | 0.723, 0.576 | at most 1.0 |
-| timing window, UI (model) | 0.418 | 0.372 | 0.444 | at least 0.3 |
+| timing window, UI (model, long channel) | 0.423 | 0.376 | 0.443 | at least 0.3 |
 
-On the long channel the pads' rise is 7.2 to 8.3 V/ns at tt and ss at these
-codes: the package's bond wire at the pad makes the first step fast.
+At ss the short channel's rise is the slowest edge (3.57 V/ns at slew 8)
+and at ff the long channel's rise the fastest (5.22 V/ns at slew 2): the
+logic's slew aim assumes VDDQ = 1.8 V, so it aims 5% slow at ss and 5% fast
+at ff.
 
-### The lane at ss
+### The lane
 
-`signoff sim signoff/condax.toml lane --corner ss` (run `seg/lane_ss`,
-schematic; CI e41eb5f gave the same figures) ran all four PRBS7 runs error-free:
+`signoff sim signoff/condax.toml lane --corner C` (CI 09f91fc, schematic)
+ran all four PRBS7 runs error-free at tt, ss and ff, at the codes trained on
+the long channel:
 
-| run | errors | setup, hold at the DRAM's sampler, ps |
-|---|---|---|
-| short write | 0 / 128 | 254.6, 291.2 |
-| long write | 0 / 128 | 182.4, 212.3 |
-| short read, long read | 0 / 128 each | |
+| run | tt setup, hold ps | ss setup, hold ps | ff setup, hold ps |
+|---|---|---|---|
+| short write, 0 / 128 errors | 275.1, 287.6 | 239.8, 279.4 | 269.3, 287.6 |
+| long write, 0 / 128 errors | 172.4, 227.4 | 167.9, 194.0 | 106.9, 200.3 |
+| short read, long read | 0 / 128 each | 0 / 128 each | 0 / 128 each |
 
-It trained odt 52, pd 54, slew 6 and duty 10, as the blocks bench did. The
-long read's eye is 281 mV by 0.659 UI. In CI e41eb5f the long write's
-setup and hold are 168.9 and 232.9 ps at tt and 132.7 and 232.4 ps at ff,
-every run error-free.
+The setup and hold figures are the margins at the DRAM's sampler. The long
+read's eye is 305.5 mV by 0.629 UI at tt, 280.9 mV by 0.659 UI at ss and
+327.9 mV by 0.665 UI at ff.
 
 ### Power and break-before-make in PRBS (benches/tx_drv_prbs_tb.sp)
 
@@ -385,7 +389,7 @@ overlap is seen at any corner.
 - The first segment's gate at ss does not complete its swing within a lone 1
   at slew 0 with duty 0 (the clock pattern table); the bench samples no pair
   between slew 0 and 4 or between duty 0 and 8. The codes the calibration
-  trains at ss are under "The lane at ss".
+  trains at ss are in the table of the pads at the trained codes.
 - Clock pattern against the 4-UI runs at most 20 ps either way (the clock
   bench): +35.1 ps at ss slew 0 duty 15, and at ff -26.4 ps at slew 0 duty
   15, -20.8 and -29.4 ps at slew 4 duty 8 and 15.
