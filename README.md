@@ -84,6 +84,7 @@ corner).
 | run | what it simulated |
 |---|---|
 | CI 09f91fc | `.ci/run` in a fresh clone with an empty HOME at commit 09f91fc, nothing else running: every configuration whole; in the slice the drawn receiver's extraction (with its keep-alive) and the line's schematic (`signoff/pending`: line-in-slice). `signoff/condax.toml` SIGNOFF OPEN (the flow's three rows and `logic_failures` pending), `signoff/dqs_dly.toml` and `signoff/dqs_rx.toml` SIGNOFF PASS |
+| CI 1e15fe1 | the last `.ci/run`, on the same code with a stricter log check in the bench runner `benches/sim.py`: the same verdicts and figures; its CPU and wall time are under "CI time and CPU" |
 | CI e41eb5f | the run before, with the pull-down bank of 22, 52 and 22 units and a slew step that read three fixed samples: every configuration whole, the same verdicts |
 | CI e224ede | an earlier `.ci/run` with both drawn blocks extracted in the slice (the receiver without its keep-alive, the line a later drawing with seven unit cells, not kept), stopped after `signoff/condax.toml`: its delay bench missed `dqs_delay_step` with that extracted line (17.61 ps at tt, 17.28 at ff) |
 
@@ -244,31 +245,35 @@ named in each block's notes file in `doc/notes/`, made on 2026-12-20 (dqs_rx and
 
 ## CI time and CPU
 
-The last `.ci/run` (CI 09f91fc: a fresh clone with an empty HOME, signoff
-on four cores, nothing else running) passed in 1,996 s of wall time and
-9,565 CPU-s (user and system of every child, as `.ci/run` prints them).
-Four benches ran at once, so each bench's CPU-s read somewhat above what it
-costs alone. Its benches' own `cpu_s`:
+The last `.ci/run` (CI 1e15fe1: a fresh clone with an empty HOME, signoff
+on four cores, nothing else running) passed in 1,502 s of wall time and
+6,874 CPU-s (user and system of every child, as `.ci/run` prints them), with
+the same verdicts and figures as CI 09f91fc. Four benches ran at once, so
+each bench's CPU-s read somewhat above what it costs alone. Its benches' own
+`cpu_s`:
 
 | bench | tt | ss | ff | budget |
 |---|---|---|---|---|
-| `lane` (characterise, train, four PRBS7 runs) | 1,603 | 1,414 | 2,488 | 1,900 a corner (missed at ff) |
-| of which the characterisation | 203 | 215 | 357 | at most 150 (missed) |
-| `blocks` (characterise, train on both channels, the pads) | 387 | 388 | 688 | 400 a corner (missed at ff) |
-| of which the characterisation | 208 | 218 | 377 | at most 150 (missed) |
-| `cal`, 30 samples a corner | 307 | 392 | 522 | 350 a corner (missed at ss and ff) |
-| `delay`, 128 codes, the receiver extracted and the line's schematic | 189 | 217 | 201 | 320 a corner |
-| `logic` (no corner) | 19 | | | 100 |
-| faults of `signoff/condax.toml` (the logic's open-ZQ check, the slew load) | 142 s of wall | | | 1,400 for four |
-| `signoff/dqs_rx.toml`: DRC, extraction, LVS, `rx` at three corners | 6.5 to 6.6 for `rx`, 8 s of wall | | | 250 |
-| `signoff/dqs_dly.toml`: DRC, extraction, LVS, `line` at three corners | 152 | 140 | 156 | 650 in all |
+| `lane` (characterise, train, four PRBS7 runs) | 1,119 | 1,049 | 1,719 | 1,900 a corner |
+| of which the characterisation | 156 | 156 | 284 | at most 150 (missed) |
+| `blocks` (characterise, train on both channels, the pads) | 326 | 289 | 477 | 400 a corner (missed at ff) |
+| of which the characterisation | 151 | 164 | 282 | at most 150 (missed) |
+| `cal`, 30 samples a corner | 222 | 277 | 310 | 350 a corner |
+| `delay`, 128 codes, the receiver extracted and the line's schematic | 128 | 151 | 123 | 320 a corner |
+| `logic` (no corner) | 12 | | | 100 |
+| faults of `signoff/condax.toml` (the logic's open-ZQ check, the slew load) | 133 s of wall | | | 1,400 for four |
+| `signoff/dqs_rx.toml`: DRC, extraction, LVS, `rx` at three corners | 6.0 to 6.2 for `rx`, 7 s of wall | | | 250 |
+| `signoff/dqs_dly.toml`: DRC, extraction, LVS, `line` at three corners | 137 | 125 | 142 | 650 in all |
 
-The whole lies under the 12,000 CPU-s budget; the wall time is over the 30
-minutes CI aims at (`signoff/pending`, budget-ci-wall). The characterisation
-now takes the pad's edge at every slew code on both channels (34 transients
-where it took 11), about 80 to 95 CPU-s more at tt and 160 at ff, in both the lane
-and the blocks bench. CI e41eb5f, the run before, took 7,563 CPU-s and 1,639
-s. Each missed budget stands in `signoff/pending`, with what was tried.
+The whole lies under the 12,000 CPU-s budget and inside the 30 minutes CI
+aims at. CI 09f91fc, on the same code but for the bench runner, read 39%
+more CPU (9,565 CPU-s, 1,996 s; the lane 2,488 CPU-s at ff): CPU seconds on
+this shared machine differ by a third or more from run to run. The
+characterisation now takes the pad's edge at every slew code on both
+channels (34 transients where it took 11), which costs it about 35 CPU-s
+more at tt and ss and 65 to 90 at ff against CI e41eb5f, in both the lane
+and the blocks bench. Each missed budget stands in `signoff/pending`, with what was
+tried.
 
 ## Commands
 

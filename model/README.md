@@ -195,5 +195,9 @@ their generator named in each file's first line) take its place in the
   the byte's own bits.
 - The ODT legs' and pull-down's change of resistance with the pad voltage:
   each is read at VDDQ/2.
+- The channel's own DC resistance in our pad's low level: the level, and the
+  swing on which the model judges slew, come from the pull-down against the
+  DRAM's termination alone, so on the long channel the judged slew reads
+  about 7% slower than the pads' at ff (`doc/notes/model.md`).
 - The DAC's settling is one exponential for every step size (100 ns to
   0.5 LSB for a full-scale step), not the transistor DAC's.

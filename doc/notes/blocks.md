@@ -107,4 +107,7 @@ run's tables, on each channel.
 | `cpu_s`, the whole bench | 386.7 | 387.8 | 687.8 | 400 |
 
 CI runs four benches at once, so the CPU figures read above what a run
-alone costs.
+alone costs. CI 1e15fe1, on the same code but for the bench runner, read
+151, 164 and 282 CPU-s for the characterisation and 326, 289 and 477 for the
+whole bench: CPU seconds on this shared machine differ by a third or more
+from run to run.
