@@ -38,3 +38,10 @@ def test_parse_good():
 def test_parse_bad(bad):
     with pytest.raises(TrainError):
         parse_figures(bad)
+
+
+def test_unknown_channel_refused():
+    # The model trains on the long or the short channel only
+    from corner.train import run_model
+    with pytest.raises(TrainError, match="channel"):
+        run_model("tests/cases/model_tables/tt", "build/train_nochannel", "nokit")

@@ -1274,11 +1274,10 @@ training whose every step runs out of budget still ends within about 98 us.
    left no pair of samples inside 20 to 80% (at ff on the long channel the
    pad went from 8% to 99% inside the window), the step timed out and kept
    the reset codes; and on a curved edge the centre's rate is steeper than
-   the 20 to 80% rate, so it chose too slow a code. The model had hidden it:
-   its pad edges were linear ramps into a matched line on both channels.
-   Fix: the model takes the pad's own waves per channel (the link model, 4),
-   and the step searches each edge's 20% and 80% crossings with the delay
-   code at each bit's own levels, the byte's majority deciding, then fits
+   the 20 to 80% rate, so it chose too slow a code; the model hid it (the
+   link model, 4). Fix: the step searches each edge's 20% and 80% crossings
+   with the delay code at each bit's own levels, the byte's majority
+   deciding, then fits
    the code whose two 20 to 80% times sum to that of 4.39 V/ns. Runs
    `build/blk30_tt`, `_ss`, `_ff` (`signoff sim` blocks, schematic): no
    time-out on either channel, training 61 to 63 us, the short channel's
