@@ -84,7 +84,7 @@ corner).
 | run | what it simulated |
 |---|---|
 | CI 09f91fc | `.ci/run` in a fresh clone with an empty HOME at commit 09f91fc, nothing else running: every configuration whole; in the slice the drawn receiver's extraction (with its keep-alive) and the line's schematic (`signoff/pending`: line-in-slice). `signoff/condax.toml` SIGNOFF OPEN (the flow's three rows and `logic_failures` pending), `signoff/dqs_dly.toml` and `signoff/dqs_rx.toml` SIGNOFF PASS |
-| CI 1e15fe1 | the last `.ci/run`, on the same code with a stricter log check in the bench runner `benches/sim.py`: the same verdicts and figures; its CPU and wall time are under "CI time and CPU" |
+| CI 1e15fe1 | a `.ci/run` on the same code with a stricter log check in the bench runner `benches/sim.py`: the same verdicts and figures; its CPU and wall time are under "CI time and CPU" |
 | CI e41eb5f | the run before, with the pull-down bank of 22, 52 and 22 units and a slew step that read three fixed samples: every configuration whole, the same verdicts |
 | CI e224ede | an earlier `.ci/run` with both drawn blocks extracted in the slice (the receiver without its keep-alive, the line a later drawing with seven unit cells, not kept), stopped after `signoff/condax.toml`: its delay bench missed `dqs_delay_step` with that extracted line (17.61 ps at tt, 17.28 at ff) |
 
@@ -245,8 +245,8 @@ named in each block's notes file in `doc/notes/`, made on 2026-12-20 (dqs_rx and
 
 ## CI time and CPU
 
-The last `.ci/run` (CI 1e15fe1: a fresh clone with an empty HOME, signoff
-on four cores, nothing else running) passed in 1,502 s of wall time and
+CI 1e15fe1 (a fresh clone with an empty HOME, signoff on four cores,
+nothing else running) passed in 1,502 s of wall time and
 6,874 CPU-s (user and system of every child, as `.ci/run` prints them), with
 the same verdicts and figures as CI 09f91fc. Four benches ran at once, so
 each bench's CPU-s read somewhat above what it costs alone. Its benches' own
@@ -266,7 +266,8 @@ each bench's CPU-s read somewhat above what it costs alone. Its benches' own
 | `signoff/dqs_dly.toml`: DRC, extraction, LVS, `line` at three corners | 137 | 125 | 142 | 650 in all |
 
 The whole lies under the 12,000 CPU-s budget and inside the 30 minutes CI
-aims at. CI 09f91fc, on the same code but for the bench runner, read 39%
+aims at. The last `.ci/run`, CI 695f652 (one test and a design note added),
+passed with the same verdicts in 1,787 s and 8,399 CPU-s. CI 09f91fc, on the same code but for the bench runner, read 39%
 more CPU (9,565 CPU-s, 1,996 s; the lane 2,488 CPU-s at ff): CPU seconds on
 this shared machine differ by a third or more from run to run. The
 characterisation now takes the pad's edge at every slew code on both
