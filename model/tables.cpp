@@ -287,9 +287,9 @@ Tables load_tables(const std::string& dir, const std::string& channel) {
         T.dqs_duty_ps = d.scalar("duty_ps");
     }
     T.delay = code_table(dir, "delay.txt", 127, 0, 1e5, {"duty_ps"});
-    // Read the edge grid
+    // Read this channel's edge grid
     {
-        std::string path = dir + "/edges.txt";
+        std::string path = dir + "/edges_" + channel + ".txt";
         TableFile e = read_table_file(path, 6, {});
         std::set<double> ss, dd;
         std::map<std::pair<double, double>, std::array<double, 4>> m;

@@ -270,13 +270,13 @@ def edge_figures(t, v, vi, vdd):
     return [(r80 - r20) * 1e12, (f80 - f20) * 1e12, tpr * 1e12, tpf * 1e12]
 
 
-def edge_row(c, path):
-    """edge_figures of one (slew, duty) run of the edges deck."""
+def edge_row(c, path, kind="short"):
+    """edge_figures of one (slew, duty) run of the edges deck on a channel."""
     w = wave.read_wrdata(path, ["v(edqi)", "v(epad)"])
     try:
         return edge_figures(w["time"], w["v(epad)"], w["v(edqi)"], c.vdd)
     except ValueError as exc:
-        raise SimError(f"{path.name}: {exc}")
+        raise SimError(f"{kind} channel, {path.name}: {exc}")
 
 
 WAVE_SPAN = 2.2e-9       # each wave from its data edge: the run's next edge is 2.5 ns on
@@ -731,10 +731,14 @@ def characterise(c, out):
     # every slew code: the full grid differed from the cross by 0.3 ps at
     # tt and ff, and by up to 9 ps at ss only at slew codes 0 to 2, which
     # ss never trains (doc/design-notes.md, the lane, 15). The long
-    # channel takes the slew line alone: its waves are the model's there.
+    # channel has a cross of its own: the model moves each channel's waves
+    # by that channel's duty shifts.
     pts = [(s, 8) for s in SLEW_CODES] + [(8, d) for d in DUTY_CODES if d != 8]
     half = len(pts) // 2
-    lpts = [(s, 8) for s in SLEW_CODES]
+    others = [(8, d) for d in DUTY_CODES if d != 8]
+    lpts_a = [(s, 8) for s in SLEW_CODES[0::2]] + others[0::2]
+    lpts_b = [(s, 8) for s in SLEW_CODES[1::2]] + others[1::2]
+    lpts = [(s, 8) for s in SLEW_CODES] + others
     with ThreadPoolExecutor(max_workers=JOBS) as ex:
         # the DC tables first: every other run takes their impedance codes
         dc = ex.submit(dc_tables, c)
@@ -744,8 +748,8 @@ def characterise(c, out):
         jobs = {
             "edges_a": lambda: run(c, "edges_a", edges_deck(c, pts[:half], base)),
             "edges_b": lambda: run(c, "edges_b", edges_deck(c, pts[half:], base)),
-            "edges_la": lambda: run(c, "edges_la", edges_deck(c, lpts[0::2], base, "long")),
-            "edges_lb": lambda: run(c, "edges_lb", edges_deck(c, lpts[1::2], base, "long")),
+            "edges_la": lambda: run(c, "edges_la", edges_deck(c, lpts_a, base, "long")),
+            "edges_lb": lambda: run(c, "edges_lb", edges_deck(c, lpts_b, base, "long")),
             "slicer": lambda: run(c, "slicer", slicer_deck(c)[0]),
             "read_short": lambda: run(c, "read_short", read_deck(c, "short", base)[0]),
             "read_long": lambda: run(c, "read_long", read_deck(c, "long", base)[0]),
@@ -756,12 +760,16 @@ def characterise(c, out):
         res = {}
         for k, f in futs.items():
             res[k], cpu[k] = f.result()
-        # the edges
-        edges = []
-        for s, d in pts:
-            rd = res["edges_a"] if (s, d) in pts[:half] else res["edges_b"]
-            edges.append([s, d] + edge_row(c, rd / f"e_{s}_{d}.txt"))
-        codes = codes_from_tables(c, odt, pd, edges)
+
+        def res_of(kind, s, d=8):
+            if kind == "long":
+                return res["edges_la"] if (s, d) in lpts_a else res["edges_lb"]
+            return res["edges_a"] if (s, d) in pts[:half] else res["edges_b"]
+        # the edges of each channel
+        edges = {kind: [[s, d] + edge_row(c, res_of(kind, s, d) / f"e_{s}_{d}.txt", kind)
+                        for s, d in points]
+                 for kind, points in (("short", pts), ("long", lpts))}
+        codes = codes_from_tables(c, odt, pd, edges["short"])
         wj = {f"write_{k}": ex.submit(lambda k=k: run(c, f"write_{k}", write_deck(c, k, codes)[0]))
               for k in ("short", "long")}
         for k, f in wj.items():
@@ -785,19 +793,18 @@ def characterise(c, out):
                       "second strobe cycle at code 0",
                       scalars=dict(duty_ps=duty_of(c, res["delay"] / "d_0.txt") * 1e12),
                       columns=["code", "ps"], rows=drows)
-    table.write_table(out / "edges.txt", gen, "DQ pad into the short channel and the DRAM's Rtt, "
-                      "20 to 80% of the settled swing; at the DC tables' impedance codes "
-                      f"(odt_code {base['odt_code']}, pd_code {base['pd_code']})",
-                      columns=["slew", "duty", "rise_ps", "fall_ps", "tpd_rise_ps", "tpd_fall_ps"],
-                      rows=edges)
-
-    def res_of(kind, s):
-        if kind == "long":
-            return res["edges_la"] if (s, 8) in lpts[0::2] else res["edges_lb"]
-        return res["edges_a"] if (s, 8) in pts[:half] else res["edges_b"]
     for kind in ("short", "long"):
         far = ("the DRAM's Rtt" if kind == "short" else
                "the DRAM's Rtt, both neighbours quiet and terminated at both ends")
+        table.write_table(out / f"edges_{kind}.txt", gen,
+                          f"DQ pad into the {kind} channel and {far}, 20 to 80% of the settled "
+                          "swing; a cross, every slew code at duty 8 and duty "
+                          + " and ".join(str(d) for _, d in others) + " at slew 8; at the DC "
+                          f"tables' impedance codes (odt_code {base['odt_code']}, pd_code "
+                          f"{base['pd_code']})",
+                          columns=["slew", "duty", "rise_ps", "fall_ps", "tpd_rise_ps",
+                                   "tpd_fall_ps"],
+                          rows=edges[kind])
         table.write_table(out / f"pad_wave_{kind}.txt", gen,
                           f"DQ pad into the {kind} channel and {far}, duty 8, at the DC "
                           f"tables' impedance codes (odt_code {base['odt_code']}, pd_code "
@@ -838,8 +845,9 @@ def characterise(c, out):
                           read_long_ps=strobe_arrival(c, res["strobe_long"], "long"),
                           read_short_ps=strobe_arrival(c, res["strobe_short"], "short")))
     cpu_tables = {
-        "odt_leg_pulldown_dac": cpu["dc"], "edges": cpu["edges_a"] + cpu["edges_b"],
-        "pad_wave_long": cpu["edges_la"] + cpu["edges_lb"],
+        "odt_leg_pulldown_dac": cpu["dc"],
+        "edges_pad_wave_short": cpu["edges_a"] + cpu["edges_b"],
+        "edges_pad_wave_long": cpu["edges_la"] + cpu["edges_lb"],
         "delay": cpu["delay"], "slicer": cpu["slicer"],
         "pulse_read_short": cpu["read_short"], "pulse_read_long_x1_x2": cpu["read_long"],
         "strobe": cpu["strobe_short"] + cpu["strobe_long"],

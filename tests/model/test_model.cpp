@@ -198,14 +198,35 @@ int main(int argc, char** argv) {
         return load_fails(broken("slicer.txt", "slicer_no_noise.txt"), "missing scalar 'noise_mv'", w);
     });
     test("edge grid with a hole fails", [&](std::string& w) {
-        return load_fails(broken("edges.txt", "edges_hole.txt"), "grid hole?", w);
+        return load_fails(broken("edges_long.txt", "edges_hole.txt"), "grid hole?", w);
+    });
+    test("long channel without its edges fails, the short one loads", [&](std::string& w) {
+        std::string d = broken("edges_long.txt", "missing");
+        if (!load_fails(d, "edges_long.txt: missing", w)) return false;
+        load_tables(d, "short");
+        return true;
+    });
+    test("edge row with a garbled number fails", [&](std::string& w) {
+        return load_fails(broken("edges_long.txt", "edges_garbled.txt"), "edges_long.txt:6: not a finite number: '10x67.31'", w);
+    });
+    test("each channel takes its own duty shifts", [&](std::string& w) {
+        // Long: the rise 2 ps a code, the fall 4; short: the fall 6 ps a code
+        fs::path d = tt_copy("edges_channels");
+        std::string rows;
+        for (int s = 0; s < 16; ++s) rows += std::to_string(s) + " 8 150 136 300 312\n";
+        for (int du = 0; du < 16; ++du)
+            if (du != 8) rows += "8 " + std::to_string(du) + " 150 136 " + std::to_string(300 + 2 * (du - 8)) + " " + std::to_string(312 + 4 * (du - 8)) + "\n";
+        write_text(d / "edges_long.txt", rows);
+        Tables L = load_tables(d.string(), "long"), S = load_tables(d.string(), "short");
+        return near(L.duty_shift[5][12][0], 8, 1e-9, w, "long rise shift") && near(L.duty_shift[5][12][1], 16, 1e-9, w, "long fall shift") &&
+               near(S.duty_shift[5][12][0], 0, 1e-9, w, "short rise shift") && near(S.duty_shift[5][12][1], 24, 1e-9, w, "short fall shift");
     });
     test("edge cross loads and adds about its centre", [&](std::string& w) {
         fs::path d = "build/model/cases/edges_cross";
         fs::remove_all(d);
         fs::create_directories(d.parent_path());
         fs::copy(cases + "/model_tables/tt", d, fs::copy_options::recursive);
-        fs::copy_file(cases + "/model_edges/edges_cross.txt", d / "edges.txt", fs::copy_options::overwrite_existing);
+        fs::copy_file(cases + "/model_edges/edges_cross.txt", d / "edges_long.txt", fs::copy_options::overwrite_existing);
         Tables T = load_tables(d.string());
         auto a = T.edges.at(0, 15), b = T.edges.at(15, 0);
         // Slew 0 keeps duty 15's fall change: 200 + (138 - 136)
@@ -388,7 +409,7 @@ int main(int argc, char** argv) {
     });
     test("edge table without duty code 8 fails", [&](std::string& w) {
         fs::path d = tt_copy("edges_no_duty8");
-        write_text(d / "edges.txt", "0 0 200 200 300 300\n0 15 200 200 300 320\n15 0 100 100 300 300\n15 15 100 100 300 320\n");
+        write_text(d / "edges_long.txt", "0 0 200 200 300 300\n0 15 200 200 300 320\n15 0 100 100 300 300\n15 15 100 100 300 320\n");
         return load_fails(d.string(), "must list duty code 8", w);
     });
 
