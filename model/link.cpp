@@ -95,11 +95,7 @@ double Link::pad_v(int i, double t) const {
         int nb = bit(g, o);
         if (nb == b) continue;
         bool rise = nb > b;
-        int s = std::clamp(o->slew[i], 0, kSlewCodes - 1), d = std::clamp(o->duty[i], 0, kDutyCodes - 1);
-        const Wave& w = rise ? T_.pad[s].rise : T_.pad[s].fall;
-        double x = t - (g * ui + kTxLatency) - T_.duty_shift[s][d][rise ? 0 : 1];
-        // Count an edge past its wave's span as settled
-        double a = x > w.end() ? (rise ? 1.0 : 0.0) : w.at(x);
+        double a = T_.edge_wave(o->slew[i], o->duty[i], rise, t - (g * ui + kTxLatency));
         v += swing * (rise ? a : a - 1.0);
         b = nb;
     }
@@ -145,18 +141,17 @@ double Link::vref_v(int i, bool odd, double t) const {
 
 void Link::strobe_crossings(int64_t n, const Outputs& o) {
     const double ui = T_.ui_ps, T0 = n * kCycle;
-    // Launch our own strobe with the words
+    // Launch our own strobe with the words, crossing as the pair's waves do
     if (o.dqs_oe && o.dqs_ph != 3) {
-        auto e = T_.edge_at(o.slew[0], o.duty[0]);
-        double tpd = 0.5 * (e[2] + e[3]);
-        double base = T0 + kTxLatency + tpd;
+        const auto& x = T_.strobe_at(o.slew[0], o.duty[0]);
+        double base = T0 + kTxLatency;
         for (int j = 0; j < 8; ++j) {
             double r, f;
             if (o.dqs_ph == 0) { r = (2 * j + 0.5) * ui; f = (2 * j + 1.5) * ui; }
             else if (o.dqs_ph == 1) { r = 2 * j * ui; f = (2 * j + 1) * ui; }
             else { r = (2 * j + 1) * ui; f = (2 * j + 2) * ui; }
-            cross_.push_back({base + r, true});
-            cross_.push_back({base + f, false});
+            cross_.push_back({base + r + x[0], true});
+            cross_.push_back({base + f + x[1], false});
         }
     }
     // Add the DRAM's strobe arriving this cycle
@@ -343,11 +338,10 @@ void Link::write_sampler(int64_t n) {
         wr_seen_.fill(0);
         return;
     }
-    // Sample at our strobe's crossing at the DRAM: mid-bit, pad delay, flight
-    auto e = T_.edge_at(o.slew[0], o.duty[0]);
-    double tpd = 0.5 * (e[2] + e[3]);
+    // Sample at our strobe's crossing at the DRAM: mid-bit, the pair's crossing, flight
+    const auto& x = T_.strobe_at(o.slew[0], o.duty[0]);
     for (int j = 0; j < 16; ++j) {
-        double t = m * kCycle + kTxLatency + (j + 0.5) * T_.ui_ps + tpd + T_.strobe_ps;
+        double t = m * kCycle + kTxLatency + (j + 0.5) * T_.ui_ps + x[j % 2] + T_.strobe_ps;
         for (int i = 0; i < kBits; ++i) {
             int b = dram_v(i, t) > kDramVref * T_.vdd;
             wr_hist_[i] = (wr_hist_[i] << 1) | (uint32_t)b;

@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdint>
 #include <cstdio>
 #include <fstream>
 #include <set>
@@ -114,6 +115,69 @@ std::array<double, 4> Tables::edge_at(int slew, int duty) const {
     int s = std::clamp(slew, 0, kSlewCodes - 1), d = std::clamp(duty, 0, kDutyCodes - 1);
     const PadWave& p = pad[s];
     return {p.rise_ps, p.fall_ps, p.tpd_rise_ps + duty_shift[s][d][0], p.tpd_fall_ps + duty_shift[s][d][1]};
+}
+
+const std::array<double, 2>& Tables::strobe_at(int slew, int duty) const {
+    return strobe_cross[std::clamp(slew, 0, kSlewCodes - 1)][std::clamp(duty, 0, kDutyCodes - 1)];
+}
+
+double Tables::edge_wave(int slew, int duty, bool rise, double x) const {
+    int s = std::clamp(slew, 0, kSlewCodes - 1), d = std::clamp(duty, 0, kDutyCodes - 1);
+    const Wave& w = rise ? pad[s].rise : pad[s].fall;
+    x -= duty_shift[s][d][rise ? 0 : 1];
+    // Count an edge past its wave's span as settled
+    return x > w.end() ? (rise ? 1.0 : 0.0) : w.at(x);
+}
+
+namespace {
+
+// Our pair's v_t - v_c at t, DQS_t rising at even UIs from t = 0, levels 0 and 1
+double pair_diff(const Tables& T, int slew, int duty, double t) {
+    const double ui = T.ui_ps;
+    // Toggle for ever: each pin counts from the edge that settled pad_reach_ps back
+    int64_t g1 = (int64_t)std::floor(t / ui);
+    int64_t g0 = g1 - (int64_t)std::ceil(T.pad_reach_ps / ui);
+    auto pin = [&](bool comp) {
+        auto bit = [&](int64_t g) { return (int)(((g & 1) == 0) != comp); };
+        int b = bit(g0);
+        double v = b;
+        for (int64_t g = g0 + 1; g <= g1; ++g) {
+            int nb = bit(g);
+            bool rise = nb > b;
+            double a = T.edge_wave(slew, duty, rise, t - g * ui);
+            v += rise ? a : a - 1.0;
+            b = nb;
+        }
+        return v;
+    };
+    return pin(false) - pin(true);
+}
+
+}  // namespace
+
+double pair_crossing(const Tables& T, int slew, int duty, bool rising) {
+    const double ui = T.ui_ps;
+    // Search half a UI either side of the mean delay
+    auto e = T.edge_at(slew, duty);
+    double edge = rising ? 0.0 : ui, mid = edge + 0.5 * (e[2] + e[3]);
+    auto f = [&](double t) { double v = pair_diff(T, slew, duty, t); return rising ? v : -v; };
+    std::string what = std::string("our DQS pair makes no ") + (rising ? "rising" : "falling") +
+                       " crossing within half a UI of its delay at slew code " + std::to_string(slew) +
+                       ", duty code " + std::to_string(duty);
+    double a = mid - 0.5 * ui;
+    if (f(a) >= 0) throw TableError(T.dir + "/pad_wave_" + T.channel + ".txt: " + what + " (crossed before the search)");
+    // Step to the first sample at or past the crossing, then bisect
+    const double step = 0.5;
+    for (double b = a + step; b <= mid + 0.5 * ui; a = b, b += step) {
+        if (f(b) < 0) continue;
+        while (b - a > 1e-6) {
+            double m = 0.5 * (a + b);
+            if (f(m) < 0) a = m;
+            else b = m;
+        }
+        return 0.5 * (a + b) - edge;
+    }
+    throw TableError(T.dir + "/pad_wave_" + T.channel + ".txt: " + what);
 }
 
 std::array<double, 4> EdgeTable::at(double s, double d) const {
@@ -344,6 +408,10 @@ Tables load_tables(const std::string& dir, const std::string& channel) {
         }
         T.pad_reach_ps = end + late;
     }
+    // Find our DQS pair's crossings at every code
+    for (int s = 0; s < kSlewCodes; ++s)
+        for (int d = 0; d < kDutyCodes; ++d)
+            T.strobe_cross[s][d] = {pair_crossing(T, s, d, true), pair_crossing(T, s, d, false)};
     // Read the slicer
     {
         TableFile s = read_table_file(dir + "/slicer.txt", 0, {"offset_mv", "sigma_mv", "aperture_ps", "noise_mv", "clk_q_ps"});

@@ -76,8 +76,14 @@ struct Tables {
     std::array<PadWave, kSlewCodes> pad;
     std::array<std::array<std::array<double, 2>, kDutyCodes>, kSlewCodes> duty_shift{};   // rise, fall
     double pad_reach_ps = 0;   // latest time after a data edge at which a shifted wave still moves
+    // Our DQS pair's steady crossings after DQS_t's rising and falling data edges
+    std::array<std::array<std::array<double, 2>, kDutyCodes>, kSlewCodes> strobe_cross{};   // rise, fall
     // Rise and fall 20 to 80%, rise and fall data-to-pad delay, all ps
     std::array<double, 4> edge_at(int slew, int duty) const;
+    // One edge's wave x ps after its data edge, moved by the duty code, settled past its span
+    double edge_wave(int slew, int duty, bool rise, double x) const;
+    // Our DQS pair's rising and falling crossings after their data edges
+    const std::array<double, 2>& strobe_at(int slew, int duty) const;
     double offset_mv = 0, sigma_mv = 0, aperture_ps = 0, noise_mv = 0, clk_q_ps = 0;
     // The read channel: pulse, neighbours, levels, strobe flight
     std::string channel;
@@ -90,5 +96,8 @@ struct Tables {
 };
 
 Tables load_tables(const std::string& dir, const std::string& channel = "long");
+
+// Our DQS pair's steady crossing after a DQS_t data edge, from the loaded pad waves
+double pair_crossing(const Tables& T, int slew, int duty, bool rising);
 
 }  // namespace condax

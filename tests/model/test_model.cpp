@@ -346,6 +346,46 @@ int main(int argc, char** argv) {
                near(L.pad_v(0, edge + 2300), 1.8, 1e-6, w, "pad after it");
     });
 
+    // Our DQS pair's crossing on straight ramps
+    test("equal ramps cross at their 50% time", [&](std::string& w) {
+        Tables T = load_tables(with_waves("pair_equal", ramp_rows([](int) { return Ramp{100, 100, 300, 300}; })));
+        auto x = T.strobe_at(5, 8);
+        return near(x[0], 300, 0.01, w, "rising crossing") && near(x[1], 300, 0.01, w, "falling crossing");
+    });
+    test("a fall moved by delta moves the crossings by delta/2", [&](std::string& w) {
+        // The tt set's duty code 12 moves the fall 24 ps and the rise not
+        Tables T = load_tables(with_waves("pair_shift", ramp_rows([](int) { return Ramp{100, 100, 300, 300}; })));
+        auto x = T.strobe_at(5, 12);
+        return near(T.duty_shift[5][12][1], 24, 1e-9, w, "fall shift") && near(x[0], 312, 0.1, w, "rising crossing") &&
+               near(x[1], 312, 0.1, w, "falling crossing");
+    });
+    test("unequal ramps cross at their slope-weighted delay", [&](std::string& w) {
+        // Rise 120 ps at 250, fall 80 ps at 330 + 36: (250/120 + 366/80) / (1/120 + 1/80) = 319.6;
+        // the shift on the rise instead would give 312.4, the plain mean 308
+        Tables T = load_tables(with_waves("pair_unequal", ramp_rows([](int) { return Ramp{120, 80, 250, 330}; })));
+        auto x = T.strobe_at(5, 14);
+        return near(x[0], 319.6, 0.1, w, "rising crossing") && near(x[1], 319.6, 0.1, w, "falling crossing");
+    });
+    test("pair crossing lands where the pads' superposed waves cross", [&](std::string& w) {
+        // Drive DQS_t's pattern and its complement on bits 0 and 1 of one Link, no settling rho
+        Tables T = load_tables(with_waves("pair_link", ramp_rows([](int) { return Ramp{120, 80, 250, 330}; })));
+        Knobs k;
+        Link L(T, k, 3);
+        Outputs o;
+        o.oe = true;
+        o.dram_cmd = 1;
+        o.pd_code.fill(31);
+        o.slew.fill(5);
+        o.duty.fill(14);
+        o.tx_d.fill(0x5555);
+        o.tx_d[1] = 0xaaaa;
+        for (int n = 0; n < 4; ++n) L.cycle(n, o);
+        // Find v0 rising through v1 after the rising data edge of bit 2 in cycle 1
+        double edge = kCycle + kTxLatency + 2 * ui, t = edge + 100;
+        while (t < edge + 600 && L.pad_v(0, t) < L.pad_v(1, t)) t += 0.01;
+        return near(t - edge, T.strobe_at(5, 14)[0], 0.02, w, "crossing after the data edge");
+    });
+
     // Wave tables that must fail
     auto wave_fails = [&](const std::string& name, const std::function<void(std::vector<std::string>&)>& change,
                           const std::string& expect, std::string& w) {
@@ -562,10 +602,9 @@ int main(int argc, char** argv) {
     test("loopback launches 00 and 01 are half a UI apart", [&](std::string& w) {
         return near(first_d(0, 10, false) - first_d(1, 10, false), 312.5, 1e-6, w, "00 less 01");
     });
-    test("loopback edge at launch, pad delay and line", [&](std::string& w) {
+    test("loopback edge at launch, the pair's crossing and line", [&](std::string& w) {
         Tables T = load_tables(cases + "/model_tables/tt");
-        auto e = T.edge_at(8, 8);
-        double want = 2 * kCycle + kTxLatency + 0.5 * (e[2] + e[3]) + T.delay.at(10);
+        double want = 2 * kCycle + kTxLatency + T.strobe_at(8, 8)[0] + T.delay.at(10);
         return near(first_d(1, 10, false), want, 1e-6, w, "first dqs_d");
     });
     test("launch 10 is one UI after 01", [&](std::string& w) {
