@@ -86,12 +86,12 @@ answers as follows.
 | ZQ | pad = VDDQ rzq / (rzq + R_leg(odt_code)) with the leg on (`zq_on_b` low), VDDQ with an open ZQ; `zq_hi` = pad > VDDQ/2 + offset + noise. The comparator decides on each clk rising edge on the pad of the cycle before it, and the logic reads that decision at the next edge: two edges from a code to its decision |
 | our pad, DC | while driving low: VDDQ Rpd / (Rpd + Rpu), Rpu the legs on (six with `odt_en`, else two with `odt2_en`) in parallel with the DRAM's Rtt (`dram_cmd` 1) |
 | our pad, high impedance | with the DRAM in high impedance (`dram_cmd` 0), a new low level rings in: its error falls by rho = (Rs - 40) / (Rs + 40) each round trip of the channel (twice its strobe flight, `read_long_ps` or `read_short_ps`), Rs our end's resistance; a decision before about 8 round trips may read the old level |
-| our pad, edges | bits leave one cycle after the word (`tx_d`, bit 0 first, UI 625 ps). Each data edge adds the pad's wave on the channel trained (`pad_wave_long.txt` or `pad_wave_short.txt`) at the bit's slew code, scaled to the swing from the low level to VDDQ and moved in time by the bit's duty code (that edge's delay in `edges.txt` less its delay at duty code 8). An edge counts as settled once its wave's last row has passed. The 20 to 80% times and the data-to-pad delays that the model judges, and times its strobe by, are the waves' own first crossings |
+| our pad, edges | bits leave one cycle after the word (`tx_d`, bit 0 first, UI 625 ps). Each data edge adds the pad's wave on the channel trained (`pad_wave_long.txt` or `pad_wave_short.txt`) at the bit's slew code, scaled to the swing from the low level to VDDQ and moved in time by the bit's duty code (that edge's delay in the channel's `edges_long.txt` or `edges_short.txt` less its delay at duty code 8). An edge counts as settled once its wave's last row has passed. The 20 to 80% times and the data-to-pad delays that the model judges are the waves' own first crossings |
 | Vref | DAC ratio times VDDQ; a code change settles as an exponential to 0.5 LSB in 100 ns (the DAC's budget) |
 | slicers | decide v + noise > Vref + offset at the slicer's clock edge, moved by 2 ps rms random jitter; each slicer (ZQ, 8 even, 8 odd) draws its offset once from offset_mv and sigma_mv with the seed |
-| our strobe | `dqs_oe` with `dqs_ph` 00 rises at even bits' mid-bit, 01 at even bits' starts, 10 at odd bits' starts, 11 static low (the preamble); pad crossing at the mean of bit 0's two data-to-pad delays |
+| our strobe | `dqs_oe` with `dqs_ph` 00 rises at even bits' mid-bit, 01 at even bits' starts, 10 at odd bits' starts, 11 static low (the preamble). The pads cross where DQS_t's wave meets DQS_c's: at table load the model toggles DQS_t every UI, with DQS_c its complement, both built from the trained channel's pad waves by the same superposition as our pad and moved by the duty shifts, and finds at every slew and duty code the time after DQS_t's rising data edge at which it rises through DQS_c, and after its falling data edge at which it falls through it. Our strobe takes bit 0's slew and duty codes. The DQS pads are copies of the DQ driver, so the DQ pad's waves on that channel stand in for theirs |
 | the DRAM's read | when `dram_cmd` becomes 2 the DRAM drives DQS static (DQS_t low, DQS_c high) at once, seen at our pads one strobe flight later; 5 cycles after the command it sends PRBS7 on every DQ from the state 0x7F (b_k = b_k-7 xor b_k-6, first bits 0 0 0 0 0 0 1), with DQS rising at even bits' starts; when `dram_cmd` leaves 2 it stops at once and holds DQS static for 4 cycles (the postamble), then leaves the pair undriven. The case `strobe_phase` moves all of it by `dram_phase_ps` |
-| the DRAM's write sampler | while the words go out with `oe`, `dqs_oe`, `dqs_ph` 00 and `dram_cmd` 1, the DRAM pad is the write pulse response's superposition over our bits; the DRAM samples it at 0.75 VDDQ at our strobe's crossing there (our pad crossing plus the strobe flight of the channel), each bit on its own edge, and checks the PRBS7 recurrence |
+| the DRAM's write sampler | while the words go out with `oe`, `dqs_oe`, `dqs_ph` 00 and `dram_cmd` 1, the DRAM pad is the write pulse response's superposition over our bits; the DRAM samples it at 0.75 VDDQ at our strobe's crossing there (our pads' rising or falling crossing, as in the row above, plus the strobe flight of the channel), each bit on its own edge, and checks the PRBS7 recurrence |
 | read signal | v0 + the sum over launched ones of the read pulse response, plus the crosstalk pulses of the two neighbours, which carry the same PRBS7 40 and 80 bits ahead (independent of the victim over a burst) |
 | delay line | slicer clock = pad crossing + delay(`dqs_code`); the odd slicer's clock on the falling crossing is also late by `duty_ps` |
 | strobe gate | `dqs_en` gates crossings; raising it while DQS_t is above DQS_c makes a dqs_d edge, lowering it then makes a dqs_db edge; a `dqs_code` change while `dqs_en` is high makes a runt dqs_d edge (review R6); an undriven or doubly driven pair with the gate open toggles at random, 0 to 2 times a cycle |
@@ -135,12 +135,15 @@ below. Codes not listed in a table are interpolated linearly between the
 nearest listed codes; a table must list its first and last code. Times in
 ps, voltages in V, resistances in ohm. The model refuses a table with a
 missing file, scalar, first or last code, an unknown scalar, a wrong column
-count, a word that is not a finite number, codes or times out of order, a
-edge table that is neither a grid nor a cross or does not list duty code 8, or a read pulse whose cursors do not add up to
-v1 - v0 within 5%. It refuses a pad wave file that misses or repeats a slew
-code, lists them out of order or not as integers, has fewer than four rows for
-a code, or whose rise does not start within 0.05 of 0 and end within 0.05 of
-1, or whose fall does not start within 0.05 of 1 and end within 0.05 of 0.
+count, a word that is not a finite number, codes or times out of order, an
+edge table that is neither a grid nor a cross or does not list duty code 8,
+or a read pulse whose cursors do not add up to v1 - v0 within 5%. It refuses
+a pad wave file that misses or repeats a slew code, lists them out of order
+or not as integers, has fewer than four rows for a code, whose rise does not
+start within 0.05 of 0 and end within 0.05 of 1, whose fall does not start
+within 0.05 of 1 and end within 0.05 of 0, or on which our DQS pair, at some
+slew and duty code, does not cross within half a UI of the mean of its two
+data-to-pad delays.
 
 | file | scalars | rows | what |
 |---|---|---|---|
@@ -149,7 +152,7 @@ a code, or whose rise does not start within 0.05 of 0 and end within 0.05 of
 | `pulldown.txt` | | code ohm | the DQ driver's pull-down (six legs), pad at VDDQ/2, calibration state |
 | `dac.txt` | | code ratio | Vref / VDDQ |
 | `delay.txt` | `duty_ps` | code ps | DQS pad crossing to the even slicer's clock rising, insertion included; `duty_ps` how much later the odd slicer's clock comes than half a strobe cycle after it (receiver and line) |
-| `edges.txt` | | slew duty rise_ps fall_ps tpd_rise_ps tpd_fall_ps | pad 20 to 80% edges into a matched line, and data-to-pad delays at 50%; the rows form either a full grid of the listed slew and duty codes (bilinear), or a cross, one slew code at every listed duty code and one duty code at every listed slew code (each column then the slew line plus the duty line's change from the centre); 0 and 15 of each, and duty code 8, are listed. The model takes from it only how the duty code moves each edge: tpd at duty d less tpd at duty 8, rise and fall apart |
+| `edges_long.txt`, `edges_short.txt` | | slew duty rise_ps fall_ps tpd_rise_ps tpd_fall_ps | our pad's 20 to 80% edges on that channel with the DRAM terminated, and data-to-pad delays at 50%; the rows form either a full grid of the listed slew and duty codes (bilinear), or a cross, one slew code at every listed duty code and one duty code at every listed slew code (each column then the slew line plus the duty line's change from the centre); 0 and 15 of each, and duty code 8, are listed. The model reads the file of the channel it runs on, and takes from it only how the duty code moves each edge: tpd at duty d less tpd at duty 8, rise and fall apart |
 | `pad_wave_long.txt`, `pad_wave_short.txt` | | slew t_ps rise fall | our pad's edges on that channel with the DRAM terminated, at duty code 8: one block of rows per slew code, 0 to 15 ascending, each with at least four rows and its times ascending; `t_ps` from the data edge at the driver's input; `rise` the pad after a data rise as a fraction of the settled swing (0 the settled low, 1 the settled high), `fall` after a data fall; ringing outside 0 to 1 is allowed. Before its first row a wave holds its first value, after its last row its last value. The model reads the file of the channel it runs on and resamples each wave at 1 ps or finer |
 | `slicer.txt` | `offset_mv`, `sigma_mv`, `aperture_ps`, `noise_mv`, `clk_q_ps` | | the slicer; `offset_mv` is the systematic offset at the calibration's input levels, added to the threshold |
 | `pulse_read_long.txt`, `pulse_read_short.txt` | `v0`, `v1` | t_ps v | read, DRAM launch to slicer input: `v0` and `v1` the steady all-0 and all-1 levels, `v` the response to one isolated 1 less `v0`, launch at t = 0 |
@@ -157,15 +160,18 @@ a code, or whose rise does not start within 0.05 of 0 and end within 0.05 of
 | `pulse_write_long.txt`, `pulse_write_short.txt` | `v0`, `v1` | t_ps v | write, our data input to the DRAM pad at the trained codes |
 | `strobe.txt` | `read_long_ps`, `read_short_ps` | | DRAM strobe launch to the DQS pads' differential crossing |
 
-Changes from the first format: `delay.txt` has the scalar `duty_ps`, and
-`edges.txt` is a full grid or a cross, as above. `pulse_write_long.txt` (or `_short` with `--channel short`) is required:
-the DRAM's write sampler uses it.
+Changes from the first format: `delay.txt` has the scalar `duty_ps`; the
+edge table is a full grid or a cross, as above, and there is one for each
+channel, `edges_long.txt` and `edges_short.txt`, in place of `edges.txt`.
+`pulse_write_long.txt` (or `_short` with `--channel short`) is required: the
+DRAM's write sampler uses it.
 
 A hand-written test set stands in `tests/cases/model_tables/` (tt, ss, ff,
 from `make_tables.py` there: shapes chosen by hand, not a characterisation).
-Its pad waves are linear ramps with its own `edges.txt` figures at duty 8;
-`make_tables.py --waves DIR` writes such ramps into any folder from its
-`edges.txt`.
+It carries both edge files with the same figures, `edges_short.txt` as a
+full grid and `edges_long.txt` as a cross. Its pad waves are linear ramps
+with the channel's edge figures at duty 8; `make_tables.py --waves DIR`
+writes such ramps into any folder from its two edge files.
 Characterised sets committed as `model/tables/tt/`, `ss/` and `ff/` (with
 their generator named in each file's first line) take its place in the
 `logic` bench; the bench prints which set it used.
@@ -182,8 +188,12 @@ their generator named in each file's first line) take its place in the
   in. Other duty codes move a wave in time without changing its shape, and
   the impedance codes the waves were taken at stand for every pull-down and
   ODT code (only the swing follows the trained codes).
-- The DQS pads' own levels, slew and ringing: the loopback strobe is a clean
-  crossing at the data-to-pad delay of bit 0's codes.
+- The DQS pads' own waves: our strobe crosses where two copies of the DQ
+  pad's wave on the trained channel cross. On the long channel those waves
+  are taken on the DQ line with both neighbours quiet and terminated, while
+  the DQS pads run on a single line each; the two pads' levels are taken as
+  equal, and the crossings are those of a steady toggling strobe, so the
+  first edges after the preamble cross as the steady ones do.
 - Slicer clk-to-q, metastability and the deserialiser's setup and hold:
   every decision is made at the clock edge and is ready at once.
 - Supply noise, the DAC's differential nonlinearity beyond its table, and

@@ -26,8 +26,8 @@ it comes from the schematic or the model.
 | `odt_leg.txt` | the ZQ pad (`condax_zq`), its leg on its own supply | pad forced at VDDQ/2; R = (VDDQ - VDDQ/2) / I | all 64, one DC sweep |
 | `pulldown.txt` | the DQ pad (`condax_pad`) in the calibration state, ODT on | pad forced at VDDQ/2; the driver's current is the force's plus the legs' | all 64, the same sweep |
 | `dac.txt` | `vref_dac` with its wires | Vref_e / VDDQ | all 64, the same sweep |
-| `edges.txt` | the DQ pad writing into the short channel and the DRAM's Rtt, at the DC tables' impedance codes, driven from a copy of the serialiser's output mux | 0000 1111 0 after idle 1s; 20 to 80% of the settled swing, and data to pad at 50% | every slew code at duty 8, and duty 0 and 15 at slew 8 |
-| `pad_wave_short.txt`, `pad_wave_long.txt` | the same pad into the short channel, and into the long one with both neighbours quiet and terminated at both ends | the same runs; the rise and the fall from each data edge over 2.2 ns, every 5 ps, as fractions of the swing between the levels settled before and after the edge | every slew code at duty 8 |
+| `edges_short.txt`, `edges_long.txt` | the DQ pad writing into the short channel, or into the long one with both neighbours quiet and terminated at both ends, and the DRAM's Rtt, at the DC tables' impedance codes, driven from a copy of the serialiser's output mux | 0000 1111 0 after idle 1s; 20 to 80% of the settled swing, and data to pad at 50% | on each channel every slew code at duty 8, and duty 0 and 15 at slew 8 |
+| `pad_wave_short.txt`, `pad_wave_long.txt` | the same pad on each channel | the same runs; the rise and the fall from each data edge over 2.2 ns, every 5 ps, as fractions of the swing between the levels settled before and after the edge | every slew code at duty 8 |
 | `delay.txt` | both DQS pads (read state), the DRAM's strobe at the pads, `dqs_rx`, `dqs_dly`, the wires, both slicers' clocks and `rx_deser` | first rising pad crossing after the preamble to the first rising even-slicer clock; codes 0 and 127 first, then each other code stops 0.35 ns after its expected edge | 0, 32, 64, 66, 68, 70, 96, 127 |
 | `slicer.txt` | one slicer, clock through 50 ohm, q into the deserialiser's input | clock-to-q at 10 mV; threshold at VDDQ/2 against the DAC's 3 kohm and 1.3 pF (`offset_mv`); aperture by the flip times of a 40 mV step, inn offset by 16 mV either way | |
 | `pulse_read_*.txt` | DRAM, channel, our DQ pad (ODT on), the wire and both slicers' inputs | on the long channel one isolated 1 on each neighbour first (one window each), then one on the victim (two windows); v0 from the starting operating point, v1 from an operating point with the DRAM driving 1 | |

@@ -35,7 +35,7 @@ The CPU figures were taken with the other two corners' runs and two runs of
 | table | codes or span |
 |---|---|
 | `odt_leg.txt`, `pulldown.txt`, `dac.txt` | every code, 0 to 63 |
-| `edges.txt` | a cross: every slew code at duty 8, and duty 0 and 15 at slew 8 |
+| `edges_short.txt`, `edges_long.txt` | a cross on each channel: every slew code at duty 8, and duty 0 and 15 at slew 8 |
 | `pad_wave_short.txt`, `pad_wave_long.txt` | every slew code at duty 8, 0 to 2.2 ns from the data edge every 5 ps |
 | `delay.txt` | 0, 32, 64, 66, 68, 70, 96, 127 |
 | `pulse_read_short.txt` | 12.5 ns from the launch |
