@@ -16,19 +16,19 @@ each run's tables here (about 6 to 10 CPU-minutes a corner on this machine).
 All figures come from schematic simulations (ngspice 45, the SKY130 kit's
 devices with junction areas, estimated wire loads, the drawn receiver's
 extraction) of the blocks as they stand in this tree. Three `signoff sim
-signoff/condax.toml blocks --corner CORNER --out build/blk33_CORNER` runs, one
+signoff/condax.toml blocks --corner CORNER --out build/dqs_CORNER` runs, one
 a corner side by side on 2026-12-22, each with `CONDAX_TABLES_OUT` naming a
 folder that was then copied here, as `make model-tables` does one corner at a
 time.
 
 | corner | characterisation CPU-s | whole blocks bench CPU-s |
 |---|---|---|
-| tt | 203.5 | 378.8 |
-| ss | 202.7 | 367.9 |
-| ff | 345.2 | 561.5 |
+| tt | 437.6 | 768.4 |
+| ss | 456.5 | 747.7 |
+| ff | 819.9 | 1,209.0 |
 
-The CPU figures were taken with the other two corners' runs and two runs of
-`benches/tx_drv_clock_tb.sp` on the same 8 cores.
+The CPU figures were taken with the three corners' runs side by side on the
+same 8 cores, each with two ngspice runs at once.
 
 ## What each table samples
 
