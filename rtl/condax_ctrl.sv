@@ -88,7 +88,7 @@ module condax_ctrl (
     DS_INIT, DS_E0, DS_E1, DS_BS, DS_BSR, DS_L2, DS_L2E, DS_BS2, DS_BS2R,
     DS_X0, DS_X1, DS_X2, DS_XS, DS_XSR, DS_XE, DS_CH, DS_END,
     LV_INIT, LV_VS, LV_END,
-    DU_INIT, DU_PM, DU_PP, DU_ITER, DU_D1, DU_D2, DU_D3,
+    DU_INIT, DU_PM, DU_PP, DU_ITER, DU_DB, DU_W0, DU_W1, DU_W2,
     DU_XV, DU_XS, DU_XR, DU_XD, DU_S6, DU_NEXT, DU_SCAN, DU_FIT, DU_END,
     RD_INIT, RD_CPT, RD_CR, RD_REG, RD_JOIN, RD_V0, RD_VSI, RD_VUP, RD_VUPR, RD_VDN, RD_VDNR,
     RD_VEND, RD_FL, RD_FLR, RD_FR, RD_FRR, RD_SLIP0, RD_SLIPS, RD_END,
@@ -202,7 +202,6 @@ module condax_ctrl (
   logic [6:0]  xcode;
   // levels
   logic [5:0]  k20 [8];
-  logic [6:0]  k50x2 [8];            // twice the 50% code
   logic [5:0]  k50 [8];
   logic [5:0]  k80 [8];
   logic [8:0]  t2 [8];               // twice the 20 to 80% time aimed at, ps
@@ -225,9 +224,8 @@ module condax_ctrl (
   logic [7:0]  sat_l;
   logic [7:0]  rf_ok;                // both edges of the slew refit inside 20 to 80%
   logic [3:0]  f1 [8];               // first slew fit
-  logic [5:0]  vr1 [8];
-  // slew: crossings timed by the delay code
-  logic [1:0]  xi;                   // 0 rise 20%, 1 fall 20%, 2 rise 80%, 3 fall 80%
+  // slew and duty: crossings timed by the delay code
+  logic [1:0]  xi;                   // slew: 0 rise 20%, 1 fall 20%, 2 rise 80%, 3 fall 80%; duty: 0 rise, 1 fall at 50%
   logic [10:0] xc [4];               // each crossing, in sixteenths of a code
   logic [3:0]  xsat;                 // crossing at an end of its window
   logic [5:0]  n_lo, n_hi;           // samples past the edge at lo and at hi
@@ -235,6 +233,11 @@ module condax_ctrl (
   logic [2:0]  dv_q;                 // and quotient, a bit a cycle
   logic [1:0]  dv_k;
   logic [6:0]  w_lo, w_hi;           // the window searched
+  // duty: each bit's 50% crossing from a sweep about the byte's
+  logic [6:0]  sw_c0;                // first code of the sweep
+  logic [3:0]  sw_k;                 // code under trial, from sw_c0
+  logic [6:0]  acc [8];              // samples before the edge, over the sweep
+  logic [10:0] xr_b [8];             // each bit's rise, in sixteenths of a code
   // launch choice, one candidate a cycle
   logic        ch_sg;
   logic [1:0]  ch_m, ch_k;
@@ -271,6 +274,10 @@ module condax_ctrl (
   logic [6:0]  chk_st [8];
   logic [1:0]  chk_n;
   logic [15:0] prev_w [8];
+
+  // Slew phases of step 6
+  logic du_slw;
+  assign du_slw = (phase == 2'd1) || (phase == 2'd2);
 
   // Samples past the edge under search, over the byte's bits
   logic [5:0] n_x, n_tot;
@@ -568,6 +575,8 @@ module condax_ctrl (
       dv_q     <= 3'd0;
       dv_k     <= 2'd0;
       rf_ok    <= 8'd0;
+      sw_c0    <= 7'd0;
+      sw_k     <= 4'd0;
       ch_sg    <= 1'b0;
       ch_m     <= 2'd0;
       ch_k     <= 2'd0;
@@ -615,7 +624,6 @@ module condax_ctrl (
         vs_code[i] <= 6'd0;
         dmask[i]  <= 8'h55;
         k20[i]    <= LV_DEF[18:13];
-        k50x2[i]  <= LV_DEF[12:6];
         k50[i]    <= 6'd40;
         k80[i]    <= LV_DEF[5:0];
         pm[i]     <= 4'd0;
@@ -630,7 +638,8 @@ module condax_ctrl (
         f1[i]     <= 4'd0;
         ldx[i]    <= 4'd0;
         best[i]   <= 40'sd0;
-        vr1[i]    <= 6'd0;
+        acc[i]    <= 7'd0;
+        xr_b[i]   <= 11'd0;
         t2[i]     <= T2_DEF;
         ue_lo[i]  <= 8'sd0;
         ue_hi[i]  <= 8'sd0;
@@ -1105,7 +1114,6 @@ module condax_ctrl (
             logic [18:0] lv;
             lv = (vs_any0[i] && vs_any1[i]) ? levels_of(vs_code[i]) : LV_DEF;
             k20[i]   <= lv[18:13];
-            k50x2[i] <= lv[12:6];
             k50[i]   <= lv[12:7] + {5'd0, lv[6]};
             k80[i]   <= lv[5:0];
             t2[i]    <= (vs_any0[i] && vs_any1[i]) ? t2080_of(vs_code[i]) : T2_DEF;
@@ -1168,9 +1176,7 @@ module condax_ctrl (
         // and 12 (phase 1), slew at its fit (phase 2), duty at 4 and 12
         // again at the trained slew (phase 3)
         DU_ITER: begin
-          logic       slw;
           logic [3:0] fc;
-          slw = (phase == 2'd1) || (phase == 2'd2);
           // Refit every bit at bit 0's first fit: the strobe takes bit 0's
           // codes, so a bit at another slew code would lie off the crossing.
           // A fit within a code of a trial code moves two codes from it,
@@ -1181,7 +1187,7 @@ module condax_ctrl (
           for (int i = 0; i < 8; i++) begin
             if (lane_ok[i]) begin
               if (phase == 2'd1) slew_r[i] <= sub ? 4'd12 : 4'd4;
-              else if (!slw)     duty_r[i] <= sub ? 4'd12 : 4'd4;
+              else if (!du_slw)  duty_r[i] <= sub ? 4'd12 : 4'd4;
               else begin
                 f1[i]     <= slew_r[i];
                 slew_r[i] <= fc;
@@ -1192,44 +1198,20 @@ module condax_ctrl (
           m_code    <= xcode;
           m_settle  <= CODE_SETTLE; m_skip <= SKIP_W; m_nwords <= 7'd2;
           xi        <= 2'd0;
-          if (slw) st <= DU_XV;
-          else begin
-            pret <= DU_D1; st <= PT_CALL;
-          end
+          st        <= DU_XV;
         end
-        // Duty: the rising and the falling sample's level at the crossing
-        DU_D1: begin
-          for (int i = 0; i < 8; i++) dmask[i] <= 8'd1 << rpos[i];
-          vs_ret <= DU_D2; st <= VS_INIT;
-        end
-        DU_D2: begin
-          for (int i = 0; i < 8; i++) begin
-            vr1[i]   <= vs_code[i];
-            dmask[i] <= 8'd1 << fpos[i];
-          end
-          vs_ret <= DU_D3; st <= VS_INIT;
-        end
-        // Their sum less twice the 50% code grows with the high time
-        // Each search reads half a code low on average: the sum takes 1 back.
-        DU_D3: begin
-          for (int i = 0; i < 8; i++) begin
-            logic signed [8:0] y;
-            y = $signed({3'd0, vr1[i]}) + $signed({3'd0, vs_code[i]}) + 9'sd1
-              - $signed({2'd0, k50x2[i]});
-            if (!sub) ya[i] <= 33'(y);
-            else      yb[i] <= 33'(y);
-          end
-          st <= DU_NEXT;
-        end
-        // Slew: time each edge's 20 and 80% crossings with the delay code
-        // Each bit's slicer sits at its 20% code (xi 0, 1), then at its 80%
-        // code (xi 2, 3); the search reads each bit's sample after the rise
-        // (xi even) or the fall (xi odd) and follows most of the byte.
+        // Time each edge's crossings with the delay code
+        // Slew: each bit's slicer sits at its 20% code (xi 0, 1), then at its
+        // 80% code (xi 2, 3). Duty: at its 50% code (xi 0, 1). The search
+        // reads each bit's sample after the rise (xi even) or the fall (xi
+        // odd) and follows most of the byte.
         DU_XV: begin
           for (int i = 0; i < 8; i++) begin
+            logic [5:0] k;
+            k = !du_slw ? k50[i] : xi[1] ? k80[i] : k20[i];
             dmask[i] <= 8'd1 << (xi[0] ? fpos[i] : rpos[i]);
-            if (sl_odd) vro_r[i] <= xi[1] ? k80[i] : k20[i];
-            else        vre_r[i] <= xi[1] ? k80[i] : k20[i];
+            if (sl_odd) vro_r[i] <= k;
+            else        vre_r[i] <= k;
           end
           lo   <= w_lo;
           hi   <= w_hi;
@@ -1277,9 +1259,75 @@ module condax_ctrl (
           dv_k <= dv_k - 2'd1;
           if (dv_k == 2'd0) begin
             xc[xi] <= {lo, 4'd0} + {7'd0, (r2 >= b) ? {dv_q[2:0], 1'b1} : {dv_q[2:0], 1'b0}};
-            xi     <= xi + 2'd1;
-            st     <= state_t'((xi == 2'd3) ? DU_S6 : DU_XV);
+            if (du_slw) begin
+              xi <= xi + 2'd1;
+              st <= state_t'((xi == 2'd3) ? DU_S6 : DU_XV);
+            end else if (phase == 2'd0) begin
+              xi <= xi + 2'd1;
+              st <= state_t'(xi[0] ? DU_DB : DU_XV);
+            end else st <= DU_W0;
           end
+        end
+        // Duty at slew 8: the byte's fall less its rise, to start the slew from
+        DU_DB: begin
+          for (int i = 0; i < 8; i++) begin
+            logic signed [11:0] y;
+            y = $signed({1'b0, xc[1]}) - $signed({1'b0, xc[0]});
+            if (!sub) ya[i] <= 33'(y);
+            else      yb[i] <= 33'(y);
+            if (xsat[0] || xsat[1]) sat_l[i] <= 1'b1;
+          end
+          st <= DU_NEXT;
+        end
+        // Duty at the trained slew: sweep 12 codes about the byte's crossing,
+        // one capture a code, to time each bit's edge
+        DU_W0: begin
+          logic [6:0] c;
+          c = xc[xi][10:4];
+          c = (c < 7'd5) ? 7'd0 : (c > 7'd121) ? 7'd116 : c - 7'd5;
+          sw_c0  <= c;
+          sw_k   <= 4'd0;
+          m_code <= c;
+          for (int i = 0; i < 8; i++) acc[i] <= 7'd0;
+          pret <= DU_W1; st <= PT_CALL;
+        end
+        // Count each bit's samples still before its edge
+        // A bit already past at the first code, or not yet at the last, has
+        // its edge outside the sweep: its reading is void.
+        DU_W1: begin
+          for (int i = 0; i < 8; i++) begin
+            logic [3:0] c, w, px;
+            logic [2:0] ps;
+            ps = xi[0] ? fpos[i] : rpos[i];
+            c  = cnt_of(e_cnt, i, int'(ps));
+            w  = {m_nwords[2:0], 1'b0};
+            px = xi[0] ? w - c : c;
+            acc[i] <= acc[i] + {3'd0, w - px};
+            if (lane_ok[i] && ((sw_k == 4'd0 && {px, 1'b0} > {1'b0, w}) ||
+                               (sw_k == 4'd11 && {px, 1'b0} < {1'b0, w})))
+              sat_l[i] <= 1'b1;
+          end
+          if (sw_k == 4'd11) st <= DU_W2;
+          else begin
+            sw_k   <= sw_k + 4'd1;
+            m_code <= sw_c0 + 7'(sw_k) + 7'd1;
+            pret <= DU_W1; st <= PT_CALL;
+          end
+        end
+        // Place each bit's crossing: 16 sw_c0 + 16 acc / w, w = 4 samples a code
+        // The fall's crossing less the rise's grows with the high time.
+        DU_W2: begin
+          for (int i = 0; i < 8; i++) begin
+            logic [10:0]        x;
+            logic signed [11:0] y;
+            x = {sw_c0, 4'd0} + {2'd0, acc[i], 2'd0};
+            y = $signed({1'b0, x}) - $signed({1'b0, xr_b[i]});
+            if (!xi[0])    xr_b[i] <= x;
+            else if (!sub) ya[i] <= 33'(y);
+            else           yb[i] <= 33'(y);
+          end
+          xi <= xi + 2'd1;
+          st <= state_t'(xi[0] ? DU_NEXT : DU_XV);
         end
         // Both edges' 20 to 80% times against the aim: t2 SCALE - (tr + tf) 312.5 ps 256,
         // the times in sixteenths of a code
@@ -1374,7 +1422,7 @@ module condax_ctrl (
             if (phase == 2'd2) begin
               if (lane_ok[i] && ldx[i] != 4'd0 && slope[i] > 0 && rf_ok[i]) slew_r[i] <= fit[i];
               else if (lane_ok[i]) slew_r[i] <= f1[i];
-            end else if (lane_ok[i] && slope[i] > 0 && !(phase == 2'd1 && sat_l[i])) begin
+            end else if (lane_ok[i] && slope[i] > 0 && !sat_l[i]) begin
               if (phase == 2'd1) slew_r[i] <= fit[i];
               else               duty_r[i] <= fit[i];
             end else if (lane_ok[i]) begin
@@ -1382,6 +1430,7 @@ module condax_ctrl (
             end
           end
           sub   <= 1'b0;
+          sat_l <= 8'd0;
           phase <= phase + 2'd1;
           st    <= state_t'((phase == 2'd3) ? DU_END : DU_ITER);
         end
@@ -1686,7 +1735,6 @@ module condax_ctrl (
             end
             4'd5: for (int i = 0; i < 8; i++) begin
               k20[i]   <= LV_DEF[18:13];
-              k50x2[i] <= LV_DEF[12:6];
               k50[i]   <= 6'd40;
               k80[i]   <= LV_DEF[5:0];
               t2[i]    <= T2_DEF;

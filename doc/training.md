@@ -64,17 +64,29 @@ of impedance matching, sweep-and-pick training).
    `pu_b2` (two legs) and `pu_b4` (four legs), so that two legs, and not six,
    can be on (second review, case 5; the two-leg pad level is measured on
    transistors by `benches/tx_drv_tb.sp`). The logic back-computes VOL/VDDQ
-   and the 20% and 80% codes as ratios of VDDQ.
+   and the 20%, 50% and 80% codes as ratios of VDDQ.
 6. **Duty, then slew, then duty again** (review R3), pattern 11110000 with the
    DRAM terminated, on the slicer and launch chosen in step 4. The logic
    first finds, for each bit, the word positions whose samples cross the
    rising and the falling edge, at delay codes a quarter UI either side of
    the step-4 crossing X. The 8-UI pattern makes a slipped strobe divider
    show as a rotated word, never as an edge.
-   - **Duty** (at slew 8, and again at the trained slew) is read from levels:
-     at X, the Vref DAC searches each bit's rising and falling sample, and
-     their sum less twice the 50% code grows with the high time. Duty codes 4
-     and 12 give a straight line whose zero is the code.
+   - **Duty** is timed with the delay line too, at the 50% level. Each bit's
+     slicer is set to its own 50% code from step 5, and the delay code is
+     bisected for the byte's rising crossing, then its falling one, as for
+     the slew below. Both samples are taken by the same strobe edge, two
+     strobe cycles apart, so the strobe's own crossing drops out: the fall's
+     crossing less the rise's is the high time less 4 UI. At slew 8 the byte
+     reads that difference from the two bisections. At the trained slew each
+     bit reads its own: the delay code is swept over 12 codes about the
+     byte's crossing, one capture a code, and each bit's crossing is the
+     sweep's first code plus the count of its samples still before the edge,
+     over the 4 samples a code (a bit whose edge lies outside the sweep
+     ends the step in a time-out). Duty codes 4 and 12 give a straight line
+     whose zero is the code: the code where the 4-UI runs' high time is 4 UI.
+     A level read at one delay code would not do on the long channel, where
+     each edge pauses for about 40 ps near mid-swing: the level there stops
+     following the high time.
    - **Slew** is timed with the delay line, as the specification names it.
      Each bit's slicer is set to its own 20% code from step 5, and the delay
      code is bisected over a window of 3 S / 4 codes (about 234 ps) either

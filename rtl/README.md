@@ -47,7 +47,7 @@ moved by one PRBS7 step.
 | 3 pull-down | `dram_cmd` 0, `oe` 1, `tx_d` 0, `odt_en` 1, our DQS on `dqs_ph` 01 into our receiver, `vref_e` 4 | SAR over each bit's 6-bit `pd_code`, 24 cycles to settle (16 round trips of the long channel), majority of the even bits of 4 words | 500 |
 | 4 delay scale | `dram_cmd` 1, `odt_en` 0, `tx_d` 11110000, both slicers at code 39 | bit 0's pattern: the first falling-edge crossing on `dqs_ph` 00 (binary search over the code), then the same crossing on 01 above it or on 10 below it. SCALE is the difference. When a third crossing one UI from one of them lies in range (on 00 one UI above the first, or on 10 one UI below the second), SCALE is half that span, to half a code. The slicer and launch whose crossing lies nearest mid-range are kept for steps 5 and 6 | 800 |
 | 5 levels | as step 4, `tx_d` 0, `odt2_en` 1, the kept slicer and launch | SAR over each bit's Vref: the highest code still below the pad (VOL2). With g = Rpd / Rtt and the two legs at three times the calibrated pull-down, VOL2 / (1 - VOL2) = g + 1/3 and VOL = g / (g + 1). `condax_levels.svh` gives the 20% code, the 50% code at half-code resolution and the 80% code | 500 |
-| 6 duty, slew, duty | as step 4 with the kept slicer and launch | each bit's rising and falling sample are found about the crossing X. Duty from their levels at X (their sum less twice the 50% level grows with the high time), measured at duty codes 4 and 12 and fitted by a straight line. Slew from the edges' 20 and 80% crossings, timed by bisecting the delay code over 3 S / 4 codes either side of X with each bit's slicer at its own 20% code, then its 80% code (half the byte's samples past the edge deciding each point), each crossing placed between the last two codes by those samples, to a sixteenth of a code. The sum of the rise's and the fall's 20 to 80% times is set against twice that of 4.39 V/ns over the bit's swing (`t2080_of` in `condax_levels.svh`), at slew codes 4 and 12, then once more with every bit at bit 0's fitted code (moved to 2 or 6, or 10 or 14, when within a code of a trial code), refitted through that point and the trial code on its aim's side (kept only when both edges of that point were timed inside their windows). Duty again at codes 4 and 12 at the trained slew, fitted by its own line | 4,000 |
+| 6 duty, slew, duty | as step 4 with the kept slicer and launch | each bit's rising and falling sample are found about the crossing X. Duty from the edges' 50% crossings, timed with the delay code as the slew's below with each bit's slicer at its own 50% code: the fall's crossing less the rise's (both taken by the same strobe edge) is the high time less 4 UI. At slew 8 the byte's two bisected crossings give it; at the trained slew each bit's own, from a sweep of 12 codes about the byte's crossing (the sweep's first code plus the bit's samples still before the edge, 4 a code). Measured at duty codes 4 and 12 and fitted by a straight line. Slew from the edges' 20 and 80% crossings, timed by bisecting the delay code over 3 S / 4 codes either side of X with each bit's slicer at its own 20% code, then its 80% code (half the byte's samples past the edge deciding each point), each crossing placed between the last two codes by those samples, to a sixteenth of a code. The sum of the rise's and the fall's 20 to 80% times is set against twice that of 4.39 V/ns over the bit's swing (`t2080_of` in `condax_levels.svh`), at slew codes 4 and 12, then once more with every bit at bit 0's fitted code (moved to 2 or 6, or 10 or 14, when within a code of a trial code), refitted through that point and the trial code on its aim's side (kept only when both edges of that point were timed inside their windows). Duty again at codes 4 and 12 at the trained slew, each bit on its own, fitted by its own line | 4,000 |
 | 7 read | `dram_cmd` 2 bursts, `oe` 0, `odt_en` 1, `dqs_odt_en` 1 | PRBS7 errors on each phase: a coarse grid of 17 codes at Vref 39, 8 words a point, with bit 0's lock at each. The longest passing run, cut where two passing neighbours locked on different words (a crossing narrower than the grid). The runs at both ends are one eye, joined to its copy one UI (2 SCALE) away, when the upper run's lock is the lower run's one bit later. Each phase's Vref edges by binary search at the run's centre (upper edges, then lower, 8 words, each point re-framed). Wide fine edges of the run on 32 words a point, each searched from 16 codes outside the coarse edge to 8 inside it. Vref again at their centre, then narrow fine edges at that Vref on 120 words a point, 4 codes either side of the wide ones; the code is their centre. The bit slip from the burst's first three words | 3,500 |
 
 After training, CTRL bits 3:2 choose the traffic: 1 sends PRBS7 from the
@@ -66,7 +66,7 @@ ERRORS and the words checked in CHECKED.
 | 3 pull-down | complete |
 | 4 delay scale | complete. SCALE has half-code resolution when three crossings lie in range (always at 42 codes a half UI or fewer; at ff, 51 codes, only when the first crossing lies below code 26), else whole-code |
 | 5 levels | complete |
-| 6 duty, slew, duty | complete with limits: X is bit 0's crossing, shared by all bits, and every bit's crossing is timed at the byte's majority, so a bit whose edges lie far from the others' is not timed on its own. The DQS drivers take bit 0's slew and duty codes, so the strobe moves with them. Each crossing is placed to a sixteenth of a delay code where the samples' own jitter and noise spread the edge over the last two codes, and to a whole code (5.5 to 9.8 ps at ff and ss) where they do not. The slew aim assumes VDDQ = 1.8 V (the DAC is a ratio of VDDQ), so a 5% low VDDQ aims 5% slow. An aim that no code reaches ends at code 0 or 15 without a time-out |
+| 6 duty, slew, duty | complete with limits: X is bit 0's crossing, shared by all bits. The slew's crossings and the first duty's are timed at the byte's majority, so a bit whose edges lie far from the others' is not timed on its own there; the second duty times each bit within 5 codes below and 6 above the byte's crossing, to a quarter of a code a sample, and a bit outside them ends the step in a time-out. The DQS drivers take bit 0's slew and duty codes, so the strobe moves with them. Each crossing is placed to a sixteenth of a delay code where the samples' own jitter and noise spread the edge over the last two codes, and to a whole code (5.5 to 9.8 ps at ff and ss) where they do not. The slew aim assumes VDDQ = 1.8 V (the DAC is a ratio of VDDQ), so a 5% low VDDQ aims 5% slow. An aim that no code reaches ends at code 0 or 15 without a time-out |
 | 7 read | complete. The final edges are judged on PRBS7 errors over 120 words a point (an error rate near 1e-5), at the trained Vref. The centre is the middle of that passing region, which on an asymmetric channel sits up to about a code from the 1e-12 eye's centre. The coarse grid cuts its runs on bit 0's lock alone; later points check each bit against its own lock from the first centre |
 | strobe enable and re-framing | complete in `condax_meas.sv` |
 | read FIFO | complete: gray-coded pointers, 4 entries, the rclk side reset while `rd_rst_b` is low |
@@ -194,14 +194,14 @@ and case 6 (`make rtl-check`, Icarus 13, stand-in):
 | figure | case 3 (8.47 ps a code, 300 ps insertion) | case 6 (6.8 ps a code, 150 ps insertion) |
 |---|---|---|
 | cycles: ZQ, pull-down, delay scale, levels | 116, 273, 551, 127 | 116, 272, 404, 127 |
-| cycles: duty and slew, read | 2,538, 2,653 | 2,555, 2,706 |
-| training, whole | 6,258 cycles (62.6 us) | 6,180 cycles (61.8 us) |
+| cycles: duty and slew, read | 3,340, 2,599 | 3,492, 2,705 |
+| training, whole | 7,006 cycles (70.1 us) | 7,116 cycles (71.2 us) |
 | ODT code (stand-in's 240 ohm code 30) | 30 | 30 |
 | pull-down codes against the stand-in's 40 ohm codes | one below on each bit | one below on each bit |
 | SCALE, codes a half UI (stand-in's value) | 37 (36.9) | 46 (46.0) |
 | DQS code (the stand-in's read eye centre) | 75 (75.3) | 116 (115.8, a region cut by the range end and joined to its copy) |
-| duty codes against the stand-in's ideal | within 0.7 code on every bit | |
-| slew on the stand-in's scale | 4.25 to 4.75 V/ns | |
+| duty codes against the stand-in's ideal | within 0.4 code on every bit | |
+| slew on the stand-in's scale | 4.25 to 4.75 V/ns (code 7) | |
 | bit slip | 15 on every bit (the first strobe edge samples burst bit 1) | |
 | read PRBS7 after training, bit 0 | 0 errors in 280 words | 0 errors in 577 words |
 
