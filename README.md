@@ -9,9 +9,9 @@ in-situ calibration of the real output driver, with no replica and no added
 pin: an ODT leg is trimmed against the 240 ohm resistor on the ZQ pin by its
 comparator at VDDQ/2, its code sets every ODT leg, and then the DQ driver
 pulls down against its own ODT while its own DQ slicer compares the pad with
-VDDQ/2. The same slicer, swept in time by the DQS delay line at 20% and 80%
-of the pad swing, times the driver's edges to set its slew code, and reads
-their levels at the crossing to set its duty code.
+VDDQ/2. The same slicer, swept in time by the DQS delay line at 20%, 50% and
+80% of the pad swing, times the driver's edges to set its slew and duty
+codes.
 
 The transistors hold one DQ with the DQS pair and ZQ; the logic and the C++
 link model around it hold all eight DQ bits.
