@@ -8,7 +8,7 @@ before any circuit existed (R1 to R10), a second review of the plan (S1 to
 S5), a review of the first transistor lane (L1 to L7) with a review of
 the changes it led to (A1 to A7), and a review of the logic, model and
 corners (C1 to C14, of which the rows below answer C1 to C4 and C14, the
-work on the drawn receiver and line), with faults found during that work (F1 to F3). Figures are ngspice simulations of the
+work on the drawn receiver and line), with faults found during that work (F1 to F4). Figures are ngspice simulations of the
 schematic (transistors with junction areas and estimated wire loads) unless a
 row says model or extracted; each names the bench that printed it. Benches named
 ``benches/NAME_tb.sp`` run with ``python3 benches/sim.py benches/NAME_tb.sp
@@ -227,6 +227,12 @@ loose end.
      - step 6 times 20% and 80% crossings; per-channel transistor waves; bank 30, 44, 22
      - ``blocks`` ``pad_slew_long``
      - answered: both channels in band at tt, ss, ff
+   * - F4
+     - duty step read levels at one delay code; long-channel pauses left 47 to 50 ps
+     - high
+     - step 6 times 50% crossings; model strobe at the DQS pair's crossing
+     - ``blocks`` ``pad_dcd``, ``pad_dcd_clock``
+     - answered: at most 17.49 ps at tt, ss, ff
    * - C2
      - the receiver starved at a high common mode on the slow, cold corner: each pfet diode load dropped 1.2 V, the pair in triode, 150 mV at 1.6 V never toggled
      - high

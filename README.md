@@ -83,24 +83,25 @@ corner).
 
 | run | what it simulated |
 |---|---|
+| CI dbc960c | `.ci/run` in a fresh clone with an empty HOME at commit dbc960c, nothing else running, with the duty step timed at 50% and the model's strobe at the DQS pair's own crossing: every configuration whole, the same slice as CI 09f91fc. `signoff/condax.toml` SIGNOFF OPEN (the flow's three rows and `logic_failures` pending), `signoff/dqs_dly.toml` and `signoff/dqs_rx.toml` SIGNOFF PASS |
 | CI 09f91fc | `.ci/run` in a fresh clone with an empty HOME at commit 09f91fc, nothing else running: every configuration whole; in the slice the drawn receiver's extraction (with its keep-alive) and the line's schematic (`signoff/pending`: line-in-slice). `signoff/condax.toml` SIGNOFF OPEN (the flow's three rows and `logic_failures` pending), `signoff/dqs_dly.toml` and `signoff/dqs_rx.toml` SIGNOFF PASS |
 | CI 1e15fe1 | a `.ci/run` on the same code with a stricter log check in the bench runner `benches/sim.py`: the same verdicts and figures; its CPU and wall time are under "CI time and CPU" |
 | CI e41eb5f | the run before, with the pull-down bank of 22, 52 and 22 units and a slew step that read three fixed samples: every configuration whole, the same verdicts |
 | CI e224ede | an earlier `.ci/run` with both drawn blocks extracted in the slice (the receiver without its keep-alive, the line a later drawing with seven unit cells, not kept), stopped after `signoff/condax.toml`: its delay bench missed `dqs_delay_step` with that extracted line (17.61 ps at tt, 17.28 at ff) |
 
 The trained codes, found by the logic on the model at each corner on each
-channel (blocks bench, CI 09f91fc; Vref and DQS from the lane, which runs
+channel (blocks bench, CI dbc960c; Vref and DQS from the lane, which runs
 both channels at the long channel's codes):
 
 | code | tt | ss | ff |
 |---|---|---|---|
 | ODT (ZQ), pull-down, both channels | 32, 29 | 52, 54 | 14, 8 |
-| slew, duty, long channel | 4, 9 | 6, 10 | 2, 14 |
-| slew, duty, short channel | 6, 9 | 8, 10 | 4, 9 |
+| slew, duty, long channel | 4, 8 | 6, 10 | 2, 15 |
+| slew, duty, short channel | 6, 8 | 8, 10 | 4, 8 |
 | Vref even, odd, long channel | 40, 40 | 42, 41 | 39, 38 |
-| DQS delay, long channel | 71 | 21 | 28 |
+| DQS delay, long channel | 72 | 21 | 29 |
 
-The lane (CI 09f91fc: the receiver extracted, the line's schematic; both
+The lane (CI dbc960c: the receiver extracted, the line's schematic; both
 channels at the long channel's codes), with both drawn blocks extracted beside
 it at tt and ff (CI e224ede, an earlier tx_drv and slew step):
 
@@ -108,12 +109,12 @@ it at tt and ff (CI e224ede, an earlier tx_drv and slew step):
 |---|---|---|---|---|---|---|
 | PRBS7 errors, four runs (0) | 0 | 0 | 0 | 0 | 0 | met |
 | bits compared, shortest run (127) | 128 | 128 | 128 | 128 | 128 | met |
-| read eye height, long channel (150 mV) | 305.5 | 280.9 | 327.9 | 303.9 | 331.2 | met |
-| read eye width, long channel (0.45 UI) | 0.629 | 0.659 | 0.665 | 0.625 | 0.647 | met |
-| model's eye width against the transistors' (20 %) | 11.75 | 9.07 | 9.00 | 12.38 | 11.98 | met |
-| energy, termination DC excluded (stretch, 20 pJ/bit) | 4.75 | 4.54 | 5.05 | 3.61 | 3.79 | met |
-| long read: sampling phase and the eye's centre (no limit) | 0.513, 0.510 UI | 0.505, 0.508 UI | 0.529, 0.507 UI | 0.403, 0.510 UI | | |
-| write margin at the DRAM's sampler, setup and hold, long channel (no limit) | 172.4, 227.4 ps | 167.9, 194.0 ps | 106.9, 200.3 ps | 108.1, 198.8 ps | 31.1, 103.0 ps | (review R2) |
+| read eye height, long channel (150 mV) | 304.9 | 280.9 | 325.6 | 303.9 | 331.2 | met |
+| read eye width, long channel (0.45 UI) | 0.628 | 0.659 | 0.666 | 0.625 | 0.647 | met |
+| model's eye width against the transistors' (20 %) | 11.89 | 9.07 | 8.85 | 12.38 | 11.98 | met |
+| energy, termination DC excluded (stretch, 20 pJ/bit) | 4.73 | 4.54 | 5.05 | 3.61 | 3.79 | met |
+| long read: sampling phase and the eye's centre (no limit) | 0.525, 0.510 UI | 0.505, 0.508 UI | 0.537, 0.508 UI | 0.403, 0.510 UI | | |
+| write margin at the DRAM's sampler, setup and hold, long channel (no limit) | 178.4, 219.8 ps | 167.9, 194.0 ps | 101.9, 195.9 ps | 108.1, 198.8 ps | 31.1, 103.0 ps | (review R2) |
 | MOS in a write run, a read run (900, 1,400) | 1,416, 1,569 | | | 1,126, 1,767 | | over (`budget-lane-mos`) |
 
 The long read samples within 0.03 UI of its eye's centre at every
@@ -121,7 +122,7 @@ corner: before the receiver's keep-alive its first strobe edge after the
 preamble came 85 ps late, the model's delay table timed that edge, and the
 steady edges sampled 0.107 UI early at tt (CI e224ede).
 
-The other rows (CI 09f91fc):
+The other rows (CI dbc960c):
 
 | row (limit) | tt | ss | ff | source | state |
 |---|---|---|---|---|---|
@@ -129,12 +130,12 @@ The other rows (CI 09f91fc):
 | ODT after calibration, three pins (36 to 44 ohm) | 40.13 | 40.76 | 39.49 | blocks | met |
 | pull-down, mean +-3 sigma of 30 mismatch samples (34 to 46 ohm) | 38.57 to 42.15 | 38.71 to 42.58 | 38.24 to 41.79 | schematic, cal | met |
 | ODT, mean +-3 sigma of 30 mismatch samples (34 to 46 ohm) | 38.73 to 41.02 | 39.10 to 41.54 | 38.23 to 40.38 | schematic, cal | met |
-| pad slew 20 to 80 %, lowest and highest, short channel at its trained codes (3.5 to 5.5 V/ns) | 4.28, 4.35 | 3.57, 4.30 | 4.81, 4.98 | blocks | met |
-| pad slew 20 to 80 %, lowest and highest, long channel at its trained codes (own row, 3.5 to 5.5 V/ns) | 4.21, 4.52 | 3.76, 3.90 | 4.79, 5.22 | blocks | met |
-| duty distortion at the pad, worst of the clock pattern (1010) and the 4-UI runs (0000 1111), both channels each at its codes (25 ps) | 9.95 | 14.67 | 12.03 | blocks | met |
-| of which the clock pattern, the pad toggling every UI (own row, 25 ps) | 8.36 | 14.67 | 6.89 | blocks | met |
-| timing window, long channel, 1e-12 (0.30 UI) | 0.423 | 0.376 | 0.443 | model, blocks | met (stretch 0.35 met too) |
-| training of 8 bits, the longer of the two channels (100 us) | 62.78 | 63.51 | 62.57 | model, blocks | met |
+| pad slew 20 to 80 %, lowest and highest, short channel at its trained codes (3.5 to 5.5 V/ns) | 4.28, 4.34 | 3.57, 4.30 | 4.78, 4.95 | blocks | met |
+| pad slew 20 to 80 %, lowest and highest, long channel at its trained codes (own row, 3.5 to 5.5 V/ns) | 4.21, 4.55 | 3.76, 3.90 | 4.78, 5.20 | blocks | met |
+| duty distortion at the pad, worst of the clock pattern (1010) and the 4-UI runs (0000 1111), both channels each at its codes (25 ps) | 17.49 | 14.67 | 12.15 | blocks | met |
+| of which the clock pattern, the pad toggling every UI (own row, 25 ps) | 17.49 | 14.67 | 4.84 | blocks | met |
+| timing window, long channel, 1e-12 (0.30 UI) | 0.409 | 0.377 | 0.431 | model, blocks | met (stretch 0.35 met too) |
+| training of 8 bits, the longer of the two channels (100 us) | 71.94 | 73.27 | 72.94 | model, blocks | met |
 | DQS delay range (650 ps, binding at ff) | 945.1 | 1,223 | 758.6 | delay: receiver extracted, line schematic | met |
 | DQS delay step (15 ps, binding at ss) | 8.55 | 10.89 | 7.21 | the same | met |
 | DQS delay, non-monotonic steps (0) | 0 | 0 | 0 | the same | met |
@@ -162,9 +163,12 @@ slower code than the short one at every corner (slew 4, 6 and 2 against 6, 8
 and 4). The lane runs both channels at the long channel's codes. The duty
 distortion rows name the pattern: the clock pattern (1010) is the one each
 DQS pad carries in a write, and the 4-UI runs (0000 1111) are the one the
-logic's duty step calibrates on. The logic's slew aim assumes VDDQ = 1.8 V,
+logic's duty step calibrates on: it times the 50% crossings of their rise
+and fall, and on the long channel the DQ pad's 4-UI distortion at the
+trained code is -1.33, -1.45 and -1.93 ps at tt, ss and ff. At ff the long
+channel trains the top duty code, 15. The logic's slew aim assumes VDDQ = 1.8 V,
 so the pads land slowest at ss (3.57 V/ns, the short channel's rise) and
-fastest at ff (5.22 V/ns, the long channel's rise). No row of the
+fastest at ff (5.20 V/ns, the long channel's rise). No row of the
 specification bounds the write margin.
 
 ## The drawn receiver and line
@@ -210,7 +214,7 @@ timer of `tx_drv` with the two lines of slew bit 3 swapped, so that its
 weight-8 load is on at the fast codes) by the slew check of `tx_drv`, and
 `tests/faults/dqs_rx_drain_via.patch` (the via under the x-half converter
 nfet's drain left out of the drawn receiver) by LVS in `signoff/dqs_rx.toml`:
-all three caught in CI 09f91fc.
+all three caught in CI dbc960c.
 
 ## Blocks on their own benches
 
@@ -266,7 +270,14 @@ each bench's CPU-s read somewhat above what it costs alone. Its benches' own
 | `signoff/dqs_dly.toml`: DRC, extraction, LVS, `line` at three corners | 137 | 125 | 142 | 650 in all |
 
 The whole lies under the 12,000 CPU-s budget and inside the 30 minutes CI
-aims at. The last `.ci/run`, CI 695f652 (one test and a design note added),
+aims at. The last `.ci/run`, CI dbc960c (the timed duty step), passed with
+the same verdicts in 3,409 s and 15,049 CPU-s, over the 13,000 CPU-s
+ceiling (`signoff/pending`, `budget-ci-cpu`). In that run the benches whose
+code did not change read 2.5 to 3 times their CI 1e15fe1 figures (`delay`
+379, 454 and 362; `cal` 599, 783 and 963), the lane 2,088, 1,913 and 3,528
+and the blocks bench 637, 608 and 1,147: the machine ran slower that day,
+and the step itself adds two edge transients to each characterisation and
+about 9 us of training on the model. CI 695f652 (one test and a design note added),
 passed with the same verdicts in 1,787 s and 8,399 CPU-s. CI 09f91fc, on the same code but for the bench runner, read 39%
 more CPU (9,565 CPU-s, 1,996 s; the lane 2,488 CPU-s at ff): CPU seconds on
 this shared machine differ by a third or more from run to run. The

@@ -1291,6 +1291,31 @@ training whose every step runs out of budget still ends within about 98 us.
    codes where half the byte's samples lie past the edge, to a sixteenth of
    a code; ff long then trains slew 2, 4.79 to 5.22 V/ns (runs
    `build/blk33_ff`).
+15. The duty step read each bit's rising and falling sample's level at one
+   delay code, the crossing X, and fitted the code where their sum less twice
+   the 50% code was zero. On the long channel each pad edge pauses for about
+   40 ps near mid-swing (the package's reflection), and the DQS pair's
+   crossing, which clocks the slicer, moves unevenly with the duty code
+   because it sits on those pauses: the level at X stopped following the
+   high time. Transistor runs of the DQ pad on 11110000 and the DQS pair on
+   its clock, long channel, put that reading's zero at duty 13.5 at tt and
+   13.65 at ss, where the pads read 49.9 and 47.1 ps on a clock pattern
+   (limit 25); at ff the reading moved by less than one DAC code between
+   duty 4 and 12. The model hid it (the link model, 5). With the model
+   mended and the step unchanged, the long channel trained duty 11 at tt and
+   ss and `pad_dcd` read 26.23 ps at tt (blocks bench at commit 0de0609 with
+   the logic of f8c37d6). Fix: the duty is timed with the delay line at each
+   bit's 50% code, as the slew is. The rise's and the fall's samples are
+   taken by the same strobe edge two cycles apart, so the strobe's crossing
+   drops out, and the fall's crossing less the rise's is the high time less
+   4 UI. At the trained slew each bit is timed on its own by a sweep of 12
+   codes about the byte's crossing. Runs `build/blk36_tt`, `_ss`, `_ff`
+   (`signoff sim` blocks, schematic): the long channel trains duty 8, 10 and
+   15, its DQ pad's 4-UI distortion is -1.33, -1.45 and -1.93 ps, and the
+   worst pad on either channel reads 17.49, 14.67 and 12.15 ps. Step 6 now
+   takes 3,340 to 3,492 cycles on the stand-in (2,538 to 2,555 before, its
+   time-out 4,000), and training 71.4 to 73.3 us on the model. At ff the long
+   channel lands on the top duty code.
 
 ## The link model (model/)
 
@@ -1313,6 +1338,20 @@ training whose every step runs out of budget still ends within about 98 us.
    `pad_wave_long.txt` give the pad's rise and fall at every slew code from
    the transistor runs, and the model's pad, strobe, write sampler and judged
    slew take the trained channel's waves (`model/README.md`).
+5. The model timed our strobe at the mean of bit 0's two data-to-pad
+   delays and moved every edge by the short channel's duty shifts on either
+   channel, so the long channel's DQS pair, whose crossing sits on the edges'
+   pauses near mid-swing, never moved the model's strobe unevenly, and the
+   level-reading duty step of then trained duty 9 and 10 there, codes the
+   chip would not find (the logic, 15). Fix: our strobe crosses where the
+   DQS pair's waves cross, built from the trained channel's pad waves at bit
+   0's codes, and each channel has its own edges file (`edges_long.txt` adds
+   duty 0 and 15 at slew 8 on the long channel). With that model the step of
+   then trained duty 11 on the long channel at tt and ss, against 13 and 14
+   from the transistor runs by hand: the model still draws the DQS pads from
+   the DQ pad's waves (the DQS pads run on single lines) and times each duty
+   shift at a wave's first 50% crossing. The timed duty step does not depend
+   on the strobe's crossing.
 
 ## The blocks bench and the model's tables (from doc/notes/blocks.md)
 

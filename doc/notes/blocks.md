@@ -83,31 +83,32 @@ zero duty distortion there; the table says which codes it used.
 
 Each figure below is from the schematic (ngspice 45, the kit's devices with
 junction areas, estimated wire loads, the drawn receiver's extraction), made
-by CI 09f91fc's blocks bench (`signoff sim signoff/condax.toml blocks
+by CI dbc960c's blocks bench (`signoff sim signoff/condax.toml blocks
 --corner C` inside `signoff run`), with the pull-down bank of 30, 44 and 22
-units. The codes are those the logic trained on the model from the same
+units, and the duty step timed at 50%. The codes are those the logic trained on the model from the same
 run's tables, on each channel.
 
 | figure | tt | ss | ff | row |
 |---|---|---|---|---|
-| codes, long channel (odt, pd, slew, duty) | 32, 29, 4, 9 | 52, 54, 6, 10 | 14, 8, 2, 14 | |
-| codes, short channel (slew, duty) | 6, 9 | 8, 10 | 4, 9 | |
+| codes, long channel (odt, pd, slew, duty) | 32, 29, 4, 8 | 52, 54, 6, 10 | 14, 8, 2, 15 | |
+| codes, short channel (slew, duty) | 6, 8 | 8, 10 | 4, 8 | |
 | `pd_ohm`, ohm, lowest and highest pin | 40.35 | 40.96 | 40.04 | 36 to 44 |
 | `odt_ohm`, ohm | 40.13 | 40.76 | 39.49 | 36 to 44 |
 | `two_leg_vol_ratio` | 0.2442 | 0.2425 | 0.2470 | 0.21 to 0.29 |
-| `slew_vns`, short channel, lowest and highest | 4.28, 4.35 | 3.57, 4.30 | 4.81, 4.98 | 3.5 to 5.5 |
-| `slew_long_vns`, long channel, lowest and highest | 4.21, 4.52 | 3.76, 3.90 | 4.79, 5.22 | 3.5 to 5.5 |
-| `dcd_clock_ps`, worst pin and channel, clock pattern (1010) | 8.36 | 14.67 | 6.89 | at most 25 |
-| `dcd_ps`, worst pin, channel and pattern (1010 and 0000 1111) | 9.95 | 14.67 | 12.03 | at most 25 |
+| `slew_vns`, short channel, lowest and highest | 4.28, 4.34 | 3.57, 4.30 | 4.78, 4.95 | 3.5 to 5.5 |
+| `slew_long_vns`, long channel, lowest and highest | 4.21, 4.55 | 3.76, 3.90 | 4.78, 5.20 | 3.5 to 5.5 |
+| `dcd_clock_ps`, worst pin and channel, clock pattern (1010) | 17.49 | 14.67 | 4.84 | at most 25 |
+| `dcd_ps`, worst pin, channel and pattern (1010 and 0000 1111) | 17.49 | 14.67 | 12.15 | at most 25 |
 | `pin_cap_off_pf` | 0.8137 | 0.9299 | 0.7234 | at most 1.0 |
 | `pin_cap_read_pf` | 0.6272 | 0.6766 | 0.5757 | printed |
-| `window_ui` (model, long channel) | 0.4227 | 0.3763 | 0.4428 | at least 0.3 |
-| `train_us` (model), long and short channel | 62.32, 62.78 | 62.97, 63.51 | 62.57, 61.72 | at most 100 (the longer) |
-| `cpu_s_characterise` | 208.3 | 217.9 | 377.2 | 150 |
-| `cpu_s`, the whole bench | 386.7 | 387.8 | 687.8 | 400 |
+| `window_ui` (model, long channel) | 0.4090 | 0.3771 | 0.4313 | at least 0.3 |
+| `train_us` (model), long and short channel | 71.37, 71.94 | 72.47, 73.27 | 72.94, 71.63 | at most 100 (the longer) |
+| `cpu_s_characterise` | 392.5 | 368.1 | 696.9 | 150 |
+| `cpu_s`, the whole bench | 637.2 | 608.0 | 1,147.1 | 400 |
 
 CI runs four benches at once, so the CPU figures read above what a run
-alone costs. CI 1e15fe1, on the same code but for the bench runner, read
+alone costs, and in CI dbc960c the benches whose code did not change read
+2.5 to 3 times their CI 1e15fe1 figures. CI 1e15fe1, on the same code but for the bench runner, read
 151, 164 and 282 CPU-s for the characterisation and 326, 289 and 477 for the
 whole bench: CPU seconds on this shared machine differ by a third or more
 from run to run.

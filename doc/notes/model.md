@@ -22,24 +22,24 @@ commit.
 
 ## Results of the last run
 
-`make logic-bench` on the tree that brought the timed slew step and the
-segment bank of 30, 44 and 22 units, with the tables of runs
-`build/blk33_tt`, `_ss`, `_ff`: failures = 1, unknown_outputs = 0,
-open_zq_timeouts = 3, cpu_s = 12.5. The typical cases train on the long
+`make logic-bench` on the tree that brought the timed duty step (commit
+41028c3), with the tables in `model/tables/` (each channel's own edges,
+our strobe at the DQS pair's own crossing): failures = 1, unknown_outputs = 0,
+open_zq_timeouts = 3, cpu_s = 34.5 (three `blocks` runs beside it). The typical cases train on the long
 channel; the short channel's typical cases train on its own waves.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| `train_us`, long and short channel | 62.32, 62.78 | 62.97, 63.51 | 62.57, 61.72 |
+| `train_us`, long and short channel | 71.37, 71.94 | 72.47, 73.27 | 72.94, 71.63 |
 | `odt_code`, `pd_code` | 32, 29 | 52, 54 | 14, 8 |
-| slew and duty codes, long channel | 4, 9 | 6, 10 | 2, 14 |
-| slew and duty codes, short channel | 6, 9 | 8, 10 | 4, 9 |
+| slew and duty codes, long channel | 4, 8 | 6, 10 | 2, 15 |
+| slew and duty codes, short channel | 6, 8 | 8, 10 | 4, 8 |
 | slew V/ns over the 8 bits, long channel, on the model's waves | 4.02 to 4.46 | 3.93 to 4.00 | 4.40 to 4.79 |
-| `dcd_ps` (worst bit), long channel | 10.9 | 0.7 | 4.0 |
-| `scale` (codes per half UI) | 41.5 | 31.5 | 51 |
-| `dqs_code`, long and short channel | 71, 69 | 21, 82 | 28, 127 |
-| `window_ui`, long channel | 0.423 | 0.376 | 0.443 |
-| `window_centring_max_ps` | 5.0 | 23.2 | 2.3 |
+| `dcd_ps` (worst bit), long channel | 5.0 | 11.2 | 5.5 |
+| `scale` (codes per half UI) | 42 | 31.5 | 51 |
+| `dqs_code`, long and short channel | 72, 69 | 21, 82 | 29, 127 |
+| `window_ui`, long channel | 0.409 | 0.377 | 0.431 |
+| `window_centring_max_ps` | 13.1 | 23.2 | 13.4 |
 | `model_eye_ui`, `model_eye_mv` (PRBS7, no noise) | 0.702, 297 | 0.718, 269 | 0.725, 328 |
 | read errors, write errors at the DRAM | 0, 0 | 0, 0 | 0, 0 |
 

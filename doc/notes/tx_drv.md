@@ -305,43 +305,43 @@ and slew 4 or between duty 0 and duty 8. Every other sampled pair completes
 The three pads, each driven from its own copy of the serialiser's output mux,
 idle 1, then 0000 1111 0000 and 1010 for 24 UI, into the short and the long
 channel and the DRAM model's Rtt, each channel at the codes the logic trains
-on it on the model (schematic; CI 09f91fc's blocks bench). The settled
+on it on the model (schematic; CI dbc960c's blocks bench). The settled
 levels are the two 4-UI runs before the clock; the clock is measured over its
 last 12 UI.
 
 | figure | tt | ss | ff | row |
 |---|---|---|---|---|
-| slew and duty codes trained, long channel | 4, 9 | 6, 10 | 2, 14 | |
-| slew and duty codes trained, short channel | 6, 9 | 8, 10 | 4, 9 | |
-| pad slew, short channel, V/ns | 4.28 to 4.35 | 3.57 to 4.30 | 4.81 to 4.98 | 3.5 to 5.5 |
-| pad slew, long channel, V/ns | 4.21 to 4.52 | 3.76 to 3.90 | 4.79 to 5.22 | 3.5 to 5.5 |
-| clock pattern distortion, worst pin and channel, ps | 8.36 | 14.67 | 6.89 | at most 25 |
-| 4-UI and clock distortion, worst, ps | 9.95 | 14.67 | 12.03 | at most 25 |
+| slew and duty codes trained, long channel | 4, 8 | 6, 10 | 2, 15 | |
+| slew and duty codes trained, short channel | 6, 8 | 8, 10 | 4, 8 | |
+| pad slew, short channel, V/ns | 4.28 to 4.34 | 3.57 to 4.30 | 4.78 to 4.95 | 3.5 to 5.5 |
+| pad slew, long channel, V/ns | 4.21 to 4.55 | 3.76 to 3.90 | 4.78 to 5.20 | 3.5 to 5.5 |
+| clock pattern distortion, worst pin and channel, ps | 17.49 | 14.67 | 4.84 | at most 25 |
+| 4-UI and clock distortion, worst, ps | 17.49 | 14.67 | 12.15 | at most 25 |
 | pull-down, ODT, ohm (long channel's codes) | 40.35, 40.13 | 40.96, 40.76 | 40.04, 39.49 | 36 to 44 |
 | two-leg level, VDDQ | 0.2442 | 0.2425 | 0.2470 | 0.21 to 0.29 |
 | pin capacitance off, read, pF | 0.814, 0.627 | 0.930, 0.677 | 0.723, 0.576 | at most 1.0 |
-| timing window, UI (model, long channel) | 0.423 | 0.376 | 0.443 | at least 0.3 |
+| timing window, UI (model, long channel) | 0.409 | 0.377 | 0.431 | at least 0.3 |
 
 At ss the short channel's rise is the slowest edge (3.57 V/ns at slew 8)
-and at ff the long channel's rise the fastest (5.22 V/ns at slew 2): the
+and at ff the long channel's rise the fastest (5.20 V/ns at slew 2): the
 logic's slew aim assumes VDDQ = 1.8 V, so it aims 5% slow at ss and 5% fast
 at ff.
 
 ### The lane
 
-`signoff sim signoff/condax.toml lane --corner C` (CI 09f91fc, schematic)
+`signoff sim signoff/condax.toml lane --corner C` (CI dbc960c, schematic)
 ran all four PRBS7 runs error-free at tt, ss and ff, at the codes trained on
 the long channel:
 
 | run | tt setup, hold ps | ss setup, hold ps | ff setup, hold ps |
 |---|---|---|---|
-| short write, 0 / 128 errors | 275.1, 287.6 | 239.8, 279.4 | 269.3, 287.6 |
-| long write, 0 / 128 errors | 172.4, 227.4 | 167.9, 194.0 | 106.9, 200.3 |
+| short write, 0 / 128 errors | 269.3, 282.6 | 239.8, 279.4 | 264.6, 284.7 |
+| long write, 0 / 128 errors | 178.4, 219.8 | 167.9, 194.0 | 101.9, 195.9 |
 | short read, long read | 0 / 128 each | 0 / 128 each | 0 / 128 each |
 
 The setup and hold figures are the margins at the DRAM's sampler. The long
-read's eye is 305.5 mV by 0.629 UI at tt, 280.9 mV by 0.659 UI at ss and
-327.9 mV by 0.665 UI at ff.
+read's eye is 304.9 mV by 0.628 UI at tt, 280.9 mV by 0.659 UI at ss and
+325.6 mV by 0.666 UI at ff.
 
 ### Power and break-before-make in PRBS (benches/tx_drv_prbs_tb.sp)
 
