@@ -277,7 +277,9 @@ code did not change read 2.5 to 3 times their CI 1e15fe1 figures (`delay`
 379, 454 and 362; `cal` 599, 783 and 963), the lane 2,088, 1,913 and 3,528
 and the blocks bench 637, 608 and 1,147: the machine ran slower that day,
 and the step itself adds two edge transients to each characterisation and
-about 9 us of training on the model. CI 695f652 (one test and a design note added),
+about 9 us of training on the model. CI 724d72e, which adds these figures
+to the documents, passed with the same verdicts in 3,461 s and 16,220 CPU-s.
+CI 695f652 (one test and a design note added),
 passed with the same verdicts in 1,787 s and 8,399 CPU-s. CI 09f91fc, on the same code but for the bench runner, read 39%
 more CPU (9,565 CPU-s, 1,996 s; the lane 2,488 CPU-s at ff): CPU seconds on
 this shared machine differ by a third or more from run to run. The
