@@ -126,6 +126,18 @@ static std::string with_waves(const std::string& name, const std::vector<std::st
 // Index of slew s's row at time t in ramp_rows
 static size_t row_of(int s, double t, double end = 800) { return (size_t)(s * (end / 5 + 1) + t / 5); }
 
+// Outputs of a write at pull-down 31 into the DRAM's Rtt
+static Outputs writing(int slew, int duty, uint16_t word) {
+    Outputs o;
+    o.oe = true;
+    o.dram_cmd = 1;
+    o.pd_code.fill(31);
+    o.slew.fill(slew);
+    o.duty.fill(duty);
+    o.tx_d.fill(word);
+    return o;
+}
+
 int main(int argc, char** argv) {
     cases = argc > 1 ? argv[1] : "tests/cases";
     const double ui = 625;
@@ -296,13 +308,7 @@ int main(int argc, char** argv) {
     };
     // Drive one word every cycle into the DRAM's Rtt, at slew 5 and a duty code
     auto pad_run = [](const Tables& T, Link& L, uint16_t word, int duty) {
-        Outputs o;
-        o.oe = true;
-        o.dram_cmd = 1;
-        o.pd_code.fill(31);
-        o.slew.fill(5);
-        o.duty.fill(duty);
-        o.tx_d.fill(word);
+        Outputs o = writing(5, duty, word);
         for (int n = 0; n < 4; ++n) L.cycle(n, o);
         return 1.8 * T.pulldown.at(31) / (T.pulldown.at(31) + 40);
     };
@@ -371,13 +377,7 @@ int main(int argc, char** argv) {
         Tables T = load_tables(with_waves("pair_link", ramp_rows([](int) { return Ramp{120, 80, 250, 330}; })));
         Knobs k;
         Link L(T, k, 3);
-        Outputs o;
-        o.oe = true;
-        o.dram_cmd = 1;
-        o.pd_code.fill(31);
-        o.slew.fill(5);
-        o.duty.fill(14);
-        o.tx_d.fill(0x5555);
+        Outputs o = writing(5, 14, 0x5555);
         o.tx_d[1] = 0xaaaa;
         for (int n = 0; n < 4; ++n) L.cycle(n, o);
         // Find v0 rising through v1 after the rising data edge of bit 2 in cycle 1
@@ -688,13 +688,7 @@ int main(int argc, char** argv) {
         Tables T = load_tables(cases + "/model_tables/tt");
         Knobs k;
         Link L(T, k, 3);
-        Outputs o;
-        o.oe = true;
-        o.dram_cmd = 1;
-        o.pd_code.fill(31);
-        o.slew.fill(5);
-        o.duty.fill(11);
-        o.tx_d.fill(0x0f0f);
+        Outputs o = writing(5, 11, 0x0f0f);
         for (int n = 0; n < 3; ++n) L.cycle(n, o);
         auto e = T.edge_at(5, 11);
         double lo = 1.8 * T.pulldown.at(31) / (T.pulldown.at(31) + 40), sw = 1.8 - lo;

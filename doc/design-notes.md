@@ -1346,12 +1346,11 @@ training whose every step runs out of budget still ends within about 98 us.
    chip would not find (the logic, 15). Fix: our strobe crosses where the
    DQS pair's waves cross, built from the trained channel's pad waves at bit
    0's codes, and each channel has its own edges file (`edges_long.txt` adds
-   duty 0 and 15 at slew 8 on the long channel). With that model the step of
-   then trained duty 11 on the long channel at tt and ss, against 13 and 14
-   from the transistor runs by hand: the model still draws the DQS pads from
-   the DQ pad's waves (the DQS pads run on single lines) and times each duty
-   shift at a wave's first 50% crossing. The timed duty step does not depend
-   on the strobe's crossing.
+   duty 0 and 15 at slew 8 on the long channel). It then trained duty 11
+   where the transistors gave 13 and 14 (the logic, 15): it still draws the
+   DQS pads from the DQ pad's waves (theirs run on single lines) and times
+   each duty shift at a wave's first 50% crossing. The timed duty step does
+   not depend on the strobe's crossing.
 
 ## The blocks bench and the model's tables (from doc/notes/blocks.md)
 
